@@ -46,8 +46,7 @@ T_CYC = 6.0e-9         # clock period (CLK high for the first half)
 T_SETUP = 1.0e-9       # inputs change this long before the CLK rise (hold = T_CYC - T_SETUP)
 C_DOUT = 15e-15        # load on each DOUT pin
 V_RET = 1.0            # retention rail (brief: data held at a 1.0 V sleep supply)
-OPTIONS = ".options method=gear"
-IC_NODES = ("i1", "i4")
+OPTIONS = ".options method=gear klu"    # KLU: same waveforms as the default sparse solver (checked to 1e-11 at tt), 2.2x faster on the 14k-node macro
 TMAX = "200p"          # largest time step: 200p vs 50p changed read access by 0.5 %, swing by 0.8 % (tt)
 CORNER_WORDS = [(0, 0), (0, 1), (15, 0), (15, 1)]      # (row, A4): the four corners of the array
 PATTERNS = ("ckb", "all0", "all1")
@@ -207,16 +206,8 @@ def deck(corner: str, lib: Path, path: Path, ops: list[dict], mem0: dict, save_c
     pins = pin_order(lib)
     L.append("xdut " + " ".join("0" if p == "VSS" else p for p in pins) + " plaquad")
     L += [f"Cdout{b} DOUT{b} 0 {C_DOUT:.3e}" for b in range(NB)]
-    ics = []
-    for (r, c), v in sorted(mem0.items()):
-        hi, lo = (vdd, 0.0) if v else (0.0, vdd)
-        # one node of each inverter pair (I1 = Q, I4 = QN) fixes the cell's state for the
-        # operating point; the .ic cost in ngspice grows with (ic nodes x circuit nodes)
-        ics += [f"v({cell_node(r, c, n)})={hi if n in ('i1', 'i3') else lo}" for n in IC_NODES]
-    for b, v in enumerate(dout0 or [0] * NB):       # output latches start at a known value
-        ics += [f"v(xdut.xol{b}.qb)={0.0 if v else vdd}", f"v(xdut.xol{b}.q)={vdd if v else 0.0}"]
-    ics += idle_ics(ops, vdd)
-    L += ic_lines(ics)
+    # initial state: no DC operating point is solved (see init_state)
+    L += ic_lines([f"v({k})={x:.5g}" for k, x in init_state(corner, lib, mem0, dout0 or [0] * NB, vdd).items()])
     sv = ["v(clk)", "v(sleep)", "v(xdut.cel)", "v(xdut.wel)", "v(xdut.pchb)", "v(xdut.wlen)", "v(xdut.se)",
           "v(xdut.wen_drv)", "v(xdut.lhold)", "v(xdut.rbl)", "v(xdut.vdda)", "v(xdut.rselb0)", "v(xdut.rselb1)",
           "v(xdut.wsel0)", "v(xdut.wsel1)", "i(vret)", "i(vdd)"]
@@ -227,17 +218,84 @@ def deck(corner: str, lib: Path, path: Path, ops: list[dict], mem0: dict, save_c
     for r, c in save_cells or []:
         sv += [f"v({cell_node(r, c, n)})" for n in ("i1", "i2", "i3", "i4")]
     L += [".control", "set filetype=binary", "save " + " ".join(sv),
-          f"tran 10p {tstop + extra_t:.4e} 0 {TMAX}", f"write {path.stem}.raw", "echo RESULT done 1", ".endc", ".end"]
+          f"tran 10p {tstop + extra_t:.4e} 0 {TMAX} uic", f"write {path.stem}.raw", "echo RESULT done 1", ".endc", ".end"]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")
     return path
 
 
-def idle_ics(ops: list[dict], vdd: float) -> list[str]:
-    """(Every input is 0 at t = 0.) The macro's own top-level nets at their idle (precharged, CLK low) values: without them
-    the operating point needs gmin stepping (10+ minutes); with them it converges directly."""
+def seed_op(corner: str, lib: Path | None = None) -> dict:
+    """DC operating point of the good macro with every input at 0 and no initial condition (the
+    cells then sit at their metastable point): node name -> V, cached per corner and netlist.
+    Used only as the starting state of the periphery's internal nodes (also for the faulted
+    copies: their node names are the same, bar the replica cells of `replica_half`)."""
+    import hashlib
+    lib = BUILD / "net" / "plaquad_good.spice"
+    key = hashlib.sha1(lib.read_bytes()).hexdigest()[:12]
+    d = BUILD / "seed" / f"{corner}_{key}"
+    raw = d / "seed.raw"
+    if not raw.exists():
+        L, vdd = bp.corner_head(corner, "plaquad seed operating point")
+        L += [OPTIONS, f".include {lib}", f"Vret VRET 0 dc {V_RET}"]
+        L += [f"V{n.lower()} {n} 0 dc 0" for n in ["CLK", "CE", "WE", "SLEEP"] + [f"A{i}" for i in range(5)]
+              + [f"DIN{b}" for b in range(NB)]]
+        L.append("xdut " + " ".join("0" if p == "VSS" else p for p in pin_order(lib)) + " plaquad")
+        L += [f"Cdout{b} DOUT{b} 0 {C_DOUT:.3e}" for b in range(NB)]
+        L += [".control", "set filetype=binary", "op", "write seed.raw all", "echo RESULT done 1", ".endc", ".end"]
+        d.mkdir(parents=True, exist_ok=True)
+        (d / "seed.sp").write_text("\n".join(L) + "\n")
+        ngspice.run(d / "seed.sp", timeout=3600)
+    out = {}
+    for n, x in _op_raw(raw).items():
+        m = re.fullmatch(r"v\(([^()]+)\)", n, re.I)
+        if m and "#" not in n and re.match(r"xdut\.", m.group(1).lower()):
+            out[m.group(1).lower()] = x
+    return out
+
+
+def _op_raw(raw: Path) -> dict:
+    """A one-point binary ngspice raw file (an operating point) -> {name: value}. Read directly:
+    spicelib's per-trace access took minutes and gigabytes on the 14,000 traces of the macro."""
+    data = raw.read_bytes()
+    k = data.index(b"Binary:\n")
+    head = data[:k].decode(errors="replace").splitlines()
+    nv = int(next(l.split(":")[1] for l in head if l.startswith("No. Variables")))
+    i0 = head.index("Variables:") + 1
+    names = [head[i0 + j].split("\t")[2] for j in range(nv)]
+    vals = np.frombuffer(data[k + 8:k + 8 + 8 * nv], dtype="<f8")
+    return dict(zip(names, (float(v) for v in vals)))
+
+
+def init_state(corner: str, lib: Path, mem0: dict, dout0: list[int], vdd: float) -> dict:
+    """Initial node voltages for `tran ... uic`: the seed operating point for the periphery,
+    overridden by the array contents (all four storage nodes of every cell at their rails), the
+    output latches, the macro's own nets and the control's state nodes at idle.
+    Why not .ic + an operating point: ngspice's .ic costs (ic nodes x circuit nodes) on every
+    operating-point iteration; for the 256 cells that is 1-4 min at a good corner and 10+ min
+    when the solver falls back to gmin stepping (it did at ff). The device-internal body nodes
+    are not named here: they start at 0 and charge within the first steps (femtoseconds)."""
+    # replica cells' internal nodes are left out (they start at 0 = the replica's stored 0),
+    # so the same seed serves the replica fault, which removes some of them
+    st = {k: v for k, v in seed_op(corner).items() if not re.match(r"(m\.)?xdut\.xctl\.xr\d+\.", k)}
+    for (r, c), v in sorted(mem0.items()):
+        for n in ("i1", "i2", "i3", "i4"):
+            st[cell_node(r, c, n)] = vdd if ((n in ("i1", "i3")) == bool(v)) else 0.0
+    for b, v in enumerate(dout0):
+        st[f"xdut.xol{b}.qb"] = 0.0 if v else vdd
+        st[f"xdut.xol{b}.q"] = vdd if v else 0.0
+    for x in idle_ics(vdd):
+        k, val = x[2:].split(")=")
+        st[k] = float(val)
+    return st
+
+
+def idle_ics(vdd: float) -> list[str]:
+    """(Every input is 0 at t = 0.) The macro's own top-level nets and the control's state
+    nodes at their idle values (precharged, CLK low, no access). VDDA starts 2 % below VDD
+    (the header closes the gap in picoseconds): started exactly at VDD, the ss run stopped at
+    t = 0.1 ps with 'timestep too small' (measured; 1 mV below also failed, 2 % ran)."""
     v = {"xdut.pchb": 0, "xdut.wlen": 0, "xdut.se": 0, "xdut.wen_drv": 0, "xdut.lhold": 0, "xdut.rbl": vdd,
-         "xdut.vdda": vdd, "xdut.lg": vdd, "xdut.lgb": 0, "xdut.wsel0": 0, "xdut.wsel1": 0,
+         "xdut.vdda": 0.98 * vdd, "xdut.lg": vdd, "xdut.lgb": 0, "xdut.wsel0": 0, "xdut.wsel1": 0,
          "xdut.rselb0": 0, "xdut.rselb1": vdd, "xdut.wel": 0, "xdut.cel": 0}
     v.update({f"xdut.al{k}": 0 for k in range(5)})
     v.update({f"xdut.dl{b}": 0 for b in range(NB)})
@@ -248,8 +306,8 @@ def idle_ics(ops: list[dict], vdd: float) -> list[str]:
     v.update({f"xdut.sainb{b}": vdd for b in range(NB)})
     v.update({f"xdut.saq{b}": 0 for b in range(NB)})
     v.update({f"xdut.saqb{b}": 0 for b in range(NB)})
-    # the control's own state nodes at idle (else the operating point may sit in a spurious
-    # access, which then writes or reads a word at t = 0); names checked in library()
+    # the control's own state nodes at idle (else the start may sit in a spurious access,
+    # which then writes or reads a word at t = 0); names checked in library()
     v.update({f"xdut.xctl.{n.lower()}": (vdd if hi else 0) for n, hi in CONTROL_IDLE.items()})
     return [f"v({k})={x}" for k, x in v.items()]
 
@@ -396,9 +454,12 @@ def pattern_job(corner: str, pat: str, lib: Path, tag: str = "good"):
 
 
 def fault_job(corner: str, fault: str):
-    """A faulted macro: write word (row 0, A4 0) = 0x55 (every bit flips), read it back."""
+    """A faulted macro. wl_pfet_min: write word (row 0, A4 0) = 0x55 (every bit flips), read it
+    back; replica_half: read word (row 0, A4 0) (the timing fault is in the read)."""
     lib = library(fault)
     ops = [dict(op="w", row=0, a4=0, data=0x55), dict(op="r", row=0, a4=0)]
+    if fault == "replica_half":
+        ops = ops[1:]
     mem0 = initial_memory(ops)
     d = deck(corner, lib, BUILD / f"tb_pattern_{fault}_{corner}" / "tb_pattern.sp", ops, mem0,
              save_cells=[cell_of(0, 0, b) for b in range(NB)],
@@ -538,16 +599,18 @@ def run(short: bool = False, jobs: int = 3, report: bool = True, faults: bool = 
     jobs = max(1, min(jobs, 3))
     t0 = time.time()
     lib = library(None)
+    ftodo = [(f, c) for f, cs in (SHORT_FAULT_CORNERS if short else FAULT_CORNERS).items() for c in cs] if faults else []
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=jobs) as ex:      # the starting states, one per corner
+        list(ex.map(seed_op, sorted(set(corners) | {c for _, c in ftodo})))
     todo = [sleep_job(c, lib, SHORT_HOLD, SHORT_POST) if short else sleep_job(c, lib) for c in corners]
     if not short:
         todo += [pattern_job(c, p, lib) for c in corners for p in PATTERNS]
     if march if march is not None else not short:
         todo += [march_job(c, lib) for c in corners]
-    nf = 0
-    if faults:
-        ftodo = [(f, c) for f, cs in (SHORT_FAULT_CORNERS if short else FAULT_CORNERS).items() for c in cs]
-        todo += [fault_job(c, f) for f, c in ftodo]
-        nf = len(ftodo)
+    # the long runs first, the short fault runs fill the cores at the end
+    todo += [fault_job(c, f) for f, c in ftodo]
+    nf = len(ftodo)
     res = _run_jobs(todo, jobs)          # one pool: the short runs fill the cores while long ones run
     fres = res[len(res) - nf:]
     res = res[:len(res) - nf]

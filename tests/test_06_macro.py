@@ -1,0 +1,106 @@
+"""Release 2b, the macro: the plaquad schematic hierarchy, the transistor-level pattern test on
+the whole 16x16 schematic (short form: checkerboard corner words at tt/ss/ff, then SLEEP, wake
+and read back), the macro figures through the gate, and the two planted faults. Limits come
+from spec/spec.csv. About 7 min on 2 cores; everything under build/plaquad and
+build/results/macro.csv (the committed report is not rewritten here)."""
+from __future__ import annotations
+
+import csv
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from plaquad import bench_macro as bm
+from plaquad import macro_defs, netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+MACRO_ROWS = ("read_access", "write_time", "bl_swing")
+
+
+@pytest.fixture(scope="module")
+def short():
+    return bm.run(short=True, jobs=2, report=False)
+
+
+def _subckt(text, name):
+    m = re.search(rf"^\.subckt {name} (.*?)^\.ends", text, re.M | re.S | re.I)
+    assert m, name
+    return m.group(1)
+
+
+def test_schematic_hierarchy():
+    txt = netlist.cell_netlist("plaquad").read_text()
+    pins = bm.pin_order(netlist.cell_netlist("plaquad"))
+    assert pins == [p for p, d in macro_defs.PINS if d == "in"] + [p for p, d in macro_defs.PINS if d != "in"]
+    body = _subckt(txt, "plaquad")
+    cells = re.findall(r"^x\S+ .* (\S+)$", body, re.M)
+    count = {c: cells.count(c) for c in set(cells)}
+    assert count == {"array": 1, "rowdec": 1, "colpath": 8, "senseamp": 8, "control": 1, "header": 1,
+                     "pq_latctl": 1, "pq_dlat": 15, "pq_colsel": 1, "pq_outlat": 8}
+    # no transistor at the top level, and only the two kit devices anywhere
+    assert not re.search(r"^X\S+ .*sky130_fd_pr", body, re.M)
+    models = set(re.findall(r"\bsky130_fd_pr__\w+", txt))
+    assert models == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+    # bit b of the word sits on array columns 2b (A4=0) and 2b+1 (A4=1)
+    for b in range(8):
+        m = re.search(rf"^xcp{b} (.*) colpath$", body, re.M)
+        n = m.group(1).split()
+        assert n[7:11] == [f"BL{2 * b}", f"BLN{2 * b}", f"BL{2 * b + 1}", f"BLN{2 * b + 1}"]
+    # no absolute path in the committed schematics
+    for p in (ROOT / "blocks/plaquad/xschem").glob("*.s*"):
+        assert "/work/" not in p.read_text() and "/opt/" not in p.read_text(), p
+
+
+def test_corner_words_read_back_at_three_corners(short):
+    for r in short["sleep"]:
+        pre = r["pre"]
+        assert pre["ok"], (r["corner"], pre["errors"])
+        assert pre["n_reads"] == 4 and pre["final_bad"] == 0
+        assert all(c["read_ok"] for c in pre["cycles"] if c["op"] == "r")
+
+
+@pytest.mark.parametrize("rid", MACRO_ROWS + ("wake_time",))
+def test_macro_rows_pass(short, rid):
+    for c in bm.CORNERS:
+        v, st = short["status"][(rid, c)]
+        assert v is not None and not math.isnan(v), f"{rid} {c}: no measurement"
+        assert st == "PASS", f"{rid} {c} = {v}"
+
+
+def test_sleep_level_and_data_after_wake(short):
+    for r in short["sleep"]:
+        assert r["ok"], (r["corner"], r["errors"])
+        assert abs(r["vdda_sleep"] - bm.V_RET) < 0.05, r["vdda_sleep"]
+
+
+def test_results_csv(short):
+    rows = list(csv.DictReader(open(ROOT / "build/results/macro.csv")))
+    got = {(r["id"], r["corner"]): r["bench"] for r in rows}
+    for c in bm.CORNERS:
+        for rid in MACRO_ROWS:
+            assert got[(rid, c)] == "plaquad/tb_pattern"
+        assert got[("wake_time", c)] == "plaquad/tb_sleep_wake"
+
+
+def test_fault_copies_only():
+    good = bm.library(None).read_text()
+    for f in ("wl_pfet_min", "replica_half"):
+        bad = bm.library(f).read_text()
+        assert bad != good
+        assert bm.BUILD in bm.library(f).parents
+    assert "rowdec_drvf" in bm.library("wl_pfet_min").read_text()
+    assert "rowdec_drvf" not in netlist.cell_netlist("plaquad").read_text()
+
+
+def test_fault_wl_driver_pfet_min_caught(short):
+    st = short["fault_status"]["wl_pfet_min"]
+    failed = [k for k, (v, s) in st.items() if k[1] == "ss" and not s.startswith("PASS")]
+    assert failed, f"WL driver pfet at minimum not caught at ss: {st}"
+    assert any(k[0] in ("read_access", "write_time") for k in failed)
+
+
+def test_fault_replica_half_caught(short):
+    st = short["fault_status"]["replica_half"]
+    assert any(k[0] == "bl_swing" and not s.startswith("PASS") for k, (v, s) in st.items()), st
