@@ -408,8 +408,9 @@ def measure(raw: Path, corner: str, ops: list[dict], mem0: dict, t_first: float 
         errors.append(f"{bad} saved cells hold the wrong value at the end")
     reads = [c for c in cyc if c["op"] == "r"]
     writes = [c for c in cyc if c["op"] == "w" and c.get("write_time") is not None]
-    nanmax = lambda xs: (math.nan if any(math.isnan(x) for x in xs) else max(xs)) if xs else math.nan
-    nanmin = lambda xs: (math.nan if any(math.isnan(x) for x in xs) else min(xs)) if xs else math.nan
+    # None = the run has no such operation (no row), nan = it has one that gave no figure (FAIL)
+    nanmax = lambda xs: (math.nan if any(math.isnan(x) for x in xs) else max(xs)) if xs else None
+    nanmin = lambda xs: (math.nan if any(math.isnan(x) for x in xs) else min(xs)) if xs else None
     cd = [c["clk_dout"] for c in reads if c["clk_dout"] is not None]
     return dict(corner=corner, cycles=cyc, errors=errors, ok=not errors, n_reads=len(reads),
                 read_access=nanmax([c["access"] for c in reads]),
@@ -559,14 +560,16 @@ def pattern_rows(res: list[dict], bench: str = "plaquad/tb_pattern") -> list[tup
         if not rs:
             continue
         def agg(key, f):
-            xs = [r[key] for r in rs if not (r[key] is None)]
-            return math.nan if not xs or any(math.isnan(x) for x in xs) else f(xs)
+            xs = [r[key] for r in rs if r[key] is not None]
+            return None if not xs else (math.nan if any(math.isnan(x) for x in xs) else f(xs))
         ok = all(r["ok"] for r in rs)
-        ra, ws, sw = agg("read_access", max), agg("write_time", max), agg("bl_swing", min)
-        if not ok:
-            ra = ws = sw = math.nan
-        rows += [("read_access", c, _ns(ra), bench), ("write_time", c, _ns(ws), bench),
-                 ("bl_swing", c, round(sw * 1e3, 2) if not math.isnan(sw) else math.nan, bench)]
+        figs = {"read_access": (agg("read_access", max), 1e9, 4), "write_time": (agg("write_time", max), 1e9, 4),
+                "bl_swing": (agg("bl_swing", min), 1e3, 2)}
+        for rid, (v, scale, nd) in figs.items():
+            if v is None:          # no read (or no write) in these runs: nothing to report
+                continue
+            v = math.nan if not ok else v      # a wrong read or failed write voids the corner
+            rows.append((rid, c, round(v * scale, nd) if not math.isnan(v) else math.nan, bench))
     return rows
 
 
@@ -588,6 +591,12 @@ def gate_status(rows: list[tuple]) -> dict:
 FAULT_CORNERS = {"wl_pfet_min": ("ss",), "replica_half": CORNERS}
 SHORT_FAULT_CORNERS = {"wl_pfet_min": ("ss",), "replica_half": ("tt",)}
 SHORT_HOLD, SHORT_POST = 60e-9, 2
+# March C- runs on the words of these rows (both A4 columns: 8 words, 80 cycles, 480 ns), not on
+# all 32: the macro simulates at ~12 ns of activity per minute with 6 runs sharing the machine,
+# so the 320 cycles (1.92 us) of a 32-word March C- would take ~3 h a corner. Rows 0/1 and
+# 14/15 cover both ends of the decoder, adjacent-row coupling and both mux columns; the corner
+# words are written and read on the full array by tb_pattern with three data patterns.
+MARCH_ROWS = (0, 1, 14, 15)
 
 
 def run(short: bool = False, jobs: int = 3, report: bool = True, faults: bool = True,
@@ -596,7 +605,7 @@ def run(short: bool = False, jobs: int = 3, report: bool = True, faults: bool = 
     corner-word pattern (write 4, read 4), and the two planted faults at one corner each.
     full: + the three data patterns as separate tb_pattern runs, March C- over all 32 words,
     the replica fault at all three corners."""
-    jobs = max(1, min(jobs, 3))
+    jobs = max(1, jobs)          # each macro ngspice run holds ~3 GB
     t0 = time.time()
     lib = library(None)
     ftodo = [(f, c) for f, cs in (SHORT_FAULT_CORNERS if short else FAULT_CORNERS).items() for c in cs] if faults else []
@@ -607,7 +616,7 @@ def run(short: bool = False, jobs: int = 3, report: bool = True, faults: bool = 
     if not short:
         todo += [pattern_job(c, p, lib) for c in corners for p in PATTERNS]
     if march if march is not None else not short:
-        todo += [march_job(c, lib) for c in corners]
+        todo = [march_job(c, lib, MARCH_ROWS) for c in corners] + todo      # the longest runs first
     # the long runs first, the short fault runs fill the cores at the end
     todo += [fault_job(c, f) for f, c in ftodo]
     nf = len(ftodo)

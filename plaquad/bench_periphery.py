@@ -213,7 +213,7 @@ def corner_head(corner: str, title: str) -> tuple[list[str], float]:
 
 
 def pwl(name: str, node: str, pts: list[tuple[float, float]]) -> str:
-    pts = list(pts) + [(1e-6, pts[-1][1])]   # hold the last level past the stop time
+    pts = list(pts) + [(max(1e-6, pts[-1][0] + 1e-9), pts[-1][1])]   # hold the last level past the stop time
     return f"{name} {node} 0 PWL(" + " ".join(f"{t:.4e} {v:.4g}" for t, v in pts) + ")"
 
 

@@ -109,10 +109,18 @@ def rowdec() -> Circuit:
 N_REPLICA = 16          # replica column cells (same bitline load as a real column)
 K_PULL = 2              # of which pull the replica bitline down (ratio k)
 ACTD_STAGES = 4         # ACT -> ACTD delay (orders PCHB/WLEN on both edges)
-RWL_TAP = 0             # RWL = ACT & (PCHI if -1, VDD if 0, else the ACT-chain tap after RWL_TAP inverters)
+RWL_TAP = 2             # RWL = ACT & (PCHI if -1, VDD if 0, else the ACT-chain tap after RWL_TAP inverters)
+# 2 (was 0): in the whole macro the real WL comes through the input latches, WLEN and the rowdec,
+# later than the block bench modelled; with RWL straight from ACT the replica tripped before WL0
+# rose and the swing at SE was 110 / 146 / 151 mV (ff / tt / ss, reports/macro.md history).
 WDLY_STAGES = 6         # DONE -> DONEW extra write-pulse delay: 1 min-L + (n-1) long-L inverters
 WDLY_L = 0.55
-DONE_WN, DONE_WP = 1.68, 0.42   # replica-bitline detector inverter (its trip sets the replica swing)
+DONE_WN, DONE_WP = 0.84, 0.42   # replica-bitline detector inverter (its trip sets the replica swing)
+# 0.84 (was 1.68) with RWL_TAP 2, from a macro sweep of the detector nfet (read of r0/A4=0 and
+# r15/A4=1; swing at SE tt / ff, then with the replica load halved):
+#   1.68: 318 / 286 mV, halved 112 / 99 mV   (a broken replica would pass unseen at tt)
+#   0.84: 247 / 224 mV, halved  67 /  57 mV   (chosen: ~2.2x the limit, a broken replica fails)
+#   0.42: 210 / 192 mV, halved  46 /  45 mV
 
 CONTROL_PINS = [("CLK", "in"), ("CE", "in"), ("WE", "in"),
                 ("PCHB", "out"), ("WLEN", "out"), ("SE", "out"), ("WEN_DRV", "out"), ("LHOLD", "out"),

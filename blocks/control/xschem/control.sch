@@ -321,7 +321,7 @@ C {lab_pin.sym} 660 1010 2 0 {name=l_660_1010 lab=RBL}
 C {lab_pin.sym} 620 980 0 0 {name=l_620_980 lab=PCHI}
 C {lab_pin.sym} 660 950 2 0 {name=l_660_950 lab=VDD}
 C {lab_pin.sym} 660 980 2 0 {name=l_660_980 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 980 0 0 {name=MN_DN W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 980 0 0 {name=MN_DN W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 950 2 0 {name=l_820_950 lab=DONE}
 C {lab_pin.sym} 780 980 0 0 {name=l_780_980 lab=RBL}
 C {lab_pin.sym} 820 1010 2 0 {name=l_820_1010 lab=VSS}
@@ -503,7 +503,7 @@ C {lab_pin.sym} 20 1650 2 0 {name=l_20_1650 lab=VDD}
 C {lab_pin.sym} 20 1680 2 0 {name=l_20_1680 lab=VDD}
 C {../../rowdec/xschem/rowdec_drv.sym} 0 2020 0 0 {name=xrwl }
 C {lab_pin.sym} -100.0 2020.0 0 0 {name=l_-100.0_2020.0 lab=ACT}
-C {lab_pin.sym} -100.0 2040.0 0 0 {name=l_-100.0_2040.0 lab=VDD}
+C {lab_pin.sym} -100.0 2040.0 0 0 {name=l_-100.0_2040.0 lab=DA_1}
 C {lab_pin.sym} -100.0 2060.0 0 0 {name=l_-100.0_2060.0 lab=VDD}
 C {lab_pin.sym} 100.0 2020.0 2 0 {name=l_100.0_2020.0 lab=RWL}
 C {lab_pin.sym} 100.0 2040.0 2 0 {name=l_100.0_2040.0 lab=VDD}

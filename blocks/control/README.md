@@ -50,23 +50,28 @@ write cycles (e.g. column select AND WEN_DRV, or the latched WE); VDD is the alw
 - The replica cell `qccm12t_rep` is the QCCM12T device list (taken from plaquad/cell_defs.py,
   same sizes) with its QN nodes I2 and I4 tied to VDD, so I1 = I3 = 0 for good: it reads a 0
   onto RBL through N5 and N7 exactly like a real cell (in layout: the cell with a via on I2/I4).
-- The detector is an inverter skewed to a low threshold (n 1.68 / p 0.42), so RBL has to swing
-  most of the way down (measured: RBL is at 0.05-0.08 V when DONE crosses VDD/2, tt/ss/ff): the
-  replica's own, cell-tracking delay is then the largest part of the SE timing.
-- The sense path after the detector is 3 gates, and RWL is launched directly by ACT (one NAND3 +
-  driver, `rowdec_drv` with its enable tied high) while the real WL comes 6 gates later (ACTD,
-  NAND, WLEN driver, rowdec NAND3 + driver): the logic delays on both sides are of the same kind
-  and track each other over PVT, so what is left is the replica-vs-real bitline race, which
-  tracks the cell current and the bitline capacitance.
-- **Choosing k.** With a standard-threshold detector and k = 4 the SE timing was dominated by
-  logic delay, swings were 0.5-1.3 V and halving the replica load changed them little (the fault
-  would pass unseen). With k = 2 and the low-threshold detector the bitline differential at SE is
-  ~230-290 mV at all three corners (the replica tracks the heavier, extracted bitline because it
-  carries the same wiring), i.e. >= 2.3x the 100 mV limit, and SE arrives 30-85 ps after the real
-  differential has crossed 100 mV. With the replica load halved (planted fault) the differential
-  at SE drops to ~50-60 mV: the bl_swing row fails at every corner. k = 1 gave ~200-250 mV too
-  but without any margin for the lighter replica loading at the macro edge; k = 2 is the chosen
-  ratio.
+- The detector is an inverter skewed to a low threshold (n 0.84 / p 0.42), so RBL has to swing
+  well down before DONE: the replica's own, cell-tracking delay is the largest part of the SE
+  timing.
+- The sense path after the detector is 3 gates. RWL is launched by ACT AND the second stage of
+  the ACT delay chain (one NAND3 + driver, `rowdec_drv` with its enable tied high), i.e. two
+  inverter delays after ACT; the real WL comes through ACTD, the WLEN driver and the rowdec
+  NAND3 + driver. Logic delays on both sides are of the same kind and track each other over PVT;
+  what is left is the replica-vs-real bitline race (cell current, bitline capacitance).
+- **Choosing k, the RWL tap and the detector (measured on the whole macro, reports/macro.md).**
+  Release 2b first used k = 2, RWL straight from ACT and a detector n 1.68: in this block bench
+  that gave 230-290 mV, but on the whole macro (input latches, WLEN and select lines loaded by
+  8 colpaths, real WL wiring) the replica tripped before WL0 rose and the differential at SE was
+  only 110 / 146 / 151 mV (ff / tt / ss): 10 mV of margin at ff. Tapping RWL two inverters
+  later gave 286-318 mV, but a replica with half its load then still gave 99-112 mV (a broken
+  replica would pass unseen). A sweep of the detector nfet (macro, tt / ff, good / half load):
+  1.68 um 318 / 286 vs 112 / 99 mV; **0.84 um 247 / 224 vs 67 / 57 mV (chosen)**; 0.42 um
+  210 / 192 vs 46 / 45 mV. k stays 2 (k = 4 made the SE timing logic-dominated; k = 1 left no
+  margin for the lighter replica loading at the macro edge).
+- **This block bench is optimistic.** It drives the rowdec straight from the control and lumps
+  the column, and reads 370-440 mV where the macro reads ~220-250 mV; the macro bench
+  (plaquad/tb_pattern) is the sign-off value of bl_swing. Closing that gap in the block bench
+  (the macro's select-line and WLEN loading) is left for the layout release.
 
 ## Sizing notes
 
@@ -85,4 +90,6 @@ bitlines are restored) at tt, ss 1.62 V 125 C and ff 1.98 V -40 C, both stored v
 ## Planted fault
 
 `replica_half`: 8 of the 14 idle replica cells removed from a copy of the netlist and the
-replica wire capacitance halved in the bench: SE fires early and the bl_swing row fails.
+replica wire capacitance halved in the bench: SE fires early. Here the differential at SE
+drops by ~58 % (e.g. ss 368 -> 154 mV) but stays above 100 mV, because this bench is optimistic;
+on the whole macro the same fault gives 57-67 mV and the bl_swing row FAILS (tests/test_06).
