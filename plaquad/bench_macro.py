@@ -421,15 +421,28 @@ def measure(raw: Path, corner: str, ops: list[dict], mem0: dict, t_first: float 
 
 
 # ---- runs ----------------------------------------------------------------------------------------
+REUSE = False    # --reuse: re-measure the raw files of decks already simulated (report work)
+
+
+def _digest(d: Path) -> str:
+    import hashlib
+    return hashlib.sha1(d.read_bytes()).hexdigest()[:16]
+
+
 def _run_jobs(jobs_list, jobs):
     """jobs_list: [(deck_path, measure_fn)] -> results, each with the wall time of its simulation."""
     from concurrent.futures import ThreadPoolExecutor
 
     def one(j):
         d, fn = j
-        t = time.time()
-        ngspice.run(d, timeout=6 * 3600)
-        dt = time.time() - t
+        stamp = d.parent / "sim_s.txt"       # written after a finished simulation
+        if REUSE and stamp.exists() and stamp.read_text().split()[1] == _digest(d):
+            dt = float(stamp.read_text().split()[0])     # same deck already simulated: measure only
+        else:
+            t = time.time()
+            ngspice.run(d, timeout=6 * 3600)
+            dt = time.time() - t
+            stamp.write_text(f"{dt:.1f} {_digest(d)}\n")
         r = fn()
         r["sim_s"] = dt
         r["deck"] = str(d.relative_to(ROOT))
@@ -592,11 +605,21 @@ FAULT_CORNERS = {"wl_pfet_min": ("ss",), "replica_half": CORNERS}
 SHORT_FAULT_CORNERS = {"wl_pfet_min": ("ss",), "replica_half": ("tt",)}
 SHORT_HOLD, SHORT_POST = 60e-9, 2
 # March C- runs on the words of these rows (both A4 columns: 8 words, 80 cycles, 480 ns), not on
-# all 32: the macro simulates at ~12 ns of activity per minute with 6 runs sharing the machine,
-# so the 320 cycles (1.92 us) of a 32-word March C- would take ~3 h a corner. Rows 0/1 and
-# 14/15 cover both ends of the decoder, adjacent-row coupling and both mux columns; the corner
-# words are written and read on the full array by tb_pattern with three data patterns.
+# all 32: measured 1300-1670 s a corner for these 480 ns (5 runs sharing the machine), so the
+# 320 cycles (1.92 us) of a 32-word March C- would take ~1.5-2 h a corner. Rows 0/1 and 14/15
+# cover both ends of the decoder, adjacent-row coupling and both mux columns; the corner words
+# are written and read on the full array by tb_pattern with three data patterns.
 MARCH_ROWS = (0, 1, 14, 15)
+
+
+GB_PER_RUN = 3.5        # one macro ngspice run holds ~3.3 GB (measured, KLU, 14k nodes)
+
+
+def _mem_jobs() -> int:
+    """How many macro runs fit in this machine's memory (six at once were OOM-killed on 24 GB)."""
+    import os
+    total = os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES") / 2**30
+    return max(1, int((total - 4) // GB_PER_RUN))
 
 
 def run(short: bool = False, jobs: int = 3, report: bool = True, faults: bool = True,
@@ -605,7 +628,7 @@ def run(short: bool = False, jobs: int = 3, report: bool = True, faults: bool = 
     corner-word pattern (write 4, read 4), and the two planted faults at one corner each.
     full: + the three data patterns as separate tb_pattern runs, March C- over all 32 words,
     the replica fault at all three corners."""
-    jobs = max(1, jobs)          # each macro ngspice run holds ~3 GB
+    jobs = max(1, min(jobs, _mem_jobs()))
     t0 = time.time()
     lib = library(None)
     ftodo = [(f, c) for f, cs in (SHORT_FAULT_CORNERS if short else FAULT_CORNERS).items() for c in cs] if faults else []
@@ -646,5 +669,7 @@ if __name__ == "__main__":
     ap.add_argument("--short", action="store_true")
     ap.add_argument("--jobs", type=int, default=3)
     ap.add_argument("--no-march", action="store_true")
+    ap.add_argument("--reuse", action="store_true", help="do not re-simulate a deck whose raw file is current")
     a = ap.parse_args()
+    REUSE = a.reuse
     run(a.short, a.jobs, march=False if a.no_march else None)

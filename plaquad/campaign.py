@@ -23,6 +23,7 @@ BENCHES = [
     ("qccm12t", "plaquad.bench_cell"),
     ("colpath", "plaquad.bench_column"),
     ("periphery", "plaquad.bench_periphery"),
+    ("plaquad", "plaquad.bench_macro"),
 ]
 
 

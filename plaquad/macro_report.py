@@ -125,17 +125,20 @@ def write(out: dict, md: Path = ROOT / "reports" / "macro.md", png: Path = ROOT 
             st = {k: v for k, v in out["fault_status"][f].items() if k[1] == r["corner"]}
             fails = [f"{k[0]} ({'empty' if v[0] is None or (isinstance(v[0], float) and math.isnan(v[0])) else v[0]})"
                      for k, v in st.items() if not v[1].startswith("PASS")]
-            L.append(f"  - {r['corner']}: write r0/A4=0, read it, read r15/A4=1: "
+            what = ", ".join(f"{'write' if c['op'] == 'w' else 'read'} r{c['row']}/A4={c['a4']}" for c in r["cycles"])
+            L.append(f"  - {r['corner']}: {what}: "
                      f"{'all reads right' if r['ok'] else 'errors: ' + '; '.join(r['errors'][:3])}; raw figures: "
                      f"read access {_f(r['read_access'], 1e12)} ps, write {_f(r['write_time'], 1e12)} ps, "
                      f"swing {_f(r['bl_swing'], 1e3)} mV -> gate: "
                      + ("FAIL on " + ", ".join(fails) + " (caught)" if fails else "all PASS (NOT caught)"))
     # times
     L += ["", "## Sim times", "",
-          f"ngspice-45, {out['jobs']} parallel jobs (at most 3 cores), `{bm.OPTIONS}`, time step <= {bm.TMAX}, "
-          "default reltol. One ngspice process per run; the operating point with the array's initial state "
-          "(.ic on I1 and I4 of all 256 cells) costs about a minute or two by itself: ngspice's .ic handling "
-          "grows with (ic nodes x circuit nodes).", "",
+          f"ngspice-45, {out['jobs']} parallel jobs, `{bm.OPTIONS}`, time step <= {bm.TMAX}, default reltol. "
+          "One ngspice process per run (~3.3 GB each). No operating point is solved per run: every run starts "
+          "(`tran ... uic`) from a cached operating point of the idle macro at its corner (build/plaquad/seed/, "
+          "~2 min once per corner and netlist), with all four storage nodes of every cell, the output latches "
+          "and the control's state nodes set to their rails. March C- runs on the words of rows "
+          f"{', '.join(map(str, bm.MARCH_ROWS))} (both A4 columns), not all 32 words: see bench_macro.MARCH_ROWS.", "",
           "| run | corner | simulated ns | sim wall time (s) |", "|---|---|---|---|"]
     for r in [x | {"label": "tb_sleep_wake"} for x in out["sleep"]] + runs[len(out["sleep"]):] + \
              [x | {"label": f"fault {x['fault']}"} for rs in out["faults"].values() for x in rs]:

@@ -74,6 +74,24 @@ reasons: `plaquad/macro_defs.py`.
   launched at once: `reports/macro.md` measures the first read launched 1 ns after the release
   (wake_time, spec <= 30 ns).
 
+## Measured (reports/macro.md, whole macro at transistor level, schematic + bench wire load)
+
+Worst over the corner-word runs (three data patterns), the March C- run and the pre-sleep part of
+tb_sleep_wake; limits from spec/spec.csv.
+
+| corner | WL->SA valid (ns) | CLK->DOUT pin (ns) | WL->4 nodes flipped (ns) | BL differential at SE (mV) | wake: SLEEP fall->first SA valid (ns) | VDDA in sleep (V) |
+|---|---|---|---|---|---|---|
+| tt 1.8 V 27 C | 0.780 (<= 2) | 1.68 | 0.521 (<= 1) | 246 (>= 100) | 2.47 (<= 30) | 1.000 |
+| ss 1.62 V 125 C | 1.313 (<= 3.5) | 2.60 | 0.762 (<= 2) | 242 (>= 100) | 3.30 (<= 30) | 0.999 |
+| ff 1.98 V -40 C | 0.502 (<= 2) | 1.16 | 0.366 (<= 1) | 226 (>= 100) | 2.02 (<= 30) | 1.000 |
+
+Planted faults on the macro: the WL-driver pfet at minimum (ss) leaves the write of row 0
+incomplete and the read wrong (read_access, write_time, bl_swing FAIL); the replica load halved
+fires SE at 86 / 85 / 71 mV (tt / ss / ff): bl_swing FAILS at every corner (the word is still
+read right: the sense-amp offset is 17 mV). At ff, -40 C, the VRET rail sinks ~32 nA in sleep:
+the off main header leaks more into VDDA than the cold array draws (noted; the rail must accept
+it, or the retention pfet be made a one-way device in Release 3).
+
 ## Benches
 
 `plaquad/bench_macro.py` (tb_pattern: corner words, data patterns, March C-; tb_sleep_wake;
