@@ -28,16 +28,20 @@ Package note: every package named in the brief is served by PyPI (cace 2.13, spi
 Snapshot of `make` on 2026-12-16 (schematic and, where marked @pex, extracted cell; each row is the worst corner over tt, ss
 1.62 V 125 C, ff 1.98 V -40 C and over every bench that measures it). No limit has been revised:
 the hand analysis (`docs/hand_analysis.md` section 3) found every brief figure reachable.
+The rows also measured on the whole 16x16 macro at transistor level (read access, write, swing,
+wake; `reports/macro.md`, release 2b) hold there at every corner: WL->SA valid 0.78 / 1.31 /
+0.50 ns, write 0.52 / 0.76 / 0.37 ns, swing 246 / 240 / 226 mV, wake 2.47 / 3.30 / 2.02 ns
+(tt / ss / ff); CLK->DOUT pin 1.68 / 2.60 / 1.16 ns.
 
 | row | unit | limit (brief) | worst measured (corner, bench) | margin | status |
 |---|---|---|---|---|---|
 | read access WL rise to SA output valid | ns | tt 2;ss 3.5;ff 2 (brief tt 2;ss 3.5;ff 2) | 0.933 (tt, colpath/tb_read) | 1.07 | PASS |
 | write WL rise to all four nodes flipped | ns | tt 1;ss 2;ff 1 (brief tt 1;ss 2;ff 1) | 0.5827 (tt, qccm12t/tb_write@pex) | 0.417 | PASS |
-| bitline differential at sense enable | mV | all 100 (brief all 100) | 224.9 (ff, control/tb_replica) | 125 | PASS |
+| bitline differential at sense enable | mV | all 100 (brief all 100) | 225.8 (ff, plaquad/tb_pattern, whole macro) | 126 | PASS |
 | sense-amp input offset 3 sigma over 40 fixed-seed MC runs | mV | all 30 (brief all 30) | 17.14 (ss, senseamp/tb_offset) | 12.9 | PASS |
 | cells flipped by a read over 40 fixed-seed MC runs | count | all 0 (brief all 0) | 0 (tt, colpath/tb_read_disturb) | 0 | PASS |
 | tolerant nodes of QCCM12T not recovering from a 50 fC single-node strike | count | all 0 (brief all 0) | 0 (tt, qccm12t/tb_strike) | 0 | PASS |
-| sleep release to first valid read | ns | all 30 (brief all 30) | 1.39 (ss, header/tb_wake (header only)) | 28.6 | PASS |
+| sleep release to first valid read | ns | all 30 (brief all 30) | 3.30 (ss, plaquad/tb_sleep_wake, whole macro) | 26.7 | PASS |
 | data-retention voltage of the array | V | all 0.9 (brief all 0.9) | 0.36 (ss, qccm12t/tb_drv) | 0.54 | PASS |
 | cells losing data at 1.0 V sleep supply | count | all 0 (brief all 0) | 0 (tt, qccm12t/tb_drv) | 0 | PASS |
 | array sleep leakage at 1.0 V (tt 27 C) | nA | tt27 20 (brief tt27 20) | 3.09 (tt27, qccm12t/tb_leak) | 16.9 | PASS |

@@ -92,6 +92,12 @@ read right: the sense-amp offset is 17 mV). At ff, -40 C, the VRET rail sinks ~3
 the off main header leaks more into VDDA than the cold array draws (noted; the rail must accept
 it, or the retention pfet be made a one-way device in Release 3).
 
+Seen in `reports/macro_wave.png` and left for the layout release: in a write the high bitline
+of the written pair sits near 1.0 V, not VDD (the nfet write mux passes VDD - Vt while the
+precharge is off); the writes still complete with 0.48 / 1.24 / 0.63 ns margin (tt / ss / ff).
+Half-selected cells of the written row (same WL, other mux column) see a ~0.2 V bump on their
+low node and recover (no disturbed cell in any run).
+
 ## Benches
 
 `plaquad/bench_macro.py` (tb_pattern: corner words, data patterns, March C-; tb_sleep_wake;
