@@ -1,7 +1,7 @@
 """Release 2b, the macro: the plaquad schematic hierarchy, the transistor-level pattern test on
 the whole 16x16 schematic (short form: checkerboard corner words at tt/ss/ff, then SLEEP, wake
 and read back), the macro figures through the gate, and the two planted faults. Limits come
-from spec/spec.csv. About 7 min on 2 cores; everything under build/plaquad and
+from spec/spec.csv. 7.5 min with 2 ngspice jobs (measured, seeds included); everything under build/plaquad and
 build/results/macro.csv (the committed report is not rewritten here)."""
 from __future__ import annotations
 
@@ -27,7 +27,7 @@ def short():
 def _subckt(text, name):
     m = re.search(rf"^\.subckt {name} (.*?)^\.ends", text, re.M | re.S | re.I)
     assert m, name
-    return m.group(1)
+    return m.group(1).replace("\n+", " ")       # an instance may continue on '+' lines
 
 
 def test_schematic_hierarchy():
