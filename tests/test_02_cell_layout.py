@@ -4,6 +4,7 @@ Everything is built under build/ (a couple of minutes on 2 cores)."""
 from __future__ import annotations
 
 import csv
+import os
 import re
 from pathlib import Path
 
@@ -96,7 +97,9 @@ def test_area_row(signoff):
     assert ratio == pytest.approx(signoff["qccm12t"]["area"] / signoff["sram6t"]["area"], rel=1e-3)
     assert 1.0 < ratio <= 2.5
     rep = (ROOT / "reports/cell_area.md").read_text()
-    assert f"{ratio:.3f}" in rep and "2.002" in rep and "/work/" not in rep
+    assert f"{ratio:.3f}" in rep and "2.002" in rep
+    # no path of this machine (checkout or kit) in the committed report
+    assert not [m for m in (str(ROOT), os.environ.get("PDK_ROOT")) if m and m in rep]
 
 
 def test_pex_is_a_dropin(signoff):

@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import csv
 import math
+import os
 import re
 from pathlib import Path
 
@@ -48,9 +49,10 @@ def test_schematic_hierarchy():
         m = re.search(rf"^xcp{b} (.*) colpath$", body, re.M)
         n = m.group(1).split()
         assert n[7:11] == [f"BL{2 * b}", f"BLN{2 * b}", f"BL{2 * b + 1}", f"BLN{2 * b + 1}"]
-    # no absolute path in the committed schematics
+    # no path of this machine (checkout or kit) in the committed schematics
+    machine = [m for m in (str(ROOT), os.environ.get("PDK_ROOT")) if m]
     for p in (ROOT / "blocks/plaquad/xschem").glob("*.s*"):
-        assert "/work/" not in p.read_text() and "/opt/" not in p.read_text(), p
+        assert not [m for m in machine if m in p.read_text()], p
 
 
 def test_corner_words_read_back_at_three_corners(short):
