@@ -69,7 +69,7 @@ write cycles (e.g. column select AND WEN_DRV, or the latched WE); VDD is the alw
   210 / 192 vs 46 / 45 mV. k stays 2 (k = 4 made the SE timing logic-dominated; k = 1 left no
   margin for the lighter replica loading at the macro edge).
 - **This block bench is optimistic.** It drives the rowdec straight from the control and lumps
-  the column, and reads 370-440 mV where the macro reads ~220-250 mV; the macro bench
+  the column, and reads 368-436 mV where the macro reads 226-246 mV; the macro bench
   (plaquad/tb_pattern) is the sign-off value of bl_swing. Closing that gap in the block bench
   (the macro's select-line and WLEN loading) is left for the layout release.
 

@@ -82,7 +82,7 @@ tb_sleep_wake; limits from spec/spec.csv.
 | corner | WL->SA valid (ns) | CLK->DOUT pin (ns) | WL->4 nodes flipped (ns) | BL differential at SE (mV) | wake: SLEEP fall->first SA valid (ns) | VDDA in sleep (V) |
 |---|---|---|---|---|---|---|
 | tt 1.8 V 27 C | 0.780 (<= 2) | 1.68 | 0.521 (<= 1) | 246 (>= 100) | 2.47 (<= 30) | 1.000 |
-| ss 1.62 V 125 C | 1.313 (<= 3.5) | 2.60 | 0.762 (<= 2) | 242 (>= 100) | 3.30 (<= 30) | 0.999 |
+| ss 1.62 V 125 C | 1.313 (<= 3.5) | 2.60 | 0.762 (<= 2) | 240 (>= 100) | 3.30 (<= 30) | 0.999 |
 | ff 1.98 V -40 C | 0.502 (<= 2) | 1.16 | 0.366 (<= 1) | 226 (>= 100) | 2.02 (<= 30) | 1.000 |
 
 Planted faults on the macro: the WL-driver pfet at minimum (ss) leaves the write of row 0
