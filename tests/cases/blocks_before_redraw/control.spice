@@ -117,7 +117,6 @@ xr15 VSS RBL VDD VDD VSS qccm12t_rep
 .ends
 
 * expanding   symbol:  ../../rowdec/xschem/rowdec_drv.sym # of pins=6
-** sym_path: /work/main/blocks/rowdec/xschem/rowdec_drv.sym
 .subckt rowdec_drv PA PB EN WL VDD VSS
 *.PININFO PA:I PB:I EN:I WL:O VDD:B VSS:B
 XMN_G_0 WLB EN G_s0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 m=1
@@ -132,7 +131,6 @@ XMP_DRV WL WLB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6.0 nf=4 m=1
 
 
 * expanding   symbol:  ../../control/xschem/qccm12t_rep.sym # of pins=5
-** sym_path: /work/main/blocks/control/xschem/qccm12t_rep.sym
 .subckt qccm12t_rep WL BL BLN VDD VSS
 *.PININFO WL:I BL:B BLN:B VDD:B VSS:B
 XP1 I1 VDD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1

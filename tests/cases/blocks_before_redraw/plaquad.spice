@@ -51,7 +51,6 @@ xol7 SAQ7 SAQB7 DOUT7 VDD VSS pq_outlat
 .ends
 
 * expanding   symbol:  ../../plaquad/xschem/pq_latctl.sym # of pins=6
-** sym_path: /work/main/blocks/plaquad/xschem/pq_latctl.sym
 .subckt pq_latctl CLK LHOLD G GB VDD VSS
 *.PININFO CLK:I LHOLD:I G:O GB:O VDD:B VSS:B
 XMP_N_0 H CLK N_s0 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=1
@@ -66,7 +65,6 @@ XMP_B2 G GB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 m=1
 
 
 * expanding   symbol:  ../../plaquad/xschem/pq_dlat.sym # of pins=6
-** sym_path: /work/main/blocks/plaquad/xschem/pq_dlat.sym
 .subckt pq_dlat D G GB Q VDD VSS
 *.PININFO D:I G:I GB:I Q:O VDD:B VSS:B
 XMN_TG X G D VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
@@ -83,7 +81,6 @@ XMP_O Q QB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=1
 
 
 * expanding   symbol:  ../../control/xschem/control.sym # of pins=11
-** sym_path: /work/main/blocks/control/xschem/control.sym
 .subckt control CLK CE WE PCHB WLEN SE WEN_DRV LHOLD RBL VDD VSS
 *.PININFO CLK:I CE:I WE:I PCHB:O WLEN:O SE:O WEN_DRV:O LHOLD:O RBL:B VDD:B VSS:B
 XMN_DC0 DC_0 CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
@@ -204,7 +201,6 @@ xr15 VSS RBL VDD VDD VSS qccm12t_rep
 
 
 * expanding   symbol:  ../../rowdec/xschem/rowdec.sym # of pins=23
-** sym_path: /work/main/blocks/rowdec/xschem/rowdec.sym
 .subckt rowdec A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 *.PININFO A0:I A1:I A2:I A3:I WLEN:I WL0:O WL1:O WL2:O WL3:O WL4:O WL5:O WL6:O WL7:O WL8:O WL9:O WL10:O WL11:O WL12:O WL13:O
 *+ WL14:O WL15:O VDD:B VSS:B
@@ -230,7 +226,6 @@ xd15 PA3 PB3 WLEN WL15 VDD VSS rowdec_drv
 
 
 * expanding   symbol:  ../../header/xschem/header.sym # of pins=5
-** sym_path: /work/main/blocks/header/xschem/header.sym
 .subckt header SLEEP VDDA VRET VDD VSS
 *.PININFO SLEEP:I VDDA:B VRET:B VDD:B VSS:B
 XMN_S1 SLB SLEEP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
@@ -245,7 +240,6 @@ XMRET VDDA RG VRET VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4.0 nf=2 m=1
 
 
 * expanding   symbol:  ../../array/xschem/array.sym # of pins=50
-** sym_path: /work/main/blocks/array/xschem/array.sym
 .subckt array WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10
 + BL11 BL12 BL13 BL14 BL15 BLN0 BLN1 BLN2 BLN3 BLN4 BLN5 BLN6 BLN7 BLN8 BLN9 BLN10 BLN11 BLN12 BLN13 BLN14 BLN15 VDDA VSS
 *.PININFO WL0:I WL1:I WL2:I WL3:I WL4:I WL5:I WL6:I WL7:I WL8:I WL9:I WL10:I WL11:I WL12:I WL13:I WL14:I WL15:I BL0:B BL1:B BL2:B
@@ -511,7 +505,6 @@ x_r15_c15 WL15 BL15 BLN15 VDDA VSS qccm12t
 
 
 * expanding   symbol:  ../../plaquad/xschem/pq_colsel.sym # of pins=8
-** sym_path: /work/main/blocks/plaquad/xschem/pq_colsel.sym
 .subckt pq_colsel A4 WE RSELB0 RSELB1 WSEL0 WSEL1 VDD VSS
 *.PININFO A4:I WE:I RSELB0:O RSELB1:O WSEL0:O WSEL1:O VDD:B VSS:B
 XMN_IA A4B A4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
@@ -550,7 +543,6 @@ XMP_W1a WSEL1 WS1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4.0 nf=1 m=1
 
 
 * expanding   symbol:  ../../colpath/xschem/colpath.sym # of pins=15
-** sym_path: /work/main/blocks/colpath/xschem/colpath.sym
 .subckt colpath PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN DIN BL0 BLN0 BL1 BLN1 SAIN SAINB VDD VSS
 *.PININFO PCHB:I RSELB0:I RSELB1:I WSEL0:I WSEL1:I WEN:I DIN:I BL0:B BLN0:B BL1:B BLN1:B SAIN:O SAINB:O VDD:B VSS:B
 XMPC0 BL0 PCHB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 m=1
@@ -581,7 +573,6 @@ XMBN2 WB WEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 m=1
 
 
 * expanding   symbol:  ../../senseamp/xschem/senseamp.sym # of pins=7
-** sym_path: /work/main/blocks/senseamp/xschem/senseamp.sym
 .subckt senseamp SE INP INN DOUT DOUTB VDD VSS
 *.PININFO SE:I INP:I INN:I DOUT:O DOUTB:O VDD:B VSS:B
 XMT TAIL SE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
@@ -603,7 +594,6 @@ XMOBN DOUTB OP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 m=1
 
 
 * expanding   symbol:  ../../plaquad/xschem/pq_outlat.sym # of pins=5
-** sym_path: /work/main/blocks/plaquad/xschem/pq_outlat.sym
 .subckt pq_outlat S R DOUT VDD VSS
 *.PININFO S:I R:I DOUT:O VDD:B VSS:B
 XMP_NS_0 QB S NS_s0 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
@@ -620,7 +610,6 @@ XMP_O DOUT QB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 m=1
 
 
 * expanding   symbol:  ../../rowdec/xschem/rowdec_drv.sym # of pins=6
-** sym_path: /work/main/blocks/rowdec/xschem/rowdec_drv.sym
 .subckt rowdec_drv PA PB EN WL VDD VSS
 *.PININFO PA:I PB:I EN:I WL:O VDD:B VSS:B
 XMN_G_0 WLB EN G_s0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 m=1
@@ -635,7 +624,6 @@ XMP_DRV WL WLB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6.0 nf=4 m=1
 
 
 * expanding   symbol:  ../../control/xschem/qccm12t_rep.sym # of pins=5
-** sym_path: /work/main/blocks/control/xschem/qccm12t_rep.sym
 .subckt qccm12t_rep WL BL BLN VDD VSS
 *.PININFO WL:I BL:B BLN:B VDD:B VSS:B
 XP1 I1 VDD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
@@ -654,7 +642,6 @@ XN8 BLN WL VDD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 
 
 * expanding   symbol:  ../../rowdec/xschem/rowdec_pre.sym # of pins=8
-** sym_path: /work/main/blocks/rowdec/xschem/rowdec_pre.sym
 .subckt rowdec_pre A0 A1 P0 P1 P2 P3 VDD VSS
 *.PININFO A0:I A1:I P0:O P1:O P2:O P3:O VDD:B VSS:B
 XMN_I0 A0B A0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
@@ -689,7 +676,6 @@ XMP_B3 P3 P3B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 m=1
 
 
 * expanding   symbol:  ../../../cells/qccm12t/xschem/qccm12t.sym # of pins=5
-** sym_path: /work/main/cells/qccm12t/xschem/qccm12t.sym
 .subckt qccm12t WL BL BLN VDD VSS
 *.PININFO WL:I BL:B BLN:B VDD:B VSS:B
 XP1 I1 I2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1

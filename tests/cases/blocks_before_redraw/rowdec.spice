@@ -22,7 +22,6 @@ xd15 PA3 PB3 WLEN WL15 VDD VSS rowdec_drv
 .ends
 
 * expanding   symbol:  ../../rowdec/xschem/rowdec_pre.sym # of pins=8
-** sym_path: /work/main/blocks/rowdec/xschem/rowdec_pre.sym
 .subckt rowdec_pre A0 A1 P0 P1 P2 P3 VDD VSS
 *.PININFO A0:I A1:I P0:O P1:O P2:O P3:O VDD:B VSS:B
 XMN_I0 A0B A0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
@@ -57,7 +56,6 @@ XMP_B3 P3 P3B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 m=1
 
 
 * expanding   symbol:  ../../rowdec/xschem/rowdec_drv.sym # of pins=6
-** sym_path: /work/main/blocks/rowdec/xschem/rowdec_drv.sym
 .subckt rowdec_drv PA PB EN WL VDD VSS
 *.PININFO PA:I PB:I EN:I WL:O VDD:B VSS:B
 XMN_G_0 WLB EN G_s0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 m=1
