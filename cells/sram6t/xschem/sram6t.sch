@@ -4,39 +4,73 @@ K {}
 V {}
 S {}
 E {}
-T {sram6t: storage Q, QB} 0 -260 0 0 0.3 0.3 {}
-C {ipin.sym} -300 -200 0 0 {name=p0 lab=WL}
-C {iopin.sym} -300 -170 0 0 {name=p1 lab=BL}
-C {iopin.sym} -300 -140 0 0 {name=p2 lab=BLN}
-C {iopin.sym} -300 -110 0 0 {name=p3 lab=VDD}
-C {iopin.sym} -300 -80 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=PU1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 2 0 {name=l_20_30 lab=Q}
-C {lab_pin.sym} -20 0 0 0 {name=l_-20_0 lab=QB}
-C {lab_pin.sym} 20 -30 2 0 {name=l_20_-30 lab=VDD}
-C {lab_pin.sym} 20 0 2 0 {name=l_20_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 160 0 0 0 {name=PD1 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 -30 2 0 {name=l_180_-30 lab=Q}
-C {lab_pin.sym} 140 0 0 0 {name=l_140_0 lab=QB}
-C {lab_pin.sym} 180 30 2 0 {name=l_180_30 lab=VSS}
-C {lab_pin.sym} 180 0 2 0 {name=l_180_0 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=PU2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 30 2 0 {name=l_340_30 lab=QB}
-C {lab_pin.sym} 300 0 0 0 {name=l_300_0 lab=Q}
-C {lab_pin.sym} 340 -30 2 0 {name=l_340_-30 lab=VDD}
-C {lab_pin.sym} 340 0 2 0 {name=l_340_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=PD2 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 -30 2 0 {name=l_500_-30 lab=QB}
-C {lab_pin.sym} 460 0 0 0 {name=l_460_0 lab=Q}
-C {lab_pin.sym} 500 30 2 0 {name=l_500_30 lab=VSS}
-C {lab_pin.sym} 500 0 2 0 {name=l_500_0 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=PG1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 -30 2 0 {name=l_660_-30 lab=BL}
-C {lab_pin.sym} 620 0 0 0 {name=l_620_0 lab=WL}
-C {lab_pin.sym} 660 30 2 0 {name=l_660_30 lab=Q}
-C {lab_pin.sym} 660 0 2 0 {name=l_660_0 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=PG2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 2 0 {name=l_820_-30 lab=BLN}
-C {lab_pin.sym} 780 0 0 0 {name=l_780_0 lab=WL}
-C {lab_pin.sym} 820 30 2 0 {name=l_820_30 lab=QB}
-C {lab_pin.sym} 820 0 2 0 {name=l_820_0 lab=VSS}
+C {ipin.sym} -200 40 0 0 {name=p0 lab=WL}
+C {iopin.sym} -160 -250 0 1 {name=p1 lab=BL}
+C {iopin.sym} 520 -250 0 0 {name=p2 lab=BLN}
+C {iopin.sym} -100 -300 0 1 {name=p3 lab=VDD}
+C {iopin.sym} -100 300 0 1 {name=p4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=PU1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=PD1 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -20 -200 -40 -200 {lab=}
+N -40 -200 -40 -60 {lab=}
+N 260 -60 -40 -60 {lab=}
+N -20 200 -40 200 {lab=}
+N -40 200 -40 60 {lab=}
+N 260 60 -40 60 {lab=}
+N 20 -230 20 -300 {lab=}
+N 20 -200 130 -200 {lab=}
+N 130 -200 130 -300 {lab=}
+N 20 230 20 300 {lab=}
+N 20 200 130 200 {lab=}
+N 130 200 130 300 {lab=}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -200 0 0 {name=PU2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 200 0 0 {name=PD2 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 220 -200 200 -200 {lab=}
+N 200 -200 200 -80 {lab=}
+N 20 -80 200 -80 {lab=}
+N 220 200 200 200 {lab=}
+N 200 200 200 80 {lab=}
+N 20 80 200 80 {lab=}
+N 260 -230 260 -300 {lab=}
+N 260 -200 370 -200 {lab=}
+N 370 -200 370 -300 {lab=}
+N 260 230 260 300 {lab=}
+N 260 200 370 200 {lab=}
+N 370 200 370 300 {lab=}
+C {sky130_fd_pr/nfet_01v8.sym} -90 20 3 0 {name=PG1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -60 0 20 0 {lab=}
+N -160 0 -120 0 {lab=}
+N -90 0 -90 -30 {lab=}
+C {lab_pin.sym} -90 -30 2 0 {name=l1 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 310 20 1 1 {name=PG2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 260 0 280 0 {lab=}
+N 340 0 520 0 {lab=}
+N 310 0 310 -30 {lab=}
+C {lab_pin.sym} 310 -30 2 0 {name=l2 lab=VSS}
+N -200 40 -90 40 {lab=}
+N -90 40 310 40 {lab=}
+N 20 -170 20 -80 {lab=}
+N 20 -80 20 -20 {lab=}
+N 20 -20 20 0 {lab=}
+N 20 0 20 80 {lab=}
+N 20 80 20 170 {lab=}
+C {lab_pin.sym} 20 -20 2 0 {name=l3 lab=Q}
+N 260 -170 260 -60 {lab=}
+N 260 -60 260 -20 {lab=}
+N 260 -20 260 0 {lab=}
+N 260 0 260 60 {lab=}
+N 260 60 260 170 {lab=}
+C {lab_pin.sym} 260 -20 2 0 {name=l4 lab=QB}
+N -100 -300 20 -300 {lab=}
+N 20 -300 130 -300 {lab=}
+N 130 -300 260 -300 {lab=}
+N 260 -300 370 -300 {lab=}
+N -100 300 20 300 {lab=}
+N 20 300 130 300 {lab=}
+N 130 300 260 300 {lab=}
+N 260 300 370 300 {lab=}
+N -160 -250 -160 0 {lab=}
+N 520 -250 520 0 {lab=}
+T {SRAM6T: two cross-coupled inverters (the peer cell)} -200 -460 0 0 0.5 0.5 {}
+T {sram6t: storage Q, QB} -200 360 0 0 0.3 0.3 {}
+T {sizes (um): pull-up pfet W=0.42, pull-down nfet W=0.65, access nfet W=0.42, all L=0.15} -200 390 0 0 0.3 0.3 {}
