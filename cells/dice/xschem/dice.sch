@@ -4,69 +4,135 @@ K {}
 V {}
 S {}
 E {}
-T {dice: storage A C (=Q), B D (=QN)} 0 -260 0 0 0.3 0.3 {}
-C {ipin.sym} -300 -200 0 0 {name=p0 lab=WL}
-C {iopin.sym} -300 -170 0 0 {name=p1 lab=BL}
-C {iopin.sym} -300 -140 0 0 {name=p2 lab=BLN}
-C {iopin.sym} -300 -110 0 0 {name=p3 lab=VDD}
-C {iopin.sym} -300 -80 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=P1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 2 0 {name=l_20_30 lab=A}
-C {lab_pin.sym} -20 0 0 0 {name=l_-20_0 lab=D}
-C {lab_pin.sym} 20 -30 2 0 {name=l_20_-30 lab=VDD}
-C {lab_pin.sym} 20 0 2 0 {name=l_20_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 160 0 0 0 {name=N1 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 -30 2 0 {name=l_180_-30 lab=A}
-C {lab_pin.sym} 140 0 0 0 {name=l_140_0 lab=B}
-C {lab_pin.sym} 180 30 2 0 {name=l_180_30 lab=VSS}
-C {lab_pin.sym} 180 0 2 0 {name=l_180_0 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 30 2 0 {name=l_340_30 lab=B}
-C {lab_pin.sym} 300 0 0 0 {name=l_300_0 lab=A}
-C {lab_pin.sym} 340 -30 2 0 {name=l_340_-30 lab=VDD}
-C {lab_pin.sym} 340 0 2 0 {name=l_340_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=N2 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 -30 2 0 {name=l_500_-30 lab=B}
-C {lab_pin.sym} 460 0 0 0 {name=l_460_0 lab=C}
-C {lab_pin.sym} 500 30 2 0 {name=l_500_30 lab=VSS}
-C {lab_pin.sym} 500 0 2 0 {name=l_500_0 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=P3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 30 2 0 {name=l_660_30 lab=C}
-C {lab_pin.sym} 620 0 0 0 {name=l_620_0 lab=B}
-C {lab_pin.sym} 660 -30 2 0 {name=l_660_-30 lab=VDD}
-C {lab_pin.sym} 660 0 2 0 {name=l_660_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=N3 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 2 0 {name=l_820_-30 lab=C}
-C {lab_pin.sym} 780 0 0 0 {name=l_780_0 lab=D}
-C {lab_pin.sym} 820 30 2 0 {name=l_820_30 lab=VSS}
-C {lab_pin.sym} 820 0 2 0 {name=l_820_0 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=P4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 30 2 0 {name=l_980_30 lab=D}
-C {lab_pin.sym} 940 0 0 0 {name=l_940_0 lab=C}
-C {lab_pin.sym} 980 -30 2 0 {name=l_980_-30 lab=VDD}
-C {lab_pin.sym} 980 0 2 0 {name=l_980_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=N4 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 -30 2 0 {name=l_1140_-30 lab=D}
-C {lab_pin.sym} 1100 0 0 0 {name=l_1100_0 lab=A}
-C {lab_pin.sym} 1140 30 2 0 {name=l_1140_30 lab=VSS}
-C {lab_pin.sym} 1140 0 2 0 {name=l_1140_0 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=N5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 110 2 0 {name=l_20_110 lab=BL}
-C {lab_pin.sym} -20 140 0 0 {name=l_-20_140 lab=WL}
-C {lab_pin.sym} 20 170 2 0 {name=l_20_170 lab=A}
-C {lab_pin.sym} 20 140 2 0 {name=l_20_140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 160 140 0 0 {name=N6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 110 2 0 {name=l_180_110 lab=BLN}
-C {lab_pin.sym} 140 140 0 0 {name=l_140_140 lab=WL}
-C {lab_pin.sym} 180 170 2 0 {name=l_180_170 lab=B}
-C {lab_pin.sym} 180 140 2 0 {name=l_180_140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 320 140 0 0 {name=N7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 110 2 0 {name=l_340_110 lab=BL}
-C {lab_pin.sym} 300 140 0 0 {name=l_300_140 lab=WL}
-C {lab_pin.sym} 340 170 2 0 {name=l_340_170 lab=C}
-C {lab_pin.sym} 340 140 2 0 {name=l_340_140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 480 140 0 0 {name=N8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 110 2 0 {name=l_500_110 lab=BLN}
-C {lab_pin.sym} 460 140 0 0 {name=l_460_140 lab=WL}
-C {lab_pin.sym} 500 170 2 0 {name=l_500_170 lab=D}
-C {lab_pin.sym} 500 140 2 0 {name=l_500_140 lab=VSS}
+C {ipin.sym} -200 40 0 0 {name=p0 lab=WL}
+C {iopin.sym} -160 -250 0 1 {name=p1 lab=BL}
+C {iopin.sym} 1000 -250 0 0 {name=p2 lab=BLN}
+C {iopin.sym} -100 -300 0 1 {name=p3 lab=VDD}
+C {iopin.sym} -100 300 0 1 {name=p4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=P1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=N1 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -20 -200 -40 -200 {lab=}
+N -40 -200 -40 -60 {lab=}
+N 740 -60 -40 -60 {lab=}
+N -20 200 -40 200 {lab=}
+N -40 200 -40 60 {lab=}
+N 260 60 -40 60 {lab=}
+N 20 -230 20 -300 {lab=}
+N 20 -200 130 -200 {lab=}
+N 130 -200 130 -300 {lab=}
+N 20 230 20 300 {lab=}
+N 20 200 130 200 {lab=}
+N 130 200 130 300 {lab=}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -200 0 0 {name=P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 200 0 0 {name=N2 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 220 -200 200 -200 {lab=}
+N 200 -200 200 -80 {lab=}
+N 20 -80 200 -80 {lab=}
+N 220 200 200 200 {lab=}
+N 200 200 200 80 {lab=}
+N 500 80 200 80 {lab=}
+N 260 -230 260 -300 {lab=}
+N 260 -200 370 -200 {lab=}
+N 370 -200 370 -300 {lab=}
+N 260 230 260 300 {lab=}
+N 260 200 370 200 {lab=}
+N 370 200 370 300 {lab=}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -200 0 0 {name=P3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 200 0 0 {name=N3 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 460 -200 440 -200 {lab=}
+N 440 -200 440 -100 {lab=}
+N 260 -100 440 -100 {lab=}
+N 460 200 440 200 {lab=}
+N 440 200 440 100 {lab=}
+N 740 100 440 100 {lab=}
+N 500 -230 500 -300 {lab=}
+N 500 -200 610 -200 {lab=}
+N 610 -200 610 -300 {lab=}
+N 500 230 500 300 {lab=}
+N 500 200 610 200 {lab=}
+N 610 200 610 300 {lab=}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=P4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=N4 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 700 -200 680 -200 {lab=}
+N 680 -200 680 -120 {lab=}
+N 500 -120 680 -120 {lab=}
+N 700 200 680 200 {lab=}
+N 680 200 680 120 {lab=}
+N 20 120 680 120 {lab=}
+N 740 -230 740 -300 {lab=}
+N 740 -200 850 -200 {lab=}
+N 850 -200 850 -300 {lab=}
+N 740 230 740 300 {lab=}
+N 740 200 850 200 {lab=}
+N 850 200 850 300 {lab=}
+C {sky130_fd_pr/nfet_01v8.sym} -90 20 3 0 {name=N5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -60 0 20 0 {lab=}
+N -160 0 -120 0 {lab=}
+N -90 0 -90 -30 {lab=}
+C {lab_pin.sym} -90 -30 2 0 {name=l1 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 310 20 1 1 {name=N6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 260 0 280 0 {lab=}
+N 340 0 360 0 {lab=}
+C {lab_pin.sym} 360 0 2 0 {name=l2 lab=BLN}
+N 310 0 310 -30 {lab=}
+C {lab_pin.sym} 310 -30 2 0 {name=l3 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 550 20 1 1 {name=N7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 500 0 520 0 {lab=}
+N 580 0 600 0 {lab=}
+C {lab_pin.sym} 600 0 2 0 {name=l4 lab=BL}
+N 550 0 550 -30 {lab=}
+C {lab_pin.sym} 550 -30 2 0 {name=l5 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 790 20 1 1 {name=N8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 740 0 760 0 {lab=}
+N 820 0 1000 0 {lab=}
+N 790 0 790 -30 {lab=}
+C {lab_pin.sym} 790 -30 2 0 {name=l6 lab=VSS}
+N -200 40 -90 40 {lab=}
+N -90 40 310 40 {lab=}
+N 310 40 550 40 {lab=}
+N 550 40 790 40 {lab=}
+N 20 -170 20 -80 {lab=}
+N 20 -80 20 -20 {lab=}
+N 20 -20 20 0 {lab=}
+N 20 0 20 120 {lab=}
+N 20 120 20 170 {lab=}
+C {lab_pin.sym} 20 -20 2 0 {name=l7 lab=A}
+N 260 -170 260 -100 {lab=}
+N 260 -100 260 -20 {lab=}
+N 260 -20 260 0 {lab=}
+N 260 0 260 60 {lab=}
+N 260 60 260 170 {lab=}
+C {lab_pin.sym} 260 -20 2 0 {name=l8 lab=B}
+N 500 -170 500 -120 {lab=}
+N 500 -120 500 -20 {lab=}
+N 500 -20 500 0 {lab=}
+N 500 0 500 80 {lab=}
+N 500 80 500 170 {lab=}
+C {lab_pin.sym} 500 -20 2 0 {name=l9 lab=C}
+N 740 -170 740 -60 {lab=}
+N 740 -60 740 -20 {lab=}
+N 740 -20 740 0 {lab=}
+N 740 0 740 100 {lab=}
+N 740 100 740 170 {lab=}
+C {lab_pin.sym} 740 -20 2 0 {name=l10 lab=D}
+N -100 -300 20 -300 {lab=}
+N 20 -300 130 -300 {lab=}
+N 130 -300 260 -300 {lab=}
+N 260 -300 370 -300 {lab=}
+N 370 -300 500 -300 {lab=}
+N 500 -300 610 -300 {lab=}
+N 610 -300 740 -300 {lab=}
+N 740 -300 850 -300 {lab=}
+N -100 300 20 300 {lab=}
+N 20 300 130 300 {lab=}
+N 130 300 260 300 {lab=}
+N 260 300 370 300 {lab=}
+N 370 300 500 300 {lab=}
+N 500 300 610 300 {lab=}
+N 610 300 740 300 {lab=}
+N 740 300 850 300 {lab=}
+N -160 -250 -160 0 {lab=}
+N 1000 -250 1000 0 {lab=}
+T {DICE: node X has its pfet gated by the previous node, its nfet by the next (A-B-C-D-A)} -200 -460 0 0 0.5 0.5 {}
+T {dice: storage A, C hold Q; B, D hold QN} -200 360 0 0 0.3 0.3 {}
+T {sizes (um): pull-up pfet W=0.42, pull-down nfet W=0.65, access nfet W=0.42, all L=0.15} -200 390 0 0 0.3 0.3 {}
