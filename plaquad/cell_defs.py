@@ -1,5 +1,7 @@
-"""The five bit cells as drawn (device lists). `python -m plaquad.cell_defs` redraws their
-xschem .sch/.sym under cells/<name>/xschem/; the .sch is the source every flow netlists.
+"""The five bit cells' device lists, as data for the benches (storage nodes, sizes, the
+replica cell's re-wiring). The source of each cell is its hand-drawn xschem schematic
+cells/<name>/xschem/<name>.sch; tests/test_01_cell_schematics.py holds these lists equal to
+what that schematic netlists, so the two cannot drift apart.
 
 Topology reconstruction and sizing rationale: docs/hand_analysis.md (section 1).
 """
@@ -7,7 +9,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .xsch import Circuit, Fet, write_sch, write_sym
+from .xsch import Circuit, Fet
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -95,14 +97,3 @@ STORAGE = {
     "dnu16t": {n: (i % 2 == 0) for i, n in enumerate("ABCDEFGH")},
 }
 
-
-def draw(name: str) -> None:
-    c = CELLS[name]()
-    d = ROOT / "cells" / name / "xschem"
-    write_sym(c, d / f"{name}.sym")
-    write_sch(c, d / f"{name}.sch", ROOT)
-
-
-if __name__ == "__main__":
-    for n in CELLS:
-        draw(n)
