@@ -2,6 +2,9 @@
 #   make            main job: the sign-off campaign (benches at all corners, reports, spec check)
 #   make test       the CI test suite (short forms), what .ci/run calls
 #   make sim|drc|lvs|pex BLOCK=<cell or block>
+#   make spec       re-run the gate on the committed results (reports/spec_check.md, README table)
+#   make open       print the one open list (first line OPEN ITEMS: N)
+#   make release    refuses while the open list holds an item or the gate fails
 SHELL   := /bin/bash
 PY311   ?= python3.11
 VENV    := build/venv
@@ -11,7 +14,7 @@ JOBS    ?= $(shell nproc)
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all signoff test setup tools sim drc lvs pex spec clean
+.PHONY: all signoff test setup tools sim drc lvs pex spec open release clean
 
 all: signoff
 
@@ -40,7 +43,14 @@ drc lvs pex: setup
 	$(PY) -m plaquad.layout_flow $@ $(BLOCK)
 
 spec: setup
-	$(PY) -m plaquad.spec_check --report reports/spec_check.md
+	$(PY) -m plaquad.spec_check --report reports/spec_check.md --readme README.md
+
+# stdlib only: prints even where the venv could not be made
+open:
+	@$(PY311) -m plaquad.spec_check open
+
+release: setup
+	$(PY) -m plaquad.spec_check release
 
 clean:
 	rm -rf build/*/ runs

@@ -448,13 +448,23 @@ def rows(s: dict) -> list[tuple]:
         out.append(("write_time", cn_name, max(w["write_ns"] for w in wr), "colpath/tb_write"))
         o = s["offset"][cn_name]
         out.append(("sense_offset_3sigma", cn_name,
-                    o["row_mV"] if o["n"] >= s["seeds"] else math.nan, "senseamp/tb_offset"))
-        dist = [s["disturb"][(cn_name, d)] for d in (0, 1)]
-        bad = sum(x["flips"] + x["unclear"] for x in dist)
-        if any(x["runs"] < s["seeds"] for x in dist):
-            bad = math.nan
-        out.append(("read_disturb_flips", cn_name, bad, "colpath/tb_read_disturb"))
+                    o["row_mV"] if o["n"] >= s["seeds"] else math.nan, "senseamp/tb_offset", o["n"]))
+        out.append(_disturb_row(s, cn_name, cn_name))
+    # the worst corner of the disturb search (e.g. sf 1.62 V -40 C) is held against the row too,
+    # as corner `wc` (the corner it stands for is in reports/column.md)
+    wc = s.get("disturb_wc")
+    if wc and ("wc:" + wc["label"], 0) in s["disturb"]:
+        out.append(_disturb_row(s, "wc:" + wc["label"], "wc"))
     return out
+
+
+def _disturb_row(s: dict, key: str, corner: str) -> tuple:
+    dist = [s["disturb"][(key, d)] for d in (0, 1)]
+    bad = sum(x["flips"] + x["unclear"] for x in dist)
+    runs = min(x["runs"] for x in dist)
+    if runs < s["seeds"]:
+        bad = math.nan
+    return ("read_disturb_flips", corner, bad, "colpath/tb_read_disturb", runs)
 
 
 def write_rows(s: dict) -> None:

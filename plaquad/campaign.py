@@ -7,12 +7,13 @@ Each bench module exposes `run(short: bool, jobs: int) -> None` writing build/re
 from __future__ import annotations
 
 import argparse
+import csv
 import importlib
 import sys
 import time
 from pathlib import Path
 
-from . import spec_check
+from . import provenance, spec_check
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -33,16 +34,49 @@ def main(argv=None) -> int:
     ap.add_argument("--short", action="store_true", help="CI form (fewer seeds/corners where stated)")
     ap.add_argument("--only", help="run only the benches of this block or cell")
     a = ap.parse_args(argv)
-    timing = []
+    timing, t_all = [], time.time()
     for owner, mod in BENCHES:
         if a.only and a.only not in (owner, mod.rsplit(".", 1)[-1]) and a.only not in mod:
             continue
         t = time.time()
         importlib.import_module(mod).run(short=a.short, jobs=a.jobs)
+        if not a.short:     # CI's short forms (fewer seeds) never replace sign-off figures
+            merge(stamp(RESULTS, since=t))
         timing.append((mod, time.time() - t))
     for mod, dt in timing:
         print(f"{mod}: {dt:.1f} s")
-    return spec_check.main(["--report", str(ROOT / "reports/spec_check.md")])
+    print(f"campaign wall time: {time.time() - t_all:.0f} s")
+    return spec_check.main(["--report", str(ROOT / "reports/spec_check.md"), "--readme", str(ROOT / "README.md")])
+
+
+RESULTS = ROOT / "build" / "results"
+FIELDS = ["id", "corner", "value", "bench", "runs", "digest"]
+
+
+def stamp(folder: Path, since: float) -> list[dict]:
+    """Rows of the results files a bench (re)wrote since `since`, each stamped with the digest of
+    the circuit it was measured on (plaquad/provenance.py), taken now, right after the run."""
+    rows = []
+    for f in sorted(folder.glob("*.csv")):
+        if f.stat().st_mtime < since:
+            continue
+        for r in csv.DictReader(open(f, newline="")):
+            rows.append(dict(id=r["id"], corner=r["corner"], value=r["value"], bench=r.get("bench") or f.stem,
+                             runs=r.get("runs") or "", digest=provenance.digest(r.get("bench") or f.stem)))
+    return rows
+
+
+def merge(new: list[dict], summary: Path = spec_check.SUMMARY) -> None:
+    """The committed summary keeps the latest row per (id, corner, bench)."""
+    old = list(csv.DictReader(open(summary, newline=""))) if summary.exists() else []
+    keep = {(r["id"], r["corner"], r["bench"]): r for r in old}
+    keep.update({(r["id"], r["corner"], r["bench"]): r for r in new})
+    summary.parent.mkdir(parents=True, exist_ok=True)
+    with open(summary, "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=FIELDS)
+        w.writeheader()
+        for k in sorted(keep):
+            w.writerow({c: keep[k].get(c, "") for c in FIELDS})
 
 
 if __name__ == "__main__":

@@ -24,7 +24,7 @@ def spec_table(s: dict) -> list[str]:
     spec = {r["id"]: r for r in load_spec(ROOT / "spec/spec.csv")}
     out = ["| row | corner | measured | limit | brief | margin | unit | status |",
            "|---|---|---|---|---|---|---|---|"]
-    for rid, cn, val, _bench in bc.rows(s):
+    for rid, cn, val, _bench, *_runs in bc.rows(s):
         r = spec[rid]
         lim, brief = pick(r["lim"], cn), pick(r["brief"], cn)
         if val is None or (isinstance(val, float) and math.isnan(val)):
