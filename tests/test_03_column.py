@@ -74,6 +74,16 @@ def test_monte_carlo_is_live(summary):
         assert x["wrong_reads"] == 0, key
 
 
+def test_read_disturb_flips_held_at_every_corner_and_the_worst(summary):
+    # the flip count itself (the gate row), at tt/ss/ff and at the searched worst corner (wc)
+    for key, x in summary["disturb"].items():
+        assert x["flips"] == 0 and x["unclear"] == 0, f"read disturb at {key}: {x}"
+    got = {(r[0], r[1]): r for r in bc.rows(summary)}
+    wc = got[("read_disturb_flips", "wc")]
+    assert wc[2] == 0 and wc[4] == summary["seeds"]
+    assert "wc" in ROW["read_disturb_flips"]["corner_list"]
+
+
 def test_disturb_worst_corner_found(summary):
     wc = summary["disturb_wc"]
     assert len(wc["search"]) == len(bc.DISTURB_SEARCH_SHORT)
