@@ -2,6 +2,7 @@
 #   make            main job: the sign-off campaign (benches at all corners, reports, spec check)
 #   make test       the CI test suite (short forms), what .ci/run calls
 #   make sim|drc|lvs|pex BLOCK=<cell or block>
+#   make svg        render every cell/block schematic to cells|blocks/<name>/<name>.svg
 #   make spec       re-run the gate on the committed results (reports/spec_check.md, README table)
 #   make open       print the one open list (first line OPEN ITEMS: N)
 #   make release    refuses while the open list holds an item or the gate fails
@@ -14,7 +15,7 @@ JOBS    ?= $(shell nproc)
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all signoff test setup tools sim drc lvs pex spec open release clean
+.PHONY: all signoff test setup tools sim drc lvs pex spec open release clean svg
 
 all: signoff
 
@@ -44,6 +45,16 @@ drc lvs pex: setup
 
 spec: setup
 	$(PY) -m plaquad.spec_check --report reports/spec_check.md --readme README.md
+
+# each cell/block schematic rendered headless by xschem (no X display needed) beside its README
+svg: tools
+	@for s in cells/*/xschem/*.sch blocks/*/xschem/*.sch; do \
+	  n=$$(basename $$s .sch); d=$$(dirname $$(dirname $$s)); [ "$$n" = "$$(basename $$d)" ] || continue; \
+	  rm -f $$d/$$n.svg; \
+	  ( cd $$d/xschem && timeout 300 xschem -q -x --rcfile $$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
+	      --tcl "set dark_colorscheme 0" --svg --plotfile ../$$n.svg $$n.sch >/dev/null ); \
+	  test -s $$d/$$n.svg || { echo "ERROR: no SVG for $$s"; exit 1; }; echo "$$d/$$n.svg"; \
+	done
 
 # stdlib only: prints even where the venv could not be made
 open:
