@@ -3,6 +3,12 @@
 Schematic `xschem/qccm10t.sch`: the QCCM12T storage core (I1..I4, P1..P4, N1..N4) with two
 access devices, N5 (BL-I1) and N6 (BLN-I4), 0.42/0.15. Pins WL, BL, BLN, VDD, VSS.
 
+![qccm10t schematic](qccm10t.svg)
+
+(Drawn in xschem, wired: supplies up, ground down; the same ring as QCCM12T with two access devices. `make svg` re-renders this
+picture headless from `xschem/qccm10t.sch`; tests/test_01_cell_schematics.py holds the drawing's netlist
+equal to the one before the redraw.)
+
 ## Layout
 
 `mag/qccm10t.mag`, drawn by `mag/qccm10t.tcl`, which runs the QCCM12T drawing script

@@ -4,6 +4,13 @@ Schematic `xschem/qccm12t.sch` (nfet_01v8 / pfet_01v8, 1.8 V): storage nodes I1 
 I2 I4 (= QN); pull-ups P1..P4 0.42/0.15, pull-downs N1..N4 0.65/0.15, access N5 (BL-I1),
 N6 (BLN-I4), N7 (BL-I3), N8 (BLN-I2) 0.42/0.15.
 
+![qccm12t schematic](qccm12t.svg)
+
+(Drawn in xschem, wired: supplies up, ground down; the ring of input-split inverters I1..I4
+left to right, each gate a wire from the node that drives it. `make svg` re-renders this
+picture headless from `xschem/qccm12t.sch`; tests/test_01_cell_schematics.py holds the drawing's netlist
+equal to the one before the redraw.)
+
 | pin | dir | layout |
 |---|---|---|
 | WL  | in    | poly across the cell (y 0.265-0.415) + metal1 strap (y 0.430-0.660), one poly contact per cell |

@@ -4,6 +4,12 @@ Schematic `xschem/sram6t.sch` (nfet_01v8 / pfet_01v8, 1.8 V): storage nodes Q, Q
 PU1/PU2 0.42/0.15, pull-downs PD1/PD2 0.65/0.15, access PG1 (BL-Q), PG2 (BLN-QB) 0.42/0.15 —
 the same devices as the QCCM12T, so the area ratio compares layouts, not sizing.
 
+![sram6t schematic](sram6t.svg)
+
+(Drawn in xschem, wired: supplies up, ground down. `make svg` re-renders this
+picture headless from `xschem/sram6t.sch`; tests/test_01_cell_schematics.py holds the drawing's netlist
+equal to the one before the redraw.)
+
 | pin | dir | layout |
 |---|---|---|
 | WL  | in    | poly across the cell (y 0.470-0.620) + metal1 strap (y 0.505-0.735) |
