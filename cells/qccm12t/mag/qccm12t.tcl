@@ -228,6 +228,15 @@ if {[acc 3]} {
     r m3 [expr {$cc(1)-0.165}] 0 [expr {$cc(3)+0.165}] [n -0.2]
 }
 
+# ---- replica variant (blocks/control/mag/qccm12t_rep.tcl sets REPTIE 1): I2 and I4 tied to
+# VDD in li1 (I2 bus bridged to the I2-column VDD pad, I4 bus raised to the I4-column VDD pad),
+# so I1 = I3 = 0 for good and the cell reads a 0 onto BL; everything else is the cell itself.
+if {[info exists REPTIE] && $REPTIE} {
+    r li $br(2) [p 0.265] [expr {$cc(2)-0.085}] [p 0.595]
+    r li $bl(4) [p 0.0] $br(4) [p 0.595]
+    r li [expr {$cc(4)+0.085}] [p 0.265] $bl(4) [p 0.595]
+}
+
 # ---------------------------------------------------------------- labels
 lab WL  m1 0.05 [n -0.1] 0.25 [n 0.08] 1 signal input
 lab BL  m2 [expr {$cc(1)-0.1}] [expr {$H-0.3}] [expr {$cc(1)+0.1}] [expr {$H-0.1}] 2 signal inout
@@ -235,9 +244,11 @@ lab BLN m2 [expr {$cc(4)-0.1}] [expr {$H-0.3}] [expr {$cc(4)+0.1}] [expr {$H-0.1
 lab VDD m1 0.05 [p 0.37] 0.25 [p 0.55] 4 power inout
 lab VSS m1 0.05 [n 0.43] 0.25 [n 0.61] 5 ground inout
 lab I1 li $bl(1) [n 1.15] $br(1) [n 1.25]
-lab I2 li $bl(2) [n 1.15] $br(2) [n 1.25]
+# (the replica has no I2 / I4 node of its own: they are VDD)
+set rep [expr {[info exists REPTIE] && $REPTIE}]
+if {!$rep} { lab I2 li $bl(2) [n 1.15] $br(2) [n 1.25] }
 lab I3 li $bl(3) [n 1.15] $br(3) [n 1.25]
-lab I4 li $bl(4) [n 1.15] $br(4) [n 1.25]
+if {!$rep} { lab I4 li $bl(4) [n 1.15] $br(4) [n 1.25] }
 
 # ---------------------------------------------------------------- finish
 property FIXED_BBOX [format "0 0 %d %d" [expr {round($W*200)}] [expr {round($H*200)}]]
