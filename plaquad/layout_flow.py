@@ -36,7 +36,22 @@ def mag_dir(name: str) -> Path:
         d = ROOT / kind / name / "mag"
         if (d / f"{name}.mag").exists() or (d / f"{name}.tcl").exists():
             return d
+    # a block's own sub-cells (e.g. the I/O glue pq_dlat in blocks/plaquad/mag/)
+    for d in sorted((ROOT / "blocks").glob("*/mag")):
+        if (d / f"{name}.mag").exists() or (d / f"{name}.tcl").exists():
+            return d
     raise FileNotFoundError(f"no mag/{name}.mag under cells/ or blocks/")
+
+
+def sch_of(name: str) -> Path:
+    """The schematic LVS compares against: <kind>/<name>/xschem/<name>.sch, or a sub-cell's
+    schematic beside its block's (blocks/plaquad/xschem/pq_dlat.sch)."""
+    try:
+        return sch_path(name)
+    except FileNotFoundError:
+        for p in sorted((ROOT / "blocks").glob(f"*/xschem/{name}.sch")):
+            return p
+        raise
 
 
 def mag_path(name: str) -> Path:
@@ -249,7 +264,7 @@ def lvs(name: str, mag: Path | None = None, sch_netlist: Path | None = None,
     mag = Path(mag) if mag else mag_path(name)
     out = out or out_dir(name, "lvs")
     lay = extract_lvs(name, mag, out)
-    sch = Path(sch_netlist) if sch_netlist else xschem_netlist(sch_path(name), out / "sch", lvs=True)
+    sch = Path(sch_netlist) if sch_netlist else xschem_netlist(sch_of(name), out / "sch", lvs=True)
     rep = out / "lvs_report.txt"
     setup = pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
     cmd = ["netgen", "-batch", "lvs", f"{lay} {name}", f"{sch} {name}", str(setup), str(rep), "-json"]
@@ -286,7 +301,7 @@ def pex(name: str, mag: Path | None = None, out: Path | None = None, flat: bool 
               "ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
               f"ext2spice -p {out} -o {raw}\n")
     run_magic(script, out, "pex")
-    sch = xschem_netlist(sch_path(name), out / "sch", lvs=True)
+    sch = xschem_netlist(sch_of(name), out / "sch", lvs=True)
     want = subckt_pins(sch, name)
     txt = raw.read_text()
     if flat:
