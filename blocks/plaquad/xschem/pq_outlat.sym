@@ -7,9 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 60 {}
-T {@symname} -70 65 0 0 0.25 0.25 {}
-T {@name} -70 -40 0 0 0.25 0.25 {}
+B 4 -80 -20 80 80 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=S dir=in}
 L 4 -100 0 -80 0 {}
 T {S} -75 -6 0 0 0.15 0.15 {}
@@ -19,9 +17,12 @@ T {R} -75 14 0 0 0.15 0.15 {}
 B 5 97.5 -2.5 102.5 2.5 {name=DOUT dir=out}
 L 4 80 0 100 0 {}
 T {DOUT} 75 -6 0 1 0.15 0.15 {}
-B 5 97.5 17.5 102.5 22.5 {name=VDD dir=inout}
-L 4 80 20 100 20 {}
-T {VDD} 75 14 0 1 0.15 0.15 {}
-B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
-L 4 80 40 100 40 {}
-T {VSS} 75 34 0 1 0.15 0.15 {}
+B 5 -42.5 -42.5 -37.5 -37.5 {name=VDD dir=inout}
+L 4 -40 -40 -40 -20 {}
+T {VDD} -46 -15 1 0 0.15 0.15 {}
+B 5 -42.5 97.5 -37.5 102.5 {name=VSS dir=inout}
+L 4 -40 80 -40 100 {}
+T {VSS} -46 75 3 0 0.15 0.15 {}
+T {@symname} -80 110 0 0 0.25 0.25 {}
+T {@name} -80 -80 0 0 0.25 0.25 {}
+T {SR latch} -70 35 0 0 0.15 0.15 {layer=8}

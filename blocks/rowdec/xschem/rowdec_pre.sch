@@ -4,152 +4,242 @@ K {}
 V {}
 S {}
 E {}
-T {rowdec_pre: 2->4 predecoder (NAND2 + inverter)} 0 -260 0 0 0.3 0.3 {}
-C {ipin.sym} -300 -200 0 0 {name=p0 lab=A0}
-C {ipin.sym} -300 -170 0 0 {name=p1 lab=A1}
-C {opin.sym} -300 -140 0 0 {name=p2 lab=P0}
-C {opin.sym} -300 -110 0 0 {name=p3 lab=P1}
-C {opin.sym} -300 -80 0 0 {name=p4 lab=P2}
-C {opin.sym} -300 -50 0 0 {name=p5 lab=P3}
-C {iopin.sym} -300 -20 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -300 10 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN_I0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 2 0 {name=l_20_-30 lab=A0B}
-C {lab_pin.sym} -20 0 0 0 {name=l_-20_0 lab=A0}
-C {lab_pin.sym} 20 30 2 0 {name=l_20_30 lab=VSS}
-C {lab_pin.sym} 20 0 2 0 {name=l_20_0 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 0 0 0 {name=MP_I0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 30 2 0 {name=l_180_30 lab=A0B}
-C {lab_pin.sym} 140 0 0 0 {name=l_140_0 lab=A0}
-C {lab_pin.sym} 180 -30 2 0 {name=l_180_-30 lab=VDD}
-C {lab_pin.sym} 180 0 2 0 {name=l_180_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN_I1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 -30 2 0 {name=l_340_-30 lab=A1B}
-C {lab_pin.sym} 300 0 0 0 {name=l_300_0 lab=A1}
-C {lab_pin.sym} 340 30 2 0 {name=l_340_30 lab=VSS}
-C {lab_pin.sym} 340 0 2 0 {name=l_340_0 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=MP_I1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 30 2 0 {name=l_500_30 lab=A1B}
-C {lab_pin.sym} 460 0 0 0 {name=l_460_0 lab=A1}
-C {lab_pin.sym} 500 -30 2 0 {name=l_500_-30 lab=VDD}
-C {lab_pin.sym} 500 0 2 0 {name=l_500_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MN_G0_0 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 -30 2 0 {name=l_660_-30 lab=P0B}
-C {lab_pin.sym} 620 0 0 0 {name=l_620_0 lab=A0B}
-C {lab_pin.sym} 660 30 2 0 {name=l_660_30 lab=G0_s0}
-C {lab_pin.sym} 660 0 2 0 {name=l_660_0 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP_G0_0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 30 2 0 {name=l_820_30 lab=P0B}
-C {lab_pin.sym} 780 0 0 0 {name=l_780_0 lab=A0B}
-C {lab_pin.sym} 820 -30 2 0 {name=l_820_-30 lab=VDD}
-C {lab_pin.sym} 820 0 2 0 {name=l_820_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MN_G0_1 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -30 2 0 {name=l_980_-30 lab=G0_s0}
-C {lab_pin.sym} 940 0 0 0 {name=l_940_0 lab=A1B}
-C {lab_pin.sym} 980 30 2 0 {name=l_980_30 lab=VSS}
-C {lab_pin.sym} 980 0 2 0 {name=l_980_0 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 0 0 0 {name=MP_G0_1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 30 2 0 {name=l_1140_30 lab=P0B}
-C {lab_pin.sym} 1100 0 0 0 {name=l_1100_0 lab=A1B}
-C {lab_pin.sym} 1140 -30 2 0 {name=l_1140_-30 lab=VDD}
-C {lab_pin.sym} 1140 0 2 0 {name=l_1140_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MN_B0 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 110 2 0 {name=l_20_110 lab=P0}
-C {lab_pin.sym} -20 140 0 0 {name=l_-20_140 lab=P0B}
-C {lab_pin.sym} 20 170 2 0 {name=l_20_170 lab=VSS}
-C {lab_pin.sym} 20 140 2 0 {name=l_20_140 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 140 0 0 {name=MP_B0 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 170 2 0 {name=l_180_170 lab=P0}
-C {lab_pin.sym} 140 140 0 0 {name=l_140_140 lab=P0B}
-C {lab_pin.sym} 180 110 2 0 {name=l_180_110 lab=VDD}
-C {lab_pin.sym} 180 140 2 0 {name=l_180_140 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 140 0 0 {name=MN_G1_0 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 110 2 0 {name=l_340_110 lab=P1B}
-C {lab_pin.sym} 300 140 0 0 {name=l_300_140 lab=A0}
-C {lab_pin.sym} 340 170 2 0 {name=l_340_170 lab=G1_s0}
-C {lab_pin.sym} 340 140 2 0 {name=l_340_140 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 480 140 0 0 {name=MP_G1_0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 170 2 0 {name=l_500_170 lab=P1B}
-C {lab_pin.sym} 460 140 0 0 {name=l_460_140 lab=A0}
-C {lab_pin.sym} 500 110 2 0 {name=l_500_110 lab=VDD}
-C {lab_pin.sym} 500 140 2 0 {name=l_500_140 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 640 140 0 0 {name=MN_G1_1 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 110 2 0 {name=l_660_110 lab=G1_s0}
-C {lab_pin.sym} 620 140 0 0 {name=l_620_140 lab=A1B}
-C {lab_pin.sym} 660 170 2 0 {name=l_660_170 lab=VSS}
-C {lab_pin.sym} 660 140 2 0 {name=l_660_140 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 140 0 0 {name=MP_G1_1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 170 2 0 {name=l_820_170 lab=P1B}
-C {lab_pin.sym} 780 140 0 0 {name=l_780_140 lab=A1B}
-C {lab_pin.sym} 820 110 2 0 {name=l_820_110 lab=VDD}
-C {lab_pin.sym} 820 140 2 0 {name=l_820_140 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 960 140 0 0 {name=MN_B1 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 110 2 0 {name=l_980_110 lab=P1}
-C {lab_pin.sym} 940 140 0 0 {name=l_940_140 lab=P1B}
-C {lab_pin.sym} 980 170 2 0 {name=l_980_170 lab=VSS}
-C {lab_pin.sym} 980 140 2 0 {name=l_980_140 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 140 0 0 {name=MP_B1 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 170 2 0 {name=l_1140_170 lab=P1}
-C {lab_pin.sym} 1100 140 0 0 {name=l_1100_140 lab=P1B}
-C {lab_pin.sym} 1140 110 2 0 {name=l_1140_110 lab=VDD}
-C {lab_pin.sym} 1140 140 2 0 {name=l_1140_140 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 280 0 0 {name=MN_G2_0 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 250 2 0 {name=l_20_250 lab=P2B}
-C {lab_pin.sym} -20 280 0 0 {name=l_-20_280 lab=A0B}
-C {lab_pin.sym} 20 310 2 0 {name=l_20_310 lab=G2_s0}
-C {lab_pin.sym} 20 280 2 0 {name=l_20_280 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 280 0 0 {name=MP_G2_0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 310 2 0 {name=l_180_310 lab=P2B}
-C {lab_pin.sym} 140 280 0 0 {name=l_140_280 lab=A0B}
-C {lab_pin.sym} 180 250 2 0 {name=l_180_250 lab=VDD}
-C {lab_pin.sym} 180 280 2 0 {name=l_180_280 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 280 0 0 {name=MN_G2_1 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 250 2 0 {name=l_340_250 lab=G2_s0}
-C {lab_pin.sym} 300 280 0 0 {name=l_300_280 lab=A1}
-C {lab_pin.sym} 340 310 2 0 {name=l_340_310 lab=VSS}
-C {lab_pin.sym} 340 280 2 0 {name=l_340_280 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 480 280 0 0 {name=MP_G2_1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 310 2 0 {name=l_500_310 lab=P2B}
-C {lab_pin.sym} 460 280 0 0 {name=l_460_280 lab=A1}
-C {lab_pin.sym} 500 250 2 0 {name=l_500_250 lab=VDD}
-C {lab_pin.sym} 500 280 2 0 {name=l_500_280 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 640 280 0 0 {name=MN_B2 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 250 2 0 {name=l_660_250 lab=P2}
-C {lab_pin.sym} 620 280 0 0 {name=l_620_280 lab=P2B}
-C {lab_pin.sym} 660 310 2 0 {name=l_660_310 lab=VSS}
-C {lab_pin.sym} 660 280 2 0 {name=l_660_280 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 280 0 0 {name=MP_B2 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 310 2 0 {name=l_820_310 lab=P2}
-C {lab_pin.sym} 780 280 0 0 {name=l_780_280 lab=P2B}
-C {lab_pin.sym} 820 250 2 0 {name=l_820_250 lab=VDD}
-C {lab_pin.sym} 820 280 2 0 {name=l_820_280 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 960 280 0 0 {name=MN_G3_0 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 250 2 0 {name=l_980_250 lab=P3B}
-C {lab_pin.sym} 940 280 0 0 {name=l_940_280 lab=A0}
-C {lab_pin.sym} 980 310 2 0 {name=l_980_310 lab=G3_s0}
-C {lab_pin.sym} 980 280 2 0 {name=l_980_280 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 280 0 0 {name=MP_G3_0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 310 2 0 {name=l_1140_310 lab=P3B}
-C {lab_pin.sym} 1100 280 0 0 {name=l_1100_280 lab=A0}
-C {lab_pin.sym} 1140 250 2 0 {name=l_1140_250 lab=VDD}
-C {lab_pin.sym} 1140 280 2 0 {name=l_1140_280 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MN_G3_1 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 390 2 0 {name=l_20_390 lab=G3_s0}
-C {lab_pin.sym} -20 420 0 0 {name=l_-20_420 lab=A1}
-C {lab_pin.sym} 20 450 2 0 {name=l_20_450 lab=VSS}
-C {lab_pin.sym} 20 420 2 0 {name=l_20_420 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 420 0 0 {name=MP_G3_1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 450 2 0 {name=l_180_450 lab=P3B}
-C {lab_pin.sym} 140 420 0 0 {name=l_140_420 lab=A1}
-C {lab_pin.sym} 180 390 2 0 {name=l_180_390 lab=VDD}
-C {lab_pin.sym} 180 420 2 0 {name=l_180_420 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 420 0 0 {name=MN_B3 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 390 2 0 {name=l_340_390 lab=P3}
-C {lab_pin.sym} 300 420 0 0 {name=l_300_420 lab=P3B}
-C {lab_pin.sym} 340 450 2 0 {name=l_340_450 lab=VSS}
-C {lab_pin.sym} 340 420 2 0 {name=l_340_420 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 480 420 0 0 {name=MP_B3 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 450 2 0 {name=l_500_450 lab=P3}
-C {lab_pin.sym} 460 420 0 0 {name=l_460_420 lab=P3B}
-C {lab_pin.sym} 500 390 2 0 {name=l_500_390 lab=VDD}
-C {lab_pin.sym} 500 420 2 0 {name=l_500_420 lab=VDD}
+T {rowdec_pre: 2 -> 4 predecoder} -200 -1100 0 0 0.5 0.5 {}
+T {P0 = !A1 !A0, P1 = !A1 A0, P2 = A1 !A0, P3 = A1 A0: NAND2 (series nfets 1.0) + output inverter (1.0/2.0)} -200 -1060 0 0 0.3 0.3 {}
+T {each output drives 4 NAND3 inputs of the row drivers (~10 um of gate)} -200 -1032 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -560 0 0 {name=MP_I0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -560 2 0 {name=l1 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -440 0 0 {name=MN_I0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -440 2 0 {name=l2 sig_type=std_logic lab=VSS}
+N 220 -590 220 -610 {}
+C {vdd.sym} 220 -610 0 0 {name=l3 lab=VDD}
+N 220 -410 220 -390 {}
+C {gnd.sym} 220 -390 0 0 {name=l4 lab=VSS}
+N 220 -530 220 -500 {}
+N 220 -500 220 -470 {}
+N 220 -500 260 -500 {}
+N 180 -560 180 -500 {}
+N 180 -500 180 -440 {}
+N 140 -500 180 -500 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -910 0 0 {name=MP_I1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -910 2 0 {name=l5 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -790 0 0 {name=MN_I1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -790 2 0 {name=l6 sig_type=std_logic lab=VSS}
+N 220 -940 220 -960 {}
+C {vdd.sym} 220 -960 0 0 {name=l7 lab=VDD}
+N 220 -760 220 -740 {}
+C {gnd.sym} 220 -740 0 0 {name=l8 lab=VSS}
+N 220 -880 220 -850 {}
+N 220 -850 220 -820 {}
+N 220 -850 260 -850 {}
+N 180 -910 180 -850 {}
+N 180 -850 180 -790 {}
+N 140 -850 180 -850 {}
+C {ipin.sym} -100 -500 0 0 {name=p9 lab=A0}
+N -100 -500 100 -500 {}
+N 100 -500 140 -500 {}
+C {ipin.sym} -100 -850 0 0 {name=p10 lab=A1}
+N -100 -850 100 -850 {}
+N 100 -850 140 -850 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -70 0 0 {name=MP_G0_0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -70 2 0 {name=l11 sig_type=std_logic lab=VDD}
+N 720 -100 720 -120 {}
+C {vdd.sym} 720 -120 0 0 {name=l12 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -70 0 0 {name=MP_G0_1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -70 2 0 {name=l13 sig_type=std_logic lab=VDD}
+N 820 -100 820 -120 {}
+C {vdd.sym} 820 -120 0 0 {name=l14 lab=VDD}
+N 720 -40 820 -40 {}
+N 820 -40 900 -40 {}
+N 900 -40 900 0 {}
+N 900 0 940 0 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 60 0 0 {name=MN_G0_0 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 60 2 0 {name=l15 sig_type=std_logic lab=VSS}
+N 900 0 900 30 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 140 0 0 {name=MN_G0_1 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 140 2 0 {name=l16 sig_type=std_logic lab=VSS}
+N 900 90 900 110 {}
+C {lab_pin.sym} 900 90 2 0 {name=l17 sig_type=std_logic lab=G0_s0}
+N 900 170 900 190 {}
+C {gnd.sym} 900 190 0 0 {name=l18 lab=VSS}
+N 640 60 680 60 {}
+N 680 60 860 60 {}
+N 680 -70 680 60 {}
+N 640 140 780 140 {}
+N 780 140 860 140 {}
+N 780 -70 780 140 {}
+N 480 60 640 60 {}
+N 400 140 640 140 {}
+C {lab_pin.sym} 940 0 2 0 {name=l19 sig_type=std_logic lab=P0B}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -60 0 0 {name=MP_B0 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -60 2 0 {name=l20 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=MN_B0 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 60 2 0 {name=l21 sig_type=std_logic lab=VSS}
+N 1020 -90 1020 -110 {}
+C {vdd.sym} 1020 -110 0 0 {name=l22 lab=VDD}
+N 1020 90 1020 110 {}
+C {gnd.sym} 1020 110 0 0 {name=l23 lab=VSS}
+N 1020 -30 1020 0 {}
+N 1020 0 1020 30 {}
+N 1020 0 1060 0 {}
+N 980 -60 980 0 {}
+N 980 0 980 60 {}
+N 940 0 980 0 {}
+N 1060 0 1160 0 {}
+C {opin.sym} 1160 0 0 0 {name=p24 lab=P0}
+C {sky130_fd_pr/pfet_01v8.sym} 700 290 0 0 {name=MP_G1_0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 290 2 0 {name=l25 sig_type=std_logic lab=VDD}
+N 720 260 720 240 {}
+C {vdd.sym} 720 240 0 0 {name=l26 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 290 0 0 {name=MP_G1_1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 290 2 0 {name=l27 sig_type=std_logic lab=VDD}
+N 820 260 820 240 {}
+C {vdd.sym} 820 240 0 0 {name=l28 lab=VDD}
+N 720 320 820 320 {}
+N 820 320 900 320 {}
+N 900 320 900 360 {}
+N 900 360 940 360 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 420 0 0 {name=MN_G1_0 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 420 2 0 {name=l29 sig_type=std_logic lab=VSS}
+N 900 360 900 390 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 500 0 0 {name=MN_G1_1 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 500 2 0 {name=l30 sig_type=std_logic lab=VSS}
+N 900 450 900 470 {}
+C {lab_pin.sym} 900 450 2 0 {name=l31 sig_type=std_logic lab=G1_s0}
+N 900 530 900 550 {}
+C {gnd.sym} 900 550 0 0 {name=l32 lab=VSS}
+N 640 420 680 420 {}
+N 680 420 860 420 {}
+N 680 290 680 420 {}
+N 640 500 780 500 {}
+N 780 500 860 500 {}
+N 780 290 780 500 {}
+N 520 420 640 420 {}
+N 400 500 640 500 {}
+C {lab_pin.sym} 940 360 2 0 {name=l33 sig_type=std_logic lab=P1B}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MP_B1 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 300 2 0 {name=l34 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 420 0 0 {name=MN_B1 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 420 2 0 {name=l35 sig_type=std_logic lab=VSS}
+N 1020 270 1020 250 {}
+C {vdd.sym} 1020 250 0 0 {name=l36 lab=VDD}
+N 1020 450 1020 470 {}
+C {gnd.sym} 1020 470 0 0 {name=l37 lab=VSS}
+N 1020 330 1020 360 {}
+N 1020 360 1020 390 {}
+N 1020 360 1060 360 {}
+N 980 300 980 360 {}
+N 980 360 980 420 {}
+N 940 360 980 360 {}
+N 1060 360 1160 360 {}
+C {opin.sym} 1160 360 0 0 {name=p38 lab=P1}
+C {sky130_fd_pr/pfet_01v8.sym} 700 650 0 0 {name=MP_G2_0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 650 2 0 {name=l39 sig_type=std_logic lab=VDD}
+N 720 620 720 600 {}
+C {vdd.sym} 720 600 0 0 {name=l40 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 650 0 0 {name=MP_G2_1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 650 2 0 {name=l41 sig_type=std_logic lab=VDD}
+N 820 620 820 600 {}
+C {vdd.sym} 820 600 0 0 {name=l42 lab=VDD}
+N 720 680 820 680 {}
+N 820 680 900 680 {}
+N 900 680 900 720 {}
+N 900 720 940 720 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 780 0 0 {name=MN_G2_0 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 780 2 0 {name=l43 sig_type=std_logic lab=VSS}
+N 900 720 900 750 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 860 0 0 {name=MN_G2_1 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 860 2 0 {name=l44 sig_type=std_logic lab=VSS}
+N 900 810 900 830 {}
+C {lab_pin.sym} 900 810 2 0 {name=l45 sig_type=std_logic lab=G2_s0}
+N 900 890 900 910 {}
+C {gnd.sym} 900 910 0 0 {name=l46 lab=VSS}
+N 640 780 680 780 {}
+N 680 780 860 780 {}
+N 680 650 680 780 {}
+N 640 860 780 860 {}
+N 780 860 860 860 {}
+N 780 650 780 860 {}
+N 480 780 640 780 {}
+N 440 860 640 860 {}
+C {lab_pin.sym} 940 720 2 0 {name=l47 sig_type=std_logic lab=P2B}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 660 0 0 {name=MP_B2 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 660 2 0 {name=l48 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 780 0 0 {name=MN_B2 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 780 2 0 {name=l49 sig_type=std_logic lab=VSS}
+N 1020 630 1020 610 {}
+C {vdd.sym} 1020 610 0 0 {name=l50 lab=VDD}
+N 1020 810 1020 830 {}
+C {gnd.sym} 1020 830 0 0 {name=l51 lab=VSS}
+N 1020 690 1020 720 {}
+N 1020 720 1020 750 {}
+N 1020 720 1060 720 {}
+N 980 660 980 720 {}
+N 980 720 980 780 {}
+N 940 720 980 720 {}
+N 1060 720 1160 720 {}
+C {opin.sym} 1160 720 0 0 {name=p52 lab=P2}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1010 0 0 {name=MP_G3_0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 1010 2 0 {name=l53 sig_type=std_logic lab=VDD}
+N 720 980 720 960 {}
+C {vdd.sym} 720 960 0 0 {name=l54 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1010 0 0 {name=MP_G3_1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1010 2 0 {name=l55 sig_type=std_logic lab=VDD}
+N 820 980 820 960 {}
+C {vdd.sym} 820 960 0 0 {name=l56 lab=VDD}
+N 720 1040 820 1040 {}
+N 820 1040 900 1040 {}
+N 900 1040 900 1080 {}
+N 900 1080 940 1080 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1140 0 0 {name=MN_G3_0 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 1140 2 0 {name=l57 sig_type=std_logic lab=VSS}
+N 900 1080 900 1110 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1220 0 0 {name=MN_G3_1 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 1220 2 0 {name=l58 sig_type=std_logic lab=VSS}
+N 900 1170 900 1190 {}
+C {lab_pin.sym} 900 1170 2 0 {name=l59 sig_type=std_logic lab=G3_s0}
+N 900 1250 900 1270 {}
+C {gnd.sym} 900 1270 0 0 {name=l60 lab=VSS}
+N 640 1140 680 1140 {}
+N 680 1140 860 1140 {}
+N 680 1010 680 1140 {}
+N 640 1220 780 1220 {}
+N 780 1220 860 1220 {}
+N 780 1010 780 1220 {}
+N 520 1140 640 1140 {}
+N 440 1220 640 1220 {}
+C {lab_pin.sym} 940 1080 2 0 {name=l61 sig_type=std_logic lab=P3B}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1020 0 0 {name=MP_B3 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1020 2 0 {name=l62 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1140 0 0 {name=MN_B3 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1140 2 0 {name=l63 sig_type=std_logic lab=VSS}
+N 1020 990 1020 970 {}
+C {vdd.sym} 1020 970 0 0 {name=l64 lab=VDD}
+N 1020 1170 1020 1190 {}
+C {gnd.sym} 1020 1190 0 0 {name=l65 lab=VSS}
+N 1020 1050 1020 1080 {}
+N 1020 1080 1020 1110 {}
+N 1020 1080 1060 1080 {}
+N 980 1020 980 1080 {}
+N 980 1080 980 1140 {}
+N 940 1080 980 1080 {}
+N 1060 1080 1160 1080 {}
+C {opin.sym} 1160 1080 0 0 {name=p66 lab=P3}
+N 100 -500 100 -360 {}
+N 100 -360 520 -360 {}
+N 520 -360 520 420 {}
+N 520 420 520 1140 {}
+N 260 -500 480 -500 {}
+N 480 -500 480 60 {}
+N 480 60 480 780 {}
+N 100 -850 100 -700 {}
+N 100 -700 440 -700 {}
+N 440 -700 440 860 {}
+N 440 860 440 1220 {}
+N 260 -850 400 -850 {}
+N 400 -850 400 140 {}
+N 400 140 400 500 {}
+C {lab_pin.sym} 260 -500 2 0 {name=l67 sig_type=std_logic lab=A0B}
+C {lab_pin.sym} 260 -850 2 0 {name=l68 sig_type=std_logic lab=A1B}
+C {iopin.sym} -100 -300 0 0 {name=p69 lab=VDD}
+C {iopin.sym} -100 -270 0 0 {name=p70 lab=VSS}
