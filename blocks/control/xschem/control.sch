@@ -506,8 +506,8 @@ C {lab_pin.sym} -100.0 2020.0 0 0 {name=l_-100.0_2020.0 lab=ACT}
 C {lab_pin.sym} -100.0 2040.0 0 0 {name=l_-100.0_2040.0 lab=DA_1}
 C {lab_pin.sym} -100.0 2060.0 0 0 {name=l_-100.0_2060.0 lab=VDD}
 C {lab_pin.sym} 100.0 2020.0 2 0 {name=l_100.0_2020.0 lab=RWL}
-C {lab_pin.sym} 100.0 2040.0 2 0 {name=l_100.0_2040.0 lab=VDD}
-C {lab_pin.sym} 100.0 2060.0 2 0 {name=l_100.0_2060.0 lab=VSS}
+C {lab_pin.sym} -40.0 1980.0 0 0 {name=l_-40.0_1980.0 lab=VDD}
+C {lab_pin.sym} -40.0 2160.0 0 0 {name=l_-40.0_2160.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 400 2020 0 0 {name=xr0 }
 C {lab_pin.sym} 300.0 2020.0 0 0 {name=l_300.0_2020.0 lab=RWL}
 C {lab_pin.sym} 500.0 2020.0 2 0 {name=l_500.0_2020.0 lab=RBL}
