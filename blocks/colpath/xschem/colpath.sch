@@ -4,139 +4,224 @@ K {}
 V {}
 S {}
 E {}
-T {colpath: precharge+EQ (PCHB), pfet read mux (RSELB0/1), nfet write mux (WSEL0/1), write driver (DIN, WEN)} 0 -260 0 0 0.3 0.3 {}
-C {ipin.sym} -300 -200 0 0 {name=p0 lab=PCHB}
-C {ipin.sym} -300 -170 0 0 {name=p1 lab=RSELB0}
-C {ipin.sym} -300 -140 0 0 {name=p2 lab=RSELB1}
-C {ipin.sym} -300 -110 0 0 {name=p3 lab=WSEL0}
-C {ipin.sym} -300 -80 0 0 {name=p4 lab=WSEL1}
-C {ipin.sym} -300 -50 0 0 {name=p5 lab=WEN}
-C {ipin.sym} -300 -20 0 0 {name=p6 lab=DIN}
-C {iopin.sym} -300 10 0 0 {name=p7 lab=BL0}
-C {iopin.sym} -300 40 0 0 {name=p8 lab=BLN0}
-C {iopin.sym} -300 70 0 0 {name=p9 lab=BL1}
-C {iopin.sym} -300 100 0 0 {name=p10 lab=BLN1}
-C {opin.sym} -300 130 0 0 {name=p11 lab=SAIN}
-C {opin.sym} -300 160 0 0 {name=p12 lab=SAINB}
-C {iopin.sym} -300 190 0 0 {name=p13 lab=VDD}
-C {iopin.sym} -300 220 0 0 {name=p14 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPC0 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 2 0 {name=l_20_30 lab=BL0}
-C {lab_pin.sym} -20 0 0 0 {name=l_-20_0 lab=PCHB}
-C {lab_pin.sym} 20 -30 2 0 {name=l_20_-30 lab=VDD}
-C {lab_pin.sym} 20 0 2 0 {name=l_20_0 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 160 0 0 0 {name=MPCN0 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 30 2 0 {name=l_180_30 lab=BLN0}
-C {lab_pin.sym} 140 0 0 0 {name=l_140_0 lab=PCHB}
-C {lab_pin.sym} 180 -30 2 0 {name=l_180_-30 lab=VDD}
-C {lab_pin.sym} 180 0 2 0 {name=l_180_0 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MEQ0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 30 2 0 {name=l_340_30 lab=BL0}
-C {lab_pin.sym} 300 0 0 0 {name=l_300_0 lab=PCHB}
-C {lab_pin.sym} 340 -30 2 0 {name=l_340_-30 lab=BLN0}
-C {lab_pin.sym} 340 0 2 0 {name=l_340_0 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=MPC1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 30 2 0 {name=l_500_30 lab=BL1}
-C {lab_pin.sym} 460 0 0 0 {name=l_460_0 lab=PCHB}
-C {lab_pin.sym} 500 -30 2 0 {name=l_500_-30 lab=VDD}
-C {lab_pin.sym} 500 0 2 0 {name=l_500_0 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MPCN1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 30 2 0 {name=l_660_30 lab=BLN1}
-C {lab_pin.sym} 620 0 0 0 {name=l_620_0 lab=PCHB}
-C {lab_pin.sym} 660 -30 2 0 {name=l_660_-30 lab=VDD}
-C {lab_pin.sym} 660 0 2 0 {name=l_660_0 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MEQ1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 30 2 0 {name=l_820_30 lab=BL1}
-C {lab_pin.sym} 780 0 0 0 {name=l_780_0 lab=PCHB}
-C {lab_pin.sym} 820 -30 2 0 {name=l_820_-30 lab=BLN1}
-C {lab_pin.sym} 820 0 2 0 {name=l_820_0 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MR0 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 30 2 0 {name=l_980_30 lab=SAIN}
-C {lab_pin.sym} 940 0 0 0 {name=l_940_0 lab=RSELB0}
-C {lab_pin.sym} 980 -30 2 0 {name=l_980_-30 lab=BL0}
-C {lab_pin.sym} 980 0 2 0 {name=l_980_0 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 0 0 0 {name=MRN0 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 30 2 0 {name=l_1140_30 lab=SAINB}
-C {lab_pin.sym} 1100 0 0 0 {name=l_1100_0 lab=RSELB0}
-C {lab_pin.sym} 1140 -30 2 0 {name=l_1140_-30 lab=BLN0}
-C {lab_pin.sym} 1140 0 2 0 {name=l_1140_0 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 0 {name=MR1 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 2 0 {name=l_20_170 lab=SAIN}
-C {lab_pin.sym} -20 140 0 0 {name=l_-20_140 lab=RSELB1}
-C {lab_pin.sym} 20 110 2 0 {name=l_20_110 lab=BL1}
-C {lab_pin.sym} 20 140 2 0 {name=l_20_140 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 160 140 0 0 {name=MRN1 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 170 2 0 {name=l_180_170 lab=SAINB}
-C {lab_pin.sym} 140 140 0 0 {name=l_140_140 lab=RSELB1}
-C {lab_pin.sym} 180 110 2 0 {name=l_180_110 lab=BLN1}
-C {lab_pin.sym} 180 140 2 0 {name=l_180_140 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 140 0 0 {name=MW0 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 110 2 0 {name=l_340_110 lab=BL0}
-C {lab_pin.sym} 300 140 0 0 {name=l_300_140 lab=WSEL0}
-C {lab_pin.sym} 340 170 2 0 {name=l_340_170 lab=WBL}
-C {lab_pin.sym} 340 140 2 0 {name=l_340_140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 480 140 0 0 {name=MWN0 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 110 2 0 {name=l_500_110 lab=BLN0}
-C {lab_pin.sym} 460 140 0 0 {name=l_460_140 lab=WSEL0}
-C {lab_pin.sym} 500 170 2 0 {name=l_500_170 lab=WBLN}
-C {lab_pin.sym} 500 140 2 0 {name=l_500_140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 640 140 0 0 {name=MW1 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 110 2 0 {name=l_660_110 lab=BL1}
-C {lab_pin.sym} 620 140 0 0 {name=l_620_140 lab=WSEL1}
-C {lab_pin.sym} 660 170 2 0 {name=l_660_170 lab=WBL}
-C {lab_pin.sym} 660 140 2 0 {name=l_660_140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 140 0 0 {name=MWN1 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 110 2 0 {name=l_820_110 lab=BLN1}
-C {lab_pin.sym} 780 140 0 0 {name=l_780_140 lab=WSEL1}
-C {lab_pin.sym} 820 170 2 0 {name=l_820_170 lab=WBLN}
-C {lab_pin.sym} 820 140 2 0 {name=l_820_140 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 960 140 0 0 {name=MDP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 170 2 0 {name=l_980_170 lab=DINB}
-C {lab_pin.sym} 940 140 0 0 {name=l_940_140 lab=DIN}
-C {lab_pin.sym} 980 110 2 0 {name=l_980_110 lab=VDD}
-C {lab_pin.sym} 980 140 2 0 {name=l_980_140 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 140 0 0 {name=MDN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 110 2 0 {name=l_1140_110 lab=DINB}
-C {lab_pin.sym} 1100 140 0 0 {name=l_1100_140 lab=DIN}
-C {lab_pin.sym} 1140 170 2 0 {name=l_1140_170 lab=VSS}
-C {lab_pin.sym} 1140 140 2 0 {name=l_1140_140 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 280 0 0 {name=MAP1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 310 2 0 {name=l_20_310 lab=WBL}
-C {lab_pin.sym} -20 280 0 0 {name=l_-20_280 lab=WEN}
-C {lab_pin.sym} 20 250 2 0 {name=l_20_250 lab=VDD}
-C {lab_pin.sym} 20 280 2 0 {name=l_20_280 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 160 280 0 0 {name=MAP2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 310 2 0 {name=l_180_310 lab=WBL}
-C {lab_pin.sym} 140 280 0 0 {name=l_140_280 lab=DINB}
-C {lab_pin.sym} 180 250 2 0 {name=l_180_250 lab=VDD}
-C {lab_pin.sym} 180 280 2 0 {name=l_180_280 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 280 0 0 {name=MAN1 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 250 2 0 {name=l_340_250 lab=WBL}
-C {lab_pin.sym} 300 280 0 0 {name=l_300_280 lab=DINB}
-C {lab_pin.sym} 340 310 2 0 {name=l_340_310 lab=WA}
-C {lab_pin.sym} 340 280 2 0 {name=l_340_280 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 480 280 0 0 {name=MAN2 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 250 2 0 {name=l_500_250 lab=WA}
-C {lab_pin.sym} 460 280 0 0 {name=l_460_280 lab=WEN}
-C {lab_pin.sym} 500 310 2 0 {name=l_500_310 lab=VSS}
-C {lab_pin.sym} 500 280 2 0 {name=l_500_280 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 280 0 0 {name=MBP1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 310 2 0 {name=l_660_310 lab=WBLN}
-C {lab_pin.sym} 620 280 0 0 {name=l_620_280 lab=WEN}
-C {lab_pin.sym} 660 250 2 0 {name=l_660_250 lab=VDD}
-C {lab_pin.sym} 660 280 2 0 {name=l_660_280 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 280 0 0 {name=MBP2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 310 2 0 {name=l_820_310 lab=WBLN}
-C {lab_pin.sym} 780 280 0 0 {name=l_780_280 lab=DIN}
-C {lab_pin.sym} 820 250 2 0 {name=l_820_250 lab=VDD}
-C {lab_pin.sym} 820 280 2 0 {name=l_820_280 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 960 280 0 0 {name=MBN1 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 250 2 0 {name=l_980_250 lab=WBLN}
-C {lab_pin.sym} 940 280 0 0 {name=l_940_280 lab=DIN}
-C {lab_pin.sym} 980 310 2 0 {name=l_980_310 lab=WB}
-C {lab_pin.sym} 980 280 2 0 {name=l_980_280 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 280 0 0 {name=MBN2 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 250 2 0 {name=l_1140_250 lab=WB}
-C {lab_pin.sym} 1100 280 0 0 {name=l_1100_280 lab=WEN}
-C {lab_pin.sym} 1140 310 2 0 {name=l_1140_310 lab=VSS}
-C {lab_pin.sym} 1140 280 2 0 {name=l_1140_280 lab=VSS}
+T {colpath: column periphery of one mux pair (two bitline pairs)} -500 -420 0 0 0.5 0.5 {}
+T {top: precharge MPC/MPCN + equaliser MEQ (PCHB low); middle: 2:1 read mux, pfets (RSELB low) to SAIN/SAINB;} -500 -380 0 0 0.3 0.3 {}
+T {write mux, nfets (WSEL high) from WBL/WBLN; bottom: write driver, WBL = NAND(WEN, !DIN), WBLN = NAND(WEN, DIN)} -500 -352 0 0 0.3 0.3 {}
+T {(both write lines at VDD while WEN = 0: no write can happen)} -500 -324 0 0 0.3 0.3 {}
+C {iopin.sym} 0 -100 0 0 {name=p1 lab=BL0}
+N 0 -100 0 110 {}
+N 0 110 0 160 {}
+N 0 160 0 250 {}
+N 0 250 0 430 {}
+C {iopin.sym} 240 -100 0 0 {name=p2 lab=BLN0}
+N 240 -100 240 110 {}
+N 240 110 240 160 {}
+N 240 160 240 250 {}
+N 240 250 240 430 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 60 0 0 {name=MPC0 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 60 2 0 {name=l3 sig_type=std_logic lab=VDD}
+N 80 30 80 10 {}
+C {vdd.sym} 80 10 0 0 {name=l4 lab=VDD}
+N 80 90 80 110 {}
+N 80 110 0 110 {}
+C {lab_pin.sym} 40 60 0 0 {name=l5 sig_type=std_logic lab=PCHB}
+C {sky130_fd_pr/pfet_01v8.sym} 300 60 0 0 {name=MPCN0 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 60 2 0 {name=l6 sig_type=std_logic lab=VDD}
+N 320 30 320 10 {}
+C {vdd.sym} 320 10 0 0 {name=l7 lab=VDD}
+N 320 90 320 110 {}
+N 320 110 240 110 {}
+C {lab_pin.sym} 280 60 0 0 {name=l8 sig_type=std_logic lab=PCHB}
+C {sky130_fd_pr/pfet_01v8.sym} 120 140 1 0 {name=MEQ0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 160 2 0 {name=l9 sig_type=std_logic lab=VDD}
+N 90 160 0 160 {}
+N 150 160 240 160 {}
+N 120 120 120 100 {}
+C {lab_pin.sym} 120 100 2 0 {name=l10 sig_type=std_logic lab=PCHB}
+C {sky130_fd_pr/pfet_01v8.sym} 60 300 0 0 {name=MR0 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 300 2 0 {name=l11 sig_type=std_logic lab=VDD}
+N 80 270 80 250 {}
+N 80 250 0 250 {}
+N 80 330 80 350 {}
+C {lab_pin.sym} 40 300 0 0 {name=l12 sig_type=std_logic lab=RSELB0}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MRN0 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 300 2 0 {name=l13 sig_type=std_logic lab=VDD}
+N 320 270 320 250 {}
+N 320 250 240 250 {}
+N 320 330 320 380 {}
+C {lab_pin.sym} 280 300 0 0 {name=l14 sig_type=std_logic lab=RSELB0}
+C {sky130_fd_pr/nfet_01v8.sym} 60 480 0 0 {name=MW0 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 480 2 0 {name=l15 sig_type=std_logic lab=VSS}
+N 80 450 80 430 {}
+N 80 430 0 430 {}
+N 80 510 80 560 {}
+C {lab_pin.sym} 40 480 0 0 {name=l16 sig_type=std_logic lab=WSEL0}
+C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=MWN0 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 480 2 0 {name=l17 sig_type=std_logic lab=VSS}
+N 320 450 320 430 {}
+N 320 430 240 430 {}
+N 320 510 320 600 {}
+C {lab_pin.sym} 280 480 0 0 {name=l18 sig_type=std_logic lab=WSEL0}
+C {iopin.sym} 600 -100 0 0 {name=p19 lab=BL1}
+N 600 -100 600 110 {}
+N 600 110 600 160 {}
+N 600 160 600 250 {}
+N 600 250 600 430 {}
+C {iopin.sym} 840 -100 0 0 {name=p20 lab=BLN1}
+N 840 -100 840 110 {}
+N 840 110 840 160 {}
+N 840 160 840 250 {}
+N 840 250 840 430 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 60 0 0 {name=MPC1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 60 2 0 {name=l21 sig_type=std_logic lab=VDD}
+N 680 30 680 10 {}
+C {vdd.sym} 680 10 0 0 {name=l22 lab=VDD}
+N 680 90 680 110 {}
+N 680 110 600 110 {}
+C {lab_pin.sym} 640 60 0 0 {name=l23 sig_type=std_logic lab=PCHB}
+C {sky130_fd_pr/pfet_01v8.sym} 900 60 0 0 {name=MPCN1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 60 2 0 {name=l24 sig_type=std_logic lab=VDD}
+N 920 30 920 10 {}
+C {vdd.sym} 920 10 0 0 {name=l25 lab=VDD}
+N 920 90 920 110 {}
+N 920 110 840 110 {}
+C {lab_pin.sym} 880 60 0 0 {name=l26 sig_type=std_logic lab=PCHB}
+C {sky130_fd_pr/pfet_01v8.sym} 720 140 1 0 {name=MEQ1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 160 2 0 {name=l27 sig_type=std_logic lab=VDD}
+N 690 160 600 160 {}
+N 750 160 840 160 {}
+N 720 120 720 100 {}
+C {lab_pin.sym} 720 100 2 0 {name=l28 sig_type=std_logic lab=PCHB}
+C {sky130_fd_pr/pfet_01v8.sym} 660 300 0 0 {name=MR1 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 300 2 0 {name=l29 sig_type=std_logic lab=VDD}
+N 680 270 680 250 {}
+N 680 250 600 250 {}
+N 680 330 680 350 {}
+C {lab_pin.sym} 640 300 0 0 {name=l30 sig_type=std_logic lab=RSELB1}
+C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=MRN1 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 300 2 0 {name=l31 sig_type=std_logic lab=VDD}
+N 920 270 920 250 {}
+N 920 250 840 250 {}
+N 920 330 920 380 {}
+C {lab_pin.sym} 880 300 0 0 {name=l32 sig_type=std_logic lab=RSELB1}
+C {sky130_fd_pr/nfet_01v8.sym} 660 480 0 0 {name=MW1 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 480 2 0 {name=l33 sig_type=std_logic lab=VSS}
+N 680 450 680 430 {}
+N 680 430 600 430 {}
+N 680 510 680 560 {}
+C {lab_pin.sym} 640 480 0 0 {name=l34 sig_type=std_logic lab=WSEL1}
+C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=MWN1 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 480 2 0 {name=l35 sig_type=std_logic lab=VSS}
+N 920 450 920 430 {}
+N 920 430 840 430 {}
+N 920 510 920 600 {}
+C {lab_pin.sym} 880 480 0 0 {name=l36 sig_type=std_logic lab=WSEL1}
+N 80 350 680 350 {}
+N 680 350 1100 350 {}
+C {opin.sym} 1100 350 0 0 {name=p37 lab=SAIN}
+N 320 380 920 380 {}
+N 920 380 1100 380 {}
+C {opin.sym} 1100 380 0 0 {name=p38 lab=SAINB}
+N 80 560 380 560 {}
+N 380 560 680 560 {}
+C {lab_pin.sym} 80 560 0 0 {name=l39 sig_type=std_logic lab=WBL}
+N 320 600 880 600 {}
+N 880 600 920 600 {}
+C {lab_pin.sym} 320 600 0 0 {name=l40 sig_type=std_logic lab=WBLN}
+C {sky130_fd_pr/pfet_01v8.sym} -200 840 0 0 {name=MDP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 840 2 0 {name=l41 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -200 960 0 0 {name=MDN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 960 2 0 {name=l42 sig_type=std_logic lab=VSS}
+N -180 810 -180 790 {}
+C {vdd.sym} -180 790 0 0 {name=l43 lab=VDD}
+N -180 990 -180 1010 {}
+C {gnd.sym} -180 1010 0 0 {name=l44 lab=VSS}
+N -180 870 -180 900 {}
+N -180 900 -180 930 {}
+N -180 900 -140 900 {}
+N -220 840 -220 900 {}
+N -220 900 -220 960 {}
+N -260 900 -220 900 {}
+C {ipin.sym} -400 900 0 0 {name=p45 lab=DIN}
+N -400 900 -300 900 {}
+N -300 900 -260 900 {}
+N -140 900 -100 900 {}
+N -100 900 -100 960 {}
+N -100 960 40 960 {}
+C {lab_pin.sym} -140 900 2 0 {name=l46 sig_type=std_logic lab=DINB}
+C {sky130_fd_pr/pfet_01v8.sym} 100 830 0 0 {name=MAP2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 830 2 0 {name=l47 sig_type=std_logic lab=VDD}
+N 120 800 120 780 {}
+C {vdd.sym} 120 780 0 0 {name=l48 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 830 0 0 {name=MAP1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 830 2 0 {name=l49 sig_type=std_logic lab=VDD}
+N 220 800 220 780 {}
+C {vdd.sym} 220 780 0 0 {name=l50 lab=VDD}
+N 120 860 220 860 {}
+N 220 860 300 860 {}
+N 300 860 300 900 {}
+N 300 900 340 900 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 960 0 0 {name=MAN1 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 960 2 0 {name=l51 sig_type=std_logic lab=VSS}
+N 300 900 300 930 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 1040 0 0 {name=MAN2 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 1040 2 0 {name=l52 sig_type=std_logic lab=VSS}
+N 300 990 300 1010 {}
+C {lab_pin.sym} 300 990 2 0 {name=l53 sig_type=std_logic lab=WA}
+N 300 1070 300 1090 {}
+C {gnd.sym} 300 1090 0 0 {name=l54 lab=VSS}
+N 40 960 80 960 {}
+N 80 960 260 960 {}
+N 80 830 80 960 {}
+N 40 1040 180 1040 {}
+N 180 1040 260 1040 {}
+N 180 830 180 1040 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 830 0 0 {name=MBP2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 830 2 0 {name=l55 sig_type=std_logic lab=VDD}
+N 620 800 620 780 {}
+C {vdd.sym} 620 780 0 0 {name=l56 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 700 830 0 0 {name=MBP1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 830 2 0 {name=l57 sig_type=std_logic lab=VDD}
+N 720 800 720 780 {}
+C {vdd.sym} 720 780 0 0 {name=l58 lab=VDD}
+N 620 860 720 860 {}
+N 720 860 800 860 {}
+N 800 860 800 900 {}
+N 800 900 840 900 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 960 0 0 {name=MBN1 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 960 2 0 {name=l59 sig_type=std_logic lab=VSS}
+N 800 900 800 930 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1040 0 0 {name=MBN2 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 1040 2 0 {name=l60 sig_type=std_logic lab=VSS}
+N 800 990 800 1010 {}
+C {lab_pin.sym} 800 990 2 0 {name=l61 sig_type=std_logic lab=WB}
+N 800 1070 800 1090 {}
+C {gnd.sym} 800 1090 0 0 {name=l62 lab=VSS}
+N 540 960 580 960 {}
+N 580 960 760 960 {}
+N 580 830 580 960 {}
+N 540 1040 680 1040 {}
+N 680 1040 760 1040 {}
+N 680 830 680 1040 {}
+N 340 900 380 900 {}
+N 380 900 380 560 {}
+N 840 900 880 900 {}
+N 880 900 880 600 {}
+C {ipin.sym} -400 1040 0 0 {name=p63 lab=WEN}
+N -400 1040 -20 1040 {}
+N -20 1040 40 1040 {}
+N -20 1040 -20 1200 {}
+N -20 1200 520 1200 {}
+N 520 1200 520 1040 {}
+N 520 1040 540 1040 {}
+N -300 900 -300 1140 {}
+N -300 1140 500 1140 {}
+N 500 1140 500 960 {}
+N 500 960 540 960 {}
+C {ipin.sym} -400 60 0 0 {name=p64 lab=PCHB}
+C {ipin.sym} -400 100 0 0 {name=p65 lab=RSELB0}
+C {ipin.sym} -400 140 0 0 {name=p66 lab=RSELB1}
+C {ipin.sym} -400 180 0 0 {name=p67 lab=WSEL0}
+C {ipin.sym} -400 220 0 0 {name=p68 lab=WSEL1}
+C {iopin.sym} -400 400 0 0 {name=p69 lab=VDD}
+C {iopin.sym} -400 430 0 0 {name=p70 lab=VSS}
