@@ -1,17 +1,17 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797422177
+timestamp 1797422233
 << nwell >>
 rect 0 616 4800 1200
 << nmos >>
-rect 345 148 375 232
-rect 825 148 855 348
-rect 1305 148 1335 232
+rect 105 148 135 232
+rect 585 148 615 348
+rect 1065 148 1095 232
 << pmos >>
-rect 105 884 135 1052
-rect 585 652 615 1052
-rect 1065 884 1095 1052
+rect 345 884 375 1052
+rect 825 652 855 1052
+rect 1305 884 1335 1052
 rect 1545 652 1575 1052
 rect 1785 652 1815 1052
 rect 2025 652 2055 1052
@@ -27,99 +27,99 @@ rect 4185 652 4215 1052
 rect 4425 652 4455 1052
 rect 4665 652 4695 1052
 << ndiff >>
-rect 768 336 825 348
-rect 768 302 780 336
-rect 814 302 825 336
-rect 768 265 825 302
-rect 288 207 345 232
-rect 288 173 300 207
-rect 334 173 345 207
-rect 288 148 345 173
-rect 375 207 432 232
-rect 375 173 386 207
-rect 420 173 432 207
-rect 375 148 432 173
-rect 768 231 780 265
-rect 814 231 825 265
-rect 768 194 825 231
-rect 768 160 780 194
-rect 814 160 825 194
-rect 768 148 825 160
-rect 855 336 912 348
-rect 855 302 866 336
-rect 900 302 912 336
-rect 855 265 912 302
-rect 855 231 866 265
-rect 900 231 912 265
-rect 855 194 912 231
-rect 855 160 866 194
-rect 900 160 912 194
-rect 855 148 912 160
-rect 1248 207 1305 232
-rect 1248 173 1260 207
-rect 1294 173 1305 207
-rect 1248 148 1305 173
-rect 1335 207 1392 232
-rect 1335 173 1346 207
-rect 1380 173 1392 207
-rect 1335 148 1392 173
+rect 528 336 585 348
+rect 528 302 540 336
+rect 574 302 585 336
+rect 528 265 585 302
+rect 48 207 105 232
+rect 48 173 60 207
+rect 94 173 105 207
+rect 48 148 105 173
+rect 135 207 192 232
+rect 135 173 146 207
+rect 180 173 192 207
+rect 135 148 192 173
+rect 528 231 540 265
+rect 574 231 585 265
+rect 528 194 585 231
+rect 528 160 540 194
+rect 574 160 585 194
+rect 528 148 585 160
+rect 615 336 672 348
+rect 615 302 626 336
+rect 660 302 672 336
+rect 615 265 672 302
+rect 615 231 626 265
+rect 660 231 672 265
+rect 615 194 672 231
+rect 615 160 626 194
+rect 660 160 672 194
+rect 615 148 672 160
+rect 1008 207 1065 232
+rect 1008 173 1020 207
+rect 1054 173 1065 207
+rect 1008 148 1065 173
+rect 1095 207 1152 232
+rect 1095 173 1106 207
+rect 1140 173 1152 207
+rect 1095 148 1152 173
 << pdiff >>
-rect 48 1040 105 1052
-rect 48 1006 60 1040
-rect 94 1006 105 1040
-rect 48 930 105 1006
-rect 48 896 60 930
-rect 94 896 105 930
-rect 48 884 105 896
-rect 135 1040 192 1052
-rect 135 1006 146 1040
-rect 180 1006 192 1040
-rect 135 930 192 1006
-rect 135 896 146 930
-rect 180 896 192 930
-rect 135 884 192 896
-rect 528 1038 585 1052
-rect 528 1004 540 1038
-rect 574 1004 585 1038
-rect 528 970 585 1004
-rect 528 936 540 970
-rect 574 936 585 970
-rect 528 902 585 936
-rect 528 868 540 902
-rect 574 868 585 902
-rect 528 834 585 868
-rect 528 800 540 834
-rect 574 800 585 834
-rect 528 766 585 800
-rect 528 732 540 766
-rect 574 732 585 766
-rect 528 698 585 732
-rect 528 664 540 698
-rect 574 664 585 698
-rect 528 652 585 664
-rect 615 1038 672 1052
-rect 615 1004 626 1038
-rect 660 1004 672 1038
-rect 615 970 672 1004
-rect 615 936 626 970
-rect 660 936 672 970
-rect 615 902 672 936
-rect 615 868 626 902
-rect 660 868 672 902
-rect 1008 1040 1065 1052
-rect 1008 1006 1020 1040
-rect 1054 1006 1065 1040
-rect 1008 930 1065 1006
-rect 1008 896 1020 930
-rect 1054 896 1065 930
-rect 1008 884 1065 896
-rect 1095 1040 1152 1052
-rect 1095 1006 1106 1040
-rect 1140 1006 1152 1040
-rect 1095 930 1152 1006
-rect 1095 896 1106 930
-rect 1140 896 1152 930
-rect 1095 884 1152 896
+rect 288 1040 345 1052
+rect 288 1006 300 1040
+rect 334 1006 345 1040
+rect 288 930 345 1006
+rect 288 896 300 930
+rect 334 896 345 930
+rect 288 884 345 896
+rect 375 1040 432 1052
+rect 375 1006 386 1040
+rect 420 1006 432 1040
+rect 375 930 432 1006
+rect 375 896 386 930
+rect 420 896 432 930
+rect 375 884 432 896
+rect 768 1038 825 1052
+rect 768 1004 780 1038
+rect 814 1004 825 1038
+rect 768 970 825 1004
+rect 768 936 780 970
+rect 814 936 825 970
+rect 768 902 825 936
+rect 768 868 780 902
+rect 814 868 825 902
+rect 768 834 825 868
+rect 768 800 780 834
+rect 814 800 825 834
+rect 768 766 825 800
+rect 768 732 780 766
+rect 814 732 825 766
+rect 768 698 825 732
+rect 768 664 780 698
+rect 814 664 825 698
+rect 768 652 825 664
+rect 855 1038 912 1052
+rect 855 1004 866 1038
+rect 900 1004 912 1038
+rect 855 970 912 1004
+rect 855 936 866 970
+rect 900 936 912 970
+rect 855 902 912 936
+rect 855 868 866 902
+rect 900 868 912 902
+rect 1248 1040 1305 1052
+rect 1248 1006 1260 1040
+rect 1294 1006 1305 1040
+rect 1248 930 1305 1006
+rect 1248 896 1260 930
+rect 1294 896 1305 930
+rect 1248 884 1305 896
+rect 1335 1040 1392 1052
+rect 1335 1006 1346 1040
+rect 1380 1006 1392 1040
+rect 1335 930 1392 1006
+rect 1335 896 1346 930
+rect 1380 896 1392 930
+rect 1335 884 1392 896
 rect 1488 1038 1545 1052
 rect 1488 1004 1500 1038
 rect 1534 1004 1545 1038
@@ -127,21 +127,21 @@ rect 1488 970 1545 1004
 rect 1488 936 1500 970
 rect 1534 936 1545 970
 rect 1488 902 1545 936
-rect 615 834 672 868
+rect 855 834 912 868
 rect 1488 868 1500 902
 rect 1534 868 1545 902
-rect 615 800 626 834
-rect 660 800 672 834
-rect 615 766 672 800
+rect 855 800 866 834
+rect 900 800 912 834
+rect 855 766 912 800
 rect 1488 834 1545 868
 rect 1488 800 1500 834
 rect 1534 800 1545 834
-rect 615 732 626 766
-rect 660 732 672 766
-rect 615 698 672 732
-rect 615 664 626 698
-rect 660 664 672 698
-rect 615 652 672 664
+rect 855 732 866 766
+rect 900 732 912 766
+rect 855 698 912 732
+rect 855 664 866 698
+rect 900 664 912 698
+rect 855 652 912 664
 rect 1488 766 1545 800
 rect 1488 732 1500 766
 rect 1534 732 1545 766
@@ -663,41 +663,41 @@ rect 4695 664 4706 698
 rect 4740 664 4752 698
 rect 4695 652 4752 664
 << ndiffc >>
-rect 780 302 814 336
-rect 300 173 334 207
-rect 386 173 420 207
-rect 780 231 814 265
-rect 780 160 814 194
-rect 866 302 900 336
-rect 866 231 900 265
-rect 866 160 900 194
-rect 1260 173 1294 207
-rect 1346 173 1380 207
+rect 540 302 574 336
+rect 60 173 94 207
+rect 146 173 180 207
+rect 540 231 574 265
+rect 540 160 574 194
+rect 626 302 660 336
+rect 626 231 660 265
+rect 626 160 660 194
+rect 1020 173 1054 207
+rect 1106 173 1140 207
 << pdiffc >>
-rect 60 1006 94 1040
-rect 60 896 94 930
-rect 146 1006 180 1040
-rect 146 896 180 930
-rect 540 1004 574 1038
-rect 540 936 574 970
-rect 540 868 574 902
-rect 540 800 574 834
-rect 540 732 574 766
-rect 540 664 574 698
-rect 626 1004 660 1038
-rect 626 936 660 970
-rect 626 868 660 902
-rect 1020 1006 1054 1040
-rect 1020 896 1054 930
-rect 1106 1006 1140 1040
-rect 1106 896 1140 930
+rect 300 1006 334 1040
+rect 300 896 334 930
+rect 386 1006 420 1040
+rect 386 896 420 930
+rect 780 1004 814 1038
+rect 780 936 814 970
+rect 780 868 814 902
+rect 780 800 814 834
+rect 780 732 814 766
+rect 780 664 814 698
+rect 866 1004 900 1038
+rect 866 936 900 970
+rect 866 868 900 902
+rect 1260 1006 1294 1040
+rect 1260 896 1294 930
+rect 1346 1006 1380 1040
+rect 1346 896 1380 930
 rect 1500 1004 1534 1038
 rect 1500 936 1534 970
 rect 1500 868 1534 902
-rect 626 800 660 834
+rect 866 800 900 834
 rect 1500 800 1534 834
-rect 626 732 660 766
-rect 626 664 660 698
+rect 866 732 900 766
+rect 866 664 900 698
 rect 1500 732 1534 766
 rect 1500 664 1534 698
 rect 1586 1004 1620 1038
@@ -953,9 +953,9 @@ rect 4183 1118 4217 1152
 rect 4423 1118 4457 1152
 rect 4663 1118 4697 1152
 << poly >>
-rect 105 1052 135 1078
-rect 585 1052 615 1078
-rect 1065 1052 1095 1078
+rect 345 1052 375 1078
+rect 825 1052 855 1078
+rect 1305 1052 1335 1078
 rect 1545 1052 1575 1078
 rect 1785 1052 1815 1078
 rect 2025 1052 2055 1078
@@ -970,17 +970,17 @@ rect 3945 1052 3975 1078
 rect 4185 1052 4215 1078
 rect 4425 1052 4455 1078
 rect 4665 1052 4695 1078
-rect 105 837 135 884
-rect 93 821 147 837
-rect 93 787 103 821
-rect 137 787 147 821
-rect 93 771 147 787
-rect 1065 837 1095 884
-rect 1053 821 1107 837
-rect 1053 787 1063 821
-rect 1097 787 1107 821
-rect 1053 771 1107 787
-rect 585 605 615 652
+rect 345 837 375 884
+rect 333 821 387 837
+rect 333 787 343 821
+rect 377 787 387 821
+rect 333 771 387 787
+rect 1305 837 1335 884
+rect 1293 821 1347 837
+rect 1293 787 1303 821
+rect 1337 787 1347 821
+rect 1293 771 1347 787
+rect 825 605 855 652
 rect 1545 605 1575 652
 rect 1785 605 1815 652
 rect 2025 605 2055 652
@@ -995,10 +995,10 @@ rect 3945 605 3975 652
 rect 4185 605 4215 652
 rect 4425 605 4455 652
 rect 4665 605 4695 652
-rect 573 589 627 605
-rect 573 555 583 589
-rect 617 555 627 589
-rect 573 539 627 555
+rect 813 589 867 605
+rect 813 555 823 589
+rect 857 555 867 589
+rect 813 539 867 555
 rect 1533 589 1587 605
 rect 1533 555 1543 589
 rect 1577 555 1587 589
@@ -1055,28 +1055,28 @@ rect 4653 589 4707 605
 rect 4653 555 4663 589
 rect 4697 555 4707 589
 rect 4653 539 4707 555
-rect 813 445 867 461
-rect 813 411 823 445
-rect 857 411 867 445
-rect 813 395 867 411
-rect 825 348 855 395
-rect 333 329 387 345
-rect 333 295 343 329
-rect 377 295 387 329
-rect 333 279 387 295
-rect 345 232 375 279
-rect 1293 329 1347 345
-rect 1293 295 1303 329
-rect 1337 295 1347 329
-rect 1293 279 1347 295
-rect 1305 232 1335 279
-rect 345 122 375 148
-rect 825 122 855 148
-rect 1305 122 1335 148
+rect 573 445 627 461
+rect 573 411 583 445
+rect 617 411 627 445
+rect 573 395 627 411
+rect 585 348 615 395
+rect 93 329 147 345
+rect 93 295 103 329
+rect 137 295 147 329
+rect 93 279 147 295
+rect 105 232 135 279
+rect 1053 329 1107 345
+rect 1053 295 1063 329
+rect 1097 295 1107 329
+rect 1053 279 1107 295
+rect 1065 232 1095 279
+rect 105 122 135 148
+rect 585 122 615 148
+rect 1065 122 1095 148
 << polycont >>
-rect 103 787 137 821
-rect 1063 787 1097 821
-rect 583 555 617 589
+rect 343 787 377 821
+rect 1303 787 1337 821
+rect 823 555 857 589
 rect 1543 555 1577 589
 rect 1783 555 1817 589
 rect 2023 555 2057 589
@@ -1091,9 +1091,9 @@ rect 3943 555 3977 589
 rect 4183 555 4217 589
 rect 4423 555 4457 589
 rect 4663 555 4697 589
-rect 823 411 857 445
-rect 343 295 377 329
-rect 1303 295 1337 329
+rect 583 411 617 445
+rect 103 295 137 329
+rect 1063 295 1097 329
 << locali >>
 rect 0 1118 103 1152
 rect 137 1118 343 1152
@@ -1116,49 +1116,49 @@ rect 3977 1118 4183 1152
 rect 4217 1118 4423 1152
 rect 4457 1118 4663 1152
 rect 4697 1118 4800 1152
-rect 60 1040 94 1056
-rect 57 1006 60 1040
-rect 60 930 94 1006
-rect 60 880 94 896
-rect 146 1040 180 1056
-rect 540 1038 574 1054
-rect 146 930 180 1006
-rect 537 1004 540 1038
-rect 540 970 574 1004
-rect 180 896 183 930
-rect 540 902 574 936
-rect 146 880 180 896
-rect 103 821 137 837
-rect 103 771 137 787
-rect 540 834 574 868
-rect 540 766 574 800
-rect 540 698 574 732
-rect 540 648 574 664
-rect 626 1038 660 1054
-rect 1020 1040 1054 1056
-rect 1017 1006 1020 1040
-rect 626 970 660 1004
-rect 626 902 660 936
-rect 1020 930 1054 1006
-rect 1020 880 1054 896
-rect 1106 1040 1140 1056
+rect 300 1040 334 1056
+rect 297 1006 300 1040
+rect 300 930 334 1006
+rect 300 880 334 896
+rect 386 1040 420 1056
+rect 780 1038 814 1054
+rect 386 930 420 1006
+rect 777 1004 780 1038
+rect 780 970 814 1004
+rect 420 896 423 930
+rect 780 902 814 936
+rect 386 880 420 896
+rect 343 821 377 837
+rect 343 771 377 787
+rect 780 834 814 868
+rect 780 766 814 800
+rect 780 698 814 732
+rect 780 648 814 664
+rect 866 1038 900 1054
+rect 1260 1040 1294 1056
+rect 1257 1006 1260 1040
+rect 866 970 900 1004
+rect 866 902 900 936
+rect 1260 930 1294 1006
+rect 1260 880 1294 896
+rect 1346 1040 1380 1056
 rect 1500 1038 1534 1054
-rect 1106 930 1140 1006
+rect 1346 930 1380 1006
 rect 1497 1004 1500 1038
 rect 1500 970 1534 1004
-rect 1140 896 1143 930
+rect 1380 896 1383 930
 rect 1500 902 1534 936
-rect 1106 880 1140 896
-rect 626 834 660 868
-rect 626 766 660 800
-rect 1063 821 1097 837
-rect 1063 771 1097 787
+rect 1346 880 1380 896
+rect 866 834 900 868
+rect 866 766 900 800
+rect 1303 821 1337 837
+rect 1303 771 1337 787
 rect 1500 834 1534 868
-rect 626 698 660 732
+rect 866 698 900 732
 rect 1500 766 1534 800
 rect 1500 698 1534 732
-rect 660 664 663 698
-rect 626 648 660 664
+rect 900 664 903 698
+rect 866 648 900 664
 rect 1500 648 1534 664
 rect 1586 1038 1620 1054
 rect 1740 1038 1774 1054
@@ -1376,8 +1376,8 @@ rect 4706 766 4740 800
 rect 4706 698 4740 732
 rect 4740 664 4743 698
 rect 4706 648 4740 664
-rect 583 589 617 605
-rect 583 539 617 555
+rect 823 589 857 605
+rect 823 539 857 555
 rect 1543 589 1577 605
 rect 1543 539 1577 555
 rect 1783 589 1817 605
@@ -1406,34 +1406,34 @@ rect 4423 589 4457 605
 rect 4423 539 4457 555
 rect 4663 589 4697 605
 rect 4663 539 4697 555
-rect 823 445 857 461
-rect 823 395 857 411
-rect 343 329 377 345
-rect 343 279 377 295
-rect 780 336 814 352
-rect 780 265 814 302
-rect 300 207 334 223
-rect 297 173 300 207
-rect 300 157 334 173
-rect 386 207 420 223
-rect 420 173 423 207
-rect 780 194 814 231
-rect 386 157 420 173
-rect 777 160 780 194
-rect 780 144 814 160
-rect 866 336 900 352
-rect 900 302 903 336
-rect 1303 329 1337 345
-rect 866 265 900 302
-rect 1303 279 1337 295
-rect 866 194 900 231
-rect 1260 207 1294 223
-rect 1257 173 1260 207
-rect 866 144 900 160
-rect 1260 157 1294 173
-rect 1346 207 1380 223
-rect 1380 173 1383 207
-rect 1346 157 1380 173
+rect 583 445 617 461
+rect 583 395 617 411
+rect 103 329 137 345
+rect 103 279 137 295
+rect 540 336 574 352
+rect 540 265 574 302
+rect 60 207 94 223
+rect 57 173 60 207
+rect 60 157 94 173
+rect 146 207 180 223
+rect 180 173 183 207
+rect 540 194 574 231
+rect 146 157 180 173
+rect 537 160 540 194
+rect 540 144 574 160
+rect 626 336 660 352
+rect 660 302 663 336
+rect 1063 329 1097 345
+rect 626 265 660 302
+rect 1063 279 1097 295
+rect 626 194 660 231
+rect 1020 207 1054 223
+rect 1017 173 1020 207
+rect 626 144 660 160
+rect 1020 157 1054 173
+rect 1106 207 1140 223
+rect 1140 173 1143 207
+rect 1106 157 1140 173
 rect 0 48 103 82
 rect 137 48 343 82
 rect 377 48 583 82
@@ -1476,15 +1476,15 @@ rect 3943 1118 3977 1152
 rect 4183 1118 4217 1152
 rect 4423 1118 4457 1152
 rect 4663 1118 4697 1152
-rect 23 1006 57 1040
-rect 503 1004 537 1038
-rect 183 896 217 930
-rect 103 787 137 821
-rect 983 1006 1017 1040
+rect 263 1006 297 1040
+rect 743 1004 777 1038
+rect 423 896 457 930
+rect 343 787 377 821
+rect 1223 1006 1257 1040
 rect 1463 1004 1497 1038
-rect 1143 896 1177 930
-rect 1063 787 1097 821
-rect 663 664 697 698
+rect 1383 896 1417 930
+rect 1303 787 1337 821
+rect 903 664 937 698
 rect 1703 1004 1737 1038
 rect 1623 664 1657 698
 rect 1943 1004 1977 1038
@@ -1512,7 +1512,7 @@ rect 4343 664 4377 698
 rect 4503 664 4537 698
 rect 4583 664 4617 698
 rect 4743 664 4777 698
-rect 583 555 617 589
+rect 823 555 857 589
 rect 1543 555 1577 589
 rect 1783 555 1817 589
 rect 2023 555 2057 589
@@ -1527,15 +1527,15 @@ rect 3943 555 3977 589
 rect 4183 555 4217 589
 rect 4423 555 4457 589
 rect 4663 555 4697 589
-rect 823 411 857 445
-rect 343 295 377 329
-rect 263 173 297 207
-rect 423 173 457 207
-rect 743 160 777 194
-rect 903 302 937 336
-rect 1303 295 1337 329
-rect 1223 173 1257 207
-rect 1383 173 1417 207
+rect 583 411 617 445
+rect 103 295 137 329
+rect 23 173 57 207
+rect 183 173 217 207
+rect 503 160 537 194
+rect 663 302 697 336
+rect 1063 295 1097 329
+rect 983 173 1017 207
+rect 1143 173 1177 207
 rect 103 48 137 82
 rect 343 48 377 82
 rect 583 48 617 82
@@ -1580,18 +1580,18 @@ rect 4217 1118 4423 1152
 rect 4457 1118 4663 1152
 rect 4697 1118 4800 1152
 rect 0 1104 4800 1118
-rect 14 1040 66 1104
-rect 14 1006 23 1040
-rect 57 1006 66 1040
-rect 14 994 66 1006
-rect 494 1038 546 1104
-rect 494 1004 503 1038
-rect 537 1004 546 1038
-rect 494 992 546 1004
-rect 974 1040 1026 1104
-rect 974 1006 983 1040
-rect 1017 1006 1026 1040
-rect 974 994 1026 1006
+rect 254 1040 306 1104
+rect 254 1006 263 1040
+rect 297 1006 306 1040
+rect 254 994 306 1006
+rect 734 1038 786 1104
+rect 734 1004 743 1038
+rect 777 1004 786 1038
+rect 734 992 786 1004
+rect 1214 1040 1266 1104
+rect 1214 1006 1223 1040
+rect 1257 1006 1266 1040
+rect 1214 994 1266 1006
 rect 1454 1038 1506 1104
 rect 1454 1004 1463 1038
 rect 1497 1004 1506 1038
@@ -1640,55 +1640,74 @@ rect 4094 1038 4146 1104
 rect 4094 1004 4103 1038
 rect 4137 1004 4146 1038
 rect 4094 992 4146 1004
-rect 174 930 226 945
-rect 174 896 183 930
-rect 217 896 226 930
-rect 94 821 146 836
-rect 94 787 103 821
-rect 137 787 146 821
-rect 94 582 146 787
-rect 174 662 226 896
-rect 1134 930 1186 945
-rect 1134 896 1143 930
-rect 1177 896 1186 930
-rect 1054 821 1106 836
-rect 1054 787 1063 821
-rect 1097 787 1106 821
-rect 654 698 706 713
-rect 174 604 226 610
-rect 414 662 466 668
-rect 94 524 146 530
-rect 334 582 386 588
-rect 334 329 386 530
-rect 334 295 343 329
-rect 377 295 386 329
-rect 334 280 386 295
-rect 254 207 306 219
-rect 254 173 263 207
-rect 297 173 306 207
-rect 254 96 306 173
-rect 414 207 466 610
+rect 414 930 466 945
+rect 414 896 423 930
+rect 457 896 466 930
+rect 334 821 386 836
+rect 334 787 343 821
+rect 377 787 386 821
+rect 174 662 226 668
+rect 94 582 146 588
+rect 94 329 146 530
+rect 94 295 103 329
+rect 137 295 146 329
+rect 94 280 146 295
+rect 14 207 66 219
+rect 14 173 23 207
+rect 57 173 66 207
+rect 14 96 66 173
+rect 174 207 226 610
+rect 334 582 386 787
+rect 414 662 466 896
+rect 1374 930 1426 945
+rect 1374 896 1383 930
+rect 1417 896 1426 930
+rect 1294 821 1346 836
+rect 1294 787 1303 821
+rect 1337 787 1346 821
+rect 894 698 946 713
+rect 414 604 466 610
 rect 574 662 626 668
-rect 574 589 626 610
-rect 574 555 583 589
-rect 617 555 626 589
-rect 574 540 626 555
-rect 654 664 663 698
-rect 697 664 706 698
-rect 654 582 706 664
-rect 654 524 706 530
+rect 334 524 386 530
+rect 574 445 626 610
 rect 814 662 866 668
-rect 814 445 866 610
-rect 814 411 823 445
-rect 857 411 866 445
-rect 814 396 866 411
-rect 894 582 946 588
-rect 894 336 946 530
-rect 1054 582 1106 787
-rect 1134 662 1186 896
+rect 814 589 866 610
+rect 574 411 583 445
+rect 617 411 626 445
+rect 574 396 626 411
+rect 654 582 706 588
+rect 814 555 823 589
+rect 857 555 866 589
+rect 814 540 866 555
+rect 894 664 903 698
+rect 937 664 946 698
+rect 894 582 946 664
+rect 1134 662 1186 668
+rect 654 336 706 530
+rect 894 524 946 530
+rect 1054 582 1106 588
+rect 654 302 663 336
+rect 697 302 706 336
+rect 654 287 706 302
+rect 1054 329 1106 530
+rect 1054 295 1063 329
+rect 1097 295 1106 329
+rect 1054 280 1106 295
+rect 174 173 183 207
+rect 217 173 226 207
+rect 974 207 1026 219
+rect 174 158 226 173
+rect 494 194 546 206
+rect 494 160 503 194
+rect 537 160 546 194
+rect 494 96 546 160
+rect 974 173 983 207
+rect 1017 173 1026 207
+rect 974 96 1026 173
+rect 1134 207 1186 610
+rect 1294 582 1346 787
+rect 1374 662 1426 896
 rect 1614 742 1666 748
-rect 1134 604 1186 610
-rect 1374 662 1426 668
 rect 1614 664 1623 690
 rect 1657 664 1666 690
 rect 1614 649 1666 664
@@ -1741,27 +1760,8 @@ rect 4334 698 4386 713
 rect 4334 664 4343 698
 rect 4377 664 4386 698
 rect 4734 742 4786 748
-rect 1054 524 1106 530
-rect 1294 582 1346 588
-rect 894 302 903 336
-rect 937 302 946 336
-rect 894 287 946 302
-rect 1294 329 1346 530
-rect 1294 295 1303 329
-rect 1337 295 1346 329
-rect 1294 280 1346 295
-rect 414 173 423 207
-rect 457 173 466 207
-rect 1214 207 1266 219
-rect 414 158 466 173
-rect 734 194 786 206
-rect 734 160 743 194
-rect 777 160 786 194
-rect 734 96 786 160
-rect 1214 173 1223 207
-rect 1257 173 1266 207
-rect 1214 96 1266 173
-rect 1374 207 1426 610
+rect 1374 604 1426 610
+rect 1294 524 1346 530
 rect 1534 589 1586 604
 rect 1534 582 1543 589
 rect 1577 582 1586 589
@@ -1833,9 +1833,9 @@ rect 4654 555 4663 589
 rect 4697 555 4706 589
 rect 4654 540 4706 555
 rect 4574 524 4626 530
-rect 1374 173 1383 207
-rect 1417 173 1426 207
-rect 1374 158 1426 173
+rect 1134 173 1143 207
+rect 1177 173 1186 207
+rect 1134 158 1186 173
 rect 0 82 4800 96
 rect 0 48 103 82
 rect 137 48 343 82
@@ -1861,19 +1861,20 @@ rect 4697 48 4800 82
 rect 0 0 4800 48
 << via1 >>
 rect 174 610 226 662
-rect 414 610 466 662
 rect 94 530 146 582
-rect 334 530 386 582
+rect 414 610 466 662
 rect 574 610 626 662
-rect 654 530 706 582
+rect 334 530 386 582
 rect 814 610 866 662
+rect 654 530 706 582
+rect 1134 610 1186 662
 rect 894 530 946 582
+rect 1054 530 1106 582
+rect 1374 610 1426 662
 rect 1614 698 1666 742
 rect 1614 690 1623 698
 rect 1623 690 1657 698
 rect 1657 690 1666 698
-rect 1134 610 1186 662
-rect 1374 610 1426 662
 rect 1854 698 1906 742
 rect 1854 690 1863 698
 rect 1863 690 1897 698
@@ -1922,7 +1923,6 @@ rect 4494 698 4546 742
 rect 4494 690 4503 698
 rect 4503 690 4537 698
 rect 4537 690 4546 698
-rect 1054 530 1106 582
 rect 1294 530 1346 582
 rect 1534 555 1543 582
 rect 1543 555 1577 582

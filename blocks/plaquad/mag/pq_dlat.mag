@@ -1,25 +1,25 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797422177
+timestamp 1797422234
 << nwell >>
 rect 0 680 2400 1200
 << nmos >>
 rect 105 148 135 232
 rect 585 148 615 232
-rect 1545 148 1575 232
-rect 1785 148 1815 232
-rect 2025 148 2055 316
+rect 1065 148 1095 232
+rect 1545 148 1575 316
+rect 2025 148 2055 232
 << pmos >>
-rect 345 968 375 1052
-rect 825 884 855 1052
-rect 1065 968 1095 1052
+rect 345 884 375 1052
+rect 825 968 855 1052
 rect 1305 968 1335 1052
-rect 2265 716 2295 1052
+rect 1785 716 1815 1052
+rect 2265 968 2295 1052
 << ndiff >>
-rect 1968 304 2025 316
-rect 1968 270 1980 304
-rect 2014 270 2025 304
+rect 1488 304 1545 316
+rect 1488 270 1500 304
+rect 1534 270 1545 304
 rect 48 207 105 232
 rect 48 173 60 207
 rect 94 173 105 207
@@ -36,61 +36,53 @@ rect 615 207 672 232
 rect 615 173 626 207
 rect 660 173 672 207
 rect 615 148 672 173
-rect 1488 207 1545 232
-rect 1488 173 1500 207
-rect 1534 173 1545 207
-rect 1488 148 1545 173
-rect 1575 207 1632 232
-rect 1575 173 1586 207
-rect 1620 173 1632 207
-rect 1575 148 1632 173
-rect 1728 207 1785 232
-rect 1728 173 1740 207
-rect 1774 173 1785 207
-rect 1728 148 1785 173
-rect 1815 207 1872 232
-rect 1815 173 1826 207
-rect 1860 173 1872 207
-rect 1815 148 1872 173
-rect 1968 194 2025 270
-rect 1968 160 1980 194
-rect 2014 160 2025 194
-rect 1968 148 2025 160
-rect 2055 304 2112 316
-rect 2055 270 2066 304
-rect 2100 270 2112 304
-rect 2055 194 2112 270
-rect 2055 160 2066 194
-rect 2100 160 2112 194
-rect 2055 148 2112 160
+rect 1008 207 1065 232
+rect 1008 173 1020 207
+rect 1054 173 1065 207
+rect 1008 148 1065 173
+rect 1095 207 1152 232
+rect 1095 173 1106 207
+rect 1140 173 1152 207
+rect 1095 148 1152 173
+rect 1488 194 1545 270
+rect 1488 160 1500 194
+rect 1534 160 1545 194
+rect 1488 148 1545 160
+rect 1575 304 1632 316
+rect 1575 270 1586 304
+rect 1620 270 1632 304
+rect 1575 194 1632 270
+rect 1575 160 1586 194
+rect 1620 160 1632 194
+rect 1575 148 1632 160
+rect 1968 207 2025 232
+rect 1968 173 1980 207
+rect 2014 173 2025 207
+rect 1968 148 2025 173
+rect 2055 207 2112 232
+rect 2055 173 2066 207
+rect 2100 173 2112 207
+rect 2055 148 2112 173
 << pdiff >>
-rect 288 1027 345 1052
-rect 288 993 300 1027
-rect 334 993 345 1027
-rect 288 968 345 993
-rect 375 1027 432 1052
-rect 375 993 386 1027
-rect 420 993 432 1027
-rect 375 968 432 993
-rect 768 1040 825 1052
-rect 768 1006 780 1040
-rect 814 1006 825 1040
-rect 768 930 825 1006
-rect 768 896 780 930
-rect 814 896 825 930
-rect 768 884 825 896
-rect 855 1040 912 1052
-rect 855 1006 866 1040
-rect 900 1006 912 1040
-rect 855 930 912 1006
-rect 1008 1027 1065 1052
-rect 1008 993 1020 1027
-rect 1054 993 1065 1027
-rect 1008 968 1065 993
-rect 1095 1027 1152 1052
-rect 1095 993 1106 1027
-rect 1140 993 1152 1027
-rect 1095 968 1152 993
+rect 288 1040 345 1052
+rect 288 1006 300 1040
+rect 334 1006 345 1040
+rect 288 930 345 1006
+rect 288 896 300 930
+rect 334 896 345 930
+rect 288 884 345 896
+rect 375 1040 432 1052
+rect 375 1006 386 1040
+rect 420 1006 432 1040
+rect 375 930 432 1006
+rect 768 1027 825 1052
+rect 768 993 780 1027
+rect 814 993 825 1027
+rect 768 968 825 993
+rect 855 1027 912 1052
+rect 855 993 866 1027
+rect 900 993 912 1027
+rect 855 968 912 993
 rect 1248 1027 1305 1052
 rect 1248 993 1260 1027
 rect 1294 993 1305 1027
@@ -99,75 +91,83 @@ rect 1335 1027 1392 1052
 rect 1335 993 1346 1027
 rect 1380 993 1392 1027
 rect 1335 968 1392 993
-rect 2208 1038 2265 1052
-rect 2208 1004 2220 1038
-rect 2254 1004 2265 1038
-rect 2208 969 2265 1004
-rect 855 896 866 930
-rect 900 896 912 930
-rect 2208 935 2220 969
-rect 2254 935 2265 969
-rect 855 884 912 896
-rect 2208 900 2265 935
-rect 2208 866 2220 900
-rect 2254 866 2265 900
-rect 2208 831 2265 866
-rect 2208 797 2220 831
-rect 2254 797 2265 831
-rect 2208 762 2265 797
-rect 2208 728 2220 762
-rect 2254 728 2265 762
-rect 2208 716 2265 728
-rect 2295 1038 2352 1052
-rect 2295 1004 2306 1038
-rect 2340 1004 2352 1038
-rect 2295 969 2352 1004
-rect 2295 935 2306 969
-rect 2340 935 2352 969
-rect 2295 900 2352 935
-rect 2295 866 2306 900
-rect 2340 866 2352 900
-rect 2295 831 2352 866
-rect 2295 797 2306 831
-rect 2340 797 2352 831
-rect 2295 762 2352 797
-rect 2295 728 2306 762
-rect 2340 728 2352 762
-rect 2295 716 2352 728
+rect 1728 1038 1785 1052
+rect 1728 1004 1740 1038
+rect 1774 1004 1785 1038
+rect 1728 969 1785 1004
+rect 375 896 386 930
+rect 420 896 432 930
+rect 1728 935 1740 969
+rect 1774 935 1785 969
+rect 375 884 432 896
+rect 1728 900 1785 935
+rect 1728 866 1740 900
+rect 1774 866 1785 900
+rect 1728 831 1785 866
+rect 1728 797 1740 831
+rect 1774 797 1785 831
+rect 1728 762 1785 797
+rect 1728 728 1740 762
+rect 1774 728 1785 762
+rect 1728 716 1785 728
+rect 1815 1038 1872 1052
+rect 1815 1004 1826 1038
+rect 1860 1004 1872 1038
+rect 1815 969 1872 1004
+rect 1815 935 1826 969
+rect 1860 935 1872 969
+rect 2208 1027 2265 1052
+rect 2208 993 2220 1027
+rect 2254 993 2265 1027
+rect 2208 968 2265 993
+rect 2295 1027 2352 1052
+rect 2295 993 2306 1027
+rect 2340 993 2352 1027
+rect 2295 968 2352 993
+rect 1815 900 1872 935
+rect 1815 866 1826 900
+rect 1860 866 1872 900
+rect 1815 831 1872 866
+rect 1815 797 1826 831
+rect 1860 797 1872 831
+rect 1815 762 1872 797
+rect 1815 728 1826 762
+rect 1860 728 1872 762
+rect 1815 716 1872 728
 << ndiffc >>
-rect 1980 270 2014 304
+rect 1500 270 1534 304
 rect 60 173 94 207
 rect 146 173 180 207
 rect 540 173 574 207
 rect 626 173 660 207
-rect 1500 173 1534 207
-rect 1586 173 1620 207
-rect 1740 173 1774 207
-rect 1826 173 1860 207
-rect 1980 160 2014 194
-rect 2066 270 2100 304
-rect 2066 160 2100 194
+rect 1020 173 1054 207
+rect 1106 173 1140 207
+rect 1500 160 1534 194
+rect 1586 270 1620 304
+rect 1586 160 1620 194
+rect 1980 173 2014 207
+rect 2066 173 2100 207
 << pdiffc >>
-rect 300 993 334 1027
-rect 386 993 420 1027
-rect 780 1006 814 1040
-rect 780 896 814 930
-rect 866 1006 900 1040
-rect 1020 993 1054 1027
-rect 1106 993 1140 1027
+rect 300 1006 334 1040
+rect 300 896 334 930
+rect 386 1006 420 1040
+rect 780 993 814 1027
+rect 866 993 900 1027
 rect 1260 993 1294 1027
 rect 1346 993 1380 1027
-rect 2220 1004 2254 1038
-rect 866 896 900 930
-rect 2220 935 2254 969
-rect 2220 866 2254 900
-rect 2220 797 2254 831
-rect 2220 728 2254 762
-rect 2306 1004 2340 1038
-rect 2306 935 2340 969
-rect 2306 866 2340 900
-rect 2306 797 2340 831
-rect 2306 728 2340 762
+rect 1740 1004 1774 1038
+rect 386 896 420 930
+rect 1740 935 1774 969
+rect 1740 866 1774 900
+rect 1740 797 1774 831
+rect 1740 728 1774 762
+rect 1826 1004 1860 1038
+rect 1826 935 1860 969
+rect 2220 993 2254 1027
+rect 2306 993 2340 1027
+rect 1826 866 1860 900
+rect 1826 797 1860 831
+rect 1826 728 1860 762
 << psubdiff >>
 rect 0 82 2400 94
 rect 0 48 103 82
@@ -221,38 +221,38 @@ rect 2263 1118 2297 1152
 << poly >>
 rect 345 1052 375 1078
 rect 825 1052 855 1078
-rect 1065 1052 1095 1078
 rect 1305 1052 1335 1078
+rect 1785 1052 1815 1078
 rect 2265 1052 2295 1078
-rect 345 921 375 968
-rect 333 905 387 921
-rect 333 871 343 905
-rect 377 871 387 905
-rect 1065 921 1095 968
+rect 825 921 855 968
 rect 1305 921 1335 968
-rect 1053 905 1107 921
-rect 333 855 387 871
-rect 825 837 855 884
-rect 1053 871 1063 905
-rect 1097 871 1107 905
-rect 1053 855 1107 871
+rect 813 905 867 921
+rect 345 837 375 884
+rect 813 871 823 905
+rect 857 871 867 905
+rect 813 855 867 871
 rect 1293 905 1347 921
 rect 1293 871 1303 905
 rect 1337 871 1347 905
 rect 1293 855 1347 871
-rect 813 821 867 837
-rect 813 787 823 821
-rect 857 787 867 821
-rect 813 771 867 787
-rect 2265 669 2295 716
-rect 2253 653 2307 669
-rect 2253 619 2263 653
-rect 2297 619 2307 653
-rect 2253 603 2307 619
-rect 2013 413 2067 429
-rect 2013 379 2023 413
-rect 2057 379 2067 413
-rect 2013 363 2067 379
+rect 333 821 387 837
+rect 333 787 343 821
+rect 377 787 387 821
+rect 333 771 387 787
+rect 2265 921 2295 968
+rect 2253 905 2307 921
+rect 2253 871 2263 905
+rect 2297 871 2307 905
+rect 2253 855 2307 871
+rect 1785 669 1815 716
+rect 1773 653 1827 669
+rect 1773 619 1783 653
+rect 1817 619 1827 653
+rect 1773 603 1827 619
+rect 1533 413 1587 429
+rect 1533 379 1543 413
+rect 1577 379 1587 413
+rect 1533 363 1587 379
 rect 93 329 147 345
 rect 93 295 103 329
 rect 137 295 147 329
@@ -261,35 +261,35 @@ rect 573 329 627 345
 rect 573 295 583 329
 rect 617 295 627 329
 rect 573 279 627 295
-rect 1533 329 1587 345
-rect 1533 295 1543 329
-rect 1577 295 1587 329
-rect 1533 279 1587 295
-rect 1773 329 1827 345
-rect 1773 295 1783 329
-rect 1817 295 1827 329
-rect 2025 316 2055 363
-rect 1773 279 1827 295
+rect 1053 329 1107 345
+rect 1053 295 1063 329
+rect 1097 295 1107 329
+rect 1545 316 1575 363
+rect 2013 329 2067 345
+rect 1053 279 1107 295
 rect 105 232 135 279
 rect 585 232 615 279
-rect 1545 232 1575 279
-rect 1785 232 1815 279
+rect 1065 232 1095 279
+rect 2013 295 2023 329
+rect 2057 295 2067 329
+rect 2013 279 2067 295
+rect 2025 232 2055 279
 rect 105 122 135 148
 rect 585 122 615 148
+rect 1065 122 1095 148
 rect 1545 122 1575 148
-rect 1785 122 1815 148
 rect 2025 122 2055 148
 << polycont >>
-rect 343 871 377 905
-rect 1063 871 1097 905
+rect 823 871 857 905
 rect 1303 871 1337 905
-rect 823 787 857 821
-rect 2263 619 2297 653
-rect 2023 379 2057 413
+rect 343 787 377 821
+rect 2263 871 2297 905
+rect 1783 619 1817 653
+rect 1543 379 1577 413
 rect 103 295 137 329
 rect 583 295 617 329
-rect 1543 295 1577 329
-rect 1783 295 1817 329
+rect 1063 295 1097 329
+rect 2023 295 2057 329
 << locali >>
 rect 0 1118 103 1152
 rect 137 1118 343 1152
@@ -302,67 +302,66 @@ rect 1577 1118 1783 1152
 rect 1817 1118 2023 1152
 rect 2057 1118 2263 1152
 rect 2297 1118 2400 1152
-rect 300 1027 334 1043
-rect 297 993 300 1027
-rect 300 977 334 993
-rect 386 1027 420 1043
-rect 780 1040 814 1056
-rect 420 993 423 1027
-rect 777 1006 780 1040
-rect 386 977 420 993
-rect 780 930 814 1006
-rect 343 905 377 921
-rect 780 880 814 896
-rect 866 1040 900 1056
-rect 1020 1027 1054 1043
-rect 866 930 900 1006
-rect 1017 993 1020 1027
-rect 1020 977 1054 993
-rect 1106 1027 1140 1043
+rect 300 1040 334 1056
+rect 297 1006 300 1040
+rect 300 930 334 1006
+rect 300 880 334 896
+rect 386 1040 420 1056
+rect 780 1027 814 1043
+rect 386 930 420 1006
+rect 777 993 780 1027
+rect 780 977 814 993
+rect 866 1027 900 1043
 rect 1260 1027 1294 1043
-rect 1140 993 1143 1027
+rect 900 993 903 1027
 rect 1257 993 1260 1027
-rect 1106 977 1140 993
+rect 866 977 900 993
 rect 1260 977 1294 993
 rect 1346 1027 1380 1043
-rect 2220 1038 2254 1054
+rect 1740 1038 1774 1054
 rect 1380 993 1383 1027
-rect 2217 1004 2220 1038
+rect 1737 1004 1740 1038
 rect 1346 977 1380 993
-rect 2220 969 2254 1004
-rect 900 896 903 930
-rect 1063 905 1097 921
-rect 866 880 900 896
-rect 343 855 377 871
-rect 1063 855 1097 871
+rect 1740 969 1774 1004
+rect 420 896 423 930
+rect 823 905 857 921
+rect 386 880 420 896
+rect 823 855 857 871
 rect 1303 905 1337 921
 rect 1303 855 1337 871
-rect 2220 900 2254 935
-rect 823 821 857 837
-rect 823 771 857 787
-rect 2220 831 2254 866
-rect 2220 762 2254 797
-rect 2220 712 2254 728
-rect 2306 1038 2340 1054
-rect 2306 969 2340 1004
-rect 2306 900 2340 935
-rect 2306 831 2340 866
-rect 2306 762 2340 797
-rect 2340 728 2343 762
-rect 2306 712 2340 728
-rect 2263 653 2297 669
-rect 2263 603 2297 619
-rect 2023 413 2057 429
-rect 2023 363 2057 379
+rect 1740 900 1774 935
+rect 343 821 377 837
+rect 343 771 377 787
+rect 1740 831 1774 866
+rect 1740 762 1774 797
+rect 1740 712 1774 728
+rect 1826 1038 1860 1054
+rect 2220 1027 2254 1043
+rect 1826 969 1860 1004
+rect 2217 993 2220 1027
+rect 2220 977 2254 993
+rect 2306 1027 2340 1043
+rect 2340 993 2343 1027
+rect 2306 977 2340 993
+rect 1826 900 1860 935
+rect 1826 831 1860 866
+rect 2263 905 2297 921
+rect 2263 855 2297 871
+rect 1826 762 1860 797
+rect 1860 728 1863 762
+rect 1826 712 1860 728
+rect 1783 653 1817 669
+rect 1783 603 1817 619
+rect 1543 413 1577 429
+rect 1543 363 1577 379
 rect 103 329 137 345
 rect 103 279 137 295
 rect 583 329 617 345
 rect 583 279 617 295
-rect 1543 329 1577 345
-rect 1543 279 1577 295
-rect 1783 329 1817 345
-rect 1783 279 1817 295
-rect 1980 304 2014 320
+rect 1063 329 1097 345
+rect 2023 329 2057 345
+rect 1063 279 1097 295
+rect 1500 304 1534 320
 rect 60 207 94 223
 rect 57 173 60 207
 rect 60 157 94 173
@@ -373,27 +372,28 @@ rect 537 173 540 207
 rect 146 157 180 173
 rect 540 157 574 173
 rect 626 207 660 223
-rect 1500 207 1534 223
+rect 1020 207 1054 223
 rect 660 173 663 207
-rect 1497 173 1500 207
+rect 1017 173 1020 207
 rect 626 157 660 173
-rect 1500 157 1534 173
-rect 1586 207 1620 223
-rect 1740 207 1774 223
-rect 1620 173 1623 207
-rect 1737 173 1740 207
-rect 1586 157 1620 173
-rect 1740 157 1774 173
-rect 1826 207 1860 223
-rect 1860 173 1863 207
-rect 1980 194 2014 270
-rect 1826 157 1860 173
-rect 1977 160 1980 194
-rect 1980 144 2014 160
-rect 2066 304 2100 320
-rect 2100 270 2103 304
-rect 2066 194 2100 270
-rect 2066 144 2100 160
+rect 1020 157 1054 173
+rect 1106 207 1140 223
+rect 1140 173 1143 207
+rect 1500 194 1534 270
+rect 1106 157 1140 173
+rect 1497 160 1500 194
+rect 1500 144 1534 160
+rect 1586 304 1620 320
+rect 1620 270 1623 304
+rect 2023 279 2057 295
+rect 1586 194 1620 270
+rect 1980 207 2014 223
+rect 1977 173 1980 207
+rect 1586 144 1620 160
+rect 1980 157 2014 173
+rect 2066 207 2100 223
+rect 2100 173 2103 207
+rect 2066 157 2100 173
 rect 0 48 103 82
 rect 137 48 343 82
 rect 377 48 583 82
@@ -416,36 +416,36 @@ rect 1543 1118 1577 1152
 rect 1783 1118 1817 1152
 rect 2023 1118 2057 1152
 rect 2263 1118 2297 1152
-rect 263 993 297 1027
-rect 423 993 457 1027
-rect 743 1006 777 1040
-rect 343 871 377 905
-rect 983 993 1017 1027
-rect 1143 993 1177 1027
+rect 263 1006 297 1040
+rect 743 993 777 1027
+rect 903 993 937 1027
 rect 1223 993 1257 1027
 rect 1383 993 1417 1027
-rect 2183 1004 2217 1038
-rect 903 896 937 930
-rect 1063 871 1097 905
+rect 1703 1004 1737 1038
+rect 423 896 457 930
+rect 823 871 857 905
 rect 1303 871 1337 905
-rect 823 787 857 821
-rect 2343 728 2377 762
-rect 2263 619 2297 653
-rect 2023 379 2057 413
+rect 343 787 377 821
+rect 2183 993 2217 1027
+rect 2343 993 2377 1027
+rect 2263 871 2297 905
+rect 1863 728 1897 762
+rect 1783 619 1817 653
+rect 1543 379 1577 413
 rect 103 295 137 329
 rect 583 295 617 329
-rect 1543 295 1577 329
-rect 1783 295 1817 329
+rect 1063 295 1097 329
 rect 23 173 57 207
 rect 183 173 217 207
 rect 503 173 537 207
 rect 663 173 697 207
-rect 1463 173 1497 207
-rect 1623 173 1657 207
-rect 1703 173 1737 207
-rect 1863 173 1897 207
-rect 1943 160 1977 194
-rect 2103 270 2137 304
+rect 983 173 1017 207
+rect 1143 173 1177 207
+rect 1463 160 1497 194
+rect 1623 270 1657 304
+rect 2023 295 2057 329
+rect 1943 173 1977 207
+rect 2103 173 2137 207
 rect 103 48 137 82
 rect 343 48 377 82
 rect 583 48 617 82
@@ -470,58 +470,47 @@ rect 1817 1118 2023 1152
 rect 2057 1118 2263 1152
 rect 2297 1118 2400 1152
 rect 0 1104 2400 1118
-rect 254 1027 306 1042
-rect 254 993 263 1027
-rect 297 993 306 1027
-rect 174 742 226 748
-rect 14 662 66 668
-rect 14 207 66 610
-rect 94 502 146 508
-rect 94 329 146 450
+rect 254 1040 306 1104
+rect 254 1006 263 1040
+rect 297 1006 306 1040
+rect 254 994 306 1006
+rect 734 1027 786 1104
+rect 734 993 743 1027
+rect 777 993 786 1027
+rect 734 981 786 993
+rect 894 1027 946 1042
+rect 894 993 903 1027
+rect 937 993 946 1027
+rect 414 930 466 945
+rect 414 896 423 930
+rect 457 896 466 930
+rect 334 821 386 836
+rect 334 787 343 821
+rect 377 787 386 821
+rect 174 662 226 668
+rect 94 582 146 588
+rect 94 329 146 530
 rect 94 295 103 329
 rect 137 295 146 329
 rect 94 280 146 295
+rect 14 207 66 219
 rect 14 173 23 207
 rect 57 173 66 207
-rect 14 158 66 173
-rect 174 207 226 690
-rect 254 662 306 993
-rect 414 1027 466 1042
-rect 414 993 423 1027
-rect 457 993 466 1027
-rect 734 1040 786 1104
-rect 734 1006 743 1040
-rect 777 1006 786 1040
-rect 734 994 786 1006
-rect 974 1027 1026 1104
-rect 254 604 306 610
-rect 334 905 386 920
-rect 334 871 343 905
-rect 377 871 386 905
-rect 334 582 386 871
-rect 414 742 466 993
-rect 974 993 983 1027
-rect 1017 993 1026 1027
-rect 974 981 1026 993
-rect 1134 1027 1186 1042
-rect 1134 993 1143 1027
-rect 1177 993 1186 1027
-rect 894 930 946 945
-rect 894 896 903 930
-rect 937 896 946 930
-rect 814 821 866 836
-rect 814 787 823 821
-rect 857 787 866 821
-rect 414 684 466 690
-rect 574 742 626 748
+rect 14 96 66 173
+rect 174 207 226 610
+rect 334 582 386 787
+rect 414 662 466 896
+rect 814 905 866 920
+rect 814 871 823 905
+rect 857 871 866 905
+rect 654 742 706 748
+rect 414 604 466 610
+rect 574 662 626 668
 rect 334 524 386 530
-rect 574 329 626 690
-rect 814 742 866 787
-rect 814 684 866 690
+rect 574 329 626 610
 rect 574 295 583 329
 rect 617 295 626 329
 rect 574 280 626 295
-rect 654 662 706 668
 rect 174 173 183 207
 rect 217 173 226 207
 rect 174 158 226 173
@@ -529,15 +518,10 @@ rect 494 207 546 219
 rect 494 173 503 207
 rect 537 173 546 207
 rect 494 96 546 173
-rect 654 207 706 610
-rect 894 662 946 896
-rect 894 604 946 610
-rect 1054 905 1106 920
-rect 1054 871 1063 905
-rect 1097 871 1106 905
-rect 1054 662 1106 871
-rect 1134 822 1186 993
-rect 1134 764 1186 770
+rect 654 207 706 690
+rect 814 662 866 871
+rect 894 822 946 993
+rect 894 764 946 770
 rect 1214 1027 1266 1042
 rect 1214 993 1223 1027
 rect 1257 993 1266 1027
@@ -549,67 +533,83 @@ rect 1214 764 1266 770
 rect 1294 905 1346 920
 rect 1294 871 1303 905
 rect 1337 871 1346 905
-rect 1054 604 1106 610
-rect 1294 502 1346 871
-rect 1374 742 1426 993
-rect 2174 1038 2226 1104
-rect 2174 1004 2183 1038
-rect 2217 1004 2226 1038
-rect 2174 992 2226 1004
-rect 1374 684 1426 690
-rect 1454 822 1506 828
-rect 1294 444 1346 450
+rect 814 604 866 610
+rect 974 742 1026 748
 rect 654 173 663 207
 rect 697 173 706 207
 rect 654 158 706 173
-rect 1454 207 1506 770
-rect 1854 822 1906 828
+rect 974 207 1026 690
+rect 1134 582 1186 588
+rect 1054 422 1106 428
+rect 1054 329 1106 370
+rect 1054 295 1063 329
+rect 1097 295 1106 329
+rect 1054 280 1106 295
+rect 974 173 983 207
+rect 1017 173 1026 207
+rect 974 158 1026 173
+rect 1134 207 1186 530
+rect 1294 502 1346 871
+rect 1374 582 1426 993
+rect 1694 1038 1746 1104
+rect 1694 1004 1703 1038
+rect 1737 1004 1746 1038
+rect 1694 992 1746 1004
+rect 2174 1027 2226 1042
+rect 2174 993 2183 1027
+rect 2217 993 2226 1027
+rect 1854 762 1906 777
 rect 1614 742 1666 748
-rect 1534 582 1586 588
-rect 1534 329 1586 530
-rect 1534 295 1543 329
-rect 1577 295 1586 329
-rect 1534 280 1586 295
-rect 1454 173 1463 207
-rect 1497 173 1506 207
-rect 1454 158 1506 173
-rect 1614 207 1666 690
+rect 1374 524 1426 530
+rect 1534 662 1586 668
+rect 1294 444 1346 450
+rect 1534 413 1586 610
+rect 1534 379 1543 413
+rect 1577 379 1586 413
+rect 1534 364 1586 379
+rect 1614 304 1666 690
+rect 1854 742 1863 762
+rect 1897 742 1906 762
+rect 1854 684 1906 690
 rect 1774 662 1826 668
-rect 1774 329 1826 610
-rect 1774 295 1783 329
-rect 1817 295 1826 329
-rect 1774 280 1826 295
-rect 1614 173 1623 207
-rect 1657 173 1666 207
-rect 1614 158 1666 173
-rect 1694 207 1746 219
-rect 1694 173 1703 207
-rect 1737 173 1746 207
-rect 1694 96 1746 173
-rect 1854 207 1906 770
-rect 2334 762 2386 777
-rect 2094 742 2146 748
-rect 2014 662 2066 668
-rect 2014 413 2066 610
-rect 2014 379 2023 413
-rect 2057 379 2066 413
-rect 2014 364 2066 379
-rect 2094 304 2146 690
-rect 2334 742 2343 762
-rect 2377 742 2386 762
-rect 2334 684 2386 690
-rect 2254 662 2306 668
-rect 2254 604 2306 610
-rect 2094 270 2103 304
-rect 2137 270 2146 304
-rect 2094 255 2146 270
-rect 1854 173 1863 207
-rect 1897 173 1906 207
-rect 1854 158 1906 173
-rect 1934 194 1986 206
-rect 1934 160 1943 194
-rect 1977 160 1986 194
-rect 1934 96 1986 160
+rect 1774 604 1826 610
+rect 1934 662 1986 668
+rect 1614 270 1623 304
+rect 1657 270 1666 304
+rect 1614 255 1666 270
+rect 1134 173 1143 207
+rect 1177 173 1186 207
+rect 1934 207 1986 610
+rect 2174 662 2226 993
+rect 2334 1027 2386 1042
+rect 2334 993 2343 1027
+rect 2377 993 2386 1027
+rect 2174 604 2226 610
+rect 2254 905 2306 920
+rect 2254 871 2263 905
+rect 2297 871 2306 905
+rect 2094 582 2146 588
+rect 2014 502 2066 508
+rect 2014 329 2066 450
+rect 2014 295 2023 329
+rect 2057 295 2066 329
+rect 2014 280 2066 295
+rect 1134 158 1186 173
+rect 1454 194 1506 206
+rect 1454 160 1463 194
+rect 1497 160 1506 194
+rect 1454 96 1506 160
+rect 1934 173 1943 207
+rect 1977 173 1986 207
+rect 1934 158 1986 173
+rect 2094 207 2146 530
+rect 2254 422 2306 871
+rect 2334 582 2386 993
+rect 2334 524 2386 530
+rect 2254 364 2306 370
+rect 2094 173 2103 207
+rect 2137 173 2146 207
+rect 2094 158 2146 173
 rect 0 82 2400 96
 rect 0 48 103 82
 rect 137 48 343 82
@@ -624,78 +624,78 @@ rect 2057 48 2263 82
 rect 2297 48 2400 82
 rect 0 0 2400 48
 << via1 >>
-rect 174 690 226 742
-rect 14 610 66 662
-rect 94 450 146 502
-rect 254 610 306 662
-rect 414 690 466 742
-rect 574 690 626 742
+rect 174 610 226 662
+rect 94 530 146 582
+rect 654 690 706 742
+rect 414 610 466 662
+rect 574 610 626 662
 rect 334 530 386 582
-rect 814 690 866 742
-rect 654 610 706 662
-rect 894 610 946 662
-rect 1134 770 1186 822
+rect 894 770 946 822
 rect 1214 770 1266 822
-rect 1054 610 1106 662
-rect 1374 690 1426 742
-rect 1454 770 1506 822
-rect 1294 450 1346 502
-rect 1854 770 1906 822
+rect 814 610 866 662
+rect 974 690 1026 742
+rect 1134 530 1186 582
+rect 1054 370 1106 422
 rect 1614 690 1666 742
-rect 1534 530 1586 582
-rect 1774 610 1826 662
-rect 2094 690 2146 742
-rect 2014 610 2066 662
-rect 2334 728 2343 742
-rect 2343 728 2377 742
-rect 2377 728 2386 742
-rect 2334 690 2386 728
-rect 2254 653 2306 662
-rect 2254 619 2263 653
-rect 2263 619 2297 653
-rect 2297 619 2306 653
-rect 2254 610 2306 619
+rect 1374 530 1426 582
+rect 1534 610 1586 662
+rect 1294 450 1346 502
+rect 1854 728 1863 742
+rect 1863 728 1897 742
+rect 1897 728 1906 742
+rect 1854 690 1906 728
+rect 1774 653 1826 662
+rect 1774 619 1783 653
+rect 1783 619 1817 653
+rect 1817 619 1826 653
+rect 1774 610 1826 619
+rect 1934 610 1986 662
+rect 2174 610 2226 662
+rect 2094 530 2146 582
+rect 2014 450 2066 502
+rect 2334 530 2386 582
+rect 2254 370 2306 422
 << metal2 >>
-rect 1128 770 1134 822
-rect 1186 770 1214 822
+rect 888 770 894 822
+rect 946 770 1214 822
 rect 1266 770 1272 822
-rect 1448 770 1454 822
-rect 1506 770 1854 822
-rect 1906 770 1912 822
-rect 168 690 174 742
-rect 226 690 414 742
-rect 466 690 574 742
-rect 626 690 814 742
-rect 866 690 1374 742
-rect 1426 690 1614 742
-rect 1666 690 1672 742
-rect 2088 690 2094 742
-rect 2146 690 2334 742
-rect 2386 690 2392 742
-rect 8 610 14 662
-rect 66 610 254 662
-rect 306 610 312 662
-rect 648 610 654 662
-rect 706 610 894 662
-rect 946 610 1054 662
-rect 1106 610 1774 662
-rect 1826 610 2014 662
-rect 2066 610 2254 662
-rect 2306 610 2312 662
-rect 0 530 334 582
-rect 386 530 1534 582
-rect 1586 530 2400 582
-rect 0 450 94 502
-rect 146 450 1294 502
-rect 1346 450 2400 502
+rect 648 690 654 742
+rect 706 690 974 742
+rect 1026 690 1032 742
+rect 1608 690 1614 742
+rect 1666 690 1854 742
+rect 1906 690 1912 742
+rect 168 610 174 662
+rect 226 610 414 662
+rect 466 610 574 662
+rect 626 610 814 662
+rect 866 610 1534 662
+rect 1586 610 1774 662
+rect 1826 610 1832 662
+rect 1928 610 1934 662
+rect 1986 610 2174 662
+rect 2226 610 2232 662
+rect 88 530 94 582
+rect 146 530 334 582
+rect 386 530 1134 582
+rect 1186 530 1374 582
+rect 1426 530 2094 582
+rect 2146 530 2334 582
+rect 2386 530 2392 582
+rect 0 450 1294 502
+rect 1346 450 2014 502
+rect 2066 450 2400 502
+rect 0 370 1054 422
+rect 1106 370 2254 422
+rect 2306 370 2400 422
 << labels >>
-flabel metal2 14 610 66 662 0 FreeSans 1 0 0 0 D
+flabel metal2 1934 610 1986 662 0 FreeSans 1 0 0 0 D
 port 1 nsew signal input
 flabel metal2 0 450 52 502 0 FreeSans 1 0 0 0 G
 port 2 nsew signal input
-flabel metal2 0 530 52 582 0 FreeSans 1 0 0 0 GB
+flabel metal2 0 370 52 422 0 FreeSans 1 0 0 0 GB
 port 3 nsew signal input
-flabel metal2 2094 690 2146 742 0 FreeSans 1 0 0 0 Q
+flabel metal2 1614 690 1666 742 0 FreeSans 1 0 0 0 Q
 port 4 nsew signal output
 flabel metal1 20 1124 80 1180 0 FreeSans 1 0 0 0 VDD
 port 5 nsew power bidirectional

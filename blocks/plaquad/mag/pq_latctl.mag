@@ -1,279 +1,279 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797422178
+timestamp 1797422235
 << nwell >>
 rect 0 616 1920 1200
 << nmos >>
-rect 105 148 135 232
-rect 345 148 375 232
-rect 1305 148 1335 348
-rect 1785 148 1815 348
+rect 105 148 135 348
+rect 585 148 615 348
+rect 1065 148 1095 232
+rect 1545 148 1575 232
 << pmos >>
-rect 585 716 615 1052
-rect 825 716 855 1052
-rect 1065 652 1095 1052
-rect 1545 652 1575 1052
+rect 345 652 375 1052
+rect 825 652 855 1052
+rect 1305 716 1335 1052
+rect 1785 716 1815 1052
 << ndiff >>
-rect 1248 336 1305 348
-rect 1248 302 1260 336
-rect 1294 302 1305 336
-rect 1248 265 1305 302
-rect 48 207 105 232
-rect 48 173 60 207
-rect 94 173 105 207
-rect 48 148 105 173
-rect 135 207 192 232
-rect 135 173 146 207
-rect 180 173 192 207
-rect 135 148 192 173
-rect 288 207 345 232
-rect 288 173 300 207
-rect 334 173 345 207
-rect 288 148 345 173
-rect 375 207 432 232
-rect 375 173 386 207
-rect 420 173 432 207
-rect 375 148 432 173
-rect 1248 231 1260 265
-rect 1294 231 1305 265
-rect 1248 194 1305 231
-rect 1248 160 1260 194
-rect 1294 160 1305 194
-rect 1248 148 1305 160
-rect 1335 336 1392 348
-rect 1335 302 1346 336
-rect 1380 302 1392 336
-rect 1335 265 1392 302
-rect 1335 231 1346 265
-rect 1380 231 1392 265
-rect 1335 194 1392 231
-rect 1335 160 1346 194
-rect 1380 160 1392 194
-rect 1335 148 1392 160
-rect 1728 336 1785 348
-rect 1728 302 1740 336
-rect 1774 302 1785 336
-rect 1728 265 1785 302
-rect 1728 231 1740 265
-rect 1774 231 1785 265
-rect 1728 194 1785 231
-rect 1728 160 1740 194
-rect 1774 160 1785 194
-rect 1728 148 1785 160
-rect 1815 336 1872 348
-rect 1815 302 1826 336
-rect 1860 302 1872 336
-rect 1815 265 1872 302
-rect 1815 231 1826 265
-rect 1860 231 1872 265
-rect 1815 194 1872 231
-rect 1815 160 1826 194
-rect 1860 160 1872 194
-rect 1815 148 1872 160
+rect 48 336 105 348
+rect 48 302 60 336
+rect 94 302 105 336
+rect 48 265 105 302
+rect 48 231 60 265
+rect 94 231 105 265
+rect 48 194 105 231
+rect 48 160 60 194
+rect 94 160 105 194
+rect 48 148 105 160
+rect 135 336 192 348
+rect 135 302 146 336
+rect 180 302 192 336
+rect 135 265 192 302
+rect 135 231 146 265
+rect 180 231 192 265
+rect 135 194 192 231
+rect 135 160 146 194
+rect 180 160 192 194
+rect 135 148 192 160
+rect 528 336 585 348
+rect 528 302 540 336
+rect 574 302 585 336
+rect 528 265 585 302
+rect 528 231 540 265
+rect 574 231 585 265
+rect 528 194 585 231
+rect 528 160 540 194
+rect 574 160 585 194
+rect 528 148 585 160
+rect 615 336 672 348
+rect 615 302 626 336
+rect 660 302 672 336
+rect 615 265 672 302
+rect 615 231 626 265
+rect 660 231 672 265
+rect 615 194 672 231
+rect 615 160 626 194
+rect 660 160 672 194
+rect 615 148 672 160
+rect 1008 207 1065 232
+rect 1008 173 1020 207
+rect 1054 173 1065 207
+rect 1008 148 1065 173
+rect 1095 207 1152 232
+rect 1095 173 1106 207
+rect 1140 173 1152 207
+rect 1095 148 1152 173
+rect 1488 207 1545 232
+rect 1488 173 1500 207
+rect 1534 173 1545 207
+rect 1488 148 1545 173
+rect 1575 207 1632 232
+rect 1575 173 1586 207
+rect 1620 173 1632 207
+rect 1575 148 1632 173
 << pdiff >>
-rect 528 1038 585 1052
-rect 528 1004 540 1038
-rect 574 1004 585 1038
-rect 528 969 585 1004
-rect 528 935 540 969
-rect 574 935 585 969
-rect 528 900 585 935
-rect 528 866 540 900
-rect 574 866 585 900
-rect 528 831 585 866
-rect 528 797 540 831
-rect 574 797 585 831
-rect 528 762 585 797
-rect 528 728 540 762
-rect 574 728 585 762
-rect 528 716 585 728
-rect 615 1038 672 1052
-rect 615 1004 626 1038
-rect 660 1004 672 1038
-rect 615 969 672 1004
-rect 615 935 626 969
-rect 660 935 672 969
-rect 615 900 672 935
-rect 615 866 626 900
-rect 660 866 672 900
-rect 615 831 672 866
-rect 615 797 626 831
-rect 660 797 672 831
-rect 615 762 672 797
-rect 615 728 626 762
-rect 660 728 672 762
-rect 615 716 672 728
+rect 288 1038 345 1052
+rect 288 1004 300 1038
+rect 334 1004 345 1038
+rect 288 970 345 1004
+rect 288 936 300 970
+rect 334 936 345 970
+rect 288 902 345 936
+rect 288 868 300 902
+rect 334 868 345 902
+rect 288 834 345 868
+rect 288 800 300 834
+rect 334 800 345 834
+rect 288 766 345 800
+rect 288 732 300 766
+rect 334 732 345 766
+rect 288 698 345 732
+rect 288 664 300 698
+rect 334 664 345 698
+rect 288 652 345 664
+rect 375 1038 432 1052
+rect 375 1004 386 1038
+rect 420 1004 432 1038
+rect 375 970 432 1004
+rect 375 936 386 970
+rect 420 936 432 970
+rect 375 902 432 936
+rect 375 868 386 902
+rect 420 868 432 902
+rect 375 834 432 868
+rect 375 800 386 834
+rect 420 800 432 834
+rect 375 766 432 800
+rect 375 732 386 766
+rect 420 732 432 766
+rect 375 698 432 732
+rect 375 664 386 698
+rect 420 664 432 698
+rect 375 652 432 664
 rect 768 1038 825 1052
 rect 768 1004 780 1038
 rect 814 1004 825 1038
-rect 768 969 825 1004
-rect 768 935 780 969
-rect 814 935 825 969
-rect 768 900 825 935
-rect 768 866 780 900
-rect 814 866 825 900
-rect 768 831 825 866
-rect 768 797 780 831
-rect 814 797 825 831
-rect 768 762 825 797
-rect 768 728 780 762
-rect 814 728 825 762
-rect 768 716 825 728
+rect 768 970 825 1004
+rect 768 936 780 970
+rect 814 936 825 970
+rect 768 902 825 936
+rect 768 868 780 902
+rect 814 868 825 902
+rect 768 834 825 868
+rect 768 800 780 834
+rect 814 800 825 834
+rect 768 766 825 800
+rect 768 732 780 766
+rect 814 732 825 766
+rect 768 698 825 732
+rect 768 664 780 698
+rect 814 664 825 698
+rect 768 652 825 664
 rect 855 1038 912 1052
 rect 855 1004 866 1038
 rect 900 1004 912 1038
-rect 855 969 912 1004
-rect 855 935 866 969
-rect 900 935 912 969
-rect 855 900 912 935
-rect 855 866 866 900
-rect 900 866 912 900
-rect 855 831 912 866
-rect 855 797 866 831
-rect 900 797 912 831
-rect 855 762 912 797
-rect 855 728 866 762
-rect 900 728 912 762
-rect 855 716 912 728
-rect 1008 1038 1065 1052
-rect 1008 1004 1020 1038
-rect 1054 1004 1065 1038
-rect 1008 970 1065 1004
-rect 1008 936 1020 970
-rect 1054 936 1065 970
-rect 1008 902 1065 936
-rect 1008 868 1020 902
-rect 1054 868 1065 902
-rect 1008 834 1065 868
-rect 1008 800 1020 834
-rect 1054 800 1065 834
-rect 1008 766 1065 800
-rect 1008 732 1020 766
-rect 1054 732 1065 766
-rect 1008 698 1065 732
-rect 1008 664 1020 698
-rect 1054 664 1065 698
-rect 1008 652 1065 664
-rect 1095 1038 1152 1052
-rect 1095 1004 1106 1038
-rect 1140 1004 1152 1038
-rect 1095 970 1152 1004
-rect 1095 936 1106 970
-rect 1140 936 1152 970
-rect 1095 902 1152 936
-rect 1095 868 1106 902
-rect 1140 868 1152 902
-rect 1095 834 1152 868
-rect 1095 800 1106 834
-rect 1140 800 1152 834
-rect 1095 766 1152 800
-rect 1095 732 1106 766
-rect 1140 732 1152 766
-rect 1095 698 1152 732
-rect 1095 664 1106 698
-rect 1140 664 1152 698
-rect 1095 652 1152 664
-rect 1488 1038 1545 1052
-rect 1488 1004 1500 1038
-rect 1534 1004 1545 1038
-rect 1488 970 1545 1004
-rect 1488 936 1500 970
-rect 1534 936 1545 970
-rect 1488 902 1545 936
-rect 1488 868 1500 902
-rect 1534 868 1545 902
-rect 1488 834 1545 868
-rect 1488 800 1500 834
-rect 1534 800 1545 834
-rect 1488 766 1545 800
-rect 1488 732 1500 766
-rect 1534 732 1545 766
-rect 1488 698 1545 732
-rect 1488 664 1500 698
-rect 1534 664 1545 698
-rect 1488 652 1545 664
-rect 1575 1038 1632 1052
-rect 1575 1004 1586 1038
-rect 1620 1004 1632 1038
-rect 1575 970 1632 1004
-rect 1575 936 1586 970
-rect 1620 936 1632 970
-rect 1575 902 1632 936
-rect 1575 868 1586 902
-rect 1620 868 1632 902
-rect 1575 834 1632 868
-rect 1575 800 1586 834
-rect 1620 800 1632 834
-rect 1575 766 1632 800
-rect 1575 732 1586 766
-rect 1620 732 1632 766
-rect 1575 698 1632 732
-rect 1575 664 1586 698
-rect 1620 664 1632 698
-rect 1575 652 1632 664
+rect 855 970 912 1004
+rect 855 936 866 970
+rect 900 936 912 970
+rect 855 902 912 936
+rect 855 868 866 902
+rect 900 868 912 902
+rect 855 834 912 868
+rect 855 800 866 834
+rect 900 800 912 834
+rect 855 766 912 800
+rect 855 732 866 766
+rect 900 732 912 766
+rect 855 698 912 732
+rect 1248 1038 1305 1052
+rect 1248 1004 1260 1038
+rect 1294 1004 1305 1038
+rect 1248 969 1305 1004
+rect 1248 935 1260 969
+rect 1294 935 1305 969
+rect 1248 900 1305 935
+rect 1248 866 1260 900
+rect 1294 866 1305 900
+rect 1248 831 1305 866
+rect 1248 797 1260 831
+rect 1294 797 1305 831
+rect 1248 762 1305 797
+rect 1248 728 1260 762
+rect 1294 728 1305 762
+rect 1248 716 1305 728
+rect 1335 1038 1392 1052
+rect 1335 1004 1346 1038
+rect 1380 1004 1392 1038
+rect 1335 969 1392 1004
+rect 1335 935 1346 969
+rect 1380 935 1392 969
+rect 1335 900 1392 935
+rect 1335 866 1346 900
+rect 1380 866 1392 900
+rect 1335 831 1392 866
+rect 1335 797 1346 831
+rect 1380 797 1392 831
+rect 1335 762 1392 797
+rect 1335 728 1346 762
+rect 1380 728 1392 762
+rect 1335 716 1392 728
+rect 1728 1038 1785 1052
+rect 1728 1004 1740 1038
+rect 1774 1004 1785 1038
+rect 1728 969 1785 1004
+rect 1728 935 1740 969
+rect 1774 935 1785 969
+rect 1728 900 1785 935
+rect 1728 866 1740 900
+rect 1774 866 1785 900
+rect 1728 831 1785 866
+rect 1728 797 1740 831
+rect 1774 797 1785 831
+rect 1728 762 1785 797
+rect 1728 728 1740 762
+rect 1774 728 1785 762
+rect 1728 716 1785 728
+rect 1815 1038 1872 1052
+rect 1815 1004 1826 1038
+rect 1860 1004 1872 1038
+rect 1815 969 1872 1004
+rect 1815 935 1826 969
+rect 1860 935 1872 969
+rect 1815 900 1872 935
+rect 1815 866 1826 900
+rect 1860 866 1872 900
+rect 1815 831 1872 866
+rect 1815 797 1826 831
+rect 1860 797 1872 831
+rect 1815 762 1872 797
+rect 1815 728 1826 762
+rect 1860 728 1872 762
+rect 1815 716 1872 728
+rect 855 664 866 698
+rect 900 664 912 698
+rect 855 652 912 664
 << ndiffc >>
-rect 1260 302 1294 336
-rect 60 173 94 207
-rect 146 173 180 207
-rect 300 173 334 207
-rect 386 173 420 207
-rect 1260 231 1294 265
-rect 1260 160 1294 194
-rect 1346 302 1380 336
-rect 1346 231 1380 265
-rect 1346 160 1380 194
-rect 1740 302 1774 336
-rect 1740 231 1774 265
-rect 1740 160 1774 194
-rect 1826 302 1860 336
-rect 1826 231 1860 265
-rect 1826 160 1860 194
+rect 60 302 94 336
+rect 60 231 94 265
+rect 60 160 94 194
+rect 146 302 180 336
+rect 146 231 180 265
+rect 146 160 180 194
+rect 540 302 574 336
+rect 540 231 574 265
+rect 540 160 574 194
+rect 626 302 660 336
+rect 626 231 660 265
+rect 626 160 660 194
+rect 1020 173 1054 207
+rect 1106 173 1140 207
+rect 1500 173 1534 207
+rect 1586 173 1620 207
 << pdiffc >>
-rect 540 1004 574 1038
-rect 540 935 574 969
-rect 540 866 574 900
-rect 540 797 574 831
-rect 540 728 574 762
-rect 626 1004 660 1038
-rect 626 935 660 969
-rect 626 866 660 900
-rect 626 797 660 831
-rect 626 728 660 762
+rect 300 1004 334 1038
+rect 300 936 334 970
+rect 300 868 334 902
+rect 300 800 334 834
+rect 300 732 334 766
+rect 300 664 334 698
+rect 386 1004 420 1038
+rect 386 936 420 970
+rect 386 868 420 902
+rect 386 800 420 834
+rect 386 732 420 766
+rect 386 664 420 698
 rect 780 1004 814 1038
-rect 780 935 814 969
-rect 780 866 814 900
-rect 780 797 814 831
-rect 780 728 814 762
+rect 780 936 814 970
+rect 780 868 814 902
+rect 780 800 814 834
+rect 780 732 814 766
+rect 780 664 814 698
 rect 866 1004 900 1038
-rect 866 935 900 969
-rect 866 866 900 900
-rect 866 797 900 831
-rect 866 728 900 762
-rect 1020 1004 1054 1038
-rect 1020 936 1054 970
-rect 1020 868 1054 902
-rect 1020 800 1054 834
-rect 1020 732 1054 766
-rect 1020 664 1054 698
-rect 1106 1004 1140 1038
-rect 1106 936 1140 970
-rect 1106 868 1140 902
-rect 1106 800 1140 834
-rect 1106 732 1140 766
-rect 1106 664 1140 698
-rect 1500 1004 1534 1038
-rect 1500 936 1534 970
-rect 1500 868 1534 902
-rect 1500 800 1534 834
-rect 1500 732 1534 766
-rect 1500 664 1534 698
-rect 1586 1004 1620 1038
-rect 1586 936 1620 970
-rect 1586 868 1620 902
-rect 1586 800 1620 834
-rect 1586 732 1620 766
-rect 1586 664 1620 698
+rect 866 936 900 970
+rect 866 868 900 902
+rect 866 800 900 834
+rect 866 732 900 766
+rect 1260 1004 1294 1038
+rect 1260 935 1294 969
+rect 1260 866 1294 900
+rect 1260 797 1294 831
+rect 1260 728 1294 762
+rect 1346 1004 1380 1038
+rect 1346 935 1380 969
+rect 1346 866 1380 900
+rect 1346 797 1380 831
+rect 1346 728 1380 762
+rect 1740 1004 1774 1038
+rect 1740 935 1774 969
+rect 1740 866 1774 900
+rect 1740 797 1774 831
+rect 1740 728 1774 762
+rect 1826 1004 1860 1038
+rect 1826 935 1860 969
+rect 1826 866 1860 900
+rect 1826 797 1860 831
+rect 1826 728 1860 762
+rect 866 664 900 698
 << psubdiff >>
 rect 0 82 1920 94
 rect 0 48 103 82
@@ -317,63 +317,63 @@ rect 1303 1118 1337 1152
 rect 1543 1118 1577 1152
 rect 1783 1118 1817 1152
 << poly >>
-rect 585 1052 615 1078
+rect 345 1052 375 1078
 rect 825 1052 855 1078
-rect 1065 1052 1095 1078
-rect 1545 1052 1575 1078
-rect 585 669 615 716
-rect 825 669 855 716
-rect 573 653 627 669
-rect 573 619 583 653
-rect 617 619 627 653
-rect 573 603 627 619
-rect 813 653 867 669
-rect 813 619 823 653
-rect 857 619 867 653
-rect 813 603 867 619
-rect 1065 605 1095 652
-rect 1545 605 1575 652
-rect 1053 589 1107 605
-rect 1053 555 1063 589
-rect 1097 555 1107 589
-rect 1053 539 1107 555
-rect 1533 589 1587 605
-rect 1533 555 1543 589
-rect 1577 555 1587 589
-rect 1533 539 1587 555
-rect 1293 445 1347 461
-rect 1293 411 1303 445
-rect 1337 411 1347 445
-rect 1293 395 1347 411
-rect 1773 445 1827 461
-rect 1773 411 1783 445
-rect 1817 411 1827 445
-rect 1773 395 1827 411
-rect 1305 348 1335 395
-rect 1785 348 1815 395
-rect 93 329 147 345
-rect 93 295 103 329
-rect 137 295 147 329
-rect 93 279 147 295
-rect 333 329 387 345
-rect 333 295 343 329
-rect 377 295 387 329
-rect 333 279 387 295
-rect 105 232 135 279
-rect 345 232 375 279
+rect 1305 1052 1335 1078
+rect 1785 1052 1815 1078
+rect 1305 669 1335 716
+rect 1785 669 1815 716
+rect 1293 653 1347 669
+rect 345 605 375 652
+rect 825 605 855 652
+rect 1293 619 1303 653
+rect 1337 619 1347 653
+rect 333 589 387 605
+rect 333 555 343 589
+rect 377 555 387 589
+rect 333 539 387 555
+rect 813 589 867 605
+rect 1293 603 1347 619
+rect 1773 653 1827 669
+rect 1773 619 1783 653
+rect 1817 619 1827 653
+rect 1773 603 1827 619
+rect 813 555 823 589
+rect 857 555 867 589
+rect 813 539 867 555
+rect 93 445 147 461
+rect 93 411 103 445
+rect 137 411 147 445
+rect 93 395 147 411
+rect 573 445 627 461
+rect 573 411 583 445
+rect 617 411 627 445
+rect 573 395 627 411
+rect 105 348 135 395
+rect 585 348 615 395
+rect 1053 329 1107 345
+rect 1053 295 1063 329
+rect 1097 295 1107 329
+rect 1053 279 1107 295
+rect 1533 329 1587 345
+rect 1533 295 1543 329
+rect 1577 295 1587 329
+rect 1533 279 1587 295
+rect 1065 232 1095 279
+rect 1545 232 1575 279
 rect 105 122 135 148
-rect 345 122 375 148
-rect 1305 122 1335 148
-rect 1785 122 1815 148
+rect 585 122 615 148
+rect 1065 122 1095 148
+rect 1545 122 1575 148
 << polycont >>
-rect 583 619 617 653
-rect 823 619 857 653
-rect 1063 555 1097 589
-rect 1543 555 1577 589
-rect 1303 411 1337 445
-rect 1783 411 1817 445
-rect 103 295 137 329
-rect 343 295 377 329
+rect 1303 619 1337 653
+rect 343 555 377 589
+rect 1783 619 1817 653
+rect 823 555 857 589
+rect 103 411 137 445
+rect 583 411 617 445
+rect 1063 295 1097 329
+rect 1543 295 1577 329
 << locali >>
 rect 0 1118 103 1152
 rect 137 1118 343 1152
@@ -384,114 +384,114 @@ rect 1097 1118 1303 1152
 rect 1337 1118 1543 1152
 rect 1577 1118 1783 1152
 rect 1817 1118 1920 1152
-rect 540 1038 574 1054
-rect 540 969 574 1004
-rect 540 900 574 935
-rect 540 831 574 866
-rect 540 762 574 797
-rect 537 728 540 762
-rect 540 712 574 728
-rect 626 1038 660 1054
+rect 300 1038 334 1054
+rect 297 1004 300 1038
+rect 300 970 334 1004
+rect 300 902 334 936
+rect 300 834 334 868
+rect 300 766 334 800
+rect 300 698 334 732
+rect 300 648 334 664
+rect 386 1038 420 1054
 rect 780 1038 814 1054
 rect 777 1004 780 1038
-rect 626 969 660 1004
-rect 626 900 660 935
-rect 626 831 660 866
-rect 626 762 660 797
-rect 780 969 814 1004
-rect 780 900 814 935
-rect 780 831 814 866
-rect 780 762 814 797
-rect 660 728 663 762
-rect 626 712 660 728
-rect 780 712 814 728
+rect 386 970 420 1004
+rect 386 902 420 936
+rect 386 834 420 868
+rect 386 766 420 800
+rect 386 698 420 732
+rect 780 970 814 1004
+rect 780 902 814 936
+rect 780 834 814 868
+rect 780 766 814 800
+rect 780 698 814 732
+rect 420 664 423 698
+rect 386 648 420 664
+rect 780 648 814 664
 rect 866 1038 900 1054
-rect 1020 1038 1054 1054
-rect 1017 1004 1020 1038
-rect 866 969 900 1004
-rect 866 900 900 935
-rect 866 831 900 866
-rect 866 762 900 797
-rect 1020 970 1054 1004
-rect 1020 902 1054 936
-rect 1020 834 1054 868
-rect 1020 766 1054 800
-rect 900 728 903 762
-rect 866 712 900 728
-rect 1020 698 1054 732
-rect 583 653 617 669
-rect 583 603 617 619
-rect 823 653 857 669
-rect 1020 648 1054 664
-rect 1106 1038 1140 1054
-rect 1500 1038 1534 1054
-rect 1497 1004 1500 1038
-rect 1106 970 1140 1004
-rect 1106 902 1140 936
-rect 1106 834 1140 868
-rect 1106 766 1140 800
-rect 1106 698 1140 732
-rect 1500 970 1534 1004
-rect 1500 902 1534 936
-rect 1500 834 1534 868
-rect 1500 766 1534 800
-rect 1500 698 1534 732
-rect 1140 664 1143 698
-rect 1106 648 1140 664
-rect 1500 648 1534 664
-rect 1586 1038 1620 1054
-rect 1586 970 1620 1004
-rect 1586 902 1620 936
-rect 1586 834 1620 868
-rect 1586 766 1620 800
-rect 1586 698 1620 732
-rect 1620 664 1623 698
-rect 1586 648 1620 664
-rect 823 603 857 619
-rect 1063 589 1097 605
-rect 1063 539 1097 555
-rect 1543 589 1577 605
-rect 1543 539 1577 555
-rect 1303 445 1337 461
-rect 1303 395 1337 411
-rect 1783 445 1817 461
-rect 1783 395 1817 411
-rect 103 329 137 345
-rect 103 279 137 295
-rect 343 329 377 345
-rect 343 279 377 295
-rect 1260 336 1294 352
-rect 1260 265 1294 302
-rect 60 207 94 223
-rect 57 173 60 207
-rect 60 157 94 173
-rect 146 207 180 223
-rect 300 207 334 223
-rect 180 173 183 207
-rect 297 173 300 207
-rect 146 157 180 173
-rect 300 157 334 173
-rect 386 207 420 223
-rect 420 173 423 207
-rect 1260 194 1294 231
-rect 386 157 420 173
-rect 1257 160 1260 194
-rect 1260 144 1294 160
-rect 1346 336 1380 352
-rect 1740 336 1774 352
-rect 1380 302 1383 336
-rect 1346 265 1380 302
-rect 1346 194 1380 231
-rect 1740 265 1774 302
-rect 1740 194 1774 231
-rect 1737 160 1740 194
-rect 1346 144 1380 160
-rect 1740 144 1774 160
-rect 1826 336 1860 352
-rect 1860 302 1863 336
-rect 1826 265 1860 302
-rect 1826 194 1860 231
-rect 1826 144 1860 160
+rect 866 970 900 1004
+rect 866 902 900 936
+rect 866 834 900 868
+rect 866 766 900 800
+rect 1260 1038 1294 1054
+rect 1260 969 1294 1004
+rect 1260 900 1294 935
+rect 1260 831 1294 866
+rect 1260 762 1294 797
+rect 866 698 900 732
+rect 1257 728 1260 762
+rect 1260 712 1294 728
+rect 1346 1038 1380 1054
+rect 1740 1038 1774 1054
+rect 1737 1004 1740 1038
+rect 1346 969 1380 1004
+rect 1346 900 1380 935
+rect 1346 831 1380 866
+rect 1346 762 1380 797
+rect 1740 969 1774 1004
+rect 1740 900 1774 935
+rect 1740 831 1774 866
+rect 1740 762 1774 797
+rect 1380 728 1383 762
+rect 1346 712 1380 728
+rect 1740 712 1774 728
+rect 1826 1038 1860 1054
+rect 1826 969 1860 1004
+rect 1826 900 1860 935
+rect 1826 831 1860 866
+rect 1826 762 1860 797
+rect 1860 728 1863 762
+rect 1826 712 1860 728
+rect 900 664 903 698
+rect 866 648 900 664
+rect 1303 653 1337 669
+rect 343 589 377 605
+rect 343 539 377 555
+rect 823 589 857 605
+rect 1303 603 1337 619
+rect 1783 653 1817 669
+rect 1783 603 1817 619
+rect 823 539 857 555
+rect 103 445 137 461
+rect 103 395 137 411
+rect 583 445 617 461
+rect 583 395 617 411
+rect 60 336 94 352
+rect 60 265 94 302
+rect 60 194 94 231
+rect 57 160 60 194
+rect 60 144 94 160
+rect 146 336 180 352
+rect 540 336 574 352
+rect 180 302 183 336
+rect 146 265 180 302
+rect 146 194 180 231
+rect 540 265 574 302
+rect 540 194 574 231
+rect 537 160 540 194
+rect 146 144 180 160
+rect 540 144 574 160
+rect 626 336 660 352
+rect 660 302 663 336
+rect 1063 329 1097 345
+rect 626 265 660 302
+rect 1063 279 1097 295
+rect 1543 329 1577 345
+rect 1543 279 1577 295
+rect 626 194 660 231
+rect 1020 207 1054 223
+rect 1017 173 1020 207
+rect 626 144 660 160
+rect 1020 157 1054 173
+rect 1106 207 1140 223
+rect 1500 207 1534 223
+rect 1140 173 1143 207
+rect 1497 173 1500 207
+rect 1106 157 1140 173
+rect 1500 157 1534 173
+rect 1586 207 1620 223
+rect 1620 173 1623 207
+rect 1586 157 1620 173
 rect 0 48 103 82
 rect 137 48 343 82
 rect 377 48 583 82
@@ -510,30 +510,30 @@ rect 1063 1118 1097 1152
 rect 1303 1118 1337 1152
 rect 1543 1118 1577 1152
 rect 1783 1118 1817 1152
-rect 503 728 537 762
+rect 263 1004 297 1038
 rect 743 1004 777 1038
-rect 663 728 697 762
-rect 983 1004 1017 1038
-rect 903 728 937 762
-rect 583 619 617 653
-rect 823 619 857 653
-rect 1463 1004 1497 1038
-rect 1143 664 1177 698
-rect 1623 664 1657 698
-rect 1063 555 1097 589
-rect 1543 555 1577 589
-rect 1303 411 1337 445
-rect 1783 411 1817 445
-rect 103 295 137 329
-rect 343 295 377 329
-rect 23 173 57 207
-rect 183 173 217 207
-rect 263 173 297 207
-rect 423 173 457 207
-rect 1223 160 1257 194
-rect 1383 302 1417 336
-rect 1703 160 1737 194
-rect 1863 302 1897 336
+rect 423 664 457 698
+rect 1223 728 1257 762
+rect 1703 1004 1737 1038
+rect 1383 728 1417 762
+rect 1863 728 1897 762
+rect 903 664 937 698
+rect 1303 619 1337 653
+rect 343 555 377 589
+rect 1783 619 1817 653
+rect 823 555 857 589
+rect 103 411 137 445
+rect 583 411 617 445
+rect 23 160 57 194
+rect 183 302 217 336
+rect 503 160 537 194
+rect 663 302 697 336
+rect 1063 295 1097 329
+rect 1543 295 1577 329
+rect 983 173 1017 207
+rect 1143 173 1177 207
+rect 1463 173 1497 207
+rect 1623 173 1657 207
 rect 103 48 137 82
 rect 343 48 377 82
 rect 583 48 617 82
@@ -554,113 +554,109 @@ rect 1337 1118 1543 1152
 rect 1577 1118 1783 1152
 rect 1817 1118 1920 1152
 rect 0 1104 1920 1118
+rect 254 1038 306 1104
+rect 254 1004 263 1038
+rect 297 1004 306 1038
+rect 254 992 306 1004
 rect 734 1038 786 1104
 rect 734 1004 743 1038
 rect 777 1004 786 1038
 rect 734 992 786 1004
-rect 974 1038 1026 1104
-rect 974 1004 983 1038
-rect 1017 1004 1026 1038
-rect 974 992 1026 1004
-rect 1454 1038 1506 1104
-rect 1454 1004 1463 1038
-rect 1497 1004 1506 1038
-rect 1454 992 1506 1004
-rect 494 762 546 777
-rect 494 742 503 762
-rect 537 742 546 762
-rect 494 684 546 690
-rect 654 762 706 777
-rect 654 728 663 762
-rect 697 728 706 762
-rect 334 662 386 668
-rect 174 582 226 588
-rect 94 502 146 508
-rect 94 329 146 450
-rect 94 295 103 329
-rect 137 295 146 329
-rect 94 280 146 295
-rect 14 207 66 219
-rect 14 173 23 207
-rect 57 173 66 207
-rect 14 96 66 173
-rect 174 207 226 530
-rect 334 329 386 610
-rect 574 653 626 668
-rect 574 619 583 653
-rect 617 619 626 653
-rect 334 295 343 329
-rect 377 295 386 329
-rect 334 280 386 295
-rect 414 582 466 588
-rect 174 173 183 207
-rect 217 173 226 207
-rect 174 158 226 173
-rect 254 207 306 219
-rect 254 173 263 207
-rect 297 173 306 207
-rect 254 96 306 173
-rect 414 207 466 530
-rect 574 502 626 619
-rect 654 582 706 728
-rect 894 762 946 777
-rect 894 742 903 762
-rect 937 742 946 762
-rect 894 684 946 690
-rect 1134 698 1186 713
+rect 1694 1038 1746 1104
+rect 1694 1004 1703 1038
+rect 1737 1004 1746 1038
+rect 1694 992 1746 1004
+rect 1214 762 1266 777
+rect 654 742 706 748
+rect 414 698 466 713
+rect 174 662 226 668
+rect 94 582 146 588
+rect 94 445 146 530
+rect 94 411 103 445
+rect 137 411 146 445
+rect 94 396 146 411
+rect 174 336 226 610
+rect 414 664 423 698
+rect 457 664 466 698
+rect 414 662 466 664
+rect 414 604 466 610
+rect 574 662 626 668
+rect 334 589 386 604
+rect 334 582 343 589
+rect 377 582 386 589
+rect 334 524 386 530
+rect 574 445 626 610
+rect 574 411 583 445
+rect 617 411 626 445
+rect 574 396 626 411
+rect 174 302 183 336
+rect 217 302 226 336
+rect 174 287 226 302
+rect 654 336 706 690
+rect 894 742 946 748
 rect 814 662 866 668
-rect 814 604 866 610
-rect 1134 664 1143 698
-rect 1177 664 1186 698
-rect 654 524 706 530
-rect 1054 589 1106 604
-rect 1054 582 1063 589
-rect 1097 582 1106 589
-rect 1054 524 1106 530
-rect 574 444 626 450
-rect 1134 502 1186 664
-rect 1614 698 1666 713
-rect 1614 664 1623 698
-rect 1657 664 1666 698
-rect 1534 589 1586 604
-rect 1134 444 1186 450
-rect 1294 582 1346 588
-rect 1294 445 1346 530
-rect 1534 555 1543 589
-rect 1577 555 1586 589
-rect 1294 411 1303 445
-rect 1337 411 1346 445
-rect 1294 396 1346 411
-rect 1374 502 1426 508
-rect 1374 336 1426 450
-rect 1534 502 1586 555
-rect 1614 582 1666 664
-rect 1614 524 1666 530
-rect 1854 582 1906 588
-rect 1534 444 1586 450
-rect 1774 502 1826 508
-rect 1774 445 1826 450
-rect 1774 411 1783 445
-rect 1817 411 1826 445
-rect 1774 396 1826 411
-rect 1374 302 1383 336
-rect 1417 302 1426 336
-rect 1374 287 1426 302
-rect 1854 336 1906 530
-rect 1854 302 1863 336
-rect 1897 302 1906 336
-rect 1854 287 1906 302
-rect 414 173 423 207
-rect 457 173 466 207
-rect 414 158 466 173
-rect 1214 194 1266 206
-rect 1214 160 1223 194
-rect 1257 160 1266 194
-rect 1214 96 1266 160
-rect 1694 194 1746 206
-rect 1694 160 1703 194
-rect 1737 160 1746 194
-rect 1694 96 1746 160
+rect 894 664 903 690
+rect 937 664 946 690
+rect 1214 742 1223 762
+rect 1257 742 1266 762
+rect 1214 684 1266 690
+rect 1374 762 1426 777
+rect 1374 728 1383 762
+rect 1417 728 1426 762
+rect 894 649 946 664
+rect 1054 662 1106 668
+rect 814 589 866 610
+rect 814 555 823 589
+rect 857 555 866 589
+rect 814 540 866 555
+rect 654 302 663 336
+rect 697 302 706 336
+rect 654 287 706 302
+rect 1054 329 1106 610
+rect 1294 662 1346 668
+rect 1294 604 1346 610
+rect 1054 295 1063 329
+rect 1097 295 1106 329
+rect 1054 280 1106 295
+rect 1134 582 1186 588
+rect 974 207 1026 219
+rect 14 194 66 206
+rect 14 160 23 194
+rect 57 160 66 194
+rect 14 96 66 160
+rect 494 194 546 206
+rect 494 160 503 194
+rect 537 160 546 194
+rect 494 96 546 160
+rect 974 173 983 207
+rect 1017 173 1026 207
+rect 974 96 1026 173
+rect 1134 207 1186 530
+rect 1374 582 1426 728
+rect 1854 762 1906 777
+rect 1854 742 1863 762
+rect 1897 742 1906 762
+rect 1854 684 1906 690
+rect 1374 524 1426 530
+rect 1534 662 1586 668
+rect 1534 329 1586 610
+rect 1774 662 1826 668
+rect 1774 604 1826 610
+rect 1534 295 1543 329
+rect 1577 295 1586 329
+rect 1534 280 1586 295
+rect 1614 582 1666 588
+rect 1134 173 1143 207
+rect 1177 173 1186 207
+rect 1134 158 1186 173
+rect 1454 207 1506 219
+rect 1454 173 1463 207
+rect 1497 173 1506 207
+rect 1454 96 1506 173
+rect 1614 207 1666 530
+rect 1614 173 1623 207
+rect 1657 173 1666 207
+rect 1614 158 1666 173
 rect 0 82 1920 96
 rect 0 48 103 82
 rect 137 48 343 82
@@ -673,68 +669,75 @@ rect 1577 48 1783 82
 rect 1817 48 1920 82
 rect 0 0 1920 48
 << via1 >>
-rect 494 728 503 742
-rect 503 728 537 742
-rect 537 728 546 742
-rect 494 690 546 728
-rect 334 610 386 662
-rect 174 530 226 582
-rect 94 450 146 502
-rect 414 530 466 582
-rect 894 728 903 742
-rect 903 728 937 742
-rect 937 728 946 742
-rect 894 690 946 728
-rect 814 653 866 662
-rect 814 619 823 653
-rect 823 619 857 653
-rect 857 619 866 653
-rect 814 610 866 619
-rect 654 530 706 582
-rect 1054 555 1063 582
-rect 1063 555 1097 582
-rect 1097 555 1106 582
-rect 1054 530 1106 555
-rect 574 450 626 502
-rect 1134 450 1186 502
-rect 1294 530 1346 582
-rect 1374 450 1426 502
+rect 174 610 226 662
+rect 94 530 146 582
+rect 654 690 706 742
+rect 414 610 466 662
+rect 574 610 626 662
+rect 334 555 343 582
+rect 343 555 377 582
+rect 377 555 386 582
+rect 334 530 386 555
+rect 894 698 946 742
+rect 894 690 903 698
+rect 903 690 937 698
+rect 937 690 946 698
+rect 814 610 866 662
+rect 1214 728 1223 742
+rect 1223 728 1257 742
+rect 1257 728 1266 742
+rect 1214 690 1266 728
+rect 1054 610 1106 662
+rect 1294 653 1346 662
+rect 1294 619 1303 653
+rect 1303 619 1337 653
+rect 1337 619 1346 653
+rect 1294 610 1346 619
+rect 1134 530 1186 582
+rect 1854 728 1863 742
+rect 1863 728 1897 742
+rect 1897 728 1906 742
+rect 1854 690 1906 728
+rect 1374 530 1426 582
+rect 1534 610 1586 662
+rect 1774 653 1826 662
+rect 1774 619 1783 653
+rect 1783 619 1817 653
+rect 1817 619 1826 653
+rect 1774 610 1826 619
 rect 1614 530 1666 582
-rect 1854 530 1906 582
-rect 1534 450 1586 502
-rect 1774 450 1826 502
 << metal2 >>
-rect 488 690 494 742
-rect 546 690 894 742
+rect 648 690 654 742
+rect 706 690 894 742
 rect 946 690 952 742
-rect 328 610 334 662
-rect 386 610 814 662
+rect 1208 690 1214 742
+rect 1266 690 1854 742
+rect 1906 690 1912 742
+rect 168 610 174 662
+rect 226 610 414 662
+rect 466 610 574 662
+rect 626 610 814 662
 rect 866 610 872 662
-rect 168 530 174 582
-rect 226 530 414 582
-rect 466 530 654 582
-rect 706 530 1054 582
-rect 1106 530 1294 582
-rect 1346 530 1352 582
-rect 1608 530 1614 582
-rect 1666 530 1854 582
-rect 1906 530 1912 582
-rect 88 450 94 502
-rect 146 450 574 502
-rect 626 450 632 502
-rect 1128 450 1134 502
-rect 1186 450 1374 502
-rect 1426 450 1534 502
-rect 1586 450 1774 502
-rect 1826 450 1832 502
+rect 1048 610 1054 662
+rect 1106 610 1294 662
+rect 1346 610 1352 662
+rect 1528 610 1534 662
+rect 1586 610 1774 662
+rect 1826 610 1832 662
+rect 88 530 94 582
+rect 146 530 334 582
+rect 386 530 1134 582
+rect 1186 530 1374 582
+rect 1426 530 1614 582
+rect 1666 530 1672 582
 << labels >>
-flabel metal2 94 450 146 502 0 FreeSans 1 0 0 0 CLK
+flabel metal2 1054 610 1106 662 0 FreeSans 1 0 0 0 CLK
 port 1 nsew signal input
-flabel metal2 334 610 386 662 0 FreeSans 1 0 0 0 LHOLD
+flabel metal2 1534 610 1586 662 0 FreeSans 1 0 0 0 LHOLD
 port 2 nsew signal input
-flabel metal2 1614 530 1666 582 0 FreeSans 1 0 0 0 G
+flabel metal2 654 690 706 742 0 FreeSans 1 0 0 0 G
 port 3 nsew signal output
-flabel metal2 1134 450 1186 502 0 FreeSans 1 0 0 0 GB
+flabel metal2 174 610 226 662 0 FreeSans 1 0 0 0 GB
 port 4 nsew signal output
 flabel metal1 20 1124 80 1180 0 FreeSans 1 0 0 0 VDD
 port 5 nsew power bidirectional

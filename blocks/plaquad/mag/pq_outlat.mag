@@ -1,26 +1,26 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797422180
+timestamp 1797422236
 << nwell >>
 rect 0 616 2400 1200
 << nmos >>
 rect 105 148 135 232
-rect 345 148 375 232
+rect 585 148 615 232
 rect 1065 148 1095 232
-rect 1305 148 1335 232
-rect 2265 148 2295 348
+rect 1545 148 1575 232
+rect 2025 148 2055 348
 << pmos >>
-rect 585 884 615 1052
+rect 345 884 375 1052
 rect 825 884 855 1052
-rect 1545 884 1575 1052
+rect 1305 884 1335 1052
 rect 1785 884 1815 1052
-rect 2025 652 2055 1052
+rect 2265 652 2295 1052
 << ndiff >>
-rect 2208 336 2265 348
-rect 2208 302 2220 336
-rect 2254 302 2265 336
-rect 2208 265 2265 302
+rect 1968 336 2025 348
+rect 1968 302 1980 336
+rect 2014 302 2025 336
+rect 1968 265 2025 302
 rect 48 207 105 232
 rect 48 173 60 207
 rect 94 173 105 207
@@ -29,14 +29,14 @@ rect 135 207 192 232
 rect 135 173 146 207
 rect 180 173 192 207
 rect 135 148 192 173
-rect 288 207 345 232
-rect 288 173 300 207
-rect 334 173 345 207
-rect 288 148 345 173
-rect 375 207 432 232
-rect 375 173 386 207
-rect 420 173 432 207
-rect 375 148 432 173
+rect 528 207 585 232
+rect 528 173 540 207
+rect 574 173 585 207
+rect 528 148 585 173
+rect 615 207 672 232
+rect 615 173 626 207
+rect 660 173 672 207
+rect 615 148 672 173
 rect 1008 207 1065 232
 rect 1008 173 1020 207
 rect 1054 173 1065 207
@@ -45,45 +45,45 @@ rect 1095 207 1152 232
 rect 1095 173 1106 207
 rect 1140 173 1152 207
 rect 1095 148 1152 173
-rect 1248 207 1305 232
-rect 1248 173 1260 207
-rect 1294 173 1305 207
-rect 1248 148 1305 173
-rect 1335 207 1392 232
-rect 1335 173 1346 207
-rect 1380 173 1392 207
-rect 1335 148 1392 173
-rect 2208 231 2220 265
-rect 2254 231 2265 265
-rect 2208 194 2265 231
-rect 2208 160 2220 194
-rect 2254 160 2265 194
-rect 2208 148 2265 160
-rect 2295 336 2352 348
-rect 2295 302 2306 336
-rect 2340 302 2352 336
-rect 2295 265 2352 302
-rect 2295 231 2306 265
-rect 2340 231 2352 265
-rect 2295 194 2352 231
-rect 2295 160 2306 194
-rect 2340 160 2352 194
-rect 2295 148 2352 160
+rect 1488 207 1545 232
+rect 1488 173 1500 207
+rect 1534 173 1545 207
+rect 1488 148 1545 173
+rect 1575 207 1632 232
+rect 1575 173 1586 207
+rect 1620 173 1632 207
+rect 1575 148 1632 173
+rect 1968 231 1980 265
+rect 2014 231 2025 265
+rect 1968 194 2025 231
+rect 1968 160 1980 194
+rect 2014 160 2025 194
+rect 1968 148 2025 160
+rect 2055 336 2112 348
+rect 2055 302 2066 336
+rect 2100 302 2112 336
+rect 2055 265 2112 302
+rect 2055 231 2066 265
+rect 2100 231 2112 265
+rect 2055 194 2112 231
+rect 2055 160 2066 194
+rect 2100 160 2112 194
+rect 2055 148 2112 160
 << pdiff >>
-rect 528 1040 585 1052
-rect 528 1006 540 1040
-rect 574 1006 585 1040
-rect 528 930 585 1006
-rect 528 896 540 930
-rect 574 896 585 930
-rect 528 884 585 896
-rect 615 1040 672 1052
-rect 615 1006 626 1040
-rect 660 1006 672 1040
-rect 615 930 672 1006
-rect 615 896 626 930
-rect 660 896 672 930
-rect 615 884 672 896
+rect 288 1040 345 1052
+rect 288 1006 300 1040
+rect 334 1006 345 1040
+rect 288 930 345 1006
+rect 288 896 300 930
+rect 334 896 345 930
+rect 288 884 345 896
+rect 375 1040 432 1052
+rect 375 1006 386 1040
+rect 420 1006 432 1040
+rect 375 930 432 1006
+rect 375 896 386 930
+rect 420 896 432 930
+rect 375 884 432 896
 rect 768 1040 825 1052
 rect 768 1006 780 1040
 rect 814 1006 825 1040
@@ -98,20 +98,20 @@ rect 855 930 912 1006
 rect 855 896 866 930
 rect 900 896 912 930
 rect 855 884 912 896
-rect 1488 1040 1545 1052
-rect 1488 1006 1500 1040
-rect 1534 1006 1545 1040
-rect 1488 930 1545 1006
-rect 1488 896 1500 930
-rect 1534 896 1545 930
-rect 1488 884 1545 896
-rect 1575 1040 1632 1052
-rect 1575 1006 1586 1040
-rect 1620 1006 1632 1040
-rect 1575 930 1632 1006
-rect 1575 896 1586 930
-rect 1620 896 1632 930
-rect 1575 884 1632 896
+rect 1248 1040 1305 1052
+rect 1248 1006 1260 1040
+rect 1294 1006 1305 1040
+rect 1248 930 1305 1006
+rect 1248 896 1260 930
+rect 1294 896 1305 930
+rect 1248 884 1305 896
+rect 1335 1040 1392 1052
+rect 1335 1006 1346 1040
+rect 1380 1006 1392 1040
+rect 1335 930 1392 1006
+rect 1335 896 1346 930
+rect 1380 896 1392 930
+rect 1335 884 1392 896
 rect 1728 1040 1785 1052
 rect 1728 1006 1740 1040
 rect 1774 1006 1785 1040
@@ -126,88 +126,88 @@ rect 1815 930 1872 1006
 rect 1815 896 1826 930
 rect 1860 896 1872 930
 rect 1815 884 1872 896
-rect 1968 1038 2025 1052
-rect 1968 1004 1980 1038
-rect 2014 1004 2025 1038
-rect 1968 970 2025 1004
-rect 1968 936 1980 970
-rect 2014 936 2025 970
-rect 1968 902 2025 936
-rect 1968 868 1980 902
-rect 2014 868 2025 902
-rect 1968 834 2025 868
-rect 1968 800 1980 834
-rect 2014 800 2025 834
-rect 1968 766 2025 800
-rect 1968 732 1980 766
-rect 2014 732 2025 766
-rect 1968 698 2025 732
-rect 1968 664 1980 698
-rect 2014 664 2025 698
-rect 1968 652 2025 664
-rect 2055 1038 2112 1052
-rect 2055 1004 2066 1038
-rect 2100 1004 2112 1038
-rect 2055 970 2112 1004
-rect 2055 936 2066 970
-rect 2100 936 2112 970
-rect 2055 902 2112 936
-rect 2055 868 2066 902
-rect 2100 868 2112 902
-rect 2055 834 2112 868
-rect 2055 800 2066 834
-rect 2100 800 2112 834
-rect 2055 766 2112 800
-rect 2055 732 2066 766
-rect 2100 732 2112 766
-rect 2055 698 2112 732
-rect 2055 664 2066 698
-rect 2100 664 2112 698
-rect 2055 652 2112 664
+rect 2208 1038 2265 1052
+rect 2208 1004 2220 1038
+rect 2254 1004 2265 1038
+rect 2208 970 2265 1004
+rect 2208 936 2220 970
+rect 2254 936 2265 970
+rect 2208 902 2265 936
+rect 2208 868 2220 902
+rect 2254 868 2265 902
+rect 2208 834 2265 868
+rect 2208 800 2220 834
+rect 2254 800 2265 834
+rect 2208 766 2265 800
+rect 2208 732 2220 766
+rect 2254 732 2265 766
+rect 2208 698 2265 732
+rect 2208 664 2220 698
+rect 2254 664 2265 698
+rect 2208 652 2265 664
+rect 2295 1038 2352 1052
+rect 2295 1004 2306 1038
+rect 2340 1004 2352 1038
+rect 2295 970 2352 1004
+rect 2295 936 2306 970
+rect 2340 936 2352 970
+rect 2295 902 2352 936
+rect 2295 868 2306 902
+rect 2340 868 2352 902
+rect 2295 834 2352 868
+rect 2295 800 2306 834
+rect 2340 800 2352 834
+rect 2295 766 2352 800
+rect 2295 732 2306 766
+rect 2340 732 2352 766
+rect 2295 698 2352 732
+rect 2295 664 2306 698
+rect 2340 664 2352 698
+rect 2295 652 2352 664
 << ndiffc >>
-rect 2220 302 2254 336
+rect 1980 302 2014 336
 rect 60 173 94 207
 rect 146 173 180 207
-rect 300 173 334 207
-rect 386 173 420 207
+rect 540 173 574 207
+rect 626 173 660 207
 rect 1020 173 1054 207
 rect 1106 173 1140 207
-rect 1260 173 1294 207
-rect 1346 173 1380 207
-rect 2220 231 2254 265
-rect 2220 160 2254 194
-rect 2306 302 2340 336
-rect 2306 231 2340 265
-rect 2306 160 2340 194
+rect 1500 173 1534 207
+rect 1586 173 1620 207
+rect 1980 231 2014 265
+rect 1980 160 2014 194
+rect 2066 302 2100 336
+rect 2066 231 2100 265
+rect 2066 160 2100 194
 << pdiffc >>
-rect 540 1006 574 1040
-rect 540 896 574 930
-rect 626 1006 660 1040
-rect 626 896 660 930
+rect 300 1006 334 1040
+rect 300 896 334 930
+rect 386 1006 420 1040
+rect 386 896 420 930
 rect 780 1006 814 1040
 rect 780 896 814 930
 rect 866 1006 900 1040
 rect 866 896 900 930
-rect 1500 1006 1534 1040
-rect 1500 896 1534 930
-rect 1586 1006 1620 1040
-rect 1586 896 1620 930
+rect 1260 1006 1294 1040
+rect 1260 896 1294 930
+rect 1346 1006 1380 1040
+rect 1346 896 1380 930
 rect 1740 1006 1774 1040
 rect 1740 896 1774 930
 rect 1826 1006 1860 1040
 rect 1826 896 1860 930
-rect 1980 1004 2014 1038
-rect 1980 936 2014 970
-rect 1980 868 2014 902
-rect 1980 800 2014 834
-rect 1980 732 2014 766
-rect 1980 664 2014 698
-rect 2066 1004 2100 1038
-rect 2066 936 2100 970
-rect 2066 868 2100 902
-rect 2066 800 2100 834
-rect 2066 732 2100 766
-rect 2066 664 2100 698
+rect 2220 1004 2254 1038
+rect 2220 936 2254 970
+rect 2220 868 2254 902
+rect 2220 800 2254 834
+rect 2220 732 2254 766
+rect 2220 664 2254 698
+rect 2306 1004 2340 1038
+rect 2306 936 2340 970
+rect 2306 868 2340 902
+rect 2306 800 2340 834
+rect 2306 732 2340 766
+rect 2306 664 2340 698
 << psubdiff >>
 rect 0 82 2400 94
 rect 0 48 103 82
@@ -259,77 +259,77 @@ rect 1783 1118 1817 1152
 rect 2023 1118 2057 1152
 rect 2263 1118 2297 1152
 << poly >>
-rect 585 1052 615 1078
+rect 345 1052 375 1078
 rect 825 1052 855 1078
-rect 1545 1052 1575 1078
+rect 1305 1052 1335 1078
 rect 1785 1052 1815 1078
-rect 2025 1052 2055 1078
-rect 585 837 615 884
+rect 2265 1052 2295 1078
+rect 345 837 375 884
 rect 825 837 855 884
-rect 1545 837 1575 884
+rect 1305 837 1335 884
 rect 1785 837 1815 884
-rect 573 821 627 837
-rect 573 787 583 821
-rect 617 787 627 821
-rect 573 771 627 787
+rect 333 821 387 837
+rect 333 787 343 821
+rect 377 787 387 821
+rect 333 771 387 787
 rect 813 821 867 837
 rect 813 787 823 821
 rect 857 787 867 821
 rect 813 771 867 787
-rect 1533 821 1587 837
-rect 1533 787 1543 821
-rect 1577 787 1587 821
-rect 1533 771 1587 787
+rect 1293 821 1347 837
+rect 1293 787 1303 821
+rect 1337 787 1347 821
+rect 1293 771 1347 787
 rect 1773 821 1827 837
 rect 1773 787 1783 821
 rect 1817 787 1827 821
 rect 1773 771 1827 787
-rect 2025 605 2055 652
-rect 2013 589 2067 605
-rect 2013 555 2023 589
-rect 2057 555 2067 589
-rect 2013 539 2067 555
-rect 2253 445 2307 461
-rect 2253 411 2263 445
-rect 2297 411 2307 445
-rect 2253 395 2307 411
-rect 2265 348 2295 395
+rect 2265 605 2295 652
+rect 2253 589 2307 605
+rect 2253 555 2263 589
+rect 2297 555 2307 589
+rect 2253 539 2307 555
+rect 2013 445 2067 461
+rect 2013 411 2023 445
+rect 2057 411 2067 445
+rect 2013 395 2067 411
+rect 2025 348 2055 395
 rect 93 329 147 345
 rect 93 295 103 329
 rect 137 295 147 329
 rect 93 279 147 295
-rect 333 329 387 345
-rect 333 295 343 329
-rect 377 295 387 329
-rect 333 279 387 295
+rect 573 329 627 345
+rect 573 295 583 329
+rect 617 295 627 329
+rect 573 279 627 295
 rect 1053 329 1107 345
 rect 1053 295 1063 329
 rect 1097 295 1107 329
 rect 1053 279 1107 295
-rect 1293 329 1347 345
-rect 1293 295 1303 329
-rect 1337 295 1347 329
-rect 1293 279 1347 295
+rect 1533 329 1587 345
+rect 1533 295 1543 329
+rect 1577 295 1587 329
+rect 1533 279 1587 295
 rect 105 232 135 279
-rect 345 232 375 279
+rect 585 232 615 279
 rect 1065 232 1095 279
-rect 1305 232 1335 279
+rect 1545 232 1575 279
 rect 105 122 135 148
-rect 345 122 375 148
+rect 585 122 615 148
 rect 1065 122 1095 148
-rect 1305 122 1335 148
-rect 2265 122 2295 148
+rect 1545 122 1575 148
+rect 2025 122 2055 148
 << polycont >>
-rect 583 787 617 821
+rect 343 787 377 821
 rect 823 787 857 821
-rect 1543 787 1577 821
+rect 1303 787 1337 821
 rect 1783 787 1817 821
-rect 2023 555 2057 589
-rect 2263 411 2297 445
+rect 2263 555 2297 589
+rect 2023 411 2057 445
 rect 103 295 137 329
-rect 343 295 377 329
+rect 583 295 617 329
 rect 1063 295 1097 329
-rect 1303 295 1337 329
+rect 1543 295 1577 329
 << locali >>
 rect 0 1118 103 1152
 rect 137 1118 343 1152
@@ -342,108 +342,108 @@ rect 1577 1118 1783 1152
 rect 1817 1118 2023 1152
 rect 2057 1118 2263 1152
 rect 2297 1118 2400 1152
-rect 540 1040 574 1056
-rect 540 930 574 1006
-rect 537 896 540 930
-rect 540 880 574 896
-rect 626 1040 660 1056
+rect 300 1040 334 1056
+rect 300 930 334 1006
+rect 297 896 300 930
+rect 300 880 334 896
+rect 386 1040 420 1056
 rect 780 1040 814 1056
 rect 777 1006 780 1040
-rect 626 930 660 1006
+rect 386 930 420 1006
 rect 780 930 814 1006
-rect 660 896 663 930
-rect 626 880 660 896
+rect 420 896 423 930
+rect 386 880 420 896
 rect 780 880 814 896
 rect 866 1040 900 1056
 rect 866 930 900 1006
-rect 1500 1040 1534 1056
-rect 1500 930 1534 1006
+rect 1260 1040 1294 1056
+rect 1260 930 1294 1006
 rect 900 896 903 930
-rect 1497 896 1500 930
+rect 1257 896 1260 930
 rect 866 880 900 896
-rect 1500 880 1534 896
-rect 1586 1040 1620 1056
+rect 1260 880 1294 896
+rect 1346 1040 1380 1056
 rect 1740 1040 1774 1056
 rect 1737 1006 1740 1040
-rect 1586 930 1620 1006
+rect 1346 930 1380 1006
 rect 1740 930 1774 1006
-rect 1620 896 1623 930
-rect 1586 880 1620 896
+rect 1380 896 1383 930
+rect 1346 880 1380 896
 rect 1740 880 1774 896
 rect 1826 1040 1860 1056
-rect 1980 1038 2014 1054
+rect 2220 1038 2254 1054
 rect 1826 930 1860 1006
-rect 1977 1004 1980 1038
-rect 1980 970 2014 1004
+rect 2217 1004 2220 1038
+rect 2220 970 2254 1004
 rect 1860 896 1863 930
-rect 1980 902 2014 936
+rect 2220 902 2254 936
 rect 1826 880 1860 896
-rect 583 821 617 837
-rect 583 771 617 787
+rect 343 821 377 837
+rect 343 771 377 787
 rect 823 821 857 837
 rect 823 771 857 787
-rect 1543 821 1577 837
-rect 1543 771 1577 787
+rect 1303 821 1337 837
+rect 1303 771 1337 787
 rect 1783 821 1817 837
 rect 1783 771 1817 787
-rect 1980 834 2014 868
-rect 1980 766 2014 800
-rect 1980 698 2014 732
-rect 1980 648 2014 664
-rect 2066 1038 2100 1054
-rect 2066 970 2100 1004
-rect 2066 902 2100 936
-rect 2066 834 2100 868
-rect 2066 766 2100 800
-rect 2066 698 2100 732
-rect 2100 664 2103 698
-rect 2066 648 2100 664
-rect 2023 589 2057 605
-rect 2023 539 2057 555
-rect 2263 445 2297 461
-rect 2263 395 2297 411
+rect 2220 834 2254 868
+rect 2220 766 2254 800
+rect 2220 698 2254 732
+rect 2220 648 2254 664
+rect 2306 1038 2340 1054
+rect 2306 970 2340 1004
+rect 2306 902 2340 936
+rect 2306 834 2340 868
+rect 2306 766 2340 800
+rect 2306 698 2340 732
+rect 2340 664 2343 698
+rect 2306 648 2340 664
+rect 2263 589 2297 605
+rect 2263 539 2297 555
+rect 2023 445 2057 461
+rect 2023 395 2057 411
 rect 103 329 137 345
 rect 103 279 137 295
-rect 343 329 377 345
-rect 343 279 377 295
+rect 583 329 617 345
+rect 583 279 617 295
 rect 1063 329 1097 345
 rect 1063 279 1097 295
-rect 1303 329 1337 345
-rect 1303 279 1337 295
-rect 2220 336 2254 352
-rect 2220 265 2254 302
+rect 1543 329 1577 345
+rect 1543 279 1577 295
+rect 1980 336 2014 352
+rect 1980 265 2014 302
 rect 60 207 94 223
 rect 57 173 60 207
 rect 60 157 94 173
 rect 146 207 180 223
-rect 300 207 334 223
+rect 540 207 574 223
 rect 180 173 183 207
-rect 297 173 300 207
+rect 537 173 540 207
 rect 146 157 180 173
-rect 300 157 334 173
-rect 386 207 420 223
+rect 540 157 574 173
+rect 626 207 660 223
 rect 1020 207 1054 223
-rect 420 173 423 207
+rect 660 173 663 207
 rect 1017 173 1020 207
-rect 386 157 420 173
+rect 626 157 660 173
 rect 1020 157 1054 173
 rect 1106 207 1140 223
-rect 1260 207 1294 223
+rect 1500 207 1534 223
 rect 1140 173 1143 207
-rect 1257 173 1260 207
+rect 1497 173 1500 207
 rect 1106 157 1140 173
-rect 1260 157 1294 173
-rect 1346 207 1380 223
-rect 1380 173 1383 207
-rect 2220 194 2254 231
-rect 1346 157 1380 173
-rect 2217 160 2220 194
-rect 2220 144 2254 160
-rect 2306 336 2340 352
-rect 2340 302 2343 336
-rect 2306 265 2340 302
-rect 2306 194 2340 231
-rect 2306 144 2340 160
+rect 1500 157 1534 173
+rect 1586 207 1620 223
+rect 1620 173 1623 207
+rect 1980 194 2014 231
+rect 1586 157 1620 173
+rect 1977 160 1980 194
+rect 1980 144 2014 160
+rect 2066 336 2100 352
+rect 2100 302 2103 336
+rect 2066 265 2100 302
+rect 2066 194 2100 231
+rect 2066 144 2100 160
 rect 0 48 103 82
 rect 137 48 343 82
 rect 377 48 583 82
@@ -466,36 +466,36 @@ rect 1543 1118 1577 1152
 rect 1783 1118 1817 1152
 rect 2023 1118 2057 1152
 rect 2263 1118 2297 1152
-rect 503 896 537 930
+rect 263 896 297 930
 rect 743 1006 777 1040
-rect 663 896 697 930
+rect 423 896 457 930
 rect 903 896 937 930
-rect 1463 896 1497 930
+rect 1223 896 1257 930
 rect 1703 1006 1737 1040
-rect 1623 896 1657 930
-rect 1943 1004 1977 1038
+rect 1383 896 1417 930
+rect 2183 1004 2217 1038
 rect 1863 896 1897 930
-rect 583 787 617 821
+rect 343 787 377 821
 rect 823 787 857 821
-rect 1543 787 1577 821
+rect 1303 787 1337 821
 rect 1783 787 1817 821
-rect 2103 664 2137 698
-rect 2023 555 2057 589
-rect 2263 411 2297 445
+rect 2343 664 2377 698
+rect 2263 555 2297 589
+rect 2023 411 2057 445
 rect 103 295 137 329
-rect 343 295 377 329
+rect 583 295 617 329
 rect 1063 295 1097 329
-rect 1303 295 1337 329
+rect 1543 295 1577 329
 rect 23 173 57 207
 rect 183 173 217 207
-rect 263 173 297 207
-rect 423 173 457 207
+rect 503 173 537 207
+rect 663 173 697 207
 rect 983 173 1017 207
 rect 1143 173 1177 207
-rect 1223 173 1257 207
-rect 1383 173 1417 207
-rect 2183 160 2217 194
-rect 2343 302 2377 336
+rect 1463 173 1497 207
+rect 1623 173 1657 207
+rect 1943 160 1977 194
+rect 2103 302 2137 336
 rect 103 48 137 82
 rect 343 48 377 82
 rect 583 48 617 82
@@ -528,22 +528,21 @@ rect 1694 1040 1746 1104
 rect 1694 1006 1703 1040
 rect 1737 1006 1746 1040
 rect 1694 994 1746 1006
-rect 1934 1038 1986 1104
-rect 1934 1004 1943 1038
-rect 1977 1004 1986 1038
-rect 1934 992 1986 1004
-rect 494 930 546 945
-rect 494 896 503 930
-rect 537 896 546 930
-rect 494 742 546 896
-rect 654 930 706 945
-rect 654 896 663 930
-rect 697 896 706 930
-rect 494 684 546 690
-rect 574 821 626 836
-rect 574 787 583 821
-rect 617 787 626 821
-rect 334 662 386 668
+rect 2174 1038 2226 1104
+rect 2174 1004 2183 1038
+rect 2217 1004 2226 1038
+rect 2174 992 2226 1004
+rect 254 930 306 945
+rect 254 896 263 930
+rect 297 896 306 930
+rect 254 662 306 896
+rect 414 930 466 945
+rect 414 896 423 930
+rect 457 896 466 930
+rect 254 604 306 610
+rect 334 821 386 836
+rect 334 787 343 821
+rect 377 787 386 821
 rect 174 582 226 588
 rect 94 502 146 508
 rect 94 329 146 450
@@ -555,112 +554,114 @@ rect 14 173 23 207
 rect 57 173 66 207
 rect 14 96 66 173
 rect 174 207 226 530
-rect 334 329 386 610
-rect 334 295 343 329
-rect 377 295 386 329
-rect 334 280 386 295
-rect 414 582 466 588
-rect 174 173 183 207
-rect 217 173 226 207
-rect 174 158 226 173
-rect 254 207 306 219
-rect 254 173 263 207
-rect 297 173 306 207
-rect 254 96 306 173
-rect 414 207 466 530
-rect 574 502 626 787
-rect 654 582 706 896
+rect 334 502 386 787
+rect 414 582 466 896
 rect 894 930 946 945
 rect 894 896 903 930
 rect 937 896 946 930
 rect 814 821 866 836
 rect 814 787 823 821
 rect 857 787 866 821
-rect 814 662 866 787
-rect 894 742 946 896
-rect 894 684 946 690
-rect 1454 930 1506 945
-rect 1454 896 1463 930
-rect 1497 896 1506 930
-rect 1454 742 1506 896
-rect 1614 930 1666 945
-rect 1614 896 1623 930
-rect 1657 896 1666 930
-rect 1454 684 1506 690
-rect 1534 821 1586 836
-rect 1534 787 1543 821
-rect 1577 787 1586 821
-rect 814 604 866 610
-rect 1134 662 1186 668
-rect 654 524 706 530
-rect 574 444 626 450
-rect 1054 502 1106 508
-rect 1054 329 1106 450
+rect 414 524 466 530
+rect 654 582 706 588
+rect 334 444 386 450
+rect 574 502 626 508
+rect 574 329 626 450
+rect 574 295 583 329
+rect 617 295 626 329
+rect 574 280 626 295
+rect 174 173 183 207
+rect 217 173 226 207
+rect 174 158 226 173
+rect 494 207 546 219
+rect 494 173 503 207
+rect 537 173 546 207
+rect 494 96 546 173
+rect 654 207 706 530
+rect 814 502 866 787
+rect 894 662 946 896
+rect 1214 930 1266 945
+rect 1214 896 1223 930
+rect 1257 896 1266 930
+rect 1214 742 1266 896
+rect 1374 930 1426 945
+rect 1374 896 1383 930
+rect 1417 896 1426 930
+rect 1214 684 1266 690
+rect 1294 821 1346 836
+rect 1294 787 1303 821
+rect 1337 787 1346 821
+rect 894 604 946 610
+rect 1054 662 1106 668
+rect 814 444 866 450
+rect 1054 329 1106 610
+rect 1294 662 1346 787
+rect 1294 604 1346 610
 rect 1054 295 1063 329
 rect 1097 295 1106 329
 rect 1054 280 1106 295
-rect 414 173 423 207
-rect 457 173 466 207
-rect 414 158 466 173
+rect 1134 502 1186 508
+rect 654 173 663 207
+rect 697 173 706 207
+rect 654 158 706 173
 rect 974 207 1026 219
 rect 974 173 983 207
 rect 1017 173 1026 207
 rect 974 96 1026 173
-rect 1134 207 1186 610
-rect 1374 662 1426 668
-rect 1294 582 1346 588
-rect 1294 329 1346 530
-rect 1294 295 1303 329
-rect 1337 295 1346 329
-rect 1294 280 1346 295
-rect 1134 173 1143 207
-rect 1177 173 1186 207
-rect 1134 158 1186 173
-rect 1214 207 1266 219
-rect 1214 173 1223 207
-rect 1257 173 1266 207
-rect 1214 96 1266 173
-rect 1374 207 1426 610
-rect 1534 502 1586 787
-rect 1614 662 1666 896
+rect 1134 207 1186 450
+rect 1374 502 1426 896
 rect 1854 930 1906 945
 rect 1854 896 1863 930
 rect 1897 896 1906 930
-rect 1614 604 1666 610
 rect 1774 821 1826 836
 rect 1774 787 1783 821
 rect 1817 787 1826 821
+rect 1374 444 1426 450
+rect 1534 582 1586 588
+rect 1534 329 1586 530
 rect 1774 582 1826 787
 rect 1854 742 1906 896
 rect 1854 684 1906 690
-rect 2094 698 2146 713
-rect 2094 664 2103 698
-rect 2137 664 2146 698
+rect 2334 698 2386 713
+rect 2334 664 2343 698
+rect 2377 664 2386 698
+rect 2254 589 2306 604
 rect 1774 524 1826 530
-rect 2014 589 2066 604
-rect 2014 582 2023 589
-rect 2057 582 2066 589
-rect 2014 524 2066 530
-rect 1534 444 1586 450
-rect 2094 502 2146 664
-rect 2094 444 2146 450
-rect 2254 582 2306 588
-rect 2254 445 2306 530
-rect 2254 411 2263 445
-rect 2297 411 2306 445
-rect 2254 396 2306 411
-rect 2334 502 2386 508
-rect 2334 336 2386 450
-rect 2334 302 2343 336
-rect 2377 302 2386 336
-rect 2334 287 2386 302
-rect 1374 173 1383 207
-rect 1417 173 1426 207
-rect 1374 158 1426 173
-rect 2174 194 2226 206
-rect 2174 160 2183 194
-rect 2217 160 2226 194
-rect 2174 96 2226 160
+rect 2094 582 2146 588
+rect 1534 295 1543 329
+rect 1577 295 1586 329
+rect 1534 280 1586 295
+rect 1614 502 1666 508
+rect 1134 173 1143 207
+rect 1177 173 1186 207
+rect 1134 158 1186 173
+rect 1454 207 1506 219
+rect 1454 173 1463 207
+rect 1497 173 1506 207
+rect 1454 96 1506 173
+rect 1614 207 1666 450
+rect 2014 502 2066 508
+rect 2014 445 2066 450
+rect 2014 411 2023 445
+rect 2057 411 2066 445
+rect 2014 396 2066 411
+rect 2094 336 2146 530
+rect 2254 555 2263 589
+rect 2297 555 2306 589
+rect 2254 502 2306 555
+rect 2334 582 2386 664
+rect 2334 524 2386 530
+rect 2254 444 2306 450
+rect 2094 302 2103 336
+rect 2137 302 2146 336
+rect 2094 287 2146 302
+rect 1614 173 1623 207
+rect 1657 173 1666 207
+rect 1614 158 1666 173
+rect 1934 194 1986 206
+rect 1934 160 1943 194
+rect 1977 160 1986 194
+rect 1934 96 1986 160
 rect 0 82 2400 96
 rect 0 48 103 82
 rect 137 48 343 82
@@ -675,67 +676,64 @@ rect 2057 48 2263 82
 rect 2297 48 2400 82
 rect 0 0 2400 48
 << via1 >>
-rect 494 690 546 742
-rect 334 610 386 662
+rect 254 610 306 662
 rect 174 530 226 582
 rect 94 450 146 502
 rect 414 530 466 582
-rect 894 690 946 742
-rect 1454 690 1506 742
-rect 814 610 866 662
-rect 1134 610 1186 662
 rect 654 530 706 582
+rect 334 450 386 502
 rect 574 450 626 502
-rect 1054 450 1106 502
-rect 1374 610 1426 662
-rect 1294 530 1346 582
-rect 1614 610 1666 662
+rect 1214 690 1266 742
+rect 894 610 946 662
+rect 1054 610 1106 662
+rect 814 450 866 502
+rect 1294 610 1346 662
+rect 1134 450 1186 502
+rect 1374 450 1426 502
+rect 1534 530 1586 582
 rect 1854 690 1906 742
 rect 1774 530 1826 582
-rect 2014 555 2023 582
-rect 2023 555 2057 582
-rect 2057 555 2066 582
-rect 2014 530 2066 555
-rect 1534 450 1586 502
-rect 2094 450 2146 502
-rect 2254 530 2306 582
-rect 2334 450 2386 502
+rect 2094 530 2146 582
+rect 1614 450 1666 502
+rect 2014 450 2066 502
+rect 2334 530 2386 582
+rect 2254 450 2306 502
 << metal2 >>
-rect 488 690 494 742
-rect 546 690 894 742
-rect 946 690 952 742
-rect 1448 690 1454 742
-rect 1506 690 1854 742
+rect 1208 690 1214 742
+rect 1266 690 1854 742
 rect 1906 690 1912 742
-rect 328 610 334 662
-rect 386 610 814 662
-rect 866 610 1134 662
-rect 1186 610 1374 662
-rect 1426 610 1614 662
-rect 1666 610 1672 662
+rect 248 610 254 662
+rect 306 610 894 662
+rect 946 610 952 662
+rect 1048 610 1054 662
+rect 1106 610 1294 662
+rect 1346 610 1352 662
 rect 168 530 174 582
 rect 226 530 414 582
 rect 466 530 654 582
-rect 706 530 1294 582
-rect 1346 530 1774 582
-rect 1826 530 2014 582
-rect 2066 530 2254 582
-rect 2306 530 2312 582
+rect 706 530 1534 582
+rect 1586 530 1774 582
+rect 1826 530 1832 582
+rect 2088 530 2094 582
+rect 2146 530 2334 582
+rect 2386 530 2392 582
 rect 88 450 94 502
-rect 146 450 574 502
-rect 626 450 632 502
-rect 1048 450 1054 502
-rect 1106 450 1534 502
-rect 1586 450 1592 502
-rect 2088 450 2094 502
-rect 2146 450 2334 502
-rect 2386 450 2392 502
+rect 146 450 334 502
+rect 386 450 392 502
+rect 568 450 574 502
+rect 626 450 814 502
+rect 866 450 1134 502
+rect 1186 450 1374 502
+rect 1426 450 1614 502
+rect 1666 450 2014 502
+rect 2066 450 2254 502
+rect 2306 450 2312 502
 << labels >>
-flabel metal2 94 450 146 502 0 FreeSans 1 0 0 0 S
+flabel metal2 1054 610 1106 662 0 FreeSans 1 0 0 0 S
 port 1 nsew signal input
-flabel metal2 1054 450 1106 502 0 FreeSans 1 0 0 0 R
+flabel metal2 94 450 146 502 0 FreeSans 1 0 0 0 R
 port 2 nsew signal input
-flabel metal2 2094 450 2146 502 0 FreeSans 1 0 0 0 DOUT
+flabel metal2 2094 530 2146 582 0 FreeSans 1 0 0 0 DOUT
 port 3 nsew signal output
 flabel metal1 20 1124 80 1180 0 FreeSans 1 0 0 0 VDD
 port 4 nsew power bidirectional
