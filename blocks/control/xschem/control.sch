@@ -510,97 +510,97 @@ C {lab_pin.sym} -40.0 1980.0 0 0 {name=l_-40.0_1980.0 lab=VDD}
 C {lab_pin.sym} -40.0 2160.0 0 0 {name=l_-40.0_2160.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 400 2020 0 0 {name=xr0 }
 C {lab_pin.sym} 300.0 2020.0 0 0 {name=l_300.0_2020.0 lab=RWL}
-C {lab_pin.sym} 500.0 2020.0 2 0 {name=l_500.0_2020.0 lab=RBL}
-C {lab_pin.sym} 500.0 2040.0 2 0 {name=l_500.0_2040.0 lab=VDD}
-C {lab_pin.sym} 500.0 2060.0 2 0 {name=l_500.0_2060.0 lab=VDD}
-C {lab_pin.sym} 500.0 2080.0 2 0 {name=l_500.0_2080.0 lab=VSS}
+C {lab_pin.sym} 360.0 1980.0 0 0 {name=l_360.0_1980.0 lab=RBL}
+C {lab_pin.sym} 400.0 1980.0 0 0 {name=l_400.0_1980.0 lab=VDD}
+C {lab_pin.sym} 440.0 1980.0 2 0 {name=l_440.0_1980.0 lab=VDD}
+C {lab_pin.sym} 360.0 2100.0 0 0 {name=l_360.0_2100.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 800 2020 0 0 {name=xr1 }
 C {lab_pin.sym} 700.0 2020.0 0 0 {name=l_700.0_2020.0 lab=RWL}
-C {lab_pin.sym} 900.0 2020.0 2 0 {name=l_900.0_2020.0 lab=RBL}
-C {lab_pin.sym} 900.0 2040.0 2 0 {name=l_900.0_2040.0 lab=VDD}
-C {lab_pin.sym} 900.0 2060.0 2 0 {name=l_900.0_2060.0 lab=VDD}
-C {lab_pin.sym} 900.0 2080.0 2 0 {name=l_900.0_2080.0 lab=VSS}
+C {lab_pin.sym} 760.0 1980.0 0 0 {name=l_760.0_1980.0 lab=RBL}
+C {lab_pin.sym} 800.0 1980.0 0 0 {name=l_800.0_1980.0 lab=VDD}
+C {lab_pin.sym} 840.0 1980.0 2 0 {name=l_840.0_1980.0 lab=VDD}
+C {lab_pin.sym} 760.0 2100.0 0 0 {name=l_760.0_2100.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 1200 2020 0 0 {name=xr2 }
 C {lab_pin.sym} 1100.0 2020.0 0 0 {name=l_1100.0_2020.0 lab=VSS}
-C {lab_pin.sym} 1300.0 2020.0 2 0 {name=l_1300.0_2020.0 lab=RBL}
-C {lab_pin.sym} 1300.0 2040.0 2 0 {name=l_1300.0_2040.0 lab=VDD}
-C {lab_pin.sym} 1300.0 2060.0 2 0 {name=l_1300.0_2060.0 lab=VDD}
-C {lab_pin.sym} 1300.0 2080.0 2 0 {name=l_1300.0_2080.0 lab=VSS}
+C {lab_pin.sym} 1160.0 1980.0 0 0 {name=l_1160.0_1980.0 lab=RBL}
+C {lab_pin.sym} 1200.0 1980.0 0 0 {name=l_1200.0_1980.0 lab=VDD}
+C {lab_pin.sym} 1240.0 1980.0 2 0 {name=l_1240.0_1980.0 lab=VDD}
+C {lab_pin.sym} 1160.0 2100.0 0 0 {name=l_1160.0_2100.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 1600 2020 0 0 {name=xr3 }
 C {lab_pin.sym} 1500.0 2020.0 0 0 {name=l_1500.0_2020.0 lab=VSS}
-C {lab_pin.sym} 1700.0 2020.0 2 0 {name=l_1700.0_2020.0 lab=RBL}
-C {lab_pin.sym} 1700.0 2040.0 2 0 {name=l_1700.0_2040.0 lab=VDD}
-C {lab_pin.sym} 1700.0 2060.0 2 0 {name=l_1700.0_2060.0 lab=VDD}
-C {lab_pin.sym} 1700.0 2080.0 2 0 {name=l_1700.0_2080.0 lab=VSS}
+C {lab_pin.sym} 1560.0 1980.0 0 0 {name=l_1560.0_1980.0 lab=RBL}
+C {lab_pin.sym} 1600.0 1980.0 0 0 {name=l_1600.0_1980.0 lab=VDD}
+C {lab_pin.sym} 1640.0 1980.0 2 0 {name=l_1640.0_1980.0 lab=VDD}
+C {lab_pin.sym} 1560.0 2100.0 0 0 {name=l_1560.0_2100.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 2000 2020 0 0 {name=xr4 }
 C {lab_pin.sym} 1900.0 2020.0 0 0 {name=l_1900.0_2020.0 lab=VSS}
-C {lab_pin.sym} 2100.0 2020.0 2 0 {name=l_2100.0_2020.0 lab=RBL}
-C {lab_pin.sym} 2100.0 2040.0 2 0 {name=l_2100.0_2040.0 lab=VDD}
-C {lab_pin.sym} 2100.0 2060.0 2 0 {name=l_2100.0_2060.0 lab=VDD}
-C {lab_pin.sym} 2100.0 2080.0 2 0 {name=l_2100.0_2080.0 lab=VSS}
+C {lab_pin.sym} 1960.0 1980.0 0 0 {name=l_1960.0_1980.0 lab=RBL}
+C {lab_pin.sym} 2000.0 1980.0 0 0 {name=l_2000.0_1980.0 lab=VDD}
+C {lab_pin.sym} 2040.0 1980.0 2 0 {name=l_2040.0_1980.0 lab=VDD}
+C {lab_pin.sym} 1960.0 2100.0 0 0 {name=l_1960.0_2100.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 0 2420 0 0 {name=xr5 }
 C {lab_pin.sym} -100.0 2420.0 0 0 {name=l_-100.0_2420.0 lab=VSS}
-C {lab_pin.sym} 100.0 2420.0 2 0 {name=l_100.0_2420.0 lab=RBL}
-C {lab_pin.sym} 100.0 2440.0 2 0 {name=l_100.0_2440.0 lab=VDD}
-C {lab_pin.sym} 100.0 2460.0 2 0 {name=l_100.0_2460.0 lab=VDD}
-C {lab_pin.sym} 100.0 2480.0 2 0 {name=l_100.0_2480.0 lab=VSS}
+C {lab_pin.sym} -40.0 2380.0 0 0 {name=l_-40.0_2380.0 lab=RBL}
+C {lab_pin.sym} 0.0 2380.0 0 0 {name=l_0.0_2380.0 lab=VDD}
+C {lab_pin.sym} 40.0 2380.0 2 0 {name=l_40.0_2380.0 lab=VDD}
+C {lab_pin.sym} -40.0 2500.0 0 0 {name=l_-40.0_2500.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 400 2420 0 0 {name=xr6 }
 C {lab_pin.sym} 300.0 2420.0 0 0 {name=l_300.0_2420.0 lab=VSS}
-C {lab_pin.sym} 500.0 2420.0 2 0 {name=l_500.0_2420.0 lab=RBL}
-C {lab_pin.sym} 500.0 2440.0 2 0 {name=l_500.0_2440.0 lab=VDD}
-C {lab_pin.sym} 500.0 2460.0 2 0 {name=l_500.0_2460.0 lab=VDD}
-C {lab_pin.sym} 500.0 2480.0 2 0 {name=l_500.0_2480.0 lab=VSS}
+C {lab_pin.sym} 360.0 2380.0 0 0 {name=l_360.0_2380.0 lab=RBL}
+C {lab_pin.sym} 400.0 2380.0 0 0 {name=l_400.0_2380.0 lab=VDD}
+C {lab_pin.sym} 440.0 2380.0 2 0 {name=l_440.0_2380.0 lab=VDD}
+C {lab_pin.sym} 360.0 2500.0 0 0 {name=l_360.0_2500.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 800 2420 0 0 {name=xr7 }
 C {lab_pin.sym} 700.0 2420.0 0 0 {name=l_700.0_2420.0 lab=VSS}
-C {lab_pin.sym} 900.0 2420.0 2 0 {name=l_900.0_2420.0 lab=RBL}
-C {lab_pin.sym} 900.0 2440.0 2 0 {name=l_900.0_2440.0 lab=VDD}
-C {lab_pin.sym} 900.0 2460.0 2 0 {name=l_900.0_2460.0 lab=VDD}
-C {lab_pin.sym} 900.0 2480.0 2 0 {name=l_900.0_2480.0 lab=VSS}
+C {lab_pin.sym} 760.0 2380.0 0 0 {name=l_760.0_2380.0 lab=RBL}
+C {lab_pin.sym} 800.0 2380.0 0 0 {name=l_800.0_2380.0 lab=VDD}
+C {lab_pin.sym} 840.0 2380.0 2 0 {name=l_840.0_2380.0 lab=VDD}
+C {lab_pin.sym} 760.0 2500.0 0 0 {name=l_760.0_2500.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 1200 2420 0 0 {name=xr8 }
 C {lab_pin.sym} 1100.0 2420.0 0 0 {name=l_1100.0_2420.0 lab=VSS}
-C {lab_pin.sym} 1300.0 2420.0 2 0 {name=l_1300.0_2420.0 lab=RBL}
-C {lab_pin.sym} 1300.0 2440.0 2 0 {name=l_1300.0_2440.0 lab=VDD}
-C {lab_pin.sym} 1300.0 2460.0 2 0 {name=l_1300.0_2460.0 lab=VDD}
-C {lab_pin.sym} 1300.0 2480.0 2 0 {name=l_1300.0_2480.0 lab=VSS}
+C {lab_pin.sym} 1160.0 2380.0 0 0 {name=l_1160.0_2380.0 lab=RBL}
+C {lab_pin.sym} 1200.0 2380.0 0 0 {name=l_1200.0_2380.0 lab=VDD}
+C {lab_pin.sym} 1240.0 2380.0 2 0 {name=l_1240.0_2380.0 lab=VDD}
+C {lab_pin.sym} 1160.0 2500.0 0 0 {name=l_1160.0_2500.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 1600 2420 0 0 {name=xr9 }
 C {lab_pin.sym} 1500.0 2420.0 0 0 {name=l_1500.0_2420.0 lab=VSS}
-C {lab_pin.sym} 1700.0 2420.0 2 0 {name=l_1700.0_2420.0 lab=RBL}
-C {lab_pin.sym} 1700.0 2440.0 2 0 {name=l_1700.0_2440.0 lab=VDD}
-C {lab_pin.sym} 1700.0 2460.0 2 0 {name=l_1700.0_2460.0 lab=VDD}
-C {lab_pin.sym} 1700.0 2480.0 2 0 {name=l_1700.0_2480.0 lab=VSS}
+C {lab_pin.sym} 1560.0 2380.0 0 0 {name=l_1560.0_2380.0 lab=RBL}
+C {lab_pin.sym} 1600.0 2380.0 0 0 {name=l_1600.0_2380.0 lab=VDD}
+C {lab_pin.sym} 1640.0 2380.0 2 0 {name=l_1640.0_2380.0 lab=VDD}
+C {lab_pin.sym} 1560.0 2500.0 0 0 {name=l_1560.0_2500.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 2000 2420 0 0 {name=xr10 }
 C {lab_pin.sym} 1900.0 2420.0 0 0 {name=l_1900.0_2420.0 lab=VSS}
-C {lab_pin.sym} 2100.0 2420.0 2 0 {name=l_2100.0_2420.0 lab=RBL}
-C {lab_pin.sym} 2100.0 2440.0 2 0 {name=l_2100.0_2440.0 lab=VDD}
-C {lab_pin.sym} 2100.0 2460.0 2 0 {name=l_2100.0_2460.0 lab=VDD}
-C {lab_pin.sym} 2100.0 2480.0 2 0 {name=l_2100.0_2480.0 lab=VSS}
+C {lab_pin.sym} 1960.0 2380.0 0 0 {name=l_1960.0_2380.0 lab=RBL}
+C {lab_pin.sym} 2000.0 2380.0 0 0 {name=l_2000.0_2380.0 lab=VDD}
+C {lab_pin.sym} 2040.0 2380.0 2 0 {name=l_2040.0_2380.0 lab=VDD}
+C {lab_pin.sym} 1960.0 2500.0 0 0 {name=l_1960.0_2500.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 0 2820 0 0 {name=xr11 }
 C {lab_pin.sym} -100.0 2820.0 0 0 {name=l_-100.0_2820.0 lab=VSS}
-C {lab_pin.sym} 100.0 2820.0 2 0 {name=l_100.0_2820.0 lab=RBL}
-C {lab_pin.sym} 100.0 2840.0 2 0 {name=l_100.0_2840.0 lab=VDD}
-C {lab_pin.sym} 100.0 2860.0 2 0 {name=l_100.0_2860.0 lab=VDD}
-C {lab_pin.sym} 100.0 2880.0 2 0 {name=l_100.0_2880.0 lab=VSS}
+C {lab_pin.sym} -40.0 2780.0 0 0 {name=l_-40.0_2780.0 lab=RBL}
+C {lab_pin.sym} 0.0 2780.0 0 0 {name=l_0.0_2780.0 lab=VDD}
+C {lab_pin.sym} 40.0 2780.0 2 0 {name=l_40.0_2780.0 lab=VDD}
+C {lab_pin.sym} -40.0 2900.0 0 0 {name=l_-40.0_2900.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 400 2820 0 0 {name=xr12 }
 C {lab_pin.sym} 300.0 2820.0 0 0 {name=l_300.0_2820.0 lab=VSS}
-C {lab_pin.sym} 500.0 2820.0 2 0 {name=l_500.0_2820.0 lab=RBL}
-C {lab_pin.sym} 500.0 2840.0 2 0 {name=l_500.0_2840.0 lab=VDD}
-C {lab_pin.sym} 500.0 2860.0 2 0 {name=l_500.0_2860.0 lab=VDD}
-C {lab_pin.sym} 500.0 2880.0 2 0 {name=l_500.0_2880.0 lab=VSS}
+C {lab_pin.sym} 360.0 2780.0 0 0 {name=l_360.0_2780.0 lab=RBL}
+C {lab_pin.sym} 400.0 2780.0 0 0 {name=l_400.0_2780.0 lab=VDD}
+C {lab_pin.sym} 440.0 2780.0 2 0 {name=l_440.0_2780.0 lab=VDD}
+C {lab_pin.sym} 360.0 2900.0 0 0 {name=l_360.0_2900.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 800 2820 0 0 {name=xr13 }
 C {lab_pin.sym} 700.0 2820.0 0 0 {name=l_700.0_2820.0 lab=VSS}
-C {lab_pin.sym} 900.0 2820.0 2 0 {name=l_900.0_2820.0 lab=RBL}
-C {lab_pin.sym} 900.0 2840.0 2 0 {name=l_900.0_2840.0 lab=VDD}
-C {lab_pin.sym} 900.0 2860.0 2 0 {name=l_900.0_2860.0 lab=VDD}
-C {lab_pin.sym} 900.0 2880.0 2 0 {name=l_900.0_2880.0 lab=VSS}
+C {lab_pin.sym} 760.0 2780.0 0 0 {name=l_760.0_2780.0 lab=RBL}
+C {lab_pin.sym} 800.0 2780.0 0 0 {name=l_800.0_2780.0 lab=VDD}
+C {lab_pin.sym} 840.0 2780.0 2 0 {name=l_840.0_2780.0 lab=VDD}
+C {lab_pin.sym} 760.0 2900.0 0 0 {name=l_760.0_2900.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 1200 2820 0 0 {name=xr14 }
 C {lab_pin.sym} 1100.0 2820.0 0 0 {name=l_1100.0_2820.0 lab=VSS}
-C {lab_pin.sym} 1300.0 2820.0 2 0 {name=l_1300.0_2820.0 lab=RBL}
-C {lab_pin.sym} 1300.0 2840.0 2 0 {name=l_1300.0_2840.0 lab=VDD}
-C {lab_pin.sym} 1300.0 2860.0 2 0 {name=l_1300.0_2860.0 lab=VDD}
-C {lab_pin.sym} 1300.0 2880.0 2 0 {name=l_1300.0_2880.0 lab=VSS}
+C {lab_pin.sym} 1160.0 2780.0 0 0 {name=l_1160.0_2780.0 lab=RBL}
+C {lab_pin.sym} 1200.0 2780.0 0 0 {name=l_1200.0_2780.0 lab=VDD}
+C {lab_pin.sym} 1240.0 2780.0 2 0 {name=l_1240.0_2780.0 lab=VDD}
+C {lab_pin.sym} 1160.0 2900.0 0 0 {name=l_1160.0_2900.0 lab=VSS}
 C {../../control/xschem/qccm12t_rep.sym} 1600 2820 0 0 {name=xr15 }
 C {lab_pin.sym} 1500.0 2820.0 0 0 {name=l_1500.0_2820.0 lab=VSS}
-C {lab_pin.sym} 1700.0 2820.0 2 0 {name=l_1700.0_2820.0 lab=RBL}
-C {lab_pin.sym} 1700.0 2840.0 2 0 {name=l_1700.0_2840.0 lab=VDD}
-C {lab_pin.sym} 1700.0 2860.0 2 0 {name=l_1700.0_2860.0 lab=VDD}
-C {lab_pin.sym} 1700.0 2880.0 2 0 {name=l_1700.0_2880.0 lab=VSS}
+C {lab_pin.sym} 1560.0 2780.0 0 0 {name=l_1560.0_2780.0 lab=RBL}
+C {lab_pin.sym} 1600.0 2780.0 0 0 {name=l_1600.0_2780.0 lab=VDD}
+C {lab_pin.sym} 1640.0 2780.0 2 0 {name=l_1640.0_2780.0 lab=VDD}
+C {lab_pin.sym} 1560.0 2900.0 0 0 {name=l_1560.0_2900.0 lab=VSS}

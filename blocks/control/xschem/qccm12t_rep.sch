@@ -4,69 +4,99 @@ K {}
 V {}
 S {}
 E {}
-T {qccm12t_rep: replica cell, qccm12t with I2=I4=VDD (stores 0 on BL)} 0 -260 0 0 0.3 0.3 {}
-C {ipin.sym} -300 -200 0 0 {name=p0 lab=WL}
-C {iopin.sym} -300 -170 0 0 {name=p1 lab=BL}
-C {iopin.sym} -300 -140 0 0 {name=p2 lab=BLN}
-C {iopin.sym} -300 -110 0 0 {name=p3 lab=VDD}
-C {iopin.sym} -300 -80 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=P1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 2 0 {name=l_20_30 lab=I1}
-C {lab_pin.sym} -20 0 0 0 {name=l_-20_0 lab=VDD}
-C {lab_pin.sym} 20 -30 2 0 {name=l_20_-30 lab=VDD}
-C {lab_pin.sym} 20 0 2 0 {name=l_20_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 160 0 0 0 {name=N1 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 -30 2 0 {name=l_180_-30 lab=I1}
-C {lab_pin.sym} 140 0 0 0 {name=l_140_0 lab=VDD}
-C {lab_pin.sym} 180 30 2 0 {name=l_180_30 lab=VSS}
-C {lab_pin.sym} 180 0 2 0 {name=l_180_0 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 30 2 0 {name=l_340_30 lab=VDD}
-C {lab_pin.sym} 300 0 0 0 {name=l_300_0 lab=I3}
-C {lab_pin.sym} 340 -30 2 0 {name=l_340_-30 lab=VDD}
-C {lab_pin.sym} 340 0 2 0 {name=l_340_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=N2 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 -30 2 0 {name=l_500_-30 lab=VDD}
-C {lab_pin.sym} 460 0 0 0 {name=l_460_0 lab=I1}
-C {lab_pin.sym} 500 30 2 0 {name=l_500_30 lab=VSS}
-C {lab_pin.sym} 500 0 2 0 {name=l_500_0 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=P3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 30 2 0 {name=l_660_30 lab=I3}
-C {lab_pin.sym} 620 0 0 0 {name=l_620_0 lab=VDD}
-C {lab_pin.sym} 660 -30 2 0 {name=l_660_-30 lab=VDD}
-C {lab_pin.sym} 660 0 2 0 {name=l_660_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=N3 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 2 0 {name=l_820_-30 lab=I3}
-C {lab_pin.sym} 780 0 0 0 {name=l_780_0 lab=VDD}
-C {lab_pin.sym} 820 30 2 0 {name=l_820_30 lab=VSS}
-C {lab_pin.sym} 820 0 2 0 {name=l_820_0 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=P4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 30 2 0 {name=l_980_30 lab=VDD}
-C {lab_pin.sym} 940 0 0 0 {name=l_940_0 lab=I3}
-C {lab_pin.sym} 980 -30 2 0 {name=l_980_-30 lab=VDD}
-C {lab_pin.sym} 980 0 2 0 {name=l_980_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=N4 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 -30 2 0 {name=l_1140_-30 lab=VDD}
-C {lab_pin.sym} 1100 0 0 0 {name=l_1100_0 lab=I1}
-C {lab_pin.sym} 1140 30 2 0 {name=l_1140_30 lab=VSS}
-C {lab_pin.sym} 1140 0 2 0 {name=l_1140_0 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=N5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 110 2 0 {name=l_20_110 lab=BL}
-C {lab_pin.sym} -20 140 0 0 {name=l_-20_140 lab=WL}
-C {lab_pin.sym} 20 170 2 0 {name=l_20_170 lab=I1}
-C {lab_pin.sym} 20 140 2 0 {name=l_20_140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 160 140 0 0 {name=N6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 110 2 0 {name=l_180_110 lab=BLN}
-C {lab_pin.sym} 140 140 0 0 {name=l_140_140 lab=WL}
-C {lab_pin.sym} 180 170 2 0 {name=l_180_170 lab=VDD}
-C {lab_pin.sym} 180 140 2 0 {name=l_180_140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 320 140 0 0 {name=N7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 110 2 0 {name=l_340_110 lab=BL}
-C {lab_pin.sym} 300 140 0 0 {name=l_300_140 lab=WL}
-C {lab_pin.sym} 340 170 2 0 {name=l_340_170 lab=I3}
-C {lab_pin.sym} 340 140 2 0 {name=l_340_140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 480 140 0 0 {name=N8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 110 2 0 {name=l_500_110 lab=BLN}
-C {lab_pin.sym} 460 140 0 0 {name=l_460_140 lab=WL}
-C {lab_pin.sym} 500 170 2 0 {name=l_500_170 lab=VDD}
-C {lab_pin.sym} 500 140 2 0 {name=l_500_140 lab=VSS}
+T {qccm12t_rep: replica cell} -200 -420 0 0 0.5 0.5 {}
+T {the QCCM12T (same devices, same sizes) with its QN nodes I2, I4 tied to VDD: I1 = I3 = 0 for good,} -200 -380 0 0 0.3 0.3 {}
+T {so on WL it discharges BL through N5 and N7 exactly like a real cell reading a 0 (BLN side: N6, N8 to VDD)} -200 -352 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 180 -100 0 0 {name=P1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 200 -100 2 0 {name=l1 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 180 100 0 0 {name=N1 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 200 100 2 0 {name=l2 sig_type=std_logic lab=VSS}
+N 200 -130 200 -150 {}
+C {vdd.sym} 200 -150 0 0 {name=l3 lab=VDD}
+N 200 130 200 150 {}
+C {gnd.sym} 200 150 0 0 {name=l4 lab=VSS}
+N 200 -70 200 0 {}
+N 200 0 200 70 {}
+C {lab_pin.sym} 200 0 2 0 {name=l5 sig_type=std_logic lab=I1}
+N 160 -100 140 -100 {}
+C {lab_pin.sym} 140 -100 0 0 {name=l6 sig_type=std_logic lab=VDD}
+N 160 100 140 100 {}
+C {lab_pin.sym} 140 100 0 0 {name=l7 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -100 0 0 {name=P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 400 -100 2 0 {name=l8 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 380 100 0 0 {name=N2 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 400 100 2 0 {name=l9 sig_type=std_logic lab=VSS}
+N 400 -130 400 -150 {}
+C {vdd.sym} 400 -150 0 0 {name=l10 lab=VDD}
+N 400 130 400 150 {}
+C {gnd.sym} 400 150 0 0 {name=l11 lab=VSS}
+N 400 -70 400 0 {}
+N 400 0 400 70 {}
+C {lab_pin.sym} 400 0 2 0 {name=l12 sig_type=std_logic lab=VDD}
+N 360 -100 340 -100 {}
+C {lab_pin.sym} 340 -100 0 0 {name=l13 sig_type=std_logic lab=I3}
+N 360 100 340 100 {}
+C {lab_pin.sym} 340 100 0 0 {name=l14 sig_type=std_logic lab=I1}
+C {sky130_fd_pr/pfet_01v8.sym} 580 -100 0 0 {name=P3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 -100 2 0 {name=l15 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 580 100 0 0 {name=N3 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 100 2 0 {name=l16 sig_type=std_logic lab=VSS}
+N 600 -130 600 -150 {}
+C {vdd.sym} 600 -150 0 0 {name=l17 lab=VDD}
+N 600 130 600 150 {}
+C {gnd.sym} 600 150 0 0 {name=l18 lab=VSS}
+N 600 -70 600 0 {}
+N 600 0 600 70 {}
+C {lab_pin.sym} 600 0 2 0 {name=l19 sig_type=std_logic lab=I3}
+N 560 -100 540 -100 {}
+C {lab_pin.sym} 540 -100 0 0 {name=l20 sig_type=std_logic lab=VDD}
+N 560 100 540 100 {}
+C {lab_pin.sym} 540 100 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -100 0 0 {name=P4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 -100 2 0 {name=l22 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 780 100 0 0 {name=N4 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 100 2 0 {name=l23 sig_type=std_logic lab=VSS}
+N 800 -130 800 -150 {}
+C {vdd.sym} 800 -150 0 0 {name=l24 lab=VDD}
+N 800 130 800 150 {}
+C {gnd.sym} 800 150 0 0 {name=l25 lab=VSS}
+N 800 -70 800 0 {}
+N 800 0 800 70 {}
+C {lab_pin.sym} 800 0 2 0 {name=l26 sig_type=std_logic lab=VDD}
+N 760 -100 740 -100 {}
+C {lab_pin.sym} 740 -100 0 0 {name=l27 sig_type=std_logic lab=I3}
+N 760 100 740 100 {}
+C {lab_pin.sym} 740 100 0 0 {name=l28 sig_type=std_logic lab=I1}
+T {I2 = VDD} 380 -40 0 0 0.25 0.25 {}
+T {I4 = VDD} 780 -40 0 0 0.25 0.25 {}
+C {iopin.sym} 0 -260 0 0 {name=p29 lab=BL}
+N 0 -260 0 0 {}
+C {iopin.sym} 1000 -260 0 0 {name=p30 lab=BLN}
+N 1000 -260 1000 0 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 20 3 0 {name=N5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 0 2 0 {name=l31 sig_type=std_logic lab=VSS}
+N 0 0 70 0 {}
+N 130 0 200 0 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 20 3 0 {name=N7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 0 2 0 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 470 0 0 0 {name=l33 sig_type=std_logic lab=BL}
+N 530 0 600 0 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 20 1 1 {name=N6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 0 0 0 {name=l34 sig_type=std_logic lab=VSS}
+N 930 0 1000 0 {}
+N 870 0 800 0 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 20 3 0 {name=N8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 0 2 0 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 270 0 0 0 {name=l36 sig_type=std_logic lab=BLN}
+N 330 0 400 0 {}
+C {ipin.sym} -200 240 0 0 {name=p37 lab=WL}
+N -200 240 100 240 {}
+N 100 240 300 240 {}
+N 300 240 500 240 {}
+N 500 240 900 240 {}
+N 100 40 100 240 {}
+N 300 40 300 240 {}
+N 500 40 500 240 {}
+N 900 40 900 240 {}
+C {iopin.sym} -200 300 0 0 {name=p38 lab=VDD}
+C {iopin.sym} -200 330 0 0 {name=p39 lab=VSS}
