@@ -245,54 +245,54 @@ C {lab_pin.sym} 2900.0 0.0 2 0 {name=l_2900.0_0.0 lab=RSELB0}
 C {lab_pin.sym} 2900.0 20.0 2 0 {name=l_2900.0_20.0 lab=RSELB1}
 C {lab_pin.sym} 2900.0 40.0 2 0 {name=l_2900.0_40.0 lab=WSEL0}
 C {lab_pin.sym} 2900.0 60.0 2 0 {name=l_2900.0_60.0 lab=WSEL1}
-C {lab_pin.sym} 2900.0 80.0 2 0 {name=l_2900.0_80.0 lab=VDD}
-C {lab_pin.sym} 2900.0 100.0 2 0 {name=l_2900.0_100.0 lab=VSS}
-C {../../colpath/xschem/colpath.sym} 2800 200.0 0 0 {name=xcp0 }
-C {lab_pin.sym} 2660.0 200.0 0 0 {name=l_2660.0_200.0 lab=PCHB}
-C {lab_pin.sym} 2660.0 220.0 0 0 {name=l_2660.0_220.0 lab=RSELB0}
-C {lab_pin.sym} 2660.0 240.0 0 0 {name=l_2660.0_240.0 lab=RSELB1}
-C {lab_pin.sym} 2660.0 260.0 0 0 {name=l_2660.0_260.0 lab=WSEL0}
-C {lab_pin.sym} 2660.0 280.0 0 0 {name=l_2660.0_280.0 lab=WSEL1}
-C {lab_pin.sym} 2660.0 300.0 0 0 {name=l_2660.0_300.0 lab=WEN_DRV}
-C {lab_pin.sym} 2660.0 320.0 0 0 {name=l_2660.0_320.0 lab=DL0}
-C {lab_pin.sym} 2720.0 160.0 0 0 {name=l_2720.0_160.0 lab=BL0}
-C {lab_pin.sym} 2760.0 160.0 0 0 {name=l_2760.0_160.0 lab=BLN0}
-C {lab_pin.sym} 2800.0 160.0 0 0 {name=l_2800.0_160.0 lab=BL1}
-C {lab_pin.sym} 2840.0 160.0 2 0 {name=l_2840.0_160.0 lab=BLN1}
-C {lab_pin.sym} 2940.0 200.0 2 0 {name=l_2940.0_200.0 lab=SAIN0}
-C {lab_pin.sym} 2940.0 220.0 2 0 {name=l_2940.0_220.0 lab=SAINB0}
-C {lab_pin.sym} 2880.0 160.0 2 0 {name=l_2880.0_160.0 lab=VDD}
-C {lab_pin.sym} 2720.0 420.0 0 0 {name=l_2720.0_420.0 lab=VSS}
-C {../../senseamp/xschem/senseamp.sym} 2800 520.0 0 0 {name=xsa0 }
-C {lab_pin.sym} 2700.0 520.0 0 0 {name=l_2700.0_520.0 lab=SE}
-C {lab_pin.sym} 2700.0 540.0 0 0 {name=l_2700.0_540.0 lab=SAIN0}
-C {lab_pin.sym} 2700.0 560.0 0 0 {name=l_2700.0_560.0 lab=SAINB0}
-C {lab_pin.sym} 2900.0 520.0 2 0 {name=l_2900.0_520.0 lab=SAQ0}
-C {lab_pin.sym} 2900.0 540.0 2 0 {name=l_2900.0_540.0 lab=SAQB0}
-C {lab_pin.sym} 2760.0 480.0 0 0 {name=l_2760.0_480.0 lab=VDD}
-C {lab_pin.sym} 2760.0 660.0 0 0 {name=l_2760.0_660.0 lab=VSS}
-C {../../plaquad/xschem/pq_outlat.sym} 2800 760.0 0 0 {name=xol0 }
-C {lab_pin.sym} 2700.0 760.0 0 0 {name=l_2700.0_760.0 lab=SAQ0}
-C {lab_pin.sym} 2700.0 780.0 0 0 {name=l_2700.0_780.0 lab=SAQB0}
-C {lab_pin.sym} 2900.0 760.0 2 0 {name=l_2900.0_760.0 lab=DOUT0}
-C {lab_pin.sym} 2760.0 720.0 0 0 {name=l_2760.0_720.0 lab=VDD}
-C {lab_pin.sym} 2760.0 860.0 0 0 {name=l_2760.0_860.0 lab=VSS}
-C {../../colpath/xschem/colpath.sym} 2800 960.0 0 0 {name=xcp1 }
-C {lab_pin.sym} 2660.0 960.0 0 0 {name=l_2660.0_960.0 lab=PCHB}
-C {lab_pin.sym} 2660.0 980.0 0 0 {name=l_2660.0_980.0 lab=RSELB0}
-C {lab_pin.sym} 2660.0 1000.0 0 0 {name=l_2660.0_1000.0 lab=RSELB1}
-C {lab_pin.sym} 2660.0 1020.0 0 0 {name=l_2660.0_1020.0 lab=WSEL0}
-C {lab_pin.sym} 2660.0 1040.0 0 0 {name=l_2660.0_1040.0 lab=WSEL1}
-C {lab_pin.sym} 2660.0 1060.0 0 0 {name=l_2660.0_1060.0 lab=WEN_DRV}
-C {lab_pin.sym} 2660.0 1080.0 0 0 {name=l_2660.0_1080.0 lab=DL1}
-C {lab_pin.sym} 2720.0 920.0 0 0 {name=l_2720.0_920.0 lab=BL2}
-C {lab_pin.sym} 2760.0 920.0 0 0 {name=l_2760.0_920.0 lab=BLN2}
-C {lab_pin.sym} 2800.0 920.0 0 0 {name=l_2800.0_920.0 lab=BL3}
-C {lab_pin.sym} 2840.0 920.0 2 0 {name=l_2840.0_920.0 lab=BLN3}
-C {lab_pin.sym} 2940.0 960.0 2 0 {name=l_2940.0_960.0 lab=SAIN1}
-C {lab_pin.sym} 2940.0 980.0 2 0 {name=l_2940.0_980.0 lab=SAINB1}
-C {lab_pin.sym} 2880.0 920.0 2 0 {name=l_2880.0_920.0 lab=VDD}
-C {lab_pin.sym} 2720.0 1180.0 0 0 {name=l_2720.0_1180.0 lab=VSS}
+C {lab_pin.sym} 2760.0 -40.0 0 0 {name=l_2760.0_-40.0 lab=VDD}
+C {lab_pin.sym} 2760.0 140.0 0 0 {name=l_2760.0_140.0 lab=VSS}
+C {../../colpath/xschem/colpath.sym} 2800 240.0 0 0 {name=xcp0 }
+C {lab_pin.sym} 2660.0 240.0 0 0 {name=l_2660.0_240.0 lab=PCHB}
+C {lab_pin.sym} 2660.0 260.0 0 0 {name=l_2660.0_260.0 lab=RSELB0}
+C {lab_pin.sym} 2660.0 280.0 0 0 {name=l_2660.0_280.0 lab=RSELB1}
+C {lab_pin.sym} 2660.0 300.0 0 0 {name=l_2660.0_300.0 lab=WSEL0}
+C {lab_pin.sym} 2660.0 320.0 0 0 {name=l_2660.0_320.0 lab=WSEL1}
+C {lab_pin.sym} 2660.0 340.0 0 0 {name=l_2660.0_340.0 lab=WEN_DRV}
+C {lab_pin.sym} 2660.0 360.0 0 0 {name=l_2660.0_360.0 lab=DL0}
+C {lab_pin.sym} 2720.0 200.0 0 0 {name=l_2720.0_200.0 lab=BL0}
+C {lab_pin.sym} 2760.0 200.0 0 0 {name=l_2760.0_200.0 lab=BLN0}
+C {lab_pin.sym} 2800.0 200.0 0 0 {name=l_2800.0_200.0 lab=BL1}
+C {lab_pin.sym} 2840.0 200.0 2 0 {name=l_2840.0_200.0 lab=BLN1}
+C {lab_pin.sym} 2940.0 240.0 2 0 {name=l_2940.0_240.0 lab=SAIN0}
+C {lab_pin.sym} 2940.0 260.0 2 0 {name=l_2940.0_260.0 lab=SAINB0}
+C {lab_pin.sym} 2880.0 200.0 2 0 {name=l_2880.0_200.0 lab=VDD}
+C {lab_pin.sym} 2720.0 460.0 0 0 {name=l_2720.0_460.0 lab=VSS}
+C {../../senseamp/xschem/senseamp.sym} 2800 560.0 0 0 {name=xsa0 }
+C {lab_pin.sym} 2700.0 560.0 0 0 {name=l_2700.0_560.0 lab=SE}
+C {lab_pin.sym} 2700.0 580.0 0 0 {name=l_2700.0_580.0 lab=SAIN0}
+C {lab_pin.sym} 2700.0 600.0 0 0 {name=l_2700.0_600.0 lab=SAINB0}
+C {lab_pin.sym} 2900.0 560.0 2 0 {name=l_2900.0_560.0 lab=SAQ0}
+C {lab_pin.sym} 2900.0 580.0 2 0 {name=l_2900.0_580.0 lab=SAQB0}
+C {lab_pin.sym} 2760.0 520.0 0 0 {name=l_2760.0_520.0 lab=VDD}
+C {lab_pin.sym} 2760.0 700.0 0 0 {name=l_2760.0_700.0 lab=VSS}
+C {../../plaquad/xschem/pq_outlat.sym} 2800 800.0 0 0 {name=xol0 }
+C {lab_pin.sym} 2700.0 800.0 0 0 {name=l_2700.0_800.0 lab=SAQ0}
+C {lab_pin.sym} 2700.0 820.0 0 0 {name=l_2700.0_820.0 lab=SAQB0}
+C {lab_pin.sym} 2900.0 800.0 2 0 {name=l_2900.0_800.0 lab=DOUT0}
+C {lab_pin.sym} 2760.0 760.0 0 0 {name=l_2760.0_760.0 lab=VDD}
+C {lab_pin.sym} 2760.0 900.0 0 0 {name=l_2760.0_900.0 lab=VSS}
+C {../../colpath/xschem/colpath.sym} 2800 1000.0 0 0 {name=xcp1 }
+C {lab_pin.sym} 2660.0 1000.0 0 0 {name=l_2660.0_1000.0 lab=PCHB}
+C {lab_pin.sym} 2660.0 1020.0 0 0 {name=l_2660.0_1020.0 lab=RSELB0}
+C {lab_pin.sym} 2660.0 1040.0 0 0 {name=l_2660.0_1040.0 lab=RSELB1}
+C {lab_pin.sym} 2660.0 1060.0 0 0 {name=l_2660.0_1060.0 lab=WSEL0}
+C {lab_pin.sym} 2660.0 1080.0 0 0 {name=l_2660.0_1080.0 lab=WSEL1}
+C {lab_pin.sym} 2660.0 1100.0 0 0 {name=l_2660.0_1100.0 lab=WEN_DRV}
+C {lab_pin.sym} 2660.0 1120.0 0 0 {name=l_2660.0_1120.0 lab=DL1}
+C {lab_pin.sym} 2720.0 960.0 0 0 {name=l_2720.0_960.0 lab=BL2}
+C {lab_pin.sym} 2760.0 960.0 0 0 {name=l_2760.0_960.0 lab=BLN2}
+C {lab_pin.sym} 2800.0 960.0 0 0 {name=l_2800.0_960.0 lab=BL3}
+C {lab_pin.sym} 2840.0 960.0 2 0 {name=l_2840.0_960.0 lab=BLN3}
+C {lab_pin.sym} 2940.0 1000.0 2 0 {name=l_2940.0_1000.0 lab=SAIN1}
+C {lab_pin.sym} 2940.0 1020.0 2 0 {name=l_2940.0_1020.0 lab=SAINB1}
+C {lab_pin.sym} 2880.0 960.0 2 0 {name=l_2880.0_960.0 lab=VDD}
+C {lab_pin.sym} 2720.0 1220.0 0 0 {name=l_2720.0_1220.0 lab=VSS}
 C {../../senseamp/xschem/senseamp.sym} 3500 0 0 0 {name=xsa1 }
 C {lab_pin.sym} 3400.0 0.0 0 0 {name=l_3400.0_0.0 lab=SE}
 C {lab_pin.sym} 3400.0 20.0 0 0 {name=l_3400.0_20.0 lab=SAIN1}

@@ -4,172 +4,276 @@ K {}
 V {}
 S {}
 E {}
-T {pq_colsel: A4, captured WE -> read mux (RSELB, active low) and write mux (WSEL) selects} 0 -260 0 0 0.3 0.3 {}
-C {ipin.sym} -300 -200 0 0 {name=p0 lab=A4}
-C {ipin.sym} -300 -170 0 0 {name=p1 lab=WE}
-C {opin.sym} -300 -140 0 0 {name=p2 lab=RSELB0}
-C {opin.sym} -300 -110 0 0 {name=p3 lab=RSELB1}
-C {opin.sym} -300 -80 0 0 {name=p4 lab=WSEL0}
-C {opin.sym} -300 -50 0 0 {name=p5 lab=WSEL1}
-C {iopin.sym} -300 -20 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -300 10 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN_IA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 2 0 {name=l_20_-30 lab=A4B}
-C {lab_pin.sym} -20 0 0 0 {name=l_-20_0 lab=A4}
-C {lab_pin.sym} 20 30 2 0 {name=l_20_30 lab=VSS}
-C {lab_pin.sym} 20 0 2 0 {name=l_20_0 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 0 0 0 {name=MP_IA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 30 2 0 {name=l_180_30 lab=A4B}
-C {lab_pin.sym} 140 0 0 0 {name=l_140_0 lab=A4}
-C {lab_pin.sym} 180 -30 2 0 {name=l_180_-30 lab=VDD}
-C {lab_pin.sym} 180 0 2 0 {name=l_180_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN_IW W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 -30 2 0 {name=l_340_-30 lab=WRB}
-C {lab_pin.sym} 300 0 0 0 {name=l_300_0 lab=WE}
-C {lab_pin.sym} 340 30 2 0 {name=l_340_30 lab=VSS}
-C {lab_pin.sym} 340 0 2 0 {name=l_340_0 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=MP_IW W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 30 2 0 {name=l_500_30 lab=WRB}
-C {lab_pin.sym} 460 0 0 0 {name=l_460_0 lab=WE}
-C {lab_pin.sym} 500 -30 2 0 {name=l_500_-30 lab=VDD}
-C {lab_pin.sym} 500 0 2 0 {name=l_500_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MN_R0_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 -30 2 0 {name=l_660_-30 lab=RS0}
-C {lab_pin.sym} 620 0 0 0 {name=l_620_0 lab=A4B}
-C {lab_pin.sym} 660 30 2 0 {name=l_660_30 lab=R0_s0}
-C {lab_pin.sym} 660 0 2 0 {name=l_660_0 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP_R0_0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 30 2 0 {name=l_820_30 lab=RS0}
-C {lab_pin.sym} 780 0 0 0 {name=l_780_0 lab=A4B}
-C {lab_pin.sym} 820 -30 2 0 {name=l_820_-30 lab=VDD}
-C {lab_pin.sym} 820 0 2 0 {name=l_820_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MN_R0_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -30 2 0 {name=l_980_-30 lab=R0_s0}
-C {lab_pin.sym} 940 0 0 0 {name=l_940_0 lab=WRB}
-C {lab_pin.sym} 980 30 2 0 {name=l_980_30 lab=VSS}
-C {lab_pin.sym} 980 0 2 0 {name=l_980_0 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 0 0 0 {name=MP_R0_1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 30 2 0 {name=l_1140_30 lab=RS0}
-C {lab_pin.sym} 1100 0 0 0 {name=l_1100_0 lab=WRB}
-C {lab_pin.sym} 1140 -30 2 0 {name=l_1140_-30 lab=VDD}
-C {lab_pin.sym} 1140 0 2 0 {name=l_1140_0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MN_R0a W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 110 2 0 {name=l_20_110 lab=RSI0}
-C {lab_pin.sym} -20 140 0 0 {name=l_-20_140 lab=RS0}
-C {lab_pin.sym} 20 170 2 0 {name=l_20_170 lab=VSS}
-C {lab_pin.sym} 20 140 2 0 {name=l_20_140 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 140 0 0 {name=MP_R0a W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 170 2 0 {name=l_180_170 lab=RSI0}
-C {lab_pin.sym} 140 140 0 0 {name=l_140_140 lab=RS0}
-C {lab_pin.sym} 180 110 2 0 {name=l_180_110 lab=VDD}
-C {lab_pin.sym} 180 140 2 0 {name=l_180_140 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 140 0 0 {name=MN_R0b W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 110 2 0 {name=l_340_110 lab=RSELB0}
-C {lab_pin.sym} 300 140 0 0 {name=l_300_140 lab=RSI0}
-C {lab_pin.sym} 340 170 2 0 {name=l_340_170 lab=VSS}
-C {lab_pin.sym} 340 140 2 0 {name=l_340_140 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 480 140 0 0 {name=MP_R0b W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 170 2 0 {name=l_500_170 lab=RSELB0}
-C {lab_pin.sym} 460 140 0 0 {name=l_460_140 lab=RSI0}
-C {lab_pin.sym} 500 110 2 0 {name=l_500_110 lab=VDD}
-C {lab_pin.sym} 500 140 2 0 {name=l_500_140 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 640 140 0 0 {name=MN_W0_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 110 2 0 {name=l_660_110 lab=WS0}
-C {lab_pin.sym} 620 140 0 0 {name=l_620_140 lab=WE}
-C {lab_pin.sym} 660 170 2 0 {name=l_660_170 lab=W0_s0}
-C {lab_pin.sym} 660 140 2 0 {name=l_660_140 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 140 0 0 {name=MP_W0_0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 170 2 0 {name=l_820_170 lab=WS0}
-C {lab_pin.sym} 780 140 0 0 {name=l_780_140 lab=WE}
-C {lab_pin.sym} 820 110 2 0 {name=l_820_110 lab=VDD}
-C {lab_pin.sym} 820 140 2 0 {name=l_820_140 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 960 140 0 0 {name=MN_W0_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 110 2 0 {name=l_980_110 lab=W0_s0}
-C {lab_pin.sym} 940 140 0 0 {name=l_940_140 lab=A4B}
-C {lab_pin.sym} 980 170 2 0 {name=l_980_170 lab=VSS}
-C {lab_pin.sym} 980 140 2 0 {name=l_980_140 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 140 0 0 {name=MP_W0_1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 170 2 0 {name=l_1140_170 lab=WS0}
-C {lab_pin.sym} 1100 140 0 0 {name=l_1100_140 lab=A4B}
-C {lab_pin.sym} 1140 110 2 0 {name=l_1140_110 lab=VDD}
-C {lab_pin.sym} 1140 140 2 0 {name=l_1140_140 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 280 0 0 {name=MN_W0a W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 250 2 0 {name=l_20_250 lab=WSEL0}
-C {lab_pin.sym} -20 280 0 0 {name=l_-20_280 lab=WS0}
-C {lab_pin.sym} 20 310 2 0 {name=l_20_310 lab=VSS}
-C {lab_pin.sym} 20 280 2 0 {name=l_20_280 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 280 0 0 {name=MP_W0a W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 310 2 0 {name=l_180_310 lab=WSEL0}
-C {lab_pin.sym} 140 280 0 0 {name=l_140_280 lab=WS0}
-C {lab_pin.sym} 180 250 2 0 {name=l_180_250 lab=VDD}
-C {lab_pin.sym} 180 280 2 0 {name=l_180_280 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 280 0 0 {name=MN_R1_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 250 2 0 {name=l_340_250 lab=RS1}
-C {lab_pin.sym} 300 280 0 0 {name=l_300_280 lab=A4}
-C {lab_pin.sym} 340 310 2 0 {name=l_340_310 lab=R1_s0}
-C {lab_pin.sym} 340 280 2 0 {name=l_340_280 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 480 280 0 0 {name=MP_R1_0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 310 2 0 {name=l_500_310 lab=RS1}
-C {lab_pin.sym} 460 280 0 0 {name=l_460_280 lab=A4}
-C {lab_pin.sym} 500 250 2 0 {name=l_500_250 lab=VDD}
-C {lab_pin.sym} 500 280 2 0 {name=l_500_280 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 640 280 0 0 {name=MN_R1_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 250 2 0 {name=l_660_250 lab=R1_s0}
-C {lab_pin.sym} 620 280 0 0 {name=l_620_280 lab=WRB}
-C {lab_pin.sym} 660 310 2 0 {name=l_660_310 lab=VSS}
-C {lab_pin.sym} 660 280 2 0 {name=l_660_280 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 280 0 0 {name=MP_R1_1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 310 2 0 {name=l_820_310 lab=RS1}
-C {lab_pin.sym} 780 280 0 0 {name=l_780_280 lab=WRB}
-C {lab_pin.sym} 820 250 2 0 {name=l_820_250 lab=VDD}
-C {lab_pin.sym} 820 280 2 0 {name=l_820_280 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 960 280 0 0 {name=MN_R1a W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 250 2 0 {name=l_980_250 lab=RSI1}
-C {lab_pin.sym} 940 280 0 0 {name=l_940_280 lab=RS1}
-C {lab_pin.sym} 980 310 2 0 {name=l_980_310 lab=VSS}
-C {lab_pin.sym} 980 280 2 0 {name=l_980_280 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 280 0 0 {name=MP_R1a W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 310 2 0 {name=l_1140_310 lab=RSI1}
-C {lab_pin.sym} 1100 280 0 0 {name=l_1100_280 lab=RS1}
-C {lab_pin.sym} 1140 250 2 0 {name=l_1140_250 lab=VDD}
-C {lab_pin.sym} 1140 280 2 0 {name=l_1140_280 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MN_R1b W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 390 2 0 {name=l_20_390 lab=RSELB1}
-C {lab_pin.sym} -20 420 0 0 {name=l_-20_420 lab=RSI1}
-C {lab_pin.sym} 20 450 2 0 {name=l_20_450 lab=VSS}
-C {lab_pin.sym} 20 420 2 0 {name=l_20_420 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 420 0 0 {name=MP_R1b W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 450 2 0 {name=l_180_450 lab=RSELB1}
-C {lab_pin.sym} 140 420 0 0 {name=l_140_420 lab=RSI1}
-C {lab_pin.sym} 180 390 2 0 {name=l_180_390 lab=VDD}
-C {lab_pin.sym} 180 420 2 0 {name=l_180_420 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 420 0 0 {name=MN_W1_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 390 2 0 {name=l_340_390 lab=WS1}
-C {lab_pin.sym} 300 420 0 0 {name=l_300_420 lab=WE}
-C {lab_pin.sym} 340 450 2 0 {name=l_340_450 lab=W1_s0}
-C {lab_pin.sym} 340 420 2 0 {name=l_340_420 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 480 420 0 0 {name=MP_W1_0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 450 2 0 {name=l_500_450 lab=WS1}
-C {lab_pin.sym} 460 420 0 0 {name=l_460_420 lab=WE}
-C {lab_pin.sym} 500 390 2 0 {name=l_500_390 lab=VDD}
-C {lab_pin.sym} 500 420 2 0 {name=l_500_420 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 640 420 0 0 {name=MN_W1_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 390 2 0 {name=l_660_390 lab=W1_s0}
-C {lab_pin.sym} 620 420 0 0 {name=l_620_420 lab=A4}
-C {lab_pin.sym} 660 450 2 0 {name=l_660_450 lab=VSS}
-C {lab_pin.sym} 660 420 2 0 {name=l_660_420 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 420 0 0 {name=MP_W1_1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 450 2 0 {name=l_820_450 lab=WS1}
-C {lab_pin.sym} 780 420 0 0 {name=l_780_420 lab=A4}
-C {lab_pin.sym} 820 390 2 0 {name=l_820_390 lab=VDD}
-C {lab_pin.sym} 820 420 2 0 {name=l_820_420 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 960 420 0 0 {name=MN_W1a W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 390 2 0 {name=l_980_390 lab=WSEL1}
-C {lab_pin.sym} 940 420 0 0 {name=l_940_420 lab=WS1}
-C {lab_pin.sym} 980 450 2 0 {name=l_980_450 lab=VSS}
-C {lab_pin.sym} 980 420 2 0 {name=l_980_420 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 420 0 0 {name=MP_W1a W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 450 2 0 {name=l_1140_450 lab=WSEL1}
-C {lab_pin.sym} 1100 420 0 0 {name=l_1100_420 lab=WS1}
-C {lab_pin.sym} 1140 390 2 0 {name=l_1140_390 lab=VDD}
-C {lab_pin.sym} 1140 420 2 0 {name=l_1140_420 lab=VDD}
+T {pq_colsel: column select} -200 -1150 0 0 0.5 0.5 {}
+T {A4 = 0 selects pair 0 of every colpath, A4 = 1 pair 1; WE is the captured write enable.} -200 -1110 0 0 0.3 0.3 {}
+T {RSELB<c> = !(sel_c & !WE): read mux (pfet, active low) on while idle and in a read, off in a write cycle} -200 -1082 0 0 0.3 0.3 {}
+T {WSEL<c> = sel_c & WE: write mux on for the whole write cycle (the write itself is timed by WEN_DRV in the colpath)} -200 -1054 0 0 0.3 0.3 {}
+T {select drivers 2/4 um: 8 colpaths x 2 mux gates per line} -200 -1026 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -560 0 0 {name=MP_IA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -560 2 0 {name=l1 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -440 0 0 {name=MN_IA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -440 2 0 {name=l2 sig_type=std_logic lab=VSS}
+N 220 -590 220 -610 {}
+C {vdd.sym} 220 -610 0 0 {name=l3 lab=VDD}
+N 220 -410 220 -390 {}
+C {gnd.sym} 220 -390 0 0 {name=l4 lab=VSS}
+N 220 -530 220 -500 {}
+N 220 -500 220 -470 {}
+N 220 -500 260 -500 {}
+N 180 -560 180 -500 {}
+N 180 -500 180 -440 {}
+N 140 -500 180 -500 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -910 0 0 {name=MP_IW W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -910 2 0 {name=l5 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -790 0 0 {name=MN_IW W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -790 2 0 {name=l6 sig_type=std_logic lab=VSS}
+N 220 -940 220 -960 {}
+C {vdd.sym} 220 -960 0 0 {name=l7 lab=VDD}
+N 220 -760 220 -740 {}
+C {gnd.sym} 220 -740 0 0 {name=l8 lab=VSS}
+N 220 -880 220 -850 {}
+N 220 -850 220 -820 {}
+N 220 -850 260 -850 {}
+N 180 -910 180 -850 {}
+N 180 -850 180 -790 {}
+N 140 -850 180 -850 {}
+C {ipin.sym} -100 -500 0 0 {name=p9 lab=A4}
+N -100 -500 100 -500 {}
+N 100 -500 140 -500 {}
+C {ipin.sym} -100 -850 0 0 {name=p10 lab=WE}
+N -100 -850 100 -850 {}
+N 100 -850 140 -850 {}
+C {lab_pin.sym} 260 -500 2 0 {name=l11 sig_type=std_logic lab=A4B}
+C {lab_pin.sym} 260 -850 2 0 {name=l12 sig_type=std_logic lab=WRB}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -70 0 0 {name=MP_R0_0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -70 2 0 {name=l13 sig_type=std_logic lab=VDD}
+N 720 -100 720 -120 {}
+C {vdd.sym} 720 -120 0 0 {name=l14 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -70 0 0 {name=MP_R0_1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -70 2 0 {name=l15 sig_type=std_logic lab=VDD}
+N 820 -100 820 -120 {}
+C {vdd.sym} 820 -120 0 0 {name=l16 lab=VDD}
+N 720 -40 820 -40 {}
+N 820 -40 900 -40 {}
+N 900 -40 900 0 {}
+N 900 0 940 0 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 60 0 0 {name=MN_R0_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 60 2 0 {name=l17 sig_type=std_logic lab=VSS}
+N 900 0 900 30 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 140 0 0 {name=MN_R0_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 140 2 0 {name=l18 sig_type=std_logic lab=VSS}
+N 900 90 900 110 {}
+C {lab_pin.sym} 900 90 2 0 {name=l19 sig_type=std_logic lab=R0_s0}
+N 900 170 900 190 {}
+C {gnd.sym} 900 190 0 0 {name=l20 lab=VSS}
+N 640 60 680 60 {}
+N 680 60 860 60 {}
+N 680 -70 680 60 {}
+N 640 140 780 140 {}
+N 780 140 860 140 {}
+N 780 -70 780 140 {}
+N 440 60 640 60 {}
+N 520 140 640 140 {}
+C {lab_pin.sym} 940 0 2 0 {name=l21 sig_type=std_logic lab=RS0}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -60 0 0 {name=MP_R0a W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -60 2 0 {name=l22 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=MN_R0a W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 60 2 0 {name=l23 sig_type=std_logic lab=VSS}
+N 1020 -90 1020 -110 {}
+C {vdd.sym} 1020 -110 0 0 {name=l24 lab=VDD}
+N 1020 90 1020 110 {}
+C {gnd.sym} 1020 110 0 0 {name=l25 lab=VSS}
+N 1020 -30 1020 0 {}
+N 1020 0 1020 30 {}
+N 1020 0 1060 0 {}
+N 980 -60 980 0 {}
+N 980 0 980 60 {}
+N 940 0 980 0 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 -60 0 0 {name=MP_R0b W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 -60 2 0 {name=l26 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 60 0 0 {name=MN_R0b W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 60 2 0 {name=l27 sig_type=std_logic lab=VSS}
+N 1160 -90 1160 -110 {}
+C {vdd.sym} 1160 -110 0 0 {name=l28 lab=VDD}
+N 1160 90 1160 110 {}
+C {gnd.sym} 1160 110 0 0 {name=l29 lab=VSS}
+N 1160 -30 1160 0 {}
+N 1160 0 1160 30 {}
+N 1160 0 1200 0 {}
+N 1120 -60 1120 0 {}
+N 1120 0 1120 60 {}
+N 1080 0 1120 0 {}
+N 1060 0 1080 0 {}
+C {lab_pin.sym} 1060 0 2 0 {name=l30 sig_type=std_logic lab=RSI0}
+N 1200 0 1300 0 {}
+C {opin.sym} 1300 0 0 0 {name=p31 lab=RSELB0}
+C {sky130_fd_pr/pfet_01v8.sym} 700 290 0 0 {name=MP_W0_0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 290 2 0 {name=l32 sig_type=std_logic lab=VDD}
+N 720 260 720 240 {}
+C {vdd.sym} 720 240 0 0 {name=l33 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 290 0 0 {name=MP_W0_1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 290 2 0 {name=l34 sig_type=std_logic lab=VDD}
+N 820 260 820 240 {}
+C {vdd.sym} 820 240 0 0 {name=l35 lab=VDD}
+N 720 320 820 320 {}
+N 820 320 900 320 {}
+N 900 320 900 360 {}
+N 900 360 940 360 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 420 0 0 {name=MN_W0_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 420 2 0 {name=l36 sig_type=std_logic lab=VSS}
+N 900 360 900 390 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 500 0 0 {name=MN_W0_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 500 2 0 {name=l37 sig_type=std_logic lab=VSS}
+N 900 450 900 470 {}
+C {lab_pin.sym} 900 450 2 0 {name=l38 sig_type=std_logic lab=W0_s0}
+N 900 530 900 550 {}
+C {gnd.sym} 900 550 0 0 {name=l39 lab=VSS}
+N 640 420 680 420 {}
+N 680 420 860 420 {}
+N 680 290 680 420 {}
+N 640 500 780 500 {}
+N 780 500 860 500 {}
+N 780 290 780 500 {}
+N 480 420 640 420 {}
+N 440 500 640 500 {}
+C {lab_pin.sym} 940 360 2 0 {name=l40 sig_type=std_logic lab=WS0}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MP_W0a W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 300 2 0 {name=l41 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 420 0 0 {name=MN_W0a W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 420 2 0 {name=l42 sig_type=std_logic lab=VSS}
+N 1020 270 1020 250 {}
+C {vdd.sym} 1020 250 0 0 {name=l43 lab=VDD}
+N 1020 450 1020 470 {}
+C {gnd.sym} 1020 470 0 0 {name=l44 lab=VSS}
+N 1020 330 1020 360 {}
+N 1020 360 1020 390 {}
+N 1020 360 1060 360 {}
+N 980 300 980 360 {}
+N 980 360 980 420 {}
+N 940 360 980 360 {}
+N 1060 360 1300 360 {}
+C {opin.sym} 1300 360 0 0 {name=p45 lab=WSEL0}
+C {sky130_fd_pr/pfet_01v8.sym} 700 650 0 0 {name=MP_R1_0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 650 2 0 {name=l46 sig_type=std_logic lab=VDD}
+N 720 620 720 600 {}
+C {vdd.sym} 720 600 0 0 {name=l47 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 650 0 0 {name=MP_R1_1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 650 2 0 {name=l48 sig_type=std_logic lab=VDD}
+N 820 620 820 600 {}
+C {vdd.sym} 820 600 0 0 {name=l49 lab=VDD}
+N 720 680 820 680 {}
+N 820 680 900 680 {}
+N 900 680 900 720 {}
+N 900 720 940 720 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 780 0 0 {name=MN_R1_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 780 2 0 {name=l50 sig_type=std_logic lab=VSS}
+N 900 720 900 750 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 860 0 0 {name=MN_R1_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 860 2 0 {name=l51 sig_type=std_logic lab=VSS}
+N 900 810 900 830 {}
+C {lab_pin.sym} 900 810 2 0 {name=l52 sig_type=std_logic lab=R1_s0}
+N 900 890 900 910 {}
+C {gnd.sym} 900 910 0 0 {name=l53 lab=VSS}
+N 640 780 680 780 {}
+N 680 780 860 780 {}
+N 680 650 680 780 {}
+N 640 860 780 860 {}
+N 780 860 860 860 {}
+N 780 650 780 860 {}
+N 400 780 640 780 {}
+N 520 860 640 860 {}
+C {lab_pin.sym} 940 720 2 0 {name=l54 sig_type=std_logic lab=RS1}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 660 0 0 {name=MP_R1a W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 660 2 0 {name=l55 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 780 0 0 {name=MN_R1a W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 780 2 0 {name=l56 sig_type=std_logic lab=VSS}
+N 1020 630 1020 610 {}
+C {vdd.sym} 1020 610 0 0 {name=l57 lab=VDD}
+N 1020 810 1020 830 {}
+C {gnd.sym} 1020 830 0 0 {name=l58 lab=VSS}
+N 1020 690 1020 720 {}
+N 1020 720 1020 750 {}
+N 1020 720 1060 720 {}
+N 980 660 980 720 {}
+N 980 720 980 780 {}
+N 940 720 980 720 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 660 0 0 {name=MP_R1b W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 660 2 0 {name=l59 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 780 0 0 {name=MN_R1b W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 780 2 0 {name=l60 sig_type=std_logic lab=VSS}
+N 1160 630 1160 610 {}
+C {vdd.sym} 1160 610 0 0 {name=l61 lab=VDD}
+N 1160 810 1160 830 {}
+C {gnd.sym} 1160 830 0 0 {name=l62 lab=VSS}
+N 1160 690 1160 720 {}
+N 1160 720 1160 750 {}
+N 1160 720 1200 720 {}
+N 1120 660 1120 720 {}
+N 1120 720 1120 780 {}
+N 1080 720 1120 720 {}
+N 1060 720 1080 720 {}
+C {lab_pin.sym} 1060 720 2 0 {name=l63 sig_type=std_logic lab=RSI1}
+N 1200 720 1300 720 {}
+C {opin.sym} 1300 720 0 0 {name=p64 lab=RSELB1}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1010 0 0 {name=MP_W1_0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 1010 2 0 {name=l65 sig_type=std_logic lab=VDD}
+N 720 980 720 960 {}
+C {vdd.sym} 720 960 0 0 {name=l66 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1010 0 0 {name=MP_W1_1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1010 2 0 {name=l67 sig_type=std_logic lab=VDD}
+N 820 980 820 960 {}
+C {vdd.sym} 820 960 0 0 {name=l68 lab=VDD}
+N 720 1040 820 1040 {}
+N 820 1040 900 1040 {}
+N 900 1040 900 1080 {}
+N 900 1080 940 1080 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1140 0 0 {name=MN_W1_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 1140 2 0 {name=l69 sig_type=std_logic lab=VSS}
+N 900 1080 900 1110 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1220 0 0 {name=MN_W1_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 1220 2 0 {name=l70 sig_type=std_logic lab=VSS}
+N 900 1170 900 1190 {}
+C {lab_pin.sym} 900 1170 2 0 {name=l71 sig_type=std_logic lab=W1_s0}
+N 900 1250 900 1270 {}
+C {gnd.sym} 900 1270 0 0 {name=l72 lab=VSS}
+N 640 1140 680 1140 {}
+N 680 1140 860 1140 {}
+N 680 1010 680 1140 {}
+N 640 1220 780 1220 {}
+N 780 1220 860 1220 {}
+N 780 1010 780 1220 {}
+N 480 1140 640 1140 {}
+N 400 1220 640 1220 {}
+C {lab_pin.sym} 940 1080 2 0 {name=l73 sig_type=std_logic lab=WS1}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1020 0 0 {name=MP_W1a W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1020 2 0 {name=l74 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1140 0 0 {name=MN_W1a W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1140 2 0 {name=l75 sig_type=std_logic lab=VSS}
+N 1020 990 1020 970 {}
+C {vdd.sym} 1020 970 0 0 {name=l76 lab=VDD}
+N 1020 1170 1020 1190 {}
+C {gnd.sym} 1020 1190 0 0 {name=l77 lab=VSS}
+N 1020 1050 1020 1080 {}
+N 1020 1080 1020 1110 {}
+N 1020 1080 1060 1080 {}
+N 980 1020 980 1080 {}
+N 980 1080 980 1140 {}
+N 940 1080 980 1080 {}
+N 1060 1080 1300 1080 {}
+C {opin.sym} 1300 1080 0 0 {name=p78 lab=WSEL1}
+N 100 -500 100 -360 {}
+N 100 -360 400 -360 {}
+N 400 -360 400 780 {}
+N 400 780 400 1220 {}
+N 260 -500 440 -500 {}
+N 440 -500 440 60 {}
+N 440 60 440 500 {}
+N 100 -850 100 -700 {}
+N 100 -700 480 -700 {}
+N 480 -700 480 420 {}
+N 480 420 480 1140 {}
+N 260 -850 520 -850 {}
+N 520 -850 520 140 {}
+N 520 140 520 860 {}
+C {iopin.sym} -100 -300 0 0 {name=p79 lab=VDD}
+C {iopin.sym} -100 -270 0 0 {name=p80 lab=VSS}

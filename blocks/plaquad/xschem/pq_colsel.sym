@@ -8,8 +8,6 @@ V {}
 S {}
 E {}
 B 4 -80 -20 80 120 {}
-T {@symname} -70 125 0 0 0.25 0.25 {}
-T {@name} -70 -40 0 0 0.25 0.25 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=A4 dir=in}
 L 4 -100 0 -80 0 {}
 T {A4} -75 -6 0 0 0.15 0.15 {}
@@ -28,9 +26,12 @@ T {WSEL0} 75 34 0 1 0.15 0.15 {}
 B 5 97.5 57.5 102.5 62.5 {name=WSEL1 dir=out}
 L 4 80 60 100 60 {}
 T {WSEL1} 75 54 0 1 0.15 0.15 {}
-B 5 97.5 77.5 102.5 82.5 {name=VDD dir=inout}
-L 4 80 80 100 80 {}
-T {VDD} 75 74 0 1 0.15 0.15 {}
-B 5 97.5 97.5 102.5 102.5 {name=VSS dir=inout}
-L 4 80 100 100 100 {}
-T {VSS} 75 94 0 1 0.15 0.15 {}
+B 5 -42.5 -42.5 -37.5 -37.5 {name=VDD dir=inout}
+L 4 -40 -40 -40 -20 {}
+T {VDD} -46 -15 1 0 0.15 0.15 {}
+B 5 -42.5 137.5 -37.5 142.5 {name=VSS dir=inout}
+L 4 -40 120 -40 140 {}
+T {VSS} -46 115 3 0 0.15 0.15 {}
+T {@symname} -80 150 0 0 0.25 0.25 {}
+T {@name} -80 -80 0 0 0.25 0.25 {}
+T {mux selects} -70 75 0 0 0.15 0.15 {layer=8}
