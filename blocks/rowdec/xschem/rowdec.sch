@@ -4,157 +4,252 @@ K {}
 V {}
 S {}
 E {}
-T {rowdec: 4->16, WL<n> = (A3A2A1A0 == n) & WLEN; 2x predecode 2->4 + NAND3/driver per row} 0 -260 0 0 0.3 0.3 {}
-C {ipin.sym} -300 -200 0 0 {name=p0 lab=A0}
-C {ipin.sym} -300 -170 0 0 {name=p1 lab=A1}
-C {ipin.sym} -300 -140 0 0 {name=p2 lab=A2}
-C {ipin.sym} -300 -110 0 0 {name=p3 lab=A3}
-C {ipin.sym} -300 -80 0 0 {name=p4 lab=WLEN}
-C {opin.sym} -300 -50 0 0 {name=p5 lab=WL0}
-C {opin.sym} -300 -20 0 0 {name=p6 lab=WL1}
-C {opin.sym} -300 10 0 0 {name=p7 lab=WL2}
-C {opin.sym} -300 40 0 0 {name=p8 lab=WL3}
-C {opin.sym} -300 70 0 0 {name=p9 lab=WL4}
-C {opin.sym} -300 100 0 0 {name=p10 lab=WL5}
-C {opin.sym} -300 130 0 0 {name=p11 lab=WL6}
-C {opin.sym} -300 160 0 0 {name=p12 lab=WL7}
-C {opin.sym} -300 190 0 0 {name=p13 lab=WL8}
-C {opin.sym} -300 220 0 0 {name=p14 lab=WL9}
-C {opin.sym} -300 250 0 0 {name=p15 lab=WL10}
-C {opin.sym} -300 280 0 0 {name=p16 lab=WL11}
-C {opin.sym} -300 310 0 0 {name=p17 lab=WL12}
-C {opin.sym} -300 340 0 0 {name=p18 lab=WL13}
-C {opin.sym} -300 370 0 0 {name=p19 lab=WL14}
-C {opin.sym} -300 400 0 0 {name=p20 lab=WL15}
-C {iopin.sym} -300 430 0 0 {name=p21 lab=VDD}
-C {iopin.sym} -300 460 0 0 {name=p22 lab=VSS}
-C {../../rowdec/xschem/rowdec_pre.sym} 0 200 0 0 {name=xpa }
-C {lab_pin.sym} -100.0 200.0 0 0 {name=l_-100.0_200.0 lab=A0}
-C {lab_pin.sym} -100.0 220.0 0 0 {name=l_-100.0_220.0 lab=A1}
-C {lab_pin.sym} 100.0 200.0 2 0 {name=l_100.0_200.0 lab=PA0}
-C {lab_pin.sym} 100.0 220.0 2 0 {name=l_100.0_220.0 lab=PA1}
-C {lab_pin.sym} 100.0 240.0 2 0 {name=l_100.0_240.0 lab=PA2}
-C {lab_pin.sym} 100.0 260.0 2 0 {name=l_100.0_260.0 lab=PA3}
-C {lab_pin.sym} -40.0 160.0 0 0 {name=l_-40.0_160.0 lab=VDD}
-C {lab_pin.sym} -40.0 340.0 0 0 {name=l_-40.0_340.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_pre.sym} 400 200 0 0 {name=xpb }
-C {lab_pin.sym} 300.0 200.0 0 0 {name=l_300.0_200.0 lab=A2}
-C {lab_pin.sym} 300.0 220.0 0 0 {name=l_300.0_220.0 lab=A3}
-C {lab_pin.sym} 500.0 200.0 2 0 {name=l_500.0_200.0 lab=PB0}
-C {lab_pin.sym} 500.0 220.0 2 0 {name=l_500.0_220.0 lab=PB1}
-C {lab_pin.sym} 500.0 240.0 2 0 {name=l_500.0_240.0 lab=PB2}
-C {lab_pin.sym} 500.0 260.0 2 0 {name=l_500.0_260.0 lab=PB3}
-C {lab_pin.sym} 360.0 160.0 0 0 {name=l_360.0_160.0 lab=VDD}
-C {lab_pin.sym} 360.0 340.0 0 0 {name=l_360.0_340.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_drv.sym} 800 200 0 0 {name=xd0 }
-C {lab_pin.sym} 700.0 200.0 0 0 {name=l_700.0_200.0 lab=PA0}
-C {lab_pin.sym} 700.0 220.0 0 0 {name=l_700.0_220.0 lab=PB0}
-C {lab_pin.sym} 700.0 240.0 0 0 {name=l_700.0_240.0 lab=WLEN}
-C {lab_pin.sym} 900.0 200.0 2 0 {name=l_900.0_200.0 lab=WL0}
-C {lab_pin.sym} 760.0 160.0 0 0 {name=l_760.0_160.0 lab=VDD}
-C {lab_pin.sym} 760.0 340.0 0 0 {name=l_760.0_340.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_drv.sym} 1200 200 0 0 {name=xd1 }
-C {lab_pin.sym} 1100.0 200.0 0 0 {name=l_1100.0_200.0 lab=PA1}
-C {lab_pin.sym} 1100.0 220.0 0 0 {name=l_1100.0_220.0 lab=PB0}
-C {lab_pin.sym} 1100.0 240.0 0 0 {name=l_1100.0_240.0 lab=WLEN}
-C {lab_pin.sym} 1300.0 200.0 2 0 {name=l_1300.0_200.0 lab=WL1}
-C {lab_pin.sym} 1160.0 160.0 0 0 {name=l_1160.0_160.0 lab=VDD}
-C {lab_pin.sym} 1160.0 340.0 0 0 {name=l_1160.0_340.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_drv.sym} 1600 200 0 0 {name=xd2 }
-C {lab_pin.sym} 1500.0 200.0 0 0 {name=l_1500.0_200.0 lab=PA2}
-C {lab_pin.sym} 1500.0 220.0 0 0 {name=l_1500.0_220.0 lab=PB0}
-C {lab_pin.sym} 1500.0 240.0 0 0 {name=l_1500.0_240.0 lab=WLEN}
-C {lab_pin.sym} 1700.0 200.0 2 0 {name=l_1700.0_200.0 lab=WL2}
-C {lab_pin.sym} 1560.0 160.0 0 0 {name=l_1560.0_160.0 lab=VDD}
-C {lab_pin.sym} 1560.0 340.0 0 0 {name=l_1560.0_340.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_drv.sym} 2000 200 0 0 {name=xd3 }
-C {lab_pin.sym} 1900.0 200.0 0 0 {name=l_1900.0_200.0 lab=PA3}
-C {lab_pin.sym} 1900.0 220.0 0 0 {name=l_1900.0_220.0 lab=PB0}
-C {lab_pin.sym} 1900.0 240.0 0 0 {name=l_1900.0_240.0 lab=WLEN}
-C {lab_pin.sym} 2100.0 200.0 2 0 {name=l_2100.0_200.0 lab=WL3}
-C {lab_pin.sym} 1960.0 160.0 0 0 {name=l_1960.0_160.0 lab=VDD}
-C {lab_pin.sym} 1960.0 340.0 0 0 {name=l_1960.0_340.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_drv.sym} 0 600 0 0 {name=xd4 }
-C {lab_pin.sym} -100.0 600.0 0 0 {name=l_-100.0_600.0 lab=PA0}
-C {lab_pin.sym} -100.0 620.0 0 0 {name=l_-100.0_620.0 lab=PB1}
-C {lab_pin.sym} -100.0 640.0 0 0 {name=l_-100.0_640.0 lab=WLEN}
-C {lab_pin.sym} 100.0 600.0 2 0 {name=l_100.0_600.0 lab=WL4}
-C {lab_pin.sym} -40.0 560.0 0 0 {name=l_-40.0_560.0 lab=VDD}
-C {lab_pin.sym} -40.0 740.0 0 0 {name=l_-40.0_740.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_drv.sym} 400 600 0 0 {name=xd5 }
-C {lab_pin.sym} 300.0 600.0 0 0 {name=l_300.0_600.0 lab=PA1}
-C {lab_pin.sym} 300.0 620.0 0 0 {name=l_300.0_620.0 lab=PB1}
-C {lab_pin.sym} 300.0 640.0 0 0 {name=l_300.0_640.0 lab=WLEN}
-C {lab_pin.sym} 500.0 600.0 2 0 {name=l_500.0_600.0 lab=WL5}
-C {lab_pin.sym} 360.0 560.0 0 0 {name=l_360.0_560.0 lab=VDD}
-C {lab_pin.sym} 360.0 740.0 0 0 {name=l_360.0_740.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_drv.sym} 800 600 0 0 {name=xd6 }
-C {lab_pin.sym} 700.0 600.0 0 0 {name=l_700.0_600.0 lab=PA2}
-C {lab_pin.sym} 700.0 620.0 0 0 {name=l_700.0_620.0 lab=PB1}
-C {lab_pin.sym} 700.0 640.0 0 0 {name=l_700.0_640.0 lab=WLEN}
-C {lab_pin.sym} 900.0 600.0 2 0 {name=l_900.0_600.0 lab=WL6}
-C {lab_pin.sym} 760.0 560.0 0 0 {name=l_760.0_560.0 lab=VDD}
-C {lab_pin.sym} 760.0 740.0 0 0 {name=l_760.0_740.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_drv.sym} 1200 600 0 0 {name=xd7 }
-C {lab_pin.sym} 1100.0 600.0 0 0 {name=l_1100.0_600.0 lab=PA3}
-C {lab_pin.sym} 1100.0 620.0 0 0 {name=l_1100.0_620.0 lab=PB1}
-C {lab_pin.sym} 1100.0 640.0 0 0 {name=l_1100.0_640.0 lab=WLEN}
-C {lab_pin.sym} 1300.0 600.0 2 0 {name=l_1300.0_600.0 lab=WL7}
-C {lab_pin.sym} 1160.0 560.0 0 0 {name=l_1160.0_560.0 lab=VDD}
-C {lab_pin.sym} 1160.0 740.0 0 0 {name=l_1160.0_740.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_drv.sym} 1600 600 0 0 {name=xd8 }
-C {lab_pin.sym} 1500.0 600.0 0 0 {name=l_1500.0_600.0 lab=PA0}
-C {lab_pin.sym} 1500.0 620.0 0 0 {name=l_1500.0_620.0 lab=PB2}
-C {lab_pin.sym} 1500.0 640.0 0 0 {name=l_1500.0_640.0 lab=WLEN}
-C {lab_pin.sym} 1700.0 600.0 2 0 {name=l_1700.0_600.0 lab=WL8}
-C {lab_pin.sym} 1560.0 560.0 0 0 {name=l_1560.0_560.0 lab=VDD}
-C {lab_pin.sym} 1560.0 740.0 0 0 {name=l_1560.0_740.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_drv.sym} 2000 600 0 0 {name=xd9 }
-C {lab_pin.sym} 1900.0 600.0 0 0 {name=l_1900.0_600.0 lab=PA1}
-C {lab_pin.sym} 1900.0 620.0 0 0 {name=l_1900.0_620.0 lab=PB2}
-C {lab_pin.sym} 1900.0 640.0 0 0 {name=l_1900.0_640.0 lab=WLEN}
-C {lab_pin.sym} 2100.0 600.0 2 0 {name=l_2100.0_600.0 lab=WL9}
-C {lab_pin.sym} 1960.0 560.0 0 0 {name=l_1960.0_560.0 lab=VDD}
-C {lab_pin.sym} 1960.0 740.0 0 0 {name=l_1960.0_740.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_drv.sym} 0 1000 0 0 {name=xd10 }
-C {lab_pin.sym} -100.0 1000.0 0 0 {name=l_-100.0_1000.0 lab=PA2}
-C {lab_pin.sym} -100.0 1020.0 0 0 {name=l_-100.0_1020.0 lab=PB2}
-C {lab_pin.sym} -100.0 1040.0 0 0 {name=l_-100.0_1040.0 lab=WLEN}
-C {lab_pin.sym} 100.0 1000.0 2 0 {name=l_100.0_1000.0 lab=WL10}
-C {lab_pin.sym} -40.0 960.0 0 0 {name=l_-40.0_960.0 lab=VDD}
-C {lab_pin.sym} -40.0 1140.0 0 0 {name=l_-40.0_1140.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_drv.sym} 400 1000 0 0 {name=xd11 }
-C {lab_pin.sym} 300.0 1000.0 0 0 {name=l_300.0_1000.0 lab=PA3}
-C {lab_pin.sym} 300.0 1020.0 0 0 {name=l_300.0_1020.0 lab=PB2}
-C {lab_pin.sym} 300.0 1040.0 0 0 {name=l_300.0_1040.0 lab=WLEN}
-C {lab_pin.sym} 500.0 1000.0 2 0 {name=l_500.0_1000.0 lab=WL11}
-C {lab_pin.sym} 360.0 960.0 0 0 {name=l_360.0_960.0 lab=VDD}
-C {lab_pin.sym} 360.0 1140.0 0 0 {name=l_360.0_1140.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_drv.sym} 800 1000 0 0 {name=xd12 }
-C {lab_pin.sym} 700.0 1000.0 0 0 {name=l_700.0_1000.0 lab=PA0}
-C {lab_pin.sym} 700.0 1020.0 0 0 {name=l_700.0_1020.0 lab=PB3}
-C {lab_pin.sym} 700.0 1040.0 0 0 {name=l_700.0_1040.0 lab=WLEN}
-C {lab_pin.sym} 900.0 1000.0 2 0 {name=l_900.0_1000.0 lab=WL12}
-C {lab_pin.sym} 760.0 960.0 0 0 {name=l_760.0_960.0 lab=VDD}
-C {lab_pin.sym} 760.0 1140.0 0 0 {name=l_760.0_1140.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_drv.sym} 1200 1000 0 0 {name=xd13 }
-C {lab_pin.sym} 1100.0 1000.0 0 0 {name=l_1100.0_1000.0 lab=PA1}
-C {lab_pin.sym} 1100.0 1020.0 0 0 {name=l_1100.0_1020.0 lab=PB3}
-C {lab_pin.sym} 1100.0 1040.0 0 0 {name=l_1100.0_1040.0 lab=WLEN}
-C {lab_pin.sym} 1300.0 1000.0 2 0 {name=l_1300.0_1000.0 lab=WL13}
-C {lab_pin.sym} 1160.0 960.0 0 0 {name=l_1160.0_960.0 lab=VDD}
-C {lab_pin.sym} 1160.0 1140.0 0 0 {name=l_1160.0_1140.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_drv.sym} 1600 1000 0 0 {name=xd14 }
-C {lab_pin.sym} 1500.0 1000.0 0 0 {name=l_1500.0_1000.0 lab=PA2}
-C {lab_pin.sym} 1500.0 1020.0 0 0 {name=l_1500.0_1020.0 lab=PB3}
-C {lab_pin.sym} 1500.0 1040.0 0 0 {name=l_1500.0_1040.0 lab=WLEN}
-C {lab_pin.sym} 1700.0 1000.0 2 0 {name=l_1700.0_1000.0 lab=WL14}
-C {lab_pin.sym} 1560.0 960.0 0 0 {name=l_1560.0_960.0 lab=VDD}
-C {lab_pin.sym} 1560.0 1140.0 0 0 {name=l_1560.0_1140.0 lab=VSS}
-C {../../rowdec/xschem/rowdec_drv.sym} 2000 1000 0 0 {name=xd15 }
-C {lab_pin.sym} 1900.0 1000.0 0 0 {name=l_1900.0_1000.0 lab=PA3}
-C {lab_pin.sym} 1900.0 1020.0 0 0 {name=l_1900.0_1020.0 lab=PB3}
-C {lab_pin.sym} 1900.0 1040.0 0 0 {name=l_1900.0_1040.0 lab=WLEN}
-C {lab_pin.sym} 2100.0 1000.0 2 0 {name=l_2100.0_1000.0 lab=WL15}
-C {lab_pin.sym} 1960.0 960.0 0 0 {name=l_1960.0_960.0 lab=VDD}
-C {lab_pin.sym} 1960.0 1140.0 0 0 {name=l_1960.0_1140.0 lab=VSS}
+T {rowdec: 4 -> 16 row decoder} -200 -400 0 0 0.5 0.5 {}
+T {WL<n> = (A3 A2 A1 A0 == n) & WLEN: two 2->4 predecoders (PA from A1 A0, PB from A3 A2)} -200 -360 0 0 0.3 0.3 {}
+T {and one NAND3 + word-line driver per row (rowdec_drv): row n takes PA<n%4>, PB<n/4>, EN = WLEN} -200 -332 0 0 0.3 0.3 {}
+C {../../rowdec/xschem/rowdec_pre.sym} 200 100 0 0 {name=xpa }
+N 160.0 60.0 160.0 40.0 {}
+C {vdd.sym} 160.0 40.0 0 0 {name=l1 lab=VDD}
+N 160.0 240.0 160.0 260.0 {}
+C {gnd.sym} 160.0 260.0 0 0 {name=l2 lab=VSS}
+N -100 100.0 100.0 100.0 {}
+C {ipin.sym} -100 100.0 0 0 {name=p3 lab=A0}
+N -100 120.0 100.0 120.0 {}
+C {ipin.sym} -100 120.0 0 0 {name=p4 lab=A1}
+N 300.0 100.0 820 100.0 {}
+C {lab_pin.sym} 300.0 100.0 2 0 {name=l5 sig_type=std_logic lab=PA0}
+N 300.0 120.0 780 120.0 {}
+C {lab_pin.sym} 300.0 120.0 2 0 {name=l6 sig_type=std_logic lab=PA1}
+N 300.0 140.0 740 140.0 {}
+C {lab_pin.sym} 300.0 140.0 2 0 {name=l7 sig_type=std_logic lab=PA2}
+N 300.0 160.0 700 160.0 {}
+C {lab_pin.sym} 300.0 160.0 2 0 {name=l8 sig_type=std_logic lab=PA3}
+C {../../rowdec/xschem/rowdec_pre.sym} 200 510 0 0 {name=xpb }
+N 160.0 470.0 160.0 450.0 {}
+C {vdd.sym} 160.0 450.0 0 0 {name=l9 lab=VDD}
+N 160.0 650.0 160.0 670.0 {}
+C {gnd.sym} 160.0 670.0 0 0 {name=l10 lab=VSS}
+N -100 510.0 100.0 510.0 {}
+C {ipin.sym} -100 510.0 0 0 {name=p11 lab=A2}
+N -100 530.0 100.0 530.0 {}
+C {ipin.sym} -100 530.0 0 0 {name=p12 lab=A3}
+N 300.0 510.0 660 510.0 {}
+C {lab_pin.sym} 300.0 510.0 2 0 {name=l13 sig_type=std_logic lab=PB0}
+N 300.0 530.0 620 530.0 {}
+C {lab_pin.sym} 300.0 530.0 2 0 {name=l14 sig_type=std_logic lab=PB1}
+N 300.0 550.0 580 550.0 {}
+C {lab_pin.sym} 300.0 550.0 2 0 {name=l15 sig_type=std_logic lab=PB2}
+N 300.0 570.0 540 570.0 {}
+C {lab_pin.sym} 300.0 570.0 2 0 {name=l16 sig_type=std_logic lab=PB3}
+C {ipin.sym} -100 0 0 0 {name=p17 lab=WLEN}
+N -100 0 500 0 {}
+C {../../rowdec/xschem/rowdec_drv.sym} 1000 300 0 0 {name=xd0 }
+N 960.0 260.0 960.0 240.0 {}
+C {vdd.sym} 960.0 240.0 0 0 {name=l18 lab=VDD}
+N 960.0 440.0 960.0 460.0 {}
+C {gnd.sym} 960.0 460.0 0 0 {name=l19 lab=VSS}
+N 820 300.0 900.0 300.0 {}
+N 660 320.0 900.0 320.0 {}
+N 500 340.0 900.0 340.0 {}
+N 1100.0 300.0 1200.0 300.0 {}
+C {opin.sym} 1200.0 300.0 0 0 {name=p20 lab=WL0}
+C {../../rowdec/xschem/rowdec_drv.sym} 1000 540 0 0 {name=xd1 }
+N 960.0 500.0 960.0 480.0 {}
+C {vdd.sym} 960.0 480.0 0 0 {name=l21 lab=VDD}
+N 960.0 680.0 960.0 700.0 {}
+C {gnd.sym} 960.0 700.0 0 0 {name=l22 lab=VSS}
+N 780 540.0 900.0 540.0 {}
+N 660 560.0 900.0 560.0 {}
+N 500 580.0 900.0 580.0 {}
+N 1100.0 540.0 1200.0 540.0 {}
+C {opin.sym} 1200.0 540.0 0 0 {name=p23 lab=WL1}
+C {../../rowdec/xschem/rowdec_drv.sym} 1000 780 0 0 {name=xd2 }
+N 960.0 740.0 960.0 720.0 {}
+C {vdd.sym} 960.0 720.0 0 0 {name=l24 lab=VDD}
+N 960.0 920.0 960.0 940.0 {}
+C {gnd.sym} 960.0 940.0 0 0 {name=l25 lab=VSS}
+N 740 780.0 900.0 780.0 {}
+N 660 800.0 900.0 800.0 {}
+N 500 820.0 900.0 820.0 {}
+N 1100.0 780.0 1200.0 780.0 {}
+C {opin.sym} 1200.0 780.0 0 0 {name=p26 lab=WL2}
+C {../../rowdec/xschem/rowdec_drv.sym} 1000 1020 0 0 {name=xd3 }
+N 960.0 980.0 960.0 960.0 {}
+C {vdd.sym} 960.0 960.0 0 0 {name=l27 lab=VDD}
+N 960.0 1160.0 960.0 1180.0 {}
+C {gnd.sym} 960.0 1180.0 0 0 {name=l28 lab=VSS}
+N 700 1020.0 900.0 1020.0 {}
+N 660 1040.0 900.0 1040.0 {}
+N 500 1060.0 900.0 1060.0 {}
+N 1100.0 1020.0 1200.0 1020.0 {}
+C {opin.sym} 1200.0 1020.0 0 0 {name=p29 lab=WL3}
+C {../../rowdec/xschem/rowdec_drv.sym} 1000 1260 0 0 {name=xd4 }
+N 960.0 1220.0 960.0 1200.0 {}
+C {vdd.sym} 960.0 1200.0 0 0 {name=l30 lab=VDD}
+N 960.0 1400.0 960.0 1420.0 {}
+C {gnd.sym} 960.0 1420.0 0 0 {name=l31 lab=VSS}
+N 820 1260.0 900.0 1260.0 {}
+N 620 1280.0 900.0 1280.0 {}
+N 500 1300.0 900.0 1300.0 {}
+N 1100.0 1260.0 1200.0 1260.0 {}
+C {opin.sym} 1200.0 1260.0 0 0 {name=p32 lab=WL4}
+C {../../rowdec/xschem/rowdec_drv.sym} 1000 1500 0 0 {name=xd5 }
+N 960.0 1460.0 960.0 1440.0 {}
+C {vdd.sym} 960.0 1440.0 0 0 {name=l33 lab=VDD}
+N 960.0 1640.0 960.0 1660.0 {}
+C {gnd.sym} 960.0 1660.0 0 0 {name=l34 lab=VSS}
+N 780 1500.0 900.0 1500.0 {}
+N 620 1520.0 900.0 1520.0 {}
+N 500 1540.0 900.0 1540.0 {}
+N 1100.0 1500.0 1200.0 1500.0 {}
+C {opin.sym} 1200.0 1500.0 0 0 {name=p35 lab=WL5}
+C {../../rowdec/xschem/rowdec_drv.sym} 1000 1740 0 0 {name=xd6 }
+N 960.0 1700.0 960.0 1680.0 {}
+C {vdd.sym} 960.0 1680.0 0 0 {name=l36 lab=VDD}
+N 960.0 1880.0 960.0 1900.0 {}
+C {gnd.sym} 960.0 1900.0 0 0 {name=l37 lab=VSS}
+N 740 1740.0 900.0 1740.0 {}
+N 620 1760.0 900.0 1760.0 {}
+N 500 1780.0 900.0 1780.0 {}
+N 1100.0 1740.0 1200.0 1740.0 {}
+C {opin.sym} 1200.0 1740.0 0 0 {name=p38 lab=WL6}
+C {../../rowdec/xschem/rowdec_drv.sym} 1000 1980 0 0 {name=xd7 }
+N 960.0 1940.0 960.0 1920.0 {}
+C {vdd.sym} 960.0 1920.0 0 0 {name=l39 lab=VDD}
+N 960.0 2120.0 960.0 2140.0 {}
+C {gnd.sym} 960.0 2140.0 0 0 {name=l40 lab=VSS}
+N 700 1980.0 900.0 1980.0 {}
+N 620 2000.0 900.0 2000.0 {}
+N 500 2020.0 900.0 2020.0 {}
+N 1100.0 1980.0 1200.0 1980.0 {}
+C {opin.sym} 1200.0 1980.0 0 0 {name=p41 lab=WL7}
+C {../../rowdec/xschem/rowdec_drv.sym} 1000 2220 0 0 {name=xd8 }
+N 960.0 2180.0 960.0 2160.0 {}
+C {vdd.sym} 960.0 2160.0 0 0 {name=l42 lab=VDD}
+N 960.0 2360.0 960.0 2380.0 {}
+C {gnd.sym} 960.0 2380.0 0 0 {name=l43 lab=VSS}
+N 820 2220.0 900.0 2220.0 {}
+N 580 2240.0 900.0 2240.0 {}
+N 500 2260.0 900.0 2260.0 {}
+N 1100.0 2220.0 1200.0 2220.0 {}
+C {opin.sym} 1200.0 2220.0 0 0 {name=p44 lab=WL8}
+C {../../rowdec/xschem/rowdec_drv.sym} 1000 2460 0 0 {name=xd9 }
+N 960.0 2420.0 960.0 2400.0 {}
+C {vdd.sym} 960.0 2400.0 0 0 {name=l45 lab=VDD}
+N 960.0 2600.0 960.0 2620.0 {}
+C {gnd.sym} 960.0 2620.0 0 0 {name=l46 lab=VSS}
+N 780 2460.0 900.0 2460.0 {}
+N 580 2480.0 900.0 2480.0 {}
+N 500 2500.0 900.0 2500.0 {}
+N 1100.0 2460.0 1200.0 2460.0 {}
+C {opin.sym} 1200.0 2460.0 0 0 {name=p47 lab=WL9}
+C {../../rowdec/xschem/rowdec_drv.sym} 1000 2700 0 0 {name=xd10 }
+N 960.0 2660.0 960.0 2640.0 {}
+C {vdd.sym} 960.0 2640.0 0 0 {name=l48 lab=VDD}
+N 960.0 2840.0 960.0 2860.0 {}
+C {gnd.sym} 960.0 2860.0 0 0 {name=l49 lab=VSS}
+N 740 2700.0 900.0 2700.0 {}
+N 580 2720.0 900.0 2720.0 {}
+N 500 2740.0 900.0 2740.0 {}
+N 1100.0 2700.0 1200.0 2700.0 {}
+C {opin.sym} 1200.0 2700.0 0 0 {name=p50 lab=WL10}
+C {../../rowdec/xschem/rowdec_drv.sym} 1000 2940 0 0 {name=xd11 }
+N 960.0 2900.0 960.0 2880.0 {}
+C {vdd.sym} 960.0 2880.0 0 0 {name=l51 lab=VDD}
+N 960.0 3080.0 960.0 3100.0 {}
+C {gnd.sym} 960.0 3100.0 0 0 {name=l52 lab=VSS}
+N 700 2940.0 900.0 2940.0 {}
+N 580 2960.0 900.0 2960.0 {}
+N 500 2980.0 900.0 2980.0 {}
+N 1100.0 2940.0 1200.0 2940.0 {}
+C {opin.sym} 1200.0 2940.0 0 0 {name=p53 lab=WL11}
+C {../../rowdec/xschem/rowdec_drv.sym} 1000 3180 0 0 {name=xd12 }
+N 960.0 3140.0 960.0 3120.0 {}
+C {vdd.sym} 960.0 3120.0 0 0 {name=l54 lab=VDD}
+N 960.0 3320.0 960.0 3340.0 {}
+C {gnd.sym} 960.0 3340.0 0 0 {name=l55 lab=VSS}
+N 820 3180.0 900.0 3180.0 {}
+N 540 3200.0 900.0 3200.0 {}
+N 500 3220.0 900.0 3220.0 {}
+N 1100.0 3180.0 1200.0 3180.0 {}
+C {opin.sym} 1200.0 3180.0 0 0 {name=p56 lab=WL12}
+C {../../rowdec/xschem/rowdec_drv.sym} 1000 3420 0 0 {name=xd13 }
+N 960.0 3380.0 960.0 3360.0 {}
+C {vdd.sym} 960.0 3360.0 0 0 {name=l57 lab=VDD}
+N 960.0 3560.0 960.0 3580.0 {}
+C {gnd.sym} 960.0 3580.0 0 0 {name=l58 lab=VSS}
+N 780 3420.0 900.0 3420.0 {}
+N 540 3440.0 900.0 3440.0 {}
+N 500 3460.0 900.0 3460.0 {}
+N 1100.0 3420.0 1200.0 3420.0 {}
+C {opin.sym} 1200.0 3420.0 0 0 {name=p59 lab=WL13}
+C {../../rowdec/xschem/rowdec_drv.sym} 1000 3660 0 0 {name=xd14 }
+N 960.0 3620.0 960.0 3600.0 {}
+C {vdd.sym} 960.0 3600.0 0 0 {name=l60 lab=VDD}
+N 960.0 3800.0 960.0 3820.0 {}
+C {gnd.sym} 960.0 3820.0 0 0 {name=l61 lab=VSS}
+N 740 3660.0 900.0 3660.0 {}
+N 540 3680.0 900.0 3680.0 {}
+N 500 3700.0 900.0 3700.0 {}
+N 1100.0 3660.0 1200.0 3660.0 {}
+C {opin.sym} 1200.0 3660.0 0 0 {name=p62 lab=WL14}
+C {../../rowdec/xschem/rowdec_drv.sym} 1000 3900 0 0 {name=xd15 }
+N 960.0 3860.0 960.0 3840.0 {}
+C {vdd.sym} 960.0 3840.0 0 0 {name=l63 lab=VDD}
+N 960.0 4040.0 960.0 4060.0 {}
+C {gnd.sym} 960.0 4060.0 0 0 {name=l64 lab=VSS}
+N 700 3900.0 900.0 3900.0 {}
+N 540 3920.0 900.0 3920.0 {}
+N 500 3940.0 900.0 3940.0 {}
+N 1100.0 3900.0 1200.0 3900.0 {}
+C {opin.sym} 1200.0 3900.0 0 0 {name=p65 lab=WL15}
+N 500 0 500 340.0 {}
+N 500 340.0 500 580.0 {}
+N 500 580.0 500 820.0 {}
+N 500 820.0 500 1060.0 {}
+N 500 1060.0 500 1300.0 {}
+N 500 1300.0 500 1540.0 {}
+N 500 1540.0 500 1780.0 {}
+N 500 1780.0 500 2020.0 {}
+N 500 2020.0 500 2260.0 {}
+N 500 2260.0 500 2500.0 {}
+N 500 2500.0 500 2740.0 {}
+N 500 2740.0 500 2980.0 {}
+N 500 2980.0 500 3220.0 {}
+N 500 3220.0 500 3460.0 {}
+N 500 3460.0 500 3700.0 {}
+N 500 3700.0 500 3940.0 {}
+N 660 320.0 660 510.0 {}
+N 660 510.0 660 560.0 {}
+N 660 560.0 660 800.0 {}
+N 660 800.0 660 1040.0 {}
+N 620 530.0 620 1280.0 {}
+N 620 1280.0 620 1520.0 {}
+N 620 1520.0 620 1760.0 {}
+N 620 1760.0 620 2000.0 {}
+N 580 550.0 580 2240.0 {}
+N 580 2240.0 580 2480.0 {}
+N 580 2480.0 580 2720.0 {}
+N 580 2720.0 580 2960.0 {}
+N 540 570.0 540 3200.0 {}
+N 540 3200.0 540 3440.0 {}
+N 540 3440.0 540 3680.0 {}
+N 540 3680.0 540 3920.0 {}
+N 820 100.0 820 300.0 {}
+N 820 300.0 820 1260.0 {}
+N 820 1260.0 820 2220.0 {}
+N 820 2220.0 820 3180.0 {}
+N 780 120.0 780 540.0 {}
+N 780 540.0 780 1500.0 {}
+N 780 1500.0 780 2460.0 {}
+N 780 2460.0 780 3420.0 {}
+N 740 140.0 740 780.0 {}
+N 740 780.0 740 1740.0 {}
+N 740 1740.0 740 2700.0 {}
+N 740 2700.0 740 3660.0 {}
+N 700 160.0 700 1020.0 {}
+N 700 1020.0 700 1980.0 {}
+N 700 1980.0 700 2940.0 {}
+N 700 2940.0 700 3900.0 {}
+C {iopin.sym} -100 800 0 0 {name=p66 lab=VDD}
+C {iopin.sym} -100 830 0 0 {name=p67 lab=VSS}

@@ -7,9 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 360 {}
-T {@symname} -70 365 0 0 0.25 0.25 {}
-T {@name} -70 -40 0 0 0.25 0.25 {}
+B 4 -80 -20 80 380 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=A0 dir=in}
 L 4 -100 0 -80 0 {}
 T {A0} -75 -6 0 0 0.15 0.15 {}
@@ -73,9 +71,13 @@ T {WL14} 75 274 0 1 0.15 0.15 {}
 B 5 97.5 297.5 102.5 302.5 {name=WL15 dir=out}
 L 4 80 300 100 300 {}
 T {WL15} 75 294 0 1 0.15 0.15 {}
-B 5 97.5 317.5 102.5 322.5 {name=VDD dir=inout}
-L 4 80 320 100 320 {}
-T {VDD} 75 314 0 1 0.15 0.15 {}
-B 5 97.5 337.5 102.5 342.5 {name=VSS dir=inout}
-L 4 80 340 100 340 {}
-T {VSS} 75 334 0 1 0.15 0.15 {}
+B 5 -42.5 -42.5 -37.5 -37.5 {name=VDD dir=inout}
+L 4 -40 -40 -40 -20 {}
+T {VDD} -46 -15 1 0 0.15 0.15 {}
+B 5 -42.5 397.5 -37.5 402.5 {name=VSS dir=inout}
+L 4 -40 380 -40 400 {}
+T {VSS} -46 375 3 0 0.15 0.15 {}
+T {@symname} -80 410 0 0 0.25 0.25 {}
+T {@name} -80 -80 0 0 0.25 0.25 {}
+T {4->16 decoder} -70 315 0 0 0.15 0.15 {layer=8}
+T {WL driver Wp 6 / Wn 3} -70 335 0 0 0.15 0.15 {layer=8}
