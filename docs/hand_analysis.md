@@ -127,3 +127,47 @@ pfet ~ 0.2 mA/um, nfet Ioff ~ 10-30 pA/um at 1.0 V Vds (DIBL lower than at 1.8 V
 revised**: every row of `spec/spec.csv` keeps the brief's figure. The leakage rows are the ones at
 risk; if they fail, the remedy is in the design (longer-L or stacked off devices, a lower
 retention supply, or a header that also gates the bitline precharge), not in the limit.
+
+## Cell static margins: read SNM and write margin of QCCM12T (issue 9 item 6; limits fixed here)
+
+Written before the margins were simulated at ss/ff or with any planted fault (a 3-seed tt
+probe of the bench gave ~330 mV read SNM and ~650 mV write margin; the limits below do not
+use it). Bench and definitions: `plaquad/bench_margin.py`; results: `reports/cell_margins.md`.
+
+**What is measured.** A four-node cell has no single butterfly, so the read SNM uses Seevinck's
+noise-source definition, which for a 6T is the butterfly's largest square: with WL = BL = BLN =
+VDD, a DC noise voltage Vn in series with every gate that a storage node drives (eight gates),
+each with the sign that opposes the stored value; SNM = the Vn at which the cell flips, the
+smaller of the two stored values. The bench checks this definition on the 6T peer against its
+butterfly (they agree within 1 mV). The write margin is the bitline voltage at which the cell
+flips when one bitline is swept down with WL = VDD and the other bitline at VDD (higher =
+easier write), the smaller of the two directions. Both at tt, ss, ff with 40 fixed-seed local
+mismatch runs; the row holds **mean - 3 sigma**.
+
+**Read SNM limit: >= 90 mV (mean - 3 sigma).** The static noise the cell must reject beyond what
+the bench already contains (corners in the bench, local mismatch in the 40 runs):
+- VSS rise under the read: the 16 cells of the selected row each sink ~120 uA (section 3) into
+  a metal1 rail 16 x ~4.6 um = 74 um long, 0.23 um wide: 0.125 ohm/sq x 320 sq = 40 ohm; fed
+  from one end the far cell sees 1.9 mA x 40 ohm / 2 = **38 mV** (the pull-ups of the high nodes
+  carry no read current, so VDD drops ~0);
+- the tail beyond 3 sigma that a 256-cell array reaches (99 % array yield needs ~3.9 sigma per
+  cell): 0.9 sigma more. sigma_VT = A_VT / sqrt(WL) = 5 / sqrt(0.42 x 0.15) = 20 mV (access,
+  pull-up) and 16 mV (pull-down); the SNM moves about one-for-one with an adverse VT shift of the
+  weak node's access or pull-down, partly averaged over the ring: sigma_SNM ~ 25 mV, x 0.9 =
+  **~25 mV**;
+- global process beyond the three limit corners (sf/fs skews) and model error: **20 mV**.
+Sum 83 mV, rounded up to 90 mV. Static only: word-line coupling and bitline droop are transient.
+
+**Write margin limit: >= 130 mV (mean - 3 sigma).** The write path must pull the bitline at the
+cell below the margin while the cell still fights it. Before the flip, the pull-up of the node
+being written (0.42 um pfet, ~0.2 mA/um saturated) drives ~85 uA through the access device into
+the bitline and on through the column-mux and write-driver nfets (~1 um each, linear,
+1 / (300 uA/V^2 x 6.7 x 1.3 V) = ~380 ohm each) and ~75 um of metal2 bitline (~70 ohm):
+0.83 kohm x 85 uA = **70 mV** at the cell; plus the driver's VSS rise (**10 mV**), model/global
+process (**20 mV**) and the array tail beyond 3 sigma (0.9 x ~25 mV = **~25 mV**). Sum 125 mV,
+rounded up to 130 mV.
+
+Neither row is a brief row (the brief asks "read disturb: no flip in Monte Carlo"); they are the
+margins behind it. Planted faults (each one device, chosen for what a reviewer would plant,
+not for failing): access device N5 (BL-I1) 3x wider must fail the read SNM; pull-up P1 3x
+wider must fail the write margin.
