@@ -146,17 +146,17 @@ C {lab_pin.sym} 1500.0 660.0 2 0 {name=l_1500.0_660.0 lab=CEL}
 C {lab_pin.sym} 1360.0 620.0 0 0 {name=l_1360.0_620.0 lab=VDD}
 C {lab_pin.sym} 1360.0 780.0 0 0 {name=l_1360.0_780.0 lab=VSS}
 C {../../control/xschem/control.sym} 1400 880.0 0 0 {name=xctl }
-C {lab_pin.sym} 1300.0 880.0 0 0 {name=l_1300.0_880.0 lab=CLK}
-C {lab_pin.sym} 1300.0 900.0 0 0 {name=l_1300.0_900.0 lab=CEL}
-C {lab_pin.sym} 1300.0 920.0 0 0 {name=l_1300.0_920.0 lab=WEL}
-C {lab_pin.sym} 1500.0 880.0 2 0 {name=l_1500.0_880.0 lab=PCHB}
-C {lab_pin.sym} 1500.0 900.0 2 0 {name=l_1500.0_900.0 lab=WLEN}
-C {lab_pin.sym} 1500.0 920.0 2 0 {name=l_1500.0_920.0 lab=SE}
-C {lab_pin.sym} 1500.0 940.0 2 0 {name=l_1500.0_940.0 lab=WEN_DRV}
-C {lab_pin.sym} 1500.0 960.0 2 0 {name=l_1500.0_960.0 lab=LHOLD}
-C {lab_pin.sym} 1500.0 980.0 2 0 {name=l_1500.0_980.0 lab=RBL}
-C {lab_pin.sym} 1500.0 1000.0 2 0 {name=l_1500.0_1000.0 lab=VDD}
-C {lab_pin.sym} 1500.0 1020.0 2 0 {name=l_1500.0_1020.0 lab=VSS}
+C {lab_pin.sym} 1290.0 880.0 0 0 {name=l_1290.0_880.0 lab=CLK}
+C {lab_pin.sym} 1290.0 900.0 0 0 {name=l_1290.0_900.0 lab=CEL}
+C {lab_pin.sym} 1290.0 920.0 0 0 {name=l_1290.0_920.0 lab=WEL}
+C {lab_pin.sym} 1510.0 880.0 2 0 {name=l_1510.0_880.0 lab=PCHB}
+C {lab_pin.sym} 1510.0 900.0 2 0 {name=l_1510.0_900.0 lab=WLEN}
+C {lab_pin.sym} 1510.0 920.0 2 0 {name=l_1510.0_920.0 lab=SE}
+C {lab_pin.sym} 1510.0 940.0 2 0 {name=l_1510.0_940.0 lab=WEN_DRV}
+C {lab_pin.sym} 1510.0 960.0 2 0 {name=l_1510.0_960.0 lab=LHOLD}
+C {lab_pin.sym} 1510.0 980.0 2 0 {name=l_1510.0_980.0 lab=RBL}
+C {lab_pin.sym} 1350.0 840.0 0 0 {name=l_1350.0_840.0 lab=VDD}
+C {lab_pin.sym} 1350.0 1080.0 0 0 {name=l_1350.0_1080.0 lab=VSS}
 C {../../rowdec/xschem/rowdec.sym} 2100 0 0 0 {name=xdec }
 C {lab_pin.sym} 2000.0 0.0 0 0 {name=l_2000.0_0.0 lab=AL0}
 C {lab_pin.sym} 2000.0 20.0 0 0 {name=l_2000.0_20.0 lab=AL1}
