@@ -5,21 +5,21 @@ V {}
 S {}
 E {}
 C {colpath.sym} 0 0 0 0 {name=x1}
-C {lab_pin.sym} -100 0 0 0 {name=l0 lab=PCHB}
-C {lab_pin.sym} -100 20 0 0 {name=l1 lab=RSELB0}
-C {lab_pin.sym} -100 40 0 0 {name=l2 lab=RSELB1}
-C {lab_pin.sym} -100 60 0 0 {name=l3 lab=WSEL0}
-C {lab_pin.sym} -100 80 0 0 {name=l4 lab=WSEL1}
-C {lab_pin.sym} -100 100 0 0 {name=l5 lab=WEN}
-C {lab_pin.sym} -100 120 0 0 {name=l6 lab=DIN}
-C {lab_pin.sym} 100 0 2 0 {name=l7 lab=BL0}
-C {lab_pin.sym} 100 20 2 0 {name=l8 lab=BLN0}
-C {lab_pin.sym} 100 40 2 0 {name=l9 lab=BL1}
-C {lab_pin.sym} 100 60 2 0 {name=l10 lab=BLN1}
-C {lab_pin.sym} 100 80 2 0 {name=l11 lab=SAIN}
-C {lab_pin.sym} 100 100 2 0 {name=l12 lab=SAINB}
-C {lab_pin.sym} 100 120 2 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 100 140 2 0 {name=l14 lab=VSS}
+C {lab_pin.sym} -140 0 0 0 {name=l0 lab=PCHB}
+C {lab_pin.sym} -140 20 0 0 {name=l1 lab=RSELB0}
+C {lab_pin.sym} -140 40 0 0 {name=l2 lab=RSELB1}
+C {lab_pin.sym} -140 60 0 0 {name=l3 lab=WSEL0}
+C {lab_pin.sym} -140 80 0 0 {name=l4 lab=WSEL1}
+C {lab_pin.sym} -140 100 0 0 {name=l5 lab=WEN}
+C {lab_pin.sym} -140 120 0 0 {name=l6 lab=DIN}
+C {lab_pin.sym} -80 -40 0 0 {name=l7 lab=BL0}
+C {lab_pin.sym} -40 -40 0 0 {name=l8 lab=BLN0}
+C {lab_pin.sym} 0 -40 0 0 {name=l9 lab=BL1}
+C {lab_pin.sym} 40 -40 2 0 {name=l10 lab=BLN1}
+C {lab_pin.sym} 140 0 2 0 {name=l11 lab=SAIN}
+C {lab_pin.sym} 140 20 2 0 {name=l12 lab=SAINB}
+C {lab_pin.sym} 80 -40 2 0 {name=l13 lab=VDD}
+C {lab_pin.sym} -80 220 0 0 {name=l14 lab=VSS}
 C {code_shown.sym} 300 -300 0 0 {name=s1 only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}

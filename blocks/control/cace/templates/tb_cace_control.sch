@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 C {control.sym} 0 0 0 0 {name=x1}
-C {lab_pin.sym} -100 0 0 0 {name=l0 lab=CLK}
-C {lab_pin.sym} -100 20 0 0 {name=l1 lab=CE}
-C {lab_pin.sym} -100 40 0 0 {name=l2 lab=WE}
-C {lab_pin.sym} 100 0 2 0 {name=l3 lab=PCHB}
-C {lab_pin.sym} 100 20 2 0 {name=l4 lab=WLEN}
-C {lab_pin.sym} 100 40 2 0 {name=l5 lab=SE}
-C {lab_pin.sym} 100 60 2 0 {name=l6 lab=WEN_DRV}
-C {lab_pin.sym} 100 80 2 0 {name=l7 lab=LHOLD}
-C {lab_pin.sym} 100 100 2 0 {name=l8 lab=RBL}
-C {lab_pin.sym} 100 120 2 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 100 140 2 0 {name=l10 lab=VSS}
+C {lab_pin.sym} -110 0 0 0 {name=l0 lab=CLK}
+C {lab_pin.sym} -110 20 0 0 {name=l1 lab=CE}
+C {lab_pin.sym} -110 40 0 0 {name=l2 lab=WE}
+C {lab_pin.sym} 110 0 2 0 {name=l3 lab=PCHB}
+C {lab_pin.sym} 110 20 2 0 {name=l4 lab=WLEN}
+C {lab_pin.sym} 110 40 2 0 {name=l5 lab=SE}
+C {lab_pin.sym} 110 60 2 0 {name=l6 lab=WEN_DRV}
+C {lab_pin.sym} 110 80 2 0 {name=l7 lab=LHOLD}
+C {lab_pin.sym} 110 100 2 0 {name=l8 lab=RBL}
+C {lab_pin.sym} -50 -40 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} -50 200 0 0 {name=l10 lab=VSS}
 C {code_shown.sym} 300 -300 0 0 {name=s1 only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}

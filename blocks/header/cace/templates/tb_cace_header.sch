@@ -7,9 +7,9 @@ E {}
 C {header.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -100 0 0 0 {name=l0 lab=SLEEP}
 C {lab_pin.sym} 100 0 2 0 {name=l1 lab=VDDA}
-C {lab_pin.sym} 100 20 2 0 {name=l2 lab=VRET}
-C {lab_pin.sym} 100 40 2 0 {name=l3 lab=VDD}
-C {lab_pin.sym} 100 60 2 0 {name=l4 lab=VSS}
+C {lab_pin.sym} 0 -40 0 0 {name=l2 lab=VRET}
+C {lab_pin.sym} -40 -40 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} -40 100 0 0 {name=l4 lab=VSS}
 C {code_shown.sym} 300 -300 0 0 {name=s1 only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}

@@ -26,8 +26,8 @@ C {lab_pin.sym} 100 240 2 0 {name=l17 lab=WL12}
 C {lab_pin.sym} 100 260 2 0 {name=l18 lab=WL13}
 C {lab_pin.sym} 100 280 2 0 {name=l19 lab=WL14}
 C {lab_pin.sym} 100 300 2 0 {name=l20 lab=WL15}
-C {lab_pin.sym} 100 320 2 0 {name=l21 lab=VDD}
-C {lab_pin.sym} 100 340 2 0 {name=l22 lab=VSS}
+C {lab_pin.sym} -40 -40 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} -40 400 0 0 {name=l22 lab=VSS}
 C {code_shown.sym} 300 -300 0 0 {name=s1 only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}

@@ -10,8 +10,8 @@ C {lab_pin.sym} -100 20 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} -100 40 0 0 {name=l2 lab=INN}
 C {lab_pin.sym} 100 0 2 0 {name=l3 lab=DOUT}
 C {lab_pin.sym} 100 20 2 0 {name=l4 lab=DOUTB}
-C {lab_pin.sym} 100 40 2 0 {name=l5 lab=VDD}
-C {lab_pin.sym} 100 60 2 0 {name=l6 lab=VSS}
+C {lab_pin.sym} -40 -40 0 0 {name=l5 lab=VDD}
+C {lab_pin.sym} -40 140 0 0 {name=l6 lab=VSS}
 C {code_shown.sym} 300 -300 0 0 {name=s1 only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}_mm
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
