@@ -96,11 +96,14 @@ proc v12 {x y} { mc $x $y; v1 $x $y }
 proc h1 {x1 x2 y} { r m1 [expr {min($x1,$x2)-0.16}] [expr {$y-0.16}] [expr {max($x1,$x2)+0.16}] [expr {$y+0.16}] }
 proc v2 {x y1 y2} { r m2 [expr {$x-0.15}] [expr {min($y1,$y2)}] [expr {$x+0.15}] [expr {max($y1,$y2)}] }
 # li1 strap of column k of a device continued to height y (a supply rail), mcon there
-proc sd_to {name k y} {
+# (mcon 0: no mcon, the strap joins the tap's li1 strip, which has its own)
+proc sd_to {name k y {mcon 1}} {
     set c [colx $name $k]
     r li [expr {$c-0.085}] [expr {min($y-0.085, $::yb($name))}] [expr {$c+0.085}] [expr {max($y+0.085, $::yt($name))}]
-    r mcon [expr {$c-0.085}] [expr {$y-0.085}] [expr {$c+0.085}] [expr {$y+0.085}]
-    lappend ::sdx($y) $c
+    if {$mcon} {
+        r mcon [expr {$c-0.085}] [expr {$y-0.085}] [expr {$c+0.085}] [expr {$y+0.085}]
+        lappend ::sdx($y) $c
+    }
 }
 # substrate / well tap strip from x1 to x2 centred at y (0.41 high, licon every 0.5 um, li1 over it,
 # mcon to the rail above each licon except next to a strap mcon drawn by sd_to: mcon.2)
