@@ -33,6 +33,14 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+NBANKS = 7
+# Placement order of the gates (group names: device name without XMN_/XMP_ and the _<k> of a
+# series stack; RWL = the replica word-line driver, rowdec_drv).  Found by
+# `python -m plaquad.control_layout --optimise` (optimise_order); empty = netlist order.
+ORDER: list[str] = ['DC0', 'DC1', 'DC2', 'DC3', 'DC4', 'GS', 'GA', 'DA0', 'DA1', 'DA2', 'DA3', 'GP',
+                    'PI', 'PO', 'LH', 'GW', 'WO', 'GAB', 'TG', 'FB', 'WR1', 'RPC', 'DN', 'G1',
+                    'DW', 'DW0', 'DW1', 'DW2', 'DW3', 'WR2', 'DW4', 'G2', 'GE', 'GEB', 'GD', 'WD',
+                    'RWL']
 MAGDIR = ROOT / "blocks" / "control" / "mag"
 
 P = 0.48          # column pitch and track pitch
@@ -107,9 +115,11 @@ def devices(netlist: Path):
 def group_of(name: str) -> str:
     if name.startswith("RWL_"):
         return "RWL"
+    # one group per gate: the series devices of a gate carry _0, _1, ... (GS_0..GS_2); an
+    # inverter chain (DC0..DC4) is a group per inverter.  FB1/FB2 form one clocked inverter.
     n = re.sub(r"^X?M[NP]_", "", name)
     n = re.sub(r"_\d+$", "", n)
-    return re.sub(r"\d+$", "", n) or n
+    return "FB" if n.startswith("FB") else n
 
 
 # ------------------------------------------------------------------ strips
@@ -444,22 +454,32 @@ def rowy(rr, lo, hi):
     return y0 + lo, y0 + hi
 
 
-def layout(netlist: Path, nbanks: int = 4):
+def layout(netlist: Path, nbanks: int = NBANKS, order: list[str] | None = None):
     devs, reps = devices(netlist)
     groups = make_groups(devs)
+    order = ORDER if order is None else order
+    if order:  # the placement order found by optimise_order(); groups not in it keep netlist order
+        rank = {k: i for i, k in enumerate(order)}
+        groups.sort(key=lambda gr: rank.get(gr[0], len(rank)))
     # split the groups into banks of similar width (trial placement of everything in one row)
     widths = []
     for grp in groups:
         widths.append(place_bank([grp]).ncols + 1)
-    total = sum(widths)
-    banks_g, cur, acc = [], [], 0
-    for grp, w in zip(groups, widths):
-        if cur and acc + w / 2 > total * (len(banks_g) + 1) / nbanks and len(banks_g) < nbanks - 1:
-            banks_g.append(cur)
-            cur = []
-        cur.append(grp)
-        acc += w
-    banks_g.append(cur)
+    # contiguous split (signal-flow order kept) that minimises the widest bank, by trying every
+    # width limit: the first-fit split under each limit, widths from a real placement
+    best = None
+    for lim in range(max(widths), sum(widths) + 1):
+        banks_g, cur = [], []
+        for grp in groups:
+            if cur and place_bank(cur + [grp]).ncols > lim:
+                banks_g.append(cur)
+                cur = []
+            cur.append(grp)
+        banks_g.append(cur)
+        if len(banks_g) <= nbanks:
+            best = banks_g
+            break
+    banks_g = best
     banks = [place_bank(bg) for bg in banks_g]
     ncols = max(b.ncols for b in banks)
     # nets per bank
@@ -472,18 +492,37 @@ def layout(netlist: Path, nbanks: int = 4):
                     netbanks[s].add(i)
     cross = sorted(n for n, bs in netbanks.items() if len(bs) > 1 and n not in SUPPLY)
     left = set(cross) | set(EXTERNAL)
-    # vertical channel: RBL first (it comes from above the replica), then the cross-bank nets
-    vlines = ["RBL"] + [n for n in cross if n != "RBL"]
-    x0 = VC0 + VCP * len(vlines) + 0.3
     o = Out()
-    ybase, ygl, hs = 0.0, defaultdict(dict), []
-    for i, b in enumerate(banks):
-        mirror = bool(i % 2)
-        H, yg, T = draw_bank(o, b, x0, ybase, mirror, ncols, left, set(RIGHT_PINS))
-        for n, y in yg.items():
-            ygl[n][i] = y
-        hs.append((ybase, H, mirror, T))
-        ybase = ybase + H - 0.48
+    # the banks are drawn twice: first to learn the track heights (which fix the metal3 lines
+    # of the vertical channel and so the banks' x), then for real
+    def draw_all(x0):
+        out = Out()
+        ybase, ygl, hs = 0.0, defaultdict(dict), []
+        for i, b in enumerate(banks):
+            mirror = bool(i % 2)
+            H, yg, T = draw_bank(out, b, x0, ybase, mirror, ncols, left, set(RIGHT_PINS))
+            for n, y in yg.items():
+                ygl[n][i] = y
+            hs.append((ybase, H, mirror, T))
+            ybase = ybase + H - 0.48
+        return out, ybase, ygl, hs
+
+    _, _, ygl, _ = draw_all(0.0)
+    # vertical channel: RBL alone on the first line (it comes down from above the replica column);
+    # the other cross-bank nets share lines where their y spans are >= 1 um apart (left-edge)
+    xline, ends = {"RBL": VC0}, []
+    for n in sorted((n for n in cross if n != "RBL"), key=lambda n: min(ygl[n].values())):
+        lo, hi = min(ygl[n].values()), max(ygl[n].values())
+        for k, e in enumerate(ends):
+            if e + 1.0 <= lo:
+                ends[k] = hi
+                xline[n] = VC0 + VCP * (k + 1)
+                break
+        else:
+            ends.append(hi)
+            xline[n] = VC0 + VCP * len(ends)
+    x0 = VC0 + VCP * len(ends) + 0.6
+    o, ybase, ygl, hs = draw_all(x0)
     ytop_banks = ybase + 0.48
     xend = x0 + P * (ncols + 1)
 
@@ -505,7 +544,6 @@ def layout(netlist: Path, nbanks: int = 4):
         o.via2(xa, (y1 + y2) / 2)
 
     # vertical channel lines
-    xline = {n: VC0 + VCP * k for k, n in enumerate(vlines)}
     for n in cross:
         if n == "RBL":
             continue
@@ -577,10 +615,37 @@ def layout(netlist: Path, nbanks: int = 4):
     labels.append(("VDD", "m2", SA[0], ybot, SA[1], ybot + 0.4))
     labels.append(("VSS", "m2", SB[0], ybot, SB[1], ybot + 0.4))
     bbox = (0.0, ybot, g(xend), ytop)
-    info = dict(banks=[(len(bg), b.ncols, h[3]) for bg, b, h in zip(banks_g, banks, hs)],
+    info = dict(ytop_banks=round(ytop_banks, 3), banks=[(len(bg), b.ncols, h[3]) for bg, b, h in zip(banks_g, banks, hs)],
                 cross=cross, ncols=ncols, bbox=bbox, ndev=len(devs),
                 groups=[[k for k, _ in bg] for bg in banks_g])
     return o, insts, labels, info
+
+
+def optimise_order(netlist: Path, nbanks: int = NBANKS, passes: int = 3, reach: int = 10):
+    """Hill climb on the order in which the gates are placed (banks are cut from it in order):
+    move one gate at a time to a nearby position, keep a move that shrinks the block area."""
+    devs, _ = devices(netlist)
+    order = [k for k, _ in make_groups(devs)]
+
+    def area(od):
+        x1, y1, x2, y2 = layout(netlist, nbanks, od)[3]["bbox"]
+        return (x2 - x1) * (y2 - y1)
+
+    best = area(order)
+    for _ in range(passes):
+        improved = False
+        for i in range(len(order)):
+            for j in range(max(0, i - reach), min(len(order), i + reach + 1)):
+                if i == j:
+                    continue
+                od = list(order)
+                od.insert(j, od.pop(i))
+                a = area(od)
+                if a < best - 1e-6:
+                    best, order, improved = a, od, True
+        if not improved:
+            break
+    return order, best
 
 
 def write_tcl(o: Out, insts, labels, info, path: Path):
@@ -630,13 +695,17 @@ def write_tcl(o: Out, insts, labels, info, path: Path):
 def main(argv=None) -> int:
     from .netlist import cell_netlist
     argv = argv if argv is not None else sys.argv[1:]
-    nb = int(argv[0]) if argv else 4
     net = cell_netlist("control", lvs=True)
+    if "--optimise" in argv:
+        order, a = optimise_order(net)
+        print(f"ORDER = {order!r}  # area {a:.1f} um2")
+        return 0
+    nb = int(argv[0]) if argv else NBANKS
     o, insts, labels, info = layout(net, nb)
     write_tcl(o, insts, labels, info, MAGDIR / "control.tcl")
     x1, y1, x2, y2 = info["bbox"]
     print(f"wrote {MAGDIR / 'control.tcl'}: {info['ndev']} devices, banks {info['banks']}, "
-          f"cross {len(info['cross'])}, size {x2 - x1:.3f} x {y2 - y1:.3f} = {(x2 - x1) * (y2 - y1):.1f} um2")
+          f"cross {len(info['cross'])}, banks top {info['ytop_banks']}, size {x2 - x1:.3f} x {y2 - y1:.3f} = {(x2 - x1) * (y2 - y1):.1f} um2")
     for i, gr in enumerate(info["groups"]):
         print(f"  bank {i}: {' '.join(gr)}")
     return 0
