@@ -1,0 +1,120 @@
+"""Release 3 views: the LEF writer (plaquad/views_lef.py) and an OpenROAD client test.
+
+The macro layout does not exist yet (blocks/plaquad/mag/plaquad.mag, release 2c), so the writer is
+exercised on the array layout (blocks/array/mag/array.mag -> GDS by Magic -> LEF in build/); when
+the macro layout lands, the same tests run on views/plaquad.lef. Checker: CLASS BLOCK, SIZE = the
+GDS bbox, pins with DIRECTION/USE, tech-LEF layer names, OBS on every used layer; each shown
+failing on a planted fault. OpenROAD: tech LEF, hd cell LEF, the LEF, floorplan, place the macro,
+global placement; a LEF with a pin on an unknown layer ('m4') must be caught. ~30 s."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from plaquad import views_lef
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "blocks" / "plaquad" / "mag" / "plaquad.mag"
+LAYOUT = TOP if TOP.exists() else ROOT / "blocks" / "array" / "mag" / "array.mag"
+NAME = LAYOUT.stem
+
+
+def _tlef() -> Path:
+    return Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+
+
+@pytest.fixture(scope="module")
+def lef(tmp_path_factory):
+    d = tmp_path_factory.mktemp("lef")
+    gds = views_lef.mag_to_gds(LAYOUT, views_lef.BUILD / NAME / f"{NAME}.gds")
+    out = views_lef.write(gds, d / f"{NAME}.lef", NAME, NAME)
+    if TOP.exists():        # the committed view must be what the writer makes of the layout now
+        assert (ROOT / "views" / "plaquad.lef").read_text() == out.read_text(), "views/plaquad.lef is stale"
+    return out, gds
+
+
+def test_lef_matches_layout(lef):
+    out, gds = lef
+    pins = views_lef.sym_dirs(NAME)
+    assert len(pins) >= 10
+    assert views_lef.check(out.read_text(), gds, pins, _tlef()) == []
+
+
+@pytest.mark.parametrize("fault,old,new,expect", [
+    ("pin on m4", "LAYER met2 ;", "LAYER m4 ;", "not in the tech LEF"),
+    ("size off", "SIZE ", "SIZE 1", "SIZE"),
+    ("no OBS on met1", "      LAYER met1 ;\n        RECT", "      LAYER li1 ;\n        RECT", "no OBS on used layer met1"),
+    ("direction", "DIRECTION INPUT ;", "DIRECTION OUTPUT ;", "DIRECTION is not INPUT"),
+])
+def test_lef_checker_catches_planted_faults(lef, fault, old, new, expect):
+    out, gds = lef
+    txt = out.read_text()
+    if fault == "no OBS on met1":
+        k = txt.index("  OBS")
+        body = txt[k:]
+        assert old in body
+        txt = txt[:k] + body.replace(old, new)
+    else:
+        assert old in txt
+        txt = txt.replace(old, new, 1)
+    bad = views_lef.check(txt, gds, views_lef.sym_dirs(NAME), _tlef())
+    assert any(expect in b for b in bad), bad
+
+
+def _openroad(lef: Path, tmp: Path) -> str:
+    assert shutil.which("openroad"), "OpenROAD is not on PATH"
+    pins = views_lef.sym_dirs(NAME)
+    sig_in = [p for p, d in pins.items() if d == "in"][:2]
+    conn = ", ".join(f".{p}(n{i})" for i, p in enumerate(sig_in))
+    v = ["module top (input clk, input d, output q);", "  wire n0, n1;",
+         "  sky130_fd_sc_hd__dfxtp_1 f0 (.CLK(clk), .D(d), .Q(n0));",
+         "  sky130_fd_sc_hd__dfxtp_1 f1 (.CLK(clk), .D(n0), .Q(n1));",
+         "  sky130_fd_sc_hd__dfxtp_1 f2 (.CLK(clk), .D(n1), .Q(q));",
+         f"  {NAME} u_mem ({conn});", "endmodule", ""]
+    (tmp / "top.v").write_text("\n".join(v))
+    hd = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd"
+    tcl = [f"read_lef {_tlef()}", f"read_lef {hd / 'lef/sky130_fd_sc_hd.lef'}", f"read_lef {lef}",
+           f"read_liberty {hd / 'lib/sky130_fd_sc_hd__tt_025C_1v80.lib'}",
+           "read_verilog top.v", "link_design top",
+           'initialize_floorplan -die_area "0 0 250 250" -core_area "10 10 240 240" -site unithd',
+           "make_tracks",
+           "place_macro -macro_name u_mem -location {60 60} -orientation R0",
+           "place_pins -hor_layers met3 -ver_layers met2",
+           "global_placement -density 0.6",
+           "set b [ord::get_db_block]",
+           'puts "MACRO [[$b findInst u_mem] getPlacementStatus] [[$b findInst u_mem] getLocation]"',
+           'foreach i [$b getInsts] { puts "INST [$i getName] [$i getPlacementStatus]" }', ""]
+    (tmp / "run.tcl").write_text("\n".join(tcl))
+    r = subprocess.run(["timeout", "600", "openroad", "-no_splash", "-exit", "run.tcl"], cwd=tmp,
+                       capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    (tmp / "openroad.log").write_text(out)
+    return out
+
+
+def _lef_warnings(out: str, lef: Path) -> list[str]:
+    """OpenROAD warnings that concern the macro's LEF (the tech LEF's own obsolete-statement
+    note, the missing Liberty of a LEF-only master and off-grid pins are not about its syntax)."""
+    skip = ("NOWIREEXTENSIONATPIN", "has no liberty cell", "snapped to", "Could not align all pins")
+    return [l for l in out.splitlines() if re.search(r"WARNING|ERROR", l) and not any(s in l for s in skip)]
+
+
+def test_openroad_places_the_macro(lef, tmp_path):
+    out = _openroad(lef[0], tmp_path)
+    m = re.search(r"^MACRO (\S+) (\d+) (\d+)", out, re.M)
+    assert m and m.group(1) in ("LOCKED", "FIRM", "PLACED"), out[-3000:]
+    assert "Global placement finished" in out, out[-3000:]
+    assert all(s in ("PLACED", "LOCKED", "FIRM") for s in re.findall(r"^INST \S+ (\S+)", out, re.M))
+    assert _lef_warnings(out, lef[0]) == [], out[-3000:]
+
+
+def test_openroad_flags_a_pin_on_an_unknown_layer(lef, tmp_path):
+    bad = tmp_path / "bad.lef"
+    bad.write_text(lef[0].read_text().replace("LAYER met2 ;", "LAYER m4 ;", 1))
+    out = _openroad(bad, tmp_path)
+    assert _lef_warnings(out, bad), out[-3000:]

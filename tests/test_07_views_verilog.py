@@ -1,0 +1,121 @@
+"""Release 3 views: the behavioural Verilog (views/plaquad.v) and the shared vectors.
+
+The vectors (tests/cases/vectors/*.vec) are generated from bench_macro's own pattern functions;
+these tests prove that the transistor-level bench would simulate the same operations and expect
+the same read data, run every vector file in Icarus on views/plaquad.v, lint the model with
+Verilator, and show planted faults failing (a model that ignores A4; a model that reads in sleep).
+Seconds; no ngspice."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from plaquad import bench_macro as bm
+from plaquad import views_vectors as vv
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "views" / "plaquad.v"
+TB = vv.VEC_DIR / "tb_plaquad.v"
+TB_SLEEP = vv.VEC_DIR / "tb_sleep_x.v"
+VECS = sorted(vv.VEC_DIR.glob("*.vec"))
+
+
+def _icarus(model: Path, tb: Path, tmp: Path, plus: list[str] = ()) -> str:
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
+    exe = tmp / "sim.vvp"
+    r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(exe), str(model), str(tb)],
+                       capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(["vvp", "-n", str(exe), *plus], capture_output=True, text=True, timeout=120)
+    return r.stdout + r.stderr
+
+
+def _fault(tmp: Path, old: str, new: str) -> Path:
+    txt = MODEL.read_text()
+    assert old in txt, f"planted fault: {old!r} not in the model"
+    p = tmp / "plaquad_fault.v"
+    p.write_text(txt.replace(old, new))
+    return p
+
+
+def test_vectors_are_generated_from_bench_macro():
+    """Committed vectors = a fresh generation from bench_macro (no hand edits, not stale)."""
+    gen = vv.all_vectors()
+    assert sorted(gen) == sorted(p.stem for p in VECS)
+    for p in VECS:
+        assert p.read_text() == gen[p.stem], f"{p.name} is stale: run python -m plaquad.views_vectors"
+
+
+def test_vectors_are_the_transistor_bench_operations():
+    """ops_of(vec) is the op list bench_macro.deck() simulates, and the vec's read data is what
+    bench_macro.measure() expects (its bench model), for every vector file."""
+    want = {f"corner_{p}": bm.corner_ops(p) for p in bm.PATTERNS}
+    want["march_cm"] = bm.march_cm_ops(bm.MARCH_ROWS)
+    want["sleep_wake"] = vv.sleep_wake_ops()[0]
+    for name, ops in want.items():
+        p = vv.VEC_DIR / f"{name}.vec"
+        got = vv.ops_of(p)
+        strip = lambda os_: [{k: o[k] for k in ("op", "row", "a4", "data") if k in o} for o in os_]
+        assert strip(got) == strip(ops), name
+        v = vv.parse(p)
+        reads = [it[2] for it in v["items"] if it[0] == "R"]
+        mem0 = bm.initial_memory(ops)
+        assert reads == vv.expected_reads(ops, mem0), name
+        # the starting content is the transistor bench's (bench_macro.initial_memory)
+        for a, d in v["init"].items():
+            assert d == sum(mem0[bm.cell_of(a & 15, a >> 4, b)] << b for b in range(bm.NB))
+    # March C-'s own expectations agree with the bench model
+    ops = bm.march_cm_ops(bm.MARCH_ROWS)
+    exp = [o["expect"] for o in ops if o["op"] == "r"]
+    assert exp == vv.expected_reads(ops, bm.initial_memory(ops))
+    # the sleep vector's timing is tb_sleep_wake's
+    s = [it for it in vv.parse(vv.VEC_DIR / "sleep_wake.vec")["items"] if it[0] == "S"]
+    assert s == [("S", 1000, round(bm.T_HOLD * 1e12), round(bm.T_FIRST_READ * 1e12))]
+
+
+def test_model_lints_in_verilator():
+    assert shutil.which("verilator"), "Verilator is not on PATH"
+    for defs in ([], ["-DUSE_POWER_PINS"]):
+        r = subprocess.run(["verilator", "--lint-only", "-Wall", *defs, str(MODEL)], capture_output=True, text=True,
+                           timeout=120)
+        assert r.returncode == 0 and "%Warning" not in r.stderr and "%Error" not in r.stderr, r.stderr
+
+
+def test_model_power_pins_and_specify():
+    txt = MODEL.read_text()
+    assert re.search(r"`ifdef USE_POWER_PINS\s+inout VDD,\s+inout VRET,\s+inout VSS,\s+`endif", txt)
+    # timing checks carry numbers from the characterisation, none is a placeholder
+    assert "characterisation" in txt.splitlines()[2] + txt.splitlines()[3]
+    checks = re.findall(r"\$setuphold\(posedge CLK, (\w+), ([\d.]+), ([\d.]+), notifier\)", txt)
+    assert sorted(p for p, *_ in checks) == sorted(["CE", "WE"] + [f"A{i}" for i in range(5)] + [f"DIN{b}" for b in range(8)])
+    assert re.search(r"\$period\(posedge CLK, ([\d.]+), notifier\)", txt)
+    assert len(re.findall(r"\(posedge CLK => \(DOUT\d : 1'bx\)\) = \(([\d.]+), ([\d.]+)\)", txt)) == 8
+
+
+@pytest.mark.parametrize("vec", VECS, ids=[p.stem for p in VECS])
+def test_icarus_runs_the_vectors(vec, tmp_path):
+    out = _icarus(MODEL, TB, tmp_path, [f"+VEC={vec}"])
+    assert re.search(r"VEC PASS \d+ reads", out), out
+
+
+def test_planted_fault_a4_ignored_fails(tmp_path):
+    """A model that drops address bit A4 (the column-mux select) must fail the vectors."""
+    bad = _fault(tmp_path, "wire [4:0] a = {A4, A3, A2, A1, A0};", "wire [4:0] a = {1'b0, A3, A2, A1, A0};")
+    fails = [v.stem for v in VECS if "VEC FAIL" in _icarus(bad, TB, tmp_path, [f"+VEC={v}"])]
+    assert "corner_ckb" in fails and "march_cm" in fails, fails
+
+
+def test_sleep_gives_x_and_keeps_data(tmp_path):
+    out = _icarus(MODEL, TB_SLEEP, tmp_path)
+    assert "SLEEPX PASS" in out, out
+
+
+def test_planted_fault_read_in_sleep_fails(tmp_path):
+    """A model that lets a read through while SLEEP is high must fail the sleep bench."""
+    bad = _fault(tmp_path, "wire asleep = (SLEEP !== 1'b0);", "wire asleep = 1'b0;")
+    out = _icarus(bad, TB_SLEEP, tmp_path)
+    assert "SLEEPX FAIL" in out, out
