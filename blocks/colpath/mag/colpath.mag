@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797422272
+timestamp 1797422500
 << nwell >>
 rect 0 1640 1840 2800
 rect 0 0 1840 460
@@ -1741,6 +1741,11 @@ rect 1508 74 1514 126
 rect 1566 74 1572 126
 rect 1508 68 1572 74
 << labels >>
+flabel metal2 202 890 222 910 0 FreeSans 1 0 0 0 WBL
+flabel metal2 910 890 930 910 0 FreeSans 1 0 0 0 WBLN
+flabel locali 440 480 460 500 0 FreeSans 1 0 0 0 DINB
+flabel locali 202 830 222 850 0 FreeSans 1 0 0 0 WA
+flabel locali 910 830 930 850 0 FreeSans 1 0 0 0 WB
 flabel metal1 10 2718 50 2758 0 FreeSans 1 0 0 0 PCHB
 port 1 nsew signal input
 flabel metal1 10 1800 50 1840 0 FreeSans 1 0 0 0 RSELB0

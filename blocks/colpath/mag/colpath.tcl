@@ -150,6 +150,13 @@ tap n 0.30 8.90 $yVDDb
 tap p 0.30 8.90 $yVSS
 tap n 0.30 8.90 $yVDDm
 
+# internal nets named as in the schematic
+netlab WBL  m2 $xWBL 4.50
+netlab WBLN m2 $xWBLN 4.50
+netlab DINB li [colx MDP 0] 2.45
+netlab WA   li [colx MAN 1] 4.20
+netlab WB   li [colx MBN 1] 4.20
+
 # ---------------------------------------------------------------- pins (schematic order)
 pin PCHB   m1 0.05 [expr {$yPCH-0.1}] 0.25 [expr {$yPCH+0.1}] 1 signal input
 pin RSELB0 m1 0.05 [expr {$yRS0-0.1}] 0.25 [expr {$yRS0+0.1}] 2 signal input

@@ -120,3 +120,11 @@ proc tap {type x1 x2 y} {
         if {$free} { r mcon $x [expr {$y-0.085}] [expr {$x+0.17}] [expr {$y+0.085}] }
     }
 }
+
+# name label (no port) on existing paint: internal nets keep their schematic names in the
+# extracted netlists (PEX reports their capacitance by name)
+proc netlab {name layer x y} {
+    box [format %.3fum [expr {$x-0.05}]] [format %.3fum [expr {$y-0.05}]] \
+        [format %.3fum [expr {$x+0.05}]] [format %.3fum [expr {$y+0.05}]]
+    label $name FreeSans 0.08 0 0 0 c $layer
+}

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797422458
+timestamp 1797422509
 << nwell >>
 rect 0 1920 1840 3120
 << nmos >>
@@ -1863,6 +1863,11 @@ rect 1598 219 1662 225
 rect 180 0 240 219
 rect 1600 0 1660 219
 << labels >>
+flabel metal1 910 1856 930 1876 0 FreeSans 1 0 0 0 OM
+flabel metal1 910 1956 930 1976 0 FreeSans 1 0 0 0 OP
+flabel metal1 910 1340 930 1360 0 FreeSans 1 0 0 0 DP
+flabel metal1 1170 1240 1190 1260 0 FreeSans 1 0 0 0 DN
+flabel metal1 670 472 690 492 0 FreeSans 1 0 0 0 TAIL
 flabel metal1 10 2928 50 2968 0 FreeSans 1 0 0 0 SE
 port 1 nsew signal input
 flabel metal2 430 3060 490 3120 0 FreeSans 1 0 0 0 INP

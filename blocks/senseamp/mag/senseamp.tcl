@@ -181,6 +181,13 @@ vtap 8.64 9.05 [expr {$yVSS+0.205}] $::yt(M3)
 tap p 0.30 8.90 $yVSS
 tap n 0.30 8.90 $yVDD
 
+# internal nets named as in the schematic
+netlab OM   m1 4.60 $y2
+netlab OP   m1 4.60 $y1
+netlab DP   m1 4.60 $yDP
+netlab DN   m1 5.90 $yDN
+netlab TAIL m1 3.40 $yT
+
 # ---------------------------------------------------------------- pins (schematic order)
 pin SE    m1 0.05 [expr {$ySE-0.1}] 0.25 [expr {$ySE+0.1}] 1 signal input
 pin INP   m2 [expr {$xINP-0.15}] [expr {$HC-0.3}] [expr {$xINP+0.15}] $HC 2 signal input
