@@ -6,6 +6,8 @@
 #   make spec       re-run the gate on the committed results (reports/spec_check.md, README table)
 #   make open       print the one open list (first line OPEN ITEMS: N)
 #   make release    refuses while the open list holds an item or the gate fails
+#   make views      integrator views (vectors, Liberty per characterised corner, Verilog, LEF)
+#                   VIEWS_CHAR="tt_025C_1v80 ..." characterises those corners first (hours)
 SHELL   := /bin/bash
 PY311   ?= python3.11
 VENV    := build/venv
@@ -15,7 +17,7 @@ JOBS    ?= $(shell nproc)
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all signoff test setup tools sim drc lvs pex spec open release clean svg
+.PHONY: all signoff test setup tools sim drc lvs pex spec open release clean svg views
 
 all: signoff
 
@@ -42,6 +44,9 @@ sim: setup
 
 drc lvs pex: setup
 	$(PY) -m plaquad.layout_flow $@ $(BLOCK)
+
+views: setup
+	$(PY) -m plaquad.views_make --jobs 2 $(if $(VIEWS_CHAR),--char $(VIEWS_CHAR))
 
 spec: setup
 	$(PY) -m plaquad.spec_check --report reports/spec_check.md --readme README.md
