@@ -40,8 +40,8 @@ RAIL = 480                   # metal1 rail width at each edge
 TAP = (180, 470)             # tap diffusion band from the edge
 TAPC = (240, 410)            # tap contact / li band
 ROWB = 740                   # diffusion starts this far from the edge (tap spacing 0.27)
-TRK_PITCH = 400
-TRK_W = 260
+TRK_PITCH = 420
+TRK_W = 280                  # a via2 (0.28 um with its metal2 surround) can land on a track
 TRK_LO = 780                 # lowest / highest track centre from the edge (clear of the rails)
 
 
@@ -209,7 +209,7 @@ class Cell:
         for net, (i, x1, x2) in self.track.items():
             y = ylist[i]
             self.track_y[net] = y
-            a, b = (0, W) if net in self.bus else (x1 - 160, x2 + 160)
+            a, b = (0, W) if net in self.bus else (x1 - 185, x2 + 185)   # via2 0.085 end enclosure
             self.r("m2", a, y - TRK_W // 2, b, y + TRK_W // 2)
             for c, ys in nets[net]:
                 self.r("m1", c - 130, min(ys, y) - 160, c + 130, max(ys, y) + 160)

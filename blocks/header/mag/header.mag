@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797422233
+timestamp 1797422496
 << nwell >>
 rect 0 616 4800 1200
 << nmos >>
@@ -1646,9 +1646,9 @@ rect 457 896 466 930
 rect 334 821 386 836
 rect 334 787 343 821
 rect 377 787 386 821
-rect 174 662 226 668
-rect 94 582 146 588
-rect 94 329 146 530
+rect 174 602 226 608
+rect 94 518 146 524
+rect 94 329 146 466
 rect 94 295 103 329
 rect 137 295 146 329
 rect 94 280 146 295
@@ -1656,9 +1656,9 @@ rect 14 207 66 219
 rect 14 173 23 207
 rect 57 173 66 207
 rect 14 96 66 173
-rect 174 207 226 610
-rect 334 582 386 787
-rect 414 662 466 896
+rect 174 207 226 550
+rect 334 518 386 787
+rect 414 602 466 896
 rect 1374 930 1426 945
 rect 1374 896 1383 930
 rect 1417 896 1426 930
@@ -1666,30 +1666,27 @@ rect 1294 821 1346 836
 rect 1294 787 1303 821
 rect 1337 787 1346 821
 rect 894 698 946 713
-rect 414 604 466 610
-rect 574 662 626 668
-rect 334 524 386 530
-rect 574 445 626 610
-rect 814 662 866 668
-rect 814 589 866 610
+rect 894 664 903 698
+rect 937 664 946 698
+rect 414 544 466 550
+rect 574 602 626 608
+rect 334 460 386 466
+rect 574 445 626 550
+rect 814 602 866 608
+rect 814 540 866 550
 rect 574 411 583 445
 rect 617 411 626 445
 rect 574 396 626 411
-rect 654 582 706 588
-rect 814 555 823 589
-rect 857 555 866 589
-rect 814 540 866 555
-rect 894 664 903 698
-rect 937 664 946 698
-rect 894 582 946 664
-rect 1134 662 1186 668
-rect 654 336 706 530
-rect 894 524 946 530
-rect 1054 582 1106 588
+rect 654 518 706 524
+rect 654 336 706 466
+rect 894 518 946 664
+rect 1134 602 1186 608
+rect 894 460 946 466
+rect 1054 518 1106 524
 rect 654 302 663 336
 rect 697 302 706 336
 rect 654 287 706 302
-rect 1054 329 1106 530
+rect 1054 329 1106 466
 rect 1054 295 1063 329
 rect 1097 295 1106 329
 rect 1054 280 1106 295
@@ -1704,135 +1701,141 @@ rect 494 96 546 160
 rect 974 173 983 207
 rect 1017 173 1026 207
 rect 974 96 1026 173
-rect 1134 207 1186 610
-rect 1294 582 1346 787
-rect 1374 662 1426 896
-rect 1614 742 1666 748
-rect 1614 664 1623 690
-rect 1657 664 1666 690
-rect 1614 649 1666 664
-rect 1854 742 1906 748
-rect 1854 664 1863 690
-rect 1897 664 1906 690
-rect 1854 649 1906 664
-rect 2094 742 2146 748
-rect 2094 664 2103 690
-rect 2137 664 2146 690
-rect 2094 649 2146 664
-rect 2334 742 2386 748
-rect 2334 664 2343 690
-rect 2377 664 2386 690
-rect 2334 649 2386 664
-rect 2574 742 2626 748
-rect 2574 664 2583 690
-rect 2617 664 2626 690
-rect 2574 649 2626 664
-rect 2814 742 2866 748
-rect 2814 664 2823 690
-rect 2857 664 2866 690
-rect 2814 649 2866 664
-rect 3054 742 3106 748
-rect 3054 664 3063 690
-rect 3097 664 3106 690
-rect 3054 649 3106 664
-rect 3294 742 3346 748
-rect 3294 664 3303 690
-rect 3337 664 3346 690
-rect 3294 649 3346 664
-rect 3534 742 3586 748
-rect 3534 664 3543 690
-rect 3577 664 3586 690
-rect 3534 649 3586 664
-rect 3774 742 3826 748
-rect 3774 664 3783 690
-rect 3817 664 3826 690
-rect 3774 649 3826 664
-rect 4014 742 4066 748
-rect 4014 664 4023 690
-rect 4057 664 4066 690
-rect 4014 649 4066 664
-rect 4254 742 4306 748
-rect 4494 742 4546 748
-rect 4254 664 4263 690
-rect 4297 664 4306 690
-rect 4254 649 4306 664
+rect 1134 207 1186 550
+rect 1294 518 1346 787
+rect 1374 602 1426 896
+rect 1614 698 1666 713
+rect 1614 686 1623 698
+rect 1657 686 1666 698
+rect 1614 628 1666 634
+rect 1854 698 1906 713
+rect 1854 686 1863 698
+rect 1897 686 1906 698
+rect 1854 628 1906 634
+rect 2094 698 2146 713
+rect 2094 686 2103 698
+rect 2137 686 2146 698
+rect 2094 628 2146 634
+rect 2334 698 2386 713
+rect 2334 686 2343 698
+rect 2377 686 2386 698
+rect 2334 628 2386 634
+rect 2574 698 2626 713
+rect 2574 686 2583 698
+rect 2617 686 2626 698
+rect 2574 628 2626 634
+rect 2814 698 2866 713
+rect 2814 686 2823 698
+rect 2857 686 2866 698
+rect 2814 628 2866 634
+rect 3054 698 3106 713
+rect 3054 686 3063 698
+rect 3097 686 3106 698
+rect 3054 628 3106 634
+rect 3294 698 3346 713
+rect 3294 686 3303 698
+rect 3337 686 3346 698
+rect 3294 628 3346 634
+rect 3534 698 3586 713
+rect 3534 686 3543 698
+rect 3577 686 3586 698
+rect 3534 628 3586 634
+rect 3774 698 3826 713
+rect 3774 686 3783 698
+rect 3817 686 3826 698
+rect 3774 628 3826 634
+rect 4014 698 4066 713
+rect 4014 686 4023 698
+rect 4057 686 4066 698
+rect 4014 628 4066 634
+rect 4254 698 4306 713
+rect 4254 686 4263 698
+rect 4297 686 4306 698
+rect 4254 628 4306 634
 rect 4334 698 4386 713
 rect 4334 664 4343 698
 rect 4377 664 4386 698
-rect 4734 742 4786 748
-rect 1374 604 1426 610
-rect 1294 524 1346 530
+rect 1374 544 1426 550
 rect 1534 589 1586 604
-rect 1534 582 1543 589
-rect 1577 582 1586 589
-rect 1534 524 1586 530
+rect 1534 555 1543 589
+rect 1577 555 1586 589
+rect 1294 460 1346 466
+rect 1534 518 1586 555
+rect 1534 460 1586 466
 rect 1774 589 1826 604
-rect 1774 582 1783 589
-rect 1817 582 1826 589
-rect 1774 524 1826 530
+rect 1774 555 1783 589
+rect 1817 555 1826 589
+rect 1774 518 1826 555
+rect 1774 460 1826 466
 rect 2014 589 2066 604
-rect 2014 582 2023 589
-rect 2057 582 2066 589
-rect 2014 524 2066 530
+rect 2014 555 2023 589
+rect 2057 555 2066 589
+rect 2014 518 2066 555
+rect 2014 460 2066 466
 rect 2254 589 2306 604
-rect 2254 582 2263 589
-rect 2297 582 2306 589
-rect 2254 524 2306 530
+rect 2254 555 2263 589
+rect 2297 555 2306 589
+rect 2254 518 2306 555
+rect 2254 460 2306 466
 rect 2494 589 2546 604
-rect 2494 582 2503 589
-rect 2537 582 2546 589
-rect 2494 524 2546 530
+rect 2494 555 2503 589
+rect 2537 555 2546 589
+rect 2494 518 2546 555
+rect 2494 460 2546 466
 rect 2734 589 2786 604
-rect 2734 582 2743 589
-rect 2777 582 2786 589
-rect 2734 524 2786 530
+rect 2734 555 2743 589
+rect 2777 555 2786 589
+rect 2734 518 2786 555
+rect 2734 460 2786 466
 rect 2974 589 3026 604
-rect 2974 582 2983 589
-rect 3017 582 3026 589
-rect 2974 524 3026 530
+rect 2974 555 2983 589
+rect 3017 555 3026 589
+rect 2974 518 3026 555
+rect 2974 460 3026 466
 rect 3214 589 3266 604
-rect 3214 582 3223 589
-rect 3257 582 3266 589
-rect 3214 524 3266 530
+rect 3214 555 3223 589
+rect 3257 555 3266 589
+rect 3214 518 3266 555
+rect 3214 460 3266 466
 rect 3454 589 3506 604
-rect 3454 582 3463 589
-rect 3497 582 3506 589
-rect 3454 524 3506 530
+rect 3454 555 3463 589
+rect 3497 555 3506 589
+rect 3454 518 3506 555
+rect 3454 460 3506 466
 rect 3694 589 3746 604
-rect 3694 582 3703 589
-rect 3737 582 3746 589
-rect 3694 524 3746 530
+rect 3694 555 3703 589
+rect 3737 555 3746 589
+rect 3694 518 3746 555
+rect 3694 460 3746 466
 rect 3934 589 3986 604
-rect 3934 582 3943 589
-rect 3977 582 3986 589
-rect 3934 524 3986 530
+rect 3934 555 3943 589
+rect 3977 555 3986 589
+rect 3934 518 3986 555
+rect 3934 460 3986 466
 rect 4174 589 4226 604
-rect 4174 582 4183 589
-rect 4217 582 4226 589
-rect 4174 524 4226 530
-rect 4334 582 4386 664
-rect 4414 662 4466 668
-rect 4494 664 4503 690
-rect 4537 664 4546 690
-rect 4494 649 4546 664
+rect 4174 555 4183 589
+rect 4217 555 4226 589
+rect 4174 518 4226 555
+rect 4174 460 4226 466
+rect 4334 518 4386 664
+rect 4494 698 4546 713
+rect 4494 686 4503 698
+rect 4537 686 4546 698
+rect 4494 628 4546 634
 rect 4574 698 4626 713
 rect 4574 664 4583 698
 rect 4617 664 4626 698
-rect 4414 589 4466 610
-rect 4414 555 4423 589
-rect 4457 555 4466 589
-rect 4414 540 4466 555
-rect 4574 582 4626 664
-rect 4334 524 4386 530
-rect 4654 662 4706 668
-rect 4734 664 4743 690
-rect 4777 664 4786 690
-rect 4734 649 4786 664
-rect 4654 589 4706 610
-rect 4654 555 4663 589
-rect 4697 555 4706 589
-rect 4654 540 4706 555
-rect 4574 524 4626 530
+rect 4414 602 4466 608
+rect 4414 540 4466 550
+rect 4334 460 4386 466
+rect 4574 518 4626 664
+rect 4734 698 4786 713
+rect 4734 686 4743 698
+rect 4777 686 4786 698
+rect 4734 628 4786 634
+rect 4654 602 4706 608
+rect 4654 540 4706 550
+rect 4574 460 4626 466
 rect 1134 173 1143 207
 rect 1177 173 1186 207
 rect 1134 158 1186 173
@@ -1860,181 +1863,169 @@ rect 4457 48 4663 82
 rect 4697 48 4800 82
 rect 0 0 4800 48
 << via1 >>
-rect 174 610 226 662
-rect 94 530 146 582
-rect 414 610 466 662
-rect 574 610 626 662
-rect 334 530 386 582
-rect 814 610 866 662
-rect 654 530 706 582
-rect 1134 610 1186 662
-rect 894 530 946 582
-rect 1054 530 1106 582
-rect 1374 610 1426 662
-rect 1614 698 1666 742
-rect 1614 690 1623 698
-rect 1623 690 1657 698
-rect 1657 690 1666 698
-rect 1854 698 1906 742
-rect 1854 690 1863 698
-rect 1863 690 1897 698
-rect 1897 690 1906 698
-rect 2094 698 2146 742
-rect 2094 690 2103 698
-rect 2103 690 2137 698
-rect 2137 690 2146 698
-rect 2334 698 2386 742
-rect 2334 690 2343 698
-rect 2343 690 2377 698
-rect 2377 690 2386 698
-rect 2574 698 2626 742
-rect 2574 690 2583 698
-rect 2583 690 2617 698
-rect 2617 690 2626 698
-rect 2814 698 2866 742
-rect 2814 690 2823 698
-rect 2823 690 2857 698
-rect 2857 690 2866 698
-rect 3054 698 3106 742
-rect 3054 690 3063 698
-rect 3063 690 3097 698
-rect 3097 690 3106 698
-rect 3294 698 3346 742
-rect 3294 690 3303 698
-rect 3303 690 3337 698
-rect 3337 690 3346 698
-rect 3534 698 3586 742
-rect 3534 690 3543 698
-rect 3543 690 3577 698
-rect 3577 690 3586 698
-rect 3774 698 3826 742
-rect 3774 690 3783 698
-rect 3783 690 3817 698
-rect 3817 690 3826 698
-rect 4014 698 4066 742
-rect 4014 690 4023 698
-rect 4023 690 4057 698
-rect 4057 690 4066 698
-rect 4254 698 4306 742
-rect 4254 690 4263 698
-rect 4263 690 4297 698
-rect 4297 690 4306 698
-rect 4494 698 4546 742
-rect 4494 690 4503 698
-rect 4503 690 4537 698
-rect 4537 690 4546 698
-rect 1294 530 1346 582
-rect 1534 555 1543 582
-rect 1543 555 1577 582
-rect 1577 555 1586 582
-rect 1534 530 1586 555
-rect 1774 555 1783 582
-rect 1783 555 1817 582
-rect 1817 555 1826 582
-rect 1774 530 1826 555
-rect 2014 555 2023 582
-rect 2023 555 2057 582
-rect 2057 555 2066 582
-rect 2014 530 2066 555
-rect 2254 555 2263 582
-rect 2263 555 2297 582
-rect 2297 555 2306 582
-rect 2254 530 2306 555
-rect 2494 555 2503 582
-rect 2503 555 2537 582
-rect 2537 555 2546 582
-rect 2494 530 2546 555
-rect 2734 555 2743 582
-rect 2743 555 2777 582
-rect 2777 555 2786 582
-rect 2734 530 2786 555
-rect 2974 555 2983 582
-rect 2983 555 3017 582
-rect 3017 555 3026 582
-rect 2974 530 3026 555
-rect 3214 555 3223 582
-rect 3223 555 3257 582
-rect 3257 555 3266 582
-rect 3214 530 3266 555
-rect 3454 555 3463 582
-rect 3463 555 3497 582
-rect 3497 555 3506 582
-rect 3454 530 3506 555
-rect 3694 555 3703 582
-rect 3703 555 3737 582
-rect 3737 555 3746 582
-rect 3694 530 3746 555
-rect 3934 555 3943 582
-rect 3943 555 3977 582
-rect 3977 555 3986 582
-rect 3934 530 3986 555
-rect 4174 555 4183 582
-rect 4183 555 4217 582
-rect 4217 555 4226 582
-rect 4174 530 4226 555
-rect 4334 530 4386 582
-rect 4414 610 4466 662
-rect 4734 698 4786 742
-rect 4734 690 4743 698
-rect 4743 690 4777 698
-rect 4777 690 4786 698
-rect 4574 530 4626 582
-rect 4654 610 4706 662
+rect 174 550 226 602
+rect 94 466 146 518
+rect 414 550 466 602
+rect 574 550 626 602
+rect 334 466 386 518
+rect 814 589 866 602
+rect 814 555 823 589
+rect 823 555 857 589
+rect 857 555 866 589
+rect 814 550 866 555
+rect 654 466 706 518
+rect 1134 550 1186 602
+rect 894 466 946 518
+rect 1054 466 1106 518
+rect 1614 664 1623 686
+rect 1623 664 1657 686
+rect 1657 664 1666 686
+rect 1614 634 1666 664
+rect 1854 664 1863 686
+rect 1863 664 1897 686
+rect 1897 664 1906 686
+rect 1854 634 1906 664
+rect 2094 664 2103 686
+rect 2103 664 2137 686
+rect 2137 664 2146 686
+rect 2094 634 2146 664
+rect 2334 664 2343 686
+rect 2343 664 2377 686
+rect 2377 664 2386 686
+rect 2334 634 2386 664
+rect 2574 664 2583 686
+rect 2583 664 2617 686
+rect 2617 664 2626 686
+rect 2574 634 2626 664
+rect 2814 664 2823 686
+rect 2823 664 2857 686
+rect 2857 664 2866 686
+rect 2814 634 2866 664
+rect 3054 664 3063 686
+rect 3063 664 3097 686
+rect 3097 664 3106 686
+rect 3054 634 3106 664
+rect 3294 664 3303 686
+rect 3303 664 3337 686
+rect 3337 664 3346 686
+rect 3294 634 3346 664
+rect 3534 664 3543 686
+rect 3543 664 3577 686
+rect 3577 664 3586 686
+rect 3534 634 3586 664
+rect 3774 664 3783 686
+rect 3783 664 3817 686
+rect 3817 664 3826 686
+rect 3774 634 3826 664
+rect 4014 664 4023 686
+rect 4023 664 4057 686
+rect 4057 664 4066 686
+rect 4014 634 4066 664
+rect 4254 664 4263 686
+rect 4263 664 4297 686
+rect 4297 664 4306 686
+rect 4254 634 4306 664
+rect 1374 550 1426 602
+rect 1294 466 1346 518
+rect 1534 466 1586 518
+rect 1774 466 1826 518
+rect 2014 466 2066 518
+rect 2254 466 2306 518
+rect 2494 466 2546 518
+rect 2734 466 2786 518
+rect 2974 466 3026 518
+rect 3214 466 3266 518
+rect 3454 466 3506 518
+rect 3694 466 3746 518
+rect 3934 466 3986 518
+rect 4174 466 4226 518
+rect 4494 664 4503 686
+rect 4503 664 4537 686
+rect 4537 664 4546 686
+rect 4494 634 4546 664
+rect 4414 589 4466 602
+rect 4414 555 4423 589
+rect 4423 555 4457 589
+rect 4457 555 4466 589
+rect 4414 550 4466 555
+rect 4334 466 4386 518
+rect 4734 664 4743 686
+rect 4743 664 4777 686
+rect 4777 664 4786 686
+rect 4734 634 4786 664
+rect 4654 589 4706 602
+rect 4654 555 4663 589
+rect 4663 555 4697 589
+rect 4697 555 4706 589
+rect 4654 550 4706 555
+rect 4574 466 4626 518
 << metal2 >>
-rect 1608 690 1614 742
-rect 1666 690 1854 742
-rect 1906 690 2094 742
-rect 2146 690 2334 742
-rect 2386 690 2574 742
-rect 2626 690 2814 742
-rect 2866 690 3054 742
-rect 3106 690 3294 742
-rect 3346 690 3534 742
-rect 3586 690 3774 742
-rect 3826 690 4014 742
-rect 4066 690 4254 742
-rect 4306 690 4494 742
-rect 4546 690 4734 742
-rect 4786 690 4792 742
-rect 168 610 174 662
-rect 226 610 414 662
-rect 466 610 574 662
-rect 626 610 814 662
-rect 866 610 872 662
-rect 1128 610 1134 662
-rect 1186 610 1374 662
-rect 1426 610 4414 662
-rect 4466 610 4654 662
-rect 4706 610 4712 662
-rect 88 530 94 582
-rect 146 530 334 582
-rect 386 530 392 582
-rect 648 530 654 582
-rect 706 530 894 582
-rect 946 530 1054 582
-rect 1106 530 1294 582
-rect 1346 530 1534 582
-rect 1586 530 1774 582
-rect 1826 530 2014 582
-rect 2066 530 2254 582
-rect 2306 530 2494 582
-rect 2546 530 2734 582
-rect 2786 530 2974 582
-rect 3026 530 3214 582
-rect 3266 530 3454 582
-rect 3506 530 3694 582
-rect 3746 530 3934 582
-rect 3986 530 4174 582
-rect 4226 530 4232 582
-rect 4328 530 4334 582
-rect 4386 530 4574 582
-rect 4626 530 4632 582
+rect 1603 686 4797 688
+rect 1603 634 1614 686
+rect 1666 634 1854 686
+rect 1906 634 2094 686
+rect 2146 634 2334 686
+rect 2386 634 2574 686
+rect 2626 634 2814 686
+rect 2866 634 3054 686
+rect 3106 634 3294 686
+rect 3346 634 3534 686
+rect 3586 634 3774 686
+rect 3826 634 4014 686
+rect 4066 634 4254 686
+rect 4306 634 4494 686
+rect 4546 634 4734 686
+rect 4786 634 4797 686
+rect 1603 632 4797 634
+rect 163 602 877 604
+rect 163 550 174 602
+rect 226 550 414 602
+rect 466 550 574 602
+rect 626 550 814 602
+rect 866 550 877 602
+rect 163 548 877 550
+rect 1123 602 4717 604
+rect 1123 550 1134 602
+rect 1186 550 1374 602
+rect 1426 550 4414 602
+rect 4466 550 4654 602
+rect 4706 550 4717 602
+rect 1123 548 4717 550
+rect 83 518 397 520
+rect 83 466 94 518
+rect 146 466 334 518
+rect 386 466 397 518
+rect 83 464 397 466
+rect 643 518 4237 520
+rect 643 466 654 518
+rect 706 466 894 518
+rect 946 466 1054 518
+rect 1106 466 1294 518
+rect 1346 466 1534 518
+rect 1586 466 1774 518
+rect 1826 466 2014 518
+rect 2066 466 2254 518
+rect 2306 466 2494 518
+rect 2546 466 2734 518
+rect 2786 466 2974 518
+rect 3026 466 3214 518
+rect 3266 466 3454 518
+rect 3506 466 3694 518
+rect 3746 466 3934 518
+rect 3986 466 4174 518
+rect 4226 466 4237 518
+rect 643 464 4237 466
+rect 4323 518 4637 520
+rect 4323 466 4334 518
+rect 4386 466 4574 518
+rect 4626 466 4637 518
+rect 4323 464 4637 466
 << labels >>
-flabel metal2 94 530 146 582 0 FreeSans 1 0 0 0 SLEEP
+flabel metal2 94 466 146 518 0 FreeSans 1 0 0 0 SLEEP
 port 1 nsew signal input
-flabel metal2 1614 690 1666 742 0 FreeSans 1 0 0 0 VDDA
+flabel metal2 1614 634 1666 686 0 FreeSans 1 0 0 0 VDDA
 port 2 nsew signal bidirectional
-flabel metal2 4334 530 4386 582 0 FreeSans 1 0 0 0 VRET
+flabel metal2 4334 466 4386 518 0 FreeSans 1 0 0 0 VRET
 port 3 nsew signal bidirectional
 flabel metal1 20 1124 80 1180 0 FreeSans 1 0 0 0 VDD
 port 4 nsew power bidirectional

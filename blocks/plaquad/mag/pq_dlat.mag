@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797422234
+timestamp 1797422497
 << nwell >>
 rect 0 680 2400 1200
 << nmos >>
@@ -487,9 +487,9 @@ rect 457 896 466 930
 rect 334 821 386 836
 rect 334 787 343 821
 rect 377 787 386 821
-rect 174 662 226 668
-rect 94 582 146 588
-rect 94 329 146 530
+rect 174 686 226 692
+rect 94 602 146 608
+rect 94 329 146 550
 rect 94 295 103 329
 rect 137 295 146 329
 rect 94 280 146 295
@@ -497,17 +497,17 @@ rect 14 207 66 219
 rect 14 173 23 207
 rect 57 173 66 207
 rect 14 96 66 173
-rect 174 207 226 610
-rect 334 582 386 787
-rect 414 662 466 896
+rect 174 207 226 634
+rect 334 602 386 787
+rect 414 686 466 896
 rect 814 905 866 920
 rect 814 871 823 905
 rect 857 871 866 905
-rect 654 742 706 748
-rect 414 604 466 610
-rect 574 662 626 668
-rect 334 524 386 530
-rect 574 329 626 610
+rect 654 770 706 776
+rect 414 628 466 634
+rect 574 686 626 692
+rect 334 544 386 550
+rect 574 329 626 634
 rect 574 295 583 329
 rect 617 295 626 329
 rect 574 280 626 295
@@ -518,39 +518,39 @@ rect 494 207 546 219
 rect 494 173 503 207
 rect 537 173 546 207
 rect 494 96 546 173
-rect 654 207 706 690
-rect 814 662 866 871
-rect 894 822 946 993
-rect 894 764 946 770
+rect 654 207 706 718
+rect 814 686 866 871
+rect 894 854 946 993
+rect 894 796 946 802
 rect 1214 1027 1266 1042
 rect 1214 993 1223 1027
 rect 1257 993 1266 1027
-rect 1214 822 1266 993
+rect 1214 854 1266 993
 rect 1374 1027 1426 1042
 rect 1374 993 1383 1027
 rect 1417 993 1426 1027
-rect 1214 764 1266 770
+rect 1214 796 1266 802
 rect 1294 905 1346 920
 rect 1294 871 1303 905
 rect 1337 871 1346 905
-rect 814 604 866 610
-rect 974 742 1026 748
+rect 814 628 866 634
+rect 974 770 1026 776
 rect 654 173 663 207
 rect 697 173 706 207
 rect 654 158 706 173
-rect 974 207 1026 690
-rect 1134 582 1186 588
-rect 1054 422 1106 428
-rect 1054 329 1106 370
+rect 974 207 1026 718
+rect 1134 602 1186 608
+rect 1054 434 1106 440
+rect 1054 329 1106 382
 rect 1054 295 1063 329
 rect 1097 295 1106 329
 rect 1054 280 1106 295
 rect 974 173 983 207
 rect 1017 173 1026 207
 rect 974 158 1026 173
-rect 1134 207 1186 530
-rect 1294 502 1346 871
-rect 1374 582 1426 993
+rect 1134 207 1186 550
+rect 1294 518 1346 871
+rect 1374 602 1426 993
 rect 1694 1038 1746 1104
 rect 1694 1004 1703 1038
 rect 1737 1004 1746 1038
@@ -558,39 +558,39 @@ rect 1694 992 1746 1004
 rect 2174 1027 2226 1042
 rect 2174 993 2183 1027
 rect 2217 993 2226 1027
-rect 1854 762 1906 777
-rect 1614 742 1666 748
-rect 1374 524 1426 530
-rect 1534 662 1586 668
-rect 1294 444 1346 450
-rect 1534 413 1586 610
+rect 1614 770 1666 776
+rect 1374 544 1426 550
+rect 1534 686 1586 692
+rect 1294 460 1346 466
+rect 1534 413 1586 634
 rect 1534 379 1543 413
 rect 1577 379 1586 413
 rect 1534 364 1586 379
-rect 1614 304 1666 690
-rect 1854 742 1863 762
-rect 1897 742 1906 762
-rect 1854 684 1906 690
-rect 1774 662 1826 668
-rect 1774 604 1826 610
-rect 1934 662 1986 668
+rect 1614 304 1666 718
+rect 1854 770 1906 777
+rect 1854 712 1906 718
+rect 1774 686 1826 692
+rect 1774 619 1783 634
+rect 1817 619 1826 634
+rect 1774 604 1826 619
+rect 1934 686 1986 692
 rect 1614 270 1623 304
 rect 1657 270 1666 304
 rect 1614 255 1666 270
 rect 1134 173 1143 207
 rect 1177 173 1186 207
-rect 1934 207 1986 610
-rect 2174 662 2226 993
+rect 1934 207 1986 634
+rect 2174 686 2226 993
 rect 2334 1027 2386 1042
 rect 2334 993 2343 1027
 rect 2377 993 2386 1027
-rect 2174 604 2226 610
+rect 2174 628 2226 634
 rect 2254 905 2306 920
 rect 2254 871 2263 905
 rect 2297 871 2306 905
-rect 2094 582 2146 588
-rect 2014 502 2066 508
-rect 2014 329 2066 450
+rect 2094 602 2146 608
+rect 2014 518 2066 524
+rect 2014 329 2066 466
 rect 2014 295 2023 329
 rect 2057 295 2066 329
 rect 2014 280 2066 295
@@ -602,11 +602,11 @@ rect 1454 96 1506 160
 rect 1934 173 1943 207
 rect 1977 173 1986 207
 rect 1934 158 1986 173
-rect 2094 207 2146 530
-rect 2254 422 2306 871
-rect 2334 582 2386 993
-rect 2334 524 2386 530
-rect 2254 364 2306 370
+rect 2094 207 2146 550
+rect 2254 434 2306 871
+rect 2334 602 2386 993
+rect 2334 544 2386 550
+rect 2254 376 2306 382
 rect 2094 173 2103 207
 rect 2137 173 2146 207
 rect 2094 158 2146 173
@@ -624,78 +624,94 @@ rect 2057 48 2263 82
 rect 2297 48 2400 82
 rect 0 0 2400 48
 << via1 >>
-rect 174 610 226 662
-rect 94 530 146 582
-rect 654 690 706 742
-rect 414 610 466 662
-rect 574 610 626 662
-rect 334 530 386 582
-rect 894 770 946 822
-rect 1214 770 1266 822
-rect 814 610 866 662
-rect 974 690 1026 742
-rect 1134 530 1186 582
-rect 1054 370 1106 422
-rect 1614 690 1666 742
-rect 1374 530 1426 582
-rect 1534 610 1586 662
-rect 1294 450 1346 502
-rect 1854 728 1863 742
-rect 1863 728 1897 742
-rect 1897 728 1906 742
-rect 1854 690 1906 728
-rect 1774 653 1826 662
-rect 1774 619 1783 653
-rect 1783 619 1817 653
-rect 1817 619 1826 653
-rect 1774 610 1826 619
-rect 1934 610 1986 662
-rect 2174 610 2226 662
-rect 2094 530 2146 582
-rect 2014 450 2066 502
-rect 2334 530 2386 582
-rect 2254 370 2306 422
+rect 174 634 226 686
+rect 94 550 146 602
+rect 654 718 706 770
+rect 414 634 466 686
+rect 574 634 626 686
+rect 334 550 386 602
+rect 894 802 946 854
+rect 1214 802 1266 854
+rect 814 634 866 686
+rect 974 718 1026 770
+rect 1134 550 1186 602
+rect 1054 382 1106 434
+rect 1614 718 1666 770
+rect 1374 550 1426 602
+rect 1534 634 1586 686
+rect 1294 466 1346 518
+rect 1854 762 1906 770
+rect 1854 728 1863 762
+rect 1863 728 1897 762
+rect 1897 728 1906 762
+rect 1854 718 1906 728
+rect 1774 653 1826 686
+rect 1774 634 1783 653
+rect 1783 634 1817 653
+rect 1817 634 1826 653
+rect 1934 634 1986 686
+rect 2174 634 2226 686
+rect 2094 550 2146 602
+rect 2014 466 2066 518
+rect 2334 550 2386 602
+rect 2254 382 2306 434
 << metal2 >>
-rect 888 770 894 822
-rect 946 770 1214 822
-rect 1266 770 1272 822
-rect 648 690 654 742
-rect 706 690 974 742
-rect 1026 690 1032 742
-rect 1608 690 1614 742
-rect 1666 690 1854 742
-rect 1906 690 1912 742
-rect 168 610 174 662
-rect 226 610 414 662
-rect 466 610 574 662
-rect 626 610 814 662
-rect 866 610 1534 662
-rect 1586 610 1774 662
-rect 1826 610 1832 662
-rect 1928 610 1934 662
-rect 1986 610 2174 662
-rect 2226 610 2232 662
-rect 88 530 94 582
-rect 146 530 334 582
-rect 386 530 1134 582
-rect 1186 530 1374 582
-rect 1426 530 2094 582
-rect 2146 530 2334 582
-rect 2386 530 2392 582
-rect 0 450 1294 502
-rect 1346 450 2014 502
-rect 2066 450 2400 502
-rect 0 370 1054 422
-rect 1106 370 2254 422
-rect 2306 370 2400 422
+rect 883 854 1277 856
+rect 883 802 894 854
+rect 946 802 1214 854
+rect 1266 802 1277 854
+rect 883 800 1277 802
+rect 643 770 1037 772
+rect 643 718 654 770
+rect 706 718 974 770
+rect 1026 718 1037 770
+rect 643 716 1037 718
+rect 1603 770 1917 772
+rect 1603 718 1614 770
+rect 1666 718 1854 770
+rect 1906 718 1917 770
+rect 1603 716 1917 718
+rect 163 686 1837 688
+rect 163 634 174 686
+rect 226 634 414 686
+rect 466 634 574 686
+rect 626 634 814 686
+rect 866 634 1534 686
+rect 1586 634 1774 686
+rect 1826 634 1837 686
+rect 163 632 1837 634
+rect 1923 686 2237 688
+rect 1923 634 1934 686
+rect 1986 634 2174 686
+rect 2226 634 2237 686
+rect 1923 632 2237 634
+rect 83 602 2397 604
+rect 83 550 94 602
+rect 146 550 334 602
+rect 386 550 1134 602
+rect 1186 550 1374 602
+rect 1426 550 2094 602
+rect 2146 550 2334 602
+rect 2386 550 2397 602
+rect 83 548 2397 550
+rect 0 518 2400 520
+rect 0 466 1294 518
+rect 1346 466 2014 518
+rect 2066 466 2400 518
+rect 0 464 2400 466
+rect 0 434 2400 436
+rect 0 382 1054 434
+rect 1106 382 2254 434
+rect 2306 382 2400 434
+rect 0 380 2400 382
 << labels >>
-flabel metal2 1934 610 1986 662 0 FreeSans 1 0 0 0 D
+flabel metal2 1934 634 1986 686 0 FreeSans 1 0 0 0 D
 port 1 nsew signal input
-flabel metal2 0 450 52 502 0 FreeSans 1 0 0 0 G
+flabel metal2 0 466 52 518 0 FreeSans 1 0 0 0 G
 port 2 nsew signal input
-flabel metal2 0 370 52 422 0 FreeSans 1 0 0 0 GB
+flabel metal2 0 382 52 434 0 FreeSans 1 0 0 0 GB
 port 3 nsew signal input
-flabel metal2 1614 690 1666 742 0 FreeSans 1 0 0 0 Q
+flabel metal2 1614 718 1666 770 0 FreeSans 1 0 0 0 Q
 port 4 nsew signal output
 flabel metal1 20 1124 80 1180 0 FreeSans 1 0 0 0 VDD
 port 5 nsew power bidirectional

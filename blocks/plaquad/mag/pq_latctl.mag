@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797422235
+timestamp 1797422497
 << nwell >>
 rect 0 616 1920 1200
 << nmos >>
@@ -567,58 +567,60 @@ rect 1694 1004 1703 1038
 rect 1737 1004 1746 1038
 rect 1694 992 1746 1004
 rect 1214 762 1266 777
-rect 654 742 706 748
+rect 1214 728 1223 762
+rect 1257 728 1266 762
 rect 414 698 466 713
-rect 174 662 226 668
-rect 94 582 146 588
-rect 94 445 146 530
+rect 414 664 423 698
+rect 457 664 466 698
+rect 894 698 946 713
+rect 174 602 226 608
+rect 94 518 146 524
+rect 94 445 146 466
 rect 94 411 103 445
 rect 137 411 146 445
 rect 94 396 146 411
-rect 174 336 226 610
-rect 414 664 423 698
-rect 457 664 466 698
-rect 414 662 466 664
-rect 414 604 466 610
-rect 574 662 626 668
+rect 174 336 226 550
 rect 334 589 386 604
-rect 334 582 343 589
-rect 377 582 386 589
-rect 334 524 386 530
-rect 574 445 626 610
+rect 334 555 343 589
+rect 377 555 386 589
+rect 334 518 386 555
+rect 414 602 466 664
+rect 654 686 706 692
+rect 414 544 466 550
+rect 574 602 626 608
+rect 334 460 386 466
+rect 574 445 626 550
 rect 574 411 583 445
 rect 617 411 626 445
 rect 574 396 626 411
 rect 174 302 183 336
 rect 217 302 226 336
 rect 174 287 226 302
-rect 654 336 706 690
-rect 894 742 946 748
-rect 814 662 866 668
-rect 894 664 903 690
-rect 937 664 946 690
-rect 1214 742 1223 762
-rect 1257 742 1266 762
-rect 1214 684 1266 690
+rect 654 336 706 634
+rect 894 686 903 698
+rect 937 686 946 698
+rect 894 628 946 634
+rect 1214 686 1266 728
 rect 1374 762 1426 777
 rect 1374 728 1383 762
 rect 1417 728 1426 762
-rect 894 649 946 664
-rect 1054 662 1106 668
-rect 814 589 866 610
-rect 814 555 823 589
-rect 857 555 866 589
-rect 814 540 866 555
+rect 1214 628 1266 634
+rect 1294 653 1346 668
+rect 1294 619 1303 653
+rect 1337 619 1346 653
+rect 814 602 866 608
+rect 814 540 866 550
+rect 1054 602 1106 608
 rect 654 302 663 336
 rect 697 302 706 336
 rect 654 287 706 302
-rect 1054 329 1106 610
-rect 1294 662 1346 668
-rect 1294 604 1346 610
+rect 1054 329 1106 550
+rect 1294 602 1346 619
+rect 1294 544 1346 550
 rect 1054 295 1063 329
 rect 1097 295 1106 329
 rect 1054 280 1106 295
-rect 1134 582 1186 588
+rect 1134 518 1186 524
 rect 974 207 1026 219
 rect 14 194 66 206
 rect 14 160 23 194
@@ -631,21 +633,25 @@ rect 494 96 546 160
 rect 974 173 983 207
 rect 1017 173 1026 207
 rect 974 96 1026 173
-rect 1134 207 1186 530
-rect 1374 582 1426 728
+rect 1134 207 1186 466
+rect 1374 518 1426 728
 rect 1854 762 1906 777
-rect 1854 742 1863 762
-rect 1897 742 1906 762
-rect 1854 684 1906 690
-rect 1374 524 1426 530
-rect 1534 662 1586 668
-rect 1534 329 1586 610
-rect 1774 662 1826 668
-rect 1774 604 1826 610
+rect 1854 728 1863 762
+rect 1897 728 1906 762
+rect 1854 686 1906 728
+rect 1774 653 1826 668
+rect 1774 619 1783 653
+rect 1817 619 1826 653
+rect 1854 628 1906 634
+rect 1374 460 1426 466
+rect 1534 602 1586 608
+rect 1534 329 1586 550
+rect 1774 602 1826 619
+rect 1774 544 1826 550
 rect 1534 295 1543 329
 rect 1577 295 1586 329
 rect 1534 280 1586 295
-rect 1614 582 1666 588
+rect 1614 518 1666 524
 rect 1134 173 1143 207
 rect 1177 173 1186 207
 rect 1134 158 1186 173
@@ -653,7 +659,7 @@ rect 1454 207 1506 219
 rect 1454 173 1463 207
 rect 1497 173 1506 207
 rect 1454 96 1506 173
-rect 1614 207 1666 530
+rect 1614 207 1666 466
 rect 1614 173 1623 207
 rect 1657 173 1666 207
 rect 1614 158 1666 173
@@ -669,75 +675,74 @@ rect 1577 48 1783 82
 rect 1817 48 1920 82
 rect 0 0 1920 48
 << via1 >>
-rect 174 610 226 662
-rect 94 530 146 582
-rect 654 690 706 742
-rect 414 610 466 662
-rect 574 610 626 662
-rect 334 555 343 582
-rect 343 555 377 582
-rect 377 555 386 582
-rect 334 530 386 555
-rect 894 698 946 742
-rect 894 690 903 698
-rect 903 690 937 698
-rect 937 690 946 698
-rect 814 610 866 662
-rect 1214 728 1223 742
-rect 1223 728 1257 742
-rect 1257 728 1266 742
-rect 1214 690 1266 728
-rect 1054 610 1106 662
-rect 1294 653 1346 662
-rect 1294 619 1303 653
-rect 1303 619 1337 653
-rect 1337 619 1346 653
-rect 1294 610 1346 619
-rect 1134 530 1186 582
-rect 1854 728 1863 742
-rect 1863 728 1897 742
-rect 1897 728 1906 742
-rect 1854 690 1906 728
-rect 1374 530 1426 582
-rect 1534 610 1586 662
-rect 1774 653 1826 662
-rect 1774 619 1783 653
-rect 1783 619 1817 653
-rect 1817 619 1826 653
-rect 1774 610 1826 619
-rect 1614 530 1666 582
+rect 174 550 226 602
+rect 94 466 146 518
+rect 654 634 706 686
+rect 414 550 466 602
+rect 574 550 626 602
+rect 334 466 386 518
+rect 894 664 903 686
+rect 903 664 937 686
+rect 937 664 946 686
+rect 894 634 946 664
+rect 1214 634 1266 686
+rect 814 589 866 602
+rect 814 555 823 589
+rect 823 555 857 589
+rect 857 555 866 589
+rect 814 550 866 555
+rect 1054 550 1106 602
+rect 1294 550 1346 602
+rect 1134 466 1186 518
+rect 1854 634 1906 686
+rect 1374 466 1426 518
+rect 1534 550 1586 602
+rect 1774 550 1826 602
+rect 1614 466 1666 518
 << metal2 >>
-rect 648 690 654 742
-rect 706 690 894 742
-rect 946 690 952 742
-rect 1208 690 1214 742
-rect 1266 690 1854 742
-rect 1906 690 1912 742
-rect 168 610 174 662
-rect 226 610 414 662
-rect 466 610 574 662
-rect 626 610 814 662
-rect 866 610 872 662
-rect 1048 610 1054 662
-rect 1106 610 1294 662
-rect 1346 610 1352 662
-rect 1528 610 1534 662
-rect 1586 610 1774 662
-rect 1826 610 1832 662
-rect 88 530 94 582
-rect 146 530 334 582
-rect 386 530 1134 582
-rect 1186 530 1374 582
-rect 1426 530 1614 582
-rect 1666 530 1672 582
+rect 643 686 957 688
+rect 643 634 654 686
+rect 706 634 894 686
+rect 946 634 957 686
+rect 643 632 957 634
+rect 1203 686 1917 688
+rect 1203 634 1214 686
+rect 1266 634 1854 686
+rect 1906 634 1917 686
+rect 1203 632 1917 634
+rect 163 602 877 604
+rect 163 550 174 602
+rect 226 550 414 602
+rect 466 550 574 602
+rect 626 550 814 602
+rect 866 550 877 602
+rect 163 548 877 550
+rect 1043 602 1357 604
+rect 1043 550 1054 602
+rect 1106 550 1294 602
+rect 1346 550 1357 602
+rect 1043 548 1357 550
+rect 1523 602 1837 604
+rect 1523 550 1534 602
+rect 1586 550 1774 602
+rect 1826 550 1837 602
+rect 1523 548 1837 550
+rect 83 518 1677 520
+rect 83 466 94 518
+rect 146 466 334 518
+rect 386 466 1134 518
+rect 1186 466 1374 518
+rect 1426 466 1614 518
+rect 1666 466 1677 518
+rect 83 464 1677 466
 << labels >>
-flabel metal2 1054 610 1106 662 0 FreeSans 1 0 0 0 CLK
+flabel metal2 1054 550 1106 602 0 FreeSans 1 0 0 0 CLK
 port 1 nsew signal input
-flabel metal2 1534 610 1586 662 0 FreeSans 1 0 0 0 LHOLD
+flabel metal2 1534 550 1586 602 0 FreeSans 1 0 0 0 LHOLD
 port 2 nsew signal input
-flabel metal2 654 690 706 742 0 FreeSans 1 0 0 0 G
+flabel metal2 654 634 706 686 0 FreeSans 1 0 0 0 G
 port 3 nsew signal output
-flabel metal2 174 610 226 662 0 FreeSans 1 0 0 0 GB
+flabel metal2 174 550 226 602 0 FreeSans 1 0 0 0 GB
 port 4 nsew signal output
 flabel metal1 20 1124 80 1180 0 FreeSans 1 0 0 0 VDD
 port 5 nsew power bidirectional

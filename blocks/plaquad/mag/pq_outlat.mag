@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797422236
+timestamp 1797422499
 << nwell >>
 rect 0 616 2400 1200
 << nmos >>
@@ -535,17 +535,17 @@ rect 2174 992 2226 1004
 rect 254 930 306 945
 rect 254 896 263 930
 rect 297 896 306 930
-rect 254 662 306 896
+rect 254 686 306 896
 rect 414 930 466 945
 rect 414 896 423 930
 rect 457 896 466 930
-rect 254 604 306 610
+rect 254 628 306 634
 rect 334 821 386 836
 rect 334 787 343 821
 rect 377 787 386 821
-rect 174 582 226 588
-rect 94 502 146 508
-rect 94 329 146 450
+rect 174 602 226 608
+rect 94 518 146 524
+rect 94 329 146 466
 rect 94 295 103 329
 rect 137 295 146 329
 rect 94 280 146 295
@@ -553,20 +553,20 @@ rect 14 207 66 219
 rect 14 173 23 207
 rect 57 173 66 207
 rect 14 96 66 173
-rect 174 207 226 530
-rect 334 502 386 787
-rect 414 582 466 896
+rect 174 207 226 550
+rect 334 518 386 787
+rect 414 602 466 896
 rect 894 930 946 945
 rect 894 896 903 930
 rect 937 896 946 930
 rect 814 821 866 836
 rect 814 787 823 821
 rect 857 787 866 821
-rect 414 524 466 530
-rect 654 582 706 588
-rect 334 444 386 450
-rect 574 502 626 508
-rect 574 329 626 450
+rect 414 544 466 550
+rect 654 602 706 608
+rect 334 460 386 466
+rect 574 518 626 524
+rect 574 329 626 466
 rect 574 295 583 329
 rect 617 295 626 329
 rect 574 280 626 295
@@ -577,30 +577,30 @@ rect 494 207 546 219
 rect 494 173 503 207
 rect 537 173 546 207
 rect 494 96 546 173
-rect 654 207 706 530
-rect 814 502 866 787
-rect 894 662 946 896
+rect 654 207 706 550
+rect 814 518 866 787
+rect 894 686 946 896
 rect 1214 930 1266 945
 rect 1214 896 1223 930
 rect 1257 896 1266 930
-rect 1214 742 1266 896
+rect 1214 770 1266 896
 rect 1374 930 1426 945
 rect 1374 896 1383 930
 rect 1417 896 1426 930
-rect 1214 684 1266 690
+rect 1214 712 1266 718
 rect 1294 821 1346 836
 rect 1294 787 1303 821
 rect 1337 787 1346 821
-rect 894 604 946 610
-rect 1054 662 1106 668
-rect 814 444 866 450
-rect 1054 329 1106 610
-rect 1294 662 1346 787
-rect 1294 604 1346 610
+rect 894 628 946 634
+rect 1054 686 1106 692
+rect 814 460 866 466
+rect 1054 329 1106 634
+rect 1294 686 1346 787
+rect 1294 628 1346 634
 rect 1054 295 1063 329
 rect 1097 295 1106 329
 rect 1054 280 1106 295
-rect 1134 502 1186 508
+rect 1134 518 1186 524
 rect 654 173 663 207
 rect 697 173 706 207
 rect 654 158 706 173
@@ -608,30 +608,29 @@ rect 974 207 1026 219
 rect 974 173 983 207
 rect 1017 173 1026 207
 rect 974 96 1026 173
-rect 1134 207 1186 450
-rect 1374 502 1426 896
+rect 1134 207 1186 466
+rect 1374 518 1426 896
 rect 1854 930 1906 945
 rect 1854 896 1863 930
 rect 1897 896 1906 930
 rect 1774 821 1826 836
 rect 1774 787 1783 821
 rect 1817 787 1826 821
-rect 1374 444 1426 450
-rect 1534 582 1586 588
-rect 1534 329 1586 530
-rect 1774 582 1826 787
-rect 1854 742 1906 896
-rect 1854 684 1906 690
+rect 1374 460 1426 466
+rect 1534 602 1586 608
+rect 1534 329 1586 550
+rect 1774 602 1826 787
+rect 1854 770 1906 896
+rect 1854 712 1906 718
 rect 2334 698 2386 713
 rect 2334 664 2343 698
 rect 2377 664 2386 698
-rect 2254 589 2306 604
-rect 1774 524 1826 530
-rect 2094 582 2146 588
+rect 1774 544 1826 550
+rect 2094 602 2146 608
 rect 1534 295 1543 329
 rect 1577 295 1586 329
 rect 1534 280 1586 295
-rect 1614 502 1666 508
+rect 1614 518 1666 524
 rect 1134 173 1143 207
 rect 1177 173 1186 207
 rect 1134 158 1186 173
@@ -639,19 +638,20 @@ rect 1454 207 1506 219
 rect 1454 173 1463 207
 rect 1497 173 1506 207
 rect 1454 96 1506 173
-rect 1614 207 1666 450
-rect 2014 502 2066 508
-rect 2014 445 2066 450
+rect 1614 207 1666 466
+rect 2014 518 2066 524
+rect 2014 445 2066 466
 rect 2014 411 2023 445
 rect 2057 411 2066 445
 rect 2014 396 2066 411
-rect 2094 336 2146 530
+rect 2094 336 2146 550
+rect 2254 589 2306 604
 rect 2254 555 2263 589
 rect 2297 555 2306 589
-rect 2254 502 2306 555
-rect 2334 582 2386 664
-rect 2334 524 2386 530
-rect 2254 444 2306 450
+rect 2254 518 2306 555
+rect 2334 602 2386 664
+rect 2334 544 2386 550
+rect 2254 460 2306 466
 rect 2094 302 2103 336
 rect 2137 302 2146 336
 rect 2094 287 2146 302
@@ -676,64 +676,78 @@ rect 2057 48 2263 82
 rect 2297 48 2400 82
 rect 0 0 2400 48
 << via1 >>
-rect 254 610 306 662
-rect 174 530 226 582
-rect 94 450 146 502
-rect 414 530 466 582
-rect 654 530 706 582
-rect 334 450 386 502
-rect 574 450 626 502
-rect 1214 690 1266 742
-rect 894 610 946 662
-rect 1054 610 1106 662
-rect 814 450 866 502
-rect 1294 610 1346 662
-rect 1134 450 1186 502
-rect 1374 450 1426 502
-rect 1534 530 1586 582
-rect 1854 690 1906 742
-rect 1774 530 1826 582
-rect 2094 530 2146 582
-rect 1614 450 1666 502
-rect 2014 450 2066 502
-rect 2334 530 2386 582
-rect 2254 450 2306 502
+rect 254 634 306 686
+rect 174 550 226 602
+rect 94 466 146 518
+rect 414 550 466 602
+rect 654 550 706 602
+rect 334 466 386 518
+rect 574 466 626 518
+rect 1214 718 1266 770
+rect 894 634 946 686
+rect 1054 634 1106 686
+rect 814 466 866 518
+rect 1294 634 1346 686
+rect 1134 466 1186 518
+rect 1374 466 1426 518
+rect 1534 550 1586 602
+rect 1854 718 1906 770
+rect 1774 550 1826 602
+rect 2094 550 2146 602
+rect 1614 466 1666 518
+rect 2014 466 2066 518
+rect 2334 550 2386 602
+rect 2254 466 2306 518
 << metal2 >>
-rect 1208 690 1214 742
-rect 1266 690 1854 742
-rect 1906 690 1912 742
-rect 248 610 254 662
-rect 306 610 894 662
-rect 946 610 952 662
-rect 1048 610 1054 662
-rect 1106 610 1294 662
-rect 1346 610 1352 662
-rect 168 530 174 582
-rect 226 530 414 582
-rect 466 530 654 582
-rect 706 530 1534 582
-rect 1586 530 1774 582
-rect 1826 530 1832 582
-rect 2088 530 2094 582
-rect 2146 530 2334 582
-rect 2386 530 2392 582
-rect 88 450 94 502
-rect 146 450 334 502
-rect 386 450 392 502
-rect 568 450 574 502
-rect 626 450 814 502
-rect 866 450 1134 502
-rect 1186 450 1374 502
-rect 1426 450 1614 502
-rect 1666 450 2014 502
-rect 2066 450 2254 502
-rect 2306 450 2312 502
+rect 1203 770 1917 772
+rect 1203 718 1214 770
+rect 1266 718 1854 770
+rect 1906 718 1917 770
+rect 1203 716 1917 718
+rect 243 686 957 688
+rect 243 634 254 686
+rect 306 634 894 686
+rect 946 634 957 686
+rect 243 632 957 634
+rect 1043 686 1357 688
+rect 1043 634 1054 686
+rect 1106 634 1294 686
+rect 1346 634 1357 686
+rect 1043 632 1357 634
+rect 163 602 1837 604
+rect 163 550 174 602
+rect 226 550 414 602
+rect 466 550 654 602
+rect 706 550 1534 602
+rect 1586 550 1774 602
+rect 1826 550 1837 602
+rect 163 548 1837 550
+rect 2083 602 2397 604
+rect 2083 550 2094 602
+rect 2146 550 2334 602
+rect 2386 550 2397 602
+rect 2083 548 2397 550
+rect 83 518 397 520
+rect 83 466 94 518
+rect 146 466 334 518
+rect 386 466 397 518
+rect 83 464 397 466
+rect 563 518 2317 520
+rect 563 466 574 518
+rect 626 466 814 518
+rect 866 466 1134 518
+rect 1186 466 1374 518
+rect 1426 466 1614 518
+rect 1666 466 2014 518
+rect 2066 466 2254 518
+rect 2306 466 2317 518
+rect 563 464 2317 466
 << labels >>
-flabel metal2 1054 610 1106 662 0 FreeSans 1 0 0 0 S
+flabel metal2 1054 634 1106 686 0 FreeSans 1 0 0 0 S
 port 1 nsew signal input
-flabel metal2 94 450 146 502 0 FreeSans 1 0 0 0 R
+flabel metal2 94 466 146 518 0 FreeSans 1 0 0 0 R
 port 2 nsew signal input
-flabel metal2 2094 530 2146 582 0 FreeSans 1 0 0 0 DOUT
+flabel metal2 2094 550 2146 602 0 FreeSans 1 0 0 0 DOUT
 port 3 nsew signal output
 flabel metal1 20 1124 80 1180 0 FreeSans 1 0 0 0 VDD
 port 4 nsew power bidirectional
