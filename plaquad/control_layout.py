@@ -14,7 +14,8 @@ Floor plan (x to the right, y up; numbers in um):
     (xr0, xr1) have their word line on RWL; rows 2..15 have the WL strap tied to the cell's own
     VSS rail just outside the cell.  BL is RBL; BLN is tied to VDD above the column.
   * two metal2 supply straps right of the column (VDD inner, VSS outer), fed by every metal1 rail.
-  * a vertical metal3 channel: one line per net that runs between logic banks (and RBL).
+  * metal3 lines over the logic, one per net that runs between logic banks (and RBL, which comes
+    down from above the replica column), on a column near the middle of the net's terminals.
   * logic banks: each bank is a row of nfets (VSS rail below) and a row of pfets (VDD rail above)
     facing a horizontal metal2 routing channel; odd banks are mirrored so that neighbouring banks
     share a rail.  Every device is its own diffusion strip (gates vertical, column pitch 0.48)
@@ -57,8 +58,6 @@ XJ = 4.95                       # RWL metal2 riser (rows 0/1 WL)
 SA = (5.40, 6.00)               # VDD strap (inner)
 SB = (6.30, 6.90)               # VSS strap (outer)
 XHOP = 7.35                     # via stack right of the straps (VDD rail bridges, RWL hop)
-VC0 = 8.10                      # first metal3 line of the vertical channel
-VCP = 0.80                      # metal3 line pitch
 
 
 def g(v: float) -> float:
@@ -297,7 +296,7 @@ def ncontacts(w):
 
 
 def draw_bank(o: Out, b: Bank, x0: float, ybase: float, mirror: bool, ncols_all: int,
-              left_nets: set, right_nets: set):
+              left_nets: set, right_nets: set, linecol: dict | None = None):
     """Draw bank b; returns (height, {net: track y (global)})."""
     wmax = {r: max([max(d["w"] / d["nf"] for d in t["devs"]) if t["k"] == "sd" else t["dev"]["w"] / t["dev"]["nf"]
                     for t in b.rows[r].values()] or [0.42]) for r in ("n", "p")}
@@ -313,6 +312,9 @@ def draw_bank(o: Out, b: Bank, x0: float, ybase: float, mirror: bool, ncols_all:
     iv = {}
     for net, cs in cols.items():
         lo, hi = min(cs), max(cs)
+        if linecol and net in linecol:   # reach the metal3 line; its via2 pad stays inside
+            lc = linecol[net]
+            lo, hi = min(lo, lc - 1 if lc <= lo else lo), max(hi, lc + 1 if lc >= hi else hi)
         if net in left_nets:
             lo = -10 ** 6
         if net in right_nets:
@@ -439,6 +441,8 @@ def draw_bank(o: Out, b: Bank, x0: float, ybase: float, mirror: bool, ncols_all:
         yt = ty(t)
         r("m2", xl, yt - 0.16, xr, yt + 0.16)
         ygl[net] = Y(yt)
+        if linecol and net in linecol:
+            o.via2(X(linecol[net]), Y(yt))
     return H, ygl, T
 
 
@@ -491,40 +495,46 @@ def layout(netlist: Path, nbanks: int = NBANKS, order: list[str] | None = None):
                 if s is not None:
                     netbanks[s].add(i)
     cross = sorted(n for n, bs in netbanks.items() if len(bs) > 1 and n not in SUPPLY)
-    left = set(cross) | set(EXTERNAL)
-    o = Out()
-    # the banks are drawn twice: first to learn the track heights (which fix the metal3 lines
-    # of the vertical channel and so the banks' x), then for real
-    def draw_all(x0):
-        out = Out()
-        ybase, ygl, hs = 0.0, defaultdict(dict), []
-        for i, b in enumerate(banks):
-            mirror = bool(i % 2)
-            H, yg, T = draw_bank(out, b, x0, ybase, mirror, ncols, left, set(RIGHT_PINS))
-            for n, y in yg.items():
-                ygl[n][i] = y
-            hs.append((ybase, H, mirror, T))
-            ybase = ybase + H - 0.48
-        return out, ybase, ygl, hs
-
-    _, _, ygl, _ = draw_all(0.0)
-    # vertical channel: RBL alone on the first line (it comes down from above the replica column);
-    # the other cross-bank nets share lines where their y spans are >= 1 um apart (left-edge)
-    xline, ends = {"RBL": VC0}, []
-    for n in sorted((n for n in cross if n != "RBL"), key=lambda n: min(ygl[n].values())):
-        lo, hi = min(ygl[n].values()), max(ygl[n].values())
-        for k, e in enumerate(ends):
-            if e + 1.0 <= lo:
-                ends[k] = hi
-                xline[n] = VC0 + VCP * (k + 1)
+    # metal3 lines over the logic join a net's tracks in several banks; RBL's line also runs up
+    # to the top where it meets the replica bit line.  A line sits on a column (near the middle
+    # of the net's terminals); two lines share a column only if their bank ranges are disjoint,
+    # and neighbouring lines are >= 2 columns apart (metal3 pitch 0.96).
+    cols_of = defaultdict(list)
+    for i, b in enumerate(banks):
+        for row in ("n", "p"):
+            for c, t in b.rows[row].items():
+                s_ = Bank.stub(t, row)
+                if s_ is not None:
+                    cols_of[s_].append(c)
+    span = {n: (min(netbanks[n]), max(netbanks[n])) for n in cross}
+    span["RBL"] = (min(netbanks["RBL"]), len(banks))
+    linecol: dict[str, int] = {}
+    for n in sorted(span, key=lambda n: (-(span[n][1] - span[n][0]), n)):
+        cs = sorted(cols_of[n])
+        pref = cs[len(cs) // 2]
+        for d in sorted(range(-ncols, ncols + 1), key=lambda d: (abs(d), d)):
+            c = pref + d
+            if not 0 <= c < ncols:
+                continue
+            if all(abs(c - c2) >= 2 or span[n][1] < span[m][0] or span[m][1] < span[n][0]
+                   for m, c2 in linecol.items()):
+                linecol[n] = c
                 break
-        else:
-            ends.append(hi)
-            xline[n] = VC0 + VCP * len(ends)
-    x0 = VC0 + VCP * len(ends) + 0.6
-    o, ybase, ygl, hs = draw_all(x0)
+    left = set(EXTERNAL) - {"RBL"}
+    o = Out()
+    x0 = XHOP + 0.6
+    ybase, ygl, hs = 0.0, defaultdict(dict), []
+    for i, b in enumerate(banks):
+        mirror = bool(i % 2)
+        lc = {n: c for n, c in linecol.items() if i in netbanks[n]}
+        H, yg, T = draw_bank(o, b, x0, ybase, mirror, ncols, left, set(RIGHT_PINS), lc)
+        for n, y in yg.items():
+            ygl[n][i] = y
+        hs.append((ybase, H, mirror, T))
+        ybase = ybase + H - 0.48
     ytop_banks = ybase + 0.48
     xend = x0 + P * (ncols + 1)
+    xline = {n: x0 + P * (c + 1) for n, c in linecol.items()}
 
     # supply rails of the banks to the straps
     for (yb, H, mirror, _) in hs:
@@ -543,16 +553,13 @@ def layout(netlist: Path, nbanks: int = NBANKS, order: list[str] | None = None):
         o.r("m3", xa - 0.2, (y1 + y2) / 2 - 0.2, XHOP, (y1 + y2) / 2 + 0.2)
         o.via2(xa, (y1 + y2) / 2)
 
-    # vertical channel lines
+    # metal3 lines (the via2 onto each track is drawn with the bank)
     for n in cross:
         if n == "RBL":
             continue
         ys = list(ygl[n].values())
         x = xline[n]
         o.r("m3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
-        for y in ys:
-            o.r("m2", x - 0.185, y - 0.16, x0, y + 0.16)
-            o.via2(x, y)
 
     # replica column
     AH = NREP * CH + (NREP // 2 - 1) * G
@@ -595,9 +602,6 @@ def layout(netlist: Path, nbanks: int = NBANKS, order: list[str] | None = None):
     o.r("m3", sum(BLX) / 2, yrb - 0.2, xr + 0.2, yrb + 0.2)
     ys = list(ygl["RBL"].values())
     o.r("m3", xr - 0.2, min(ys) - 0.2, xr + 0.2, yrb + 0.2)
-    for y in ys:
-        o.r("m2", xr - 0.185, y - 0.16, x0, y + 0.16)
-        o.via2(xr, y)
     # BLN -> VDD above the column
     o.r("m2", BLNX[0], AH, BLNX[1], AH + 0.5)
     o.r("m2", BLNX[0], AH + 0.2, SA[1], AH + 0.5)
@@ -605,6 +609,9 @@ def layout(netlist: Path, nbanks: int = NBANKS, order: list[str] | None = None):
     ybot = -0.3
     o.r("m2", SA[0], ybot, SA[1], ytop)
     o.r("m2", SB[0], ybot, SB[1], ytop)
+    # metal1 under the VSS strap as well: every VSS rail (replica and banks) ends on it, and no
+    # VDD metal1 crosses it (replica VDD rails stop at the inner strap, bank VDD rails at XHOP)
+    o.r("m1", SB[0], ybot, SB[1], ytop)
     # pins
     labels = []
     for n in RIGHT_PINS:
