@@ -633,6 +633,9 @@ def optimise_order(netlist: Path, nbanks: int = NBANKS, passes: int = 3, reach: 
     move one gate at a time to a nearby position, keep a move that shrinks the block area."""
     devs, _ = devices(netlist)
     order = [k for k, _ in make_groups(devs)]
+    if ORDER:   # continue from the committed order
+        rank = {k: i for i, k in enumerate(ORDER)}
+        order.sort(key=lambda k: rank.get(k, len(rank)))
 
     def area(od):
         x1, y1, x2, y2 = layout(netlist, nbanks, od)[3]["bbox"]

@@ -1,0 +1,146 @@
+"""Control block layout (blocks/control/mag): the drawing scripts are the source, the replica
+cell is the QCCM12T drawing with I2/I4 tied to VDD, DRC (Magic drc(full) hierarchical and
+flattened + the kit's KLayout deck), LVS (unique, no property errors, pins), R+C PEX, and four
+planted faults (replica WL tie open, replica bit line open, detector nfet mis-sized, metal2
+spacing).  About 1 min on 2 cores; output under build/control and build/faults/control_*."""
+from __future__ import annotations
+
+import re
+import subprocess
+
+import pytest
+
+from plaquad import control_faults, control_layout as cl, layout_flow as lf
+from plaquad.netlist import ROOT, cell_netlist, xschem_netlist
+
+PINS = ["CLK", "CE", "WE", "PCHB", "WLEN", "SE", "WEN_DRV", "LHOLD", "RBL", "VDD", "VSS"]
+
+
+def paint(mag):
+    """{layer: sorted rects} of a .mag file."""
+    out, layer = {}, None
+    for ln in mag.read_text().splitlines():
+        m = re.match(r"^<< (\S+) >>$", ln)
+        if m:
+            layer = m.group(1)
+        elif ln.startswith("rect ") and layer:
+            out.setdefault(layer, []).append(ln)
+    return {k: sorted(v) for k, v in out.items()}
+
+
+@pytest.fixture(scope="module")
+def drc():
+    return lf.drc("control", jobs=2)
+
+
+@pytest.fixture(scope="module")
+def lvs():
+    return lf.lvs("control")
+
+
+def test_drawing_script_is_the_source():
+    r = lf.draw("control")
+    assert r["matches_committed"], "blocks/control/mag/control.tcl no longer draws the committed control.mag"
+
+
+def test_writer_writes_the_committed_script(tmp_path):
+    o, insts, labels, info = cl.layout(cell_netlist("control", lvs=True))
+    cl.write_tcl(o, insts, labels, info, tmp_path / "control.tcl")
+    assert (tmp_path / "control.tcl").read_text() == (cl.MAGDIR / "control.tcl").read_text(), \
+        "plaquad/control_layout.py no longer writes the committed control.tcl (run it, then draw --install)"
+
+
+def test_replica_cell_is_the_qccm12t_drawing():
+    # the replica script reproduces the committed qccm12t_rep.mag, and the REPTIE branch leaves
+    # the bit cell itself byte-identical (apart from Magic's timestamp)
+    out = lf.out_dir("control", "rep")
+    for f in out.glob("*.mag"):
+        f.unlink()
+    cmd = ["timeout", "120", "magic", "-dnull", "-noconsole", "-rcfile", str(lf.magicrc()),
+           str(cl.MAGDIR / "qccm12t_rep.tcl")]
+    subprocess.run(cmd, cwd=out, capture_output=True, text=True, timeout=150, check=True)
+    body = lambda p: [ln for ln in p.read_text().splitlines() if not ln.startswith("timestamp")]
+    assert body(out / "qccm12t_rep.mag") == body(cl.MAGDIR / "qccm12t_rep.mag")
+    assert lf.draw("qccm12t")["matches_committed"]
+    # same cell outline and bit-line geometry as the array's cell
+    assert lf.cell_size(cl.MAGDIR / "qccm12t_rep.mag") == lf.cell_size(lf.mag_path("qccm12t"))
+    rep, cell = paint(cl.MAGDIR / "qccm12t_rep.mag"), paint(lf.mag_path("qccm12t"))
+    assert set(rep) == set(cell)
+    for layer in cell:   # only li1 differs: the two ties (I2, I4 -> VDD) are added paint
+        if layer == "locali":
+            assert rep[layer] != cell[layer]
+        else:
+            assert rep[layer] == cell[layer], layer
+    # and it is LVS-clean against its own schematic (I2 = I4 = VDD)
+    sch = xschem_netlist(ROOT / "blocks/control/xschem/qccm12t_rep.sch", out / "sch", lvs=True)
+    r = lf.lvs("qccm12t_rep", mag=out / "qccm12t_rep.mag", sch_netlist=sch, out=out / "lvs")
+    assert r["pass"], r["reasons"]
+
+
+def test_drc_clean(drc):
+    assert set(drc["magic"]) == {"cell", "flat"} and set(drc["klayout"]) == {"cell"}
+    for k, v in drc["magic"].items():
+        assert v["count"] == 0, (k, v["why"])
+    assert drc["klayout"]["cell"]["count"] == 0, drc["klayout"]["cell"]["by_rule"]
+
+
+def test_replica_column_geometry(drc):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(lf.out_dir("control", "drc") / "control.gds"))
+    insts = sorted((i for i in ly.top_cell().each_inst() if i.cell.name == "qccm12t_rep"),
+                   key=lambda i: i.dcplx_trans.disp.y)
+    assert len(insts) == 16
+    for r, i in enumerate(insts):
+        t = i.dcplx_trans
+        # the array's row pitch: row r at 3.485 r + 0.30 floor(r/2), odd rows mirrored in Y
+        y = cl.rowy0(r) + (cl.CH if r % 2 else 0)
+        assert abs(t.disp.y - y) < 1e-3 and abs(t.disp.x) < 1e-3
+        assert t.is_mirror() == bool(r % 2)
+
+
+def test_lvs_match(lvs):
+    assert lvs["pass"], lvs["reasons"]
+    assert lvs["final"].startswith("Circuits match uniquely") and not lvs["property_errors"]
+    lay = lf.subckt_pins(lf.out_dir("control", "lvs") / "control_lay.spice", "control")
+    assert sorted(lay) == sorted(PINS)
+    rep = open(lvs["report"]).read()
+    # the replica cell matched as a subcircuit (its parallel devices merged on both sides), 16
+    # instances each side; the RWL driver (rowdec_drv) is drawn flat and compared flattened
+    assert re.search(r"Circuit 1: qccm12t_rep\s+\|Circuit 2: qccm12t_rep", rep)
+    assert re.search(r"qccm12t_rep \(16\)\s+\|qccm12t_rep \(16\)", rep)
+    assert "Flattening unmatched subcell rowdec_drv" in rep
+    # the two RWL cells and the 14 idle ones (WL on VSS) are wired as in the schematic
+    txt = (lf.out_dir("control", "lvs") / "control_lay.spice").read_text()
+    reps = re.findall(r"^X\S+ (\S+) (\S+) (\S+) (\S+) (\S+) qccm12t_rep$", txt, re.M)
+    assert len(reps) == 16
+    assert sum(wl == "VSS" for wl, *_ in reps) == 14
+    assert all(bl == "RBL" and bln == "VDD" for _, bl, bln, *_ in reps)
+
+
+def test_pex():
+    p = lf.pex("control")
+    assert p["pass"] and p["flat"] and p["pins"] == PINS
+    assert p["devices"] > 16 * 12 + 100          # fingers of the logic + 192 replica devices
+    # RBL carries the replica column's 16 cells of bit-line wire (~1.9 fF each) plus the route
+    assert 16 * 1.5 < p["node_cap_fF"]["RBL"] < 100
+
+
+def test_size_and_area(drc):
+    w, h = drc["size_um"]
+    # beside the array: the replica column is as tall as the array's 16 rows (57.86 um)
+    assert 57.86 < h < 62 and w < 40
+    assert w * h < 0.04e6
+
+
+@pytest.mark.parametrize("fault", control_faults.FAULTS)
+def test_planted_fault_caught(fault):
+    r = control_faults.run_fault(fault)
+    assert r["caught"], r["detail"]
+    if fault == "detector_wide":
+        assert r["lvs"]["property_errors"]
+    elif fault == "m2_spacing":
+        assert "m2.2" in r["drc"]["klayout"]["cell"]["by_rule"]
+        assert any("Metal2 spacing" in w for w in r["drc"]["magic"]["cell"]["why"])
+    else:
+        assert not r["lvs"]["final"].startswith("Circuits match uniquely")
