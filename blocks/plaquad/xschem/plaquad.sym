@@ -7,9 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 340 {}
-T {@symname} -70 345 0 0 0.25 0.25 {}
-T {@name} -70 -40 0 0 0.25 0.25 {}
+B 4 -80 -20 80 400 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=CLK dir=in}
 L 4 -100 0 -80 0 {}
 T {CLK} -75 -6 0 0 0.15 0.15 {}
@@ -85,12 +83,16 @@ T {DOUT6} 75 114 0 1 0.15 0.15 {}
 B 5 97.5 137.5 102.5 142.5 {name=DOUT7 dir=out}
 L 4 80 140 100 140 {}
 T {DOUT7} 75 134 0 1 0.15 0.15 {}
-B 5 97.5 157.5 102.5 162.5 {name=VDD dir=inout}
-L 4 80 160 100 160 {}
-T {VDD} 75 154 0 1 0.15 0.15 {}
-B 5 97.5 177.5 102.5 182.5 {name=VRET dir=inout}
-L 4 80 180 100 180 {}
-T {VRET} 75 174 0 1 0.15 0.15 {}
-B 5 97.5 197.5 102.5 202.5 {name=VSS dir=inout}
-L 4 80 200 100 200 {}
-T {VSS} 75 194 0 1 0.15 0.15 {}
+B 5 -42.5 -42.5 -37.5 -37.5 {name=VDD dir=inout}
+L 4 -40 -40 -40 -20 {}
+T {VDD} -46 -15 1 0 0.15 0.15 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=VRET dir=inout}
+L 4 0 -40 0 -20 {}
+T {VRET} -6 -15 1 0 0.15 0.15 {}
+B 5 -42.5 417.5 -37.5 422.5 {name=VSS dir=inout}
+L 4 -40 400 -40 420 {}
+T {VSS} -46 395 3 0 0.15 0.15 {}
+T {@symname} -80 430 0 0 0.25 0.25 {}
+T {@name} -80 -80 0 0 0.25 0.25 {}
+T {16x16 QCCM12T SRAM} -70 335 0 0 0.15 0.15 {layer=8}
+T {32 words x 8 bits} -70 355 0 0 0.15 0.15 {layer=8}
