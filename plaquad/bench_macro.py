@@ -52,6 +52,32 @@ CORNER_WORDS = [(0, 0), (0, 1), (15, 0), (15, 1)]      # (row, A4): the four cor
 PATTERNS = ("ckb", "all0", "all1")
 
 
+# ---- models: one shared BSIM4 model per size class (plaquad/models.py) ---------------------------
+SCHEMATIC_NETLIST: Path | None = None   # a frozen xschem netlist of plaquad to use instead of netlisting the tree
+GOOD_LIB: Path | None = None    # the macro netlist under test (None: the schematic's, library(None)); set by run()
+SHARED_MODELS = True    # False: the kit's .lib (a private model per transistor, 3.3 GB): kept for the before/after proof
+THREADS = 1             # ngspice `num_threads`: 2 or 4 gave no gain (29 s vs 41 s with 4) on this shared, loaded machine (reports/macro_speed.md)
+
+
+def macro_head(corner: str, title: str, lib: Path, section: str | None = None) -> tuple[list[str], float, Path]:
+    """Deck head (models, temperature, VDD) and the netlist the deck includes: with SHARED_MODELS
+    a copy of `lib` pointed at the shared size classes (build/, beside lib) and the trimmed model
+    file of the corner's kit section (or `section`, e.g. 'tt_mc')."""
+    L, vdd = bp.corner_head(corner, title)
+    if not SHARED_MODELS:
+        if section:
+            raise ValueError("a Monte Carlo section needs the shared models")
+        return L, vdd, lib
+    from . import models
+    txt, mf = models.shared_deck_lib(lib.read_text(), section or ngspice.CORNERS[corner]["model"])
+    out = lib.with_name(lib.stem + "__shared.spice")
+    if not out.exists() or out.read_text() != txt:
+        out.write_text(txt)
+    assert L[1].startswith(".lib ")
+    L[1] = f".include {mf}"
+    return L, vdd, out
+
+
 # ---- netlist copy with bench wire loads and faults ---------------------------------------------
 def _wire_caps(rbl_scale: float = 1.0) -> list[str]:
     ld = bp.loads()
@@ -72,7 +98,7 @@ def _wire_caps(rbl_scale: float = 1.0) -> list[str]:
 def library(fault: str | None = None) -> Path:
     """build/plaquad/net/plaquad_<tag>.spice: the xschem netlist of the macro, its top subckt
     with the bench wire load; a fault edits this copy only."""
-    src = netlist.cell_netlist("plaquad").read_text()
+    src = (SCHEMATIC_NETLIST or netlist.cell_netlist("plaquad")).read_text()
     subs = dict(bp._subckts(src))
     if fault == "wl_pfet_min":
         # the row decoder gets a faulty copy of its driver; the control's replica WL driver keeps the good one
@@ -199,8 +225,8 @@ def stimulus(ops: list[dict], vdd: float, t_first: float = T0, sleep: list | Non
 
 def deck(corner: str, lib: Path, path: Path, ops: list[dict], mem0: dict, save_cells: list | None = None,
          t_first: float = T0, sleep=None, extra_t: float = 0.0, dout0: list[int] | None = None) -> Path:
-    L, vdd = bp.corner_head(corner, "tb_pattern plaquad macro")
-    L += [OPTIONS, f".include {lib}", f"Vret VRET 0 dc {V_RET}"]
+    L, vdd, inc = macro_head(corner, "tb_pattern plaquad macro", lib)
+    L += [OPTIONS, f".include {inc}", f"Vret VRET 0 dc {V_RET}"]
     st, tstop = stimulus(ops, vdd, t_first, sleep)
     L += st
     pins = pin_order(lib)
@@ -230,13 +256,13 @@ def seed_op(corner: str, lib: Path | None = None) -> dict:
     Used only as the starting state of the periphery's internal nodes (also for the faulted
     copies: their node names are the same, bar the replica cells of `replica_half`)."""
     import hashlib
-    lib = BUILD / "net" / "plaquad_good.spice"
+    lib = lib or GOOD_LIB or BUILD / "net" / "plaquad_good.spice"
     key = hashlib.sha1(lib.read_bytes()).hexdigest()[:12]
-    d = BUILD / "seed" / f"{corner}_{key}"
+    d = BUILD / "seed" / f"{corner}_{key}{'' if SHARED_MODELS else '_kit'}"
     raw = d / "seed.raw"
     if not raw.exists():
-        L, vdd = bp.corner_head(corner, "plaquad seed operating point")
-        L += [OPTIONS, f".include {lib}", f"Vret VRET 0 dc {V_RET}"]
+        L, vdd, inc = macro_head(corner, "plaquad seed operating point", lib)
+        L += [OPTIONS, f".include {inc}", f"Vret VRET 0 dc {V_RET}"]
         L += [f"V{n.lower()} {n} 0 dc 0" for n in ["CLK", "CE", "WE", "SLEEP"] + [f"A{i}" for i in range(5)]
               + [f"DIN{b}" for b in range(NB)]]
         L.append("xdut " + " ".join("0" if p == "VSS" else p for p in pin_order(lib)) + " plaquad")
@@ -244,7 +270,7 @@ def seed_op(corner: str, lib: Path | None = None) -> dict:
         L += [".control", "set filetype=binary", "op", "write seed.raw all", "echo RESULT done 1", ".endc", ".end"]
         d.mkdir(parents=True, exist_ok=True)
         (d / "seed.sp").write_text("\n".join(L) + "\n")
-        ngspice.run(d / "seed.sp", timeout=3600)
+        ngspice.run(d / "seed.sp", timeout=3600, threads=THREADS)
     out = {}
     for n, x in _op_raw(raw).items():
         m = re.fullmatch(r"v\(([^()]+)\)", n, re.I)
@@ -440,7 +466,7 @@ def _run_jobs(jobs_list, jobs):
             dt = float(stamp.read_text().split()[0])     # same deck already simulated: measure only
         else:
             t = time.time()
-            ngspice.run(d, timeout=6 * 3600)
+            ngspice.run(d, timeout=6 * 3600, threads=THREADS)
             dt = time.time() - t
             stamp.write_text(f"{dt:.1f} {_digest(d)}\n")
         r = fn()
@@ -558,6 +584,55 @@ def measure_sleep(raw: Path, corner: str, ops, mem0, t_sl, t_wk, n_pre) -> dict:
                 ok=post_ok, pre_ok=pre_ok, errors=res["errors"], run=res, pre=pre_res)
 
 
+# ---- speed proof: kit models vs shared size-class models ---------------------------------------
+def _timed_run(deck_path: Path, threads: int | None) -> tuple[float, float]:
+    """Run one deck under /usr/bin/time: (wall s, peak RSS MB)."""
+    import subprocess
+    ngspice.prepare_dir(deck_path.parent, threads)
+    r = subprocess.run(["/usr/bin/time", "-f", "TIME %e %M", "ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                       capture_output=True, text=True, timeout=6 * 3600)
+    (deck_path.parent / (deck_path.stem + ".log")).write_text(r.stdout + r.stderr)
+    m = re.search(r"TIME (\S+) (\d+)", r.stderr)
+    if "RESULT done" not in r.stdout or not m:
+        raise RuntimeError(f"ngspice failed on {deck_path}: {r.stderr[-2000:]}")
+    return float(m.group(1)), int(m.group(2)) / 1024
+
+
+SPEED_VARIANTS = (("kit", False, None), ("shared", True, None), ("shared_2thr", True, 2))
+
+
+def speed_proof(corner: str = "tt", variants=SPEED_VARIANTS) -> dict:
+    """The same two-cycle deck (write word (0, A4 0) = 0x55 with every bit flipping, read it
+    back) with the kit's .lib (a private model per transistor) and with the shared models, 1 and
+    2 threads: wall time, peak memory, the macro figures and the largest difference of every
+    saved waveform against the kit run (on the kit run's time points)."""
+    global SHARED_MODELS
+    lib = GOOD_LIB or library(None)
+    ops = [dict(op="w", row=0, a4=0, data=0x55), dict(op="r", row=0, a4=0)]
+    mem0 = initial_memory(ops)
+    old = SHARED_MODELS
+    out = {}
+    try:
+        for tag, shared, thr in variants:
+            SHARED_MODELS = shared
+            seed_op(corner)            # its own cached operating point (kit or shared), not timed
+            d = deck(corner, lib, BUILD / f"speed_{tag}_{corner}" / "tb_pattern.sp", ops, mem0,
+                     save_cells=[cell_of(0, 0, b) for b in range(NB)], dout0=[0] * NB)
+            wall, mb = _timed_run(d, thr)
+            r = measure(d.parent / "tb_pattern.raw", corner, ops, mem0)
+            out[tag] = dict(wall=wall, mb=mb, threads=thr or 1, ok=r["ok"], errors=r["errors"],
+                            read_access=r["read_access"], write_time=r["write_time"], bl_swing=r["bl_swing"],
+                            raw=d.parent / "tb_pattern.raw", deck_lines=sum(1 for _ in open(d)))
+    finally:
+        SHARED_MODELS = old
+    ref = Wave(out[variants[0][0]]["raw"])
+    for tag, *_ in variants[1:]:
+        w = Wave(out[tag]["raw"])
+        out[tag]["max_dv"] = max(float(np.max(np.abs(np.interp(ref.t, w.t, w(n)) - ref(n))))
+                                 for n in ref.names if n.startswith("v("))
+    return out
+
+
 # ---- results, report, entry ---------------------------------------------------------------------
 def _ns(x):
     return round(x * 1e9, 4) if not math.isnan(x) else math.nan
@@ -612,25 +687,31 @@ SHORT_HOLD, SHORT_POST = 60e-9, 2
 MARCH_ROWS = (0, 1, 14, 15)
 
 
-GB_PER_RUN = 3.5        # one macro ngspice run holds ~3.3 GB (measured, KLU, 14k nodes)
+GB_PER_RUN = 3.5        # one macro ngspice run with the kit's .lib holds ~3.3 GB (measured, KLU, 14k nodes)
+GB_PER_RUN_SHARED = 0.5  # with shared models (measured peak: see reports/macro_speed.md)
 
 
 def _mem_jobs() -> int:
     """How many macro runs fit in this machine's memory (six at once were OOM-killed on 24 GB)."""
     import os
     total = os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES") / 2**30
-    return max(1, int((total - 4) // GB_PER_RUN))
+    return max(1, int((total - 4) // (GB_PER_RUN_SHARED if SHARED_MODELS else GB_PER_RUN)))
 
 
 def run(short: bool = False, jobs: int = 3, report: bool = True, faults: bool = True,
-        march: bool | None = None, corners=CORNERS) -> dict:
+        march: bool | None = None, corners=CORNERS, netlist: Path | None = None) -> dict:
     """short (CI): tb_sleep_wake at tt/ss/ff, whose first eight cycles are the checkerboard
     corner-word pattern (write 4, read 4), and the two planted faults at one corner each.
     full: + the three data patterns as separate tb_pattern runs, March C- over all 32 words,
-    the replica fault at all three corners."""
+    the replica fault at all three corners.
+    netlist: another macro netlist (e.g. the extracted layout: a `.subckt plaquad` with the
+    schematic's pins and hierarchical names) to run instead of the schematic with bench wire
+    load; the planted faults stay on the schematic copy."""
+    global GOOD_LIB
     jobs = max(1, min(jobs, _mem_jobs()))
     t0 = time.time()
-    lib = library(None)
+    lib = Path(netlist) if netlist else library(None)
+    GOOD_LIB = lib
     ftodo = [(f, c) for f, cs in (SHORT_FAULT_CORNERS if short else FAULT_CORNERS).items() for c in cs] if faults else []
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=jobs) as ex:      # the starting states, one per corner

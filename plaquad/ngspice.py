@@ -4,7 +4,6 @@ from __future__ import annotations
 import csv
 import math
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,15 +18,20 @@ def model_lib(section: str) -> str:
     return f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {section}"
 
 
-def prepare_dir(d: Path) -> Path:
+def prepare_dir(d: Path, threads: int | None = None) -> Path:
+    """The kit's spinit as .spiceinit; threads: `set num_threads` (BSIM4 loads in parallel,
+    bit-identical answers; 2 is the best throughput per core on a shared machine, TOOLCHAIN.md)."""
     d.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root() / "sky130A/libs.tech/combined/spinit", d / ".spiceinit")
+    txt = (pdk_root() / "sky130A/libs.tech/combined/spinit").read_text()
+    if threads:
+        txt += f"\nset num_threads={int(threads)}\n"
+    (d / ".spiceinit").write_text(txt)
     return d
 
 
-def run(deck: Path, timeout: int = 1800) -> str:
+def run(deck: Path, timeout: int = 1800, threads: int | None = None) -> str:
     """Run a deck in batch mode in its own folder; return stdout (raises on a crash)."""
-    prepare_dir(deck.parent)
+    prepare_dir(deck.parent, threads)
     r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
                        text=True, timeout=timeout)
     (deck.parent / (deck.stem + ".log")).write_text(r.stdout + r.stderr)
