@@ -1,15 +1,17 @@
-"""The column periphery blocks as drawn (device lists): `colpath` (precharge/equalise, 2:1
+"""Sizes and device lists of the column periphery blocks: `colpath` (precharge/equalise, 2:1
 column mux, write driver for one mux pair = two bitline pairs) and `senseamp` (StrongARM latch).
 
-`python -m plaquad.column_defs` redraws blocks/<name>/xschem/<name>.sch|.sym with the project's
-schematic writer; the .sch is the source every flow netlists. Sizing rationale:
-blocks/colpath/README.md and blocks/senseamp/README.md.
+The source is the xschem drawing blocks/<name>/xschem/<name>.sch (issue 11: this module no longer
+writes schematics). The device lists below are data for code that wants the circuit without
+netlisting it; tests/test_05_block_schematics.py holds them equal to the drawing, so a change to
+the drawing must be made here too. Sizing rationale: blocks/colpath/README.md and
+blocks/senseamp/README.md.
 """
 from __future__ import annotations
 
 from pathlib import Path
 
-from .xsch import Circuit, Fet, write_sch, write_sym
+from .xsch import Circuit, Fet
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -90,15 +92,3 @@ def senseamp() -> Circuit:
 
 
 BLOCKS = {"colpath": colpath, "senseamp": senseamp}
-
-
-def draw(name: str) -> None:
-    c = BLOCKS[name]()
-    d = ROOT / "blocks" / name / "xschem"
-    write_sym(c, d / f"{name}.sym")
-    write_sch(c, d / f"{name}.sch", ROOT)
-
-
-if __name__ == "__main__":
-    for n in BLOCKS:
-        draw(n)

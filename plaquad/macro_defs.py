@@ -15,18 +15,18 @@ header. The glue drawn here (blocks/plaquad/xschem/), all from nfet_01v8/pfet_01
 Word organisation: word (row r = A3..A0, column c = A4), bit b sits in array column 2b + c,
 served by colpath b (its pair 0 = array column 2b, pair 1 = column 2b+1) and senseamp b.
 
-`python -m plaquad.macro_defs` redraws blocks/plaquad/xschem/*.sch|.sym with the project's
-schematic writer. Timing and pin description: blocks/plaquad/README.md.
+The source is the xschem drawing blocks/plaquad/xschem/*.sch (issue 11: this module no longer
+writes schematics). The device and instance lists below are data (the macro layout routes the
+nets of `plaquad()`, test_06 reads PINS); tests/test_05_block_schematics.py holds every list
+equal to the drawing, so a change to the drawing must be made here too. Timing and pin
+description: blocks/plaquad/README.md.
 """
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 from .periphery_defs import inv, nand, nor
-import os
-
-from .xsch import HDR, Circuit, Fet, Inst, _lab, ordered_pins, sym_pins, write_sch, write_sym
+from .xsch import Circuit, Fet, Inst
 
 ROOT = Path(__file__).resolve().parents[1]
 L = 0.15
@@ -138,52 +138,4 @@ def plaquad() -> Circuit:
 
 
 GLUE = [pq_dlat, pq_latctl, pq_colsel, pq_outlat]
-
-
-def _fix_paths(sch: Path) -> None:
-    """Own sub-cells referenced as ../../plaquad/xschem/<x>.sym (same scheme as the other
-    blocks), so the schematic netlists the same from any blocks/<y>/xschem/ folder."""
-    txt = re.sub(r"^C \{(pq_\w+\.sym)\}", r"C {../../plaquad/xschem/\1}", sch.read_text(), flags=re.M)
-    sch.write_text(txt)
-
-
-def write_top_sch(c: Circuit, path: Path) -> None:
-    """The top sheet: instances stacked in columns 700 apart, each placed below the previous
-    one by its own symbol height + 100, so no two pin labels can ever land on one point (a
-    fixed grid would overlap the tall array/rowdec symbols and short their nets)."""
-    out = [HDR, f"T {{{c.text}}} 0 -260 0 0 0.3 0.3 {{}}\n"]
-    for i, (p, d) in enumerate(ordered_pins(c)):
-        sym = {"in": "ipin.sym", "out": "opin.sym"}.get(d, "iopin.sym")
-        out.append(f"C {{{sym}}} -400 {-200 + 30 * i} 0 0 {{name=p{i} lab={p}}}\n")
-    x, y, col_h = 0, 0, 1400
-    for ins in c.insts:
-        sp = ROOT / ins.sym
-        pins = sym_pins(sp)
-        h = max(py for _, py in pins.values()) + 100
-        if y > 0 and y + h > col_h:
-            x, y = x + 700, 0
-        rel = os.path.relpath(sp, path.parent)
-        out.append(f"C {{{rel}}} {x} {y} 0 0 {{name={ins.name} {ins.attrs}}}\n")
-        for pin, net in ins.conn.items():
-            px, py = pins[pin]
-            out.append(_lab(x + px, y + py, net, flip=px > 0))
-        y += h
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(out))
-
-
-def draw() -> None:
-    d = ROOT / D
-    for fn in GLUE:
-        c = fn()
-        write_sym(c, d / f"{c.name}.sym")
-        write_sch(c, d / f"{c.name}.sch", ROOT)
-        _fix_paths(d / f"{c.name}.sch")
-    c = plaquad()
-    write_sym(c, d / "plaquad.sym")
-    write_top_sch(c, d / "plaquad.sch")
-    _fix_paths(d / "plaquad.sch")
-
-
-if __name__ == "__main__":
-    draw()
+BLOCKS = {**{f.__name__: f for f in GLUE}, "plaquad": plaquad}

@@ -3,17 +3,18 @@ word-line drivers), `control` (self-timed control with replica column) and `head
 power-gating header with retention rail). Only sky130 nfet_01v8/pfet_01v8 devices; every
 gate is drawn here from transistors (no standard cells).
 
-`python -m plaquad.periphery_defs` redraws blocks/{rowdec,control,header}/xschem/*.sch|.sym
-with the project's schematic writer (plaquad/xsch.py); the .sch is the source every flow
-netlists. Sizing rationale: blocks/<name>/README.md.
+The source is the xschem drawing blocks/{rowdec,control,header}/xschem/*.sch (issue 11: this
+module no longer writes schematics). The sizes and device lists below are data (the benches'
+planted faults read N_REPLICA; code that wants a circuit without netlisting reads the lists);
+tests/test_05_block_schematics.py holds every list equal to the drawing, so a change to the
+drawing must be made here too. Sizing rationale: blocks/<name>/README.md.
 """
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 from .cell_defs import qccm
-from .xsch import Circuit, Fet, Inst, write_sch, write_sym
+from .xsch import Circuit, Fet, Inst
 
 ROOT = Path(__file__).resolve().parents[1]
 L = 0.15
@@ -205,32 +206,5 @@ def header(hdr_w: float = HDR_W, hdr_nf: int = HDR_NF) -> Circuit:
                    text="header: main pfet VDD->VDDA (off in SLEEP); retention pfet VRET->VDDA (on in SLEEP)")
 
 
-# ---- drawing ---------------------------------------------------------------------------------
-DRAW = {
-    "rowdec": [rowdec_pre, rowdec_drv, rowdec],
-    "control": [qccm12t_rep, control],
-    "header": [header],
-}
-
-
-def _fix_paths(sch: Path, block: str) -> None:
-    """Sub-block symbols in the same folder are referenced as ../../<block>/xschem/<x>.sym, so
-    a schematic netlists the same from any blocks/<y>/xschem/ folder (xschem resolves relative
-    symbol paths from the folder it runs in; every blocks/*/xschem/ is at the same depth)."""
-    txt = re.sub(r"^C \{((?:rowdec_pre|rowdec_drv|qccm12t_rep)\.sym)\}", rf"C {{../../{block}/xschem/\1}}", sch.read_text(), flags=re.M)
-    sch.write_text(txt)
-
-
-def draw(block: str) -> None:
-    d = ROOT / "blocks" / block / "xschem"
-    for fn in DRAW[block]:
-        c = fn()
-        write_sym(c, d / f"{c.name}.sym")
-        write_sch(c, d / f"{c.name}.sch", ROOT)
-        _fix_paths(d / f"{c.name}.sch", block)
-
-
-if __name__ == "__main__":
-    import sys
-    for b in (sys.argv[1:] or list(DRAW)):
-        draw(b)
+BLOCKS = {"rowdec_pre": rowdec_pre, "rowdec_drv": rowdec_drv, "rowdec": rowdec,
+          "qccm12t_rep": qccm12t_rep, "control": control, "header": header}

@@ -19,6 +19,7 @@ from pathlib import Path
 
 import pytest
 
+from plaquad import column_defs, macro_defs, periphery_defs
 from plaquad import layout_flow as lf
 from plaquad.netlist import ROOT, pdk_root, xschem_netlist
 
@@ -30,6 +31,8 @@ BLOCK = {"senseamp": "senseamp", "colpath": "colpath", "rowdec": "rowdec", "rowd
          "pq_dlat": "plaquad", "pq_latctl": "plaquad", "pq_colsel": "plaquad", "pq_outlat": "plaquad",
          "plaquad": "plaquad"}
 NAMES = list(BLOCK)
+# device / instance lists kept as data (periphery_defs, column_defs, macro_defs)
+DATA = {**column_defs.BLOCKS, **periphery_defs.BLOCKS, **macro_defs.BLOCKS}
 
 
 def sch(name: str) -> Path:
@@ -82,6 +85,42 @@ def test_drawn_schematic_matches_netlist_before_redraw(drawn, name):
     assert r["pass"], f"{name}: {r['reasons']}"
     assert instances(drawn[name]) == instances(BEFORE / f"{name}.spice")
     assert lf.subckt_pins(drawn[name], name) == lf.subckt_pins(BEFORE / f"{name}.spice", name)
+
+
+def test_all_block_schematics_are_checked():
+    assert sorted(DATA) == sorted(NAMES)
+    drawn_here = {p.stem for b in set(BLOCK.values()) for p in (ROOT / "blocks" / b / "xschem").glob("*.sch")
+                  if not p.stem.startswith("tb_")}
+    assert drawn_here == set(NAMES)
+
+
+def defs_vs_drawing(c, net: Path) -> tuple[dict, dict]:
+    """(instances of the list, instances of the drawn netlist's top subckt) in one format."""
+    name = c.name
+    want = {}
+    for f in c.fets:
+        want[(name, f"X{f.name}")] = (f"sky130_fd_pr__{f.kind}fet_01v8", frozenset((f.d, f.s)), f.g, f.b,
+                                      float(f.w), float(f.l), int(f.nf))
+    for ins in c.insts:
+        blk = Path(ins.sym).stem
+        want[(name, ins.name)] = (blk, tuple(ins.conn[p] for p in lf.subckt_pins(net, blk)))
+    got = {k: v for k, v in instances(net).items() if k[0] == name}
+    return want, got
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_defs_device_list_is_the_drawing(drawn, name):
+    """The lists other code reads (the macro layout routes macro_defs.plaquad()) are the drawing."""
+    c = DATA[name]()
+    want, got = defs_vs_drawing(c, drawn[name])
+    assert got == want
+    assert lf.subckt_pins(drawn[name], name) == [p for p, d in c.pins if d == "in"] + [p for p, d in c.pins if d != "in"]
+
+
+def test_planted_size_drift_fails_the_defs_check(drawn):
+    """header list with a 20 um main pfet (the drawing has 24): the check must see it."""
+    want, got = defs_vs_drawing(periphery_defs.header(hdr_w=20.0), drawn["header"])
+    assert want != got
 
 
 def test_drawn_schematics_have_wires():
