@@ -1,8 +1,10 @@
-"""Write xschem schematics and symbols from a device list.
+"""Device-list data types (Fet, Inst, Circuit), xschem symbol pin reading, and a grid writer.
 
-Why: the cells and blocks are drawn as xschem .sch/.sym (the committed source, opened and
-edited in xschem like any other); this writer places devices on a grid and connects every
-terminal with a net label, which is how a tidy hand-drawn memory schematic is wired too.
+The cells and blocks are drawn in xschem with wires; their .sch/.sym are the source and are
+edited in xschem (issue 11). What stays here: the data types the *_defs modules use for their
+device lists, `sym_pins` (pin positions read from a .sym, for benches that place a symbol), and
+the grid writer (`write_sch`/`write_sym`, a net label on every terminal) kept for the generated
+array tiling (array_defs) - the one schematic that is generated, as arrays are.
 """
 from __future__ import annotations
 
