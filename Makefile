@@ -51,10 +51,10 @@ views: setup
 spec: setup
 	$(PY) -m plaquad.spec_check --report reports/spec_check.md --readme README.md
 
-# each cell/block schematic rendered headless by xschem (no X display needed) beside its README
+# each cell/block schematic (sub-sheets too, benches tb_* not) rendered headless by xschem beside its README
 svg: tools
 	@for s in cells/*/xschem/*.sch blocks/*/xschem/*.sch; do \
-	  n=$$(basename $$s .sch); d=$$(dirname $$(dirname $$s)); [ "$$n" = "$$(basename $$d)" ] || continue; \
+	  n=$$(basename $$s .sch); d=$$(dirname $$(dirname $$s)); case $$n in tb_*) continue;; esac; \
 	  rm -f $$d/$$n.svg; \
 	  ( cd $$d/xschem && timeout 300 xschem -q -x --rcfile $$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
 	      --tcl "set dark_colorscheme 0" --svg --plotfile ../$$n.svg $$n.sch >/dev/null ); \
