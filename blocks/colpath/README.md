@@ -1,9 +1,13 @@
 # colpath — precharge/equalise, 2:1 column mux, write driver (one per mux pair, 8 in the macro)
 
-Schematic `xschem/colpath.sch` (drawn by `python -m plaquad.column_defs`), 24 devices,
+Schematic `xschem/colpath.sch` (drawn in xschem with wires: bitlines top to bottom), 24 devices,
 nfet_01v8 / pfet_01v8 only, 1.8 V. One instance serves two bitline pairs (two QCCM12T columns,
 pitch 2 x 4.600 um = 9.200 um from `spec/layout_rules.csv`) and one senseamp.
 Measured figures (column bench, 2 x 16 QCCM12T): `reports/column.md`.
+
+Schematic as drawn (rendered headless by `make svg`):
+
+![colpath](colpath.svg)
 
 ## Pins (symbol order = .subckt order)
 

@@ -2,9 +2,14 @@
 
 Schematic `xschem/control.sch` (gates drawn from nfet_01v8 / pfet_01v8, 1.8 V), replica cell
 `xschem/qccm12t_rep.sch`, one `rowdec_drv` (from blocks/rowdec) as the replica word-line
-driver. Drawn by `python -m plaquad.periphery_defs control`. CACE datasheet `cace/control.yaml`
+driver; drawn in xschem with wires, in six labelled stages. CACE datasheet `cace/control.yaml`
 (block alone, lumped loads); the system bench with a real column is `tb_replica` in
 `plaquad/bench_periphery.py` (spec row bl_swing, bench name control/tb_replica).
+
+Schematics as drawn (rendered headless by `make svg`):
+
+![control](control.svg)
+![qccm12t_rep](qccm12t_rep.svg)
 
 ## Pins
 

@@ -1,9 +1,13 @@
 # header — pfet power-gating header with a 1.0 V retention rail
 
-Schematic `xschem/header.sch` (nfet_01v8 / pfet_01v8 only, no ideal element), drawn by
-`python -m plaquad.periphery_defs header`. CACE datasheet `cace/header.yaml` (lumped array load);
+Schematic `xschem/header.sch` (nfet_01v8 / pfet_01v8 only, no ideal element), drawn in xschem
+with wires. CACE datasheet `cace/header.yaml` (lumped array load);
 system bench `tb_wake` in `plaquad/bench_periphery.py` (the real 16x16 QCCM12T array on VDDA;
 spec row wake_time, header-only wake).
+
+Schematic as drawn (rendered headless by `make svg`):
+
+![header](header.svg)
 
 ## Pins
 

@@ -1,9 +1,18 @@
 # plaquad: the 16 x 16 QCCM12T SRAM macro (top schematic)
 
 32 words x 8 bits, synchronous, one access per CLK rise, array power-gated with a retention rail.
-Schematic: `xschem/plaquad.sch|.sym`, drawn by `python -m plaquad.macro_defs` (the source the
-drawing is made from; re-run it after changing a block's pins). This netlist is the one LVS will
+Schematic: `xschem/plaquad.sch|.sym`, drawn in xschem with wires (blocks as symbols; the glue
+`pq_*.sch` likewise). The .sch is the source: after changing a block's pins, edit this sheet and
+`plaquad/macro_defs.py` (the instance list the macro layout routes; a test holds it equal). This netlist is the one LVS will
 compare the layout against.
+
+Schematics as drawn (rendered headless by `make svg`):
+
+![plaquad](plaquad.svg)
+![pq_dlat](pq_dlat.svg)
+![pq_latctl](pq_latctl.svg)
+![pq_colsel](pq_colsel.svg)
+![pq_outlat](pq_outlat.svg)
 
 ## Pins
 

@@ -2,9 +2,15 @@
 
 Schematics `xschem/rowdec.sch` (top), `xschem/rowdec_pre.sch` (2 -> 4 predecoder, used twice),
 `xschem/rowdec_drv.sch` (NAND3 + WL driver, used 16 times; the control block uses one more as
-the replica word-line driver). Drawn by `python -m plaquad.periphery_defs rowdec` from the device
-lists in `plaquad/periphery_defs.py`. Only sky130 `nfet_01v8` / `pfet_01v8`, L = 0.15 um, 1.8 V.
+the replica word-line driver), drawn in xschem with wires (the sizes are also kept as data in
+`plaquad/periphery_defs.py`, held equal to the drawing by a test). Only sky130 `nfet_01v8` / `pfet_01v8`, L = 0.15 um, 1.8 V.
 CACE datasheet `cace/rowdec.yaml`; system bench `tb_rowdec` in `plaquad/bench_periphery.py`.
+
+Schematics as drawn (rendered headless by `make svg`):
+
+![rowdec](rowdec.svg)
+![rowdec_pre](rowdec_pre.svg)
+![rowdec_drv](rowdec_drv.svg)
 
 ## Pins
 

@@ -1,7 +1,11 @@
 # senseamp — StrongARM latch sense amplifier (one per mux pair, 8 in the macro)
 
-Schematic `xschem/senseamp.sch` (drawn by `python -m plaquad.column_defs`), 15 devices,
+Schematic `xschem/senseamp.sch` (drawn in xschem with wires, the two halves mirrored), 15 devices,
 nfet_01v8 / pfet_01v8 only, 1.8 V. Measured figures: `reports/column.md`.
+
+Schematic as drawn (rendered headless by `make svg`):
+
+![senseamp](senseamp.svg)
 
 ## Pins (symbol order = .subckt order)
 
