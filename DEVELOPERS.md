@@ -14,7 +14,9 @@
 - Everything generated goes to `build/<name>/<step>/`; results for the gate to `build/results/*.csv`.
 
 ## Conventions
-- Schematics are xschem; `plaquad/xsch.py` is the writer the drawings were made with.
+- Schematics are drawn in xschem with wires and edited there (the .sch is the source); only the
+  array tiling is generated (`array_defs.py` with the grid writer `plaquad/xsch.py`). Block sizes
+  kept as data in `*_defs.py` are held equal to the drawings by tests/test_05_block_schematics.py.
 - Netlists: `netlist.cell_netlist(name)` (works for cells and blocks) -> build/<name>/net/<name>.spice.
 - Models: `ngspice.model_lib(section)` (combined library; `tt`, `ss`, `ff`, `tt_mm`, ...).
 - Corners: `spec/corners.csv` (tt 1.8 V 27 C; ss 1.62 V 125 C; ff 1.98 V -40 C; tt27/ff85 at 1.0 V).
