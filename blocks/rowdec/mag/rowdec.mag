@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797422658
+timestamp 1797422817
 << checkpaint >>
 rect 2360 9924 6640 12832
 rect -972 -1260 6640 9924
@@ -798,75 +798,75 @@ rect 5303 -86 5309 -34
 rect 5245 -92 5309 -86
 rect 5247 -100 5307 -92
 use rowdec_drv  xd0
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 3620 0 1 0
 box 0 0 1760 733
 use rowdec_drv  xd1
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 3620 0 -1 1394
 box 0 0 1760 733
 use rowdec_drv  xd2
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 3620 0 1 1454
 box 0 0 1760 733
 use rowdec_drv  xd3
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 3620 0 -1 2848
 box 0 0 1760 733
 use rowdec_drv  xd4
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 3620 0 1 2908
 box 0 0 1760 733
 use rowdec_drv  xd5
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 3620 0 -1 4302
 box 0 0 1760 733
 use rowdec_drv  xd6
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 3620 0 1 4362
 box 0 0 1760 733
 use rowdec_drv  xd7
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 3620 0 -1 5756
 box 0 0 1760 733
 use rowdec_drv  xd8
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 3620 0 1 5816
 box 0 0 1760 733
 use rowdec_drv  xd9
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 3620 0 -1 7210
 box 0 0 1760 733
 use rowdec_drv  xd10
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 3620 0 1 7270
 box 0 0 1760 733
 use rowdec_drv  xd11
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 3620 0 -1 8664
 box 0 0 1760 733
 use rowdec_drv  xd12
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 3620 0 1 8724
 box 0 0 1760 733
 use rowdec_drv  xd13
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 3620 0 -1 10118
 box 0 0 1760 733
 use rowdec_drv  xd14
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 3620 0 1 10178
 box 0 0 1760 733
 use rowdec_drv  xd15
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 3620 0 -1 11572
 box 0 0 1760 733
 use rowdec_pre  xpa
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 240 0 1 0
 box 48 0 2255 4302
 use rowdec_pre  xpb
-timestamp 1797422658
+timestamp 1797422817
 transform 1 0 240 0 1 4362
 box 48 0 2255 4302
 << labels >>

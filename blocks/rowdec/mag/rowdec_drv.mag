@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797422616
+timestamp 1797422817
 << nwell >>
 rect 564 104 1336 733
 << nmos >>

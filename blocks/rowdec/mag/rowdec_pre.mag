@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797422631
+timestamp 1797422817
 << nwell >>
 rect 944 3012 1784 4198
 rect 944 1558 1784 2744
