@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+L 4 -500 -440 300 -440 {}
 T {colpath: column periphery of one mux pair (two bitline pairs)} -500 -420 0 0 0.5 0.5 {}
 T {top: precharge MPC/MPCN + equaliser MEQ (PCHB low); middle: 2:1 read mux, pfets (RSELB low) to SAIN/SAINB;} -500 -380 0 0 0.3 0.3 {}
 T {write mux, nfets (WSEL high) from WBL/WBLN; bottom: write driver, WBL = NAND(WEN, !DIN), WBLN = NAND(WEN, DIN)} -500 -352 0 0 0.3 0.3 {}

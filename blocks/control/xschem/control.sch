@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+L 4 -300 -920 500 -920 {}
 T {control: self-timed read/write control with a replica column} -300 -900 0 0 0.5 0.5 {}
 T {1 clock pulse: SB low for 5 inverter delays after CLK rises with CE high.   2 ACT latch: set by SB, reset by X1 (read done) or X2 (write done).} -300 -860 0 0 0.3 0.3 {}
 T {3 ACTD = ACT after 4 inverters; PCHB = ACT | ACTD (precharge off first, on last), WLEN = ACT & ACTD (word line on last, off first).} -300 -832 0 0 0.3 0.3 {}

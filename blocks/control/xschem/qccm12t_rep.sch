@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+L 4 -200 -440 600 -440 {}
 T {qccm12t_rep: replica cell} -200 -420 0 0 0.5 0.5 {}
 T {the QCCM12T (same devices, same sizes) with its QN nodes I2, I4 tied to VDD: I1 = I3 = 0 for good,} -200 -380 0 0 0.3 0.3 {}
 T {so on WL it discharges BL through N5 and N7 exactly like a real cell reading a 0 (BLN side: N6, N8 to VDD)} -200 -352 0 0 0.3 0.3 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+L 4 -140 -440 660 -440 {}
 T {header: power gating of the array supply VDDA} -140 -420 0 0 0.5 0.5 {}
 T {SLEEP=0: MHDR on (VDD -> VDDA), MRET off.  SLEEP=1: MHDR off, MRET on (VRET -> VDDA, retention)} -140 -380 0 0 0.3 0.3 {}
 T {gate drive: HG = SLEEP after two inverters, RG = !SLEEP after three (MRET turns on after MHDR is off)} -140 -350 0 0 0.3 0.3 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+L 4 -1400 -1520 -600 -1520 {}
 T {plaquad: 16 x 16 QCCM12T SRAM macro, 32 words x 8 bits} -1400 -1500 0 0 0.5 0.5 {}
 T {inputs captured at the CLK rise by 15 D latches (open while CLK = 0 and no access runs: pq_latctl); control times precharge (PCHB),} -1400 -1460 0 0 0.3 0.3 {}
 T {word line (WLEN -> rowdec), sense (SE) and write (WEN_DRV) from its replica column; word (row A3..A0, column A4): bit b in array} -1400 -1432 0 0 0.3 0.3 {}

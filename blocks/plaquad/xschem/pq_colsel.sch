@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+L 4 -200 -1170 600 -1170 {}
 T {pq_colsel: column select} -200 -1150 0 0 0.5 0.5 {}
 T {A4 = 0 selects pair 0 of every colpath, A4 = 1 pair 1; WE is the captured write enable.} -200 -1110 0 0 0.3 0.3 {}
 T {RSELB<c> = !(sel_c & !WE): read mux (pfet, active low) on while idle and in a read, off in a write cycle} -200 -1082 0 0 0.3 0.3 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+L 4 -200 -440 600 -440 {}
 T {pq_dlat: D latch} -200 -420 0 0 0.5 0.5 {}
 T {transparent while G=1 (GB=0): D passes the transmission gate to X; Q = D after two inversions} -200 -380 0 0 0.3 0.3 {}
 T {holds while G=0: the clocked inverter (MP_K1/MP_K2/MN_K2/MN_K1) closes the loop QB -> X} -200 -352 0 0 0.3 0.3 {}

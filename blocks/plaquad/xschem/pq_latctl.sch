@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+L 4 -200 -440 600 -440 {}
 T {pq_latctl: input-latch enable} -200 -420 0 0 0.5 0.5 {}
 T {G = !(CLK | LHOLD): the input latches are open only while CLK is low and no access runs} -200 -380 0 0 0.3 0.3 {}
 T {closes on the CLK rise (every input captured on that edge); buffers drive 15 latches} -200 -352 0 0 0.3 0.3 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+L 4 -200 -540 600 -540 {}
 T {pq_outlat: output latch} -200 -520 0 0 0.5 0.5 {}
 T {NOR set/reset latch on the sense-amplifier outputs: S (DOUT of the SA) sets, R (DOUTB) resets,} -200 -480 0 0 0.3 0.3 {}
 T {S = R = 0 (SE low) holds the last read; DOUT driven by an inverter from QB} -200 -452 0 0 0.3 0.3 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+L 4 -200 -420 600 -420 {}
 T {rowdec: 4 -> 16 row decoder} -200 -400 0 0 0.5 0.5 {}
 T {WL<n> = (A3 A2 A1 A0 == n) & WLEN: two 2->4 predecoders (PA from A1 A0, PB from A3 A2)} -200 -360 0 0 0.3 0.3 {}
 T {and one NAND3 + word-line driver per row (rowdec_drv): row n takes PA<n%4>, PB<n/4>, EN = WLEN} -200 -332 0 0 0.3 0.3 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+L 4 -200 -420 600 -420 {}
 T {rowdec_drv: one row of the decoder} -200 -400 0 0 0.5 0.5 {}
 T {WL = PA & PB & EN: NAND3 (EN on top of the stack: it arrives last) and the word-line driver} -200 -360 0 0 0.3 0.3 {}
 T {driver Wp 6 (nf 4) / Wn 3 (nf 2): load 16 cells x 4 access gates + ~72 um of word line (README)} -200 -332 0 0 0.3 0.3 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+L 4 -200 -1120 600 -1120 {}
 T {rowdec_pre: 2 -> 4 predecoder} -200 -1100 0 0 0.5 0.5 {}
 T {P0 = !A1 !A0, P1 = !A1 A0, P2 = A1 !A0, P3 = A1 A0: NAND2 (series nfets 1.0) + output inverter (1.0/2.0)} -200 -1060 0 0 0.3 0.3 {}
 T {each output drives 4 NAND3 inputs of the row drivers (~10 um of gate)} -200 -1032 0 0 0.3 0.3 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+L 4 -700 -220 100 -220 {}
 T {senseamp: StrongARM latch} -700 -200 0 0 0.5 0.5 {}
 T {SE low: MR1-MR4 precharge OM, OP, DP, DN to VDD; both outputs 0.  SE high: MT starts the input pair M1/M2,} -700 -160 0 0 0.3 0.3 {}
 T {the cross-coupled M3-M6 regenerate; INP > INN -> OM falls -> DOUT = 1.  Input pair 8/0.5 nf4 and latch 6/0.5 nf3 sized for offset (README)} -700 -132 0 0 0.3 0.3 {}
