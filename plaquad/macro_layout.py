@@ -491,7 +491,7 @@ GAP = 2 * UM                   # routing gap between the periphery blocks and th
 EST = {                        # size (um) reserved for a block whose layout is not committed yet
     "rowdec": (20.0, 58.86), "colpath": (9.2, 20.0), "senseamp": (9.2, 12.0), "control": (20.0, 58.86)}
 GLUE_ROWS = [                  # bottom to top; row 2 is mirrored so that rails and n-wells abut
-    [("xol%d" % b, "pq_outlat") for b in range(8)] + [("xhdr", "header")],
+    [("xol%d" % b, "pq_outlat") for b in range(8)],
     [("xl_din%d" % b, "pq_dlat") for b in range(8)] + [("xl_we", "pq_dlat"), ("xlc", "pq_latctl")],
     [("xl_a%d" % i, "pq_dlat") for i in range(5)] + [("xl_ce", "pq_dlat"), ("xcs", "pq_colsel")],
 ]
@@ -561,6 +561,13 @@ def floorplan() -> tuple[list[Placed], list[str], dict]:
         placed.append(pr)
     else:
         reserved["xdec"] = (pa.x - rd_w, y_ar, pa.x, y_ar + pa.h())
+    # header in the empty corner under the row decoder, against the array's left edge: its
+    # VDDA track is a few um from the array's VDDA strap (left side, metal2)
+    if have["header"]:
+        ph = Placed("xhdr", "header", 0, 0)
+        ph.x = ((pa.x - ph.w() - GAP) // 80) * 80
+        ph.y = y_ar - ph.h() - GAP
+        placed.append(ph)
     # control (with its replica column) right of the array
     xc = pa.box()[2] + GAP
     if have["control"]:
