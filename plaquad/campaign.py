@@ -25,6 +25,7 @@ BENCHES = [
     ("colpath", "plaquad.bench_column"),
     ("periphery", "plaquad.bench_periphery"),
     ("plaquad", "plaquad.bench_macro"),
+    ("plaquad", "plaquad.bench_macro_layout"),
 ]
 
 
