@@ -1,0 +1,93 @@
+"""Macro layout sign-off figures: macro area from the layout's bounding box, area per block.
+
+`run()` (campaign entry) checks the committed blocks/plaquad/mag/plaquad.mag (Magic drc(full)
+hierarchical + flattened, the kit's KLayout deck, netgen LVS of the whole macro down to its 256
+cells) and writes
+  build/results/macro_area.csv   row macro_area,layout,<mm2>,plaquad/magic_area
+                                 (empty value = not measured: the layout is not DRC/LVS clean)
+  reports/macro_layout.md        area per block, utilisation, DRC/LVS counts, run times
+`python -m plaquad.bench_macro_layout` does the same from the command line.
+"""
+from __future__ import annotations
+
+import math
+import time
+from collections import Counter
+from pathlib import Path
+
+from . import layout_flow as lf
+from . import ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def placements(mag: Path) -> list[tuple[str, str]]:
+    """(instance, cell) of every cell the top layout places."""
+    import re
+    return [(m.group(2), m.group(1)) for m in re.finditer(r"^use (\S+) +(\S+)", mag.read_text(), re.M)]
+
+
+def areas(mag: Path | None = None) -> dict:
+    """Bounding-box area of the macro (FIXED_BBOX of plaquad.mag) and of each block placed in it."""
+    mag = Path(mag) if mag else lf.mag_path("plaquad")
+    w, h = lf.cell_size(mag)
+    cells = Counter(c for _, c in placements(mag))
+    per = {}
+    for c, n in sorted(cells.items()):
+        bw, bh = lf.cell_size(lf.mag_path(c))
+        per[c] = {"count": n, "w_um": bw, "h_um": bh, "area_um2": round(bw * bh, 3),
+                  "total_um2": round(n * bw * bh, 3)}
+    placed = sum(v["total_um2"] for v in per.values())
+    return {"w_um": w, "h_um": h, "area_um2": round(w * h, 3), "area_mm2": round(w * h * 1e-6, 6),
+            "blocks": per, "blocks_um2": round(placed, 3), "utilisation": round(placed / (w * h), 4)}
+
+
+def report(a: dict, drc: dict, lvs: dict, times: dict) -> str:
+    lines = ["# Macro layout (blocks/plaquad/mag/plaquad.mag)", "",
+             "Written by `python -m plaquad.bench_macro_layout` (campaign); layout drawn by",
+             "`blocks/plaquad/mag/plaquad.tcl`, which `python -m plaquad.macro_layout` writes.", "",
+             f"Macro bounding box {a['w_um']:.3f} x {a['h_um']:.3f} um = **{a['area_um2']:.1f} um2 = "
+             f"{a['area_mm2']:.5f} mm2** (limit 0.04 mm2, aim 0.015 mm2).", "",
+             "| block | placed | w x h (um) | area each (um2) | total (um2) | share of macro |",
+             "|---|---|---|---|---|---|"]
+    for c, v in sorted(a["blocks"].items(), key=lambda kv: -kv[1]["total_um2"]):
+        lines.append(f"| {c} | {v['count']} | {v['w_um']:.3f} x {v['h_um']:.3f} | {v['area_um2']:.1f} | "
+                     f"{v['total_um2']:.1f} | {100 * v['total_um2'] / a['area_um2']:.1f} % |")
+    lines += [f"| (all blocks) | | | | {a['blocks_um2']:.1f} | {100 * a['utilisation']:.1f} % |",
+              f"| routing, gaps, pins | | | | {a['area_um2'] - a['blocks_um2']:.1f} | "
+              f"{100 * (1 - a['utilisation']):.1f} % |", "",
+              "| check | result | time (s) |", "|---|---|---|"]
+    for k in sorted(drc["magic"]):
+        lines.append(f"| Magic drc(full), {'hierarchical' if k == 'cell' else 'flattened'} | "
+                     f"{drc['magic'][k]['count']} | |")
+    for k, v in drc["klayout"].items():
+        lines.append(f"| KLayout sky130A_mr.drc (feol, beol, offgrid) | {v['count']} | |")
+    lines[-1] = lines[-1][:-3] + f"| {times['drc']:.0f} |"
+    lines.append(f"| netgen LVS vs blocks/plaquad/xschem/plaquad.sch | {lvs['final']}"
+                 f"{', property errors' if lvs['property_errors'] else ', no property errors'}; "
+                 f"{lvs['devices_layout']} X lines (devices and sub-cells) in the extracted netlist | {times['lvs']:.0f} |")
+    return "\n".join(lines) + "\n"
+
+
+def run(short: bool = True, jobs: int = 2, mag: Path | None = None, out: Path | None = None) -> dict:
+    t = time.time()
+    drc = lf.drc("plaquad", mag=mag, jobs=jobs)
+    t1 = time.time()
+    lvs = lf.lvs("plaquad", mag=mag)
+    t2 = time.time()
+    a = areas(mag)
+    ok = drc["pass"] and lvs["pass"]
+    res_dir = out or ROOT / "build" / "results"
+    ngspice.write_results(res_dir / "macro_area.csv",
+                          [("macro_area", "layout", a["area_mm2"] if ok else math.nan, "plaquad/magic_area")])
+    rep = (out or ROOT / "reports") / "macro_layout.md"
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text(report(a, drc, lvs, {"drc": t1 - t, "lvs": t2 - t1}))
+    print(f"macro {a['w_um']:.3f} x {a['h_um']:.3f} um = {a['area_mm2']:.5f} mm2; DRC "
+          f"{'PASS' if drc['pass'] else 'FAIL'}, LVS {'PASS' if lvs['pass'] else 'FAIL'}")
+    return {"area": a, "drc": drc, "lvs": lvs, "pass": ok}
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(0 if run()["pass"] else 1)
