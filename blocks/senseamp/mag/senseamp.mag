@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797422509
+timestamp 1797423732
 << nwell >>
 rect 0 1920 1840 3120
 << nmos >>
@@ -1074,7 +1074,7 @@ rect 630 1167 1210 1183
 rect 630 1133 1143 1167
 rect 1177 1133 1210 1167
 rect 630 1117 1210 1133
-rect 136 658 236 1110
+rect 136 901 236 1110
 rect 310 1084 410 1110
 rect 470 1084 570 1110
 rect 630 1084 730 1117
@@ -1083,6 +1083,12 @@ rect 950 1084 1050 1117
 rect 1110 1084 1210 1117
 rect 1270 1084 1370 1110
 rect 1430 1084 1530 1110
+rect 136 867 169 901
+rect 203 867 236 901
+rect 136 658 236 867
+rect 1604 901 1704 1110
+rect 1604 867 1637 901
+rect 1671 867 1704 901
 rect 310 615 410 684
 rect 470 615 570 684
 rect 630 658 730 684
@@ -1091,7 +1097,7 @@ rect 950 658 1050 684
 rect 1110 658 1210 684
 rect 1270 615 1370 684
 rect 1430 615 1530 684
-rect 1604 658 1704 1110
+rect 1604 658 1704 867
 rect 310 599 1530 615
 rect 310 565 503 599
 rect 537 565 1530 599
@@ -1124,6 +1130,8 @@ rect 1413 2931 1447 2965
 rect 423 1949 457 1983
 rect 1383 1849 1417 1883
 rect 1143 1133 1177 1167
+rect 169 867 203 901
+rect 1637 867 1671 901
 rect 503 565 537 599
 rect 243 365 277 399
 rect 903 365 937 399
@@ -1297,15 +1305,18 @@ rect 1303 1447 1337 1481
 rect 54 1189 88 1255
 rect 54 1089 88 1155
 rect 54 989 88 1055
-rect 54 889 88 955
+rect 54 901 88 955
+rect 263 1071 297 1087
+rect 263 1003 297 1037
+rect 263 935 297 969
+rect 54 889 169 901
+rect 88 867 169 889
+rect 203 867 219 901
+rect 263 867 297 901
 rect 54 789 88 855
 rect 54 689 88 755
 rect 54 589 88 655
 rect 54 489 88 555
-rect 263 1071 297 1087
-rect 263 1003 297 1037
-rect 263 935 297 969
-rect 263 867 297 901
 rect 263 799 297 833
 rect 263 731 297 765
 rect 263 499 297 697
@@ -1387,12 +1398,15 @@ rect 1383 681 1417 697
 rect 1543 1071 1577 1087
 rect 1543 1003 1577 1037
 rect 1543 935 1577 969
+rect 1752 989 1786 1055
+rect 1752 901 1786 955
 rect 1543 867 1577 901
+rect 1621 867 1637 901
+rect 1671 889 1786 901
+rect 1671 867 1752 889
 rect 1543 799 1577 833
 rect 1543 731 1577 765
 rect 1543 499 1577 697
-rect 1752 989 1786 1055
-rect 1752 889 1786 955
 rect 1752 789 1786 855
 rect 1752 689 1786 755
 rect 1752 589 1786 655

@@ -104,9 +104,14 @@ foreach k {0 1 6 7} {
 }
 r poly [expr {[gatex MIN 0]-0.25}] [expr {$yAb-0.165}] [expr {[gatex MIN 7]+0.25}] [expr {$yAb+0.165}]
 gpad [gatex MIN 1] $yAb
-# dummy poly beside the end fingers (no diffusion under them: no device)
-foreach x [list [expr {[colx MIN 0]-0.125-0.095-0.25}] [expr {[colx MIN 8]+0.125+0.095+0.25}]] {
+# dummy poly beside the end fingers (no diffusion under them: no device), tied to VSS through
+# li1 to the p-tap strip beside it (a floating poly node would also leave the extracted netlist
+# without a DC path: singular matrix in ngspice)
+set ydm [expr {$::yb(MIN) + 1.0}]
+foreach {x xt} [list [expr {[colx MIN 0]-0.125-0.095-0.25}] 0.27 [expr {[colx MIN 8]+0.125+0.095+0.25}] 8.93] {
     r poly [expr {$x-0.25}] [expr {$::yb(MIN)-0.13}] [expr {$x+0.25}] [expr {$::yt(MIN)+0.13}]
+    r pc [expr {$x-0.085}] [expr {$ydm-0.085}] [expr {$x+0.085}] [expr {$ydm+0.085}]
+    r li [expr {min($x-0.165,$xt)}] [expr {$ydm-0.085}] [expr {max($x+0.165,$xt)}] [expr {$ydm+0.085}]  ;# li.5: 0.08 past the contact
 }
 # drains: DP columns 1,7 up to the DP wire, DN columns 3,5 up to the DN wire
 foreach k {1 7} { sd_to MIN $k $yDP }
