@@ -5,6 +5,9 @@
                                                 under it: DRC of the assembly + a connectivity
                                                 check of every abutted pin (extracted netlist)
     python -m plaquad.column_layout faults      planted faults, each must be CAUGHT
+    python -m plaquad.column_layout extracted   the column benches (plaquad/bench_column.py) with the
+                                                extracted colpath + senseamp beside the schematic
+                                                ones: offset (40 seeds), read, write at tt/ss/ff
 
 Faults (layout copies built in build/faults/<fault>/ by the same layout_flow functions):
   sa_input_missized  senseamp: M1's first finger 0.20 um wider (its diffusion grown under the
@@ -186,6 +189,74 @@ def run_fault(fault: str, jobs: int = 2) -> dict:
 FAULTS = ["sa_input_missized", "cp_bl_bln_short", "cp_m1_spacing", "row_misaligned"]
 
 
+# ------------------------------------------------------------------ extracted vs schematic benches
+BENCH = ROOT / "build" / "column_row" / "bench"
+
+
+def schematic_netlist(name: str) -> Path:
+    """The xschem netlist of a block without `.GLOBAL` lines: the redrawn schematics' gnd/vdd
+    symbols emit `.GLOBAL VDD` / `.GLOBAL VSS`, which leaves the bench's VSS pin and the global
+    VSS node apart (the schematic offset bench then reads +-100 mV, the bisection bound)."""
+    from .netlist import cell_netlist
+    txt = cell_netlist(name).read_text()
+    txt = re.sub(r"^\.GLOBAL\s.*$\n?", "", txt, flags=re.M | re.I)
+    d = BENCH / "net"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / f"{name}.spice").write_text(txt)
+    return d / f"{name}.spice"
+
+
+def extracted(corners=("tt", "ss", "ff"), seeds: int = 40, jobs: int = 2,
+              what=("offset", "read", "write")) -> dict:
+    """Same decks, same seeds, two DUT views: 'sch' (xschem netlists) and 'pex' (Magic R+C of
+    colpath.mag and senseamp.mag).  The 2 x 16 bit cells stay the schematic cells in both."""
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+
+    from . import bench_column as bc
+    from . import ngspice
+    from .netlist import cell_netlist
+    views = {"sch": {"COLPATH": schematic_netlist("colpath"), "SENSEAMP": schematic_netlist("senseamp")},
+             "pex": {"COLPATH": lf.pex_netlist("colpath"), "SENSEAMP": lf.pex_netlist("senseamp")}}
+    tasks = {}
+    for v, nets in views.items():
+        net = dict(CELL=cell_netlist("qccm12t"), **nets)
+        for c in corners:
+            cn = bc.corner(c)
+            if "offset" in what:
+                tasks[(v, "offset", c, 0)] = bc.offset_deck(BENCH / f"{v}_offset_{c}" / "tb.sp", cn, seeds,
+                                                            nets["SENSEAMP"])
+            for d in (0, 1):
+                if "read" in what:
+                    tasks[(v, "read", c, d)] = bc.read_deck(BENCH / f"{v}_read_{c}_d{d}" / "tb.sp", cn, d, net=net)
+                if "write" in what:
+                    tasks[(v, "write", c, d)] = bc.write_deck(BENCH / f"{v}_write_{c}_d{d}" / "tb.sp", cn, d, net=net)
+
+    def one(key):
+        t0 = time.time()
+        out = bc.run_deck(tasks[key])
+        return out, time.time() - t0
+
+    # the long (pex offset) decks first
+    keys = sorted(tasks, key=lambda k: (k[1] != "offset", k[0] != "pex"))
+    with ThreadPoolExecutor(max(1, min(jobs, 2))) as ex:
+        outs = dict(zip(keys, ex.map(one, keys)))
+    res: dict = {}
+    for (v, kind, c, d), (out, dt) in outs.items():
+        vdd = bc.corner(c)["vdd"]
+        if kind == "offset":
+            fig = bc.offset_stats(bc.offsets(out))
+        elif kind == "read":
+            fig = bc.read_figures(ngspice.results(out), d, vdd)
+        else:
+            fig = bc.write_figures(ngspice.results(out), d, vdd)
+        fig["run_s"] = round(dt, 1)
+        res.setdefault(kind, {}).setdefault(c, {}).setdefault(str(d), {})[v] = fig
+    BENCH.mkdir(parents=True, exist_ok=True)
+    (BENCH / "extracted.json").write_text(json.dumps(res, indent=1, default=str))
+    return res
+
+
 def main(argv=None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     what = argv[0] if argv else "signoff"
@@ -210,6 +281,9 @@ def main(argv=None) -> int:
             r = run_fault(f)
             print(f"{f:18s} {r['check']:12s} {'CAUGHT' if r['caught'] else 'MISSED'}  ({r['detail']})")
             ok &= r["caught"]
+    elif what == "extracted":
+        r = extracted(what=tuple(argv[1:]) or ("offset", "read", "write"))
+        print(json.dumps(r, indent=1, default=str))
     else:
         raise SystemExit(__doc__)
     return 0 if ok else 1
