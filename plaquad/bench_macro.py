@@ -105,6 +105,16 @@ def library(fault: str | None = None) -> Path:
         subs["rowdec"] = bp.fault_wl_pfet_min("rowdec", subs["rowdec_drv"] + "\n" + subs["rowdec"])
     elif fault == "replica_half":
         subs["control"] = bp.fault_replica_half("control", subs["control"])
+    elif fault == "pch_pfet_min":
+        subs["colpath"] = fault_pch_pfet_min(subs["colpath"])
+    elif fault == "pch_open":
+        subs["colpath"] = fault_pch_open(subs["colpath"])
+    elif fault and fault.startswith("detn_"):
+        # sizing study (not a fault): the replica detector nfet XMN_DN at another width
+        subs["control"], n = re.subn(r"^(XMN_DN .*?\bW=)\S+", rf"\g<1>{float(fault[5:]):g}", subs["control"],
+                                     count=1, flags=re.M)
+        if n != 1:
+            raise RuntimeError("detector nfet XMN_DN not found in the control netlist")
     elif fault is not None:
         raise ValueError(fault)
     ctl_nets = set(re.findall(r"\S+", subs["control"]))
@@ -120,6 +130,40 @@ def library(fault: str | None = None) -> Path:
     out.write_text(f"* plaquad macro + bench wire load{' FAULT ' + fault if fault else ''}\n"
                    + "\n".join(subs.values()) + "\n")
     return out
+
+
+PCH_PFETS = ("XMPC0", "XMPCN0", "XMPC1", "XMPCN1")
+
+
+def fault_pch_pfet_min(text: str) -> str:
+    """colpath (all 8 in the macro): the four bitline precharge pfets at the minimum W = 0.42 um
+    (drawn 1.26 um); the equalise pfets keep their size."""
+    lines, hit = [], 0
+    for line in text.splitlines():
+        if line.split(" ", 1)[0] in PCH_PFETS:
+            line, n = re.subn(r"\bW=\S+", "W=0.42", line)
+            hit += n
+        lines.append(line)
+    if hit != len(PCH_PFETS):
+        raise RuntimeError(f"pch_pfet_min: found {hit} of the precharge pfets {PCH_PFETS} in colpath")
+    return "\n".join(lines)
+
+
+def fault_pch_open(text: str) -> str:
+    """colpath (all 8): the four bitline precharge pfets never switch on (gate tied to VDD, as an
+    open PCHB branch would leave them); the equalise pfets still work."""
+    lines, hit = [], 0
+    for line in text.splitlines():
+        if line.split(" ", 1)[0] in PCH_PFETS:
+            f = line.split()
+            if f[2] != "PCHB":
+                raise RuntimeError(f"pch_open: {f[0]} gate is {f[2]}, not PCHB")
+            f[2] = "VDD"
+            line, hit = " ".join(f), hit + 1
+        lines.append(line)
+    if hit != len(PCH_PFETS):
+        raise RuntimeError(f"pch_open: found {hit} of the precharge pfets {PCH_PFETS} in colpath")
+    return "\n".join(lines)
 
 
 def pin_order(lib: Path) -> list[str]:
@@ -258,7 +302,7 @@ def seed_op(corner: str, lib: Path | None = None) -> dict:
     import hashlib
     lib = lib or GOOD_LIB or BUILD / "net" / "plaquad_good.spice"
     key = hashlib.sha1(lib.read_bytes()).hexdigest()[:12]
-    d = BUILD / "seed" / f"{corner}_{key}{'' if SHARED_MODELS else '_kit'}"
+    d = BUILD / "seed" / f"{corner}_{key}"     # kit or shared models: the same operating point (speed_proof)
     raw = d / "seed.raw"
     if not raw.exists():
         L, vdd, inc = macro_head(corner, "plaquad seed operating point", lib)
@@ -665,14 +709,33 @@ def wake_rows(sw: list[dict]) -> list[tuple]:
     return [("wake_time", r["corner"], _ns(r["wake"]), "plaquad/tb_sleep_wake") for r in sw]
 
 
+# Rows this bench family measures that spec/spec.csv may not hold yet (the lead adds rows): the
+# limit proposed from hand analysis (blocks/colpath/README.md "Precharge", issue 9), used only while
+# the row is missing, and the status then says so.
+PROPOSED = {
+    "bl_swing_mc": dict(sense="min", lim=100.0, unit="mV"),
+    "read_mc_wrong": dict(sense="max", lim=0.0, unit="count"),
+    "precharge_time": dict(sense="max", lim=3.0, unit="ns"),
+}
+
+
 def gate_status(rows: list[tuple]) -> dict:
     """(id, corner) -> (value, PASS/FAIL...) through the gate's own check."""
     from .spec_check import check
     spec = bp.spec_limits()
     out = {}
-    for rid, c, v, _ in rows:
-        table, _ = check([spec[rid]], {(rid, c): (v, "macro")}, set())
-        out[(rid, c)] = (v, [x for x in table if x["corner"] == c][0]["status"])
+    for row in rows:
+        rid, c, v = row[0], row[1], row[2]
+        r, note = spec.get(rid), ""
+        if r is None and rid in PROPOSED:
+            p = PROPOSED[rid]
+            r = dict(id=rid, corner_list=[c], lim={"all": p["lim"]}, brief={"all": p["lim"]}, sense=p["sense"],
+                     unit=p["unit"], release="2c")
+            note = " (proposed limit: row not in spec.csv yet)"
+        if r is None:
+            raise KeyError(f"{rid}: no row in spec/spec.csv and no proposed limit")
+        table, _ = check([r], {(rid, c): (v, "macro")}, set())
+        out[(rid, c)] = (v, [x for x in table if x["corner"] == c][0]["status"] + note)
     return out
 
 

@@ -253,13 +253,15 @@ def class_text(cls: tuple, bin_no: int) -> str:
                       sub, k["param"], mline, ".ends", f".model {mname} {card['kind']} {body}", ""])
 
 
-def model_file(section: str, classes: list[tuple]) -> Path:
-    """build/models/<section>/shared_<digest>.spice for these classes."""
+def model_file(section: str, classes: list[tuple], wrong_bins: dict | None = None) -> Path:
+    """build/models/<section>/shared_<digest>.spice for these classes. wrong_bins {class: bin}:
+    a planted fault for the tests (that class gets another bin than the kit's choice)."""
     bins = probe_bins(classes)
     for c, (b, rsh_ng) in bins.items():
         if abs(swx_nrds(c[0], c[2], c[3]) - rsh_ng) > 1e-3 * rsh_ng:
             raise RuntimeError(f"swx_nrds of {c}: formula {swx_nrds(c[0], c[2], c[3])} vs ngspice {rsh_ng}")
-    txt = "\n".join(_section_head(section)) + "\n\n" + "\n".join(class_text(c, bins[c][0]) for c in classes)
+    use = {c: (wrong_bins or {}).get(c, bins[c][0]) for c in classes}
+    txt = "\n".join(_section_head(section)) + "\n\n" + "\n".join(class_text(c, use[c]) for c in classes)
     key = hashlib.sha1(txt.encode()).hexdigest()[:12]
     p = BUILD / section / f"shared_{key}.spice"
     if not p.exists():
@@ -321,7 +323,8 @@ def _read_iv(d: Path, classes) -> "np.ndarray":
     return out
 
 
-def compare_currents(section: str, classes: list[tuple], mc_seed: int | None = None) -> dict:
+def compare_currents(section: str, classes: list[tuple], mc_seed: int | None = None,
+                     wrong_bins: dict | None = None) -> dict:
     """Run the same I-V deck on the kit's .lib section and on the shared model file; return
     {class: max |dI| / max |I| of that class} (0.0 = equal to all printed digits)."""
     import numpy as np
@@ -331,11 +334,11 @@ def compare_currents(section: str, classes: list[tuple], mc_seed: int | None = N
         if section != "tt_mc":
             raise ValueError("the kit has a process-MC section only around tt")
         kit_head.append(".param mc_mm_switch=1")
-    shared = model_file(section, classes)
+    shared = model_file(section, classes, wrong_bins)
     res = {}
     for tag, head, names in (("kit", kit_head, [c[0] for c in classes]),
                              ("shared", [f".include {shared}"], [class_name(c) for c in classes])):
-        d = BUILD / "compare" / f"{kit_sec}{'' if mc_seed is None else f'_s{mc_seed}'}" / tag
+        d = BUILD / "compare" / f"{kit_sec}{'' if mc_seed is None else f'_s{mc_seed}'}{'_fault' if wrong_bins else ''}" / tag
         _prep(d)
         for f in d.glob("id_*.txt"):
             f.unlink()
@@ -354,3 +357,16 @@ def compare_currents(section: str, classes: list[tuple], mc_seed: int | None = N
                 scale = max(np.abs(a[i]).max(), 1e-30)
                 out[c] = max(out[c], float(np.abs(a[i] - b[i]).max() / scale))
     return out
+
+
+def candidate_bins(cls: tuple) -> list[int]:
+    """Every bin whose L/W range (lmin..lmax, wmin..wmax, W per finger) holds the class: more than
+    one for a size on a bin edge, where only the probe says which one ngspice takes."""
+    dev, l, w, nf = cls
+    out = []
+    for n, card in kit_device(dev)["cards"].items():
+        g = {k.lower(): float(v) for k, v in re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([\d.eE+-]+)", card["body"])}
+        if g["lmin"] <= l * 1e-6 * (1 + 1e-9) and l * 1e-6 <= g["lmax"] * (1 + 1e-9) and \
+                g["wmin"] <= w / nf * 1e-6 * (1 + 1e-9) and w / nf * 1e-6 <= g["wmax"] * (1 + 1e-9):
+            out.append(n)
+    return sorted(out)

@@ -59,14 +59,14 @@ def results(stdout: str, tag: str = "RESULT") -> dict:
 
 
 def write_results(path: Path, rows: list[tuple]) -> None:
-    """rows of (id, corner, value, bench[, runs]) for the spec checker. `runs` is the number of
-    Monte Carlo runs behind a statistical figure (the gate holds it against the row's min_runs);
-    empty for a deterministic figure."""
+    """rows of (id, corner, value, bench[, runs]) for the spec checker; `runs` (Monte Carlo
+    samples behind the value) is written when any row gives it."""
     path.parent.mkdir(parents=True, exist_ok=True)
+    with_runs = any(len(r) > 4 for r in rows)
     with open(path, "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["id", "corner", "value", "bench", "runs"])
+        w.writerow(["id", "corner", "value", "bench"] + (["runs"] if with_runs else []))
         for r in rows:
             v = r[2]
-            w.writerow([r[0], r[1], "" if v is None or (isinstance(v, float) and math.isnan(v)) else v, r[3],
-                        r[4] if len(r) > 4 and r[4] is not None else ""])
+            out = [r[0], r[1], "" if v is None or (isinstance(v, float) and math.isnan(v)) else v, r[3]]
+            w.writerow(out + ([r[4] if len(r) > 4 else ""] if with_runs else []))

@@ -106,3 +106,142 @@ def test_fault_wl_driver_pfet_min_caught(short):
 def test_fault_replica_half_caught(short):
     st = short["fault_status"]["replica_half"]
     assert any(k[0] == "bl_swing" and not s.startswith("PASS") for k, (v, s) in st.items()), st
+
+
+# ---- shared size-class models (plaquad/models.py): same answers as the kit's subckts --------------
+from plaquad import bench_precharge as bpc
+from plaquad import bench_read_mc as bmc
+from plaquad import models
+
+
+@pytest.fixture(scope="module")
+def classes():
+    return models.size_classes(bm.library(None).read_text())
+
+
+@pytest.mark.parametrize("corner", bm.CORNERS)
+def test_shared_models_equal_kit_currents(classes, corner):
+    """Every size class of the macro: drain current over |Vgs| x |Vds| (0..1.8 V) at two body
+    biases, the kit's subckt vs the shared model, equal to rounding (measured ~1e-13)."""
+    assert len(classes) >= 20
+    diff = models.compare_currents(corner, classes)
+    assert set(diff) == set(classes)
+    worst = max(diff.items(), key=lambda kv: kv[1])
+    assert worst[1] < 1e-9, worst
+
+
+def test_shared_models_wrong_bin_caught(classes):
+    """Planted fault: a size on a bin edge given the other bin that also covers it (what global
+    binning does): the comparison must see it."""
+    edge = [c for c in classes if len(models.candidate_bins(c)) > 1]
+    assert edge, "no bin-edge size in the macro"
+    c = edge[0]
+    good = models.probe_bins([c])[c][0]
+    other = [b for b in models.candidate_bins(c) if b != good][0]
+    diff = models.compare_currents("tt", classes, wrong_bins={c: other})
+    assert diff[c] > 1e-3, (c, diff[c])
+    assert max(v for k, v in diff.items() if k != c) < 1e-9
+
+
+def test_shared_models_macro_figures_unchanged():
+    """The same two-cycle macro deck (write word 0 = 0x55, read it back) with the kit's .lib
+    (a private model per transistor) and with the shared models: same figures to the digits the
+    report prints (ps, 0.1 mV), every saved waveform within 1 uV, and the memory it saves."""
+    r = bm.speed_proof("tt", variants=bm.SPEED_VARIANTS[:2])
+    kit, sh = r["kit"], r["shared"]
+    assert kit["ok"] and sh["ok"], (kit["errors"], sh["errors"])
+    assert round(kit["read_access"] * 1e12) == round(sh["read_access"] * 1e12)
+    assert round(kit["write_time"] * 1e12) == round(sh["write_time"] * 1e12)
+    assert round(kit["bl_swing"] * 1e4) == round(sh["bl_swing"] * 1e4)
+    assert sh["max_dv"] < 1e-6, sh["max_dv"]
+    assert sh["mb"] < 0.25 * kit["mb"], (sh["mb"], kit["mb"])
+
+
+# ---- self-timed read Monte Carlo (plaquad/tb_read_mc), CI form: 40 seeds at tt ---------------------
+@pytest.fixture(scope="module")
+def read_mc():
+    return bmc.run(short=True, jobs=2, report=False)
+
+
+def test_read_mc_40_seeds_all_correct(read_mc):
+    r = read_mc["results"][0]
+    assert r["corner"] == "tt" and r["seeds"] == bmc.SEEDS == 40
+    assert len(r["runs"]) == 40 and all(not math.isnan(x["swing"]) for x in r["runs"])
+    assert r["wrong"] == 0, [x["err"] for x in r["runs"] if not x["ok"]]
+
+
+def test_read_mc_rows_pass(read_mc):
+    st = bm.gate_status(read_mc["rows"])
+    for rid in ("bl_swing_mc", "read_mc_wrong"):
+        v, s = st[(rid, "tt")]
+        assert s.startswith("PASS"), (rid, v, s)
+    rows = list(csv.DictReader(open(ROOT / "build/results/macro_mc.csv")))
+    got = {(x["id"], x["corner"]): x for x in rows}
+    assert got[("bl_swing_mc", "tt")]["bench"] == "plaquad/tb_read_mc"
+    assert got[("bl_swing_mc", "tt")]["runs"] == "40"
+
+
+def _planted(swings_mv, wrong=0):
+    runs = [dict(ok=k >= wrong, swing=s * 1e-3, access=1e-9, err="" if k >= wrong else "planted")
+            for k, s in enumerate(swings_mv)]
+    return dict(corner="tt", seeds=len(runs), runs=runs, **bmc.stats(runs))
+
+
+def test_read_mc_checker_fails_on_planted_results():
+    """The row logic on planted per-run results: a good set passes, then a low-swing spread, one
+    wrong read, and 39 seeds instead of 40 each fail."""
+    import random
+    rnd = random.Random(3)
+    good = [250 + rnd.gauss(0, 20) for _ in range(40)]
+    st = bm.gate_status(bmc.rows([_planted(good)]))
+    assert st[("bl_swing_mc", "tt")][1].startswith("PASS") and st[("read_mc_wrong", "tt")][1].startswith("PASS")
+    low = [150 + rnd.gauss(0, 25) for _ in range(40)]          # mean fine, mean - 3 sigma < 100
+    assert not bm.gate_status(bmc.rows([_planted(low)]))[("bl_swing_mc", "tt")][1].startswith("PASS")
+    assert not bm.gate_status(bmc.rows([_planted(good, wrong=1)]))[("read_mc_wrong", "tt")][1].startswith("PASS")
+    few = bm.gate_status(bmc.rows([_planted(good[:39])]))
+    assert not few[("bl_swing_mc", "tt")][1].startswith("PASS")
+
+
+# ---- precharge recovery (plaquad/tb_precharge) ---------------------------------------------------
+@pytest.fixture(scope="module")
+def precharge():
+    return bpc.run(jobs=2, report=False)
+
+
+def test_precharge_time_passes_at_three_corners(precharge):
+    for r in precharge["results"]:
+        vdd = float(ngspice_corners()[r["corner"]]["vdd"])
+        assert r["ok"], (r["corner"], r["errors"])
+        assert r["accesses"][0]["bl_low_at_end"] < 0.1 * vdd      # the write really pulled a bitline down
+        v, s = precharge["status"][("precharge_time", r["corner"])]
+        assert s.startswith("PASS"), (r["corner"], v, s)
+
+
+def test_precharge_fault_open_caught(precharge):
+    """Planted: the precharge pfets never switch on: the bitlines are not restored -> FAIL."""
+    v, s = precharge["fault_status"][("pch_open", "ss")]
+    assert not s.startswith("PASS"), (v, s)
+
+
+def test_precharge_min_pfet_seen(precharge):
+    """Planted: precharge pfets at the minimum width. The bench must see the weaker restore
+    (slower after the full-swing write than the drawn 1.26 um); whether the row fails is the
+    cycle budget's call (reports/macro_precharge.md)."""
+    bad = [r for r in precharge["faults"] if r["fault"] == "pch_pfet_min"][0]
+    good = [r for r in precharge["results"] if r["corner"] == bad["corner"]][0]
+    assert bad["write_rec"] > 1.5 * good["write_rec"], (bad["write_rec"], good["write_rec"])
+
+
+def ngspice_corners():
+    from plaquad import ngspice
+    return ngspice.CORNERS
+
+
+def test_new_macro_rows_are_in_the_spec_table():
+    """bl_swing_mc, read_mc_wrong and precharge_time must be rows of spec/spec.csv (the lead adds
+    them); until then the benches hold their values against the proposed limits only."""
+    spec = bm.bp.spec_limits()
+    missing = [r for r in ("bl_swing_mc", "read_mc_wrong", "precharge_time") if r not in spec]
+    assert not missing, f"rows not in spec/spec.csv yet: {missing}"
+    for rid, p in bm.PROPOSED.items():
+        assert spec[rid]["sense"] == p["sense"] and spec[rid]["unit"] == p["unit"]
