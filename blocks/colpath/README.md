@@ -80,3 +80,39 @@ Write: DIN stable, PCHB high and WEN + WSELx high before WL rises; RSELB0/1 high
 
 Layout (later issue): 24 devices over 9.2 um; the 6 precharge/EQ pfets and 4 read-mux pfets share
 one n-well strip, the 4 write-mux nfets and the driver one p strip.
+
+## Precharge (recovery after an access; row `precharge_time`, bench `plaquad/tb_precharge`)
+
+**Definition.** From the end of the access, the later of the selected WL's 50 % fall and (in a
+read) SE's 50 % fall, to the moment after which both bitlines of every accessed pair stay within
+50 mV of VDD (below or above: the sense amp's release at CLK fall kicks the bitlines 110-140 mV
+above VDD through the read mux, and that counts as not yet restored). Worst of the 8 pairs, after
+a full-swing write (word = 0x00, every bit flipping, so BL of every pair is at 0 V when the WL
+falls: the bench checks it) and after the read that follows. Whole 16 x 16 macro, 6 ns cycle.
+
+**Limit, by hand from the cycle: 3 ns (max, every corner).** The bench's minimum cycle is
+T_CYC = 6 ns with CLK high for T_CYC/2 = 3 ns. Every access ends within the CLK-high half: a read's
+WL is dropped by the replica long before CLK falls and its SE falls with CLK (SE low resets the
+sense amp); a write's WL pulse is the replica delay plus the 6-inverter DONE chain, ~2.4 ns at ss
+from the control's sizing, started ~0.3-0.5 ns after CLK, so it also ends before CLK falls. The
+next access's WL rises no earlier than the next CLK rise plus the CLK -> WL path (ACT, 4-inverter
+ACTD chain, WLEN driver, NAND3 + WL driver: 7-8 gate delays, ~0.3-0.5 ns). So the restore always
+has the CLK-low half, T_CYC/2 = 3 ns, plus the CLK -> WL delay, before the next WL can open a cell
+onto the bitlines; the limit takes the 3 ns and keeps the CLK -> WL delay as margin. (The bench
+also reports the actual end-of-access -> next-WL budget at the minimum cycle and flags a restore
+longer than it: 3.42 / 3.55 / 3.32 ns at tt / ss / ff, i.e. >= 3 ns as derived.)
+
+**What the restore should take (first order).** Bitline ~50 fF (16 cells' junctions + wire, the
+extracted cell). A 1.26/0.15 precharge pfet at ss, 1.62 V, 125 C gives ~0.2 mA saturated: the
+first ~1.2 V of a full swing in 50 fF x 1.2 V / 0.2 mA ~ 0.3 ns, then the linear tail with
+R_on ~ 3-4 kOhm, tau ~ 0.2 ns, ~3 tau to the last 50 mV: ~0.9 ns in all. A minimum 0.42 um pfet is
+3x weaker: ~2.5-3 ns, at the limit.
+
+**Measured** (reports/macro_precharge.md): after the write 0.80 / 1.04 / 0.64 ns, after the read
+1.22 / 1.07 / 1.06 ns; row value 1.22 / 1.07 / 1.06 ns at tt / ss / ff, margin >= 1.8 ns.
+Planted faults at ss: precharge pfets never switched on (`pch_open`) -> bitlines never restored,
+the next read wrong, row FAIL. Precharge pfets at the minimum W = 0.42 um (`pch_pfet_min`) -> 2.54 ns
+after the write (2.4x slower, as estimated), which is still inside the 3 ns limit and the 3.54 ns
+budget: at a 6 ns cycle the minimum-width pfet would still work, so this fault is NOT caught by
+the row. The drawn 1.26 um keeps 2.9x margin on the restore; the row would catch a minimum pfet
+only at a cycle of ~5 ns or less (CLK-low half < 2.5 ns).
