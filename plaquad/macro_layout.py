@@ -490,11 +490,16 @@ UM = 200                       # du per um
 GAP = 2 * UM                   # routing gap between the periphery blocks and the array / glue
 EST = {                        # size (um) reserved for a block whose layout is not committed yet
     "rowdec": (20.0, 58.86), "colpath": (9.2, 20.0), "senseamp": (9.2, 12.0), "control": (20.0, 58.86)}
-GLUE_ROWS = [                  # bottom to top; row 2 is mirrored so that rails and n-wells abut
-    [("xol%d" % b, "pq_outlat") for b in range(8)],
-    [("xl_din%d" % b, "pq_dlat") for b in range(8)] + [("xl_we", "pq_dlat"), ("xlc", "pq_latctl")],
-    [("xl_a%d" % i, "pq_dlat") for i in range(5)] + [("xl_ce", "pq_dlat"), ("xcs", "pq_colsel")],
-]
+# glue, in the order it is placed (first fit over the rows below): the output latches first so
+# that they take the bottom row under the sense amps and the DOUT pins
+GLUE = ([(f"xol{b}", "pq_outlat") for b in range(8)] + [("xcs", "pq_colsel"), ("xlc", "pq_latctl")]
+        + [(f"xl_a{i}", "pq_dlat") for i in range(5)] + [("xl_we", "pq_dlat"), ("xl_ce", "pq_dlat")]
+        + [(f"xl_din{b}", "pq_dlat") for b in range(8)])
+
+
+def _al(v: int) -> int:
+    """Round up to the 0.4 um placement grid of the glue (its metal columns on the router grid)."""
+    return -(-v // 80) * 80
 
 
 def _pin_center(p: Placed, pin: str) -> tuple:
@@ -506,29 +511,26 @@ def _pin_center(p: Placed, pin: str) -> tuple:
 
 
 def floorplan() -> tuple[list[Placed], list[str], dict]:
-    """Placement of every committed block; returns (placed, missing blocks, reserved boxes)."""
+    """Placement of every committed block; returns (placed, missing blocks, reserved boxes).
+    The glue goes into as few full-width rows under the column periphery as it needs, the rest
+    into the empty corners under the row decoder and under the control block."""
+    for nb in range(1, 6):
+        r = _floorplan(nb)
+        if r is not None:
+            return r
+    raise RuntimeError("the glue does not fit in 5 bottom rows")
+
+
+def _floorplan(nb: int):
     have = {c: find_mag(c) is not None for c in ("array", "rowdec", "colpath", "senseamp", "control",
                                                     "header", "pq_dlat", "pq_latctl", "pq_colsel", "pq_outlat")}
     missing = [c for c, ok in have.items() if not ok]
     placed, reserved = [], {}
-    # glue rows from (0, 0)
-    y = 0
-    top_glue = 0
-    for k, row in enumerate(GLUE_ROWS):
-        x = 0
-        for inst, cell in row:
-            if not have[cell]:
-                continue
-            p = Placed(inst, cell, x, y, "v" if k % 2 else "")
-            placed.append(p)
-            x += p.w()
-        y += read_mag("pq_dlat").bbox[3] if have["pq_dlat"] else 6 * UM
-        top_glue = y
-    # column periphery: senseamps then colpaths, array above
+    hg = read_mag("pq_dlat").bbox[3] if have["pq_dlat"] else 6 * UM
     sa_h = read_mag("senseamp").bbox[3] - read_mag("senseamp").bbox[1] if have["senseamp"] else int(EST["senseamp"][1] * UM)
     cp_h = read_mag("colpath").bbox[3] - read_mag("colpath").bbox[1] if have["colpath"] else int(EST["colpath"][1] * UM)
     rd_w = (read_mag("rowdec").bbox[2] - read_mag("rowdec").bbox[0]) if have["rowdec"] else int(EST["rowdec"][0] * UM)
-    y_sa = top_glue + GAP
+    y_sa = nb * hg + GAP
     y_cp = y_sa + sa_h
     y_ar = y_cp + cp_h
     arr = read_mag("array")
@@ -559,21 +561,48 @@ def floorplan() -> tuple[list[Placed], list[str], dict]:
         pr.y = wy - ry
         pr.x = pa.x - pr.w()
         placed.append(pr)
+        x_left = pr.x
     else:
         reserved["xdec"] = (pa.x - rd_w, y_ar, pa.x, y_ar + pa.h())
+        x_left = pa.x - rd_w
+    x_left = _al(x_left)
     # header in the empty corner under the row decoder, against the array's left edge: its
     # VDDA track is a few um from the array's VDDA strap (left side, metal2)
+    y_hdr = y_ar
     if have["header"]:
         ph = Placed("xhdr", "header", 0, 0)
         ph.x = ((pa.x - ph.w() - GAP) // 80) * 80
         ph.y = y_ar - ph.h() - GAP
         placed.append(ph)
+        y_hdr = ph.y
     # control (with its replica column) right of the array
-    xc = pa.box()[2] + GAP
+    xc = _al(pa.box()[2] + GAP)
     if have["control"]:
-        placed.append(Placed("xctl", "control", xc, y_ar))
+        pctl = Placed("xctl", "control", xc, y_ar)
+        placed.append(pctl)
+        x_right = pctl.box()[2]
     else:
         reserved["xctl"] = (xc, y_ar, xc + int(EST["control"][0] * UM), y_ar + int(EST["control"][1] * UM))
+        x_right = reserved["xctl"][2]
+    # glue rows: (x from, x to, y, mirrored)
+    rows = [[x_left, x_right, k * hg, k % 2 == 1] for k in range(nb)]
+    for x1, x2, y_top in ((x_left, xa - GAP, y_hdr - GAP), (xc, x_right, y_ar - GAP)):
+        j = 0
+        while y_sa + (j + 1) * hg <= y_top:
+            rows.append([x1, x2, y_sa + j * hg, j % 2 == 1])
+            j += 1
+    cursor = [r[0] for r in rows]
+    for inst, cell in GLUE:
+        if not have[cell]:
+            continue
+        w = read_mag(cell).bbox[2] - read_mag(cell).bbox[0]
+        for k, (x1, x2, y, mir) in enumerate(rows):
+            if cursor[k] + w <= x2:
+                placed.append(Placed(inst, cell, cursor[k], y, "v" if mir else ""))
+                cursor[k] += w
+                break
+        else:
+            return None
     return placed, missing, reserved
 
 
@@ -798,8 +827,14 @@ def tcl(res: dict) -> str:
     for p in res["placed"]:
         out.append(f"box {um(p.x)}um {um(p.y)}um {um(p.x)}um {um(p.y)}um; getcell {p.cell}"
                    + (f" {p.orient}" if p.orient else "") + f"; identify {p.inst}")
-    for l, r, _ in res["shapes"]:
-        out.append(f"r {l} {um(r[0])} {um(r[1])} {um(r[2])} {um(r[3])}")
+    name_of = {k: n for n, k in res["net_ids"].items()}
+    by_net: dict = {}
+    for l, r, k in res["shapes"]:
+        by_net.setdefault(k, []).append((l, r))
+    for k in sorted(by_net, key=lambda k: name_of[k]):
+        out.append(f"# net {name_of[k]}")
+        for l, r in by_net[k]:
+            out.append(f"r {l} {um(r[0])} {um(r[1])} {um(r[2])} {um(r[3])}")
     dirs = {"in": "input", "out": "output", "inout": "inout"}
     for k, (n, d) in enumerate(res["circ"].pins, 1):
         if n not in res["macro_pins"]:
