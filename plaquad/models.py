@@ -104,14 +104,14 @@ _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n":
 
 
 def _num(s: str) -> float:
-    """A SPICE number (no expression). Magic may write w=0.42 or w=420000u; the kit scale is 1u,
-    so a value with a suffix is converted to microns of the scaled unit."""
+    """A SPICE number (no expression), as ngspice reads it: Magic's ext2spice may write w=0.42 or
+    w=420000u, both the number 0.42, which the kit's `scale=1u` makes 0.42 um."""
     s = s.strip().strip("'\"{}")
-    m = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", s, re.I)
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", s, re.I)
     if not m:
         raise ValueError(f"not a plain number: {s!r} (size expressions are not supported)")
     v = float(m.group(1))
-    return v * _SUFFIX[m.group(2).lower()] * 1e6 if m.group(2) else v
+    return v * _SUFFIX[m.group(2).lower()] if m.group(2) else v
 
 
 def _join(text: str) -> list[str]:

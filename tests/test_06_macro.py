@@ -245,3 +245,17 @@ def test_new_macro_rows_are_in_the_spec_table():
     assert not missing, f"rows not in spec/spec.csv yet: {missing}"
     for rid, p in bm.PROPOSED.items():
         assert spec[rid]["sense"] == p["sense"] and spec[rid]["unit"] == p["unit"]
+
+
+def test_shared_models_rewrite_takes_extracted_lines():
+    """Magic ext2spice writes sizes as w=420000u l=150000u (the number 0.42 with the kit's 1u
+    scale): the same class as the schematic's W=0.42; only the device name changes."""
+    ext = ("X0 BL WL I1 VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.1 as=0.1 ps=1.1 w=420000u l=150000u\n"
+           "XM1 a b c VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1\n+ mult=1 m=1\n")
+    cls = models.size_classes(ext)
+    assert cls == [("sky130_fd_pr__nfet_01v8", 0.15, 0.42, 1), ("sky130_fd_pr__pfet_01v8", 0.15, 1.26, 1)]
+    out = models.rewrite(ext).splitlines()
+    assert out[0] == ext.splitlines()[0].replace("sky130_fd_pr__nfet_01v8", models.class_name(cls[0]))
+    assert out[1].endswith("mult=1 m=1") and models.class_name(cls[1]) in out[1]
+    with pytest.raises(ValueError):
+        models.size_classes("X1 a b c d sky130_fd_pr__nfet_01v8 W={2*w0} L=0.15\n")
