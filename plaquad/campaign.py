@@ -25,6 +25,8 @@ BENCHES = [
     ("colpath", "plaquad.bench_column"),
     ("periphery", "plaquad.bench_periphery"),
     ("plaquad", "plaquad.bench_macro"),
+    ("plaquad", "plaquad.bench_precharge"),
+    ("plaquad", "plaquad.bench_read_mc"),
     ("plaquad", "plaquad.bench_macro_layout"),
 ]
 
