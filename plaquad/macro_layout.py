@@ -817,8 +817,8 @@ def tcl(res: dict) -> str:
            f"# macro {um(b[2] - b[0])} x {um(b[3] - b[1])} um; blocks missing when written: "
            + (", ".join(res["missing"]) or "none"),
            "drc off", "snap internal",
-           "set here [file dirname [file normalize [info script]]]",
-           "set root [file dirname [file dirname [file dirname $here]]]",
+           "# the repository root (a caller drawing a copy elsewhere sets it first)",
+           "if {![info exists root]} { set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] }",
            "foreach d [glob -nocomplain -type d [file join $root cells * mag] [file join $root blocks * mag]] { addpath $d }",
            "cellname rename (UNNAMED) plaquad",
            "proc r {l x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; paint $l }",
@@ -866,6 +866,57 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ---------------------------------------------------------------- planted faults (build/faults/ only)
+def _drop_net(net: str):
+    def edit(t: str) -> str:
+        new, n = re.subn(rf"^# net {re.escape(net)}\n(?:r .*\n)+", f"# net {net} REMOVED (fault)\n", t, flags=re.M)
+        if n != 1:
+            raise RuntimeError(f"no routed net {net} in plaquad.tcl")
+        return new
+    return edit
+
+
+def _drop_label(pin: str):
+    def edit(t: str) -> str:
+        new, n = re.subn(rf"^lab {re.escape(pin)} .*\n", "", t, flags=re.M)
+        if n != 1:
+            raise RuntimeError(f"no label {pin} in plaquad.tcl")
+        return new
+    return edit
+
+
+def _m3_island(t: str) -> str:
+    """A metal3 island 0.15 um beside the first metal3 wire of net SE (rule m3.2: 0.30)."""
+    m = re.search(r"^# net SE\n(?:r (?!m3 ).*\n)*r m3 (\S+) (\S+) (\S+) (\S+)$", t, re.M)
+    x1, y1, x2, y2 = map(float, m.groups())
+    isl = f"r m3 {x2 + 0.15:.3f} {y1:.3f} {x2 + 0.55:.3f} {min(y2, y1 + 1.0):.3f}\n"
+    return t.replace("property FIXED_BBOX", isl + "property FIXED_BBOX", 1)
+
+
+FAULTS = {
+    "dout3_label_missing": _drop_label("DOUT3"),   # LVS: a macro pin missing
+    "wlen_route_open": _drop_net("WLEN"),         # LVS: control -> rowdec word-line enable open
+    "m3_spacing": _m3_island,                     # DRC (both decks): metal3 spacing cut
+}
+
+
+def draw_fault(fault: str) -> Path:
+    """Draw a faulty copy of the macro in build/faults/plaquad_<fault>/; return its .mag."""
+    import subprocess
+    d = ROOT / "build" / "faults" / f"plaquad_{fault}"
+    d.mkdir(parents=True, exist_ok=True)
+    for f in d.glob("*.mag"):
+        f.unlink()
+    src = (ROOT / "blocks" / "plaquad" / "mag" / "plaquad.tcl").read_text()
+    (d / "plaquad.tcl").write_text(f"set root {{{ROOT}}}\n" + FAULTS[fault](src))
+    r = subprocess.run(["timeout", "300", "magic", "-dnull", "-noconsole", "-rcfile", str(lf.magicrc()),
+                        "plaquad.tcl"], cwd=d, capture_output=True, text=True, timeout=330)
+    mag = d / "plaquad.mag"
+    if not mag.exists():
+        raise RuntimeError(f"fault {fault}: no layout drawn\n{r.stdout[-1500:]}{r.stderr[-1500:]}")
+    return mag
 
 
 def check_transforms(mag: Path, placed: list[Placed]) -> list[str]:

@@ -4,8 +4,8 @@
 # macro 144.210 x 98.960 um; blocks missing when written: none
 drc off
 snap internal
-set here [file dirname [file normalize [info script]]]
-set root [file dirname [file dirname [file dirname $here]]]
+# the repository root (a caller drawing a copy elsewhere sets it first)
+if {![info exists root]} { set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] }
 foreach d [glob -nocomplain -type d [file join $root cells * mag] [file join $root blocks * mag]] { addpath $d }
 cellname rename (UNNAMED) plaquad
 proc r {l x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; paint $l }
