@@ -48,6 +48,7 @@ def report(a: dict, drc: dict, lvs: dict, times: dict) -> str:
              "`blocks/plaquad/mag/plaquad.tcl`, which `python -m plaquad.macro_layout` writes.", "",
              f"Macro bounding box {a['w_um']:.3f} x {a['h_um']:.3f} um = **{a['area_um2']:.1f} um2 = "
              f"{a['area_mm2']:.5f} mm2** (limit 0.04 mm2, aim 0.015 mm2).", "",
+             "![floorplan](macro_floorplan.png)", "",
              "| block | placed | w x h (um) | area each (um2) | total (um2) | share of macro |",
              "|---|---|---|---|---|---|"]
     for c, v in sorted(a["blocks"].items(), key=lambda kv: -kv[1]["total_um2"]):
@@ -69,6 +70,43 @@ def report(a: dict, drc: dict, lvs: dict, times: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+def floorplan_png(mag: Path, dst: Path) -> None:
+    """Block outlines of the placed layout (from the .mag's use/transform lines) and the macro pins."""
+    import re
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    txt = mag.read_text()
+    fig, ax = plt.subplots(figsize=(7, 5.2), dpi=110)
+    colours = {"array": "#9ecae1", "rowdec": "#fdae6b", "colpath": "#a1d99b", "senseamp": "#c7e9c0",
+               "control": "#fdd0a2", "header": "#fc9272"}
+    for m in re.finditer(r"^use (\S+) +(\S+)\s*\n(?:timestamp.*\n)?transform ([-\d ]+)\nbox ([-\d ]+)$", txt, re.M):
+        cell, inst = m.group(1), m.group(2)
+        a, b, c, d, e, f = map(int, m.group(3).split())
+        x1, y1, x2, y2 = map(int, m.group(4).split())
+        xs = [a * x + c for x in (x1, x2)]
+        ys = [e * y + f for y in (y1, y2)]
+        ax.add_patch(plt.Rectangle((min(xs) / 200, min(ys) / 200), abs(xs[1] - xs[0]) / 200, abs(ys[1] - ys[0]) / 200,
+                                   fc=colours.get(cell, "#dadaeb"), ec="k", lw=0.5))
+        if cell in colours or cell == "pq_colsel" or inst in ("xl_a0", "xl_din0", "xol0"):
+            ax.text((xs[0] + xs[1]) / 400, (ys[0] + ys[1]) / 400, cell if cell in colours else f"{cell}",
+                    ha="center", va="center", fontsize=6, rotation=90 if cell in ("colpath", "senseamp") else 0)
+    bb = [int(v) / 200 for v in re.search(r"FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", txt).groups()]
+    ax.add_patch(plt.Rectangle((bb[0], bb[1]), bb[2] - bb[0], bb[3] - bb[1], fill=False, ec="r", lw=1))
+    for m in re.finditer(r"^flabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)\nport", txt, re.M):
+        x = (int(m.group(2)) + int(m.group(4))) / 400
+        ax.plot([x], [bb[1]], "|", color="r" if m.group(1) == "metal3" else "b", ms=6)
+    ax.set_xlim(bb[0] - 2, bb[2] + 2)
+    ax.set_ylim(bb[1] - 2, bb[3] + 2)
+    ax.set_aspect("equal")
+    ax.set_xlabel("um")
+    ax.set_title(f"plaquad {bb[2] - bb[0]:.2f} x {bb[3] - bb[1]:.2f} um (pins: red metal3, blue metal4)", fontsize=8)
+    fig.tight_layout()
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(dst)
+    plt.close(fig)
+
+
 def run(short: bool = True, jobs: int = 2, mag: Path | None = None, out: Path | None = None) -> dict:
     t = time.time()
     drc = lf.drc("plaquad", mag=mag, jobs=jobs)
@@ -83,6 +121,7 @@ def run(short: bool = True, jobs: int = 2, mag: Path | None = None, out: Path | 
     rep = (out or ROOT / "reports") / "macro_layout.md"
     rep.parent.mkdir(parents=True, exist_ok=True)
     rep.write_text(report(a, drc, lvs, {"drc": t1 - t, "lvs": t2 - t1}))
+    floorplan_png(Path(mag) if mag else lf.mag_path("plaquad"), rep.with_name("macro_floorplan.png"))
     print(f"macro {a['w_um']:.3f} x {a['h_um']:.3f} um = {a['area_mm2']:.5f} mm2; DRC "
           f"{'PASS' if drc['pass'] else 'FAIL'}, LVS {'PASS' if lvs['pass'] else 'FAIL'}")
     return {"area": a, "drc": drc, "lvs": lvs, "pass": ok}

@@ -330,7 +330,8 @@ class Router:
                               key=lambda g: abs(GY0 + g * G - yc))
                 for gy in rows:
                     yg = GY0 + gy * G
-                    yq = min(max(yg, y1 + 28), y2 - 28) if y2 - y1 >= 56 else yc
+                    hm = 32 if pin_li == 0 else 28      # half height of the via pad on the pin layer
+                    yq = min(max(yg, y1 + hm), y2 - hm) if y2 - y1 >= 2 * hm else yc
                     key = (x, yg)
                     if key in seen:
                         continue
@@ -727,10 +728,16 @@ def build(verbose: bool = True) -> dict:
         k = net_ids[n]
         cands = []
         for li, rs, _ in groups_of[n][gi]:
-            cands += router.access(k, li, rs)
+            cands += router.access(k, li, rs, limit=400)
         if not cands:
             continue
-        node, st = cands[len(cands) // 2] if n in SUPPLIES else cands[0]
+        # the candidate nearest the net's other pins (short routes; VDDA: header to array strap)
+        oth = [((r[0] + r[2]) // 2, (r[1] + r[3]) // 2) for g2, grp in enumerate(groups_of[n]) if g2 != gi
+               for _, rs, _ in grp for r in rs[:1]]
+        cx = sum(x for x, _ in oth) / len(oth)
+        cy = sum(y for _, y in oth) / len(oth)
+        node, st = min(cands, key=lambda c: abs(router.xy(c[0][1], c[0][2])[0] - cx)
+                       + abs(router.xy(c[0][1], c[0][2])[1] - cy))
         reserved_acc[(n, gi)] = (node, st)
         li, i, j = node
         x, y = router.xy(i, j)
@@ -777,12 +784,12 @@ def same_net_fills(shapes, pins, net_ids) -> list:
     fills = []
     mine: dict = {}
     for l, r, k in shapes:
-        if l in ("m2", "m3", "m4"):
+        if l in ("m1", "m2", "m3", "m4"):
             mine.setdefault((k, MAGI[l]), []).append(r)
     for n, lst in pins.items():
         k = net_ids[n]
         for li, rs, _ in lst:
-            if li >= 1 and (k, li) in mine:
+            if (k, li) in mine:
                 mine.setdefault(("pin", k, li), []).extend(rs)
     for (k, li), rs in [(key, v) for key, v in mine.items() if key[0] != "pin"]:
         sp = SP[li]
