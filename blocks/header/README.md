@@ -60,3 +60,22 @@ Symbol pin order: `SLEEP VDDA VRET VDD VSS`. During sleep the macro must keep ev
 
 Measured figures per corner: `reports/periphery.md` (VDDA in sleep, entry time, wake, IR drops
 with currents, data held through sleep, write after wake).
+
+## Layout
+
+`mag/header.mag`, drawn by `mag/header.tcl`, which `python -m plaquad.glue_layout header` writes
+from the LVS netlist of `xschem/header.sch` (the same row-cell style as the I/O glue: see the
+docstring of `plaquad/glue_layout.py`). 24.0 x 6.0 um (144 um2): 20 transistor fingers, one per
+1.2 um slot; the 24 um main header is 12 fingers of 2 um, the 4 um retention pfet 2 fingers of
+2 um (netgen adds parallel fingers: LVS compares W = 24 / 4 um, no property error). VSS and VDD
+metal1 rails over continuous p- and n-tap strips; every finger's source/drain/gate has its own
+metal1 column to a metal2 track (one track per net: SLEEP, VDDA, VRET, HG, RG, SLB), VDD sources
+straight to the rail.
+
+- In the macro the header sits under the row decoder against the array's left edge; its VDDA
+  track reaches the array's left VDDA strap (metal2) through ~7 um of metal3/metal4 (the array's
+  row rails carry VDDA to the right strap). The header's own VDDA track is 0.28 um metal2 across
+  the 12 fingers (~16 um, distributed).
+- Sign-off (`make drc|lvs|pex BLOCK=header`, `tests/test_04_macro_layout.py`): Magic drc(full) 0,
+  KLayout sky130A_mr.drc 0, LVS "Circuits match uniquely", no property errors; PEX 20 devices,
+  371 R, 192 C; extracted wiring C: VDDA 12.5 fF, VRET 2.2 fF, SLEEP 1.3 fF. DRC ~4 s, LVS ~2 s.

@@ -113,3 +113,52 @@ low node and recover (no disturbed cell in any run).
 planted faults `wl_pfet_min`, `replica_half`), report `reports/macro.md`, CI
 `tests/test_06_macro.py`. The benches add ideal sources, DOUT pin loads and the wire
 capacitance of long nets to a copy of the netlist in build/ only.
+
+## Layout
+
+`mag/plaquad.mag` (the macro) is drawn by `mag/plaquad.tcl`, which `python -m plaquad.macro_layout`
+writes (floorplan, placement, routing) from the committed block layouts and the instance list of
+`plaquad/macro_defs.py` (the one `plaquad.sch` is drawn from). The glue cells `mag/pq_dlat`,
+`pq_latctl`, `pq_colsel`, `pq_outlat` (and `blocks/header`) are drawn by scripts that
+`python -m plaquad.glue_layout` writes from their LVS netlists.
+Draw: `python -m plaquad.layout_flow draw plaquad --install`; check: `make drc|lvs|pex BLOCK=plaquad`;
+figures: `python -m plaquad.bench_macro_layout` (also run by the campaign) ->
+`reports/macro_layout.md`, `reports/macro_floorplan.png`, `build/results/macro_area.csv`.
+
+![floorplan](../../reports/macro_floorplan.png)
+
+- **Floorplan.** Array; row decoder on its left (word-line pins abut the array's WL stubs);
+  8 colpath under the array (BL/BLN pins abut, 9.2 um pitch) and 8 senseamps under them;
+  control with the replica column on the right; header under the row decoder against the array's
+  VDDA strap. Glue: one row under the column periphery (8 output latches under the senseamps,
+  column select), the input latches and latch control in the corners under the row decoder and
+  under the control block. Glue rows abut (shared rails and taps, every other row mirrored); the
+  latches of a row share their full-width G/GB tracks.
+- **Glue cells** (all 6.0 um high, metal1/metal2 only, so metal3/4 route over them):
+  pq_dlat 12.0 um (10 devices), pq_latctl 9.6 um (8), pq_colsel 43.2 um (36 fingers: the 4 um
+  pfets as 2 x 2 um), pq_outlat 12.0 um (10). One device finger per 1.2 um slot, a metal1
+  column per terminal to a metal2 track per net; not dense (about 2x a hand-packed cell) but
+  correct by construction from the netlist.
+- **Routing** (`plaquad/macro_layout.py`): a grid router on metal3 (vertical) and metal4
+  (horizontal) on a 0.4 um grid, 0.34 um wires; each pin is reached by a via stack on its own
+  metal, one access per pin reserved before any route runs; foreign metal of every block
+  (sub-cells flattened) and earlier routes kept at the kit's spacing (exact check for pin stacks,
+  a 0.05 um bitmap for the grid); same-net gaps below the spacing rule are filled. Every net of
+  the top schematic is routed as one tree, supplies included (VDD, VSS, VRET, VDDA: single 0.34
+  um routes between the blocks' rails, see "not done").
+- **Pins** at the bottom edge of the macro: signals as metal3 stubs (0.34 x 0.9 um) under their
+  first block pin, VDD / VRET / VSS as 2 x 1 um metal4 pads, each with a port label.
+
+| check (2026-12-16) | result |
+|---|---|
+| macro bounding box | 144.21 x 98.96 um = **0.01427 mm2** (limit 0.04; per block: `reports/macro_layout.md`) |
+| Magic drc(full), hierarchical and flattened | 0 / 0 (~25 s) |
+| KLayout sky130A_mr.drc (feol, beol, offgrid; no density) | 0 (~40 s) |
+| netgen LVS vs `xschem/plaquad.sch` | Circuits match uniquely, no property errors; every block compared as its own circuit down to the 256 qccm12t (~35 s) |
+| PEX (`make pex BLOCK=plaquad`) | full R+C, flattened: 4383 devices, ~35k R, ~40k C, ~60 s, ~115 MB |
+| glue cells + header | each drc(full) 0, KLayout 0, LVS unique match |
+| planted faults (`tests/test_04_macro_layout.py`) | DOUT3 label missing -> LVS fails (pin matching); WLEN route removed -> LVS fails; metal3 island 0.15 um from SE -> both decks fail (m3.2); glue: pin label missing, via1 open -> LVS fails; metal2 spacing -> both decks |
+
+Not done in this layout: the supplies are routed like signals (one 0.34 um metal3/metal4 route
+per connection between the blocks' rails, no power grid or straps); the extracted macro has not
+been re-simulated here (issue 10 item 4); the glue cells are not area-optimised.
