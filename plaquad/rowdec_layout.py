@@ -16,8 +16,10 @@
 """
 from __future__ import annotations
 
+import math
 import re
 import sys
+import time
 from pathlib import Path
 
 from . import layout_flow as lf
@@ -115,12 +117,74 @@ def run_fault(fault: str) -> dict:
     return {"fault": fault, "caught": not r["pass"], "detail": r["final"], "lvs": r}
 
 
+# ------------------------------------------------------------------ extracted vs schematic
+def pex_c() -> Path:
+    """Flattened extraction with every coupling and ground capacitance (cthresh 0) but no wire R,
+    as .subckt rowdec (same pins and order as the schematic: checked).  Used for the timing
+    comparison because the R+C netlist of `make pex BLOCK=rowdec` carries negative capacitances
+    (Magic extresist: -32 fF on the PB3 line, 29 in all, on PB1..PB3) and ngspice crawls on it
+    (> 30 min for a deck the schematic runs in 1 min); the decoder's wires are short (the longest,
+    WLEN, 59 um of 0.30 um metal2, ~24 ohm), so their R is not what sets its delay."""
+    out = lf.out_dir(NAME, "pexc")
+    sp = out / f"{NAME}_c.spice"
+    lf.run_magic(lf._load(lf.mag_path(NAME)) + f"flatten {NAME}_flat\nload {NAME}_flat\nselect top cell\n"
+                 f"extract all\next2spice lvs\next2spice cthresh 0\next2spice -o {sp.name}\n", out, "pexc")
+    txt = sp.read_text()
+    txt = re.sub(rf"^(\.subckt\s+){NAME}_flat\b", rf"\1{NAME}", txt, flags=re.M)
+    txt = re.sub(rf"^(\.ends)\s+{NAME}_flat\b", r"\1", txt, flags=re.M)
+    sp.write_text(txt)
+    want = lf.subckt_pins(lf.xschem_netlist(lf.sch_of(NAME), out / "sch", lvs=True), NAME)
+    if lf.subckt_pins(sp, NAME) != want:
+        raise RuntimeError("C-only extraction: pins differ from the schematic's")
+    if re.search(r"^C\S*\s+\S+\s+\S+\s+-", txt, re.M):
+        raise RuntimeError("C-only extraction has negative capacitances")
+    return sp
+
+
+def pex_timing(corners=("tt", "ss", "ff"), jobs: int = 2) -> list[dict]:
+    """tb_rowdec (plaquad/bench_periphery, short form: rows 0 and 10 carry their 16 real cells,
+    the others the measured C_WL; all 16 codes) run twice per corner: on the schematic rowdec and
+    on the extracted one (all C, no R: see pex_c), everything else equal."""
+    from . import bench_periphery as bp, ngspice
+    out = lf.out_dir(NAME, "pex_sim")
+    good = bp.library(None)
+    body = [b for n, b in bp._subckts(good.read_text()) if n != NAME]
+    lib_pex = out / "lib_rowdec_pex.spice"
+    lib_pex.write_text("* periphery library, rowdec extracted (C)\n" + "\n".join(body) + "\n"
+                       + pex_c().read_text())
+    ceq = [abs(ngspice.results(o).get("ceq", math.nan)) / float(ngspice.CORNERS[c]["vdd"])
+           for c, o in zip(corners, ngspice.run_many(
+               [bp.wlcap_deck(c, good, out / f"wlcap_{c}" / "tb_wlcap.sp") for c in corners], jobs))]
+    codes = list(range(16))
+    decks, meta = [], []
+    for c, q in zip(corners, ceq):
+        for view, lib in (("schematic", good), ("extracted", lib_pex)):
+            decks.append(bp.rowdec_deck(c, lib, out / f"{view}_{c}" / "tb_rowdec.sp", codes, q,
+                                        bp.REAL_ROWS_SHORT))
+            meta.append((c, view, q))
+    t0 = time.time()
+    ngspice.run_many(decks, jobs)
+    wall = time.time() - t0
+    res = []
+    for d, (c, view, q) in zip(decks, meta):
+        m = bp.rowdec_measure(d.parent / "tb_rowdec.raw", c, codes)
+        res.append({"corner": c, "view": view, "c_wl_fF": q * 1e15, "wall_s": wall} | m)
+    return res
+
+
 FAULTS = ("wl_open", "wl_swap", "abut_shift")
 
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     what = argv[0] if argv else "abut"
+    if what == "pex_timing":
+        for r in pex_timing(tuple(argv[1:]) or ("tt", "ss", "ff")):
+            print(f"{r['corner']:3s} {r['view']:10s} one-hot {r['onehot']} WLEN->WL "
+                  f"{r['en_to_wl']*1e12:6.1f} ps  WL rise {r['wl_rise']*1e12:6.1f} ps  fall "
+                  f"{r['wl_fall']*1e12:6.1f} ps  addr->WL {r['addr_to_wl']*1e12:6.1f} ps  "
+                  f"unselected max {r['wl_lo_max']*1e3:5.1f} mV  ({r['wall_s']:.0f} s)")
+        return 0
     if what == "abut":
         r = abut()
         print(f"rowdec | array abutment: WL joined {len(r['wl_joined'])}/16; DRC {r['drc']}")
