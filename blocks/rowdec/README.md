@@ -117,7 +117,7 @@ pins), i.e. the top level places rowdec's origin at array (-28.9, 0).
 
 **For the top level**: metal3 and above are free over the whole block; A0..A3, WLEN, VDD, VSS
 can be reached with a via2 anywhere along their metal2 lines below row 0 (y < 0) or on the
-straps. The WL pins meet the array by abutment (no routing).
+straps (a via2 on them is not yet DRC-checked here: the top level does that). The WL pins meet the array by abutment (no routing).
 
 **Sign-off** (runs of 2026-12-16 on this machine, shared with other jobs):
 
