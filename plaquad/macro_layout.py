@@ -39,6 +39,7 @@ RES = 10                      # occupancy bitmap cell = 0.05 um
 G = 80                        # routing grid 0.4 um
 GX0 = GY0 = 40                # grid origin offset (0.2 um): glue columns land on it
 HW = 34                       # half width of metal3/4 wires and pads (0.34 um)
+HWS = 80                      # half width of supply wires (0.8 um; a via3 there is a 2 x 2 array)
 PADL = 74                     # half length of a via pad along the layer's direction (area >= 0.24)
 SP = {0: 28, 1: 28, 2: 60, 3: 60}        # spacing m1 m2 m3 m4 (0.14, 0.14, 0.30, 0.30)
 LNAME = {0: "m1", 1: "m2", 2: "m3", 3: "m4"}
@@ -274,9 +275,11 @@ class Router:
     def ij(self, x, y):
         return (x - GX0) // G - self.i0, (y - GY0) // G - self.j0
 
-    @staticmethod
-    def pad(li, x, y):
-        return (x - HW, y - PADL, x + HW, y + PADL) if li == 2 else (x - PADL, y - HW, x + PADL, y + HW)
+    hw = HW          # half width of the net being routed (supplies: wider, see build())
+
+    def pad(self, li, x, y):
+        h, l = self.hw, max(PADL, self.hw)
+        return (x - h, y - l, x + h, y + l) if li == 2 else (x - l, y - h, x + l, y + h)
 
     def free_mask(self, li, net) -> np.ndarray:
         """Usable grid nodes on metal li (2 = m3, 3 = m4) for net."""
@@ -285,7 +288,8 @@ class Router:
         s = Occ._sat(m)
         xs = np.array([self.xy(i, 0)[0] for i in range(self.ni)])
         ys = np.array([self.xy(0, j)[1] for j in range(self.nj)])
-        hx, hy = (HW, PADL) if li == 2 else (PADL, HW)
+        h, l = self.hw, max(PADL, self.hw)
+        hx, hy = (h, l) if li == 2 else (l, h)
         g = SP[li]
         ix1 = np.clip((xs - hx - g - o.x0) // RES, 0, o.nx)
         ix2 = np.clip(-(-(xs + hx + g - o.x0) // RES), 0, o.nx)
@@ -382,6 +386,10 @@ class Router:
         if len(groups) < 2:
             return True, ""
         free = {2: self.free_mask(2, net), 3: self.free_mask(3, net)}
+        if self.hw != HW:   # a wide wire starts/ends only where its pad fits
+            groups = [[c for c in g if free[c[0][0]][c[0][1], c[0][2]]] for g in groups]
+            if any(not g for g in groups):
+                return False, "no access node wide enough"
         tree: set = set()
         for node, st in groups[0]:
             tree.add(node)
@@ -442,7 +450,8 @@ class Router:
                 l2, i2, j2 = m
                 if not (0 <= i2 < self.ni and 0 <= j2 < self.nj):
                     continue
-                if not free[l2][i2, j2] and m not in targets and m not in tree:
+                # a pin's access node was checked for a signal pad: a wide wire must fit there too
+                if not free[l2][i2, j2] and m not in tree and (m not in targets or self.hw != HW):
                     continue
                 nd = d + c
                 if nd < dist.get(m, 1e18):
@@ -450,6 +459,13 @@ class Router:
                     prev[m] = n
                     heapq.heappush(pq, (nd, m))
         return None
+
+    def _via3(self, x, y, net):
+        """Magic's via3 (drawn with its 0.06 um surround), inside the pads with the 0.09 um end
+        enclosure: one cut on a signal wire, 2 cuts side by side on a supply wire."""
+        if self.hw == HW:
+            return ("via3", (x - 32, y - 32, x + 32, y + 32), net)
+        return ("via3", (x - self.hw + 6, y - self.hw + 18, x + self.hw - 6, y + self.hw - 18), net)
 
     def _emit(self, path, net):
         # straight runs (a layer has one direction) as one rectangle each, a via3 between runs
@@ -466,12 +482,13 @@ class Router:
             xa, ya = self.xy(ia, ja)
             xb, yb = self.xy(ib, jb)
             if len(run) > 1:
-                self.shapes.append((LNAME[la], (min(xa, xb) - HW, min(ya, yb) - HW, max(xa, xb) + HW, max(ya, yb) + HW), net))
+                h = self.hw
+                self.shapes.append((LNAME[la], (min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h), net))
         for a, b in zip(path, path[1:]):
             if a[0] != b[0]:
                 xa, ya = self.xy(a[1], a[2])
                 self.shapes += [("m3", self.pad(2, xa, ya), net), ("m4", self.pad(3, xa, ya), net),
-                                ("via3", (xa - 32, ya - 32, xa + 32, ya + 32), net)]
+                                self._via3(xa, ya, net)]
         # a path end without a via gets a pad (minimum area)
         for n in (path[0], path[-1]):
             li, i, j = n
@@ -760,7 +777,16 @@ def build(verbose: bool = True) -> dict:
             failed[n] = "a pin has no clear access point: " + ", ".join(
                 g[0][2] for g, a in zip(gl, acc) if not a)
             continue
-        ok, why = router.route(net_ids[n], acc)
+        # supplies 0.8 um wide with 2 x 2 via3 arrays where they fit, else like a signal
+        keep = len(router.shapes)
+        ok = False
+        for hw in ((HWS, HW) if n in SUPPLIES + ("VDDA",) else (HW,)):
+            router.hw = hw
+            ok, why = router.route(net_ids[n], acc)
+            if ok:
+                break
+            del router.shapes[keep:]
+        router.hw = HW
         if not ok:
             failed[n] = why
         for l, r, k in router.shapes:
