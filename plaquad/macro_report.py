@@ -294,15 +294,18 @@ def write_speed(proof: dict, currents: dict, corner: str = "tt", extra: list[str
         L.append(f"| {tag} | {r['threads']} | {r['wall']:.1f} | {r['mb']:.0f} | {_f(r['read_access'], 1e12, 3)} | "
                  f"{_f(r['write_time'], 1e12, 3)} | {_f(r['bl_swing'], 1e3, 4)} | "
                  f"{_dv(r)} |")
-    L += ["", "Wall times were taken on the shared 8-core machine with other helpers' jobs running (load 11-14): "
+    L += ["", "Wall times were taken on the shared 8-core machine with other helpers' jobs running (load 14-22): "
           "compare within a row set, not across reports.", "",
           "## Drain currents, every size class of the macro, kit subckt vs shared model", "",
-          "|Vgs| and |Vds| over 0..1.8 V (0.45 V steps), body at 0 and 0.4 V reverse; largest |dI| / max |I| of a class:", "",
+          "Gate and drain bias magnitudes 0..1.8 V (0.45 V steps), body at 0 and 0.4 V reverse; largest |dI| / max |I| of a class:", "",
           "| corner | classes | worst relative difference |", "|---|---|---|"]
     for c, d in currents.items():
         L.append(f"| {c} | {len(d)} | {max(d.values()):.1e} |")
-    L += ["", "A class given the other bin that also covers its size (what global binning does on a bin edge) is "
-          "caught by the same comparison (tests/test_06_macro.py)."]
+    L += ["", "Planted fault (tests/test_06_macro.py): a multi-finger class given the bin its total width falls in "
+          "(binning by W instead of W/nf, as a model chosen outside the kit subckt would be) differs by 2.6-68 % "
+          "(one class did not converge at all) and is caught. On a bin edge (W = 1.0, W/nf = 2.0, L = 0.5) the two bins "
+          "that both cover the size give equal DC currents (within 1e-9): the probe still fixes the kit's choice, since "
+          "capacitance parameters are not compared here."]
     if extra:
         L += [""] + extra
     md.write_text("\n".join(L) + "\n")

@@ -316,6 +316,8 @@ def _read_iv(d: Path, classes) -> "np.ndarray":
     out = []
     for j in range(len(VBS)):
         for t in "np":
+            if not (d / f"id_{j}_{t}.txt").exists():
+                raise RuntimeError(f"I-V deck gave no currents (did not converge?): {d / 'iv.log'}")
             a = np.loadtxt(d / f"id_{j}_{t}.txt")
             cols = a[:, 1::2]          # wrdata: scale, value pairs per vector
             sel = [k for k, c in enumerate(classes) if (t == "n") == ("nfet" in c[0])]
@@ -359,10 +361,12 @@ def compare_currents(section: str, classes: list[tuple], mc_seed: int | None = N
     return out
 
 
-def candidate_bins(cls: tuple) -> list[int]:
-    """Every bin whose L/W range (lmin..lmax, wmin..wmax, W per finger) holds the class: more than
-    one for a size on a bin edge, where only the probe says which one ngspice takes."""
+def candidate_bins(cls: tuple, per_finger: bool = True) -> list[int]:
+    """Every bin whose L/W range (lmin..lmax, wmin..wmax; W per finger, or the total W with
+    per_finger=False, as a naive global binning would) holds the class: more than one for a size
+    on a bin edge, where only the probe says which one ngspice takes."""
     dev, l, w, nf = cls
+    nf = nf if per_finger else 1
     out = []
     for n, card in kit_device(dev)["cards"].items():
         g = {k.lower(): float(v) for k, v in re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([\d.eE+-]+)", card["body"])}

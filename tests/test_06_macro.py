@@ -131,14 +131,16 @@ def test_shared_models_equal_kit_currents(classes, corner):
 
 
 def test_shared_models_wrong_bin_caught(classes):
-    """Planted fault: a size on a bin edge given the other bin that also covers it (what global
-    binning does): the comparison must see it."""
-    edge = [c for c in classes if len(models.candidate_bins(c)) > 1]
-    assert edge, "no bin-edge size in the macro"
-    c = edge[0]
-    good = models.probe_bins([c])[c][0]
-    other = [b for b in models.candidate_bins(c) if b != good][0]
-    diff = models.compare_currents("tt", classes, wrong_bins={c: other})
+    """Planted fault: a multi-finger class given the bin its TOTAL width falls in (what binning
+    outside the kit subckt, by W instead of W/nf, does): the comparison must see it. (On a bin
+    edge the two bins that both cover a size give equal DC currents to 1e-9: the kit's bins are
+    continuous there.)"""
+    probe = models.probe_bins(classes)
+    multi = [c for c in classes if c[3] > 1 and models.candidate_bins(c, per_finger=False)
+             and models.candidate_bins(c, per_finger=False)[0] != probe[c][0]]
+    assert multi, "no multi-finger class whose total width sits in another bin"
+    c = multi[0]
+    diff = models.compare_currents("tt", classes, wrong_bins={c: models.candidate_bins(c, per_finger=False)[0]})
     assert diff[c] > 1e-3, (c, diff[c])
     assert max(v for k, v in diff.items() if k != c) < 1e-9
 
