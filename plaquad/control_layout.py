@@ -38,10 +38,16 @@ NBANKS = 7
 # Placement order of the gates (group names: device name without XMN_/XMP_ and the _<k> of a
 # series stack; RWL = the replica word-line driver, rowdec_drv).  Found by
 # `python -m plaquad.control_layout --optimise` (optimise_order); empty = netlist order.
-ORDER: list[str] = ['DC0', 'DC1', 'DC2', 'DC3', 'DC4', 'GS', 'GA', 'DA0', 'DA1', 'DA2', 'DA3', 'GP',
-                    'PI', 'PO', 'LH', 'GW', 'WO', 'GAB', 'TG', 'FB', 'WR1', 'RPC', 'DN', 'G1',
-                    'DW', 'DW0', 'DW1', 'DW2', 'DW3', 'WR2', 'DW4', 'G2', 'GE', 'GEB', 'GD', 'WD',
-                    'RWL']
+# Wire budget (um of metal2 track + metal3 line) of the nets whose capacitance the circuit cannot
+# take.  ACT is set by the CLK start pulse (SB low for ~5 inverter delays): on the LVS-extracted
+# layout without wire C, 8 fF more on ACT stops the latch from setting at tt/ss and 6 fF at ff
+# (measured, blocks/control/README.md), so ACT's wire is kept short; SB carries that pulse.
+WIRE_MAX = {"ACT": 20.0, "SB": 6.0}
+# gates kept in one bank (the pulse source, the ACT latch and every gate ACT drives)
+KEEP = [("GS", "GA", "GAB", "DA0", "GP", "GW", "RWL")]
+ORDER: list[str] = ['DC0', 'DC1', 'DC2', 'DC3', 'DC4', 'GS', 'GA', 'GAB', 'DA0', 'GP', 'GW', 'RWL',
+                    'DA1', 'DA2', 'DA3', 'PI', 'PO', 'LH', 'WO', 'TG', 'FB', 'WR1', 'WR2', 'RPC',
+                    'DN', 'G1', 'DW', 'DW0', 'DW1', 'DW2', 'DW3', 'DW4', 'G2', 'GE', 'GEB', 'GD', 'WD']
 MAGDIR = ROOT / "blocks" / "control" / "mag"
 
 P = 0.48          # column pitch and track pitch
@@ -273,6 +279,9 @@ class Out:
         self.rects: list[tuple] = []
         self.labels: list[tuple] = []
         self.comments: list[str] = []
+        self.netlabels: list[tuple] = []   # names of internal nets (labels, not ports)
+        self.named: set[str] = set()
+        self.wire: dict[str, float] = {}     # metal2 track + metal3 line length per net (um)
 
     def r(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((g(x1), g(x2)))
@@ -440,7 +449,12 @@ def draw_bank(o: Out, b: Bank, x0: float, ybase: float, mirror: bool, ncols_all:
         xr = X(hi) + 0.16 if hi < 10 ** 5 else xend
         yt = ty(t)
         r("m2", xl, yt - 0.16, xr, yt + 0.16)
+        o.wire[net] = o.wire.get(net, 0.0) + (xr - xl)
         ygl[net] = Y(yt)
+        if net not in PINS and net not in o.named:   # internal nets keep their schematic names
+            o.named.add(net)
+            lx = xl + 0.02
+            o.netlabels.append((net, "m2", g(lx), g(Y(yt) - 0.1), g(lx + 0.2), g(Y(yt) + 0.1)))
         if linecol and net in linecol:
             o.via2(X(linecol[net]), Y(yt))
     return H, ygl, T
@@ -456,6 +470,11 @@ def rowy(rr, lo, hi):
     if rr % 2:
         return y0 + CH - hi, y0 + CH - lo
     return y0 + lo, y0 + hi
+
+
+def together(a: str, b: str) -> bool:
+    """True if gates a and b are consecutive members of a KEEP chain (same bank)."""
+    return any(a in ch and b in ch for ch in KEEP)
 
 
 def layout(netlist: Path, nbanks: int = NBANKS, order: list[str] | None = None):
@@ -475,7 +494,7 @@ def layout(netlist: Path, nbanks: int = NBANKS, order: list[str] | None = None):
     for lim in range(max(widths), sum(widths) + 1):
         banks_g, cur = [], []
         for grp in groups:
-            if cur and place_bank(cur + [grp]).ncols > lim:
+            if cur and place_bank(cur + [grp]).ncols > lim and not together(cur[-1][0], grp[0]):
                 banks_g.append(cur)
                 cur = []
             cur.append(grp)
@@ -520,6 +539,8 @@ def layout(netlist: Path, nbanks: int = NBANKS, order: list[str] | None = None):
                    for m, c2 in linecol.items()):
                 linecol[n] = c
                 break
+        else:
+            raise ValueError(f"no free column for the metal3 line of {n}")
     left = set(EXTERNAL) - {"RBL"}
     o = Out()
     x0 = XHOP + 0.6
@@ -560,6 +581,7 @@ def layout(netlist: Path, nbanks: int = NBANKS, order: list[str] | None = None):
         ys = list(ygl[n].values())
         x = xline[n]
         o.r("m3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+        o.wire[n] = o.wire.get(n, 0.0) + (max(ys) - min(ys))
 
     # replica column
     AH = NREP * CH + (NREP // 2 - 1) * G
@@ -624,11 +646,11 @@ def layout(netlist: Path, nbanks: int = NBANKS, order: list[str] | None = None):
     bbox = (0.0, ybot, g(xend), ytop)
     info = dict(ytop_banks=round(ytop_banks, 3), banks=[(len(bg), b.ncols, h[3]) for bg, b, h in zip(banks_g, banks, hs)],
                 cross=cross, ncols=ncols, bbox=bbox, ndev=len(devs),
-                groups=[[k for k, _ in bg] for bg in banks_g])
+                groups=[[k for k, _ in bg] for bg in banks_g], wire_um=dict(o.wire))
     return o, insts, labels, info
 
 
-def optimise_order(netlist: Path, nbanks: int = NBANKS, passes: int = 3, reach: int = 10):
+def optimise_order(netlist: Path, nbanks: int = NBANKS, passes: int = 4, reach: int = 14):
     """Hill climb on the order in which the gates are placed (banks are cut from it in order):
     move one gate at a time to a nearby position, keep a move that shrinks the block area."""
     devs, _ = devices(netlist)
@@ -638,8 +660,13 @@ def optimise_order(netlist: Path, nbanks: int = NBANKS, passes: int = 3, reach: 
         order.sort(key=lambda k: rank.get(k, len(rank)))
 
     def area(od):
-        x1, y1, x2, y2 = layout(netlist, nbanks, od)[3]["bbox"]
-        return (x2 - x1) * (y2 - y1)
+        try:
+            info = layout(netlist, nbanks, od)[3]
+        except ValueError:   # this order leaves a metal3 line without a column
+            return float("inf")
+        x1, y1, x2, y2 = info["bbox"]
+        over = sum(max(0.0, info["wire_um"].get(n, 0.0) - lim) for n, lim in WIRE_MAX.items())
+        return (x2 - x1) * (y2 - y1) + 1e4 * over
 
     best = area(order)
     for _ in range(passes):
@@ -683,6 +710,10 @@ def write_tcl(o: Out, insts, labels, info, path: Path):
     L.append("# paint")
     for (layer, a, b, c, d) in o.rects:
         L.append(f"r {layer} {a:.3f} {b:.3f} {c:.3f} {d:.3f}")
+    L.append("# names of internal nets (for extraction and probing; not ports)")
+    L.append("proc nl {n l x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; label $n FreeSans 0.08 0 0 0 c $l }")
+    for (n, layer, a, b, c, d) in o.netlabels:
+        L.append(f"nl {n} {layer} {a:.3f} {b:.3f} {c:.3f} {d:.3f}")
     L.append("# pins")
     use = {"VDD": ("power", "inout"), "VSS": ("ground", "inout"), "RBL": ("signal", "inout"),
            "PCHB": ("signal", "output"), "WLEN": ("signal", "output"), "SE": ("signal", "output"),
