@@ -1,0 +1,36 @@
+"""Strike in sleep (issue 12 item 4): QCCM12T at the 1.0 V retention supply, tt/ss/ff. The
+tolerant nodes of the fixed table must recover from 50 fC (row strike_tolerant_fail_sleep), the
+weak node's critical charge is finite and below the awake one, and the brief's planted fault
+(N2's gate rewired from I1 to I3) makes the row fail. About a minute on 2 cores."""
+import math
+
+import pytest
+
+from plaquad import bench_strike as bs, bench_strike_sleep as ss, faults, netlist
+
+
+@pytest.fixture(scope="module")
+def net():
+    return {"qccm12t": netlist.cell_netlist("qccm12t")}
+
+
+def test_tolerant_nodes_recover_in_sleep(net):
+    exp = bs.load_expected()
+    rows = ss.run_matrix(net, cells=["qccm12t"], work=ss.WORK / "test", jobs=2)
+    assert {r["corner"] for r in rows} == set(ss.CORNERS)
+    assert all(r["result"] != "error" for r in rows)
+    assert bs.tolerant_fails(rows, exp) == {c: 0 for c in ss.CORNERS}
+
+
+def test_weak_node_qcrit_in_sleep(net):
+    q = ss.run_qcrit(net, ["tt"], cells=["qccm12t"], jobs=2, rel=0.05)
+    w = ss.weakest(q, "qccm12t", "tt")
+    assert (w["node"], w["value"]) in (("I1", 0), ("I4", 1))
+    # awake the weak node needs 25-52 fC (hand_analysis 2.x); at 1.0 V much less, but not zero
+    assert 1 < w["qcrit_fC"] < 25, w
+
+
+def test_planted_n2_gate_fault_fails_the_sleep_row(net):
+    bad = {"qccm12t": faults.qccm12t_n2_gate_to_i3(net["qccm12t"])}
+    rows = ss.run_matrix(bad, ["tt"], ["qccm12t"], ss.WORK / "test_fault", jobs=1)
+    assert bs.tolerant_fails(rows, bs.load_expected())["tt"] > 0
