@@ -171,3 +171,15 @@ Neither row is a brief row (the brief asks "read disturb: no flip in Monte Carlo
 margins behind it. Planted faults (each one device, chosen for what a reviewer would plant,
 not for failing): access device N5 (BL-I1) 3x wider must fail the read SNM; pull-up P1 3x
 wider must fail the write margin.
+
+## Strike in sleep (issue 12 item 4; limit fixed here)
+
+At the 1.0 V retention supply every restoring device is weaker (Vgs - VT falls from ~1.35 V to
+~0.55 V: drive ~4x lower) and the node charge Q = C V is 1.8x lower, so the critical charge of a
+node that recovers by out-driving the strike falls several-fold: the weak node of QCCM12T
+(I1 holding 0 / I4 holding 1, 25-52 fC awake) and the 6T are expected near 5-15 fC, far below
+50 fC. A tolerant node recovers differently: the struck node cannot flip the nodes it gates
+because the ring's other nodes keep their states and restore it once the current ends; that
+holds at any supply at which the cell retains data (DRV ~0.3-0.4 V, section 3). The row
+`strike_tolerant_fail_sleep` therefore keeps the awake limit, 0 tolerant nodes failing at 50 fC,
+at tt, ss and ff with VDD = 1.0 V (bench `qccm12t/tb_strike_sleep`).
