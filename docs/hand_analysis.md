@@ -174,6 +174,8 @@ wider must fail the write margin.
 
 ## Strike in sleep (issue 12 item 4; limit fixed here)
 
+Written after the 1.0 V run (reports/strike_sleep.md); the limit is the awake row's, not taken from it.
+
 At the 1.0 V retention supply every restoring device is weaker (Vgs - VT falls from ~1.35 V to
 ~0.55 V: drive ~4x lower) and the node charge Q = C V is 1.8x lower, so the critical charge of a
 node that recovers by out-driving the strike falls several-fold: the weak node of QCCM12T
