@@ -42,7 +42,20 @@ def areas(mag: Path | None = None) -> dict:
             "blocks": per, "blocks_um2": round(placed, 3), "utilisation": round(placed / (w * h), 4)}
 
 
-def report(a: dict, drc: dict, lvs: dict, times: dict) -> str:
+def pin_table(mag: Path) -> list[str]:
+    """Macro pins as drawn (what an integrator routes to): layer and rectangle in um."""
+    import re
+    txt = mag.read_text()
+    bb = [int(v) / 200 for v in re.search(r"FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", txt).groups()]
+    rows = [f"Layout coordinates (um); the macro's bounding box is ({bb[0]:.3f}, {bb[1]:.3f}) - ({bb[2]:.3f}, {bb[3]:.3f}).",
+            "", "| pin | layer | x1 | y1 | x2 | y2 |", "|---|---|---|---|---|---|"]
+    for m in re.finditer(r"^flabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)\nport (\d+)", txt, re.M):
+        v = [int(m.group(i)) / 200 for i in range(2, 6)]
+        rows.append(f"| {m.group(6)} | {m.group(1)} | " + " | ".join(f"{x:.3f}" for x in v) + " |")
+    return rows
+
+
+def report(a: dict, drc: dict, lvs: dict, times: dict, mag: Path | None = None) -> str:
     lines = ["# Macro layout (blocks/plaquad/mag/plaquad.mag)", "",
              "Written by `python -m plaquad.bench_macro_layout` (campaign); layout drawn by",
              "`blocks/plaquad/mag/plaquad.tcl`, which `python -m plaquad.macro_layout` writes.", "",
@@ -67,6 +80,7 @@ def report(a: dict, drc: dict, lvs: dict, times: dict) -> str:
     lines.append(f"| netgen LVS vs blocks/plaquad/xschem/plaquad.sch | {lvs['final']}"
                  f"{', property errors' if lvs['property_errors'] else ', no property errors'}; "
                  f"{lvs['devices_layout']} X lines (devices and sub-cells) in the extracted netlist | {times['lvs']:.0f} |")
+    lines += ["", "Pins (bottom edge; signals metal3, supplies metal4):", ""] + pin_table(mag or lf.mag_path("plaquad"))
     return "\n".join(lines) + "\n"
 
 
@@ -120,7 +134,7 @@ def run(short: bool = True, jobs: int = 2, mag: Path | None = None, out: Path | 
                           [("macro_area", "layout", a["area_mm2"] if ok else math.nan, "plaquad/magic_area")])
     rep = (out or ROOT / "reports") / "macro_layout.md"
     rep.parent.mkdir(parents=True, exist_ok=True)
-    rep.write_text(report(a, drc, lvs, {"drc": t1 - t, "lvs": t2 - t1}))
+    rep.write_text(report(a, drc, lvs, {"drc": t1 - t, "lvs": t2 - t1}, Path(mag) if mag else None))
     floorplan_png(Path(mag) if mag else lf.mag_path("plaquad"), rep.with_name("macro_floorplan.png"))
     print(f"macro {a['w_um']:.3f} x {a['h_um']:.3f} um = {a['area_mm2']:.5f} mm2; DRC "
           f"{'PASS' if drc['pass'] else 'FAIL'}, LVS {'PASS' if lvs['pass'] else 'FAIL'}")
