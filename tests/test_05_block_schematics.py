@@ -52,10 +52,11 @@ def instances(spice: Path) -> dict:
             continue
         if not t[0][0] in "xX":
             continue
-        nets = [w for w in t[1:] if "=" not in w]
+        k = next((i for i, w in enumerate(t) if "=" in w), len(t))
+        nets = t[1:k]                   # the simulation netlist adds quoted ad/as/... after these
         model = nets.pop()
         if model.startswith("sky130_fd_pr__"):
-            p = dict(x.split("=", 1) for x in t[1:] if "=" in x)
+            p = dict(x.split("=", 1) for x in t[k:] if re.match(r"(W|L|nf)=", x))
             out[(cur, t[0])] = (model, frozenset((nets[0], nets[2])), nets[1], nets[3],
                                 float(p["W"]), float(p["L"]), int(p["nf"]))
         else:
@@ -121,6 +122,38 @@ def test_planted_size_drift_fails_the_defs_check(drawn):
     """header list with a 20 um main pfet (the drawing has 24): the check must see it."""
     want, got = defs_vs_drawing(periphery_defs.header(hdr_w=20.0), drawn["header"])
     assert want != got
+
+
+@pytest.fixture(scope="module")
+def sim():
+    """The netlists the benches simulate (not LVS mode)."""
+    return {n: xschem_netlist(sch(n), WORK / "sim", lvs=False) for n in NAMES}
+
+
+def globals_in(spice: Path) -> list[str]:
+    return [ln for ln in spice.read_text().splitlines() if ln.strip().lower().startswith(".global")]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_simulation_netlist_same_devices_no_global_nets(sim, name):
+    """The library vdd.sym/gnd.sym carry global=true: one on a sheet puts .GLOBAL VDD/VSS into the
+    bench netlist and joins every VDD of the deck (a bench's separate supplies included), which
+    LVS mode does not show."""
+    assert globals_in(sim[name]) == []
+    assert instances(sim[name]) == instances(BEFORE / f"{name}.spice")
+
+
+def test_planted_global_supply_symbol_fails():
+    """header drawn with one library gnd.sym instead of a VSS label: the check must see .GLOBAL."""
+    d = WORK / "planted" / "header"
+    d.mkdir(parents=True, exist_ok=True)
+    src = sch("header").read_text()
+    bad_src, n = re.subn(r"^C \{lab_pin\.sym\} (\S+ \S+) 3 0 \{name=(\S+) sig_type=std_logic lab=VSS\}$",
+                         r"C {gnd.sym} \1 0 0 {name=\2 lab=VSS}", src, count=1, flags=re.M)
+    assert n == 1, "no VSS label to replace in header.sch"
+    (d / "header.sch").write_text(bad_src)
+    bad = xschem_netlist(d / "header.sch", d / "sim", lvs=False)
+    assert globals_in(bad) != []
 
 
 def test_drawn_schematics_have_wires():

@@ -22,14 +22,14 @@ N 240 250 240 430 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 60 0 0 {name=MPC0 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 60 2 0 {name=l3 sig_type=std_logic lab=VDD}
 N 80 30 80 10 {}
-C {vdd.sym} 80 10 0 0 {name=l4 lab=VDD}
+C {lab_pin.sym} 80 10 1 0 {name=l4 sig_type=std_logic lab=VDD}
 N 80 90 80 110 {}
 N 80 110 0 110 {}
 C {lab_pin.sym} 40 60 0 0 {name=l5 sig_type=std_logic lab=PCHB}
 C {sky130_fd_pr/pfet_01v8.sym} 300 60 0 0 {name=MPCN0 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 60 2 0 {name=l6 sig_type=std_logic lab=VDD}
 N 320 30 320 10 {}
-C {vdd.sym} 320 10 0 0 {name=l7 lab=VDD}
+C {lab_pin.sym} 320 10 1 0 {name=l7 sig_type=std_logic lab=VDD}
 N 320 90 320 110 {}
 N 320 110 240 110 {}
 C {lab_pin.sym} 280 60 0 0 {name=l8 sig_type=std_logic lab=PCHB}
@@ -76,14 +76,14 @@ N 840 250 840 430 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 60 0 0 {name=MPC1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 60 2 0 {name=l21 sig_type=std_logic lab=VDD}
 N 680 30 680 10 {}
-C {vdd.sym} 680 10 0 0 {name=l22 lab=VDD}
+C {lab_pin.sym} 680 10 1 0 {name=l22 sig_type=std_logic lab=VDD}
 N 680 90 680 110 {}
 N 680 110 600 110 {}
 C {lab_pin.sym} 640 60 0 0 {name=l23 sig_type=std_logic lab=PCHB}
 C {sky130_fd_pr/pfet_01v8.sym} 900 60 0 0 {name=MPCN1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 60 2 0 {name=l24 sig_type=std_logic lab=VDD}
 N 920 30 920 10 {}
-C {vdd.sym} 920 10 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 920 10 1 0 {name=l25 sig_type=std_logic lab=VDD}
 N 920 90 920 110 {}
 N 920 110 840 110 {}
 C {lab_pin.sym} 880 60 0 0 {name=l26 sig_type=std_logic lab=PCHB}
@@ -134,9 +134,9 @@ C {lab_pin.sym} -180 840 2 0 {name=l41 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -200 960 0 0 {name=MDN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 960 2 0 {name=l42 sig_type=std_logic lab=VSS}
 N -180 810 -180 790 {}
-C {vdd.sym} -180 790 0 0 {name=l43 lab=VDD}
+C {lab_pin.sym} -180 790 1 0 {name=l43 sig_type=std_logic lab=VDD}
 N -180 990 -180 1010 {}
-C {gnd.sym} -180 1010 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} -180 1010 3 0 {name=l44 sig_type=std_logic lab=VSS}
 N -180 870 -180 900 {}
 N -180 900 -180 930 {}
 N -180 900 -140 900 {}
@@ -153,11 +153,11 @@ C {lab_pin.sym} -140 900 2 0 {name=l46 sig_type=std_logic lab=DINB}
 C {sky130_fd_pr/pfet_01v8.sym} 100 830 0 0 {name=MAP2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 830 2 0 {name=l47 sig_type=std_logic lab=VDD}
 N 120 800 120 780 {}
-C {vdd.sym} 120 780 0 0 {name=l48 lab=VDD}
+C {lab_pin.sym} 120 780 1 0 {name=l48 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 830 0 0 {name=MAP1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 830 2 0 {name=l49 sig_type=std_logic lab=VDD}
 N 220 800 220 780 {}
-C {vdd.sym} 220 780 0 0 {name=l50 lab=VDD}
+C {lab_pin.sym} 220 780 1 0 {name=l50 sig_type=std_logic lab=VDD}
 N 120 860 220 860 {}
 N 220 860 300 860 {}
 N 300 860 300 900 {}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 300 1040 2 0 {name=l52 sig_type=std_logic lab=VSS}
 N 300 990 300 1010 {}
 C {lab_pin.sym} 300 990 2 0 {name=l53 sig_type=std_logic lab=WA}
 N 300 1070 300 1090 {}
-C {gnd.sym} 300 1090 0 0 {name=l54 lab=VSS}
+C {lab_pin.sym} 300 1090 3 0 {name=l54 sig_type=std_logic lab=VSS}
 N 40 960 80 960 {}
 N 80 960 260 960 {}
 N 80 830 80 960 {}
@@ -180,11 +180,11 @@ N 180 830 180 1040 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 830 0 0 {name=MBP2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 830 2 0 {name=l55 sig_type=std_logic lab=VDD}
 N 620 800 620 780 {}
-C {vdd.sym} 620 780 0 0 {name=l56 lab=VDD}
+C {lab_pin.sym} 620 780 1 0 {name=l56 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 700 830 0 0 {name=MBP1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 830 2 0 {name=l57 sig_type=std_logic lab=VDD}
 N 720 800 720 780 {}
-C {vdd.sym} 720 780 0 0 {name=l58 lab=VDD}
+C {lab_pin.sym} 720 780 1 0 {name=l58 sig_type=std_logic lab=VDD}
 N 620 860 720 860 {}
 N 720 860 800 860 {}
 N 800 860 800 900 {}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 800 1040 2 0 {name=l60 sig_type=std_logic lab=VSS}
 N 800 990 800 1010 {}
 C {lab_pin.sym} 800 990 2 0 {name=l61 sig_type=std_logic lab=WB}
 N 800 1070 800 1090 {}
-C {gnd.sym} 800 1090 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 800 1090 3 0 {name=l62 sig_type=std_logic lab=VSS}
 N 540 960 580 960 {}
 N 580 960 760 960 {}
 N 580 830 580 960 {}

@@ -13,9 +13,9 @@ C {lab_pin.sym} 200 -100 2 0 {name=l1 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 180 100 0 0 {name=N1 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 100 2 0 {name=l2 sig_type=std_logic lab=VSS}
 N 200 -130 200 -150 {}
-C {vdd.sym} 200 -150 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} 200 -150 1 0 {name=l3 sig_type=std_logic lab=VDD}
 N 200 130 200 150 {}
-C {gnd.sym} 200 150 0 0 {name=l4 lab=VSS}
+C {lab_pin.sym} 200 150 3 0 {name=l4 sig_type=std_logic lab=VSS}
 N 200 -70 200 0 {}
 N 200 0 200 70 {}
 C {lab_pin.sym} 200 0 2 0 {name=l5 sig_type=std_logic lab=I1}
@@ -28,9 +28,9 @@ C {lab_pin.sym} 400 -100 2 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 380 100 0 0 {name=N2 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 100 2 0 {name=l9 sig_type=std_logic lab=VSS}
 N 400 -130 400 -150 {}
-C {vdd.sym} 400 -150 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} 400 -150 1 0 {name=l10 sig_type=std_logic lab=VDD}
 N 400 130 400 150 {}
-C {gnd.sym} 400 150 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 400 150 3 0 {name=l11 sig_type=std_logic lab=VSS}
 N 400 -70 400 0 {}
 N 400 0 400 70 {}
 C {lab_pin.sym} 400 0 2 0 {name=l12 sig_type=std_logic lab=VDD}
@@ -43,9 +43,9 @@ C {lab_pin.sym} 600 -100 2 0 {name=l15 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 580 100 0 0 {name=N3 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 100 2 0 {name=l16 sig_type=std_logic lab=VSS}
 N 600 -130 600 -150 {}
-C {vdd.sym} 600 -150 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 600 -150 1 0 {name=l17 sig_type=std_logic lab=VDD}
 N 600 130 600 150 {}
-C {gnd.sym} 600 150 0 0 {name=l18 lab=VSS}
+C {lab_pin.sym} 600 150 3 0 {name=l18 sig_type=std_logic lab=VSS}
 N 600 -70 600 0 {}
 N 600 0 600 70 {}
 C {lab_pin.sym} 600 0 2 0 {name=l19 sig_type=std_logic lab=I3}
@@ -58,9 +58,9 @@ C {lab_pin.sym} 800 -100 2 0 {name=l22 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 780 100 0 0 {name=N4 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 100 2 0 {name=l23 sig_type=std_logic lab=VSS}
 N 800 -130 800 -150 {}
-C {vdd.sym} 800 -150 0 0 {name=l24 lab=VDD}
+C {lab_pin.sym} 800 -150 1 0 {name=l24 sig_type=std_logic lab=VDD}
 N 800 130 800 150 {}
-C {gnd.sym} 800 150 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} 800 150 3 0 {name=l25 sig_type=std_logic lab=VSS}
 N 800 -70 800 0 {}
 N 800 0 800 70 {}
 C {lab_pin.sym} 800 0 2 0 {name=l26 sig_type=std_logic lab=VDD}

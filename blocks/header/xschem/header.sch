@@ -17,9 +17,9 @@ C {lab_pin.sym} 20 -60 2 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MN_S1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 60 2 0 {name=l5 sig_type=std_logic lab=VSS}
 N 20 -90 20 -110 {}
-C {vdd.sym} 20 -110 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 20 -110 1 0 {name=l6 sig_type=std_logic lab=VDD}
 N 20 90 20 110 {}
-C {gnd.sym} 20 110 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 110 3 0 {name=l7 sig_type=std_logic lab=VSS}
 N 20 -30 20 0 {}
 N 20 0 20 30 {}
 N 20 0 60 0 {}
@@ -31,9 +31,9 @@ C {lab_pin.sym} 160 -60 2 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 140 60 0 0 {name=MN_S2 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 60 2 0 {name=l9 sig_type=std_logic lab=VSS}
 N 160 -90 160 -110 {}
-C {vdd.sym} 160 -110 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} 160 -110 1 0 {name=l10 sig_type=std_logic lab=VDD}
 N 160 90 160 110 {}
-C {gnd.sym} 160 110 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 160 110 3 0 {name=l11 sig_type=std_logic lab=VSS}
 N 160 -30 160 0 {}
 N 160 0 160 30 {}
 N 160 0 200 0 {}
@@ -45,9 +45,9 @@ C {lab_pin.sym} 320 -60 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 300 60 0 0 {name=MN_S3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 60 2 0 {name=l13 sig_type=std_logic lab=VSS}
 N 320 -90 320 -110 {}
-C {vdd.sym} 320 -110 0 0 {name=l14 lab=VDD}
+C {lab_pin.sym} 320 -110 1 0 {name=l14 sig_type=std_logic lab=VDD}
 N 320 90 320 110 {}
-C {gnd.sym} 320 110 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 320 110 3 0 {name=l15 sig_type=std_logic lab=VSS}
 N 320 -30 320 0 {}
 N 320 0 320 30 {}
 N 320 0 360 0 {}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 580 -240 2 0 {name=l19 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -240 0 0 {name=MRET W=4.0 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -240 2 0 {name=l20 sig_type=std_logic lab=VDD}
 N 580 -270 580 -290 {}
-C {vdd.sym} 580 -290 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 580 -290 1 0 {name=l21 sig_type=std_logic lab=VDD}
 N 780 -270 780 -300 {}
 N 780 -300 880 -300 {}
 C {iopin.sym} 880 -300 0 0 {name=p22 lab=VRET}

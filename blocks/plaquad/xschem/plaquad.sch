@@ -13,18 +13,18 @@ T {the array runs on VDDA from the header (VRET through the retention pfet in SL
 T {input capture} -1400 -700 0 0 0.45 0.45 {layer=7}
 C {../../plaquad/xschem/pq_latctl.sym} -800 -500 0 0 {name=xlc }
 N -840.0 -540.0 -840.0 -560.0 {}
-C {vdd.sym} -840.0 -560.0 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} -840.0 -560.0 1 0 {name=l1 sig_type=std_logic lab=VDD}
 N -840.0 -400.0 -840.0 -380.0 {}
-C {gnd.sym} -840.0 -380.0 0 0 {name=l2 lab=VSS}
+C {lab_pin.sym} -840.0 -380.0 3 0 {name=l2 sig_type=std_logic lab=VSS}
 N -1300 -500.0 -900.0 -500.0 {}
 C {ipin.sym} -1300 -500.0 0 0 {name=p3 lab=CLK}
 N -900.0 -480.0 -920.0 -480.0 {}
 C {lab_pin.sym} -920.0 -480.0 0 0 {name=l4 sig_type=std_logic lab=LHOLD}
 C {../../plaquad/xschem/pq_dlat.sym} -700 -200 0 0 {name=xl_a0 }
 N -740.0 -240.0 -740.0 -260.0 {}
-C {vdd.sym} -740.0 -260.0 0 0 {name=l5 lab=VDD}
+C {lab_pin.sym} -740.0 -260.0 1 0 {name=l5 sig_type=std_logic lab=VDD}
 N -740.0 -80.0 -740.0 -60.0 {}
-C {gnd.sym} -740.0 -60.0 0 0 {name=l6 lab=VSS}
+C {lab_pin.sym} -740.0 -60.0 3 0 {name=l6 sig_type=std_logic lab=VSS}
 N -1300 -200.0 -800.0 -200.0 {}
 C {ipin.sym} -1300 -200.0 0 0 {name=p7 lab=A0}
 N -840 -180.0 -800.0 -180.0 {}
@@ -33,9 +33,9 @@ N -600.0 -200.0 -540.0 -200.0 {}
 C {lab_pin.sym} -540.0 -200.0 2 0 {name=l8 sig_type=std_logic lab=AL0}
 C {../../plaquad/xschem/pq_dlat.sym} -700 40 0 0 {name=xl_a1 }
 N -740.0 0.0 -740.0 -20.0 {}
-C {vdd.sym} -740.0 -20.0 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} -740.0 -20.0 1 0 {name=l9 sig_type=std_logic lab=VDD}
 N -740.0 160.0 -740.0 180.0 {}
-C {gnd.sym} -740.0 180.0 0 0 {name=l10 lab=VSS}
+C {lab_pin.sym} -740.0 180.0 3 0 {name=l10 sig_type=std_logic lab=VSS}
 N -1300 40.0 -800.0 40.0 {}
 C {ipin.sym} -1300 40.0 0 0 {name=p11 lab=A1}
 N -840 60.0 -800.0 60.0 {}
@@ -44,9 +44,9 @@ N -600.0 40.0 -540.0 40.0 {}
 C {lab_pin.sym} -540.0 40.0 2 0 {name=l12 sig_type=std_logic lab=AL1}
 C {../../plaquad/xschem/pq_dlat.sym} -700 280 0 0 {name=xl_a2 }
 N -740.0 240.0 -740.0 220.0 {}
-C {vdd.sym} -740.0 220.0 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} -740.0 220.0 1 0 {name=l13 sig_type=std_logic lab=VDD}
 N -740.0 400.0 -740.0 420.0 {}
-C {gnd.sym} -740.0 420.0 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} -740.0 420.0 3 0 {name=l14 sig_type=std_logic lab=VSS}
 N -1300 280.0 -800.0 280.0 {}
 C {ipin.sym} -1300 280.0 0 0 {name=p15 lab=A2}
 N -840 300.0 -800.0 300.0 {}
@@ -55,9 +55,9 @@ N -600.0 280.0 -540.0 280.0 {}
 C {lab_pin.sym} -540.0 280.0 2 0 {name=l16 sig_type=std_logic lab=AL2}
 C {../../plaquad/xschem/pq_dlat.sym} -700 520 0 0 {name=xl_a3 }
 N -740.0 480.0 -740.0 460.0 {}
-C {vdd.sym} -740.0 460.0 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} -740.0 460.0 1 0 {name=l17 sig_type=std_logic lab=VDD}
 N -740.0 640.0 -740.0 660.0 {}
-C {gnd.sym} -740.0 660.0 0 0 {name=l18 lab=VSS}
+C {lab_pin.sym} -740.0 660.0 3 0 {name=l18 sig_type=std_logic lab=VSS}
 N -1300 520.0 -800.0 520.0 {}
 C {ipin.sym} -1300 520.0 0 0 {name=p19 lab=A3}
 N -840 540.0 -800.0 540.0 {}
@@ -66,9 +66,9 @@ N -600.0 520.0 -540.0 520.0 {}
 C {lab_pin.sym} -540.0 520.0 2 0 {name=l20 sig_type=std_logic lab=AL3}
 C {../../plaquad/xschem/pq_dlat.sym} -700 760 0 0 {name=xl_a4 }
 N -740.0 720.0 -740.0 700.0 {}
-C {vdd.sym} -740.0 700.0 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} -740.0 700.0 1 0 {name=l21 sig_type=std_logic lab=VDD}
 N -740.0 880.0 -740.0 900.0 {}
-C {gnd.sym} -740.0 900.0 0 0 {name=l22 lab=VSS}
+C {lab_pin.sym} -740.0 900.0 3 0 {name=l22 sig_type=std_logic lab=VSS}
 N -1300 760.0 -800.0 760.0 {}
 C {ipin.sym} -1300 760.0 0 0 {name=p23 lab=A4}
 N -840 780.0 -800.0 780.0 {}
@@ -77,9 +77,9 @@ N -600.0 760.0 -540.0 760.0 {}
 C {lab_pin.sym} -540.0 760.0 2 0 {name=l24 sig_type=std_logic lab=AL4}
 C {../../plaquad/xschem/pq_dlat.sym} -700 1000 0 0 {name=xl_din0 }
 N -740.0 960.0 -740.0 940.0 {}
-C {vdd.sym} -740.0 940.0 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} -740.0 940.0 1 0 {name=l25 sig_type=std_logic lab=VDD}
 N -740.0 1120.0 -740.0 1140.0 {}
-C {gnd.sym} -740.0 1140.0 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} -740.0 1140.0 3 0 {name=l26 sig_type=std_logic lab=VSS}
 N -1300 1000.0 -800.0 1000.0 {}
 C {ipin.sym} -1300 1000.0 0 0 {name=p27 lab=DIN0}
 N -840 1020.0 -800.0 1020.0 {}
@@ -88,9 +88,9 @@ N -600.0 1000.0 -540.0 1000.0 {}
 C {lab_pin.sym} -540.0 1000.0 2 0 {name=l28 sig_type=std_logic lab=DL0}
 C {../../plaquad/xschem/pq_dlat.sym} -700 1240 0 0 {name=xl_din1 }
 N -740.0 1200.0 -740.0 1180.0 {}
-C {vdd.sym} -740.0 1180.0 0 0 {name=l29 lab=VDD}
+C {lab_pin.sym} -740.0 1180.0 1 0 {name=l29 sig_type=std_logic lab=VDD}
 N -740.0 1360.0 -740.0 1380.0 {}
-C {gnd.sym} -740.0 1380.0 0 0 {name=l30 lab=VSS}
+C {lab_pin.sym} -740.0 1380.0 3 0 {name=l30 sig_type=std_logic lab=VSS}
 N -1300 1240.0 -800.0 1240.0 {}
 C {ipin.sym} -1300 1240.0 0 0 {name=p31 lab=DIN1}
 N -840 1260.0 -800.0 1260.0 {}
@@ -99,9 +99,9 @@ N -600.0 1240.0 -540.0 1240.0 {}
 C {lab_pin.sym} -540.0 1240.0 2 0 {name=l32 sig_type=std_logic lab=DL1}
 C {../../plaquad/xschem/pq_dlat.sym} -700 1480 0 0 {name=xl_din2 }
 N -740.0 1440.0 -740.0 1420.0 {}
-C {vdd.sym} -740.0 1420.0 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} -740.0 1420.0 1 0 {name=l33 sig_type=std_logic lab=VDD}
 N -740.0 1600.0 -740.0 1620.0 {}
-C {gnd.sym} -740.0 1620.0 0 0 {name=l34 lab=VSS}
+C {lab_pin.sym} -740.0 1620.0 3 0 {name=l34 sig_type=std_logic lab=VSS}
 N -1300 1480.0 -800.0 1480.0 {}
 C {ipin.sym} -1300 1480.0 0 0 {name=p35 lab=DIN2}
 N -840 1500.0 -800.0 1500.0 {}
@@ -110,9 +110,9 @@ N -600.0 1480.0 -540.0 1480.0 {}
 C {lab_pin.sym} -540.0 1480.0 2 0 {name=l36 sig_type=std_logic lab=DL2}
 C {../../plaquad/xschem/pq_dlat.sym} -700 1720 0 0 {name=xl_din3 }
 N -740.0 1680.0 -740.0 1660.0 {}
-C {vdd.sym} -740.0 1660.0 0 0 {name=l37 lab=VDD}
+C {lab_pin.sym} -740.0 1660.0 1 0 {name=l37 sig_type=std_logic lab=VDD}
 N -740.0 1840.0 -740.0 1860.0 {}
-C {gnd.sym} -740.0 1860.0 0 0 {name=l38 lab=VSS}
+C {lab_pin.sym} -740.0 1860.0 3 0 {name=l38 sig_type=std_logic lab=VSS}
 N -1300 1720.0 -800.0 1720.0 {}
 C {ipin.sym} -1300 1720.0 0 0 {name=p39 lab=DIN3}
 N -840 1740.0 -800.0 1740.0 {}
@@ -121,9 +121,9 @@ N -600.0 1720.0 -540.0 1720.0 {}
 C {lab_pin.sym} -540.0 1720.0 2 0 {name=l40 sig_type=std_logic lab=DL3}
 C {../../plaquad/xschem/pq_dlat.sym} -700 1960 0 0 {name=xl_din4 }
 N -740.0 1920.0 -740.0 1900.0 {}
-C {vdd.sym} -740.0 1900.0 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} -740.0 1900.0 1 0 {name=l41 sig_type=std_logic lab=VDD}
 N -740.0 2080.0 -740.0 2100.0 {}
-C {gnd.sym} -740.0 2100.0 0 0 {name=l42 lab=VSS}
+C {lab_pin.sym} -740.0 2100.0 3 0 {name=l42 sig_type=std_logic lab=VSS}
 N -1300 1960.0 -800.0 1960.0 {}
 C {ipin.sym} -1300 1960.0 0 0 {name=p43 lab=DIN4}
 N -840 1980.0 -800.0 1980.0 {}
@@ -132,9 +132,9 @@ N -600.0 1960.0 -540.0 1960.0 {}
 C {lab_pin.sym} -540.0 1960.0 2 0 {name=l44 sig_type=std_logic lab=DL4}
 C {../../plaquad/xschem/pq_dlat.sym} -700 2200 0 0 {name=xl_din5 }
 N -740.0 2160.0 -740.0 2140.0 {}
-C {vdd.sym} -740.0 2140.0 0 0 {name=l45 lab=VDD}
+C {lab_pin.sym} -740.0 2140.0 1 0 {name=l45 sig_type=std_logic lab=VDD}
 N -740.0 2320.0 -740.0 2340.0 {}
-C {gnd.sym} -740.0 2340.0 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} -740.0 2340.0 3 0 {name=l46 sig_type=std_logic lab=VSS}
 N -1300 2200.0 -800.0 2200.0 {}
 C {ipin.sym} -1300 2200.0 0 0 {name=p47 lab=DIN5}
 N -840 2220.0 -800.0 2220.0 {}
@@ -143,9 +143,9 @@ N -600.0 2200.0 -540.0 2200.0 {}
 C {lab_pin.sym} -540.0 2200.0 2 0 {name=l48 sig_type=std_logic lab=DL5}
 C {../../plaquad/xschem/pq_dlat.sym} -700 2440 0 0 {name=xl_din6 }
 N -740.0 2400.0 -740.0 2380.0 {}
-C {vdd.sym} -740.0 2380.0 0 0 {name=l49 lab=VDD}
+C {lab_pin.sym} -740.0 2380.0 1 0 {name=l49 sig_type=std_logic lab=VDD}
 N -740.0 2560.0 -740.0 2580.0 {}
-C {gnd.sym} -740.0 2580.0 0 0 {name=l50 lab=VSS}
+C {lab_pin.sym} -740.0 2580.0 3 0 {name=l50 sig_type=std_logic lab=VSS}
 N -1300 2440.0 -800.0 2440.0 {}
 C {ipin.sym} -1300 2440.0 0 0 {name=p51 lab=DIN6}
 N -840 2460.0 -800.0 2460.0 {}
@@ -154,9 +154,9 @@ N -600.0 2440.0 -540.0 2440.0 {}
 C {lab_pin.sym} -540.0 2440.0 2 0 {name=l52 sig_type=std_logic lab=DL6}
 C {../../plaquad/xschem/pq_dlat.sym} -700 2680 0 0 {name=xl_din7 }
 N -740.0 2640.0 -740.0 2620.0 {}
-C {vdd.sym} -740.0 2620.0 0 0 {name=l53 lab=VDD}
+C {lab_pin.sym} -740.0 2620.0 1 0 {name=l53 sig_type=std_logic lab=VDD}
 N -740.0 2800.0 -740.0 2820.0 {}
-C {gnd.sym} -740.0 2820.0 0 0 {name=l54 lab=VSS}
+C {lab_pin.sym} -740.0 2820.0 3 0 {name=l54 sig_type=std_logic lab=VSS}
 N -1300 2680.0 -800.0 2680.0 {}
 C {ipin.sym} -1300 2680.0 0 0 {name=p55 lab=DIN7}
 N -840 2700.0 -800.0 2700.0 {}
@@ -165,9 +165,9 @@ N -600.0 2680.0 -540.0 2680.0 {}
 C {lab_pin.sym} -540.0 2680.0 2 0 {name=l56 sig_type=std_logic lab=DL7}
 C {../../plaquad/xschem/pq_dlat.sym} -700 2920 0 0 {name=xl_we }
 N -740.0 2880.0 -740.0 2860.0 {}
-C {vdd.sym} -740.0 2860.0 0 0 {name=l57 lab=VDD}
+C {lab_pin.sym} -740.0 2860.0 1 0 {name=l57 sig_type=std_logic lab=VDD}
 N -740.0 3040.0 -740.0 3060.0 {}
-C {gnd.sym} -740.0 3060.0 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} -740.0 3060.0 3 0 {name=l58 sig_type=std_logic lab=VSS}
 N -1300 2920.0 -800.0 2920.0 {}
 C {ipin.sym} -1300 2920.0 0 0 {name=p59 lab=WE}
 N -840 2940.0 -800.0 2940.0 {}
@@ -176,9 +176,9 @@ N -600.0 2920.0 -540.0 2920.0 {}
 C {lab_pin.sym} -540.0 2920.0 2 0 {name=l60 sig_type=std_logic lab=WEL}
 C {../../plaquad/xschem/pq_dlat.sym} -700 3160 0 0 {name=xl_ce }
 N -740.0 3120.0 -740.0 3100.0 {}
-C {vdd.sym} -740.0 3100.0 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} -740.0 3100.0 1 0 {name=l61 sig_type=std_logic lab=VDD}
 N -740.0 3280.0 -740.0 3300.0 {}
-C {gnd.sym} -740.0 3300.0 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} -740.0 3300.0 3 0 {name=l62 sig_type=std_logic lab=VSS}
 N -1300 3160.0 -800.0 3160.0 {}
 C {ipin.sym} -1300 3160.0 0 0 {name=p63 lab=CE}
 N -840 3180.0 -800.0 3180.0 {}
@@ -227,9 +227,9 @@ C {lab_pin.sym} -700.0 -500.0 2 0 {name=l67 sig_type=std_logic lab=LG}
 T {control, column select, power header} 0 -1000 0 0 0.45 0.45 {layer=7}
 C {../../control/xschem/control.sym} 300 -800 0 0 {name=xctl }
 N 250.0 -840.0 250.0 -860.0 {}
-C {vdd.sym} 250.0 -860.0 0 0 {name=l68 lab=VDD}
+C {lab_pin.sym} 250.0 -860.0 1 0 {name=l68 sig_type=std_logic lab=VDD}
 N 250.0 -600.0 250.0 -580.0 {}
-C {gnd.sym} 250.0 -580.0 0 0 {name=l69 lab=VSS}
+C {lab_pin.sym} 250.0 -580.0 3 0 {name=l69 sig_type=std_logic lab=VSS}
 N 190.0 -800.0 170.0 -800.0 {}
 C {lab_pin.sym} 170.0 -800.0 0 0 {name=l70 sig_type=std_logic lab=CLK}
 N 190.0 -780.0 170.0 -780.0 {}
@@ -250,9 +250,9 @@ N 410.0 -700.0 430.0 -700.0 {}
 C {lab_pin.sym} 430.0 -700.0 2 0 {name=l78 sig_type=std_logic lab=RBL}
 C {../../plaquad/xschem/pq_colsel.sym} 300 -400 0 0 {name=xcs }
 N 260.0 -440.0 260.0 -460.0 {}
-C {vdd.sym} 260.0 -460.0 0 0 {name=l79 lab=VDD}
+C {lab_pin.sym} 260.0 -460.0 1 0 {name=l79 sig_type=std_logic lab=VDD}
 N 260.0 -260.0 260.0 -240.0 {}
-C {gnd.sym} 260.0 -240.0 0 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 260.0 -240.0 3 0 {name=l80 sig_type=std_logic lab=VSS}
 N 200.0 -400.0 180.0 -400.0 {}
 C {lab_pin.sym} 180.0 -400.0 0 0 {name=l81 sig_type=std_logic lab=AL4}
 N 200.0 -380.0 180.0 -380.0 {}
@@ -267,9 +267,9 @@ N 400.0 -340.0 420.0 -340.0 {}
 C {lab_pin.sym} 420.0 -340.0 2 0 {name=l86 sig_type=std_logic lab=WSEL1}
 C {../../header/xschem/header.sym} 1400 -800 0 0 {name=xhdr }
 N 1360.0 -840.0 1360.0 -860.0 {}
-C {vdd.sym} 1360.0 -860.0 0 0 {name=l87 lab=VDD}
+C {lab_pin.sym} 1360.0 -860.0 1 0 {name=l87 sig_type=std_logic lab=VDD}
 N 1360.0 -700.0 1360.0 -680.0 {}
-C {gnd.sym} 1360.0 -680.0 0 0 {name=l88 lab=VSS}
+C {lab_pin.sym} 1360.0 -680.0 3 0 {name=l88 sig_type=std_logic lab=VSS}
 N 1400.0 -840.0 1400.0 -900.0 {}
 N 1400.0 -900.0 1700.0 -900.0 {}
 C {iopin.sym} 1700.0 -900.0 0 0 {name=p89 lab=VRET}
@@ -280,9 +280,9 @@ C {lab_pin.sym} 1580.0 -800.0 2 0 {name=l91 sig_type=std_logic lab=VDDA}
 T {row decoder and 16 x 16 array} 1300 -200 0 0 0.45 0.45 {layer=7}
 C {../../rowdec/xschem/rowdec.sym} 1400 0 0 0 {name=xdec }
 N 1360.0 -40.0 1360.0 -60.0 {}
-C {vdd.sym} 1360.0 -60.0 0 0 {name=l92 lab=VDD}
+C {lab_pin.sym} 1360.0 -60.0 1 0 {name=l92 sig_type=std_logic lab=VDD}
 N 1360.0 400.0 1360.0 420.0 {}
-C {gnd.sym} 1360.0 420.0 0 0 {name=l93 lab=VSS}
+C {lab_pin.sym} 1360.0 420.0 3 0 {name=l93 sig_type=std_logic lab=VSS}
 N 1300.0 0.0 1280.0 0.0 {}
 C {lab_pin.sym} 1280.0 0.0 0 0 {name=l94 sig_type=std_logic lab=AL0}
 N 1300.0 20.0 1280.0 20.0 {}
@@ -330,13 +330,13 @@ N 2100.0 640.0 2160.0 640.0 {}
 C {lab_pin.sym} 2160.0 640.0 2 0 {name=l115 sig_type=std_logic lab=VDDA}
 N 2100.0 660.0 2120.0 660.0 {}
 N 2120.0 660.0 2120.0 680.0 {}
-C {gnd.sym} 2120.0 680.0 0 0 {name=l116 lab=VSS}
+C {lab_pin.sym} 2120.0 680.0 3 0 {name=l116 sig_type=std_logic lab=VSS}
 T {8 bit slices: colpath b (array columns 2b, 2b+1) -> senseamp b -> output latch b;  bitlines BL0..15 / BLN0..15 fanned out from the array} 2200 820 0 0 0.45 0.45 {layer=7}
 C {../../colpath/xschem/colpath.sym} 2500 1300 0 0 {name=xcp0 }
 N 2580.0 1260.0 2580.0 1240.0 {}
-C {vdd.sym} 2580.0 1240.0 0 0 {name=l117 lab=VDD}
+C {lab_pin.sym} 2580.0 1240.0 1 0 {name=l117 sig_type=std_logic lab=VDD}
 N 2420.0 1520.0 2420.0 1540.0 {}
-C {gnd.sym} 2420.0 1540.0 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 2420.0 1540.0 3 0 {name=l118 sig_type=std_logic lab=VSS}
 N 2360.0 1300.0 2340.0 1300.0 {}
 N 2340.0 1300.0 2340.0 980 {}
 N 2360.0 1320.0 2320.0 1320.0 {}
@@ -353,9 +353,9 @@ N 2360.0 1420.0 2340.0 1420.0 {}
 C {lab_pin.sym} 2340.0 1420.0 0 0 {name=l119 sig_type=std_logic lab=DL0}
 C {../../senseamp/xschem/senseamp.sym} 2820 1280 0 0 {name=xsa0 }
 N 2780.0 1240.0 2780.0 1220.0 {}
-C {vdd.sym} 2780.0 1220.0 0 0 {name=l120 lab=VDD}
+C {lab_pin.sym} 2780.0 1220.0 1 0 {name=l120 sig_type=std_logic lab=VDD}
 N 2780.0 1420.0 2780.0 1440.0 {}
-C {gnd.sym} 2780.0 1440.0 0 0 {name=l121 lab=VSS}
+C {lab_pin.sym} 2780.0 1440.0 3 0 {name=l121 sig_type=std_logic lab=VSS}
 N 2640.0 1300.0 2720.0 1300.0 {}
 C {lab_pin.sym} 2640.0 1300.0 2 0 {name=l122 sig_type=std_logic lab=SAIN0}
 N 2640.0 1320.0 2720.0 1320.0 {}
@@ -364,9 +364,9 @@ N 2720.0 1280.0 2700.0 1280.0 {}
 N 2700.0 1280.0 2700.0 1100 {}
 C {../../plaquad/xschem/pq_outlat.sym} 3140 1280 0 0 {name=xol0 }
 N 3100.0 1240.0 3100.0 1220.0 {}
-C {vdd.sym} 3100.0 1220.0 0 0 {name=l124 lab=VDD}
+C {lab_pin.sym} 3100.0 1220.0 1 0 {name=l124 sig_type=std_logic lab=VDD}
 N 3100.0 1380.0 3100.0 1400.0 {}
-C {gnd.sym} 3100.0 1400.0 0 0 {name=l125 lab=VSS}
+C {lab_pin.sym} 3100.0 1400.0 3 0 {name=l125 sig_type=std_logic lab=VSS}
 N 2920.0 1280.0 3040.0 1280.0 {}
 C {lab_pin.sym} 2920.0 1280.0 2 0 {name=l126 sig_type=std_logic lab=SAQ0}
 N 2920.0 1300.0 3040.0 1300.0 {}
@@ -375,9 +375,9 @@ N 3240.0 1280.0 3340.0 1280.0 {}
 C {opin.sym} 3340.0 1280.0 0 0 {name=p128 lab=DOUT0}
 C {../../colpath/xschem/colpath.sym} 3700 1300 0 0 {name=xcp1 }
 N 3780.0 1260.0 3780.0 1240.0 {}
-C {vdd.sym} 3780.0 1240.0 0 0 {name=l129 lab=VDD}
+C {lab_pin.sym} 3780.0 1240.0 1 0 {name=l129 sig_type=std_logic lab=VDD}
 N 3620.0 1520.0 3620.0 1540.0 {}
-C {gnd.sym} 3620.0 1540.0 0 0 {name=l130 lab=VSS}
+C {lab_pin.sym} 3620.0 1540.0 3 0 {name=l130 sig_type=std_logic lab=VSS}
 N 3560.0 1300.0 3540.0 1300.0 {}
 N 3540.0 1300.0 3540.0 980 {}
 N 3560.0 1320.0 3520.0 1320.0 {}
@@ -394,9 +394,9 @@ N 3560.0 1420.0 3540.0 1420.0 {}
 C {lab_pin.sym} 3540.0 1420.0 0 0 {name=l131 sig_type=std_logic lab=DL1}
 C {../../senseamp/xschem/senseamp.sym} 4020 1280 0 0 {name=xsa1 }
 N 3980.0 1240.0 3980.0 1220.0 {}
-C {vdd.sym} 3980.0 1220.0 0 0 {name=l132 lab=VDD}
+C {lab_pin.sym} 3980.0 1220.0 1 0 {name=l132 sig_type=std_logic lab=VDD}
 N 3980.0 1420.0 3980.0 1440.0 {}
-C {gnd.sym} 3980.0 1440.0 0 0 {name=l133 lab=VSS}
+C {lab_pin.sym} 3980.0 1440.0 3 0 {name=l133 sig_type=std_logic lab=VSS}
 N 3840.0 1300.0 3920.0 1300.0 {}
 C {lab_pin.sym} 3840.0 1300.0 2 0 {name=l134 sig_type=std_logic lab=SAIN1}
 N 3840.0 1320.0 3920.0 1320.0 {}
@@ -405,9 +405,9 @@ N 3920.0 1280.0 3900.0 1280.0 {}
 N 3900.0 1280.0 3900.0 1100 {}
 C {../../plaquad/xschem/pq_outlat.sym} 4340 1280 0 0 {name=xol1 }
 N 4300.0 1240.0 4300.0 1220.0 {}
-C {vdd.sym} 4300.0 1220.0 0 0 {name=l136 lab=VDD}
+C {lab_pin.sym} 4300.0 1220.0 1 0 {name=l136 sig_type=std_logic lab=VDD}
 N 4300.0 1380.0 4300.0 1400.0 {}
-C {gnd.sym} 4300.0 1400.0 0 0 {name=l137 lab=VSS}
+C {lab_pin.sym} 4300.0 1400.0 3 0 {name=l137 sig_type=std_logic lab=VSS}
 N 4120.0 1280.0 4240.0 1280.0 {}
 C {lab_pin.sym} 4120.0 1280.0 2 0 {name=l138 sig_type=std_logic lab=SAQ1}
 N 4120.0 1300.0 4240.0 1300.0 {}
@@ -416,9 +416,9 @@ N 4440.0 1280.0 4540.0 1280.0 {}
 C {opin.sym} 4540.0 1280.0 0 0 {name=p140 lab=DOUT1}
 C {../../colpath/xschem/colpath.sym} 4900 1300 0 0 {name=xcp2 }
 N 4980.0 1260.0 4980.0 1240.0 {}
-C {vdd.sym} 4980.0 1240.0 0 0 {name=l141 lab=VDD}
+C {lab_pin.sym} 4980.0 1240.0 1 0 {name=l141 sig_type=std_logic lab=VDD}
 N 4820.0 1520.0 4820.0 1540.0 {}
-C {gnd.sym} 4820.0 1540.0 0 0 {name=l142 lab=VSS}
+C {lab_pin.sym} 4820.0 1540.0 3 0 {name=l142 sig_type=std_logic lab=VSS}
 N 4760.0 1300.0 4740.0 1300.0 {}
 N 4740.0 1300.0 4740.0 980 {}
 N 4760.0 1320.0 4720.0 1320.0 {}
@@ -435,9 +435,9 @@ N 4760.0 1420.0 4740.0 1420.0 {}
 C {lab_pin.sym} 4740.0 1420.0 0 0 {name=l143 sig_type=std_logic lab=DL2}
 C {../../senseamp/xschem/senseamp.sym} 5220 1280 0 0 {name=xsa2 }
 N 5180.0 1240.0 5180.0 1220.0 {}
-C {vdd.sym} 5180.0 1220.0 0 0 {name=l144 lab=VDD}
+C {lab_pin.sym} 5180.0 1220.0 1 0 {name=l144 sig_type=std_logic lab=VDD}
 N 5180.0 1420.0 5180.0 1440.0 {}
-C {gnd.sym} 5180.0 1440.0 0 0 {name=l145 lab=VSS}
+C {lab_pin.sym} 5180.0 1440.0 3 0 {name=l145 sig_type=std_logic lab=VSS}
 N 5040.0 1300.0 5120.0 1300.0 {}
 C {lab_pin.sym} 5040.0 1300.0 2 0 {name=l146 sig_type=std_logic lab=SAIN2}
 N 5040.0 1320.0 5120.0 1320.0 {}
@@ -446,9 +446,9 @@ N 5120.0 1280.0 5100.0 1280.0 {}
 N 5100.0 1280.0 5100.0 1100 {}
 C {../../plaquad/xschem/pq_outlat.sym} 5540 1280 0 0 {name=xol2 }
 N 5500.0 1240.0 5500.0 1220.0 {}
-C {vdd.sym} 5500.0 1220.0 0 0 {name=l148 lab=VDD}
+C {lab_pin.sym} 5500.0 1220.0 1 0 {name=l148 sig_type=std_logic lab=VDD}
 N 5500.0 1380.0 5500.0 1400.0 {}
-C {gnd.sym} 5500.0 1400.0 0 0 {name=l149 lab=VSS}
+C {lab_pin.sym} 5500.0 1400.0 3 0 {name=l149 sig_type=std_logic lab=VSS}
 N 5320.0 1280.0 5440.0 1280.0 {}
 C {lab_pin.sym} 5320.0 1280.0 2 0 {name=l150 sig_type=std_logic lab=SAQ2}
 N 5320.0 1300.0 5440.0 1300.0 {}
@@ -457,9 +457,9 @@ N 5640.0 1280.0 5740.0 1280.0 {}
 C {opin.sym} 5740.0 1280.0 0 0 {name=p152 lab=DOUT2}
 C {../../colpath/xschem/colpath.sym} 6100 1300 0 0 {name=xcp3 }
 N 6180.0 1260.0 6180.0 1240.0 {}
-C {vdd.sym} 6180.0 1240.0 0 0 {name=l153 lab=VDD}
+C {lab_pin.sym} 6180.0 1240.0 1 0 {name=l153 sig_type=std_logic lab=VDD}
 N 6020.0 1520.0 6020.0 1540.0 {}
-C {gnd.sym} 6020.0 1540.0 0 0 {name=l154 lab=VSS}
+C {lab_pin.sym} 6020.0 1540.0 3 0 {name=l154 sig_type=std_logic lab=VSS}
 N 5960.0 1300.0 5940.0 1300.0 {}
 N 5940.0 1300.0 5940.0 980 {}
 N 5960.0 1320.0 5920.0 1320.0 {}
@@ -476,9 +476,9 @@ N 5960.0 1420.0 5940.0 1420.0 {}
 C {lab_pin.sym} 5940.0 1420.0 0 0 {name=l155 sig_type=std_logic lab=DL3}
 C {../../senseamp/xschem/senseamp.sym} 6420 1280 0 0 {name=xsa3 }
 N 6380.0 1240.0 6380.0 1220.0 {}
-C {vdd.sym} 6380.0 1220.0 0 0 {name=l156 lab=VDD}
+C {lab_pin.sym} 6380.0 1220.0 1 0 {name=l156 sig_type=std_logic lab=VDD}
 N 6380.0 1420.0 6380.0 1440.0 {}
-C {gnd.sym} 6380.0 1440.0 0 0 {name=l157 lab=VSS}
+C {lab_pin.sym} 6380.0 1440.0 3 0 {name=l157 sig_type=std_logic lab=VSS}
 N 6240.0 1300.0 6320.0 1300.0 {}
 C {lab_pin.sym} 6240.0 1300.0 2 0 {name=l158 sig_type=std_logic lab=SAIN3}
 N 6240.0 1320.0 6320.0 1320.0 {}
@@ -487,9 +487,9 @@ N 6320.0 1280.0 6300.0 1280.0 {}
 N 6300.0 1280.0 6300.0 1100 {}
 C {../../plaquad/xschem/pq_outlat.sym} 6740 1280 0 0 {name=xol3 }
 N 6700.0 1240.0 6700.0 1220.0 {}
-C {vdd.sym} 6700.0 1220.0 0 0 {name=l160 lab=VDD}
+C {lab_pin.sym} 6700.0 1220.0 1 0 {name=l160 sig_type=std_logic lab=VDD}
 N 6700.0 1380.0 6700.0 1400.0 {}
-C {gnd.sym} 6700.0 1400.0 0 0 {name=l161 lab=VSS}
+C {lab_pin.sym} 6700.0 1400.0 3 0 {name=l161 sig_type=std_logic lab=VSS}
 N 6520.0 1280.0 6640.0 1280.0 {}
 C {lab_pin.sym} 6520.0 1280.0 2 0 {name=l162 sig_type=std_logic lab=SAQ3}
 N 6520.0 1300.0 6640.0 1300.0 {}
@@ -498,9 +498,9 @@ N 6840.0 1280.0 6940.0 1280.0 {}
 C {opin.sym} 6940.0 1280.0 0 0 {name=p164 lab=DOUT3}
 C {../../colpath/xschem/colpath.sym} 7300 1300 0 0 {name=xcp4 }
 N 7380.0 1260.0 7380.0 1240.0 {}
-C {vdd.sym} 7380.0 1240.0 0 0 {name=l165 lab=VDD}
+C {lab_pin.sym} 7380.0 1240.0 1 0 {name=l165 sig_type=std_logic lab=VDD}
 N 7220.0 1520.0 7220.0 1540.0 {}
-C {gnd.sym} 7220.0 1540.0 0 0 {name=l166 lab=VSS}
+C {lab_pin.sym} 7220.0 1540.0 3 0 {name=l166 sig_type=std_logic lab=VSS}
 N 7160.0 1300.0 7140.0 1300.0 {}
 N 7140.0 1300.0 7140.0 980 {}
 N 7160.0 1320.0 7120.0 1320.0 {}
@@ -517,9 +517,9 @@ N 7160.0 1420.0 7140.0 1420.0 {}
 C {lab_pin.sym} 7140.0 1420.0 0 0 {name=l167 sig_type=std_logic lab=DL4}
 C {../../senseamp/xschem/senseamp.sym} 7620 1280 0 0 {name=xsa4 }
 N 7580.0 1240.0 7580.0 1220.0 {}
-C {vdd.sym} 7580.0 1220.0 0 0 {name=l168 lab=VDD}
+C {lab_pin.sym} 7580.0 1220.0 1 0 {name=l168 sig_type=std_logic lab=VDD}
 N 7580.0 1420.0 7580.0 1440.0 {}
-C {gnd.sym} 7580.0 1440.0 0 0 {name=l169 lab=VSS}
+C {lab_pin.sym} 7580.0 1440.0 3 0 {name=l169 sig_type=std_logic lab=VSS}
 N 7440.0 1300.0 7520.0 1300.0 {}
 C {lab_pin.sym} 7440.0 1300.0 2 0 {name=l170 sig_type=std_logic lab=SAIN4}
 N 7440.0 1320.0 7520.0 1320.0 {}
@@ -528,9 +528,9 @@ N 7520.0 1280.0 7500.0 1280.0 {}
 N 7500.0 1280.0 7500.0 1100 {}
 C {../../plaquad/xschem/pq_outlat.sym} 7940 1280 0 0 {name=xol4 }
 N 7900.0 1240.0 7900.0 1220.0 {}
-C {vdd.sym} 7900.0 1220.0 0 0 {name=l172 lab=VDD}
+C {lab_pin.sym} 7900.0 1220.0 1 0 {name=l172 sig_type=std_logic lab=VDD}
 N 7900.0 1380.0 7900.0 1400.0 {}
-C {gnd.sym} 7900.0 1400.0 0 0 {name=l173 lab=VSS}
+C {lab_pin.sym} 7900.0 1400.0 3 0 {name=l173 sig_type=std_logic lab=VSS}
 N 7720.0 1280.0 7840.0 1280.0 {}
 C {lab_pin.sym} 7720.0 1280.0 2 0 {name=l174 sig_type=std_logic lab=SAQ4}
 N 7720.0 1300.0 7840.0 1300.0 {}
@@ -539,9 +539,9 @@ N 8040.0 1280.0 8140.0 1280.0 {}
 C {opin.sym} 8140.0 1280.0 0 0 {name=p176 lab=DOUT4}
 C {../../colpath/xschem/colpath.sym} 8500 1300 0 0 {name=xcp5 }
 N 8580.0 1260.0 8580.0 1240.0 {}
-C {vdd.sym} 8580.0 1240.0 0 0 {name=l177 lab=VDD}
+C {lab_pin.sym} 8580.0 1240.0 1 0 {name=l177 sig_type=std_logic lab=VDD}
 N 8420.0 1520.0 8420.0 1540.0 {}
-C {gnd.sym} 8420.0 1540.0 0 0 {name=l178 lab=VSS}
+C {lab_pin.sym} 8420.0 1540.0 3 0 {name=l178 sig_type=std_logic lab=VSS}
 N 8360.0 1300.0 8340.0 1300.0 {}
 N 8340.0 1300.0 8340.0 980 {}
 N 8360.0 1320.0 8320.0 1320.0 {}
@@ -558,9 +558,9 @@ N 8360.0 1420.0 8340.0 1420.0 {}
 C {lab_pin.sym} 8340.0 1420.0 0 0 {name=l179 sig_type=std_logic lab=DL5}
 C {../../senseamp/xschem/senseamp.sym} 8820 1280 0 0 {name=xsa5 }
 N 8780.0 1240.0 8780.0 1220.0 {}
-C {vdd.sym} 8780.0 1220.0 0 0 {name=l180 lab=VDD}
+C {lab_pin.sym} 8780.0 1220.0 1 0 {name=l180 sig_type=std_logic lab=VDD}
 N 8780.0 1420.0 8780.0 1440.0 {}
-C {gnd.sym} 8780.0 1440.0 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 8780.0 1440.0 3 0 {name=l181 sig_type=std_logic lab=VSS}
 N 8640.0 1300.0 8720.0 1300.0 {}
 C {lab_pin.sym} 8640.0 1300.0 2 0 {name=l182 sig_type=std_logic lab=SAIN5}
 N 8640.0 1320.0 8720.0 1320.0 {}
@@ -569,9 +569,9 @@ N 8720.0 1280.0 8700.0 1280.0 {}
 N 8700.0 1280.0 8700.0 1100 {}
 C {../../plaquad/xschem/pq_outlat.sym} 9140 1280 0 0 {name=xol5 }
 N 9100.0 1240.0 9100.0 1220.0 {}
-C {vdd.sym} 9100.0 1220.0 0 0 {name=l184 lab=VDD}
+C {lab_pin.sym} 9100.0 1220.0 1 0 {name=l184 sig_type=std_logic lab=VDD}
 N 9100.0 1380.0 9100.0 1400.0 {}
-C {gnd.sym} 9100.0 1400.0 0 0 {name=l185 lab=VSS}
+C {lab_pin.sym} 9100.0 1400.0 3 0 {name=l185 sig_type=std_logic lab=VSS}
 N 8920.0 1280.0 9040.0 1280.0 {}
 C {lab_pin.sym} 8920.0 1280.0 2 0 {name=l186 sig_type=std_logic lab=SAQ5}
 N 8920.0 1300.0 9040.0 1300.0 {}
@@ -580,9 +580,9 @@ N 9240.0 1280.0 9340.0 1280.0 {}
 C {opin.sym} 9340.0 1280.0 0 0 {name=p188 lab=DOUT5}
 C {../../colpath/xschem/colpath.sym} 9700 1300 0 0 {name=xcp6 }
 N 9780.0 1260.0 9780.0 1240.0 {}
-C {vdd.sym} 9780.0 1240.0 0 0 {name=l189 lab=VDD}
+C {lab_pin.sym} 9780.0 1240.0 1 0 {name=l189 sig_type=std_logic lab=VDD}
 N 9620.0 1520.0 9620.0 1540.0 {}
-C {gnd.sym} 9620.0 1540.0 0 0 {name=l190 lab=VSS}
+C {lab_pin.sym} 9620.0 1540.0 3 0 {name=l190 sig_type=std_logic lab=VSS}
 N 9560.0 1300.0 9540.0 1300.0 {}
 N 9540.0 1300.0 9540.0 980 {}
 N 9560.0 1320.0 9520.0 1320.0 {}
@@ -599,9 +599,9 @@ N 9560.0 1420.0 9540.0 1420.0 {}
 C {lab_pin.sym} 9540.0 1420.0 0 0 {name=l191 sig_type=std_logic lab=DL6}
 C {../../senseamp/xschem/senseamp.sym} 10020 1280 0 0 {name=xsa6 }
 N 9980.0 1240.0 9980.0 1220.0 {}
-C {vdd.sym} 9980.0 1220.0 0 0 {name=l192 lab=VDD}
+C {lab_pin.sym} 9980.0 1220.0 1 0 {name=l192 sig_type=std_logic lab=VDD}
 N 9980.0 1420.0 9980.0 1440.0 {}
-C {gnd.sym} 9980.0 1440.0 0 0 {name=l193 lab=VSS}
+C {lab_pin.sym} 9980.0 1440.0 3 0 {name=l193 sig_type=std_logic lab=VSS}
 N 9840.0 1300.0 9920.0 1300.0 {}
 C {lab_pin.sym} 9840.0 1300.0 2 0 {name=l194 sig_type=std_logic lab=SAIN6}
 N 9840.0 1320.0 9920.0 1320.0 {}
@@ -610,9 +610,9 @@ N 9920.0 1280.0 9900.0 1280.0 {}
 N 9900.0 1280.0 9900.0 1100 {}
 C {../../plaquad/xschem/pq_outlat.sym} 10340 1280 0 0 {name=xol6 }
 N 10300.0 1240.0 10300.0 1220.0 {}
-C {vdd.sym} 10300.0 1220.0 0 0 {name=l196 lab=VDD}
+C {lab_pin.sym} 10300.0 1220.0 1 0 {name=l196 sig_type=std_logic lab=VDD}
 N 10300.0 1380.0 10300.0 1400.0 {}
-C {gnd.sym} 10300.0 1400.0 0 0 {name=l197 lab=VSS}
+C {lab_pin.sym} 10300.0 1400.0 3 0 {name=l197 sig_type=std_logic lab=VSS}
 N 10120.0 1280.0 10240.0 1280.0 {}
 C {lab_pin.sym} 10120.0 1280.0 2 0 {name=l198 sig_type=std_logic lab=SAQ6}
 N 10120.0 1300.0 10240.0 1300.0 {}
@@ -621,9 +621,9 @@ N 10440.0 1280.0 10540.0 1280.0 {}
 C {opin.sym} 10540.0 1280.0 0 0 {name=p200 lab=DOUT6}
 C {../../colpath/xschem/colpath.sym} 10900 1300 0 0 {name=xcp7 }
 N 10980.0 1260.0 10980.0 1240.0 {}
-C {vdd.sym} 10980.0 1240.0 0 0 {name=l201 lab=VDD}
+C {lab_pin.sym} 10980.0 1240.0 1 0 {name=l201 sig_type=std_logic lab=VDD}
 N 10820.0 1520.0 10820.0 1540.0 {}
-C {gnd.sym} 10820.0 1540.0 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 10820.0 1540.0 3 0 {name=l202 sig_type=std_logic lab=VSS}
 N 10760.0 1300.0 10740.0 1300.0 {}
 N 10740.0 1300.0 10740.0 980 {}
 N 10760.0 1320.0 10720.0 1320.0 {}
@@ -640,9 +640,9 @@ N 10760.0 1420.0 10740.0 1420.0 {}
 C {lab_pin.sym} 10740.0 1420.0 0 0 {name=l203 sig_type=std_logic lab=DL7}
 C {../../senseamp/xschem/senseamp.sym} 11220 1280 0 0 {name=xsa7 }
 N 11180.0 1240.0 11180.0 1220.0 {}
-C {vdd.sym} 11180.0 1220.0 0 0 {name=l204 lab=VDD}
+C {lab_pin.sym} 11180.0 1220.0 1 0 {name=l204 sig_type=std_logic lab=VDD}
 N 11180.0 1420.0 11180.0 1440.0 {}
-C {gnd.sym} 11180.0 1440.0 0 0 {name=l205 lab=VSS}
+C {lab_pin.sym} 11180.0 1440.0 3 0 {name=l205 sig_type=std_logic lab=VSS}
 N 11040.0 1300.0 11120.0 1300.0 {}
 C {lab_pin.sym} 11040.0 1300.0 2 0 {name=l206 sig_type=std_logic lab=SAIN7}
 N 11040.0 1320.0 11120.0 1320.0 {}
@@ -651,9 +651,9 @@ N 11120.0 1280.0 11100.0 1280.0 {}
 N 11100.0 1280.0 11100.0 1100 {}
 C {../../plaquad/xschem/pq_outlat.sym} 11540 1280 0 0 {name=xol7 }
 N 11500.0 1240.0 11500.0 1220.0 {}
-C {vdd.sym} 11500.0 1220.0 0 0 {name=l208 lab=VDD}
+C {lab_pin.sym} 11500.0 1220.0 1 0 {name=l208 sig_type=std_logic lab=VDD}
 N 11500.0 1380.0 11500.0 1400.0 {}
-C {gnd.sym} 11500.0 1400.0 0 0 {name=l209 lab=VSS}
+C {lab_pin.sym} 11500.0 1400.0 3 0 {name=l209 sig_type=std_logic lab=VSS}
 N 11320.0 1280.0 11440.0 1280.0 {}
 C {lab_pin.sym} 11320.0 1280.0 2 0 {name=l210 sig_type=std_logic lab=SAQ7}
 N 11320.0 1300.0 11440.0 1300.0 {}

@@ -29,9 +29,9 @@ C {lab_pin.sym} 220 -60 2 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MN_I1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 60 2 0 {name=l9 sig_type=std_logic lab=VSS}
 N 220 -90 220 -110 {}
-C {vdd.sym} 220 -110 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} 220 -110 1 0 {name=l10 sig_type=std_logic lab=VDD}
 N 220 90 220 110 {}
-C {gnd.sym} 220 110 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 220 110 3 0 {name=l11 sig_type=std_logic lab=VSS}
 N 220 -30 220 0 {}
 N 220 0 220 30 {}
 N 220 0 260 0 {}
@@ -46,9 +46,9 @@ C {lab_pin.sym} 440 -60 2 0 {name=l13 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 420 60 0 0 {name=MN_O W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 60 2 0 {name=l14 sig_type=std_logic lab=VSS}
 N 440 -90 440 -110 {}
-C {vdd.sym} 440 -110 0 0 {name=l15 lab=VDD}
+C {lab_pin.sym} 440 -110 1 0 {name=l15 sig_type=std_logic lab=VDD}
 N 440 90 440 110 {}
-C {gnd.sym} 440 110 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} 440 110 3 0 {name=l16 sig_type=std_logic lab=VSS}
 N 440 -30 440 0 {}
 N 440 0 440 30 {}
 N 440 0 480 0 {}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 180 400 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 1 {name=MN_K1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 480 0 0 {name=l22 sig_type=std_logic lab=VSS}
 N 180 190 180 170 {}
-C {vdd.sym} 180 170 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 180 170 1 0 {name=l23 sig_type=std_logic lab=VDD}
 N 180 250 180 270 {}
 C {lab_pin.sym} 180 250 0 0 {name=l24 sig_type=std_logic lab=K_p}
 N 180 330 180 350 {}
@@ -77,7 +77,7 @@ N 180 350 180 370 {}
 N 180 430 180 450 {}
 C {lab_pin.sym} 180 430 0 0 {name=l25 sig_type=std_logic lab=K_n}
 N 180 510 180 530 {}
-C {gnd.sym} 180 530 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} 180 530 3 0 {name=l26 sig_type=std_logic lab=VSS}
 N 180 350 80 350 {}
 N 80 350 80 0 {}
 N 220 220 300 220 {}

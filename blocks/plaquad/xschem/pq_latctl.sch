@@ -11,11 +11,11 @@ T {closes on the CLK rise (every input captured on that edge); buffers drive 15 
 C {sky130_fd_pr/nfet_01v8.sym} 0 70 0 0 {name=MN_N_0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 2 0 {name=l1 sig_type=std_logic lab=VSS}
 N 20 100 20 120 {}
-C {gnd.sym} 20 120 0 0 {name=l2 lab=VSS}
+C {lab_pin.sym} 20 120 3 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 100 70 0 0 {name=MN_N_1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 70 2 0 {name=l3 sig_type=std_logic lab=VSS}
 N 120 100 120 120 {}
-C {gnd.sym} 120 120 0 0 {name=l4 lab=VSS}
+C {lab_pin.sym} 120 120 3 0 {name=l4 sig_type=std_logic lab=VSS}
 N 20 40 120 40 {}
 N 120 40 200 40 {}
 N 200 40 200 0 {}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 200 -140 2 0 {name=l6 sig_type=std_logic lab=VDD}
 N 200 -90 200 -110 {}
 C {lab_pin.sym} 200 -90 2 0 {name=l7 sig_type=std_logic lab=N_s0}
 N 200 -170 200 -190 {}
-C {vdd.sym} 200 -190 0 0 {name=l8 lab=VDD}
+C {lab_pin.sym} 200 -190 1 0 {name=l8 sig_type=std_logic lab=VDD}
 N -60 -60 -20 -60 {}
 N -20 -60 160 -60 {}
 N -20 70 -20 -60 {}
@@ -44,9 +44,9 @@ C {lab_pin.sym} 320 -60 2 0 {name=l11 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 300 60 0 0 {name=MN_B1 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 60 2 0 {name=l12 sig_type=std_logic lab=VSS}
 N 320 -90 320 -110 {}
-C {vdd.sym} 320 -110 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} 320 -110 1 0 {name=l13 sig_type=std_logic lab=VDD}
 N 320 90 320 110 {}
-C {gnd.sym} 320 110 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 320 110 3 0 {name=l14 sig_type=std_logic lab=VSS}
 N 320 -30 320 0 {}
 N 320 0 320 30 {}
 N 320 0 360 0 {}
@@ -58,9 +58,9 @@ C {lab_pin.sym} 480 -60 2 0 {name=l15 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 460 60 0 0 {name=MN_B2 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 60 2 0 {name=l16 sig_type=std_logic lab=VSS}
 N 480 -90 480 -110 {}
-C {vdd.sym} 480 -110 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 480 -110 1 0 {name=l17 sig_type=std_logic lab=VDD}
 N 480 90 480 110 {}
-C {gnd.sym} 480 110 0 0 {name=l18 lab=VSS}
+C {lab_pin.sym} 480 110 3 0 {name=l18 sig_type=std_logic lab=VSS}
 N 480 -30 480 0 {}
 N 480 0 480 30 {}
 N 480 0 520 0 {}

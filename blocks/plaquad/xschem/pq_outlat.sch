@@ -11,11 +11,11 @@ T {S = R = 0 (SE low) holds the last read; DOUT driven by an inverter from QB} -
 C {sky130_fd_pr/nfet_01v8.sym} 0 30 0 0 {name=MN_NS_0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 2 0 {name=l1 sig_type=std_logic lab=VSS}
 N 20 60 20 80 {}
-C {gnd.sym} 20 80 0 0 {name=l2 lab=VSS}
+C {lab_pin.sym} 20 80 3 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 100 30 0 0 {name=MN_NS_1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 30 2 0 {name=l3 sig_type=std_logic lab=VSS}
 N 120 60 120 80 {}
-C {gnd.sym} 120 80 0 0 {name=l4 lab=VSS}
+C {lab_pin.sym} 120 80 3 0 {name=l4 sig_type=std_logic lab=VSS}
 N 20 0 120 0 {}
 N 120 0 200 0 {}
 N 200 0 200 -40 {}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 200 -180 2 0 {name=l6 sig_type=std_logic lab=VDD}
 N 200 -130 200 -150 {}
 C {lab_pin.sym} 200 -130 2 0 {name=l7 sig_type=std_logic lab=NS_s0}
 N 200 -210 200 -230 {}
-C {vdd.sym} 200 -230 0 0 {name=l8 lab=VDD}
+C {lab_pin.sym} 200 -230 1 0 {name=l8 sig_type=std_logic lab=VDD}
 N -60 -100 -20 -100 {}
 N -20 -100 160 -100 {}
 N -20 30 -20 -100 {}
@@ -38,11 +38,11 @@ N 80 30 80 -180 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 530 0 0 {name=MN_NR_0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 530 2 0 {name=l9 sig_type=std_logic lab=VSS}
 N 20 560 20 580 {}
-C {gnd.sym} 20 580 0 0 {name=l10 lab=VSS}
+C {lab_pin.sym} 20 580 3 0 {name=l10 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 100 530 0 0 {name=MN_NR_1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 530 2 0 {name=l11 sig_type=std_logic lab=VSS}
 N 120 560 120 580 {}
-C {gnd.sym} 120 580 0 0 {name=l12 lab=VSS}
+C {lab_pin.sym} 120 580 3 0 {name=l12 sig_type=std_logic lab=VSS}
 N 20 500 120 500 {}
 N 120 500 200 500 {}
 N 200 500 200 460 {}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 200 320 2 0 {name=l14 sig_type=std_logic lab=VDD}
 N 200 370 200 350 {}
 C {lab_pin.sym} 200 370 2 0 {name=l15 sig_type=std_logic lab=NR_s0}
 N 200 290 200 270 {}
-C {vdd.sym} 200 270 0 0 {name=l16 lab=VDD}
+C {lab_pin.sym} 200 270 1 0 {name=l16 sig_type=std_logic lab=VDD}
 N -60 400 -20 400 {}
 N -20 400 160 400 {}
 N -20 530 -20 400 {}
@@ -83,9 +83,9 @@ C {lab_pin.sym} 480 -100 2 0 {name=l21 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 460 20 0 0 {name=MN_O W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 20 2 0 {name=l22 sig_type=std_logic lab=VSS}
 N 480 -130 480 -150 {}
-C {vdd.sym} 480 -150 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 480 -150 1 0 {name=l23 sig_type=std_logic lab=VDD}
 N 480 50 480 70 {}
-C {gnd.sym} 480 70 0 0 {name=l24 lab=VSS}
+C {lab_pin.sym} 480 70 3 0 {name=l24 sig_type=std_logic lab=VSS}
 N 480 -70 480 -40 {}
 N 480 -40 480 -10 {}
 N 480 -40 520 -40 {}

@@ -11,15 +11,15 @@ T {driver Wp 6 (nf 4) / Wn 3 (nf 2): load 16 cells x 4 access gates + ~72 um of 
 C {sky130_fd_pr/pfet_01v8.sym} 0 -70 0 0 {name=MP_G_0 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -70 2 0 {name=l1 sig_type=std_logic lab=VDD}
 N 20 -100 20 -120 {}
-C {vdd.sym} 20 -120 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 -120 1 0 {name=l2 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -70 0 0 {name=MP_G_1 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -70 2 0 {name=l3 sig_type=std_logic lab=VDD}
 N 120 -100 120 -120 {}
-C {vdd.sym} 120 -120 0 0 {name=l4 lab=VDD}
+C {lab_pin.sym} 120 -120 1 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -70 0 0 {name=MP_G_2 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -70 2 0 {name=l5 sig_type=std_logic lab=VDD}
 N 220 -100 220 -120 {}
-C {vdd.sym} 220 -120 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 220 -120 1 0 {name=l6 sig_type=std_logic lab=VDD}
 N 20 -40 120 -40 {}
 N 120 -40 220 -40 {}
 N 220 -40 300 -40 {}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 300 220 2 0 {name=l10 sig_type=std_logic lab=VSS}
 N 300 170 300 190 {}
 C {lab_pin.sym} 300 170 2 0 {name=l11 sig_type=std_logic lab=G_s1}
 N 300 250 300 270 {}
-C {gnd.sym} 300 270 0 0 {name=l12 lab=VSS}
+C {lab_pin.sym} 300 270 3 0 {name=l12 sig_type=std_logic lab=VSS}
 N -60 60 -20 60 {}
 N -20 60 260 60 {}
 N -20 -70 -20 60 {}
@@ -59,9 +59,9 @@ C {lab_pin.sym} 420 -60 2 0 {name=l17 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MN_DRV W=3.0 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 60 2 0 {name=l18 sig_type=std_logic lab=VSS}
 N 420 -90 420 -110 {}
-C {vdd.sym} 420 -110 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 420 -110 1 0 {name=l19 sig_type=std_logic lab=VDD}
 N 420 90 420 110 {}
-C {gnd.sym} 420 110 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 420 110 3 0 {name=l20 sig_type=std_logic lab=VSS}
 N 420 -30 420 0 {}
 N 420 0 420 30 {}
 N 420 0 460 0 {}

@@ -19,7 +19,7 @@ C {lab_pin.sym} -360 140 2 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -380 290 0 0 {name=MR3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -360 290 2 0 {name=l5 sig_type=std_logic lab=VDD}
 N -200 110 -200 90 {}
-C {vdd.sym} -200 90 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} -200 90 1 0 {name=l6 sig_type=std_logic lab=VDD}
 N -200 170 -200 190 {}
 N -200 190 -200 200 {}
 N -200 200 -200 210 {}
@@ -34,9 +34,9 @@ N -200 440 0 440 {}
 N -360 170 -360 200 {}
 N -360 200 -200 200 {}
 N -360 110 -360 90 {}
-C {vdd.sym} -360 90 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} -360 90 1 0 {name=l9 sig_type=std_logic lab=VDD}
 N -360 260 -360 240 {}
-C {vdd.sym} -360 240 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} -360 240 1 0 {name=l10 sig_type=std_logic lab=VDD}
 N -400 140 -420 140 {}
 C {lab_pin.sym} -420 140 0 0 {name=l11 sig_type=std_logic lab=SE}
 N -400 290 -420 290 {}
@@ -50,9 +50,9 @@ C {lab_pin.sym} -680 260 0 0 {name=l15 sig_type=std_logic lab=VSS}
 N -680 170 -680 200 {}
 N -680 200 -680 230 {}
 N -680 110 -680 90 {}
-C {vdd.sym} -680 90 0 0 {name=l16 lab=VDD}
+C {lab_pin.sym} -680 90 1 0 {name=l16 sig_type=std_logic lab=VDD}
 N -680 290 -680 310 {}
-C {gnd.sym} -680 310 0 0 {name=l17 lab=VSS}
+C {lab_pin.sym} -680 310 3 0 {name=l17 sig_type=std_logic lab=VSS}
 N -640 140 -640 200 {}
 N -640 200 -640 260 {}
 N -360 200 -640 200 {}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 360 140 0 0 {name=l22 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 380 290 0 1 {name=MR4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 290 0 0 {name=l23 sig_type=std_logic lab=VDD}
 N 200 110 200 90 {}
-C {vdd.sym} 200 90 0 0 {name=l24 lab=VDD}
+C {lab_pin.sym} 200 90 1 0 {name=l24 sig_type=std_logic lab=VDD}
 N 200 170 200 190 {}
 N 200 190 200 200 {}
 N 200 200 200 210 {}
@@ -84,9 +84,9 @@ N 200 440 0 440 {}
 N 360 170 360 200 {}
 N 360 200 200 200 {}
 N 360 110 360 90 {}
-C {vdd.sym} 360 90 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 360 90 1 0 {name=l27 sig_type=std_logic lab=VDD}
 N 360 260 360 240 {}
-C {vdd.sym} 360 240 0 0 {name=l28 lab=VDD}
+C {lab_pin.sym} 360 240 1 0 {name=l28 sig_type=std_logic lab=VDD}
 N 400 140 420 140 {}
 C {lab_pin.sym} 420 140 2 0 {name=l29 sig_type=std_logic lab=SE}
 N 400 290 420 290 {}
@@ -100,9 +100,9 @@ C {lab_pin.sym} 680 260 2 0 {name=l33 sig_type=std_logic lab=VSS}
 N 680 170 680 200 {}
 N 680 200 680 230 {}
 N 680 110 680 90 {}
-C {vdd.sym} 680 90 0 0 {name=l34 lab=VDD}
+C {lab_pin.sym} 680 90 1 0 {name=l34 sig_type=std_logic lab=VDD}
 N 680 290 680 310 {}
-C {gnd.sym} 680 310 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 680 310 3 0 {name=l35 sig_type=std_logic lab=VSS}
 N 640 140 640 200 {}
 N 640 200 640 260 {}
 N 360 200 640 200 {}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 0 500 2 0 {name=l37 sig_type=std_logic lab=VSS}
 N 0 440 0 470 {}
 C {lab_pin.sym} 0 440 2 0 {name=l38 sig_type=std_logic lab=TAIL}
 N 0 530 0 550 {}
-C {gnd.sym} 0 550 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 0 550 3 0 {name=l39 sig_type=std_logic lab=VSS}
 N -40 500 -60 500 {}
 C {lab_pin.sym} -60 500 0 0 {name=l40 sig_type=std_logic lab=SE}
 C {ipin.sym} -700 500 0 0 {name=p41 lab=SE}
