@@ -22,6 +22,8 @@ BENCHES = [
     ("cells", "plaquad.bench_strike"),
     ("cells", "plaquad.bench_layout"),
     ("qccm12t", "plaquad.bench_cell"),
+    ("qccm12t", "plaquad.bench_margin"),
+    ("qccm12t", "plaquad.bench_strike_sleep"),
     ("colpath", "plaquad.bench_column"),
     ("periphery", "plaquad.bench_periphery"),
     ("plaquad", "plaquad.bench_macro"),
