@@ -172,6 +172,13 @@ margins behind it. Planted faults (each one device, chosen for what a reviewer w
 not for failing): access device N5 (BL-I1) 3x wider must fail the read SNM; pull-up P1 3x
 wider must fail the write margin.
 
+*After the run (reports/cell_margins.md):* the access fault fails the read SNM as planned, but
+no single device drawn 3x wider fails the write margin (nominal 673 mV; the worst single 3x
+device, pull-up P1 or P4, leaves 443 mV). The write limit is kept (it is the budget above, not a
+fault detector); the planted write fault became a decimal slip, P1 drawn 4.2 um instead of
+0.42 um (10x), which leaves no write at all. A 3x pull-up is therefore caught by neither
+margin: only LVS sees it.
+
 ## Strike in sleep (issue 12 item 4; limit fixed here)
 
 Written after the 1.0 V run (reports/strike_sleep.md); the limit is the awake row's, not taken from it.
