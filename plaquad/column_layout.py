@@ -5,6 +5,7 @@
                                                 under it: DRC of the assembly + a connectivity
                                                 check of every abutted pin (extracted netlist)
     python -m plaquad.column_layout faults      planted faults, each must be CAUGHT
+    python -m plaquad.column_layout render      blocks/<name>/mag/<name>.png from the drc step's GDS
     python -m plaquad.column_layout extracted   the column benches (plaquad/bench_column.py) with the
                                                 extracted colpath + senseamp beside the schematic
                                                 ones: offset (40 seeds), read, write at tt/ss/ff
@@ -189,6 +190,25 @@ def run_fault(fault: str, jobs: int = 2) -> dict:
 FAULTS = ["sa_input_missized", "cp_bl_bln_short", "cp_m1_spacing", "row_misaligned"]
 
 
+def render(name: str, dst: Path | None = None) -> Path:
+    """PNG of the block's GDS (written by the drc step) with the kit's KLayout layer colours."""
+    import os
+
+    import klayout.lay as lay
+    gds = lf.out_dir(name, "drc") / f"{name}.gds"
+    if not gds.exists():
+        lf.drc(name, tile=False)
+    v = lay.LayoutView()
+    v.load_layout(str(gds), True)
+    v.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    v.set_config("background-color", "#ffffff")
+    v.max_hier()
+    v.zoom_fit()
+    dst = dst or lf.mag_dir(name) / f"{name}.png"
+    v.save_image(str(dst), 600, 960)
+    return dst
+
+
 # ------------------------------------------------------------------ extracted vs schematic benches
 BENCH = ROOT / "build" / "column_row" / "bench"
 
@@ -281,6 +301,9 @@ def main(argv=None) -> int:
             r = run_fault(f)
             print(f"{f:18s} {r['check']:12s} {'CAUGHT' if r['caught'] else 'MISSED'}  ({r['detail']})")
             ok &= r["caught"]
+    elif what == "render":
+        for b in BLOCKS:
+            print(render(b))
     elif what == "extracted":
         r = extracted(what=tuple(argv[1:]) or ("offset", "read", "write"))
         print(json.dumps(r, indent=1, default=str))
