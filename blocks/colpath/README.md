@@ -78,8 +78,39 @@ Write: DIN stable, PCHB high and WEN + WSELx high before WL rises; RSELB0/1 high
   bitline load — write pull-down through driver + mux, precharge restore, high-line hold — over
   corner x VDD x T. From `blocks/colpath`: `cace cace/colpath.yaml -s schematic -j 3`.
 
-Layout (later issue): 24 devices over 9.2 um; the 6 precharge/EQ pfets and 4 read-mux pfets share
-one n-well strip, the 4 write-mux nfets and the driver one p strip.
+## Layout
+
+`mag/colpath.mag`, drawn by `mag/colpath.tcl` (the source; helpers in `mag/fetprocs.tcl`, shared
+with the senseamp): `python -m plaquad.layout_flow draw colpath [--install]`. Picture:
+`mag/colpath.png`. Figures and commands: `reports/column_layout.md`.
+
+![colpath layout](mag/colpath.png)
+
+| | |
+|---|---|
+| size | **9.200 x 14.000 um** (128.8 um²), one column pair; 8 abut unmirrored under the array |
+| DRC | Magic drc(full) 0, KLayout sky130A_mr.drc (feol, beol, offgrid) 0 |
+| LVS | netgen: match uniquely, 24/24 devices, 15 pins, no property errors |
+| PEX | Magic R+C, 24 devices, 450 R, 409 C (`make pex BLOCK=colpath`) |
+
+- **Pitch and bit lines.** BL0 0.41-0.71, BLN0 3.89-4.19, BLN1 5.01-5.31, BL1 8.49-8.79 um on
+  metal2, pins at the top edge, which sits on the bottom end of the array's bit-line stubs
+  (array column 2k unmirrored, 2k+1 mirrored). Those x positions are mirror-symmetric about
+  x = 4.6, and so is every bit-line device, so one cell serves every pair: no mirrored instances.
+  Checked by abutment: `python -m plaquad.column_layout row` (array + 8 colpaths + 8 senseamps,
+  DRC 0/0, all 32 bit lines and the SA inputs connected by abutment alone).
+- **Rows** (every device a horizontal diffusion with vertical gates, W along y): PCHB rail |
+  precharge + equalise pfets | VDD rail + n-tap | read-mux pfets | RSELB0, RSELB1, WSEL1, WSEL0
+  rails | write-mux nfets | VSS rail + p-tap | write driver (NAND2 / inverter / NAND2, nfets above,
+  gate contacts and the WEN rail in the p/n gap, pfets below) | VDD rail + n-tap. Each device row
+  sits next to the rail of its gate net and next to a supply rail with its tap strip.
+- **Rails** PCHB, RSELB0/1, WSEL0/1, WEN, VDD, VSS: metal1 straight across the 9.2 um, continued by
+  abutment. The two VDD rails are tied inside the cell by a metal2 strap (x = 7.70).
+- **Vertical nets** on metal2 tracks: SAIN 2.30, SAINB 6.90 (pins at the bottom edge, where the
+  senseamp's INP/INN are), DIN 3.30 (pin at the bottom edge; the senseamp leaves x 2.85-3.75 free
+  of metal2 for it), WBL 1.06, WBLN 4.60.
+- The senseamp's VDD/VSS rails are not joined to the colpath's by abutment (the colpath's bottom
+  VDD rail faces the senseamp's OM/OP wiring): the top level straps them.
 
 ## Precharge (recovery after an access; row `precharge_time`, bench `plaquad/tb_precharge`)
 
