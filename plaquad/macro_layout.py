@@ -535,7 +535,15 @@ def floorplan() -> tuple[list[Placed], list[str], dict]:
     for nb in range(1, 6):
         r = _floorplan(nb)
         if r is not None:
-            return r
+            # move the macro so that its bounding box starts at (0, 0) (the integrator's origin);
+            # by a multiple of the 0.4 um grid, so the glue stays on the router grid
+            placed, missing, reserved = r
+            x1, y1, _, _ = macro_box(placed, reserved)
+            for p in placed:
+                p.x -= x1
+                p.y -= y1
+            reserved = {k: (b[0] - x1, b[1] - y1, b[2] - x1, b[3] - y1) for k, b in reserved.items()}
+            return placed, missing, reserved
     raise RuntimeError("the glue does not fit in 5 bottom rows")
 
 
@@ -626,8 +634,8 @@ def _floorplan(nb: int):
 
 def macro_box(placed, reserved) -> tuple:
     bs = [p.box() for p in placed] + list(reserved.values())
-    x1 = min(b[0] for b in bs)
-    y1 = min(b[1] for b in bs) - 2 * UM        # pin row under the glue
+    x1 = min(b[0] for b in bs) // 80 * 80       # on the 0.4 um grid (see floorplan)
+    y1 = (min(b[1] for b in bs) - 2 * UM) // 80 * 80   # pin row under the glue
     x2 = max(b[2] for b in bs)
     y2 = max(b[3] for b in bs)
     return (x1, y1, x2, y2)

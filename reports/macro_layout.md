@@ -3,7 +3,7 @@
 Written by `python -m plaquad.bench_macro_layout` (campaign); layout drawn by
 `blocks/plaquad/mag/plaquad.tcl`, which `python -m plaquad.macro_layout` writes.
 
-Macro bounding box 144.210 x 98.960 um = **14271.0 um2 = 0.01427 mm2** (limit 0.04 mm2, aim 0.015 mm2).
+Macro bounding box 144.510 x 98.960 um = **14300.7 um2 = 0.01430 mm2** (limit 0.04 mm2, aim 0.015 mm2).
 
 ![floorplan](macro_floorplan.png)
 
@@ -19,47 +19,47 @@ Macro bounding box 144.210 x 98.960 um = **14271.0 um2 = 0.01427 mm2** (limit 0.
 | pq_colsel | 1 | 43.200 x 6.000 | 259.2 | 259.2 | 1.8 % |
 | header | 1 | 24.000 x 6.000 | 144.0 | 144.0 | 1.0 % |
 | pq_latctl | 1 | 9.600 x 6.000 | 57.6 | 57.6 | 0.4 % |
-| (all blocks) | | | | 12672.9 | 88.8 % |
-| routing, gaps, pins | | | | 1598.1 | 11.2 % |
+| (all blocks) | | | | 12672.9 | 88.6 % |
+| routing, gaps, pins | | | | 1627.8 | 11.4 % |
 
 | check | result | time (s) |
 |---|---|---|
 | Magic drc(full), hierarchical | 0 | |
 | Magic drc(full), flattened | 0 | |
-| KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 | 23 |
+| KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 | 22 |
 | netgen LVS vs blocks/plaquad/xschem/plaquad.sch | Circuits match uniquely., no property errors; 659 X lines (devices and sub-cells) in the extracted netlist | 32 |
 
 Pins (bottom edge; signals metal3, supplies metal4):
 
-Layout coordinates (um); the macro's bounding box is (2.300, -2.000) - (146.510, 96.960).
+Layout coordinates (um); the macro's bounding box is (0.000, 0.000) - (144.510, 98.960).
 
 | pin | layer | x1 | y1 | x2 | y2 |
 |---|---|---|---|---|---|
-| CLK | metal3 | 7.630 | -2.000 | 7.970 | -1.100 |
-| CE | metal3 | 130.430 | -2.000 | 130.770 | -1.100 |
-| WE | metal3 | 118.430 | -2.000 | 118.770 | -1.100 |
-| A0 | metal3 | 21.630 | -2.000 | 21.970 | -1.100 |
-| A1 | metal3 | 12.030 | -2.000 | 12.370 | -1.100 |
-| A2 | metal3 | 24.030 | -2.000 | 24.370 | -1.100 |
-| A3 | metal3 | 12.830 | -2.000 | 13.170 | -1.100 |
-| A4 | metal3 | 24.830 | -2.000 | 25.170 | -1.100 |
-| DIN0 | metal3 | 142.430 | -2.000 | 142.770 | -1.100 |
-| DIN1 | metal3 | 119.230 | -2.000 | 119.570 | -1.100 |
-| DIN2 | metal3 | 131.230 | -2.000 | 131.570 | -1.100 |
-| DIN3 | metal3 | 143.230 | -2.000 | 143.570 | -1.100 |
-| DIN4 | metal3 | 120.030 | -2.000 | 120.370 | -1.100 |
-| DIN5 | metal3 | 132.030 | -2.000 | 132.370 | -1.100 |
-| DIN6 | metal3 | 144.030 | -2.000 | 144.370 | -1.100 |
-| DIN7 | metal3 | 120.830 | -2.000 | 121.170 | -1.100 |
-| SLEEP | metal3 | 3.630 | -2.000 | 3.970 | -1.100 |
-| DOUT0 | metal3 | 13.630 | -2.000 | 13.970 | -1.100 |
-| DOUT1 | metal3 | 25.630 | -2.000 | 25.970 | -1.100 |
-| DOUT2 | metal3 | 36.830 | -2.000 | 37.170 | -1.100 |
-| DOUT3 | metal3 | 48.830 | -2.000 | 49.170 | -1.100 |
-| DOUT4 | metal3 | 60.830 | -2.000 | 61.170 | -1.100 |
-| DOUT5 | metal3 | 72.830 | -2.000 | 73.170 | -1.100 |
-| DOUT6 | metal3 | 84.830 | -2.000 | 85.170 | -1.100 |
-| DOUT7 | metal3 | 96.830 | -2.000 | 97.170 | -1.100 |
-| VDD | metal4 | 141.510 | -2.000 | 143.510 | -1.000 |
-| VRET | metal4 | 135.510 | -2.000 | 137.510 | -1.000 |
-| VSS | metal4 | 138.510 | -2.000 | 140.510 | -1.000 |
+| CLK | metal3 | 5.630 | 0.000 | 5.970 | 0.900 |
+| CE | metal3 | 128.430 | 0.000 | 128.770 | 0.900 |
+| WE | metal3 | 116.430 | 0.000 | 116.770 | 0.900 |
+| A0 | metal3 | 19.630 | 0.000 | 19.970 | 0.900 |
+| A1 | metal3 | 10.030 | 0.000 | 10.370 | 0.900 |
+| A2 | metal3 | 22.030 | 0.000 | 22.370 | 0.900 |
+| A3 | metal3 | 10.830 | 0.000 | 11.170 | 0.900 |
+| A4 | metal3 | 22.830 | 0.000 | 23.170 | 0.900 |
+| DIN0 | metal3 | 140.430 | 0.000 | 140.770 | 0.900 |
+| DIN1 | metal3 | 117.230 | 0.000 | 117.570 | 0.900 |
+| DIN2 | metal3 | 129.230 | 0.000 | 129.570 | 0.900 |
+| DIN3 | metal3 | 141.230 | 0.000 | 141.570 | 0.900 |
+| DIN4 | metal3 | 118.030 | 0.000 | 118.370 | 0.900 |
+| DIN5 | metal3 | 130.030 | 0.000 | 130.370 | 0.900 |
+| DIN6 | metal3 | 142.030 | 0.000 | 142.370 | 0.900 |
+| DIN7 | metal3 | 118.830 | 0.000 | 119.170 | 0.900 |
+| SLEEP | metal3 | 1.630 | 0.000 | 1.970 | 0.900 |
+| DOUT0 | metal3 | 11.630 | 0.000 | 11.970 | 0.900 |
+| DOUT1 | metal3 | 23.630 | 0.000 | 23.970 | 0.900 |
+| DOUT2 | metal3 | 34.830 | 0.000 | 35.170 | 0.900 |
+| DOUT3 | metal3 | 46.830 | 0.000 | 47.170 | 0.900 |
+| DOUT4 | metal3 | 58.830 | 0.000 | 59.170 | 0.900 |
+| DOUT5 | metal3 | 70.830 | 0.000 | 71.170 | 0.900 |
+| DOUT6 | metal3 | 82.830 | 0.000 | 83.170 | 0.900 |
+| DOUT7 | metal3 | 94.830 | 0.000 | 95.170 | 0.900 |
+| VDD | metal4 | 139.510 | 0.000 | 141.510 | 1.000 |
+| VRET | metal4 | 133.510 | 0.000 | 135.510 | 1.000 |
+| VSS | metal4 | 136.510 | 0.000 | 138.510 | 1.000 |

@@ -151,7 +151,7 @@ figures: `python -m plaquad.bench_macro_layout` (also run by the campaign) ->
 
 | check (2026-12-16) | result |
 |---|---|
-| macro bounding box | 144.21 x 98.96 um = **0.01427 mm2** (limit 0.04; per block: `reports/macro_layout.md`) |
+| macro bounding box | 144.51 x 98.96 um = **0.01430 mm2** (origin at the lower-left corner) (limit 0.04; per block: `reports/macro_layout.md`) |
 | Magic drc(full), hierarchical and flattened | 0 / 0 (~25 s) |
 | KLayout sky130A_mr.drc (feol, beol, offgrid; no density) | 0 (~40 s) |
 | netgen LVS vs `xschem/plaquad.sch` | Circuits match uniquely, no property errors; every block compared as its own circuit down to the 256 qccm12t (~35 s) |
