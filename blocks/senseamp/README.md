@@ -55,6 +55,50 @@ decision = DOUT > DOUTB 2.1 ns after SE. Row value `sense_offset_3sigma` = |mean
 systematic offset counts). Planted fault: M1 at twice its width in a netlist copy in build/
 (`bench_column.faulty_senseamp`) → ~43 mV systematic offset → the row fails.
 
+## Layout
+
+`mag/senseamp.mag`, drawn by `mag/senseamp.tcl` (the source; it uses `blocks/colpath/mag/fetprocs.tcl`):
+`python -m plaquad.layout_flow draw senseamp [--install]`. Picture: `mag/senseamp.png`. Figures and
+commands: `reports/column_layout.md`.
+
+![senseamp layout](mag/senseamp.png)
+
+| | |
+|---|---|
+| size | **9.200 x 15.600 um** (143.5 um²), stacked under its colpath at the same 9.2 um pitch |
+| DRC | Magic drc(full) 0, KLayout sky130A_mr.drc (feol, beol, offgrid) 0 |
+| LVS | netgen: match uniquely, 15 devices (29 fingers merged), 7 pins, no property errors |
+| PEX | Magic R+C, 29 devices, 523 R, 290 C (`make pex BLOCK=senseamp`) |
+
+- **Input pair, common centroid.** M1 (INP, "A") and M2 (INN, "B") are 4 fingers of 2.0/0.5 each
+  in one diffusion strip, gate order **A A B B B B A A** over 9 columns T D T D T D T D T (T = TAIL,
+  shared by both devices; D = DP for the A pairs, DN for the B pairs). Both devices have their
+  centroid at x = 4.60, so a linear Vt/tox gradient along the row cancels; each drain column is
+  shared by two fingers of the same device. A 2-D (two-row) common centroid would also cancel a
+  vertical gradient; it was not drawn because the 9.2 um pitch fits one row of 8 fingers and the
+  pair is already 4 um² per device. **Dummies:** one poly stripe beside each end finger (no
+  diffusion under it, so no device; tied to VSS), so the end fingers see the same poly
+  neighbourhood as the inner ones. The end fingers are both A's: the diffusion-edge (LOD) stress
+  is not balanced between A and B; the extracted netlist carries no LOD parameters, so that part
+  is not simulated.
+- **Latch.** M5 over M3 (gate OP) on the left, M6 over M4 (gate OM) on the right, mirror-symmetric
+  about x = 4.60, each pfet/nfet pair sharing its 3 vertical gate fingers across the p/n gap; the
+  OM / OP drains join p to n in li1 straight through the gap; the cross connections are two
+  metal1 wires of equal length. Extracted: OM 16.50 / OP 16.57 fF, DP 8.19 / DN 8.18 fF.
+- **Rows**, top to bottom: OM/OP gate pads of the output pfets | SE rail | reset pfets MR1-4 +
+  output pfets | VDD rail + n-tap | M5/M6 | cross-coupling bars | M3/M4 | DP/DN wiring | INN bar |
+  input pair | INP bar | TAIL wiring | gate pads | MT + output nfets | VSS rail + p-tap, with p-tap
+  strips up both sides to the latch (the nfets are 6-9 um above the VSS rail).
+- **Pins**: INP / INN metal2 at the top edge at x 2.30 / 6.90 (the colpath's SAIN / SAINB), DOUT /
+  DOUTB metal2 at the bottom edge at x 1.05 / 8.15 (towards the output latches), SE, VDD, VSS metal1
+  rails across the full width (continued by abutment). No metal2 in x 2.85-3.75: the colpath's
+  DIN is routed through there from the data-in latch below.
+- **Extracted offset** (40 seeds, column bench): |mean| + 3σ = 11.1 / 10.7 / 11.1 mV at tt / ss / ff
+  (σ 3.1-3.3 mV, mean -1.3..-1.5 mV: INP carries ~1 fF more wiring than INN), against 13.4-13.6 mV
+  for the schematic in the same decks. The extracted SA resolves 0.23-0.46 ns later than the
+  schematic one (its wiring C); read access stays ≤ 1.25 ns tt and ≤ 1.89 ns ss in the column
+  bench.
+
 ## CACE
 
 `cace/senseamp.yaml` (written by `python -m plaquad.column_cace`, the limit taken from
