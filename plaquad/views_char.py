@@ -55,7 +55,11 @@ T_CYC = 6.0e-9
 T_SET = 1.0e-9          # nominal: inputs change 1 ns before the CLK rise, held to the next change
 T_PRE = 2.5e-9          # a setup trial puts the wrong value on the pin this long before the rise
 TR_IN = 50e-12          # input edge (0-100 %) of every pin not under test
-SLEW = (0.02e-9, 0.2e-9, 0.8e-9)      # CLK transition 20-80 % (NLDM index_1)
+# CLK transition 20-80 % (NLDM index_1). The largest is below the slowest edge that works: at tt
+# a CLK edge of 0.45 ns (20-80 %) started no access at all (the input latches close, the control
+# never launches; build/views/char/probe_slew), and 0.3 ns failed the same way once in the NLDM
+# run (a read after two 0.12 ns reads). The Liberty limits CLK's max_transition to SLEW[-1].
+SLEW = (0.02e-9, 0.08e-9, 0.2e-9)
 LOAD = (0.002e-12, 0.015e-12, 0.06e-12)   # DOUT load (NLDM index_2)
 C_DOUT = bm.C_DOUT
 INPUTS = ["CLK", "CE", "WE"] + [f"A{i}" for i in range(5)] + [f"DIN{b}" for b in range(NB)] + ["SLEEP"]
@@ -355,9 +359,10 @@ def _log(corner, msg):
 
 
 def search(corner: str, lib: Path, name: str, kind: str, group: str | None = None, k_points=K_POINTS,
-           rounds=ROUNDS) -> dict:
+           rounds=None) -> dict:
     """Multi-point bisection from the safe (large) end. Returns the smallest offset/width at
     which every trial from the safe end passed, with the bracket it was narrowed to."""
+    rounds = rounds or ROUNDS
     safe, risky = RANGES[kind if kind in RANGES else "setup"]
     pts = list(np.linspace(safe, risky, k_points))
     passed, failed, hist, sims = None, None, [], []
@@ -387,9 +392,9 @@ def search(corner: str, lib: Path, name: str, kind: str, group: str | None = Non
             passed = pts[-1]
             if failed is None:      # the whole range passes: the figure is bounded by the range end
                 return dict(name=name, value=float(passed), bounded=True, history=hist, sim_s=sims)
-            break
-        passed = pts[first_fail - 1] if first_fail > 0 else passed
-        failed = pts[first_fail]
+        else:
+            passed = pts[first_fail - 1] if first_fail > 0 else passed
+            failed = pts[first_fail]
         pts = list(np.linspace(passed, failed, k_points + 2)[1:-1])
     return dict(name=name, value=float(passed), fail_at=float(failed), bounded=False, history=hist, sim_s=sims)
 
@@ -445,7 +450,7 @@ def nldm_run(corner: str, lib: Path) -> dict:
 
     def energy(a, b):
         m = (t >= a) & (t <= b)
-        return float(np.trapz(isup[m], t[m]))
+        return float(np.trapezoid(isup[m], t[m]))
     tn = tcs[9]
     p_idle = energy(t_cap - 0.9e-9, t_cap - 0.1e-9) / 0.8e-9      # static power, no edge
     for name, ci in (("e_read", 6), ("e_write1", 7), ("e_write0", 8), ("e_idle_clk", 9)):
@@ -458,13 +463,13 @@ def nldm_run(corner: str, lib: Path) -> dict:
         qs = []
         for te in (t_cap + k * 0.6e-9, t_cap + (len(pins) + 1) * 0.6e-9 + k * 0.6e-9):
             m = (t >= te - 0.02e-9) & (t <= te + 0.5e-9)
-            qs.append(abs(float(np.trapz(w(f"i(v{p.lower()})")[m], t[m]))))
+            qs.append(abs(float(np.trapezoid(w(f"i(v{p.lower()})")[m], t[m]))))
         caps[p] = max(qs) / vdd
     # CLK: the idle edge (CE 0), rise and fall
     qs = []
     for te in (tcs[9], tcs[9] + T_CYC / 2):
         m = (t >= te - 0.1e-9) & (t <= te + 0.5e-9)
-        qs.append(abs(float(np.trapz(w("i(vclk)")[m], t[m]))))
+        qs.append(abs(float(np.trapezoid(w("i(vclk)")[m], t[m]))))
     caps["CLK"] = max(qs) / vdd
     out["pin_cap"] = caps
     return out
@@ -485,7 +490,7 @@ def leakage_run(corner: str, lib: Path, t_idle=20e-9, t_sleep=200e-9) -> dict:
 
     def mean(y, a, b):
         m = (t >= a) & (t <= b)
-        return float(np.trapz(y[m], t[m]) / (t[m][-1] - t[m][0]))
+        return float(np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0]))
     r = dict(sim_s=sim)
     r["idle_vdd"], r["idle_vret"] = mean(ivdd, t0 - 5e-9, t0 - 0.1e-9), mean(iret, t0 - 5e-9, t0 - 0.1e-9)
     te = t0 + t_sleep
@@ -517,8 +522,9 @@ def frozen_library() -> Path:
 def characterize(corner: str, jobs: int = 2, lib: Path | None = None, only=None, leakage_only=False) -> dict:
     """Everything for one Liberty corner -> build/views/char/<corner>/char.json."""
     global _SEM
-    _SEM = threading.Semaphore(jobs)
-    lib = lib or frozen_library()
+    if _SEM is None:
+        _SEM = threading.Semaphore(jobs)
+    lib = Path(lib).resolve() if lib else frozen_library()
     if hasattr(bm, "GOOD_LIB"):
         bm.GOOD_LIB = lib           # the seed operating point of this very netlist
     bm.seed_op(LIB_CORNERS[corner][3], lib)
@@ -543,6 +549,7 @@ def characterize(corner: str, jobs: int = 2, lib: Path | None = None, only=None,
     out["conditions"] = dict(zip(("model", "temp", "vdd"), LIB_CORNERS[corner][:3]))
     out["netlist"] = str(lib.relative_to(ROOT))
     out["wall_s"] = time.time() - t0
+    out["rounds"], out["k_points"] = ROUNDS, K_POINTS
     path = OUT / corner / "char.json"
     old = json.loads(path.read_text()) if path.exists() else {}
     old.update(out)
@@ -553,9 +560,15 @@ def characterize(corner: str, jobs: int = 2, lib: Path | None = None, only=None,
 if __name__ == "__main__":
     import argparse
     ap = argparse.ArgumentParser()
-    ap.add_argument("corner", choices=list(LIB_CORNERS))
-    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("corners", nargs="+", choices=list(LIB_CORNERS))
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, over all corners")
     ap.add_argument("--only", nargs="*")
     ap.add_argument("--leakage-only", action="store_true")
+    ap.add_argument("--lib", type=Path, help="a frozen netlist (build/views/char/net/plaquad_<hash>.spice)")
+    ap.add_argument("--rounds", type=int, default=ROUNDS)
     a = ap.parse_args()
-    characterize(a.corner, a.jobs, only=a.only, leakage_only=a.leakage_only)
+    ROUNDS = a.rounds
+    _SEM = threading.Semaphore(a.jobs)
+    with ThreadPoolExecutor(max_workers=len(a.corners)) as ex:      # corners share the job limit
+        list(ex.map(lambda c: characterize(c, a.jobs, lib=a.lib, only=a.only,
+                                           leakage_only=a.leakage_only or c in ("ff_085C_1v98",)), a.corners))

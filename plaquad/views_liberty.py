@@ -125,6 +125,8 @@ def text(corner: str) -> str:
             L.append(f"      capacitance : {_f(caps[p] * 1e12, 5)};")
         if p == "CLK":
             L.append("      clock : true;")
+            # the slowest CLK edge characterised (a slower edge starts no access at tt: views_char.SLEW)
+            L.append(f"      max_transition : {_f(max(SLEW) * 1e9)};")
             if not lonly:
                 L += [f"      min_period : {_f(c['min_period']['value'] * 1e9)};",
                       f"      min_pulse_width_high : {_f(c['min_high']['value'] * 1e9)};",

@@ -125,6 +125,28 @@ def ops_of(path: Path) -> list[dict]:
     return ops
 
 
+def run_transistor(vec: Path, corner: str = "tt", lib: Path | None = None) -> dict:
+    """Run a .vec (without sleep) on the transistor-level macro through bench_macro's own deck and
+    measure: the start state from the I lines, the ops from the W/R lines. Returns bench_macro's
+    measurement plus `reads`: the words read on the DOUT pins, in order."""
+    from . import ngspice
+    v = parse(vec)
+    if any(it[0] == "S" for it in v["items"]):
+        raise ValueError("run_transistor: sleep vectors run through bench_macro.sleep_job")
+    ops = ops_of(vec)
+    mem0 = {bm.cell_of(a & 15, a >> 4, b): (d >> b) & 1 for a, d in v["init"].items() for b in range(bm.NB)}
+    lib = lib or bm.library(None)
+    first = next(it[2] for it in v["items"] if it[0] == "R")
+    cells = sorted({bm.cell_of(o["row"], o["a4"], b) for o in ops for b in range(bm.NB)})
+    d = bm.deck(corner, lib, bm.BUILD / f"vec_{vec.stem}_{corner}" / "tb_pattern.sp", ops, mem0, save_cells=cells,
+                dout0=[1 - ((first >> b) & 1) for b in range(bm.NB)])
+    ngspice.run(d, timeout=3 * 3600, **({"threads": bm.THREADS} if hasattr(bm, "THREADS") else {}))
+    r = bm.measure(d.parent / "tb_pattern.raw", corner, ops, mem0)
+    r["reads"] = [sum(g << b for b, g in enumerate(c["got"])) for c in r["cycles"] if c["op"] == "r"]
+    r["expected"] = [it[2] for it in v["items"] if it[0] == "R"]
+    return r
+
+
 if __name__ == "__main__":
     for p in write():
         print(p.relative_to(ROOT))

@@ -119,3 +119,12 @@ def test_planted_fault_read_in_sleep_fails(tmp_path):
     bad = _fault(tmp_path, "wire asleep = (SLEEP !== 1'b0);", "wire asleep = 1'b0;")
     out = _icarus(bad, TB_SLEEP, tmp_path)
     assert "SLEEPX FAIL" in out, out
+
+
+def test_transistor_macro_runs_a_vector_file():
+    """Both simulators run the same file: corner_ckb.vec on the transistor-level macro (bench_macro's
+    deck and measurement, tt) reads on DOUT exactly the words the vector (and Icarus) expects.
+    ~1-2 min of ngspice."""
+    r = vv.run_transistor(vv.VEC_DIR / "corner_ckb.vec", "tt")
+    assert r["ok"], r["errors"]
+    assert r["reads"] == r["expected"] and len(r["reads"]) == 4

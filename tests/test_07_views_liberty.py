@@ -1,0 +1,93 @@
+"""Release 3 views: the Liberty files views/plaquad__<corner>.lib.
+
+Each file must exist for the three timing corners (a corner that is not characterised is red
+here: its file must not exist, see plaquad/views_liberty.py), be what the writer makes of the
+committed characterisation record views/char/<corner>.json (no hand-edited number), load in
+OpenSTA without a warning, and time a tiny design (hd flops around the macro) with every check
+met at a 10 ns clock. Planted faults: a misspelt attribute must give an OpenSTA warning; a
+CLK->DOUT table 100x slower must make the tiny design fail. Seconds; no ngspice."""
+from __future__ import annotations
+
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from plaquad import views_liberty as vl
+from plaquad import views_sta
+
+ROOT = Path(__file__).resolve().parents[1]
+TIMING = ("tt_025C_1v80", "ss_125C_1v62", "ff_n40C_1v98")
+ALL = TIMING + ("ff_085C_1v98",)
+PERIOD = 10.0
+
+
+def _lib(corner) -> Path:
+    p = ROOT / "views" / f"plaquad__{corner}.lib"
+    assert p.exists(), f"{p.name}: corner not characterised (make views VIEWS_CHAR={corner})"
+    return p
+
+
+@pytest.fixture(autouse=True)
+def _sta_on_path():
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+
+
+@pytest.mark.parametrize("corner", ALL)
+def test_lib_is_the_characterisation(corner, tmp_path, monkeypatch):
+    lib = _lib(corner)
+    rec = vl.VIEWS / "char" / f"{corner}.json"
+    assert rec.exists(), f"no characterisation record {rec.name}"
+    d = tmp_path / corner
+    d.mkdir()
+    (d / "char.json").write_text(rec.read_text())
+    monkeypatch.setattr(vl, "CHAR", tmp_path)
+    assert vl.text(corner) == lib.read_text(), f"{lib.name} differs from the writer's output"
+
+
+def test_incomplete_characterisation_writes_nothing(tmp_path, monkeypatch):
+    """The writer refuses a record with a failed search (planted: one search's value removed)."""
+    rec = json.loads((vl.VIEWS / "char" / f"{TIMING[0]}.json").read_text())
+    rec["din_hold"] = dict(rec["din_hold"], value=None)
+    (tmp_path / TIMING[0]).mkdir()
+    (tmp_path / TIMING[0] / "char.json").write_text(json.dumps(rec))
+    monkeypatch.setattr(vl, "CHAR", tmp_path)
+    with pytest.raises(vl.IncompleteChar, match="din_hold"):
+        vl.write(TIMING[0], tmp_path)
+    assert not (tmp_path / f"plaquad__{TIMING[0]}.lib").exists()
+
+
+@pytest.mark.parametrize("corner", ALL)
+def test_opensta_reads_without_warnings(corner, tmp_path):
+    assert views_sta.read_warnings(_lib(corner), tmp_path) == []
+
+
+def test_opensta_warns_on_a_planted_fault(tmp_path):
+    bad = tmp_path / "bad.lib"
+    bad.write_text(_lib(TIMING[0]).read_text().replace("timing_type : setup_rising;", "timing_type : setup_risin;", 1))
+    assert views_sta.read_warnings(bad, tmp_path)
+
+
+@pytest.mark.parametrize("corner", TIMING)
+def test_tiny_design_times(corner, tmp_path):
+    r = views_sta.time_tiny(_lib(corner), corner, tmp_path, PERIOD)
+    assert r["warnings"] == [], r["warnings"]
+    assert r["through_macro"] and r["to_macro"], r["out"][-3000:]
+    assert len(r["slacks"]) >= 4 and min(r["slacks"]) >= 0, r["out"][-4000:]
+
+
+def test_tiny_design_fails_with_a_slow_macro(tmp_path):
+    """Planted fault: every CLK->DOUT delay x100 -> the capture flops' setup fails."""
+    txt = _lib(TIMING[0]).read_text()
+
+    def slow(m):
+        vals = re.sub(r"-?\d+\.\d+", lambda x: f"{float(x.group(0)) * 100:.4f}", m.group(2))
+        return m.group(1) + vals
+    bad = re.sub(r"(cell_(?:rise|fall) \(plaquad_delay\) \{\s*values \()(.*?\);)", slow, txt, flags=re.S)
+    assert bad != txt
+    p = tmp_path / "slow.lib"
+    p.write_text(bad)
+    r = views_sta.time_tiny(p, TIMING[0], tmp_path, PERIOD)
+    assert min(r["slacks"]) < 0, r["out"][-3000:]
