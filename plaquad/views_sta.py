@@ -31,7 +31,7 @@ def sta(script: str, cwd: Path, timeout: int = 300) -> str:
 
 def read_warnings(lib: Path, cwd: Path) -> list[str]:
     """Lines of OpenSTA's output on `read_liberty lib` that are warnings or errors."""
-    out = sta(f"read_liberty {lib}\n", cwd)
+    out = sta(f"read_liberty {Path(lib).resolve()}\n", cwd)
     return [l for l in out.splitlines() if re.search(r"warning|error", l, re.I)]
 
 
@@ -53,6 +53,7 @@ def tiny_design() -> str:
 def time_tiny(lib: Path, corner: str, cwd: Path, period: float) -> dict:
     """Slack of the worst setup (max) and hold (min) path of the tiny design, and whether the
     worst max path goes through the macro's CLK -> DOUT arc; all output kept."""
+    lib = Path(lib).resolve()          # OpenSTA runs in cwd
     cwd.mkdir(parents=True, exist_ok=True)
     (cwd / "tiny.v").write_text(tiny_design())
     out = sta("\n".join([
