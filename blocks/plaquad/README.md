@@ -144,8 +144,9 @@ figures: `python -m plaquad.bench_macro_layout` (also run by the campaign) ->
   metal, one access per pin reserved before any route runs; foreign metal of every block
   (sub-cells flattened) and earlier routes kept at the kit's spacing (exact check for pin stacks,
   a 0.05 um bitmap for the grid); same-net gaps below the spacing rule are filled. Every net of
-  the top schematic is routed as one tree, supplies included (VDD, VSS, VRET, VDDA: single 0.34
-  um routes between the blocks' rails, see "not done").
+  the top schematic is routed as one tree, supplies included: VDD, VSS, VRET and VDDA as 0.8 um
+  metal3/metal4 with 2-cut via3 (0.34 um where a wide wire does not fit), one tree per supply
+  between the blocks' rails (see "not done").
 - **Pins** at the bottom edge of the macro: signals as metal3 stubs (0.34 x 0.9 um) under their
   first block pin, VDD / VRET / VSS as 2 x 1 um metal4 pads, each with a port label.
 
@@ -159,6 +160,7 @@ figures: `python -m plaquad.bench_macro_layout` (also run by the campaign) ->
 | glue cells + header | each drc(full) 0, KLayout 0, LVS unique match |
 | planted faults (`tests/test_04_macro_layout.py`) | DOUT3 label missing -> LVS fails (pin matching); WLEN route removed -> LVS fails; metal3 island 0.15 um from SE -> both decks fail (m3.2); glue: pin label missing, via1 open -> LVS fails; metal2 spacing -> both decks |
 
-Not done in this layout: the supplies are routed like signals (one 0.34 um metal3/metal4 route
-per connection between the blocks' rails, no power grid or straps); the extracted macro has not
+Not done in this layout: the supplies are routed as trees (one 0.8 um route per connection
+between the blocks' rails, single-cut via2 stacks onto the rails, no power grid or mesh; IR drop
+not analysed); the extracted macro has not
 been re-simulated here (issue 10 item 4); the glue cells are not area-optimised.
