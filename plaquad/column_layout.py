@@ -214,9 +214,10 @@ BENCH = ROOT / "build" / "column_row" / "bench"
 
 
 def schematic_netlist(name: str) -> Path:
-    """The xschem netlist of a block without `.GLOBAL` lines: the redrawn schematics' gnd/vdd
-    symbols emit `.GLOBAL VDD` / `.GLOBAL VSS`, which leaves the bench's VSS pin and the global
-    VSS node apart (the schematic offset bench then reads +-100 mV, the bisection bound)."""
+    """The xschem netlist of a block without `.GLOBAL` lines.  The library vdd/gnd symbols put
+    `.GLOBAL VDD` / `.GLOBAL VSS` into a netlist; with them the schematic offset bench read
+    +-100 mV (the bisection bound).  The block schematics use net labels since f152317, so this
+    is a guard, not a fix."""
     from .netlist import cell_netlist
     txt = cell_netlist(name).read_text()
     txt = re.sub(r"^\.GLOBAL\s.*$\n?", "", txt, flags=re.M | re.I)

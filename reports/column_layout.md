@@ -65,7 +65,8 @@ the extracted blocks. No read flips, no disturbed cell in any write, read bumps 
   the loaded machine) against 27 s on the schematic, 216 s at ff once the machine was quieter.
   Read/write decks 9-19 s either way.
 
-The schematic decks here strip the `.GLOBAL VDD` / `.GLOBAL VSS` lines that the redrawn
-schematics' gnd/vdd symbols now emit: with them the schematic offset deck reads ±100 mV (the
-bisection bound) on most seeds (σ 88 mV), because the bench ties the pin VSS to node 0 while the
-devices sit on the floating global VSS. The campaign's own benches are not changed here.
+The schematic decks here strip `.GLOBAL VDD` / `.GLOBAL VSS` lines: when these runs were made, the
+redrawn schematics' vdd/gnd symbols emitted them, and with them the schematic offset deck read
+±100 mV (the bisection bound) on most seeds (σ 88 mV); stripped, 4.4 mV. Commit f152317 (another
+session) has since replaced those symbols by net labels, so the lines no longer appear and the
+strip is a no-op.
