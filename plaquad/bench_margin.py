@@ -124,12 +124,6 @@ def deck(kind: str, corner: str, value: int, nmc: int, dut_text: str, path: Path
               f"  let s0 = v(x1.{q})[0] - v(x1.{qn})[0]",
               "  echo RESULT m_$&k $&m", "  echo RESULT s0_$&k $&s0",
               "  let k = k + 1", "end", ".endc", ".end"]
-    if sens:
-        lines += ["", "## Which single mis-sized device each margin sees (tt, nominal, no mismatch)", "",
-                  "Each device of the cell in turn drawn 3x wider; smaller of both stored values / directions.", "",
-                  "| device 3x wider | read SNM (mV) | write margin (mV) |", "|---|---|---|"]
-        for d, v in sens.items():
-            lines.append(f"| {d} | {v['rsnm']*1e3:.1f} | {v['wmargin']*1e3:.1f} |")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -210,6 +204,12 @@ def report(res: dict, faults: dict, bfly: dict | None = None, sens: dict | None 
             for (kind, c), st in fr.items():
                 f = lambda k: f"{st[k]*1e3:.1f}" if k in st else "-"
                 lines.append(f"| {name} | {kind} {c} | {f('m3s')} | {f('min')} |")
+    if sens:
+        lines += ["", "## Which single mis-sized device each margin sees (tt, nominal, no mismatch)", "",
+                  "Each device of the cell in turn drawn 3x wider; smaller of both stored values / directions.", "",
+                  "| device 3x wider | read SNM (mV) | write margin (mV) |", "|---|---|---|"]
+        for d, v in sens.items():
+            lines.append(f"| {d} | {v['rsnm']*1e3:.1f} | {v['wmargin']*1e3:.1f} |")
     if sens:
         lines += ["", "## Which single mis-sized device each margin sees (tt, nominal, no mismatch)", "",
                   "Each device of the cell in turn drawn 3x wider; smaller of both stored values / directions.", "",
