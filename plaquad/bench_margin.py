@@ -210,12 +210,6 @@ def report(res: dict, faults: dict, bfly: dict | None = None, sens: dict | None 
                   "| device 3x wider | read SNM (mV) | write margin (mV) |", "|---|---|---|"]
         for d, v in sens.items():
             lines.append(f"| {d} | {v['rsnm']*1e3:.1f} | {v['wmargin']*1e3:.1f} |")
-    if sens:
-        lines += ["", "## Which single mis-sized device each margin sees (tt, nominal, no mismatch)", "",
-                  "Each device of the cell in turn drawn 3x wider; smaller of both stored values / directions.", "",
-                  "| device 3x wider | read SNM (mV) | write margin (mV) |", "|---|---|---|"]
-        for d, v in sens.items():
-            lines.append(f"| {d} | {v['rsnm']*1e3:.1f} | {v['wmargin']*1e3:.1f} |")
     path.write_text("\n".join(lines) + "\n")
 
 
