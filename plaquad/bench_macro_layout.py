@@ -6,7 +6,8 @@ cells) and writes
   build/results/macro_area.csv   row macro_area,layout,<mm2>,plaquad/magic_area
                                  (empty value = not measured: the layout is not DRC/LVS clean)
   reports/macro_layout.md        area per block, utilisation, DRC/LVS counts, run times
-`python -m plaquad.bench_macro_layout` does the same from the command line.
+`python -m plaquad.bench_macro_layout` does the same from the command line; with `--supply-r` it
+prints the effective resistance of the extracted supply networks (supply_resistance).
 """
 from __future__ import annotations
 
@@ -40,6 +41,66 @@ def areas(mag: Path | None = None) -> dict:
     placed = sum(v["total_um2"] for v in per.values())
     return {"w_um": w, "h_um": h, "area_um2": round(w * h, 3), "area_mm2": round(w * h * 1e-6, 6),
             "blocks": per, "blocks_um2": round(placed, 3), "utilisation": round(placed / (w * h), 4)}
+
+
+def supply_resistance(pex: Path) -> dict:
+    """Effective resistance of the extracted supply networks (full R+C PEX of the macro): from
+    the source (VDD / VSS / VRET pin; for VDDA the drains of the 12 main-header fingers, shorted)
+    to every transistor source/drain on the net.  Returns per net the worst and the median over
+    the device terminals, in ohm (contact and via resistance included, transistors excluded)."""
+    import re
+    import numpy as np
+    from scipy.sparse import coo_matrix
+    from scipy.sparse.linalg import splu
+    txt = pex.read_text()
+    base = lambda n: re.sub(r"\.[tn]\d+$", "", n)
+    res = [(a, b, float(v)) for a, b, v in re.findall(r"^R\S*\s+(\S+)\s+(\S+)\s+([\d.eE+-]+)\s*$", txt, re.M)]
+    devs = [ln.split() for ln in txt.splitlines() if ln.startswith("X") and "sky130_fd_pr__" in ln]
+    out = {}
+    vdda = next((base(d[1]) for d in devs if "VDDA" in d[1] or "VDDA" in d[3]), None)
+    for net in ("VDD", "VSS", "VRET", vdda):
+        if net is None:
+            continue
+        rr = [(a, b, v) for a, b, v in res if base(a) == net and base(b) == net and v > 0]
+        nodes = sorted({a for a, _, _ in rr} | {b for _, b, _ in rr})
+        if not nodes:
+            continue
+        ix = {n: i for i, n in enumerate(nodes)}
+        if net == vdda:   # the header's main pfet fingers: the pfets between VDD and VDDA
+            src = {d[k] for d in devs if "pfet" in d[5] and {base(d[1]), base(d[3])} == {"VDD", net}
+                   for k in (1, 3) if base(d[k]) == net}
+        else:
+            src = {net} if net in ix else set()
+        src = {n for n in src if n in ix}
+        terms = sorted({d[k] for d in devs for k in (1, 3) if base(d[k]) == net and d[k] in ix} - src)
+        # a terminal hanging on one resistor (Magic's device contact/diffusion branch, up to ~1 kohm
+        # for a narrow device): measure the network up to the far end of that branch
+        deg: dict = {}
+        for a, b, _ in rr:
+            deg.setdefault(a, []).append(b)
+            deg.setdefault(b, []).append(a)
+        terms = sorted({(deg[t][0] if len(deg[t]) == 1 else t) for t in terms} - src)
+        if not src or not terms:
+            continue
+        g = np.array([1.0 / v for _, _, v in rr])
+        i = np.array([ix[a] for a, _, _ in rr])
+        j = np.array([ix[b] for _, b, _ in rr])
+        n = len(nodes)
+        L = coo_matrix((np.r_[g, g, -g, -g], (np.r_[i, j, i, j], np.r_[i, j, j, i])), shape=(n, n)).tocsr()
+        # short the sources together and ground them: keep the other nodes
+        keep = np.array([k for k in range(n) if nodes[k] not in src])
+        pos = {k: p for p, k in enumerate(keep)}
+        Lr = L[keep][:, keep].tocsc()
+        lu = splu(Lr)
+        rhs = np.zeros((len(keep), len(terms)))
+        for c, t in enumerate(terms):
+            rhs[pos[ix[t]], c] = 1.0
+        v = lu.solve(rhs)
+        reff = np.array([v[pos[ix[t]], c] for c, t in enumerate(terms)])
+        out[net] = {"terminals": len(terms), "worst_ohm": round(float(reff.max()), 2),
+                    "p95_ohm": round(float(np.percentile(reff, 95)), 2),
+                    "median_ohm": round(float(np.median(reff)), 2), "worst_node": terms[int(reff.argmax())]}
+    return out
 
 
 def pin_table(mag: Path) -> list[str]:
@@ -142,5 +203,9 @@ def run(short: bool = True, jobs: int = 2, mag: Path | None = None, out: Path | 
 
 
 if __name__ == "__main__":
+    import json
     import sys
+    if "--supply-r" in sys.argv:   # on the extracted macro (make pex BLOCK=plaquad first)
+        print(json.dumps(supply_resistance(lf.pex_netlist("plaquad")), indent=1))
+        sys.exit(0)
     sys.exit(0 if run()["pass"] else 1)

@@ -160,6 +160,14 @@ figures: `python -m plaquad.bench_macro_layout` (also run by the campaign) ->
 | glue cells + header | each drc(full) 0, KLayout 0, LVS unique match |
 | planted faults (`tests/test_04_macro_layout.py`) | DOUT3 label missing -> LVS fails (pin matching); WLEN route removed -> LVS fails; metal3 island 0.15 um from SE -> both decks fail (m3.2); glue: pin label missing, via1 open -> LVS fails; metal2 spacing -> both decks |
 
+Supply resistance on the extracted macro (`python -m plaquad.bench_macro_layout --supply-r`:
+effective resistance from the pin to each transistor's source/drain branch, the device's own
+contact branch excluded): VDD median 7.6 ohm (533 branches), VSS 1.0 ohm (1345), VRET 0.2-0.4 ohm.
+The tail (VDD p95 367 / worst 744 ohm, VSS p95 61 / worst 565 ohm) sits inside the blocks: by
+gate net it is in the row decoder (alone: VDD p95 313, VSS p95 459 ohm), control and senseamp,
+not in the top-level routing (a glue latch alone: 2.5 ohm). Magic's extresist leaves VDDA as one
+node in the macro (no R on VDDA in the extracted netlist; the array README notes the same lumping).
+
 Not done in this layout: the supplies are routed as trees (one 0.8 um route per connection
 between the blocks' rails, single-cut via2 stacks onto the rails, no power grid or mesh; IR drop
 not analysed); the extracted macro has not
