@@ -38,7 +38,9 @@ def _edit(fault: str, tcl: str) -> Path:
     d = fault_dir(fault)
     for f in d.glob("*.mag"):
         f.unlink()
-    script = lf._load(lf.mag_path(NAME)) + tcl + f"\nsave {d / NAME}\n"
+    # locking off: another process (e.g. a macro-level run) may have control.mag open, and a
+    # read-only (locked) load could not be saved under the fault name
+    script = "locking off\n" + lf._load(lf.mag_path(NAME)) + tcl + f"\nsave {d / NAME}\n"
     lf.run_magic(script, d, "make_fault")
     mag = d / f"{NAME}.mag"
     if not mag.exists():

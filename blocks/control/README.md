@@ -98,3 +98,107 @@ bitlines are restored) at tt, ss 1.62 V 125 C and ff 1.98 V -40 C, both stored v
 replica wire capacitance halved in the bench: SE fires early. Here the differential at SE
 drops by ~58 % (e.g. ss 368 -> 154 mV) but stays above 100 mV, because this bench is optimistic;
 on the whole macro the same fault gives 57-67 mV and the bl_swing row FAILS (tests/test_06).
+
+## Layout
+
+`mag/control.mag`, drawn by `mag/control.tcl`, which is WRITTEN by `python -m plaquad.control_layout`
+from the xschem LVS netlist (edit the writer, not the .tcl; then `python -m plaquad.layout_flow draw
+control --install`). The replica cell `mag/qccm12t_rep.mag` is drawn by `mag/qccm12t_rep.tcl`, which runs
+the QCCM12T cell's own script (`cells/qccm12t/mag/qccm12t.tcl`) with `REPTIE 1`: the cell with two li1
+ties, I2 bus to the I2-column VDD pad and I4 bus to the I4-column VDD pad (everything else, devices,
+outline, BL/BLN/WL/rails, identical; `qccm12t.mag` regenerates unchanged). sky130A logic rules, no kit cell.
+
+**Size 37.710 x 59.360 um = 2238.5 um² (0.0022 mm²)**, FIXED_BBOX x 0..37.71, y -0.30..59.06.
+
+| pin | layer | place (block origin = lower-left corner of replica cell xr0) |
+|---|---|---|
+| CLK CE WE PCHB WLEN SE WEN_DRV LHOLD | metal2 | right edge x = 37.71, 0.32 um tracks; y (centre) CLK 2.16, CE 10.56, PCHB 19.42, WE 26.38, WLEN 27.34, LHOLD 28.30, SE 50.14, WEN_DRV 50.62 |
+| RBL | metal3 | above the replica column, x 0.36..0.76, y 58.41..58.81 (the replica BL continued up) |
+| VDD / VSS | metal2 | straps x 5.40..6.00 / 6.30..6.90, full height (VSS also metal1 underneath) |
+
+Floor plan (left to right):
+- **Replica column**, x 0..4.6: 16 `qccm12t_rep` at the array's row pitch, row r at y = 3.485 r +
+  0.30 floor(r/2), odd rows mirrored in Y, unmirrored in X, so its BL (= RBL, metal2 x 0.41..0.71) and
+  BLN have the array's bit-line geometry (bridged in metal2 across the row-pair gaps like the array).
+  xr0/xr1 word lines go to RWL (metal1 stubs, a metal2 riser at x 4.95, a metal3 hop over the straps);
+  xr2..xr15 have their WL strap tied to the cell's own VSS rail by a metal1 jog just outside the cell.
+  BLN is tied to VDD above the column. The column can abut the array's right side (both are the
+  cell's x = 0 edge) or sit beside it with its own straps.
+- **Supply straps**: VDD (inner) and VSS (outer) metal2, fed by every replica and logic rail; the logic
+  VDD rails reach the VDD strap over the VSS strap through a metal3 bridge.
+- **Logic**, 105 transistors (the control's 97 + the replica WL driver `rowdec_drv`, drawn flat: netgen
+  flattens it and matches) in 7 banks. A bank is a row of nfets over a p+ tap strip and VSS rail, a
+  row of pfets under an n+ tap strip and VDD rail, facing a metal2 channel; odd banks mirrored so
+  neighbours share a rail. Gates vertical on a 0.48 um column pitch; series stacks share diffusion
+  without a contact; strips ending on the same net abut. Every signal terminal rises in metal1 to its
+  net's track (left-edge packed, no column holds two nets). Nets that run between banks use metal3
+  lines over the logic (13 nets). Multi-finger devices (PO, WO, GE, the RWL driver) keep the
+  schematic's nf. Internal nets carry their schematic names (labels), so the extracted netlist can be
+  probed (`v(xctl.act)`).
+- **ACT is kept short on purpose** (`KEEP` and `WIRE_MAX` in the writer): the start pulse (SB low for
+  the CLK delay of 5 inverters) must set the ACT latch, and it cannot take much capacitance: on the
+  LVS-extracted netlist (devices only) with 8 fF added on ACT the latch no longer sets at tt and ss,
+  6 fF at ff (-40 C, 1.98 V) (quick deck, CLK 50 ps edges). So the GS/GA/GAB latch and every gate ACT
+  drives (DA0, GP, GW, the RWL driver) sit in one bank: ACT wire 19 um, 14.1 fF extracted (substrate
+  1.95 + coupling 12.19). An earlier, smaller placement (22.8 x 59.4 um, ACT over four banks) did not
+  start a cycle at tt or ff after extraction.
+
+### Sign-off (`make drc|lvs|pex BLOCK=control`, `tests/test_05_control_layout.py`)
+
+| check | result |
+|---|---|
+| Magic drc(full), hierarchical / flattened | 0 / 0 |
+| KLayout sky130A_mr.drc (feol, beol, offgrid; no density) | 0 |
+| netgen LVS vs the xschem LVS netlist | Circuits match uniquely, no property errors, 11 pins matched; qccm12t_rep matched as a subcircuit (16 instances), rowdec_drv flattened |
+| replica cell alone (`qccm12t_rep.sch`) | DRC 0 / 0 (cell and 2x2 tile), LVS unique |
+| PEX (flattened R+C) | `build/control/pex/control_pex.spice`, 313 devices (fingers), ~3500 R, ~2700 C |
+
+Run times on this (shared) machine: draw 1 s, DRC 7 s, LVS 2 s, PEX 2 s; the test file 30 s, 0.4 GB.
+
+Planted faults (`python -m plaquad.control_faults`, run by the test), all caught:
+`rep_wl_tie_open` (row 2's WL-to-VSS tie erased) LVS fails; `rbl_open` (RBL metal2 cut between rows
+7 and 8) LVS fails; `detector_wide` (the writer fed XMN_DN at 1.00 um instead of 0.84) LVS property
+error; `m2_spacing` (metal2 island 0.07 um from the VSS strap) Magic 2 / KLayout 2 errors (m2.2).
+
+### Extracted control in its bench (`python -m plaquad.control_pex_bench`)
+
+tb_replica (read 0 / write 1 / read 1, 6 ns cycle) with the schematic control and with the extracted
+control (the layout's replica column and RBL wiring replace the bench's lumped RBL capacitor); rest
+of the bench unchanged. Magic's `extresist` writes every coupling capacitor twice (once as coupling,
+once moved to substrate on the resistor nodes; Magic issue #550): on ACT 12.19 fF of coupling appears
+again as 12.19 fF to substrate. The bench removes the duplicate (`decoupled()`); the plain
+`make pex` netlist still carries it.
+
+| corner | value | swing at SE sch / pex (mV) | WL->SA valid sch / pex (ps) | write margin sch / pex (ps) | all cycles correct sch / pex |
+|---|---|---|---|---|---|
+| tt | 0 | 381 / 514 | 730 / 795 | 1178 / 2397 | yes / yes |
+| tt | 1 | 408 / 539 | 729 / 793 | 1208 / 2418 | yes / yes |
+| ss | 0 | 342 / 430 | 1238 / 1309 | 1664 / - | yes / **no** |
+| ss | 1 | 365 / 402 | 1236 / 1307 | 1713 / - | yes / **no** |
+| ff | 0 | 360 / 559 | 460 / 514 | 807 / 1666 | yes / yes |
+| ff | 1 | 377 / 581 | 459 / 513 | 828 / 1678 | yes / yes |
+
+The extracted control is about 2x slower than the schematic (CLK -> PCHB 0.42 -> ~1.0 ns at tt): its
+nets carry 5-25 fF of wire that the block bench did not have. Reads work at every corner with more
+swing (the replica path slowed more than the bench's lumped column). **At ss the write cycle that
+follows a read does not start**: see the open items below.
+
+Why ss fails (waveforms of the extracted run, `v(xctl.*)`): in a read, DONE also runs down the slow
+DONE -> DONEW chain (6 inverters, 5 with L = 0.55 um), ~2 ns at ss extracted. DONE falls when RBL is
+precharged again at ~7.0 ns, so DONEW is still high at ~8 ns; the next cycle is a write, WER rises at
+~7.8 ns (WE latched while idle), and X2 = NAND(DONEW, WER) goes low 0.3 ns before CLK. X2 low holds
+ACTB high, so the start pulse cannot set ACT and the write cycle never starts. The schematic passes
+only because it is faster (no wire C, and no source/drain junction capacitance: the xschem netlists
+carry no ad/as/pd/ps).
+
+### Open (layout release of control)
+
+- Write after read at ss fails with the extracted control (6 ns cycle): a circuit race (stale DONEW
+  arms X2 at the start of the next write cycle), not a wiring fault; needs a schematic change (e.g.
+  X2 also gated by ACT, or the DONEW chain reset when ACT falls) or a longer minimum cycle.
+- The ACT start pulse sets the latch with ~6-8 fF of margin on ACT (devices-only netlist): the
+  layout keeps ACT in one bank for it, at the cost of area (the 7-gate bank sets the block width).
+- `make pex` (layout_flow.pex, every block) keeps Magic's doubled coupling capacitance (Magic
+  issue #550); only `control_pex_bench` removes it.
+- The block's pins sit at its right edge on metal2 (RBL on metal3 above the column); the macro top
+  has to route them; the replica column carries its own VDD/VSS straps (not the array's VDDA).
