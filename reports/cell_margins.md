@@ -1,0 +1,49 @@
+# QCCM12T static margins (schematic, 40 fixed-seed local-mismatch MC runs per corner)
+
+Written by `python -m plaquad.bench_margin`. Definitions: plaquad/bench_margin.py and
+docs/hand_analysis.md 'Cell static margins' (limits). Read SNM: adverse DC noise in series with all
+eight storage-driven gates, WL = BL = BLN = VDD. Write margin: bitline voltage at which
+the cell flips in a DC bitline sweep with WL = VDD. Per seed the smaller of both stored
+values. Figures in mV.
+
+| figure | corner | mean | sigma | min | mean-3sigma | runs | wall (s) |
+|---|---|---|---|---|---|---|---|
+| read SNM | tt | 337.1 | 20.8 | 267.4 | 274.7 | 40 | 56.8 |
+| read SNM | ss | 334.3 | 20.1 | 267.3 | 274.0 | 40 | 33.5 |
+| read SNM | ff | 330.2 | 22.1 | 257.4 | 264.0 | 40 | 11.2 |
+| write margin | tt | 653.4 | 42.2 | 573.7 | 526.7 | 40 | 11.1 |
+| write margin | ss | 477.2 | 41.1 | 398.8 | 354.0 | 40 | 10.3 |
+| write margin | ff | 820.3 | 42.1 | 738.8 | 693.9 | 40 | 18.6 |
+
+Definition check on the 6T peer (tt, nominal): noise-source SNM 367.5 mV, largest butterfly square 367.6 mV.
+
+## Planted faults (tt, same seeds)
+
+| fault | figure | mean-3sigma (mV) | min (mV) |
+|---|---|---|---|
+| access_N5_3x | rsnm tt | 79.6 | 87.1 |
+| pullup_P1_10x | wmargin tt | -80.0 | 0.0 |
+| access_N6_3x | rsnm tt | 77.0 | 112.3 |
+| access_N7_3x | rsnm tt | 240.5 | 232.4 |
+| access_N8_3x | rsnm tt | 236.6 | 267.6 |
+| pullup_P1_3x | wmargin tt | 304.3 | 343.1 |
+
+## Which single mis-sized device each margin sees (tt, nominal, no mismatch)
+
+Each device of the cell in turn drawn 3x wider; smaller of both stored values / directions.
+
+| device 3x wider | read SNM (mV) | write margin (mV) |
+|---|---|---|
+| none | 367.3 | 673.1 |
+| P1 | 367.3 | 443.1 |
+| N1 | 322.3 | 672.8 |
+| P2 | 367.3 | 672.7 |
+| N2 | 362.1 | 568.2 |
+| P3 | 367.3 | 673.1 |
+| N3 | 362.4 | 568.7 |
+| P4 | 367.3 | 444.3 |
+| N4 | 322.4 | 673.1 |
+| N5 | 167.0 | 683.5 |
+| N6 | 167.4 | 683.1 |
+| N7 | 322.4 | 683.1 |
+| N8 | 322.1 | 683.9 |
