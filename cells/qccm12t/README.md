@@ -76,3 +76,28 @@ Planted faults caught (build/faults/): N2's gate on I3 in the schematic -> LVS f
 column moved next to I4 (DRC-clean move) -> spacing check fails at 0.585 um; I2's li1 bus cut
 -> LVS fails; BL bridged to BLN -> LVS fails; a li1 spacing error -> Magic and KLayout DRC
 fail. Benches get the extracted cell with `plaquad.layout_flow.pex_netlist("qccm12t")`.
+
+## Static margins (schematic, 40 fixed-seed mismatch runs; `python -m plaquad.bench_margin`)
+
+Read SNM: adverse DC noise in series with all eight storage-driven gates (WL = BL = BLN = VDD;
+for a 6T this is the butterfly's largest square - checked: 367.5 vs 367.6 mV). Write margin:
+bitline voltage at which a DC bitline sweep flips the cell (WL = VDD). Limits from the noise
+budget in docs/hand_analysis.md ('Cell static margins'). Full table, faults and the
+single-device sensitivity: `reports/cell_margins.md`.
+
+| row | tt | ss | ff | limit (mean-3sigma) |
+|---|---|---|---|---|
+| read_snm, mean-3sigma (mV) | 274.7 | 274.0 | 264.0 | >= 90 |
+| write_margin, mean-3sigma (mV) | 526.7 | 354.0 | 693.9 | >= 130 |
+
+An access device on I1 or I4 drawn 3x wider fails the read SNM (80 / 77 mV); the same fault on
+I2's or I3's access device does not (237-241 mV: the ring hides it). No single device drawn 3x
+wider fails the write margin (worst: pull-up P1 or P4, 443 mV nominal); a 10x pull-up (a
+decimal slip, 4.2 um) leaves no write. A 3x pull-up is caught by LVS only.
+
+## Strike in sleep (1.0 V retention supply; `python -m plaquad.bench_strike_sleep`)
+
+Recovery matrix at 50 fC equal to the awake table at tt, ss and ff: every tolerant node
+recovers (row `strike_tolerant_fail_sleep` = 0/0/0). Weak node (I1 holding 0 / I4 holding 1)
+Qcrit at 1.0 V: **9.8 / 8.6 / 11.9 fC** (tt/ss/ff; awake 37 / 25 / 52 fC); the 6T at 1.0 V:
+4.8 / 4.9 / 4.8 fC. Report: `reports/strike_sleep.md`.
