@@ -100,30 +100,32 @@ def library(fault: str | None = None) -> Path:
     with the bench wire load; a fault edits this copy only."""
     src = (SCHEMATIC_NETLIST or netlist.cell_netlist("plaquad")).read_text()
     subs = dict(bp._subckts(src))
-    if fault == "wl_pfet_min":
-        # the row decoder gets a faulty copy of its driver; the control's replica WL driver keeps the good one
-        subs["rowdec"] = bp.fault_wl_pfet_min("rowdec", subs["rowdec_drv"] + "\n" + subs["rowdec"])
-    elif fault == "replica_half":
-        subs["control"] = bp.fault_replica_half("control", subs["control"])
-    elif fault == "pch_pfet_min":
-        subs["colpath"] = fault_pch_pfet_min(subs["colpath"])
-    elif fault == "pch_open":
-        subs["colpath"] = fault_pch_open(subs["colpath"])
-    elif fault and fault.startswith("detn_"):
-        # sizing study (not a fault): the replica detector nfet XMN_DN at another width
-        subs["control"], n = re.subn(r"^(XMN_DN .*?\bW=)\S+", rf"\g<1>{float(fault[5:]):g}", subs["control"],
-                                     count=1, flags=re.M)
-        if n != 1:
-            raise RuntimeError("detector nfet XMN_DN not found in the control netlist")
-    elif fault is not None:
-        raise ValueError(fault)
+    edits = fault.split("+") if fault else []     # 'detn_1.68+replica_half': a study size with a fault
+    for f in edits:
+        if f == "wl_pfet_min":
+            # the row decoder gets a faulty copy of its driver; the control's replica WL driver keeps the good one
+            subs["rowdec"] = bp.fault_wl_pfet_min("rowdec", subs["rowdec_drv"] + "\n" + subs["rowdec"])
+        elif f == "replica_half":
+            subs["control"] = bp.fault_replica_half("control", subs["control"])
+        elif f == "pch_pfet_min":
+            subs["colpath"] = fault_pch_pfet_min(subs["colpath"])
+        elif f == "pch_open":
+            subs["colpath"] = fault_pch_open(subs["colpath"])
+        elif f.startswith("detn_"):
+            # sizing study (not a fault): the replica detector nfet XMN_DN at another width
+            subs["control"], n = re.subn(r"^(XMN_DN .*?\bW=)\S+", rf"\g<1>{float(f[5:]):g}", subs["control"],
+                                         count=1, flags=re.M)
+            if n != 1:
+                raise RuntimeError("detector nfet XMN_DN not found in the control netlist")
+        else:
+            raise ValueError(f)
     ctl_nets = set(re.findall(r"\S+", subs["control"]))
     missing = [n for n in CONTROL_IDLE if n not in ctl_nets]
     if missing:
         raise RuntimeError(f"control netlist has no net {missing}: update bench_macro.CONTROL_IDLE")
     top = subs["plaquad"].splitlines()
     k = max(i for i, l in enumerate(top) if re.match(r"\s*\.ends", l, re.I))
-    top[k:k] = _wire_caps(0.5 if fault == "replica_half" else 1.0)
+    top[k:k] = _wire_caps(0.5 if "replica_half" in edits else 1.0)
     subs["plaquad"] = "\n".join(top)
     out = BUILD / "net" / f"plaquad_{fault or 'good'}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -645,30 +647,38 @@ def _timed_run(deck_path: Path, threads: int | None) -> tuple[float, float]:
 SPEED_VARIANTS = (("kit", False, None), ("shared", True, None), ("shared_2thr", True, 2))
 
 
-def speed_proof(corner: str = "tt", variants=SPEED_VARIANTS) -> dict:
+def speed_proof(corner: str = "tt", variants=SPEED_VARIANTS, parallel: bool = False) -> dict:
     """The same two-cycle deck (write word (0, A4 0) = 0x55 with every bit flipping, read it
     back) with the kit's .lib (a private model per transistor) and with the shared models, 1 and
     2 threads: wall time, peak memory, the macro figures and the largest difference of every
-    saved waveform against the kit run (on the kit run's time points)."""
+    saved waveform against the kit run (on the kit run's time points). parallel: the variants
+    run at the same time (for the test; wall times then share the machine)."""
+    from concurrent.futures import ThreadPoolExecutor
     global SHARED_MODELS
     lib = GOOD_LIB or library(None)
     ops = [dict(op="w", row=0, a4=0, data=0x55), dict(op="r", row=0, a4=0)]
     mem0 = initial_memory(ops)
+    seed_op(corner)                # one cached operating point (kit and shared give the same) for both
     old = SHARED_MODELS
-    out = {}
+    decks = {}
     try:
-        for tag, shared, thr in variants:
+        for tag, shared, thr in variants:          # decks are written with the module switch set
             SHARED_MODELS = shared
-            seed_op(corner)            # its own cached operating point (kit or shared), not timed
-            d = deck(corner, lib, BUILD / f"speed_{tag}_{corner}" / "tb_pattern.sp", ops, mem0,
-                     save_cells=[cell_of(0, 0, b) for b in range(NB)], dout0=[0] * NB)
-            wall, mb = _timed_run(d, thr)
-            r = measure(d.parent / "tb_pattern.raw", corner, ops, mem0)
-            out[tag] = dict(wall=wall, mb=mb, threads=thr or 1, ok=r["ok"], errors=r["errors"],
-                            read_access=r["read_access"], write_time=r["write_time"], bl_swing=r["bl_swing"],
-                            raw=d.parent / "tb_pattern.raw", deck_lines=sum(1 for _ in open(d)))
+            decks[tag] = deck(corner, lib, BUILD / f"speed_{tag}_{corner}" / "tb_pattern.sp", ops, mem0,
+                              save_cells=[cell_of(0, 0, b) for b in range(NB)], dout0=[0] * NB)
     finally:
         SHARED_MODELS = old
+
+    def one(v):
+        tag, _, thr = v
+        d = decks[tag]
+        wall, mb = _timed_run(d, thr)
+        r = measure(d.parent / "tb_pattern.raw", corner, ops, mem0)
+        return tag, dict(wall=wall, mb=mb, threads=thr or 1, ok=r["ok"], errors=r["errors"],
+                         read_access=r["read_access"], write_time=r["write_time"], bl_swing=r["bl_swing"],
+                         raw=d.parent / "tb_pattern.raw", deck_lines=sum(1 for _ in open(d)))
+    with ThreadPoolExecutor(max_workers=len(variants) if parallel else 1) as ex:
+        out = dict(ex.map(one, variants))
     ref = Wave(out[variants[0][0]]["raw"])
     for tag, *_ in variants[1:]:
         w = Wave(out[tag]["raw"])

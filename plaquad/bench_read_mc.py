@@ -75,11 +75,17 @@ def deck(corner: str, lib: Path, path: Path, seeds: list[int], section: str | No
     L += [".control", "set filetype=binary", "rusage time", "foreach k " + " ".join(str(k) for k in seeds),
           "  setseed $k", "  mc_source",           # mc_source re-reads the circuit: `save` after it
           "  save " + " ".join(sv),
-          f"  tran 10p {tstop:.4e} 0 {bm.TMAX} uic", "  write mc_{$k}.raw", "  echo RESULT seed $k", "  rusage time",
+          f"  tran 10p {tstop:.4e} 0 {bm.TMAX} uic",
+          # a sample may stop at t = 0.1 ps ("timestep too small" from the nominal starting state,
+          # tt seed 30 did): run it once more with a finer first step (same sample, same TMAX)
+          "  let tend = time[length(time) - 1]",
+          f"  if tend < {0.999 * tstop:.4e}", "    echo RESULT retry $k",
+          f"    tran 1p {tstop:.4e} 0 {bm.TMAX} uic", "  end",
+          "  write mc_{$k}.raw", "  echo RESULT seed $k", "  rusage time",
           "  destroy all", "end", "echo RESULT done 1", ".endc", ".end"]
     path.parent.mkdir(parents=True, exist_ok=True)
-    for f in path.parent.glob("mc_*.raw"):
-        f.unlink()
+    for k in seeds:
+        (path.parent / f"mc_{k}.raw").unlink(missing_ok=True)
     path.write_text("\n".join(L) + "\n")
     return path
 
@@ -110,23 +116,54 @@ def measure_run(raw: Path, corner: str) -> dict:
                 t_wl=t_wl, t_se=t_se, err="" if ok else f"got {got} expected {exp} (valid {valid})")
 
 
-def run_corner(corner: str, lib: Path, seeds: int = SEEDS, tag: str = "good", parts: int = 1) -> dict:
-    """Seeds 1..N at one corner, split over `parts` ngspice processes run at the same time."""
+def _complete(raw: Path) -> bool:
+    """A sample's waveform that reached the stop time."""
+    if not raw.exists():
+        return False
+    try:
+        return Wave(raw).t[-1] >= 0.999 * (T_FIRST + T_AFTER)
+    except Exception:
+        return False
+
+
+def run_corner(corner: str, lib: Path, seeds: int = SEEDS, tag: str = "good", parts: int = 1,
+               reuse: bool = False) -> dict:
+    """Seeds 1..N at one corner, split over `parts` ngspice processes run at the same time.
+    reuse: keep the complete samples already simulated on this very netlist (src.txt holds its
+    digest) and simulate only the missing or incomplete seeds (sample k depends only on k)."""
+    import hashlib
     from concurrent.futures import ThreadPoolExecutor
-    groups = [list(range(1 + p, seeds + 1, parts)) for p in range(parts)]
-    decks = [deck(corner, lib, bm.BUILD / f"tb_read_mc_{tag}_{corner}_{p}of{parts}" / "tb_read_mc.sp", g)
-             for p, g in enumerate(groups)]
+    src = hashlib.sha1(lib.read_bytes() + corner.encode()).hexdigest()[:16]
+    base = bm.BUILD / f"tb_read_mc_{tag}_{corner}"
+    where, todo = {}, list(range(1, seeds + 1))
+    if reuse:
+        for d in sorted(bm.BUILD.glob(f"tb_read_mc_{tag}_{corner}_*")):
+            if (d / "src.txt").exists() and (d / "src.txt").read_text().strip() == src:
+                for k in list(todo):
+                    if _complete(d / f"mc_{k}.raw"):
+                        where[k] = d
+                        todo.remove(k)
+    parts = max(1, min(parts, len(todo))) if todo else 0
+    groups = [todo[p::parts] for p in range(parts)]
+    name = "redo" if reuse and where else "of"
+    decks = [deck(corner, lib, Path(f"{base}_{p}{name}{parts}") / "tb_read_mc.sp", g) for p, g in enumerate(groups)]
 
     def one(d):
+        t1 = time.time()
         try:
             ngspice.run(d, timeout=6 * 3600, threads=bm.THREADS)
         except RuntimeError:
             pass                 # missing seeds are counted below as wrong reads with no swing
+        (d.parent / "src.txt").write_text(src + "\n")
+        (d.parent / "sim_s.txt").write_text(f"{time.time() - t1:.1f}\n")
     t = time.time()
-    with ThreadPoolExecutor(max_workers=parts) as ex:
-        list(ex.map(one, decks))
+    if decks:
+        with ThreadPoolExecutor(max_workers=len(decks)) as ex:
+            list(ex.map(one, decks))
     dt = time.time() - t
-    where = {k: d.parent for d, g in zip(decks, groups) for k in g}
+    where.update({k: d.parent for d, g in zip(decks, groups) for k in g})
+    # simulation time behind the samples used (the reused folders' own runs included)
+    dt = sum(float((d / "sim_s.txt").read_text()) for d in set(where.values()) if (d / "sim_s.txt").exists())
     runs = [measure_run(where[k] / f"mc_{k}.raw", corner) for k in range(1, seeds + 1)]
     return dict(corner=corner, tag=tag, seeds=seeds, runs=runs, sim_s=dt, parts=parts, **stats(runs))
 
@@ -166,7 +203,12 @@ def sa_offset() -> dict:
 
 
 FAULT = "replica_half"   # planted: replica bitline load halved (bench_macro / bench_periphery builder)
-STUDY = (("detn_0.42", ("ss", "ff")), ("detn_1.68", ("ss", "ff")))   # replica detector nfet sizing study
+# replica detector nfet sizing study (XMN_DN, drawn 0.84 um): swing and access at the corners that
+# bound them, and the planted replica fault on the larger size
+STUDY = (("detn_0.42", ("ss", "ff")), ("detn_1.68", ("ss", "ff")), ("detn_1.68+replica_half", ("tt",)))
+
+
+REUSE = False     # --reuse: keep complete samples already simulated on the same netlist
 
 
 def variants(todo, jobs: int = 2) -> list[dict]:
@@ -174,7 +216,7 @@ def variants(todo, jobs: int = 2) -> list[dict]:
     from concurrent.futures import ThreadPoolExecutor
     libs = {tag: bm.library(tag) for tag, _ in todo}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        return list(ex.map(lambda tc: run_corner(tc[1], libs[tc[0]], tag=tc[0]), todo))
+        return list(ex.map(lambda tc: run_corner(tc[1], libs[tc[0]], tag=tc[0], reuse=REUSE), todo))
 
 
 def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, report: bool = True, fault: bool | None = None,
@@ -189,10 +231,10 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, report: bool = T
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         list(ex.map(bm.seed_op, cs))
     if short:
-        res = [run_corner("tt", lib, parts=max(1, jobs))]
+        res = [run_corner("tt", lib, parts=max(1, jobs), reuse=REUSE)]
     else:
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-            res = list(ex.map(lambda c: run_corner(c, lib), cs))
+            res = list(ex.map(lambda c: run_corner(c, lib, reuse=REUSE), cs))
     rw = rows(res)
     ngspice.write_results(ROOT / "build" / "results" / "macro_mc.csv", rw)
     extra = []
@@ -215,5 +257,8 @@ if __name__ == "__main__":
     ap = argparse.ArgumentParser()
     ap.add_argument("--short", action="store_true")
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--study", action="store_true", help="also the replica detector sizing study")
+    ap.add_argument("--reuse", action="store_true", help="keep complete samples of the same netlist")
     a = ap.parse_args()
-    run(a.short, a.jobs)
+    REUSE = a.reuse
+    run(a.short, a.jobs, study=a.study)

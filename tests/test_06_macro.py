@@ -149,7 +149,7 @@ def test_shared_models_macro_figures_unchanged():
     """The same two-cycle macro deck (write word 0 = 0x55, read it back) with the kit's .lib
     (a private model per transistor) and with the shared models: same figures to the digits the
     report prints (ps, 0.1 mV), every saved waveform within 1 uV, and the memory it saves."""
-    r = bm.speed_proof("tt", variants=bm.SPEED_VARIANTS[:2])
+    r = bm.speed_proof("tt", variants=bm.SPEED_VARIANTS[:2], parallel=True)
     kit, sh = r["kit"], r["shared"]
     assert kit["ok"] and sh["ok"], (kit["errors"], sh["errors"])
     assert round(kit["read_access"] * 1e12) == round(sh["read_access"] * 1e12)
