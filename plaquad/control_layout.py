@@ -42,9 +42,10 @@ NBANKS = 7
 # take.  ACT is set by the CLK start pulse (SB low for ~5 inverter delays): on the LVS-extracted
 # layout without wire C, 8 fF more on ACT stops the latch from setting at tt/ss and 6 fF at ff
 # (measured, blocks/control/README.md), so ACT's wire is kept short; SB carries that pulse.
-WIRE_MAX = {"ACT": 20.0, "SB": 6.0}
-# gates kept in one bank (the pulse source, the ACT latch and every gate ACT drives)
-KEEP = [("GS", "GA", "GAB", "DA0", "GP", "GW", "RWL")]
+WIRE_MAX = {"ACT": 25.0, "SB": 22.0}
+# gates kept in one bank: the ACT latch and the gates ACT drives, except the replica WL driver
+# (with it the bank was 61 columns and the block 37.7 um wide, with the same ACT wire C)
+KEEP = [("GA", "GAB", "DA0", "GP", "GW")]
 ORDER: list[str] = ['DC0', 'DC1', 'DC2', 'DC3', 'DC4', 'GS', 'GA', 'GAB', 'DA0', 'GP', 'GW', 'RWL',
                     'DA1', 'DA2', 'DA3', 'PI', 'PO', 'LH', 'WO', 'TG', 'FB', 'WR1', 'WR2', 'RPC',
                     'DN', 'G1', 'DW', 'DW0', 'DW1', 'DW2', 'DW3', 'DW4', 'G2', 'GE', 'GEB', 'GD', 'WD']
