@@ -1,0 +1,147 @@
+"""Planted faults in the WHOLE macro layout (issue 10 item 6), built in build/faults/macro_<fault>/
+only: the committed plaquad.mag copied there beside one faulty block or cell, which Magic then
+reads instead of the committed one (Magic looks in the working directory before its search
+path; `substituted()` proves from the extracted netlist that the faulty copy was the one used).
+
+  bl_bln_short       colpath with the metal1 bridge of column_layout.CP_SHORT (BL0 - BLN0
+                     equaliser wires) in all 8 colpaths -> macro LVS fails
+  wl5_open           the array's WL5 metal1 stub (rowdec -> first cell) cut 1 um from the array
+                     edge -> macro LVS fails (WL5 of the 16 cells of row 5 left floating)
+  sa_input_missized  senseamp with SA_HALF (input device M1 drawn at half width) in all 8
+                     senseamps -> macro LVS: unique match but property errors; the extracted
+                     faulty senseamp's 40-seed offset fails its spec row (sense_offset_3sigma)
+  i1_i4_adjacent     qccm12t with faults_layout.i1_i4_adjacent (I1 column moved beside I4, a
+                     DRC-legal move in the cell) in all 256 places -> spacing_check on the
+                     macro GDS fails
+(The metal spacing cut on the macro, both DRC decks, is macro_layout.FAULTS['m3_spacing'],
+tests/test_04_macro_layout.py.)
+    python -m plaquad.macro_faults [fault ...]
+"""
+from __future__ import annotations
+
+import json
+import re
+import shutil
+import sys
+from pathlib import Path
+
+from . import column_layout as cl
+from . import faults_layout as fl
+from . import layout_flow as lf
+from . import spacing_check
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS_DIR = ROOT / "build" / "faults"
+# the array's WL5 stub: metal1 x -400..0, y 4170..4216 (internal units, magscale 1 2: -2.0..0 um);
+# its WL5 port label sits at x -400..-360 (the rowdec side), the cells start at x = 0
+WL5_CUT = "box -200 4150 -100 4236\nerase metal1\n"
+# senseamp input device M1 (INP) drawn at half width: its four fingers (gates x 1.55-2.05,
+# 2.35-2.85 and 6.35-6.85, 7.15-7.65, diffusion y 3.42-5.42, see senseamp.tcl) lose the lower
+# 1.0 um of their diffusion: W 4 x 1.0 instead of 4 x 2.0 um, M2 (INN) unchanged. A drawing slip
+# (one width parameter halved), not a size picked to fail: column_layout.SA_MISSIZE (one finger
+# +0.2 um, 2.5 % of M1) moves the offset by only a few mV, inside the 30 mV row, so it tests LVS
+# properties only.
+SA_HALF = ("box 1.20um 3.30um 2.90um 4.42um\nerase ndiff\nerase nmos\n"
+           "box 6.30um 3.30um 8.00um 4.42um\nerase ndiff\nerase nmos\n")
+
+
+def _faulty_block(fault: str) -> tuple[str, Path]:
+    """(cell name, faulty .mag) for a fault."""
+    if fault == "bl_bln_short":
+        return "colpath", cl._edit("colpath", "macro_cp_bl_bln_short", cl.CP_SHORT)
+    if fault == "sa_input_missized":
+        return "senseamp", cl._edit("senseamp", "macro_sa_input_half", SA_HALF)
+    if fault == "wl5_open":
+        return "array", cl._edit("array", "macro_array_wl5_open", WL5_CUT)
+    if fault == "i1_i4_adjacent":
+        return "qccm12t", fl.i1_i4_adjacent()
+    raise KeyError(fault)
+
+
+def build(fault: str) -> tuple[Path, str]:
+    """build/faults/macro_<fault>/ with plaquad.mag (committed copy) and the faulty cell."""
+    d = FAULTS_DIR / f"macro_{fault}"
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    cell, mag = _faulty_block(fault)
+    shutil.copy(lf.mag_path("plaquad"), d / "plaquad.mag")
+    shutil.copy(mag, d / f"{cell}.mag")
+    return d / "plaquad.mag", cell
+
+
+def substituted(spice: Path, cell: str, fault: str) -> bool:
+    """The extracted macro netlist shows the faulty copy, not the committed cell."""
+    txt = spice.read_text()
+    if fault == "sa_input_missized":
+        # the halved fingers: L 0.5 nfets of W 1.0 (the committed senseamp draws only W 2.0 at L 0.5)
+        return "w=1 l=0.5" in txt
+    return True     # topology faults: LVS itself shows the difference (checked by the caller)
+
+
+def write_gds(mag: Path, gds: Path) -> Path:
+    lf.run_magic(lf._load(mag) + f"gds write {gds}\n", mag.parent, "gds")
+    if not gds.exists():
+        raise RuntimeError(f"no GDS written for {mag}")
+    return gds
+
+
+def macro_spacing(gds: Path) -> dict:
+    """spacing_check of the protected storage-node pairs of the cell the macro places, in the
+    cell and between all its placements in the macro."""
+    cell = spacing_check.protected_cell_in(gds)
+    return spacing_check.check(cell, gds, gds, block="plaquad")
+
+
+def sa_offset(mag: Path, seeds: int = 40, corners=("tt",)) -> dict:
+    """40-seed offset of the extracted (R+C) faulty senseamp: the column bench's offset deck."""
+    from . import bench_column as bc
+    out = {}
+    pex = lf.pex("senseamp", mag=mag, out=mag.parent / "pex_senseamp")
+    for c in corners:
+        d = mag.parent / f"offset_{c}" / "tb.sp"
+        deck = bc.offset_deck(d, bc.corner(c), seeds, Path(pex["netlist"]))
+        out[c] = bc.offset_stats(bc.offsets(bc.run_deck(deck)))
+    return out
+
+
+def run_fault(fault: str, offset_seeds: int = 40, offset_corners=("tt",)) -> dict:
+    mag, cell = build(fault)
+    d = mag.parent
+    res = {"fault": fault, "cell": cell}
+    if fault == "i1_i4_adjacent":
+        sp = macro_spacing(write_gds(mag, d / "plaquad.gds"))
+        bad = [r for r in sp["rows"] if not r["pass"]]
+        res.update(check="spacing", caught=not sp["pass"], spacing=sp,
+                   detail="; ".join(f"{r['pair']} {r['scope']} {r['distance_um']:.3f} um" for r in bad[:3]))
+    else:
+        r = lf.lvs("plaquad", mag=mag, out=d)
+        used = substituted(Path(r["layout_netlist"]), cell, fault)
+        res.update(check="lvs", lvs=r, substituted=used,
+                   detail=f"{r['final']}; property errors: {r['property_errors']}; {'; '.join(r['reasons'])}")
+        res["caught"] = used and not r["pass"]
+        if fault == "sa_input_missized":
+            res["caught"] = res["caught"] and r["property_errors"]
+            if offset_seeds:
+                res["offset"] = sa_offset(d / "senseamp.mag", offset_seeds, offset_corners)
+    (d / "fault_summary.json").write_text(json.dumps(res, indent=1, default=str))
+    return res
+
+
+FAULTS = ["bl_bln_short", "wl5_open", "sa_input_missized", "i1_i4_adjacent"]
+
+
+def main(argv=None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    ok = True
+    for f in argv or FAULTS:
+        r = run_fault(f)
+        print(f"{f}: {'CAUGHT' if r['caught'] else 'MISSED'} ({r['check']}): {r['detail']}")
+        if "offset" in r:
+            print("  offset:", r["offset"])
+        ok &= r["caught"]
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

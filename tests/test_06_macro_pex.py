@@ -1,0 +1,119 @@
+"""Release 2c, the extracted macro: the R+C extraction of the whole plaquad layout made usable
+for simulation (capacitors rebuilt from the plain extraction), one corner-word write + read on it
+at tt through the macro bench (plaquad/bench_macro_pex.py), and the planted faults in the macro
+layout (plaquad/macro_faults.py) that only the whole-macro checks see. About 6-8 min on 2 cores
+(PEX ~1 min if not current, one extracted ngspice run ~2 min, four fault builds + LVS / spacing
+~1 min each, the faulty senseamp's offset bench). Everything under build/."""
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from plaquad import bench_macro as bm
+from plaquad import bench_macro_pex as bx
+from plaquad import layout_flow as lf
+from plaquad import macro_faults as mf
+from plaquad.bench_periphery import limit, spec_limits
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def pex_dir():
+    return lf.pex_netlist("plaquad").parent
+
+
+# ---- the extracted netlist ----------------------------------------------------------------------
+def test_capacitors_rebuilt_match_extraction(pex_dir):
+    """The rebuilt netlist has no negative capacitor and every net's total C equals the plain
+    extraction's; devices and resistors are the extraction's own."""
+    lib, summ = bx.fixed_netlist(pex_dir)
+    sub, coup = bx.ext_caps(pex_dir / "plaquad_flat.ext")
+    assert bx.cap_problems(lib.read_text(), sub, coup) == []
+    raw = (pex_dir / "plaquad_pex.spice").read_text()
+    assert summ["devices"] == raw.count("\nX") - raw.count("\nXcore") and summ["devices"] > 4143
+    assert summ["resistors"] == sum(1 for ln in raw.splitlines() if ln.startswith("R")) > 10000
+    assert summ["c_unplaced_F"] < 1e-3 * summ["c_extracted_F"]
+
+
+def test_cap_checker_fails_on_magic_netlist(pex_dir):
+    """Planted fault for cap_problems: Magic's own extresist netlist (negative caps on the
+    predecoder nets, coupling counted twice) must be rejected."""
+    sub, coup = bx.ext_caps(pex_dir / "plaquad_flat.ext")
+    bad = bx.cap_problems((pex_dir / "plaquad_pex.spice").read_text(), sub, coup)
+    assert any(b.startswith("negative") for b in bad)
+    assert any(b.startswith("total C") for b in bad)
+
+
+def test_name_map_finds_every_bench_node(pex_dir):
+    lib, _ = bx.fixed_netlist(pex_dir)
+    nm = bx.NameMap(lib, bm.library(None))
+    names = [f"wl{r}" for r in range(16)] + [f"bl{c}" for c in range(16)] + [f"bln{c}" for c in range(16)]
+    names += [f"saq{b}" for b in range(8)] + [f"saqb{b}" for b in range(8)] + ["se", "vdda", "pchb", "rbl"]
+    names += [f"xctl.{n.lower()}" for n in bm.CONTROL_IDLE] + [f"xol{b}.{q}" for b in range(8) for q in ("q", "qb")]
+    names += [f"xarr.x_r{r}_c{c}.i{k}" for r in (0, 15) for c in (0, 15) for k in (1, 2, 3, 4)]
+    nets = {n: nm.net(n) for n in names}
+    assert [n for n, v in nets.items() if v is None] == []
+    # distinct schematic nets stay distinct extracted nets
+    assert len({nets[f"bl{c}"] for c in range(16)} | {nets[f"bln{c}"] for c in range(16)}) == 32
+    assert len({nets[f"wl{r}"] for r in range(16)}) == 16
+
+
+# ---- one corner word on the extracted macro (tt) ----------------------------------------------------
+@pytest.fixture(scope="module")
+def short():
+    return bx.run(short=True, jobs=1, corners=("tt",))
+
+
+def test_extracted_corner_word_reads_right_and_meets_spec(short):
+    r = short["patterns"][0]
+    assert r["ok"], r["errors"]
+    spec = spec_limits()
+    for rid, scale in (("read_access", 1e9), ("write_time", 1e9), ("bl_swing", 1e3)):
+        v, lim = r[rid] * scale, limit(rid, "tt")
+        assert not math.isnan(v)
+        assert (v <= lim) if spec[rid]["sense"] == "max" else (v >= lim), (rid, v, lim)
+    rows = {(x[0], x[1]): x for x in short["rows"]}
+    assert rows[("read_access", "tt")][3] == "plaquad/tb_pattern@pex"
+
+
+def test_extracted_measurement_catches_a_wrong_read(short):
+    """Planted fault for the extracted-name path: the raw file of the run read with SAQ0/SAQB0
+    swapped in the vector map must give a wrong read."""
+    d = ROOT / short["patterns"][0]["deck"]
+    vm_path = d.parent / "vmap.json"
+    vm = json.loads(vm_path.read_text())
+    bad = dict(vm)
+    bad["vmap"] = dict(vm["vmap"])
+    bad["vmap"]["v(xdut.saq0)"], bad["vmap"]["v(xdut.saqb0)"] = vm["vmap"]["v(xdut.saqb0)"], vm["vmap"]["v(xdut.saq0)"]
+    try:
+        vm_path.write_text(json.dumps(bad))
+        saved = bm.Wave
+        bm.Wave = bx.PexWave
+        ops = bx.SHORT_OPS
+        r = bm.measure(d.parent / "tb_pattern.raw", "tt", ops, bm.initial_memory(ops))
+    finally:
+        bm.Wave = saved
+        vm_path.write_text(json.dumps(vm))
+    assert not r["ok"] and any("read" in e for e in r["errors"]), r["errors"]
+
+
+# ---- planted faults in the macro layout ----------------------------------------------------------
+def test_macro_spacing_check_passes_on_good_macro():
+    d = lf.out_dir("plaquad", "spacing")
+    sp = mf.macro_spacing(mf.write_gds(lf.mag_path("plaquad"), d / "plaquad.gds"))
+    assert sp["pass"], [r for r in sp["rows"] if not r["pass"]]
+    assert sp["instances"] >= 256
+
+
+@pytest.mark.parametrize("fault", mf.FAULTS)
+def test_macro_layout_fault_caught(fault):
+    r = mf.run_fault(fault, offset_seeds=10)
+    assert r["caught"], r["detail"]
+    if fault == "sa_input_missized":
+        # sizes, not topology: a unique match with property errors
+        assert r["lvs"]["final"].startswith("Circuits match uniquely") and r["lvs"]["property_errors"]
+        assert r["offset"]["tt"]["row_mV"] > limit("sense_offset_3sigma", "tt"), r["offset"]
