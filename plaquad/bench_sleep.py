@@ -1,0 +1,359 @@
+"""Duty-cycling benches on the whole macro at transistor level (issue 12 items 1-3):
+
+  tb_sleep_current  total current from VDD + VRET (+ every input pin) in steady sleep, SLEEP high,
+                    all other inputs at 0, VRET = 1.0 V; rows macro_sleep_tt27 / macro_sleep_ff85
+  tb_retention      the array holds a checkerboard (both values in every word, alternating word to
+                    word) through sleep at VRET 1.0 V, then every one of the 32 words is read back;
+                    row macro_retention_fails = words read wrong (tt ss ff ff85)
+  tb_sleep_wake     the same run: SLEEP release -> first read's SA valid and -> first write done
+                    (all four nodes of every flipped cell at 90 %), VDD inrush peak at wake, every
+                    word line's highest level between SLEEP rise and the first access (a WL glitch
+                    on a cell at VRET is a disturb); row wake_write_time (supporting; the sign-off
+                    is the extracted macro, plaquad/tb_sleep_wake@pex)
+
+Which macro: the committed top (blocks/plaquad/xschem/plaquad.sch) as it is. If that top does
+not contain the periphery gate yet, `--candidate` runs the gated development copy of
+plaquad/pgate_top.py instead; candidate figures go to build/results_candidate/ (never to the
+gate's build/results/), because they are not figures of the committed design.
+
+Why the runs start IN sleep: the steady sleep state is set by leakage, and the gated periphery
+supply VDDP takes milliseconds to collapse through nA of leakage (C ~ 5 pF), far beyond a
+transient. A DC operating point cannot be used either: with nodesets on the 1024 storage nodes
+ngspice's gmin and source stepping ended in a wrong state (VDDA 0.92 V, 355 uA at tt, measured).
+So the transient starts in the state sleep converges to: cells at their stored values on VDDA =
+VRET, header and pgate in their sleep state, every gated node (VDDP, the periphery, the
+bitlines) at 0 V (ungated top: the periphery at its idle operating point, bitlines precharged);
+`uic`, no operating point. Bitlines at 0 V are the worst case for the access devices of the
+cells' high nodes (full VRET across them; the real bitlines float up to where leakage in equals
+leakage out), so the gated sleep current measured this way is an upper bound. The current is
+averaged over the last third of the run, and the drift against the middle third is reported.
+
+Ideal elements are bench sources only. Models: the shared size-class models of plaquad/models.py
+through bench_macro.macro_head.
+"""
+from __future__ import annotations
+
+import math
+import re
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import bench_macro as bm
+from . import ngspice
+from .bench_periphery import at, cross, ic_lines, window
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "plaquad_sleep"
+V_RET = bm.V_RET
+# corner -> (model corner whose VDD is used, temperature). tt27/ff85 in spec/corners.csv carry
+# the 1.0 V of the array's retention rows; the macro's periphery sits on the full VDD.
+CORNER = {"tt27": ("tt", 27), "ff85": ("ff", 85), "tt": ("tt", 27), "ss": ("ss", 125), "ff": ("ff", -40)}
+SLEEP_CORNERS = ("tt27", "ff85")
+RET_CORNERS = ("tt", "ss", "ff", "ff85")
+T_I = 300e-9            # sleep-current run length
+T_HOLD = 40e-9          # retention run: time asleep (the run starts in the settled sleep state)
+T_WAKE_READ = 12e-9     # first CLK rise after the SLEEP release (pgate holds WLENG low ~3-6 ns)
+WL_GLITCH = 0.1         # V: a word line above this while asleep or waking is reported as a disturb
+ACT_KICK = 200e-6       # fault bench: current pulse into the control's ACT while VDDP comes up
+
+
+class Wave:
+    """A binary ngspice transient raw file read with numpy alone (memory-mapped): spicelib held
+    11.8 GB for the 170 MB raw of one sleep run (2100 vectors) and was OOM-killed here."""
+    def __init__(self, raw: Path):
+        data = raw.read_bytes()
+        k = data.index(b"Binary:\n")
+        head = data[:k].decode(errors="replace").splitlines()
+        nv = int(next(l.split(":")[1] for l in head if l.startswith("No. Variables")))
+        npt = int(next(l.split(":")[1] for l in head if l.startswith("No. Points")))
+        i0 = head.index("Variables:") + 1
+        names = [head[i0 + j].split("\t")[2].lower() for j in range(nv)]
+        if any("complex" in l.lower() for l in head if l.startswith("Flags")):
+            raise ValueError("complex raw file")
+        self._m = np.frombuffer(data, dtype="<f8", count=nv * npt, offset=k + 8).reshape(npt, nv)
+        self._i = {n: j for j, n in enumerate(names)}
+        self.names = {n: n for n in names}
+        self.t = np.abs(self._m[:, 0])
+
+    def __call__(self, name: str) -> np.ndarray:
+        return self._m[:, self._i[name.lower()]]
+
+
+# ---- netlists ---------------------------------------------------------------------------------
+def committed_is_gated(text: str) -> bool:
+    top = re.search(r"^\.subckt plaquad .*?^\.ends", text, re.M | re.S).group(0)
+    return bool(re.search(r"^x\S*\s.*\spgate\s*$", top, re.M | re.I))
+
+
+def library(candidate: bool = False, fault: str | None = None) -> tuple[Path, bool]:
+    """(netlist, gated?) under build/plaquad_sleep/net/. candidate: the pgate_top copy (only used
+    when the committed top is not gated). fault: 'header_on' (periphery header never off),
+    'no_wlen_gate' (the decoder takes WLEN straight from the control)."""
+    from . import pgate_top
+    base = bm.library(None).read_text()
+    gated = committed_is_gated(base)
+    if candidate and not gated:
+        base = pgate_top.gate_top(base, wlen_gate=fault != "no_wlen_gate", header_on=fault == "header_on")
+        gated = True
+    elif fault:
+        raise ValueError("faults are built on the gated candidate copy")
+    tag = ("gated" if gated else "ungated") + (f"_{fault}" if fault else "")
+    out = BUILD / "net" / f"plaquad_{tag}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if not out.exists() or out.read_text() != base:
+        out.write_text(base)
+    return out, gated
+
+
+# ---- deck -------------------------------------------------------------------------------------
+def head(corner: str, title: str, lib: Path) -> tuple[list[str], float, Path]:
+    model, temp = CORNER[corner]
+    L, vdd, inc = bm.macro_head(model, title, lib)
+    L = [f".temp {temp}" if x.startswith(".temp") else x for x in L]
+    return L, vdd, inc
+
+
+def ckb_memory() -> dict:
+    """Checkerboard: word (r, A4) holds bm.pattern_data('ckb', r, A4)."""
+    mem = {}
+    for r in range(bm.NR):
+        for a4 in (0, 1):
+            for b, v in enumerate(bm.word_bits(bm.pattern_data("ckb", r, a4))):
+                mem[bm.cell_of(r, a4, b)] = v
+    return mem
+
+
+def sleep_state(corner: str, lib: Path, gated: bool, mem: dict, vdd: float) -> dict:
+    """Initial node voltages of the settled sleep state (module docstring)."""
+    st = {}
+    if not gated:        # the periphery stays powered: its idle operating point
+        st.update({k: v for k, v in bm.seed_op(CORNER[corner][0], bm.library(None)).items()
+                   if not re.match(r"(m\.)?xdut\.xctl\.xr\d+\.", k) and not k.startswith("xdut.xarr.")})
+        for x in bm.idle_ics(vdd):
+            k, val = x[2:].split(")=")
+            st[k] = float(val)
+    for (r, c), v in mem.items():
+        for n in ("i1", "i2", "i3", "i4"):
+            st[bm.cell_node(r, c, n)] = V_RET if ((n in ("i1", "i3")) == bool(v)) else 0.0
+    st.update({"xdut.vdda": V_RET, "xdut.xhdr.slb": 0.0, "xdut.xhdr.hg": vdd, "xdut.xhdr.rg": 0.0})
+    if gated:
+        st.update({f"xdut.xpg.{n}": vdd for n in ("hg", "vpb", "vd0", "vd2", "slpx")})
+        st.update({f"xdut.xpg.{n}": 0.0 for n in ("sb", "vpok", "vd1", "vpokd", "slpxb")})
+        st["xdut.vddp"] = 0.0
+    return st
+
+
+def deck(corner: str, lib: Path, gated: bool, path: Path, ops: list[dict], mem: dict, t_wake: float | None,
+         tstop: float, kick: bool = False) -> Path:
+    """SLEEP high from t = 0 (the run starts asleep), low at t_wake (None: stays asleep)."""
+    L, vdd, inc = head(corner, "tb_sleep plaquad macro", lib)
+    L += [bm.OPTIONS, f".include {inc}", f"Vret VRET 0 dc {V_RET}"]
+    sleep = [(0.0, 1)] + ([(t_wake, 0)] if t_wake is not None else [])
+    if ops:
+        st, t_end = bm.stimulus(ops, vdd, ops[0]["t"], sleep)
+    else:
+        st = [f"V{n.lower()} {n} 0 dc 0" for n in ["CLK", "CE", "WE"] + [f"A{i}" for i in range(5)]
+              + [f"DIN{b}" for b in range(bm.NB)]] + [f"Vsleep SLEEP 0 dc {vdd}"]
+    L += st
+    L.append("xdut " + " ".join("0" if p == "VSS" else p for p in bm.pin_order(lib)) + " plaquad")
+    L += [f"Cdout{b} DOUT{b} 0 {bm.C_DOUT:.3e}" for b in range(bm.NB)]
+    if kick:     # bench-only: the ACT latch powering up set (what mismatch may do on silicon)
+        L.append(f"Ikick 0 xdut.xctl.act PULSE(0 {ACT_KICK} {t_wake + 0.3e-9:.4e} 50p 50p 1n 1)")
+    L += ic_lines([f"v({k})={x:.5g}" for k, x in sleep_state(corner, lib, gated, mem, vdd).items()])
+    pins = ["clk", "ce", "we"] + [f"a{i}" for i in range(5)] + [f"din{b}" for b in range(bm.NB)] + ["sleep"]
+    sv = ["v(clk)", "v(sleep)", "v(xdut.vdda)", "v(xdut.se)", "v(xdut.pchb)", "v(xdut.wlen)", "i(vdd)", "i(vret)"]
+    sv += [f"i(v{p})" for p in pins]
+    if gated:
+        sv += ["v(xdut.vddp)", "v(xdut.xpg.slpx)", "v(xdut.wleng)", "v(xdut.xctl.act)"]
+    sv += [f"v(xdut.wl{r})" for r in range(bm.NR)]
+    if ops:
+        sv += [f"v(xdut.bl{c})" for c in range(16)] + [f"v(xdut.bln{c})" for c in range(16)]
+        sv += [f"v(xdut.saq{b})" for b in range(bm.NB)] + [f"v(xdut.saqb{b})" for b in range(bm.NB)]
+        sv += [f"v(dout{b})" for b in range(bm.NB)]
+    for (r, c) in sorted(mem):
+        sv += [f"v({bm.cell_node(r, c, n)})" for n in ("i1", "i2", "i3", "i4")]
+    L += [".control", "set filetype=binary"] + ["save " + " ".join(sv[i:i + 40]) for i in range(0, len(sv), 40)]
+    L += [f"tran 10p {tstop:.4e} 0 {bm.TMAX} uic", f"write {path.stem}.raw", "echo RESULT done 1", ".endc", ".end"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L) + "\n")
+    return path
+
+
+# ---- tb_sleep_current ---------------------------------------------------------------------------
+def current_job(corner: str, lib: Path, gated: bool, tag: str):
+    mem = ckb_memory()
+    d = deck(corner, lib, gated, BUILD / f"tb_sleep_current_{tag}_{corner}" / "tb_sleep_current.sp", [], mem, None, T_I)
+
+    def fn():
+        w = Wave(d.parent / "tb_sleep_current.raw")
+        t = w.t
+        pins = ["clk", "ce", "we"] + [f"a{i}" for i in range(5)] + [f"din{b}" for b in range(bm.NB)] + ["sleep"]
+        parts = {"VDD": -w("i(vdd)"), "VRET": -w("i(vret)")}
+        pin_abs = sum(np.abs(w(f"i(v{p})")) for p in pins)
+        last = lambda y: float(np.mean(window(t, y, 2 * T_I / 3, T_I)))
+        mid = lambda y: float(np.mean(window(t, y, T_I / 3, 2 * T_I / 3)))
+        i_vdd, i_ret, i_pin = last(parts["VDD"]), last(parts["VRET"]), last(pin_abs)
+        # total from all supplies, each counted by its magnitude (a rail that sinks is not a credit)
+        tot = abs(i_vdd) + abs(i_ret) + i_pin
+        tot_mid = abs(mid(parts["VDD"])) + abs(mid(parts["VRET"])) + mid(pin_abs)
+        bad = cells_wrong(w, mem, t[-1], V_RET)
+        r = dict(corner=corner, tag=tag, i_vdd=i_vdd, i_vret=i_ret, i_pins=i_pin, total=tot, drift=tot - tot_mid,
+                 cells_wrong=bad, vdda=last(w("v(xdut.vdda)")),
+                 vddp=last(w("v(xdut.vddp)")) if gated else math.nan,
+                 wl_max=max(float(w(f"v(xdut.wl{k})").max()) for k in range(bm.NR)))
+        return r
+    return d, fn
+
+
+def cells_wrong(w, mem: dict, when: float, vhi: float) -> int:
+    bad = 0
+    for (r, c), v in mem.items():
+        a = at(w.t, w(f"v({bm.cell_node(r, c, 'i1')})"), when)
+        b = at(w.t, w(f"v({bm.cell_node(r, c, 'i2')})"), when)
+        if not ((a > 0.8 * vhi and b < 0.2 * vhi) if v else (a < 0.2 * vhi and b > 0.8 * vhi)):
+            bad += 1
+    return bad
+
+
+# ---- tb_retention + tb_sleep_wake -------------------------------------------------------------
+WRITE_WORD = (5, 1)
+
+
+def retention_ops(t_wake: float, words=None) -> list[dict]:
+    """After the release: read (0, 0) first (wake read), write WRITE_WORD with the complement
+    (wake write), then read back `words` (every word by default; WRITE_WORD with its new data)."""
+    words = words or [(r, a4) for a4 in (0, 1) for r in range(bm.NR)]
+    wr, wc = WRITE_WORD
+    ops = [dict(op="r", row=0, a4=0, t=t_wake + T_WAKE_READ),
+           dict(op="w", row=wr, a4=wc, data=0xFF ^ bm.pattern_data("ckb", wr, wc))]
+    ops += [dict(op="r", row=r, a4=c) for r, c in words if (r, c) != (0, 0)]
+    return ops
+
+
+def retention_job(corner: str, lib: Path, gated: bool, tag: str, words=None, kick: bool = False):
+    mem = ckb_memory()
+    t_wk = T_HOLD
+    ops = retention_ops(t_wk, words)
+    tstop = bm.clk_times(ops, ops[0]["t"])[-1] + bm.T_CYC
+    d = deck(corner, lib, gated, BUILD / f"tb_retention_{tag}_{corner}" / "tb_retention.sp", ops, mem, t_wk, tstop,
+             kick=kick)
+
+    def fn():
+        model = CORNER[corner][0]
+        vdd = float(ngspice.CORNERS[model]["vdd"])
+        raw = d.parent / "tb_retention.raw"
+        old, bm.Wave = bm.Wave, Wave        # bench_macro's measurement on the numpy reader (memory)
+        try:
+            res = bm.measure(raw, model, ops, mem, ops[0]["t"])
+        finally:
+            bm.Wave = old
+        w = Wave(raw)
+        t = w.t
+        t_rel = cross(t, w("v(sleep)"), vdd / 2, False, t_wk - 1e-9)
+        reads = [c for c in res["cycles"] if c["op"] == "r"]
+        wrong = sum(1 for c in reads if not c["read_ok"])
+        first_r = reads[0]
+        wcyc = res["cycles"][1]
+        wake_read = first_r["t_valid"] - t_rel if first_r["read_ok"] else math.nan
+        # the written word's data must also read back right (its read is in the sweep)
+        wr_ok = all(c["read_ok"] for c in reads if (c["row"], c["a4"]) == WRITE_WORD)
+        wt = wcyc.get("write_time")
+        wake_write = (wcyc["t_wl"] + wt - t_rel) if (wt is not None and not math.isnan(wt) and wr_ok) else math.nan
+        i_vdd = -w("i(vdd)")
+        win = (t >= t_rel) & (t <= ops[0]["t"])
+        wl_glitch = max(float(window(t, w(f"v(xdut.wl{k})"), 0, ops[0]["t"]).max()) for k in range(bm.NR))
+        r = dict(corner=corner, tag=tag, words=len(reads), wrong_words=wrong, errors=res["errors"],
+                 cells_lost_in_sleep=cells_wrong(w, mem, t_rel, V_RET), wake_read=wake_read, wake_write=wake_write,
+                 inrush_peak=float(i_vdd[win].max()) if win.any() else math.nan, wl_glitch=wl_glitch,
+                 first_access=first_r.get("access", math.nan), first_swing=first_r.get("swing", math.nan))
+        if gated:
+            r["vddp_95"] = cross(t, w("v(xdut.vddp)"), 0.95 * vdd, True, t_rel) - t_rel
+            r["slpx_fall"] = cross(t, w("v(xdut.xpg.slpx)"), vdd / 2, False, t_rel) - t_rel
+        return r
+    return d, fn
+
+
+# ---- entry --------------------------------------------------------------------------------------
+def _ns(x):
+    return round(x * 1e9, 3) if x is not None and not math.isnan(x) else math.nan
+
+
+def rows_of(cur: list[dict], ret: list[dict]) -> list[tuple]:
+    rows = []
+    for r in cur:
+        v = r["total"] * 1e9 if r["cells_wrong"] == 0 else math.nan     # lost data voids the figure
+        rows.append((f"macro_sleep_{r['corner']}", r["corner"], round(v, 3), "plaquad/tb_sleep_current"))
+    for r in ret:
+        rows.append(("macro_retention_fails", r["corner"], r["wrong_words"], "plaquad/tb_retention"))
+        if r["corner"] in ("tt", "ss", "ff"):
+            rows.append(("wake_write_time", r["corner"], _ns(r["wake_write"]), "plaquad/tb_sleep_wake"))
+    return rows
+
+
+def run(short: bool = False, jobs: int = 2, candidate: bool = False, report: bool = True,
+        ret_corners=RET_CORNERS, sleep_corners=SLEEP_CORNERS, faults: bool = True) -> dict:
+    """short: retention reads the four corner words (+ the written word) instead of all 32."""
+    t0 = time.time()
+    lib, gated = library(candidate)
+    tag = "gated" if gated else "ungated"
+    words = [(0, 0), (0, 1), (15, 1), (15, 0), WRITE_WORD] if short else None
+    todo = [retention_job(c, lib, gated, tag, words) for c in ret_corners]
+    todo += [current_job(c, lib, gated, tag) for c in sleep_corners]
+    if faults and gated and candidate:
+        lf, _ = library(True, "header_on")
+        todo.append(current_job("ff85", lf, True, "fault_header_on"))
+        ln, _ = library(True, "no_wlen_gate")
+        todo.append(retention_job("tt", ln, True, "fault_no_wlen_gate", [(0, 0), WRITE_WORD], kick=True))
+        todo.append(retention_job("tt", lib, True, "kick", [(0, 0), WRITE_WORD], kick=True))
+    res = bm._run_jobs(todo, jobs)
+    cur = [r for r in res if "total" in r and not r["tag"].startswith(("fault", "kick"))]
+    ret = [r for r in res if "wrong_words" in r and not r["tag"].startswith(("fault", "kick"))]
+    flt = [r for r in res if r["tag"].startswith(("fault", "kick"))]
+    rows = rows_of(cur, ret)
+    out_dir = ROOT / "build" / ("results_candidate" if candidate and not committed_is_gated(bm.library(None).read_text())
+                                else "results")
+    ngspice.write_results(out_dir / "sleep.csv", rows)
+    out = dict(current=cur, retention=ret, faults=flt, rows=rows, gated=gated, candidate=candidate, short=short,
+               wall=time.time() - t0)
+    if report:
+        write_report(out)
+    return out
+
+
+def write_report(out: dict, path: Path | None = None) -> Path:
+    path = path or ROOT / "reports" / ("sleep_candidate.md" if out["candidate"] else "sleep.md")
+    L = [f"# Sleep, retention and wake on the whole macro ({'gated' if out['gated'] else 'ungated'} top"
+         f"{', development copy' if out['candidate'] else ''}{', short form' if out['short'] else ''})", "",
+         "Written by `python -m plaquad.bench_sleep` (plaquad/bench_sleep.py docstring: method).", "",
+         "| corner | VDD (nA) | VRET (nA) | input pins (nA) | total (nA) | drift last-mid third (nA) | VDDA (V) | VDDP (V) | cells wrong | sim (s) |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in out["current"]:
+        L.append(f"| {r['corner']} | {r['i_vdd'] * 1e9:.2f} | {r['i_vret'] * 1e9:.2f} | {r['i_pins'] * 1e9:.3f} | "
+                 f"{r['total'] * 1e9:.2f} | {r['drift'] * 1e9:.2f} | {r['vdda']:.3f} | {r['vddp']:.3f} | "
+                 f"{r['cells_wrong']} | {r.get('sim_s', 0):.0f} |")
+    L += ["", "| corner | words read | wrong | cells lost in sleep | wake read (ns) | wake write (ns) | VDDP 95 % (ns) | SLPX fall (ns) | inrush peak (mA) | WL max asleep/waking (V) | sim (s) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in out["retention"] + out["faults"]:
+        L.append(f"| {r['corner']} {r['tag']} | {r['words']} | {r['wrong_words']} | {r['cells_lost_in_sleep']} | "
+                 f"{_ns(r['wake_read'])} | {_ns(r['wake_write'])} | {_ns(r.get('vddp_95', math.nan))} | "
+                 f"{_ns(r.get('slpx_fall', math.nan))} | {r['inrush_peak'] * 1e3:.2f} | {r['wl_glitch']:.3f} | "
+                 f"{r.get('sim_s', 0):.0f} |")
+    L += ["", "Rows: " + ", ".join(f"{a} {b} = {c}" for a, b, c, *_ in out["rows"]), ""]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L) + "\n")
+    return path
+
+
+if __name__ == "__main__":
+    import argparse
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--short", action="store_true")
+    ap.add_argument("--candidate", action="store_true")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--only", choices=["current", "retention"])
+    a = ap.parse_args()
+    run(a.short, a.jobs, a.candidate,
+        ret_corners=() if a.only == "current" else RET_CORNERS,
+        sleep_corners=() if a.only == "retention" else SLEEP_CORNERS)
