@@ -9,6 +9,7 @@ from __future__ import annotations
 import argparse
 import csv
 import importlib
+import os
 import sys
 import time
 from pathlib import Path
@@ -40,13 +41,14 @@ def main(argv=None) -> int:
     ap.add_argument("--only", help="run only the benches of this block or cell")
     a = ap.parse_args(argv)
     timing, t_all = [], time.time()
+    os.environ["PLAQUAD_CAMPAIGN"] = campaign_id = f"{os.getpid()}-{int(t_all)}"
     for owner, mod in BENCHES:
         if a.only and a.only not in (owner, mod.rsplit(".", 1)[-1]) and a.only not in mod:
             continue
         t = time.time()
         importlib.import_module(mod).run(short=a.short, jobs=a.jobs)
         if not a.short:     # CI's short forms (fewer seeds) never replace sign-off figures
-            merge(stamp(RESULTS, since=t))
+            merge(stamp(RESULTS, campaign_id))
         timing.append((mod, time.time() - t))
     for mod, dt in timing:
         print(f"{mod}: {dt:.1f} s")
@@ -58,14 +60,14 @@ RESULTS = ROOT / "build" / "results"
 FIELDS = ["id", "corner", "value", "bench", "runs", "digest"]
 
 
-def stamp(folder: Path, since: float) -> list[dict]:
-    """Rows of the results files a bench (re)wrote since `since`, each stamped with the digest of
-    the circuit it was measured on (plaquad/provenance.py), taken now, right after the run."""
+def stamp(folder: Path, campaign_id: str) -> list[dict]:
+    """Rows this campaign's benches wrote (their `campaign` column), each stamped with the digest
+    of the circuit it was measured on (plaquad/provenance.py), taken now, right after the run."""
     rows = []
     for f in sorted(folder.glob("*.csv")):
-        if f.stat().st_mtime < since:
-            continue
         for r in csv.DictReader(open(f, newline="")):
+            if r.get("campaign") != campaign_id:
+                continue
             rows.append(dict(id=r["id"], corner=r["corner"], value=r["value"], bench=r.get("bench") or f.stem,
                              runs=r.get("runs") or "", digest=provenance.digest(r.get("bench") or f.stem)))
     return rows

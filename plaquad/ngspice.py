@@ -61,12 +61,15 @@ def results(stdout: str, tag: str = "RESULT") -> dict:
 def write_results(path: Path, rows: list[tuple]) -> None:
     """rows of (id, corner, value, bench[, runs]) for the spec checker; `runs` (Monte Carlo
     samples behind the value) is written when any row gives it."""
+    # `campaign`: the id of the sign-off campaign that ran this bench (plaquad/campaign.py sets
+    # it), so the campaign takes into the committed summary only the rows it produced itself,
+    # never a test's short-form rows written into the same folder meanwhile.
+    import os
     path.parent.mkdir(parents=True, exist_ok=True)
-    with_runs = any(len(r) > 4 for r in rows)
     with open(path, "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["id", "corner", "value", "bench"] + (["runs"] if with_runs else []))
+        w.writerow(["id", "corner", "value", "bench", "runs", "campaign"])
         for r in rows:
             v = r[2]
             out = [r[0], r[1], "" if v is None or (isinstance(v, float) and math.isnan(v)) else v, r[3]]
-            w.writerow(out + ([r[4] if len(r) > 4 else ""] if with_runs else []))
+            w.writerow(out + [r[4] if len(r) > 4 and r[4] is not None else "", os.environ.get("PLAQUAD_CAMPAIGN", "")])
