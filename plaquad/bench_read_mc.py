@@ -127,13 +127,13 @@ def _complete(raw: Path) -> bool:
 
 
 def run_corner(corner: str, lib: Path, seeds: int = SEEDS, tag: str = "good", parts: int = 1,
-               reuse: bool = False) -> dict:
+               reuse: bool = False, section: str | None = None) -> dict:
     """Seeds 1..N at one corner, split over `parts` ngspice processes run at the same time.
     reuse: keep the complete samples already simulated on this very netlist (src.txt holds its
     digest) and simulate only the missing or incomplete seeds (sample k depends only on k)."""
     import hashlib
     from concurrent.futures import ThreadPoolExecutor
-    src = hashlib.sha1(lib.read_bytes() + corner.encode()).hexdigest()[:16]
+    src = hashlib.sha1(lib.read_bytes() + corner.encode() + (section or "").encode()).hexdigest()[:16]
     base = bm.BUILD / f"tb_read_mc_{tag}_{corner}"
     where, todo = {}, list(range(1, seeds + 1))
     if reuse:
@@ -146,7 +146,8 @@ def run_corner(corner: str, lib: Path, seeds: int = SEEDS, tag: str = "good", pa
     parts = max(1, min(parts, len(todo))) if todo else 0
     groups = [todo[p::parts] for p in range(parts)]
     name = "redo" if reuse and where else "of"
-    decks = [deck(corner, lib, Path(f"{base}_{p}{name}{parts}") / "tb_read_mc.sp", g) for p, g in enumerate(groups)]
+    decks = [deck(corner, lib, Path(f"{base}_{p}{name}{parts}") / "tb_read_mc.sp", g, section)
+             for p, g in enumerate(groups)]
 
     def one(d):
         t1 = time.time()

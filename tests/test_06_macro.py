@@ -1,8 +1,11 @@
 """Release 2b, the macro: the plaquad schematic hierarchy, the transistor-level pattern test on
 the whole 16x16 schematic (short form: checkerboard corner words at tt/ss/ff, then SLEEP, wake
-and read back), the macro figures through the gate, and the two planted faults. Limits come
-from spec/spec.csv. 7.5 min with 2 ngspice jobs (measured, seeds included); everything under build/plaquad and
-build/results/macro.csv (the committed report is not rewritten here)."""
+and read back), the macro figures through the gate, and the two planted faults; the shared
+size-class models (same currents as the kit at tt/ss/ff, same macro figures); the self-timed
+read Monte Carlo (40 seeds at tt, the CI form of plaquad/tb_read_mc); precharge recovery
+(plaquad/tb_precharge). Limits come from spec/spec.csv. Measured 16.0 min with 2 ngspice jobs on
+the shared, loaded machine (macro short form 5.5 min, read MC 7.1 min, kit-vs-shared 1.5 min,
+precharge 1.4 min); everything under build/ (the committed reports are not rewritten here)."""
 from __future__ import annotations
 
 import csv
