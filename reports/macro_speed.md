@@ -32,3 +32,7 @@ Planted fault (tests/test_06_macro.py): a multi-finger class given the bin its t
 | shared (this change) | 6.8 min (411 s; runs 223 / 205 / 183 s, faults 41 / 21 s), ~85 MB per process | identical to reports/macro.md: read access 774 / 1311 / 498 ps, swing 248.1 / 241.7 / 225.8 mV, wake 2.46 / 3.29 / 2.02 ns (tt / ss / ff) |
 
 The transient itself is not faster: BSIM4 evaluation per device is the same work. What the shared models remove is the 3.2 GB of model copies and their set-up (half the wall time of a short deck), which is what lets several macro runs share the machine (bench_macro.GB_PER_RUN_SHARED). ngspice num_threads = 2 or 4 gave no gain here (machine load 14-22 from other jobs): bench_macro.THREADS = 1.
+
+## tests/test_06_macro.py as a whole (2 ngspice jobs, loaded machine)
+
+962 s = 16.0 min: macro short form 330 s, read Monte Carlo 40 seeds at tt (two processes of 20) 426 s, kit-vs-shared macro deck 91 s, tb_precharge (3 corners + 2 faults) 85 s, drain-current comparisons 24 s. The ~8 min target is not met: the 40-seed read MC alone is ~7 min of it (~20 s a sample on the whole macro, 14 s unloaded). On a 2-core machine with nothing else running expect about the same wall time (the runs are already 2 at a time).
