@@ -147,11 +147,12 @@ def rows(res: list[dict]) -> list[tuple]:
              else math.nan, BENCH) for r in res]
 
 
-def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, fault_corners=None, report: bool = True) -> dict:
+def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, fault_corners=None, report: bool = True,
+        netlist: Path | None = None) -> dict:
     """short and full: tt, ss, ff good + the planted fault at ss (the slowest precharge)."""
     from concurrent.futures import ThreadPoolExecutor
     t0 = time.time()
-    bm.GOOD_LIB = bm.library(None)
+    bm.GOOD_LIB = Path(netlist) if netlist else bm.library(None)    # e.g. the extracted macro; faults stay on the schematic
     fcs = fault_corners if fault_corners is not None else ("ss",)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         list(ex.map(bm.seed_op, sorted(set(corners) | set(fcs))))

@@ -221,12 +221,12 @@ def variants(todo, jobs: int = 2) -> list[dict]:
 
 
 def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, report: bool = True, fault: bool | None = None,
-        study: bool = False) -> dict:
+        study: bool = False, netlist: Path | None = None) -> dict:
     """full: 40 seeds at tt, ss, ff (one process per corner, `jobs` at a time); short (CI): 40
     seeds at tt split over `jobs` processes (fewer seeds never make a row)."""
     from concurrent.futures import ThreadPoolExecutor
     t0 = time.time()
-    lib = bm.library(None)
+    lib = Path(netlist) if netlist else bm.library(None)     # netlist: e.g. the extracted macro (bench_macro.run)
     bm.GOOD_LIB = lib
     cs = ("tt",) if short else tuple(corners)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
