@@ -31,6 +31,7 @@ BENCHES = [
     ("plaquad", "plaquad.bench_precharge"),
     ("plaquad", "plaquad.bench_read_mc"),
     ("plaquad", "plaquad.bench_macro_layout"),
+    ("plaquad", "plaquad.bench_macro_pex"),       # the macro benches on the extracted layout (after its PEX)
     ("plaquad", "plaquad.bench_sleep"),
 ]
 
