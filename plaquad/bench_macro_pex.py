@@ -504,6 +504,8 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, write: bool = Tr
     out_dir.mkdir(parents=True, exist_ok=True)
     (out_dir / ("result_short.json" if short else "result_full.json")).write_text(
         json.dumps(_jsonable(out), indent=1, default=str))
+    if write and not short:
+        report([out])
     if write:
         ngspice.write_results(ROOT / "build" / "results" / ("macro_pex_short.csv" if short else "macro_pex.csv"),
                               rows)

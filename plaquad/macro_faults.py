@@ -34,6 +34,9 @@ ROOT = Path(__file__).resolve().parents[1]
 FAULTS_DIR = ROOT / "build" / "faults"
 # the array's WL5 stub: metal1 x -400..0, y 4170..4216 (internal units, magscale 1 2: -2.0..0 um);
 # its WL5 port label sits at x -400..-360 (the rowdec side), the cells start at x = 0
+# cell -> .mag copied beside every build (e.g. a block's layout as of the macro's last drawing,
+# when the block has been redrawn since and the macro not yet); empty in CI
+OVERRIDES: dict[str, Path] = {}
 WL5_CUT = "box -200 4150 -100 4236\nerase metal1\n"
 # senseamp input device M1 (INP) drawn at half width: its four fingers (gates x 1.55-2.05,
 # 2.35-2.85 and 6.35-6.85, 7.15-7.65, diffusion y 3.42-5.42, see senseamp.tcl) lose the lower
@@ -58,12 +61,18 @@ def _faulty_block(fault: str) -> tuple[str, Path]:
     raise KeyError(fault)
 
 
-def build(fault: str) -> tuple[Path, str]:
-    """build/faults/macro_<fault>/ with plaquad.mag (committed copy) and the faulty cell."""
-    d = FAULTS_DIR / f"macro_{fault}"
+def build(fault: str | None) -> tuple[Path, str]:
+    """build/faults/macro_<fault>/ with plaquad.mag (committed copy) and the faulty cell;
+    fault None: the committed macro alone, checked the same way (the control case)."""
+    d = FAULTS_DIR / f"macro_{fault or 'good'}"
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
+    for c, m in OVERRIDES.items():
+        shutil.copy(m, d / f"{c}.mag")
+    if fault is None:
+        shutil.copy(lf.mag_path("plaquad"), d / "plaquad.mag")
+        return d / "plaquad.mag", "plaquad"
     cell, mag = _faulty_block(fault)
     shutil.copy(lf.mag_path("plaquad"), d / "plaquad.mag")
     shutil.copy(mag, d / f"{cell}.mag")
@@ -86,11 +95,54 @@ def write_gds(mag: Path, gds: Path) -> Path:
     return gds
 
 
+def placements(ly, top, cell: str) -> list:
+    """Integer transforms (top coordinates) of every placement of `cell` at any depth of `top`
+    (spacing_check.tile_transforms looks at the top's own instances only; the macro places
+    the cells inside the array)."""
+    out = []
+
+    def walk(c, t):
+        for inst in c.each_inst():
+            t2 = t * inst.cplx_trans
+            if inst.cell.name == cell:
+                out.append(t2)
+            else:
+                walk(inst.cell, t2)
+    import klayout.db as db
+    walk(top, db.ICplxTrans())
+    return out
+
+
 def macro_spacing(gds: Path) -> dict:
-    """spacing_check of the protected storage-node pairs of the cell the macro places, in the
-    cell and between all its placements in the macro."""
+    """spacing_check of the protected storage-node pairs of the cell the macro places: in the
+    cell, and between every pair of its placements in the macro that come within the rule."""
+    import math
+    import klayout.db as db
     cell = spacing_check.protected_cell_in(gds)
-    return spacing_check.check(cell, gds, gds, block="plaquad")
+    pairs = spacing_check.PROTECTED[cell]
+    rule = spacing_check.rule_um()
+    nodes = sorted({n for p in pairs for n in p})
+    regs, ly, c = spacing_check.node_regions(gds, nodes, cell)
+    mac = db.Layout()
+    mac.read(str(gds))
+    ts = placements(mac, mac.top_cell(), cell)
+    nb = spacing_check.neighbours(ly, c, ts, rule)
+    inst = [{n: regs[n].transformed(t) for n in nodes} for t in ts]
+    rows = []
+    for a, b in pairs:
+        rows.append({"pair": f"{a}/{b}", "scope": "in-cell",
+                     "distance_um": spacing_check.min_distance(regs[a], regs[b], ly.dbu)})
+        d = math.inf
+        for i, j in nb:
+            d = min(d, spacing_check.min_distance(inst[i][a], inst[j][b], ly.dbu))
+        rows.append({"pair": f"{a}/{b}", "scope": f"across cells ({len(ts)} placed)", "distance_um": d})
+    for r in rows:
+        r["rule_um"] = rule
+        r["pass"] = (not math.isnan(r["distance_um"])) and r["distance_um"] >= rule - 1e-9
+    missing = [n for n in nodes if regs[n].is_empty()]
+    return {"name": "plaquad", "cell": cell, "gds": str(gds), "instances": len(ts), "neighbour_pairs": len(nb),
+            "rule_um": rule, "missing_nodes": missing, "rows": rows,
+            "pass": bool(ts) and not missing and all(r["pass"] for r in rows)}
 
 
 def sa_offset(mag: Path, seeds: int = 40, corners=("tt",)) -> dict:

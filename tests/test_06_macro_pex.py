@@ -102,11 +102,15 @@ def test_extracted_measurement_catches_a_wrong_read(short):
 
 
 # ---- planted faults in the macro layout ----------------------------------------------------------
-def test_macro_spacing_check_passes_on_good_macro():
-    d = lf.out_dir("plaquad", "spacing")
-    sp = mf.macro_spacing(mf.write_gds(lf.mag_path("plaquad"), d / "plaquad.gds"))
-    assert sp["pass"], [r for r in sp["rows"] if not r["pass"]]
-    assert sp["instances"] >= 256
+def test_fault_flow_on_the_good_macro_passes():
+    """The control case of the fault flow: the committed macro copied the same way (and no
+    faulty cell beside it) passes LVS and the spacing check over all 256 cells."""
+    mag, _ = mf.build(None)
+    r = lf.lvs("plaquad", mag=mag, out=mag.parent)
+    assert r["pass"], r["reasons"]
+    sp = mf.macro_spacing(mf.write_gds(mag, mag.parent / "plaquad.gds"))
+    assert sp["pass"], [x for x in sp["rows"] if not x["pass"]]
+    assert sp["instances"] == 256 and sp["neighbour_pairs"] > 256
 
 
 @pytest.mark.parametrize("fault", mf.FAULTS)
