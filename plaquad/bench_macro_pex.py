@@ -471,7 +471,7 @@ def short_job(corner: str, lib: Path):
 
 
 def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, write: bool = True,
-        t_cyc: float | None = None, march: bool = True) -> dict:
+        t_cyc: float | None = None, march: bool = True, short_sleep: bool = False) -> dict:
     """short (CI): SHORT_OPS at each corner given. Full: corner words x 3 patterns, March C- on
     rows 0, 1, 14, 15, tb_sleep_wake, at every corner. t_cyc: a longer clock period than the
     schematic bench's 6 ns (diagnostic: its figures go to build/plaquad/pex_bench_tcyc<ns>/ and
@@ -491,7 +491,8 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, write: bool = Tr
             todo = [short_job(c, lib) for c in corners]
         else:
             todo = [bm.march_job(c, lib, bm.MARCH_ROWS) for c in corners] if march else []
-            todo += [bm.sleep_job(c, lib) for c in corners]
+            todo += [bm.sleep_job(c, lib, bm.SHORT_HOLD, bm.SHORT_POST) if short_sleep else bm.sleep_job(c, lib)
+                     for c in corners]
             todo += [bm.pattern_job(c, p, lib, tag="pex") for c in corners for p in bm.PATTERNS]
         res = _run_jobs(todo, jobs)
     sw = [r for r in res if "wake" in r]
@@ -502,7 +503,8 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, write: bool = Tr
     out = dict(short=short, rows=rows, patterns=pat, march=mar, sleep=sw, netlist=summ, seed_s=tseed,
                wall=time.time() - t0, jobs=jobs, t_cyc=t_cyc or bm.T_CYC)
     out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / ("result_short.json" if short else "result_full.json")).write_text(
+    tag = "" if tuple(corners) == tuple(bm.CORNERS) else "_" + "_".join(corners)
+    (out_dir / (f"result_{'short' if short else 'full'}{tag}.json")).write_text(
         json.dumps(_jsonable(out), indent=1, default=str))
     if write and not short:
         report([out])
@@ -531,10 +533,11 @@ if __name__ == "__main__":
     ap.add_argument("--reuse", action="store_true")
     ap.add_argument("--tcyc-ns", type=float, default=None, help="diagnostic: another clock period")
     ap.add_argument("--no-march", action="store_true")
+    ap.add_argument("--short-sleep", action="store_true", help="tb_sleep_wake with the CI hold (60 ns, 2 reads)")
     a = ap.parse_args()
     REUSE = a.reuse
     r = run(a.short, a.jobs, tuple(a.corners), t_cyc=a.tcyc_ns * 1e-9 if a.tcyc_ns else None,
-            march=not a.no_march)
+            march=not a.no_march, short_sleep=a.short_sleep)
     for row in r["rows"]:
         print(*row)
     print(f"wall {r['wall']:.0f} s")

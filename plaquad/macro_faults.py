@@ -88,6 +88,25 @@ def substituted(spice: Path, cell: str, fault: str) -> bool:
     return True     # topology faults: LVS itself shows the difference (checked by the caller)
 
 
+def _segment(rep: str, cell: str) -> str:
+    """The netgen report's comparison section of one cell (up to the next cell's)."""
+    m = re.search(rf"^Circuit 1: {cell}\s+\|Circuit 2: {cell}\s*$(.*?)(?=^Circuit 1: (?!{cell}\s)\S+\s+\|Circuit 2:|\Z)",
+                  rep, re.M | re.S)
+    return m.group(1) if m else ""
+
+
+def evidence(fault: str, rep: str) -> bool:
+    """The LVS report shows the planted fault itself (not only some other difference)."""
+    if fault == "wl5_open":
+        return bool(re.search(r"disconnected node: WL5\b|proxyWL5\b", rep))
+    if fault == "bl_bln_short":
+        seg = _segment(rep, "colpath")
+        return "**Mismatch**" in seg and "BLN0" in seg
+    if fault == "sa_input_missized":
+        return bool(re.search(r"The following cells had property errors:\s*\n\s*senseamp\b", rep))
+    raise KeyError(fault)
+
+
 def write_gds(mag: Path, gds: Path) -> Path:
     lf.run_magic(lf._load(mag) + f"gds write {gds}\n", mag.parent, "gds")
     if not gds.exists():
@@ -171,7 +190,8 @@ def run_fault(fault: str, offset_seeds: int = 40, offset_corners=("tt",)) -> dic
         used = substituted(Path(r["layout_netlist"]), cell, fault)
         res.update(check="lvs", lvs=r, substituted=used,
                    detail=f"{r['final']}; property errors: {r['property_errors']}; {'; '.join(r['reasons'])}")
-        res["caught"] = used and not r["pass"]
+        res["evidence"] = evidence(fault, Path(r["report"]).read_text())
+        res["caught"] = used and not r["pass"] and res["evidence"]
         if fault == "sa_input_missized":
             res["caught"] = res["caught"] and r["property_errors"]
             if offset_seeds:
