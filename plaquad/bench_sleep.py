@@ -275,6 +275,38 @@ def retention_job(corner: str, lib: Path, gated: bool, tag: str, words=None, kic
     return d, fn
 
 
+# ---- header sizing data: pfet off-current and on-resistance per um against L ---------------------
+IV_L = (0.15, 0.25, 0.35, 0.5, 1.0)
+IV_CORNERS = {"ss": ("ss", 125, 1.62), "tt": ("tt", 27, 1.8), "ff": ("ff", -40, 1.98),
+              "ff85": ("ff", 85, 1.98)}
+
+
+def pfet_table(jobs: int = 2) -> dict:
+    """(corner, L) -> (Ioff per um at Vgs = 0 and |Vds| = VDD, R*W in ohm*um at |Vgs| = VDD and
+    |Vds| = 50 mV): the data the header is sized from (blocks/pgate/README.md). One W = 5 um pfet
+    per length, kit models."""
+    decks = []
+    for c, (model, temp, vdd) in IV_CORNERS.items():
+        L = [f"* pfet Ioff / Ron per um {c}", ngspice.model_lib(model), f".temp {temp}", f"Vs s 0 {vdd}", f"Vg g 0 {vdd}",
+             "Vd d 0 0"]
+        for k, l in enumerate(IV_L):
+            L += [f"Vm{k} s s{k} 0", f"X{k} d g s{k} s sky130_fd_pr__pfet_01v8 W=5 L={l} nf=1"]
+        L += [".control", "op"] + [f"echo RESULT ioff_{k} $&i(vm{k})" for k in range(len(IV_L))]
+        L += ["alter vg dc=0", f"alter vd dc={vdd - 0.05:.4f}", "op"]
+        L += [f"echo RESULT ion_{k} $&i(vm{k})" for k in range(len(IV_L))] + [".endc", ".end"]
+        d = BUILD / "pfet_table" / f"iv_{c}.sp"
+        d.parent.mkdir(parents=True, exist_ok=True)
+        d.write_text("\n".join(L) + "\n")
+        decks.append((c, d))
+    outs = ngspice.run_many([d for _, d in decks], jobs)
+    tab = {}
+    for (c, _), o in zip(decks, outs):
+        r = ngspice.results(o)
+        for k, l in enumerate(IV_L):
+            tab[(c, l)] = (abs(r[f"ioff_{k}"]) / 5, 0.05 / abs(r[f"ion_{k}"]) * 5)
+    return tab
+
+
 # ---- entry --------------------------------------------------------------------------------------
 def _ns(x):
     return round(x * 1e9, 3) if x is not None and not math.isnan(x) else math.nan
@@ -308,6 +340,7 @@ def run(short: bool = False, jobs: int = 2, candidate: bool = False, report: boo
         todo.append(retention_job("tt", ln, True, "fault_no_wlen_gate", [(0, 0), WRITE_WORD], kick=True))
         todo.append(retention_job("tt", lib, True, "kick", [(0, 0), WRITE_WORD], kick=True))
     res = bm._run_jobs(todo, jobs)
+    tab = pfet_table(jobs)
     cur = [r for r in res if "total" in r and not r["tag"].startswith(("fault", "kick"))]
     ret = [r for r in res if "wrong_words" in r and not r["tag"].startswith(("fault", "kick"))]
     flt = [r for r in res if r["tag"].startswith(("fault", "kick"))]
@@ -315,7 +348,7 @@ def run(short: bool = False, jobs: int = 2, candidate: bool = False, report: boo
     out_dir = ROOT / "build" / ("results_candidate" if candidate and not committed_is_gated(bm.library(None).read_text())
                                 else "results")
     ngspice.write_results(out_dir / "sleep.csv", rows)
-    out = dict(current=cur, retention=ret, faults=flt, rows=rows, gated=gated, candidate=candidate, short=short,
+    out = dict(current=cur, retention=ret, faults=flt, rows=rows, gated=gated, pfet=tab, candidate=candidate, short=short,
                wall=time.time() - t0)
     if report:
         write_report(out)
@@ -340,6 +373,13 @@ def write_report(out: dict, path: Path | None = None) -> Path:
                  f"{_ns(r['wake_read'])} | {_ns(r['wake_write'])} | {_ns(r.get('vddp_95', math.nan))} | "
                  f"{_ns(r.get('slpx_fall', math.nan))} | {r['inrush_peak'] * 1e3:.2f} | {r['wl_glitch']:.3f} | "
                  f"{r.get('sim_s', 0):.0f} |")
+    if out.get("pfet"):
+        L += ["", "Header sizing data (pfet_01v8, W = 5 um, kit models; `pfet_table`): Ioff per um at Vgs = 0, "
+              "|Vds| = VDD / R*W at |Vgs| = VDD, |Vds| = 50 mV", "",
+              "| L (um) | " + " | ".join(IV_CORNERS) + " |", "|---|" + "---|" * len(IV_CORNERS)]
+        for l in IV_L:
+            L.append(f"| {l} | " + " | ".join(f"{out['pfet'][(c, l)][0] * 1e12:.3g} pA / {out['pfet'][(c, l)][1]:.0f} ohm*um"
+                                             for c in IV_CORNERS) + " |")
     L += ["", "Rows: " + ", ".join(f"{a} {b} = {c}" for a, b, c, *_ in out["rows"]), ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")
