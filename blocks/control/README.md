@@ -105,14 +105,15 @@ on the whole macro the same fault gives 57-67 mV and the bl_swing row FAILS (tes
 from the xschem LVS netlist (edit the writer, not the .tcl; then `python -m plaquad.layout_flow draw
 control --install`). The replica cell `mag/qccm12t_rep.mag` is drawn by `mag/qccm12t_rep.tcl`, which runs
 the QCCM12T cell's own script (`cells/qccm12t/mag/qccm12t.tcl`) with `REPTIE 1`: the cell with two li1
-ties, I2 bus to the I2-column VDD pad and I4 bus to the I4-column VDD pad (everything else, devices,
-outline, BL/BLN/WL/rails, identical; `qccm12t.mag` regenerates unchanged). sky130A logic rules, no kit cell.
+ties, I2 bus to the I2-column VDD pad and I4 bus to the I4-column VDD pad (devices, outline,
+BL/BLN/WL/rails identical; `qccm12t.mag` regenerates unchanged). sky130A logic rules, no kit cell.
 
-**Size 37.710 x 59.360 um = 2238.5 um² (0.0022 mm²)**, FIXED_BBOX x 0..37.71, y -0.30..59.06.
+**Size 23.790 x 59.360 um = 1412.2 um² (0.0014 mm²)**, FIXED_BBOX x 0..23.79, y -0.30..59.06
+(the replica column is 57.86 um tall, as the array's 16 rows).
 
 | pin | layer | place (block origin = lower-left corner of replica cell xr0) |
 |---|---|---|
-| CLK CE WE PCHB WLEN SE WEN_DRV LHOLD | metal2 | right edge x = 37.71, 0.32 um tracks; y (centre) CLK 2.16, CE 10.56, PCHB 19.42, WE 26.38, WLEN 27.34, LHOLD 28.30, SE 50.14, WEN_DRV 50.62 |
+| CLK CE WE PCHB WLEN SE WEN_DRV LHOLD | metal2 | right edge x = 23.79, 0.32 um tracks; y (centre) CLK 2.58, CE 4.02, WLEN 25.70, LHOLD 26.18, PCHB 26.66, WE 32.94, WEN_DRV 48.98, SE 51.38 |
 | RBL | metal3 | above the replica column, x 0.36..0.76, y 58.41..58.81 (the replica BL continued up) |
 | VDD / VSS | metal2 | straps x 5.40..6.00 / 6.30..6.90, full height (VSS also metal1 underneath) |
 
@@ -122,8 +123,8 @@ Floor plan (left to right):
   BLN have the array's bit-line geometry (bridged in metal2 across the row-pair gaps like the array).
   xr0/xr1 word lines go to RWL (metal1 stubs, a metal2 riser at x 4.95, a metal3 hop over the straps);
   xr2..xr15 have their WL strap tied to the cell's own VSS rail by a metal1 jog just outside the cell.
-  BLN is tied to VDD above the column. The column can abut the array's right side (both are the
-  cell's x = 0 edge) or sit beside it with its own straps.
+  BLN is tied to VDD above the column. The column's left side is the cell's x = 0 edge, as the
+  array's side edges.
 - **Supply straps**: VDD (inner) and VSS (outer) metal2, fed by every replica and logic rail; the logic
   VDD rails reach the VDD strap over the VSS strap through a metal3 bridge.
 - **Logic**, 105 transistors (the control's 97 + the replica WL driver `rowdec_drv`, drawn flat: netgen
@@ -131,17 +132,16 @@ Floor plan (left to right):
   row of pfets under an n+ tap strip and VDD rail, facing a metal2 channel; odd banks mirrored so
   neighbours share a rail. Gates vertical on a 0.48 um column pitch; series stacks share diffusion
   without a contact; strips ending on the same net abut. Every signal terminal rises in metal1 to its
-  net's track (left-edge packed, no column holds two nets). Nets that run between banks use metal3
-  lines over the logic (13 nets). Multi-finger devices (PO, WO, GE, the RWL driver) keep the
-  schematic's nf. Internal nets carry their schematic names (labels), so the extracted netlist can be
-  probed (`v(xctl.act)`).
-- **ACT is kept short on purpose** (`KEEP` and `WIRE_MAX` in the writer): the start pulse (SB low for
+  net's track (left-edge packed, no column holds two nets). The 15 nets that run between banks use
+  metal3 lines over the logic. Multi-finger devices (PO, WO, GE, the RWL driver) keep the schematic's
+  nf. Internal nets carry their schematic names (labels), so the extracted netlist can be probed
+  (`v(xctl.act)`). The gate order (`ORDER`) came from a hill climb on area (`--optimise`).
+- **ACT is kept short on purpose** (`KEEP`, `WIRE_MAX` in the writer): the start pulse (SB low for
   the CLK delay of 5 inverters) must set the ACT latch, and it cannot take much capacitance: on the
   LVS-extracted netlist (devices only) with 8 fF added on ACT the latch no longer sets at tt and ss,
-  6 fF at ff (-40 C, 1.98 V) (quick deck, CLK 50 ps edges). So the GS/GA/GAB latch and every gate ACT
-  drives (DA0, GP, GW, the RWL driver) sit in one bank: ACT wire 19 um, 14.1 fF extracted (substrate
-  1.95 + coupling 12.19). An earlier, smaller placement (22.8 x 59.4 um, ACT over four banks) did not
-  start a cycle at tt or ff after extraction.
+  6 fF at ff (-40 C, 1.98 V) (quick deck, CLK 50 ps edges). So the GA/GAB latch and DA0, GP, GW sit in
+  one bank: ACT wire 24.7 um, 13.1 fF extracted (substrate 2.43 + coupling 10.65). A first placement
+  with ACT over four banks (67 um) did not start a cycle at tt or ff after extraction.
 
 ### Sign-off (`make drc|lvs|pex BLOCK=control`, `tests/test_05_control_layout.py`)
 
@@ -151,9 +151,10 @@ Floor plan (left to right):
 | KLayout sky130A_mr.drc (feol, beol, offgrid; no density) | 0 |
 | netgen LVS vs the xschem LVS netlist | Circuits match uniquely, no property errors, 11 pins matched; qccm12t_rep matched as a subcircuit (16 instances), rowdec_drv flattened |
 | replica cell alone (`qccm12t_rep.sch`) | DRC 0 / 0 (cell and 2x2 tile), LVS unique |
-| PEX (flattened R+C) | `build/control/pex/control_pex.spice`, 313 devices (fingers), ~3500 R, ~2700 C |
+| PEX (flattened R+C) | `build/control/pex/control_pex.spice`, 313 devices (fingers), 3576 R, 2689 C |
 
-Run times on this (shared) machine: draw 1 s, DRC 7 s, LVS 2 s, PEX 2 s; the test file 30 s, 0.4 GB.
+Run times on this (shared, loaded) machine: draw 1 s, DRC 7 s, LVS 2 s, PEX 2 s; the test file
+(12 tests) 23-30 s, 0.4 GB.
 
 Planted faults (`python -m plaquad.control_faults`, run by the test), all caught:
 `rep_wl_tie_open` (row 2's WL-to-VSS tie erased) LVS fails; `rbl_open` (RBL metal2 cut between rows
@@ -165,74 +166,42 @@ error; `m2_spacing` (metal2 island 0.07 um from the VSS strap) Magic 2 / KLayout
 tb_replica (read 0 / write 1 / read 1, 6 ns cycle) with the schematic control and with the extracted
 control (the layout's replica column and RBL wiring replace the bench's lumped RBL capacitor); rest
 of the bench unchanged. Magic's `extresist` writes every coupling capacitor twice (once as coupling,
-once moved to substrate on the resistor nodes; Magic issue #550): on ACT 12.19 fF of coupling appears
-again as 12.19 fF to substrate. The bench removes the duplicate (`decoupled()`); the plain
+once moved to substrate on the resistor nodes; Magic issue #550): on ACT the 10.65 fF of coupling
+appears again as 10.65 fF to substrate. The bench removes the duplicate (`decoupled()`); the plain
 `make pex` netlist still carries it.
+
+Run of 2026-12-16 on this layout (12 runs, 21 min wall on the loaded machine, 2 at a time):
 
 | corner | value | swing at SE sch / pex (mV) | WL->SA valid sch / pex (ps) | write margin sch / pex (ps) | all cycles correct sch / pex |
 |---|---|---|---|---|---|
-| tt | 0 | 381 / 514 | 730 / 795 | 1178 / 2397 | yes / yes |
-| tt | 1 | 408 / 539 | 729 / 793 | 1208 / 2418 | yes / yes |
-| ss | 0 | 342 / 430 | 1238 / 1309 | 1664 / - | yes / **no** |
-| ss | 1 | 365 / 402 | 1236 / 1307 | 1713 / - | yes / **no** |
-| ff | 0 | 360 / 559 | 460 / 514 | 807 / 1666 | yes / yes |
-| ff | 1 | 377 / 581 | 459 / 513 | 828 / 1678 | yes / yes |
+| tt | 0 | 381 / 472 | 730 / 779 | 1178 / 2397 | yes / yes |
+| tt | 1 | 408 / 504 | 729 / 778 | 1208 / 2421 | yes / yes |
+| ss | 0 | 342 / 416 | 1238 / 1287 | 1664 / - | yes / **no (write cycle)** |
+| ss | 1 | 365 / 389 | 1236 / 1285 | 1713 / - | yes / **no (write cycle)** |
+| ff | 0 | 360 / 467 | 460 / 496 | 807 / 1639 | yes / yes |
+| ff | 1 | 377 / 491 | 459 / 494 | 828 / 1655 | yes / yes |
 
-The extracted control is about 2x slower than the schematic (CLK -> PCHB 0.42 -> ~1.0 ns at tt): its
-nets carry 5-25 fF of wire that the block bench did not have. Reads work at every corner with more
-swing (the replica path slowed more than the bench's lumped column). **At ss the write cycle that
-follows a read does not start**: see the open items below.
+The extracted control is about 2x slower than the schematic (CLK -> PCHB 0.42 -> ~1.0 ns at tt, quick
+deck): its nets carry 5-25 fF of wire that the block bench did not have. Reads work at every corner,
+with more swing at SE (the replica path slowed more than the bench's lumped column) and 35-50 ps more
+WL -> SA valid; the write WL pulse is longer (write margin doubles).
 
-Why ss fails (waveforms of the extracted run, `v(xctl.*)`): in a read, DONE also runs down the slow
-DONE -> DONEW chain (6 inverters, 5 with L = 0.55 um), ~2 ns at ss extracted. DONE falls when RBL is
-precharged again at ~7.0 ns, so DONEW is still high at ~8 ns; the next cycle is a write, WER rises at
-~7.8 ns (WE latched while idle), and X2 = NAND(DONEW, WER) goes low 0.3 ns before CLK. X2 low holds
-ACTB high, so the start pulse cannot set ACT and the write cycle never starts. The schematic passes
-only because it is faster (no wire C, and no source/drain junction capacitance: the xschem netlists
-carry no ad/as/pd/ps).
+**At ss the write cycle that follows a read does not start.** Waveforms of the extracted run
+(`v(xctl.*)`, seen on the first placement and the same failure here): in a read, DONE also runs down
+the slow DONE -> DONEW chain (6 inverters, 5 with L = 0.55 um), ~2 ns at ss extracted. DONE falls
+when RBL is precharged again (~7.0 ns), so DONEW is still high at ~8 ns; the next cycle is a write,
+WER rises at ~7.8 ns (WE latched while idle), and X2 = NAND(DONEW, WER) goes low 0.3 ns before CLK.
+X2 low holds ACTB high, so the start pulse cannot set ACT. The schematic passes only because it is
+faster (no wire C, and no source/drain junction capacitance: the xschem netlists carry no ad/as/pd/ps).
 
 ### Open (layout release of control)
 
-- Write after read at ss fails with the extracted control (6 ns cycle): a circuit race (stale DONEW
-  arms X2 at the start of the next write cycle), not a wiring fault; needs a schematic change (e.g.
-  X2 also gated by ACT, or the DONEW chain reset when ACT falls) or a longer minimum cycle.
-- The ACT start pulse sets the latch with ~6-8 fF of margin on ACT (devices-only netlist): the
-  layout keeps ACT in one bank for it, at the cost of area (the 7-gate bank sets the block width).
-- `make pex` (layout_flow.pex, every block) keeps Magic's doubled coupling capacitance (Magic
-  issue #550); only `control_pex_bench` removes it.
-- The block's pins sit at its right edge on metal2 (RBL on metal3 above the column); the macro top
-  has to route them; the replica column carries its own VDD/VSS straps (not the array's VDDA).
-
-## Replica margin (Monte Carlo of the self-timed read on the whole macro)
-
-`plaquad/tb_read_mc` (reports/macro_read_mc.md): one read of word (row 15, A4 1) = 0x55 through
-this control (replica column, RWL driver, detector, SE latch), the row decoder, the 16-cell
-columns, the mux and the sense amps of the whole schematic macro; 40 fixed seeds of process
-spread + local mismatch per corner (tt: the kit's `mc` section with `mc_mm_switch=1`; ss / ff:
-the corner with the same two switches on, i.e. the spread stacked on the corner). The figure is
-the per-run smallest swing of the 8 bits at SE 50 %; row `bl_swing_mc` = mean - 3 sigma >= 100 mV.
-
-| detector nfet XMN_DN | corner | swing mean / sigma mV | mean - 3 sigma mV | sense margin mV (vs SA offset abs(mean)+3 sigma, ~17 mV) | WL -> SA valid mean / max ps |
-|---|---|---|---|---|---|
-| 0.84 um (drawn) | tt | 270 / 47 | 129.7 | 113 | 828 / 911 |
-| 0.84 um (drawn) | ss | 248 / 43 | 120.8 | 104 | 1424 / 1652 |
-| 0.84 um (drawn) | ff | 225 / 42 | **98.9** | 82 | 519 / 565 |
-| 0.42 um | ss / ff | 219 / 41, 192 / 40 | 96.1 / 73.4 | 80 / 56 | 1408 / 1635, 512 / 558 |
-| 1.68 um | ss / ff | 304 / 45, 294 / 49 | 169.5 / 148.6 | 153 / 132 | 1456 / 1679, 533 / 579 |
-| 0.84 um, replica load halved (fault) | tt | 83 / 28 | 0.5 | -16 | 768 / 832 |
-| 1.68 um, replica load halved (fault) | tt | 133 / 34 | 30.0 | 13 | 789 / 855 |
-
-All 40 reads were correct at every corner and size (sense margin positive everywhere), but:
-
-- **0.84 um is not justified by margins.** At ff its mean - 3 sigma swing is 98.9 mV, just under
-  the 100 mV row (the row FAILS at ff), while the swing sigma (42-49 mV, mostly the global process
-  spread moving the replica against the cell) is about the same for every detector size.
-- The detector size costs almost no access time: 0.84 -> 1.68 um adds 27 ps (ss max 1652 -> 1679 ps
-  against the 3.5 ns limit) and 14 ps at ff, and buys ~+49 mV of mean - 3 sigma swing at ss and ff.
-  0.42 um saves 17 ps and loses 25 mV (ss FAILS the row too).
-- The reason the size went to 0.84 (a halved replica had to fail the single-run `bl_swing` row)
-  does not hold under Monte Carlo: with 1.68 um the halved replica gives 30 mV mean - 3 sigma and
-  fails `bl_swing_mc` as clearly, so the planted fault stays caught without sizing for it.
-- **Recommendation (schematic not edited here: the lead decides): detector nfet 1.68 um** (the
-  earlier size), ~+50 mV of swing margin at ss/ff for < 30 ps of access; the `replica_half` fault is
-  then caught by `bl_swing_mc` (40 seeds) rather than by the single-run `bl_swing`.
+- Write after read at ss fails with the extracted control (6 ns cycle): a circuit race (a stale
+  DONEW arms X2 at the start of the next write cycle), not a wiring fault; it needs a schematic change
+  (e.g. X2 also gated by ACT, or the DONEW chain cleared when DONE falls) or a longer minimum cycle.
+- The ACT start pulse sets the latch with ~6-8 fF of margin on ACT (devices-only netlist): the layout
+  keeps ACT in one bank for it; a wider start pulse (or a stronger GA pull-up) would free the layout.
+- `make pex` (layout_flow.pex, every block) keeps Magic's doubled coupling capacitance (Magic issue
+  #550); only `control_pex_bench` removes it.
+- Pins sit at the block's right edge on metal2 (RBL on metal3 above the column) for the macro top to
+  route; the replica column has its own VDD/VSS straps (periphery VDD, not the array's VDDA).
