@@ -181,8 +181,10 @@ Run of 2026-12-16 on this layout (12 runs, 21 min wall on the loaded machine, 2 
 | ff | 0 | 360 / 467 | 460 / 496 | 807 / 1639 | yes / yes |
 | ff | 1 | 377 / 491 | 459 / 494 | 828 / 1655 | yes / yes |
 
-The extracted control is about 2x slower than the schematic (CLK -> PCHB 0.42 -> ~1.0 ns at tt, quick
-deck): its nets carry 5-25 fF of wire that the block bench did not have. Reads work at every corner,
+The extracted control is about 2x slower than the schematic (first read, CLK rise to PCHB / WLEN / SE,
+sch -> pex: tt 418 / 540 / 864 -> 971 / 1376 / 1733 ps; ss 549 / 752 / 1244 -> 1295 / 1943 / 2464 ps;
+ff 338 / 416 / 634 -> 731 / 1015 / 1257 ps): its nets carry 5-25 fF of wire that the block bench did
+not have. CLK -> WLEN adds directly to the macro's CLK -> DOUT. Reads work at every corner,
 with more swing at SE (the replica path slowed more than the bench's lumped column) and 35-50 ps more
 WL -> SA valid; the write WL pulse is longer (write margin doubles).
 
