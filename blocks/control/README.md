@@ -207,3 +207,43 @@ faster (no wire C, and no source/drain junction capacitance: the xschem netlists
   #550); only `control_pex_bench` removes it.
 - Pins sit at the block's right edge on metal2 (RBL on metal3 above the column) for the macro top to
   route; the replica column has its own VDD/VSS straps (periphery VDD, not the array's VDDA).
+
+## Replica margin (Monte Carlo of the self-timed read on the whole macro)
+
+`plaquad/tb_read_mc` (reports/macro_read_mc.md): one read of word (row 15, A4 1) = 0x55 through
+this control (replica column, RWL driver, detector, SE latch), the row decoder, the 16-cell
+columns, the mux and the sense amps of the whole schematic macro; 40 fixed seeds of process
+spread + local mismatch per corner (tt: the kit's `mc` section with `mc_mm_switch=1`; ss / ff:
+the corner with the same two switches on, i.e. the spread stacked on the corner). The figure is
+the per-run smallest swing of the 8 bits at SE 50 %; row `bl_swing_mc` = mean - 3 sigma >= 100 mV.
+
+| detector nfet XMN_DN | corner | swing mean / sigma mV | mean - 3 sigma mV | sense margin mV (vs SA offset abs(mean)+3 sigma, ~17 mV) | WL -> SA valid mean / max ps |
+|---|---|---|---|---|---|
+| 0.84 um (drawn) | tt | 270 / 47 | 129.7 | 113 | 828 / 911 |
+| 0.84 um (drawn) | ss | 248 / 43 | 120.8 | 104 | 1424 / 1652 |
+| 0.84 um (drawn) | ff | 225 / 42 | **98.9** | 82 | 519 / 565 |
+| 0.42 um | ss / ff | 219 / 41, 192 / 40 | 96.1 / 73.4 | 80 / 56 | 1408 / 1635, 512 / 558 |
+| 1.68 um | ss / ff | 304 / 45, 294 / 49 | 169.5 / 148.6 | 153 / 132 | 1456 / 1679, 533 / 579 |
+| 0.84 um, replica load halved (fault) | tt | 83 / 28 | 0.5 | -16 | 768 / 832 |
+| 1.68 um, replica load halved (fault) | tt | 133 / 34 | 30.0 | 13 | 789 / 855 |
+
+All 40 reads were correct at every corner and size (sense margin positive everywhere), but:
+
+- **0.84 um is not justified by margins.** At ff its mean - 3 sigma swing is 98.9 mV, just under
+  the 100 mV row (the row FAILS at ff), while the swing sigma (42-49 mV, mostly the global process
+  spread moving the replica against the cell) is about the same for every detector size.
+- The detector size costs almost no access time: 0.84 -> 1.68 um adds 27 ps (ss max 1652 -> 1679 ps
+  against the 3.5 ns limit) and 14 ps at ff, and buys ~+49 mV of mean - 3 sigma swing at ss and ff.
+  0.42 um saves 17 ps and loses 25 mV (ss FAILS the row too).
+- The reason the size went to 0.84 (a halved replica had to fail the single-run `bl_swing` row)
+  does not hold under Monte Carlo: with 1.68 um the halved replica gives 30 mV mean - 3 sigma and
+  fails `bl_swing_mc` as clearly, so the planted fault stays caught without sizing for it.
+- How much of the ff shortfall is the stacked process spread: the same 40 seeds with the corner
+  and local mismatch only (kit sections `ss_mm` / `ff_mm`, drawn 0.84 um) give mean / sigma
+  246 / 38 and 238 / 35 mV, mean - 3 sigma 132.0 / 134.6 mV at ss / ff (0 wrong reads). Most of
+  the sigma is local mismatch; the process spread stacked on ff costs ~36 mV and is what takes ff
+  under 100 mV. The gate row uses the stacked form (the brief asks process + mismatch at every
+  corner); with mismatch only, 0.84 um would pass with ~32 mV.
+- **Recommendation (schematic not edited here: the lead decides): detector nfet 1.68 um** (the
+  earlier size), ~+50 mV of swing margin at ss/ff for < 30 ps of access; the `replica_half` fault is
+  then caught by `bl_swing_mc` (40 seeds) rather than by the single-run `bl_swing`.
