@@ -25,9 +25,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import pex_caps
 from .netlist import ROOT, pdk_root, sch_path, xschem_netlist
 
 BUILD = ROOT / "build"
+# R+C total capacitance may differ from the C-only extraction by the dropped negative coupling
+# caps (aF) and rounding only: 1 % leaves room for those, a double count (+50..200 %) cannot hide
+PEX_C_TOL = 0.01
 
 
 # ------------------------------------------------------------------ locations
@@ -296,11 +300,21 @@ def pex(name: str, mag: Path | None = None, out: Path | None = None, flat: bool 
     flat = has_subcells(mag) if flat is None else flat
     top = f"{name}_flat" if flat else name
     load = _load(mag) + (f"flatten {top}\nload {top}\nselect top cell\n" if flat else "")
+    c_only = out / f"{name}_c.spice"
+    # 1: extraction, extresist's R network, and the plain C-only netlist (the reference totals)
     script = (load + f"extract path {out}\nextract do resistance\nextract all\n"
               "ext2sim labels on\next2sim\nextresist tolerance 10\nextresist all\n"
-              "ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
-              f"ext2spice -p {out} -o {raw}\n")
+              "ext2spice lvs\next2spice cthresh 0\n"
+              f"ext2spice -p {out} -o {c_only}\n")
     run_magic(script, out, "pex")
+    # 2: extresist counts coupling twice and loses the substrate cap of renamed nets: the
+    # .ext/.res.ext pair is rewritten (copies in rc/, see plaquad/pex_caps.py) and ext2spice
+    # writes the R+C netlist from the corrected pair
+    fix = pex_caps.rewrite(out / f"{top}.ext", out / f"{top}.res.ext", out / "rc")
+    run_magic("ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
+              f"ext2spice -p {out / 'rc'} -o {raw} {top}\n", out, "pex_rc")
+    if not raw.exists():
+        raise RuntimeError(f"ext2spice wrote no R+C netlist for {name}")
     sch = xschem_netlist(sch_of(name), out / "sch", lvs=True)
     want = subckt_pins(sch, name)
     txt = raw.read_text()
@@ -322,7 +336,13 @@ def pex(name: str, mag: Path | None = None, out: Path | None = None, flat: bool 
     n_c = len(re.findall(r"^C", txt, re.M))
     res = {"name": name, "netlist": str(dst), "flat": flat, "pins": want, "resistors": n_r, "capacitors": n_c,
            "devices": len(re.findall(r"^X(?!core)", txt, re.M)), "node_cap_fF": caps,
-           "pass": n_c > 0 and n_r > 0}
+           "cap_rewrite": fix}
+    # honesty of the capacitances: none negative, per-net and total C as in the C-only extraction
+    gnd = {"0", "VSS", "VSUBS", "vss"}
+    res["negative_caps"] = [list(x) for x in pex_caps.negatives(txt)]
+    res["vs_c_only"] = pex_caps.compare(txt, c_only.read_text(), gnd)
+    res["pass"] = (n_c > 0 and n_r > 0 and not res["negative_caps"]
+                   and abs(res["vs_c_only"]["total_ratio"] - 1) <= PEX_C_TOL)
     (out / "pex_summary.json").write_text(json.dumps(res, indent=1))
     return res
 
