@@ -289,11 +289,38 @@ def print_lvs(res: dict) -> None:
     print("  LVS", "PASS" if res["pass"] else "FAIL: " + "; ".join(res["reasons"]))
 
 
-def pex(name: str, mag: Path | None = None, out: Path | None = None, flat: bool | None = None) -> dict:
+def extract_rc(load: str, top: str, out: Path, raw: Path, c_only: Path, recipe: str = "once") -> dict:
+    """Magic R+C extraction of the loaded cell <top> into raw, and its C-only netlist into c_only
+    (the reference totals).  recipe="once": extresist's .ext/.res.ext pair rewritten (copies in
+    out/rc/, plaquad/pex_caps.py) before ext2spice, each capacitance written once.
+    recipe="magic": the netlist as Magic's own ext2spice writes it after extresist (coupling
+    counted twice, renamed nets' substrate cap lost, negative caps): the planted fault of
+    tests/test_02_pex_honest.py, kept here so that the test runs the flow's exact commands."""
+    script = (load + f"extract path {out}\nextract do resistance\nextract all\n"
+              "ext2sim labels on\next2sim\nextresist tolerance 10\nextresist all\n"
+              "ext2spice lvs\next2spice cthresh 0\n"
+              f"ext2spice -p {out} -o {c_only}\n")
+    fix: dict = {"recipe": recipe}
+    if recipe == "magic":
+        script += f"ext2spice extresist on\next2spice -p {out} -o {raw}\n"
+    run_magic(script, out, "pex")
+    if recipe == "once":
+        fix |= pex_caps.rewrite(out / f"{top}.ext", out / f"{top}.res.ext", out / "rc")
+        run_magic("ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
+                  f"ext2spice -p {out / 'rc'} -o {raw} {top}\n", out, "pex_rc")
+    if not raw.exists() or not c_only.exists():
+        raise RuntimeError(f"ext2spice wrote no netlist for {top} in {out}")
+    return fix
+
+
+def pex(name: str, mag: Path | None = None, out: Path | None = None, flat: bool | None = None,
+        recipe: str = "once") -> dict:
     """R+C extraction; the result is a .subckt <name> with the schematic's pin order.
     A hierarchical block (flat=None: the .mag places cells) is flattened first into <name>_flat
     (in memory; labels of the cells keep their instance path, e.g. x_r0_c0.I1), so that every
-    net carries the parasitics of the cells it runs through; the .subckt is renamed <name>."""
+    net carries the parasitics of the cells it runs through; the .subckt is renamed <name>.
+    Pass also needs the capacitances honest (pex_caps.check against the C-only extraction);
+    recipe="magic" is the planted fault (see extract_rc)."""
     mag = Path(mag) if mag else mag_path(name)
     out = out or out_dir(name, "pex")
     raw = out / f"{name}_pex_raw.spice"
@@ -301,20 +328,7 @@ def pex(name: str, mag: Path | None = None, out: Path | None = None, flat: bool 
     top = f"{name}_flat" if flat else name
     load = _load(mag) + (f"flatten {top}\nload {top}\nselect top cell\n" if flat else "")
     c_only = out / f"{name}_c.spice"
-    # 1: extraction, extresist's R network, and the plain C-only netlist (the reference totals)
-    script = (load + f"extract path {out}\nextract do resistance\nextract all\n"
-              "ext2sim labels on\next2sim\nextresist tolerance 10\nextresist all\n"
-              "ext2spice lvs\next2spice cthresh 0\n"
-              f"ext2spice -p {out} -o {c_only}\n")
-    run_magic(script, out, "pex")
-    # 2: extresist counts coupling twice and loses the substrate cap of renamed nets: the
-    # .ext/.res.ext pair is rewritten (copies in rc/, see plaquad/pex_caps.py) and ext2spice
-    # writes the R+C netlist from the corrected pair
-    fix = pex_caps.rewrite(out / f"{top}.ext", out / f"{top}.res.ext", out / "rc")
-    run_magic("ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
-              f"ext2spice -p {out / 'rc'} -o {raw} {top}\n", out, "pex_rc")
-    if not raw.exists():
-        raise RuntimeError(f"ext2spice wrote no R+C netlist for {name}")
+    fix = extract_rc(load, top, out, raw, c_only, recipe)
     sch = xschem_netlist(sch_of(name), out / "sch", lvs=True)
     want = subckt_pins(sch, name)
     txt = raw.read_text()
@@ -338,11 +352,9 @@ def pex(name: str, mag: Path | None = None, out: Path | None = None, flat: bool 
            "devices": len(re.findall(r"^X(?!core)", txt, re.M)), "node_cap_fF": caps,
            "cap_rewrite": fix}
     # honesty of the capacitances: none negative, per-net and total C as in the C-only extraction
-    gnd = {"0", "VSS", "VSUBS", "vss"}
-    res["negative_caps"] = [list(x) for x in pex_caps.negatives(txt)]
-    res["vs_c_only"] = pex_caps.compare(txt, c_only.read_text(), gnd)
-    res["pass"] = (n_c > 0 and n_r > 0 and not res["negative_caps"]
-                   and abs(res["vs_c_only"]["total_ratio"] - 1) <= PEX_C_TOL)
+    gnd = {"0", "VSUBS"} | set(re.findall(r'^substrate "([^"]+)"', (out / f"{top}.ext").read_text(), re.M))
+    res |= pex_caps.check(txt, c_only.read_text(), gnd, PEX_C_TOL)
+    res["pass"] = n_c > 0 and n_r > 0 and not res["problems"]
     (out / "pex_summary.json").write_text(json.dumps(res, indent=1))
     return res
 
@@ -428,6 +440,9 @@ def main(argv=None) -> int:
               f"{r['devices']} devices, {r['resistors']} R, {r['capacitors']} C")
         print("  extracted wiring/coupling C per net (fF): "
               + ", ".join(f"{k} {v:.2f}" for k, v in r["node_cap_fF"].items()))
+        v = r["vs_c_only"]
+        print(f"  total C {v['total_rc_fF']} fF (C-only extraction {v['total_c_fF']} fF), "
+              f"{len(r['negative_caps'])} negative caps" + "".join(f"\n  FAIL: {x}" for x in r["problems"]))
         ok &= r["pass"]
     return 0 if ok else 1
 

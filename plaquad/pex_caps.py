@@ -187,3 +187,18 @@ def compare(rc: str, c_only: str, ground: set[str], min_fF: float = 0.05) -> dic
     return {"total_rc_fF": round(tr["total_fF"], 3), "total_c_fF": round(tc["total_fF"], 3),
             "total_ratio": round(tr["total_fF"] / tc["total_fF"], 4) if tc["total_fF"] else None,
             "worst_net_rel": round(worst, 4), "worst_net": where}
+
+
+def check(rc: str, c_only: str, ground: set[str], tol: float) -> dict:
+    """The honesty check of an R+C netlist against the C-only extraction of the same layout:
+    no negative capacitor, total C and every net's C (>= 0.05 fF) within tol of the C-only's."""
+    neg = negatives(rc)
+    cmp = compare(rc, c_only, ground)
+    problems = []
+    if neg:
+        problems.append(f"{len(neg)} negative capacitors (min {min(v for _, _, v in neg):.3f} fF)")
+    if cmp["total_ratio"] is None or abs(cmp["total_ratio"] - 1) > tol:
+        problems.append(f"total C {cmp['total_rc_fF']} fF vs C-only {cmp['total_c_fF']} fF")
+    if cmp["worst_net_rel"] > tol:
+        problems.append(f"net {cmp['worst_net']} C off by {100 * cmp['worst_net_rel']:.1f} % from C-only")
+    return {"negative_caps": [list(x) for x in neg], "vs_c_only": cmp, "problems": problems}
