@@ -11,6 +11,9 @@ Steps (each writes only into build/<name>/<step>/):
          (the report is parsed: netgen exits 0 either way).
   pex    Magic extraction with R and C into build/<name>/pex/<name>_pex.spice: a .subckt with
          the schematic's pins in the schematic's order, a drop-in for the schematic netlist.
+         Each capacitance is written once (plaquad/pex_caps.py works around Magic extresist's
+         double-counted coupling); pass = R and C present, no negative C, and every net's C
+         equal (PEX_C_TOL) to the C-only extraction of the same run (<name>_c.spice).
 Every step exits non-zero when it fails.  The functions take `mag=` / `sch_netlist=` so that
 planted faults (plaquad/faults_layout.py) run through exactly the same code.
 """
