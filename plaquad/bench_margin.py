@@ -71,9 +71,10 @@ def noisy(subckt: str, cell: str, value: int) -> str:
             ln = ln + " VN"
             t[1] = t[1] + "_nm"
             ln = " ".join(t + ["VN"])
-        elif t and t[0].upper().startswith("X") and len(t) > 5 and t[2] in st:
+        elif t and t[0].upper().startswith("X") and len(t) > 5 and t[2].split(".")[0] in st:
+            # an extracted netlist names the gate end of a node's wire I1.t3: same node class
             node, g = t[2], f"g_{t[0][1:]}"
-            high = (value if st[node] else 1 - value) == 1
+            high = (value if st[node.split(".")[0]] else 1 - value) == 1
             extra.append(f"E{t[0][1:]} {g} {node} VN 0 {-1 if high else 1}")
             t[2] = g
             ln = " ".join(t)
@@ -172,33 +173,38 @@ def measure(corners=CORNERS, nmc: int = NMC, scale: dict | None = None, tag: str
     return out
 
 
-def rows(res: dict) -> list[tuple]:
+def rows(res: dict, view: str = "") -> list[tuple]:
+    """Result rows; view '@pex' for the extracted cell (the sign-off view of the rows)."""
     r = []
     for (kind, c), st in res.items():
         rid = "read_snm" if kind == "rsnm" else "write_margin"
         v = st["m3s"] * 1e3 if "m3s" in st else math.nan
-        r.append((rid, c, round(v, 1) if not math.isnan(v) else v, BENCH[rid], st["n"]))
+        r.append((rid, c, round(v, 1) if not math.isnan(v) else v, BENCH[rid] + view, st["n"]))
     return r
 
 
-def report(res: dict, faults: dict, bfly: dict | None = None, sens: dict | None = None, path: Path = ROOT / "reports" / "cell_margins.md") -> None:
-    lines = ["# QCCM12T static margins (schematic, 40 fixed-seed local-mismatch MC runs per corner)", "",
+def report(res: dict, faults: dict, bfly: dict | None = None, sens: dict | None = None,
+           res_x: dict | None = None, path: Path = ROOT / "reports" / "cell_margins.md") -> None:
+    lines = ["# QCCM12T static margins (40 fixed-seed local-mismatch MC runs per corner)", "",
              "Written by `python -m plaquad.bench_margin`. Definitions: plaquad/bench_margin.py and",
              "docs/hand_analysis.md 'Cell static margins' (limits). Read SNM: adverse DC noise in series with all",
              "eight storage-driven gates, WL = BL = BLN = VDD. Write margin: bitline voltage at which",
              "the cell flips in a DC bitline sweep with WL = VDD. Per seed the smaller of both stored",
              "values. Figures in mV.", "",
-             "| figure | corner | mean | sigma | min | mean-3sigma | runs | wall (s) |",
-             "|---|---|---|---|---|---|---|---|"]
-    for (kind, c), st in res.items():
-        f = lambda k: f"{st[k]*1e3:.1f}" if k in st else "-"
-        lines.append(f"| {'read SNM' if kind == 'rsnm' else 'write margin'} | {c} | {f('mean')} | "
-                     f"{f('sigma')} | {f('min')} | {f('m3s')} | {st['n']} | {st['wall_s']:.1f} |")
+             "The rows are signed off on the extracted cell (Magic R+C; in DC only the R matters);",
+             "the schematic figures are supporting.", "",
+             "| view | figure | corner | mean | sigma | min | mean-3sigma | runs | wall (s) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for view, rr in (("extracted", res_x or {}), ("schematic", res)):
+        for (kind, c), st in rr.items():
+            f = lambda k: f"{st[k]*1e3:.1f}" if k in st else "-"
+            lines.append(f"| {view} | {'read SNM' if kind == 'rsnm' else 'write margin'} | {c} | {f('mean')} | "
+                         f"{f('sigma')} | {f('min')} | {f('m3s')} | {st['n']} | {st['wall_s']:.1f} |")
     if bfly:
         lines += ["", f"Definition check on the 6T peer (tt, nominal): noise-source SNM "
                   f"{bfly['noise_source']*1e3:.1f} mV, largest butterfly square {bfly['butterfly']*1e3:.1f} mV."]
     if faults:
-        lines += ["", "## Planted faults (tt, same seeds)", "",
+        lines += ["", "## Planted faults (schematic, tt, same seeds)", "",
                   "| fault | figure | mean-3sigma (mV) | min (mV) |", "|---|---|---|---|"]
         for name, fr in faults.items():
             for (kind, c), st in fr.items():
@@ -223,7 +229,7 @@ def plot(res: dict, path: Path = ROOT / "reports" / "cell_margins.png") -> None:
             st = res.get((kind, c))
             if st:
                 ax.hist([x * 1e3 for x in st["seeds"] if not math.isnan(x)], bins=12, alpha=0.5, label=c)
-        ax.set_title(f"QCCM12T {title}, 40 seeds"); ax.set_xlabel("mV"); ax.legend()
+        ax.set_title(f"QCCM12T {title} (extracted), 40 seeds"); ax.set_xlabel("mV"); ax.legend()
     fig.tight_layout(); fig.savefig(path, dpi=90)
 
 
@@ -315,13 +321,15 @@ def sensitivity(corner: str = "tt", factor: float = 3.0, jobs: int = 2) -> dict:
 def run(short: bool = False, jobs: int = 2) -> None:
     """Campaign entry: full form 40 seeds at tt/ss/ff; short form 10 seeds at tt (never a
     sign-off figure: the rows need 40 runs)."""
+    from .layout_flow import pex_netlist
     corners, nmc = (["tt"], 10) if short else (CORNERS, NMC)
     res = measure(corners, nmc, jobs=jobs)
-    ngspice.write_results(RESULTS, rows(res))
+    res_x = measure(corners, nmc, tag="pex", jobs=jobs, net=pex_netlist(CELL))
+    ngspice.write_results(RESULTS, rows(res) + rows(res_x, "@pex"))
     if not short:
         faults = {n: {(k, "tt"): measure_one(k, "tt", nmc, s, n, jobs)} for n, (k, s) in (FAULTS | REPORT_ONLY).items()}
-        report(res, faults, butterfly_6t(), sensitivity(jobs=jobs))
-        plot(res)
+        report(res, faults, butterfly_6t(), sensitivity(jobs=jobs), res_x)
+        plot(res_x)
 
 
 def main(argv=None) -> int:

@@ -1,4 +1,4 @@
-# QCCM12T static margins (schematic, 40 fixed-seed local-mismatch MC runs per corner)
+# QCCM12T static margins (40 fixed-seed local-mismatch MC runs per corner)
 
 Written by `python -m plaquad.bench_margin`. Definitions: plaquad/bench_margin.py and
 docs/hand_analysis.md 'Cell static margins' (limits). Read SNM: adverse DC noise in series with all
@@ -6,18 +6,27 @@ eight storage-driven gates, WL = BL = BLN = VDD. Write margin: bitline voltage a
 the cell flips in a DC bitline sweep with WL = VDD. Per seed the smaller of both stored
 values. Figures in mV.
 
-| figure | corner | mean | sigma | min | mean-3sigma | runs | wall (s) |
-|---|---|---|---|---|---|---|---|
-| read SNM | tt | 337.1 | 20.8 | 267.4 | 274.7 | 40 | 56.8 |
-| read SNM | ss | 334.3 | 20.1 | 267.3 | 274.0 | 40 | 33.5 |
-| read SNM | ff | 330.2 | 22.1 | 257.4 | 264.0 | 40 | 11.2 |
-| write margin | tt | 653.4 | 42.2 | 573.7 | 526.7 | 40 | 11.1 |
-| write margin | ss | 477.2 | 41.1 | 398.8 | 354.0 | 40 | 10.3 |
-| write margin | ff | 820.3 | 42.1 | 738.8 | 693.9 | 40 | 18.6 |
+The rows are signed off on the extracted cell (Magic R+C; in DC only the R matters);
+the schematic figures are supporting.
+
+| view | figure | corner | mean | sigma | min | mean-3sigma | runs | wall (s) |
+|---|---|---|---|---|---|---|---|---|
+| extracted | read SNM | tt | 332.7 | 24.3 | 262.4 | 259.7 | 40 | 73.7 |
+| extracted | read SNM | ss | 335.1 | 23.6 | 267.3 | 264.3 | 40 | 52.3 |
+| extracted | read SNM | ff | 320.0 | 24.0 | 252.4 | 247.9 | 40 | 43.2 |
+| extracted | write margin | tt | 646.4 | 41.5 | 553.8 | 522.0 | 40 | 19.5 |
+| extracted | write margin | ss | 468.9 | 40.0 | 383.6 | 349.0 | 40 | 18.1 |
+| extracted | write margin | ff | 814.7 | 41.0 | 723.6 | 691.8 | 40 | 26.6 |
+| schematic | read SNM | tt | 337.1 | 20.8 | 267.4 | 274.7 | 40 | 44.8 |
+| schematic | read SNM | ss | 334.3 | 20.1 | 267.3 | 274.0 | 40 | 44.3 |
+| schematic | read SNM | ff | 330.2 | 22.1 | 257.4 | 264.0 | 40 | 44.0 |
+| schematic | write margin | tt | 653.4 | 42.2 | 573.7 | 526.7 | 40 | 58.2 |
+| schematic | write margin | ss | 477.2 | 41.1 | 398.8 | 354.0 | 40 | 50.5 |
+| schematic | write margin | ff | 820.3 | 42.1 | 738.8 | 693.9 | 40 | 62.8 |
 
 Definition check on the 6T peer (tt, nominal): noise-source SNM 367.5 mV, largest butterfly square 367.6 mV.
 
-## Planted faults (tt, same seeds)
+## Planted faults (schematic, tt, same seeds)
 
 | fault | figure | mean-3sigma (mV) | min (mV) |
 |---|---|---|---|
