@@ -85,10 +85,12 @@ bitline voltage at which a DC bitline sweep flips the cell (WL = VDD). Limits fr
 budget in docs/hand_analysis.md ('Cell static margins'). Full table, faults and the
 single-device sensitivity: `reports/cell_margins.md`.
 
-| row | tt | ss | ff | limit (mean-3sigma) |
-|---|---|---|---|---|
-| read_snm, mean-3sigma (mV) | 274.7 | 274.0 | 264.0 | >= 90 |
-| write_margin, mean-3sigma (mV) | 526.7 | 354.0 | 693.9 | >= 130 |
+| row (mean-3sigma, mV) | view | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| read_snm | extracted (sign-off) | 259.7 | 264.3 | 247.9 | >= 90 |
+| read_snm | schematic | 274.7 | 274.0 | 264.0 | >= 90 |
+| write_margin | extracted (sign-off) | 522.0 | 349.0 | 691.8 | >= 130 |
+| write_margin | schematic | 526.7 | 354.0 | 693.9 | >= 130 |
 
 An access device on I1 or I4 drawn 3x wider fails the read SNM (80 / 77 mV); the same fault on
 I2's or I3's access device does not (237-241 mV: the ring hides it). No single device drawn 3x
