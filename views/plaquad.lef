@@ -6,7 +6,7 @@ MACRO plaquad
   CLASS BLOCK ;
   FOREIGN plaquad ;
   ORIGIN 0 0 ;
-  SIZE 144.810 BY 98.960 ;
+  SIZE 144.710 BY 98.960 ;
   SYMMETRY X Y ;
   PIN A0
     DIRECTION INPUT ;
@@ -237,11 +237,11 @@ MACRO plaquad
   END WE
   OBS
       LAYER li1 ;
-        RECT 0.600 2.240 144.610 97.920 ;
+        RECT 0.600 2.240 143.000 97.920 ;
       LAYER met1 ;
-        RECT 0.215 2.000 144.710 98.960 ;
+        RECT 0.215 2.000 143.000 98.960 ;
       LAYER met2 ;
-        RECT 0.215 2.040 144.710 98.960 ;
+        RECT 0.215 2.040 143.000 98.960 ;
       LAYER met3 ;
         RECT 0.000 0.000 1.530 1.200 ;
         RECT 2.470 0.000 5.530 1.200 ;
@@ -266,9 +266,9 @@ MACRO plaquad
         RECT 0.830 1.300 142.010 90.370 ;
         RECT 142.010 0.000 144.000 90.370 ;
       LAYER mcon ;
-        RECT 0.715 2.240 144.315 97.920 ;
+        RECT 0.715 2.240 142.885 97.920 ;
       LAYER via ;
-        RECT 0.325 2.125 144.305 98.335 ;
+        RECT 0.325 2.125 142.875 98.335 ;
       LAYER via2 ;
         RECT 0.300 2.100 142.500 98.610 ;
       LAYER via3 ;

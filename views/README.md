@@ -11,34 +11,32 @@ ngspice runs of the transistor-level macro (plaquad/views_char.py), recorded in
 | `plaquad.lef` | abstract from the macro layout: CLASS BLOCK, SIZE = GDS bbox, pins on tech-LEF layers, OBS | plaquad/views_lef.py |
 | `tests/cases/vectors/*.vec` | corner words x 3 patterns, March C- (rows 0,1,14,15), sleep/wake: the transistor bench's operations and expected reads | plaquad/views_vectors.py |
 
-**Not characterised (no Liberty file):** ss_125C_1v62, ff_n40C_1v98, ff_085C_1v98.
-
 ## Timing (ns) and pins
 
-| figure | tt_025C_1v80 |
-|---|---|
-| CLK->DOUT rise (min..max over slew x load) | 1.479..1.701 |
-| CLK->DOUT fall (min..max) | 1.604..1.801 |
-| ADDR setup | -0.054 |
-| ADDR hold | 0.248 |
-| DIN setup | -0.054 |
-| DIN hold | 0.248 |
-| WE setup | 0.006 |
-| WE hold | 0.248 |
-| CE setup | 0.127 |
-| CE hold | -0.014 |
-| SLEEP fall -> CLK rise (recovery) | -1.000 (range end) |
-| CLK rise -> SLEEP rise (hold) | -4.000 (range end) |
-| min period | 3.500 |
-| min CLK high | 0.140 |
-| min CLK low | 0.523 |
-| CLK max transition (20-80 %, characterised) | 0.200 |
-| pin cap CLK / other inputs / SLEEP (fF) | 6.22 / 3.74 / 1.61 |
-| energy read / write / idle CLK edge (pJ) | 7.99 / 6.10 / 0.320 |
-| ngspice time of the characterisation (sum over runs) | 101 min in 37 runs |
+| figure | tt_025C_1v80 | ss_125C_1v62 | ff_n40C_1v98 |
+|---|---|---|---|
+| CLK->DOUT rise (min..max over slew x load) | 1.479..1.701 | 2.309..2.571 | 1.022..1.210 |
+| CLK->DOUT fall (min..max) | 1.604..1.801 | 2.486..2.786 | 1.119..1.270 |
+| ADDR setup | -0.054 | -0.054 | 0.067 |
+| ADDR hold | 0.248 | 0.429 | 0.187 |
+| DIN setup | -0.054 | -0.054 | -0.054 |
+| DIN hold | 0.248 | 0.429 | 0.187 |
+| WE setup | 0.006 | 0.067 | 0.067 |
+| WE hold | 0.248 | 0.429 | 0.187 |
+| CE setup | 0.127 | 0.187 | 0.187 |
+| CE hold | -0.014 | 0.067 | 0.067 |
+| SLEEP fall -> CLK rise (recovery) | -1.000 (range end) | -1.000 (range end) | -1.000 (range end) |
+| CLK rise -> SLEEP rise (hold) | -4.000 (range end) | -4.000 (range end) | -4.000 (range end) |
+| min period | 3.500 | 5.250 | 2.625 |
+| min CLK high | 0.140 | 0.221 | 0.100 (range end) |
+| min CLK low | 0.523 | 2.154 | 0.462 |
+| CLK max transition (20-80 %, characterised) | 0.200 | 0.200 | 0.200 |
+| pin cap CLK / other inputs / SLEEP (fF) | 6.22 / 3.74 / 1.61 | 6.18 / 3.88 / 1.59 | 6.32 / 3.67 / 1.64 |
+| energy read / write / idle CLK edge (pJ) | 7.99 / 6.10 / 0.320 | 6.02 / 5.06 / 0.281 | 9.76 / 7.18 / 0.378 |
+| ngspice time of the characterisation (sum over runs) | 101 min in 37 runs | 55 min in 26 runs | 65 min in 25 runs |
 
 Setup/hold: smallest offset at which every trial passed, found by a multi-point bisection
-(tt_025C_1v80: 5 points x 3 rounds; two switching directions per point); '(range end)' = the whole
+(tt_025C_1v80: 5 points x 3 rounds, ss_125C_1v62: 5 points x 2 rounds, ff_n40C_1v98: 5 points x 2 rounds; two switching directions per point); '(range end)' = the whole
 search range passed, so the figure is a bound from the safe side. Negative = the input may
 change after the CLK rise (setup) / before it (hold).
 
@@ -47,4 +45,7 @@ change after the CLK rise (setup) / before it (hold).
 | corner | idle VDD (nA) | idle power (nW) | sleep VDD (nA) | sleep VRET (nA) | sleep power (nW) |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | 109.20 | 196.51 | 54.34 | 3.63 | 101.44 |
+| ss_125C_1v62 | 1227.13 | 1984.88 | 964.62 | 152.93 | 1715.62 |
+| ff_n40C_1v98 | 62.21 | 123.17 | 18.82 | -25.86 | 11.41 |
+| ff_085C_1v98 | 12824.57 | 25368.89 | 10983.71 | 613.97 | 22361.72 |
 
