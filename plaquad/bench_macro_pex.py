@@ -204,14 +204,32 @@ def cap_problems(txt: str, sub: dict, coup: dict, ground: str = "VSS", rel: floa
     return bad
 
 
+PEX_DIR: Path | None = None     # another extraction of the macro (e.g. of a snapshot of its blocks); None: make pex
+
+
 def fixed_netlist(pex_dir: Path | None = None, out: Path | None = None) -> tuple[Path, dict]:
-    pex_dir = pex_dir or lf.pex_netlist("plaquad").parent
+    """The extracted macro netlist to simulate: `make pex`'s own when its capacitors pass
+    cap_problems() against the plain extraction (layout_flow.pex counts each capacitance once
+    since bb4187e), else the one with its capacitors rebuilt (rebuild_caps: Magic's own recipe)."""
+    pex_dir = pex_dir or PEX_DIR or lf.pex_netlist("plaquad").parent
     out = out or OUT / "plaquad_pex_fixed.spice"
     src = pex_dir / "plaquad_pex.spice"
     ext = pex_dir / "plaquad_flat.ext"
     if not ext.exists():
         raise FileNotFoundError(f"{ext}: the plain extraction of the PEX run is needed")
-    txt, summ = rebuild_caps(src.read_text(), *ext_caps(ext))
+    sub, coup = ext_caps(ext)
+    raw = src.read_text()
+    problems = cap_problems(raw, sub, coup)
+    if problems:
+        txt, summ = rebuild_caps(raw, sub, coup)
+    else:
+        txt = raw
+        caps = list(_cap_lines(raw))
+        summ = dict(c_written_F=sum(v for *_, v in caps), c_extracted_F=sum(sub.values()) + sum(coup.values()),
+                    c_placed_F=sum(v for *_, v in caps), c_unplaced_F=0.0, negative_caps=0, most_negative_F=0.0,
+                    capacitors=len(caps), resistors=sum(1 for ln in raw.splitlines() if ln.startswith("R")),
+                    devices=sum(1 for ln in raw.splitlines() if ln.startswith("X") and "sky130_fd_pr__" in ln))
+    summ.update(rebuilt=bool(problems), problems_found=len(problems), pex_dir=str(pex_dir.relative_to(ROOT)))
     out.parent.mkdir(parents=True, exist_ok=True)
     if not out.exists() or out.read_text() != txt:
         out.write_text(txt)
@@ -308,7 +326,7 @@ class NameMap:
     def _latch_node(self, inst: str, q: str) -> str | None:
         """The output latch's Q / QB carry no label in the layout: Q is the drain of the nfet
         gated by R with its source on VSS (XMN_NR_0 of pq_outlat), QB the one gated by S."""
-        g = self.net_of.get(f"{inst}.{'r' if q == 'q' else 's'}")
+        g = self.net(f"{inst}.{'r' if q == 'q' else 's'}")
         vss = self.net_of["vss"]
         hit = {d if s == vss else s for dev, d, gg, s in self.devs
                if "nfet" in dev and gg == g and vss in (d, s)}
@@ -477,9 +495,9 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, write: bool = Tr
     schematic bench's 6 ns (diagnostic: its figures go to build/plaquad/pex_bench_tcyc<ns>/ and
     never to build/results, whose rows are the bench as specified)."""
     t0 = time.time()
-    lib, summ = fixed_netlist()
+    out_dir = OUT if not t_cyc else OUT.with_name(f"{OUT.name}_tcyc{t_cyc * 1e9:g}")
+    lib, summ = fixed_netlist(out=out_dir / "plaquad_pex_fixed.spice")
     nm = NameMap(lib, bm.library(None))
-    out_dir = OUT if not t_cyc else OUT.with_name(f"pex_bench_tcyc{t_cyc * 1e9:g}")
     write = write and not t_cyc
     with on_extracted(lib, nm, out_dir, t_cyc):
         tseed = time.time()
@@ -534,8 +552,14 @@ if __name__ == "__main__":
     ap.add_argument("--tcyc-ns", type=float, default=None, help="diagnostic: another clock period")
     ap.add_argument("--no-march", action="store_true")
     ap.add_argument("--short-sleep", action="store_true", help="tb_sleep_wake with the CI hold (60 ns, 2 reads)")
+    ap.add_argument("--pex-dir", help="use this extraction (plaquad_pex.spice + plaquad_flat.ext) instead of make pex")
+    ap.add_argument("--out", help="output folder instead of build/plaquad/pex_bench[_tcyc<ns>]")
     a = ap.parse_args()
     REUSE = a.reuse
+    if a.pex_dir:
+        PEX_DIR = Path(a.pex_dir).resolve()
+    if a.out:
+        OUT = Path(a.out).resolve()
     r = run(a.short, a.jobs, tuple(a.corners), t_cyc=a.tcyc_ns * 1e-9 if a.tcyc_ns else None,
             march=not a.no_march, short_sleep=a.short_sleep)
     for row in r["rows"]:
