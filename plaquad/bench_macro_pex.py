@@ -489,7 +489,8 @@ def short_job(corner: str, lib: Path):
 
 
 def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, write: bool = True,
-        t_cyc: float | None = None, march: bool = True, short_sleep: bool = False) -> dict:
+        t_cyc: float | None = None, march: bool = True, short_sleep: bool = False,
+        patterns=bm.PATTERNS) -> dict:
     """short (CI): SHORT_OPS at each corner given. Full: corner words x 3 patterns, March C- on
     rows 0, 1, 14, 15, tb_sleep_wake, at every corner. t_cyc: a longer clock period than the
     schematic bench's 6 ns (diagnostic: its figures go to build/plaquad/pex_bench_tcyc<ns>/ and
@@ -511,7 +512,7 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, write: bool = Tr
             todo = [bm.march_job(c, lib, bm.MARCH_ROWS) for c in corners] if march else []
             todo += [bm.sleep_job(c, lib, bm.SHORT_HOLD, bm.SHORT_POST) if short_sleep else bm.sleep_job(c, lib)
                      for c in corners]
-            todo += [bm.pattern_job(c, p, lib, tag="pex") for c in corners for p in bm.PATTERNS]
+            todo += [bm.pattern_job(c, p, lib, tag="pex") for c in corners for p in patterns]
         res = _run_jobs(todo, jobs)
     sw = [r for r in res if "wake" in r]
     pat = [r for r in res if r.get("kind") == "corner_words"]
@@ -553,6 +554,8 @@ if __name__ == "__main__":
     ap.add_argument("--no-march", action="store_true")
     ap.add_argument("--short-sleep", action="store_true", help="tb_sleep_wake with the CI hold (60 ns, 2 reads)")
     ap.add_argument("--pex-dir", help="use this extraction (plaquad_pex.spice + plaquad_flat.ext) instead of make pex")
+    ap.add_argument("--patterns", nargs="*", default=list(bm.PATTERNS),
+                    help="tb_pattern data patterns (tb_sleep_wake's first 8 cycles are the checkerboard)")
     ap.add_argument("--out", help="output folder instead of build/plaquad/pex_bench[_tcyc<ns>]")
     a = ap.parse_args()
     REUSE = a.reuse
@@ -561,7 +564,7 @@ if __name__ == "__main__":
     if a.out:
         OUT = Path(a.out).resolve()
     r = run(a.short, a.jobs, tuple(a.corners), t_cyc=a.tcyc_ns * 1e-9 if a.tcyc_ns else None,
-            march=not a.no_march, short_sleep=a.short_sleep)
+            march=not a.no_march, short_sleep=a.short_sleep, patterns=tuple(a.patterns))
     for row in r["rows"]:
         print(*row)
     print(f"wall {r['wall']:.0f} s")
@@ -582,7 +585,8 @@ def _f(x, nd=3):
     return "-" if x is None or (isinstance(x, float) and math.isnan(x)) else f"{x:.{nd}f}"
 
 
-def report(results: list[dict], faults: list[dict] | None = None, path: Path | None = None) -> str:
+def report(results: list[dict], faults: list[dict] | None = None, path: Path | None = None,
+           notes: list[str] | None = None) -> str:
     """reports/macro_pex.md: the extracted netlist treatment, schematic vs extracted per corner
     (the rows at the bench's own 6 ns cycle; runs at other cycles shown as diagnostics), every
     wrong read, run times and memory, the macro layout faults."""
@@ -592,8 +596,9 @@ def report(results: list[dict], faults: list[dict] | None = None, path: Path | N
          "`plaquad/macro_faults.py`. Benches, stimulus and measurements are plaquad/bench_macro.py's; only the "
          "DUT netlist differs: the R+C extraction of blocks/plaquad/mag/plaquad.mag (no bench wire load: the "
          "layout's own wiring replaces it).", ""]
+    L += notes or []
     n = results[0]["netlist"] if results else {}
-    if n:
+    if n and n.get("rebuilt", True):
         L += ["## Extracted netlist", "",
               f"`make pex BLOCK=plaquad` (Magic, flattened, extresist): {n['devices']} devices, {n['resistors']} "
               f"resistors kept as extracted. Its {n['negative_caps']} negative capacitors (down to "
@@ -607,6 +612,13 @@ def report(results: list[dict], faults: list[dict] | None = None, path: Path | N
               f"(unplaced {n['c_unplaced_F'] * 1e15:.2f} fF). Full R kept (no C-only reduction): the R networks are "
               "sound (no negative or zero R); only the capacitors were wrong. Nets extresist reduced coarsely keep "
               "its reduction (odd word lines: 2 pieces with one ~1.3 kohm resistor; even ones ~110 pieces).", ""]
+    if n and not n.get("rebuilt", True):
+        L += ["## Extracted netlist", "",
+              f"`{n['pex_dir']}/plaquad_pex.spice` (layout_flow.pex: Magic, flattened, extresist, each capacitance "
+              f"counted once): {n['devices']} devices, {n['resistors']} resistors, {n['capacitors']} capacitors, "
+              f"{n['c_written_F'] * 1e12:.3f} pF (plain extraction {n['c_extracted_F'] * 1e12:.3f} pF); no negative "
+              "capacitor; every net's total equals the plain extraction's (bench_macro_pex.cap_problems), so it is "
+              "simulated as written, full R + C.", ""]
     for res in results:
         tc = res.get("t_cyc", bm.T_CYC) * 1e9
         form = "short (CI: one corner word, write 0x55 + read)" if res["short"] else "full"
