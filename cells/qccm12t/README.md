@@ -99,7 +99,10 @@ decimal slip, 4.2 um) leaves no write. A 3x pull-up is caught by LVS only.
 
 ## Strike in sleep (1.0 V retention supply; `python -m plaquad.bench_strike_sleep`)
 
-Recovery matrix at 50 fC equal to the awake table at tt, ss and ff: every tolerant node
-recovers (row `strike_tolerant_fail_sleep` = 0/0/0). Weak node (I1 holding 0 / I4 holding 1)
-Qcrit at 1.0 V: **9.8 / 8.6 / 11.9 fC** (tt/ss/ff; awake 37 / 25 / 52 fC); the 6T at 1.0 V:
-4.8 / 4.9 / 4.8 fC. Report: `reports/strike_sleep.md`.
+Recovery matrix at 50 fC equal to the awake table at tt, ss and ff, on the extracted cell
+(sign-off) and the schematic: every tolerant node recovers (row `strike_tolerant_fail_sleep` =
+0/0/0). Weak node Qcrit at 1.0 V (tt/ss/ff): extracted **12.3 / 10.9 / 14.5 fC** (I4 holding 1;
+I1 holding 0: 13.2 / 11.7 / 15.5), schematic 9.8 / 8.6 / 11.9 fC (awake schematic: 37 / 25 / 52
+fC); the 6T at 1.0 V: 4.8 / 4.9 / 4.8 fC. On the extracted cell the tolerant nodes are not
+unbounded: I1 holding 1 upsets at 307-356 fC, I4 holding 0 at 550-597 fC (ss I2 holding 0 at 669
+fC). Report: `reports/strike_sleep.md`.
