@@ -76,16 +76,26 @@ def stamp(folder: Path, campaign_id: str) -> list[dict]:
 
 
 def merge(new: list[dict], summary: Path = spec_check.SUMMARY) -> None:
-    """The committed summary keeps the latest row per (id, corner, bench)."""
+    """The committed summary keeps the latest row per (id, corner, bench). Several partial
+    campaigns (`--only`) may run at once: the read-modify-write is done under a file lock."""
+    import fcntl
+    summary.parent.mkdir(parents=True, exist_ok=True)
+    with open(summary.with_suffix(".lock"), "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        _merge(new, summary)
+
+
+def _merge(new: list[dict], summary: Path) -> None:
     old = list(csv.DictReader(open(summary, newline=""))) if summary.exists() else []
     keep = {(r["id"], r["corner"], r["bench"]): r for r in old}
     keep.update({(r["id"], r["corner"], r["bench"]): r for r in new})
-    summary.parent.mkdir(parents=True, exist_ok=True)
-    with open(summary, "w", newline="") as fh:
+    tmp = summary.with_suffix(".tmp")
+    with open(tmp, "w", newline="") as fh:
         w = csv.DictWriter(fh, fieldnames=FIELDS)
         w.writeheader()
         for k in sorted(keep):
             w.writerow({c: keep[k].get(c, "") for c in FIELDS})
+    tmp.replace(summary)
 
 
 if __name__ == "__main__":
