@@ -1,9 +1,13 @@
-"""Release 2c, the extracted macro: the R+C extraction of the whole plaquad layout made usable
-for simulation (capacitors rebuilt from the plain extraction), one corner-word write + read on it
-at tt through the macro bench (plaquad/bench_macro_pex.py), and the planted faults in the macro
-layout (plaquad/macro_faults.py) that only the whole-macro checks see. About 6-8 min on 2 cores
-(PEX ~1 min if not current, one extracted ngspice run ~2 min, four fault builds + LVS / spacing
-~1 min each, the faulty senseamp's offset bench). Everything under build/."""
+"""Release 2c, the extracted macro: the R+C extraction of the whole plaquad layout checked for
+honest capacitances (and repaired if not), one corner-word write + read on it at tt through the
+macro bench at the bench's own 6 ns clock (plaquad/bench_macro_pex.py), and the planted faults in
+the macro layout (plaquad/macro_faults.py) that only whole-macro checks see: BL-BLN short and WL5
+open (LVS), a senseamp input device at half width (LVS property error and the extracted
+senseamp's offset row, 5 seeds here, 40 in reports/macro_pex.md), I1/I4 moved adjacent in every
+cell (spacing check over the 256 placements). About 10 min on 2 cores (PEX ~1 min if not current,
+one extracted ngspice run ~2-3 min, fault builds + LVS ~1 min each, the faulty senseamp's offset
+~4 min). Everything under build/; results of the short run in build/results/macro_pex_short.csv.
+"""
 from __future__ import annotations
 
 import json
