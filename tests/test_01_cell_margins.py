@@ -15,7 +15,9 @@ NMC = 40
 
 def limit(row: str) -> float:
     r = next(r for r in spec_check.load_spec() if r["id"] == row)
-    assert r["sense"] == "min" and r["runs_needed"] == NMC and r["bench"] == bm.BENCH[row]
+    # signed off on the extracted cell, the schematic bench (what this test runs) supporting
+    assert r["sense"] == "min" and r["runs_needed"] == NMC and r["bench"] == bm.BENCH[row] + "@pex"
+    assert bm.BENCH[row] in r["support_list"]
     return spec_check.pick(r["lim"], "tt")
 
 
