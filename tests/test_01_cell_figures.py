@@ -37,7 +37,9 @@ def test_every_owned_row_measured_and_within_limit(res):
     rows = bench_cell.spec_rows(res)
     got = {(r[0], r[1]): r[2] for r in rows}
     for rid in OWN_ROWS:
-        for c in SPEC[rid]["corner_list"]:
+        # `wc` (the searched worst read-disturb corner) is measured by the column bench, which
+        # signs read_disturb_flips off; the cell bench measures the named corners
+        for c in [c for c in SPEC[rid]["corner_list"] if c != "wc"]:
             assert (rid, c) in got, f"{rid} at {c} not measured"
             v = got[(rid, c)]
             assert v is not None and not math.isnan(v), f"{rid} at {c}: no result"
