@@ -112,7 +112,10 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
             return f"{s / 60:.0f} min in {n} runs"
         row("ngspice time of the characterisation (sum over runs)", sim_min)
         L.append("")
-        rounds = ", ".join(f"{c}: {r.get('k_points', '?')} points x {r.get('rounds', '?')} rounds" for c, r in timing.items())
+        def nr(r):      # rounds actually run per search (a search whose range all passed stops at 1)
+            ns_ = [len(v["history"]) for v in r.values() if isinstance(v, dict) and "history" in v]
+            return f"{min(ns_)}-{max(ns_)}"
+        rounds = ", ".join(f"{c}: {r.get('k_points', '?')} points x {nr(r)} rounds" for c, r in timing.items())
         L += ["Setup/hold: smallest offset at which every trial passed, found by a multi-point bisection",
               f"({rounds}; two switching directions per point); '(range end)' = the whole",
               "search range passed, so the figure is a bound from the safe side. Negative = the input may",

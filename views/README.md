@@ -17,26 +17,26 @@ ngspice runs of the transistor-level macro (plaquad/views_char.py), recorded in
 |---|---|---|---|
 | CLK->DOUT rise (min..max over slew x load) | 1.479..1.701 | 2.309..2.571 | 1.022..1.210 |
 | CLK->DOUT fall (min..max) | 1.604..1.801 | 2.486..2.786 | 1.119..1.270 |
-| ADDR setup | -0.054 | -0.054 | 0.067 |
-| ADDR hold | 0.248 | 0.429 | 0.187 |
-| DIN setup | -0.054 | -0.054 | -0.054 |
-| DIN hold | 0.248 | 0.429 | 0.187 |
-| WE setup | 0.006 | 0.067 | 0.067 |
-| WE hold | 0.248 | 0.429 | 0.187 |
-| CE setup | 0.127 | 0.187 | 0.187 |
-| CE hold | -0.014 | 0.067 | 0.067 |
+| ADDR setup | -0.054 | -0.074 | -0.034 |
+| ADDR hold | 0.248 | 0.349 | 0.187 |
+| DIN setup | -0.054 | -0.074 | -0.054 |
+| DIN hold | 0.248 | 0.349 | 0.187 |
+| WE setup | 0.006 | 0.006 | -0.014 |
+| WE hold | 0.248 | 0.349 | 0.187 |
+| CE setup | 0.127 | 0.167 | 0.087 |
+| CE hold | -0.014 | -0.014 | -0.014 |
 | SLEEP fall -> CLK rise (recovery) | -1.000 (range end) | -1.000 (range end) | -1.000 (range end) |
 | CLK rise -> SLEEP rise (hold) | -4.000 (range end) | -4.000 (range end) | -4.000 (range end) |
-| min period | 3.500 | 5.250 | 2.625 |
-| min CLK high | 0.140 | 0.221 | 0.100 (range end) |
-| min CLK low | 0.523 | 2.154 | 0.462 |
+| min period | 3.500 | 5.156 | 2.625 |
+| min CLK high | 0.140 | 0.181 | 0.100 (range end) |
+| min CLK low | 0.523 | 2.134 | 0.462 |
 | CLK max transition (20-80 %, characterised) | 0.200 | 0.200 | 0.200 |
 | pin cap CLK / other inputs / SLEEP (fF) | 6.22 / 3.74 / 1.61 | 6.18 / 3.88 / 1.59 | 6.32 / 3.67 / 1.64 |
 | energy read / write / idle CLK edge (pJ) | 7.99 / 6.10 / 0.320 | 6.02 / 5.06 / 0.281 | 9.76 / 7.18 / 0.378 |
-| ngspice time of the characterisation (sum over runs) | 101 min in 37 runs | 55 min in 26 runs | 65 min in 25 runs |
+| ngspice time of the characterisation (sum over runs) | 101 min in 37 runs | 85 min in 37 runs | 89 min in 33 runs |
 
 Setup/hold: smallest offset at which every trial passed, found by a multi-point bisection
-(tt_025C_1v80: 5 points x 3 rounds, ss_125C_1v62: 5 points x 2 rounds, ff_n40C_1v98: 5 points x 2 rounds; two switching directions per point); '(range end)' = the whole
+(tt_025C_1v80: 5 points x 1-3 rounds, ss_125C_1v62: 5 points x 1-3 rounds, ff_n40C_1v98: 5 points x 1-3 rounds; two switching directions per point); '(range end)' = the whole
 search range passed, so the figure is a bound from the safe side. Negative = the input may
 change after the CLK rise (setup) / before it (hold).
 
