@@ -120,6 +120,16 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
               f"({rounds}; two switching directions per point); '(range end)' = the whole",
               "search range passed, so the figure is a bound from the safe side. Negative = the input may",
               "change after the CLK rise (setup) / before it (hold).", ""]
+    L += ["## Known limits (measured)", "",
+          "- CLK edges slower than 0.2 ns (20-80 %) are not characterised: at tt a 0.45 ns edge started no",
+          "  access at all and 0.3 ns failed once (the control never launched); the Liberty sets CLK",
+          "  max_transition to 0.2 ns.",
+          "- Hold of ADDR/DIN/WE is close to a sky130_fd_sc_hd__dfxtp_1 clock-to-Q: in the tiny design",
+          "  (tests/test_07_views_liberty.py) flop -> macro input hold slack is +31 ps at tt and -9 ps at",
+          "  ff_n40C (macro hold 0.187 ns vs the flop's 0.178 ns); an integrator needs hold buffering there.",
+          "- SLEEP recovery and hold passed over the whole search range (-1 ns / -4 ns): the periphery is",
+          "  not gated, so an access right at the SLEEP edges still worked; the figures are bounds.",
+          ""]
     if recs:
         L += ["## Leakage (all inputs 0; sleep = SLEEP 1, VRET 1.0 V, after the rail settled)", "",
               "| corner | idle VDD (nA) | idle power (nW) | sleep VDD (nA) | sleep VRET (nA) | sleep power (nW) |",
