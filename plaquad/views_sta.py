@@ -35,12 +35,20 @@ def read_warnings(lib: Path, cwd: Path) -> list[str]:
     return [l for l in out.splitlines() if re.search(r"warning|error", l, re.I)]
 
 
-def tiny_design() -> str:
-    """15 launch flops -> the macro's inputs, DOUT -> 8 capture flops, all on one clock."""
+def tiny_design(hold_buffers: bool = True) -> str:
+    """15 launch flops -> the macro's inputs, DOUT -> 8 capture flops, all on one clock.
+    With hold_buffers, a sky130_fd_sc_hd__dlygate4sd3_1 sits between each launch flop and the
+    macro input, as an integrator's hold fixing puts it: the macro's ADDR/DIN/WE hold (0.187 ns
+    at ff -40 C, views/README.md) exceeds an hd dfxtp_1's clock-to-Q there (0.178 ns), so a bare
+    flop-to-macro path fails hold by 9 ps (spec/open_items.csv `input_hold`)."""
     L = ["module tiny (input clk, input [14:0] d, output [7:0] q);",
-         "  wire [14:0] m;", "  wire [7:0] o;"]
+         "  wire [14:0] m, f;", "  wire [7:0] o;"]
     for i in range(15):
-        L.append(f"  sky130_fd_sc_hd__dfxtp_1 fin{i} (.CLK(clk), .D(d[{i}]), .Q(m[{i}]));")
+        if hold_buffers:
+            L.append(f"  sky130_fd_sc_hd__dfxtp_1 fin{i} (.CLK(clk), .D(d[{i}]), .Q(f[{i}]));")
+            L.append(f"  sky130_fd_sc_hd__dlygate4sd3_1 hb{i} (.A(f[{i}]), .X(m[{i}]));")
+        else:
+            L.append(f"  sky130_fd_sc_hd__dfxtp_1 fin{i} (.CLK(clk), .D(d[{i}]), .Q(m[{i}]));")
     conn = ", ".join(f".{p}(m[{i}])" for i, p in enumerate(INPUTS))
     conn += ", .SLEEP(1'b0), " + ", ".join(f".DOUT{b}(o[{b}])" for b in range(8))
     L.append(f"  plaquad u_mem (.CLK(clk), {conn});")
@@ -50,12 +58,12 @@ def tiny_design() -> str:
     return "\n".join(L) + "\n"
 
 
-def time_tiny(lib: Path, corner: str, cwd: Path, period: float) -> dict:
+def time_tiny(lib: Path, corner: str, cwd: Path, period: float, hold_buffers: bool = True) -> dict:
     """Slack of the worst setup (max) and hold (min) path of the tiny design, and whether the
     worst max path goes through the macro's CLK -> DOUT arc; all output kept."""
     lib = Path(lib).resolve()          # OpenSTA runs in cwd
     cwd.mkdir(parents=True, exist_ok=True)
-    (cwd / "tiny.v").write_text(tiny_design())
+    (cwd / "tiny.v").write_text(tiny_design(hold_buffers))
     out = sta("\n".join([
         f"read_liberty {hd_lib(corner)}", f"read_liberty {lib}", "read_verilog tiny.v", "link_design tiny",
         f"create_clock -name clk -period {period} [get_ports clk]",

@@ -78,6 +78,14 @@ def test_tiny_design_times(corner, tmp_path):
     assert len(r["slacks"]) >= 4 and min(r["slacks"]) >= 0, r["out"][-4000:]
 
 
+def test_bare_flop_to_macro_hold_is_measured_short_at_ff(tmp_path):
+    """The known red on the open list (`input_hold`): without the integrator's hold buffers the
+    ff path flop -> macro input fails hold; the day the macro's hold comes down this test fails
+    and the item is closed."""
+    r = views_sta.time_tiny(_lib("ff_n40C_1v98"), "ff_n40C_1v98", tmp_path, PERIOD, hold_buffers=False)
+    assert r["slacks"] and min(r["slacks"]) < 0, r["out"][-3000:]
+
+
 def test_tiny_design_fails_with_a_slow_macro(tmp_path):
     """Planted fault: every CLK->DOUT delay x100 -> the capture flops' setup fails."""
     txt = _lib(TIMING[0]).read_text()
