@@ -55,7 +55,10 @@ RET_CORNERS = ("tt", "ss", "ff", "ff85")
 T_I = 300e-9            # sleep-current run length
 T_HOLD = 40e-9          # retention run: time asleep (the run starts in the settled sleep state)
 T_WAKE_READ = 12e-9     # first CLK rise after the SLEEP release (pgate holds WLENG low ~3-6 ns)
-WL_GLITCH = 0.1         # V: a word line above this while asleep or waking is reported as a disturb
+# V: a word line above this while asleep or waking counts as a disturb. The access nfets' threshold
+# is ~0.4-0.5 V; below 0.3 V their current stays subthreshold, 2-3 decades under the on-current.
+# Measured with the interlock: 0.07-0.10 V (coupling while VDDP ramps); without it: a full WL.
+WL_GLITCH = 0.3
 ACT_KICK = 200e-6       # fault bench: current pulse into the control's ACT while VDDP comes up
 
 
@@ -81,7 +84,17 @@ class Wave:
         return self._m[:, self._i[name.lower()]]
 
 
-# ---- netlists ---------------------------------------------------------------------------------
+# ---- netlists ----
+NETLIST: Path | None = None     # --netlist: a frozen macro netlist with bench wire load (bench_macro.library output)
+
+
+def _base() -> Path:
+    """The ungated macro netlist with bench wire load: bench_macro.library(None) (the committed
+    top, netlisted from the working tree), or NETLIST when given (a frozen copy, so that a run
+    over several corners is not split by another helper's edit of a block mid-run)."""
+    return NETLIST if NETLIST else bm.library(None)
+
+
 def committed_is_gated(text: str) -> bool:
     top = re.search(r"^\.subckt plaquad .*?^\.ends", text, re.M | re.S).group(0)
     return bool(re.search(r"^x\S*\s.*\spgate\s*$", top, re.M | re.I))
@@ -92,7 +105,7 @@ def library(candidate: bool = False, fault: str | None = None) -> tuple[Path, bo
     when the committed top is not gated). fault: 'header_on' (periphery header never off),
     'no_wlen_gate' (the decoder takes WLEN straight from the control)."""
     from . import pgate_top
-    base = bm.library(None).read_text()
+    base = _base().read_text()
     gated = committed_is_gated(base)
     if candidate and not gated:
         base = pgate_top.gate_top(base, wlen_gate=fault != "no_wlen_gate", header_on=fault == "header_on")
@@ -129,7 +142,7 @@ def sleep_state(corner: str, lib: Path, gated: bool, mem: dict, vdd: float) -> d
     """Initial node voltages of the settled sleep state (module docstring)."""
     st = {}
     if not gated:        # the periphery stays powered: its idle operating point
-        st.update({k: v for k, v in bm.seed_op(CORNER[corner][0], bm.library(None)).items()
+        st.update({k: v for k, v in bm.seed_op(CORNER[corner][0], _base()).items()
                    if not re.match(r"(m\.)?xdut\.xctl\.xr\d+\.", k) and not k.startswith("xdut.xarr.")})
         for x in bm.idle_ics(vdd):
             k, val = x[2:].split(")=")
@@ -267,7 +280,9 @@ def retention_job(corner: str, lib: Path, gated: bool, tag: str, words=None, kic
         r = dict(corner=corner, tag=tag, words=len(reads), wrong_words=wrong, errors=res["errors"],
                  cells_lost_in_sleep=cells_wrong(w, mem, t_rel, V_RET), wake_read=wake_read, wake_write=wake_write,
                  inrush_peak=float(i_vdd[win].max()) if win.any() else math.nan, wl_glitch=wl_glitch,
-                 first_access=first_r.get("access", math.nan), first_swing=first_r.get("swing", math.nan))
+                 first_access=first_r.get("access", math.nan), first_swing=first_r.get("swing", math.nan),
+                 read_access=res["read_access"], bl_swing=res["bl_swing"], write_time=res["write_time"],
+                 clk_dout=res["clk_dout"])
         if gated:
             r["vddp_95"] = cross(t, w("v(xdut.vddp)"), 0.95 * vdd, True, t_rel) - t_rel
             r["slpx_fall"] = cross(t, w("v(xdut.xpg.slpx)"), vdd / 2, False, t_rel) - t_rel
@@ -325,8 +340,9 @@ def rows_of(cur: list[dict], ret: list[dict]) -> list[tuple]:
 
 
 def run(short: bool = False, jobs: int = 2, candidate: bool = False, report: bool = True,
-        ret_corners=RET_CORNERS, sleep_corners=SLEEP_CORNERS, faults: bool = True) -> dict:
-    """short: retention reads the four corner words (+ the written word) instead of all 32."""
+        ret_corners=RET_CORNERS, sleep_corners=SLEEP_CORNERS, faults: bool = True, measure_only: bool = False) -> dict:
+    """short: retention reads the four corner words (+ the written word) instead of all 32.
+    measure_only: measure the raw files already in build/ (no simulation)."""
     t0 = time.time()
     lib, gated = library(candidate)
     tag = "gated" if gated else "ungated"
@@ -339,13 +355,13 @@ def run(short: bool = False, jobs: int = 2, candidate: bool = False, report: boo
         ln, _ = library(True, "no_wlen_gate")
         todo.append(retention_job("tt", ln, True, "fault_no_wlen_gate", [(0, 0), WRITE_WORD], kick=True))
         todo.append(retention_job("tt", lib, True, "kick", [(0, 0), WRITE_WORD], kick=True))
-    res = bm._run_jobs(todo, jobs)
+    res = [fn() for _, fn in todo] if measure_only else bm._run_jobs(todo, jobs)
     tab = pfet_table(jobs)
     cur = [r for r in res if "total" in r and not r["tag"].startswith(("fault", "kick"))]
     ret = [r for r in res if "wrong_words" in r and not r["tag"].startswith(("fault", "kick"))]
     flt = [r for r in res if r["tag"].startswith(("fault", "kick"))]
     rows = rows_of(cur, ret)
-    out_dir = ROOT / "build" / ("results_candidate" if candidate and not committed_is_gated(bm.library(None).read_text())
+    out_dir = ROOT / "build" / ("results_candidate" if candidate and not committed_is_gated(_base().read_text())
                                 else "results")
     ngspice.write_results(out_dir / "sleep.csv", rows)
     out = dict(current=cur, retention=ret, faults=flt, rows=rows, gated=gated, pfet=tab, candidate=candidate, short=short,
@@ -362,13 +378,20 @@ def write_report(out: dict, path: Path | None = None) -> Path:
          "Written by `python -m plaquad.bench_sleep` (plaquad/bench_sleep.py docstring: method).", "",
          "| corner | VDD (nA) | VRET (nA) | input pins (nA) | total (nA) | drift last-mid third (nA) | VDDA (V) | VDDP (V) | cells wrong | sim (s) |",
          "|---|---|---|---|---|---|---|---|---|---|"]
-    for r in out["current"]:
-        L.append(f"| {r['corner']} | {r['i_vdd'] * 1e9:.2f} | {r['i_vret'] * 1e9:.2f} | {r['i_pins'] * 1e9:.3f} | "
+    for r in out["current"] + [f for f in out["faults"] if "total" in f]:
+        L.append(f"| {r['corner']}{' ' + r['tag'] if r['tag'].startswith('fault') else ''} | {r['i_vdd'] * 1e9:.2f} | {r['i_vret'] * 1e9:.2f} | {r['i_pins'] * 1e9:.3f} | "
                  f"{r['total'] * 1e9:.2f} | {r['drift'] * 1e9:.2f} | {r['vdda']:.3f} | {r['vddp']:.3f} | "
                  f"{r['cells_wrong']} | {r.get('sim_s', 0):.0f} |")
+    L += ["", "Accesses after the wake (every read and the write of the retention run; the ungated macro's "
+          "figures are in reports/macro.md):", "",
+          "| corner | worst WL->SA valid (ns) | smallest BL differential at SE (mV) | write WL->4 nodes (ns) | CLK->DOUT (ns) |",
+          "|---|---|---|---|---|"]
+    for r in out["retention"]:
+        L.append(f"| {r['corner']} | {_ns(r.get('read_access'))} | {(r.get('bl_swing') or math.nan) * 1e3:.1f} | "
+                 f"{_ns(r.get('write_time'))} | {_ns(r.get('clk_dout'))} |")
     L += ["", "| corner | words read | wrong | cells lost in sleep | wake read (ns) | wake write (ns) | VDDP 95 % (ns) | SLPX fall (ns) | inrush peak (mA) | WL max asleep/waking (V) | sim (s) |",
           "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for r in out["retention"] + out["faults"]:
+    for r in out["retention"] + [f for f in out["faults"] if "words" in f]:
         L.append(f"| {r['corner']} {r['tag']} | {r['words']} | {r['wrong_words']} | {r['cells_lost_in_sleep']} | "
                  f"{_ns(r['wake_read'])} | {_ns(r['wake_write'])} | {_ns(r.get('vddp_95', math.nan))} | "
                  f"{_ns(r.get('slpx_fall', math.nan))} | {r['inrush_peak'] * 1e3:.2f} | {r['wl_glitch']:.3f} | "
@@ -393,7 +416,12 @@ if __name__ == "__main__":
     ap.add_argument("--candidate", action="store_true")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--only", choices=["current", "retention"])
+    ap.add_argument("--reuse", action="store_true", help="re-measure decks whose raw file is current")
+    ap.add_argument("--netlist", help="frozen macro netlist with bench wire load (bench_macro.library output)")
+    ap.add_argument("--measure-only", action="store_true", help="measure the raw files in build/, simulate nothing")
     a = ap.parse_args()
+    bm.REUSE = a.reuse
+    NETLIST = Path(a.netlist).resolve() if a.netlist else None
     run(a.short, a.jobs, a.candidate,
         ret_corners=() if a.only == "current" else RET_CORNERS,
-        sleep_corners=() if a.only == "retention" else SLEEP_CORNERS)
+        sleep_corners=() if a.only == "retention" else SLEEP_CORNERS, measure_only=a.measure_only)

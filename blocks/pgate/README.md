@@ -89,5 +89,71 @@ alone**, and the area.
 
 ## Measured (whole macro, gated development copy, schematic + bench wire load)
 
-See `reports/sleep_candidate.md` for every corner (written by `python -m plaquad.bench_sleep
---candidate`); the ungated committed top: `reports/sleep.md`.
+`python -m plaquad.bench_sleep --candidate` -> `reports/sleep_candidate.md` (every figure below);
+the ungated committed top with the same bench -> `reports/sleep.md`. All runs on one frozen
+netlist of the committed design (blocks as of commit e6b2946; another helper's uncommitted
+control edit appeared in the working tree mid-run and was kept out). Method and its limits:
+docstring of `plaquad/bench_sleep.py` (runs start in the settled sleep state; bitlines at 0 V is
+the worst case for the cells' access leakage, so the gated currents are upper bounds).
+
+Sleep current, total from VDD + VRET + every input pin (each by magnitude), VRET = 1.0 V:
+
+| corner | VDD | VRET | pins | total | limit |
+|---|---|---|---|---|---|
+| tt 1.8 V 27 C, ungated (committed top) | see reports/sleep.md | | | | 20 nA |
+| tt 1.8 V 27 C, gated | 4.7 nA | 4.1 nA | 0.05 nA | **8.8 nA** | 20 nA |
+| ff 1.98 V 85 C, gated | 234 nA | 613 nA | 6.4 nA | **854 nA** | 1000 nA |
+| ff 85 C, planted fault: MPG gate tied low (header never off) | 11273 nA | 614 nA | 7.7 nA | 11895 nA (FAIL) | 1000 nA |
+
+What is left at ff 85 C: the array on VRET (613 nA; the array rows' own figure) and blocks/header
+(measured alone, asleep: 215 nA from VDD, its 24 um L = 0.15 main pfet leaking into VDDA and
+its L = 0.15 SLEEP inverters). pgate itself draws 0.21 nA from VDD asleep (measured alone).
+Redrawing blocks/header at L = 0.25 (main pfet ~38 um for the same on-resistance) would remove
+most of the 215 nA: not done (header is not this block).
+
+Retention and wake (checkerboard in every word, 40 ns asleep from the settled state, release,
+read (0, 0) 12 ns after the release, write word (5, A4 = 1) with the complement, read back all
+32 words):
+
+| corner | words wrong | cells lost asleep | VDDP at 95 % | SLPX falls | wake: first read SA valid | wake: first write done | VDD inrush peak | WL max asleep/waking |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 32 | 0 | 1.69 ns | 3.28 ns | 13.48 ns | 19.19 ns | 5.55 mA | 0.075 V |
+| ss 1.62 V 125 C | 0 / 32 | 0 | 2.32 ns | 5.03 ns | 14.30 ns | 19.78 ns | 3.83 mA | 0.071 V |
+| ff 1.98 V -40 C | 0 / 32 | 0 | 1.24 ns | 2.27 ns | 13.03 ns | 18.90 ns | 8.37 mA | 0.080 V |
+| ff 1.98 V 85 C | 0 / 32 | 0 | 1.38 ns | 2.60 ns | 13.17 ns | 18.98 ns | 8.79 mA | 0.083 V |
+
+The wake figures are set by the bench's choice of the first CLK at 12 ns; the macro is ready as
+soon as SLPX falls (2.3-5.0 ns), so `wake_time` and `wake_write_time` (<= 30 ns) hold with >= 10 ns
+to spare. The inrush peak is about the access peak (5.3 / 3.8 / 6.5 mA tt / ss / ff).
+
+Cost in the accesses (all reads and the write after the wake, against reports/macro.md):
+
+| corner | WL->SA valid | BL differential at SE | write WL->4 nodes | CLK->DOUT |
+|---|---|---|---|---|
+| tt | 0.753 ns (ungated 0.780) | **164 mV (246)** | 0.448 ns (0.521) | 1.69 ns (1.68) |
+| ss | 1.273 ns (1.313) | **168 mV (240)** | 0.722 ns (0.762) | 2.62 ns (2.60) |
+| ff | 0.491 ns (0.502) | **175 mV (226)** | 0.349 ns (0.366) | 1.18 ns (1.16) |
+
+The bitline differential at SE drops by 50-80 mV: the two gates of WLENG delay the real word line
+against the replica word line (which the control launches itself). The no-interlock fault run
+reads 227 mV at tt, so the header's IR drop costs ~20 mV and WLENG ~60 mV. Still >= 149 mV
+(ff 85 C) against the 100 mV row, but it eats the margin the Monte Carlo row (bl_swing_mc, mean -
+3 sigma, 99-130 mV on the ungated macro) needs: **the replica tap must be re-centred when the top
+is gated** (control's RWL_TAP 2 -> 3, or WLEN gated inside the control at the WLEN driver, which
+removes the extra stages): not done here, the control is another helper's block in flux.
+
+Wake interlock, planted fault (tt, `kick`: a 200 uA, 1 ns current pulse into the control's ACT
+0.3 ns after the release, what a latch powering up set would do): with WLENG the highest word line
+stays at 0.08 V and every word reads back; with the decoder fed by WLEN directly (fault
+`no_wlen_gate`) a word line rises to 1.8 V while the array is still coming up from VRET
+(tests/test_07_duty_cycle.py asserts both, WL_GLITCH = 0.3 V).
+
+## Not done
+
+- The committed top (`blocks/plaquad/xschem/plaquad.sch`, `plaquad/macro_defs.py`) is not gated:
+  the gated macro exists only as the build/ copy written by `plaquad/pgate_top.py`.
+- No layout for pgate; the macro layout (`plaquad/macro_layout.py`) has no VDDP net: every
+  periphery block's rails would have to be fed from VDDP and the 320 um header placed (with
+  glue_layout's 2 um fingers that is 160 slots, 192 um: it needs a multi-row header cell).
+- bl_swing margin after gating (above): replica re-centring needed.
+- blocks/header's own 215 nA at ff 85 C (L = 0.15 main pfet and inverters).
