@@ -621,7 +621,7 @@ def report(results: list[dict], faults: list[dict] | None = None, path: Path | N
               "simulated as written, full R + C.", ""]
     for res in results:
         tc = res.get("t_cyc", bm.T_CYC) * 1e9
-        form = "short (CI: one corner word, write 0x55 + read)" if res["short"] else "full"
+        form = res.get("label") or ("short (CI: one corner word, write 0x55 + read)" if res["short"] else "full")
         L += [f"## {form} form, clock period {tc:g} ns"
               + ("" if abs(tc - bm.T_CYC * 1e9) < 1e-6 else " (diagnostic: not the bench's 6 ns; not written to build/results)"), ""]
         L += ["| row | corner | schematic | extracted | difference | limit | extracted status |", "|---|---|---|---|---|---|---|"]
@@ -633,18 +633,19 @@ def report(results: list[dict], faults: list[dict] | None = None, path: Path | N
             ok = (not math.isnan(v)) and ((v <= lim) if sp.get(rid, {}).get("sense") == "max" else (v >= lim))
             diff = f"{v - s:+.3f} ({(v - s) / s * 100:+.0f} %)" if not (math.isnan(v) or math.isnan(s)) else "-"
             L.append(f"| {rid} | {c} | {_f(s)} | {_f(v)} | {diff} | {lim:g} | {'PASS' if ok else 'FAIL'} |")
-        L += ["", "| run | corner | cycles | result | read access ps | write ps | min swing mV | sim s | peak MB |",
-              "|---|---|---|---|---|---|---|---|---|"]
+        L += ["", "| run | corner | result | read access ps | write ps | min swing mV | sim s | peak MB |",
+              "|---|---|---|---|---|---|---|---|"]
         runs = [(r.get("pattern", ""), r) for r in res["patterns"] + res["march"]]
         runs += [("tb_sleep_wake", r["run"] | {"sim_s": r.get("sim_s"), "peak_mb": r.get("peak_mb")}) for r in res["sleep"]]
         for name, r in runs:
-            L.append(f"| {name} | {r['corner']} | {len(r.get('cycles', [])) or '-'} | {'PASS' if r['ok'] else 'FAIL'} | "
+            L.append(f"| {name} | {r['corner']} | {'PASS' if r['ok'] else 'FAIL'} | "
                      f"{_f((r['read_access'] or math.nan) * 1e12, 0)} | {_f((r['write_time'] or math.nan) * 1e12, 0)} | "
                      f"{_f((r['bl_swing'] or math.nan) * 1e3, 0)} | {_f(r.get('sim_s'), 0)} | {_f(r.get('peak_mb'), 0)} |")
         errs = [(name, r["corner"], e) for name, r in runs for e in r["errors"]]
         if errs:
             L += ["", "Wrong reads / failed operations:", ""] + [f"- {n} {c}: {e}" for n, c, e in errs]
-        L += ["", f"Wall time {res['wall']:.0f} s ({res['jobs']} jobs; seed operating points {res['seed_s']:.0f} s).", ""]
+        L += ["", f"Wall time {res['wall']:.0f} s ({res['jobs']} job(s) at a time, machine load 20-26 on 8 cores; "
+              f"seed operating points {res['seed_s']:.0f} s).", ""]
     if faults:
         L += ["## Planted faults in the macro layout (tests/test_06_macro_pex.py)", "",
               "| fault | check | caught | detail |", "|---|---|---|---|"]
