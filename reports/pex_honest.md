@@ -71,3 +71,18 @@ nodes crossing (the bench's `write`, worse of 0 and 1), ns:
 Of the tt increase after extraction (0.30 -> 0.58 ns), 0.13 ns (46 %) was the double count; the
 rest (0.30 -> 0.45 ns) is the cell's real wiring R and C.  Read current is unchanged (231.8 uA
 tt, 124.0 ss, 383.1 ff in both), the read bench's 100 mV time moves 29.7 -> 25.5 ps (tt).
+
+Static figures on the extracted cell with the corrected netlist (same run: write, leak, drv; 2
+ngspice processes, 1069 s wall on a machine loaded ~27 on 8 cores, 2.6 GB peak), rows in
+build/results/qccm12t_tb_{write,leak,drv}_pex.csv; schematic values from build/results for
+comparison.  Not re-run with the Magic recipe (they are DC or quasi-static and change little
+with C):
+
+| figure | corner | schematic | extracted, now |
+|---|---|---|---|
+| DRV, 40 seeds (V) | tt / ss / ff | 0.32 / 0.36 / 0.30 | 0.34 / 0.37 / 0.31 |
+| cells failing at 1.0 V | tt / ss / ff | 0 / 0 / 0 | 0 / 0 / 0 |
+| array sleep leakage (nA) | tt27 / ff85 | 3.09 / 757.9 | 3.09 / 757.8 |
+
+Read disturb @pex (40 seeds x 3 corners + the WL-boost search) was not re-run: on the loaded
+machine the first two corners had not finished after 20 min.
