@@ -5,8 +5,8 @@
   rbl_open          the replica bit line (metal2) cut across the row-pair gap between rows 7
                     and 8: the lower 8 replica cells (with the two RWL cells) leave RBL -> LVS
                     must fail
-  detector_wide     the layout written with the RBL detector nfet (XMN_DN) 1.00 um instead of
-                    0.84 um (the writer fed a mis-sized netlist) -> LVS property error
+  detector_wide     the layout written with the RBL detector nfet (XMN_DN) 2.00 um instead of
+                    1.68 um (the writer fed a mis-sized netlist) -> LVS property error
   m2_spacing        a metal2 island 0.07 um right of the VSS strap -> Magic and KLayout DRC fail
 
     python -m plaquad.control_faults [fault ...]    CAUGHT / MISSED per fault; exit 1 if missed
@@ -69,13 +69,13 @@ def m2_spacing() -> Path:
 
 
 def detector_wide() -> Path:
-    """Run the writer on a netlist copy with XMN_DN W=1.0 and draw it; LVS is then run against
+    """Run the writer on a netlist copy with XMN_DN W=2.0 (drawn 1.68) and draw it; LVS is then run against
     the true schematic netlist."""
     d = fault_dir("detector_wide")
     src = cell_netlist(NAME, lvs=True).read_text()
-    bad, n = re.subn(r"^(XMN_DN\s.*\sW=)0\.84(\s)", r"\g<1>1.0\2", src, flags=re.M)
+    bad, n = re.subn(r"^(XMN_DN\s.*\sW=)1\.68(\s)", r"\g<1>2.0\2", src, flags=re.M)
     if n != 1:
-        raise RuntimeError("XMN_DN W=0.84 not found in the control netlist")
+        raise RuntimeError("XMN_DN W=1.68 not found in the control netlist")
     net = d / "control_bad.spice"
     net.write_text(bad)
     o, insts, labels, info = cl.layout(net)

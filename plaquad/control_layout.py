@@ -39,15 +39,16 @@ NBANKS = 7
 # series stack; RWL = the replica word-line driver, rowdec_drv).  Found by
 # `python -m plaquad.control_layout --optimise` (optimise_order); empty = netlist order.
 # Wire budget (um of metal2 track + metal3 line) of the nets whose capacitance the circuit cannot
-# take.  ACT is set by the CLK start pulse (SB low for ~5 inverter delays): on the LVS-extracted
-# layout without wire C, 8 fF more on ACT stops the latch from setting at tt/ss and 6 fF at ff
-# (measured, blocks/control/README.md), so ACT's wire is kept short; SB carries that pulse.
+# take.  ACT is set by the CLK start pulse.  Before the 2026-12-16 fix (long-L CLK delay stages,
+# 2.52 um set pfet) 8 fF more on ACT stopped the latch setting (tt/ss, 6 fF at ff); now it sets
+# with >= 100 fF added (plaquad/control_act_margin.py, blocks/control/README.md).  The budget is
+# kept anyway: ACT's wire is on the CLK -> WLEN path, and 25 um costs no area.
 WIRE_MAX = {"ACT": 25.0, "SB": 22.0}
 # gates kept in one bank: the ACT latch and the gates ACT drives, except the replica WL driver
 # (with it the bank was 61 columns and the block 37.7 um wide, with the same ACT wire C)
 KEEP = [("GA", "GAB", "DA0", "GP", "GW")]
-ORDER: list[str] = ['DC0', 'DC1', 'DC2', 'DC3', 'DC4', 'GS', 'GA', 'GAB', 'DA0', 'GP', 'GW', 'RWL',
-                    'DA1', 'DA2', 'DA3', 'PI', 'PO', 'LH', 'WO', 'TG', 'FB', 'WR1', 'WR2', 'RPC',
+ORDER: list[str] = ['DC1', 'DC2', 'DC3', 'DC4', 'GS', 'DC0', 'GA', 'GAB', 'DA0', 'GP', 'GW', 'RWL',
+                    'DA2', 'DA3', 'PI', 'PO', 'LH', 'WO', 'DA1', 'TG', 'FB', 'WR1', 'WR2', 'RPC',
                     'DN', 'G1', 'DW', 'DW0', 'DW1', 'DW2', 'DW3', 'DW4', 'G2', 'GE', 'GEB', 'GD', 'WD']
 MAGDIR = ROOT / "blocks" / "control" / "mag"
 

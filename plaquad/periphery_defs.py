@@ -115,13 +115,21 @@ RWL_TAP = 2             # RWL = ACT & (PCHI if -1, VDD if 0, else the ACT-chain 
 # later than the block bench modelled; with RWL straight from ACT the replica tripped before WL0
 # rose and the swing at SE was 110 / 146 / 151 mV (ff / tt / ss, reports/macro.md history).
 WDLY_STAGES = 6         # DONE -> DONEW extra write-pulse delay: 1 min-L + (n-1) long-L inverters
-WDLY_L = 0.55
-DONE_WN, DONE_WP = 0.84, 0.42   # replica-bitline detector inverter (its trip sets the replica swing)
-# 0.84 (was 1.68) with RWL_TAP 2, from a macro sweep of the detector nfet (read of r0/A4=0 and
-# r15/A4=1; swing at SE tt / ff, then with the replica load halved):
-#   1.68: 318 / 286 mV, halved 112 / 99 mV   (a broken replica would pass unseen at tt)
-#   0.84: 247 / 224 mV, halved  67 /  57 mV   (chosen: ~2.2x the limit, a broken replica fails)
-#   0.42: 210 / 192 mV, halved  46 /  45 mV
+WDLY_L = 0.25           # was 0.55: with the layout's wire the 0.55 chain made the write WL pulse ~3.8 ns at
+# ss (write time 0.55 ns) and the write cycle overran the 6 ns cycle (precharge back after the next
+# CLK edge, a false SE from the still-high DONE). The WL pulse of a read alone is already ~2.9x the
+# write time at ss; 0.25 keeps a short stretch on top and gives ~1.5 ns back at ss (README).
+DONE_WN, DONE_WP = 1.68, 0.42   # replica-bitline detector inverter (its trip sets the replica swing)
+# 1.68 (was 0.84), from the whole-macro 40-seed MC of the read (bench_read_mc, bl_swing_mc =
+# mean - 3 sigma, limit 100 mV; sigma ~45 mV): 0.84 gave tt / ss / ff 129.7 / 120.8 / 98.9 mV (ff
+# FAILS); 1.68 gives ss / ff 169.5 / 148.6 mV, i.e. >= 1 sigma above the limit at the worst corner,
+# for +14..32 ps of WL -> SA valid. 0.42 gave ss / ff 96.1 / 73.4. The planted replica_half fault
+# is still caught on 1.68 by the same MC row (tt mean - 3 sigma 30 mV): it did not set the size.
+START_L = 0.5           # L of stages 1..4 of the CLK delay chain: the start pulse (SB low) width
+GA_SET_WP = 2.52        # the ACT latch's set pfet (gate SB), was 0.84
+# Start pulse: with 5 minimum inverters and a 0.84 um set pfet, +8 fF on ACT stopped the latch
+# setting (tt / ss, +6 fF at ff). Both the pulse width and the set current were raised so that the
+# latch sets with >= 100 fF added on ACT at every corner (control_act_margin; README).
 
 CONTROL_PINS = [("CLK", "in"), ("CE", "in"), ("WE", "in"),
                 ("PCHB", "out"), ("WLEN", "out"), ("SE", "out"), ("WEN_DRV", "out"), ("LHOLD", "out"),
@@ -143,10 +151,14 @@ def control(n_rep: int = N_REPLICA, k_pull: int = K_PULL, actd: int = ACTD_STAGE
             rwl_tap: int = RWL_TAP, wdly: int = WDLY_STAGES, wdly_l: float = WDLY_L) -> Circuit:
     f = []
     # cycle start: a low pulse on SB at CLK rise when CE is high
-    f += chain("DC", "CLK", "CLKDB", 5)
+    # (stage 0 minimum L to keep the CLK pin load small; stages 1..4 long L: a wide pulse)
+    f += inv("DC0", "CLK", "DC_0")
+    for i in range(1, 5):
+        f += inv(f"DC{i}", f"DC_{i - 1}", "CLKDB" if i == 4 else f"DC_{i}", l=START_L)
     f += nand("GS", ["CLK", "CLKDB", "CE"], "SB", 0.84, 0.42)
     # ACT: NAND set/reset latch; reset (active low) X1 = read done, X2 = write done
-    f += nand("GA", ["SB", "ACTB"], "ACT", 0.84, 0.84)
+    f += [Fet(x.name, x.kind, x.d, x.g, x.s, x.b, GA_SET_WP if x.name == "MP_GA_0" else x.w, x.l, x.nf)
+          for x in nand("GA", ["SB", "ACTB"], "ACT", 0.84, 0.84)]
     f += nand("GAB", ["ACT", "X1", "X2"], "ACTB", 0.84, 0.42)
     f += chain("DA", "ACT", "ACTD", actd)
     # PCHB = ACT | ACTD (precharge off first, on last); WLEN = ACT & ACTD (WL on last, off first)
@@ -170,7 +182,10 @@ def control(n_rep: int = N_REPLICA, k_pull: int = K_PULL, actd: int = ACTD_STAGE
     # read: done -> reset ACT (WL off) and set SE; write: done delayed by a long-L chain
     f += nand("G1", ["DONE", "WERB"], "X1", 1.68, 1.68)
     f += inv("DW", "DONE", "DW_in") + chain("DW", "DW_in", "DONEW", wdly - 1, 0.42, 0.84, wdly_l)
-    f += nand("G2", ["DONEW", "WER"], "X2", 0.84, 0.84)
+    # X2 also needs DONE itself: DONEW lags DONE on both edges, so after a read it stays high for
+    # the chain delay once DONE has fallen (RBL precharged) and, with the next write's WER, would
+    # hold ACT reset through that cycle's start pulse (write after read failed at ss extracted).
+    f += nand("G2", ["DONEW", "WER", "DONE"], "X2", 0.84, 0.84)
     # SE latch: the set NAND is the output driver itself (3 gates from RBL to SE); set by X1
     # (read done), reset while CLK is low
     f += nand("GE", ["X1", "SEQB"], "SE", 4.0, 4.0, nf=2)

@@ -81,18 +81,22 @@ XMP_O Q QB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=1
 
 
 * expanding   symbol:  ../../control/xschem/control.sym # of pins=11
+* INTENDED CIRCUIT CHANGE (2026-12-16, control fixes; why: blocks/control/README.md,
+* tests/cases/blocks_before_redraw/CHANGES.md): in subckt control G2 gains a third input
+* DONE (XMN_G2_2 / XMP_G2_2, node G2_s1), CLK delay stages DC1..DC4 L 0.15 -> 0.5,
+* XMP_GA_0 W 0.84 -> 2.52, detector XMN_DN W 0.84 -> 1.68, DW0..DW4 L 0.55 -> 0.25. The rest is as netlisted before the redraw.
 .subckt control CLK CE WE PCHB WLEN SE WEN_DRV LHOLD RBL VDD VSS
 *.PININFO CLK:I CE:I WE:I PCHB:O WLEN:O SE:O WEN_DRV:O LHOLD:O RBL:B VDD:B VSS:B
 XMN_DC0 DC_0 CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMP_DC0 DC_0 CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
-XMN_DC1 DC_1 DC_0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMP_DC1 DC_1 DC_0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
-XMN_DC2 DC_2 DC_1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMP_DC2 DC_2 DC_1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
-XMN_DC3 DC_3 DC_2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMP_DC3 DC_3 DC_2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
-XMN_DC4 CLKDB DC_3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMP_DC4 CLKDB DC_3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
+XMN_DC1 DC_1 DC_0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 m=1
+XMP_DC1 DC_1 DC_0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 m=1
+XMN_DC2 DC_2 DC_1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 m=1
+XMP_DC2 DC_2 DC_1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 m=1
+XMN_DC3 DC_3 DC_2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 m=1
+XMP_DC3 DC_3 DC_2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 m=1
+XMN_DC4 CLKDB DC_3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 m=1
+XMP_DC4 CLKDB DC_3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 m=1
 XMN_GS_0 SB CLK GS_s0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
 XMP_GS_0 SB CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMN_GS_1 GS_s0 CLKDB GS_s1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
@@ -100,7 +104,7 @@ XMP_GS_1 SB CLKDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMN_GS_2 GS_s1 CE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
 XMP_GS_2 SB CE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMN_GA_0 ACT SB GA_s0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
-XMP_GA_0 ACT SB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
+XMP_GA_0 ACT SB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 m=1
 XMN_GA_1 GA_s0 ACTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
 XMP_GA_1 ACT ACTB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
 XMN_GAB_0 ACTB ACT GAB_s0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
@@ -144,7 +148,7 @@ XMP_WR1 WERB LWE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
 XMN_WR2 WER WERB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMP_WR2 WER WERB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
 XMP_RPC RBL PCHI VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
-XMN_DN DONE RBL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
+XMN_DN DONE RBL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 m=1
 XMP_DN DONE RBL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMN_G1_0 X1 DONE G1_s0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 m=1
 XMP_G1_0 X1 DONE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=1
@@ -152,19 +156,21 @@ XMN_G1_1 G1_s0 WERB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 m=1
 XMP_G1_1 X1 WERB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=1
 XMN_DW DW_in DONE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMP_DW DW_in DONE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
-XMN_DW0 DW_0 DW_in VSS VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.42 nf=1 m=1
-XMP_DW0 DW_0 DW_in VDD VDD sky130_fd_pr__pfet_01v8 L=0.55 W=0.84 nf=1 m=1
-XMN_DW1 DW_1 DW_0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.42 nf=1 m=1
-XMP_DW1 DW_1 DW_0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.55 W=0.84 nf=1 m=1
-XMN_DW2 DW_2 DW_1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.42 nf=1 m=1
-XMP_DW2 DW_2 DW_1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.55 W=0.84 nf=1 m=1
-XMN_DW3 DW_3 DW_2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.42 nf=1 m=1
-XMP_DW3 DW_3 DW_2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.55 W=0.84 nf=1 m=1
-XMN_DW4 DONEW DW_3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.42 nf=1 m=1
-XMP_DW4 DONEW DW_3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.55 W=0.84 nf=1 m=1
+XMN_DW0 DW_0 DW_in VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 m=1
+XMP_DW0 DW_0 DW_in VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 m=1
+XMN_DW1 DW_1 DW_0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 m=1
+XMP_DW1 DW_1 DW_0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 m=1
+XMN_DW2 DW_2 DW_1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 m=1
+XMP_DW2 DW_2 DW_1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 m=1
+XMN_DW3 DW_3 DW_2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 m=1
+XMP_DW3 DW_3 DW_2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 m=1
+XMN_DW4 DONEW DW_3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 m=1
+XMP_DW4 DONEW DW_3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 m=1
 XMN_G2_0 X2 DONEW G2_s0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
 XMP_G2_0 X2 DONEW VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
-XMN_G2_1 G2_s0 WER VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
+XMN_G2_1 G2_s0 WER G2_s1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
+XMN_G2_2 G2_s1 DONE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
+XMP_G2_2 X2 DONE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
 XMP_G2_1 X2 WER VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
 XMN_GE_0 SE X1 GE_s0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=2 m=1
 XMP_GE_0 SE X1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4.0 nf=2 m=1

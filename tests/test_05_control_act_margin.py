@@ -1,0 +1,34 @@
+"""The control's cycle start must survive load on ACT (defect 2 of 2026-12-16): with 5x the
+extracted ACT wire capacitance added on ACT of the devices-only LVS extraction of the layout, a
+read cycle still starts at tt, ss and ff. Planted fault: the pre-fix start pulse (minimum-L CLK
+delay chain, 0.84 um set pfet) on the schematic netlist must fail the same load."""
+from __future__ import annotations
+
+import math
+
+import pytest
+
+from plaquad import bench_periphery as bp
+from plaquad import control_act_margin as am
+from plaquad import layout_flow as lf
+
+
+@pytest.fixture(scope="module")
+def load_ff():
+    assert (lf.BUILD / "control" / "lvs" / "control_lay.spice").exists(), "run make lvs BLOCK=control first"
+    c = am.act_wire_ff()
+    assert 2.0 < c < 40.0, f"ACT wire C {c} fF: extraction missing or broken"
+    return float(math.ceil(5 * c))
+
+
+def test_act_load_margin_on_extracted_layout(load_ff):
+    res = am.run("lay", ("tt", "ss", "ff"), cacts=(0, load_ff), tag="_test")
+    for corner, s in res.items():
+        assert s[0] and s[load_ff], (corner, load_ff, s)
+
+
+def test_planted_weak_start_pulse_fails(load_ff):
+    txt = am.weak_start(bp.library().read_text())
+    res = am.run("sch", ("tt",), text=txt, tag="_weak", cacts=(0, load_ff))
+    assert res["tt"][0], "the weak start must still start unloaded (else the fault tests nothing)"
+    assert not res["tt"][load_ff], res

@@ -16,7 +16,7 @@ Schematics as drawn (rendered headless by `make svg`):
 | pin | dir | function |
 |---|---|---|
 | CLK | in | a cycle starts on the rising edge when CE is high |
-| CE | in | chip enable, sampled during the start pulse after the rising CLK edge (5 inverter delays): keep it stable around the edge |
+| CE | in | chip enable, sampled during the start pulse after the rising CLK edge (5 inverters, 4 of them L 0.5: a few hundred ps): keep it stable around the edge |
 | WE | in | write enable (1 = write), latched for the cycle (latch transparent while idle) |
 | PCHB | out | bitline precharge/equalise, active low; high = precharge off (drives the 8 colpath) |
 | WLEN | out | word-line enable to rowdec |
@@ -43,7 +43,9 @@ write cycles (e.g. column select AND WEN_DRV, or the latched WE); VDD is the alw
    3 gates from RBL to SE) and (b) resets ACT: WLEN and the WL fall first, then PCHB (ACTD lags),
    so the precharge comes back only after the WL is off. SE stays high until CLK falls.
 4. Write: WEN_DRV = PCHB-window AND WE; DONE goes through a 6-inverter chain (5 with L = 0.55 um)
-   before it resets ACT, so the WL pulse is stretched to cover the write; SE stays low.
+   before it resets ACT, so the WL pulse is stretched to cover the write; SE stays low. The write
+   reset is X2 = NAND(DONEW, WER, DONE): DONE itself is an input so that a DONEW left high by the
+   previous read (the chain lags DONE's fall too) cannot reset the next cycle (see Fixes below).
 5. Ordering checked in every cycle at every corner: PCHB rises before WL, WL falls before PCHB.
 
 ## Replica column and the ratio
@@ -55,7 +57,8 @@ write cycles (e.g. column select AND WEN_DRV, or the latched WE); VDD is the alw
 - The replica cell `qccm12t_rep` is the QCCM12T device list (taken from plaquad/cell_defs.py,
   same sizes) with its QN nodes I2 and I4 tied to VDD, so I1 = I3 = 0 for good: it reads a 0
   onto RBL through N5 and N7 exactly like a real cell (in layout: the cell with a via on I2/I4).
-- The detector is an inverter skewed to a low threshold (n 0.84 / p 0.42), so RBL has to swing
+- The detector is an inverter skewed to a low threshold (n 1.68 / p 0.42, was n 0.84 until
+  2026-12-16: see Replica margin), so RBL has to swing
   well down before DONE: the replica's own, cell-tracking delay is the largest part of the SE
   timing.
 - The sense path after the detector is 3 gates. RWL is launched by ACT AND the second stage of
@@ -70,8 +73,10 @@ write cycles (e.g. column select AND WEN_DRV, or the latched WE); VDD is the alw
   only 110 / 146 / 151 mV (ff / tt / ss): 10 mV of margin at ff. Tapping RWL two inverters
   later gave 286-318 mV, but a replica with half its load then still gave 99-112 mV (a broken
   replica would pass unseen). A sweep of the detector nfet (macro, tt / ff, good / half load):
-  1.68 um 318 / 286 vs 112 / 99 mV; **0.84 um 247 / 224 vs 67 / 57 mV (chosen)**; 0.42 um
-  210 / 192 vs 46 / 45 mV. k stays 2 (k = 4 made the SE timing logic-dominated; k = 1 left no
+  1.68 um 318 / 286 vs 112 / 99 mV; 0.84 um 247 / 224 vs 67 / 57 mV (chosen then); 0.42 um
+  210 / 192 vs 46 / 45 mV. That choice was driven by the planted fault; the 40-seed MC later showed
+  0.84 um FAILS the 100 mV MC row at ff, and **1.68 um is drawn since 2026-12-16** (Replica margin
+  section: sized from the MC margin, the fault stays caught by the MC row). k stays 2 (k = 4 made the SE timing logic-dominated; k = 1 left no
   margin for the lighter replica loading at the macro edge).
 - **This block bench is optimistic.** It drives the rowdec straight from the control and lumps
   the column, and reads 368-436 mV where the macro reads 226-246 mV; the macro bench
@@ -113,7 +118,7 @@ BL/BLN/WL/rails identical; `qccm12t.mag` regenerates unchanged). sky130A logic r
 
 | pin | layer | place (block origin = lower-left corner of replica cell xr0) |
 |---|---|---|
-| CLK CE WE PCHB WLEN SE WEN_DRV LHOLD | metal2 | right edge x = 23.79, 0.32 um tracks; y (centre) CLK 2.58, CE 4.02, WLEN 25.70, LHOLD 26.18, PCHB 26.66, WE 32.94, WEN_DRV 48.98, SE 51.38 |
+| CLK CE WE PCHB WLEN SE WEN_DRV LHOLD | metal2 | right edge x = 23.79, 0.32 um tracks; y (centre) CLK 4.02, CE 4.50, WE 27.50, WLEN 27.98, LHOLD 28.94, PCHB 29.42, SE 52.70, WEN_DRV 53.66 (moved by the 2026-12-16 re-layout; the top must re-route them) |
 | RBL | metal3 | above the replica column, x 0.36..0.76, y 58.41..58.81 (the replica BL continued up) |
 | VDD / VSS | metal2 | straps x 5.40..6.00 / 6.30..6.90, full height (VSS also metal1 underneath) |
 
@@ -136,12 +141,12 @@ Floor plan (left to right):
   metal3 lines over the logic. Multi-finger devices (PO, WO, GE, the RWL driver) keep the schematic's
   nf. Internal nets carry their schematic names (labels), so the extracted netlist can be probed
   (`v(xctl.act)`). The gate order (`ORDER`) came from a hill climb on area (`--optimise`).
-- **ACT is kept short on purpose** (`KEEP`, `WIRE_MAX` in the writer): the start pulse (SB low for
-  the CLK delay of 5 inverters) must set the ACT latch, and it cannot take much capacitance: on the
-  LVS-extracted netlist (devices only) with 8 fF added on ACT the latch no longer sets at tt and ss,
-  6 fF at ff (-40 C, 1.98 V) (quick deck, CLK 50 ps edges). So the GA/GAB latch and DA0, GP, GW sit in
-  one bank: ACT wire 24.7 um, 13.1 fF extracted (substrate 2.43 + coupling 10.65). A first placement
-  with ACT over four banks (67 um) did not start a cycle at tt or ff after extraction.
+- **ACT is kept short** (`KEEP`, `WIRE_MAX` in the writer). Until 2026-12-16 this was forced: the
+  start pulse (SB low for 5 minimum inverters) could not set the ACT latch with 8 fF more on ACT
+  (tt / ss, 6 fF at ff, devices-only extraction). Since the start-pulse fix (Fixes below) the latch
+  sets with >= 100 fF added at every corner; the budget stays because ACT is on the CLK -> WLEN path
+  and costs no area. The GA/GAB latch and DA0, GP, GW sit in one bank (bank 1; the long-L CLK delay
+  chain fills bank 0): ACT wire 24.7 um, 10.1 fF extracted (after removing the doubled coupling).
 
 ### Sign-off (`make drc|lvs|pex BLOCK=control`, `tests/test_05_control_layout.py`)
 
@@ -158,7 +163,7 @@ Run times on this (shared, loaded) machine: draw 1 s, DRC 7 s, LVS 2 s, PEX 2 s;
 
 Planted faults (`python -m plaquad.control_faults`, run by the test), all caught:
 `rep_wl_tie_open` (row 2's WL-to-VSS tie erased) LVS fails; `rbl_open` (RBL metal2 cut between rows
-7 and 8) LVS fails; `detector_wide` (the writer fed XMN_DN at 1.00 um instead of 0.84) LVS property
+7 and 8) LVS fails; `detector_wide` (the writer fed XMN_DN at 2.00 um instead of 1.68) LVS property
 error; `m2_spacing` (metal2 island 0.07 um from the VSS strap) Magic 2 / KLayout 2 errors (m2.2).
 
 ### Extracted control in its bench (`python -m plaquad.control_pex_bench`)
@@ -170,39 +175,71 @@ once moved to substrate on the resistor nodes; Magic issue #550): on ACT the 10.
 appears again as 10.65 fF to substrate. The bench removes the duplicate (`decoupled()`); the plain
 `make pex` netlist still carries it.
 
-Run of 2026-12-16 on this layout (12 runs, 21 min wall on the loaded machine, 2 at a time):
+Run of 2026-12-16 on the layout BEFORE the fixes (12 runs, 21 min wall on the loaded machine):
 
 | corner | value | swing at SE sch / pex (mV) | WL->SA valid sch / pex (ps) | write margin sch / pex (ps) | all cycles correct sch / pex |
 |---|---|---|---|---|---|
 | tt | 0 | 381 / 472 | 730 / 779 | 1178 / 2397 | yes / yes |
-| tt | 1 | 408 / 504 | 729 / 778 | 1208 / 2421 | yes / yes |
 | ss | 0 | 342 / 416 | 1238 / 1287 | 1664 / - | yes / **no (write cycle)** |
-| ss | 1 | 365 / 389 | 1236 / 1285 | 1713 / - | yes / **no (write cycle)** |
 | ff | 0 | 360 / 467 | 460 / 496 | 807 / 1639 | yes / yes |
-| ff | 1 | 377 / 491 | 459 / 494 | 828 / 1655 | yes / yes |
 
-The extracted control is about 2x slower than the schematic (first read, CLK rise to PCHB / WLEN / SE,
-sch -> pex: tt 418 / 540 / 864 -> 971 / 1376 / 1733 ps; ss 549 / 752 / 1244 -> 1295 / 1943 / 2464 ps;
-ff 338 / 416 / 634 -> 731 / 1015 / 1257 ps): its nets carry 5-25 fF of wire that the block bench did
-not have. CLK -> WLEN adds directly to the macro's CLK -> DOUT. Reads work at every corner,
-with more swing at SE (the replica path slowed more than the bench's lumped column) and 35-50 ps more
-WL -> SA valid; the write WL pulse is longer (write margin doubles).
+At ss the write cycle that followed a read did not start: in a read, DONE also runs down the slow
+DONE -> DONEW chain (then 6 inverters, 5 with L = 0.55 um, ~2 ns at ss extracted). DONE falls when
+RBL is precharged again (~7.0 ns), so DONEW was still high at ~8 ns; the next cycle is a write, WER
+rises at ~7.8 ns (WE latched while idle), and X2 = NAND(DONEW, WER) went low 0.3 ns before CLK,
+holding ACTB high so the start pulse could not set ACT.
 
-**At ss the write cycle that follows a read does not start.** Waveforms of the extracted run
-(`v(xctl.*)`, seen on the first placement and the same failure here): in a read, DONE also runs down
-the slow DONE -> DONEW chain (6 inverters, 5 with L = 0.55 um), ~2 ns at ss extracted. DONE falls
-when RBL is precharged again (~7.0 ns), so DONEW is still high at ~8 ns; the next cycle is a write,
-WER rises at ~7.8 ns (WE latched while idle), and X2 = NAND(DONEW, WER) goes low 0.3 ns before CLK.
-X2 low holds ACTB high, so the start pulse cannot set ACT. The schematic passes only because it is
-faster (no wire C, and no source/drain junction capacitance: the xschem netlists carry no ad/as/pd/ps).
+## Fixes of 2026-12-16 (helper K): schematic, layout and the extracted bench again
+
+1. **Write after read (stale DONEW).** X2 = NAND3(DONEW, WER, **DONE**). DONEW lags DONE on both
+   edges; with DONE as an input a DONEW left high after DONE fell cannot pull X2 low, so the next
+   cycle starts. Gating X2 with ACT (the other candidate) does not work: ACT sets, then the stale
+   DONEW resets it at once. A stale DONEW could still end the next write early if DONE rose again
+   before the chain's fall reached DONEW; so DONE must stay low for longer than the chain delay.
+   In the 6 ns read / write / read bench the write after the read gets its full pulse at every
+   corner (write margins below); the chain delay itself was not measured separately.
+2. **Start pulse.** CLK delay stages DC1..DC4 at L 0.5 (was 0.15; DC0 stays minimum: CLK pin load)
+   make SB low several times longer, and the ACT set pfet XMP_GA_0 is 2.52 um (was 0.84). ACT-load
+   margin (`python -m plaquad.control_act_margin sch|lay`, a read cycle starts when WLEN rises
+   within 1.4 ns and stays high >= 200 ps), extra C on ACT swept 0..100 fF:
+
+   | netlist | before (0.15 / 0.84) | after |
+   |---|---|---|
+   | schematic | tt: fails at 8 fF | tt / ss / ff: starts with 100 fF (largest swept) |
+   | devices-only extraction of the layout | tt / ss: fails at 8 fF | starts with 5 x the extracted ACT wire (10.1 fF -> 51 fF) at tt / ss / ff (test) |
+
+   The extracted ACT wire is 10.1 fF, so the set now has >= 5x (devices-only) / ~10x (schematic)
+   the wire C as margin. CE must be stable for the longer pulse (a few hundred ps after CLK).
+3. **Detector nfet 1.68 um** (was 0.84): Replica margin section below.
+4. **Write stretch DW0..DW4 L 0.25** (was 0.55). Found on the extracted run with fixes 1-3: the
+   write now started at ss, but its WL pulse was 3.8 ns (write time 0.55 ns), the precharge came back
+   only after the next CLK edge and the still-high DONE set SE falsely at the start of the next read
+   (order check failed). The WL pulse of a read alone is ~2.9x the write time at ss, so the stretch
+   can be short; 0.25 keeps some and gives ~1.5 ns of cycle back at ss.
+
+Layout regenerated by the writer (same floor plan, order re-optimised: `ORDER`): 23.79 x 59.36 um
+as before, Magic drc(full) 0 / 0, KLayout 0, LVS unique with no property errors, PEX 298.5 fF total.
+
+Extracted bench after the fixes (`control_pex_bench`, value 0, read / write / read, 6 ns cycle):
+
+| corner | swing at SE sch / pex (mV) | WL->SA valid sch / pex (ps) | write WL pulse / write time pex (ps) | write margin sch / pex (ps) | precharge back before next CLK, write cycle, pex (ps) | CLK -> WLEN pex (ps) | all cycles correct and ordered sch / pex |
+|---|---|---|---|---|---|---|---|
+| tt | 690 / 1333 | 756 / 909 | 1737 / 331 | 637 / 1406 | 2706 | 969 | yes / yes |
+| ss | 564 / 978 | 1266 / 1465 | 2531 / 547 | 862 / 1984 | 1236 | 1386 | yes / yes |
+| ff | 735 / 1504 | 484 / 595 | 1207 / 224 | 454 / 983 | 3654 | 720 | yes / yes |
+
+The swing at SE in this bench is far above the macro's (the lumped real column here discharges
+several mV/ps; see "This block bench is optimistic"): it shows the order and the cycles, not the
+sign-off swing, which is the macro's (bl_swing, bl_swing_mc). CLK -> WLEN on the extracted control is
+shorter than before the fixes (tt 1376 -> 969 ps, ss 1943 -> 1386, ff 1015 -> 720): the stronger
+set drives ACT's wire faster.
 
 ### Open (layout release of control)
 
-- Write after read at ss fails with the extracted control (6 ns cycle): a circuit race (a stale
-  DONEW arms X2 at the start of the next write cycle), not a wiring fault; it needs a schematic change
-  (e.g. X2 also gated by ACT, or the DONEW chain cleared when DONE falls) or a longer minimum cycle.
-- The ACT start pulse sets the latch with ~6-8 fF of margin on ACT (devices-only netlist): the layout
-  keeps ACT in one bank for it; a wider start pulse (or a stronger GA pull-up) would free the layout.
+- Fixed 2026-12-16 (see Fixes): write after read at ss, the ACT start-pulse margin, the detector size.
+- The extracted bench after the fixes ran for stored value 0 only (value 1 ran before the last fix).
+- The whole-macro MC (bench_read_mc) has not been re-run on the changed control; the 1.68 um figures
+  are helper A's study on the otherwise old control.
 - `make pex` (layout_flow.pex, every block) keeps Magic's doubled coupling capacitance (Magic issue
   #550); only `control_pex_bench` removes it.
 - Pins sit at the block's right edge on metal2 (RBL on metal3 above the column) for the macro top to
@@ -244,6 +281,13 @@ All 40 reads were correct at every corner and size (sense margin positive everyw
   the sigma is local mismatch; the process spread stacked on ff costs ~36 mV and is what takes ff
   under 100 mV. The gate row uses the stacked form (the brief asks process + mismatch at every
   corner); with mismatch only, 0.84 um would pass with ~32 mV.
-- **Recommendation (schematic not edited here: the lead decides): detector nfet 1.68 um** (the
-  earlier size), ~+50 mV of swing margin at ss/ff for < 30 ps of access; the `replica_half` fault is
-  then caught by `bl_swing_mc` (40 seeds) rather than by the single-run `bl_swing`.
+- **Recommendation (helper A): detector nfet 1.68 um** (the earlier size), ~+50 mV of swing margin
+  at ss/ff for < 30 ps of access; the `replica_half` fault is then caught by `bl_swing_mc` (40 seeds)
+  rather than by the single-run `bl_swing`.
+- **Drawn since 2026-12-16 (helper K): 1.68 um**, the size from the margin: the MC swing sigma is
+  42-49 mV at every size, and 1.68 um is the size of the sweep that leaves at least one sigma
+  above the 100 mV row at the worst corner (ff 148.6 mV; ss 169.5 mV; 1.26 um, not simulated,
+  would sit about half-way, ~124 mV at ff by interpolation, i.e. half a sigma). The extracted
+  macro read 73 mV at ff with 0.84 um (reports/macro_pex.md): that shortfall is a top-level /
+  wiring effect this size alone does not cover (open item). Confirmation runs on the changed
+  control (G2 / start pulse fixes included) are listed under Fixes below.

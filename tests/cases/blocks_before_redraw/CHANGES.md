@@ -1,0 +1,21 @@
+# Intended circuit changes to the before-redraw reference netlists
+
+These netlists pin the circuits of the xschem drawings to what was netlisted before the redraw
+(tests/test_05_block_schematics.py). A deliberate circuit change edits the reference by hand, line
+by line, with a comment at the changed subckt and an entry here; a regenerated reference would hide
+unintended changes.
+
+## 2026-12-16 control (control.spice and the control subckt in plaquad.spice)
+
+- `G2` NAND2(DONEW, WER) -> NAND3(DONEW, WER, DONE): new `XMN_G2_2` (series, node `G2_s1`) and
+  `XMP_G2_2`. A read leaves DONEW high for the DONE -> DONEW chain delay after DONE falls; with the
+  next write's latched WE that held ACT reset through the start pulse (write after read failed at ss
+  on the extracted control).
+- `XMN_DC1..4` / `XMP_DC1..4` L 0.15 -> 0.5 (wider start pulse) and `XMP_GA_0` W 0.84 -> 2.52
+  (stronger ACT set): +8 fF on ACT used to stop the latch setting.
+- `XMN_DN` W 0.84 -> 1.68: the whole-macro 40-seed MC read swing failed 100 mV at ff with 0.84.
+
+- `XMN_DW0..4` / `XMP_DW0..4` L 0.55 -> 0.25: with the layout's wiring the write WL pulse ran
+  ~3.8 ns at ss and the write cycle overran the 6 ns cycle.
+
+Reasons and measurements: blocks/control/README.md.
