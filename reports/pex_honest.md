@@ -86,3 +86,13 @@ with C):
 
 Read disturb @pex (40 seeds x 3 corners + the WL-boost search) was not re-run: on the loaded
 machine the first two corners had not finished after 20 min.
+
+## The row decoder's R+C netlist in ngspice
+
+Before, the row decoder's R+C netlist (negative caps) never finished in ngspice and
+plaquad/rowdec_layout.py fell back to a C-only extraction.  The corrected R+C netlist runs
+`rowdec_layout.pex_timing` at tt in 120 s (both views in parallel; the script that swaps it in,
+output under build/pex_honest/, is not part of the flow): one-hot on all 16 codes, WLEN -> WL
+172.1 ps (schematic 145.4), WL rise 168.7 ps (139.7), WL fall 141.0 ps (120.0), address -> WL
+560.5 ps (339.6).  The C-only numbers in blocks/rowdec/README.md (153.1 / 149.7 / 132.6 / 486.4 ps)
+leave out the wire R.
