@@ -24,7 +24,7 @@ Accesses after the wake (every read and the write of the retention run; the unga
 | ff gated | 32 | 0 | 0 | 13.031 | 18.898 | 1.244 | 2.27 | 8.37 | 0.080 | 0 |
 | ff85 gated | 32 | 0 | 0 | 13.165 | 18.981 | 1.38 | 2.602 | 8.79 | 0.083 | 0 |
 | tt fault_no_wlen_gate | 2 | 0 | 0 | 13.472 | 19.204 | 1.289 | 3.273 | 5.21 | 1.815 | 0 |
-| tt kick | 2 | 0 | 0 | 13.435 | 19.127 | 1.285 | 3.273 | 5.22 | 0.104 | 0 |
+| tt kick | 2 | 0 | 0 | 13.478 | 19.19 | 1.285 | 3.275 | 5.49 | 0.082 | 0 |
 
 Header sizing data (pfet_01v8, W = 5 um, kit models; `pfet_table`): Ioff per um at Vgs = 0, |Vds| = VDD / R*W at |Vgs| = VDD, |Vds| = 50 mV
 

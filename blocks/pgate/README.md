@@ -91,7 +91,7 @@ alone**, and the area.
 
 `python -m plaquad.bench_sleep --candidate` -> `reports/sleep_candidate.md` (every figure below);
 the ungated committed top with the same bench -> `reports/sleep.md`. All runs on one frozen
-netlist of the committed design (blocks as of commit e6b2946; another helper's uncommitted
+netlist of the committed design (blocks as of commit 2674da0, the state at 13:22 UTC; another helper's uncommitted
 control edit appeared in the working tree mid-run and was kept out). Method and its limits:
 docstring of `plaquad/bench_sleep.py` (runs start in the settled sleep state; bitlines at 0 V is
 the worst case for the cells' access leakage, so the gated currents are upper bounds).
@@ -100,7 +100,8 @@ Sleep current, total from VDD + VRET + every input pin (each by magnitude), VRET
 
 | corner | VDD | VRET | pins | total | limit |
 |---|---|---|---|---|---|
-| tt 1.8 V 27 C, ungated (committed top) | see reports/sleep.md | | | | 20 nA |
+| tt 1.8 V 27 C, ungated (committed top) | 57.0 nA | 4.3 nA | 1.6 nA | 62.8 nA (FAIL) | 20 nA |
+| ff 1.98 V 85 C, ungated (committed top) | 10983 nA | 614 nA | 7.7 nA | 11604 nA (FAIL) | 1000 nA |
 | tt 1.8 V 27 C, gated | 4.7 nA | 4.1 nA | 0.05 nA | **8.8 nA** | 20 nA |
 | ff 1.98 V 85 C, gated | 234 nA | 613 nA | 6.4 nA | **854 nA** | 1000 nA |
 | ff 85 C, planted fault: MPG gate tied low (header never off) | 11273 nA | 614 nA | 7.7 nA | 11895 nA (FAIL) | 1000 nA |
@@ -144,7 +145,7 @@ removes the extra stages): not done here, the control is another helper's block 
 
 Wake interlock, planted fault (tt, `kick`: a 200 uA, 1 ns current pulse into the control's ACT
 0.3 ns after the release, what a latch powering up set would do): with WLENG the highest word line
-stays at 0.08 V and every word reads back; with the decoder fed by WLEN directly (fault
+stays at 0.082 V (0.07-0.10 V in every run, gated or not: coupling) and every word reads back; with the decoder fed by WLEN directly (fault
 `no_wlen_gate`) a word line rises to 1.8 V while the array is still coming up from VRET
 (tests/test_07_duty_cycle.py asserts both, WL_GLITCH = 0.3 V).
 
