@@ -40,12 +40,13 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--jobs", type=int, default=8)
     ap.add_argument("--short", action="store_true", help="CI form (fewer seeds/corners where stated)")
-    ap.add_argument("--only", help="run only the benches of this block or cell")
+    ap.add_argument("--only", help="run only these benches: comma-separated owners (cells, qccm12t, colpath, "
+                    "periphery, plaquad) or module names (bench_macro, ...)")
     a = ap.parse_args(argv)
     timing, t_all = [], time.time()
     os.environ["PLAQUAD_CAMPAIGN"] = campaign_id = f"{os.getpid()}-{int(t_all)}"
     for owner, mod in BENCHES:
-        if a.only and a.only not in (owner, mod.rsplit(".", 1)[-1]) and a.only not in mod:
+        if a.only and not set(a.only.split(",")) & {owner, mod.rsplit(".", 1)[-1]}:
             continue
         t = time.time()
         importlib.import_module(mod).run(short=a.short, jobs=a.jobs)
