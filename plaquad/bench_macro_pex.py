@@ -621,8 +621,8 @@ def report(results: list[dict], faults: list[dict] | None = None, path: Path | N
               "simulated as written, full R + C.", ""]
     for res in results:
         tc = res.get("t_cyc", bm.T_CYC) * 1e9
-        form = res.get("label") or ("short (CI: one corner word, write 0x55 + read)" if res["short"] else "full")
-        L += [f"## {form} form, clock period {tc:g} ns"
+        form = res.get("label") or ("short form (CI: one corner word, write 0x55 + read)" if res["short"] else "full form")
+        L += [f"## {form}; clock period {tc:g} ns"
               + ("" if abs(tc - bm.T_CYC * 1e9) < 1e-6 else " (diagnostic: not the bench's 6 ns; not written to build/results)"), ""]
         L += ["| row | corner | schematic | extracted | difference | limit | extracted status |", "|---|---|---|---|---|---|---|"]
         from .bench_periphery import limit, spec_limits
