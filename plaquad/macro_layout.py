@@ -618,14 +618,20 @@ def _floorplan(nb: int):
             rows.append([x1, x2, y_sa + j * hg, j % 2 == 1])
             j += 1
     cursor = [r[0] for r in rows]
+    last = [None] * len(rows)
     for inst, cell in GLUE:
         if not have[cell]:
             continue
         w = read_mag(cell).bbox[2] - read_mag(cell).bbox[0]
         for k, (x1, x2, y, mir) in enumerate(rows):
-            if cursor[k] + w <= x2:
-                placed.append(Placed(inst, cell, cursor[k], y, "v" if mir else ""))
-                cursor[k] += w
+            # cells of one kind abut (the latches' G/GB tracks join); two different glue cells
+            # keep 1.6 um apart (n-well spacing 1.27 um): their edge metal2 columns are drawn 0.015 um
+            # inside the cell edge, and pq_colsel's met a pq_dlat's at 0.015 um (met2.2)
+            gap = 320 if last[k] not in (None, cell) else 0
+            if cursor[k] + gap + w <= x2:
+                placed.append(Placed(inst, cell, cursor[k] + gap, y, "v" if mir else ""))
+                cursor[k] += gap + w
+                last[k] = cell
                 break
         else:
             return None
