@@ -6,14 +6,14 @@ MACRO plaquad
   CLASS BLOCK ;
   FOREIGN plaquad ;
   ORIGIN 0 0 ;
-  SIZE 144.710 BY 98.960 ;
+  SIZE 130.690 BY 104.960 ;
   SYMMETRY X Y ;
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 19.830 0.000 20.170 0.900 ;
+        RECT 118.830 0.000 119.170 0.900 ;
     END
   END A0
   PIN A1
@@ -21,7 +21,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 10.230 0.000 10.570 0.900 ;
+        RECT 54.830 0.000 55.170 0.900 ;
     END
   END A1
   PIN A2
@@ -29,7 +29,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 22.230 0.000 22.570 0.900 ;
+        RECT 66.830 0.000 67.170 0.900 ;
     END
   END A2
   PIN A3
@@ -37,7 +37,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 11.030 0.000 11.370 0.900 ;
+        RECT 78.830 0.000 79.170 0.900 ;
     END
   END A3
   PIN A4
@@ -45,7 +45,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 23.030 0.000 23.370 0.900 ;
+        RECT 90.830 0.000 91.170 0.900 ;
     END
   END A4
   PIN CE
@@ -53,7 +53,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 128.630 0.000 128.970 0.900 ;
+        RECT 114.830 0.000 115.170 0.900 ;
     END
   END CE
   PIN CLK
@@ -61,7 +61,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 5.830 0.000 6.170 0.900 ;
+        RECT 103.230 0.000 103.570 0.900 ;
     END
   END CLK
   PIN DIN0
@@ -69,7 +69,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 140.630 0.000 140.970 0.900 ;
+        RECT 126.830 0.000 127.170 0.900 ;
     END
   END DIN0
   PIN DIN1
@@ -77,7 +77,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 117.430 0.000 117.770 0.900 ;
+        RECT 10.030 0.000 10.370 0.900 ;
     END
   END DIN1
   PIN DIN2
@@ -85,7 +85,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 129.430 0.000 129.770 0.900 ;
+        RECT 22.030 0.000 22.370 0.900 ;
     END
   END DIN2
   PIN DIN3
@@ -93,7 +93,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 141.430 0.000 141.770 0.900 ;
+        RECT 10.830 0.000 11.170 0.900 ;
     END
   END DIN3
   PIN DIN4
@@ -101,7 +101,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 118.230 0.000 118.570 0.900 ;
+        RECT 22.830 0.000 23.170 0.900 ;
     END
   END DIN4
   PIN DIN5
@@ -109,7 +109,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 130.230 0.000 130.570 0.900 ;
+        RECT 11.630 0.000 11.970 0.900 ;
     END
   END DIN5
   PIN DIN6
@@ -117,7 +117,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 142.230 0.000 142.570 0.900 ;
+        RECT 23.630 0.000 23.970 0.900 ;
     END
   END DIN6
   PIN DIN7
@@ -125,7 +125,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 119.030 0.000 119.370 0.900 ;
+        RECT 116.430 0.000 116.770 0.900 ;
     END
   END DIN7
   PIN DOUT0
@@ -133,7 +133,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 11.830 0.000 12.170 0.900 ;
+        RECT 12.430 0.000 12.770 0.900 ;
     END
   END DOUT0
   PIN DOUT1
@@ -141,7 +141,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 23.830 0.000 24.170 0.900 ;
+        RECT 24.430 0.000 24.770 0.900 ;
     END
   END DOUT1
   PIN DOUT2
@@ -149,7 +149,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 35.030 0.000 35.370 0.900 ;
+        RECT 34.830 0.000 35.170 0.900 ;
     END
   END DOUT2
   PIN DOUT3
@@ -157,7 +157,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 47.030 0.000 47.370 0.900 ;
+        RECT 46.830 0.000 47.170 0.900 ;
     END
   END DOUT3
   PIN DOUT4
@@ -165,7 +165,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 59.030 0.000 59.370 0.900 ;
+        RECT 58.830 0.000 59.170 0.900 ;
     END
   END DOUT4
   PIN DOUT5
@@ -173,7 +173,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 71.030 0.000 71.370 0.900 ;
+        RECT 70.830 0.000 71.170 0.900 ;
     END
   END DOUT5
   PIN DOUT6
@@ -181,7 +181,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 83.030 0.000 83.370 0.900 ;
+        RECT 82.830 0.000 83.170 0.900 ;
     END
   END DOUT6
   PIN DOUT7
@@ -189,7 +189,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 95.030 0.000 95.370 0.900 ;
+        RECT 94.830 0.000 95.170 0.900 ;
     END
   END DOUT7
   PIN SLEEP
@@ -197,7 +197,7 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 1.830 0.000 2.170 0.900 ;
+        RECT 1.630 0.000 1.970 0.900 ;
     END
   END SLEEP
   PIN VDD
@@ -206,7 +206,7 @@ MACRO plaquad
     SHAPE ABUTMENT ;
     PORT
       LAYER met4 ;
-        RECT 139.710 0.000 141.710 1.000 ;
+        RECT 125.590 0.000 127.590 1.000 ;
     END
   END VDD
   PIN VRET
@@ -215,7 +215,7 @@ MACRO plaquad
     SHAPE ABUTMENT ;
     PORT
       LAYER met4 ;
-        RECT 133.710 0.000 135.710 1.000 ;
+        RECT 119.590 0.000 121.590 1.000 ;
     END
   END VRET
   PIN VSS
@@ -224,7 +224,7 @@ MACRO plaquad
     SHAPE ABUTMENT ;
     PORT
       LAYER met4 ;
-        RECT 136.710 0.000 138.710 1.000 ;
+        RECT 122.590 0.000 124.590 1.000 ;
     END
   END VSS
   PIN WE
@@ -232,47 +232,51 @@ MACRO plaquad
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 116.630 0.000 116.970 0.900 ;
+        RECT 104.030 0.000 104.370 0.900 ;
     END
   END WE
   OBS
       LAYER li1 ;
-        RECT 0.600 2.240 143.000 97.920 ;
+        RECT 0.400 2.240 130.490 103.920 ;
       LAYER met1 ;
-        RECT 0.215 2.000 143.000 98.960 ;
+        RECT 0.400 2.000 130.590 104.960 ;
       LAYER met2 ;
-        RECT 0.215 2.040 143.000 98.960 ;
+        RECT 0.400 2.160 130.590 104.960 ;
       LAYER met3 ;
-        RECT 0.000 0.000 1.530 1.200 ;
-        RECT 2.470 0.000 5.530 1.200 ;
-        RECT 6.470 0.000 9.930 1.200 ;
-        RECT 12.470 0.000 19.530 1.200 ;
-        RECT 20.470 0.000 21.930 1.200 ;
-        RECT 24.470 0.000 34.730 1.200 ;
-        RECT 35.670 0.000 46.730 1.200 ;
-        RECT 47.670 0.000 58.730 1.200 ;
-        RECT 59.670 0.000 70.730 1.200 ;
-        RECT 71.670 0.000 82.730 1.200 ;
-        RECT 83.670 0.000 94.730 1.200 ;
-        RECT 95.670 0.000 116.330 1.200 ;
-        RECT 119.670 0.000 128.330 1.200 ;
-        RECT 130.870 0.000 140.330 1.200 ;
-        RECT 0.000 1.200 142.870 98.710 ;
-        RECT 142.870 0.000 144.000 98.710 ;
+        RECT 0.480 0.000 1.330 1.200 ;
+        RECT 2.270 0.000 9.730 1.200 ;
+        RECT 13.070 0.000 21.730 1.200 ;
+        RECT 25.070 0.000 34.530 1.200 ;
+        RECT 35.470 0.000 46.530 1.200 ;
+        RECT 47.470 0.000 54.530 1.200 ;
+        RECT 55.470 0.000 58.530 1.200 ;
+        RECT 59.470 0.000 66.530 1.200 ;
+        RECT 67.470 0.000 70.530 1.200 ;
+        RECT 71.470 0.000 78.530 1.200 ;
+        RECT 79.470 0.000 82.530 1.200 ;
+        RECT 83.470 0.000 90.530 1.200 ;
+        RECT 91.470 0.000 94.530 1.200 ;
+        RECT 95.470 0.000 102.930 1.200 ;
+        RECT 104.670 0.000 114.530 1.200 ;
+        RECT 115.470 0.000 116.130 1.200 ;
+        RECT 117.070 0.000 118.530 1.200 ;
+        RECT 119.470 0.000 126.530 1.200 ;
+        RECT 0.480 1.200 127.470 104.710 ;
+        RECT 127.470 0.000 129.350 104.710 ;
       LAYER met4 ;
-        RECT 0.830 0.000 133.410 1.300 ;
-        RECT 136.010 0.000 136.410 1.300 ;
-        RECT 139.010 0.000 139.410 1.300 ;
-        RECT 0.830 1.300 142.010 90.370 ;
-        RECT 142.010 0.000 144.000 90.370 ;
+        RECT 0.630 0.000 119.290 1.300 ;
+        RECT 121.890 0.000 122.290 1.300 ;
+        RECT 124.890 0.000 125.290 1.300 ;
+        RECT 0.630 1.300 127.890 91.970 ;
+        RECT 127.890 0.000 129.370 91.970 ;
       LAYER mcon ;
-        RECT 0.715 2.240 142.885 97.920 ;
+        RECT 0.515 2.240 130.195 103.920 ;
       LAYER via ;
-        RECT 0.325 2.125 142.875 98.335 ;
+        RECT 0.575 2.245 130.185 104.335 ;
       LAYER via2 ;
-        RECT 0.300 2.100 142.500 98.610 ;
+        RECT 0.550 2.220 129.250 104.610 ;
       LAYER via3 ;
-        RECT 1.100 0.500 143.900 90.300 ;
+        RECT 0.900 0.500 129.100 91.900 ;
   END
 END plaquad
 
