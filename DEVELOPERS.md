@@ -12,6 +12,18 @@
 - `tests/test_NN_<level>_*.py`, numbered bottom-up: 01 cell, 02 cell layout, 03 column,
   04 array, 05 periphery, 06 macro, 07 duty cycling/views; 00 the checker itself.
 - Everything generated goes to `build/<name>/<step>/`; results for the gate to `build/results/*.csv`.
+- The gate (`plaquad/spec_check.py`): every row of spec.csv names ONE sign-off bench (`bench`,
+  the most complete circuit: the whole macro, `@pex` = the extracted view) and supporting benches
+  (`support`, shown beside, never instead), and `min_runs` for Monte Carlo rows. The campaign stamps
+  each row its benches wrote (`campaign` column of build/results) with a digest of the netlist or
+  layout it was measured on (`plaquad/provenance.py`) and merges it into the committed summary
+  `reports/results.csv`; the gate recomputes the digests, so a figure of a circuit that changed
+  since is FAIL(stale). `make spec` rewrites reports/spec_check.md and the README table.
+- The one open list `spec/open_items.csv`: a figure not met or not measured, a known red, a release
+  item not done. A row not signed off is FAIL unless listed (`row:<id>` or `row:<id>@<corner>`); a
+  listed row that passes everywhere is FAIL too (close the item). `make open` prints it; CI prints
+  it last; `make release` refuses while it holds an item. No pytest skip/xfail anywhere (a test
+  checks). Partial campaigns: `python -m plaquad.campaign --only bench_macro,bench_sleep`.
 
 ## Conventions
 - Schematics are drawn in xschem with wires and edited there (the .sch is the source); only the
