@@ -72,7 +72,7 @@ def write(out: dict, md: Path = ROOT / "reports" / "macro.md", png: Path = ROOT 
         br = r["brief"].get(c, r["brief"].get("all"))
         st = out["status"][(rid, c)][1]
         mg = (lv - v) if r["sense"] == "max" else (v - lv)
-        L.append(f"| {rid} | {c} | {_f(v, nd=3 if r['unit'] == 'ns' else 1)} | {lv:g} | {br:g} | "
+        L.append(f"| {rid} | {c} | {_f(v, nd=3 if r['unit'] == 'ns' else 1)} | {lv:g} | {'-' if br is None else f'{br:g}'} | "
                  f"{_f(mg, nd=3 if r['unit'] == 'ns' else 1)} | {r['unit']} | {st} | {bench} |")
     red = [(rid, c) for (rid, c), (v, st) in out["status"].items() if not st.startswith("PASS")]
     L += ["", "Red: " + (", ".join(f"{a} at {b}" for a, b in red) if red else "nothing at these corners.")]
