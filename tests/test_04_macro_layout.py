@@ -134,7 +134,8 @@ def test_macro_area(macro):
     assert a["area_um2"] == pytest.approx(a["w_um"] * a["h_um"], rel=1e-6)
     assert a["blocks_um2"] < a["area_um2"] < 40000          # spec limit 0.04 mm2
     rows = (lf.out_dir("plaquad", "signoff") / "macro_area.csv").read_text().splitlines()
-    assert rows[1].startswith("macro_area,layout,") and rows[1].endswith(",plaquad/magic_area")
+    f = rows[1].split(",")
+    assert f[0] == "macro_area" and f[1] == "layout" and f[3] == "plaquad/magic_area", rows
     assert float(rows[1].split(",")[2]) == pytest.approx(a["area_mm2"])
     assert a["blocks"]["array"]["count"] == 1 and a["blocks"]["senseamp"]["count"] == 8
     assert a["blocks"]["pq_dlat"]["count"] == 15 and a["blocks"]["colpath"]["count"] == 8
