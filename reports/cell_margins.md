@@ -11,18 +11,18 @@ the schematic figures are supporting.
 
 | view | figure | corner | mean | sigma | min | mean-3sigma | runs | wall (s) |
 |---|---|---|---|---|---|---|---|---|
-| extracted | read SNM | tt | 332.7 | 24.3 | 262.4 | 259.7 | 40 | 73.7 |
-| extracted | read SNM | ss | 335.1 | 23.6 | 267.3 | 264.3 | 40 | 52.3 |
-| extracted | read SNM | ff | 320.0 | 24.0 | 252.4 | 247.9 | 40 | 43.2 |
-| extracted | write margin | tt | 646.4 | 41.5 | 553.8 | 522.0 | 40 | 19.5 |
-| extracted | write margin | ss | 468.9 | 40.0 | 383.6 | 349.0 | 40 | 18.1 |
-| extracted | write margin | ff | 814.7 | 41.0 | 723.6 | 691.8 | 40 | 26.6 |
-| schematic | read SNM | tt | 337.1 | 20.8 | 267.4 | 274.7 | 40 | 44.8 |
-| schematic | read SNM | ss | 334.3 | 20.1 | 267.3 | 274.0 | 40 | 44.3 |
-| schematic | read SNM | ff | 330.2 | 22.1 | 257.4 | 264.0 | 40 | 44.0 |
-| schematic | write margin | tt | 653.4 | 42.2 | 573.7 | 526.7 | 40 | 58.2 |
-| schematic | write margin | ss | 477.2 | 41.1 | 398.8 | 354.0 | 40 | 50.5 |
-| schematic | write margin | ff | 820.3 | 42.1 | 738.8 | 693.9 | 40 | 62.8 |
+| extracted | read SNM | tt | 332.7 | 24.3 | 262.4 | 259.7 | 40 | 17.2 |
+| extracted | read SNM | ss | 335.1 | 23.6 | 267.3 | 264.3 | 40 | 11.0 |
+| extracted | read SNM | ff | 320.0 | 24.0 | 252.4 | 247.9 | 40 | 10.2 |
+| extracted | write margin | tt | 646.4 | 41.5 | 553.8 | 522.0 | 40 | 9.0 |
+| extracted | write margin | ss | 468.9 | 40.0 | 383.6 | 349.0 | 40 | 8.3 |
+| extracted | write margin | ff | 814.7 | 41.0 | 723.6 | 691.8 | 40 | 10.3 |
+| schematic | read SNM | tt | 337.1 | 20.8 | 267.4 | 274.7 | 40 | 51.9 |
+| schematic | read SNM | ss | 334.3 | 20.1 | 267.3 | 274.0 | 40 | 32.3 |
+| schematic | read SNM | ff | 330.2 | 22.1 | 257.4 | 264.0 | 40 | 48.8 |
+| schematic | write margin | tt | 653.4 | 42.2 | 573.7 | 526.7 | 40 | 37.1 |
+| schematic | write margin | ss | 477.2 | 41.1 | 398.8 | 354.0 | 40 | 28.7 |
+| schematic | write margin | ff | 820.3 | 42.1 | 738.8 | 693.9 | 40 | 37.7 |
 
 Definition check on the 6T peer (tt, nominal): noise-source SNM 367.5 mV, largest butterfly square 367.6 mV.
 

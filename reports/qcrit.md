@@ -2,7 +2,7 @@
 
 Ladder search in log(Q) to 1 %; 'upset' = not recovered (flipped or stuck).
 Upper bound 1000 fC: a node surviving it is reported as '> bound'.
-Wall time: 247.6 s.
+Wall time: 57.9 s.
 
 | cell | node | value | Qcrit tt (fC) | Qcrit ss (fC) | Qcrit ff (fC) |
 |---|---|---|---|---|---|

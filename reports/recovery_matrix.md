@@ -4,7 +4,7 @@ R recovered (all nodes within 15 % of their rail 7 ns after the strike), F flipp
 S stuck (anything else). Columns: corner/shape; value = stored bit (Q-class nodes).
 Shapes: bulk130 tau_r/tau_f = 5/100 ps, paper = 0.1/3 ps. Expected table: spec/recovery_expected.csv.
 
-Campaign wall time (matrix, all cells, corners, shapes): 321.0 s.
+Campaign wall time (matrix, all cells, corners, shapes): 169.5 s.
 
 | cell | pattern | value | tt/bulk130 | ss/bulk130 | ff/bulk130 | tt/paper | ss/paper | ff/paper | expected |
 |---|---|---|---|---|---|---|---|---|---|

@@ -4,24 +4,24 @@ Written by `python -m plaquad.bench_sleep` (plaquad/bench_sleep.py docstring: me
 
 | corner | VDD (nA) | VRET (nA) | input pins (nA) | total (nA) | drift last-mid third (nA) | VDDA (V) | VDDP (V) | cells wrong | sim (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt27 | 56.99 | 4.28 | 1.580 | 62.85 | -3.14 | 1.000 | nan | 0 | 64 |
-| ff85 | 10982.58 | 613.97 | 7.726 | 11604.28 | -3.68 | 0.998 | nan | 0 | 73 |
+| tt27 | 56.75 | 4.28 | 1.580 | 62.61 | -3.32 | 1.000 | nan | 0 | 52 |
+| ff85 | 10989.44 | 613.97 | 7.726 | 11611.13 | -3.68 | 0.998 | nan | 0 | 44 |
 
 Accesses after the wake (every read and the write of the retention run; the ungated macro's figures are in reports/macro.md):
 
 | corner | worst WL->SA valid (ns) | smallest BL differential at SE (mV) | write WL->4 nodes (ns) | CLK->DOUT (ns) |
 |---|---|---|---|---|
-| tt | 0.782 | 245.8 | 0.505 | 1.687 |
-| ss | 1.329 | 237.0 | 0.769 | 2.618 |
-| ff | 0.5 | 223.6 | 0.367 | 1.152 |
-| ff85 | 0.6 | 225.3 | 0.444 | 1.272 |
+| tt | 0.808 | 472.7 | 0.425 | 1.637 |
+| ss | 1.358 | 421.3 | 0.652 | 2.554 |
+| ff | 0.516 | 476.6 | 0.321 | 1.112 |
+| ff85 | 0.617 | 453.5 | 0.374 | 1.224 |
 
 | corner | words read | wrong | cells lost in sleep | wake read (ns) | wake write (ns) | VDDP 95 % (ns) | SLPX fall (ns) | inrush peak (mA) | WL max asleep/waking (V) | sim (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt ungated | 32 | 0 | 0 | 13.486 | 19.207 | nan | nan | 2.72 | 0.091 | 286 |
-| ss ungated | 32 | 0 | 0 | 14.329 | 19.774 | nan | nan | 1.78 | 0.084 | 278 |
-| ff ungated | 32 | 0 | 0 | 13.03 | 18.899 | nan | nan | 3.70 | 0.095 | 388 |
-| ff85 ungated | 32 | 0 | 0 | 13.144 | 18.99 | nan | nan | 3.76 | 0.093 | 327 |
+| tt ungated | 32 | 0 | 0 | 13.441 | 19.059 | nan | nan | 2.66 | 0.113 | 1080 |
+| ss ungated | 32 | 0 | 0 | 14.262 | 19.555 | nan | nan | 1.72 | 0.104 | 973 |
+| ff ungated | 32 | 0 | 0 | 12.987 | 18.787 | nan | nan | 3.62 | 0.118 | 752 |
+| ff85 ungated | 32 | 0 | 0 | 13.11 | 18.868 | nan | nan | 3.67 | 0.116 | 609 |
 
 Header sizing data (pfet_01v8, W = 5 um, kit models; `pfet_table`): Ioff per um at Vgs = 0, |Vds| = VDD / R*W at |Vgs| = VDD, |Vds| = 50 mV
 
@@ -33,5 +33,5 @@ Header sizing data (pfet_01v8, W = 5 um, kit models; `pfet_table`): Ioff per um 
 | 0.5 | 0.0257 pA / 13089 ohm*um | 2.78e-06 pA / 9902 ohm*um | 0 pA / 7281 ohm*um | 0.00229 pA / 8568 ohm*um |
 | 1.0 | 0.0041 pA / 26618 ohm*um | 1.39e-06 pA / 18924 ohm*um | 0 pA / 13521 ohm*um | 0.000287 pA / 16670 ohm*um |
 
-Rows: macro_sleep_tt27 tt27 = 62.848, macro_sleep_ff85 ff85 = 11604.277, macro_retention_fails tt = 0, wake_write_time tt = 19.207, macro_retention_fails ss = 0, wake_write_time ss = 19.774, macro_retention_fails ff = 0, wake_write_time ff = 18.899, macro_retention_fails ff85 = 0
+Rows: macro_sleep_tt27 tt27 = 62.612, macro_sleep_ff85 ff85 = 11611.134, macro_retention_fails tt = 0, wake_write_time tt = 19.059, macro_retention_fails ss = 0, wake_write_time ss = 19.555, macro_retention_fails ff = 0, wake_write_time ff = 18.787, macro_retention_fails ff85 = 0
 

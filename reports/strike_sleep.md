@@ -5,7 +5,7 @@ tau_r/tau_f = 5/100 ps), WL low, supply and bitlines at 1.0 V; process and tempe
 ff (-40 C). R recovered, F flipped, S stuck. Expected = the fixed table of the awake cell.
 The row is signed off on the extracted cell (Magic R+C), the schematic is supporting.
 
-Wall time (2 ngspice processes): extracted matrix 47 s, Qcrit 369 s; schematic matrix 28 s, Qcrit 165 s
+Wall time (2 ngspice processes): extracted matrix 19 s, Qcrit 125 s; schematic matrix 20 s, Qcrit 70 s
 
 ## Recovery matrix at 50 fC (extracted / schematic)
 
