@@ -151,12 +151,26 @@ OPEN ITEMS: 22
 
 ## Where things are
 
-    spec/            the one spec table (spec.csv), corners, fixed recovery table, layout rules
+    spec/            the one spec table (spec.csv), the one open list (open_items.csv), corners,
+                     fixed recovery table, layout rules
     cells/<name>/    bit cells: sram6t qccm10t qccm12t dice dnu16t (xschem/, mag/, cace/, README)
-    blocks/<name>/   colpath senseamp rowdec control header array plaquad
-    plaquad/         runners and checks (netlist, ngspice, strike, bench_*, layout_flow,
-                     spacing_check, spec_check, faults*)
-    tests/           numbered bottom-up: 00 gate, 01 cell, 02 cell layout, 03 column,
-                     04 array, 05 periphery, 06 macro
+    blocks/<name>/   array rowdec colpath senseamp control header plaquad (macro top + I/O glue);
+                     pgate (periphery power gate: designed and benched, not yet in the top)
+    views/           integrator views: plaquad.lef, plaquad__<corner>.lib, plaquad.v (`make views`)
+    plaquad/         runners and checks (netlist, ngspice, models, bench_*, *_layout writers,
+                     layout_flow, pex_caps, spacing_check, provenance, spec_check, views_*)
+    tests/           numbered bottom-up: 00 gate, 01 cell, 02 cell layout/PEX, 03 column,
+                     04 array/macro layout, 05 periphery, 06 macro (schematic, extracted),
+                     07 duty cycling and views
     docs/            hand analysis (fixes the recovery table and the limits)
-    reports/         measured reports and plots written by the benches
+    reports/         measured reports and plots written by the benches; results.csv is the
+                     summary the gate reads
+
+## State (2026-12-16, end of session 3)
+
+The whole macro is laid out (130.6 x 105.0 um = 0.0137 mm2; Magic drc(full) 0, KLayout 0, netgen
+LVS unique down to its 256 cells), extracted with each capacitance counted once, and re-simulated:
+at tt and ff every extracted read and write is right and inside its limit; at ss the extracted
+macro FAILS at the 6 ns cycle (the write of the fixed control overruns into the next cycle). The
+40-seed read Monte Carlo reads 2 of 40 wrong at ss. The 1.8 V periphery is not yet gated in sleep
+(62.6 nA tt27, 11.6 uA ff85 against 20 nA / 1 uA). Every one of these is on the open list above.
