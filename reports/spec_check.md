@@ -65,7 +65,7 @@ Written by `make spec` from reports/results.csv (plaquad/spec_check.py); statuse
 | precharge_time | ff | plaquad/tb_precharge | 1.024 | 3 | - | 1.976 | ns | PASS | - |
 
 ```
-OPEN ITEMS: 22
+OPEN ITEMS: 24
   [2c] row:read_access@ss: read_access on the extracted whole macro at ss (since 2026-12-16) - the extracted macro at ss fails at the 6 ns cycle: the write WL pulse of the fixed control overruns into the next cycle (an unselected WL still at 1.63 V; writes incomplete; 24 cells wrong; reports/macro_pex.md); tt and ff pass. The write stretch vs next-cycle trade-off at ss (blocks/control/README.md) or a longer ss minimum cycle
   [2c] row:write_time@ss: write_time on the extracted whole macro at ss (since 2026-12-16) - the extracted macro at ss fails at the 6 ns cycle: the write WL pulse of the fixed control overruns into the next cycle (an unselected WL still at 1.63 V; writes incomplete; 24 cells wrong; reports/macro_pex.md); tt and ff pass. The write stretch vs next-cycle trade-off at ss (blocks/control/README.md) or a longer ss minimum cycle
   [2c] row:bl_swing@ss: bl_swing on the extracted whole macro at ss (since 2026-12-16) - the extracted macro at ss fails at the 6 ns cycle: the write WL pulse of the fixed control overruns into the next cycle (an unselected WL still at 1.63 V; writes incomplete; 24 cells wrong; reports/macro_pex.md); tt and ff pass. The write stretch vs next-cycle trade-off at ss (blocks/control/README.md) or a longer ss minimum cycle
@@ -88,4 +88,6 @@ OPEN ITEMS: 22
   [2b] write_pulse_vs_limit: the control's write WL pulse (1.49 / 0.70 ns at ss / ff on the block bench) no longer covers the spec's write-time limit (2 / 1 ns): a cell as slow as the limit allows would not be written (since 2026-12-16) - a longer write stretch made the extracted control's SE fire into the next read at ss; needs the SE set gated by the cycle (blocks/control/README.md)
   [2b] replica_half_ci: the halved-replica fault fails bl_swing_mc only in the full-form 40-seed macro MC; CI's block bench shows a 31 % cut but no gate failure (since 2026-12-16) - the CI form of the macro MC does not run the fault
   [2b] package_shape: issue 11 item 5: plaquad/ is one flat folder of 56 modules (flow steps; benches per level; layout writers; views); not yet grouped into sub-packages with one shared waveform-measurement module (since 2026-12-16) - deferred: moving modules while every helper's benches were running would have broken them
+  [2b] macro_report: reports/macro.md (schematic whole-macro report) still shows figures from before the control fix d610b16 (since 2026-12-16) - the campaign's run of bench_macro measured today's rows (in the gate) but its report writer crashed before writing; re-run `python -m plaquad.campaign --only bench_macro`
+  [2c] supply_ir: supply resistance tails inside blocks on the extracted macro (VDD up to 744 ohm / VSS up to 565 ohm; rowdec p95 313 / 459 ohm); IR drop under switching not analysed (since 2026-12-16) - found by the macro supply-resistance check (reports/macro_layout.md); no block rail was widened yet
 ```
