@@ -15,7 +15,11 @@ from plaquad import layout_flow as lf
 
 @pytest.fixture(scope="module")
 def load_ff():
-    assert (lf.BUILD / "control" / "lvs" / "control_lay.spice").exists(), "run make lvs BLOCK=control first"
+    # the devices-only extraction of the control layout is this bench's input: build it here,
+    # since a clean clone has no build/ and test order must not matter
+    if not (lf.BUILD / "control" / "lvs" / "control_lay.spice").exists():
+        r = lf.lvs("control")
+        assert r["pass"], r
     c = am.act_wire_ff()
     assert 2.0 < c < 40.0, f"ACT wire C {c} fF: extraction missing or broken"
     return float(math.ceil(5 * c))
