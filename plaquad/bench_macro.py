@@ -42,8 +42,9 @@ BUILD = ROOT / "build" / "plaquad"
 CORNERS = ("tt", "ss", "ff")
 NB, NR = 8, 16
 T0 = 2.0e-9            # first CLK rise
-T_CYC = 6.0e-9         # clock period (CLK high for the first half)
-T_SETUP = 1.0e-9       # inputs change this long before the CLK rise (hold = T_CYC - T_SETUP)
+T_CYC = 6.0e-9         # clock period at tt and ff (CLK high for the first half); per corner: period()
+T_SETUP = 1.0e-9       # inputs change this long before the CLK rise (hold = period - T_SETUP)
+PERIOD_OVERRIDE: float | None = None   # diagnostic runs at another period (bench_macro_pex --tcyc-ns)
 C_DOUT = 15e-15        # load on each DOUT pin
 V_RET = 1.0            # retention rail (brief: data held at a 1.0 V sleep supply)
 OPTIONS = ".options method=gear klu"    # KLU: same waveforms as the default sparse solver (checked to 1e-11 at tt), 2.2x faster on the 14k-node macro
@@ -232,25 +233,38 @@ def cell_node(r: int, c: int, n: str) -> str:
     return f"xdut.xarr.x_r{r}_c{c}.{n}"
 
 
-def clk_times(ops: list[dict], t_first: float = T0) -> list[float]:
+def period(corner: str) -> float:
+    """The bench clock period at a corner: spec/corners.csv `t_cyc_ns` (6 ns at tt and ff, 8 ns at
+    ss: the extracted macro's write cycle at ss 1.62 V 125 C ends 5.4 ns after CLK and its input
+    latches need ~1 ns more to open and pass the next address before the next CLK; hand analysis in
+    blocks/control/README.md 'Cycle time at ss'). The datasheet's minimum period is the Liberty's."""
+    if PERIOD_OVERRIDE:
+        return PERIOD_OVERRIDE
+    return float(ngspice.CORNERS[corner]["t_cyc_ns"]) * 1e-9
+
+
+def clk_times(ops: list[dict], t_first: float = T0, t_cyc: float | None = None) -> list[float]:
     """CLK rise of each op: its own 't' if given, else one period after the previous op."""
-    out, t = [], t_first - T_CYC
+    p = t_cyc or T_CYC
+    out, t = [], t_first - p
     for o in ops:
-        t = o.get("t", t + T_CYC)
+        t = o.get("t", t + p)
         out.append(t)
     return out
 
 
-def stimulus(ops: list[dict], vdd: float, t_first: float = T0, sleep: list | None = None) -> tuple[list[str], float]:
+def stimulus(ops: list[dict], vdd: float, t_first: float = T0, sleep: list | None = None,
+             t_cyc: float | None = None) -> tuple[list[str], float]:
     """PWL sources for the inputs; op i has its CLK rise at clk_times()[i] ('nop' = no edge)."""
+    p = t_cyc or T_CYC
     clk = [(0.0, 0)]
     lv = {n: [(0.0, 0)] for n in ["CE", "WE"] + [f"A{i}" for i in range(5)] + [f"DIN{b}" for b in range(NB)]}
-    tcs = clk_times(ops, t_first)
+    tcs = clk_times(ops, t_first, p)
     for i, o in enumerate(ops):
         tc = tcs[i]
         if o["op"] == "nop":
             continue
-        clk += [(tc, 1), (tc + T_CYC / 2, 0)]
+        clk += [(tc, 1), (tc + p / 2, 0)]
         ts = tc - T_SETUP
         lv["CE"].append((ts, 0 if o["op"] == "nop" else 1))
         lv["WE"].append((ts, 1 if o["op"] == "w" else 0))
@@ -266,14 +280,14 @@ def stimulus(ops: list[dict], vdd: float, t_first: float = T0, sleep: list | Non
         levels = sorted(levels, key=lambda x: x[0])
         L.append(pwl(f"V{n.lower()}", n, edges(levels, vdd)))
     L.append(pwl("Vsleep", "SLEEP", edges(sleep, vdd)) if sleep else "Vsleep SLEEP 0 dc 0")
-    return L, tcs[-1] + T_CYC
+    return L, tcs[-1] + p
 
 
 def deck(corner: str, lib: Path, path: Path, ops: list[dict], mem0: dict, save_cells: list | None = None,
          t_first: float = T0, sleep=None, extra_t: float = 0.0, dout0: list[int] | None = None) -> Path:
     L, vdd, inc = macro_head(corner, "tb_pattern plaquad macro", lib)
     L += [OPTIONS, f".include {inc}", f"Vret VRET 0 dc {V_RET}"]
-    st, tstop = stimulus(ops, vdd, t_first, sleep)
+    st, tstop = stimulus(ops, vdd, t_first, sleep, period(corner))
     L += st
     pins = pin_order(lib)
     L.append("xdut " + " ".join("0" if p == "VSS" else p for p in pins) + " plaquad")
@@ -391,18 +405,20 @@ CONTROL_IDLE = {"ACT": 0, "ACTB": 1, "SB": 1, "ACTD": 0, "PCHN": 1, "PCHI": 0, "
 
 # ---- measurement -------------------------------------------------------------------------------
 def measure(raw: Path, corner: str, ops: list[dict], mem0: dict, t_first: float = T0,
-            cells_saved: bool = True) -> dict:
+            cells_saved: bool = True, t_cyc: float | None = None) -> dict:
+    """t_cyc: the period the deck was written with (default: this bench's period at the corner)."""
     vdd = float(ngspice.CORNERS[corner]["vdd"])
+    p = t_cyc or period(corner)
     w = Wave(raw)
     t = w.t
     se = w("v(xdut.se)")
     mem = dict(mem0)
     cyc, errors = [], []
-    tcs = clk_times(ops, t_first)
+    tcs = clk_times(ops, t_first, p)
     dout_prev = [at(t, w(f"v(dout{b})"), tcs[0] - 0.1e-9) > vdd / 2 for b in range(NB)]
     for i, o in enumerate(ops):
         tc = tcs[i]
-        te = tc + T_CYC
+        te = tc + p
         c = dict(i=i, **o)
         if o["op"] == "nop":
             cyc.append(c)
@@ -411,7 +427,7 @@ def measure(raw: Path, corner: str, ops: list[dict], mem0: dict, t_first: float 
         wl = w(f"v(xdut.wl{r})")
         c["t_clk"] = tc + 25e-12
         c["t_wl"] = cross(t, wl, vdd / 2, True, tc, te)
-        c["t_wl_off"] = cross(t, wl, vdd / 2, False, c["t_wl"], te + T_CYC / 2) if not math.isnan(c["t_wl"]) else math.nan
+        c["t_wl_off"] = cross(t, wl, vdd / 2, False, c["t_wl"], te + p / 2) if not math.isnan(c["t_wl"]) else math.nan
         # no other word line may rise in this cycle
         c["wl_other_max"] = max(float(window(t, w(f"v(xdut.wl{k})"), tc, te).max()) for k in range(NR) if k != r)
         if c["wl_other_max"] > 0.2 * vdd:
@@ -433,7 +449,7 @@ def measure(raw: Path, corner: str, ops: list[dict], mem0: dict, t_first: float 
                 tv.append(cross(t, sd, 0.9 * vdd, True, tc, te) if not math.isnan(c["t_se"]) else math.nan)
                 dv = w(f"v(dout{b})")
                 if bool(e) != dout_prev[b]:
-                    tq.append(cross(t, dv, vdd / 2, bool(e), tc, te + T_CYC / 2))
+                    tq.append(cross(t, dv, vdd / 2, bool(e), tc, te + p / 2))
             c["swing"] = min(sw)
             c["t_valid"] = max(tv) if not any(math.isnan(x) for x in tv) else math.nan
             c["access"] = c["t_valid"] - c["t_wl"]
@@ -581,7 +597,7 @@ def sleep_job(corner: str, lib: Path, hold: float = T_HOLD, n_post: int = 4):
     tb_pattern checkerboard run in the short form), SLEEP high for `hold` with CE low and no
     clock, release SLEEP, first read T_FIRST_READ after the release, then a read every cycle."""
     pre = corner_ops("ckb")
-    t_sl = T0 + len(pre) * T_CYC + 1e-9
+    t_sl = T0 + len(pre) * period(corner) + 1e-9
     t_wk = t_sl + hold
     post = [dict(op="r", row=r, a4=c) for r, c in READ_ORDER[:n_post]]
     post[0]["t"] = t_wk + T_FIRST_READ

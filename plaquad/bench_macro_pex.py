@@ -410,7 +410,7 @@ def on_extracted(lib: Path, nm: NameMap, out: Path = OUT, t_cyc: float | None = 
     """bench_macro's job builders and measurements, pointed at the extracted netlist: its decks
     in `out`, rewritten, read back through PexWave; t_cyc: another clock period than the
     schematic bench's (diagnostic runs only). Module globals restored on exit."""
-    saved = dict(BUILD=bm.BUILD, GOOD_LIB=bm.GOOD_LIB, deck=bm.deck, Wave=bm.Wave, T_CYC=bm.T_CYC)
+    saved = dict(BUILD=bm.BUILD, GOOD_LIB=bm.GOOD_LIB, deck=bm.deck, Wave=bm.Wave, PERIOD_OVERRIDE=bm.PERIOD_OVERRIDE)
     orig = bm.deck
 
     def deck(*a, **k):
@@ -419,7 +419,7 @@ def on_extracted(lib: Path, nm: NameMap, out: Path = OUT, t_cyc: float | None = 
         return p
     bm.BUILD, bm.GOOD_LIB, bm.deck, bm.Wave = out, lib, deck, PexWave
     if t_cyc:
-        bm.T_CYC = t_cyc
+        bm.PERIOD_OVERRIDE = t_cyc
     try:
         yield
     finally:
@@ -520,7 +520,7 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, write: bool = Tr
     rows = bm.pattern_rows([r["pre"] for r in sw] + pat + mar, bench="plaquad/tb_pattern@pex")
     rows += [(i, c, v, "plaquad/tb_sleep_wake@pex") for i, c, v, _ in bm.wake_rows(sw)]
     out = dict(short=short, rows=rows, patterns=pat, march=mar, sleep=sw, netlist=summ, seed_s=tseed,
-               wall=time.time() - t0, jobs=jobs, t_cyc=t_cyc or bm.T_CYC)
+               wall=time.time() - t0, jobs=jobs, t_cyc=t_cyc)
     out_dir.mkdir(parents=True, exist_ok=True)
     tag = "" if tuple(corners) == tuple(bm.CORNERS) else "_" + "_".join(corners)
     (out_dir / (f"result_{'short' if short else 'full'}{tag}.json")).write_text(
@@ -620,10 +620,11 @@ def report(results: list[dict], faults: list[dict] | None = None, path: Path | N
               "capacitor; every net's total equals the plain extraction's (bench_macro_pex.cap_problems), so it is "
               "simulated as written, full R + C.", ""]
     for res in results:
-        tc = res.get("t_cyc", bm.T_CYC) * 1e9
+        tc = res.get("t_cyc")
+        per = ", ".join(f"{c} {bm.period(c) * 1e9:g} ns" for c in bm.CORNERS)
         form = res.get("label") or ("short form (CI: one corner word, write 0x55 + read)" if res["short"] else "full form")
-        L += [f"## {form}; clock period {tc:g} ns"
-              + ("" if abs(tc - bm.T_CYC * 1e9) < 1e-6 else " (diagnostic: not the bench's 6 ns; not written to build/results)"), ""]
+        L += [f"## {form}; clock period " + (f"{tc * 1e9:g} ns at every corner (diagnostic: not the bench's "
+              f"periods {per}; not written to build/results)" if tc else f"per corner: {per} (spec/corners.csv)"), ""]
         L += ["| row | corner | schematic | extracted | difference | limit | extracted status |", "|---|---|---|---|---|---|---|"]
         from .bench_periphery import limit, spec_limits
         sp = spec_limits()

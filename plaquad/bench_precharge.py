@@ -1,13 +1,13 @@
 """tb_precharge: bitline precharge recovery on the whole macro (issue 9 item 6, row precharge_time).
 
-Three accesses at the bench's minimum cycle (bench_macro.T_CYC = 6 ns) on the whole schematic
+Three accesses at the bench's minimum cycle (bench_macro.period(): 6 ns at tt/ff, 8 ns at ss) on the whole schematic
 macro (shared models): (0) write word (row 0, A4 0) = 0x00, every bit flipping, so the write
 driver pulls BL of every accessed pair to 0 V: BL0 is low when the access ends and the
 precharge has the full swing to restore; (1) read the same word back; (2) read word (row 1,
 A4 0), the next access after the read.
 
 The accesses are GAP = 2 cycles apart (an idle cycle after each) so that each restore is seen
-to its end; the budget is computed for the minimum cycle (next CLK one T_CYC later).
+to its end; the budget is computed for the minimum cycle (next CLK one period later).
 
 precharge_time (ns) = for accesses 0 and 1: from the end of the access to the moment after which both bitlines of every accessed pair stay within 50 mV of VDD (both ways:
 a line kicked above VDD by the sense amp's release counts as not yet restored); the worst of
@@ -47,16 +47,16 @@ GAP = 2     # accesses every GAP cycles: an idle cycle after each, so the restor
             # (at the minimum cycle the next WL would cut it off); the budget is computed for 1 cycle
 
 
-def ops() -> list[dict]:
+def ops(corner: str = "tt") -> list[dict]:
     o = [dict(op="w", row=WORD[0], a4=WORD[1], data=0x00), dict(op="r", row=WORD[0], a4=WORD[1]),
          dict(op="r", row=NEXT[0], a4=NEXT[1])]
     for i, x in enumerate(o):
-        x["t"] = bm.T0 + GAP * i * bm.T_CYC
+        x["t"] = bm.T0 + GAP * i * bm.period(corner)
     return o
 
 
 def deck(corner: str, lib: Path, path: Path) -> tuple[Path, dict]:
-    o = ops()
+    o = ops(corner)
     mem0 = bm.initial_memory(o)
     d = bm.deck(corner, lib, path, o, mem0, save_cells=[bm.cell_of(*WORD, b) for b in range(bm.NB)],
                 dout0=[1] * bm.NB)
@@ -83,27 +83,28 @@ def recovery(t, bl, bln, vdd, t0, t1, two_sided: bool = True) -> float:
 
 def measure(raw: Path, corner: str, mem0: dict) -> dict:
     vdd = float(ngspice.CORNERS[corner]["vdd"])
-    o = ops()
+    o = ops(corner)
+    p = bm.period(corner)
     base = bm.measure(raw, corner, o, mem0)          # the macro bench's own checks (reads, write, WL)
     w = Wave(raw)
     t = w.t
-    tcs = bm.clk_times(o)
+    tcs = bm.clk_times(o, t_cyc=p)
     acc, errors = [], list(base["errors"])
     for i in (0, 1):
         r, a4 = o[i]["row"], o[i]["a4"]
         wl = w(f"v(xdut.wl{r})")
-        t_on = cross(t, wl, vdd / 2, True, tcs[i], tcs[i] + bm.T_CYC)
-        t_wl_off = cross(t, wl, vdd / 2, False, t_on, tcs[i] + bm.T_CYC) if not math.isnan(t_on) else math.nan
+        t_on = cross(t, wl, vdd / 2, True, tcs[i], tcs[i] + p)
+        t_wl_off = cross(t, wl, vdd / 2, False, t_on, tcs[i] + p) if not math.isnan(t_on) else math.nan
         se = w("v(xdut.se)")
-        t_se_on = cross(t, se, vdd / 2, True, tcs[i], tcs[i] + bm.T_CYC)
-        t_se_off = cross(t, se, vdd / 2, False, t_se_on, tcs[i] + bm.T_CYC) if not math.isnan(t_se_on) else math.nan
+        t_se_on = cross(t, se, vdd / 2, True, tcs[i], tcs[i] + p)
+        t_se_off = cross(t, se, vdd / 2, False, t_se_on, tcs[i] + p) if not math.isnan(t_se_on) else math.nan
         if o[i]["op"] == "r" and math.isnan(t_se_off):
             errors.append(f"access {i}: SE did not fire and fall in the read")
         t_off = max(t_wl_off, t_se_off) if o[i]["op"] == "r" else t_wl_off
         nr, na = o[i + 1]["row"], o[i + 1]["a4"]
-        t_next = cross(t, w(f"v(xdut.wl{nr})"), vdd / 2, True, tcs[i + 1], tcs[i + 1] + bm.T_CYC)
-        # at the minimum cycle the next CLK would come T_CYC after this one, its WL as late after it
-        budget = bm.T_CYC - (t_off - tcs[i]) + (t_next - tcs[i + 1])
+        t_next = cross(t, w(f"v(xdut.wl{nr})"), vdd / 2, True, tcs[i + 1], tcs[i + 1] + p)
+        # at the minimum cycle the next CLK would come one period after this one, its WL as late after it
+        budget = p - (t_off - tcs[i]) + (t_next - tcs[i + 1])
         recs, recs1, bl_low = [], [], []
         for b in range(bm.NB):
             col = 2 * b + a4

@@ -38,8 +38,9 @@ SEEDS = 40
 WORD = (15, 1)          # row 15, A4 = 1: the word whose bit 7 sits at the far end of the word line
 DATA = 0x55
 T_FIRST = 1.5e-9        # CLK rise (inputs 1 ns before): the run starts from the idle operating point (uic)
-T_AFTER = bm.T_CYC / 2 + 0.5e-9   # stop 0.5 ns after CLK falls (SE off, SA released): DOUT must hold
-                                   # the word in its latch; ss CLK->DOUT is 2.6 ns < 3.5 ns
+def t_after(corner: str) -> float:
+    """Stop 0.5 ns after CLK falls (SE off, SA released): DOUT must hold the word in its latch."""
+    return bm.period(corner) / 2 + 0.5e-9
 
 
 def ops() -> list[dict]:
@@ -59,8 +60,8 @@ def deck(corner: str, lib: Path, path: Path, seeds: list[int], section: str | No
     model = ngspice.CORNERS[corner]["model"]
     L, vdd, inc = bm.macro_head(corner, "tb_read_mc plaquad macro", lib, section or f"{model}_mc")
     L += [bm.OPTIONS, f".include {inc}", f"Vret VRET 0 dc {bm.V_RET}"]
-    st, _ = bm.stimulus(ops(), vdd, T_FIRST)
-    tstop = T_FIRST + T_AFTER
+    st, _ = bm.stimulus(ops(), vdd, T_FIRST, t_cyc=bm.period(corner))
+    tstop = T_FIRST + t_after(corner)
     L += st
     L.append("xdut " + " ".join("0" if p == "VSS" else p for p in bm.pin_order(lib)) + " plaquad")
     L += [f"Cdout{b} DOUT{b} 0 {bm.C_DOUT:.3e}" for b in range(bm.NB)]
@@ -76,11 +77,13 @@ def deck(corner: str, lib: Path, path: Path, seeds: list[int], section: str | No
           "  setseed $k", "  mc_source",           # mc_source re-reads the circuit: `save` after it
           "  save " + " ".join(sv),
           f"  tran 10p {tstop:.4e} 0 {bm.TMAX} uic",
-          # a sample may stop at t = 0.1 ps ("timestep too small" from the nominal starting state,
-          # tt seed 30 did): run it once more with a finer first step (same sample, same TMAX)
+          # a sample may stop at t = 0.1 ps ("timestep too small": the nominal idle state given by
+          # uic is too far from this sample's own, tt seed 30 and ss seeds 9 and 36 did; a finer
+          # first step did not help at ss): run it once more from its own DC operating point with
+          # the same node values held as initial conditions (.ic without uic), same TMAX
           "  let tend = time[length(time) - 1]",
           f"  if tend < {0.999 * tstop:.4e}", "    echo RESULT retry $k",
-          f"    tran 1p {tstop:.4e} 0 {bm.TMAX} uic", "  end",
+          f"    tran 10p {tstop:.4e} 0 {bm.TMAX}", "  end",
           "  write mc_{$k}.raw", "  echo RESULT seed $k", "  rusage time",
           "  destroy all", "end", "echo RESULT done 1", ".endc", ".end"]
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -97,7 +100,7 @@ def measure_run(raw: Path, corner: str) -> dict:
     w = Wave(raw)
     t = w.t
     tc = T_FIRST
-    te = T_FIRST + T_AFTER
+    te = T_FIRST + t_after(corner)
     r, a4 = WORD
     t_wl = cross(t, w(f"v(xdut.wl{r})"), vdd / 2, True, tc, te)
     t_se = cross(t, w("v(xdut.se)"), vdd / 2, True, tc, te)
@@ -116,12 +119,12 @@ def measure_run(raw: Path, corner: str) -> dict:
                 t_wl=t_wl, t_se=t_se, err="" if ok else f"got {got} expected {exp} (valid {valid})")
 
 
-def _complete(raw: Path) -> bool:
+def _complete(raw: Path, corner: str) -> bool:
     """A sample's waveform that reached the stop time."""
     if not raw.exists():
         return False
     try:
-        return Wave(raw).t[-1] >= 0.999 * (T_FIRST + T_AFTER)
+        return Wave(raw).t[-1] >= 0.999 * (T_FIRST + t_after(corner))
     except Exception:
         return False
 
@@ -140,7 +143,7 @@ def run_corner(corner: str, lib: Path, seeds: int = SEEDS, tag: str = "good", pa
         for d in sorted(bm.BUILD.glob(f"tb_read_mc_{tag}_{corner}_*")):
             if (d / "src.txt").exists() and (d / "src.txt").read_text().strip() == src:
                 for k in list(todo):
-                    if _complete(d / f"mc_{k}.raw"):
+                    if _complete(d / f"mc_{k}.raw", corner):
                         where[k] = d
                         todo.remove(k)
     parts = max(1, min(parts, len(todo))) if todo else 0
@@ -166,7 +169,11 @@ def run_corner(corner: str, lib: Path, seeds: int = SEEDS, tag: str = "good", pa
     # simulation time behind the samples used (the reused folders' own runs included)
     dt = sum(float((d / "sim_s.txt").read_text()) for d in set(where.values()) if (d / "sim_s.txt").exists())
     runs = [measure_run(where[k] / f"mc_{k}.raw", corner) for k in range(1, seeds + 1)]
-    return dict(corner=corner, tag=tag, seeds=seeds, runs=runs, sim_s=dt, parts=parts, **stats(runs))
+    # samples that needed the retry from their own operating point (said in the report)
+    retried = sorted({int(m) for d in set(where.values()) if (d / "tb_read_mc.log").exists()
+                      for m in re.findall(r"RESULT retry (\d+)", (d / "tb_read_mc.log").read_text())})
+    return dict(corner=corner, tag=tag, seeds=seeds, runs=runs, sim_s=dt, parts=parts, retried=retried,
+                **stats(runs))
 
 
 def stats(runs: list[dict]) -> dict:

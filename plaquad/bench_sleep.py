@@ -259,7 +259,7 @@ def retention_job(corner: str, lib: Path, gated: bool, tag: str, words=None, kic
         raw = d.parent / "tb_retention.raw"
         old, bm.Wave = bm.Wave, Wave        # bench_macro's measurement on the numpy reader (memory)
         try:
-            res = bm.measure(raw, model, ops, mem, ops[0]["t"])
+            res = bm.measure(raw, model, ops, mem, ops[0]["t"], t_cyc=bm.T_CYC)   # decks written at T_CYC
         finally:
             bm.Wave = old
         w = Wave(raw)

@@ -261,6 +261,44 @@ set drives ACT's wire faster.
 - Pins sit at the block's right edge on metal2 (RBL on metal3 above the column) for the macro top to
   route; the replica column has its own VDD/VSS straps (periphery VDD, not the array's VDDA).
 
+## Cycle time at ss (why the macro benches clock ss at 8 ns; tt and ff at 6 ns)
+
+Found on the extracted whole macro (reports/macro_pex.md): at the 6 ns cycle every ss access after
+the first failed (the second write's A4 was never latched; later an unselected WL stayed at
+1.63 V). The cycle is not the brief's figure (it gives access and write times), so the benches clock
+each corner at a period the design meets, `t_cyc_ns` in spec/corners.csv, read by
+`bench_macro.period()`; the datasheet's minimum period per corner comes from the Liberty.
+
+Hand analysis from the extracted ss waveform (write cycle, times after the CLK rise; `build/diag`
+run of the checkerboard words at ss with the control's internal nets saved):
+
+| step | ends at | what sets it |
+|---|---|---|
+| CLK -> ACT set | 0.40 ns | start pulse, GA latch |
+| ACT -> ACTD -> WLEN -> WL 50 % | 1.93 ns | 4-inverter ACTD chain (precharge off before WL), WLEN wire, rowdec |
+| replica: RBL falls, DONE | 1.6 ns | replica column (fires before the real WL: RWL is launched by ACT) |
+| write done (all four nodes) | 2.65 ns | cell + write driver (0.70-0.74 ns after WL) |
+| DONE -> DONEW (write stretch) | 2.8 ns | DW0..DW4 at L 0.25 (1.2 ns at ss) |
+| DONEW -> X2 -> ACT reset | 3.9 ns | X2 pulls ACTB up through the 0.42 um GAB pfet: 0.8 ns at ss |
+| ACT -> WL fall | 4.8 ns | WLEN and rowdec fall (WL is on 2.9 ns, 2.2 ns longer than the write needs) |
+| ACTD low -> PCHN up -> LHOLD low (cycle over) | 5.4 ns | GP NOR (two series 1.68 um pfets) driving PCHB/LHOLD buffers |
+| LHOLD low -> latch enable G high | ~6.4 ns | pq_latctl NOR + 2/1 um buffers driving 15 latches across the macro: ~1.0 ns at ss |
+
+The next address changes T_SETUP = 1 ns before the next CLK and must pass an open latch
+(~0.3 ns) before that CLK closes it, so the period must exceed ~6.4 + 0.3 = 6.7 ns at ss. At 6 ns the
+latch enable rose to only 0.3 V before the next CLK (measured): no capture. 8 ns leaves 1.3 ns
+(~20 %) for mismatch and global spread. Measured on the extracted macro at 8 ns, ss: every write
+and read of the checkerboard corner words right, write 0.72-0.74 ns, WL -> SA valid 2.20-2.34 ns
+(limit 3.5), swing at SE 581-735 mV. For reads CLK high is period/2 = 4 ns; the SA output is
+valid 4.2 ns after the CLK rise at ss (SE 2.3 ns, the latch resolves 1.9 ns after SE) - after
+CLK falls, which the control allows (SE is held by DONE until the replica precharges, not by
+CLK) - and DOUT follows at 4.7 ns.
+
+What would bring ss back to 6 ns (not done, listed as `ss_cycle` on the open list): end the write
+on the write itself (the WL is on 2.2 ns longer than needed at ss), a stronger ACTB pull-up (the
+0.42 um GAB pfets), a stronger latch-enable driver (pq_latctl) and a faster PCHN; and in reads the
+sense amp's 0.42 um tail nfet, which makes the latch take 1.9 ns after SE at ss (extracted).
+
 ## Replica margin (Monte Carlo of the self-timed read on the whole macro)
 
 `plaquad/tb_read_mc` (reports/macro_read_mc.md): one read of word (row 15, A4 1) = 0x55 through
