@@ -65,13 +65,13 @@ Written by `make spec` from reports/results.csv (plaquad/spec_check.py); statuse
 | precharge_time | ff | plaquad/tb_precharge | 1.024 | 3 | - | 1.976 | ns | PASS | - |
 
 ```
-OPEN ITEMS: 24
-  [2c] row:read_access@ss: read_access on the extracted whole macro at ss (since 2026-12-16) - the extracted macro at ss fails at the 6 ns cycle: the write WL pulse of the fixed control overruns into the next cycle (an unselected WL still at 1.63 V; writes incomplete; 24 cells wrong; reports/macro_pex.md); tt and ff pass. The write stretch vs next-cycle trade-off at ss (blocks/control/README.md) or a longer ss minimum cycle
-  [2c] row:write_time@ss: write_time on the extracted whole macro at ss (since 2026-12-16) - the extracted macro at ss fails at the 6 ns cycle: the write WL pulse of the fixed control overruns into the next cycle (an unselected WL still at 1.63 V; writes incomplete; 24 cells wrong; reports/macro_pex.md); tt and ff pass. The write stretch vs next-cycle trade-off at ss (blocks/control/README.md) or a longer ss minimum cycle
-  [2c] row:bl_swing@ss: bl_swing on the extracted whole macro at ss (since 2026-12-16) - the extracted macro at ss fails at the 6 ns cycle: the write WL pulse of the fixed control overruns into the next cycle (an unselected WL still at 1.63 V; writes incomplete; 24 cells wrong; reports/macro_pex.md); tt and ff pass. The write stretch vs next-cycle trade-off at ss (blocks/control/README.md) or a longer ss minimum cycle
-  [2c] row:wake_time@ss: wake_time on the extracted whole macro at ss (since 2026-12-16) - the extracted macro at ss fails at the 6 ns cycle: the write WL pulse of the fixed control overruns into the next cycle (an unselected WL still at 1.63 V; writes incomplete; 24 cells wrong; reports/macro_pex.md); tt and ff pass. The write stretch vs next-cycle trade-off at ss (blocks/control/README.md) or a longer ss minimum cycle
-  [2b] row:read_mc_wrong@ss: 2 of 40 process+mismatch MC reads wrong at ss on the schematic macro with the fixed control (d610b16) (since 2026-12-16) - found by the final campaign (reports/macro_read_mc.md); not yet analysed: the slow write-stretch/SE interplay at ss is the first suspect
-  [2b] row:bl_swing_mc@ss: bl_swing_mc at ss has no mean-3sigma: 2 of the 40 samples gave no swing at SE (the wrong reads above) (since 2026-12-16) - as row:read_mc_wrong@ss
+OPEN ITEMS: 25
+  [2c] row:read_access@ss: read_access on the extracted whole macro at ss (since 2026-12-16) - the extracted macro at ss fails at the 6 ns cycle (input latches never reopen: the write cycle ends 5.4 ns after CLK; blocks/control/README.md 'Cycle time at ss'); the benches now clock ss at 8 ns (spec/corners.csv t_cyc_ns), where a diagnostic run of the checkerboard words reads and writes right (write 0.72-0.74 ns, WL->SA 2.20-2.34 ns, swing >= 581 mV); the row awaits the campaign re-run
+  [2c] row:write_time@ss: write_time on the extracted whole macro at ss (since 2026-12-16) - the extracted macro at ss fails at the 6 ns cycle (input latches never reopen: the write cycle ends 5.4 ns after CLK; blocks/control/README.md 'Cycle time at ss'); the benches now clock ss at 8 ns (spec/corners.csv t_cyc_ns), where a diagnostic run of the checkerboard words reads and writes right (write 0.72-0.74 ns, WL->SA 2.20-2.34 ns, swing >= 581 mV); the row awaits the campaign re-run
+  [2c] row:bl_swing@ss: bl_swing on the extracted whole macro at ss (since 2026-12-16) - the extracted macro at ss fails at the 6 ns cycle (input latches never reopen: the write cycle ends 5.4 ns after CLK; blocks/control/README.md 'Cycle time at ss'); the benches now clock ss at 8 ns (spec/corners.csv t_cyc_ns), where a diagnostic run of the checkerboard words reads and writes right (write 0.72-0.74 ns, WL->SA 2.20-2.34 ns, swing >= 581 mV); the row awaits the campaign re-run
+  [2c] row:wake_time@ss: wake_time on the extracted whole macro at ss (since 2026-12-16) - the extracted macro at ss fails at the 6 ns cycle (input latches never reopen: the write cycle ends 5.4 ns after CLK; blocks/control/README.md 'Cycle time at ss'); the benches now clock ss at 8 ns (spec/corners.csv t_cyc_ns), where a diagnostic run of the checkerboard words reads and writes right (write 0.72-0.74 ns, WL->SA 2.20-2.34 ns, swing >= 581 mV); the row awaits the campaign re-run
+  [2b] row:read_mc_wrong@ss: 2 of 40 process+mismatch MC reads wrong at ss on the schematic macro with the fixed control (d610b16) (since 2026-12-16) - cause found 2026-12-16 (session 4): not the circuit - ss seeds 9 and 36 stopped at t = 0.1 ps (ngspice 'timestep too small' from the nominal idle state given with uic) and the 1 ps retry stopped too; bench_read_mc now retries such a sample from its own DC operating point with the same initial conditions held: seeds 9 and 36 then read right (swing 468 / 429 mV); the 40-seed ss row awaits the campaign re-run
+  [2b] row:bl_swing_mc@ss: bl_swing_mc at ss has no mean-3sigma: 2 of the 40 samples gave no swing at SE (the wrong reads above) (since 2026-12-16) - cause found 2026-12-16 (session 4): not the circuit - ss seeds 9 and 36 stopped at t = 0.1 ps (ngspice 'timestep too small' from the nominal idle state given with uic) and the 1 ps retry stopped too; bench_read_mc now retries such a sample from its own DC operating point with the same initial conditions held: seeds 9 and 36 then read right (swing 468 / 429 mV); the 40-seed ss row awaits the campaign re-run
   [3] row:wake_write_time: sleep release to first correct write on the extracted macro (since 2026-12-16) - measured on the schematic macro only (supporting 18.8-19.6 ns); the extracted bench has no write-after-wake measurement yet
   [2c] macro_pex_patterns: extracted macro: March C- (rows 0 1 14 15) and the all0/all1 corner words not run; only checkerboard corner words and sleep/wake are in the campaign's extracted form (since 2026-12-16) - about 1 h per corner for March on the extracted macro on this machine
   [2b] march_32_words: March C- on all 32 words of the macro (today rows 0 1 14 15 = 8 words) (since 2026-12-16) - a 32-word run is 36 min per corner even with shared models; not yet scheduled in the full form
@@ -86,8 +86,9 @@ OPEN ITEMS: 24
   [3] clk_slew: CLK edges slower than 0.2 ns (20-80 %) are not characterised: at tt a 0.45 ns edge launched no access (since 2026-12-16) - measured before control fix d610b16 (longer-L start delay); Liberty sets CLK max_transition 0.2 ns
   [2b] pch_pfet_min_uncaught: a minimum-width precharge pfet still restores within the 3 ns window at the 6 ns cycle (2.54 ns at ss): only LVS catches it (since 2026-12-16) - the precharge row is held at the benches' 6 ns cycle; a shorter characterised minimum period would tighten the budget
   [2b] write_pulse_vs_limit: the control's write WL pulse (1.49 / 0.70 ns at ss / ff on the block bench) no longer covers the spec's write-time limit (2 / 1 ns): a cell as slow as the limit allows would not be written (since 2026-12-16) - a longer write stretch made the extracted control's SE fire into the next read at ss; needs the SE set gated by the cycle (blocks/control/README.md)
-  [2b] replica_half_ci: the halved-replica fault fails bl_swing_mc only in the full-form 40-seed macro MC; CI's block bench shows a 31 % cut but no gate failure (since 2026-12-16) - the CI form of the macro MC does not run the fault
+  [2b] replica_half_ci: the halved-replica fault (8 of 14 idle replica cells removed) fails no gate row: the full-form 40-seed macro MC gives bl_swing_mc 179 mV mean-3s at tt (> 100; reports/macro_read_mc.md) and the nominal swing stays above 100 mV (since 2026-12-16) - corrected in session 4 (the earlier text said the full-form MC failed it; its own report says PASS): the swing margin of the 1.68 um detector is large enough that half a replica still leaves > 100 mV. Caught today only by LVS (device count) and by test_06's relative check (swing cut > 1/3 against the good macro); a gate row on SE timing against the real bitline (e.g. a minimum swing-per-offset ratio) is not defined
   [2b] package_shape: issue 11 item 5: plaquad/ is one flat folder of 56 modules (flow steps; benches per level; layout writers; views); not yet grouped into sub-packages with one shared waveform-measurement module (since 2026-12-16) - deferred: moving modules while every helper's benches were running would have broken them
   [2b] macro_report: reports/macro.md (schematic whole-macro report) still shows figures from before the control fix d610b16 (since 2026-12-16) - the campaign's run of bench_macro measured today's rows (in the gate) but its report writer crashed before writing; re-run `python -m plaquad.campaign --only bench_macro`
   [2c] supply_ir: supply resistance tails inside blocks on the extracted macro (VDD up to 744 ohm / VSS up to 565 ohm; rowdec p95 313 / 459 ohm); IR drop under switching not analysed (since 2026-12-16) - found by the macro supply-resistance check (reports/macro_layout.md); no block rail was widened yet
+  [2c] ss_cycle: the macro needs an 8 ns clock period at ss (6 ns at tt/ff): the extracted write cycle at ss ends 5.4 ns after CLK (WL on 2.2 ns past the flip; ACT reset 0.8 ns through the 0.42 um GAB pfet; latch enable ~1 ns) and the sense amp resolves 1.9 ns after SE (0.42 um tail nfet) (since 2026-12-16) - found on the extracted macro in session 4; benches clock ss at 8 ns with the hand analysis in blocks/control/README.md 'Cycle time at ss'; the control/latch/SA resizing that would restore 6 ns is not done (re-layout of control, glue and senseamp)
 ```
