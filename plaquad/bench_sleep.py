@@ -11,10 +11,10 @@
                     on a cell at VRET is a disturb); row wake_write_time (supporting; the sign-off
                     is the extracted macro, plaquad/tb_sleep_wake@pex)
 
-Which macro: the committed top (blocks/plaquad/xschem/plaquad.sch) as it is. If that top does
-not contain the periphery gate yet, `--candidate` runs the gated development copy of
-plaquad/pgate_top.py instead; candidate figures go to build/results_candidate/ (never to the
-gate's build/results/), because they are not figures of the committed design.
+Which macro: the committed top (blocks/plaquad/xschem/plaquad.sch), which runs its periphery on
+VDDP behind blocks/pgate. Planted faults are built on a copy of that netlist in build/ only:
+`header_on` (pgate's header MPG gated by VSS: never off) and `no_wlen_gate` (the row decoder
+takes WLEN straight from the control: no wake interlock).
 
 Why the runs start IN sleep: the steady sleep state is set by leakage, and the gated periphery
 supply VDDP takes milliseconds to collapse through nA of leakage (C ~ 5 pF), far beyond a
@@ -22,10 +22,9 @@ transient. A DC operating point cannot be used either: with nodesets on the 1024
 ngspice's gmin and source stepping ended in a wrong state (VDDA 0.92 V, 355 uA at tt, measured).
 So the transient starts in the state sleep converges to: cells at their stored values on VDDA =
 VRET, header and pgate in their sleep state, every gated node (VDDP, the periphery, the
-bitlines) at 0 V (ungated top: the periphery at its idle operating point, bitlines precharged);
-`uic`, no operating point. Bitlines at 0 V are the worst case for the access devices of the
+bitlines) at 0 V; `uic`, no operating point. Bitlines at 0 V are the worst case for the access devices of the
 cells' high nodes (full VRET across them; the real bitlines float up to where leakage in equals
-leakage out), so the gated sleep current measured this way is an upper bound. The current is
+leakage out), so the sleep current measured this way is an upper bound. The current is
 averaged over the last third of the run, and the drift against the middle third is reported.
 
 Ideal elements are bench sources only. Models: the shared size-class models of plaquad/models.py
@@ -33,6 +32,8 @@ through bench_macro.macro_head.
 """
 from __future__ import annotations
 
+import json
+import sys
 import math
 import re
 import time
@@ -54,7 +55,7 @@ SLEEP_CORNERS = ("tt27", "ff85")
 RET_CORNERS = ("tt", "ss", "ff", "ff85")
 T_I = 300e-9            # sleep-current run length
 T_HOLD = 40e-9          # retention run: time asleep (the run starts in the settled sleep state)
-T_WAKE_READ = 12e-9     # first CLK rise after the SLEEP release (pgate holds WLENG low ~3-6 ns)
+T_WAKE_READ = bm.T_FIRST_READ     # first CLK rise after the SLEEP release (bench_macro: why 8 ns)
 # V: a word line above this while asleep or waking counts as a disturb. The access nfets' threshold
 # is ~0.4-0.5 V; below 0.3 V their current stays subthreshold, 2-3 decades under the on-current.
 # Measured with the interlock: 0.07-0.10 V (coupling while VDDP ramps); without it: a full WL.
@@ -84,40 +85,76 @@ class Wave:
         return self._m[:, self._i[name.lower()]]
 
 
+class PexWave(Wave):
+    """A raw file of a deck rewritten for the extracted macro (bench_macro_pex.rewrite_deck), read
+    under the schematic names (vmap.json beside it)."""
+    def __init__(self, raw: Path):
+        super().__init__(raw)
+        vm = json.loads((Path(raw).parent / "vmap.json").read_text())["vmap"]
+        for sname, piece in vm.items():
+            if piece.lower() in self._i:
+                self._i[sname.lower()] = self._i[piece.lower()]
+
+
 # ---- netlists ----
 NETLIST: Path | None = None     # --netlist: a frozen macro netlist with bench wire load (bench_macro.library output)
 
 
 def _base() -> Path:
-    """The ungated macro netlist with bench wire load: bench_macro.library(None) (the committed
-    top, netlisted from the working tree), or NETLIST when given (a frozen copy, so that a run
-    over several corners is not split by another helper's edit of a block mid-run)."""
+    """The macro netlist with bench wire load: bench_macro.library(None) (the committed top,
+    netlisted from the working tree), or NETLIST when given (a frozen copy, so that a run over
+    several corners is not split by another helper's edit of a block mid-run)."""
     return NETLIST if NETLIST else bm.library(None)
 
 
-def committed_is_gated(text: str) -> bool:
-    top = re.search(r"^\.subckt plaquad .*?^\.ends", text, re.M | re.S).group(0)
-    return bool(re.search(r"^x\S*\s.*\spgate\s*$", top, re.M | re.I))
+def _subckt(text: str, name: str) -> str:
+    m = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise RuntimeError(f"no .subckt {name} in the macro netlist")
+    return m.group(0)
 
 
-def library(candidate: bool = False, fault: str | None = None) -> tuple[Path, bool]:
-    """(netlist, gated?) under build/plaquad_sleep/net/. candidate: the pgate_top copy (only used
-    when the committed top is not gated). fault: 'header_on' (periphery header never off),
-    'no_wlen_gate' (the decoder takes WLEN straight from the control)."""
-    from . import pgate_top
+def is_gated(text: str) -> bool:
+    """The top instantiates pgate and feeds the decoder from it."""
+    top = _subckt(text, "plaquad").replace("\n+", " ")
+    return (bool(re.search(r"^x\S*\s.*\spgate\s*$", top, re.M | re.I))
+            and bool(re.search(r"^xdec\s.*\sWLENG\s", top, re.M)))
+
+
+def fault_header_on(text: str) -> str:
+    """pgate's periphery header MPG gated by VSS instead of HG: VDDP never turns off."""
+    sub = _subckt(text, "pgate")
+    bad, n = re.subn(r"^(XMPG VDDP) HG ", r"\1 VSS ", sub, flags=re.M)
+    if n != 1:
+        raise RuntimeError("header_on: XMPG VDDP HG ... not found in pgate")
+    return text.replace(sub, bad)
+
+
+def fault_no_wlen_gate(text: str) -> str:
+    """The row decoder's enable taken from the control's WLEN instead of pgate's WLENG."""
+    top = _subckt(text, "plaquad")
+    bad, n = re.subn(r"^(xdec (?:\S+ ){4})WLENG ", r"\1WLEN ", top, flags=re.M)
+    if n != 1:
+        raise RuntimeError("no_wlen_gate: xdec ... WLENG not found in the top")
+    return text.replace(top, bad)
+
+
+FAULTS = {"header_on": fault_header_on, "no_wlen_gate": fault_no_wlen_gate}
+
+
+def library(fault: str | None = None) -> Path:
+    """The gated macro netlist (with bench wire load) under build/plaquad_sleep/net/, or a copy
+    with a planted fault ('header_on', 'no_wlen_gate')."""
     base = _base().read_text()
-    gated = committed_is_gated(base)
-    if candidate and not gated:
-        base = pgate_top.gate_top(base, wlen_gate=fault != "no_wlen_gate", header_on=fault == "header_on")
-        gated = True
-    elif fault:
-        raise ValueError("faults are built on the gated candidate copy")
-    tag = ("gated" if gated else "ungated") + (f"_{fault}" if fault else "")
-    out = BUILD / "net" / f"plaquad_{tag}.spice"
+    if not is_gated(base):
+        raise RuntimeError("the macro netlist has no periphery gate (pgate instance, xdec on WLENG)")
+    if fault:
+        base = FAULTS[fault](base)
+    out = BUILD / "net" / f"plaquad_{fault or 'good'}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
     if not out.exists() or out.read_text() != base:
         out.write_text(base)
-    return out, gated
+    return out
 
 
 # ---- deck -------------------------------------------------------------------------------------
@@ -138,28 +175,21 @@ def ckb_memory() -> dict:
     return mem
 
 
-def sleep_state(corner: str, lib: Path, gated: bool, mem: dict, vdd: float) -> dict:
+def sleep_state(corner: str, mem: dict, vdd: float) -> dict:
     """Initial node voltages of the settled sleep state (module docstring)."""
     st = {}
-    if not gated:        # the periphery stays powered: its idle operating point
-        st.update({k: v for k, v in bm.seed_op(CORNER[corner][0], _base()).items()
-                   if not re.match(r"(m\.)?xdut\.xctl\.xr\d+\.", k) and not k.startswith("xdut.xarr.")})
-        for x in bm.idle_ics(vdd):
-            k, val = x[2:].split(")=")
-            st[k] = float(val)
     for (r, c), v in mem.items():
         for n in ("i1", "i2", "i3", "i4"):
             st[bm.cell_node(r, c, n)] = V_RET if ((n in ("i1", "i3")) == bool(v)) else 0.0
     st.update({"xdut.vdda": V_RET, "xdut.xhdr.slb": 0.0, "xdut.xhdr.hg": vdd, "xdut.xhdr.rg": 0.0})
-    if gated:
-        st.update({f"xdut.xpg.{n}": vdd for n in ("hg", "vpb", "vd0", "vd2", "slpx")})
-        st.update({f"xdut.xpg.{n}": 0.0 for n in ("sb", "vpok", "vd1", "vpokd", "slpxb")})
-        st["xdut.vddp"] = 0.0
+    st.update({f"xdut.xpg.{n}": vdd for n in ("hg", "vpb", "vd0", "vd2", "slpx")})
+    st.update({f"xdut.xpg.{n}": 0.0 for n in ("sb", "vpok", "vd1", "vpokd", "slpxb")})
+    st["xdut.vddp"] = 0.0
     return st
 
 
-def deck(corner: str, lib: Path, gated: bool, path: Path, ops: list[dict], mem: dict, t_wake: float | None,
-         tstop: float, kick: bool = False) -> Path:
+def deck(corner: str, lib: Path, path: Path, ops: list[dict], mem: dict, t_wake: float | None,
+         tstop: float, kick: bool = False, nm=None) -> Path:
     """SLEEP high from t = 0 (the run starts asleep), low at t_wake (None: stays asleep)."""
     L, vdd, inc = head(corner, "tb_sleep plaquad macro", lib)
     L += [bm.OPTIONS, f".include {inc}", f"Vret VRET 0 dc {V_RET}"]
@@ -174,12 +204,11 @@ def deck(corner: str, lib: Path, gated: bool, path: Path, ops: list[dict], mem: 
     L += [f"Cdout{b} DOUT{b} 0 {bm.C_DOUT:.3e}" for b in range(bm.NB)]
     if kick:     # bench-only: the ACT latch powering up set (what mismatch may do on silicon)
         L.append(f"Ikick 0 xdut.xctl.act PULSE(0 {ACT_KICK} {t_wake + 0.3e-9:.4e} 50p 50p 1n 1)")
-    L += ic_lines([f"v({k})={x:.5g}" for k, x in sleep_state(corner, lib, gated, mem, vdd).items()])
+    L += ic_lines([f"v({k})={x:.5g}" for k, x in sleep_state(corner, mem, vdd).items()])
     pins = ["clk", "ce", "we"] + [f"a{i}" for i in range(5)] + [f"din{b}" for b in range(bm.NB)] + ["sleep"]
     sv = ["v(clk)", "v(sleep)", "v(xdut.vdda)", "v(xdut.se)", "v(xdut.pchb)", "v(xdut.wlen)", "i(vdd)", "i(vret)"]
     sv += [f"i(v{p})" for p in pins]
-    if gated:
-        sv += ["v(xdut.vddp)", "v(xdut.xpg.slpx)", "v(xdut.wleng)", "v(xdut.xctl.act)"]
+    sv += ["v(xdut.vddp)", "v(xdut.xpg.slpx)", "v(xdut.wleng)", "v(xdut.xctl.act)"]
     sv += [f"v(xdut.wl{r})" for r in range(bm.NR)]
     if ops:
         sv += [f"v(xdut.bl{c})" for c in range(16)] + [f"v(xdut.bln{c})" for c in range(16)]
@@ -191,16 +220,24 @@ def deck(corner: str, lib: Path, gated: bool, path: Path, ops: list[dict], mem: 
     L += [f"tran 10p {tstop:.4e} 0 {bm.TMAX} uic", f"write {path.stem}.raw", "echo RESULT done 1", ".endc", ".end"]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")
+    if nm is not None:        # the extracted macro: initial conditions on every piece, probes mapped
+        from .bench_macro_pex import rewrite_deck
+        rewrite_deck(path, nm)
+        dropped = json.loads((path.parent / "vmap.json").read_text())["ic_dropped"]
+        if dropped:
+            raise RuntimeError(f"sleep state not set on the extracted macro for {dropped[:8]}")
     return path
 
 
 # ---- tb_sleep_current ---------------------------------------------------------------------------
-def current_job(corner: str, lib: Path, gated: bool, tag: str):
+def current_job(corner: str, lib: Path, tag: str, nm=None):
     mem = ckb_memory()
-    d = deck(corner, lib, gated, BUILD / f"tb_sleep_current_{tag}_{corner}" / "tb_sleep_current.sp", [], mem, None, T_I)
+    d = deck(corner, lib, BUILD / f"tb_sleep_current_{tag}_{corner}" / "tb_sleep_current.sp", [], mem, None, T_I,
+             nm=nm)
+    reader = PexWave if nm is not None else Wave
 
     def fn():
-        w = Wave(d.parent / "tb_sleep_current.raw")
+        w = reader(d.parent / "tb_sleep_current.raw")
         t = w.t
         pins = ["clk", "ce", "we"] + [f"a{i}" for i in range(5)] + [f"din{b}" for b in range(bm.NB)] + ["sleep"]
         parts = {"VDD": -w("i(vdd)"), "VRET": -w("i(vret)")}
@@ -214,7 +251,7 @@ def current_job(corner: str, lib: Path, gated: bool, tag: str):
         bad = cells_wrong(w, mem, t[-1], V_RET)
         r = dict(corner=corner, tag=tag, i_vdd=i_vdd, i_vret=i_ret, i_pins=i_pin, total=tot, drift=tot - tot_mid,
                  cells_wrong=bad, vdda=last(w("v(xdut.vdda)")),
-                 vddp=last(w("v(xdut.vddp)")) if gated else math.nan,
+                 vddp=last(w("v(xdut.vddp)")),
                  wl_max=max(float(w(f"v(xdut.wl{k})").max()) for k in range(bm.NR)))
         return r
     return d, fn
@@ -245,24 +282,27 @@ def retention_ops(t_wake: float, words=None) -> list[dict]:
     return ops
 
 
-def retention_job(corner: str, lib: Path, gated: bool, tag: str, words=None, kick: bool = False):
+def retention_job(corner: str, lib: Path, tag: str, words=None, kick: bool = False, nm=None):
     mem = ckb_memory()
     t_wk = T_HOLD
     ops = retention_ops(t_wk, words)
     tstop = bm.clk_times(ops, ops[0]["t"])[-1] + bm.T_CYC
-    d = deck(corner, lib, gated, BUILD / f"tb_retention_{tag}_{corner}" / "tb_retention.sp", ops, mem, t_wk, tstop,
-             kick=kick)
+    if kick and nm is not None:
+        raise ValueError("the ACT kick is a schematic bench (its node is one piece of several when extracted)")
+    d = deck(corner, lib, BUILD / f"tb_retention_{tag}_{corner}" / "tb_retention.sp", ops, mem, t_wk, tstop,
+             kick=kick, nm=nm)
+    reader = PexWave if nm is not None else Wave
 
     def fn():
         model = CORNER[corner][0]
         vdd = float(ngspice.CORNERS[model]["vdd"])
         raw = d.parent / "tb_retention.raw"
-        old, bm.Wave = bm.Wave, Wave        # bench_macro's measurement on the numpy reader (memory)
+        old, bm.Wave = bm.Wave, reader      # bench_macro's measurement on the numpy reader (memory)
         try:
             res = bm.measure(raw, model, ops, mem, ops[0]["t"])
         finally:
             bm.Wave = old
-        w = Wave(raw)
+        w = reader(raw)
         t = w.t
         t_rel = cross(t, w("v(sleep)"), vdd / 2, False, t_wk - 1e-9)
         reads = [c for c in res["cycles"] if c["op"] == "r"]
@@ -283,11 +323,86 @@ def retention_job(corner: str, lib: Path, gated: bool, tag: str, words=None, kic
                  first_access=first_r.get("access", math.nan), first_swing=first_r.get("swing", math.nan),
                  read_access=res["read_access"], bl_swing=res["bl_swing"], write_time=res["write_time"],
                  clk_dout=res["clk_dout"])
-        if gated:
-            r["vddp_95"] = cross(t, w("v(xdut.vddp)"), 0.95 * vdd, True, t_rel) - t_rel
-            r["slpx_fall"] = cross(t, w("v(xdut.xpg.slpx)"), vdd / 2, False, t_rel) - t_rel
+        r["vddp_95"] = cross(t, w("v(xdut.vddp)"), 0.95 * vdd, True, t_rel) - t_rel
+        r["slpx_fall"] = cross(t, w("v(xdut.xpg.slpx)"), vdd / 2, False, t_rel) - t_rel
         return r
     return d, fn
+
+
+# ---- the cost of gating in the accesses: the bitline swing at SE ---------------------------------
+def ungated_study(text: str) -> str:
+    """STUDY variant (not a design, build/ only): the committed top with the periphery straight on
+    VDD and the decoder on WLEN, pgate removed - the macro as it was before the gate, so that the
+    swing the gate costs is measured on one bench: (ungated - good) = the whole cost,
+    (ungated - no_wlen_gate) = the header's IR drop, (no_wlen_gate - good) = WLENG's two stages."""
+    top = _subckt(text, "plaquad")
+    L = []
+    for ln in top.replace("\n+", " ").splitlines():
+        f = ln.split()
+        if f and f[0] == "xpg":
+            continue
+        if f and f[0][0] in "xX":
+            f = ["VDD" if x == "VDDP" else ("WLEN" if x == "WLENG" else x) for x in f]
+            ln = " ".join(f)
+        L.append(ln)
+    return text.replace(top, "\n".join(L))
+
+
+SWING_CORNERS = ("tt", "ff")
+
+
+def swing_cost(corners=SWING_CORNERS, jobs: int = 2) -> list[dict]:
+    """tb_pattern of bench_macro (checkerboard corner words: four writes, four reads) on the gated
+    macro, on the no_wlen_gate fault (header in, WLEN gate out) and on the ungated study variant:
+    the bitline differential at SE and the WL -> SA-valid time of each."""
+    variants = {"good": library(), "no_wlen_gate": library("no_wlen_gate")}
+    un = BUILD / "net" / "plaquad_ungated_study.spice"
+    un.write_text(ungated_study(variants["good"].read_text()))
+    variants["ungated_study"] = un
+    todo = []
+    old = bm.GOOD_LIB
+    try:
+        for tag, lib in variants.items():
+            # the starting operating point is the variant's own (its node names differ)
+            bm.GOOD_LIB = lib
+            todo += [(tag, bm.pattern_job(c, "ckb", lib, f"swing_{tag}")) for c in corners]
+    finally:
+        bm.GOOD_LIB = old
+    res = bm._run_jobs([j for _, j in todo], jobs)
+    out = [dict(variant=tag, corner=r["corner"], bl_swing=r["bl_swing"], read_access=r["read_access"], ok=r["ok"],
+                errors=r["errors"], sim_s=r["sim_s"]) for (tag, _), r in zip(todo, res)]
+    SWING_JSON.write_text(json.dumps({"netlist": bm._digest(variants["good"]), "runs": out}, indent=1))
+    return out
+
+
+SWING_JSON = BUILD / "swing_cost.json"
+
+
+def swing_saved() -> list[dict]:
+    """The last swing study, if it was run on the netlist the benches use now."""
+    if not SWING_JSON.exists():
+        return []
+    d = json.loads(SWING_JSON.read_text())
+    return d["runs"] if d["netlist"] == bm._digest(library()) else []
+
+
+def swing_lines(sw: list[dict]) -> list[str]:
+    by = {(r["variant"], r["corner"]): r for r in sw}
+    corners = sorted({r["corner"] for r in sw}, key=lambda c: ("tt", "ss", "ff").index(c))
+    L = ["", "Cost of gating in the read (bench_macro tb_pattern, checkerboard corner words, schematic + bench "
+         "wire load; `python -m plaquad.bench_sleep --swing`): smallest bitline differential at SE / worst "
+         "WL -> SA valid over the four reads; the ungated macro is a study variant (pgate removed, "
+         "periphery on VDD, decoder on WLEN), the no-WLEN-gate variant keeps the header.", "",
+         "| corner | gated (committed) | header only (no WLEN gate) | ungated (study) | cost: header IR | cost: WLENG stages | cost: total |",
+         "|---|---|---|---|---|---|---|"]
+    for c in corners:
+        g, n, u = (by.get((v, c)) for v in ("good", "no_wlen_gate", "ungated_study"))
+        if not (g and n and u):
+            continue
+        f = lambda r: f"{r['bl_swing'] * 1e3:.1f} mV / {r['read_access'] * 1e9:.3f} ns" + ("" if r["ok"] else " (READ WRONG)")
+        L.append(f"| {c} | {f(g)} | {f(n)} | {f(u)} | {(u['bl_swing'] - n['bl_swing']) * 1e3:.1f} mV | "
+                 f"{(n['bl_swing'] - g['bl_swing']) * 1e3:.1f} mV | {(u['bl_swing'] - g['bl_swing']) * 1e3:.1f} mV |")
+    return L
 
 
 # ---- header sizing data: pfet off-current and on-resistance per um against L ---------------------
@@ -327,54 +442,74 @@ def _ns(x):
     return round(x * 1e9, 3) if x is not None and not math.isnan(x) else math.nan
 
 
-def rows_of(cur: list[dict], ret: list[dict]) -> list[tuple]:
+def rows_of(cur: list[dict], ret: list[dict], view: str = "") -> list[tuple]:
+    """view: "" (schematic) or "@pex" (the extracted macro)."""
     rows = []
     for r in cur:
         v = r["total"] * 1e9 if r["cells_wrong"] == 0 else math.nan     # lost data voids the figure
-        rows.append((f"macro_sleep_{r['corner']}", r["corner"], round(v, 3), "plaquad/tb_sleep_current"))
+        rows.append((f"macro_sleep_{r['corner']}", r["corner"], round(v, 3), "plaquad/tb_sleep_current" + view))
     for r in ret:
-        rows.append(("macro_retention_fails", r["corner"], r["wrong_words"], "plaquad/tb_retention"))
+        rows.append(("macro_retention_fails", r["corner"], r["wrong_words"], "plaquad/tb_retention" + view))
         if r["corner"] in ("tt", "ss", "ff"):
-            rows.append(("wake_write_time", r["corner"], _ns(r["wake_write"]), "plaquad/tb_sleep_wake"))
+            rows.append(("wake_write_time", r["corner"], _ns(r["wake_write"]), "plaquad/tb_sleep_wake" + view))
     return rows
 
 
-def run(short: bool = False, jobs: int = 2, candidate: bool = False, report: bool = True,
-        ret_corners=RET_CORNERS, sleep_corners=SLEEP_CORNERS, faults: bool = True, measure_only: bool = False) -> dict:
+def pex_setup():
+    """The extracted macro (make pex, bench_macro_pex.fixed_netlist) and its name map. The sleep
+    state needs the array header's internal nets, which carry no label in its layout: found by
+    topology (HG gates the VDD -> VDDA pfets, RG the VRET -> VDDA pfet, SLB drives HG's nfet)."""
+    from . import bench_macro_pex as bx
+    lib, _ = bx.fixed_netlist(out=BUILD / "pex" / "plaquad_pex_fixed.spice")
+    nm = bx.NameMap(lib, bm.library(None))
+    vdd, vdda, vret, vss = (nm.net_of[n] for n in ("vdd", "xhdr.vdda", "vret", "vss"))
+
+    def gate_of(kind: str, a: str, b: str) -> str:
+        g = {gg for dev, d, gg, s_ in nm.devs if kind in dev and {d, s_} == {a, b}}
+        if len(g) != 1:
+            raise RuntimeError(f"header: {len(g)} gate nets of {kind} between {a} and {b}")
+        return g.pop()
+    hg = gate_of("pfet", vdd, vdda)
+    nm.net_of.update({"xhdr.hg": hg, "xhdr.rg": gate_of("pfet", vret, vdda), "xhdr.slb": gate_of("nfet", hg, vss)})
+    return lib, nm
+
+
+def run(short: bool = False, jobs: int = 2, report: bool = True,
+        ret_corners=RET_CORNERS, sleep_corners=SLEEP_CORNERS, faults: bool = True, measure_only: bool = False,
+        pex: bool = False) -> dict:
     """short: retention reads the four corner words (+ the written word) instead of all 32.
-    measure_only: measure the raw files already in build/ (no simulation)."""
+    measure_only: measure the raw files already in build/ (no simulation).
+    pex: the same benches on the R+C-extracted macro (no planted faults there); rows as
+    <bench>@pex into build/results/sleep_pex.csv, report reports/sleep_pex.md."""
     t0 = time.time()
-    lib, gated = library(candidate)
-    tag = "gated" if gated else "ungated"
+    lib, nm = pex_setup() if pex else (library(), None)
+    tag = "pex" if pex else "good"
+    faults = faults and not pex
     words = [(0, 0), (0, 1), (15, 1), (15, 0), WRITE_WORD] if short else None
-    todo = [retention_job(c, lib, gated, tag, words) for c in ret_corners]
-    todo += [current_job(c, lib, gated, tag) for c in sleep_corners]
-    if faults and gated and candidate:
-        lf, _ = library(True, "header_on")
-        todo.append(current_job("ff85", lf, True, "fault_header_on"))
-        ln, _ = library(True, "no_wlen_gate")
-        todo.append(retention_job("tt", ln, True, "fault_no_wlen_gate", [(0, 0), WRITE_WORD], kick=True))
-        todo.append(retention_job("tt", lib, True, "kick", [(0, 0), WRITE_WORD], kick=True))
+    todo = [retention_job(c, lib, tag, words, nm=nm) for c in ret_corners]
+    todo += [current_job(c, lib, tag, nm=nm) for c in sleep_corners]
+    if faults:
+        todo.append(current_job("ff85", library("header_on"), "fault_header_on"))
+        todo.append(retention_job("tt", library("no_wlen_gate"), "fault_no_wlen_gate", [(0, 0), WRITE_WORD], kick=True))
+        todo.append(retention_job("tt", lib, "kick", [(0, 0), WRITE_WORD], kick=True))
     res = [fn() for _, fn in todo] if measure_only else bm._run_jobs(todo, jobs)
     tab = pfet_table(jobs)
     cur = [r for r in res if "total" in r and not r["tag"].startswith(("fault", "kick"))]
     ret = [r for r in res if "wrong_words" in r and not r["tag"].startswith(("fault", "kick"))]
     flt = [r for r in res if r["tag"].startswith(("fault", "kick"))]
-    rows = rows_of(cur, ret)
-    out_dir = ROOT / "build" / ("results_candidate" if candidate and not committed_is_gated(_base().read_text())
-                                else "results")
-    ngspice.write_results(out_dir / "sleep.csv", rows)
-    out = dict(current=cur, retention=ret, faults=flt, rows=rows, gated=gated, pfet=tab, candidate=candidate, short=short,
-               wall=time.time() - t0)
+    rows = rows_of(cur, ret, "@pex" if pex else "")
+    ngspice.write_results(ROOT / "build" / "results" / ("sleep_pex.csv" if pex else "sleep.csv"), rows)
+    out = dict(current=cur, retention=ret, faults=flt, rows=rows, pfet=tab, short=short, wall=time.time() - t0,
+               pex=pex)
     if report:
-        write_report(out)
+        write_report(out, ROOT / "reports" / "sleep_pex.md" if pex else None)
     return out
 
 
 def write_report(out: dict, path: Path | None = None) -> Path:
-    path = path or ROOT / "reports" / ("sleep_candidate.md" if out["candidate"] else "sleep.md")
-    L = [f"# Sleep, retention and wake on the whole macro ({'gated' if out['gated'] else 'ungated'} top"
-         f"{', development copy' if out['candidate'] else ''}{', short form' if out['short'] else ''})", "",
+    path = path or ROOT / "reports" / "sleep.md"
+    L = [f"# Sleep, retention and wake on the whole macro (periphery gated by pgate{', short form' if out['short'] else ''}"
+         f"{', R+C-extracted layout' if out.get('pex') else ''})", "",
          "Written by `python -m plaquad.bench_sleep` (plaquad/bench_sleep.py docstring: method).", "",
          "| corner | VDD (nA) | VRET (nA) | input pins (nA) | total (nA) | drift last-mid third (nA) | VDDA (V) | VDDP (V) | cells wrong | sim (s) |",
          "|---|---|---|---|---|---|---|---|---|---|"]
@@ -403,6 +538,8 @@ def write_report(out: dict, path: Path | None = None) -> Path:
         for l in IV_L:
             L.append(f"| {l} | " + " | ".join(f"{out['pfet'][(c, l)][0] * 1e12:.3g} pA / {out['pfet'][(c, l)][1]:.0f} ohm*um"
                                              for c in IV_CORNERS) + " |")
+    if not out.get("pex"):
+        L += swing_lines(out.get("swing") or swing_saved())
     L += ["", "Rows: " + ", ".join(f"{a} {b} = {c}" for a, b, c, *_ in out["rows"]), ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")
@@ -413,15 +550,20 @@ if __name__ == "__main__":
     import argparse
     ap = argparse.ArgumentParser()
     ap.add_argument("--short", action="store_true")
-    ap.add_argument("--candidate", action="store_true")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--only", choices=["current", "retention"])
     ap.add_argument("--reuse", action="store_true", help="re-measure decks whose raw file is current")
     ap.add_argument("--netlist", help="frozen macro netlist with bench wire load (bench_macro.library output)")
     ap.add_argument("--measure-only", action="store_true", help="measure the raw files in build/, simulate nothing")
+    ap.add_argument("--swing", action="store_true", help="only the swing-cost study (tt, ff); the next full run reports it")
+    ap.add_argument("--pex", action="store_true", help="on the R+C-extracted macro (make pex BLOCK=plaquad)")
+    ap.add_argument("--corners", nargs="*", help="retention corners (default tt ss ff ff85)")
     a = ap.parse_args()
     bm.REUSE = a.reuse
     NETLIST = Path(a.netlist).resolve() if a.netlist else None
-    run(a.short, a.jobs, a.candidate,
-        ret_corners=() if a.only == "current" else RET_CORNERS,
-        sleep_corners=() if a.only == "retention" else SLEEP_CORNERS, measure_only=a.measure_only)
+    if a.swing:
+        print("\n".join(swing_lines(swing_cost(jobs=a.jobs))))
+        sys.exit(0)
+    run(a.short, a.jobs,
+        ret_corners=() if a.only == "current" else (tuple(a.corners) if a.corners is not None else RET_CORNERS),
+        sleep_corners=() if a.only == "retention" else SLEEP_CORNERS, measure_only=a.measure_only, pex=a.pex)

@@ -1,7 +1,7 @@
 """The top macro `plaquad` and its I/O glue, as drawn (device lists and instance lists).
 
 Blocks used as they are: array (16 x 16 QCCM12T), rowdec, 8 x colpath, 8 x senseamp, control,
-header. The glue drawn here (blocks/plaquad/xschem/), all from nfet_01v8/pfet_01v8:
+header, pgate (the periphery power gate). The glue drawn here (blocks/plaquad/xschem/), all from nfet_01v8/pfet_01v8:
   pq_latctl  latch enable: transparent (G=1) only while CLK is low AND no cycle runs
              (LHOLD low); closes on the CLK rise, so every input is captured on that edge
   pq_dlat    D latch (transmission gate + clocked-inverter keeper, buffered output); 15 of
@@ -93,7 +93,11 @@ PINS = ([("CLK", "in"), ("CE", "in"), ("WE", "in")] + [(f"A{i}", "in") for i in 
         + [(f"DOUT{b}", "out") for b in range(NBIT)]
         + [("VDD", "inout"), ("VRET", "inout"), ("VSS", "inout")])
 
-SUP = {"VDD": "VDD", "VSS": "VSS"}
+# Supplies: every periphery block runs on VDDP, the virtual supply behind the periphery power
+# gate blocks/pgate (off in SLEEP); only the array header (xhdr, it holds VDDA on VRET) and pgate
+# itself stay on the always-on VDD (blocks/pgate/README.md).
+SUP = {"VDD": "VDDP", "VSS": "VSS"}
+AON = {"VDD": "VDD", "VSS": "VSS"}
 
 
 def plaquad() -> Circuit:
@@ -109,10 +113,10 @@ def plaquad() -> Circuit:
                     {"CLK": "CLK", "CE": "CEL", "WE": "WEL", "PCHB": "PCHB", "WLEN": "WLEN", "SE": "SE",
                      "WEN_DRV": "WEN_DRV", "LHOLD": "LHOLD", "RBL": "RBL", **SUP}))
     ins.append(Inst("xdec", "blocks/rowdec/xschem/rowdec.sym",
-                    {**{f"A{i}": f"AL{i}" for i in range(4)}, "WLEN": "WLEN",
+                    {**{f"A{i}": f"AL{i}" for i in range(4)}, "WLEN": "WLENG",
                      **{f"WL{r}": f"WL{r}" for r in range(NROW)}, **SUP}))
     ins.append(Inst("xhdr", "blocks/header/xschem/header.sym",
-                    {"SLEEP": "SLEEP", "VDDA": "VDDA", "VRET": "VRET", **SUP}))
+                    {"SLEEP": "SLEEP", "VDDA": "VDDA", "VRET": "VRET", **AON}))
     ins.append(Inst("xarr", "blocks/array/xschem/array.sym",
                     {**{f"WL{r}": f"WL{r}" for r in range(NROW)},
                      **{f"BL{c}": f"BL{c}" for c in range(16)}, **{f"BLN{c}": f"BLN{c}" for c in range(16)},
@@ -132,9 +136,15 @@ def plaquad() -> Circuit:
                          "DOUTB": f"SAQB{b}", **SUP}))
         ins.append(Inst(f"xol{b}", f"{D}/pq_outlat.sym",
                         {"S": f"SAQ{b}", "R": f"SAQB{b}", "DOUT": f"DOUT{b}", **SUP}))
+    # periphery power gate: VDDP, the wake interlock WLENG = WLEN & !SLPX, DOUT clamps (listed last:
+    # the macro layout puts a signal pin under the first block pin of its net, the output latch)
+    ins.append(Inst("xpg", "blocks/pgate/xschem/pgate.sym",
+                    {"SLEEP": "SLEEP", "WLEN": "WLEN", "WLENG": "WLENG",
+                     **{f"DOUT{b}": f"DOUT{b}" for b in range(NBIT)}, "VDDP": "VDDP", **AON}))
     return Circuit("plaquad", PINS, [], ins,
                    text="plaquad: 16x16 QCCM12T SRAM macro, 32 words x 8 bits; inputs captured at CLK rise, "
-                        "DOUT held after SE falls; array on VDDA from the header (VRET in SLEEP)")
+                        "DOUT held after SE falls; array on VDDA from the header (VRET in SLEEP); periphery on VDDP "
+                        "behind pgate (off in SLEEP, WLEN gated to WLENG, DOUT clamped)")
 
 
 GLUE = [pq_dlat, pq_latctl, pq_colsel, pq_outlat]

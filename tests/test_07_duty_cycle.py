@@ -2,9 +2,8 @@
 sleep benches of plaquad/bench_sleep.py.
 
 - pgate's drawing is its device list (plaquad/pgate_defs.py), and a planted size drift fails that;
-- the gated macro (the development copy of plaquad/pgate_top.py while the committed top is not
-  gated) draws <= 1000 nA in sleep at ff 85 C, and the planted fault "periphery header never
-  off" fails that limit;
+- the committed macro (its periphery on VDDP behind pgate) draws <= 1000 nA in sleep at ff 85 C,
+  and the planted fault "periphery header never off" (pgate's MPG gated by VSS) fails that limit;
 - waking with the control's ACT latch kicked set (what mismatch may do while VDDP comes up)
   leaves every word line low and the data intact; the planted fault "WLEN not gated" raises a
   word line and fails.
@@ -50,15 +49,14 @@ def test_planted_header_size_drift_fails_the_defs_check(drawn):
 
 @pytest.fixture(scope="module")
 def runs():
-    lib, gated = bs.library(candidate=True)
-    assert gated
-    lib_on, _ = bs.library(True, "header_on")
-    lib_nw, _ = bs.library(True, "no_wlen_gate")
+    lib = bs.library()                   # the committed top: raises if it is not gated
+    lib_on = bs.library("header_on")
+    lib_nw = bs.library("no_wlen_gate")
     words = [(0, 0), bs.WRITE_WORD]
-    jobs = [bs.current_job("ff85", lib, True, "t07_gated"),
-            bs.current_job("ff85", lib_on, True, "t07_fault_header_on"),
-            bs.retention_job("tt", lib, True, "t07_kick", words, kick=True),
-            bs.retention_job("tt", lib_nw, True, "t07_fault_no_wlen_gate", words, kick=True)]
+    jobs = [bs.current_job("ff85", lib, "t07_good"),
+            bs.current_job("ff85", lib_on, "t07_fault_header_on"),
+            bs.retention_job("tt", lib, "t07_kick", words, kick=True),
+            bs.retention_job("tt", lib_nw, "t07_fault_no_wlen_gate", words, kick=True)]
     res = bm._run_jobs(jobs, 2)
     return dict(zip(("good", "header_on", "kick", "no_wlen_gate"), res))
 

@@ -9,11 +9,11 @@ T {plaquad: 16 x 16 QCCM12T SRAM macro, 32 words x 8 bits} -1400 -1500 0 0 0.5 0
 T {inputs captured at the CLK rise by 15 D latches (open while CLK = 0 and no access runs: pq_latctl); control times precharge (PCHB),} -1400 -1460 0 0 0.3 0.3 {}
 T {word line (WLEN -> rowdec), sense (SE) and write (WEN_DRV) from its replica column; word (row A3..A0, column A4): bit b in array} -1400 -1432 0 0 0.3 0.3 {}
 T {column 2b + A4, served by colpath b (pair 0 = column 2b, pair 1 = column 2b+1) and senseamp b; DOUT held by pq_outlat after SE falls;} -1400 -1404 0 0 0.3 0.3 {}
-T {the array runs on VDDA from the header (VRET through the retention pfet in SLEEP)} -1400 -1376 0 0 0.3 0.3 {}
+T {the array runs on VDDA from the header (VRET through the retention pfet in SLEEP); every periphery block runs on VDDP behind pgate (off in SLEEP), which also gates WLEN -> WLENG and clamps DOUT} -1400 -1376 0 0 0.3 0.3 {}
 T {input capture} -1400 -700 0 0 0.45 0.45 {layer=7}
 C {../../plaquad/xschem/pq_latctl.sym} -800 -500 0 0 {name=xlc }
 N -840.0 -540.0 -840.0 -560.0 {}
-C {lab_pin.sym} -840.0 -560.0 1 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -840.0 -560.0 1 0 {name=l1 sig_type=std_logic lab=VDDP}
 N -840.0 -400.0 -840.0 -380.0 {}
 C {lab_pin.sym} -840.0 -380.0 3 0 {name=l2 sig_type=std_logic lab=VSS}
 N -1300 -500.0 -900.0 -500.0 {}
@@ -22,7 +22,7 @@ N -900.0 -480.0 -920.0 -480.0 {}
 C {lab_pin.sym} -920.0 -480.0 0 0 {name=l4 sig_type=std_logic lab=LHOLD}
 C {../../plaquad/xschem/pq_dlat.sym} -700 -200 0 0 {name=xl_a0 }
 N -740.0 -240.0 -740.0 -260.0 {}
-C {lab_pin.sym} -740.0 -260.0 1 0 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740.0 -260.0 1 0 {name=l5 sig_type=std_logic lab=VDDP}
 N -740.0 -80.0 -740.0 -60.0 {}
 C {lab_pin.sym} -740.0 -60.0 3 0 {name=l6 sig_type=std_logic lab=VSS}
 N -1300 -200.0 -800.0 -200.0 {}
@@ -33,7 +33,7 @@ N -600.0 -200.0 -540.0 -200.0 {}
 C {lab_pin.sym} -540.0 -200.0 2 0 {name=l8 sig_type=std_logic lab=AL0}
 C {../../plaquad/xschem/pq_dlat.sym} -700 40 0 0 {name=xl_a1 }
 N -740.0 0.0 -740.0 -20.0 {}
-C {lab_pin.sym} -740.0 -20.0 1 0 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740.0 -20.0 1 0 {name=l9 sig_type=std_logic lab=VDDP}
 N -740.0 160.0 -740.0 180.0 {}
 C {lab_pin.sym} -740.0 180.0 3 0 {name=l10 sig_type=std_logic lab=VSS}
 N -1300 40.0 -800.0 40.0 {}
@@ -44,7 +44,7 @@ N -600.0 40.0 -540.0 40.0 {}
 C {lab_pin.sym} -540.0 40.0 2 0 {name=l12 sig_type=std_logic lab=AL1}
 C {../../plaquad/xschem/pq_dlat.sym} -700 280 0 0 {name=xl_a2 }
 N -740.0 240.0 -740.0 220.0 {}
-C {lab_pin.sym} -740.0 220.0 1 0 {name=l13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740.0 220.0 1 0 {name=l13 sig_type=std_logic lab=VDDP}
 N -740.0 400.0 -740.0 420.0 {}
 C {lab_pin.sym} -740.0 420.0 3 0 {name=l14 sig_type=std_logic lab=VSS}
 N -1300 280.0 -800.0 280.0 {}
@@ -55,7 +55,7 @@ N -600.0 280.0 -540.0 280.0 {}
 C {lab_pin.sym} -540.0 280.0 2 0 {name=l16 sig_type=std_logic lab=AL2}
 C {../../plaquad/xschem/pq_dlat.sym} -700 520 0 0 {name=xl_a3 }
 N -740.0 480.0 -740.0 460.0 {}
-C {lab_pin.sym} -740.0 460.0 1 0 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740.0 460.0 1 0 {name=l17 sig_type=std_logic lab=VDDP}
 N -740.0 640.0 -740.0 660.0 {}
 C {lab_pin.sym} -740.0 660.0 3 0 {name=l18 sig_type=std_logic lab=VSS}
 N -1300 520.0 -800.0 520.0 {}
@@ -66,7 +66,7 @@ N -600.0 520.0 -540.0 520.0 {}
 C {lab_pin.sym} -540.0 520.0 2 0 {name=l20 sig_type=std_logic lab=AL3}
 C {../../plaquad/xschem/pq_dlat.sym} -700 760 0 0 {name=xl_a4 }
 N -740.0 720.0 -740.0 700.0 {}
-C {lab_pin.sym} -740.0 700.0 1 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740.0 700.0 1 0 {name=l21 sig_type=std_logic lab=VDDP}
 N -740.0 880.0 -740.0 900.0 {}
 C {lab_pin.sym} -740.0 900.0 3 0 {name=l22 sig_type=std_logic lab=VSS}
 N -1300 760.0 -800.0 760.0 {}
@@ -77,7 +77,7 @@ N -600.0 760.0 -540.0 760.0 {}
 C {lab_pin.sym} -540.0 760.0 2 0 {name=l24 sig_type=std_logic lab=AL4}
 C {../../plaquad/xschem/pq_dlat.sym} -700 1000 0 0 {name=xl_din0 }
 N -740.0 960.0 -740.0 940.0 {}
-C {lab_pin.sym} -740.0 940.0 1 0 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740.0 940.0 1 0 {name=l25 sig_type=std_logic lab=VDDP}
 N -740.0 1120.0 -740.0 1140.0 {}
 C {lab_pin.sym} -740.0 1140.0 3 0 {name=l26 sig_type=std_logic lab=VSS}
 N -1300 1000.0 -800.0 1000.0 {}
@@ -88,7 +88,7 @@ N -600.0 1000.0 -540.0 1000.0 {}
 C {lab_pin.sym} -540.0 1000.0 2 0 {name=l28 sig_type=std_logic lab=DL0}
 C {../../plaquad/xschem/pq_dlat.sym} -700 1240 0 0 {name=xl_din1 }
 N -740.0 1200.0 -740.0 1180.0 {}
-C {lab_pin.sym} -740.0 1180.0 1 0 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740.0 1180.0 1 0 {name=l29 sig_type=std_logic lab=VDDP}
 N -740.0 1360.0 -740.0 1380.0 {}
 C {lab_pin.sym} -740.0 1380.0 3 0 {name=l30 sig_type=std_logic lab=VSS}
 N -1300 1240.0 -800.0 1240.0 {}
@@ -99,7 +99,7 @@ N -600.0 1240.0 -540.0 1240.0 {}
 C {lab_pin.sym} -540.0 1240.0 2 0 {name=l32 sig_type=std_logic lab=DL1}
 C {../../plaquad/xschem/pq_dlat.sym} -700 1480 0 0 {name=xl_din2 }
 N -740.0 1440.0 -740.0 1420.0 {}
-C {lab_pin.sym} -740.0 1420.0 1 0 {name=l33 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740.0 1420.0 1 0 {name=l33 sig_type=std_logic lab=VDDP}
 N -740.0 1600.0 -740.0 1620.0 {}
 C {lab_pin.sym} -740.0 1620.0 3 0 {name=l34 sig_type=std_logic lab=VSS}
 N -1300 1480.0 -800.0 1480.0 {}
@@ -110,7 +110,7 @@ N -600.0 1480.0 -540.0 1480.0 {}
 C {lab_pin.sym} -540.0 1480.0 2 0 {name=l36 sig_type=std_logic lab=DL2}
 C {../../plaquad/xschem/pq_dlat.sym} -700 1720 0 0 {name=xl_din3 }
 N -740.0 1680.0 -740.0 1660.0 {}
-C {lab_pin.sym} -740.0 1660.0 1 0 {name=l37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740.0 1660.0 1 0 {name=l37 sig_type=std_logic lab=VDDP}
 N -740.0 1840.0 -740.0 1860.0 {}
 C {lab_pin.sym} -740.0 1860.0 3 0 {name=l38 sig_type=std_logic lab=VSS}
 N -1300 1720.0 -800.0 1720.0 {}
@@ -121,7 +121,7 @@ N -600.0 1720.0 -540.0 1720.0 {}
 C {lab_pin.sym} -540.0 1720.0 2 0 {name=l40 sig_type=std_logic lab=DL3}
 C {../../plaquad/xschem/pq_dlat.sym} -700 1960 0 0 {name=xl_din4 }
 N -740.0 1920.0 -740.0 1900.0 {}
-C {lab_pin.sym} -740.0 1900.0 1 0 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740.0 1900.0 1 0 {name=l41 sig_type=std_logic lab=VDDP}
 N -740.0 2080.0 -740.0 2100.0 {}
 C {lab_pin.sym} -740.0 2100.0 3 0 {name=l42 sig_type=std_logic lab=VSS}
 N -1300 1960.0 -800.0 1960.0 {}
@@ -132,7 +132,7 @@ N -600.0 1960.0 -540.0 1960.0 {}
 C {lab_pin.sym} -540.0 1960.0 2 0 {name=l44 sig_type=std_logic lab=DL4}
 C {../../plaquad/xschem/pq_dlat.sym} -700 2200 0 0 {name=xl_din5 }
 N -740.0 2160.0 -740.0 2140.0 {}
-C {lab_pin.sym} -740.0 2140.0 1 0 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740.0 2140.0 1 0 {name=l45 sig_type=std_logic lab=VDDP}
 N -740.0 2320.0 -740.0 2340.0 {}
 C {lab_pin.sym} -740.0 2340.0 3 0 {name=l46 sig_type=std_logic lab=VSS}
 N -1300 2200.0 -800.0 2200.0 {}
@@ -143,7 +143,7 @@ N -600.0 2200.0 -540.0 2200.0 {}
 C {lab_pin.sym} -540.0 2200.0 2 0 {name=l48 sig_type=std_logic lab=DL5}
 C {../../plaquad/xschem/pq_dlat.sym} -700 2440 0 0 {name=xl_din6 }
 N -740.0 2400.0 -740.0 2380.0 {}
-C {lab_pin.sym} -740.0 2380.0 1 0 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740.0 2380.0 1 0 {name=l49 sig_type=std_logic lab=VDDP}
 N -740.0 2560.0 -740.0 2580.0 {}
 C {lab_pin.sym} -740.0 2580.0 3 0 {name=l50 sig_type=std_logic lab=VSS}
 N -1300 2440.0 -800.0 2440.0 {}
@@ -154,7 +154,7 @@ N -600.0 2440.0 -540.0 2440.0 {}
 C {lab_pin.sym} -540.0 2440.0 2 0 {name=l52 sig_type=std_logic lab=DL6}
 C {../../plaquad/xschem/pq_dlat.sym} -700 2680 0 0 {name=xl_din7 }
 N -740.0 2640.0 -740.0 2620.0 {}
-C {lab_pin.sym} -740.0 2620.0 1 0 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740.0 2620.0 1 0 {name=l53 sig_type=std_logic lab=VDDP}
 N -740.0 2800.0 -740.0 2820.0 {}
 C {lab_pin.sym} -740.0 2820.0 3 0 {name=l54 sig_type=std_logic lab=VSS}
 N -1300 2680.0 -800.0 2680.0 {}
@@ -165,7 +165,7 @@ N -600.0 2680.0 -540.0 2680.0 {}
 C {lab_pin.sym} -540.0 2680.0 2 0 {name=l56 sig_type=std_logic lab=DL7}
 C {../../plaquad/xschem/pq_dlat.sym} -700 2920 0 0 {name=xl_we }
 N -740.0 2880.0 -740.0 2860.0 {}
-C {lab_pin.sym} -740.0 2860.0 1 0 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740.0 2860.0 1 0 {name=l57 sig_type=std_logic lab=VDDP}
 N -740.0 3040.0 -740.0 3060.0 {}
 C {lab_pin.sym} -740.0 3060.0 3 0 {name=l58 sig_type=std_logic lab=VSS}
 N -1300 2920.0 -800.0 2920.0 {}
@@ -176,7 +176,7 @@ N -600.0 2920.0 -540.0 2920.0 {}
 C {lab_pin.sym} -540.0 2920.0 2 0 {name=l60 sig_type=std_logic lab=WEL}
 C {../../plaquad/xschem/pq_dlat.sym} -700 3160 0 0 {name=xl_ce }
 N -740.0 3120.0 -740.0 3100.0 {}
-C {lab_pin.sym} -740.0 3100.0 1 0 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740.0 3100.0 1 0 {name=l61 sig_type=std_logic lab=VDDP}
 N -740.0 3280.0 -740.0 3300.0 {}
 C {lab_pin.sym} -740.0 3300.0 3 0 {name=l62 sig_type=std_logic lab=VSS}
 N -1300 3160.0 -800.0 3160.0 {}
@@ -227,7 +227,7 @@ C {lab_pin.sym} -700.0 -500.0 2 0 {name=l67 sig_type=std_logic lab=LG}
 T {control, column select, power header} 0 -1000 0 0 0.45 0.45 {layer=7}
 C {../../control/xschem/control.sym} 300 -800 0 0 {name=xctl }
 N 250.0 -840.0 250.0 -860.0 {}
-C {lab_pin.sym} 250.0 -860.0 1 0 {name=l68 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 250.0 -860.0 1 0 {name=l68 sig_type=std_logic lab=VDDP}
 N 250.0 -600.0 250.0 -580.0 {}
 C {lab_pin.sym} 250.0 -580.0 3 0 {name=l69 sig_type=std_logic lab=VSS}
 N 190.0 -800.0 170.0 -800.0 {}
@@ -250,7 +250,7 @@ N 410.0 -700.0 430.0 -700.0 {}
 C {lab_pin.sym} 430.0 -700.0 2 0 {name=l78 sig_type=std_logic lab=RBL}
 C {../../plaquad/xschem/pq_colsel.sym} 300 -400 0 0 {name=xcs }
 N 260.0 -440.0 260.0 -460.0 {}
-C {lab_pin.sym} 260.0 -460.0 1 0 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 260.0 -460.0 1 0 {name=l79 sig_type=std_logic lab=VDDP}
 N 260.0 -260.0 260.0 -240.0 {}
 C {lab_pin.sym} 260.0 -240.0 3 0 {name=l80 sig_type=std_logic lab=VSS}
 N 200.0 -400.0 180.0 -400.0 {}
@@ -277,10 +277,40 @@ N 1100.0 -800.0 1300.0 -800.0 {}
 C {ipin.sym} 1100.0 -800.0 0 0 {name=p90 lab=SLEEP}
 N 1500.0 -800.0 1580.0 -800.0 {}
 C {lab_pin.sym} 1580.0 -800.0 2 0 {name=l91 sig_type=std_logic lab=VDDA}
+T {periphery power gate: VDDP (every block but the header), WLENG, DOUT clamps} 1900 -1560 0 0 0.45 0.45 {layer=7}
+C {../../pgate/xschem/pgate.sym} 2200 -1400 0 0 {name=xpg }
+N 2160 -1440 2160 -1460 {}
+C {lab_pin.sym} 2160 -1460 1 0 {name=l301 sig_type=std_logic lab=VDD}
+N 2160 -1120 2160 -1100 {}
+C {lab_pin.sym} 2160 -1100 3 0 {name=l302 sig_type=std_logic lab=VSS}
+N 2100 -1400 2040 -1400 {}
+C {lab_pin.sym} 2040 -1400 0 0 {name=l303 sig_type=std_logic lab=SLEEP}
+N 2100 -1360 2040 -1360 {}
+C {lab_pin.sym} 2040 -1360 0 0 {name=l304 sig_type=std_logic lab=WLEN}
+N 2300 -1400 2360 -1400 {}
+C {lab_pin.sym} 2360 -1400 2 0 {name=l305 sig_type=std_logic lab=WLENG}
+N 2300 -1360 2360 -1360 {}
+C {lab_pin.sym} 2360 -1360 2 0 {name=l306 sig_type=std_logic lab=DOUT0}
+N 2300 -1340 2360 -1340 {}
+C {lab_pin.sym} 2360 -1340 2 0 {name=l307 sig_type=std_logic lab=DOUT1}
+N 2300 -1320 2360 -1320 {}
+C {lab_pin.sym} 2360 -1320 2 0 {name=l308 sig_type=std_logic lab=DOUT2}
+N 2300 -1300 2360 -1300 {}
+C {lab_pin.sym} 2360 -1300 2 0 {name=l309 sig_type=std_logic lab=DOUT3}
+N 2300 -1280 2360 -1280 {}
+C {lab_pin.sym} 2360 -1280 2 0 {name=l310 sig_type=std_logic lab=DOUT4}
+N 2300 -1260 2360 -1260 {}
+C {lab_pin.sym} 2360 -1260 2 0 {name=l311 sig_type=std_logic lab=DOUT5}
+N 2300 -1240 2360 -1240 {}
+C {lab_pin.sym} 2360 -1240 2 0 {name=l312 sig_type=std_logic lab=DOUT6}
+N 2300 -1220 2360 -1220 {}
+C {lab_pin.sym} 2360 -1220 2 0 {name=l313 sig_type=std_logic lab=DOUT7}
+N 2300 -1180 2360 -1180 {}
+C {lab_pin.sym} 2360 -1180 2 0 {name=l314 sig_type=std_logic lab=VDDP}
 T {row decoder and 16 x 16 array} 1300 -200 0 0 0.45 0.45 {layer=7}
 C {../../rowdec/xschem/rowdec.sym} 1400 0 0 0 {name=xdec }
 N 1360.0 -40.0 1360.0 -60.0 {}
-C {lab_pin.sym} 1360.0 -60.0 1 0 {name=l92 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1360.0 -60.0 1 0 {name=l92 sig_type=std_logic lab=VDDP}
 N 1360.0 400.0 1360.0 420.0 {}
 C {lab_pin.sym} 1360.0 420.0 3 0 {name=l93 sig_type=std_logic lab=VSS}
 N 1300.0 0.0 1280.0 0.0 {}
@@ -292,7 +322,7 @@ C {lab_pin.sym} 1280.0 40.0 0 0 {name=l96 sig_type=std_logic lab=AL2}
 N 1300.0 60.0 1280.0 60.0 {}
 C {lab_pin.sym} 1280.0 60.0 0 0 {name=l97 sig_type=std_logic lab=AL3}
 N 1300.0 80.0 1280.0 80.0 {}
-C {lab_pin.sym} 1280.0 80.0 0 0 {name=l98 sig_type=std_logic lab=WLEN}
+C {lab_pin.sym} 1280.0 80.0 0 0 {name=l98 sig_type=std_logic lab=WLENG}
 C {../../array/xschem/array.sym} 2000 0 0 0 {name=xarr }
 N 1500.0 0.0 1900.0 0.0 {}
 C {lab_pin.sym} 1900.0 0.0 0 0 {name=l99 sig_type=std_logic lab=WL0}
@@ -334,7 +364,7 @@ C {lab_pin.sym} 2120.0 680.0 3 0 {name=l116 sig_type=std_logic lab=VSS}
 T {8 bit slices: colpath b (array columns 2b, 2b+1) -> senseamp b -> output latch b;  bitlines BL0..15 / BLN0..15 fanned out from the array} 2200 820 0 0 0.45 0.45 {layer=7}
 C {../../colpath/xschem/colpath.sym} 2500 1300 0 0 {name=xcp0 }
 N 2580.0 1260.0 2580.0 1240.0 {}
-C {lab_pin.sym} 2580.0 1240.0 1 0 {name=l117 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2580.0 1240.0 1 0 {name=l117 sig_type=std_logic lab=VDDP}
 N 2420.0 1520.0 2420.0 1540.0 {}
 C {lab_pin.sym} 2420.0 1540.0 3 0 {name=l118 sig_type=std_logic lab=VSS}
 N 2360.0 1300.0 2340.0 1300.0 {}
@@ -353,7 +383,7 @@ N 2360.0 1420.0 2340.0 1420.0 {}
 C {lab_pin.sym} 2340.0 1420.0 0 0 {name=l119 sig_type=std_logic lab=DL0}
 C {../../senseamp/xschem/senseamp.sym} 2820 1280 0 0 {name=xsa0 }
 N 2780.0 1240.0 2780.0 1220.0 {}
-C {lab_pin.sym} 2780.0 1220.0 1 0 {name=l120 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2780.0 1220.0 1 0 {name=l120 sig_type=std_logic lab=VDDP}
 N 2780.0 1420.0 2780.0 1440.0 {}
 C {lab_pin.sym} 2780.0 1440.0 3 0 {name=l121 sig_type=std_logic lab=VSS}
 N 2640.0 1300.0 2720.0 1300.0 {}
@@ -364,7 +394,7 @@ N 2720.0 1280.0 2700.0 1280.0 {}
 N 2700.0 1280.0 2700.0 1100 {}
 C {../../plaquad/xschem/pq_outlat.sym} 3140 1280 0 0 {name=xol0 }
 N 3100.0 1240.0 3100.0 1220.0 {}
-C {lab_pin.sym} 3100.0 1220.0 1 0 {name=l124 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3100.0 1220.0 1 0 {name=l124 sig_type=std_logic lab=VDDP}
 N 3100.0 1380.0 3100.0 1400.0 {}
 C {lab_pin.sym} 3100.0 1400.0 3 0 {name=l125 sig_type=std_logic lab=VSS}
 N 2920.0 1280.0 3040.0 1280.0 {}
@@ -375,7 +405,7 @@ N 3240.0 1280.0 3340.0 1280.0 {}
 C {opin.sym} 3340.0 1280.0 0 0 {name=p128 lab=DOUT0}
 C {../../colpath/xschem/colpath.sym} 3700 1300 0 0 {name=xcp1 }
 N 3780.0 1260.0 3780.0 1240.0 {}
-C {lab_pin.sym} 3780.0 1240.0 1 0 {name=l129 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3780.0 1240.0 1 0 {name=l129 sig_type=std_logic lab=VDDP}
 N 3620.0 1520.0 3620.0 1540.0 {}
 C {lab_pin.sym} 3620.0 1540.0 3 0 {name=l130 sig_type=std_logic lab=VSS}
 N 3560.0 1300.0 3540.0 1300.0 {}
@@ -394,7 +424,7 @@ N 3560.0 1420.0 3540.0 1420.0 {}
 C {lab_pin.sym} 3540.0 1420.0 0 0 {name=l131 sig_type=std_logic lab=DL1}
 C {../../senseamp/xschem/senseamp.sym} 4020 1280 0 0 {name=xsa1 }
 N 3980.0 1240.0 3980.0 1220.0 {}
-C {lab_pin.sym} 3980.0 1220.0 1 0 {name=l132 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3980.0 1220.0 1 0 {name=l132 sig_type=std_logic lab=VDDP}
 N 3980.0 1420.0 3980.0 1440.0 {}
 C {lab_pin.sym} 3980.0 1440.0 3 0 {name=l133 sig_type=std_logic lab=VSS}
 N 3840.0 1300.0 3920.0 1300.0 {}
@@ -405,7 +435,7 @@ N 3920.0 1280.0 3900.0 1280.0 {}
 N 3900.0 1280.0 3900.0 1100 {}
 C {../../plaquad/xschem/pq_outlat.sym} 4340 1280 0 0 {name=xol1 }
 N 4300.0 1240.0 4300.0 1220.0 {}
-C {lab_pin.sym} 4300.0 1220.0 1 0 {name=l136 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4300.0 1220.0 1 0 {name=l136 sig_type=std_logic lab=VDDP}
 N 4300.0 1380.0 4300.0 1400.0 {}
 C {lab_pin.sym} 4300.0 1400.0 3 0 {name=l137 sig_type=std_logic lab=VSS}
 N 4120.0 1280.0 4240.0 1280.0 {}
@@ -416,7 +446,7 @@ N 4440.0 1280.0 4540.0 1280.0 {}
 C {opin.sym} 4540.0 1280.0 0 0 {name=p140 lab=DOUT1}
 C {../../colpath/xschem/colpath.sym} 4900 1300 0 0 {name=xcp2 }
 N 4980.0 1260.0 4980.0 1240.0 {}
-C {lab_pin.sym} 4980.0 1240.0 1 0 {name=l141 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4980.0 1240.0 1 0 {name=l141 sig_type=std_logic lab=VDDP}
 N 4820.0 1520.0 4820.0 1540.0 {}
 C {lab_pin.sym} 4820.0 1540.0 3 0 {name=l142 sig_type=std_logic lab=VSS}
 N 4760.0 1300.0 4740.0 1300.0 {}
@@ -435,7 +465,7 @@ N 4760.0 1420.0 4740.0 1420.0 {}
 C {lab_pin.sym} 4740.0 1420.0 0 0 {name=l143 sig_type=std_logic lab=DL2}
 C {../../senseamp/xschem/senseamp.sym} 5220 1280 0 0 {name=xsa2 }
 N 5180.0 1240.0 5180.0 1220.0 {}
-C {lab_pin.sym} 5180.0 1220.0 1 0 {name=l144 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5180.0 1220.0 1 0 {name=l144 sig_type=std_logic lab=VDDP}
 N 5180.0 1420.0 5180.0 1440.0 {}
 C {lab_pin.sym} 5180.0 1440.0 3 0 {name=l145 sig_type=std_logic lab=VSS}
 N 5040.0 1300.0 5120.0 1300.0 {}
@@ -446,7 +476,7 @@ N 5120.0 1280.0 5100.0 1280.0 {}
 N 5100.0 1280.0 5100.0 1100 {}
 C {../../plaquad/xschem/pq_outlat.sym} 5540 1280 0 0 {name=xol2 }
 N 5500.0 1240.0 5500.0 1220.0 {}
-C {lab_pin.sym} 5500.0 1220.0 1 0 {name=l148 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5500.0 1220.0 1 0 {name=l148 sig_type=std_logic lab=VDDP}
 N 5500.0 1380.0 5500.0 1400.0 {}
 C {lab_pin.sym} 5500.0 1400.0 3 0 {name=l149 sig_type=std_logic lab=VSS}
 N 5320.0 1280.0 5440.0 1280.0 {}
@@ -457,7 +487,7 @@ N 5640.0 1280.0 5740.0 1280.0 {}
 C {opin.sym} 5740.0 1280.0 0 0 {name=p152 lab=DOUT2}
 C {../../colpath/xschem/colpath.sym} 6100 1300 0 0 {name=xcp3 }
 N 6180.0 1260.0 6180.0 1240.0 {}
-C {lab_pin.sym} 6180.0 1240.0 1 0 {name=l153 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6180.0 1240.0 1 0 {name=l153 sig_type=std_logic lab=VDDP}
 N 6020.0 1520.0 6020.0 1540.0 {}
 C {lab_pin.sym} 6020.0 1540.0 3 0 {name=l154 sig_type=std_logic lab=VSS}
 N 5960.0 1300.0 5940.0 1300.0 {}
@@ -476,7 +506,7 @@ N 5960.0 1420.0 5940.0 1420.0 {}
 C {lab_pin.sym} 5940.0 1420.0 0 0 {name=l155 sig_type=std_logic lab=DL3}
 C {../../senseamp/xschem/senseamp.sym} 6420 1280 0 0 {name=xsa3 }
 N 6380.0 1240.0 6380.0 1220.0 {}
-C {lab_pin.sym} 6380.0 1220.0 1 0 {name=l156 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6380.0 1220.0 1 0 {name=l156 sig_type=std_logic lab=VDDP}
 N 6380.0 1420.0 6380.0 1440.0 {}
 C {lab_pin.sym} 6380.0 1440.0 3 0 {name=l157 sig_type=std_logic lab=VSS}
 N 6240.0 1300.0 6320.0 1300.0 {}
@@ -487,7 +517,7 @@ N 6320.0 1280.0 6300.0 1280.0 {}
 N 6300.0 1280.0 6300.0 1100 {}
 C {../../plaquad/xschem/pq_outlat.sym} 6740 1280 0 0 {name=xol3 }
 N 6700.0 1240.0 6700.0 1220.0 {}
-C {lab_pin.sym} 6700.0 1220.0 1 0 {name=l160 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6700.0 1220.0 1 0 {name=l160 sig_type=std_logic lab=VDDP}
 N 6700.0 1380.0 6700.0 1400.0 {}
 C {lab_pin.sym} 6700.0 1400.0 3 0 {name=l161 sig_type=std_logic lab=VSS}
 N 6520.0 1280.0 6640.0 1280.0 {}
@@ -498,7 +528,7 @@ N 6840.0 1280.0 6940.0 1280.0 {}
 C {opin.sym} 6940.0 1280.0 0 0 {name=p164 lab=DOUT3}
 C {../../colpath/xschem/colpath.sym} 7300 1300 0 0 {name=xcp4 }
 N 7380.0 1260.0 7380.0 1240.0 {}
-C {lab_pin.sym} 7380.0 1240.0 1 0 {name=l165 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7380.0 1240.0 1 0 {name=l165 sig_type=std_logic lab=VDDP}
 N 7220.0 1520.0 7220.0 1540.0 {}
 C {lab_pin.sym} 7220.0 1540.0 3 0 {name=l166 sig_type=std_logic lab=VSS}
 N 7160.0 1300.0 7140.0 1300.0 {}
@@ -517,7 +547,7 @@ N 7160.0 1420.0 7140.0 1420.0 {}
 C {lab_pin.sym} 7140.0 1420.0 0 0 {name=l167 sig_type=std_logic lab=DL4}
 C {../../senseamp/xschem/senseamp.sym} 7620 1280 0 0 {name=xsa4 }
 N 7580.0 1240.0 7580.0 1220.0 {}
-C {lab_pin.sym} 7580.0 1220.0 1 0 {name=l168 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7580.0 1220.0 1 0 {name=l168 sig_type=std_logic lab=VDDP}
 N 7580.0 1420.0 7580.0 1440.0 {}
 C {lab_pin.sym} 7580.0 1440.0 3 0 {name=l169 sig_type=std_logic lab=VSS}
 N 7440.0 1300.0 7520.0 1300.0 {}
@@ -528,7 +558,7 @@ N 7520.0 1280.0 7500.0 1280.0 {}
 N 7500.0 1280.0 7500.0 1100 {}
 C {../../plaquad/xschem/pq_outlat.sym} 7940 1280 0 0 {name=xol4 }
 N 7900.0 1240.0 7900.0 1220.0 {}
-C {lab_pin.sym} 7900.0 1220.0 1 0 {name=l172 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7900.0 1220.0 1 0 {name=l172 sig_type=std_logic lab=VDDP}
 N 7900.0 1380.0 7900.0 1400.0 {}
 C {lab_pin.sym} 7900.0 1400.0 3 0 {name=l173 sig_type=std_logic lab=VSS}
 N 7720.0 1280.0 7840.0 1280.0 {}
@@ -539,7 +569,7 @@ N 8040.0 1280.0 8140.0 1280.0 {}
 C {opin.sym} 8140.0 1280.0 0 0 {name=p176 lab=DOUT4}
 C {../../colpath/xschem/colpath.sym} 8500 1300 0 0 {name=xcp5 }
 N 8580.0 1260.0 8580.0 1240.0 {}
-C {lab_pin.sym} 8580.0 1240.0 1 0 {name=l177 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 8580.0 1240.0 1 0 {name=l177 sig_type=std_logic lab=VDDP}
 N 8420.0 1520.0 8420.0 1540.0 {}
 C {lab_pin.sym} 8420.0 1540.0 3 0 {name=l178 sig_type=std_logic lab=VSS}
 N 8360.0 1300.0 8340.0 1300.0 {}
@@ -558,7 +588,7 @@ N 8360.0 1420.0 8340.0 1420.0 {}
 C {lab_pin.sym} 8340.0 1420.0 0 0 {name=l179 sig_type=std_logic lab=DL5}
 C {../../senseamp/xschem/senseamp.sym} 8820 1280 0 0 {name=xsa5 }
 N 8780.0 1240.0 8780.0 1220.0 {}
-C {lab_pin.sym} 8780.0 1220.0 1 0 {name=l180 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 8780.0 1220.0 1 0 {name=l180 sig_type=std_logic lab=VDDP}
 N 8780.0 1420.0 8780.0 1440.0 {}
 C {lab_pin.sym} 8780.0 1440.0 3 0 {name=l181 sig_type=std_logic lab=VSS}
 N 8640.0 1300.0 8720.0 1300.0 {}
@@ -569,7 +599,7 @@ N 8720.0 1280.0 8700.0 1280.0 {}
 N 8700.0 1280.0 8700.0 1100 {}
 C {../../plaquad/xschem/pq_outlat.sym} 9140 1280 0 0 {name=xol5 }
 N 9100.0 1240.0 9100.0 1220.0 {}
-C {lab_pin.sym} 9100.0 1220.0 1 0 {name=l184 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 9100.0 1220.0 1 0 {name=l184 sig_type=std_logic lab=VDDP}
 N 9100.0 1380.0 9100.0 1400.0 {}
 C {lab_pin.sym} 9100.0 1400.0 3 0 {name=l185 sig_type=std_logic lab=VSS}
 N 8920.0 1280.0 9040.0 1280.0 {}
@@ -580,7 +610,7 @@ N 9240.0 1280.0 9340.0 1280.0 {}
 C {opin.sym} 9340.0 1280.0 0 0 {name=p188 lab=DOUT5}
 C {../../colpath/xschem/colpath.sym} 9700 1300 0 0 {name=xcp6 }
 N 9780.0 1260.0 9780.0 1240.0 {}
-C {lab_pin.sym} 9780.0 1240.0 1 0 {name=l189 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 9780.0 1240.0 1 0 {name=l189 sig_type=std_logic lab=VDDP}
 N 9620.0 1520.0 9620.0 1540.0 {}
 C {lab_pin.sym} 9620.0 1540.0 3 0 {name=l190 sig_type=std_logic lab=VSS}
 N 9560.0 1300.0 9540.0 1300.0 {}
@@ -599,7 +629,7 @@ N 9560.0 1420.0 9540.0 1420.0 {}
 C {lab_pin.sym} 9540.0 1420.0 0 0 {name=l191 sig_type=std_logic lab=DL6}
 C {../../senseamp/xschem/senseamp.sym} 10020 1280 0 0 {name=xsa6 }
 N 9980.0 1240.0 9980.0 1220.0 {}
-C {lab_pin.sym} 9980.0 1220.0 1 0 {name=l192 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 9980.0 1220.0 1 0 {name=l192 sig_type=std_logic lab=VDDP}
 N 9980.0 1420.0 9980.0 1440.0 {}
 C {lab_pin.sym} 9980.0 1440.0 3 0 {name=l193 sig_type=std_logic lab=VSS}
 N 9840.0 1300.0 9920.0 1300.0 {}
@@ -610,7 +640,7 @@ N 9920.0 1280.0 9900.0 1280.0 {}
 N 9900.0 1280.0 9900.0 1100 {}
 C {../../plaquad/xschem/pq_outlat.sym} 10340 1280 0 0 {name=xol6 }
 N 10300.0 1240.0 10300.0 1220.0 {}
-C {lab_pin.sym} 10300.0 1220.0 1 0 {name=l196 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 10300.0 1220.0 1 0 {name=l196 sig_type=std_logic lab=VDDP}
 N 10300.0 1380.0 10300.0 1400.0 {}
 C {lab_pin.sym} 10300.0 1400.0 3 0 {name=l197 sig_type=std_logic lab=VSS}
 N 10120.0 1280.0 10240.0 1280.0 {}
@@ -621,7 +651,7 @@ N 10440.0 1280.0 10540.0 1280.0 {}
 C {opin.sym} 10540.0 1280.0 0 0 {name=p200 lab=DOUT6}
 C {../../colpath/xschem/colpath.sym} 10900 1300 0 0 {name=xcp7 }
 N 10980.0 1260.0 10980.0 1240.0 {}
-C {lab_pin.sym} 10980.0 1240.0 1 0 {name=l201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 10980.0 1240.0 1 0 {name=l201 sig_type=std_logic lab=VDDP}
 N 10820.0 1520.0 10820.0 1540.0 {}
 C {lab_pin.sym} 10820.0 1540.0 3 0 {name=l202 sig_type=std_logic lab=VSS}
 N 10760.0 1300.0 10740.0 1300.0 {}
@@ -640,7 +670,7 @@ N 10760.0 1420.0 10740.0 1420.0 {}
 C {lab_pin.sym} 10740.0 1420.0 0 0 {name=l203 sig_type=std_logic lab=DL7}
 C {../../senseamp/xschem/senseamp.sym} 11220 1280 0 0 {name=xsa7 }
 N 11180.0 1240.0 11180.0 1220.0 {}
-C {lab_pin.sym} 11180.0 1220.0 1 0 {name=l204 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 11180.0 1220.0 1 0 {name=l204 sig_type=std_logic lab=VDDP}
 N 11180.0 1420.0 11180.0 1440.0 {}
 C {lab_pin.sym} 11180.0 1440.0 3 0 {name=l205 sig_type=std_logic lab=VSS}
 N 11040.0 1300.0 11120.0 1300.0 {}
@@ -651,7 +681,7 @@ N 11120.0 1280.0 11100.0 1280.0 {}
 N 11100.0 1280.0 11100.0 1100 {}
 C {../../plaquad/xschem/pq_outlat.sym} 11540 1280 0 0 {name=xol7 }
 N 11500.0 1240.0 11500.0 1220.0 {}
-C {lab_pin.sym} 11500.0 1220.0 1 0 {name=l208 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 11500.0 1220.0 1 0 {name=l208 sig_type=std_logic lab=VDDP}
 N 11500.0 1380.0 11500.0 1400.0 {}
 C {lab_pin.sym} 11500.0 1400.0 3 0 {name=l209 sig_type=std_logic lab=VSS}
 N 11320.0 1280.0 11440.0 1280.0 {}

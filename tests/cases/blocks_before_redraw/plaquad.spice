@@ -2,52 +2,54 @@
 + DOUT7 VDD VRET VSS
 *.PININFO CLK:I CE:I WE:I A0:I A1:I A2:I A3:I A4:I DIN0:I DIN1:I DIN2:I DIN3:I DIN4:I DIN5:I DIN6:I DIN7:I SLEEP:I DOUT0:O DOUT1:O
 *+ DOUT2:O DOUT3:O DOUT4:O DOUT5:O DOUT6:O DOUT7:O VDD:B VRET:B VSS:B
-xlc CLK LHOLD LG LGB VDD VSS pq_latctl
-xl_a0 A0 LG LGB AL0 VDD VSS pq_dlat
-xl_a1 A1 LG LGB AL1 VDD VSS pq_dlat
-xl_a2 A2 LG LGB AL2 VDD VSS pq_dlat
-xl_a3 A3 LG LGB AL3 VDD VSS pq_dlat
-xl_a4 A4 LG LGB AL4 VDD VSS pq_dlat
-xl_din0 DIN0 LG LGB DL0 VDD VSS pq_dlat
-xl_din1 DIN1 LG LGB DL1 VDD VSS pq_dlat
-xl_din2 DIN2 LG LGB DL2 VDD VSS pq_dlat
-xl_din3 DIN3 LG LGB DL3 VDD VSS pq_dlat
-xl_din4 DIN4 LG LGB DL4 VDD VSS pq_dlat
-xl_din5 DIN5 LG LGB DL5 VDD VSS pq_dlat
-xl_din6 DIN6 LG LGB DL6 VDD VSS pq_dlat
-xl_din7 DIN7 LG LGB DL7 VDD VSS pq_dlat
-xl_we WE LG LGB WEL VDD VSS pq_dlat
-xl_ce CE LG LGB CEL VDD VSS pq_dlat
-xctl CLK CEL WEL PCHB WLEN SE WEN_DRV LHOLD RBL VDD VSS control
-xdec AL0 AL1 AL2 AL3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS rowdec
+xlc CLK LHOLD LG LGB VDDP VSS pq_latctl
+xl_a0 A0 LG LGB AL0 VDDP VSS pq_dlat
+xl_a1 A1 LG LGB AL1 VDDP VSS pq_dlat
+xl_a2 A2 LG LGB AL2 VDDP VSS pq_dlat
+xl_a3 A3 LG LGB AL3 VDDP VSS pq_dlat
+xl_a4 A4 LG LGB AL4 VDDP VSS pq_dlat
+xl_din0 DIN0 LG LGB DL0 VDDP VSS pq_dlat
+xl_din1 DIN1 LG LGB DL1 VDDP VSS pq_dlat
+xl_din2 DIN2 LG LGB DL2 VDDP VSS pq_dlat
+xl_din3 DIN3 LG LGB DL3 VDDP VSS pq_dlat
+xl_din4 DIN4 LG LGB DL4 VDDP VSS pq_dlat
+xl_din5 DIN5 LG LGB DL5 VDDP VSS pq_dlat
+xl_din6 DIN6 LG LGB DL6 VDDP VSS pq_dlat
+xl_din7 DIN7 LG LGB DL7 VDDP VSS pq_dlat
+xl_we WE LG LGB WEL VDDP VSS pq_dlat
+xl_ce CE LG LGB CEL VDDP VSS pq_dlat
+xctl CLK CEL WEL PCHB WLEN SE WEN_DRV LHOLD RBL VDDP VSS control
+xdec AL0 AL1 AL2 AL3 WLENG WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS rowdec
 xhdr SLEEP VDDA VRET VDD VSS header
 xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12
 + BL13 BL14 BL15 BLN0 BLN1 BLN2 BLN3 BLN4 BLN5 BLN6 BLN7 BLN8 BLN9 BLN10 BLN11 BLN12 BLN13 BLN14 BLN15 VDDA VSS array
-xcs AL4 WEL RSELB0 RSELB1 WSEL0 WSEL1 VDD VSS pq_colsel
-xcp0 PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN_DRV DL0 BL0 BLN0 BL1 BLN1 SAIN0 SAINB0 VDD VSS colpath
-xsa0 SE SAIN0 SAINB0 SAQ0 SAQB0 VDD VSS senseamp
-xol0 SAQ0 SAQB0 DOUT0 VDD VSS pq_outlat
-xcp1 PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN_DRV DL1 BL2 BLN2 BL3 BLN3 SAIN1 SAINB1 VDD VSS colpath
-xsa1 SE SAIN1 SAINB1 SAQ1 SAQB1 VDD VSS senseamp
-xol1 SAQ1 SAQB1 DOUT1 VDD VSS pq_outlat
-xcp2 PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN_DRV DL2 BL4 BLN4 BL5 BLN5 SAIN2 SAINB2 VDD VSS colpath
-xsa2 SE SAIN2 SAINB2 SAQ2 SAQB2 VDD VSS senseamp
-xol2 SAQ2 SAQB2 DOUT2 VDD VSS pq_outlat
-xcp3 PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN_DRV DL3 BL6 BLN6 BL7 BLN7 SAIN3 SAINB3 VDD VSS colpath
-xsa3 SE SAIN3 SAINB3 SAQ3 SAQB3 VDD VSS senseamp
-xol3 SAQ3 SAQB3 DOUT3 VDD VSS pq_outlat
-xcp4 PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN_DRV DL4 BL8 BLN8 BL9 BLN9 SAIN4 SAINB4 VDD VSS colpath
-xsa4 SE SAIN4 SAINB4 SAQ4 SAQB4 VDD VSS senseamp
-xol4 SAQ4 SAQB4 DOUT4 VDD VSS pq_outlat
-xcp5 PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN_DRV DL5 BL10 BLN10 BL11 BLN11 SAIN5 SAINB5 VDD VSS colpath
-xsa5 SE SAIN5 SAINB5 SAQ5 SAQB5 VDD VSS senseamp
-xol5 SAQ5 SAQB5 DOUT5 VDD VSS pq_outlat
-xcp6 PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN_DRV DL6 BL12 BLN12 BL13 BLN13 SAIN6 SAINB6 VDD VSS colpath
-xsa6 SE SAIN6 SAINB6 SAQ6 SAQB6 VDD VSS senseamp
-xol6 SAQ6 SAQB6 DOUT6 VDD VSS pq_outlat
-xcp7 PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN_DRV DL7 BL14 BLN14 BL15 BLN15 SAIN7 SAINB7 VDD VSS colpath
-xsa7 SE SAIN7 SAINB7 SAQ7 SAQB7 VDD VSS senseamp
-xol7 SAQ7 SAQB7 DOUT7 VDD VSS pq_outlat
+xcs AL4 WEL RSELB0 RSELB1 WSEL0 WSEL1 VDDP VSS pq_colsel
+xcp0 PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN_DRV DL0 BL0 BLN0 BL1 BLN1 SAIN0 SAINB0 VDDP VSS colpath
+xsa0 SE SAIN0 SAINB0 SAQ0 SAQB0 VDDP VSS senseamp
+xol0 SAQ0 SAQB0 DOUT0 VDDP VSS pq_outlat
+xcp1 PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN_DRV DL1 BL2 BLN2 BL3 BLN3 SAIN1 SAINB1 VDDP VSS colpath
+xsa1 SE SAIN1 SAINB1 SAQ1 SAQB1 VDDP VSS senseamp
+xol1 SAQ1 SAQB1 DOUT1 VDDP VSS pq_outlat
+xcp2 PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN_DRV DL2 BL4 BLN4 BL5 BLN5 SAIN2 SAINB2 VDDP VSS colpath
+xsa2 SE SAIN2 SAINB2 SAQ2 SAQB2 VDDP VSS senseamp
+xol2 SAQ2 SAQB2 DOUT2 VDDP VSS pq_outlat
+xcp3 PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN_DRV DL3 BL6 BLN6 BL7 BLN7 SAIN3 SAINB3 VDDP VSS colpath
+xsa3 SE SAIN3 SAINB3 SAQ3 SAQB3 VDDP VSS senseamp
+xol3 SAQ3 SAQB3 DOUT3 VDDP VSS pq_outlat
+xcp4 PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN_DRV DL4 BL8 BLN8 BL9 BLN9 SAIN4 SAINB4 VDDP VSS colpath
+xsa4 SE SAIN4 SAINB4 SAQ4 SAQB4 VDDP VSS senseamp
+xol4 SAQ4 SAQB4 DOUT4 VDDP VSS pq_outlat
+xcp5 PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN_DRV DL5 BL10 BLN10 BL11 BLN11 SAIN5 SAINB5 VDDP VSS colpath
+xsa5 SE SAIN5 SAINB5 SAQ5 SAQB5 VDDP VSS senseamp
+xol5 SAQ5 SAQB5 DOUT5 VDDP VSS pq_outlat
+xcp6 PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN_DRV DL6 BL12 BLN12 BL13 BLN13 SAIN6 SAINB6 VDDP VSS colpath
+xsa6 SE SAIN6 SAINB6 SAQ6 SAQB6 VDDP VSS senseamp
+xol6 SAQ6 SAQB6 DOUT6 VDDP VSS pq_outlat
+xcp7 PCHB RSELB0 RSELB1 WSEL0 WSEL1 WEN_DRV DL7 BL14 BLN14 BL15 BLN15 SAIN7 SAINB7 VDDP VSS colpath
+xsa7 SE SAIN7 SAINB7 SAQ7 SAQB7 VDDP VSS senseamp
+xol7 SAQ7 SAQB7 DOUT7 VDDP VSS pq_outlat
+* 2026-12-16 periphery gate: every block but the header on VDDP, the decoder's WLEN through pgate (CHANGES.md)
+xpg SLEEP WLEN WLENG DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 VDDP VDD VSS pgate
 .ends
 
 * expanding   symbol:  ../../plaquad/xschem/pq_latctl.sym # of pins=6
@@ -698,3 +700,45 @@ XN7 BL WL I3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XN8 BLN WL I2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 .ends
 
+
+* 2026-12-16 added with the periphery gate (blocks/pgate/xschem/pgate.sch)
+.subckt pgate SLEEP WLEN WLENG DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 VDDP VDD VSS
+*.PININFO SLEEP:I WLEN:I WLENG:O DOUT0:B DOUT1:B DOUT2:B DOUT3:B DOUT4:B DOUT5:B DOUT6:B DOUT7:B VDDP:B VDD:B VSS:B
+XMP_SB SB SLEEP VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 m=1
+XMN_SB SB SLEEP VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 m=1
+XMP_HG HG SB VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.0 nf=1 m=1
+XMN_HG HG SB VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=2.0 nf=1 m=1
+XMPG VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=320.0 nf=32 m=1
+XMP_D0 VPB VDDP VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 m=1
+XMP_D1 VPOK VPB VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 m=1
+XMN_D0 VPB VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 m=1
+XMN_D1 VPOK VPB VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 m=1
+XMP_DL0 VD0 VPOK VDD VDD sky130_fd_pr__pfet_01v8 L=1.0 W=0.42 nf=1 m=1
+XMN_DL0 VD0 VPOK VSS VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 nf=1 m=1
+XMP_DL1 VD1 VD0 VDD VDD sky130_fd_pr__pfet_01v8 L=1.0 W=0.42 nf=1 m=1
+XMN_DL1 VD1 VD0 VSS VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 nf=1 m=1
+XMP_DL2 VD2 VD1 VDD VDD sky130_fd_pr__pfet_01v8 L=1.0 W=0.42 nf=1 m=1
+XMN_DL2 VD2 VD1 VSS VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 nf=1 m=1
+XMP_DL3 VPOKD VD2 VDD VDD sky130_fd_pr__pfet_01v8 L=1.0 W=0.42 nf=1 m=1
+XMN_DL3 VPOKD VD2 VSS VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 nf=1 m=1
+XMP_X_0 SLPX VPOKD VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 m=1
+XMP_X_1 SLPX SB VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 m=1
+XMN_X_0 SLPX VPOKD X_s VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.84 nf=1 m=1
+XMN_X_1 X_s SB VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.84 nf=1 m=1
+XMP_XB SLPXB SLPX VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 m=1
+XMN_XB SLPXB SLPX VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 m=1
+XMC0 DOUT0 SLPX VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 m=1
+XMC1 DOUT1 SLPX VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 m=1
+XMC2 DOUT2 SLPX VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 m=1
+XMC3 DOUT3 SLPX VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 m=1
+XMC4 DOUT4 SLPX VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 m=1
+XMC5 DOUT5 SLPX VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 m=1
+XMC6 DOUT6 SLPX VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 m=1
+XMC7 DOUT7 SLPX VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 m=1
+XMP_W_0 WLNG WLEN VDDP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 m=1
+XMP_W_1 WLNG SLPXB VDDP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 m=1
+XMP_WG WLENG WLNG VDDP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8.0 nf=2 m=1
+XMN_W_0 WLNG WLEN W_s VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 m=1
+XMN_W_1 W_s SLPXB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 m=1
+XMN_WG WLENG WLNG VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=2 m=1
+.ends

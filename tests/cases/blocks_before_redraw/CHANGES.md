@@ -19,3 +19,13 @@ unintended changes.
   ~3.8 ns at ss and the write cycle overran the 6 ns cycle.
 
 Reasons and measurements: blocks/control/README.md.
+
+## 2026-12-16 plaquad: periphery power gate (plaquad.spice)
+
+- Every periphery instance of the top (xlc, the 15 xl_*, xctl, xdec, xcs, xcp0..7, xsa0..7,
+  xol0..7) has its supply pin on `VDDP` instead of `VDD`; `xhdr` stays on `VDD`.
+- `xdec` takes `WLENG` instead of `WLEN`.
+- New instance `xpg` (pgate: SLEEP WLEN WLENG DOUT0..7 VDDP VDD VSS) and the `pgate` subckt
+  appended as netlisted from blocks/pgate/xschem/pgate.sch.
+  The gated drawing was first checked against the build/ copy that plaquad/pgate_top.py wrote from
+  the ungated top (netgen unique match, every instance equal); reasons: blocks/pgate/README.md.
