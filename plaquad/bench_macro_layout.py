@@ -58,7 +58,13 @@ def supply_resistance(pex: Path) -> dict:
     devs = [ln.split() for ln in txt.splitlines() if ln.startswith("X") and "sky130_fd_pr__" in ln]
     out = {}
     vdda = next((base(d[1]) for d in devs if "VDDA" in d[1] or "VDDA" in d[3]), None)
-    for net in ("VDD", "VSS", "VRET", vdda):
+    # VDDP (the gated periphery supply) has no label of its own: the net that the periphery
+    # header's 40 fingers (pfets between VDD and one other net, not VDDA) feed
+    from collections import Counter
+    hdr = Counter(base(d[k]) for d in devs if "pfet" in d[5] and "VDD" in (base(d[1]), base(d[3]))
+                  for k in (1, 3) if base(d[k]) not in ("VDD", vdda))
+    vddp = next((n for n, c in hdr.most_common(1) if c >= 40), None)
+    for net in ("VDD", "VSS", "VRET", vdda, vddp):
         if net is None:
             continue
         rr = [(a, b, v) for a, b, v in res if base(a) == net and base(b) == net and v > 0]
@@ -66,7 +72,7 @@ def supply_resistance(pex: Path) -> dict:
         if not nodes:
             continue
         ix = {n: i for i, n in enumerate(nodes)}
-        if net == vdda:   # the header's main pfet fingers: the pfets between VDD and VDDA
+        if net in (vdda, vddp):   # a header's pfet fingers: the pfets between VDD and VDDA / VDDP
             src = {d[k] for d in devs if "pfet" in d[5] and {base(d[1]), base(d[3])} == {"VDD", net}
                    for k in (1, 3) if base(d[k]) == net}
         else:
@@ -97,7 +103,7 @@ def supply_resistance(pex: Path) -> dict:
             rhs[pos[ix[t]], c] = 1.0
         v = lu.solve(rhs)
         reff = np.array([v[pos[ix[t]], c] for c, t in enumerate(terms)])
-        out[net] = {"terminals": len(terms), "worst_ohm": round(float(reff.max()), 2),
+        out[{vdda: "VDDA", vddp: "VDDP"}.get(net, net)] = {"net": net, "terminals": len(terms), "worst_ohm": round(float(reff.max()), 2),
                     "p95_ohm": round(float(np.percentile(reff, 95)), 2),
                     "median_ohm": round(float(np.median(reff)), 2), "worst_node": terms[int(reff.argmax())]}
     return out
@@ -116,7 +122,7 @@ def pin_table(mag: Path) -> list[str]:
     return rows
 
 
-def report(a: dict, drc: dict, lvs: dict, times: dict, mag: Path | None = None) -> str:
+def report(a: dict, drc: dict, lvs: dict, times: dict, mag: Path | None = None, sup: dict | None = None) -> str:
     lines = ["# Macro layout (blocks/plaquad/mag/plaquad.mag)", "",
              "Written by `python -m plaquad.bench_macro_layout` (campaign); layout drawn by",
              "`blocks/plaquad/mag/plaquad.tcl`, which `python -m plaquad.macro_layout` writes.", "",
@@ -142,6 +148,14 @@ def report(a: dict, drc: dict, lvs: dict, times: dict, mag: Path | None = None) 
                  f"{', property errors' if lvs['property_errors'] else ', no property errors'}; "
                  f"{lvs['devices_layout']} X lines (devices and sub-cells) in the extracted netlist | {times['lvs']:.0f} |")
     lines += ["", "Pins (bottom edge; signals metal3, supplies metal4):", ""] + pin_table(mag or lf.mag_path("plaquad"))
+    if sup:
+        lines += ["", "Supply resistance on the extracted macro (`python -m plaquad.bench_macro_layout --supply-r`, "
+                  "the PEX of this layout): effective resistance from the source (the pin; for VDDP the drains of "
+                  "pgate's 40 header fingers, shorted) to each transistor source/drain branch on the net, the "
+                  "transistors excluded (VDDA: one node in Magic's extresist, no figure).", "",
+                  "| net | branches | median (ohm) | p95 (ohm) | worst (ohm) |", "|---|---|---|---|---|"]
+        for n, v in sup.items():
+            lines.append(f"| {n} | {v['terminals']} | {v['median_ohm']} | {v['p95_ohm']} | {v['worst_ohm']} |")
     return "\n".join(lines) + "\n"
 
 
@@ -154,7 +168,7 @@ def floorplan_png(mag: Path, dst: Path) -> None:
     txt = mag.read_text()
     fig, ax = plt.subplots(figsize=(7, 5.2), dpi=110)
     colours = {"array": "#9ecae1", "rowdec": "#fdae6b", "colpath": "#a1d99b", "senseamp": "#c7e9c0",
-               "control": "#fdd0a2", "header": "#fc9272"}
+               "control": "#fdd0a2", "header": "#fc9272", "pgate": "#bcbddc"}
     for m in re.finditer(r"^use (\S+) +(\S+)\s*\n(?:timestamp.*\n)?transform ([-\d ]+)\nbox ([-\d ]+)$", txt, re.M):
         cell, inst = m.group(1), m.group(2)
         a, b, c, d, e, f = map(int, m.group(3).split())
@@ -195,7 +209,11 @@ def run(short: bool = True, jobs: int = 2, mag: Path | None = None, out: Path | 
                           [("macro_area", "layout", a["area_mm2"] if ok else math.nan, "plaquad/magic_area")])
     rep = (out or ROOT / "reports") / "macro_layout.md"
     rep.parent.mkdir(parents=True, exist_ok=True)
-    rep.write_text(report(a, drc, lvs, {"drc": t1 - t, "lvs": t2 - t1}, Path(mag) if mag else None))
+    # supply resistance when the PEX netlist of this very layout is at hand (make pex; not run here)
+    pex = lf.BUILD / "plaquad" / "pex" / "plaquad_pex.spice"
+    m = Path(mag) if mag else lf.mag_path("plaquad")
+    sup = supply_resistance(pex) if mag is None and pex.exists() and pex.stat().st_mtime > m.stat().st_mtime else None
+    rep.write_text(report(a, drc, lvs, {"drc": t1 - t, "lvs": t2 - t1}, Path(mag) if mag else None, sup))
     floorplan_png(Path(mag) if mag else lf.mag_path("plaquad"), rep.with_name("macro_floorplan.png"))
     print(f"macro {a['w_um']:.3f} x {a['h_um']:.3f} um = {a['area_mm2']:.5f} mm2; DRC "
           f"{'PASS' if drc['pass'] else 'FAIL'}, LVS {'PASS' if lvs['pass'] else 'FAIL'}")

@@ -45,6 +45,7 @@ from . import ngspice
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "plaquad" / "pex_bench"
 SUPPLIES = ("vdd", "vss", "xhdr.vdda", "vret")
+INTERNAL_SUPPLIES = ("vddp",)        # schematic names of supplies without a pin (blocks/pgate)
 _MULT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}
 
 
@@ -255,7 +256,13 @@ class NameMap:
         for n, r in comp.items():
             if n in real:
                 self.pieces[r].add(n)
-        sup = {comp[s] for s in SUPPLIES if s in comp}
+        self.parent = {}
+        subs = {n: t for n, t in bp._subckts(sch.read_text())}
+        self._flatten(subs, "plaquad", "")
+        # supplies: the pins' nets and the internal ones, found through the schematic (the gated
+        # periphery supply VDDP carries no label of its own: the layout names it after a block's
+        # VDD port, e.g. xsa0.VDD)
+        sup = {comp[s] for s in SUPPLIES if s in comp} | {n for n in (self.net(s) for s in INTERNAL_SUPPLIES) if n}
         self.drive = collections.defaultdict(list)
         self.devs = []
         for ln in txt.splitlines():
@@ -266,9 +273,6 @@ class NameMap:
                 for x, y in ((d, s), (s, d)):    # a piece a transistor connects to a supply
                     if comp[y] in sup and comp[x] not in sup and comp[g] != comp[x]:
                         self.drive[comp[x]].append((0 if "pfet" in ln else 1, x))
-        self.parent = {}
-        subs = {n: t for n, t in bp._subckts(sch.read_text())}
-        self._flatten(subs, "plaquad", "")
 
     def _find(self, x):
         while self.parent.get(x, x) != x:

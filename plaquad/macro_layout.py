@@ -382,6 +382,8 @@ class Router:
     # ---- one net
     def route(self, net: int, groups: list[list]) -> tuple[bool, str]:
         """groups: list of pin groups, each a list of access candidates [(node, stack)]."""
+        self.unreached = []
+        keep_idx = [i for i, g in enumerate(groups) if g]
         groups = [g for g in groups if g]
         if len(groups) < 2:
             return True, ""
@@ -404,6 +406,7 @@ class Router:
                     targets[node] = (gi, st)
             path = self._search(tree, targets, free)
             if path is None:
+                self.unreached = [keep_idx[gi] for gi in pending]
                 return False, f"no path to {len(pending)} group(s)"
             end = path[-1]
             gi, st = targets[end]
@@ -548,7 +551,7 @@ def floorplan() -> tuple[list[Placed], list[str], dict]:
 
 
 def _floorplan(nb: int):
-    have = {c: find_mag(c) is not None for c in ("array", "rowdec", "colpath", "senseamp", "control",
+    have = {c: find_mag(c) is not None for c in ("array", "rowdec", "colpath", "senseamp", "control", "pgate",
                                                     "header", "pq_dlat", "pq_latctl", "pq_colsel", "pq_outlat")}
     missing = [c for c, ok in have.items() if not ok]
     placed, reserved = [], {}
@@ -610,9 +613,22 @@ def _floorplan(nb: int):
     else:
         reserved["xctl"] = (xc, y_ar, xc + int(EST["control"][0] * UM), y_ar + int(EST["control"][1] * UM))
         x_right = reserved["xctl"][2]
+    # periphery power gate (blocks/pgate) in the corner under the control, against the macro's
+    # right edge and up to the routing gap under the array; the glue rows of that corner stay
+    # under it. Its bottom edge is a VSS rail over a p-tap: 0.4 um from the top rail of a glue
+    # row below keeps metal1 (0.14), n-well to p-tap (0.13) and n-well to n-diffusion (0.34)
+    y_ctl = y_ar - GAP
+    if have["pgate"]:
+        ppg = Placed("xpg", "pgate", 0, 0)
+        ppg.x = (x_right - ppg.w()) // 80 * 80
+        ppg.y = (y_ar - GAP - ppg.h()) // 80 * 80
+        if ppg.x < max(p.box()[2] for p in placed if p.cell in ("senseamp", "colpath")) + GAP:
+            raise RuntimeError("pgate does not fit beside the column periphery")
+        placed.append(ppg)
+        y_ctl = ppg.y - 80
     # glue rows: (x from, x to, y, mirrored)
     rows = [[x_left, x_right, k * hg, k % 2 == 1] for k in range(nb)]
-    for x1, x2, y_top in ((x_left, xa - GAP, y_hdr - GAP), (xc, x_right, y_ar - GAP)):
+    for x1, x2, y_top in ((x_left, xa - GAP, y_hdr - GAP), (xc, x_right, y_ctl)):
         j = 0
         while y_sa + (j + 1) * hg <= y_top:
             rows.append([x1, x2, y_sa + j * hg, j % 2 == 1])
@@ -663,7 +679,10 @@ def _flood_cache():
     return get
 
 
-SUPPLIES = ("VDD", "VSS", "VRET")
+SUPPLIES = ("VDD", "VSS", "VRET")              # supply pins of the macro
+# routed as 0.8 um supply wires: the pins' nets and the internal supplies (VDDA of the array,
+# VDDP of the gated periphery: it carries every periphery block's current, like VDD before it)
+WIDE = SUPPLIES + ("VDDA", "VDDP")
 
 
 def build(verbose: bool = True) -> dict:
@@ -775,7 +794,7 @@ def build(verbose: bool = True) -> dict:
         for l, r in st + [(LNAME[li], router.pad(li, x, y))]:
             occ.paint(MAGI[l], r, k)
     # order: short signal nets first, supplies last
-    order = sorted(pins, key=lambda n: (n in SUPPLIES, n == "VDDA", len(groups_of[n])))
+    order = sorted(pins, key=lambda n: (n in WIDE, n == "VDDA", len(groups_of[n])))
     failed = {}
     for n in order:
         gl = groups_of[n]
@@ -794,7 +813,7 @@ def build(verbose: bool = True) -> dict:
         # supplies 0.8 um wide with 2 x 2 via3 arrays where they fit, else like a signal
         keep = len(router.shapes)
         ok = False
-        for hw in ((HWS, HW) if n in SUPPLIES + ("VDDA",) else (HW,)):
+        for hw in ((HWS, HW) if n in WIDE else (HW,)):
             router.hw = hw
             ok, why = router.route(net_ids[n], acc)
             if ok:
@@ -802,19 +821,51 @@ def build(verbose: bool = True) -> dict:
             del router.shapes[keep:]
         router.hw = HW
         if not ok:
-            failed[n] = why
+            failed[n] = why + (" (" + ", ".join(gl[i][0][2] for i in getattr(router, "unreached", [])) + ")"
+                               if getattr(router, "unreached", None) else "")
         for l, r, k in router.shapes:
             if k == net_ids[n]:
                 occ.paint(MAGI[l] if l in MAGI else 0, r, k)
         if verbose:
             print(f"  {n}: {len(gl)} groups {'ok' if ok else 'FAILED ' + why}", flush=True)
-    router.shapes = list(dict.fromkeys(router.shapes))
+    router.shapes = merge_close_vias(list(dict.fromkeys(router.shapes)))
     fills = [f for f in dict.fromkeys(same_net_fills(router.shapes, pins, net_ids))]
     router.shapes += fills
     if verbose:
         print(f"  {len(fills)} same-net gap fills")
     return {"placed": placed, "missing": missing, "reserved": reserved, "box": box, "shapes": router.shapes,
             "macro_pins": macro_pins, "failed": failed, "net_ids": net_ids, "circ": circ}
+
+
+VIA3_GAP = 16                  # drawn via3 areas closer than 0.08 um (via3.2 - 2 x via3.4) are an error
+
+
+def merge_close_vias(shapes: list) -> list:
+    """Two via3 arrays of one net at nodes 0.8 um apart (two turns of a supply tree) leave 0.06 um
+    between their drawn areas: one area over both (its metal3/metal4 pads touch there, so the
+    union lies on both metals; Magic draws the cut array of the union)."""
+    vias = [(r, k) for l, r, k in shapes if l == "via3"]
+    rest = [(l, r, k) for l, r, k in shapes if l != "via3"]
+    changed = True
+    while changed:
+        changed = False
+        for i in range(len(vias)):
+            for j in range(i + 1, len(vias)):
+                (a, ka), (b, kb) = vias[i], vias[j]
+                if ka != kb:
+                    continue
+                same_y = a[1] == b[1] and a[3] == b[3]
+                same_x = a[0] == b[0] and a[2] == b[2]
+                gx = max(b[0] - a[2], a[0] - b[2])
+                gy = max(b[1] - a[3], a[1] - b[3])
+                if (same_y and 0 <= gx < VIA3_GAP) or (same_x and 0 <= gy < VIA3_GAP):
+                    vias[i] = ((min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])), ka)
+                    del vias[j]
+                    changed = True
+                    break
+            if changed:
+                break
+    return rest + [("via3", r, k) for r, k in vias]
 
 
 def same_net_fills(shapes, pins, net_ids) -> list:

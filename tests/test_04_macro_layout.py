@@ -121,7 +121,7 @@ def test_macro_lvs_whole_down_to_256_cells(macro):
     assert re.search(r"Number of devices: 256\s+\|Number of devices: 256", rep)   # array
     assert re.search(r"Number of devices: 12\s+\|Number of devices: 12", rep)     # qccm12t
     # every block compared as its own circuit (no black box of an own cell)
-    for blk in ("array", "qccm12t", "rowdec", "colpath", "senseamp", "control", "qccm12t_rep", "header",
+    for blk in ("array", "qccm12t", "rowdec", "colpath", "senseamp", "control", "qccm12t_rep", "header", "pgate",
                 "pq_dlat", "pq_latctl", "pq_colsel", "pq_outlat"):
         assert re.search(rf"^Circuit 1: {blk}\s+\|Circuit 2: {blk}\s", rep, re.M), blk
     assert "Property errors were found" not in rep

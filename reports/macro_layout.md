@@ -16,18 +16,19 @@ Macro bounding box 130.590 x 104.960 um = **13706.7 um2 = 0.01371 mm2** (limit 0
 | pq_dlat | 15 | 12.000 x 6.000 | 72.0 | 1080.0 | 7.9 % |
 | colpath | 8 | 9.200 x 14.000 | 128.8 | 1030.4 | 7.5 % |
 | pq_outlat | 8 | 12.000 x 6.000 | 72.0 | 576.0 | 4.2 % |
+| pgate | 1 | 24.400 x 20.880 | 509.5 | 509.5 | 3.7 % |
 | pq_colsel | 1 | 43.200 x 6.000 | 259.2 | 259.2 | 1.9 % |
 | header | 1 | 24.000 x 6.000 | 144.0 | 144.0 | 1.1 % |
 | pq_latctl | 1 | 9.600 x 6.000 | 57.6 | 57.6 | 0.4 % |
-| (all blocks) | | | | 11846.6 | 86.4 % |
-| routing, gaps, pins | | | | 1860.1 | 13.6 % |
+| (all blocks) | | | | 12356.1 | 90.1 % |
+| routing, gaps, pins | | | | 1350.6 | 9.9 % |
 
 | check | result | time (s) |
 |---|---|---|
 | Magic drc(full), hierarchical | 0 | |
 | Magic drc(full), flattened | 0 | |
-| KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 | 49 |
-| netgen LVS vs blocks/plaquad/xschem/plaquad.sch | Circuits match uniquely., no property errors; 661 X lines (devices and sub-cells) in the extracted netlist | 72 |
+| KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 | 24 |
+| netgen LVS vs blocks/plaquad/xschem/plaquad.sch | Circuits match uniquely., no property errors; 742 X lines (devices and sub-cells) in the extracted netlist | 31 |
 
 Pins (bottom edge; signals metal3, supplies metal4):
 
@@ -63,3 +64,12 @@ Layout coordinates (um); the macro's bounding box is (0.000, 0.000) - (130.590, 
 | VDD | metal4 | 125.590 | 0.000 | 127.590 | 1.000 |
 | VRET | metal4 | 119.590 | 0.000 | 121.590 | 1.000 |
 | VSS | metal4 | 122.590 | 0.000 | 124.590 | 1.000 |
+
+Supply resistance on the extracted macro (`python -m plaquad.bench_macro_layout --supply-r`, the PEX of this layout): effective resistance from the source (the pin; for VDDP the drains of pgate's 40 header fingers, shorted) to each transistor source/drain branch on the net, the transistors excluded (VDDA: one node in Magic's extresist, no figure).
+
+| net | branches | median (ohm) | p95 (ohm) | worst (ohm) |
+|---|---|---|---|---|
+| VDD | 46 | 7.56 | 27.68 | 27.76 |
+| VSS | 1376 | 0.98 | 61.36 | 565.48 |
+| VRET | 2 | 0.23 | 0.39 | 0.41 |
+| VDDP | 531 | 9.61 | 369.04 | 808.5 |
