@@ -245,9 +245,9 @@ class Cell:
         return "\n".join(out)
 
 
-# cells drawn here: name -> (block folder, schematic, bus pins)
+# cells drawn here: name -> (block folder, schematic, bus pins). blocks/header is drawn by
+# plaquad/header_layout.py in this style with taller fingers (its L = 0.25 pfets need them).
 CELLS = {
-    "header": ("header", "blocks/header/xschem/header.sch", ()),
     "pq_dlat": ("plaquad", "blocks/plaquad/xschem/pq_dlat.sch", ("G", "GB")),
     "pq_latctl": ("plaquad", "blocks/plaquad/xschem/pq_latctl.sch", ()),
     "pq_colsel": ("plaquad", "blocks/plaquad/xschem/pq_colsel.sch", ()),

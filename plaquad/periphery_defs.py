@@ -205,18 +205,22 @@ def control(n_rep: int = N_REPLICA, k_pull: int = K_PULL, actd: int = ACTD_STAGE
 
 
 # ---- header ----------------------------------------------------------------------------------
-HDR_W, HDR_NF = 24.0, 12        # main header pfet (VDD -> VDDA)
-RET_W, RET_NF = 4.0, 2          # retention pfet (VRET -> VDDA)
+# Every header device at L = 0.25 um: at L = 0.15 the sky130 pfet_01v8 leaks 32 nA/um at ff 85 C
+# (0.37 pA/um at L = 0.25); the widths keep the L = 0.15 on-resistances (R*W 1.58x). Hand
+# analysis: blocks/header/README.md 'Sizing'.
+HDR_L = 0.25
+HDR_W, HDR_NF = 39.6, 12        # main header pfet (VDD -> VDDA), 12 fingers of 3.3 um
+RET_W, RET_NF = 6.0, 2          # retention pfet (VRET -> VDDA)
 
 HEADER_PINS = [("SLEEP", "in"), ("VDDA", "inout"), ("VRET", "inout"), ("VDD", "inout"), ("VSS", "inout")]
 
 
-def header(hdr_w: float = HDR_W, hdr_nf: int = HDR_NF) -> Circuit:
-    f = inv("S1", "SLEEP", "SLB", 0.42, 0.84)
-    f += inv("S2", "SLB", "HG", 1.0, 2.0)             # main header gate = SLEEP, after 2 stages
-    f += inv("S3", "HG", "RG", 0.42, 0.84)            # retention gate = !SLEEP, after 3 stages
-    f += [Fet("MHDR", "p", "VDDA", "HG", "VDD", "VDD", hdr_w, L, hdr_nf),
-          Fet("MRET", "p", "VDDA", "RG", "VRET", "VDD", RET_W, L, RET_NF)]
+def header(hdr_w: float = HDR_W, hdr_nf: int = HDR_NF, l: float = HDR_L) -> Circuit:
+    f = inv("S1", "SLEEP", "SLB", 0.42, 0.84, l)
+    f += inv("S2", "SLB", "HG", 2.0, 2.0, l)          # main header gate = SLEEP, after 2 stages
+    f += inv("S3", "HG", "RG", 0.42, 0.84, l)         # retention gate = !SLEEP, after 3 stages
+    f += [Fet("MHDR", "p", "VDDA", "HG", "VDD", "VDD", hdr_w, l, hdr_nf),
+          Fet("MRET", "p", "VDDA", "RG", "VRET", "VDD", RET_W, l, RET_NF)]
     return Circuit("header", HEADER_PINS, f,
                    text="header: main pfet VDD->VDDA (off in SLEEP); retention pfet VRET->VDDA (on in SLEEP)")
 

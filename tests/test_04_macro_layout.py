@@ -1,8 +1,9 @@
 """Macro layout, part 1: the header and the four I/O glue cells (blocks/header/mag,
 blocks/plaquad/mag/pq_*).  Each is drawn by a Magic script written from its LVS netlist
-(plaquad/glue_layout.py); checks: the scripts are the source of the committed .mag, Magic
-drc(full) 0 and the kit's KLayout deck 0, netgen LVS unique match without property errors,
-and planted faults (pin label missing, a via open, a metal2 spacing cut) that must fail.
+(plaquad/glue_layout.py; the header by plaquad/header_layout.py); checks: the scripts are the
+source of the committed .mag, Magic drc(full) 0 and the kit's KLayout deck 0, netgen LVS unique
+match without property errors, and planted faults (pin label missing, a via open, a metal2
+spacing cut, a header finger left out) that must fail.
 About 1 min on 2 cores; output under build/<cell>/ and build/faults/<cell>_<fault>/."""
 from __future__ import annotations
 
@@ -10,16 +11,23 @@ import re
 
 import pytest
 
-from plaquad import glue_layout as gl, layout_flow as lf
+from plaquad import glue_layout as gl, header_layout as hl, layout_flow as lf
 
-CELLS = list(gl.CELLS)
+CELLS = list(gl.CELLS) + ["header"]
+
+
+def _script(name: str) -> tuple[str, str]:
+    """(the writer's script, the writer's command) for a cell of this test."""
+    if name == "header":
+        return hl.make().tcl(), "python -m plaquad.header_layout"
+    return gl.make(name).tcl(gl.CELLS[name][1]), f"python -m plaquad.glue_layout {name}"
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_script_written_from_netlist_and_draws_committed_mag(name):
-    blk = gl.CELLS[name][0]
-    committed = (lf.ROOT / "blocks" / blk / "mag" / f"{name}.tcl").read_text()
-    assert gl.make(name).tcl(gl.CELLS[name][1]) == committed, f"re-run python -m plaquad.glue_layout {name}"
+    committed = (lf.mag_dir(name) / f"{name}.tcl").read_text()
+    script, cmd = _script(name)
+    assert script == committed, f"re-run {cmd}"
     r = lf.draw(name)
     assert r["matches_committed"], f"{name}.tcl no longer draws the committed {name}.mag"
 
@@ -45,12 +53,35 @@ def test_lvs_unique_match(name):
 
 
 def test_header_fingers_add_to_schematic_width():
-    """The 24 um main header is drawn as 12 fingers of 2 um; netgen adds them (property check)."""
-    c = gl.make("header")
-    hdr = [f for f in c.fets if f.name.startswith("XMHDR_")]
-    assert len(hdr) == 12 and sum(f.w for f in hdr) == 24000
-    rep = open(lf.out_dir("header", "lvs") / "lvs_report.txt").read()
-    assert "Circuits match uniquely" in rep and not re.search(r"property error", rep, re.I)
+    """The 39.6 um main header (L 0.25) is drawn as 12 fingers of 3.3 um, the retention pfet as
+    2 of 3 um; netgen adds them and compares W and L (property check)."""
+    h = hl.make()
+    hdr = [f for f in h.fets if f.name.startswith("MHDR_")]
+    ret = [f for f in h.fets if f.name.startswith("MRET_")]
+    assert len(hdr) == 12 and sum(f.w for f in hdr) == 39600 and {f.l for f in hdr} == {250}
+    assert len(ret) == 2 and sum(f.w for f in ret) == 6000
+    assert {f.l for f in h.fets} == {250}
+    r = lf.lvs("header")
+    rep = open(r["report"]).read()
+    assert r["pass"] and "Circuits match uniquely" in rep and not re.search(r"property error", rep, re.I)
+    lay = open(r["layout_netlist"]).read()
+    assert len(re.findall(r"w=3\.3 l=0\.25", lay)) == 12 and len(re.findall(r"w=3 l=0\.25", lay)) == 2
+
+
+def test_header_keeps_footprint_and_pins():
+    """The macro top places a 24 x 6 um header and lands vias on its SLEEP, VDDA, VRET tracks:
+    the L = 0.25 redraw keeps the bounding box, the pin labels and their metal2 tracks."""
+    from plaquad import macro_layout as ml
+    mc = ml.read_mag("header", lf.mag_path("header"))
+    assert mc.bbox == (0, 0, 4800, 1200)
+    want = {"SLEEP": (1, (94, 466, 146, 518)), "VDDA": (1, (1614, 634, 1666, 686)),
+            "VRET": (1, (4334, 466, 4386, 518)), "VDD": (0, (20, 1124, 80, 1180)), "VSS": (0, (20, 20, 80, 76))}
+    got = {n: (li, r) for n, li, r in mc.ports}
+    assert got == want
+    tracks = {"SLEEP": (83, 464, 397, 520), "VDDA": (1603, 632, 4797, 688), "VRET": (4323, 464, 4637, 520)}
+    for n, t in tracks.items():
+        fl = ml.flood([q for q in mc.rects[1] if ml._touch(q, want[n][1])] and mc.rects[1], want[n][1])
+        assert (min(r[0] for r in fl), min(r[1] for r in fl), max(r[2] for r in fl), max(r[3] for r in fl)) == t, n
 
 
 @pytest.mark.parametrize("fault", list(gl.FAULTS))
@@ -65,6 +96,15 @@ def test_planted_fault_caught(fault):
         sch = lf.xschem_netlist(lf.sch_of(name), out / "sch", lvs=True)
         r = lf.lvs(name, mag=mag, sch_netlist=sch, out=out)
         assert not r["pass"], f"{fault}: LVS still passes"
+
+
+def test_planted_header_finger_short_fails_lvs():
+    """One main-pfet finger 1 um short (MHDR 38.6 instead of 39.6 um): LVS must fail on W."""
+    mag = hl.draw_fault("mhdr_finger_short")
+    out = lf.out_dir("faults", "mhdr_finger_short")
+    sch = lf.xschem_netlist(lf.sch_of("header"), out / "sch", lvs=True)
+    r = lf.lvs("header", mag=mag, sch_netlist=sch, out=out)
+    assert not r["pass"] and r["property_errors"], r["reasons"]
 
 
 # ---------------------------------------------------------------- the whole macro (plaquad)

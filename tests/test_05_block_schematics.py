@@ -119,7 +119,7 @@ def test_defs_device_list_is_the_drawing(drawn, name):
 
 
 def test_planted_size_drift_fails_the_defs_check(drawn):
-    """header list with a 20 um main pfet (the drawing has 24): the check must see it."""
+    """header list with a 20 um main pfet (the drawing has 40): the check must see it."""
     want, got = defs_vs_drawing(periphery_defs.header(hdr_w=20.0), drawn["header"])
     assert want != got
 

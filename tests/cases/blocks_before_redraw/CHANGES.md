@@ -19,3 +19,12 @@ unintended changes.
   ~3.8 ns at ss and the write cycle overran the 6 ns cycle.
 
 Reasons and measurements: blocks/control/README.md.
+
+## 2026-12-16 header (header.spice and the header subckt in plaquad.spice)
+
+- Every device L 0.15 -> 0.25: the sky130 pfet_01v8 at L 0.15 leaks 32 nA/um at ff 85 C (0.37 pA/um
+  at L 0.25); the header alone asleep drew 214 nA from VDD at ff 85 C.
+- `XMHDR` W 24 -> 39.6 (nf 12; about the same on-resistance at L 0.25: R*W is 1.58x), `XMRET` W 4 -> 6
+  (same), `XMN_S2` W 1.0 -> 2.0 (the 2.4x gate load of the longer, wider main pfet).
+
+Reasons and measurements: blocks/header/README.md.
