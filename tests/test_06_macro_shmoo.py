@@ -1,0 +1,41 @@
+"""Release 3: the shmoo of the macro's minimum clock period (plaquad/bench_shmoo.py, committed
+reports/macro_shmoo.csv|md|png). CI runs the short form, one point (tt, 1.80 V): the committed
+minimum period passes the write/read pattern and the committed failing period just below it
+fails again, so the committed figure is what the tree gives and the pass/fail check is shown
+failing (the planted fault is the too-short clock). Two ngspice runs in parallel, about 1.5 min.
+"""
+from __future__ import annotations
+
+import math
+
+import pytest
+
+from plaquad import bench_shmoo as bs
+
+
+def test_committed_shmoo_is_complete():
+    tab = bs.load_csv()
+    assert set(tab) == {(p, v) for p in bs.PROCESS for v in bs.VDDS}
+    for (p, v), e in tab.items():
+        assert not math.isnan(e["min_period_ns"]), (p, v)
+        ok = {round(per, 2) for per, good, _ in e["trials"] if good}
+        bad = {round(per, 2) for per, good, _ in e["trials"] if not good}
+        m = round(e["min_period_ns"], 2)
+        assert m in ok, (p, v)
+        # the bracket closed: a failing trial within one step below the minimum
+        assert any(0 < m - b <= bs.RES * 1e9 + 1e-6 for b in bad), (p, v)
+
+
+@pytest.fixture(scope="module")
+def short():
+    return bs.run(short=True, jobs=2)
+
+
+def test_short_point_reproduces_the_committed_minimum(short):
+    assert short["at_min"]["ok"], short["at_min"]["errors"]
+    assert short["at_min"]["read_access"] > 0 and short["at_min"]["write_time"] > 0
+
+
+def test_committed_failing_period_fails_again(short):
+    assert not short["below"]["ok"]
+    assert short["below"]["errors"]
