@@ -4,6 +4,7 @@
 #   make sim|drc|lvs|pex BLOCK=<cell or block>
 #   make svg        render every cell/block schematic to cells|blocks/<name>/<name>.svg
 #   make spec       re-run the gate on the committed results (reports/spec_check.md, README table)
+#                   and rewrite the macro datasheet (blocks/plaquad/README.md, plaquad/datasheet.py)
 #   make open       print the one open list (first line OPEN ITEMS: N)
 #   make release    refuses while the open list holds an item or the gate fails
 #   make views      integrator views (vectors, Liberty per characterised corner, Verilog, LEF)
@@ -48,8 +49,11 @@ drc lvs pex: setup
 views: setup
 	$(PY) -m plaquad.views_make --jobs 2 $(if $(VIEWS_CHAR),--char $(VIEWS_CHAR))
 
+# the gate table (README.md, reports/spec_check.md) and the macro datasheet (blocks/plaquad/README.md)
+# are written together; the datasheet is written even when the gate fails (it shows the failures)
 spec: setup
-	$(PY) -m plaquad.spec_check --report reports/spec_check.md --readme README.md
+	$(PY) -m plaquad.spec_check --report reports/spec_check.md --readme README.md; rc=$$?; \
+	  $(PY) -m plaquad.datasheet || exit $$?; exit $$rc
 
 # each cell/block schematic (sub-sheets too, benches tb_* not) rendered headless by xschem beside its README
 svg: tools

@@ -33,6 +33,8 @@ BENCHES = [
     ("plaquad", "plaquad.bench_macro_layout"),
     ("plaquad", "plaquad.bench_macro_pex"),       # the macro benches on the extracted layout (after its PEX)
     ("plaquad", "plaquad.bench_sleep"),
+    ("plaquad", "plaquad.bench_timing"),          # the datasheet's timing diagram (one write, one read)
+    ("plaquad", "plaquad.bench_shmoo"),           # minimum period over VDD x corner (schematic macro)
 ]
 
 
@@ -56,7 +58,10 @@ def main(argv=None) -> int:
     for mod, dt in timing:
         print(f"{mod}: {dt:.1f} s")
     print(f"campaign wall time: {time.time() - t_all:.0f} s")
-    return spec_check.main(["--report", str(ROOT / "reports/spec_check.md"), "--readme", str(ROOT / "README.md")])
+    rc = spec_check.main(["--report", str(ROOT / "reports/spec_check.md"), "--readme", str(ROOT / "README.md")])
+    # the macro datasheet is written with the gate table (as `make spec` does)
+    from . import datasheet
+    return datasheet.main([]) or rc
 
 
 RESULTS = ROOT / "build" / "results"

@@ -19,6 +19,10 @@
   layout it was measured on (`plaquad/provenance.py`) and merges it into the committed summary
   `reports/results.csv`; the gate recomputes the digests, so a figure of a circuit that changed
   since is FAIL(stale). `make spec` rewrites reports/spec_check.md and the README table.
+- The macro datasheet (blocks/plaquad/README.md, between its datasheet markers) is written by
+  `plaquad/datasheet.py` from the gate, views/*.lib, views/plaquad.lef, the symbol and the committed
+  reports; `make spec` (and the campaign) write it with the README table; never edit it by hand
+  (tests/test_07_datasheet.py holds it equal to the generator).
 - The one open list `spec/open_items.csv`: a figure not met or not measured, a known red, a release
   item not done. A row not signed off is FAIL unless listed (`row:<id>` or `row:<id>@<corner>`); a
   listed row that passes everywhere is FAIL too (close the item). `make open` prints it; CI prints

@@ -6,6 +6,239 @@ Schematic: `xschem/plaquad.sch|.sym`, drawn in xschem with wires (blocks as symb
 `plaquad/macro_defs.py` (the instance list the macro layout routes; a test holds it equal). This netlist is the one LVS will
 compare the layout against.
 
+<!-- datasheet:begin (written by `python -m plaquad.datasheet` and `make spec`; do not edit) -->
+
+## Datasheet
+
+Generated from the committed results, views and reports by `python -m plaquad.datasheet` (run by `make spec`); a test fails when this differs from what the generator writes. Synchronous 32 words x 8 bits, one access per CLK rise, VDD 1.8 V, array on a 1.0 V retention rail in sleep.
+
+### Pinout
+
+28 pins (symbol `xschem/plaquad.sym`, LEF `views/plaquad.lef`: CLASS BLOCK, 130.690 x 104.960 um = 0.01372 mm2; every pin on the bottom edge, y = 0). Direction as drawn in the symbol; the LEF agrees (checked when this is written).
+
+| pin | direction | LEF use | layer | LEF pin centre x (um) | function |
+|---|---|---|---|---|---|
+| CLK | in | signal | met3 | 103.40 | clock; an access starts on its rising edge when the captured CE is 1 |
+| CE | in | signal | met3 | 115.00 | chip enable, captured at the CLK rise |
+| WE | in | signal | met3 | 104.20 | 1 = write, 0 = read, captured at the CLK rise |
+| A0 | in | signal | met3 | 119.00 | row address bit 0, captured at the CLK rise |
+| A1 | in | signal | met3 | 55.00 | row address bit 1, captured at the CLK rise |
+| A2 | in | signal | met3 | 67.00 | row address bit 2, captured at the CLK rise |
+| A3 | in | signal | met3 | 79.00 | row address bit 3 (MSB), captured at the CLK rise |
+| A4 | in | signal | met3 | 91.00 | column-mux select: word = (row A3..A0, A4), captured at the CLK rise |
+| DIN0 | in | signal | met3 | 127.00 | write data bit 0, captured at the CLK rise |
+| DIN1 | in | signal | met3 | 10.20 | write data bit 1, captured at the CLK rise |
+| DIN2 | in | signal | met3 | 22.20 | write data bit 2, captured at the CLK rise |
+| DIN3 | in | signal | met3 | 11.00 | write data bit 3, captured at the CLK rise |
+| DIN4 | in | signal | met3 | 23.00 | write data bit 4, captured at the CLK rise |
+| DIN5 | in | signal | met3 | 11.80 | write data bit 5, captured at the CLK rise |
+| DIN6 | in | signal | met3 | 23.80 | write data bit 6, captured at the CLK rise |
+| DIN7 | in | signal | met3 | 116.60 | write data bit 7, captured at the CLK rise |
+| SLEEP | in | signal | met3 | 1.80 | asynchronous: 1 = array on the retention rail VRET (no access allowed) |
+| DOUT0 | out | signal | met3 | 12.60 | read data bit 0, held until the next read resolves |
+| DOUT1 | out | signal | met3 | 24.60 | read data bit 1, held until the next read resolves |
+| DOUT2 | out | signal | met3 | 35.00 | read data bit 2, held until the next read resolves |
+| DOUT3 | out | signal | met3 | 47.00 | read data bit 3, held until the next read resolves |
+| DOUT4 | out | signal | met3 | 59.00 | read data bit 4, held until the next read resolves |
+| DOUT5 | out | signal | met3 | 71.00 | read data bit 5, held until the next read resolves |
+| DOUT6 | out | signal | met3 | 83.00 | read data bit 6, held until the next read resolves |
+| DOUT7 | out | signal | met3 | 95.00 | read data bit 7, held until the next read resolves |
+| VDD | inout | power | met4 | 126.59 | 1.8 V supply of the periphery and (through the header) of the array |
+| VRET | inout | power | met4 | 120.59 | retention rail, 1.0 V, feeds the array while SLEEP = 1 |
+| VSS | inout | ground | met4 | 123.59 | ground |
+
+### Timing diagram (simulated)
+
+![timing](../../reports/macro_timing.png)
+
+One write then one read of the simulated macro (tt 1.8 V 27 C, 6 ns cycle, schematic macro + bench wire load, word (row 5, A4 1) = 0x55, inputs 1 ns before the CLK rise); drawn from the ngspice waveforms by `plaquad/bench_timing.py`.
+
+| cycle | event | from the CLK 50 % rise (ns) |
+|---|---|---|
+| 1 | write: PCHB rise (precharge off) | 0.333 |
+| 1 | write: WLEN rise | 0.463 |
+| 1 | write: WL5 rise | 0.632 |
+| 1 | write: last storage node of the word at 90 % of its new rail | 1.060 |
+| 1 | write: WL5 fall | 1.675 |
+| 1 | write: PCHB fall (precharge back) | 1.744 |
+| 2 | read: PCHB rise (precharge off) | 0.333 |
+| 2 | read: WLEN rise | 0.463 |
+| 2 | read: WL5 rise | 0.634 |
+| 2 | read: BLN1 10 % below VDD | 0.704 |
+| 2 | read: SE rise | 0.773 |
+| 2 | read: WL5 fall | 1.348 |
+| 2 | read: PCHB fall (precharge back) | 1.418 |
+| 2 | read: last SA output valid | 1.435 |
+| 2 | read: last DOUT pin at 50 % (CLK->DOUT) | 1.626 |
+
+Measured on the same waveforms: write time: WL 50 % -> last storage node at 90 % of its new rail = 0.427 ns; read access: WL 50 % -> last SA output valid = 0.801 ns; CLK 50 % -> last DOUT pin at 50 % (15 fF) = 1.626 ns; bitline differential at SE 50 % = 511 mV.
+
+### Figures per corner (the sign-off gate)
+
+From `plaquad/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 48 of 59 row/corner entries signed off, 11 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
+
+#### tt
+
+| figure | corner | value | limit | brief | margin | unit | status | sign-off bench |
+|---|---|---|---|---|---|---|---|---|
+| read_access | tt | 1.486 | <= 2 | 2 | 0.5144 | ns | PASS | plaquad/tb_pattern@pex |
+| write_time | tt | 0.517 | <= 1 | 1 | 0.483 | ns | PASS | plaquad/tb_pattern@pex |
+| bl_swing | tt | 746.6 | >= 100 | 100 | 646.6 | mV | PASS | plaquad/tb_pattern@pex |
+| bl_swing_mc | tt | 364.2 | >= 100 | 100 | 264.2 | mV | PASS | plaquad/tb_read_mc |
+| read_mc_wrong | tt | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_read_mc |
+| sense_offset_3sigma | tt | 13.41 | <= 30 | 30 | 16.59 | mV | PASS | senseamp/tb_offset |
+| read_disturb_flips | tt | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
+| strike_tolerant_fail | tt | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_strike@pex |
+| wake_time | tt | 3.793 | <= 30 | 30 | 26.21 | ns | PASS | plaquad/tb_sleep_wake@pex |
+| drv | tt | 0.34 | <= 0.9 | 0.9 | 0.56 | V | PASS | qccm12t/tb_drv@pex |
+| retention_1v0_fails | tt | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_drv@pex |
+| macro_retention_fails | tt | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
+| wake_write_time | tt | - | <= 30 | - | - | ns | **OPEN** | plaquad/tb_sleep_wake@pex |
+| read_snm | tt | 259.7 | >= 90 | - | 169.7 | mV | PASS | qccm12t/tb_rsnm@pex |
+| write_margin | tt | 522 | >= 130 | - | 392 | mV | PASS | qccm12t/tb_wmargin@pex |
+| strike_tolerant_fail_sleep | tt | 0 | <= 0 | - | 0 | count | PASS | qccm12t/tb_strike_sleep@pex |
+| precharge_time | tt | 1.181 | <= 3 | - | 1.819 | ns | PASS | plaquad/tb_precharge |
+
+#### ss
+
+| figure | corner | value | limit | brief | margin | unit | status | sign-off bench |
+|---|---|---|---|---|---|---|---|---|
+| read_access | ss | - | <= 3.5 | 3.5 | - | ns | **OPEN(FAIL(no result))** | plaquad/tb_pattern@pex |
+| write_time | ss | - | <= 2 | 2 | - | ns | **OPEN(FAIL(no result))** | plaquad/tb_pattern@pex |
+| bl_swing | ss | - | >= 100 | 100 | - | mV | **OPEN(FAIL(no result))** | plaquad/tb_pattern@pex |
+| bl_swing_mc | ss | - | >= 100 | 100 | - | mV | **OPEN(FAIL(no result))** | plaquad/tb_read_mc |
+| read_mc_wrong | ss | 2 | <= 0 | 0 | -2 | count | **OPEN(FAIL)** | plaquad/tb_read_mc |
+| sense_offset_3sigma | ss | 13.45 | <= 30 | 30 | 16.55 | mV | PASS | senseamp/tb_offset |
+| read_disturb_flips | ss | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
+| strike_tolerant_fail | ss | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_strike@pex |
+| wake_time | ss | - | <= 30 | 30 | - | ns | **OPEN(FAIL(no result))** | plaquad/tb_sleep_wake@pex |
+| drv | ss | 0.37 | <= 0.9 | 0.9 | 0.53 | V | PASS | qccm12t/tb_drv@pex |
+| retention_1v0_fails | ss | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_drv@pex |
+| macro_retention_fails | ss | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
+| wake_write_time | ss | - | <= 30 | - | - | ns | **OPEN** | plaquad/tb_sleep_wake@pex |
+| read_snm | ss | 264.3 | >= 90 | - | 174.3 | mV | PASS | qccm12t/tb_rsnm@pex |
+| write_margin | ss | 349 | >= 130 | - | 219 | mV | PASS | qccm12t/tb_wmargin@pex |
+| strike_tolerant_fail_sleep | ss | 0 | <= 0 | - | 0 | count | PASS | qccm12t/tb_strike_sleep@pex |
+| precharge_time | ss | 1.065 | <= 3 | - | 1.935 | ns | PASS | plaquad/tb_precharge |
+
+#### ff
+
+| figure | corner | value | limit | brief | margin | unit | status | sign-off bench |
+|---|---|---|---|---|---|---|---|---|
+| read_access | ff | 1.002 | <= 2 | - | 0.9979 | ns | PASS | plaquad/tb_pattern@pex |
+| write_time | ff | 0.3759 | <= 1 | - | 0.6241 | ns | PASS | plaquad/tb_pattern@pex |
+| bl_swing | ff | 714.2 | >= 100 | 100 | 614.2 | mV | PASS | plaquad/tb_pattern@pex |
+| bl_swing_mc | ff | 304.5 | >= 100 | 100 | 204.5 | mV | PASS | plaquad/tb_read_mc |
+| read_mc_wrong | ff | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_read_mc |
+| sense_offset_3sigma | ff | 13.61 | <= 30 | 30 | 16.39 | mV | PASS | senseamp/tb_offset |
+| read_disturb_flips | ff | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
+| strike_tolerant_fail | ff | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_strike@pex |
+| wake_time | ff | 2.99 | <= 30 | 30 | 27.01 | ns | PASS | plaquad/tb_sleep_wake@pex |
+| drv | ff | 0.31 | <= 0.9 | 0.9 | 0.59 | V | PASS | qccm12t/tb_drv@pex |
+| retention_1v0_fails | ff | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_drv@pex |
+| macro_retention_fails | ff | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
+| wake_write_time | ff | - | <= 30 | - | - | ns | **OPEN** | plaquad/tb_sleep_wake@pex |
+| read_snm | ff | 247.9 | >= 90 | - | 157.9 | mV | PASS | qccm12t/tb_rsnm@pex |
+| write_margin | ff | 691.8 | >= 130 | - | 561.8 | mV | PASS | qccm12t/tb_wmargin@pex |
+| strike_tolerant_fail_sleep | ff | 0 | <= 0 | - | 0 | count | PASS | qccm12t/tb_strike_sleep@pex |
+| precharge_time | ff | 1.024 | <= 3 | - | 1.976 | ns | PASS | plaquad/tb_precharge |
+
+#### other conditions
+
+| figure | corner | value | limit | brief | margin | unit | status | sign-off bench |
+|---|---|---|---|---|---|---|---|---|
+| read_disturb_flips | wc | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
+| sleep_leak_tt27 | tt27 | 3.088 | <= 20 | 20 | 16.91 | nA | PASS | qccm12t/tb_leak@pex |
+| sleep_leak_ff85 | ff85 | 757.8 | <= 1000 | 1000 | 242.2 | nA | PASS | qccm12t/tb_leak@pex |
+| cell_area_ratio | layout | 1.901 | <= 2.5 | 2.5 | 0.5994 | ratio | PASS | qccm12t/magic_area |
+| macro_area | layout | 0.01371 | <= 0.04 | 0.04 | 0.02629 | mm2 | PASS | plaquad/magic_area |
+| macro_sleep_tt27 | tt27 | 62.61 | <= 20 | - | -42.61 | nA | **OPEN(FAIL)** | plaquad/tb_sleep_current |
+| macro_sleep_ff85 | ff85 | 1.161e+04 | <= 1000 | - | -1.061e+04 | nA | **OPEN(FAIL)** | plaquad/tb_sleep_current |
+| macro_retention_fails | ff85 | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
+
+### Liberty views (`views/plaquad__<corner>.lib`)
+
+Characterised (plaquad/views_char.py, ngspice) on the netlist `build/views/char/net/plaquad_afffdf435eed.spice` (the schematic macro with the bench wire load, frozen when the views were made; views/README.md). **Open item `views_liberty`:** Liberty per corner characterised on the EXTRACTED macro with the fixed control - views/*.lib are characterised on the schematic macro frozen before control fix d610b16 (views/README.md); re-characterise (85-100 ngspice-min per corner).
+
+| figure | tt_025C_1v80 | ss_125C_1v62 | ff_n40C_1v98 | ff_085C_1v98 |
+|---|---|---|---|---|
+| CLK->DOUT rise, ns (min..max over CLK slew x load, all DOUT) | 1.479..1.701 | 2.309..2.571 | 1.022..1.210 | - |
+| CLK->DOUT fall, ns | 1.604..1.801 | 2.486..2.786 | 1.119..1.270 | - |
+| ADDR (A0..A4) setup, ns (worst pin) | -0.054 | -0.074 | -0.034 | - |
+| ADDR (A0..A4) hold, ns (worst pin) | 0.248 | 0.349 | 0.188 | - |
+| DIN setup, ns (worst pin) | -0.054 | -0.074 | -0.054 | - |
+| DIN hold, ns (worst pin) | 0.248 | 0.349 | 0.188 | - |
+| WE setup, ns (worst pin) | 0.006 | 0.006 | -0.014 | - |
+| WE hold, ns (worst pin) | 0.248 | 0.349 | 0.188 | - |
+| CE setup, ns (worst pin) | 0.127 | 0.167 | 0.087 | - |
+| CE hold, ns (worst pin) | -0.014 | -0.014 | -0.014 | - |
+| min CLK period, ns | 3.500 | 5.156 | 2.625 | - |
+| min CLK high / low, ns | 0.140 / 0.523 | 0.181 / 2.134 | 0.100 / 0.463 | - |
+| CLK max transition, ns | 0.200 | 0.200 | 0.200 | 0.200 |
+| pin capacitance CLK / other inputs / SLEEP, fF | 6.22 / 3.700..3.740 / 1.61 | 6.18 / 3.810..3.880 / 1.59 | 6.32 / 3.650..3.670 / 1.64 | - |
+| energy per read / write / idle CLK edge, pJ | 7.99 / 6.10 / 0.32 | 6.02 / 5.06 / 0.28 | 9.76 / 7.18 / 0.38 | - |
+| leakage power awake / sleep, nW | 196.5 / 101.4 | 1984.9 / 1715.6 | 123.2 / 11.4 | 25368.9 / 22361.7 |
+
+### Shmoo: minimum clock period over VDD and corner (schematic macro)
+
+![shmoo](../../reports/macro_shmoo.png)
+
+Smallest clock period from which every simulated longer period passed a write/read pattern of the corner words (every read right, every write complete); bisection on the **schematic** macro with the bench wire load (`plaquad/bench_shmoo.py`, every trial in `reports/macro_shmoo.md`), not the layout. The extracted macro is not signed off everywhere yet (open items row:read_access@ss, row:write_time@ss, row:bl_swing@ss, row:wake_time@ss, row:wake_write_time).
+
+| process (temperature) | VDD 1.62 V | VDD 1.80 V | VDD 1.98 V |
+|---|---|---|---|
+| tt (27 C) | 2.66 ns | 2.20 ns | 1.88 ns |
+| ss (125 C) | 3.18 ns | 2.66 ns | 2.30 ns |
+| ff (-40 C) | 2.24 ns | 1.82 ns | 1.54 ns |
+
+First error of the 19 failing periods: 16 a read wrong or not resolved, 3 a write incomplete. The wrong reads by cycle of the pattern: cycle 4 (read right after a write): 14, cycle 9 (read right after a write): 2.
+
+The Liberty minimum periods above are from the netlist the views were characterised on (see there); these are today's schematic's, at CLK high = half the period.
+
+### Radiation hardness (QCCM12T cell)
+
+Single-node critical charge (fC; bulk130 double-exponential pulse 5/100 ps; '> bound' = survives 1 pC). Awake = the cell at its corner's VDD (tt 1.8 V, ss 1.62 V, ff 1.98 V); asleep = the cell at the 1.0 V retention level (process and temperature of the corner). Value = the stored bit.
+
+| node | value | awake schematic tt / ss / ff | awake extracted tt / ss / ff | asleep extracted tt / ss / ff | asleep schematic tt / ss / ff |
+|---|---|---|---|---|---|
+| I1 | 1 | > bound / > bound / > bound | 460 / 372 / 451 | 354 / 307 / 356 | > bound / > bound / > bound |
+| I1 | 0 | 37.4 / 25.2 / 52.3 | 42 / 29.6 / 56.4 | 13.2 / 11.7 / 15.5 | 9.8 / 8.6 / 11.9 |
+| I2 | 1 | > bound / > bound / > bound | > bound / > bound / > bound | > bound / > bound / > bound | > bound / > bound / > bound |
+| I2 | 0 | > bound / > bound / > bound | > bound / > bound / > bound | > bound / 669 / > bound | > bound / > bound / > bound |
+| I3 | 1 | > bound / > bound / > bound | > bound / > bound / > bound | > bound / > bound / > bound | > bound / > bound / > bound |
+| I3 | 0 | > bound / > bound / > bound | > bound / > bound / > bound | > bound / > bound / > bound | > bound / > bound / > bound |
+| I4 | 1 | 37.4 / 25.2 / 52.3 | 40.3 / 28.3 / 54.2 | 12.3 / 10.9 / 14.5 | 9.8 / 8.6 / 11.9 |
+| I4 | 0 | > bound / > bound / > bound | 711 / 700 / 673 | 569 / 597 / 550 | > bound / > bound / > bound |
+| own 6T, weakest node | - | 12.4 / 9.98 / 15.5 | - | - | 4.8 / 4.9 / 4.8 |
+
+Recovery matrix at 50 fC (reports/recovery_matrix.csv, bulk130 shape, schematic cell) against the fixed table spec/recovery_expected.csv:
+
+| corner | tolerant single nodes (table: recover) recovered | other single nodes (table: any) | pairs recovered | mismatches vs the fixed table |
+|---|---|---|---|---|
+| tt | 6 of 6 | I1=0: flipped, I4=1: flipped | <I2,I3> | 0 |
+| ss | 6 of 6 | I1=0: flipped, I4=1: flipped | <I2,I3> | 0 |
+| ff | 6 of 6 | I1=0: recovered, I4=1: recovered | <I2,I3> | 0 |
+
+In sleep (reports/strike_sleep.md): extracted: strike_tolerant_fail_sleep = tt 0, ss 0, ff 0; differences from the awake table (pairs included): 0; schematic: strike_tolerant_fail_sleep = tt 0, ss 0, ff 0; differences from the awake table (pairs included): 0.
+
+Pairs that flip in simulation (<I1,I3>, <I1,I4>, <I2,I4>) rely on layout separation (plaquad/spacing_check.py on the QCCM12T layout, reports/cell_area.md): I1/I3 in-cell 1.550 um (rule 1.500 um, PASS); I1/I4 in-cell 2.901 um (rule 1.500 um, PASS); I2/I4 in-cell 1.730 um (rule 1.500 um, PASS); I1/I3 across cells (2x2 tile) 1.800 um (rule 1.500 um, PASS); I1/I4 across cells (2x2 tile) 3.278 um (rule 1.500 um, PASS); I2/I4 across cells (2x2 tile) 2.850 um (rule 1.500 um, PASS).
+
+Plots: ![recovery matrix](../../reports/recovery_matrix.png)
+
+### Plots and the CACE datasheet
+
+- read Monte Carlo on the whole macro (40 seeds a corner): [reports/macro_read_mc_hist.png](../../reports/macro_read_mc_hist.png)
+- sense-amplifier offset Monte Carlo: [reports/column_offset_hist.png](../../reports/column_offset_hist.png)
+- cell read/write margins Monte Carlo: [reports/cell_margins.png](../../reports/cell_margins.png)
+- strike recovery matrix: [reports/recovery_matrix.png](../../reports/recovery_matrix.png)
+- macro waveforms (corner words): [reports/macro_wave.png](../../reports/macro_wave.png)
+- floorplan: [reports/macro_floorplan.png](../../reports/macro_floorplan.png)
+- CACE datasheet: [cace/plaquad.yaml](cace/plaquad.yaml) (one write + one read of a word on the macro, read access, write time, swing, bits wrong; magic area, DRC, LVS with `-s layout`); last run: [reports/plaquad_cace.md](../../reports/plaquad_cace.md)
+
+<!-- datasheet:end -->
+
+## Design
+
 Schematics as drawn (rendered headless by `make svg`):
 
 ![plaquad](plaquad.svg)
@@ -16,19 +249,7 @@ Schematics as drawn (rendered headless by `make svg`):
 
 ## Pins
 
-| pin | dir | function |
-|---|---|---|
-| CLK | in | clock; an access starts on its rising edge when the captured CE is 1 |
-| CE | in | chip enable, captured at the CLK rise |
-| WE | in | 1 = write, 0 = read, captured at the CLK rise |
-| A0..A3 | in | row address (A3 = MSB), captured at the CLK rise |
-| A4 | in | column-mux select: word = (row, A4); captured at the CLK rise |
-| DIN0..DIN7 | in | write data, captured at the CLK rise |
-| DOUT0..DOUT7 | out | read data, held until the next read resolves |
-| SLEEP | in | asynchronous: 1 = array on the retention rail (no access allowed) |
-| VDD | inout | 1.8 V supply of the periphery and (through the header) of the array |
-| VRET | inout | retention rail, 1.0 V, feeds the array during SLEEP |
-| VSS | inout | ground |
+Pin list, directions, layers and functions: the generated pinout in the datasheet above.
 
 Word (row r, A4 = c), bit b is the cell in array row r, array column 2b + c: colpath b serves
 array columns 2b (its pair 0) and 2b + 1 (pair 1), senseamp b and output latch b sit under it.
@@ -84,6 +305,9 @@ reasons: `plaquad/macro_defs.py`.
   (wake_time, spec <= 30 ns).
 
 ## Measured (reports/macro.md, whole macro at transistor level, schematic + bench wire load)
+
+Historic figures of the schematic macro before the control fix d610b16 (open item `macro_report`);
+the current sign-off values per corner are in the generated datasheet above.
 
 Worst over the corner-word runs (three data patterns), the March C- run and the pre-sleep part of
 tb_sleep_wake; limits from spec/spec.csv.
