@@ -574,9 +574,10 @@ def march_job(corner: str, lib: Path, rows=tuple(range(NR))):
 T_HOLD = 200e-9
 # first CLK rise after the SLEEP release. The periphery is gated (blocks/pgate): pgate holds the
 # decoder's WLENG low until VDDP is back and its delay chain has run (SLPX falls 2.3 / 3.3 / 5.0 ns
-# after the release at ff / tt / ss from a collapsed VDDP, reports/sleep.md); a CLK before that
-# starts a cycle whose word line is cut. 8 ns = the ss release plus 3 ns (a 1.6x margin).
-T_FIRST_READ = 8.0e-9
+# after the release at ff / tt / ss from a collapsed VDDP on the schematic, 7.96 ns at ss on the
+# extracted macro: reports/sleep.md, sleep_pex.md); a CLK before that starts a cycle whose word
+# line is cut. 12 ns = the extracted ss release x 1.5.
+T_FIRST_READ = 12.0e-9
 READ_ORDER = [(0, 0), (0, 1), (15, 1), (15, 0)]
 
 

@@ -8,13 +8,19 @@
   tb_sleep_wake     the same run: SLEEP release -> first read's SA valid and -> first write done
                     (all four nodes of every flipped cell at 90 %), VDD inrush peak at wake, every
                     word line's highest level between SLEEP rise and the first access (a WL glitch
-                    on a cell at VRET is a disturb); row wake_write_time (supporting; the sign-off
-                    is the extracted macro, plaquad/tb_sleep_wake@pex)
+                    on a cell at VRET is a disturb); row wake_write_time
 
 Which macro: the committed top (blocks/plaquad/xschem/plaquad.sch), which runs its periphery on
-VDDP behind blocks/pgate. Planted faults are built on a copy of that netlist in build/ only:
-`header_on` (pgate's header MPG gated by VSS: never off) and `no_wlen_gate` (the row decoder
-takes WLEN straight from the control: no wake interlock).
+VDDP behind blocks/pgate, as a schematic (rows <bench>, build/results/sleep.csv, reports/sleep.md)
+and, in the full form, also as the R+C-extracted layout (`make pex BLOCK=plaquad`, capacitors as
+bench_macro_pex.fixed_netlist gives them; rows <bench>@pex, build/results/sleep_pex.csv,
+reports/sleep_pex.md; wake_write_time's sign-off view). On the extracted macro the decks are
+bench_macro_pex.rewrite_deck'ed: initial conditions on every piece of a net, probes on one piece;
+pgate's internal nets carry layout labels, the array header's (no labels) are found by topology.
+Planted faults are built on a copy of the schematic netlist in build/ only: `header_on` (pgate's
+header MPG gated by VSS: never off) and `no_wlen_gate` (the row decoder takes WLEN straight from
+the control: no wake interlock). `--swing`: the read's bitline swing at SE gated / header only /
+ungated (a study variant with pgate removed), the cost of the gate.
 
 Why the runs start IN sleep: the steady sleep state is set by leakage, and the gated periphery
 supply VDDP takes milliseconds to collapse through nA of leakage (C ~ 5 pF), far beyond a
@@ -55,7 +61,7 @@ SLEEP_CORNERS = ("tt27", "ff85")
 RET_CORNERS = ("tt", "ss", "ff", "ff85")
 T_I = 300e-9            # sleep-current run length
 T_HOLD = 40e-9          # retention run: time asleep (the run starts in the settled sleep state)
-T_WAKE_READ = bm.T_FIRST_READ     # first CLK rise after the SLEEP release (bench_macro: why 8 ns)
+T_WAKE_READ = bm.T_FIRST_READ     # first CLK rise after the SLEEP release (bench_macro: why 12 ns)
 # V: a word line above this while asleep or waking counts as a disturb. The access nfets' threshold
 # is ~0.4-0.5 V; below 0.3 V their current stays subthreshold, 2-3 decades under the on-current.
 # Measured with the interlock: 0.07-0.10 V (coupling while VDDP ramps); without it: a full WL.
@@ -474,9 +480,18 @@ def pex_setup():
     return lib, nm
 
 
-def run(short: bool = False, jobs: int = 2, report: bool = True,
-        ret_corners=RET_CORNERS, sleep_corners=SLEEP_CORNERS, faults: bool = True, measure_only: bool = False,
-        pex: bool = False) -> dict:
+def run(short: bool = False, jobs: int = 2, report: bool = True) -> dict:
+    """Campaign entry: the schematic macro, and in the full form also the R+C-extracted macro
+    (the sign-off view of wake_write_time is plaquad/tb_sleep_wake@pex)."""
+    out = run_view(short, jobs, report)
+    if not short:
+        out["pex_run"] = run_view(False, jobs, report, pex=True)
+    return out
+
+
+def run_view(short: bool = False, jobs: int = 2, report: bool = True,
+             ret_corners=RET_CORNERS, sleep_corners=SLEEP_CORNERS, faults: bool = True, measure_only: bool = False,
+             pex: bool = False) -> dict:
     """short: retention reads the four corner words (+ the written word) instead of all 32.
     measure_only: measure the raw files already in build/ (no simulation).
     pex: the same benches on the R+C-extracted macro (no planted faults there); rows as
@@ -492,7 +507,15 @@ def run(short: bool = False, jobs: int = 2, report: bool = True,
         todo.append(current_job("ff85", library("header_on"), "fault_header_on"))
         todo.append(retention_job("tt", library("no_wlen_gate"), "fault_no_wlen_gate", [(0, 0), WRITE_WORD], kick=True))
         todo.append(retention_job("tt", lib, "kick", [(0, 0), WRITE_WORD], kick=True))
-    res = [fn() for _, fn in todo] if measure_only else bm._run_jobs(todo, jobs)
+    if measure_only:        # the raw files in build/; simulation time from each run's stamp
+        res = []
+        for d, fn in todo:
+            r = fn()
+            st = d.parent / "sim_s.txt"
+            r["sim_s"] = float(st.read_text().split()[0]) if st.exists() else math.nan
+            res.append(r)
+    else:
+        res = bm._run_jobs(todo, jobs)
     tab = pfet_table(jobs)
     cur = [r for r in res if "total" in r and not r["tag"].startswith(("fault", "kick"))]
     ret = [r for r in res if "wrong_words" in r and not r["tag"].startswith(("fault", "kick"))]
@@ -564,6 +587,6 @@ if __name__ == "__main__":
     if a.swing:
         print("\n".join(swing_lines(swing_cost(jobs=a.jobs))))
         sys.exit(0)
-    run(a.short, a.jobs,
-        ret_corners=() if a.only == "current" else (tuple(a.corners) if a.corners is not None else RET_CORNERS),
-        sleep_corners=() if a.only == "retention" else SLEEP_CORNERS, measure_only=a.measure_only, pex=a.pex)
+    run_view(a.short, a.jobs,
+             ret_corners=() if a.only == "current" else (tuple(a.corners) if a.corners is not None else RET_CORNERS),
+             sleep_corners=() if a.only == "retention" else SLEEP_CORNERS, measure_only=a.measure_only, pex=a.pex)

@@ -88,3 +88,26 @@ def test_wake_with_act_kicked_raises_no_word_line_and_keeps_data(runs):
 def test_planted_ungated_wlen_raises_a_word_line_on_wake(runs):
     r = runs["no_wlen_gate"]
     assert r["wl_glitch"] > bs.WL_GLITCH, r
+
+
+def test_committed_top_is_gated_and_the_check_sees_an_ungated_one():
+    """The benches refuse a top without the gate: the committed netlist passes the check, the
+    ungated study variant (pgate removed, periphery on VDD) and the no-WLEN-gate fault do not."""
+    txt = bs._base().read_text()
+    assert bs.is_gated(txt)
+    assert not bs.is_gated(bs.ungated_study(txt))
+    assert not bs.is_gated(bs.fault_no_wlen_gate(txt))
+    assert "XMPG VDDP VSS " in bs.fault_header_on(txt)
+
+
+def test_extracted_macro_names_every_sleep_state_node():
+    """The extracted-macro form of the sleep benches (bench_sleep --pex) sets the settled sleep
+    state on the R+C netlist: pgate's internal nets by their layout labels, the array header's by
+    topology; no initial condition may be dropped (a header starting on would charge VDDP)."""
+    import json
+    lib, nm = bs.pex_setup()
+    for n in ("xpg.slpx", "xpg.hg", "xpg.vpokd", "vddp", "wleng", "xhdr.hg", "xhdr.rg", "xhdr.slb"):
+        assert nm.net(n), n
+    assert nm.net("xhdr.hg") != nm.net("xhdr.rg")
+    d, _ = bs.current_job("tt27", lib, "t07_pex_names", nm=nm)
+    assert json.loads((d.parent / "vmap.json").read_text())["ic_dropped"] == []

@@ -159,7 +159,8 @@ OPEN ITEMS: 24
                      fixed recovery table, layout rules
     cells/<name>/    bit cells: sram6t qccm10t qccm12t dice dnu16t (xschem/, mag/, cace/, README)
     blocks/<name>/   array rowdec colpath senseamp control header plaquad (macro top + I/O glue);
-                     pgate (periphery power gate: designed and benched, not yet in the top)
+                     pgate (periphery power gate: VDDP for every periphery block, wake
+                     interlock, DOUT clamps; in the top schematic and layout)
     views/           integrator views: plaquad.lef, plaquad__<corner>.lib, plaquad.v (`make views`)
     plaquad/         runners and checks (netlist, ngspice, models, bench_*, *_layout writers,
                      layout_flow, pex_caps, spacing_check, provenance, spec_check, views_*)
@@ -176,5 +177,7 @@ The whole macro is laid out (130.6 x 105.0 um = 0.0137 mm2; Magic drc(full) 0, K
 LVS unique down to its 256 cells), extracted with each capacitance counted once, and re-simulated:
 at tt and ff every extracted read and write is right and inside its limit; at ss the extracted
 macro FAILS at the 6 ns cycle (the write of the fixed control overruns into the next cycle). The
-40-seed read Monte Carlo reads 2 of 40 wrong at ss. The 1.8 V periphery is not yet gated in sleep
-(62.6 nA tt27, 11.6 uA ff85 against 20 nA / 1 uA). Every one of these is on the open list above.
+40-seed read Monte Carlo reads 2 of 40 wrong at ss. The 1.8 V periphery is gated in sleep by
+blocks/pgate (schematic and layout; the macro outline is unchanged): 8.8 nA tt27 / 854 nA ff85
+on the schematic macro (62.6 nA / 11.6 uA before), at a cost of 78-108 mV of bitline swing at SE
+(reports/sleep.md). Every open figure is on the open list above.
