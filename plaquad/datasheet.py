@@ -55,9 +55,10 @@ PIN_FUNCTION = {
     "A3": "row address bit 3 (MSB), captured at the CLK rise",
     "A4": "column-mux select: word = (row A3..A0, A4), captured at the CLK rise",
     **{f"DIN{b}": f"write data bit {b}, captured at the CLK rise" for b in range(8)},
-    **{f"DOUT{b}": f"read data bit {b}, held until the next read resolves" for b in range(8)},
-    "SLEEP": "asynchronous: 1 = array on the retention rail VRET (no access allowed)",
-    "VDD": "1.8 V supply of the periphery and (through the header) of the array",
+    **{f"DOUT{b}": f"read data bit {b}, held until the next read resolves; 0 in sleep and until the "
+       "periphery is back after the release (pgate's clamps)" for b in range(8)},
+    "SLEEP": "asynchronous: 1 = array on the retention rail VRET, periphery off (no access allowed)",
+    "VDD": "1.8 V supply: of the periphery through pgate's header (VDDP), of the array through blocks/header (VDDA)",
     "VRET": "retention rail, 1.0 V, feeds the array while SLEEP = 1",
     "VSS": "ground",
 }
