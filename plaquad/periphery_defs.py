@@ -205,12 +205,14 @@ def control(n_rep: int = N_REPLICA, k_pull: int = K_PULL, actd: int = ACTD_STAGE
 
 
 # ---- header ----------------------------------------------------------------------------------
-# Every header device at L = 0.25 um: at L = 0.15 the sky130 pfet_01v8 leaks 32 nA/um at ff 85 C
-# (0.37 pA/um at L = 0.25); the widths keep the L = 0.15 on-resistances (R*W 1.58x). Hand
-# analysis: blocks/header/README.md 'Sizing'.
+# Main pfet and inverters at L = 0.25 um: at L = 0.15 the sky130 pfet_01v8 leaks 32 nA/um at
+# ff 85 C (0.37 pA/um at L = 0.25); the main pfet's width keeps its L = 0.15 on-resistance (R*W
+# 1.58x). The retention pfet is ON in sleep, so its length does not enter the sleep current; at
+# L = 0.25 it is near threshold at |Vgs| = VRET with its body at VDD: L = 0.18. Hand analysis:
+# blocks/header/README.md 'Sizing'.
 HDR_L = 0.25
 HDR_W, HDR_NF = 39.6, 12        # main header pfet (VDD -> VDDA), 12 fingers of 3.3 um
-RET_W, RET_NF = 6.0, 2          # retention pfet (VRET -> VDDA)
+RET_W, RET_NF, RET_L = 6.0, 2, 0.18     # retention pfet (VRET -> VDDA)
 
 HEADER_PINS = [("SLEEP", "in"), ("VDDA", "inout"), ("VRET", "inout"), ("VDD", "inout"), ("VSS", "inout")]
 
@@ -220,7 +222,7 @@ def header(hdr_w: float = HDR_W, hdr_nf: int = HDR_NF, l: float = HDR_L) -> Circ
     f += inv("S2", "SLB", "HG", 2.0, 2.0, l)          # main header gate = SLEEP, after 2 stages
     f += inv("S3", "HG", "RG", 0.42, 0.84, l)         # retention gate = !SLEEP, after 3 stages
     f += [Fet("MHDR", "p", "VDDA", "HG", "VDD", "VDD", hdr_w, l, hdr_nf),
-          Fet("MRET", "p", "VDDA", "RG", "VRET", "VDD", RET_W, l, RET_NF)]
+          Fet("MRET", "p", "VDDA", "RG", "VRET", "VDD", RET_W, RET_L, RET_NF)]
     return Circuit("header", HEADER_PINS, f,
                    text="header: main pfet VDD->VDDA (off in SLEEP); retention pfet VRET->VDDA (on in SLEEP)")
 

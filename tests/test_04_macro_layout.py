@@ -53,19 +53,19 @@ def test_lvs_unique_match(name):
 
 
 def test_header_fingers_add_to_schematic_width():
-    """The 39.6 um main header (L 0.25) is drawn as 12 fingers of 3.3 um, the retention pfet as
-    2 of 3 um; netgen adds them and compares W and L (property check)."""
+    """The 39.6 um main header (L 0.25) is drawn as 12 fingers of 3.3 um, the retention pfet
+    (L 0.18) as 2 of 3 um; netgen adds them and compares W and L (property check)."""
     h = hl.make()
     hdr = [f for f in h.fets if f.name.startswith("MHDR_")]
     ret = [f for f in h.fets if f.name.startswith("MRET_")]
     assert len(hdr) == 12 and sum(f.w for f in hdr) == 39600 and {f.l for f in hdr} == {250}
-    assert len(ret) == 2 and sum(f.w for f in ret) == 6000
-    assert {f.l for f in h.fets} == {250}
+    assert len(ret) == 2 and sum(f.w for f in ret) == 6000 and {f.l for f in ret} == {180}
+    assert {f.l for f in h.fets if f.name.startswith("MN_") or f.name.startswith("MP_")} == {250}
     r = lf.lvs("header")
     rep = open(r["report"]).read()
     assert r["pass"] and "Circuits match uniquely" in rep and not re.search(r"property error", rep, re.I)
     lay = open(r["layout_netlist"]).read()
-    assert len(re.findall(r"w=3\.3 l=0\.25", lay)) == 12 and len(re.findall(r"w=3 l=0\.25", lay)) == 2
+    assert len(re.findall(r"w=3\.3 l=0\.25", lay)) == 12 and len(re.findall(r"w=3 l=0\.18", lay)) == 2
 
 
 def test_header_keeps_footprint_and_pins():

@@ -8,7 +8,7 @@ L 4 -140 -440 660 -440 {}
 T {header: power gating of the array supply VDDA} -140 -420 0 0 0.5 0.5 {}
 T {SLEEP=0: MHDR on (VDD -> VDDA), MRET off.  SLEEP=1: MHDR off, MRET on (VRET -> VDDA, retention)} -140 -380 0 0 0.3 0.3 {}
 T {gate drive: HG = SLEEP after two inverters, RG = !SLEEP after three (MRET turns on after MHDR is off)} -140 -350 0 0 0.3 0.3 {}
-T {every device at L = 0.25 um: the L = 0.15 pfet leaks 32 nA/um at ff 85 C, L = 0.25 0.37 pA/um (sizing: README)} -140 -320 0 0 0.3 0.3 {}
+T {L = 0.25 um (MRET, on in sleep: 0.18): the L = 0.15 pfet leaks 32 nA/um at ff 85 C, L = 0.25 0.37 pA/um (sizing: README)} -140 -320 0 0 0.3 0.3 {}
 C {ipin.sym} -140 0 0 0 {name=p1 lab=SLEEP}
 N -140 0 -60 0 {}
 C {iopin.sym} -140 180 0 0 {name=p2 lab=VDD}
@@ -68,7 +68,7 @@ N 700 0 700 -240 {}
 N 700 -240 740 -240 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -240 0 0 {name=MHDR W=39.6 L=0.25 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -240 2 0 {name=l19 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 760 -240 0 0 {name=MRET W=6.0 L=0.25 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -240 0 0 {name=MRET W=6.0 L=0.18 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -240 2 0 {name=l20 sig_type=std_logic lab=VDD}
 N 580 -270 580 -290 {}
 C {lab_pin.sym} 580 -290 1 0 {name=l21 sig_type=std_logic lab=VDD}

@@ -1,0 +1,42 @@
+"""blocks/header asleep and entering sleep (the L = 0.25 redraw): the header alone, DC at tt 27 C,
+ff 85 C and ff -40 C (VDD current and VRET current within plaquad.bench_header.ALONE_BUDGET), and
+its sleep entry on a lumped VDDA load (within ENTRY_MAX). Planted faults, built in build/ from the
+netlist (never the source): the main pfet and inverters back at L = 0.15 must fail the budget; the
+retention pfet at L = 0.25 must fail the entry. About 30 s, 2 ngspice processes (small decks).
+The whole-array and whole-macro figures are in reports/header.md (python -m plaquad.bench_header)."""
+from __future__ import annotations
+
+import pytest
+
+from plaquad import bench_header as bh
+
+
+@pytest.fixture(scope="module")
+def alone():
+    return bh.header_sleep(jobs=2)
+
+
+def test_header_alone_asleep_within_budget(alone):
+    assert bh.check_alone(alone) == []
+    for c in bh.SLEEP_CORNERS:
+        r = alone[(c, "open")]
+        assert 0 < r["i_vdd"] and abs(r["vdda"] - bh.V_RET) < 0.01, (c, r)
+        # nothing but the header on VDDA: VRET takes back what the header pushes into it
+        assert r["i_vret"] < 0 and abs(alone[(c, "held")]["i_into_vdda"]) <= abs(r["i_vret"]) * 1.01, (c, r)
+
+
+def test_planted_l015_header_fails_budget():
+    res = bh.header_sleep(("ff85",), jobs=2, lib=bh.fault_lib("header_l015"), tag="fault_l015")
+    bad = bh.check_alone(res)
+    assert any(b.startswith("ff85: i_vdd") for b in bad) and any(b.startswith("ff85: i_vret") for b in bad), bad
+
+
+def test_sleep_entry_within_limit():
+    res = bh.entry_alone(jobs=2)
+    assert bh.check_entry(res) == [], res
+    assert all(0 < t for t in res.values()), res
+
+
+def test_planted_long_retention_pfet_fails_entry():
+    res = bh.entry_alone(("ffm40",), lib=bh.fault_lib("mret_l025"), tag="fault_mret_l025", jobs=1)
+    assert bh.check_entry(res), res

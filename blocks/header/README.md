@@ -24,53 +24,130 @@ Symbol pin order: `SLEEP VDDA VRET VDD VSS`. During sleep the macro must keep ev
 
 ## Circuit and why
 
-- **Main header** MHDR: pfet VDD -> VDDA, W = 24 um (nf 12), gate = SLEEP after two inverters.
-- **Retention header** MRET: pfet VRET -> VDDA, W = 4 um (nf 2), gate = SLEEP after three
-  inverters, i.e. low (on) in sleep. Body of both pfets on VDD (the n-well stays at the highest
-  potential, so the VDDA/VRET junctions are never forward biased).
+- **Main header** MHDR: pfet VDD -> VDDA, W = 39.6 um (nf 12), **L = 0.25 um**, gate = SLEEP after
+  two inverters.
+- **Retention header** MRET: pfet VRET -> VDDA, W = 6 um (nf 2), **L = 0.18 um**, gate = SLEEP after
+  three inverters, i.e. low (on) in sleep. Body of both pfets on VDD (the n-well stays at the
+  highest potential, so the VDDA/VRET junctions are never forward biased).
+- **SLEEP inverters** S1 (n/p 0.42/0.84 um), S2 (2.0/2.0 um, drives MHDR's gate HG), S3 (0.42/0.84
+  um, drives MRET's gate RG), all at **L = 0.25 um**.
 - **Why a second rail and not a clamp**: the brief asks for data held at a 1.0 V sleep supply.
   A diode-connected stack from VDD settles wherever the array's leakage crosses the clamp's
-  subthreshold curve. Simulated (DC, the 256-cell array as the load, `clamp_study` in the bench):
-  two diode-connected pfets (W 1 um) give 1.02 V at tt/27 C but 0.82 V at ff/85 C, below the
-  0.9 V data-retention limit of the spec, and the level -- and so the sleep leakage figure --
-  would depend on the array's leakage. A switch to a chip-level 1.0 V rail sets the level
-  independently of leakage, needs only a small pfet (the array leakage is <= 1 uA) and is the
-  same structure as the main header.
+  subthreshold curve. Simulated (DC, the 256-cell array as the load, `clamp_study` in
+  plaquad/bench_periphery.py): two diode-connected pfets (W 1 um) give 1.02 V at tt/27 C but
+  0.82 V at ff/85 C, below the 0.9 V data-retention limit of the spec, and the level -- and so the
+  sleep leakage figure -- would depend on the array's leakage. A switch to a chip-level 1.0 V rail
+  sets the level independently of leakage and is the same structure as the main header.
 - **Ordering**: entering sleep the main header turns off one inverter delay before the retention
-  pfet turns on (no VDD -> VRET current); on wake both swap within one inverter delay (a brief,
-  small overlap current through the 4 um retention pfet). The retention pfet also actively pulls
-  VDDA down from 1.8 V to 1.0 V on sleep entry (tens of ns), so sleep leakage is at 1.0 V soon.
+  pfet turns on (no VDD -> VRET current); on wake both swap within one inverter delay (a brief
+  overlap current through the retention pfet). The retention pfet also pulls VDDA down from VDD to
+  VRET on sleep entry, returning VDDA's charge to VRET (below, 'VRET sources and sinks').
 
-## Sizing
+## Sizing (hand analysis; figures measured in reports/header.md)
 
-- **IR drop during accesses** sets the main header. A read draws almost nothing from VDDA (the
-  bitline current flows from the precharged bitline through the access and pull-down devices to
-  VSS; VDDA only restores the disturbed storage node): measured peak 10-18 uA and ~2 mV for a
-  read of a whole row (16 cells, 8 columns selected by the mux). The worst VDDA draw is a write of
-  8 columns (8 cells flipping, their pull-ups recharging a node each): peak 110-175 uA. Design
-  target: IR drop <= 2 % of VDD in that write; with 24 um the measured drop is ~21-24 mV
-  (1.2-1.3 %), at a header on-resistance of ~100-150 ohm.
-- **Wake**: VDDA goes from 1.0 V to within 5 % of VDD in 1.06-1.39 ns (ff-ss) (array capacitance: the
-  cells plus ~0.95 pF of VDDA wiring, 256 x the extracted VDD net of the cell) -- far inside the
-  30 ns wake budget, which is left for the rest of the macro's wake (Release 3 measures the full
-  sleep-release-to-first-read figure).
-- **Cost in sleep**: the off main header leaks from VDD into VDDA, and the retention pfet returns
-  that current to VRET: ~0.3 nA at tt/27 C and ~90 nA at ff/85 C (measured, `reports/periphery.md`);
-  a smaller header would leak less but the write IR drop grows as 1/W.
+**Why L = 0.25 for the main pfet and the inverters.** Off-current of pfet_01v8 per um of width
+(kit models, `bench_sleep.pfet_table`, Vgs = 0, |Vds| = VDD): 84 pA at tt 27 C and 32 nA at
+ff 85 C for L = 0.15 (a short-channel bin), 0.45 fA and 0.37 pA for L = 0.25. Asleep, MHDR
+has |Vds| = VDD - VRET = 0.98 V at ff: 4.1 nA/um at L = 0.15 (24 um: ~98 nA) against 0.22 pA/um
+at L = 0.25 (39.6 um: ~9 pA); the two inverter pfets that are off in sleep (S1, S3, 0.84 um at
+|Vds| = VDD) add 2 x 27 nA at L = 0.15 and ~0.6 pA at L = 0.25; the off nfet (S2, 2 um) ~12 pA at
+L = 0.25 (6 pA/um, ff 85 C). Expected at ff 85 C: ~0.02-0.05 nA for the redrawn header against the
+L = 0.15 drawing's ~150-210 nA. Measured (header alone, VDD 1.98 V): 0.044 nA against 214 nA.
+Longer than 0.25 buys nothing (the header is then 4 orders below everything else asleep) and
+costs on-resistance (R*W 1.6x per step, table in reports/sleep_candidate.md).
 
-Measured figures per corner: `reports/periphery.md` (VDDA in sleep, entry time, wake, IR drops
-with currents, data held through sleep, write after wake).
+**Main pfet width: IR drop in the worst write.** A read draws little from VDDA (the bitline
+current flows through the access and pull-down devices to VSS; VDDA only restores the disturbed
+node): peak 13-25 uA, 2-3 mV. The worst VDDA draw is a write of 8 columns (8 cells flipping, their
+pull-ups recharging a node each): peak 130 / 160 / 217 uA (ss / tt / ff, measured with the full
+array). Design target: IR drop <= 2 % of VDD (32 / 36 / 40 mV). Drop ~ I x R_on with
+R_on = (R*W) / W and R*W at L = 0.25 = 6.8 / 5.4 / 4.2 kohm*um (ss 125 C / tt / ff -40 C,
+|Vgs| = VDD): W >= 27 / 24 / 23 um meets 2 % with no margin; with ~30 % kept for the layout's
+source/drain and track resistance and the macro's VDDA straps, W >= 39 um: **W = 39.6 um**, 12
+fingers of 3.3 um (one per slot of the kept footprint). That is about the L = 0.15 drawing's
+on-resistance (172 / 136 / 107 ohm against 179 / 142 / 115 ohm), so the macro's accesses see the
+VDDA they were signed off with. Measured IR drop of the 8-column write: 24.6 / 24.0 / 26.2 mV =
+**1.52 / 1.34 / 1.32 % of VDD** (L = 0.15 drawing, same bench: 25.4 / 25.1 / 27.3 mV); with the
+extracted header (its layout R and C) 24.8 / 24.4 / 26.5 mV = 1.53 / 1.36 / 1.34 %.
+
+**Gate driver S2.** MHDR's gate is ~39.6 x 0.25 um of oxide (~85 fF) plus overlap, ~100 fF, 2.4x
+the L = 0.15 header's. S2's nfet, which turns MHDR on at wake, goes from 1.0 um (L 0.15) to
+2.0 um (L 0.25): the HG fall is then ~1.9x the earlier one (2.4 x 1.6 / 2), a ~0.1-0.2 ns cost
+inside a wake set mostly by R_on x C_VDDA. Its pfet (2.0 um) turns MHDR off on sleep entry. S1 and S3
+drive 10-20 fF and keep their sizes at L = 0.25.
+
+**Retention pfet: L = 0.18, not 0.25 (the brief asked 0.25 "or longer where hand analysis says
+so"; here it says shorter).** MRET is ON in sleep, so its off-current is not part of the sleep
+current at all; what it must do asleep is hold VDDA at VRET and, on entry, bring VDDA from VDD
+down to VRET. In that state its gate is at 0, its source at VRET = 1.0 V and its body at VDD:
+|Vgs| = 1.0 V with ~1 V of reverse body bias. At L = 0.25 the device is then near threshold:
+352 kohm at ff -40 C for 6 um (31 kohm at tt 27 C), and a sleep entry on 3 pF left VDDA 77 mV
+above VRET after 300 ns (measured, `mret_study`). Its length matters for one more thing: in the
+ACTIVE state it is off with VDD across it (VDDA -> VRET), a current VRET must take back: 24 nA at
+ff 85 C for the L = 0.15, 4 um device. L = 0.18, W = 6 um: 31 / 8.7 / 3.7 kohm (ff -40 C / tt
+27 C / ff 85 C), entry on 3 pF 65 / 32 / 20 ns (L 0.15: 41 / 28 / 20), active-state reverse
+current 0.5 nA at ff 85 C (50x less). Asleep it holds VDDA within 3.1 mV of VRET against the
+array's 754 nA at ff 85 C (measured on the macro). Target for the entry (header alone, 3 pF):
+<= 100 ns at every sleep corner (the macro's sleep/wake bench sleeps 200 ns and reads VDDA in
+sleep at its end).
+
+**Wake**: VDDA from VRET to within 5 % of VDD in 1.15 / 1.40 / 0.90 ns (tt / ss / ff; extracted
+header 1.32 / 1.60 / 1.07 ns; L = 0.15 drawing 1.07 / 1.21 / 0.93 ns), far inside the 30 ns wake
+budget.
+
+## Measured (reports/header.md, `python -m plaquad.bench_header`; CI: tests/test_05_header_sleep.py)
+
+Header alone asleep (VDD = 1.8 V at tt, 1.98 V at ff; SLEEP = VDD, VRET = 1.0 V, DC):
+
+| corner | from VDD | VRET (VDDA open) | L = 0.15 drawing: from VDD / VRET |
+|---|---|---|---|
+| tt 27 C | 0.008 nA | -0.002 nA (sinks) | 0.82 nA / -0.33 nA |
+| ff 85 C | 0.044 nA | -0.020 nA (sinks) | 214 nA / -140 nA |
+| ff -40 C | 0.009 nA | -0.003 nA (sinks) | 0.12 nA / -0.021 nA |
+
+Its share in the whole (ungated) macro asleep (bench_sleep tb_sleep_current): at ff 85 C the
+macro's VDD current falls by 215 nA (10990 -> 10775 nA) but VRET's rises by 140 nA (614 -> 754 nA):
+140 nA of the old header's leakage went into VDDA and fed the array, which VRET now supplies.
+The macro total falls by 75 nA (11611 -> 11537 nA; 63.0 -> 62.5 nA at tt 27 C). With the periphery
+gated (blocks/pgate: 234 nA VDD + 613 nA VRET at ff 85 C with the L = 0.15 header), the redrawn
+header makes that ~20 nA + ~754 nA: the array on VRET is then nearly all of it. The rows
+macro_sleep_* stay open until the periphery gate is integrated (another block).
+
+**VRET sources and sinks (open item `vret_sink`).** The off main header is not what made VRET sink
+at ff -40 C: the L = 0.15 header pushed 0.021 nA into VDDA there (the redrawn one 0.002 nA). The
+26-32 nA seen on the macro 150-200 ns into a sleep was the tail of the sleep entry: VDDA's charge
+(~1.9 pC, C_VDDA x (VDD - VRET)) returns to VRET through MRET, peaking at 0.9 mA, and VRET sinks
+(> 1 nA, 20 ns mean) for 450 ns at ff -40 C (220 ns with the L = 0.15 drawing; tb_sleep_entry).
+After it VRET sources the array's leakage: +1.6 nA at ff -40 C, +4.6 nA at tt 27 C, +754 nA at
+ff 85 C. So the rail must accept that charge at every sleep entry, and in the active state MRET's
+off-current (0.5 nA at ff 85 C, was 24 nA). A 300 ns macro sleep-current run at ff -40 C started
+from the settled state has not died out either (-11 nA at its end, drift -44 nA): not a DC figure.
 
 ## Layout
 
-`mag/header.mag`, drawn by `mag/header.tcl`, which `python -m plaquad.glue_layout header` writes
-from the LVS netlist of `xschem/header.sch` (the same row-cell style as the I/O glue: see the
-docstring of `plaquad/glue_layout.py`). 24.0 x 6.0 um (144 um2): 20 transistor fingers, one per
-1.2 um slot; the 24 um main header is 12 fingers of 2 um, the 4 um retention pfet 2 fingers of
-2 um (netgen adds parallel fingers: LVS compares W = 24 / 4 um, no property error). VSS and VDD
-metal1 rails over continuous p- and n-tap strips; every finger's source/drain/gate has its own
-metal1 column to a metal2 track (one track per net: SLEEP, VDDA, VRET, HG, RG, SLB), VDD sources
-straight to the rail.
+`mag/header.mag`, drawn by `mag/header.tcl`, which `python -m plaquad.header_layout` writes from
+the LVS netlist of `xschem/header.sch` (every finger from the netlist's W, L, nf and nets). Style:
+the row-cell style of the I/O glue (`plaquad/glue_layout.py`: one finger per 1.2 um slot, its
+source, gate and drain each on a metal1 column of their own, one metal2 track per net: SLEEP, SLB,
+HG, RG, VDDA, VRET; VSS and VDD metal1 rails over continuous p- and n-tap strips), generalised for
+this cell: contacts 0.06 um from a gate of any length, and p fingers taller than 2 um in slots
+without an n device (diffusion down to 1.96 um above the cell bottom, the n-well lowered with it,
+gate contact 0.4 um under the diffusion). 20 fingers: the six inverter devices, MHDR as 12 x 3.3 um,
+MRET as 2 x 3.0 um (netgen adds parallel fingers: LVS compares W = 39.6 / 6 um, L = 0.25 / 0.18,
+no property error). The tall fingers' source li strip is 0.30 um wide and their drain has metal1
+over the contacts between the gate column and 4.6 um (lower source/drain resistance).
+
+**Footprint and pins kept** (24.0 x 6.0 um, 144 um2, the same 20 slots): the macro top
+(`plaquad/macro_layout.py`) places the header as before and reaches its pins through the pins'
+own metal (the rails with the VDD/VSS columns touching them; the SLEEP, VDDA and VRET tracks with
+their via1 tiles), keeping clear of the other metal1/metal2. So the labels, the tracks (same y, same
+x extent), the supply columns and the via1s stay where the L = 0.15 drawing had them, and a tall
+finger's drain/VRET terminal leaves its li strip at the height a 2 um finger had its contact (same
+metal1 column, same via1 tile). Re-running the router gives the same routes, vias and pins; the only
+change to `blocks/plaquad/mag/plaquad.tcl` is two same-net metal1 gap fills at x = 29.13 um
+(colpath 0, not the header) written in the other order (identical geometry): the router numbers
+pin shapes, and the header's VDD/VSS pin metal now has more tiles (contacts of an L = 0.25 gate
+overlap the rail column's mcon). `plaquad.mag` changed only in timestamps.
 
 - In the macro the header sits under the row decoder against the array's left edge; its VDDA
   track reaches the array's left VDDA strap (metal2) through ~7 um of metal3/metal4 (the array's
@@ -78,4 +155,6 @@ straight to the rail.
   the 12 fingers (~16 um, distributed).
 - Sign-off (`make drc|lvs|pex BLOCK=header`, `tests/test_04_macro_layout.py`): Magic drc(full) 0,
   KLayout sky130A_mr.drc 0, LVS "Circuits match uniquely", no property errors; PEX 20 devices,
-  371 R, 192 C; extracted wiring C: VDDA 12.5 fF, VRET 2.2 fF, SLEEP 1.3 fF. DRC ~4 s, LVS ~2 s.
+  371 R, 203 C; extracted wiring C: VDDA 11.0 fF, VRET 1.9 fF, SLEEP 1.3 fF. With the header then
+  the macro: `make drc BLOCK=plaquad` 0 / 0 (cell and flat), `make lvs BLOCK=plaquad` unique, no
+  property errors. Planted fault: one main-pfet finger 1 um short (38.6 um) fails LVS on W.

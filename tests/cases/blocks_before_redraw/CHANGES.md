@@ -22,9 +22,13 @@ Reasons and measurements: blocks/control/README.md.
 
 ## 2026-12-16 header (header.spice and the header subckt in plaquad.spice)
 
-- Every device L 0.15 -> 0.25: the sky130 pfet_01v8 at L 0.15 leaks 32 nA/um at ff 85 C (0.37 pA/um
-  at L 0.25); the header alone asleep drew 214 nA from VDD at ff 85 C.
-- `XMHDR` W 24 -> 39.6 (nf 12; about the same on-resistance at L 0.25: R*W is 1.58x), `XMRET` W 4 -> 6
-  (same), `XMN_S2` W 1.0 -> 2.0 (the 2.4x gate load of the longer, wider main pfet).
+- L 0.15 -> 0.25 for the main pfet and the six inverter devices: the sky130 pfet_01v8 at L 0.15
+  leaks 32 nA/um at ff 85 C (0.37 pA/um at L 0.25); the header alone asleep drew 214 nA from VDD
+  at ff 85 C.
+- `XMRET` L 0.15 -> 0.18, W 4 -> 6: it is ON in sleep (its off-current is not in the sleep current);
+  at L 0.25 it is near threshold at |Vgs| = VRET with its body at VDD (466 kohm at ff -40 C) and
+  VDDA was still 77 mV above VRET 300 ns after a sleep entry.
+- `XMHDR` W 24 -> 39.6 (nf 12; about the same on-resistance at L 0.25: R*W is 1.58x), `XMN_S2`
+  W 1.0 -> 2.0 (the 2.4x gate load of the longer, wider main pfet).
 
 Reasons and measurements: blocks/header/README.md.
