@@ -182,6 +182,15 @@ def _prep(d: Path) -> None:
 def probe_bins(classes: list[tuple]) -> dict:
     """{class: (bin, rsh printed by ngspice)}: one kit-subckt instance per class, `show` which
     model copy each got. Cached in build/models/bins.json by class."""
+    import fcntl
+    BUILD.mkdir(parents=True, exist_ok=True)
+    # several campaigns may start at once: one probe at a time (they share build/models/probe)
+    with open(BUILD / "probe.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        return _probe_bins(classes)
+
+
+def _probe_bins(classes: list[tuple]) -> dict:
     cache = BUILD / "bins.json"
     known = {}
     if cache.exists():
