@@ -27,8 +27,8 @@ Macro bounding box 130.590 x 104.960 um = **13706.7 um2 = 0.01371 mm2** (limit 0
 |---|---|---|
 | Magic drc(full), hierarchical | 0 | |
 | Magic drc(full), flattened | 0 | |
-| KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 | 24 |
-| netgen LVS vs blocks/plaquad/xschem/plaquad.sch | Circuits match uniquely., no property errors; 742 X lines (devices and sub-cells) in the extracted netlist | 31 |
+| KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 | 103 |
+| netgen LVS vs blocks/plaquad/xschem/plaquad.sch | Circuits match uniquely., no property errors; 742 X lines (devices and sub-cells) in the extracted netlist | 187 |
 
 Pins (bottom edge; signals metal3, supplies metal4):
 
