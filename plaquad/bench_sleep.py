@@ -100,6 +100,7 @@ class PexWave(Wave):
         for sname, piece in vm.items():
             if piece.lower() in self._i:
                 self._i[sname.lower()] = self._i[piece.lower()]
+                self.names[sname.lower()] = sname.lower()     # bench_macro.measure asks `name in w.names`
 
 
 # ---- netlists ----

@@ -42,7 +42,11 @@ def test_schematic_hierarchy():
     cells = re.findall(r"^x\S+ .* (\S+)$", body, re.M)
     count = {c: cells.count(c) for c in set(cells)}
     assert count == {"array": 1, "rowdec": 1, "colpath": 8, "senseamp": 8, "control": 1, "header": 1,
-                     "pq_latctl": 1, "pq_dlat": 15, "pq_colsel": 1, "pq_outlat": 8}
+                     "pgate": 1, "pq_latctl": 1, "pq_dlat": 15, "pq_colsel": 1, "pq_outlat": 8}
+    # every periphery block on the gated supply VDDP; only the array header and pgate on VDD
+    on_vdd = sorted(ln.split()[0] for ln in body.splitlines() if ln.startswith("x") and " VDD " in ln + " ")
+    assert on_vdd == ["xhdr", "xpg"], on_vdd
+    assert re.search(r"^xdec (\S+ ){4}WLENG ", body, re.M), "the decoder's enable is not pgate's WLENG"
     # no transistor at the top level, and only the two kit devices anywhere
     assert not re.search(r"^X\S+ .*sky130_fd_pr", body, re.M)
     models = set(re.findall(r"\bsky130_fd_pr__\w+", txt))
