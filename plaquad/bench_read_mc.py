@@ -54,9 +54,12 @@ def memory() -> dict:
     return mem
 
 
-def deck(corner: str, lib: Path, path: Path, seeds: list[int], section: str | None = None) -> Path:
+def deck(corner: str, lib: Path, path: Path, seeds: list[int], section: str | None = None,
+         uic: bool = True) -> Path:
     """One ngspice process over `seeds`, each `setseed k; mc_source; tran; write mc_k.raw`
-    (sample k depends only on k, so the 40 seeds may be split over processes)."""
+    (sample k depends only on k, so the 40 seeds may be split over processes). uic=False: every
+    sample starts from its own DC operating point with the initial conditions held (the retry of
+    run_corner for samples whose uic start gave no waveform at all)."""
     model = ngspice.CORNERS[corner]["model"]
     L, vdd, inc = bm.macro_head(corner, "tb_read_mc plaquad macro", lib, section or f"{model}_mc")
     L += [bm.OPTIONS, f".include {inc}", f"Vret VRET 0 dc {bm.V_RET}"]
@@ -76,7 +79,7 @@ def deck(corner: str, lib: Path, path: Path, seeds: list[int], section: str | No
     L += [".control", "set filetype=binary", "rusage time", "foreach k " + " ".join(str(k) for k in seeds),
           "  setseed $k", "  mc_source",           # mc_source re-reads the circuit: `save` after it
           "  save " + " ".join(sv),
-          f"  tran 10p {tstop:.4e} 0 {bm.TMAX} uic",
+          f"  tran 10p {tstop:.4e} 0 {bm.TMAX}{' uic' if uic else ''}",
           # a sample may stop at t = 0.1 ps ("timestep too small": the nominal idle state given by
           # uic is too far from this sample's own, tt seed 30 and ss seeds 9 and 36 did; a finer
           # first step did not help at ss): run it once more from its own DC operating point with
@@ -166,12 +169,21 @@ def run_corner(corner: str, lib: Path, seeds: int = SEEDS, tag: str = "good", pa
             list(ex.map(one, decks))
     dt = time.time() - t
     where.update({k: d.parent for d, g in zip(decks, groups) for k in g})
+    # a sample whose uic start gave no waveform at all (ss seed 17: "timestep too small" at the
+    # initial time point after 34 min, so the in-deck retry never ran): once more from its own
+    # DC operating point, in a process of its own
+    lost = [k for k in todo if not _complete(where[k] / f"mc_{k}.raw", corner)]
+    if lost:
+        d = deck(corner, lib, Path(f"{base}_opstart") / "tb_read_mc.sp", lost, section, uic=False)
+        one(d)
+        where.update({k: d.parent for k in lost})
     # simulation time behind the samples used (the reused folders' own runs included)
     dt = sum(float((d / "sim_s.txt").read_text()) for d in set(where.values()) if (d / "sim_s.txt").exists())
     runs = [measure_run(where[k] / f"mc_{k}.raw", corner) for k in range(1, seeds + 1)]
     # samples that needed the retry from their own operating point (said in the report)
     retried = sorted({int(m) for d in set(where.values()) if (d / "tb_read_mc.log").exists()
-                      for m in re.findall(r"RESULT retry (\d+)", (d / "tb_read_mc.log").read_text())})
+                      for m in re.findall(r"RESULT retry (\d+)", (d / "tb_read_mc.log").read_text())}
+                     | {k for k, d in where.items() if d.name.endswith("_opstart")})
     return dict(corner=corner, tag=tag, seeds=seeds, runs=runs, sim_s=dt, parts=parts, retried=retried,
                 **stats(runs))
 
