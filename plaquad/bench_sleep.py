@@ -455,12 +455,14 @@ def rows_of(cur: list[dict], ret: list[dict], view: str = "") -> list[tuple]:
     return rows
 
 
-def pex_setup():
-    """The extracted macro (make pex, bench_macro_pex.fixed_netlist) and its name map. The sleep
+def pex_setup(lib: Path | None = None):
+    """The extracted macro (make pex, bench_macro_pex.fixed_netlist; or `lib`, a frozen copy of
+    one) and its name map. The sleep
     state needs the array header's internal nets, which carry no label in its layout: found by
     topology (HG gates the VDD -> VDDA pfets, RG the VRET -> VDDA pfet, SLB drives HG's nfet)."""
     from . import bench_macro_pex as bx
-    lib, _ = bx.fixed_netlist(out=BUILD / "pex" / "plaquad_pex_fixed.spice")
+    if lib is None:
+        lib, _ = bx.fixed_netlist(out=BUILD / "pex" / "plaquad_pex_fixed.spice")
     nm = bx.NameMap(lib, bm.library(None))
     vdd, vdda, vret, vss = (nm.net_of[n] for n in ("vdd", "xhdr.vdda", "vret", "vss"))
 

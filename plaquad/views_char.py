@@ -51,7 +51,7 @@ LIB_CORNERS = {
     "ff_n40C_1v98": ("ff", -40, 1.98, "ff"),
     "ff_085C_1v98": ("ff", 85, 1.98, "ff"),      # leakage only
 }
-T_CYC = 6.0e-9
+T_CYC = 6.0e-9          # trial clock period at tt and ff; per corner: period() (8 ns at ss)
 T_SET = 1.0e-9          # nominal: inputs change 1 ns before the CLK rise, held to the next change
 T_PRE = 2.5e-9          # a setup trial puts the wrong value on the pin this long before the rise
 TR_IN = 50e-12          # input edge (0-100 %) of every pin not under test
@@ -64,13 +64,38 @@ LOAD = (0.002e-12, 0.015e-12, 0.06e-12)   # DOUT load (NLDM index_2)
 C_DOUT = bm.C_DOUT
 INPUTS = ["CLK", "CE", "WE"] + [f"A{i}" for i in range(5)] + [f"DIN{b}" for b in range(NB)] + ["SLEEP"]
 
-# search ranges (s) and points per round; (safe end first)
-RANGES = {"setup": (2.0e-9, -0.9e-9), "hold": (2.0e-9, -0.9e-9),
-          "sleep_setup": (5.0e-9, -1.0e-9), "sleep_hold": (2.0e-9, -4.0e-9),
-          "period": (6.0e-9, 1.5e-9), "high": (3.0e-9, 0.1e-9), "low": (3.0e-9, 0.1e-9)}
 K_POINTS = 5
 ROUNDS = 3
-T_SLEEP = 35e-9         # each SLEEP setup trial sleeps this long first (VDDA settles to VRET: 16-30 ns)
+T_WAKE0 = 1.5e-9        # recovery runs: SLEEP released this long after the start (settled sleep state)
+T_SL_HOLD = 8e-9        # sleep-hold trials: SLEEP stays high this long (SLPX and WLENG act at once)
+T_WAKE_NEXT = 15e-9     # sleep-hold trials: next access this long after the release (awake again: SLPX
+                        # falls 2.3-5.0 ns after the release on the schematic, blocks/pgate/README.md)
+NM = None               # bench_macro_pex.NameMap when the decks run on the extracted macro (--pex)
+
+
+def period(corner: str) -> float:
+    """Trial clock period: the macro bench's period at the corner (spec/corners.csv t_cyc_ns: 6 ns tt
+    and ff, 8 ns ss, blocks/control/README.md 'Cycle time at ss'); every trial not about the clock
+    runs at it."""
+    return bm.period(LIB_CORNERS[corner][3])
+
+
+def ranges(corner: str, kind: str) -> tuple[float, float]:
+    """Search range (safe end, risky end) in s. The safe end must pass (else the search reports
+    an error), so it is a setting the macro is known to work at; the span sets the resolution
+    (span / (K_POINTS - 1) / (K_POINTS + 1) ** (rounds - 1)).
+      setup/hold   1.2 .. -0.8 ns (the macro benches change inputs 1 ns before CLK, hold to the
+                   next cycle; the schematic macro's figures were -0.07 .. 0.35 ns)
+      sleep_setup  SLEEP fall -> CLK rise, from the settled sleep state: 1.5 P .. 0 (the periphery
+                   must come up from 0 V; SLPX falls 2.3-5.0 ns after the release on the schematic)
+      sleep_hold   CLK rise -> SLEEP rise during a write: 0.75 P .. 0 (the write's word line is
+                   cut by WLENG as soon as SLEEP rises)
+      period       P .. 0.4 P (P = the bench period the macro benches pass at)
+      high / low   min(3 ns, P/2) .. 0.1 ns / P/2 .. 0.1 ns (the other phase P/2)"""
+    P = period(corner)
+    return {"setup": (1.2e-9, -0.8e-9), "hold": (1.2e-9, -0.8e-9),
+            "sleep_setup": (1.5 * P, 0.0), "sleep_hold": (0.75 * P, 0.0),
+            "period": (P, 0.4 * P), "high": (min(3e-9, P / 2), 0.1e-9), "low": (P / 2, 0.1e-9)}[kind]
 
 
 def bits(d: int) -> list[int]:
@@ -86,7 +111,8 @@ def cyc(op, row=0, a4=0, data=0, period=T_CYC, high=None, slew=None, test=None, 
         gap_after=0.0):
     """op 'r' / 'w' / 'n' (CE 0). test = (pin group, 'setup'|'hold', offset, right, wrong) moves
     the group's edge to tc - offset (setup) or tc + offset (hold). exp_dout: word expected on DOUT
-    before the next rise; exp_word: word expected in (row, a4) at the end of the cycle."""
+    before the next rise; exp_word: word expected in (row, a4) at the end of the cycle (or at
+    tc + c['t_check'] if the cycle sets it)."""
     return dict(op=op, row=row, a4=a4, data=data, period=period, high=high if high is not None else period / 2,
                 slew=slew, test=test, exp_dout=exp_dout, exp_word=exp_word, gap_after=gap_after)
 
@@ -111,7 +137,9 @@ def group_levels(g: str, value: int) -> dict:
     return {p: (value >> k) & 1 for k, p in enumerate(group_pins(g))}
 
 
-def stimulus(cycles: list[dict], vdd: float, t0: float, extra_events=()) -> tuple[list[str], list[float], float]:
+def stimulus(cycles: list[dict], vdd: float, t0: float, extra_events=(), init=None) -> tuple[list[str], list[float], float]:
+    """PWL sources of every input; init: pin -> level at t = 0 (default 0)."""
+    init = init or {}
     ev = {p: [] for p in INPUTS}        # pin -> [(t, level, ramp)]
     clk = ev["CLK"]
     tcs, t = [], t0
@@ -141,7 +169,8 @@ def stimulus(cycles: list[dict], vdd: float, t0: float, extra_events=()) -> tupl
         ev[p].append((te, lvl, TR_IN))
     lines = []
     for p in INPUTS:
-        pts, cur = [(0.0, 0.0)], 0
+        cur = init.get(p, 0)
+        pts = [(0.0, vdd * cur)]
         for te, lvl, ramp in sorted(ev[p]):
             if lvl != cur:
                 a = max(te, pts[-1][0] + 1e-13)
@@ -152,7 +181,12 @@ def stimulus(cycles: list[dict], vdd: float, t0: float, extra_events=()) -> tupl
 
 
 def deck(corner: str, lib: Path, path: Path, cycles: list[dict], mem0: dict, dout0: int, extra_events=(),
-         loads=None, extra: float = 0.0, words=(), t0: float = 2e-9) -> tuple[Path, list[float]]:
+         loads=None, extra: float = 0.0, words=(), t0: float = 2e-9, state: dict | None = None,
+         init: dict | None = None, dc: dict | None = None, saves=()) -> tuple[Path, list[float]]:
+    """state: initial node voltages instead of the awake idle state (bench_macro.init_state), e.g.
+    the settled sleep state; init: input levels at t = 0; dc: inputs held at a DC level (pin ->
+    level) instead of a PWL source. On the extracted macro (NM set) the deck is rewritten to its
+    node names (bench_macro_pex.rewrite_deck) and read back under the schematic names (_wave)."""
     model, temp, vdd, seed = LIB_CORNERS[corner]
     if hasattr(bm, "macro_head"):        # bench_macro's model set-up (shared size-class models)
         L, _, inc = bm.macro_head(seed, f"plaquad characterisation {corner}", lib, section=model)
@@ -161,15 +195,19 @@ def deck(corner: str, lib: Path, path: Path, cycles: list[dict], mem0: dict, dou
         L, inc = [f"* plaquad characterisation {corner}", ngspice.model_lib(model), f".temp {temp}",
                   f"Vdd VDD 0 {vdd}"], lib
     L += [bm.OPTIONS, f".include {inc}", f"Vret VRET 0 dc {bm.V_RET}"]
-    st, tcs, tend = stimulus(cycles, vdd, t0, extra_events)
+    st, tcs, tend = stimulus(cycles, vdd, t0, extra_events, init)
+    for pin, lvl in (dc or {}).items():      # a PWL would start at 0 and ramp: a glitch on a settled state
+        st = [f"V{pin.lower()} {pin} 0 dc {vdd * lvl}" if x.startswith(f"V{pin.lower()} ") else x for x in st]
     L += st
     L.append("xdut " + " ".join("0" if p == "VSS" else p for p in bm.pin_order(lib)) + " plaquad")
     loads = loads or [C_DOUT] * NB
     L += [f"Cdout{b} DOUT{b} 0 {loads[b]:.4e}" for b in range(NB)]
     from .bench_periphery import ic_lines
-    L += ic_lines([f"v({k})={x:.5g}" for k, x in bm.init_state(seed, lib, mem0, bits(dout0), vdd).items()])
+    if state is None:
+        state = bm.init_state(seed, lib, mem0, bits(dout0), vdd)
+    L += ic_lines([f"v({k})={x:.5g}" for k, x in state.items()])
     sv = ["v(clk)", "v(sleep)", "v(xdut.vdda)", "i(vdd)", "i(vret)"] + [f"i(v{p.lower()})" for p in INPUTS]
-    sv += [f"v(dout{b})" for b in range(NB)]
+    sv += [f"v(dout{b})" for b in range(NB)] + list(saves)
     for r, a4 in sorted(set(words)):
         for b in range(NB):
             rr, cc = bm.cell_of(r, a4, b)
@@ -178,7 +216,19 @@ def deck(corner: str, lib: Path, path: Path, cycles: list[dict], mem0: dict, dou
           f"tran 10p {tend + extra:.4e} 0 {bm.TMAX} uic", f"write {path.stem}.raw", "echo RESULT done 1", ".endc", ".end"]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")
+    if NM is not None:
+        from .bench_macro_pex import rewrite_deck
+        rewrite_deck(path, NM)
     return path, tcs
+
+
+def _wave(raw: Path):
+    """A raw file read under the schematic's node names (on the extracted macro: PexWave, through
+    the vmap.json rewrite_deck wrote beside the deck)."""
+    if NM is not None:
+        from .bench_macro_pex import PexWave
+        return PexWave(raw)
+    return Wave(raw)
 
 
 def mem_with(words: dict) -> dict:
@@ -203,11 +253,11 @@ def word_of(w: Wave, t, r, a4, when) -> int | None:
 
 def check(raw: Path, corner: str, cycles, tcs) -> list[dict]:
     vdd = LIB_CORNERS[corner][2]
-    w = Wave(raw)
+    w = _wave(raw)
     t = w.t
     out = []
     for c, tc in zip(cycles, tcs):
-        te = tc + c["period"]
+        te = tc + (c.get("t_check") or c["period"])     # t_check: a later check (after a sleep)
         r = dict(ok=True, why=[])
         if c["exp_dout"] is not None:
             got = sum(int(at(t, w(f"v(dout{b})"), te - 50e-12) > vdd / 2) << b for b in range(NB))
@@ -226,9 +276,9 @@ def check(raw: Path, corner: str, cycles, tcs) -> list[dict]:
 
 
 # ---- searches: trials for one offset -------------------------------------------------------------
-def trials(group: str, kind: str, offsets: list[float]) -> tuple[list[dict], dict, list[int], list[tuple]]:
-    """Cycles (two per offset, both switching directions), preloaded words, first DOUT, trial index
-    of every cycle (None = not a trial)."""
+def trials(group: str, kind: str, offsets: list[float], per: float = T_CYC):
+    """Cycles (two per offset, both switching directions), preloaded words, trial index of every
+    cycle, first DOUT; every cycle at period `per`."""
     cycles, words, idx = [], {}, []
     d0 = None
     for k, off in enumerate(offsets):
@@ -239,22 +289,22 @@ def trials(group: str, kind: str, offsets: list[float]) -> tuple[list[dict], dic
                 rt, wr = ((k, 0), (15 - k, 1)) if j == 0 else ((15 - k, 1), (k, 0))
                 d = 0x55 if j == 0 else 0xAA
                 words[rt], words[wr] = d, d ^ 0xFF
-                cycles.append(cyc("r", *rt, test=(group, kind, off, addr(*rt), addr(*wr)), exp_dout=d))
+                cycles.append(cyc("r", *rt, period=per, test=(group, kind, off, addr(*rt), addr(*wr)), exp_dout=d))
                 d0 = 0xAA if d0 is None else d0
             elif group == "DIN":
                 rw = (i % 16, i // 16)
                 d = 0x55 if j == 0 else 0xAA
                 words[rw] = d ^ 0xFF
-                cycles.append(cyc("w", *rw, data=d, test=(group, kind, off, d, d ^ 0xFF), exp_word=d))
+                cycles.append(cyc("w", *rw, data=d, period=per, test=(group, kind, off, d, d ^ 0xFF), exp_word=d))
             elif group == "WE":
                 rw = (i % 16, i // 16)
                 d = 0x55 if k % 2 == 0 else 0xAA
                 if j == 0:        # intended write
                     words[rw] = d ^ 0xFF
-                    cycles.append(cyc("w", *rw, data=d, test=(group, kind, off, 1, 0), exp_word=d))
+                    cycles.append(cyc("w", *rw, data=d, period=per, test=(group, kind, off, 1, 0), exp_word=d))
                 else:             # intended read; a spurious write would store ~d
                     words[rw] = d
-                    c = cyc("r", *rw, test=(group, kind, off, 0, 1), exp_dout=d, exp_word=d)
+                    c = cyc("r", *rw, period=per, test=(group, kind, off, 0, 1), exp_dout=d, exp_word=d)
                     c["data"] = d ^ 0xFF
                     cycles.append(c)
                     d0 = d ^ 0xFF if d0 is None else d0
@@ -263,9 +313,9 @@ def trials(group: str, kind: str, offsets: list[float]) -> tuple[list[dict], dic
                 d = 0x55 if j == 0 else 0xAA
                 words[rw] = d ^ 0xFF
                 if j == 0:        # intended write
-                    cycles.append(cyc("w", *rw, data=d, test=(group, kind, off, 1, 0), exp_word=d))
+                    cycles.append(cyc("w", *rw, data=d, period=per, test=(group, kind, off, 1, 0), exp_word=d))
                 else:             # intended no access (WE 1, DIN d on the pins): the word must stay
-                    c = cyc("w", *rw, data=d, test=(group, kind, off, 0, 1), exp_word=d ^ 0xFF)
+                    c = cyc("w", *rw, data=d, period=per, test=(group, kind, off, 0, 1), exp_word=d ^ 0xFF)
                     c["clk"] = True
                     cycles.append(c)
             else:
@@ -274,25 +324,26 @@ def trials(group: str, kind: str, offsets: list[float]) -> tuple[list[dict], dic
     return cycles, words, idx, (d0 if d0 is not None else 0)
 
 
-def clock_trials(kind: str, values: list[float]):
+def clock_trials(kind: str, values: list[float], per: float = T_CYC):
     """period P: write a, write b, read a, read b at period P (CLK high P/2); low w: the same at
-    CLK high 3 ns, CLK low w; high w: write a, read a with CLK high w, period 6 ns."""
+    CLK high per/2, CLK low w; high w: write a, read a with CLK high w at period per."""
     cycles, words, idx = [], {}, []
     for k, v in enumerate(values):
         a, b = (k, 0), (k, 1)
         if kind in ("period", "low"):
             d = 0x55
             words[a], words[b] = d ^ 0xFF, d
-            per, hi = (v, v / 2) if kind == "period" else (T_CYC / 2 + v, T_CYC / 2)
-            cs = [cyc("w", *a, data=d, period=per, high=hi, exp_word=d),
-                  cyc("w", *b, data=d ^ 0xFF, period=per, high=hi, exp_word=d ^ 0xFF),
-                  cyc("r", *a, period=per, high=hi, exp_dout=d, exp_word=d),
-                  cyc("r", *b, period=per, high=hi, exp_dout=d ^ 0xFF, exp_word=d ^ 0xFF)]
+            p_, hi = (v, v / 2) if kind == "period" else (per / 2 + v, per / 2)
+            cs = [cyc("w", *a, data=d, period=p_, high=hi, exp_word=d),
+                  cyc("w", *b, data=d ^ 0xFF, period=p_, high=hi, exp_word=d ^ 0xFF),
+                  cyc("r", *a, period=p_, high=hi, exp_dout=d, exp_word=d),
+                  cyc("r", *b, period=p_, high=hi, exp_dout=d ^ 0xFF, exp_word=d ^ 0xFF)]
             d0 = 0xAA
         else:
             d = 0x55 if k % 2 == 0 else 0xAA
             words[a] = d ^ 0xFF
-            cs = [cyc("w", *a, data=d, high=v, exp_word=d), cyc("r", *a, high=v, exp_dout=d, exp_word=d)]
+            cs = [cyc("w", *a, data=d, period=per, high=v, exp_word=d),
+                  cyc("r", *a, period=per, high=v, exp_dout=d, exp_word=d)]
             d0 = 0xAA
         cycles += cs
         idx += [k] * len(cs)
@@ -307,26 +358,60 @@ def cycle_times(cycles, t0):
     return out
 
 
-def sleep_trials(kind: str, offsets: list[float], t0: float):
-    """sleep_setup s: SLEEP high for T_SLEEP, falls s before the CLK rise of a read.
-    sleep_hold h: SLEEP rises h after the CLK rise of a read (and falls 10 ns later).
-    Each read's word (and DOUT) must be right; the next trial follows the wake."""
+def sleep_hold_trials(offsets: list[float], per: float, h_max: float, t0: float):
+    """sleep_hold h: SLEEP rises h after the CLK rise of a write and stays high T_SL_HOLD; the word
+    must hold the written data after the wake (checked on the cells just before the next trial,
+    T_WAKE_NEXT after the release). Why a write and not a read: in the gated macro SLEEP clamps
+    DOUT to 0 and cuts the word line through WLENG at once, so a read's data is gone by design;
+    what an access started before SLEEP must still do is finish its write (and disturb nothing).
+    The data alternates 0x55 / 0xAA over its complement: every trial flips 4 cells each way."""
     cycles, words, idx, ev = [], {}, [], []
-    s_max = max(RANGES["sleep_setup"])
-    for k, off in enumerate(offsets):
+    span = h_max + T_SL_HOLD + T_WAKE_NEXT          # CLK rise -> next trial's CLK rise
+    for k, h in enumerate(offsets):
         rw = (k, 0)
         d = 0x55 if k % 2 == 0 else 0xAA
-        words[rw] = d
-        gap = (T_SLEEP + s_max + 2e-9) if kind == "sleep_setup" else 14e-9
-        cycles.append(cyc("r", *rw, exp_dout=d, exp_word=d, gap_after=gap))
+        words[rw] = d ^ 0xFF
+        c = cyc("w", *rw, data=d, period=per, exp_word=d, gap_after=span - per)
+        c["t_check"] = span
+        cycles.append(c)
         idx.append(k)
-    tcs = cycle_times(cycles, t0)
-    for tc, off in zip(tcs, offsets):
-        if kind == "sleep_setup":
-            ev += [("SLEEP", tc - off - T_SLEEP, 1), ("SLEEP", tc - off, 0)]
-        else:
-            ev += [("SLEEP", tc + off, 1), ("SLEEP", tc + off + 10e-9, 0)]
+    for tc, h in zip(cycle_times(cycles, t0), offsets):
+        ev += [("SLEEP", tc + h, 1), ("SLEEP", tc + h + T_SL_HOLD, 0)]
     return cycles, words, idx, 0xAA, ev
+
+
+RECOVERY_WORD = (15, 1)     # the far corner from the row decoder and the column periphery
+
+
+def recovery_run(corner: str, lib: Path, name: str, rnd: int, k: int, s: float, variant: str) -> tuple[bool, list, float]:
+    """sleep_setup (recovery) s: one run from the settled sleep state (bench_sleep.sleep_state: the
+    array on VRET, VDDP and the periphery at 0 V, the state a long sleep converges to; a short sleep
+    inside a run would leave VDDP charged and the wake would look faster than it is). SLEEP falls
+    at T_WAKE0, the first access's CLK rises s later. variant 'r': that access reads the word
+    (DOUT and the cells checked); 'w': it writes the complement, the next cycle reads it back."""
+    from . import bench_sleep as bs
+    vdd = LIB_CORNERS[corner][2]
+    per = period(corner)
+    A = RECOVERY_WORD
+    if variant == "r":
+        words = {A: 0x55}
+        cycles = [cyc("r", *A, period=per, exp_dout=0x55, exp_word=0x55)]
+    else:
+        words = {A: 0x55}
+        cycles = [cyc("w", *A, data=0xAA, period=per, exp_word=0xAA),
+                  cyc("r", *A, period=per, exp_dout=0xAA, exp_word=0xAA)]
+    mem = mem_with(words)
+    tc = T_WAKE0 + s
+    d, tcs = deck(corner, lib, OUT / corner / f"{name}_r{rnd}_k{k}{variant}" / "char.sp", cycles, mem, 0,
+                  [("SLEEP", T_WAKE0, 0)], words=list(words), t0=tc, init={"SLEEP": 1},
+                  state=bs.sleep_state(LIB_CORNERS[corner][3], mem, vdd))
+    if NM is not None:
+        dropped = json.loads((d.parent / "vmap.json").read_text())["ic_dropped"]
+        if dropped:
+            raise RuntimeError(f"sleep state not set on the extracted macro for {dropped[:8]}")
+    sim = _sim(d)
+    res = check(d.parent / "char.raw", corner, cycles, tcs)
+    return all(r["ok"] for r in res), [w for r in res for w in r["why"]], sim
 
 
 # ---- running ------------------------------------------------------------------------------------
@@ -358,64 +443,82 @@ def _log(corner, msg):
         fh.write(time.strftime("%H:%M:%S ") + msg + "\n")
 
 
+def _round(corner: str, lib: Path, name: str, kind: str, group: str | None, rnd: int, pts: list[float]):
+    """Run one round's trials; returns (ok per point, reasons per point, ngspice seconds)."""
+    per = period(corner)
+    if kind == "sleep_setup":        # one run per point and variant, from the settled sleep state
+        from concurrent.futures import ThreadPoolExecutor
+        jobs = [(k, s, v) for k, s in enumerate(pts) for v in ("r", "w")]
+        with ThreadPoolExecutor(max_workers=len(jobs)) as ex:
+            res = list(ex.map(lambda j: recovery_run(corner, lib, name, rnd, *j), jobs))
+        ok = [all(r[0] for (k, _, _), r in zip(jobs, res) if k == kk) for kk in range(len(pts))]
+        why = {kk: [f"{v}: {w}" for (k, _, v), r in zip(jobs, res) if k == kk for w in r[1]] for kk in range(len(pts))}
+        return ok, why, sum(r[2] for r in res)
+    t0, ev = 4e-9, ()
+    if kind in ("setup", "hold"):
+        cycles, words, idx, d0 = trials(group, kind, pts, per)
+    elif kind in ("period", "high", "low"):
+        cycles, words, idx, d0 = clock_trials(kind, pts, per)
+    elif kind == "sleep_hold":
+        cycles, words, idx, d0, ev = sleep_hold_trials(pts, per, ranges(corner, kind)[0], t0)
+    else:
+        raise ValueError(kind)
+    d, tcs = deck(corner, lib, OUT / corner / f"{name}_r{rnd}" / "char.sp", cycles, mem_with(words), d0, ev,
+                  words=list(words), t0=t0)
+    sim = _sim(d)
+    res = check(d.parent / "char.raw", corner, cycles, tcs)
+    ok = [all(r["ok"] for r, j in zip(res, idx) if j == k) for k in range(len(pts))]
+    why = {k: [w for r, j in zip(res, idx) if j == k for w in r["why"]] for k in range(len(pts))}
+    return ok, why, sim
+
+
 def search(corner: str, lib: Path, name: str, kind: str, group: str | None = None, k_points=K_POINTS,
            rounds=None) -> dict:
     """Multi-point bisection from the safe (large) end. Returns the smallest offset/width at
     which every trial from the safe end passed, with the bracket it was narrowed to."""
     rounds = rounds or ROUNDS
-    safe, risky = RANGES[kind if kind in RANGES else "setup"]
+    safe, risky = ranges(corner, kind)
     pts = list(np.linspace(safe, risky, k_points))
     passed, failed, hist, sims = None, None, [], []
     for rnd in range(rounds):
-        t0 = 4e-9
-        ev = ()
-        if kind in ("setup", "hold"):
-            cycles, words, idx, d0 = trials(group, kind, pts)
-        elif kind in ("period", "high", "low"):
-            cycles, words, idx, d0 = clock_trials(kind, pts)
-        else:
-            t0 = 4e-9 + T_SLEEP + max(RANGES["sleep_setup"]) + 1e-9
-            cycles, words, idx, d0, ev = sleep_trials(kind, pts, t0)
-        mem = mem_with(words)
-        d, tcs = deck(corner, lib, OUT / corner / f"{name}_r{rnd}" / "char.sp", cycles, mem, d0, ev,
-                      words=list(words), t0=t0)
-        sims.append(_sim(d))
-        res = check(d.parent / "char.raw", corner, cycles, tcs)
-        ok_k = [all(r["ok"] for r, j in zip(res, idx) if j == k) for k in range(len(pts))]
-        why = {k: [w for r, j in zip(res, idx) if j == k for w in r["why"]] for k in range(len(pts))}
+        ok_k, why, sim = _round(corner, lib, name, kind, group, rnd, pts)
+        sims.append(sim)
         hist.append(dict(points=[float(x) for x in pts], ok=ok_k, why={str(k): v for k, v in why.items() if v}))
         _log(corner, f"{name} round {rnd}: " + " ".join(f"{x * 1e9:.3f}:{'P' if o else 'F'}" for x, o in zip(pts, ok_k)))
         first_fail = next((k for k, o in enumerate(ok_k) if not o), None)
         if first_fail == 0 and passed is None:
-            return dict(name=name, value=None, error="fails at the safe end of the range", history=hist, sim_s=sims)
+            return dict(name=name, value=None, error="fails at the safe end of the range", history=hist, sim_s=sims,
+                        range=[safe, risky])
         if first_fail is None:
             passed = pts[-1]
             if failed is None:      # the whole range passes: the figure is bounded by the range end
-                return dict(name=name, value=float(passed), bounded=True, history=hist, sim_s=sims)
+                return dict(name=name, value=float(passed), bounded=True, history=hist, sim_s=sims, range=[safe, risky])
         else:
             passed = pts[first_fail - 1] if first_fail > 0 else passed
             failed = pts[first_fail]
         pts = list(np.linspace(passed, failed, k_points + 2)[1:-1])
-    return dict(name=name, value=float(passed), fail_at=float(failed), bounded=False, history=hist, sim_s=sims)
+    return dict(name=name, value=float(passed), fail_at=float(failed), bounded=False, history=hist, sim_s=sims,
+                range=[safe, risky], resolution=float(abs(failed - passed)))
 
 
 def nldm_run(corner: str, lib: Path) -> dict:
     """One run: for each CLK slew a read making every DOUT fall and one making it rise (bits carry
     the three loads), a repeated read (energy without DOUT switching), two writes, an idle CLK
-    edge (CE 0), then pin-capacitance edges with no CLK."""
+    edge (CE 0), then pin-capacitance edges with no CLK. Cycles at the corner's period."""
     vdd = LIB_CORNERS[corner][2]
+    per = period(corner)
     A, B, W = (0, 0), (15, 1), (1, 0)
     words = {A: 0x00, B: 0xFF, W: 0x00}
     cycles = []
     for s in SLEW:
-        cycles += [cyc("r", *A, slew=s, exp_dout=0x00), cyc("r", *B, slew=s, exp_dout=0xFF)]
-    cycles += [cyc("r", *B, exp_dout=0xFF, exp_word=0xFF), cyc("w", *W, data=0xFF, exp_word=0xFF),
-               cyc("w", *W, data=0x00, exp_word=0x00), cyc("n")]
+        cycles += [cyc("r", *A, period=per, slew=s, exp_dout=0x00), cyc("r", *B, period=per, slew=s, exp_dout=0xFF)]
+    cycles += [cyc("r", *B, period=per, exp_dout=0xFF, exp_word=0xFF), cyc("w", *W, period=per, data=0xFF, exp_word=0xFF),
+               cyc("w", *W, period=per, data=0x00, exp_word=0x00), cyc("n", period=per)]
     cycles[-1]["clk"] = True
     loads = [LOAD[b % 3] for b in range(NB)]
     t0 = 4e-9
     tcs = cycle_times(cycles, t0)
-    t_cap = tcs[-1] + T_CYC + 1e-9
+    t_cap = tcs[-1] + per + 1e-9
     pins = [p for p in INPUTS if p != "CLK"]
     ev = []
     for k, p in enumerate(pins):
@@ -426,9 +529,9 @@ def nldm_run(corner: str, lib: Path) -> dict:
     sim = _sim(d)
     res = check(d.parent / "char.raw", corner, cycles, tcs)
     errors = [f"cycle {i}: {w}" for i, r in enumerate(res) for w in r["why"]]
-    w = Wave(d.parent / "char.raw")
+    w = _wave(d.parent / "char.raw")
     t = w.t
-    out = dict(sim_s=sim, errors=errors, slews=list(SLEW), loads=list(LOAD))
+    out = dict(sim_s=sim, errors=errors, slews=list(SLEW), loads=list(LOAD), period=per)
     tabs = {k: [[None] * 3 for _ in range(3)] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     for si in range(3):
         for ci, rising in ((2 * si, False), (2 * si + 1, True)):
@@ -437,9 +540,9 @@ def nldm_run(corner: str, lib: Path) -> dict:
                 dl, tr = [], []
                 for b in [b for b in range(NB) if b % 3 == li]:
                     y = w(f"v(dout{b})")
-                    t50 = cross(t, y, vdd / 2, rising, tc, tc + T_CYC)
-                    lo = cross(t, y, 0.2 * vdd if rising else 0.8 * vdd, rising, tc, tc + T_CYC)
-                    hi = cross(t, y, 0.8 * vdd if rising else 0.2 * vdd, rising, tc, tc + T_CYC)
+                    t50 = cross(t, y, vdd / 2, rising, tc, tc + per)
+                    lo = cross(t, y, 0.2 * vdd if rising else 0.8 * vdd, rising, tc, tc + per)
+                    hi = cross(t, y, 0.8 * vdd if rising else 0.2 * vdd, rising, tc, tc + per)
                     dl.append(t50 - tc)
                     tr.append(hi - lo)
                 key = "rise" if rising else "fall"
@@ -451,11 +554,10 @@ def nldm_run(corner: str, lib: Path) -> dict:
     def energy(a, b):
         m = (t >= a) & (t <= b)
         return float(np.trapezoid(isup[m], t[m]))
-    tn = tcs[9]
     p_idle = energy(t_cap - 0.9e-9, t_cap - 0.1e-9) / 0.8e-9      # static power, no edge
     for name, ci in (("e_read", 6), ("e_write1", 7), ("e_write0", 8), ("e_idle_clk", 9)):
         a = tcs[ci] - 0.3e-9
-        out[name] = energy(a, a + T_CYC) - p_idle * T_CYC
+        out[name] = energy(a, a + per) - p_idle * per
     out["e_write"] = max(out["e_write1"], out["e_write0"])
     out["p_static_awake"] = p_idle
     caps = {}
@@ -467,7 +569,7 @@ def nldm_run(corner: str, lib: Path) -> dict:
         caps[p] = max(qs) / vdd
     # CLK: the idle edge (CE 0), rise and fall
     qs = []
-    for te in (tcs[9], tcs[9] + T_CYC / 2):
+    for te in (tcs[9], tcs[9] + per / 2):
         m = (t >= te - 0.1e-9) & (t <= te + 0.5e-9)
         qs.append(abs(float(np.trapezoid(w("i(vclk)")[m], t[m]))))
     caps["CLK"] = max(qs) / vdd
@@ -475,29 +577,46 @@ def nldm_run(corner: str, lib: Path) -> dict:
     return out
 
 
-def leakage_run(corner: str, lib: Path, t_idle=20e-9, t_sleep=200e-9) -> dict:
-    """All inputs 0; idle for t_idle, then SLEEP for t_sleep: mean supply current over the last
-    5 ns of idle and the last 40 ns of sleep, from VDD and from VRET (source convention: >0 = the
-    rail delivers)."""
-    vdd = LIB_CORNERS[corner][2]
-    t0 = t_idle
-    ev = [("SLEEP", t0, 1)]
-    d, _ = deck(corner, lib, OUT / corner / "leak" / "char.sp", [], mem_with({}), 0, ev, extra=t0 + t_sleep, t0=0.0)
-    sim = _sim(d)
-    w = Wave(d.parent / "char.raw")
-    t = w.t
-    ivdd, iret = -w("i(vdd)"), -w("i(vret)")
+T_LEAK_IDLE = 20e-9     # awake idle run
+T_LEAK_SLEEP = 300e-9   # sleep run from the settled sleep state (bench_sleep's tb_sleep_current length)
 
-    def mean(y, a, b):
+
+def leakage_run(corner: str, lib: Path) -> dict:
+    """Supply currents with every input at 0 (source convention: > 0 = the rail delivers).
+    idle: SLEEP 0, from the awake idle state, mean over the last 5 ns of T_LEAK_IDLE.
+    sleep: SLEEP 1 held at DC, from the settled sleep state (bench_sleep.sleep_state: the array on
+    VRET, VDDP and the periphery at 0 V: VDDP takes milliseconds to collapse through nA of leakage,
+    a transient from the awake state would measure a half-charged periphery), mean over the last
+    third of T_LEAK_SLEEP; the drift against the middle third is recorded. Powers count each rail
+    by its magnitude (a rail that sinks current is no credit)."""
+    from . import bench_sleep as bs
+    vdd = LIB_CORNERS[corner][2]
+    mem = mem_with({})
+    d_i, _ = deck(corner, lib, OUT / corner / "leak_idle" / "char.sp", [], mem, 0, (), extra=T_LEAK_IDLE, t0=0.0)
+    d_s, _ = deck(corner, lib, OUT / corner / "leak_sleep" / "char.sp", [], mem, 0, (), extra=T_LEAK_SLEEP, t0=0.0,
+                  state=bs.sleep_state(LIB_CORNERS[corner][3], mem, vdd), dc={"SLEEP": 1},
+                  saves=["v(xdut.vddp)"])
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        sim = sum(ex.map(_sim, (d_i, d_s)))
+
+    def mean(w, y, a, b):
+        t = w.t
         m = (t >= a) & (t <= b)
         return float(np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0]))
+    wi, ws = _wave(d_i.parent / "char.raw"), _wave(d_s.parent / "char.raw")
     r = dict(sim_s=sim)
-    r["idle_vdd"], r["idle_vret"] = mean(ivdd, t0 - 5e-9, t0 - 0.1e-9), mean(iret, t0 - 5e-9, t0 - 0.1e-9)
-    te = t0 + t_sleep
-    r["sleep_vdd"], r["sleep_vret"] = mean(ivdd, te - 40e-9, te), mean(iret, te - 40e-9, te)
-    r["sleep_vdda"] = mean(w("v(xdut.vdda)"), te - 40e-9, te)
-    r["p_idle"] = vdd * r["idle_vdd"] + bm.V_RET * r["idle_vret"]
-    r["p_sleep"] = vdd * r["sleep_vdd"] + bm.V_RET * r["sleep_vret"]
+    te = T_LEAK_IDLE
+    r["idle_vdd"], r["idle_vret"] = mean(wi, -wi("i(vdd)"), te - 5e-9, te), mean(wi, -wi("i(vret)"), te - 5e-9, te)
+    te = T_LEAK_SLEEP
+    r["sleep_vdd"], r["sleep_vret"] = (mean(ws, -ws("i(vdd)"), 2 * te / 3, te), mean(ws, -ws("i(vret)"), 2 * te / 3, te))
+    mid = abs(mean(ws, -ws("i(vdd)"), te / 3, 2 * te / 3)) + abs(mean(ws, -ws("i(vret)"), te / 3, 2 * te / 3))
+    r["sleep_drift"] = abs(r["sleep_vdd"]) + abs(r["sleep_vret"]) - mid
+    r["sleep_pins"] = mean(ws, sum(np.abs(ws(f"i(v{p.lower()})")) for p in INPUTS), 2 * te / 3, te)
+    r["sleep_vdda"] = mean(ws, ws("v(xdut.vdda)"), 2 * te / 3, te)
+    r["sleep_vddp"] = mean(ws, ws("v(xdut.vddp)"), 2 * te / 3, te)
+    r["p_idle"] = vdd * abs(r["idle_vdd"]) + bm.V_RET * abs(r["idle_vret"])
+    r["p_sleep"] = vdd * abs(r["sleep_vdd"]) + bm.V_RET * abs(r["sleep_vret"])
     return r
 
 
@@ -506,31 +625,47 @@ SEARCHES = [(f"{g.lower()}_{k}", k, g) for g in ("ADDR", "DIN", "WE", "CE") for 
      ("min_period", "period", None), ("min_high", "high", None), ("min_low", "low", None)]
 
 
-def frozen_library() -> Path:
-    """A copy of bench_macro's macro netlist under a name fixed by its content, so that every run
-    of a characterisation uses one netlist even while the schematics are being edited."""
+def _frozen(src: Path, stem: str) -> Path:
+    """A copy of a netlist under a name fixed by its content (build/views/char/net/), so that every
+    run of a characterisation uses one netlist even while the design is being edited."""
     import hashlib
-    src = bm.library(None)
     key = hashlib.sha1(src.read_bytes()).hexdigest()[:12]
-    dst = OUT / "net" / f"plaquad_{key}.spice"
+    dst = OUT / "net" / f"{stem}_{key}.spice"
     dst.parent.mkdir(parents=True, exist_ok=True)
     if not dst.exists():
         shutil.copy(src, dst)
     return dst
 
 
-def characterize(corner: str, jobs: int = 2, lib: Path | None = None, only=None, leakage_only=False) -> dict:
-    """Everything for one Liberty corner -> build/views/char/<corner>/char.json."""
+def frozen_library() -> Path:
+    """The schematic macro: bench_macro's netlist (xschem + bench wire load), frozen."""
+    return _frozen(bm.library(None), "plaquad")
+
+
+def extracted_library(lib: Path | None = None):
+    """The R+C extracted macro (make pex BLOCK=plaquad, bench_macro_pex.fixed_netlist), frozen,
+    and its name map (schematic node names -> extracted pieces; with the array header's unlabelled
+    internal nets, bench_sleep.pex_setup). lib: an already frozen copy."""
+    from . import bench_sleep as bs
+    src, nm = bs.pex_setup(lib)
+    return (lib or _frozen(src, "plaquad_pex")), nm
+
+
+def characterize(corner: str, jobs: int = 2, lib: Path | None = None, only=None, leakage_only=False,
+                 leakage=True) -> dict:
+    """Everything for one Liberty corner -> build/views/char/<corner>/char.json (merged into what
+    is there: timing and leakage may come from separate runs, each record names its netlist)."""
     global _SEM
     if _SEM is None:
         _SEM = threading.Semaphore(jobs)
     lib = Path(lib).resolve() if lib else frozen_library()
+    view = "extracted" if NM is not None else "schematic"
     if hasattr(bm, "GOOD_LIB"):
         bm.GOOD_LIB = lib           # the seed operating point of this very netlist
     bm.seed_op(LIB_CORNERS[corner][3], lib)
     (OUT / corner).mkdir(parents=True, exist_ok=True)
     t0 = time.time()
-    tasks = {"leakage": lambda: leakage_run(corner, lib)}
+    tasks = {"leakage": lambda: leakage_run(corner, lib)} if (leakage or leakage_only) else {}
     if not leakage_only:
         tasks["nldm"] = lambda: nldm_run(corner, lib)
         for name, kind, g in SEARCHES:
@@ -544,17 +679,25 @@ def characterize(corner: str, jobs: int = 2, lib: Path | None = None, only=None,
                 out[k] = f.result()
             except Exception as e:       # recorded: the Liberty writer refuses an incomplete set
                 out[k] = dict(error=repr(e)[:2000])
+            out[k]["netlist"], out[k]["view"] = str(lib.relative_to(ROOT)), view
             _log(corner, f"{k} done")
     out["corner"] = corner
     out["conditions"] = dict(zip(("model", "temp", "vdd"), LIB_CORNERS[corner][:3]))
-    out["netlist"] = str(lib.relative_to(ROOT))
-    out["wall_s"] = time.time() - t0
-    out["rounds"], out["k_points"] = ROUNDS, K_POINTS
+    if not leakage_only:
+        out["netlist"], out["view"] = str(lib.relative_to(ROOT)), view
+        out["wall_s"] = time.time() - t0
+        out["rounds"], out["k_points"] = ROUNDS, K_POINTS
+    else:
+        out["wall_s_leakage"] = time.time() - t0
     path = OUT / corner / "char.json"
-    old = json.loads(path.read_text()) if path.exists() else {}
-    old.update(out)
-    path.write_text(json.dumps(old, indent=1))
+    with _JSON_LOCK:
+        old = json.loads(path.read_text()) if path.exists() else {}
+        old.update(out)
+        path.write_text(json.dumps(old, indent=1))
     return old
+
+
+_JSON_LOCK = threading.Lock()
 
 
 if __name__ == "__main__":
@@ -564,11 +707,16 @@ if __name__ == "__main__":
     ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, over all corners")
     ap.add_argument("--only", nargs="*")
     ap.add_argument("--leakage-only", action="store_true")
-    ap.add_argument("--lib", type=Path, help="a frozen netlist (build/views/char/net/plaquad_<hash>.spice)")
+    ap.add_argument("--no-leakage", action="store_true", help="timing only (leakage run separately)")
+    ap.add_argument("--pex", action="store_true", help="the R+C extracted macro (make pex BLOCK=plaquad)")
+    ap.add_argument("--lib", type=Path, help="a frozen netlist (build/views/char/net/plaquad[_pex]_<hash>.spice)")
     ap.add_argument("--rounds", type=int, default=ROUNDS)
     a = ap.parse_args()
     ROUNDS = a.rounds
+    lib = a.lib.resolve() if a.lib else None
+    if a.pex:
+        lib, NM = extracted_library(lib)
     _SEM = threading.Semaphore(a.jobs)
     with ThreadPoolExecutor(max_workers=len(a.corners)) as ex:      # corners share the job limit
-        list(ex.map(lambda c: characterize(c, a.jobs, lib=a.lib, only=a.only,
+        list(ex.map(lambda c: characterize(c, a.jobs, lib=lib, only=a.only, leakage=not a.no_leakage,
                                            leakage_only=a.leakage_only or c in ("ff_085C_1v98",)), a.corners))

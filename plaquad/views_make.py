@@ -62,9 +62,25 @@ def main(char=(), jobs=2) -> list[str]:
     return notes
 
 
+def _bare_hold_slack(corner: str) -> float | None:
+    """Worst hold slack (ns) of the tiny design without hold buffers (OpenSTA), None if unavailable."""
+    import shutil
+    import tempfile
+    from . import views_sta
+    lib = views_liberty.VIEWS / f"plaquad__{corner}.lib"
+    if not shutil.which("sta") or not lib.exists() or corner not in views_sta.HD_LIB:
+        return None
+    with tempfile.TemporaryDirectory() as d:
+        r = views_sta.time_tiny(lib, corner, Path(d), 10.0, hold_buffers=False)
+    import re      # the slack that closes each "Path Type: min" report (hold checks only)
+    hold = [float(m) for m in re.findall(r"Path Type: min.*?^\s*(-?\d+\.\d+)\s+slack", r["out"], re.M | re.S)]
+    return min(hold) if hold else None
+
+
 def summary(path: Path = ROOT / "views" / "README.md") -> Path:
-    """views/README.md: what each view is, and the characterised figures per corner (from the
-    same records the Liberty files are written from)."""
+    """views/README.md: what each view is, where every figure comes from (netlist, resolution),
+    and the characterised figures per corner (from the same records the Liberty files are
+    written from)."""
     import json
     ns = lambda x: f"{x * 1e9:.3f}"
     L = ["# Plaquad integrator views", "",
@@ -85,59 +101,105 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
     missing = [c for c in LIB_CORNERS if c not in recs]
     if missing:
         L += [f"**Not characterised (no Liberty file):** {', '.join(missing)}.", ""]
+    if recs:
+        L += ["## Which netlist each figure comes from", "",
+              "| corner | part | netlist (build/, frozen by content hash) |", "|---|---|---|"]
+        for c, r in recs.items():
+            for what, src in views_liberty.sources(r):
+                L.append(f"| {c} | {what} | {src} |")
+        L += ["", "- extracted: `make pex BLOCK=plaquad` (Magic R+C, flattened, every capacitance once;",
+              "  plaquad/bench_macro_pex.fixed_netlist), frozen under build/views/char/net/; the decks are",
+              "  written with schematic node names and rewritten to the extracted pieces",
+              "  (bench_macro_pex.rewrite_deck: initial conditions on every piece of a net, probes at the",
+              "  driven piece), waveforms read back under the schematic names (PexWave). No bench wire load:",
+              "  the layout's wiring replaces it.",
+              "- schematic: the committed gated top netlisted by xschem with bench_macro's wire load. Used",
+              "  for leakage only: leakage is device leakage (a DC state), which wiring R and C do not change.",
+              ""]
     timing = {c: r for c, r in recs.items() if c not in views_liberty.LEAKAGE_ONLY}
     if timing:
         cs = list(timing)
         L += ["## Timing (ns) and pins", "", "| figure | " + " | ".join(cs) + " |", "|---|" + "---|" * len(cs)]
         row = lambda name, f: L.append(f"| {name} | " + " | ".join(f(timing[c]) for c in cs) + " |")
+        mark = lambda v: " (range end)" if v.get("bounded") else ""
+        row("trial clock period (bench period at the corner)", lambda r: ns(r["nldm"].get("period", 6e-9)))
         row("CLK->DOUT rise (min..max over slew x load)", lambda r: f"{ns(min(map(min, r['nldm']['cell_rise'])))}..{ns(max(map(max, r['nldm']['cell_rise'])))}")
         row("CLK->DOUT fall (min..max)", lambda r: f"{ns(min(map(min, r['nldm']['cell_fall'])))}..{ns(max(map(max, r['nldm']['cell_fall'])))}")
         for g in ("addr", "din", "we", "ce"):
             for k in ("setup", "hold"):
-                row(f"{g.upper()} {k}", lambda r, key=f"{g}_{k}": ns(r[key]["value"]) + (" (range end)" if r[key].get("bounded") else ""))
-        row("SLEEP fall -> CLK rise (recovery)", lambda r: ns(r["sleep_setup"]["value"]) + (" (range end)" if r["sleep_setup"].get("bounded") else ""))
-        row("CLK rise -> SLEEP rise (hold)", lambda r: ns(r["sleep_hold"]["value"]) + (" (range end)" if r["sleep_hold"].get("bounded") else ""))
-        row("min period", lambda r: ns(r["min_period"]["value"]))
-        row("min CLK high", lambda r: ns(r["min_high"]["value"]) + (" (range end)" if r["min_high"].get("bounded") else ""))
-        row("min CLK low", lambda r: ns(r["min_low"]["value"]) + (" (range end)" if r["min_low"].get("bounded") else ""))
+                row(f"{g.upper()} {k}", lambda r, key=f"{g}_{k}": ns(r[key]["value"]) + mark(r[key]))
+        row("SLEEP fall -> CLK rise (recovery, from a settled sleep)", lambda r: ns(r["sleep_setup"]["value"]) + mark(r["sleep_setup"]))
+        row("CLK rise -> SLEEP rise (hold: the write completes)", lambda r: ns(r["sleep_hold"]["value"]) + mark(r["sleep_hold"]))
+        row("min period", lambda r: ns(r["min_period"]["value"]) + mark(r["min_period"]))
+        row("min CLK high", lambda r: ns(r["min_high"]["value"]) + mark(r["min_high"]))
+        row("min CLK low", lambda r: ns(r["min_low"]["value"]) + mark(r["min_low"]))
         row("CLK max transition (20-80 %, characterised)", lambda r: ns(max(r["nldm"]["slews"])))
         row("pin cap CLK / other inputs / SLEEP (fF)", lambda r: f"{r['nldm']['pin_cap']['CLK'] * 1e15:.2f} / "
             f"{max(v for k, v in r['nldm']['pin_cap'].items() if k not in ('CLK', 'SLEEP')) * 1e15:.2f} / {r['nldm']['pin_cap']['SLEEP'] * 1e15:.2f}")
         row("energy read / write / idle CLK edge (pJ)", lambda r: f"{r['nldm']['e_read'] * 1e12:.2f} / {r['nldm']['e_write'] * 1e12:.2f} / {r['nldm']['e_idle_clk'] * 1e12:.3f}")
+
+        def searches(r):
+            return {k: v for k, v in r.items() if isinstance(v, dict) and "history" in v}
+
+        def res_max(r):       # final bracket of the searches that were narrowed (not range ends)
+            b = [v["fail_at"] - v["value"] for v in searches(r).values() if v.get("fail_at") is not None]
+            return ns(max(abs(x) for x in b)) if b else "-"
+        row("search resolution: widest final bracket (ns)", res_max)
+
         def sim_min(r):     # every ngspice run of the record (searches: one per round)
             s = sum(v.get("sim_s", 0) if isinstance(v.get("sim_s"), (int, float)) else sum(v.get("sim_s", []))
-                    for v in r.values() if isinstance(v, dict))
+                    for k, v in r.items() if isinstance(v, dict) and k != "leakage")
             n = sum(1 if isinstance(v.get("sim_s"), (int, float)) else len(v.get("sim_s", []))
-                    for v in r.values() if isinstance(v, dict))
-            return f"{s / 60:.0f} min in {n} runs"
-        row("ngspice time of the characterisation (sum over runs)", sim_min)
+                    for k, v in r.items() if isinstance(v, dict) and k != "leakage")
+            return f"{s / 60:.0f} min in {n} rounds"
+        row("ngspice time of the timing characterisation (sum over rounds)", sim_min)
+        row("wall time of the timing characterisation", lambda r: f"{r.get('wall_s', float('nan')) / 60:.0f} min")
         L.append("")
+
         def nr(r):      # rounds actually run per search (a search whose range all passed stops at 1)
-            ns_ = [len(v["history"]) for v in r.values() if isinstance(v, dict) and "history" in v]
+            ns_ = [len(v["history"]) for v in searches(r).values()]
             return f"{min(ns_)}-{max(ns_)}"
         rounds = ", ".join(f"{c}: {r.get('k_points', '?')} points x {nr(r)} rounds" for c, r in timing.items())
-        L += ["Setup/hold: smallest offset at which every trial passed, found by a multi-point bisection",
-              f"({rounds}; two switching directions per point); '(range end)' = the whole",
-              "search range passed, so the figure is a bound from the safe side. Negative = the input may",
-              "change after the CLK rise (setup) / before it (hold).", ""]
-    L += ["## Known limits (measured)", "",
-          "- CLK edges slower than 0.2 ns (20-80 %) are not characterised: at tt a 0.45 ns edge started no",
-          "  access at all and 0.3 ns failed once (the control never launched); the Liberty sets CLK",
-          "  max_transition to 0.2 ns.",
-          "- Hold of ADDR/DIN/WE is close to a sky130_fd_sc_hd__dfxtp_1 clock-to-Q: in the tiny design",
-          "  (tests/test_07_views_liberty.py) flop -> macro input hold slack is +31 ps at tt and -9 ps at",
-          "  ff_n40C (macro hold 0.187 ns vs the flop's 0.178 ns); an integrator needs hold buffering there.",
-          "- SLEEP recovery and hold passed over the whole search range (-1 ns / -4 ns): the periphery is",
-          "  not gated, so an access right at the SLEEP edges still worked; the figures are bounds.",
-          ""]
+        L += ["Setup/hold and the clock figures: smallest offset/width at which every trial passed, found",
+              f"by a multi-point bisection ({rounds}; two switching directions per point) from the safe end",
+              "of a range (views_char.ranges). Each figure is the conservative end of its final bracket: the",
+              "true figure lies between it and the next point, which failed (the bracket is at most the",
+              "'search resolution' row). '(range end)' = the whole search range passed, so the figure is a",
+              "bound from the safe side. Negative = the input may change after the CLK rise (setup) /",
+              "before it (hold). Recovery runs start from the settled sleep state (array on VRET, periphery",
+              "supply VDDP at 0 V) with a read and, separately, a write + read-back as the first access.",
+              ""]
+    L += ["## Known limits (measured)", ""]
+    for c, r in timing.items():
+        pr = r.get("clk_slew_probe")
+        if pr:
+            L.append(f"- {c}: CLK edges (20-80 %) tried on the {pr.get('view', '?')} macro: "
+                     + ", ".join(f"{s * 1e9:.2f} ns {'works' if ok else 'FAILS'}" for s, ok in zip(pr["slews"], pr["ok"]))
+                     + "; the Liberty sets CLK max_transition to the largest NLDM slew.")
+    if not any(r.get("clk_slew_probe") for r in timing.values()):
+        L += ["- CLK edges slower than 0.2 ns (20-80 %) are not characterised (the Liberty sets CLK",
+              "  max_transition to 0.2 ns); the edge at which the control no longer launches was measured on",
+              "  the schematic macro only (0.45 ns at tt), not on the extracted one."]
+    for c, r in timing.items():
+        hs = _bare_hold_slack(c)
+        if hs is not None:
+            worst = max(r[f"{g}_hold"]["value"] for g in ("addr", "din", "we"))
+            L.append(f"- {c}: ADDR/DIN/WE hold up to {ns(worst)} ns; a bare sky130_fd_sc_hd__dfxtp_1 -> macro input "
+                     f"path (tests/test_07_views_liberty.py tiny design, no hold buffers) has hold slack {hs:+.3f} ns"
+                     + (" (integrators must hold-buffer)" if hs < 0 else ""))
+    L += ["- SLEEP clamps DOUT to 0 and cuts the word line (WLENG) at once: a read's data does not survive",
+          "  SLEEP; the SLEEP hold is the time a started write needs. The recovery includes the periphery",
+          "  power-up from 0 V (blocks/pgate wake interlock).", ""]
     if recs:
-        L += ["## Leakage (all inputs 0; sleep = SLEEP 1, VRET 1.0 V, after the rail settled)", "",
-              "| corner | idle VDD (nA) | idle power (nW) | sleep VDD (nA) | sleep VRET (nA) | sleep power (nW) |",
-              "|---|---|---|---|---|---|"]
+        L += ["## Leakage (all inputs 0; sleep = SLEEP 1 from the settled sleep state, VRET 1.0 V)", "",
+              "Idle: awake, mean over the last 5 ns of 20 ns. Sleep: mean over the last third of 300 ns from the",
+              "settled sleep state; power = VDD x |I(VDD)| + VRET x |I(VRET)| (a rail that sinks is no credit).", "",
+              "| corner | netlist | idle VDD (nA) | idle power (nW) | sleep VDD (nA) | sleep VRET (nA) | sleep power (nW) |",
+              "|---|---|---|---|---|---|---|"]
         for c, r in recs.items():
             k = r["leakage"]
-            L.append(f"| {c} | {k['idle_vdd'] * 1e9:.2f} | {k['p_idle'] * 1e9:.2f} | {k['sleep_vdd'] * 1e9:.2f} | "
-                     f"{k['sleep_vret'] * 1e9:.2f} | {k['p_sleep'] * 1e9:.2f} |")
+            L.append(f"| {c} | {k.get('view', r.get('view', 'schematic'))} | {k['idle_vdd'] * 1e9:.2f} | {k['p_idle'] * 1e9:.2f} | "
+                     f"{k['sleep_vdd'] * 1e9:.2f} | {k['sleep_vret'] * 1e9:.2f} | {k['p_sleep'] * 1e9:.2f} |")
         L.append("")
     path.write_text("\n".join(L) + "\n")
     return path
