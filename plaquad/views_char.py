@@ -417,6 +417,48 @@ def recovery_run(corner: str, lib: Path, name: str, rnd: int, k: int, s: float, 
 # ---- running ------------------------------------------------------------------------------------
 import threading
 _SEM = None
+PRIORITY = ["tt_025C_1v80", "ss_125C_1v62", "ff_n40C_1v98", "ff_085C_1v98"]
+_CTX = threading.local()    # the corner a thread works for (inherited by hand into sub-threads)
+
+
+class _FileSlots:
+    """At most n ngspice runs at once over every process that uses the same folder: a run holds an
+    exclusive flock on one of DIR/slot<i>.lock (released by the kernel if the process dies)."""
+
+    def __init__(self, folder: Path, n: int):
+        self.folder, self.n, self.local = Path(folder), n, threading.local()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.cv, self.waiting, self.seq = threading.Condition(), [], 0
+
+    def __enter__(self):
+        """Waiting runs of this process take a free slot in PRIORITY order of their corner (then
+        first come), so that corners finish one after the other rather than all at the end."""
+        import fcntl
+        import heapq
+        corner = getattr(_CTX, "corner", None)
+        with self.cv:
+            self.seq += 1
+            me = (PRIORITY.index(corner) if corner in PRIORITY else len(PRIORITY), self.seq)
+            heapq.heappush(self.waiting, me)
+        while True:
+            with self.cv:
+                first = self.waiting[0] == me
+            if first:
+                for i in range(self.n):
+                    fh = open(self.folder / f"slot{i}.lock", "w")
+                    try:
+                        fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        fh.close()
+                        continue
+                    self.local.fh = fh
+                    with self.cv:
+                        heapq.heappop(self.waiting)
+                    return self
+            time.sleep(2 if first else 0.5)
+
+    def __exit__(self, *exc):
+        self.local.fh.close()
 
 
 def _sim(d: Path) -> float:
@@ -449,8 +491,11 @@ def _round(corner: str, lib: Path, name: str, kind: str, group: str | None, rnd:
     if kind == "sleep_setup":        # one run per point and variant, from the settled sleep state
         from concurrent.futures import ThreadPoolExecutor
         jobs = [(k, s, v) for k, s in enumerate(pts) for v in ("r", "w")]
+        def one(j):
+            _CTX.corner = corner
+            return recovery_run(corner, lib, name, rnd, *j)
         with ThreadPoolExecutor(max_workers=len(jobs)) as ex:
-            res = list(ex.map(lambda j: recovery_run(corner, lib, name, rnd, *j), jobs))
+            res = list(ex.map(one, jobs))
         ok = [all(r[0] for (k, _, _), r in zip(jobs, res) if k == kk) for kk in range(len(pts))]
         why = {kk: [f"{v}: {w}" for (k, _, v), r in zip(jobs, res) if k == kk for w in r[1]] for kk in range(len(pts))}
         return ok, why, sum(r[2] for r in res)
@@ -652,7 +697,7 @@ def extracted_library(lib: Path | None = None):
 
 
 def characterize(corner: str, jobs: int = 2, lib: Path | None = None, only=None, leakage_only=False,
-                 leakage=True) -> dict:
+                 leakage=True, nldm=True) -> dict:
     """Everything for one Liberty corner -> build/views/char/<corner>/char.json (merged into what
     is there: timing and leakage may come from separate runs, each record names its netlist)."""
     global _SEM
@@ -667,13 +712,19 @@ def characterize(corner: str, jobs: int = 2, lib: Path | None = None, only=None,
     t0 = time.time()
     tasks = {"leakage": lambda: leakage_run(corner, lib)} if (leakage or leakage_only) else {}
     if not leakage_only:
-        tasks["nldm"] = lambda: nldm_run(corner, lib)
+        if nldm:
+            tasks["nldm"] = lambda: nldm_run(corner, lib)
         for name, kind, g in SEARCHES:
             if only is None or name in only:
                 tasks[name] = (lambda n=name, k=kind, gg=g: search(corner, lib, n, k, gg))
     out = {}
+    def in_corner(f):
+        def g():
+            _CTX.corner = corner
+            return f()
+        return g
     with ThreadPoolExecutor(max_workers=len(tasks)) as ex:
-        futs = {k: ex.submit(f) for k, f in tasks.items()}
+        futs = {k: ex.submit(in_corner(f)) for k, f in tasks.items()}
         for k, f in futs.items():
             try:
                 out[k] = f.result()
@@ -690,7 +741,9 @@ def characterize(corner: str, jobs: int = 2, lib: Path | None = None, only=None,
     else:
         out["wall_s_leakage"] = time.time() - t0
     path = OUT / corner / "char.json"
-    with _JSON_LOCK:
+    import fcntl
+    with _JSON_LOCK, open(path.with_suffix(".lock"), "w") as lk:   # timing and leakage may run as two processes
+        fcntl.flock(lk, fcntl.LOCK_EX)
         old = json.loads(path.read_text()) if path.exists() else {}
         old.update(out)
         path.write_text(json.dumps(old, indent=1))
@@ -711,12 +764,15 @@ if __name__ == "__main__":
     ap.add_argument("--pex", action="store_true", help="the R+C extracted macro (make pex BLOCK=plaquad)")
     ap.add_argument("--lib", type=Path, help="a frozen netlist (build/views/char/net/plaquad[_pex]_<hash>.spice)")
     ap.add_argument("--rounds", type=int, default=ROUNDS)
+    ap.add_argument("--slots", type=Path, help="share the --jobs budget with other runs through lock files here")
+    ap.add_argument("--no-nldm", action="store_true", help="searches only (NLDM run separately)")
     a = ap.parse_args()
     ROUNDS = a.rounds
     lib = a.lib.resolve() if a.lib else None
     if a.pex:
         lib, NM = extracted_library(lib)
-    _SEM = threading.Semaphore(a.jobs)
+    _SEM = _FileSlots(a.slots, a.jobs) if a.slots else threading.Semaphore(a.jobs)
     with ThreadPoolExecutor(max_workers=len(a.corners)) as ex:      # corners share the job limit
         list(ex.map(lambda c: characterize(c, a.jobs, lib=lib, only=a.only, leakage=not a.no_leakage,
+                                           nldm=not a.no_nldm,
                                            leakage_only=a.leakage_only or c in ("ff_085C_1v98",)), a.corners))
