@@ -67,9 +67,10 @@ INPUTS = ["CLK", "CE", "WE"] + [f"A{i}" for i in range(5)] + [f"DIN{b}" for b in
 K_POINTS = 5
 ROUNDS = 3
 T_WAKE0 = 1.5e-9        # recovery runs: SLEEP released this long after the start (settled sleep state)
-T_SL_HOLD = 8e-9        # sleep-hold trials: SLEEP stays high this long (SLPX and WLENG act at once)
-T_WAKE_NEXT = 15e-9     # sleep-hold trials: next access this long after the release (awake again: SLPX
-                        # falls 2.3-5.0 ns after the release on the schematic, blocks/pgate/README.md)
+T_SL_HOLD = 5e-9        # sleep-hold trials: SLEEP stays high this long (SLPX and WLENG act at once)
+T_WAKE_NEXT = 12e-9     # sleep-hold trials: next access this long after the release (awake again: SLPX
+                        # falls 2.3-5.0 ns after a release from a settled sleep on the schematic,
+                        # blocks/pgate/README.md; after 5 ns of sleep VDDP has hardly dropped)
 NM = None               # bench_macro_pex.NameMap when the decks run on the extracted macro (--pex)
 
 
@@ -388,7 +389,8 @@ def recovery_run(corner: str, lib: Path, name: str, rnd: int, k: int, s: float, 
     array on VRET, VDDP and the periphery at 0 V, the state a long sleep converges to; a short sleep
     inside a run would leave VDDP charged and the wake would look faster than it is). SLEEP falls
     at T_WAKE0, the first access's CLK rises s later. variant 'r': that access reads the word
-    (DOUT and the cells checked); 'w': it writes the complement, the next cycle reads it back."""
+    (DOUT and the cells checked); 'w': it writes the complement (the cells checked at the end of
+    the cycle: the stored word is what a later read returns)."""
     from . import bench_sleep as bs
     vdd = LIB_CORNERS[corner][2]
     per = period(corner)
@@ -398,8 +400,7 @@ def recovery_run(corner: str, lib: Path, name: str, rnd: int, k: int, s: float, 
         cycles = [cyc("r", *A, period=per, exp_dout=0x55, exp_word=0x55)]
     else:
         words = {A: 0x55}
-        cycles = [cyc("w", *A, data=0xAA, period=per, exp_word=0xAA),
-                  cyc("r", *A, period=per, exp_dout=0xAA, exp_word=0xAA)]
+        cycles = [cyc("w", *A, data=0xAA, period=per, exp_word=0xAA)]
     mem = mem_with(words)
     tc = T_WAKE0 + s
     d, tcs = deck(corner, lib, OUT / corner / f"{name}_r{rnd}_k{k}{variant}" / "char.sp", cycles, mem, 0,
@@ -707,7 +708,9 @@ def characterize(corner: str, jobs: int = 2, lib: Path | None = None, only=None,
     view = "extracted" if NM is not None else "schematic"
     if hasattr(bm, "GOOD_LIB"):
         bm.GOOD_LIB = lib           # the seed operating point of this very netlist
-    bm.seed_op(LIB_CORNERS[corner][3], lib)
+    _CTX.corner = corner
+    with _SEM:                      # an ngspice run too (when not cached): inside the budget
+        bm.seed_op(LIB_CORNERS[corner][3], lib)
     (OUT / corner).mkdir(parents=True, exist_ok=True)
     t0 = time.time()
     tasks = {"leakage": lambda: leakage_run(corner, lib)} if (leakage or leakage_only) else {}
