@@ -64,8 +64,8 @@ LOAD = (0.002e-12, 0.015e-12, 0.06e-12)   # DOUT load (NLDM index_2)
 C_DOUT = bm.C_DOUT
 INPUTS = ["CLK", "CE", "WE"] + [f"A{i}" for i in range(5)] + [f"DIN{b}" for b in range(NB)] + ["SLEEP"]
 
-K_POINTS = 5
-ROUNDS = 3
+K_POINTS = 1             # trials per search round (plain bisection, see search())
+ROUNDS = 5               # rounds: bracket = range span / 2 ** 5
 T_WAKE0 = 1.5e-9        # recovery runs: SLEEP released this long after the start (settled sleep state)
 T_SL_HOLD = 5e-9        # sleep-hold trials: SLEEP stays high this long (SLPX and WLENG act at once)
 T_WAKE_NEXT = 12e-9     # sleep-hold trials: next access this long after the release (awake again: SLPX
@@ -82,9 +82,9 @@ def period(corner: str) -> float:
 
 
 def ranges(corner: str, kind: str) -> tuple[float, float]:
-    """Search range (safe end, risky end) in s. The safe end must pass (else the search reports
-    an error), so it is a setting the macro is known to work at; the span sets the resolution
-    (span / (K_POINTS - 1) / (K_POINTS + 1) ** (rounds - 1)).
+    """Search range (safe end, risky end) in s. The safe end is a setting the macro is known to
+    work at (a search whose trials all fail reports an error); the span sets the resolution
+    (span / (K_POINTS + 1) ** rounds).
       setup/hold   1.2 .. -0.8 ns (the macro benches change inputs 1 ns before CLK, hold to the
                    next cycle; the schematic macro's figures were -0.07 .. 0.35 ns)
       sleep_setup  SLEEP fall -> CLK rise, from the settled sleep state: 1.5 P .. 0 (the periphery
@@ -518,33 +518,40 @@ def _round(corner: str, lib: Path, name: str, kind: str, group: str | None, rnd:
     return ok, why, sim
 
 
-def search(corner: str, lib: Path, name: str, kind: str, group: str | None = None, k_points=K_POINTS,
+def search(corner: str, lib: Path, name: str, kind: str, group: str | None = None, k_points=None,
            rounds=None) -> dict:
-    """Multi-point bisection from the safe (large) end. Returns the smallest offset/width at
-    which every trial from the safe end passed, with the bracket it was narrowed to."""
+    """Multi-point bisection of the range (safe end, risky end): each round tests k_points offsets
+    inside the current bracket, equally spaced, ordered from the safe end (k = 1: plain bisection);
+    the bracket becomes (last passing point before the first failure, first failing point). The
+    figure is the last TESTED offset at which every trial from the safe end passed (conservative by
+    at most the final bracket, span / (k + 1) ** rounds); no passing trial at all = an error (the
+    macro fails even near the safe end); no failing trial = a bound near the risky end ('bounded').
+    Why interior points only: a run costs its simulated time, and on the extracted macro every
+    trial counts (~30 s of ngspice per simulated ns); plain bisection gives the finest bracket per
+    trial."""
+    k_points = k_points or K_POINTS
     rounds = rounds or ROUNDS
     safe, risky = ranges(corner, kind)
-    pts = list(np.linspace(safe, risky, k_points))
+    hi, lo = safe, risky            # bracket (safe side, risky side)
     passed, failed, hist, sims = None, None, [], []
     for rnd in range(rounds):
+        pts = list(np.linspace(hi, lo, k_points + 2)[1:-1])
         ok_k, why, sim = _round(corner, lib, name, kind, group, rnd, pts)
         sims.append(sim)
         hist.append(dict(points=[float(x) for x in pts], ok=ok_k, why={str(k): v for k, v in why.items() if v}))
         _log(corner, f"{name} round {rnd}: " + " ".join(f"{x * 1e9:.3f}:{'P' if o else 'F'}" for x, o in zip(pts, ok_k)))
         first_fail = next((k for k, o in enumerate(ok_k) if not o), None)
-        if first_fail == 0 and passed is None:
-            return dict(name=name, value=None, error="fails at the safe end of the range", history=hist, sim_s=sims,
-                        range=[safe, risky])
         if first_fail is None:
-            passed = pts[-1]
-            if failed is None:      # the whole range passes: the figure is bounded by the range end
-                return dict(name=name, value=float(passed), bounded=True, history=hist, sim_s=sims, range=[safe, risky])
+            hi = passed = pts[-1]
         else:
-            passed = pts[first_fail - 1] if first_fail > 0 else passed
-            failed = pts[first_fail]
-        pts = list(np.linspace(passed, failed, k_points + 2)[1:-1])
-    return dict(name=name, value=float(passed), fail_at=float(failed), bounded=False, history=hist, sim_s=sims,
-                range=[safe, risky], resolution=float(abs(failed - passed)))
+            if first_fail > 0:
+                hi = passed = pts[first_fail - 1]
+            lo = failed = pts[first_fail]
+    out = dict(name=name, range=[safe, risky], k_points=k_points, rounds=rounds, history=hist, sim_s=sims)
+    if passed is None:
+        return out | dict(value=None, error=f"no trial passed (closest to the safe end: {failed * 1e9:.3f} ns)")
+    return out | dict(value=float(passed), fail_at=None if failed is None else float(failed), bounded=failed is None,
+                      resolution=float(abs(hi - lo)))
 
 
 def nldm_run(corner: str, lib: Path) -> dict:

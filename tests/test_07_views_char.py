@@ -138,12 +138,16 @@ def test_search_brackets_a_threshold(threshold, expect, monkeypatch, tmp_path):
         ok = [p >= threshold for p in pts]
         return ok, {}, 1.0
     monkeypatch.setattr(vc, "_round", fake_round)
-    r = vc.search(CORNER, Path("unused"), "din_setup", "setup", "DIN", rounds=3)
-    if expect == "error":
-        assert r["value"] is None and "safe end" in r["error"]
-    elif expect == "bound":
-        assert r["bounded"] and r["value"] == pytest.approx(vc.ranges(CORNER, "setup")[1])
-    else:
-        assert r["fail_at"] < threshold <= r["value"]
-        safe, risky = vc.ranges(CORNER, "setup")
-        assert r["value"] - r["fail_at"] == pytest.approx((safe - risky) / (vc.K_POINTS - 1) / (vc.K_POINTS + 1) ** 2)
+    safe, risky = vc.ranges(CORNER, "setup")
+    for k, rounds in ((1, 5), (3, 2)):
+        r = vc.search(CORNER, Path("unused"), "din_setup", "setup", "DIN", k_points=k, rounds=rounds)
+        step = (safe - risky) / (k + 1) ** rounds
+        tested = [p for h in r["history"] for p in h["points"]]
+        if expect == "error":
+            assert r["value"] is None and "no trial passed" in r["error"]
+        elif expect == "bound":
+            assert r["bounded"] and r["value"] == pytest.approx(risky + step)
+        else:
+            assert not r["bounded"] and r["fail_at"] < threshold <= r["value"]
+            assert r["value"] - r["fail_at"] == pytest.approx(step)
+            assert r["value"] in tested         # the figure is a tested, passing point
