@@ -630,6 +630,32 @@ def nldm_run(corner: str, lib: Path) -> dict:
     return out
 
 
+PROBE_SLEWS = (0.3e-9, 0.45e-9, 0.7e-9, 1.0e-9)     # CLK 20-80 % beyond the NLDM's largest
+
+
+def slew_probe(corner: str, lib: Path, slews=PROBE_SLEWS) -> dict:
+    """Slower CLK edges than the NLDM's (which the Liberty caps with max_transition): for each slew,
+    slowest last, a write of a word with that CLK edge (cells checked) and a read of it (DOUT
+    checked; the data alternate so DOUT toggles). Reports every slew's outcome; the first failure
+    may leave the macro in a bad state, so only the slews before it are proven."""
+    per = period(corner)
+    cycles, words, idx = [], {}, []
+    for k, sl in enumerate(slews):
+        d = 0x55 if k % 2 == 0 else 0xAA
+        words[(k, 0)] = d ^ 0xFF
+        cycles += [cyc("w", k, 0, data=d, period=per, slew=sl, exp_word=d),
+                   cyc("r", k, 0, period=per, slew=sl, exp_dout=d, exp_word=d)]
+        idx += [k, k]
+    d, tcs = deck(corner, lib, OUT / corner / "clk_slew" / "char.sp", cycles, mem_with(words), 0xAA,
+                  words=list(words), t0=4e-9)
+    sim = _sim(d)
+    res = check(d.parent / "char.raw", corner, cycles, tcs)
+    ok = [all(r["ok"] for r, j in zip(res, idx) if j == k) for k in range(len(slews))]
+    first_fail = next((k for k, o in enumerate(ok) if not o), None)
+    return dict(slews=list(slews), ok=ok, why=[w for r in res for w in r["why"]], sim_s=sim,
+                works_up_to=(slews[first_fail - 1] if first_fail else (None if first_fail == 0 else slews[-1])))
+
+
 T_LEAK_IDLE = 20e-9     # awake idle run
 T_LEAK_SLEEP = 300e-9   # sleep run from the settled sleep state (bench_sleep's tb_sleep_current length)
 
@@ -705,7 +731,7 @@ def extracted_library(lib: Path | None = None):
 
 
 def characterize(corner: str, jobs: int = 2, lib: Path | None = None, only=None, leakage_only=False,
-                 leakage=True, nldm=True) -> dict:
+                 leakage=True, nldm=True, slew=False) -> dict:
     """Everything for one Liberty corner -> build/views/char/<corner>/char.json (merged into what
     is there: timing and leakage may come from separate runs, each record names its netlist)."""
     global _SEM
@@ -724,6 +750,8 @@ def characterize(corner: str, jobs: int = 2, lib: Path | None = None, only=None,
     if not leakage_only:
         if nldm:
             tasks["nldm"] = lambda: nldm_run(corner, lib)
+        if slew:
+            tasks["clk_slew_probe"] = lambda: slew_probe(corner, lib)
         for name, kind, g in SEARCHES:
             if only is None or name in only:
                 tasks[name] = (lambda n=name, k=kind, gg=g: search(corner, lib, n, k, gg))
@@ -744,12 +772,13 @@ def characterize(corner: str, jobs: int = 2, lib: Path | None = None, only=None,
             _log(corner, f"{k} done")
     out["corner"] = corner
     out["conditions"] = dict(zip(("model", "temp", "vdd"), LIB_CORNERS[corner][:3]))
-    if not leakage_only:
+    searched = [n for n, _, _ in SEARCHES if n in tasks]
+    if searched:
         out["netlist"], out["view"] = str(lib.relative_to(ROOT)), view
-        out["wall_s"] = time.time() - t0
+        out["wall_s"] = time.time() - t0            # wall time of the searches' process
         out["rounds"], out["k_points"] = ROUNDS, K_POINTS
-    else:
-        out["wall_s_leakage"] = time.time() - t0
+    else:                                           # a separate run (NLDM, leakage, slew probe)
+        out["wall_s_" + "_".join(tasks)] = time.time() - t0
     path = OUT / corner / "char.json"
     import fcntl
     with _JSON_LOCK, open(path.with_suffix(".lock"), "w") as lk:   # timing and leakage may run as two processes
@@ -776,6 +805,7 @@ if __name__ == "__main__":
     ap.add_argument("--rounds", type=int, default=ROUNDS)
     ap.add_argument("--slots", type=Path, help="share the --jobs budget with other runs through lock files here")
     ap.add_argument("--no-nldm", action="store_true", help="searches only (NLDM run separately)")
+    ap.add_argument("--slew-probe", action="store_true", help="also: CLK edges slower than the NLDM's (slew_probe)")
     a = ap.parse_args()
     ROUNDS = a.rounds
     lib = a.lib.resolve() if a.lib else None
@@ -784,5 +814,5 @@ if __name__ == "__main__":
     _SEM = _FileSlots(a.slots, a.jobs) if a.slots else threading.Semaphore(a.jobs)
     with ThreadPoolExecutor(max_workers=len(a.corners)) as ex:      # corners share the job limit
         list(ex.map(lambda c: characterize(c, a.jobs, lib=lib, only=a.only, leakage=not a.no_leakage,
-                                           nldm=not a.no_nldm,
+                                           nldm=not a.no_nldm, slew=a.slew_probe,
                                            leakage_only=a.leakage_only or c in ("ff_085C_1v98",)), a.corners))
