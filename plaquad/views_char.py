@@ -183,7 +183,7 @@ def stimulus(cycles: list[dict], vdd: float, t0: float, extra_events=(), init=No
 
 def deck(corner: str, lib: Path, path: Path, cycles: list[dict], mem0: dict, dout0: int, extra_events=(),
          loads=None, extra: float = 0.0, words=(), t0: float = 2e-9, state: dict | None = None,
-         init: dict | None = None, dc: dict | None = None, saves=()) -> tuple[Path, list[float]]:
+         init: dict | None = None, dc: dict | None = None, saves=(), tmax: str = bm.TMAX) -> tuple[Path, list[float]]:
     """state: initial node voltages instead of the awake idle state (bench_macro.init_state), e.g.
     the settled sleep state; init: input levels at t = 0; dc: inputs held at a DC level (pin ->
     level) instead of a PWL source. On the extracted macro (NM set) the deck is rewritten to its
@@ -214,7 +214,7 @@ def deck(corner: str, lib: Path, path: Path, cycles: list[dict], mem0: dict, dou
             rr, cc = bm.cell_of(r, a4, b)
             sv += [f"v({bm.cell_node(rr, cc, 'i1')})", f"v({bm.cell_node(rr, cc, 'i2')})"]
     L += [".control", "set filetype=binary", "save " + " ".join(sv),
-          f"tran 10p {tend + extra:.4e} 0 {bm.TMAX} uic", f"write {path.stem}.raw", "echo RESULT done 1", ".endc", ".end"]
+          f"tran 10p {tend + extra:.4e} 0 {tmax} uic", f"write {path.stem}.raw", "echo RESULT done 1", ".endc", ".end"]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")
     if NM is not None:
@@ -657,7 +657,10 @@ def slew_probe(corner: str, lib: Path, slews=PROBE_SLEWS) -> dict:
 
 
 T_LEAK_IDLE = 20e-9     # awake idle run
-T_LEAK_SLEEP = 300e-9   # sleep run from the settled sleep state (bench_sleep's tb_sleep_current length)
+T_LEAK_SLEEP = 2e-6     # sleep run from the settled sleep state: the start (an uic state is not a DC
+                        # solution) lifts VDDA ~18 mV above VRET, which then settles with a time constant
+                        # of ~50 ns at tt; after 300 ns VRET still sank 3 nA (measured), so 2 us
+TMAX_LEAK = "2n"        # largest step of the sleep run: nothing switches there
 
 
 def leakage_run(corner: str, lib: Path) -> dict:
@@ -674,7 +677,7 @@ def leakage_run(corner: str, lib: Path) -> dict:
     d_i, _ = deck(corner, lib, OUT / corner / "leak_idle" / "char.sp", [], mem, 0, (), extra=T_LEAK_IDLE, t0=0.0)
     d_s, _ = deck(corner, lib, OUT / corner / "leak_sleep" / "char.sp", [], mem, 0, (), extra=T_LEAK_SLEEP, t0=0.0,
                   state=bs.sleep_state(LIB_CORNERS[corner][3], mem, vdd), dc={"SLEEP": 1},
-                  saves=["v(xdut.vddp)"])
+                  saves=["v(xdut.vddp)"], tmax=TMAX_LEAK)
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=2) as ex:
         sim = sum(ex.map(_sim, (d_i, d_s)))
