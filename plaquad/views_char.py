@@ -81,12 +81,18 @@ def period(corner: str) -> float:
     return bm.period(LIB_CORNERS[corner][3])
 
 
+# setup/hold ranges widened at ss: on the extracted macro at tt the DIN hold already lies above
+# 0.7 ns (of the 1.2 ns range end), and ss delays are ~1.5x tt's (NLDM CLK->DOUT 4.2-5.0 vs
+# 2.8-3.3 ns), so 1.2 ns could fail outright at ss
+RANGE_SCALE = {"ss": 1.6}
+
+
 def ranges(corner: str, kind: str) -> tuple[float, float]:
     """Search range (safe end, risky end) in s. The safe end is a setting the macro is known to
     work at (a search whose trials all fail reports an error); the span sets the resolution
     (span / (K_POINTS + 1) ** rounds).
-      setup/hold   1.2 .. -0.8 ns (the macro benches change inputs 1 ns before CLK, hold to the
-                   next cycle; the schematic macro's figures were -0.07 .. 0.35 ns)
+      setup/hold   1.2 .. -0.8 ns (x RANGE_SCALE: 1.6 at ss); the macro benches change inputs 1 ns
+                   before CLK, hold to the next cycle; the schematic macro's figures were -0.07 .. 0.35 ns
       sleep_setup  SLEEP fall -> CLK rise, from the settled sleep state: 1.5 P .. 0 (the periphery
                    must come up from 0 V; SLPX falls 2.3-5.0 ns after the release on the schematic)
       sleep_hold   CLK rise -> SLEEP rise during a write: 0.75 P .. 0 (the write's word line is
@@ -94,7 +100,8 @@ def ranges(corner: str, kind: str) -> tuple[float, float]:
       period       P .. 0.4 P (P = the bench period the macro benches pass at)
       high / low   min(3 ns, P/2) .. 0.1 ns / P/2 .. 0.1 ns (the other phase P/2)"""
     P = period(corner)
-    return {"setup": (1.2e-9, -0.8e-9), "hold": (1.2e-9, -0.8e-9),
+    f = RANGE_SCALE.get(LIB_CORNERS[corner][0], 1.0)
+    return {"setup": (f * 1.2e-9, f * -0.8e-9), "hold": (f * 1.2e-9, f * -0.8e-9),
             "sleep_setup": (1.5 * P, 0.0), "sleep_hold": (0.75 * P, 0.0),
             "period": (P, 0.4 * P), "high": (min(3e-9, P / 2), 0.1e-9), "low": (P / 2, 0.1e-9)}[kind]
 

@@ -192,14 +192,18 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
           "  power-up from 0 V (blocks/pgate wake interlock).", ""]
     if recs:
         L += ["## Leakage (all inputs 0; sleep = SLEEP 1 from the settled sleep state, VRET 1.0 V)", "",
-              "Idle: awake, mean over the last 5 ns of 20 ns. Sleep: mean over the last third of 300 ns from the",
-              "settled sleep state; power = VDD x |I(VDD)| + VRET x |I(VRET)| (a rail that sinks is no credit).", "",
-              "| corner | netlist | idle VDD (nA) | idle power (nW) | sleep VDD (nA) | sleep VRET (nA) | sleep power (nW) |",
-              "|---|---|---|---|---|---|---|"]
+              "Idle: awake, mean over the last 5 ns of 20 ns. Sleep: mean over the last third of a 2 us run from",
+              "the settled sleep state (array on VRET, periphery supply VDDP at 0 V; the drift column is last",
+              "third minus middle third); power = VDD x |I(VDD)| + VRET x |I(VRET)| (a rail that sinks is no",
+              "credit). VDDP at the end of the run is shown: it floats up to where the off header's leakage",
+              "balances the periphery's.", "",
+              "| corner | netlist | idle VDD (nA) | idle power (nW) | sleep VDD (nA) | sleep VRET (nA) | sleep power (nW) | drift (nA) | VDDP (V) |",
+              "|---|---|---|---|---|---|---|---|---|"]
         for c, r in recs.items():
             k = r["leakage"]
             L.append(f"| {c} | {k.get('view', r.get('view', 'schematic'))} | {k['idle_vdd'] * 1e9:.2f} | {k['p_idle'] * 1e9:.2f} | "
-                     f"{k['sleep_vdd'] * 1e9:.2f} | {k['sleep_vret'] * 1e9:.2f} | {k['p_sleep'] * 1e9:.2f} |")
+                     f"{k['sleep_vdd'] * 1e9:.2f} | {k['sleep_vret'] * 1e9:.2f} | {k['p_sleep'] * 1e9:.2f} | "
+                     f"{k.get('sleep_drift', float('nan')) * 1e9:.2f} | {k.get('sleep_vddp', float('nan')):.3f} |")
         L.append("")
     path.write_text("\n".join(L) + "\n")
     return path
