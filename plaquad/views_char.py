@@ -85,6 +85,10 @@ def period(corner: str) -> float:
 # 0.7 ns (of the 1.2 ns range end), and ss delays are ~1.5x tt's (NLDM CLK->DOUT 4.2-5.0 vs
 # 2.8-3.3 ns), so 1.2 ns could fail outright at ss
 RANGE_SCALE = {"ss": 1.6}
+# minimum period search from 1.25 P at ss: the interior-point bisection never tries the range end
+# itself, and at ss the macro needs about the bench's 8 ns (spec/open_items.csv ss_cycle; at tt
+# 5.1 ns already failed against the 6 ns bench period)
+PERIOD_SAFE = {"ss": 1.25}
 
 
 def ranges(corner: str, kind: str) -> tuple[float, float]:
@@ -97,13 +101,13 @@ def ranges(corner: str, kind: str) -> tuple[float, float]:
                    must come up from 0 V; SLPX falls 2.3-5.0 ns after the release on the schematic)
       sleep_hold   CLK rise -> SLEEP rise during a write: 0.75 P .. 0 (the write's word line is
                    cut by WLENG as soon as SLEEP rises)
-      period       P .. 0.4 P (P = the bench period the macro benches pass at)
+      period       P .. 0.4 P (P = the bench period the macro benches pass at; 1.25 P at ss)
       high / low   min(3 ns, P/2) .. 0.1 ns / P/2 .. 0.1 ns (the other phase P/2)"""
     P = period(corner)
     f = RANGE_SCALE.get(LIB_CORNERS[corner][0], 1.0)
     return {"setup": (f * 1.2e-9, f * -0.8e-9), "hold": (f * 1.2e-9, f * -0.8e-9),
             "sleep_setup": (1.5 * P, 0.0), "sleep_hold": (0.75 * P, 0.0),
-            "period": (P, 0.4 * P), "high": (min(3e-9, P / 2), 0.1e-9), "low": (P / 2, 0.1e-9)}[kind]
+            "period": (PERIOD_SAFE.get(LIB_CORNERS[corner][0], 1.0) * P, 0.4 * P), "high": (min(3e-9, P / 2), 0.1e-9), "low": (P / 2, 0.1e-9)}[kind]
 
 
 def bits(d: int) -> list[int]:
