@@ -46,6 +46,8 @@ def main(char=(), jobs=2) -> list[str]:
                     stale.unlink()
                     notes.append(f"removed stale {stale.relative_to(ROOT)}")
             notes.append(f"NOT written: {e}")
+    for pf in sorted((ROOT / "build" / "views" / "pex_proof").glob("*.json")):    # views_pex_proof runs
+        shutil.copy(pf, views_liberty.VIEWS / "char" / f"pex_proof_{pf.name}")
     notes.append(f"wrote {summary().relative_to(ROOT)}")
     try:
         notes.append(f"wrote {views_verilog.write().relative_to(ROOT)}")
@@ -116,6 +118,21 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
               "- schematic: the committed gated top netlisted by xschem with bench_macro's wire load. Used",
               "  for leakage only: leakage is device leakage (a DC state), which wiring R and C do not change.",
               ""]
+    proofs = sorted((views_liberty.VIEWS / "char").glob("pex_proof_*.json"))
+    for pf in proofs:
+        pr = json.loads(pf.read_text())
+        L += [f"## Harness on the extracted macro vs the extracted macro bench ({pr['corner']}, {pr['pattern']} corner words)", "",
+              "plaquad/views_pex_proof.py: bench_macro_pex's corner-word bench (write the four corner words, read",
+              "them back) and the same operations as views_char cycles, on one frozen extracted netlist, same",
+              f"model and temperature; `{pf.relative_to(ROOT)}`.", "",
+              "| op | word (row, A4) | expected | bench | harness | CLK->DOUT bench / harness (ns) |", "|---|---|---|---|---|---|"]
+        for r in pr["rows"]:
+            cd = (f"{r['clk_dout_bench'] * 1e9:.3f} / {r['clk_dout_harness'] * 1e9:.3f}"
+                  if r.get("clk_dout_bench") is not None and r.get("clk_dout_harness") is not None else "-")
+            L.append(f"| {r['op']} | ({r['row']}, {r['a4']}) | {r['expected']:#04x} | {r['bench']:#04x} | "
+                     f"{r['harness']:#04x} | {cd} |")
+        L += ["", f"Every word the same: {'yes' if pr['all_same'] else 'NO'}; largest CLK->DOUT difference "
+              f"{pr['clk_dout_max_diff_s'] * 1e12:.0f} ps (the two stimuli place the input edges 25 ps apart relative to CLK).", ""]
     timing = {c: r for c, r in recs.items() if c not in views_liberty.LEAKAGE_ONLY}
     if timing:
         cs = list(timing)

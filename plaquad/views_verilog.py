@@ -25,7 +25,7 @@ def timing(corner: str = "tt_025C_1v80") -> dict:
     c = load_char(corner)
     n = c["nldm"]
     ns = lambda x: round(x * 1e9, 3)
-    t = dict(source=f"build/views/char/{corner}/char.json ({c['netlist']})",
+    t = dict(source=f"build/views/char/{corner}/char.json ({c['netlist']}, {c.get('view', 'schematic')} macro)",
              clk_dout_rise=ns(max(max(r) for r in n["cell_rise"])),
              clk_dout_fall=ns(max(max(r) for r in n["cell_fall"])),
              min_period=ns(c["min_period"]["value"]), min_high=ns(c["min_high"]["value"]),
