@@ -98,7 +98,10 @@ def text(corner: str) -> str:
     if lonly:
         L.append("   Leakage-only corner: no timing arcs (not characterised at this corner). */")
     else:
-        L.append("   Setup/hold: smallest passing offset of a multi-point bisection (conservative by one step). */")
+        br = [abs(c[k]["fail_at"] - c[k]["value"]) for k in (f"{g}_{x}" for g in ("addr", "din", "we", "ce")
+              for x in ("setup", "hold")) if c[k].get("fail_at") is not None]
+        L.append("   Setup/hold: last passing offset of a bisection (conservative by at most its final bracket"
+                 + (f", here <= {max(br) * 1e9:.3f} ns" if br else "") + "). */")
     L += [f"library (plaquad__{corner}) {{",
           "  technology (cmos);", "  delay_model : table_lookup;",
           '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',

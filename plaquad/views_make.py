@@ -170,7 +170,6 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
                     for k, v in r.items() if isinstance(v, dict) and k != "leakage")
             return f"{s / 60:.0f} min in {n} rounds"
         row("ngspice time of the timing characterisation (sum over rounds)", sim_min)
-        row("wall time of the timing characterisation", lambda r: f"{r.get('wall_s', float('nan')) / 60:.0f} min")
         L.append("")
 
         def nr(r):      # rounds actually run per search (a search whose range all passed stops at 1)

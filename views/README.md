@@ -11,52 +11,103 @@ ngspice runs of the transistor-level macro (plaquad/views_char.py), recorded in
 | `plaquad.lef` | abstract from the macro layout: CLASS BLOCK, SIZE = GDS bbox, pins on tech-LEF layers, OBS | plaquad/views_lef.py |
 | `tests/cases/vectors/*.vec` | corner words x 3 patterns, March C- (rows 0,1,14,15), sleep/wake: the transistor bench's operations and expected reads | plaquad/views_vectors.py |
 
+## Which netlist each figure comes from
+
+| corner | part | netlist (build/, frozen by content hash) |
+|---|---|---|
+| tt_025C_1v80 | timing, pin capacitance, energy | build/views/char/net/plaquad_pex_8b909f63e91e.spice (extracted) |
+| tt_025C_1v80 | leakage | build/views/char/net/plaquad_df92b23e312f.spice (schematic) |
+| ss_125C_1v62 | timing, pin capacitance, energy | build/views/char/net/plaquad_afffdf435eed.spice (schematic) |
+| ss_125C_1v62 | leakage | build/views/char/net/plaquad_afffdf435eed.spice (schematic) |
+| ff_n40C_1v98 | timing, pin capacitance, energy | build/views/char/net/plaquad_afffdf435eed.spice (schematic) |
+| ff_n40C_1v98 | leakage | build/views/char/net/plaquad_afffdf435eed.spice (schematic) |
+| ff_085C_1v98 | leakage | build/views/char/net/plaquad_afffdf435eed.spice (schematic) |
+
+- extracted: `make pex BLOCK=plaquad` (Magic R+C, flattened, every capacitance once;
+  plaquad/bench_macro_pex.fixed_netlist), frozen under build/views/char/net/; the decks are
+  written with schematic node names and rewritten to the extracted pieces
+  (bench_macro_pex.rewrite_deck: initial conditions on every piece of a net, probes at the
+  driven piece), waveforms read back under the schematic names (PexWave). No bench wire load:
+  the layout's wiring replaces it.
+- schematic: the committed gated top netlisted by xschem with bench_macro's wire load. Used
+  for leakage only: leakage is device leakage (a DC state), which wiring R and C do not change.
+
+## Harness on the extracted macro vs the extracted macro bench (tt, ckb corner words)
+
+plaquad/views_pex_proof.py: bench_macro_pex's corner-word bench (write the four corner words, read
+them back) and the same operations as views_char cycles, on one frozen extracted netlist, same
+model and temperature; `views/char/pex_proof_tt_ckb.json`.
+
+| op | word (row, A4) | expected | bench | harness | CLK->DOUT bench / harness (ns) |
+|---|---|---|---|---|---|
+| w | (0, 0) | 0x55 | 0x55 | 0x55 | - |
+| w | (0, 1) | 0xaa | 0xaa | 0xaa | - |
+| w | (15, 0) | 0xaa | 0xaa | 0xaa | - |
+| w | (15, 1) | 0x55 | 0x55 | 0x55 | - |
+| r | (0, 0) | 0x55 | 0x55 | 0x55 | 3.271 / 3.285 |
+| r | (0, 1) | 0xaa | 0xaa | 0xaa | 3.230 / 3.231 |
+| r | (15, 1) | 0x55 | 0x55 | 0x55 | 3.194 / 3.195 |
+| r | (15, 0) | 0xaa | 0xaa | 0xaa | 3.212 / 3.213 |
+
+Every word the same: yes; largest CLK->DOUT difference 14 ps (the two stimuli place the input edges 25 ps apart relative to CLK).
+
 ## Timing (ns) and pins
 
 | figure | tt_025C_1v80 | ss_125C_1v62 | ff_n40C_1v98 |
 |---|---|---|---|
-| CLK->DOUT rise (min..max over slew x load) | 1.479..1.701 | 2.309..2.571 | 1.022..1.210 |
-| CLK->DOUT fall (min..max) | 1.604..1.801 | 2.486..2.786 | 1.119..1.270 |
-| ADDR setup | -0.054 | -0.074 | -0.034 |
-| ADDR hold | 0.248 | 0.349 | 0.187 |
-| DIN setup | -0.054 | -0.074 | -0.054 |
-| DIN hold | 0.248 | 0.349 | 0.187 |
-| WE setup | 0.006 | 0.006 | -0.014 |
-| WE hold | 0.248 | 0.349 | 0.187 |
-| CE setup | 0.127 | 0.167 | 0.087 |
-| CE hold | -0.014 | -0.014 | -0.014 |
-| SLEEP fall -> CLK rise (recovery) | -1.000 (range end) | -1.000 (range end) | -1.000 (range end) |
-| CLK rise -> SLEEP rise (hold) | -4.000 (range end) | -4.000 (range end) | -4.000 (range end) |
-| min period | 3.500 | 5.156 | 2.625 |
-| min CLK high | 0.140 | 0.181 | 0.100 (range end) |
-| min CLK low | 0.523 | 2.134 | 0.462 |
+| trial clock period (bench period at the corner) | 6.000 | 6.000 | 6.000 |
+| CLK->DOUT rise (min..max over slew x load) | 2.813..3.088 | 2.309..2.571 | 1.022..1.210 |
+| CLK->DOUT fall (min..max) | 3.145..3.335 | 2.486..2.786 | 1.119..1.270 |
+| ADDR setup | -0.113 | -0.074 | -0.034 |
+| ADDR hold | 0.825 | 0.349 | 0.187 |
+| DIN setup | -0.113 | -0.074 | -0.054 |
+| DIN hold | 0.825 | 0.349 | 0.187 |
+| WE setup | 0.325 | 0.006 | -0.014 |
+| WE hold | 0.762 | 0.349 | 0.187 |
+| CE setup | 0.137 | 0.167 | 0.087 |
+| CE hold | 0.200 | -0.014 | -0.014 |
+| SLEEP fall -> CLK rise (recovery, from a settled sleep) | 4.500 | -1.000 (range end) | -1.000 (range end) |
+| CLK rise -> SLEEP rise (hold: the write completes) | 0.422 | -4.000 (range end) | -4.000 (range end) |
+| min period | 5.213 | 5.156 | 2.625 |
+| min CLK high | 0.191 (range end) | 0.181 | 0.100 (range end) |
+| min CLK low | 2.275 | 2.134 | 0.462 |
 | CLK max transition (20-80 %, characterised) | 0.200 | 0.200 | 0.200 |
-| pin cap CLK / other inputs / SLEEP (fF) | 6.22 / 3.74 / 1.61 | 6.18 / 3.88 / 1.59 | 6.32 / 3.67 / 1.64 |
-| energy read / write / idle CLK edge (pJ) | 7.99 / 6.10 / 0.320 | 6.02 / 5.06 / 0.281 | 9.76 / 7.18 / 0.378 |
-| ngspice time of the characterisation (sum over runs) | 101 min in 37 runs | 85 min in 37 runs | 89 min in 33 runs |
+| pin cap CLK / other inputs / SLEEP (fF) | 34.44 / 18.88 / 30.32 | 6.18 / 3.88 / 1.59 | 6.32 / 3.67 / 1.64 |
+| energy read / write / idle CLK edge (pJ) | 9.31 / 8.37 / 1.520 | 6.02 / 5.06 / 0.281 | 9.76 / 7.18 / 0.378 |
+| search resolution: widest final bracket (ns) | 0.281 | 0.031 | 0.188 |
+| ngspice time of the timing characterisation (sum over rounds) | 496 min in 67 rounds | 84 min in 36 rounds | 89 min in 32 rounds |
 
-Setup/hold: smallest offset at which every trial passed, found by a multi-point bisection
-(tt_025C_1v80: 5 points x 1-3 rounds, ss_125C_1v62: 5 points x 1-3 rounds, ff_n40C_1v98: 5 points x 1-3 rounds; two switching directions per point); '(range end)' = the whole
-search range passed, so the figure is a bound from the safe side. Negative = the input may
-change after the CLK rise (setup) / before it (hold).
+Setup/hold and the clock figures: smallest offset/width at which every trial passed, found
+by a multi-point bisection (tt_025C_1v80: 1 points x 5-5 rounds, ss_125C_1v62: 5 points x 1-3 rounds, ff_n40C_1v98: 5 points x 1-3 rounds; two switching directions per point) from the safe end
+of a range (views_char.ranges). Each figure is the conservative end of its final bracket: the
+true figure lies between it and the next point, which failed (the bracket is at most the
+'search resolution' row). '(range end)' = the whole search range passed, so the figure is a
+bound from the safe side. Negative = the input may change after the CLK rise (setup) /
+before it (hold). Recovery runs start from the settled sleep state (array on VRET, periphery
+supply VDDP at 0 V) with a read and, separately, a write + read-back as the first access.
 
 ## Known limits (measured)
 
-- CLK edges slower than 0.2 ns (20-80 %) are not characterised: at tt a 0.45 ns edge started no
-  access at all and 0.3 ns failed once (the control never launched); the Liberty sets CLK
-  max_transition to 0.2 ns.
-- Hold of ADDR/DIN/WE is close to a sky130_fd_sc_hd__dfxtp_1 clock-to-Q: in the tiny design
-  (tests/test_07_views_liberty.py) flop -> macro input hold slack is +31 ps at tt and -9 ps at
-  ff_n40C (macro hold 0.187 ns vs the flop's 0.178 ns); an integrator needs hold buffering there.
-- SLEEP recovery and hold passed over the whole search range (-1 ns / -4 ns): the periphery is
-  not gated, so an access right at the SLEEP edges still worked; the figures are bounds.
+- tt_025C_1v80: CLK edges (20-80 %) tried on the extracted macro: 0.30 ns works, 0.45 ns works, 0.70 ns works, 1.00 ns works; the Liberty sets CLK max_transition to the largest NLDM slew.
+- tt_025C_1v80: ADDR/DIN/WE hold up to 0.825 ns; a bare sky130_fd_sc_hd__dfxtp_1 -> macro input path (tests/test_07_views_liberty.py tiny design, no hold buffers) has hold slack -0.512 ns (integrators must hold-buffer)
+- ss_125C_1v62: ADDR/DIN/WE hold up to 0.349 ns; a bare sky130_fd_sc_hd__dfxtp_1 -> macro input path (tests/test_07_views_liberty.py tiny design, no hold buffers) has hold slack +0.067 ns
+- ff_n40C_1v98: ADDR/DIN/WE hold up to 0.187 ns; a bare sky130_fd_sc_hd__dfxtp_1 -> macro input path (tests/test_07_views_liberty.py tiny design, no hold buffers) has hold slack -0.009 ns (integrators must hold-buffer)
+- SLEEP clamps DOUT to 0 and cuts the word line (WLENG) at once: a read's data does not survive
+  SLEEP; the SLEEP hold is the time a started write needs. The recovery includes the periphery
+  power-up from 0 V (blocks/pgate wake interlock).
 
-## Leakage (all inputs 0; sleep = SLEEP 1, VRET 1.0 V, after the rail settled)
+## Leakage (all inputs 0; sleep = SLEEP 1 from the settled sleep state, VRET 1.0 V)
 
-| corner | idle VDD (nA) | idle power (nW) | sleep VDD (nA) | sleep VRET (nA) | sleep power (nW) |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 109.20 | 196.51 | 54.34 | 3.63 | 101.44 |
-| ss_125C_1v62 | 1227.13 | 1984.88 | 964.62 | 152.93 | 1715.62 |
-| ff_n40C_1v98 | 62.21 | 123.17 | 18.82 | -25.86 | 11.41 |
-| ff_085C_1v98 | 12824.57 | 25368.89 | 10983.71 | 613.97 | 22361.72 |
+Idle: awake, mean over the last 5 ns of 20 ns. Sleep: mean over the last third of a 2 us run from
+the settled sleep state (array on VRET, periphery supply VDDP at 0 V; the drift column is last
+third minus middle third); power = VDD x |I(VDD)| + VRET x |I(VRET)| (a rail that sinks is no
+credit). VDDP at the end of the run is shown: it floats up to where the off header's leakage
+balances the periphery's.
+
+| corner | netlist | idle VDD (nA) | idle power (nW) | sleep VDD (nA) | sleep VRET (nA) | sleep power (nW) | drift (nA) | VDDP (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | schematic | 79.02 | 142.24 | 1.39 | 4.15 | 6.64 | -0.51 | 0.216 |
+| ss_125C_1v62 | schematic | 1227.13 | 1984.88 | 964.62 | 152.93 | 1715.62 | nan | nan |
+| ff_n40C_1v98 | schematic | 62.21 | 123.17 | 18.82 | -25.86 | 11.41 | nan | nan |
+| ff_085C_1v98 | schematic | 12824.57 | 25368.89 | 10983.71 | 613.97 | 22361.72 | nan | nan |
 
