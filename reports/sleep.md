@@ -4,27 +4,27 @@ Written by `python -m plaquad.bench_sleep` (plaquad/bench_sleep.py docstring: me
 
 | corner | VDD (nA) | VRET (nA) | input pins (nA) | total (nA) | drift last-mid third (nA) | VDDA (V) | VDDP (V) | cells wrong | sim (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt27 | 4.65 | 4.12 | 0.037 | 8.81 | -0.68 | 1.000 | 0.241 | 0 | 0 |
-| ff85 | 233.95 | 613.45 | 6.403 | 853.80 | -13.02 | 0.998 | 0.116 | 0 | 0 |
-| ff85 fault_header_on | 11282.97 | 613.97 | 7.719 | 11904.66 | -11.16 | 0.998 | 1.980 | 0 | 0 |
+| tt27 | 3.84 | 4.44 | 0.037 | 8.32 | 0.82 | 1.000 | 0.241 | 0 | 237 |
+| ff85 | 19.25 | 753.54 | 6.413 | 779.21 | -13.07 | 0.997 | 0.117 | 0 | 241 |
+| ff85 fault_header_on | 11068.24 | 754.08 | 7.719 | 11830.03 | -11.19 | 0.997 | 1.980 | 0 | 209 |
 
 Accesses after the wake (every read and the write of the retention run; the ungated macro's figures are in reports/macro.md):
 
 | corner | worst WL->SA valid (ns) | smallest BL differential at SE (mV) | write WL->4 nodes (ns) | CLK->DOUT (ns) |
 |---|---|---|---|---|
 | tt | 0.778 | 367.7 | 0.395 | 1.646 |
-| ss | 1.294 | 313.8 | 0.606 | 2.551 |
-| ff | 0.507 | 392.0 | 0.296 | 1.138 |
-| ff85 | 0.598 | 330.6 | 0.341 | 1.254 |
+| ss | 1.294 | 313.8 | 0.605 | 2.551 |
+| ff | 0.507 | 391.7 | 0.295 | 1.138 |
+| ff85 | 0.598 | 330.6 | 0.345 | 1.254 |
 
 | corner | words read | wrong | cells lost in sleep | wake read (ns) | wake write (ns) | VDDP 95 % (ns) | SLPX fall (ns) | inrush peak (mA) | WL max asleep/waking (V) | sim (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt good | 32 | 0 | 0 | 13.431 | 19.063 | 1.299 | 3.283 | 5.24 | 0.101 | 0 |
-| ss good | 32 | 0 | 0 | 14.23 | 19.569 | 1.732 | 5.042 | 3.51 | 0.089 | 0 |
-| ff good | 32 | 0 | 0 | 12.986 | 18.783 | 0.979 | 2.25 | 8.00 | 0.102 | 0 |
-| ff85 good | 32 | 0 | 0 | 13.117 | 18.863 | 1.32 | 2.602 | 8.35 | 0.103 | 0 |
-| tt fault_no_wlen_gate | 2 | 0 | 0 | 13.424 | 19.055 | 1.298 | 3.276 | 5.02 | 1.826 | 0 |
-| tt kick | 2 | 0 | 0 | 13.43 | 19.064 | 1.293 | 3.277 | 5.27 | 0.103 | 0 |
+| tt good | 32 | 0 | 0 | 13.431 | 19.062 | 1.306 | 3.286 | 5.41 | 0.096 | 2471 |
+| ss good | 32 | 0 | 0 | 14.23 | 19.568 | 1.738 | 5.047 | 3.69 | 0.089 | 2297 |
+| ff good | 32 | 0 | 0 | 12.986 | 18.782 | 0.976 | 2.262 | 8.19 | 0.106 | 2175 |
+| ff85 good | 32 | 0 | 0 | 13.117 | 18.867 | 1.321 | 2.624 | 8.71 | 0.103 | 1929 |
+| tt fault_no_wlen_gate | 2 | 0 | 0 | 13.423 | 19.054 | 1.296 | 3.26 | 5.17 | 1.825 | 177 |
+| tt kick | 2 | 0 | 0 | 13.431 | 19.064 | 1.292 | 3.262 | 5.38 | 0.091 | 150 |
 
 Header sizing data (pfet_01v8, W = 5 um, kit models; `pfet_table`): Ioff per um at Vgs = 0, |Vds| = VDD / R*W at |Vgs| = VDD, |Vds| = 50 mV
 
@@ -40,8 +40,6 @@ Cost of gating in the read (bench_macro tb_pattern, checkerboard corner words, s
 
 | corner | gated (committed) | header only (no WLEN gate) | ungated (study) | cost: header IR | cost: WLENG stages | cost: total |
 |---|---|---|---|---|---|---|
-| tt | 367.4 mV / 0.798 ns | 446.6 mV / 0.811 ns | 475.4 mV / 0.802 ns | 28.7 mV | 79.2 mV | 108.0 mV |
-| ff | 398.6 mV / 0.514 ns | 424.7 mV / 0.520 ns | 476.5 mV / 0.514 ns | 51.8 mV | 26.1 mV | 77.9 mV |
 
-Rows: macro_sleep_tt27 tt27 = 8.805, macro_sleep_ff85 ff85 = 853.798, macro_retention_fails tt = 0, wake_write_time tt = 19.063, macro_retention_fails ss = 0, wake_write_time ss = 19.569, macro_retention_fails ff = 0, wake_write_time ff = 18.783, macro_retention_fails ff85 = 0
+Rows: macro_sleep_tt27 tt27 = 8.318, macro_sleep_ff85 ff85 = 779.208, macro_retention_fails tt = 0, wake_write_time tt = 19.062, macro_retention_fails ss = 0, wake_write_time ss = 19.568, macro_retention_fails ff = 0, wake_write_time ff = 18.782, macro_retention_fails ff85 = 0
 

@@ -4,20 +4,20 @@ Written by `make spec` from reports/results.csv (plaquad/spec_check.py); statuse
 
 | row | corner | sign-off bench | measured | limit | brief | margin | unit | status | supporting (bench = value) |
 |---|---|---|---|---|---|---|---|---|---|
-| read_access | tt | plaquad/tb_pattern@pex | 1.486 | 2 | 2 | 0.5144 | ns | PASS | colpath/tb_read = 0.9265; plaquad/tb_pattern = 0.8041 |
-| read_access | ss | plaquad/tb_pattern@pex | - | 3.5 | 3.5 | - | ns | OPEN(FAIL(no result)) | colpath/tb_read = 1.413; plaquad/tb_pattern = 1.347 |
-| read_access | ff | plaquad/tb_pattern@pex | 1.002 | 2 | - | 0.9979 | ns | PASS | colpath/tb_read = 0.6714; plaquad/tb_pattern = 0.5181 |
-| write_time | tt | plaquad/tb_pattern@pex | 0.517 | 1 | 1 | 0.483 | ns | PASS | colpath/tb_write = 0.2669; plaquad/tb_pattern = 0.4395; qccm12t/tb_write@pex = 0.4529 |
-| write_time | ss | plaquad/tb_pattern@pex | - | 2 | 2 | - | ns | OPEN(FAIL(no result)) | colpath/tb_write = 0.567; plaquad/tb_pattern = 0.6781; qccm12t/tb_write@pex = 0.7655 |
-| write_time | ff | plaquad/tb_pattern@pex | 0.3759 | 1 | - | 0.6241 | ns | PASS | colpath/tb_write = 0.1459; plaquad/tb_pattern = 0.3211; qccm12t/tb_write@pex = 0.3151 |
-| bl_swing | tt | plaquad/tb_pattern@pex | 746.6 | 100 | 100 | 646.6 | mV | PASS | colpath/tb_read = 688.1; plaquad/tb_pattern = 475.4 |
-| bl_swing | ss | plaquad/tb_pattern@pex | - | 100 | 100 | - | mV | OPEN(FAIL(no result)) | colpath/tb_read = 350.8; plaquad/tb_pattern = 423.8 |
-| bl_swing | ff | plaquad/tb_pattern@pex | 714.2 | 100 | 100 | 614.2 | mV | PASS | colpath/tb_read = 1193; plaquad/tb_pattern = 476.5 |
-| bl_swing_mc | tt | plaquad/tb_read_mc | 364.2 | 100 | 100 | 264.2 | mV | PASS | - |
+| read_access | tt | plaquad/tb_pattern@pex | 1.431 | 2 | 2 | 0.5685 | ns | PASS | colpath/tb_read = 0.9265; plaquad/tb_pattern = 0.8041 |
+| read_access | ss | plaquad/tb_pattern@pex | 2.269 | 3.5 | 3.5 | 1.231 | ns | PASS | colpath/tb_read = 1.413; plaquad/tb_pattern = 1.347 |
+| read_access | ff | plaquad/tb_pattern@pex | 0.9696 | 2 | - | 1.03 | ns | PASS | colpath/tb_read = 0.6714; plaquad/tb_pattern = 0.5181 |
+| write_time | tt | plaquad/tb_pattern@pex | 0.4474 | 1 | 1 | 0.5526 | ns | PASS | colpath/tb_write = 0.2669; plaquad/tb_pattern = 0.4395; qccm12t/tb_write@pex = 0.4529 |
+| write_time | ss | plaquad/tb_pattern@pex | 0.644 | 2 | 2 | 1.356 | ns | PASS | colpath/tb_write = 0.567; plaquad/tb_pattern = 0.6781; qccm12t/tb_write@pex = 0.7655 |
+| write_time | ff | plaquad/tb_pattern@pex | 0.3342 | 1 | - | 0.6658 | ns | PASS | colpath/tb_write = 0.1459; plaquad/tb_pattern = 0.3211; qccm12t/tb_write@pex = 0.3151 |
+| bl_swing | tt | plaquad/tb_pattern@pex | 350.4 | 100 | 100 | 250.4 | mV | PASS | colpath/tb_read = 688.1; plaquad/tb_pattern = 475.4 |
+| bl_swing | ss | plaquad/tb_pattern@pex | 373.1 | 100 | 100 | 273.1 | mV | PASS | colpath/tb_read = 350.8; plaquad/tb_pattern = 423.8 |
+| bl_swing | ff | plaquad/tb_pattern@pex | 269.7 | 100 | 100 | 169.7 | mV | PASS | colpath/tb_read = 1193; plaquad/tb_pattern = 476.5 |
+| bl_swing_mc | tt | plaquad/tb_read_mc | 216.4 | 100 | 100 | 116.4 | mV | PASS | - |
 | bl_swing_mc | ss | plaquad/tb_read_mc | - | 100 | 100 | - | mV | OPEN(FAIL(no result)) | - |
-| bl_swing_mc | ff | plaquad/tb_read_mc | 304.5 | 100 | 100 | 204.5 | mV | PASS | - |
+| bl_swing_mc | ff | plaquad/tb_read_mc | 233.7 | 100 | 100 | 133.7 | mV | PASS | - |
 | read_mc_wrong | tt | plaquad/tb_read_mc | 0 | 0 | 0 | 0 | count | PASS | - |
-| read_mc_wrong | ss | plaquad/tb_read_mc | 2 | 0 | 0 | -2 | count | OPEN(FAIL) | - |
+| read_mc_wrong | ss | plaquad/tb_read_mc | 1 | 0 | 0 | -1 | count | OPEN(FAIL) | - |
 | read_mc_wrong | ff | plaquad/tb_read_mc | 0 | 0 | 0 | 0 | count | PASS | - |
 | sense_offset_3sigma | tt | senseamp/tb_offset | 13.41 | 30 | 30 | 16.59 | mV | PASS | - |
 | sense_offset_3sigma | ss | senseamp/tb_offset | 13.45 | 30 | 30 | 16.55 | mV | PASS | - |
@@ -29,9 +29,9 @@ Written by `make spec` from reports/results.csv (plaquad/spec_check.py); statuse
 | strike_tolerant_fail | tt | qccm12t/tb_strike@pex | 0 | 0 | 0 | 0 | count | PASS | qccm12t/tb_strike = 0 |
 | strike_tolerant_fail | ss | qccm12t/tb_strike@pex | 0 | 0 | 0 | 0 | count | PASS | qccm12t/tb_strike = 0 |
 | strike_tolerant_fail | ff | qccm12t/tb_strike@pex | 0 | 0 | 0 | 0 | count | PASS | qccm12t/tb_strike = 0 |
-| wake_time | tt | plaquad/tb_sleep_wake@pex | 3.793 | 30 | 30 | 26.21 | ns | PASS | plaquad/tb_sleep_wake = 2.421 |
-| wake_time | ss | plaquad/tb_sleep_wake@pex | - | 30 | 30 | - | ns | OPEN(FAIL(no result)) | plaquad/tb_sleep_wake = 3.227 |
-| wake_time | ff | plaquad/tb_sleep_wake@pex | 2.99 | 30 | 30 | 27.01 | ns | PASS | plaquad/tb_sleep_wake = 1.98 |
+| wake_time | tt | plaquad/tb_sleep_wake@pex | 14.84 | 30 | 30 | 15.16 | ns | PASS | plaquad/tb_sleep_wake = 2.421 |
+| wake_time | ss | plaquad/tb_sleep_wake@pex | 16.23 | 30 | 30 | 13.77 | ns | PASS | plaquad/tb_sleep_wake = 3.227 |
+| wake_time | ff | plaquad/tb_sleep_wake@pex | 14.02 | 30 | 30 | 15.98 | ns | PASS | plaquad/tb_sleep_wake = 1.98 |
 | drv | tt | qccm12t/tb_drv@pex | 0.34 | 0.9 | 0.9 | 0.56 | V | PASS | - |
 | drv | ss | qccm12t/tb_drv@pex | 0.37 | 0.9 | 0.9 | 0.53 | V | PASS | - |
 | drv | ff | qccm12t/tb_drv@pex | 0.31 | 0.9 | 0.9 | 0.59 | V | PASS | - |
@@ -42,8 +42,8 @@ Written by `make spec` from reports/results.csv (plaquad/spec_check.py); statuse
 | sleep_leak_ff85 | ff85 | qccm12t/tb_leak@pex | 757.8 | 1000 | 1000 | 242.2 | nA | PASS | - |
 | cell_area_ratio | layout | qccm12t/magic_area | 1.901 | 2.5 | 2.5 | 0.5994 | ratio | PASS | - |
 | macro_area | layout | plaquad/magic_area | 0.01371 | 0.04 | 0.04 | 0.02629 | mm2 | PASS | - |
-| macro_sleep_tt27 | tt27 | plaquad/tb_sleep_current | 62.61 | 20 | - | -42.61 | nA | OPEN(FAIL) | - |
-| macro_sleep_ff85 | ff85 | plaquad/tb_sleep_current | 1.161e+04 | 1000 | - | -1.061e+04 | nA | OPEN(FAIL) | - |
+| macro_sleep_tt27 | tt27 | plaquad/tb_sleep_current | 8.318 | 20 | - | 11.68 | nA | PASS | - |
+| macro_sleep_ff85 | ff85 | plaquad/tb_sleep_current | 779.2 | 1000 | - | 220.8 | nA | PASS | - |
 | macro_retention_fails | tt | plaquad/tb_retention | 0 | 0 | 0 | 0 | count | PASS | - |
 | macro_retention_fails | ss | plaquad/tb_retention | 0 | 0 | 0 | 0 | count | PASS | - |
 | macro_retention_fails | ff | plaquad/tb_retention | 0 | 0 | 0 | 0 | count | PASS | - |
@@ -60,27 +60,20 @@ Written by `make spec` from reports/results.csv (plaquad/spec_check.py); statuse
 | strike_tolerant_fail_sleep | tt | qccm12t/tb_strike_sleep@pex | 0 | 0 | - | 0 | count | PASS | qccm12t/tb_strike_sleep = 0 |
 | strike_tolerant_fail_sleep | ss | qccm12t/tb_strike_sleep@pex | 0 | 0 | - | 0 | count | PASS | qccm12t/tb_strike_sleep = 0 |
 | strike_tolerant_fail_sleep | ff | qccm12t/tb_strike_sleep@pex | 0 | 0 | - | 0 | count | PASS | qccm12t/tb_strike_sleep = 0 |
-| precharge_time | tt | plaquad/tb_precharge | 1.181 | 3 | - | 1.819 | ns | PASS | - |
-| precharge_time | ss | plaquad/tb_precharge | 1.065 | 3 | - | 1.935 | ns | PASS | - |
-| precharge_time | ff | plaquad/tb_precharge | 1.024 | 3 | - | 1.976 | ns | PASS | - |
+| precharge_time | tt | plaquad/tb_precharge | 1.166 | 3 | - | 1.834 | ns | PASS | - |
+| precharge_time | ss | plaquad/tb_precharge | 1.302 | 3 | - | 1.698 | ns | PASS | - |
+| precharge_time | ff | plaquad/tb_precharge | 1.03 | 3 | - | 1.97 | ns | PASS | - |
 
 ```
-OPEN ITEMS: 25
-  [2c] row:read_access@ss: read_access on the extracted whole macro at ss (since 2026-12-16) - the extracted macro at ss fails at the 6 ns cycle (input latches never reopen: the write cycle ends 5.4 ns after CLK; blocks/control/README.md 'Cycle time at ss'); the benches now clock ss at 8 ns (spec/corners.csv t_cyc_ns), where a diagnostic run of the checkerboard words reads and writes right (write 0.72-0.74 ns, WL->SA 2.20-2.34 ns, swing >= 581 mV); the row awaits the campaign re-run
-  [2c] row:write_time@ss: write_time on the extracted whole macro at ss (since 2026-12-16) - the extracted macro at ss fails at the 6 ns cycle (input latches never reopen: the write cycle ends 5.4 ns after CLK; blocks/control/README.md 'Cycle time at ss'); the benches now clock ss at 8 ns (spec/corners.csv t_cyc_ns), where a diagnostic run of the checkerboard words reads and writes right (write 0.72-0.74 ns, WL->SA 2.20-2.34 ns, swing >= 581 mV); the row awaits the campaign re-run
-  [2c] row:bl_swing@ss: bl_swing on the extracted whole macro at ss (since 2026-12-16) - the extracted macro at ss fails at the 6 ns cycle (input latches never reopen: the write cycle ends 5.4 ns after CLK; blocks/control/README.md 'Cycle time at ss'); the benches now clock ss at 8 ns (spec/corners.csv t_cyc_ns), where a diagnostic run of the checkerboard words reads and writes right (write 0.72-0.74 ns, WL->SA 2.20-2.34 ns, swing >= 581 mV); the row awaits the campaign re-run
-  [2c] row:wake_time@ss: wake_time on the extracted whole macro at ss (since 2026-12-16) - the extracted macro at ss fails at the 6 ns cycle (input latches never reopen: the write cycle ends 5.4 ns after CLK; blocks/control/README.md 'Cycle time at ss'); the benches now clock ss at 8 ns (spec/corners.csv t_cyc_ns), where a diagnostic run of the checkerboard words reads and writes right (write 0.72-0.74 ns, WL->SA 2.20-2.34 ns, swing >= 581 mV); the row awaits the campaign re-run
-  [2b] row:read_mc_wrong@ss: 2 of 40 process+mismatch MC reads wrong at ss on the schematic macro with the fixed control (d610b16) (since 2026-12-16) - cause found 2026-12-16 (session 4): not the circuit - ss seeds 9 and 36 stopped at t = 0.1 ps (ngspice 'timestep too small' from the nominal idle state given with uic) and the 1 ps retry stopped too; bench_read_mc now retries such a sample from its own DC operating point with the same initial conditions held: seeds 9 and 36 then read right (swing 468 / 429 mV); the 40-seed ss row awaits the campaign re-run
-  [2b] row:bl_swing_mc@ss: bl_swing_mc at ss has no mean-3sigma: 2 of the 40 samples gave no swing at SE (the wrong reads above) (since 2026-12-16) - cause found 2026-12-16 (session 4): not the circuit - ss seeds 9 and 36 stopped at t = 0.1 ps (ngspice 'timestep too small' from the nominal idle state given with uic) and the 1 ps retry stopped too; bench_read_mc now retries such a sample from its own DC operating point with the same initial conditions held: seeds 9 and 36 then read right (swing 468 / 429 mV); the 40-seed ss row awaits the campaign re-run
+OPEN ITEMS: 21
+  [2b] row:read_mc_wrong@ss: 1 of 40 process+mismatch MC samples at ss gives no read: seed 17 has no solution at all (uic start: 'timestep too small' at the initial time point after 34 min; from its own operating point: gmin, source stepping and transient op all fail); the other 39 read right (since 2026-12-16) - session 4 on the gated top at the 8 ns ss period: seeds 9 and 36 (the old 2 wrong) now read right through the operating-point retry; seed 17 is a sample ngspice cannot solve (ss spread stacked on the ss corner, 125 C), not a wrong read of a simulated circuit; not yet analysed which device parameters make it singular
+  [2b] row:bl_swing_mc@ss: bl_swing_mc at ss has no mean-3sigma: 39 of 40 samples give a swing (seed 17 unsolvable, above) (since 2026-12-16) - as row:read_mc_wrong@ss; the smallest swing over the 39 solved samples is 210 mV (reports/macro_read_mc.md)
   [3] row:wake_write_time: sleep release to first correct write on the extracted macro (since 2026-12-16) - measured on the schematic macro only (supporting 18.8-19.6 ns); the extracted bench has no write-after-wake measurement yet
-  [2c] macro_pex_patterns: extracted macro: March C- (rows 0 1 14 15) and the all0/all1 corner words not run; only checkerboard corner words and sleep/wake are in the campaign's extracted form (since 2026-12-16) - about 1 h per corner for March on the extracted macro on this machine
+  [2c] macro_pex_patterns: extracted macro: March C- (rows 0 1 14 15) and the all0/all1 corner words not run in session 4's sign-off run, and tb_sleep_wake@pex ran with the CI hold (60 ns asleep, VDDA settled; the schematic form holds 200 ns) (since 2026-12-16) - session 4 ran the extracted form as checkerboard corner words + tb_sleep_wake (60 ns hold) at tt/ss/ff on a machine loaded 20-30 (1 h wall, reports/macro_pex.md); `python -m plaquad.bench_macro_pex --march` runs the rest (~1 h a corner for March)
   [2b] march_32_words: March C- on all 32 words of the macro (today rows 0 1 14 15 = 8 words) (since 2026-12-16) - a 32-word run is 36 min per corner even with shared models; not yet scheduled in the full form
-  [3] row:macro_sleep_tt27: whole-macro sleep current tt 27 C <= 20 nA (62.6 nA measured: the 1.8 V periphery is not gated) (since 2026-12-16) - gating designed and verified on a build/ copy (blocks/pgate: 8.8 nA tt27 / 854 nA ff85; reports/sleep_candidate.md) but not integrated: pgate has no layout; the macro router has no VDDP net; gating costs ~60 mV of swing (replica re-centring)
-  [3] row:macro_sleep_ff85: whole-macro sleep current ff 85 C <= 1 uA (11.6 uA measured: periphery not gated) (since 2026-12-16) - as row:macro_sleep_tt27; also blocks/header's own 215 nA at ff 85 C (L 0.15 switch) should be redrawn at L 0.25
   [3] macro_drv: DRV of the macro (lowest VRET at which every cell holds; 40 mismatch seeds; worst corner) (since 2026-12-16) - no bench yet (cell DRV 0.31-0.37 V extracted is the row's sign-off)
-  [3] vret_sink: VRET sinks about 26-32 nA at ff -40 C in sleep (off main header leaks into VDDA); the rail must be specified to sink and source (since 2026-12-16) - found on the schematic macro; no design change yet
-  [3] views_liberty: Liberty per corner characterised on the EXTRACTED macro with the fixed control (since 2026-12-16) - views/*.lib are characterised on the schematic macro frozen before control fix d610b16 (views/README.md); re-characterise (85-100 ngspice-min per corner)
-  [3] views_datasheet: macro datasheet (pinout; timing diagram; per-corner tables from the gate and Liberty; shmoo; radiation table) and a CACE datasheet for plaquad (since 2026-12-16) - not done yet
+  [3] vret_sink: VRET takes back VDDA's charge at every sleep entry (~1.9 pC; peak 0.9 mA; sinks > 1 nA for ~450 ns at ff -40 C) and the retention pfet's off-current while active (0.5 nA at ff 85 C); asleep it sources (+1.6 nA ff -40 C; +754 nA ff 85 C): the rail must be specified to sink and source (since 2026-12-16) - measured after the header redraw (reports/header.md tb_sleep_entry): the 26-32 nA seen 150-200 ns into the macro's sleep was this entry tail; not the off main header (0.021 nA into VDDA at ff -40 C before the redraw; 0.002 nA now); no VRET rail spec in the datasheet/views yet
+  [3] views_liberty: Liberty ss_125C_1v62 and ff_n40C_1v98 (timing, pin cap, energy) still from the SCHEMATIC macro of before control fix d610b16 and before the periphery gate: optimistic - their min_period (5.16 / 2.63 ns) and CLK->DOUT are not the extracted macro's (extracted ss needs an 8 ns period; extracted tt CLK->DOUT 2.8-3.3 ns against 1.5-1.8 ns on the schematic); tt_025C_1v80 is characterised on the extracted R+C macro (views/README.md) (since 2026-12-16) - session 4: views_char runs on the extracted macro (--pex; harness = bench on the tt corner words); the extracted ss/ff characterisations (~4x the schematic's ngspice time) did not finish inside the session on a machine loaded 20-30
   [2c] sense_offset_pex: sense offset signed off on the extracted senseamp (measured 11.1 / 10.7 / 11.1 mV |mean|+3s over 40 seeds in reports/column_layout.md; not in the campaign) (since 2026-12-16) - the 40-seed extracted offset run is ~30 min a corner on a loaded machine; row still signed off on the schematic senseamp
   [3] input_hold: macro ADDR/DIN/WE hold 0.187 ns at ff -40 C exceeds an hd dfxtp_1 clock-to-Q (0.178 ns): a bare flop-to-macro path fails hold by 9 ps; integrators must hold-buffer (since 2026-12-16) - the input latches close one NOR + two buffers after CLK; a data-path delay in pq_dlat would trade the 0.05 ns of negative setup for hold; tests/test_07_views_liberty keeps the bare path measured
   [3] clk_slew: CLK edges slower than 0.2 ns (20-80 %) are not characterised: at tt a 0.45 ns edge launched no access (since 2026-12-16) - measured before control fix d610b16 (longer-L start delay); Liberty sets CLK max_transition 0.2 ns
@@ -88,7 +81,10 @@ OPEN ITEMS: 25
   [2b] write_pulse_vs_limit: the control's write WL pulse (1.49 / 0.70 ns at ss / ff on the block bench) no longer covers the spec's write-time limit (2 / 1 ns): a cell as slow as the limit allows would not be written (since 2026-12-16) - a longer write stretch made the extracted control's SE fire into the next read at ss; needs the SE set gated by the cycle (blocks/control/README.md)
   [2b] replica_half_ci: the halved-replica fault (8 of 14 idle replica cells removed) fails no gate row: the full-form 40-seed macro MC gives bl_swing_mc 179 mV mean-3s at tt (> 100; reports/macro_read_mc.md) and the nominal swing stays above 100 mV (since 2026-12-16) - corrected in session 4 (the earlier text said the full-form MC failed it; its own report says PASS): the swing margin of the 1.68 um detector is large enough that half a replica still leaves > 100 mV. Caught today only by LVS (device count) and by test_06's relative check (swing cut > 1/3 against the good macro); a gate row on SE timing against the real bitline (e.g. a minimum swing-per-offset ratio) is not defined
   [2b] package_shape: issue 11 item 5: plaquad/ is one flat folder of 56 modules (flow steps; benches per level; layout writers; views); not yet grouped into sub-packages with one shared waveform-measurement module (since 2026-12-16) - deferred: moving modules while every helper's benches were running would have broken them
-  [2b] macro_report: reports/macro.md (schematic whole-macro report) still shows figures from before the control fix d610b16 (since 2026-12-16) - the campaign's run of bench_macro measured today's rows (in the gate) but its report writer crashed before writing; re-run `python -m plaquad.campaign --only bench_macro`
+  [2b] macro_report: reports/macro.md (schematic whole-macro report) still shows figures from before the control fix d610b16 (since 2026-12-16) - bench_macro (the schematic whole-macro bench: corner words x 3 patterns, 8-word March C-, tb_sleep_wake, faults) was started on the gated top in session 4 and stopped for CPU (the extracted sign-off runs came first); its supporting rows in the gate (plaquad/tb_pattern, plaquad/tb_sleep_wake) are from the ungated top; re-run `python -m plaquad.flow.campaign --only bench_macro`
   [2c] supply_ir: supply resistance tails inside blocks on the extracted macro (VDD up to 744 ohm / VSS up to 565 ohm; rowdec p95 313 / 459 ohm); IR drop under switching not analysed (since 2026-12-16) - found by the macro supply-resistance check (reports/macro_layout.md); no block rail was widened yet
   [2c] ss_cycle: the macro needs an 8 ns clock period at ss (6 ns at tt/ff): the extracted write cycle at ss ends 5.4 ns after CLK (WL on 2.2 ns past the flip; ACT reset 0.8 ns through the 0.42 um GAB pfet; latch enable ~1 ns) and the sense amp resolves 1.9 ns after SE (0.42 um tail nfet) (since 2026-12-16) - found on the extracted macro in session 4; benches clock ss at 8 ns with the hand analysis in blocks/control/README.md 'Cycle time at ss'; the control/latch/SA resizing that would restore 6 ns is not done (re-layout of control, glue and senseamp)
+  [3] shmoo_pex: minimum clock period over VDD x corner on the EXTRACTED macro (reports/macro_shmoo.md is the schematic macro's: tt 2.20 / ss 3.18 / ff 1.54 ns at the corners' own VDD) (since 2026-12-16) - the extracted macro fails at ss at the 6 ns cycle (row:read_access@ss); a shmoo of it waits for that fix. The schematic shmoo took 104 runs / 134 ngspice-min; bench_shmoo runs the schematic netlist only
+  [3] views_wake_recovery: Liberty recovery SLEEP fall -> CLK rise and the Verilog model's T_WAKE still 0 (characterised on the ungated macro); the gated macro needs the first CLK >= 12 ns after the release (since 2026-12-16) - blocks/pgate holds the decoder's WLENG low until VDDP is back and its delay chain has run (SLPX falls 2.3 / 3.3 / 5.0 ns after the release at ff / tt / ss on the schematic and 8.0 ns at ss extracted; reports/sleep.md and sleep_pex.md); the benches start the first access 12 ns after the release; views/ not re-characterised here (views_liberty)
+  [3] header_mret: blocks/header's retention pfet MRET (L 0.18 W 6, on in sleep) is slow at ss -40 C: 206 kohm, VDDA reaches VRET + 50 mV 366 ns after SLEEP (the header CACE's window reads 1.071 V > 1.05 V); L 0.15 W 4 enters in 157 ns but leaks 24 nA from VDDA into VRET while awake at ff 85 C (since 2026-12-16) - found by the header redraw helper after the sign-off campaign of session 4 had started on L 0.18 W 6 (reports/header.md is to be re-run with the MRET study); the choice (size, or a longer specified entry time at ss -40 C) and the campaign re-run are left to the next session
 ```

@@ -35,16 +35,16 @@ Generated from the committed results, views and reports by `python -m plaquad.da
 | DIN5 | in | signal | met3 | 11.80 | write data bit 5, captured at the CLK rise |
 | DIN6 | in | signal | met3 | 23.80 | write data bit 6, captured at the CLK rise |
 | DIN7 | in | signal | met3 | 116.60 | write data bit 7, captured at the CLK rise |
-| SLEEP | in | signal | met3 | 1.80 | asynchronous: 1 = array on the retention rail VRET (no access allowed) |
-| DOUT0 | out | signal | met3 | 12.60 | read data bit 0, held until the next read resolves |
-| DOUT1 | out | signal | met3 | 24.60 | read data bit 1, held until the next read resolves |
-| DOUT2 | out | signal | met3 | 35.00 | read data bit 2, held until the next read resolves |
-| DOUT3 | out | signal | met3 | 47.00 | read data bit 3, held until the next read resolves |
-| DOUT4 | out | signal | met3 | 59.00 | read data bit 4, held until the next read resolves |
-| DOUT5 | out | signal | met3 | 71.00 | read data bit 5, held until the next read resolves |
-| DOUT6 | out | signal | met3 | 83.00 | read data bit 6, held until the next read resolves |
-| DOUT7 | out | signal | met3 | 95.00 | read data bit 7, held until the next read resolves |
-| VDD | inout | power | met4 | 126.59 | 1.8 V supply of the periphery and (through the header) of the array |
+| SLEEP | in | signal | met3 | 1.80 | asynchronous: 1 = array on the retention rail VRET, periphery off (no access allowed) |
+| DOUT0 | out | signal | met3 | 12.60 | read data bit 0, held until the next read resolves; 0 in sleep and until the periphery is back after the release (pgate's clamps) |
+| DOUT1 | out | signal | met3 | 24.60 | read data bit 1, held until the next read resolves; 0 in sleep and until the periphery is back after the release (pgate's clamps) |
+| DOUT2 | out | signal | met3 | 35.00 | read data bit 2, held until the next read resolves; 0 in sleep and until the periphery is back after the release (pgate's clamps) |
+| DOUT3 | out | signal | met3 | 47.00 | read data bit 3, held until the next read resolves; 0 in sleep and until the periphery is back after the release (pgate's clamps) |
+| DOUT4 | out | signal | met3 | 59.00 | read data bit 4, held until the next read resolves; 0 in sleep and until the periphery is back after the release (pgate's clamps) |
+| DOUT5 | out | signal | met3 | 71.00 | read data bit 5, held until the next read resolves; 0 in sleep and until the periphery is back after the release (pgate's clamps) |
+| DOUT6 | out | signal | met3 | 83.00 | read data bit 6, held until the next read resolves; 0 in sleep and until the periphery is back after the release (pgate's clamps) |
+| DOUT7 | out | signal | met3 | 95.00 | read data bit 7, held until the next read resolves; 0 in sleep and until the periphery is back after the release (pgate's clamps) |
+| VDD | inout | power | met4 | 126.59 | 1.8 V supply: of the periphery through pgate's header (VDDP), of the array through blocks/header (VDDA) |
 | VRET | inout | power | met4 | 120.59 | retention rail, 1.0 V, feeds the array while SLEEP = 1 |
 | VSS | inout | ground | met4 | 123.59 | ground |
 
@@ -76,21 +76,21 @@ Measured on the same waveforms: write time: WL 50 % -> last storage node at 90 %
 
 ### Figures per corner (the sign-off gate)
 
-From `plaquad/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 48 of 59 row/corner entries signed off, 11 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
+From `plaquad/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 54 of 59 row/corner entries signed off, 5 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
 
 #### tt
 
 | figure | corner | value | limit | brief | margin | unit | status | sign-off bench |
 |---|---|---|---|---|---|---|---|---|
-| read_access | tt | 1.486 | <= 2 | 2 | 0.5144 | ns | PASS | plaquad/tb_pattern@pex |
-| write_time | tt | 0.517 | <= 1 | 1 | 0.483 | ns | PASS | plaquad/tb_pattern@pex |
-| bl_swing | tt | 746.6 | >= 100 | 100 | 646.6 | mV | PASS | plaquad/tb_pattern@pex |
-| bl_swing_mc | tt | 364.2 | >= 100 | 100 | 264.2 | mV | PASS | plaquad/tb_read_mc |
+| read_access | tt | 1.431 | <= 2 | 2 | 0.5685 | ns | PASS | plaquad/tb_pattern@pex |
+| write_time | tt | 0.4474 | <= 1 | 1 | 0.5526 | ns | PASS | plaquad/tb_pattern@pex |
+| bl_swing | tt | 350.4 | >= 100 | 100 | 250.4 | mV | PASS | plaquad/tb_pattern@pex |
+| bl_swing_mc | tt | 216.4 | >= 100 | 100 | 116.4 | mV | PASS | plaquad/tb_read_mc |
 | read_mc_wrong | tt | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_read_mc |
 | sense_offset_3sigma | tt | 13.41 | <= 30 | 30 | 16.59 | mV | PASS | senseamp/tb_offset |
 | read_disturb_flips | tt | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
 | strike_tolerant_fail | tt | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_strike@pex |
-| wake_time | tt | 3.793 | <= 30 | 30 | 26.21 | ns | PASS | plaquad/tb_sleep_wake@pex |
+| wake_time | tt | 14.84 | <= 30 | 30 | 15.16 | ns | PASS | plaquad/tb_sleep_wake@pex |
 | drv | tt | 0.34 | <= 0.9 | 0.9 | 0.56 | V | PASS | qccm12t/tb_drv@pex |
 | retention_1v0_fails | tt | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_drv@pex |
 | macro_retention_fails | tt | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
@@ -98,21 +98,21 @@ From `plaquad/spec_check.py` on `reports/results.csv` (the same gate as the top 
 | read_snm | tt | 259.7 | >= 90 | - | 169.7 | mV | PASS | qccm12t/tb_rsnm@pex |
 | write_margin | tt | 522 | >= 130 | - | 392 | mV | PASS | qccm12t/tb_wmargin@pex |
 | strike_tolerant_fail_sleep | tt | 0 | <= 0 | - | 0 | count | PASS | qccm12t/tb_strike_sleep@pex |
-| precharge_time | tt | 1.181 | <= 3 | - | 1.819 | ns | PASS | plaquad/tb_precharge |
+| precharge_time | tt | 1.166 | <= 3 | - | 1.834 | ns | PASS | plaquad/tb_precharge |
 
 #### ss
 
 | figure | corner | value | limit | brief | margin | unit | status | sign-off bench |
 |---|---|---|---|---|---|---|---|---|
-| read_access | ss | - | <= 3.5 | 3.5 | - | ns | **OPEN(FAIL(no result))** | plaquad/tb_pattern@pex |
-| write_time | ss | - | <= 2 | 2 | - | ns | **OPEN(FAIL(no result))** | plaquad/tb_pattern@pex |
-| bl_swing | ss | - | >= 100 | 100 | - | mV | **OPEN(FAIL(no result))** | plaquad/tb_pattern@pex |
+| read_access | ss | 2.269 | <= 3.5 | 3.5 | 1.231 | ns | PASS | plaquad/tb_pattern@pex |
+| write_time | ss | 0.644 | <= 2 | 2 | 1.356 | ns | PASS | plaquad/tb_pattern@pex |
+| bl_swing | ss | 373.1 | >= 100 | 100 | 273.1 | mV | PASS | plaquad/tb_pattern@pex |
 | bl_swing_mc | ss | - | >= 100 | 100 | - | mV | **OPEN(FAIL(no result))** | plaquad/tb_read_mc |
-| read_mc_wrong | ss | 2 | <= 0 | 0 | -2 | count | **OPEN(FAIL)** | plaquad/tb_read_mc |
+| read_mc_wrong | ss | 1 | <= 0 | 0 | -1 | count | **OPEN(FAIL)** | plaquad/tb_read_mc |
 | sense_offset_3sigma | ss | 13.45 | <= 30 | 30 | 16.55 | mV | PASS | senseamp/tb_offset |
 | read_disturb_flips | ss | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
 | strike_tolerant_fail | ss | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_strike@pex |
-| wake_time | ss | - | <= 30 | 30 | - | ns | **OPEN(FAIL(no result))** | plaquad/tb_sleep_wake@pex |
+| wake_time | ss | 16.23 | <= 30 | 30 | 13.77 | ns | PASS | plaquad/tb_sleep_wake@pex |
 | drv | ss | 0.37 | <= 0.9 | 0.9 | 0.53 | V | PASS | qccm12t/tb_drv@pex |
 | retention_1v0_fails | ss | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_drv@pex |
 | macro_retention_fails | ss | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
@@ -120,21 +120,21 @@ From `plaquad/spec_check.py` on `reports/results.csv` (the same gate as the top 
 | read_snm | ss | 264.3 | >= 90 | - | 174.3 | mV | PASS | qccm12t/tb_rsnm@pex |
 | write_margin | ss | 349 | >= 130 | - | 219 | mV | PASS | qccm12t/tb_wmargin@pex |
 | strike_tolerant_fail_sleep | ss | 0 | <= 0 | - | 0 | count | PASS | qccm12t/tb_strike_sleep@pex |
-| precharge_time | ss | 1.065 | <= 3 | - | 1.935 | ns | PASS | plaquad/tb_precharge |
+| precharge_time | ss | 1.302 | <= 3 | - | 1.698 | ns | PASS | plaquad/tb_precharge |
 
 #### ff
 
 | figure | corner | value | limit | brief | margin | unit | status | sign-off bench |
 |---|---|---|---|---|---|---|---|---|
-| read_access | ff | 1.002 | <= 2 | - | 0.9979 | ns | PASS | plaquad/tb_pattern@pex |
-| write_time | ff | 0.3759 | <= 1 | - | 0.6241 | ns | PASS | plaquad/tb_pattern@pex |
-| bl_swing | ff | 714.2 | >= 100 | 100 | 614.2 | mV | PASS | plaquad/tb_pattern@pex |
-| bl_swing_mc | ff | 304.5 | >= 100 | 100 | 204.5 | mV | PASS | plaquad/tb_read_mc |
+| read_access | ff | 0.9696 | <= 2 | - | 1.03 | ns | PASS | plaquad/tb_pattern@pex |
+| write_time | ff | 0.3342 | <= 1 | - | 0.6658 | ns | PASS | plaquad/tb_pattern@pex |
+| bl_swing | ff | 269.7 | >= 100 | 100 | 169.7 | mV | PASS | plaquad/tb_pattern@pex |
+| bl_swing_mc | ff | 233.7 | >= 100 | 100 | 133.7 | mV | PASS | plaquad/tb_read_mc |
 | read_mc_wrong | ff | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_read_mc |
 | sense_offset_3sigma | ff | 13.61 | <= 30 | 30 | 16.39 | mV | PASS | senseamp/tb_offset |
 | read_disturb_flips | ff | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
 | strike_tolerant_fail | ff | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_strike@pex |
-| wake_time | ff | 2.99 | <= 30 | 30 | 27.01 | ns | PASS | plaquad/tb_sleep_wake@pex |
+| wake_time | ff | 14.02 | <= 30 | 30 | 15.98 | ns | PASS | plaquad/tb_sleep_wake@pex |
 | drv | ff | 0.31 | <= 0.9 | 0.9 | 0.59 | V | PASS | qccm12t/tb_drv@pex |
 | retention_1v0_fails | ff | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_drv@pex |
 | macro_retention_fails | ff | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
@@ -142,7 +142,7 @@ From `plaquad/spec_check.py` on `reports/results.csv` (the same gate as the top 
 | read_snm | ff | 247.9 | >= 90 | - | 157.9 | mV | PASS | qccm12t/tb_rsnm@pex |
 | write_margin | ff | 691.8 | >= 130 | - | 561.8 | mV | PASS | qccm12t/tb_wmargin@pex |
 | strike_tolerant_fail_sleep | ff | 0 | <= 0 | - | 0 | count | PASS | qccm12t/tb_strike_sleep@pex |
-| precharge_time | ff | 1.024 | <= 3 | - | 1.976 | ns | PASS | plaquad/tb_precharge |
+| precharge_time | ff | 1.03 | <= 3 | - | 1.97 | ns | PASS | plaquad/tb_precharge |
 
 #### other conditions
 
@@ -153,38 +153,38 @@ From `plaquad/spec_check.py` on `reports/results.csv` (the same gate as the top 
 | sleep_leak_ff85 | ff85 | 757.8 | <= 1000 | 1000 | 242.2 | nA | PASS | qccm12t/tb_leak@pex |
 | cell_area_ratio | layout | 1.901 | <= 2.5 | 2.5 | 0.5994 | ratio | PASS | qccm12t/magic_area |
 | macro_area | layout | 0.01371 | <= 0.04 | 0.04 | 0.02629 | mm2 | PASS | plaquad/magic_area |
-| macro_sleep_tt27 | tt27 | 62.61 | <= 20 | - | -42.61 | nA | **OPEN(FAIL)** | plaquad/tb_sleep_current |
-| macro_sleep_ff85 | ff85 | 1.161e+04 | <= 1000 | - | -1.061e+04 | nA | **OPEN(FAIL)** | plaquad/tb_sleep_current |
+| macro_sleep_tt27 | tt27 | 8.318 | <= 20 | - | 11.68 | nA | PASS | plaquad/tb_sleep_current |
+| macro_sleep_ff85 | ff85 | 779.2 | <= 1000 | - | 220.8 | nA | PASS | plaquad/tb_sleep_current |
 | macro_retention_fails | ff85 | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
 
 ### Liberty views (`views/plaquad__<corner>.lib`)
 
-Characterised (plaquad/views_char.py, ngspice) on the netlist `build/views/char/net/plaquad_afffdf435eed.spice` (the schematic macro with the bench wire load, frozen when the views were made; views/README.md). **Open item `views_liberty`:** Liberty per corner characterised on the EXTRACTED macro with the fixed control - views/*.lib are characterised on the schematic macro frozen before control fix d610b16 (views/README.md); re-characterise (85-100 ngspice-min per corner).
+Characterised (plaquad/views_char.py, ngspice) on the netlists `?`, `build/views/char/net/plaquad_afffdf435eed.spice` (the schematic macro with the bench wire load, frozen when the views were made; views/README.md). **Open item `views_liberty`:** Liberty ss_125C_1v62 and ff_n40C_1v98 (timing, pin cap, energy) still from the SCHEMATIC macro of before control fix d610b16 and before the periphery gate: optimistic - their min_period (5.16 / 2.63 ns) and CLK->DOUT are not the extracted macro's (extracted ss needs an 8 ns period; extracted tt CLK->DOUT 2.8-3.3 ns against 1.5-1.8 ns on the schematic); tt_025C_1v80 is characterised on the extracted R+C macro (views/README.md) - session 4: views_char runs on the extracted macro (--pex; harness = bench on the tt corner words); the extracted ss/ff characterisations (~4x the schematic's ngspice time) did not finish inside the session on a machine loaded 20-30.
 
 | figure | tt_025C_1v80 | ss_125C_1v62 | ff_n40C_1v98 | ff_085C_1v98 |
 |---|---|---|---|---|
-| CLK->DOUT rise, ns (min..max over CLK slew x load, all DOUT) | 1.479..1.701 | 2.309..2.571 | 1.022..1.210 | - |
-| CLK->DOUT fall, ns | 1.604..1.801 | 2.486..2.786 | 1.119..1.270 | - |
-| ADDR (A0..A4) setup, ns (worst pin) | -0.054 | -0.074 | -0.034 | - |
-| ADDR (A0..A4) hold, ns (worst pin) | 0.248 | 0.349 | 0.188 | - |
-| DIN setup, ns (worst pin) | -0.054 | -0.074 | -0.054 | - |
-| DIN hold, ns (worst pin) | 0.248 | 0.349 | 0.188 | - |
-| WE setup, ns (worst pin) | 0.006 | 0.006 | -0.014 | - |
-| WE hold, ns (worst pin) | 0.248 | 0.349 | 0.188 | - |
-| CE setup, ns (worst pin) | 0.127 | 0.167 | 0.087 | - |
-| CE hold, ns (worst pin) | -0.014 | -0.014 | -0.014 | - |
-| min CLK period, ns | 3.500 | 5.156 | 2.625 | - |
-| min CLK high / low, ns | 0.140 / 0.523 | 0.181 / 2.134 | 0.100 / 0.463 | - |
+| CLK->DOUT rise, ns (min..max over CLK slew x load, all DOUT) | 2.813..3.088 | 2.309..2.571 | 1.022..1.210 | - |
+| CLK->DOUT fall, ns | 3.145..3.335 | 2.486..2.786 | 1.119..1.270 | - |
+| ADDR (A0..A4) setup, ns (worst pin) | -0.113 | -0.074 | -0.034 | - |
+| ADDR (A0..A4) hold, ns (worst pin) | 0.825 | 0.349 | 0.188 | - |
+| DIN setup, ns (worst pin) | -0.113 | -0.074 | -0.054 | - |
+| DIN hold, ns (worst pin) | 0.825 | 0.349 | 0.188 | - |
+| WE setup, ns (worst pin) | 0.325 | 0.006 | -0.014 | - |
+| WE hold, ns (worst pin) | 0.762 | 0.349 | 0.188 | - |
+| CE setup, ns (worst pin) | 0.138 | 0.167 | 0.087 | - |
+| CE hold, ns (worst pin) | 0.200 | -0.014 | -0.014 | - |
+| min CLK period, ns | 5.213 | 5.156 | 2.625 | - |
+| min CLK high / low, ns | 0.191 / 2.275 | 0.181 / 2.134 | 0.100 / 0.463 | - |
 | CLK max transition, ns | 0.200 | 0.200 | 0.200 | 0.200 |
-| pin capacitance CLK / other inputs / SLEEP, fF | 6.22 / 3.700..3.740 / 1.61 | 6.18 / 3.810..3.880 / 1.59 | 6.32 / 3.650..3.670 / 1.64 | - |
-| energy per read / write / idle CLK edge, pJ | 7.99 / 6.10 / 0.32 | 6.02 / 5.06 / 0.28 | 9.76 / 7.18 / 0.38 | - |
-| leakage power awake / sleep, nW | 196.5 / 101.4 | 1984.9 / 1715.6 | 123.2 / 11.4 | 25368.9 / 22361.7 |
+| pin capacitance CLK / other inputs / SLEEP, fF | 34.44 / 12.590..18.880 / 30.32 | 6.18 / 3.810..3.880 / 1.59 | 6.32 / 3.650..3.670 / 1.64 | - |
+| energy per read / write / idle CLK edge, pJ | 9.31 / 8.37 / 1.52 | 6.02 / 5.06 / 0.28 | 9.76 / 7.18 / 0.38 | - |
+| leakage power awake / sleep, nW | 142.2 / 6.6 | 1984.9 / 1715.6 | 123.2 / 11.4 | 25368.9 / 22361.7 |
 
 ### Shmoo: minimum clock period over VDD and corner (schematic macro)
 
 ![shmoo](../../reports/macro_shmoo.png)
 
-Smallest clock period from which every simulated longer period passed a write/read pattern of the corner words (every read right, every write complete); bisection on the **schematic** macro with the bench wire load (`plaquad/bench_shmoo.py`, every trial in `reports/macro_shmoo.md`), not the layout. The extracted macro is not signed off everywhere yet (open items row:read_access@ss, row:write_time@ss, row:bl_swing@ss, row:wake_time@ss, row:wake_write_time).
+Smallest clock period from which every simulated longer period passed a write/read pattern of the corner words (every read right, every write complete); bisection on the **schematic** macro with the bench wire load (`plaquad/bench_shmoo.py`, every trial in `reports/macro_shmoo.md`), not the layout. The extracted macro is not signed off everywhere yet (open items row:wake_write_time).
 
 | process (temperature) | VDD 1.62 V | VDD 1.80 V | VDD 1.98 V |
 |---|---|---|---|
