@@ -4,9 +4,9 @@ Written by `python -m plaquad.bench_sleep` (plaquad/bench_sleep.py docstring: me
 
 | corner | VDD (nA) | VRET (nA) | input pins (nA) | total (nA) | drift last-mid third (nA) | VDDA (V) | VDDP (V) | cells wrong | sim (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt27 | 4.65 | 4.12 | 0.037 | 8.81 | -0.68 | 1.000 | 0.241 | 0 | 0 |
-| ff85 | 233.95 | 613.45 | 6.403 | 853.80 | -13.02 | 0.998 | 0.116 | 0 | 0 |
-| ff85 fault_header_on | 11282.97 | 613.97 | 7.719 | 11904.66 | -11.16 | 0.998 | 1.980 | 0 | 0 |
+| tt27 | 4.65 | 4.12 | 0.037 | 8.81 | -0.68 | 1.000 | 0.241 | 0 | 51 |
+| ff85 | 233.95 | 613.45 | 6.403 | 853.80 | -13.02 | 0.998 | 0.116 | 0 | 55 |
+| ff85 fault_header_on | 11282.97 | 613.97 | 7.719 | 11904.66 | -11.16 | 0.998 | 1.980 | 0 | 63 |
 
 Accesses after the wake (every read and the write of the retention run; the ungated macro's figures are in reports/macro.md):
 
@@ -19,12 +19,12 @@ Accesses after the wake (every read and the write of the retention run; the unga
 
 | corner | words read | wrong | cells lost in sleep | wake read (ns) | wake write (ns) | VDDP 95 % (ns) | SLPX fall (ns) | inrush peak (mA) | WL max asleep/waking (V) | sim (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt good | 32 | 0 | 0 | 13.431 | 19.063 | 1.299 | 3.283 | 5.24 | 0.101 | 0 |
-| ss good | 32 | 0 | 0 | 14.23 | 19.569 | 1.732 | 5.042 | 3.51 | 0.089 | 0 |
-| ff good | 32 | 0 | 0 | 12.986 | 18.783 | 0.979 | 2.25 | 8.00 | 0.102 | 0 |
-| ff85 good | 32 | 0 | 0 | 13.117 | 18.863 | 1.32 | 2.602 | 8.35 | 0.103 | 0 |
-| tt fault_no_wlen_gate | 2 | 0 | 0 | 13.424 | 19.055 | 1.298 | 3.276 | 5.02 | 1.826 | 0 |
-| tt kick | 2 | 0 | 0 | 13.43 | 19.064 | 1.293 | 3.277 | 5.27 | 0.103 | 0 |
+| tt good | 32 | 0 | 0 | 13.431 | 19.063 | 1.299 | 3.283 | 5.24 | 0.101 | 321 |
+| ss good | 32 | 0 | 0 | 14.23 | 19.569 | 1.732 | 5.042 | 3.51 | 0.089 | 298 |
+| ff good | 32 | 0 | 0 | 12.986 | 18.783 | 0.979 | 2.25 | 8.00 | 0.102 | 403 |
+| ff85 good | 32 | 0 | 0 | 13.117 | 18.863 | 1.32 | 2.602 | 8.35 | 0.103 | 360 |
+| tt fault_no_wlen_gate | 2 | 0 | 0 | 13.424 | 19.055 | 1.298 | 3.276 | 5.02 | 1.826 | 58 |
+| tt kick | 2 | 0 | 0 | 13.43 | 19.064 | 1.293 | 3.277 | 5.27 | 0.103 | 52 |
 
 Header sizing data (pfet_01v8, W = 5 um, kit models; `pfet_table`): Ioff per um at Vgs = 0, |Vds| = VDD / R*W at |Vgs| = VDD, |Vds| = 50 mV
 

@@ -110,7 +110,8 @@ tb_sleep_wake; limits from spec/spec.csv.
 (it predates the gate and the control fix d610b16; `reports/macro.md` is on the open list): the
 gate costs bitline differential at SE - 475 -> 367 mV at tt, 477 -> 399 mV at ff on the
 checkerboard corner words (reports/sleep.md: ~30-50 mV the header's IR drop, 26-79 mV WLENG's two
-stages, which delay the real word line against the replica's) - and the wake is now measured with
+stages, which delay the real word line against the replica's; on the extracted macro 747 -> 351 mV
+at tt and 714 -> 270 mV at ff, blocks/pgate/README.md) - and the wake is now measured with
 the first CLK 12 ns after the release (13.0-14.2 ns to SA valid on the schematic, reports/sleep.md).
 
 Planted faults on the macro: the WL-driver pfet at minimum (ss) leaves the write of row 0
@@ -131,7 +132,9 @@ low node and recover (no disturbed cell in any run).
 `plaquad/bench_macro.py` (tb_pattern: corner words, data patterns, March C-; tb_sleep_wake;
 planted faults `wl_pfet_min`, `replica_half`), report `reports/macro.md`, CI
 `tests/test_06_macro.py`. The benches add ideal sources, DOUT pin loads and the wire
-capacitance of long nets to a copy of the netlist in build/ only.
+capacitance of long nets to a copy of the netlist in build/ only. Sleep, retention and wake with
+the periphery gated: `plaquad/bench_sleep.py` (schematic and extracted; reports/sleep.md,
+sleep_pex.md; CI `tests/test_07_duty_cycle.py`, blocks/pgate/README.md).
 
 ## Layout
 
