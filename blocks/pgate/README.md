@@ -13,6 +13,10 @@ corner under the control; macro outline unchanged). Signed off here: drc 0/0, LV
 sleep current, retention, wake on the schematic and the extracted macro (below). Open: the
 bitline-swing margin the gate costs (below, "Not done").
 
+Schematic as drawn (rendered headless by `make svg`):
+
+![pgate](pgate.svg)
+
 ## Pins
 
 | pin | dir | function |
