@@ -202,7 +202,7 @@ def deck(corner: str, lib: Path, path: Path, ops: list[dict], mem: dict, t_wake:
     L += [bm.OPTIONS, f".include {inc}", f"Vret VRET 0 dc {V_RET}"]
     sleep = [(0.0, 1)] + ([(t_wake, 0)] if t_wake is not None else [])
     if ops:
-        st, t_end = bm.stimulus(ops, vdd, ops[0]["t"], sleep)
+        st, t_end = bm.stimulus(ops, vdd, ops[0]["t"], sleep, t_cyc=bm.period(CORNER[corner][0]))
     else:
         st = [f"V{n.lower()} {n} 0 dc 0" for n in ["CLK", "CE", "WE"] + [f"A{i}" for i in range(5)]
               + [f"DIN{b}" for b in range(bm.NB)]] + [f"Vsleep SLEEP 0 dc {vdd}"]
@@ -293,7 +293,8 @@ def retention_job(corner: str, lib: Path, tag: str, words=None, kick: bool = Fal
     mem = ckb_memory()
     t_wk = T_HOLD
     ops = retention_ops(t_wk, words)
-    tstop = bm.clk_times(ops, ops[0]["t"])[-1] + bm.T_CYC
+    per = bm.period(CORNER[corner][0])      # 8 ns at ss (spec/corners.csv t_cyc_ns)
+    tstop = bm.clk_times(ops, ops[0]["t"], per)[-1] + per
     if kick and nm is not None:
         raise ValueError("the ACT kick is a schematic bench (its node is one piece of several when extracted)")
     d = deck(corner, lib, BUILD / f"tb_retention_{tag}_{corner}" / "tb_retention.sp", ops, mem, t_wk, tstop,
@@ -306,7 +307,7 @@ def retention_job(corner: str, lib: Path, tag: str, words=None, kick: bool = Fal
         raw = d.parent / "tb_retention.raw"
         old, bm.Wave = bm.Wave, reader      # bench_macro's measurement on the numpy reader (memory)
         try:
-            res = bm.measure(raw, model, ops, mem, ops[0]["t"], t_cyc=bm.T_CYC)   # decks written at T_CYC
+            res = bm.measure(raw, model, ops, mem, ops[0]["t"], t_cyc=per)
         finally:
             bm.Wave = old
         w = reader(raw)

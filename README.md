@@ -127,7 +127,7 @@ Open list:
 OPEN ITEMS: 21
   [2b] row:read_mc_wrong@ss: 1 of 40 process+mismatch MC samples at ss gives no read: seed 17 has no solution at all (uic start: 'timestep too small' at the initial time point after 34 min; from its own operating point: gmin, source stepping and transient op all fail); the other 39 read right (since 2026-12-16) - session 4 on the gated top at the 8 ns ss period: seeds 9 and 36 (the old 2 wrong) now read right through the operating-point retry; seed 17 is a sample ngspice cannot solve (ss spread stacked on the ss corner, 125 C), not a wrong read of a simulated circuit; not yet analysed which device parameters make it singular
   [2b] row:bl_swing_mc@ss: bl_swing_mc at ss has no mean-3sigma: 39 of 40 samples give a swing (seed 17 unsolvable, above) (since 2026-12-16) - as row:read_mc_wrong@ss; the smallest swing over the 39 solved samples is 210 mV (reports/macro_read_mc.md)
-  [3] row:wake_write_time: sleep release to first correct write on the extracted macro (since 2026-12-16) - measured on the schematic macro only (supporting 18.8-19.6 ns); the extracted bench has no write-after-wake measurement yet
+  [3] row:wake_write_time: sleep release to first correct write on the extracted macro (since 2026-12-16) - the sign-off view (plaquad/tb_sleep_wake@pex from bench_sleep's extracted form) was not run in session 4's campaign (stopped for CPU); the periphery-gate helper's extracted run on its branch wrote right after the wake at tt / ff / ff 85 C (19.9 / 19.4 / 19.5 ns) and failed at ss because bench_sleep still clocked ss at 6 ns; bench_sleep now uses bench_macro.period() (8 ns at ss); schematic supporting values 19.1 / 19.6 / 18.8 ns
   [2c] macro_pex_patterns: extracted macro: March C- (rows 0 1 14 15) and the all0/all1 corner words not run in session 4's sign-off run, and tb_sleep_wake@pex ran with the CI hold (60 ns asleep, VDDA settled; the schematic form holds 200 ns) (since 2026-12-16) - session 4 ran the extracted form as checkerboard corner words + tb_sleep_wake (60 ns hold) at tt/ss/ff on a machine loaded 20-30 (1 h wall, reports/macro_pex.md); `python -m plaquad.bench_macro_pex --march` runs the rest (~1 h a corner for March)
   [2b] march_32_words: March C- on all 32 words of the macro (today rows 0 1 14 15 = 8 words) (since 2026-12-16) - a 32-word run is 36 min per corner even with shared models; not yet scheduled in the full form
   [3] macro_drv: DRV of the macro (lowest VRET at which every cell holds; 40 mismatch seeds; worst corner) (since 2026-12-16) - no bench yet (cell DRV 0.31-0.37 V extracted is the row's sign-off)
