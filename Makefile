@@ -4,7 +4,7 @@
 #   make sim|drc|lvs|pex BLOCK=<cell or block>
 #   make svg        render every cell/block schematic to cells|blocks/<name>/<name>.svg
 #   make spec       re-run the gate on the committed results (reports/spec_check.md, README table)
-#                   and rewrite the macro datasheet (blocks/plaquad/README.md, plaquad/datasheet.py)
+#                   and rewrite the macro datasheet (blocks/plaquad/README.md, plaquad/benches/datasheet.py)
 #   make open       print the one open list (first line OPEN ITEMS: N)
 #   make release    refuses while the open list holds an item or the gate fails
 #   make views      integrator views (vectors, Liberty per characterised corner, Verilog, LEF)
@@ -35,25 +35,25 @@ tools:
 	@for t in ngspice xschem magic netgen klayout; do command -v $$t >/dev/null || { echo "ERROR: $$t not on PATH (see README set-up)"; exit 1; }; done
 
 signoff: setup
-	$(PY) -m plaquad.campaign --jobs $(JOBS)
+	$(PY) -m plaquad.flow.campaign --jobs $(JOBS)
 
 test: setup
 	$(PY) -m pytest -q --durations=20 tests
 
 sim: setup
-	$(PY) -m plaquad.campaign --jobs $(JOBS) --only $(BLOCK)
+	$(PY) -m plaquad.flow.campaign --jobs $(JOBS) --only $(BLOCK)
 
 drc lvs pex: setup
-	$(PY) -m plaquad.layout_flow $@ $(BLOCK)
+	$(PY) -m plaquad.flow.layout_flow $@ $(BLOCK)
 
 views: setup
-	$(PY) -m plaquad.views_make --jobs 2 $(if $(VIEWS_CHAR),--char $(VIEWS_CHAR))
+	$(PY) -m plaquad.views.views_make --jobs 2 $(if $(VIEWS_CHAR),--char $(VIEWS_CHAR))
 
 # the gate table (README.md, reports/spec_check.md) and the macro datasheet (blocks/plaquad/README.md)
 # are written together; the datasheet is written even when the gate fails (it shows the failures)
 spec: setup
-	$(PY) -m plaquad.spec_check --report reports/spec_check.md --readme README.md; rc=$$?; \
-	  $(PY) -m plaquad.datasheet || exit $$?; exit $$rc
+	$(PY) -m plaquad.flow.spec_check --report reports/spec_check.md --readme README.md; rc=$$?; \
+	  $(PY) -m plaquad.benches.datasheet || exit $$?; exit $$rc
 
 # each cell/block schematic (sub-sheets too, benches tb_* not) rendered headless by xschem beside its README
 svg: tools
@@ -67,10 +67,10 @@ svg: tools
 
 # stdlib only: prints even where the venv could not be made
 open:
-	@$(PY311) -m plaquad.spec_check open
+	@$(PY311) -m plaquad.flow.spec_check open
 
 release: setup
-	$(PY) -m plaquad.spec_check release
+	$(PY) -m plaquad.flow.spec_check release
 
 clean:
 	rm -rf build/*/ runs

@@ -1,4 +1,4 @@
-"""The gate itself (plaquad/spec_check.py) on planted results, the open list, the committed
+"""The gate itself (plaquad/flow/spec_check.py) on planted results, the open list, the committed
 results summary and README table, and the brief column of spec.csv against the brief."""
 import csv
 import math
@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import provenance, spec_check
+from plaquad.flow import provenance
+from plaquad.flow import spec_check
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec/spec.csv"
@@ -98,7 +99,7 @@ def test_open_item_naming_no_row_is_an_error():
 
 
 def test_stale_results_fail():
-    """A value measured on another circuit than the tree's: digests from plaquad/provenance.py."""
+    """A value measured on another circuit than the tree's: digests from plaquad/flow/provenance.py."""
     rows = [x for x in clean_rows() if x["id"] == "cell_area_ratio"]
     spec = [ROW["cell_area_ratio"]]
     rows[0]["digest"] = provenance.digest(rows[0]["bench"])
@@ -115,7 +116,7 @@ def test_provenance_sees_a_changed_netlist(tmp_path, monkeypatch):
     order of the lines does."""
     net = tmp_path / "x.spice"
     net.write_text(".subckt x a b\nM1 a b 0 0 n W=1\nM2 b a 0 0 n W=1\n.ends\n")
-    monkeypatch.setattr("plaquad.netlist.cell_netlist", lambda name: net)
+    monkeypatch.setattr("plaquad.flow.netlist.cell_netlist", lambda name: net)
     provenance.netlist_digest.cache_clear()
     d0 = provenance.netlist_digest("x")
     provenance.netlist_digest.cache_clear()
@@ -213,7 +214,7 @@ def test_brief_parser_sees_a_changed_brief():
 
 # ---- the open list, the committed summary and the README -----------------------------------
 def test_open_list_command():
-    r = subprocess.run([sys.executable, "-m", "plaquad.spec_check", "open"], cwd=ROOT, capture_output=True, text=True)
+    r = subprocess.run([sys.executable, "-m", "plaquad.flow.spec_check", "open"], cwd=ROOT, capture_output=True, text=True)
     items = spec_check.load_open()
     assert r.returncode == 0 and r.stdout.splitlines()[0] == f"OPEN ITEMS: {len(items)}"
 

@@ -1,9 +1,9 @@
 """Release 1a: the per-cell xschem strike bench (cells/<cell>/xschem/tb_strike.sch), its plain
 ngspice runner and its CACE datasheet.
 
-* the committed bench, CACE templates and datasheets are what plaquad/cace_run.py generates;
+* the committed bench, CACE templates and datasheets are what plaquad/flow/cace_run.py generates;
 * the plain runner (xschem netlist of tb_strike.sch, parameters substituted) agrees case by case
-  with plaquad/strike.py (an independent deck) and with spec/recovery_expected.csv, and its
+  with plaquad/benches/strike.py (an independent deck) and with spec/recovery_expected.csv, and its
   critical-charge search lands inside a bracket that strike.py confirms;
 * CACE on a hardened cell passes (exit 0) on a tolerant node set and fails (exit 2) when a
   node the table does not call tolerant is given the 'recovered' spec.
@@ -12,7 +12,10 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import bench_strike, cace_run, netlist, strike
+from plaquad.benches import bench_strike
+from plaquad.flow import cace_run
+from plaquad.flow import netlist
+from plaquad.benches import strike
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build/test_cace"
@@ -42,7 +45,7 @@ def plain():
 
 @pytest.fixture(scope="module")
 def reference():
-    """The same cases through plaquad/strike.py (one deck per corner)."""
+    """The same cases through plaquad/benches/strike.py (one deck per corner)."""
     cells = sorted({c for c, *_ in CASES})
     net = {c: netlist.cell_netlist(c) for c in cells}
     jobs = []

@@ -1,4 +1,4 @@
-"""Release 1b cell figures of QCCM12T at schematic level (plaquad/bench_cell.py), short form:
+"""Release 1b cell figures of QCCM12T at schematic level (plaquad/benches/bench_cell.py), short form:
 write time, read current, read disturb (10 fixed-seed mismatch runs), sleep leakage of the
 256-cell array at tt27/ff85, data-retention voltage (10 seeds), at tt, ss and ff.
 
@@ -14,8 +14,10 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import bench_cell, cace_run, ngspice
-from plaquad.spec_check import load_spec, pick
+from plaquad.benches import bench_cell
+from plaquad.flow import cace_run
+from plaquad.flow import ngspice
+from plaquad.flow.spec_check import load_spec, pick
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = {r["id"]: r for r in load_spec(ROOT / "spec" / "spec.csv")}

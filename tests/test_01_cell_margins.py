@@ -2,13 +2,14 @@
 at tt held against spec/spec.csv, the SNM definition checked on the 6T's butterfly, and the two
 planted faults (access device N5 3x wider -> read SNM fails; pull-up P1 10x wider -> write margin
 fails; a 3x wider pull-up does not - see reports/cell_margins.md - so the write fault is a
-decimal slip, pull-up P1 drawn 10x wide). ss and ff run in the campaign's full form (python -m plaquad.bench_margin).
+decimal slip, pull-up P1 drawn 10x wide). ss and ff run in the campaign's full form (python -m plaquad.benches.bench_margin).
 About 3 minutes on 2 cores."""
 from __future__ import annotations
 
 import pytest
 
-from plaquad import bench_margin as bm, spec_check
+from plaquad.benches import bench_margin as bm
+from plaquad.flow import spec_check
 
 NMC = 40
 

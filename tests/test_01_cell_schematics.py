@@ -6,7 +6,7 @@ Two checks, both able to fail:
 - netgen LVS of the drawn schematic against the kept netlist: unique match, no property errors;
 - device by device (instance name -> terminals, sizes): netgen matches topology only, but the
   benches probe storage nodes by name (x1.I1 ...), so a renamed node must fail too.
-The device lists in plaquad/cell_defs.py (data the benches use) are held equal to the drawing.
+The device lists in plaquad/defs/cell_defs.py (data the benches use) are held equal to the drawing.
 """
 from __future__ import annotations
 
@@ -16,9 +16,9 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import layout_flow as lf
-from plaquad.cell_defs import CELLS
-from plaquad.netlist import ROOT, cell_netlist, pdk_root
+from plaquad.flow import layout_flow as lf
+from plaquad.defs.cell_defs import CELLS
+from plaquad.flow.netlist import ROOT, cell_netlist, pdk_root
 
 BEFORE = ROOT / "tests/cases/cells_before_redraw"
 WORK = ROOT / "build/cell_schematics"

@@ -5,8 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import bench_strike, faults, netlist, strike
-from plaquad.cell_defs import CELLS
+from plaquad.benches import bench_strike
+from plaquad.planted import faults
+from plaquad.flow import netlist
+from plaquad.benches import strike
+from plaquad.defs.cell_defs import CELLS
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build/test_strike"
@@ -64,7 +67,7 @@ def test_planted_n2_gate_fault_caught(nets):
 
 
 def test_extracted_qccm12t_matrix_matches_table():
-    from plaquad import layout_flow
+    from plaquad.flow import layout_flow
     pex = {"qccm12t": layout_flow.pex_netlist("qccm12t").resolve()}
     rows = strike.matrix(["qccm12t"], ["tt", "ss", "ff"], ["bulk130"], pex, WORK / "pex", parallel=3)
     assert bench_strike.mismatches(rows, bench_strike.load_expected()) == []

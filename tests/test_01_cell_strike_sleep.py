@@ -6,7 +6,10 @@ import math
 
 import pytest
 
-from plaquad import bench_strike as bs, bench_strike_sleep as ss, faults, netlist
+from plaquad.benches import bench_strike as bs
+from plaquad.benches import bench_strike_sleep as ss
+from plaquad.planted import faults
+from plaquad.flow import netlist
 
 
 @pytest.fixture(scope="module")

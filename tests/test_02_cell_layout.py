@@ -10,8 +10,12 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import bench_layout, faults_layout, layout_flow as lf, ngspice, spacing_check
-from plaquad.netlist import ROOT, sch_path, xschem_netlist
+from plaquad.benches import bench_layout
+from plaquad.planted import faults_layout
+from plaquad.flow import layout_flow as lf
+from plaquad.flow import ngspice
+from plaquad.flow import spacing_check
+from plaquad.flow.netlist import ROOT, sch_path, xschem_netlist
 
 CELLS = ["qccm12t", "sram6t", "qccm10t"]
 
@@ -162,7 +166,7 @@ def test_fault_li_spacing_fails_drc_on_both_decks():
 def test_area_row_not_written_for_a_failing_layout():
     """With the I1/I4 fault in place of the committed QCCM12T the ratio row is left empty,
     and the spec gate reads that as a FAIL."""
-    from plaquad import spec_check
+    from plaquad.flow import spec_check
     out = lf.BUILD / "faults" / "bench_layout"
     res = bench_layout.run(short=True, jobs=2, cells=["qccm12t", "sram6t"],
                            mags={"qccm12t": faults_layout.i1_i4_adjacent()}, out=out)

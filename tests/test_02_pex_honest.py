@@ -1,4 +1,4 @@
-"""R+C extraction counts each capacitance once (plaquad/pex_caps.py, layout_flow.pex).
+"""R+C extraction counts each capacitance once (plaquad/flow/pex_caps.py, layout_flow.pex).
 
 Magic's extresist puts every coupling capacitor on the net again as capacitance to substrate
 while ext2spice keeps the coupling; on nets it renames it loses the substrate cap, and on some
@@ -12,8 +12,8 @@ import shutil
 
 import pytest
 
-from plaquad import layout_flow as lf
-from plaquad import pex_caps
+from plaquad.flow import layout_flow as lf
+from plaquad.flow import pex_caps
 
 OUT = lf.BUILD / "test_02_pex_honest"
 

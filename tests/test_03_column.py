@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import bench_column as bc
-from plaquad import spec_check
+from plaquad.benches import bench_column as bc
+from plaquad.flow import spec_check
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = spec_check.load_spec(ROOT / "spec/spec.csv")

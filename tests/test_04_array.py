@@ -8,8 +8,10 @@ import re
 
 import pytest
 
-from plaquad import array_flow, layout_flow as lf, spacing_check
-from plaquad.netlist import cell_netlist
+from plaquad.layout import array_flow
+from plaquad.flow import layout_flow as lf
+from plaquad.flow import spacing_check
+from plaquad.flow.netlist import cell_netlist
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,6 @@
 """Macro layout, part 1: the header and the four I/O glue cells (blocks/header/mag,
 blocks/plaquad/mag/pq_*).  Each is drawn by a Magic script written from its LVS netlist
-(plaquad/glue_layout.py; the header by plaquad/header_layout.py); checks: the scripts are the
+(plaquad/layout/glue_layout.py; the header by plaquad/layout/header_layout.py); checks: the scripts are the
 source of the committed .mag, Magic drc(full) 0 and the kit's KLayout deck 0, netgen LVS unique
 match without property errors, and planted faults (pin label missing, a via open, a metal2
 spacing cut, a header finger left out) that must fail.
@@ -11,7 +11,9 @@ import re
 
 import pytest
 
-from plaquad import glue_layout as gl, header_layout as hl, layout_flow as lf
+from plaquad.layout import glue_layout as gl
+from plaquad.layout import header_layout as hl
+from plaquad.flow import layout_flow as lf
 
 CELLS = list(gl.CELLS) + ["header"]
 
@@ -19,8 +21,8 @@ CELLS = list(gl.CELLS) + ["header"]
 def _script(name: str) -> tuple[str, str]:
     """(the writer's script, the writer's command) for a cell of this test."""
     if name == "header":
-        return hl.make().tcl(), "python -m plaquad.header_layout"
-    return gl.make(name).tcl(gl.CELLS[name][1]), f"python -m plaquad.glue_layout {name}"
+        return hl.make().tcl(), "python -m plaquad.layout.header_layout"
+    return gl.make(name).tcl(gl.CELLS[name][1]), f"python -m plaquad.layout.glue_layout {name}"
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -71,7 +73,7 @@ def test_header_fingers_add_to_schematic_width():
 def test_header_keeps_footprint_and_pins():
     """The macro top places a 24 x 6 um header and lands vias on its SLEEP, VDDA, VRET tracks:
     the L = 0.25 redraw keeps the bounding box, the pin labels and their metal2 tracks."""
-    from plaquad import macro_layout as ml
+    from plaquad.layout import macro_layout as ml
     mc = ml.read_mag("header", lf.mag_path("header"))
     assert mc.bbox == (0, 0, 4800, 1200)
     want = {"SLEEP": (1, (94, 466, 146, 518)), "VDDA": (1, (1614, 634, 1666, 686)),
@@ -108,11 +110,12 @@ def test_planted_header_finger_short_fails_lvs():
 
 
 # ---------------------------------------------------------------- the whole macro (plaquad)
-# blocks/plaquad/mag/plaquad.tcl is written by plaquad/macro_layout.py (floorplan + router) from
+# blocks/plaquad/mag/plaquad.tcl is written by plaquad/layout/macro_layout.py (floorplan + router) from
 # the committed block layouts and the top schematic's instance list; about 5 min on 2 cores.
 from pathlib import Path
 
-from plaquad import bench_macro_layout as bml, macro_layout as ml
+from plaquad.benches import bench_macro_layout as bml
+from plaquad.layout import macro_layout as ml
 
 
 @pytest.fixture(scope="module")
@@ -128,7 +131,7 @@ def test_macro_script_is_the_writers_output():
     assert not res["failed"], res["failed"]
     assert not res["missing"], f"blocks without layout: {res['missing']}"
     committed = (lf.ROOT / "blocks/plaquad/mag/plaquad.tcl").read_text()
-    assert ml.tcl(res) == committed, "re-run python -m plaquad.macro_layout and draw --install"
+    assert ml.tcl(res) == committed, "re-run python -m plaquad.layout.macro_layout and draw --install"
     r = lf.draw("plaquad")
     assert r["matches_committed"]
     assert ml.check_transforms(lf.mag_path("plaquad"), res["placed"]) == []

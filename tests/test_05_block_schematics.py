@@ -19,9 +19,11 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import column_defs, macro_defs, periphery_defs
-from plaquad import layout_flow as lf
-from plaquad.netlist import ROOT, pdk_root, xschem_netlist
+from plaquad.defs import column_defs
+from plaquad.defs import macro_defs
+from plaquad.defs import periphery_defs
+from plaquad.flow import layout_flow as lf
+from plaquad.flow.netlist import ROOT, pdk_root, xschem_netlist
 
 BEFORE = ROOT / "tests/cases/blocks_before_redraw"
 WORK = ROOT / "build/block_schematics"

@@ -9,8 +9,9 @@ import re
 
 import pytest
 
-from plaquad import column_layout as cl, layout_flow as lf
-from plaquad.netlist import cell_netlist
+from plaquad.layout import column_layout as cl
+from plaquad.flow import layout_flow as lf
+from plaquad.flow.netlist import cell_netlist
 
 DEVICES = {"colpath": 24, "senseamp": 15}          # schematic devices
 FINGERS = {"colpath": 24, "senseamp": 29}          # layout devices (senseamp: multi-finger)

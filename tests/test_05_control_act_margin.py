@@ -8,9 +8,9 @@ import math
 
 import pytest
 
-from plaquad import bench_periphery as bp
-from plaquad import control_act_margin as am
-from plaquad import layout_flow as lf
+from plaquad.benches import bench_periphery as bp
+from plaquad.benches import control_act_margin as am
+from plaquad.flow import layout_flow as lf
 
 
 @pytest.fixture(scope="module")

@@ -10,8 +10,10 @@ import subprocess
 
 import pytest
 
-from plaquad import control_faults, control_layout as cl, layout_flow as lf
-from plaquad.netlist import ROOT, cell_netlist, xschem_netlist
+from plaquad.planted import control_faults
+from plaquad.layout import control_layout as cl
+from plaquad.flow import layout_flow as lf
+from plaquad.flow.netlist import ROOT, cell_netlist, xschem_netlist
 
 PINS = ["CLK", "CE", "WE", "PCHB", "WLEN", "SE", "WEN_DRV", "LHOLD", "RBL", "VDD", "VSS"]
 
@@ -47,7 +49,7 @@ def test_writer_writes_the_committed_script(tmp_path):
     o, insts, labels, info = cl.layout(cell_netlist("control", lvs=True))
     cl.write_tcl(o, insts, labels, info, tmp_path / "control.tcl")
     assert (tmp_path / "control.tcl").read_text() == (cl.MAGDIR / "control.tcl").read_text(), \
-        "plaquad/control_layout.py no longer writes the committed control.tcl (run it, then draw --install)"
+        "plaquad/layout/control_layout.py no longer writes the committed control.tcl (run it, then draw --install)"
 
 
 def test_replica_cell_is_the_qccm12t_drawing():

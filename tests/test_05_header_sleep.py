@@ -1,14 +1,14 @@
 """blocks/header asleep and entering sleep (the L = 0.25 redraw): the header alone, DC at tt 27 C,
-ff 85 C and ff -40 C (VDD current and VRET current within plaquad.bench_header.ALONE_BUDGET), and
+ff 85 C and ff -40 C (VDD current and VRET current within plaquad.benches.bench_header.ALONE_BUDGET), and
 its sleep entry on a lumped VDDA load (within ENTRY_MAX). Planted faults, built in build/ from the
 netlist (never the source): the main pfet and inverters back at L = 0.15 must fail the budget; the
 retention pfet at L = 0.25 must fail the entry. About 30 s, 2 ngspice processes (small decks).
-The whole-array and whole-macro figures are in reports/header.md (python -m plaquad.bench_header)."""
+The whole-array and whole-macro figures are in reports/header.md (python -m plaquad.benches.bench_header)."""
 from __future__ import annotations
 
 import pytest
 
-from plaquad import bench_header as bh
+from plaquad.benches import bench_header as bh
 
 
 @pytest.fixture(scope="module")

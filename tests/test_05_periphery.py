@@ -1,8 +1,8 @@
 """Release 2b periphery: row decoder, self-timed control with replica column, pfet header.
 
-Short forms of plaquad.bench_periphery at tt / ss / ff, and the two planted faults (built in
+Short forms of plaquad.benches.bench_periphery at tt / ss / ff, and the two planted faults (built in
 build/periphery/net/, never by editing a source). Spec limits come from spec/spec.csv through
-plaquad.spec_check; the faults are shown failing through the checker itself.
+plaquad.flow.spec_check; the faults are shown failing through the checker itself.
 """
 from __future__ import annotations
 
@@ -11,8 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import bench_periphery as bp
-from plaquad import ngspice, spec_check
+from plaquad.benches import bench_periphery as bp
+from plaquad.flow import ngspice
+from plaquad.flow import spec_check
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = spec_check.load_spec(ROOT / "spec" / "spec.csv")

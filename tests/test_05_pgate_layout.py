@@ -1,5 +1,5 @@
 """Periphery power gate layout (blocks/pgate/mag): the drawing script is the writer's output
-(plaquad/pgate_layout.py, from the LVS netlist of pgate.sch) and draws the committed pgate.mag;
+(plaquad/layout/pgate_layout.py, from the LVS netlist of pgate.sch) and draws the committed pgate.mag;
 Magic drc(full) 0 and the kit's KLayout deck 0; netgen LVS unique, no property errors, the
 header's 40 fingers adding up to the schematic's 320 um; R+C PEX with each capacitance once.
 Planted faults (copies in build/faults/pgate_*): one via1 strip of a VDDP header column removed
@@ -12,15 +12,15 @@ import subprocess
 
 import pytest
 
-from plaquad import layout_flow as lf
-from plaquad import pgate_layout as pl
-from plaquad.netlist import ROOT, xschem_netlist
+from plaquad.flow import layout_flow as lf
+from plaquad.layout import pgate_layout as pl
+from plaquad.flow.netlist import ROOT, xschem_netlist
 
 TCL = ROOT / "blocks/pgate/mag/pgate.tcl"
 
 
 def test_writer_writes_the_committed_script_and_it_draws_the_committed_mag():
-    assert pl.script() == TCL.read_text(), "run python -m plaquad.pgate_layout, then layout_flow draw pgate --install"
+    assert pl.script() == TCL.read_text(), "run python -m plaquad.layout.pgate_layout, then layout_flow draw pgate --install"
     assert lf.draw("pgate")["matches_committed"]
 
 

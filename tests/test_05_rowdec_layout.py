@@ -11,7 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import layout_flow as lf, rowdec_layout as rl
+from plaquad.flow import layout_flow as lf
+from plaquad.layout import rowdec_layout as rl
 
 CELLS = ["rowdec_drv", "rowdec_pre", "rowdec"]
 

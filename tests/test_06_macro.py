@@ -16,8 +16,9 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import bench_macro as bm
-from plaquad import macro_defs, netlist
+from plaquad.benches import bench_macro as bm
+from plaquad.defs import macro_defs
+from plaquad.flow import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 MACRO_ROWS = ("read_access", "write_time", "bl_swing")
@@ -122,10 +123,10 @@ def test_fault_replica_half_caught(short):
     assert all(v < 0.67 * g for v, g in cut.values()), cut
 
 
-# ---- shared size-class models (plaquad/models.py): same answers as the kit's subckts --------------
-from plaquad import bench_precharge as bpc
-from plaquad import bench_read_mc as bmc
-from plaquad import models
+# ---- shared size-class models (plaquad/flow/models.py): same answers as the kit's subckts --------------
+from plaquad.benches import bench_precharge as bpc
+from plaquad.benches import bench_read_mc as bmc
+from plaquad.flow import models
 
 
 @pytest.fixture(scope="module")
@@ -249,7 +250,7 @@ def test_precharge_min_pfet_seen(precharge):
 
 
 def ngspice_corners():
-    from plaquad import ngspice
+    from plaquad.flow import ngspice
     return ngspice.CORNERS
 
 

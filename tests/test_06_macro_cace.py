@@ -1,5 +1,5 @@
 """Release 3: the CACE datasheet of the whole macro (blocks/plaquad/cace/plaquad.yaml, written by
-plaquad/plaquad_cace.py), as the cells' CACE datasheets are run in tests/test_01_cell_cace.py.
+plaquad/flow/plaquad_cace.py), as the cells' CACE datasheets are run in tests/test_01_cell_cace.py.
 
 * the committed datasheet and its xschem testbench template are what the generator writes;
 * CACE -s schematic runs the bench (write then read one word on the whole transistor-level
@@ -16,8 +16,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from plaquad import plaquad_cace as pc
-from plaquad.spec_check import load_spec, pick
+from plaquad.flow import plaquad_cace as pc
+from plaquad.flow.spec_check import load_spec, pick
 
 
 def test_generated_files_in_sync():

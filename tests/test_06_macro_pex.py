@@ -1,7 +1,7 @@
 """Release 2c, the extracted macro: the R+C extraction of the whole plaquad layout checked for
 honest capacitances (and repaired if not), one corner-word write + read on it at tt through the
-macro bench at the bench's own 6 ns clock (plaquad/bench_macro_pex.py), and the planted faults in
-the macro layout (plaquad/macro_faults.py) that only whole-macro checks see: BL-BLN short and WL5
+macro bench at the bench's own 6 ns clock (plaquad/benches/bench_macro_pex.py), and the planted faults in
+the macro layout (plaquad/planted/macro_faults.py) that only whole-macro checks see: BL-BLN short and WL5
 open (LVS), a senseamp input device at half width (LVS property error and the extracted
 senseamp's offset row, 5 seeds here, 40 in reports/macro_pex.md), I1/I4 moved adjacent in every
 cell (spacing check over the 256 placements). About 10 min on 2 cores (PEX ~1 min if not current,
@@ -16,11 +16,11 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import bench_macro as bm
-from plaquad import bench_macro_pex as bx
-from plaquad import layout_flow as lf
-from plaquad import macro_faults as mf
-from plaquad.bench_periphery import limit, spec_limits
+from plaquad.benches import bench_macro as bm
+from plaquad.benches import bench_macro_pex as bx
+from plaquad.flow import layout_flow as lf
+from plaquad.planted import macro_faults as mf
+from plaquad.benches.bench_periphery import limit, spec_limits
 
 ROOT = Path(__file__).resolve().parents[1]
 

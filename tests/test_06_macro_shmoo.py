@@ -1,4 +1,4 @@
-"""Release 3: the shmoo of the macro's minimum clock period (plaquad/bench_shmoo.py, committed
+"""Release 3: the shmoo of the macro's minimum clock period (plaquad/benches/bench_shmoo.py, committed
 reports/macro_shmoo.csv|md|png). CI runs the short form, one point (tt, 1.80 V): the committed
 minimum period passes the write/read pattern and the committed failing period just below it
 fails again, so the committed figure is what the tree gives and the pass/fail check is shown
@@ -10,7 +10,7 @@ import math
 
 import pytest
 
-from plaquad import bench_shmoo as bs
+from plaquad.benches import bench_shmoo as bs
 
 
 def test_committed_shmoo_is_complete():

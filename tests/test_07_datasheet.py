@@ -1,4 +1,4 @@
-"""Release 3: the macro datasheet (blocks/plaquad/README.md, written by plaquad/datasheet.py).
+"""Release 3: the macro datasheet (blocks/plaquad/README.md, written by plaquad/benches/datasheet.py).
 
 * the committed datasheet section is exactly what the generator writes from the committed
   results, views and reports (as the README gate table is held to the gate);
@@ -15,7 +15,7 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import datasheet as ds
+from plaquad.benches import datasheet as ds
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -1,7 +1,7 @@
 """Duty cycling (issue 12 items 1-3): the periphery power gate blocks/pgate and the whole-macro
-sleep benches of plaquad/bench_sleep.py.
+sleep benches of plaquad/benches/bench_sleep.py.
 
-- pgate's drawing is its device list (plaquad/pgate_defs.py), and a planted size drift fails that;
+- pgate's drawing is its device list (plaquad/defs/pgate_defs.py), and a planted size drift fails that;
 - the committed macro (its periphery on VDDP behind pgate) draws <= 1000 nA in sleep at ff 85 C,
   and the planted fault "periphery header never off" (pgate's MPG gated by VSS) fails that limit;
 - waking with the control's ACT latch kicked set (what mismatch may do while VDDP comes up)
@@ -17,11 +17,11 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import bench_macro as bm
-from plaquad import bench_sleep as bs
-from plaquad import layout_flow as lf
-from plaquad import pgate_defs
-from plaquad.netlist import ROOT, xschem_netlist
+from plaquad.benches import bench_macro as bm
+from plaquad.benches import bench_sleep as bs
+from plaquad.flow import layout_flow as lf
+from plaquad.defs import pgate_defs
+from plaquad.flow.netlist import ROOT, xschem_netlist
 
 sys.path.insert(0, str(Path(__file__).parent))
 from test_05_block_schematics import defs_vs_drawing  # noqa: E402
@@ -62,7 +62,7 @@ def runs():
 
 
 def limit(rid: str, corner: str) -> float:
-    from plaquad.bench_periphery import limit as spec_limit
+    from plaquad.benches.bench_periphery import limit as spec_limit
     return float(spec_limit(rid, corner))
 
 

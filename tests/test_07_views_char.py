@@ -1,4 +1,4 @@
-"""Release 3 views: the Liberty characterisation harness (plaquad/views_char.py) itself.
+"""Release 3 views: the Liberty characterisation harness (plaquad/views/views_char.py) itself.
 
 - On the extracted macro (make pex BLOCK=plaquad): every deck the harness writes for a corner
   (NLDM, each setup/hold and clock search, the recovery runs from the settled sleep state, the
@@ -21,9 +21,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from plaquad import bench_macro as bm
-from plaquad import layout_flow as lf
-from plaquad import views_char as vc
+from plaquad.benches import bench_macro as bm
+from plaquad.flow import layout_flow as lf
+from plaquad.views import views_char as vc
 
 CORNER = "tt_025C_1v80"
 

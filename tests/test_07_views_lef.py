@@ -1,4 +1,4 @@
-"""Release 3 views: the LEF writer (plaquad/views_lef.py) and an OpenROAD client test.
+"""Release 3 views: the LEF writer (plaquad/views/views_lef.py) and an OpenROAD client test.
 
 The macro layout does not exist yet (blocks/plaquad/mag/plaquad.mag, release 2c), so the writer is
 exercised on the array layout (blocks/array/mag/array.mag -> GDS by Magic -> LEF in build/); when
@@ -16,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import views_lef
+from plaquad.views import views_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "blocks" / "plaquad" / "mag" / "plaquad.mag"

@@ -1,7 +1,7 @@
 """Release 3 views: the Liberty files views/plaquad__<corner>.lib.
 
 Each file must exist for the three timing corners (a corner that is not characterised is red
-here: its file must not exist, see plaquad/views_liberty.py), be what the writer makes of the
+here: its file must not exist, see plaquad/views/views_liberty.py), be what the writer makes of the
 committed characterisation record views/char/<corner>.json (no hand-edited number), load in
 OpenSTA without a warning, and time a tiny design (hd flops around the macro) with every check
 met at a 10 ns clock. Planted faults: a misspelt attribute must give an OpenSTA warning; a
@@ -15,8 +15,8 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import views_liberty as vl
-from plaquad import views_sta
+from plaquad.views import views_liberty as vl
+from plaquad.views import views_sta
 
 ROOT = Path(__file__).resolve().parents[1]
 TIMING = ("tt_025C_1v80", "ss_125C_1v62", "ff_n40C_1v98")

@@ -14,8 +14,8 @@ from pathlib import Path
 
 import pytest
 
-from plaquad import bench_macro as bm
-from plaquad import views_vectors as vv
+from plaquad.benches import bench_macro as bm
+from plaquad.views import views_vectors as vv
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "views" / "plaquad.v"
@@ -47,7 +47,7 @@ def test_vectors_are_generated_from_bench_macro():
     gen = vv.all_vectors()
     assert sorted(gen) == sorted(p.stem for p in VECS)
     for p in VECS:
-        assert p.read_text() == gen[p.stem], f"{p.name} is stale: run python -m plaquad.views_vectors"
+        assert p.read_text() == gen[p.stem], f"{p.name} is stale: run python -m plaquad.views.views_vectors"
 
 
 def test_vectors_are_the_transistor_bench_operations():

@@ -1,7 +1,7 @@
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
-# plaquad: abstract written by plaquad/views_lef.py from the layout (do not edit)
+# plaquad: abstract written by plaquad/views/views_lef.py from the layout (do not edit)
 MACRO plaquad
   CLASS BLOCK ;
   FOREIGN plaquad ;

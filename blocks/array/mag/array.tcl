@@ -1,5 +1,5 @@
 # array.tcl -- Magic (sky130A) drawing script for the bit-cell array blocks/array/mag/array.mag.
-# Regenerate with   python -m plaquad.layout_flow draw array [--install]
+# Regenerate with   python -m plaquad.flow.layout_flow draw array [--install]
 # (or: cd blocks/array/mag && timeout 300 magic -dnull -noconsole \
 #        -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc array.tcl)
 #
@@ -51,7 +51,7 @@ set H  3.485          ;# cell pitch (qccm12t_cell_height)
 # n-well) are stacked with a G gap, bridged by the metal2 bit lines only.  G = 0.30 um is set
 # by metal3 spacing (m3.2, jumpers at the edge on both sides) and diffusion spacing (0.27).
 # If the cell's bottom edge is redrawn to abut (shared contact straddling the edge), set G 0.
-# (A caller may preset G: plaquad/array_flow.py builds the G = 0 array in build/ to show why.)
+# (A caller may preset G: plaquad/layout/array_flow.py builds the G = 0 array in build/ to show why.)
 if {![info exists G]} { set G 0.30 }
 set AW [expr {$NC*$W}]
 set AH [expr {$NR*$H + ($NR/2-1)*$G}]

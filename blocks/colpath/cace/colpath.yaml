@@ -1,4 +1,4 @@
-# CACE datasheet of colpath: written by `python -m plaquad.column_cace` (limits of spec rows
+# CACE datasheet of colpath: written by `python -m plaquad.flow.column_cace` (limits of spec rows
 # from spec/spec.csv). Run from blocks/<name>: cace cace/<name>.yaml -s schematic -j 3
 name: colpath
 description: precharge/equalise, 2:1 column mux (pfet read, nfet write), write driver

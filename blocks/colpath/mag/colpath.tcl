@@ -1,6 +1,6 @@
 # colpath.tcl -- Magic (sky130A) drawing script for blocks/colpath/mag/colpath.mag:
 # precharge/equalise, 2:1 read mux (pfet), 2:1 write mux (nfet) and write driver for one
-# column pair.  Regenerate with   python -m plaquad.layout_flow draw colpath [--install]
+# column pair.  Regenerate with   python -m plaquad.flow.layout_flow draw colpath [--install]
 #
 # Pitch 9.200 um = two QCCM12T columns, so 8 instances abut unmirrored under the array.
 # The four bit lines arrive on metal2 at the array's x (column 2k unmirrored, 2k+1 mirrored):

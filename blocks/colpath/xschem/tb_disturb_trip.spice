@@ -1,5 +1,5 @@
 * tb_disturb_trip: static read-disturb trip point of the QCCM12T at one corner.
-* Template filled by plaquad/bench_column.py (tokens between @ signs); the deck runs in build/.
+* Template filled by plaquad/benches/bench_column.py (tokens between @ signs); the deck runs in build/.
 * The cell netlist is copied in build/ with its storage nodes brought out as ports
 * (qccm12t_ports). Word line off; the two storage nodes that a read pulls up from 0 (I1, I3 for
 * a stored 0; I2, I4 for a stored 1) are forced together to VX and swept up; the trip point is

@@ -1,7 +1,7 @@
 * tb_read: column read bench. 2 bitline pairs x 16 QCCM12T (xschem netlist of the cell), the
 * colpath block (precharge/EQ, 2:1 mux, write driver idle) and the senseamp block; wire
 * capacitance lumped per bitline; ideal control sources (bench only).
-* Template filled by plaquad/bench_column.py (tokens between @ signs); the deck runs in build/.
+* Template filled by plaquad/benches/bench_column.py (tokens between @ signs); the deck runs in build/.
 * Sequence: precharge until PCHB rises at @T_PCH@; WL0 ramps 0->VDD in @TR_WL@ from @T_WL@;
 * SE rises (50 % point) @T_SE_DELAY@ after WL0's 50 % point; WL0 falls @T_WL_ON@ after its
 * 50 % point, then precharge returns. Column 0 is read (RSELB0 = 0), column 1 half-selected.
@@ -27,7 +27,7 @@ xsa se sain sainb dout doutb vdd 0 senseamp
 Cdo dout 0 @CLOAD@
 Cdob doutb 0 @CLOAD@
 * bitline wiring capacitance: 16 x the per-cell value extracted from the QCCM12T layout (or the
-* estimate when no extraction is available), see plaquad/bench_column.py wire_caps()
+* estimate when no extraction is available), see plaquad/benches/bench_column.py wire_caps()
 Cw0 bl0 0 @CBL@
 Cw1 bln0 0 @CBLN@
 Cw2 bl1 0 @CBL@

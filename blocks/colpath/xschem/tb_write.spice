@@ -1,6 +1,6 @@
 * tb_write: column write bench. Same column as tb_read (2 x 16 QCCM12T, colpath, senseamp,
 * lumped wire capacitance, ideal control sources in the bench only).
-* Template filled by plaquad/bench_column.py (tokens between @ signs); the deck runs in build/.
+* Template filled by plaquad/benches/bench_column.py (tokens between @ signs); the deck runs in build/.
 * Sequence: precharge until @T_PCH@; at @T_PCH@ PCHB rises and WEN, WSEL0 rise (the write
 * driver and write mux drive column 0's pair from DIN); WL0 ramps 0->VDD in @TR_WL@ from
 * @T_WL@ and stays on @T_WL_ON@ after its 50 % point; then WEN/WSEL0 fall and precharge returns.
@@ -28,7 +28,7 @@ xsa se sain sainb dout doutb vdd 0 senseamp
 Cdo dout 0 @CLOAD@
 Cdob doutb 0 @CLOAD@
 * bitline wiring capacitance: 16 x the per-cell value extracted from the QCCM12T layout (or the
-* estimate when no extraction is available), see plaquad/bench_column.py wire_caps()
+* estimate when no extraction is available), see plaquad/benches/bench_column.py wire_caps()
 Cw0 bl0 0 @CBL@
 Cw1 bln0 0 @CBLN@
 Cw2 bl1 0 @CBL@

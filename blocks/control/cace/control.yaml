@@ -1,4 +1,4 @@
-# CACE datasheet of control: written by `python -m plaquad.periphery_cace` (limits of spec
+# CACE datasheet of control: written by `python -m plaquad.flow.periphery_cace` (limits of spec
 # rows from spec/spec.csv). Run from blocks/<name>: cace cace/<name>.yaml -s schematic -j 3
 name: control
 description: self-timed control with replica column (QCCM12T replica cells)
@@ -57,7 +57,7 @@ default_conditions:
     typical: 27
 parameters:
   sequence:
-    display: read then write cycle, outputs lumped (block-level view; the real-column swing is in plaquad.bench_periphery)
+    display: read then write cycle, outputs lumped (block-level view; the real-column swing is in plaquad.benches.bench_periphery)
     description: CLK rise with CE; cycle 1 read, cycle 2 write
     spec:
       t_clk_wlen:
@@ -71,7 +71,7 @@ parameters:
         typical:
           value: any
       wlen_write_pulse:
-        display: WLEN pulse in a write, over the PVT product >= the smallest write-time limit (the per-corner check, WL pulse >= that corner's limit, is in plaquad.bench_periphery tb_replica)
+        display: WLEN pulse in a write, over the PVT product >= the smallest write-time limit (the per-corner check, WL pulse >= that corner's limit, is in plaquad.benches.bench_periphery tb_replica)
         unit: ns
         minimum:
           value: 1

@@ -1,7 +1,7 @@
 # control.tcl -- Magic (sky130A) drawing script for blocks/control/mag/control.mag.
-# WRITTEN by `python -m plaquad.control_layout` from the LVS netlist of
+# WRITTEN by `python -m plaquad.layout.control_layout` from the LVS netlist of
 # blocks/control/xschem/control.sch; edit the writer (floor plan in its docstring), not this file.
-# Regenerate the .mag: python -m plaquad.layout_flow draw control --install
+# Regenerate the .mag: python -m plaquad.flow.layout_flow draw control --install
 # 107 logic transistors in 7 banks (groups, columns, tracks): [(6, 29, 5), (5, 32, 6), (3, 30, 5), (6, 32, 9), (7, 32, 6), (6, 29, 4), (4, 25, 5)]; cross-bank nets ['ACT', 'ACTD', 'CLK', 'DA_0', 'DA_1', 'DONE', 'DW_in', 'LWE', 'PCHI', 'PCHN', 'SB', 'WER', 'WLN', 'X1', 'X2']
 # size 23.790 x 59.360 um
 drc off

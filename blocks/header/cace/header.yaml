@@ -1,4 +1,4 @@
-# CACE datasheet of header: written by `python -m plaquad.periphery_cace` (limits of spec
+# CACE datasheet of header: written by `python -m plaquad.flow.periphery_cace` (limits of spec
 # rows from spec/spec.csv). Run from blocks/<name>: cace cace/<name>.yaml -s schematic -j 3
 name: header
 description: pfet power-gating header with 1.0 V retention rail

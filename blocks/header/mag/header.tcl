@@ -1,6 +1,6 @@
 # header.tcl -- Magic (sky130A) drawing script for header.mag.
-# WRITTEN by `python -m plaquad.header_layout` from the LVS netlist of
-# blocks/header/xschem/header.sch; edit the writer, not this file.  Style: plaquad/header_layout.py docstring.
+# WRITTEN by `python -m plaquad.layout.header_layout` from the LVS netlist of
+# blocks/header/xschem/header.sch; edit the writer, not this file.  Style: plaquad/layout/header_layout.py docstring.
 # 20 transistor fingers in 1.2 um slots; cell 24.000 x 6.000 um.
 drc off
 snap internal

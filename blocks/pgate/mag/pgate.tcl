@@ -1,6 +1,6 @@
 # pgate.tcl -- Magic (sky130A) drawing script for pgate.mag.
-# WRITTEN by `python -m plaquad.pgate_layout` from the LVS netlist of blocks/pgate/xschem/pgate.sch;
-# edit the writer, not this file.  Floor plan: plaquad/pgate_layout.py docstring.
+# WRITTEN by `python -m plaquad.layout.pgate_layout` from the LVS netlist of blocks/pgate/xschem/pgate.sch;
+# edit the writer, not this file.  Floor plan: plaquad/layout/pgate_layout.py docstring.
 # header 40 x 8 um fingers (L 0.25); two logic rows; cell 24.400 x 20.880 um.
 drc off
 snap internal

@@ -1,5 +1,5 @@
-# CACE datasheet of plaquad (the whole macro): written by `python -m plaquad.plaquad_cace draw`
-# (limits of spec rows from spec/spec.csv). Run: `python -m plaquad.plaquad_cace run [-s layout]`
+# CACE datasheet of plaquad (the whole macro): written by `python -m plaquad.flow.plaquad_cace draw`
+# (limits of spec rows from spec/spec.csv). Run: `python -m plaquad.flow.plaquad_cace run [-s layout]`
 # (links the layout cells first), or from blocks/plaquad: cace cace/plaquad.yaml -s schematic
 name: plaquad
 description: Plaquad 32 x 8 radiation-hardened SRAM macro (16 x 16 QCCM12T), SKY130

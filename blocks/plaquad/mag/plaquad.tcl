@@ -1,6 +1,6 @@
 # plaquad.tcl -- Magic (sky130A) drawing script of the macro top blocks/plaquad/mag/plaquad.mag.
-# WRITTEN by `python -m plaquad.macro_layout` (floorplan, placement, routing: see that module);
-# edit the writer, not this file.  Draw: python -m plaquad.layout_flow draw plaquad --install
+# WRITTEN by `python -m plaquad.layout.macro_layout` (floorplan, placement, routing: see that module);
+# edit the writer, not this file.  Draw: python -m plaquad.flow.layout_flow draw plaquad --install
 # macro 130.590 x 104.960 um; blocks missing when written: none
 drc off
 snap internal

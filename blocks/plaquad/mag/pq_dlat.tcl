@@ -1,6 +1,6 @@
 # pq_dlat.tcl -- Magic (sky130A) drawing script for pq_dlat.mag.
-# WRITTEN by `python -m plaquad.glue_layout pq_dlat` from the LVS netlist of
-# blocks/plaquad/xschem/pq_dlat.sch; edit the writer, not this file.  Style: plaquad/glue_layout.py docstring.
+# WRITTEN by `python -m plaquad.layout.glue_layout pq_dlat` from the LVS netlist of
+# blocks/plaquad/xschem/pq_dlat.sch; edit the writer, not this file.  Style: plaquad/layout/glue_layout.py docstring.
 # 10 transistor fingers in 1.2 um slots; cell 12.000 x 6.000 um.
 drc off
 snap internal

@@ -1,6 +1,6 @@
 # pq_latctl.tcl -- Magic (sky130A) drawing script for pq_latctl.mag.
-# WRITTEN by `python -m plaquad.glue_layout pq_latctl` from the LVS netlist of
-# blocks/plaquad/xschem/pq_latctl.sch; edit the writer, not this file.  Style: plaquad/glue_layout.py docstring.
+# WRITTEN by `python -m plaquad.layout.glue_layout pq_latctl` from the LVS netlist of
+# blocks/plaquad/xschem/pq_latctl.sch; edit the writer, not this file.  Style: plaquad/layout/glue_layout.py docstring.
 # 8 transistor fingers in 1.2 um slots; cell 9.600 x 6.000 um.
 drc off
 snap internal

@@ -1,4 +1,4 @@
-# CACE datasheet of rowdec: written by `python -m plaquad.periphery_cace` (limits of spec
+# CACE datasheet of rowdec: written by `python -m plaquad.flow.periphery_cace` (limits of spec
 # rows from spec/spec.csv). Run from blocks/<name>: cace cace/<name>.yaml -s schematic -j 3
 name: rowdec
 description: 4 -> 16 row decoder (2x 2->4 predecode, NAND3 + WL driver per row)

@@ -1,6 +1,6 @@
 # rowdec.tcl -- Magic (sky130A) drawing script for blocks/rowdec/mag/rowdec.mag (and its
 # sub-cells rowdec_drv.mag, rowdec_pre.mag, drawn first by the procedures in rowdec_lib.tcl).
-# Regenerate with   python -m plaquad.layout_flow draw rowdec [--install]
+# Regenerate with   python -m plaquad.flow.layout_flow draw rowdec [--install]
 # (the sub-cells: draw rowdec_drv / rowdec_pre, or copy them from build/rowdec/draw/).
 #
 # Coordinates are the array's: y = 0 is the bottom edge of array row 0, and the block's right

@@ -1,4 +1,4 @@
-# CACE datasheet of senseamp: written by `python -m plaquad.column_cace` (limits of spec rows
+# CACE datasheet of senseamp: written by `python -m plaquad.flow.column_cace` (limits of spec rows
 # from spec/spec.csv). Run from blocks/<name>: cace cace/<name>.yaml -s schematic -j 3
 name: senseamp
 description: StrongARM latch sense amplifier (SE evaluates; DOUT=1 when INP>INN)

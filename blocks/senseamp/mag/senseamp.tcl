@@ -1,6 +1,6 @@
 # senseamp.tcl -- Magic (sky130A) drawing script for blocks/senseamp/mag/senseamp.mag, the
 # StrongARM sense amplifier of one column pair.  Regenerate with
-#   python -m plaquad.layout_flow draw senseamp [--install]
+#   python -m plaquad.flow.layout_flow draw senseamp [--install]
 #
 # Pitch 9.200 um (as colpath); it sits directly under its colpath: INP / INN pins on metal2
 # at the top edge at the colpath's SAIN / SAINB x (2.30 / 6.90); DOUT / DOUTB on metal2 at

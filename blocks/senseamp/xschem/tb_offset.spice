@@ -1,5 +1,5 @@
 * tb_offset: sense-amplifier input offset, Monte Carlo with local mismatch, bisection per seed.
-* Template filled by plaquad/bench_column.py (tokens between @ signs); the deck runs in build/.
+* Template filled by plaquad/benches/bench_column.py (tokens between @ signs); the deck runs in build/.
 * Input common mode VDD - @VCM_DROP@ V (bitlines precharged to VDD, one side discharging).
 * Per seed: setseed k + mc_source (new mismatch draw), then bisection of the input differential
 * d = INP - INN over [-@BOUND@, +@BOUND@] V: decision '1' (DOUT > DOUTB after SE) -> offset < d.

@@ -2,7 +2,7 @@
 # Source of cells/qccm12t/mag/qccm12t.mag.  Regenerate with
 #   cd cells/qccm12t/mag && timeout 120 magic -dnull -noconsole \
 #       -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc qccm12t.tcl
-# (or: python -m plaquad.layout_flow draw qccm12t)
+# (or: python -m plaquad.flow.layout_flow draw qccm12t)
 #
 # Floor plan ("column" style; full description in cells/qccm12t/README.md):
 #   * four node columns, left to right I1 I2 I3 I4, pitch P.  The storage nodes lie in

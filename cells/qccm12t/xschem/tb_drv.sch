@@ -35,7 +35,7 @@ C {lab_pin.sym} 520 30 2 0 {name=l28 lab=0}
 C {bsource.sym} 780 0 0 0 {name=Bbln VAR=V FUNC="v(WPH)*\{vdd\}*(1 - v(DAT)) + (1 - v(WPH))*v(VDD)" m=1}
 C {lab_pin.sym} 780 -30 2 0 {name=l30 lab=BLN}
 C {lab_pin.sym} 780 30 2 0 {name=l31 lab=0}
-C {code_shown.sym} 0 -700 0 0 {name=SETUP only_toplevel=true value="* corner, DUT, bench parameters and initial data: written by plaquad/bench_cell.py
+C {code_shown.sym} 0 -700 0 0 {name=SETUP only_toplevel=true value="* corner, DUT, bench parameters and initial data: written by plaquad/benches/bench_cell.py
 .include bench_setup.spice
 "}
 C {code_shown.sym} 900 -1500 0 0 {name=CONTROL only_toplevel=true value=".control

@@ -50,7 +50,7 @@ C {lab_pin.sym} 1820 290 2 0 {name=l43 lab=0}
 C {vsource.sym} 2080 260 0 0 {name=Vbln1 value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} 2080 230 2 0 {name=l45 lab=BLN1}
 C {lab_pin.sym} 2080 290 2 0 {name=l46 lab=0}
-C {code_shown.sym} 0 -700 0 0 {name=SETUP only_toplevel=true value="* corner, DUT, bench parameters and initial data: written by plaquad/bench_cell.py
+C {code_shown.sym} 0 -700 0 0 {name=SETUP only_toplevel=true value="* corner, DUT, bench parameters and initial data: written by plaquad/benches/bench_cell.py
 .include bench_setup.spice
 "}
 C {code_shown.sym} 900 -1100 0 0 {name=CONTROL only_toplevel=true value=".control

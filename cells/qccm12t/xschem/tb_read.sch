@@ -66,7 +66,7 @@ C {lab_pin.sym} 1060 810 2 0 {name=l59 lab=BLNC}
 C {lab_pin.sym} 1020 780 0 0 {name=l60 lab=PCHB}
 C {lab_pin.sym} 1060 750 2 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 1060 780 2 0 {name=l62 lab=VDD}
-C {code_shown.sym} 0 -700 0 0 {name=SETUP only_toplevel=true value="* corner, DUT, bench parameters and initial data: written by plaquad/bench_cell.py
+C {code_shown.sym} 0 -700 0 0 {name=SETUP only_toplevel=true value="* corner, DUT, bench parameters and initial data: written by plaquad/benches/bench_cell.py
 .include bench_setup.spice
 "}
 C {code_shown.sym} 900 -1100 0 0 {name=CONTROL only_toplevel=true value=".control

@@ -35,7 +35,7 @@ C {lab_pin.sym} 260 290 2 0 {name=l28 lab=0}
 C {bsource.sym} 520 260 0 0 {name=Bwl VAR=V FUNC="v(WLS)*v(WLA)" m=1}
 C {lab_pin.sym} 520 230 2 0 {name=l30 lab=WL}
 C {lab_pin.sym} 520 290 2 0 {name=l31 lab=0}
-C {code_shown.sym} 0 -700 0 0 {name=SETUP only_toplevel=true value="* corner, DUT, bench parameters and initial data: written by plaquad/bench_cell.py
+C {code_shown.sym} 0 -700 0 0 {name=SETUP only_toplevel=true value="* corner, DUT, bench parameters and initial data: written by plaquad/benches/bench_cell.py
 .include bench_setup.spice
 "}
 C {code_shown.sym} 900 -1100 0 0 {name=CONTROL only_toplevel=true value=".control

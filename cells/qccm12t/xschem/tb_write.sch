@@ -116,7 +116,7 @@ C {lab_pin.sym} 800 1270 2 0 {name=l109 lab=WMnB}
 C {lab_pin.sym} 760 1300 0 0 {name=l110 lab=WEN}
 C {lab_pin.sym} 800 1330 2 0 {name=l111 lab=0}
 C {lab_pin.sym} 800 1300 2 0 {name=l112 lab=0}
-C {code_shown.sym} 0 -700 0 0 {name=SETUP only_toplevel=true value="* corner, DUT, bench parameters and initial data: written by plaquad/bench_cell.py
+C {code_shown.sym} 0 -700 0 0 {name=SETUP only_toplevel=true value="* corner, DUT, bench parameters and initial data: written by plaquad/benches/bench_cell.py
 .include bench_setup.spice
 "}
 C {code_shown.sym} 900 -1400 0 0 {name=CONTROL only_toplevel=true value=".control

@@ -2,7 +2,7 @@
 # Source of cells/sram6t/mag/sram6t.mag.  Regenerate with
 #   cd cells/sram6t/mag && timeout 120 magic -dnull -noconsole \
 #       -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc sram6t.tcl
-# (or: python -m plaquad.layout_flow draw sram6t)
+# (or: python -m plaquad.flow.layout_flow draw sram6t)
 #
 # Floor plan (strip style, description in cells/sram6t/README.md):
 #   * one horizontal n strip  BL |PG1| Q |PD1| VSS |PD2| QB |PG2| BLN  and one p strip

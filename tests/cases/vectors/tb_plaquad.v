@@ -1,4 +1,4 @@
-// Icarus testbench: runs one .vec file (plaquad/views_vectors.py format) on views/plaquad.v and
+// Icarus testbench: runs one .vec file (plaquad/views/views_vectors.py format) on views/plaquad.v and
 // checks every read against the expected word. Prints "VEC PASS <n reads>" or "VEC FAIL ...".
 // Inputs change `setup` before each CLK rise, CLK high for half the period (as bench_macro);
 // between accesses CE is 0.

@@ -65,7 +65,7 @@ Cdout4 DOUT4 0 15f
 Cdout5 DOUT5 0 15f
 Cdout6 DOUT6 0 15f
 Cdout7 DOUT7 0 15f
-* ---- bench wire load (added by plaquad/bench_macro.py to this copy only) ----
+* ---- bench wire load (added by plaquad/benches/bench_macro.py to this copy only) ----
 Cw_bl0 x1.bl0 0 1.9280e-14
 Cw_bln0 x1.bln0 0 2.1456e-14
 Cw_bl1 x1.bl1 0 1.9280e-14

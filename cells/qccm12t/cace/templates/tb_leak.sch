@@ -50,7 +50,7 @@ C {lab_pin.sym} 1820 290 2 0 {name=l43 lab=0}
 C {vsource.sym} 2080 260 0 0 {name=Vbln1 value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} 2080 230 2 0 {name=l45 lab=BLN1}
 C {lab_pin.sym} 2080 290 2 0 {name=l46 lab=0}
-C {code_shown.sym} 0 -700 0 0 {name=SETUP only_toplevel=true value="* written by plaquad/bench_cell.py (draw_cace)
+C {code_shown.sym} 0 -700 0 0 {name=SETUP only_toplevel=true value="* written by plaquad/benches/bench_cell.py (draw_cace)
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}

@@ -116,7 +116,7 @@ C {lab_pin.sym} 800 1270 2 0 {name=l109 lab=WMnB}
 C {lab_pin.sym} 760 1300 0 0 {name=l110 lab=WEN}
 C {lab_pin.sym} 800 1330 2 0 {name=l111 lab=0}
 C {lab_pin.sym} 800 1300 2 0 {name=l112 lab=0}
-C {code_shown.sym} 0 -700 0 0 {name=SETUP only_toplevel=true value="* written by plaquad/bench_cell.py (draw_cace)
+C {code_shown.sym} 0 -700 0 0 {name=SETUP only_toplevel=true value="* written by plaquad/benches/bench_cell.py (draw_cace)
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}

@@ -27,7 +27,7 @@ C {isource.sym} 1000 200 0 0 {name=Istrike value="EXP(0 \{ipk\} \{td\} \{tau_r\}
 C {lab_pin.sym} 1000 170 2 0 {name=l14 lab=x1.CACE\{node\}}
 C {lab_pin.sym} 1000 230 2 0 {name=l15 lab=0}
 C {sky130_fd_pr/corner.sym} 300 -300 0 0 {name=CORNER only_toplevel=true corner=CACE\{corner\}}
-C {code_shown.sym} 700 -700 0 0 {name=SETUP only_toplevel=true value="* Strike bench parameters. plaquad/cace_run.py rewrites these lines for each case;
+C {code_shown.sym} 700 -700 0 0 {name=SETUP only_toplevel=true value="* Strike bench parameters. plaquad/flow/cace_run.py rewrites these lines for each case;
 * cace/templates/tb_strike.sch is this sheet with CACE placeholders in their place.
 .param vdd=CACE\{vdd\}
 .param value=CACE\{value\}

@@ -1,0 +1,484 @@
+"""Benches of blocks/header on its own and its share of the macro's sleep current.
+
+  tb_header_sleep  the header alone, asleep (SLEEP = VDD), DC operating point at tt 27 C, ff 85 C
+                   and ff -40 C with the periphery's full VDD and VRET = 1.0 V, two loads on VDDA:
+                   'open' (nothing but the header on VDDA: VRET must sink whatever the off main
+                   pfet and the drain junctions push into VDDA; the sign of the VRET current) and
+                   'held' (VDDA held at 1.0 V by a bench source: the current the header itself
+                   delivers into VDDA, which a real array at VRET would see as a credit or a load).
+  tb_wake          wake time, sleep level and the IR drop of a read and of the worst write (8
+                   columns) with the real 16 x 16 QCCM12T array on VDDA: bench_periphery.run_wake
+                   (the same bench as the gate's supporting wake_time row).
+  macro sleep      the whole (ungated) macro asleep at tt 27 C, ff 85 C and ff -40 C:
+                   bench_sleep.current_job; the VRET current there says whether the rail sources
+                   or sinks with the real array and periphery.
+
+`python -m plaquad.benches.bench_header [--no-macro] [--jobs N]` writes reports/header.md. Ideal elements
+are bench sources only; the header is the xschem netlist of blocks/header/xschem/header.sch.
+"""
+from __future__ import annotations
+
+import math
+import time
+from pathlib import Path
+
+from plaquad.flow import ngspice
+from plaquad.benches import bench_periphery as bp
+from plaquad.benches import wave
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build" / "header_bench"
+# corner -> (model section, temperature, VDD of the always-on supply). The header sits on the
+# periphery's full VDD in sleep; only VRET (and so the array) is at 1.0 V.
+SLEEP_CORNERS = {"tt27": ("tt", 27, 1.8), "ff85": ("ff", 85, 1.98), "ffm40": ("ff", -40, 1.98)}
+V_RET = 1.0
+
+
+REUSE = False        # --reuse: a deck whose text (and included netlist) is unchanged since its last run is not re-simulated
+
+
+def _run(decks: list[Path], jobs: int) -> list[str]:
+    """ngspice.run_many, or with REUSE the stdout kept from an earlier run of the identical deck."""
+    import hashlib
+    import re
+
+    def digest(d: Path) -> str:
+        txt = d.read_text()
+        inc = [Path(x) for x in re.findall(r"^\.include\s+(\S+)", txt, re.M)]
+        return hashlib.sha256((txt + "".join(i.read_text() for i in inc if i.exists())).encode()).hexdigest()
+    todo = [d for d in decks if not (REUSE and d.with_suffix(".stdout").exists()
+                                     and d.with_suffix(".digest").exists()
+                                     and d.with_suffix(".digest").read_text() == digest(d))]
+    for d, o in zip(todo, ngspice.run_many(todo, jobs)):
+        d.with_suffix(".stdout").write_text(o)
+        d.with_suffix(".digest").write_text(digest(d))
+    return [d.with_suffix(".stdout").read_text() for d in decks]
+
+
+def sleep_deck(corner: str, lib: Path, load: str, path: Path) -> Path:
+    model, temp, vdd = SLEEP_CORNERS[corner]
+    L = [f"* tb_header_sleep {corner} {load}", ngspice.model_lib(model), f".temp {temp}", f".include {lib}",
+         f"Vdd VDD 0 {vdd}", f"Vsl SLEEP 0 {vdd}", f"Vret VRET 0 {V_RET}"]
+    if load == "held":
+        L.append(f"Vva VDDA 0 {V_RET}")
+    L += ["xh SLEEP VDDA VRET VDD 0 header", ".nodeset v(VDDA)=1.0", ".control", "op",
+          # currents out of each bench source's + terminal (ngspice reports i(V) into it)
+          "let ivdd = -i(Vdd)", "let iret = -i(Vret)", "let va = v(VDDA)",
+          "echo RESULT i_vdd $&ivdd", "echo RESULT i_vret $&iret", "echo RESULT vdda $&va"]
+    if load == "held":
+        L += ["let iva = i(Vva)", "echo RESULT i_into_vdda $&iva"]
+    L += [".endc", ".end"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L) + "\n")
+    return path
+
+
+def header_sleep(corners=tuple(SLEEP_CORNERS), jobs: int = 2, lib: Path | None = None, tag: str = "good") -> dict:
+    """{(corner, load): {i_vdd, i_vret, vdda[, i_into_vdda]}} in A / V. i_vret > 0: VRET sources;
+    i_into_vdda > 0: the header pushes current into the held VDDA node (from VDD)."""
+    lib = lib or bp.library(None, ("header",))
+    keys, decks = [], []
+    for c in corners:
+        for load in ("open", "held"):
+            keys.append((c, load))
+            decks.append(sleep_deck(c, lib, load, BUILD / f"tb_header_sleep_{tag}_{c}_{load}" / "tb.sp"))
+    outs = _run(decks, jobs)
+    return {k: ngspice.results(o) for k, o in zip(keys, outs)}
+
+
+# ---- tb_sleep_entry: header + 16 x 16 array, from the active state into a long sleep ---------
+T_ENTRY = 5e-9
+ENTRY_PROBES = (0.05e-6, 0.1e-6, 0.2e-6, 0.5e-6, 1e-6)      # s after SLEEP rises
+
+
+def entry_deck(corner: str, lib: Path, path: Path, tstop: float = 1.2e-6) -> Path:
+    """The array (checkerboard) starts at the active VDD, SLEEP rises at T_ENTRY and stays; the
+    bitlines are held precharged at VDD (bench pfets, as the idle ungated macro holds them), all
+    WLs low. i(VRET) against time: how long the rail sinks after a sleep entry (vret_sink)."""
+    model, temp, vdd = SLEEP_CORNERS[corner]
+    L = [f"* tb_sleep_entry {corner}", ngspice.model_lib(model), f".temp {temp}", f"Vdd VDD 0 {vdd}",
+         f".include {lib}", f"Vret VRET 0 dc {V_RET}", f"Vddh VDDH 0 dc {vdd}",
+          wave.pwl("Vsl", "SLEEP", wave.edges([(0, 0), (T_ENTRY, 1)], vdd)),
+          "xh SLEEP VDDA VRET VDDH 0 header", f"Cvdda VDDA 0 {bp.loads()['c_vdda']:.4e}", "Vwl WLOFF 0 dc 0",
+          "Vpch PCH 0 dc 0"]
+    ics = []
+    for c in range(16):
+        for b in (f"BL{c}", f"BLN{c}"):
+            L.append(f"Cb{b} {b} 0 {bp.loads()['c_bl']:.4e}")
+            L.append(f"Xp{b} {b} PCH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15")
+        for r in range(16):
+            L.append(f"xa{r}_{c} WLOFF BL{c} BLN{c} VDDA 0 qccm12t")
+            ics += bp.ic_cell(f"xa{r}_{c}", (r + c) & 1, vdd)
+    ics += [f"v(VDDA)={vdd}"] + [f"v(BL{c})={vdd}" for c in range(16)] + [f"v(BLN{c})={vdd}" for c in range(16)]
+    L += wave.ic_lines(ics)
+    probes = " ".join(f"v(xa0_{c}.i{k})" for c in (0, 1) for k in (1, 2, 3, 4))
+    sv = f"v(SLEEP) v(VDDA) i(Vddh) i(Vret) i(Vdd) v(xh.hg) v(xh.rg) {probes}"
+    L += [".control", "set filetype=binary", f"save {sv}", f"tran 100p {tstop:.4e} uic",
+          f"write {path.stem}.raw {sv}",
+          "echo RESULT done 1", ".endc", ".end"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L) + "\n")
+    return path
+
+
+def entry_measure(raw: Path) -> dict:
+    """i(VRET) (A, > 0: VRET sources) averaged over +-10 % around each ENTRY_PROBES time, VDDA there;
+    'q': the net charge through VRET from the SLEEP rise to the last probe (C, < 0: sunk), 'peak': the
+    largest sink current, 'until': the last time VRET sinks more than 1 nA on a 20 ns average (s after
+    the rise). Averages are over time (the charge through VRET), the solver's steps are uneven."""
+    import numpy as np
+    w = wave.Wave(raw)
+    t, iret, va = w.t, -w("i(vret)"), w("v(vdda)")
+    # the run has no maximum step (a long, quiet sleep): resample on a uniform 0.5 ns grid so that
+    # averages are over time, not over the unevenly spaced solver points
+    tu = np.arange(T_ENTRY, min(t[-1], T_ENTRY + ENTRY_PROBES[-1] * 1.1), 0.5e-9)
+    q_cum = np.concatenate([[0.0], np.cumsum(np.diff(t) * (iret[1:] + iret[:-1]) / 2)])
+    iu, vu, qu = np.interp(tu, t, iret), np.interp(tu, t, va), np.interp(tu, t, q_cum)
+    out = {}
+    for tp in ENTRY_PROBES:
+        a, b = T_ENTRY + 0.9 * tp, T_ENTRY + 1.1 * tp
+        if t[-1] < b:
+            continue
+        m = (tu >= a) & (tu <= b)
+        out[tp] = ((np.interp(b, t, q_cum) - np.interp(a, t, q_cum)) / (b - a), float(np.mean(vu[m])))
+    out["q"] = float(np.interp(T_ENTRY + ENTRY_PROBES[-1], t, q_cum) - np.interp(T_ENTRY, t, q_cum))
+    out["peak"] = float(iret[(t >= T_ENTRY) & (t <= T_ENTRY + ENTRY_PROBES[-1])].min())
+    # 'until': the last time the 20 ns running mean of i(VRET) is below -1 nA
+    k = int(20e-9 / 0.5e-9)
+    ma = (qu[k:] - qu[:-k]) / (tu[k:] - tu[:-k])
+    sink = np.nonzero(ma < -1e-9)[0]
+    out["until"] = float(tu[sink[-1] + k // 2] - T_ENTRY) if len(sink) else 0.0
+    return out
+
+
+def sleep_entry(corners=("ffm40",), lib: Path | None = None, jobs: int = 1, tag: str = "good",
+                tstop: float = 1.2e-6) -> dict:
+    lib = lib or bp.library(None, ("qccm12t", "header"))
+    decks = [entry_deck(c, lib, BUILD / f"tb_sleep_entry_{tag}_{c}" / "tb.sp", tstop) for c in corners]
+    _run(decks, jobs)
+    return {c: entry_measure(d.parent / "tb.raw") for c, d in zip(corners, decks)}
+
+
+# ---- the L = 0.15 drawing (or any revision) through the same benches -----------------------------
+def rev_header(rev: str) -> Path:
+    """The simulation netlist of blocks/header/xschem/header.sch as of git revision `rev`
+    (netlisted from a copy in build/), to put the earlier drawing through the same benches."""
+    import subprocess
+    from plaquad.flow import netlist
+    d = BUILD / f"rev_{rev}"
+    d.mkdir(parents=True, exist_ok=True)
+    for f in ("header.sch", "header.sym"):
+        txt = subprocess.run(["git", "show", f"{rev}:blocks/header/xschem/{f}"], cwd=ROOT, capture_output=True,
+                             text=True, check=True).stdout
+        (d / f).write_text(txt)
+    return netlist.xschem_netlist(d / "header.sch", d / "net")
+
+
+def with_header(lib: Path, header_net: Path, out: Path) -> Path:
+    """A copy of netlist `lib` whose header subckt is the one in `header_net`."""
+    import re
+    new = dict(netlist.subckts(header_net.read_text()))["header"]
+    txt = lib.read_text()
+    txt2, n = re.subn(r"^\.subckt header .*?^\.ends\s*$", lambda m: new.rstrip(), txt, count=1, flags=re.M | re.S | re.I)
+    if n != 1:
+        raise RuntimeError(f"no header subckt in {lib}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(txt2)
+    return out
+
+
+# ---- tb_wake through bench_periphery's deck, for any header netlist ----------------------------------
+def wake(corners=("tt", "ss", "ff"), lib: Path | None = None, jobs: int = 1, tag: str = "good") -> list[dict]:
+    """bench_periphery's tb_wake (full 16 x 16 array): wake, sleep level and entry, IR drops."""
+    lib = lib or bp.library(None, ("qccm12t", "header"))
+    decks = [bp.wake_deck(c, lib, BUILD / f"tb_wake_{tag}_{c}" / "tb_wake.sp") for c in corners]
+    _run(decks, jobs)
+    return [bp.wake_measure(d.parent / "tb_wake.raw", c) for d, c in zip(decks, corners)]
+
+
+# ---- retention pfet length: on-resistance at |Vgs| = VRET, entry on 3 pF, active-mode reverse leak ---
+RET_OPTIONS = ((0.15, 4.0), (0.18, 6.0), (0.25, 6.0), (0.25, 12.0))
+C_ENTRY = 3e-12          # VDDA wiring (2.2 pF) + some of the array's node capacitance: a lumped load
+
+
+def mret_study(jobs: int = 2) -> dict:
+    """{(corner, L, W): {r_on, i_rev, t_entry}}: r_on = R at |Vds| = 20 mV with the gate at 0, the
+    source at VRET + 20 mV and the body at VDD (the sleep state); i_rev = the off current from VDDA
+    (= VDD) into VRET in the active state (gate and body at VDD); t_entry = SLEEP rise to VDDA within
+    50 mV of VRET, the header alone with C_ENTRY on VDDA (a device variant of this schematic)."""
+    import re
+    base = bp.library(None, ("header",)).read_text()
+    decks, keys = [], []
+    for c, (model, temp, vdd) in SLEEP_CORNERS.items():
+        L = [f"* retention pfet options {c}", ngspice.model_lib(model), f".temp {temp}", f"Vb b 0 {vdd}", "Vg g 0 0",
+             f"Vs s 0 {V_RET + 0.02}", f"Vd d 0 {V_RET}", f"Va a 0 {vdd}"]
+        for k, (l, w) in enumerate(RET_OPTIONS):
+            L += [f"Vm{k} s s{k} 0", f"Xon{k} d g s{k} b sky130_fd_pr__pfet_01v8 W={w} L={l} nf=2",
+                  f"Vo{k} a a{k} 0", f"Xoff{k} d b a{k} b sky130_fd_pr__pfet_01v8 W={w} L={l} nf=2"]
+        L += [".control", "op"] + [f"echo RESULT ron_{k} $&i(vm{k})" for k in range(len(RET_OPTIONS))]
+        L += [f"echo RESULT irev_{k} $&i(vo{k})" for k in range(len(RET_OPTIONS))] + [".endc", ".end"]
+        d = BUILD / "mret_study" / f"iv_{c}.sp"
+        d.parent.mkdir(parents=True, exist_ok=True)
+        d.write_text("\n".join(L) + "\n")
+        decks.append(d)
+        keys.append(("iv", c))
+        for k, (l, w) in enumerate(RET_OPTIONS):
+            txt, n = re.subn(r"^(XMRET .*?) L=\S+ W=\S+ nf=\S+", rf"\1 L={l} W={w} nf=2", base, count=1, flags=re.M)
+            if n != 1:
+                raise RuntimeError("XMRET not found in the header netlist")
+            lib = BUILD / "mret_study" / f"header_L{l}_W{w}.spice"
+            lib.write_text(txt)
+            d = BUILD / "mret_study" / f"entry_{c}_{k}" / "e.sp"
+            d.parent.mkdir(parents=True, exist_ok=True)
+            d.write_text("\n".join([f"* entry {c} MRET L {l} W {w}", ngspice.model_lib(model), f".temp {temp}",
+                                    f".include {lib}", f"Vdd VDD 0 {vdd}", f"Vret VRET 0 {V_RET}",
+                                    wave.pwl("Vsl", "SLEEP", wave.edges([(0, 0), (T_ENTRY, 1)], vdd)),
+                                    "xh SLEEP VDDA VRET VDD 0 header", f"Cva VDDA 0 {C_ENTRY}", f".ic v(VDDA)={vdd}",
+                                    ".control", "tran 20p 400n uic", f"meas tran t50 when v(VDDA)={V_RET + 0.05} fall=1",
+                                    "echo RESULT t50 $&t50", "meas tran va300 find v(VDDA) at=300n",
+                                    "echo RESULT va300 $&va300", "echo RESULT done 1", ".endc", ".end"]) + "\n")
+            decks.append(d)
+            keys.append(("entry", c, k))
+    outs = _run(decks, jobs)
+    res = {}
+    for key, o in zip(keys, outs):
+        r = ngspice.results(o)
+        if key[0] == "iv":
+            for k, (l, w) in enumerate(RET_OPTIONS):
+                e = res.setdefault((key[1], l, w), {})
+                e["r_on"] = 0.02 / abs(r[f"ron_{k}"])
+                e["i_rev"] = abs(r[f"irev_{k}"])
+        else:
+            _, c, k = key
+            l, w = RET_OPTIONS[k]
+            e = res.setdefault((c, l, w), {})
+            e["t_entry"] = r.get("t50", math.nan) - T_ENTRY
+            e["va300"] = r.get("va300", math.nan)
+    return res
+
+
+# ---- the whole (ungated) macro asleep ---------------------------------------------------------------
+MACRO_CORNERS = {"tt27": "tt27", "ff85": "ff85", "ffm40": "ff"}    # SLEEP_CORNERS key -> bench_sleep corner
+
+
+def macro_sleep(header_net: Path | None = None, tag: str = "good", jobs: int = 1) -> dict:
+    """bench_sleep's tb_sleep_current on the committed top (ungated periphery) with this header
+    or, given header_net, with that one in a copy of the netlist: {corner: result dict}."""
+    from plaquad.benches import bench_macro as bm
+    from plaquad.benches import bench_sleep as bs
+    lib, gated = bs.library(False)
+    if header_net is not None:
+        lib = with_header(lib, header_net, BUILD / "net" / f"plaquad_{tag}.spice")
+    todo = [bs.current_job(bc, lib, gated, f"hdr_{tag}") for bc in MACRO_CORNERS.values()]
+    bm.REUSE = REUSE
+    res = bm._run_jobs(todo, jobs)
+    return dict(zip(MACRO_CORNERS, res))
+
+
+# ---- block checks (tests/test_05_header_sleep.py) -------------------------------------------------
+# Budget of the header alone asleep, from VDD and into VRET, at every sleep corner. Why 10 nA: the
+# row macro_sleep_ff85 allows 1000 nA for the whole macro; the array at VRET takes ~614 nA and the
+# gated periphery with its power gate ~234 nA (reports/sleep_candidate.md), so <= ~150 nA is left;
+# the always-on header may take a small part of it (1 % of the row), not the 214 nA the L = 0.15
+# drawing drew. Hand analysis of this drawing: ~0.04 nA (README 'Sizing').
+ALONE_BUDGET = 10e-9
+# Sleep entry (header alone, C_ENTRY on VDDA): VDDA within 50 mV of VRET. Why 100 ns: the macro's
+# sleep/wake bench (bench_macro tb_sleep_wake) sleeps 200 ns from the active state and reads VDDA
+# in sleep at its end; the README promises "tens of ns". 2x margin on the bench's window.
+ENTRY_MAX = 100e-9
+
+
+def check_alone(res: dict) -> list[str]:
+    """Failures of header_sleep() results against ALONE_BUDGET (VDD drawn, VRET sunk or sourced)."""
+    bad = []
+    for (c, load), r in res.items():
+        if load != "open":
+            continue
+        for k in ("i_vdd", "i_vret"):
+            v = r.get(k, math.nan)
+            if not abs(v) <= ALONE_BUDGET:
+                bad.append(f"{c}: {k} {v * 1e9:.3g} nA (budget {ALONE_BUDGET * 1e9:g} nA)")
+    return bad
+
+
+def entry_alone(corners=tuple(SLEEP_CORNERS), lib: Path | None = None, tag: str = "good", jobs: int = 2) -> dict:
+    """{corner: SLEEP rise -> VDDA within 50 mV of VRET (s), nan if not within 400 ns}, the header
+    alone with C_ENTRY on VDDA."""
+    lib = lib or bp.library(None, ("header",))
+    decks = []
+    for c in corners:
+        model, temp, vdd = SLEEP_CORNERS[c]
+        d = BUILD / f"tb_entry_{tag}_{c}" / "e.sp"
+        d.parent.mkdir(parents=True, exist_ok=True)
+        d.write_text("\n".join([f"* entry {c} {tag}", ngspice.model_lib(model), f".temp {temp}", f".include {lib}",
+                                f"Vdd VDD 0 {vdd}", f"Vret VRET 0 {V_RET}",
+                                wave.pwl("Vsl", "SLEEP", wave.edges([(0, 0), (T_ENTRY, 1)], vdd)),
+                                "xh SLEEP VDDA VRET VDD 0 header", f"Cva VDDA 0 {C_ENTRY}", f".ic v(VDDA)={vdd}",
+                                ".control", "tran 20p 400n uic", f"meas tran t50 when v(VDDA)={V_RET + 0.05} fall=1",
+                                "echo RESULT t50 $&t50", "echo RESULT done 1", ".endc", ".end"]) + "\n")
+        decks.append(d)
+    outs = _run(decks, jobs)
+    return {c: ngspice.results(o).get("t50", math.nan) - T_ENTRY for c, o in zip(corners, outs)}
+
+
+def check_entry(res: dict) -> list[str]:
+    return [f"{c}: sleep entry {t * 1e9:.0f} ns (max {ENTRY_MAX * 1e9:g} ns)" if not math.isnan(t)
+            else f"{c}: VDDA not within 50 mV of VRET in 400 ns" for c, t in res.items() if not t <= ENTRY_MAX]
+
+
+FAULTS = {
+    # the main pfet and the inverters back at L = 0.15 (the leaky short-channel bin)
+    "header_l015": (r"^(X(?:MHDR|MN_S\d|MP_S\d) .*?) L=0\.25\b", r"\1 L=0.15", 7),
+    # the retention pfet at L = 0.25 (near threshold at |Vgs| = VRET with its body at VDD)
+    "mret_l025": (r"^(XMRET .*?) L=\S+", r"\1 L=0.25", 1),
+}
+
+
+def fault_lib(fault: str) -> Path:
+    """A copy of the header netlist with a planted fault (build/, never the source)."""
+    import re
+    pat, rep, count = FAULTS[fault]
+    txt, n = re.subn(pat, rep, bp.library(None, ("header",)).read_text(), flags=re.M)
+    if n != count:
+        raise RuntimeError(f"fault {fault}: {n} edits, expected {count}")
+    out = BUILD / "net" / f"hdr_fault_{fault}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(txt)
+    return out
+
+
+# ---- report ---------------------------------------------------------------------------------------
+def _na(x, d=3):
+    return "-" if x is None or (isinstance(x, float) and math.isnan(x)) else f"{x * 1e9:.{d}g}"
+
+
+def _sg(x):
+    """nA with its sign spelled out for the VRET rail."""
+    if x is None or math.isnan(x):
+        return "-"
+    return f"{x * 1e9:+.3g} ({'sources' if x > 0 else 'sinks'})"
+
+
+def write_report(out: dict, path: Path) -> Path:
+    rev = out["rev"]
+    L = ["# blocks/header: sleep current, VRET sign, wake, IR drop (L = 0.25 redraw)", "",
+         f"Written by `python -m plaquad.benches.bench_header` (plaquad/benches/bench_header.py docstring: benches) in "
+         f"{out['wall'] / 60:.0f} min. 'now': blocks/header/xschem/header.sch of this tree; '{rev}': the same "
+         f"schematic as of git revision {rev} (the L = 0.15 drawing), netlisted from a copy in build/ and put "
+         "through the same benches in the same run. Currents are DC operating points unless said otherwise; "
+         "a VRET current > 0 means the rail sources.", "",
+         "## The header alone, asleep (tb_header_sleep)", "",
+         "VDD at the periphery's supply (1.8 V tt 27 C, 1.98 V ff), SLEEP = VDD, VRET = 1.0 V. 'open': only the "
+         "header on VDDA (VRET takes back whatever the header pushes into VDDA); 'held': VDDA held at 1.0 V by a "
+         "bench source (the current the header pushes into it).", "",
+         "| corner | header | VDD (nA) | VRET, VDDA open (nA) | into held VDDA (nA) |", "|---|---|---|---|---|"]
+    for c in SLEEP_CORNERS:
+        for tag in ("now", rev):
+            hs = out["alone"][tag]
+            L.append(f"| {c} | {tag} | {_na(hs[(c, 'open')]['i_vdd'])} | {_sg(hs[(c, 'open')]['i_vret'])} | "
+                     f"{_na(hs[(c, 'held')]['i_into_vdda'])} |")
+    if out.get("macro"):
+        L += ["", "## Whole macro asleep, periphery not gated (bench_sleep tb_sleep_current)", "",
+              "The committed top with the ungated 1.8 V periphery (the rows macro_sleep_* stay open until the "
+              "periphery gate is integrated), this header or the earlier one in a copy of the netlist; the run "
+              "starts in the settled sleep state, average of the last third of 300 ns. 'header share' = the header "
+              "alone's VDD current above. 'drift' = total of the last third minus the middle third: a run whose "
+              "start transient has not died out (|drift| comparable to the VRET current) does not give the DC VRET "
+              "current (then see the sleep-entry table below).", "",
+              "| corner | header | VDD (nA) | VRET (nA) | input pins (nA) | total (nA) | drift (nA) | VDDA (V) | "
+              "header share (nA) | cells wrong |", "|---|---|---|---|---|---|---|---|---|---|"]
+        for c in MACRO_CORNERS:
+            for tag in ("now", rev):
+                r = out["macro"][tag][c]
+                L.append(f"| {c} | {tag} | {_na(r['i_vdd'], 4)} | {_sg(r['i_vret'])} | {_na(r['i_pins'])} | "
+                         f"{_na(r['total'], 4)} | {_na(r['drift'])} | {r['vdda']:.4f} | "
+                         f"{_na(out['alone'][tag][(c, 'open')]['i_vdd'])} | {r['cells_wrong']} |")
+    if out.get("entry"):
+        L += ["", "## VRET after a sleep entry (tb_sleep_entry, header + 16 x 16 array, ff 1.98 V -40 C)", "",
+              "The array (checkerboard) at VDD, SLEEP rises and stays high, bitlines held precharged, WLs low. "
+              "VRET current averaged (over time) over +-10 % around each time after the SLEEP rise:", "",
+              "| time after SLEEP rise | " + " | ".join(f"{t} VRET (nA) / VDDA (V)" for t in out["entry"]) + " |",
+              "|---|" + "---|" * len(out["entry"])]
+        for tp in ENTRY_PROBES:
+            cells = []
+            for tag in out["entry"]:
+                v = out["entry"][tag].get("ffm40", {}).get(tp)
+                cells.append("-" if v is None else f"{_sg(v[0])} / {v[1]:.4f}")
+            L.append(f"| {tp * 1e6:g} us | " + " | ".join(cells) + " |")
+        L.append("| charge into VRET, SLEEP rise to 1 us | " + " | ".join(
+            f"{out['entry'][tag]['ffm40']['q'] * 1e12:.2f} pC" for tag in out["entry"]) + " |")
+        L.append("| largest sink current | " + " | ".join(
+            f"{-out['entry'][tag]['ffm40']['peak'] * 1e3:.2f} mA" for tag in out["entry"]) + " |")
+        L.append("| VRET sinks > 1 nA (20 ns mean) until | " + " | ".join(
+            f"{out['entry'][tag]['ffm40']['until'] * 1e9:.0f} ns" for tag in out["entry"]) + " |")
+    L += ["", "## Wake and IR drop (bench_periphery tb_wake, header + full 16 x 16 array)", "",
+          "SLEEP high 5-125 ns, then a read of row 0 and a write of 8 columns of row 0; wake = SLEEP fall 50 % to "
+          "VDDA within 5 % of VDD; IR drop = VDD - lowest VDDA in the access (design target <= 2 % of VDD). "
+          "'now, extracted': the header's R+C extraction (make pex BLOCK=header) in place of its schematic.", "",
+          "| corner | header | VDDA asleep (V) | entry to 1.05 V (ns) | wake (ns) | IR read (mV) / peak (uA) | "
+          "IR write (mV) / peak (uA) | IR write / VDD | data held | write after wake |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    for tag in out["wake"]:
+        for r in out["wake"][tag]:
+            vdd = float(ngspice.CORNERS[r["corner"]]["vdd"])
+            L.append(f"| {r['corner']} | {tag} | {r['sleep_level']:.3f} | {r['entry'] * 1e9:.1f} | {r['wake'] * 1e9:.2f} | "
+                     f"{r['ir_read'] * 1e3:.1f} / {r['i_read_pk'] * 1e6:.0f} | {r['ir_write'] * 1e3:.1f} / "
+                     f"{r['i_write_pk'] * 1e6:.0f} | {r['ir_write'] / vdd * 100:.2f} % | {'yes' if r['held'] else 'NO'} | "
+                     f"{'yes' if r['wrote'] else 'NO'} |")
+    if out.get("mret"):
+        L += ["", "## Retention pfet length (mret_study)", "",
+              "R: |Vds| = 20 mV, gate 0, source VRET + 20 mV, body at VDD (the sleep state). Reverse leak: the "
+              "active state (gate, body, VDDA at VDD; VRET 1.0 V), current into VRET. Entry: the header alone with "
+              f"{C_ENTRY * 1e12:g} pF on VDDA, SLEEP rise to VDDA within 50 mV of VRET (VDDA at 300 ns if never).", "",
+              "| MRET | " + " | ".join(f"{c} R (kohm) / rev. leak (nA) / entry (ns)" for c in SLEEP_CORNERS) + " |",
+              "|---|" + "---|" * len(SLEEP_CORNERS)]
+        for l, w in RET_OPTIONS:
+            cells = []
+            for c in SLEEP_CORNERS:
+                e = out["mret"][(c, l, w)]
+                ent = f"{e['t_entry'] * 1e9:.0f}" if not math.isnan(e["t_entry"]) else f"> 400 ({e['va300']:.3f} V at 300 ns)"
+                cells.append(f"{e['r_on'] / 1e3:.1f} / {e['i_rev'] * 1e9:.3g} / {ent}")
+            L.append(f"| L {l} W {w} | " + " | ".join(cells) + " |")
+    L.append("")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L) + "\n")
+    return path
+
+
+def run(rev: str = "69047a2", jobs: int = 1, macro: bool = True, entry: bool = True,
+        report: Path | None = ROOT / "reports" / "header.md") -> dict:
+    t0 = time.time()
+    old = rev_header(rev)
+    lib_now = bp.library(None, ("qccm12t", "header"))
+    lib_old = with_header(lib_now, old, BUILD / "net" / f"lib_{rev}.spice")
+    hdr_old = with_header(bp.library(None, ("header",)), old, BUILD / "net" / f"hdr_{rev}.spice")
+    out = {"rev": rev}
+    out["alone"] = {"now": header_sleep(jobs=max(jobs, 2)), rev: header_sleep(jobs=max(jobs, 2), lib=hdr_old, tag=rev)}
+    out["mret"] = mret_study(max(jobs, 2))
+    out["wake"] = {"now": wake(lib=lib_now, jobs=jobs), rev: wake(lib=lib_old, jobs=jobs, tag=rev)}
+    # the extracted header (layout R and C: finger source/drain strips, tracks) in the same bench
+    from plaquad.flow import layout_flow as lf
+    lib_pex = with_header(lib_now, lf.pex_netlist("header"), BUILD / "net" / "lib_pex.spice")
+    out["wake"]["now, extracted"] = wake(lib=lib_pex, jobs=jobs, tag="pex")
+    if macro:
+        out["macro"] = {"now": macro_sleep(jobs=jobs), rev: macro_sleep(old, rev, jobs)}
+    if entry:
+        out["entry"] = {"now": sleep_entry(lib=lib_now, jobs=jobs), rev: sleep_entry(lib=lib_old, jobs=jobs, tag=rev)}
+    out["wall"] = time.time() - t0
+    if report:
+        write_report(out, report)
+    return out
+
+
+if __name__ == "__main__":
+    import argparse
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--jobs", type=int, default=1)
+    ap.add_argument("--rev", default="69047a2", help="git revision of the earlier header drawing to compare")
+    ap.add_argument("--no-macro", action="store_true")
+    ap.add_argument("--no-entry", action="store_true")
+    ap.add_argument("--reuse", action="store_true", help="do not re-simulate a deck identical to its last run")
+    a = ap.parse_args()
+    REUSE = a.reuse
+    r = run(a.rev, a.jobs, not a.no_macro, not a.no_entry)
+    print(f"reports/header.md written ({r['wall']:.0f} s)")

@@ -1,0 +1,123 @@
+"""Cell layout sign-off for the campaign: DRC (Magic + KLayout, cell and 2x2 tile), LVS,
+PEX, the charge-sharing spacing check, and the cell areas.
+
+run(short, jobs) writes
+  build/results/cell_area.csv   row cell_area_ratio,layout,<QCCM12T/6T area>,qccm12t/magic_area
+                                (empty value = FAIL when a layout is not DRC/LVS/spacing clean)
+  reports/cell_area.md          areas, ratio beside the paper's and the brief's limit, and the
+                                DRC/LVS/spacing status that the figure rests on
+Areas are the abutment boxes (FIXED_BBOX, the pitch the array repeats), measured from the .mag.
+"""
+from __future__ import annotations
+
+import math
+import sys
+from pathlib import Path
+
+from plaquad.flow import layout_flow as lf
+from plaquad.flow import ngspice
+from plaquad.flow import spacing_check
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS = ["qccm12t", "sram6t", "qccm10t"]
+PAPER_AREA = {"qccm12t": 8.71, "sram6t": 4.35, "qccm10t": 7.79}   # Yan et al. 2019, TABLE 1 (x1e3 nm^2, 22 nm)
+BRIEF_LIMIT = 2.5
+
+
+def signoff(name: str, jobs: int = 2, mag: Path | None = None, out: Path | None = None) -> dict:
+    """DRC, LVS, PEX, spacing and size of one cell; `mag`/`out` check a copy (planted faults)."""
+    o = (lambda step: out / name / step) if out else (lambda step: lf.out_dir(name, step))
+    mag = Path(mag) if mag else lf.mag_path(name)
+    r = {"name": name, "drc": lf.drc(name, mag=mag, out=o("drc"), jobs=jobs),
+         "lvs": lf.lvs(name, mag=mag, out=o("lvs")), "pex": lf.pex(name, mag=mag, out=o("pex"))}
+    if name in spacing_check.PROTECTED:
+        d = o("drc")
+        r["spacing"] = spacing_check.check(name, d / f"{name}.gds", d / f"tile_{name}.gds")
+        spacing_check.report(r["spacing"], o("spacing"))
+    w, h = lf.cell_size(mag)
+    r["w"], r["h"], r["area"] = w, h, w * h
+    r["clean"] = r["drc"]["pass"] and r["lvs"]["pass"] and r["pex"]["pass"] and r.get("spacing", {"pass": True})["pass"]
+    return r
+
+
+def area_report(res: dict[str, dict]) -> str:
+    q, s = res["qccm12t"], res["sram6t"]
+    ratio = q["area"] / s["area"]
+    paper = PAPER_AREA["qccm12t"] / PAPER_AREA["sram6t"]
+    t = res.get("qccm10t")
+    lines = [
+        "# Cell areas (layout, Release 1b)",
+        "",
+        "Written by `python -m plaquad.benches.bench_layout` from the committed layouts "
+        "(`cells/<cell>/mag/<cell>.mag`). Area = the abutment box that the array repeats "
+        "(Magic FIXED_BBOX), sky130A logic rules, own drawing.",
+        "",
+        "| cell | width um | height um | area um^2 | DRC magic cell/tile | DRC klayout cell/tile | LVS | spacing |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for n in CELLS:
+        if n not in res:
+            continue
+        r = res[n]
+        dm, dk = r["drc"]["magic"], r["drc"]["klayout"]
+        sp = r.get("spacing")
+        lines.append(
+            f"| {n} | {r['w']:.3f} | {r['h']:.3f} | {r['area']:.3f} | "
+            f"{dm.get('cell', {}).get('count', '-')}/{dm.get('tile', {}).get('count', '-')} | "
+            f"{dk.get('cell', {}).get('count', '-')}/{dk.get('tile', {}).get('count', '-')} | "
+            f"{'match' if r['lvs']['pass'] else 'FAIL'} | "
+            f"{('PASS' if sp['pass'] else 'FAIL') if sp else 'n/a'} |")
+    lines += [
+        "",
+        "| figure | value |",
+        "|---|---|",
+        f"| QCCM12T / 6T area ratio (this layout) | **{ratio:.3f}** |",
+        f"| paper ratio, TABLE 1 of Yan et al. (8.71 / 4.35) | {paper:.3f} (compared, not a limit) |",
+        f"| brief limit (spec row `cell_area_ratio`) | <= {BRIEF_LIMIT} (margin {BRIEF_LIMIT - ratio:+.3f}) |",
+    ]
+    if t:
+        lines += [f"| QCCM10T / 6T (this layout; paper 7.79 / 4.35 = "
+                  f"{PAPER_AREA['qccm10t'] / PAPER_AREA['sram6t']:.3f}) | {t['area'] / s['area']:.3f} |"]
+    lines += [
+        "",
+        "Both cells use the same devices (pull-down 0.65/0.15, access 0.42/0.15, pull-up "
+        "0.42/0.15), the same rules and the same in-cell taps. The 6T is a conventional strip "
+        "cell (two straight inverter gates); the QCCM12T is a four-column cell whose storage "
+        "nodes are ordered I1 I2 I3 I4 so that the pairs the circuit does not protect are at "
+        "least `storage_node_separation_min` apart (spec/layout_rules.csv); that separation is "
+        "what sets its column pitch. The QCCM10T is the same floor plan without N7/N8 and their "
+        "bit-line jumpers: it keeps the 12T's pitch, because the node separation, not the "
+        "device count, sets the width, so it saves no area in this style.",
+    ]
+    for n in ("qccm12t", "qccm10t"):
+        if n in res and "spacing" in res[n]:
+            lines += ["", f"Spacing check of {n} (plaquad/flow/spacing_check.py):", "", "```",
+                      spacing_check.report(res[n]["spacing"]), "```"]
+    return "\n".join(lines) + "\n"
+
+
+def run(short: bool = True, jobs: int = 2, cells: list[str] | None = None,
+        mags: dict | None = None, out: Path | None = None) -> dict:
+    """The campaign entry. `mags` (cell -> .mag copy) and `out` (a folder for every output,
+    results and report included) exist for planted faults; the defaults check the sources."""
+    mags = mags or {}
+    res = {n: signoff(n, jobs, mags.get(n), out / "cells" if out else None) for n in (cells or CELLS)}
+    ratio = res["qccm12t"]["area"] / res["sram6t"]["area"]
+    ok = all(r["clean"] for r in res.values())
+    ngspice.write_results((out / "results" if out else ROOT / "build/results") / "cell_area.csv",
+                          [("cell_area_ratio", "layout", round(ratio, 4) if ok else math.nan,
+                            "qccm12t/magic_area")])
+    rep = out / "cell_area.md" if out else ROOT / "reports/cell_area.md"
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text(area_report(res))
+    for n, r in res.items():
+        print(f"{n}: {r['w']:.3f} x {r['h']:.3f} um = {r['area']:.3f} um2; DRC "
+              f"{'PASS' if r['drc']['pass'] else 'FAIL'}, LVS {'PASS' if r['lvs']['pass'] else 'FAIL'}"
+              + (f", spacing {'PASS' if r['spacing']['pass'] else 'FAIL'}" if "spacing" in r else ""))
+    print(f"cell_area_ratio = {ratio:.4f} ({'written' if ok else 'NOT written: a layout check failed'})")
+    return res
+
+
+if __name__ == "__main__":
+    rr = run(short="--short" in sys.argv, jobs=2)
+    sys.exit(0 if all(r["clean"] for r in rr.values()) else 1)

@@ -1,0 +1,381 @@
+"""Shmoo: the minimum clock period of the whole schematic macro over VDD x process corner.
+
+Each point is a process corner at its spec temperature (spec/corners.csv: tt 27 C, ss 125 C,
+ff -40 C) at one of three supplies (1.62 / 1.80 / 1.98 V). The device under test is the macro
+bench of plaquad/benches/bench_macro.py as it stands: the xschem netlist of blocks/plaquad/xschem/plaquad.sch
+with the bench wire load, shared size-class models, the initial state from a cached operating
+point (one per corner and supply). Only the clock period changes.
+
+Pattern (10 cycles, CLK high half the period, inputs 1 ns before each rise as in bench_macro):
+write the four corner words (checkerboard: every bit of every word flips), read them back starting
+with the word just written (read right after a full-swing write on the same bitlines), then write
+one word again and read it (write after read, read after write, same column). A period PASSES
+when bench_macro.measure() finds no error: every read right on the DOUT pins 50 ps before the
+next CLK rise with every SA valid, every written cell's four nodes at 90 % of their new rail
+inside the cycle, no other word line above 20 % of VDD, no SE in a write, every saved cell right
+at the end.
+
+Search per point: the bench's 6 ns period first (must pass; else 8 ns), then bisection towards
+P_LO on a 10 ps grid down to a bracket of RES. Bisection assumes that pass/fail is monotonic in
+the period, which it is not exactly near the edge (tt 1.80 V: 2.15 ns passed between failures at
+2.13 and 2.16 ns): so the periods VERIFY above the bracket's passing end are simulated too, and a
+failure there restarts the bisection above it. The figure is the smallest period from which every
+simulated longer period passed; every simulated period is kept and plotted.
+
+Outputs: reports/macro_shmoo.png (pass/fail of every simulated period over VDD, one panel per
+corner, the minimum marked), reports/macro_shmoo.md, reports/macro_shmoo.csv (the figures and
+every trial). Short form (CI): one point (tt, 1.80 V), two runs: the committed minimum period
+must pass and the committed failing period just below it must fail.
+
+The extracted macro is NOT used here: it fails at ss at the 6 ns cycle (control timing, on the
+open list); this shmoo is the schematic macro's and says so.
+"""
+from __future__ import annotations
+
+import csv
+import math
+import re
+import threading
+import time
+from contextlib import contextmanager
+from pathlib import Path
+
+from plaquad.benches import bench_macro as bm
+from plaquad.flow import ngspice
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build" / "shmoo"
+REPORT = ROOT / "reports" / "macro_shmoo.md"
+PNG = ROOT / "reports" / "macro_shmoo.png"
+CSV = ROOT / "reports" / "macro_shmoo.csv"
+
+PROCESS = ("tt", "ss", "ff")
+VDDS = (1.62, 1.80, 1.98)
+P_START = 6.0e-9        # the bench's cycle: every corner passes there at its nominal supply
+P_MAX = 8.0e-9          # tried when P_START fails
+P_LO = 1.5e-9           # lower end of the search (assumed failing; simulated if the search reaches it)
+RES = 0.05e-9           # bracket width at which the bisection stops
+GRID = 10e-12           # periods are rounded to this grid (decks and stamps stay reusable)
+VERIFY = (0.05e-9, 0.1e-9, 0.2e-9, 0.4e-9)   # above the bisection's minimum, also simulated (monotonicity)
+SHORT_POINT = ("tt", 1.80)
+
+
+def point_corner(process: str, vdd: float) -> str:
+    """A corner name bench_macro understands for (process, vdd): registered in ngspice.CORNERS
+    (this process only) with the process's model and spec temperature and the given supply, so
+    deck heads, measurement thresholds and the cached operating point all follow the supply."""
+    base = ngspice.CORNERS[process]
+    if abs(float(base["vdd"]) - vdd) < 1e-9:
+        return process
+    name = f"{process}_{int(round(vdd * 100))}"
+    ngspice.CORNERS.setdefault(name, dict(corner=name, model=base["model"], vdd=f"{vdd:g}", temp=base["temp"]))
+    return name
+
+
+def ops() -> list[dict]:
+    W = [(0, 0), (0, 1), (15, 0), (15, 1)]
+    out = [dict(op="w", row=r, a4=c, data=bm.pattern_data("ckb", r, c)) for r, c in W]
+    # first read: the word written last (its bitline pair was just swung fully); DOUT toggles on every read
+    out += [dict(op="r", row=r, a4=c) for r, c in ((15, 1), (15, 0), (0, 0), (0, 1))]
+    out += [dict(op="w", row=0, a4=1, data=bm.pattern_data("ckb", 0, 0)), dict(op="r", row=0, a4=1)]
+    return out
+
+
+def _dout0(o: list[dict]) -> list[int]:
+    first = next(x for x in o if x["op"] == "r")
+    return [1 - (bm.pattern_data("ckb", first["row"], first["a4"]) >> b & 1) for b in range(bm.NB)]
+
+
+# bench_macro reads its clock period from the module global T_CYC (as bench_macro_pex does for its
+# diagnostic runs): deck writing and measuring set it under one lock; simulations run outside it
+_LOCK = threading.Lock()
+
+
+@contextmanager
+def _period(p: float):
+    with _LOCK:
+        old = bm.T_CYC
+        bm.T_CYC = p
+        try:
+            yield
+        finally:
+            bm.T_CYC = old
+
+
+def _grid(p: float) -> float:
+    return round(p / GRID) * GRID
+
+
+def trial(corner: str, lib: Path, p: float, tag: str = "good") -> dict:
+    """Simulate the pattern at period p; pass = bench_macro.measure() found no error."""
+    o = ops()
+    mem0 = bm.initial_memory(o)
+    cells = sorted({bm.cell_of(x["row"], x["a4"], b) for x in o for b in range(bm.NB)})
+    d = BUILD / tag / corner / f"p{round(p * 1e12):05d}" / "tb_shmoo.sp"
+    with _period(p):
+        bm.deck(corner, lib, d, o, mem0, save_cells=cells, dout0=_dout0(o))
+    t = time.time()
+    stamp = d.parent / "sim_s.txt"
+    dig = bm._digest(d)
+    if stamp.exists() and stamp.read_text().split()[1] == dig and (d.parent / "tb_shmoo.raw").exists():
+        sim_s = float(stamp.read_text().split()[0])      # this exact deck ran already: measure only
+    else:
+        ngspice.run(d, timeout=3 * 3600, threads=bm.THREADS)
+        sim_s = time.time() - t
+        stamp.write_text(f"{sim_s:.1f} {dig}\n")
+    with _period(p):
+        r = bm.measure(d.parent / "tb_shmoo.raw", corner, o, mem0)
+    return dict(period=p, ok=r["ok"], errors=r["errors"], read_access=r["read_access"],
+                write_time=r["write_time"], bl_swing=r["bl_swing"], clk_dout=r["clk_dout"], sim_s=sim_s)
+
+
+def search(process: str, vdd: float, lib: Path) -> dict:
+    corner = point_corner(process, vdd)
+    bm.seed_op(corner, lib)
+    trials, seen = [], {}
+
+    def tr(p):
+        p = _grid(p)
+        if p not in seen:
+            x = trial(corner, lib, p)
+            trials.append(x)
+            seen[p] = x["ok"]
+        return seen[p]
+    hi = None
+    for p in (P_START, P_MAX):
+        if tr(p):
+            hi = _grid(p)
+            break
+    if hi is None:
+        return dict(process=process, vdd=vdd, corner=corner, min_period=math.nan, fail_below=math.nan,
+                    bound=f"> {P_MAX * 1e9:g} ns", trials=trials)
+    lo = P_LO if hi == _grid(P_START) else _grid(P_START)
+    bound = ""
+    while True:
+        while hi - lo > RES + 1e-15:
+            mid = _grid((hi + lo) / 2)
+            if tr(mid):
+                hi = mid
+            else:
+                lo = mid
+        if lo == _grid(P_LO) and _grid(P_LO) not in seen and tr(P_LO):   # bottom of the range reached
+            hi, bound = _grid(P_LO), f"<= {P_LO * 1e9:g} ns (range end)"
+        # bisection assumes pass/fail is monotonic in the period: periods just above the minimum are
+        # simulated too; a failure there moves the bracket above it and the search goes on
+        bad = [q for q in (hi + d for d in VERIFY) if not tr(q)]
+        if not bad:
+            break
+        lo = _grid(max(bad))
+        hi = min(q for q, ok in seen.items() if ok and q > lo)
+    fails = [q for q, ok in seen.items() if not ok and q < hi]
+    return dict(process=process, vdd=vdd, corner=corner, min_period=hi,
+                fail_below=max(fails) if fails else math.nan, bound=bound, trials=trials)
+
+
+# ---- outputs ------------------------------------------------------------------------------------
+def write_csv(points: list[dict], path: Path = CSV) -> None:
+    with open(path, "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["process", "temp_C", "vdd", "period_ns", "pass", "read_access_ns", "write_time_ns",
+                    "bl_swing_mV", "clk_dout_ns", "first_error", "sim_s", "min_period_ns"])
+        for pt in points:
+            for x in sorted(pt["trials"], key=lambda x: x["period"]):
+                f = lambda v, s, n: "" if v is None or (isinstance(v, float) and math.isnan(v)) else round(v * s, n)
+                w.writerow([pt["process"], ngspice.CORNERS[pt["process"]]["temp"], f"{pt['vdd']:.2f}",
+                            f"{x['period'] * 1e9:.2f}", int(x["ok"]), f(x["read_access"], 1e9, 4),
+                            f(x["write_time"], 1e9, 4), f(x["bl_swing"], 1e3, 1), f(x["clk_dout"], 1e9, 4),
+                            (x["errors"][0] if x["errors"] else "")[:120], f"{x['sim_s']:.0f}",
+                            "" if math.isnan(pt["min_period"]) else f"{pt['min_period'] * 1e9:.2f}"])
+
+
+def load_csv(path: Path = CSV) -> dict:
+    """(process, vdd) -> dict(min_period_ns (nan if none), trials [(period_ns, pass)], temp_C)."""
+    out = {}
+    if not path.exists():
+        return out
+    for r in csv.DictReader(open(path, newline="")):
+        k = (r["process"], float(r["vdd"]))
+        e = out.setdefault(k, dict(min_period_ns=float(r["min_period_ns"]) if r["min_period_ns"] else math.nan,
+                                   trials=[], temp_C=r["temp_C"]))
+        e["trials"].append((float(r["period_ns"]), r["pass"] == "1", r))
+    return out
+
+
+def plot(points: dict, path: Path = PNG) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axs = plt.subplots(1, len(PROCESS), figsize=(10, 3.6), sharey=True)
+    for ax, pr in zip(axs, PROCESS):
+        mins = []
+        for v in VDDS:
+            e = points.get((pr, v))
+            if not e:
+                continue
+            for p, ok, _ in e["trials"]:
+                ax.plot(v, p, "o" if ok else "x", color="tab:green" if ok else "tab:red", ms=6)
+            mins.append((v, e["min_period_ns"]))
+        ok_m = [(v, m) for v, m in mins if not math.isnan(m)]
+        if ok_m:
+            ax.plot(*zip(*ok_m), "-", color="k", lw=1.2)
+            for v, m in ok_m:
+                ax.annotate(f"{m:.2f}", (v, m), textcoords="offset points", xytext=(6, -10), fontsize=8)
+        nom = float(ngspice.CORNERS[pr]["vdd"])       # the spec corner's own supply
+        for v, m in ok_m:
+            if abs(v - nom) < 1e-6:
+                ax.plot(v, m, "o", ms=13, mfc="none", mec="k", lw=1)
+        ax.axhline(bm.T_CYC * 1e9, color="grey", ls="--", lw=0.8)
+        temp = ngspice.CORNERS[pr]["temp"]
+        ax.set_title(f"{pr}, {temp} C")
+        ax.set_xlabel("VDD (V)")
+        ax.set_xticks(VDDS)
+        ax.grid(alpha=0.3)
+    axs[0].set_ylabel("clock period (ns)")
+    axs[0].plot([], [], "o", color="tab:green", label="pass")
+    axs[0].plot([], [], "x", color="tab:red", label="fail")
+    axs[0].plot([], [], "-", color="k", label="minimum period")
+    axs[0].plot([], [], "o", ms=10, mfc="none", mec="k", label="spec corner (its VDD)")
+    axs[0].plot([], [], "--", color="grey", lw=0.8, label="bench cycle 6 ns")
+    axs[0].legend(fontsize=7, loc="center right")
+    fig.suptitle("Plaquad minimum clock period (write/read corner words), SCHEMATIC macro + bench wire load; "
+                 "the extracted macro fails at ss at 6 ns (open list)", fontsize=8.5)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+def failure_summary(points: dict) -> str:
+    """What failed at the failing periods (first error of each), and which cycles of the pattern."""
+    kinds = {"a read wrong or not resolved": ": read ", "a write incomplete": "did not flip",
+             "an unselected WL up": "unselected WL", "SE in a write": "SE fired", "a cell wrong at the end": "saved cells"}
+    errs = [r["first_error"] for e in points.values() for _, ok, r in e["trials"] if not ok]
+    count = {k: sum(1 for x in errs if pat in x) for k, pat in kinds.items()}
+    out = (f"First error of the {len(errs)} failing periods: " + ", ".join(f"{n} {k}" for k, n in count.items() if n)
+           + (f", {len(errs) - sum(count.values())} other" if len(errs) > sum(count.values()) else "") + ".")
+    o = ops()
+    cyc = {}
+    for x in errs:
+        m = re.match(r"cycle (\d+): read", x)
+        if m:
+            cyc[int(m.group(1))] = cyc.get(int(m.group(1)), 0) + 1
+    if cyc:
+        out += (" The wrong reads by cycle of the pattern: " + ", ".join(
+            f"cycle {k} ({'read right after a write' if k and o[k - 1]['op'] == 'w' else 'read after a read'}): {n}"
+            for k, n in sorted(cyc.items())) + ".")
+    return out
+
+
+def write_report(points: dict, wall: float, jobs: int, path: Path = REPORT) -> None:
+    L = ["# Shmoo: minimum clock period of the macro over VDD and corner", "",
+         "Written by `python -m plaquad.benches.bench_shmoo` (plaquad/benches/bench_shmoo.py; method in its docstring). "
+         "Device: the **schematic** macro (xschem netlist of blocks/plaquad/xschem/plaquad.sch + the bench "
+         "wire load of plaquad/benches/bench_macro.py, shared size-class models). The extracted macro fails at ss at "
+         "the 6 ns cycle (control timing, on the open list: reports/macro_pex.md), so these periods are not "
+         "the extracted macro's.", "",
+         f"Pattern: write the four corner words (checkerboard, every bit flips), read them back (first the "
+         f"word just written), write one word again and read it; 10 cycles, CLK high half the period, inputs "
+         f"1 ns before each rise. Pass = every read right on DOUT 50 ps before the next rise, every write "
+         f"complete (4 nodes at 90 %) inside its cycle, no stray WL or SE. Bisection to {RES * 1e9:g} ns on a "
+         f"{GRID * 1e12:g} ps grid, then the periods " + ", ".join(f"+{d * 1e9:g}" for d in VERIFY) +
+         " ns above the minimum simulated too (pass/fail is not exactly monotonic at the edge); the minimum is "
+         "the smallest period from which every simulated longer period passed.", "",
+         "![shmoo](macro_shmoo.png)", "",
+         "## Minimum period (ns)", "",
+         "| process (temperature) | " + " | ".join(f"VDD {v:.2f} V" for v in VDDS) + " |",
+         "|---|" + "---|" * len(VDDS)]
+    for pr in PROCESS:
+        cells = []
+        for v in VDDS:
+            e = points.get((pr, v))
+            if not e:
+                cells.append("not run")
+                continue
+            m = e["min_period_ns"]
+            fails = [p for p, ok, _ in e["trials"] if not ok and (math.isnan(m) or p < m)]
+            cells.append("fails at 8 ns" if math.isnan(m) else
+                         f"**{m:.2f}**" + (f" (fails {max(fails):.2f})" if fails else " (range end)"))
+        L.append(f"| {pr} ({ngspice.CORNERS[pr]['temp']} C) | " + " | ".join(cells) + " |")
+    L += ["", failure_summary(points)]
+    L += ["", "## Every simulated period", "",
+          "| process | VDD | period ns | result | read access ns | write ns | swing mV | CLK->DOUT ns | first error | ngspice s |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    for pr in PROCESS:
+        for v in VDDS:
+            for p, ok, r in sorted((points.get((pr, v)) or {}).get("trials", []), key=lambda x: x[0]):
+                L.append(f"| {pr} | {v:.2f} | {p:.2f} | {'pass' if ok else 'FAIL'} | {r['read_access_ns'] or '-'} | "
+                         f"{r['write_time_ns'] or '-'} | {r['bl_swing_mV'] or '-'} | {r['clk_dout_ns'] or '-'} | "
+                         f"{r['first_error'] or '-'} | {r['sim_s']} |")
+    nsim = sum(float(r["sim_s"]) for e in points.values() for _, _, r in e["trials"])
+    L += ["", f"{sum(len(e['trials']) for e in points.values())} simulated periods, {nsim / 60:.0f} ngspice-min "
+          f"in all (the last column). Wall time of the run that wrote this: {wall / 60:.1f} min with {jobs} "
+          "ngspice processes on the shared 8-core machine (a deck already simulated on the same netlist is "
+          "re-measured, not re-run).", ""]
+    path.write_text("\n".join(L))
+
+
+def committed_bracket(process: str, vdd: float) -> tuple[float, float]:
+    """(minimum period, the largest period below it that failed) of the committed shmoo."""
+    e = load_csv().get((process, vdd))
+    if not e or math.isnan(e["min_period_ns"]):
+        raise RuntimeError(f"reports/macro_shmoo.csv has no minimum period for {process} {vdd} V")
+    m = e["min_period_ns"]
+    fails = [p for p, ok, _ in e["trials"] if not ok and p < m]
+    if not fails:
+        raise RuntimeError(f"reports/macro_shmoo.csv has no failing period below {m} ns at {process} {vdd} V")
+    return m * 1e-9, max(fails) * 1e-9
+
+
+def short_check(jobs: int = 2) -> dict:
+    """CI: at SHORT_POINT the committed minimum period passes and the committed failing period
+    just below it fails again (the same decks: a changed circuit moves them)."""
+    from concurrent.futures import ThreadPoolExecutor
+    pr, v = SHORT_POINT
+    lib = bm.library(None)
+    bm.GOOD_LIB = lib
+    corner = point_corner(pr, v)
+    bm.seed_op(corner, lib)
+    pmin, pfail = committed_bracket(pr, v)
+    with ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as ex:
+        at_min, below = ex.map(lambda p: trial(corner, lib, _grid(p)), (pmin, pfail))
+    return dict(process=pr, vdd=v, min_period=pmin, fail_period=pfail, at_min=at_min, below=below)
+
+
+def run(short: bool = False, jobs: int = 2, points=None) -> dict:
+    from concurrent.futures import ThreadPoolExecutor
+    t0 = time.time()
+    if short:
+        return short_check(jobs)
+    lib = bm.library(None)
+    bm.GOOD_LIB = lib
+    todo = points or [(pr, v) for pr in PROCESS for v in VDDS]
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, bm._mem_jobs()))) as ex:
+        res = list(ex.map(lambda pv: search(pv[0], pv[1], lib), todo))
+    tmp = BUILD / "shmoo_new.csv"
+    tmp.parent.mkdir(parents=True, exist_ok=True)
+    write_csv(res, tmp)
+    rows = list(csv.DictReader(open(tmp, newline="")))
+    if points and CSV.exists():          # a partial run (--point) keeps the committed rows of the other points
+        done = {(p, round(v, 2)) for p, v in todo}
+        rows += [r for r in csv.DictReader(open(CSV, newline="")) if (r["process"], round(float(r["vdd"]), 2)) not in done]
+    with open(CSV, "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=list(rows[0].keys()))
+        w.writeheader()
+        w.writerows(sorted(rows, key=lambda r: (PROCESS.index(r["process"]), float(r["vdd"]), float(r["period_ns"]))))
+    table = load_csv()
+    plot(table)
+    write_report(table, time.time() - t0, jobs)
+    return dict(points=res, wall=time.time() - t0)
+
+
+if __name__ == "__main__":
+    import argparse
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--short", action="store_true")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--point", action="append", help="process:vdd, e.g. tt:1.8 (repeatable); default all nine")
+    a = ap.parse_args()
+    pts = [(p.split(":")[0], float(p.split(":")[1])) for p in a.point] if a.point else None
+    r = run(a.short, a.jobs, pts)
+    if a.short:
+        print(f"{r['process']} {r['vdd']} V: {r['min_period'] * 1e9:.2f} ns -> {'pass' if r['at_min']['ok'] else 'FAIL'}; "
+              f"{r['fail_period'] * 1e9:.2f} ns -> {'pass' if r['below']['ok'] else 'FAIL'}")

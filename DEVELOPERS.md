@@ -4,34 +4,45 @@
 - `cells/<name>/` (bit cells) and `blocks/<name>/` (periphery, array, macro `plaquad`), each with
   `xschem/<name>.sch|.sym`, benches `xschem/tb_<bench>.sch`, `mag/<name>.mag`, `cace/<name>.yaml`
   (+ `templates/`, `scripts/`), `README.md` (short datasheet).
-- `plaquad/` small Python modules: `netlist.py` (xschem -> build/), `ngspice.py` (run decks, parse
-  `echo RESULT name value` lines, write results), `spec_check.py` (the gate), `strike.py`, one
-  `bench_<x>.py` per bench family with `run(short, jobs)`, registered in `campaign.py`,
-  `layout_flow.py` (`make drc|lvs|pex BLOCK=`), `faults.py` (planted faults, built in build/).
+- `plaquad/` Python, grouped by role (one module per job; `python -m plaquad.<group>.<module>`):
+  - `flow/` the flow steps: `netlist.py` (xschem -> build/; `subckts()`), `ngspice.py` (run decks,
+    parse `echo RESULT name value` lines, write results), `models.py` (shared size-class BSIM4
+    models), `layout_flow.py` (`make drc|lvs|pex BLOCK=`), `pex_caps.py`, `spacing_check.py`,
+    `provenance.py`, `spec_check.py` (the gate), `campaign.py` (every bench, the summary), the CACE
+    glue (`cace_run.py`, `*_cace.py`) and the schematic grid writer `xsch.py`.
+  - `benches/` one `bench_<x>.py` per bench family with `run(short, jobs)`, registered in
+    `flow/campaign.py`, bottom-up (cell, strike, margin, column, periphery, macro, macro@pex, MC,
+    sleep, shmoo, ...), their report writers, and `wave.py`: the waveform and stimulus helpers every
+    bench shares (Wave / RawWave readers, cross, at, window, pwl, edges, ic_lines).
+  - `layout/` the layout writers (Magic Tcl from the LVS netlist: column, rowdec, control, glue,
+    pgate, header, macro top; the array tiling).
+  - `defs/` device lists kept as data (cells, array tiling, block sizes held equal to the drawings).
+  - `planted/` planted faults (schematic, layout, control, macro), built in build/ only.
+  - `views/` integrator views (Liberty characterisation and writer, LEF, Verilog, vectors, STA).
 - `spec/spec.csv`: the ONE spec table (checker, benches, datasheets read it). `spec/corners.csv`.
 - `tests/test_NN_<level>_*.py`, numbered bottom-up: 01 cell, 02 cell layout, 03 column,
   04 array, 05 periphery, 06 macro, 07 duty cycling/views; 00 the checker itself.
 - Everything generated goes to `build/<name>/<step>/`; results for the gate to `build/results/*.csv`.
-- The gate (`plaquad/spec_check.py`): every row of spec.csv names ONE sign-off bench (`bench`,
+- The gate (`plaquad/flow/spec_check.py`): every row of spec.csv names ONE sign-off bench (`bench`,
   the most complete circuit: the whole macro, `@pex` = the extracted view) and supporting benches
   (`support`, shown beside, never instead), and `min_runs` for Monte Carlo rows. The campaign stamps
   each row its benches wrote (`campaign` column of build/results) with a digest of the netlist or
-  layout it was measured on (`plaquad/provenance.py`) and merges it into the committed summary
+  layout it was measured on (`plaquad/flow/provenance.py`) and merges it into the committed summary
   `reports/results.csv`; the gate recomputes the digests, so a figure of a circuit that changed
   since is FAIL(stale). `make spec` rewrites reports/spec_check.md and the README table.
 - The macro datasheet (blocks/plaquad/README.md, between its datasheet markers) is written by
-  `plaquad/datasheet.py` from the gate, views/*.lib, views/plaquad.lef, the symbol and the committed
+  `plaquad/benches/datasheet.py` from the gate, views/*.lib, views/plaquad.lef, the symbol and the committed
   reports; `make spec` (and the campaign) write it with the README table; never edit it by hand
   (tests/test_07_datasheet.py holds it equal to the generator).
 - The one open list `spec/open_items.csv`: a figure not met or not measured, a known red, a release
   item not done. A row not signed off is FAIL unless listed (`row:<id>` or `row:<id>@<corner>`); a
   listed row that passes everywhere is FAIL too (close the item). `make open` prints it; CI prints
   it last; `make release` refuses while it holds an item. No pytest skip/xfail anywhere (a test
-  checks). Partial campaigns: `python -m plaquad.campaign --only bench_macro,bench_sleep`.
+  checks). Partial campaigns: `python -m plaquad.flow.campaign --only bench_macro,bench_sleep`.
 
 ## Conventions
 - Schematics are drawn in xschem with wires and edited there (the .sch is the source); only the
-  array tiling is generated (`array_defs.py` with the grid writer `plaquad/xsch.py`). Block sizes
+  array tiling is generated (`array_defs.py` with the grid writer `plaquad/flow/xsch.py`). Block sizes
   kept as data in `*_defs.py` are held equal to the drawings by tests/test_05_block_schematics.py.
 - Netlists: `netlist.cell_netlist(name)` (works for cells and blocks) -> build/<name>/net/<name>.spice.
 - Models: `ngspice.model_lib(section)` (combined library; `tt`, `ss`, `ff`, `tt_mm`, ...).

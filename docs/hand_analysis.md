@@ -41,7 +41,7 @@ B/D, B/F, D/H; A(1-0)F(0-1)), then simulated the 40 best maps and all 576 class-
 relabelings of the three best in ngspice with 50 fC and 300 fC strikes.
 
 **Result: no map of this family reproduces all of Liu's claims.** The best (now in
-`plaquad/cell_defs.py`, DNU16T_MAP) reproduces Table 1 (SNU) and Table 2 (DANU) completely and
+`plaquad/defs/cell_defs.py`, DNU16T_MAP) reproduces Table 1 (SNU) and Table 2 (DANU) completely and
 Table 3 (DENU) except A/E: A and E both flipped 1->0 upsets the cell at every corner. Reason, by
 hand: in this map B is inv(P:E, N:A) and H is inv(P:A, N:E), so A and E together drive *both*
 gates of B and of H. Flipping A and E to 0 turns B's and H's pfets on and nfets off: B and H are
@@ -76,7 +76,7 @@ mirror with I1<->I4 and I2<->I3 roles swapped)
 corner up to 1 pC. The paper's "DNU-tolerant" pairs <I1,I3>, <I1,I4>, <I2,I4> do *not* rest on the
 circuit: the paper itself says (III.C) they are "not adjacent considering the layout" and omits
 their simulation. Our circuit flips on each. They become the **layout spacing rule** of Release 1b
-(`spec/layout_rules.csv`, checked by `plaquad/spacing_check.py`). <I1,I2> and <I3,I4> flip as the
+(`spec/layout_rules.csv`, checked by `plaquad/flow/spacing_check.py`). <I1,I2> and <I3,I4> flip as the
 paper says. The brief's claim list is therefore confirmed with that qualification, and the fixed
 table `spec/recovery_expected.csv` records for every case "recover", "upset" or "any"
 (charge-dependent at 50 fC, e.g. the weak node whose Qcrit of 25–52 fC brackets 50 fC) with its
@@ -132,7 +132,7 @@ retention supply, or a header that also gates the bitline precharge), not in the
 
 Written before the margins were simulated at ss/ff or with any planted fault (a 3-seed tt
 probe of the bench gave ~330 mV read SNM and ~650 mV write margin; the limits below do not
-use it). Bench and definitions: `plaquad/bench_margin.py`; results: `reports/cell_margins.md`.
+use it). Bench and definitions: `plaquad/benches/bench_margin.py`; results: `reports/cell_margins.md`.
 
 **What is measured.** A four-node cell has no single butterfly, so the read SNM uses Seevinck's
 noise-source definition, which for a 6T is the butterfly's largest square: with WL = BL = BLN =

@@ -1,6 +1,6 @@
 # Array (blocks/array): 16 x 16 QCCM12T — layout sign-off
 
-Written by `python -m plaquad.array_flow report` from the runs of `signoff` and `rc` (build/array/signoff.json, build/array/rc.json); every figure below is from those runs.
+Written by `python -m plaquad.layout.array_flow report` from the runs of `signoff` and `rc` (build/array/signoff.json, build/array/rc.json); every figure below is from those runs.
 
 ## Area
 
@@ -44,7 +44,7 @@ C total: ngspice AC at 1 MHz on the PEX netlist, tt, VDDA 1.8 V, bit lines at 1.
 
 ## Spacing check (storage-node separation across all neighbours)
 
-`plaquad/spacing_check.py` on the array GDS: the cell's node diffusions placed by each of the 256 instance transforms, every protected pair (I1/I3, I1/I4, I2/I4) measured between every two cells whose abutment boxes come within the rule (1860 ordered pairs: side, top/bottom, corner and across-gap neighbours). The array adds two abutments that the cell's 2x2 tile never had (the cells' x=0 edges face each other between columns 1|2, and the bottom edges across the row-pair gap): I1/I4 falls from 3.278 (tile) to 3.188 um and I2/I4 from 2.850 to 2.170 um, both above the 1.5 um rule.
+`plaquad/flow/spacing_check.py` on the array GDS: the cell's node diffusions placed by each of the 256 instance transforms, every protected pair (I1/I3, I1/I4, I2/I4) measured between every two cells whose abutment boxes come within the rule (1860 ordered pairs: side, top/bottom, corner and across-gap neighbours). The array adds two abutments that the cell's 2x2 tile never had (the cells' x=0 edges face each other between columns 1|2, and the bottom edges across the row-pair gap): I1/I4 falls from 3.278 (tile) to 3.188 um and I2/I4 from 2.850 to 2.170 um, both above the 1.5 um rule.
 
 ```
 spacing check array: build/array/drc/array.gds  (tile: build/array/drc/array.gds, 256 cells), cell qccm12t, 1860 neighbour pairs

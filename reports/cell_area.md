@@ -1,6 +1,6 @@
 # Cell areas (layout, Release 1b)
 
-Written by `python -m plaquad.bench_layout` from the committed layouts (`cells/<cell>/mag/<cell>.mag`). Area = the abutment box that the array repeats (Magic FIXED_BBOX), sky130A logic rules, own drawing.
+Written by `python -m plaquad.benches.bench_layout` from the committed layouts (`cells/<cell>/mag/<cell>.mag`). Area = the abutment box that the array repeats (Magic FIXED_BBOX), sky130A logic rules, own drawing.
 
 | cell | width um | height um | area um^2 | DRC magic cell/tile | DRC klayout cell/tile | LVS | spacing |
 |---|---|---|---|---|---|---|---|
@@ -17,7 +17,7 @@ Written by `python -m plaquad.bench_layout` from the committed layouts (`cells/<
 
 Both cells use the same devices (pull-down 0.65/0.15, access 0.42/0.15, pull-up 0.42/0.15), the same rules and the same in-cell taps. The 6T is a conventional strip cell (two straight inverter gates); the QCCM12T is a four-column cell whose storage nodes are ordered I1 I2 I3 I4 so that the pairs the circuit does not protect are at least `storage_node_separation_min` apart (spec/layout_rules.csv); that separation is what sets its column pitch. The QCCM10T is the same floor plan without N7/N8 and their bit-line jumpers: it keeps the 12T's pitch, because the node separation, not the device count, sets the width, so it saves no area in this style.
 
-Spacing check of qccm12t (plaquad/spacing_check.py):
+Spacing check of qccm12t (plaquad/flow/spacing_check.py):
 
 ```
 spacing check qccm12t: build/qccm12t/drc/qccm12t.gds  (tile: build/qccm12t/drc/tile_qccm12t.gds, 4 cells)
@@ -31,7 +31,7 @@ I2/I4    across cells (2x2 tile)           2.850    1.500  PASS
 spacing check PASS
 ```
 
-Spacing check of qccm10t (plaquad/spacing_check.py):
+Spacing check of qccm10t (plaquad/flow/spacing_check.py):
 
 ```
 spacing check qccm10t: build/qccm10t/drc/qccm10t.gds  (tile: build/qccm10t/drc/tile_qccm10t.gds, 4 cells)

@@ -1,6 +1,6 @@
 # QCCM12T static margins (40 fixed-seed local-mismatch MC runs per corner)
 
-Written by `python -m plaquad.bench_margin`. Definitions: plaquad/bench_margin.py and
+Written by `python -m plaquad.benches.bench_margin`. Definitions: plaquad/benches/bench_margin.py and
 docs/hand_analysis.md 'Cell static margins' (limits). Read SNM: adverse DC noise in series with all
 eight storage-driven gates, WL = BL = BLN = VDD. Write margin: bitline voltage at which
 the cell flips in a DC bitline sweep with WL = VDD. Per seed the smaller of both stored

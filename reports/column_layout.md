@@ -1,7 +1,7 @@
 # Column periphery layout: colpath + senseamp (issue 10, items 1 and 6)
 
 Runs of 2026-12-16 on this machine (shared, 8 cores, ~8 other sessions). Commands:
-`make drc|lvs|pex BLOCK=colpath|senseamp`, `python -m plaquad.column_layout row|faults|extracted`,
+`make drc|lvs|pex BLOCK=colpath|senseamp`, `python -m plaquad.layout.column_layout row|faults|extracted`,
 `tests/test_05_column_layout.py`.
 
 ## Sign-off
@@ -19,14 +19,14 @@ Runs of 2026-12-16 on this machine (shared, 8 cores, ~8 other sessions). Command
 One column pair (colpath + senseamp) = 9.2 x 29.6 um = 272.3 um²; the 8 pairs under the array
 73.6 x 29.6 um = **2179 um²** (the array is 4556 um²).
 
-**Under the array** (`python -m plaquad.column_layout row`): the 16x16 array with 8 colpaths and 8
+**Under the array** (`python -m plaquad.layout.column_layout row`): the 16x16 array with 8 colpaths and 8
 senseamps placed at x = 9.2 k, unmirrored, colpath top edge on the array's bit-line stub ends:
 Magic drc(full) 0 (hierarchical and flattened), KLayout 0; hierarchical extraction shows all 32
 bit lines joined by abutment alone (32 distinct nets, array BL/BLN c = colpath k BL/BLN), each
 colpath's SAIN/SAINB = its senseamp's INP/INN, and every rail (PCHB, RSELB0/1, WSEL0/1, WEN, SE,
 VDD, VSS) one net across the 8 instances. ~40 s DRC + ~20 s extraction.
 
-## Planted faults (all CAUGHT, `python -m plaquad.column_layout faults`)
+## Planted faults (all CAUGHT, `python -m plaquad.layout.column_layout faults`)
 
 | fault | built as | result |
 |---|---|---|
@@ -37,7 +37,7 @@ VDD, VSS) one net across the 8 instances. ~40 s DRC + ~20 s extraction.
 
 ## Extracted vs schematic (block-level column benches)
 
-`plaquad/bench_column.py` decks unchanged (2 x 16 QCCM12T schematic cells, bit-line wiring C from
+`plaquad/benches/bench_column.py` decks unchanged (2 x 16 QCCM12T schematic cells, bit-line wiring C from
 the array extraction, 2 fF mux-to-SA wire per input), DUT = the xschem netlists ("sch") or the
 Magic R+C extraction of colpath.mag and senseamp.mag ("pex"). Offset: tt_mm/ss_mm/ff_mm, seeds
 1..40, |mean| + 3σ. Read/write: both stored values, worst of the two shown.

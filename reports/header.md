@@ -1,6 +1,6 @@
 # blocks/header: sleep current, VRET sign, wake, IR drop (L = 0.25 redraw)
 
-Written by `python -m plaquad.bench_header` (plaquad/bench_header.py docstring: benches) in 0 min. 'now': blocks/header/xschem/header.sch of this tree; '69047a2': the same schematic as of git revision 69047a2 (the L = 0.15 drawing), netlisted from a copy in build/ and put through the same benches in the same run. Currents are DC operating points unless said otherwise; a VRET current > 0 means the rail sources.
+Written by `python -m plaquad.benches.bench_header` (plaquad/benches/bench_header.py docstring: benches) in 0 min. 'now': blocks/header/xschem/header.sch of this tree; '69047a2': the same schematic as of git revision 69047a2 (the L = 0.15 drawing), netlisted from a copy in build/ and put through the same benches in the same run. Currents are DC operating points unless said otherwise; a VRET current > 0 means the rail sources.
 
 ## The header alone, asleep (tb_header_sleep)
 

@@ -1,7 +1,7 @@
 # Macro layout (blocks/plaquad/mag/plaquad.mag)
 
-Written by `python -m plaquad.bench_macro_layout` (campaign); layout drawn by
-`blocks/plaquad/mag/plaquad.tcl`, which `python -m plaquad.macro_layout` writes.
+Written by `python -m plaquad.benches.bench_macro_layout` (campaign); layout drawn by
+`blocks/plaquad/mag/plaquad.tcl`, which `python -m plaquad.layout.macro_layout` writes.
 
 Macro bounding box 130.590 x 104.960 um = **13706.7 um2 = 0.01371 mm2** (limit 0.04 mm2, aim 0.015 mm2).
 
@@ -65,7 +65,7 @@ Layout coordinates (um); the macro's bounding box is (0.000, 0.000) - (130.590, 
 | VRET | metal4 | 119.590 | 0.000 | 121.590 | 1.000 |
 | VSS | metal4 | 122.590 | 0.000 | 124.590 | 1.000 |
 
-Supply resistance on the extracted macro (`python -m plaquad.bench_macro_layout --supply-r`, the PEX of this layout): effective resistance from the source (the pin; for VDDP the drains of pgate's 40 header fingers, shorted) to each transistor source/drain branch on the net, the transistors excluded (VDDA: one node in Magic's extresist, no figure).
+Supply resistance on the extracted macro (`python -m plaquad.benches.bench_macro_layout --supply-r`, the PEX of this layout): effective resistance from the source (the pin; for VDDP the drains of pgate's 40 header fingers, shorted) to each transistor source/drain branch on the net, the transistors excluded (VDDA: one node in Magic's extresist, no figure).
 
 | net | branches | median (ohm) | p95 (ohm) | worst (ohm) |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Shmoo: minimum clock period of the macro over VDD and corner
 
-Written by `python -m plaquad.bench_shmoo` (plaquad/bench_shmoo.py; method in its docstring). Device: the **schematic** macro (xschem netlist of blocks/plaquad/xschem/plaquad.sch + the bench wire load of plaquad/bench_macro.py, shared size-class models). The extracted macro fails at ss at the 6 ns cycle (control timing, on the open list: reports/macro_pex.md), so these periods are not the extracted macro's.
+Written by `python -m plaquad.benches.bench_shmoo` (plaquad/benches/bench_shmoo.py; method in its docstring). Device: the **schematic** macro (xschem netlist of blocks/plaquad/xschem/plaquad.sch + the bench wire load of plaquad/benches/bench_macro.py, shared size-class models). The extracted macro fails at ss at the 6 ns cycle (control timing, on the open list: reports/macro_pex.md), so these periods are not the extracted macro's.
 
 Pattern: write the four corner words (checkerboard, every bit flips), read them back (first the word just written), write one word again and read it; 10 cycles, CLK high half the period, inputs 1 ns before each rise. Pass = every read right on DOUT 50 ps before the next rise, every write complete (4 nodes at 90 %) inside its cycle, no stray WL or SE. Bisection to 0.05 ns on a 10 ps grid, then the periods +0.05, +0.1, +0.2, +0.4 ns above the minimum simulated too (pass/fail is not exactly monotonic at the edge); the minimum is the smallest period from which every simulated longer period passed.
 

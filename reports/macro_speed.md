@@ -1,6 +1,6 @@
-# Whole-macro ngspice runs: shared size-class models (plaquad/models.py)
+# Whole-macro ngspice runs: shared size-class models (plaquad/flow/models.py)
 
-The kit's `.model` cards sit inside the `sky130_fd_pr__nfet_01v8` / `pfet_01v8` subckts and `rsh = {swx_nrds}` depends on each instance's W and nf, so ngspice builds a private BSIM4 model per transistor. plaquad/models.py gives every (device, L, W, nf) size class one wrapper subckt (the kit's own `.param` block and M line, so per-instance mismatch is unchanged) pointing at one top-level model: the bin ngspice picks INSIDE the kit subckt (asked with a probe deck), `swx_nrds` evaluated for the class, and a trimmed per-section model file (`parameters_fet_<corner>`, res/cap nom, `models_global`). Every whole-macro run uses it (bench_macro.SHARED_MODELS; the kit path is kept for this comparison).
+The kit's `.model` cards sit inside the `sky130_fd_pr__nfet_01v8` / `pfet_01v8` subckts and `rsh = {swx_nrds}` depends on each instance's W and nf, so ngspice builds a private BSIM4 model per transistor. plaquad/flow/models.py gives every (device, L, W, nf) size class one wrapper subckt (the kit's own `.param` block and M line, so per-instance mismatch is unchanged) pointing at one top-level model: the bin ngspice picks INSIDE the kit subckt (asked with a probe deck), `swx_nrds` evaluated for the class, and a trimmed per-section model file (`parameters_fet_<corner>`, res/cap nom, `models_global`). Every whole-macro run uses it (bench_macro.SHARED_MODELS; the kit path is kept for this comparison).
 
 ## Same deck, kit models vs shared models (tt; write word (0, A4 0) = 0x55 with every bit flipping, read it back; 14 ns)
 

@@ -1,6 +1,6 @@
 # R+C extraction: each capacitance once
 
-`make pex BLOCK=<name>` (plaquad/layout_flow.py `pex`) now writes R+C netlists whose capacitors
+`make pex BLOCK=<name>` (plaquad/flow/layout_flow.py `pex`) now writes R+C netlists whose capacitors
 add up to the C-only extraction of the same run, with no negative capacitor.  Checked by
 tests/test_02_pex_honest.py (about 10 s) and by the `pex` step itself (fails otherwise).
 
@@ -22,7 +22,7 @@ coupling is counted twice.  On nets that extresist renames completely (`killnode
 substrate cap is lost and their coupling capacitors are not written at all.  On the predecoder
 nets P1..P3 of the row decoder the spread goes negative (down to -31.7 fF).
 
-## The fix (plaquad/pex_caps.py)
+## The fix (plaquad/flow/pex_caps.py)
 
 After `extresist all`, copies of the `.ext`/`.res.ext` pair are rewritten in
 build/<name>/pex/rc/ and ext2spice writes the R+C netlist from them:
@@ -58,7 +58,7 @@ plaquad 44-98 s (machine shared), under 90 MB.
 
 ## QCCM12T figures on the extracted cell
 
-Same benches (plaquad/bench_cell.py, `--dut build/qccm12t/pex/qccm12t_pex.spice`, bitline wire
+Same benches (plaquad/benches/bench_cell.py, `--dut build/qccm12t/pex/qccm12t_pex.spice`, bitline wire
 C 0: each extracted cell carries its own bitline metal).  Write time = WL rise to the storage
 nodes crossing (the bench's `write`, worse of 0 and 1), ns:
 
@@ -90,7 +90,7 @@ machine the first two corners had not finished after 20 min.
 ## The row decoder's R+C netlist in ngspice
 
 Before, the row decoder's R+C netlist (negative caps) never finished in ngspice and
-plaquad/rowdec_layout.py fell back to a C-only extraction.  The corrected R+C netlist runs
+plaquad/layout/rowdec_layout.py fell back to a C-only extraction.  The corrected R+C netlist runs
 `rowdec_layout.pex_timing` at tt in 120 s (both views in parallel; the script that swaps it in,
 output under build/pex_honest/, is not part of the flow): one-hot on all 16 codes, WLEN -> WL
 172.1 ps (schematic 145.4), WL rise 168.7 ps (139.7), WL fall 141.0 ps (120.0), address -> WL

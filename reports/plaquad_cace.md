@@ -1,6 +1,6 @@
 # CACE datasheet of the macro (blocks/plaquad/cace/plaquad.yaml)
 
-Written by `python -m plaquad.plaquad_cace run` (plaquad/plaquad_cace.py; the bench in its docstring). CACE 2.13, ngspice with the kit's models (a private model per transistor: ~3.3 GB for the macro). Exit code 0 = every spec passed, 2 = a spec failed, 1 = error. `-s layout` selects the physical parameters (`-p area drc lvs`): the macro's electrical figures on its layout are the R+C extracted benches' (plaquad/bench_macro_pex.py, in the gate), not CACE's LVS netlist's.
+Written by `python -m plaquad.flow.plaquad_cace run` (plaquad/flow/plaquad_cace.py; the bench in its docstring). CACE 2.13, ngspice with the kit's models (a private model per transistor: ~3.3 GB for the macro). Exit code 0 = every spec passed, 2 = a spec failed, 1 = error. `-s layout` selects the physical parameters (`-p area drc lvs`): the macro's electrical figures on its layout are the R+C extracted benches' (plaquad/benches/bench_macro_pex.py, in the gate), not CACE's LVS netlist's.
 
 ## `cace cace/plaquad.yaml -s schematic`: exit 0, 2.1 min
 

@@ -1,6 +1,6 @@
 # Sleep, retention and wake on the whole macro (periphery gated by pgate)
 
-Written by `python -m plaquad.bench_sleep` (plaquad/bench_sleep.py docstring: method).
+Written by `python -m plaquad.benches.bench_sleep` (plaquad/benches/bench_sleep.py docstring: method).
 
 | corner | VDD (nA) | VRET (nA) | input pins (nA) | total (nA) | drift last-mid third (nA) | VDDA (V) | VDDP (V) | cells wrong | sim (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Header sizing data (pfet_01v8, W = 5 um, kit models; `pfet_table`): Ioff per um 
 | 0.5 | 0.0257 pA / 13089 ohm*um | 2.78e-06 pA / 9902 ohm*um | 0 pA / 7281 ohm*um | 0.00229 pA / 8568 ohm*um |
 | 1.0 | 0.0041 pA / 26618 ohm*um | 1.39e-06 pA / 18924 ohm*um | 0 pA / 13521 ohm*um | 0.000287 pA / 16670 ohm*um |
 
-Cost of gating in the read (bench_macro tb_pattern, checkerboard corner words, schematic + bench wire load; `python -m plaquad.bench_sleep --swing`): smallest bitline differential at SE / worst WL -> SA valid over the four reads; the ungated macro is a study variant (pgate removed, periphery on VDD, decoder on WLEN), the no-WLEN-gate variant keeps the header.
+Cost of gating in the read (bench_macro tb_pattern, checkerboard corner words, schematic + bench wire load; `python -m plaquad.benches.bench_sleep --swing`): smallest bitline differential at SE / worst WL -> SA valid over the four reads; the ungated macro is a study variant (pgate removed, periphery on VDD, decoder on WLEN), the no-WLEN-gate variant keeps the header.
 
 | corner | gated (committed) | header only (no WLEN gate) | ungated (study) | cost: header IR | cost: WLENG stages | cost: total |
 |---|---|---|---|---|---|---|

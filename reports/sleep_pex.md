@@ -1,6 +1,6 @@
 # Sleep, retention and wake on the whole macro (periphery gated by pgate, R+C-extracted layout)
 
-Written by `python -m plaquad.bench_sleep` (plaquad/bench_sleep.py docstring: method).
+Written by `python -m plaquad.benches.bench_sleep` (plaquad/benches/bench_sleep.py docstring: method).
 
 | corner | VDD (nA) | VRET (nA) | input pins (nA) | total (nA) | drift last-mid third (nA) | VDDA (V) | VDDP (V) | cells wrong | sim (s) |
 |---|---|---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Strike in sleep: QCCM12T at the 1.0 V retention supply
 
-Written by `python -m plaquad.bench_strike_sleep`. Bench: plaquad/strike.py (bulk130 shape,
+Written by `python -m plaquad.benches.bench_strike_sleep`. Bench: plaquad/benches/strike.py (bulk130 shape,
 tau_r/tau_f = 5/100 ps), WL low, supply and bitlines at 1.0 V; process and temperature of tt (27 C), ss (125 C),
 ff (-40 C). R recovered, F flipped, S stuck. Expected = the fixed table of the awake cell.
 The row is signed off on the extracted cell (Magic R+C), the schematic is supporting.

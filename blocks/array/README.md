@@ -1,8 +1,8 @@
 # array — 16 x 16 QCCM12T bit-cell array (256 bits)
 
-Schematic `xschem/array.sch|.sym` (drawn by `python -m plaquad.array_defs`): 256 instances
+Schematic `xschem/array.sch|.sym` (drawn by `python -m plaquad.defs.array_defs`): 256 instances
 `x_r<r>_c<c>` of `cells/qccm12t/xschem/qccm12t.sym`. Layout `mag/array.mag`, drawn by the Magic
-script `mag/array.tcl` (the source; `python -m plaquad.layout_flow draw array [--install]`).
+script `mag/array.tcl` (the source; `python -m plaquad.flow.layout_flow draw array [--install]`).
 No kit cell, no edge or strap cell, no device outside the 256 bit cells.
 
 | pin | dir | layout (array origin = lower-left corner of cell x_r0_c0) |
@@ -34,7 +34,7 @@ via1 each; the straps are the supply pins (one port label each, on the left stra
   a contact that straddles its bottom edge, set G to 0 in `array.tcl` (re-check DRC and spacing).
 - Both side edges of the array are the cell's x=0 edge, which keeps the left and right straps symmetric.
 
-## Sign-off (`python -m plaquad.array_flow signoff|rc|faults|report`, `make drc|lvs|pex BLOCK=array`)
+## Sign-off (`python -m plaquad.layout.array_flow signoff|rc|faults|report`, `make drc|lvs|pex BLOCK=array`)
 
 Figures from the runs of 2026-12-16 on this machine (2 cores); the full table, with the run commands,
 is in `reports/array.md`.

@@ -72,16 +72,16 @@ Write: DIN stable, PCHB high and WEN + WSELx high before WL rises; RSELB0/1 high
 
 - `xschem/tb_read.spice`, `xschem/tb_write.spice`: the column (2 x 16 QCCM12T cells from the cell's
   xschem netlist, colpath, senseamp; bitline wiring C = 16 x the BL/BLN capacitance extracted from
-  the QCCM12T layout), filled and run by `plaquad/bench_column.py` at tt, ss, ff.
+  the QCCM12T layout), filled and run by `plaquad/benches/bench_column.py` at tt, ss, ff.
 - `xschem/tb_disturb_trip.spice`: static read-disturb trip point used by the worst-corner search.
-- `cace/colpath.yaml` (written by `python -m plaquad.column_cace`): the block alone on a lumped
+- `cace/colpath.yaml` (written by `python -m plaquad.flow.column_cace`): the block alone on a lumped
   bitline load — write pull-down through driver + mux, precharge restore, high-line hold — over
   corner x VDD x T. From `blocks/colpath`: `cace cace/colpath.yaml -s schematic -j 3`.
 
 ## Layout
 
 `mag/colpath.mag`, drawn by `mag/colpath.tcl` (the source; helpers in `mag/fetprocs.tcl`, shared
-with the senseamp): `python -m plaquad.layout_flow draw colpath [--install]`. Picture:
+with the senseamp): `python -m plaquad.flow.layout_flow draw colpath [--install]`. Picture:
 `mag/colpath.png`. Figures and commands: `reports/column_layout.md`.
 
 ![colpath layout](mag/colpath.png)
@@ -97,7 +97,7 @@ with the senseamp): `python -m plaquad.layout_flow draw colpath [--install]`. Pi
   metal2, pins at the top edge, which sits on the bottom end of the array's bit-line stubs
   (array column 2k unmirrored, 2k+1 mirrored). Those x positions are mirror-symmetric about
   x = 4.6, and so is every bit-line device, so one cell serves every pair: no mirrored instances.
-  Checked by abutment: `python -m plaquad.column_layout row` (array + 8 colpaths + 8 senseamps,
+  Checked by abutment: `python -m plaquad.layout.column_layout row` (array + 8 colpaths + 8 senseamps,
   DRC 0/0, all 32 bit lines and the SA inputs connected by abutment alone).
 - **Rows** (every device a horizontal diffusion with vertical gates, W along y): PCHB rail |
   precharge + equalise pfets | VDD rail + n-tap | read-mux pfets | RSELB0, RSELB1, WSEL1, WSEL0

@@ -4,7 +4,7 @@ Schematic `xschem/control.sch` (gates drawn from nfet_01v8 / pfet_01v8, 1.8 V), 
 `xschem/qccm12t_rep.sch`, one `rowdec_drv` (from blocks/rowdec) as the replica word-line
 driver; drawn in xschem with wires, in six labelled stages. CACE datasheet `cace/control.yaml`
 (block alone, lumped loads); the system bench with a real column is `tb_replica` in
-`plaquad/bench_periphery.py` (spec row bl_swing, bench name control/tb_replica).
+`plaquad/benches/bench_periphery.py` (spec row bl_swing, bench name control/tb_replica).
 
 Schematics as drawn (rendered headless by `make svg`):
 
@@ -54,7 +54,7 @@ write cycles (e.g. column select AND WEN_DRV, or the latched WE); VDD is the alw
   RBL (the others have WL tied low), so the replica discharges about twice as fast as a real
   bitline with one accessed cell. RBL gets the same wiring as a real bitline (in the bench:
   16 x the extracted BL capacitance per cell).
-- The replica cell `qccm12t_rep` is the QCCM12T device list (taken from plaquad/cell_defs.py,
+- The replica cell `qccm12t_rep` is the QCCM12T device list (taken from plaquad/defs/cell_defs.py,
   same sizes) with its QN nodes I2 and I4 tied to VDD, so I1 = I3 = 0 for good: it reads a 0
   onto RBL through N5 and N7 exactly like a real cell (in layout: the cell with a via on I2/I4).
 - The detector is an inverter skewed to a low threshold (n 1.68 / p 0.42, was n 0.84 until
@@ -106,8 +106,8 @@ on the whole macro the same fault gives 57-67 mV and the bl_swing row FAILS (tes
 
 ## Layout
 
-`mag/control.mag`, drawn by `mag/control.tcl`, which is WRITTEN by `python -m plaquad.control_layout`
-from the xschem LVS netlist (edit the writer, not the .tcl; then `python -m plaquad.layout_flow draw
+`mag/control.mag`, drawn by `mag/control.tcl`, which is WRITTEN by `python -m plaquad.layout.control_layout`
+from the xschem LVS netlist (edit the writer, not the .tcl; then `python -m plaquad.flow.layout_flow draw
 control --install`). The replica cell `mag/qccm12t_rep.mag` is drawn by `mag/qccm12t_rep.tcl`, which runs
 the QCCM12T cell's own script (`cells/qccm12t/mag/qccm12t.tcl`) with `REPTIE 1`: the cell with two li1
 ties, I2 bus to the I2-column VDD pad and I4 bus to the I4-column VDD pad (devices, outline,
@@ -161,12 +161,12 @@ Floor plan (left to right):
 Run times on this (shared, loaded) machine: draw 1 s, DRC 7 s, LVS 2 s, PEX 2 s; the test file
 (12 tests) 23-30 s, 0.4 GB.
 
-Planted faults (`python -m plaquad.control_faults`, run by the test), all caught:
+Planted faults (`python -m plaquad.planted.control_faults`, run by the test), all caught:
 `rep_wl_tie_open` (row 2's WL-to-VSS tie erased) LVS fails; `rbl_open` (RBL metal2 cut between rows
 7 and 8) LVS fails; `detector_wide` (the writer fed XMN_DN at 2.00 um instead of 1.68) LVS property
 error; `m2_spacing` (metal2 island 0.07 um from the VSS strap) Magic 2 / KLayout 2 errors (m2.2).
 
-### Extracted control in its bench (`python -m plaquad.control_pex_bench`)
+### Extracted control in its bench (`python -m plaquad.benches.control_pex_bench`)
 
 tb_replica (read 0 / write 1 / read 1, 6 ns cycle) with the schematic control and with the extracted
 control (the layout's replica column and RBL wiring replace the bench's lumped RBL capacitor); rest
@@ -200,7 +200,7 @@ holding ACTB high so the start pulse could not set ACT.
    corner (write margins below); the chain delay itself was not measured separately.
 2. **Start pulse.** CLK delay stages DC1..DC4 at L 0.5 (was 0.15; DC0 stays minimum: CLK pin load)
    make SB low several times longer, and the ACT set pfet XMP_GA_0 is 2.52 um (was 0.84). ACT-load
-   margin (`python -m plaquad.control_act_margin sch|lay`, a read cycle starts when WLEN rises
+   margin (`python -m plaquad.benches.control_act_margin sch|lay`, a read cycle starts when WLEN rises
    within 1.4 ns and stays high >= 200 ps), extra C on ACT swept 0..100 fF:
 
    | netlist | before (0.15 / 0.84) | after |

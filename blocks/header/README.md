@@ -2,7 +2,7 @@
 
 Schematic `xschem/header.sch` (nfet_01v8 / pfet_01v8 only, no ideal element), drawn in xschem
 with wires. CACE datasheet `cace/header.yaml` (lumped array load);
-system bench `tb_wake` in `plaquad/bench_periphery.py` (the real 16x16 QCCM12T array on VDDA;
+system bench `tb_wake` in `plaquad/benches/bench_periphery.py` (the real 16x16 QCCM12T array on VDDA;
 spec row wake_time, header-only wake).
 
 Schematic as drawn (rendered headless by `make svg`):
@@ -34,7 +34,7 @@ Symbol pin order: `SLEEP VDDA VRET VDD VSS`. During sleep the macro must keep ev
 - **Why a second rail and not a clamp**: the brief asks for data held at a 1.0 V sleep supply.
   A diode-connected stack from VDD settles wherever the array's leakage crosses the clamp's
   subthreshold curve. Simulated (DC, the 256-cell array as the load, `clamp_study` in
-  plaquad/bench_periphery.py): two diode-connected pfets (W 1 um) give 1.02 V at tt/27 C but
+  plaquad/benches/bench_periphery.py): two diode-connected pfets (W 1 um) give 1.02 V at tt/27 C but
   0.82 V at ff/85 C, below the 0.9 V data-retention limit of the spec, and the level -- and so the
   sleep leakage figure -- would depend on the array's leakage. A switch to a chip-level 1.0 V rail
   sets the level independently of leakage and is the same structure as the main header.
@@ -95,7 +95,7 @@ sleep at its end).
 header 1.32 / 1.60 / 1.07 ns; L = 0.15 drawing 1.07 / 1.21 / 0.93 ns), far inside the 30 ns wake
 budget.
 
-## Measured (reports/header.md, `python -m plaquad.bench_header`; CI: tests/test_05_header_sleep.py)
+## Measured (reports/header.md, `python -m plaquad.benches.bench_header`; CI: tests/test_05_header_sleep.py)
 
 Header alone asleep (VDD = 1.8 V at tt, 1.98 V at ff; SLEEP = VDD, VRET = 1.0 V, DC):
 
@@ -125,9 +125,9 @@ from the settled state has not died out either (-11 nA at its end, drift -44 nA)
 
 ## Layout
 
-`mag/header.mag`, drawn by `mag/header.tcl`, which `python -m plaquad.header_layout` writes from
+`mag/header.mag`, drawn by `mag/header.tcl`, which `python -m plaquad.layout.header_layout` writes from
 the LVS netlist of `xschem/header.sch` (every finger from the netlist's W, L, nf and nets). Style:
-the row-cell style of the I/O glue (`plaquad/glue_layout.py`: one finger per 1.2 um slot, its
+the row-cell style of the I/O glue (`plaquad/layout/glue_layout.py`: one finger per 1.2 um slot, its
 source, gate and drain each on a metal1 column of their own, one metal2 track per net: SLEEP, SLB,
 HG, RG, VDDA, VRET; VSS and VDD metal1 rails over continuous p- and n-tap strips), generalised for
 this cell: contacts 0.06 um from a gate of any length, and p fingers taller than 2 um in slots
@@ -138,7 +138,7 @@ no property error). The tall fingers' source li strip is 0.30 um wide and their 
 over the contacts between the gate column and 4.6 um (lower source/drain resistance).
 
 **Footprint and pins kept** (24.0 x 6.0 um, 144 um2, the same 20 slots): the macro top
-(`plaquad/macro_layout.py`) places the header as before and reaches its pins through the pins'
+(`plaquad/layout/macro_layout.py`) places the header as before and reaches its pins through the pins'
 own metal (the rails with the VDD/VSS columns touching them; the SLEEP, VDDA and VRET tracks with
 their via1 tiles), keeping clear of the other metal1/metal2. So the labels, the tracks (same y, same
 x extent), the supply columns and the via1s stay where the L = 0.15 drawing had them, and a tall

@@ -1,10 +1,10 @@
 # pgate — periphery power gate, wake interlock and output clamps (Release 3, issue 12 items 1-3)
 
 Schematic `xschem/pgate.sch|.sym` (nfet_01v8 / pfet_01v8 only, no ideal element), drawn in xschem
-with wires; device list and sizes as data in `plaquad/pgate_defs.py` (held equal to the drawing by
+with wires; device list and sizes as data in `plaquad/defs/pgate_defs.py` (held equal to the drawing by
 `tests/test_07_duty_cycle.py`). Layout `mag/pgate.mag`, drawn by `mag/pgate.tcl`, which
-`python -m plaquad.pgate_layout` writes from the LVS netlist. Whole-macro benches:
-`plaquad/bench_sleep.py` (tb_sleep_current, tb_retention, tb_sleep_wake; `--pex` on the extracted
+`python -m plaquad.layout.pgate_layout` writes from the LVS netlist. Whole-macro benches:
+`plaquad/benches/bench_sleep.py` (tb_sleep_current, tb_retention, tb_sleep_wake; `--pex` on the extracted
 macro; `--swing` the cost in the read), reports `reports/sleep.md` and `reports/sleep_pex.md`.
 
 **Status: in the committed top** (`blocks/plaquad/xschem/plaquad.sch`: instance `xpg`, every
@@ -98,7 +98,7 @@ alone**, and the area.
 ## Layout
 
 `mag/pgate.mag`, 24.40 x 20.88 um (509 um2, 3.7 % of the macro), drawn by `mag/pgate.tcl`, which
-`python -m plaquad.pgate_layout` writes from the LVS netlist of `xschem/pgate.sch` (style and
+`python -m plaquad.layout.pgate_layout` writes from the LVS netlist of `xschem/pgate.sch` (style and
 floor plan: the module's docstring). One flat cell, metal1/metal2 except three metal3 jumpers, so
 the macro routes metal3/metal4 over it.
 
@@ -133,15 +133,15 @@ the macro routes metal3/metal4 over it.
 | PEX | 80 devices, 970 R, 808 C; each capacitance once (177.19 fF, C-only 177.19 fF); VDDP 84 fF, VDD 131 fF of wiring |
 | planted faults | a header drain column's via1 strips removed -> LVS fails; HG jumper removed -> LVS fails; metal2 island 0.07 um from a strap -> both decks fail |
 
-In the macro (`plaquad/macro_layout.py`): right-aligned under the control, 0.4 um above the
+In the macro (`plaquad/layout/macro_layout.py`): right-aligned under the control, 0.4 um above the
 glue row below it (metal1 0.14, p-tap to n-well 0.13, n-diffusion to n-well 0.34 hold), VDDP
 routed as a 0.8 um supply tree from its VDDP strap to every periphery block.
 
 ## Measured (the committed macro, schematic + bench wire load; extracted below)
 
-`python -m plaquad.bench_sleep` -> `reports/sleep.md` (schematic), `--pex` -> `reports/sleep_pex.md`
+`python -m plaquad.benches.bench_sleep` -> `reports/sleep.md` (schematic), `--pex` -> `reports/sleep_pex.md`
 (the R+C-extracted macro), `--swing` -> the cost in the read (in reports/sleep.md). Method and its
-limits: docstring of `plaquad/bench_sleep.py` (runs start in the settled sleep state; bitlines at
+limits: docstring of `plaquad/benches/bench_sleep.py` (runs start in the settled sleep state; bitlines at
 0 V is the worst case for the cells' access leakage, so the currents are upper bounds).
 
 Sleep current, total from VDD + VRET + every input pin (each by magnitude), VRET = 1.0 V:

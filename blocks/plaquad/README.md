@@ -4,14 +4,14 @@
 periphery power-gated (blocks/pgate) in sleep.
 Schematic: `xschem/plaquad.sch|.sym`, drawn in xschem with wires (blocks as symbols; the glue
 `pq_*.sch` likewise). The .sch is the source: after changing a block's pins, edit this sheet and
-`plaquad/macro_defs.py` (the instance list the macro layout routes; a test holds it equal). This netlist is the one LVS will
+`plaquad/defs/macro_defs.py` (the instance list the macro layout routes; a test holds it equal). This netlist is the one LVS will
 compare the layout against.
 
-<!-- datasheet:begin (written by `python -m plaquad.datasheet` and `make spec`; do not edit) -->
+<!-- datasheet:begin (written by `python -m plaquad.benches.datasheet` and `make spec`; do not edit) -->
 
 ## Datasheet
 
-Generated from the committed results, views and reports by `python -m plaquad.datasheet` (run by `make spec`); a test fails when this differs from what the generator writes. Synchronous 32 words x 8 bits, one access per CLK rise, VDD 1.8 V, array on a 1.0 V retention rail in sleep.
+Generated from the committed results, views and reports by `python -m plaquad.benches.datasheet` (run by `make spec`); a test fails when this differs from what the generator writes. Synchronous 32 words x 8 bits, one access per CLK rise, VDD 1.8 V, array on a 1.0 V retention rail in sleep.
 
 ### Pinout
 
@@ -52,7 +52,7 @@ Generated from the committed results, views and reports by `python -m plaquad.da
 
 ![timing](../../reports/macro_timing.png)
 
-One write then one read of the simulated macro (tt 1.8 V 27 C, 6 ns cycle, schematic macro + bench wire load, word (row 5, A4 1) = 0x55, inputs 1 ns before the CLK rise); drawn from the ngspice waveforms by `plaquad/bench_timing.py`.
+One write then one read of the simulated macro (tt 1.8 V 27 C, 6 ns cycle, schematic macro + bench wire load, word (row 5, A4 1) = 0x55, inputs 1 ns before the CLK rise); drawn from the ngspice waveforms by `plaquad/benches/bench_timing.py`.
 
 | cycle | event | from the CLK 50 % rise (ns) |
 |---|---|---|
@@ -76,7 +76,7 @@ Measured on the same waveforms: write time: WL 50 % -> last storage node at 90 %
 
 ### Figures per corner (the sign-off gate)
 
-From `plaquad/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 54 of 59 row/corner entries signed off, 5 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
+From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 54 of 59 row/corner entries signed off, 5 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
 
 #### tt
 
@@ -159,7 +159,7 @@ From `plaquad/spec_check.py` on `reports/results.csv` (the same gate as the top 
 
 ### Liberty views (`views/plaquad__<corner>.lib`)
 
-Characterised (plaquad/views_char.py, ngspice) on the netlists `?`, `build/views/char/net/plaquad_afffdf435eed.spice` (the schematic macro with the bench wire load, frozen when the views were made; views/README.md). **Open item `views_liberty`:** Liberty ss_125C_1v62 and ff_n40C_1v98 (timing, pin cap, energy) still from the SCHEMATIC macro of before control fix d610b16 and before the periphery gate: optimistic - their min_period (5.16 / 2.63 ns) and CLK->DOUT are not the extracted macro's (extracted ss needs an 8 ns period; extracted tt CLK->DOUT 2.8-3.3 ns against 1.5-1.8 ns on the schematic); tt_025C_1v80 is characterised on the extracted R+C macro (views/README.md) - session 4: views_char runs on the extracted macro (--pex; harness = bench on the tt corner words); the extracted ss/ff characterisations (~4x the schematic's ngspice time) did not finish inside the session on a machine loaded 20-30.
+Characterised (plaquad/views/views_char.py, ngspice) on the netlists `?`, `build/views/char/net/plaquad_afffdf435eed.spice` (the schematic macro with the bench wire load, frozen when the views were made; views/README.md). **Open item `views_liberty`:** Liberty ss_125C_1v62 and ff_n40C_1v98 (timing, pin cap, energy) still from the SCHEMATIC macro of before control fix d610b16 and before the periphery gate: optimistic - their min_period (5.16 / 2.63 ns) and CLK->DOUT are not the extracted macro's (extracted ss needs an 8 ns period; extracted tt CLK->DOUT 2.8-3.3 ns against 1.5-1.8 ns on the schematic); tt_025C_1v80 is characterised on the extracted R+C macro (views/README.md) - session 4: views_char runs on the extracted macro (--pex; harness = bench on the tt corner words); the extracted ss/ff characterisations (~4x the schematic's ngspice time) did not finish inside the session on a machine loaded 20-30.
 
 | figure | tt_025C_1v80 | ss_125C_1v62 | ff_n40C_1v98 | ff_085C_1v98 |
 |---|---|---|---|---|
@@ -184,7 +184,7 @@ Characterised (plaquad/views_char.py, ngspice) on the netlists `?`, `build/views
 
 ![shmoo](../../reports/macro_shmoo.png)
 
-Smallest clock period from which every simulated longer period passed a write/read pattern of the corner words (every read right, every write complete); bisection on the **schematic** macro with the bench wire load (`plaquad/bench_shmoo.py`, every trial in `reports/macro_shmoo.md`), not the layout. The extracted macro is not signed off everywhere yet (open items row:wake_write_time).
+Smallest clock period from which every simulated longer period passed a write/read pattern of the corner words (every read right, every write complete); bisection on the **schematic** macro with the bench wire load (`plaquad/benches/bench_shmoo.py`, every trial in `reports/macro_shmoo.md`), not the layout. The extracted macro is not signed off everywhere yet (open items row:wake_write_time).
 
 | process (temperature) | VDD 1.62 V | VDD 1.80 V | VDD 1.98 V |
 |---|---|---|---|
@@ -222,7 +222,7 @@ Recovery matrix at 50 fC (reports/recovery_matrix.csv, bulk130 shape, schematic 
 
 In sleep (reports/strike_sleep.md): extracted: strike_tolerant_fail_sleep = tt 0, ss 0, ff 0; differences from the awake table (pairs included): 0; schematic: strike_tolerant_fail_sleep = tt 0, ss 0, ff 0; differences from the awake table (pairs included): 0.
 
-Pairs that flip in simulation (<I1,I3>, <I1,I4>, <I2,I4>) rely on layout separation (plaquad/spacing_check.py on the QCCM12T layout, reports/cell_area.md): I1/I3 in-cell 1.550 um (rule 1.500 um, PASS); I1/I4 in-cell 2.901 um (rule 1.500 um, PASS); I2/I4 in-cell 1.730 um (rule 1.500 um, PASS); I1/I3 across cells (2x2 tile) 1.800 um (rule 1.500 um, PASS); I1/I4 across cells (2x2 tile) 3.278 um (rule 1.500 um, PASS); I2/I4 across cells (2x2 tile) 2.850 um (rule 1.500 um, PASS).
+Pairs that flip in simulation (<I1,I3>, <I1,I4>, <I2,I4>) rely on layout separation (plaquad/flow/spacing_check.py on the QCCM12T layout, reports/cell_area.md): I1/I3 in-cell 1.550 um (rule 1.500 um, PASS); I1/I4 in-cell 2.901 um (rule 1.500 um, PASS); I2/I4 in-cell 1.730 um (rule 1.500 um, PASS); I1/I3 across cells (2x2 tile) 1.800 um (rule 1.500 um, PASS); I1/I4 across cells (2x2 tile) 3.278 um (rule 1.500 um, PASS); I2/I4 across cells (2x2 tile) 2.850 um (rule 1.500 um, PASS).
 
 Plots: ![recovery matrix](../../reports/recovery_matrix.png)
 
@@ -275,7 +275,7 @@ Supplies: every block except xhdr and xpg runs on VDDP, the virtual supply behin
 L = 0.25 header (reasons and sizing: blocks/pgate/README.md); xhdr and xpg stay on VDD.
 
 Everything is drawn from sky130_fd_pr nfet_01v8 / pfet_01v8 (no standard cells). Glue sizes and
-reasons: `plaquad/macro_defs.py`.
+reasons: `plaquad/defs/macro_defs.py`.
 
 ## Timing
 
@@ -353,23 +353,23 @@ low node and recover (no disturbed cell in any run).
 
 ## Benches
 
-`plaquad/bench_macro.py` (tb_pattern: corner words, data patterns, March C-; tb_sleep_wake;
+`plaquad/benches/bench_macro.py` (tb_pattern: corner words, data patterns, March C-; tb_sleep_wake;
 planted faults `wl_pfet_min`, `replica_half`), report `reports/macro.md`, CI
 `tests/test_06_macro.py`. The benches add ideal sources, DOUT pin loads and the wire
 capacitance of long nets to a copy of the netlist in build/ only. Sleep, retention and wake with
-the periphery gated: `plaquad/bench_sleep.py` (schematic and extracted; reports/sleep.md,
+the periphery gated: `plaquad/benches/bench_sleep.py` (schematic and extracted; reports/sleep.md,
 sleep_pex.md; CI `tests/test_07_duty_cycle.py`, blocks/pgate/README.md).
 
 ## Layout
 
-`mag/plaquad.mag` (the macro) is drawn by `mag/plaquad.tcl`, which `python -m plaquad.macro_layout`
+`mag/plaquad.mag` (the macro) is drawn by `mag/plaquad.tcl`, which `python -m plaquad.layout.macro_layout`
 writes (floorplan, placement, routing) from the committed block layouts and the instance list of
-`plaquad/macro_defs.py` (the one `plaquad.sch` is drawn from). The glue cells `mag/pq_dlat`,
+`plaquad/defs/macro_defs.py` (the one `plaquad.sch` is drawn from). The glue cells `mag/pq_dlat`,
 `pq_latctl`, `pq_colsel`, `pq_outlat` (and `blocks/header`) are drawn by scripts that
-`python -m plaquad.glue_layout` writes from their LVS netlists; `blocks/pgate` by the script
-`python -m plaquad.pgate_layout` writes (blocks/pgate/README.md).
-Draw: `python -m plaquad.layout_flow draw plaquad --install`; check: `make drc|lvs|pex BLOCK=plaquad`;
-figures: `python -m plaquad.bench_macro_layout` (also run by the campaign) ->
+`python -m plaquad.layout.glue_layout` writes from their LVS netlists; `blocks/pgate` by the script
+`python -m plaquad.layout.pgate_layout` writes (blocks/pgate/README.md).
+Draw: `python -m plaquad.flow.layout_flow draw plaquad --install`; check: `make drc|lvs|pex BLOCK=plaquad`;
+figures: `python -m plaquad.benches.bench_macro_layout` (also run by the campaign) ->
 `reports/macro_layout.md`, `reports/macro_floorplan.png`, `build/results/macro_area.csv`.
 
 ![floorplan](../../reports/macro_floorplan.png)
@@ -387,7 +387,7 @@ figures: `python -m plaquad.bench_macro_layout` (also run by the campaign) ->
   pfets as 2 x 2 um), pq_outlat 12.0 um (10). One device finger per 1.2 um slot, a metal1
   column per terminal to a metal2 track per net; not dense (about 2x a hand-packed cell) but
   correct by construction from the netlist.
-- **Routing** (`plaquad/macro_layout.py`): a grid router on metal3 (vertical) and metal4
+- **Routing** (`plaquad/layout/macro_layout.py`): a grid router on metal3 (vertical) and metal4
   (horizontal) on a 0.4 um grid, 0.34 um wires; each pin is reached by a via stack on its own
   metal, one access per pin reserved before any route runs; foreign metal of every block
   (sub-cells flattened) and earlier routes kept at the kit's spacing (exact check for pin stacks,
@@ -410,7 +410,7 @@ figures: `python -m plaquad.bench_macro_layout` (also run by the campaign) ->
 | glue cells + header + pgate | each drc(full) 0, KLayout 0, LVS unique match |
 | planted faults (`tests/test_04_macro_layout.py`, `tests/test_05_pgate_layout.py`) | DOUT3 label missing -> LVS fails (pin matching); WLEN route removed -> LVS fails; metal3 island 0.15 um from SE -> both decks fail (m3.2); glue: pin label missing, via1 open -> LVS fails; metal2 spacing -> both decks; pgate: a header drain column's via1 removed, the HG jumper removed -> LVS fails, metal2 island -> both decks |
 
-Supply resistance on the extracted macro (`python -m plaquad.bench_macro_layout --supply-r`:
+Supply resistance on the extracted macro (`python -m plaquad.benches.bench_macro_layout --supply-r`:
 effective resistance from the source to each transistor's source/drain branch, the device's own
 contact branch excluded; table in reports/macro_layout.md): VDDP (from the drains of pgate's 40
 header fingers, shorted) median 9.6 ohm over 531 branches, p95 369, worst 809 ohm; VSS median

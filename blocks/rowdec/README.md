@@ -3,8 +3,8 @@
 Schematics `xschem/rowdec.sch` (top), `xschem/rowdec_pre.sch` (2 -> 4 predecoder, used twice),
 `xschem/rowdec_drv.sch` (NAND3 + WL driver, used 16 times; the control block uses one more as
 the replica word-line driver), drawn in xschem with wires (the sizes are also kept as data in
-`plaquad/periphery_defs.py`, held equal to the drawing by a test). Only sky130 `nfet_01v8` / `pfet_01v8`, L = 0.15 um, 1.8 V.
-CACE datasheet `cace/rowdec.yaml`; system bench `tb_rowdec` in `plaquad/bench_periphery.py`.
+`plaquad/defs/periphery_defs.py`, held equal to the drawing by a test). Only sky130 `nfet_01v8` / `pfet_01v8`, L = 0.15 um, 1.8 V.
+CACE datasheet `cace/rowdec.yaml`; system bench `tb_rowdec` in `plaquad/benches/bench_periphery.py`.
 
 Schematics as drawn (rendered headless by `make svg`):
 
@@ -82,7 +82,7 @@ the replica-timed SE: the bl_swing row fails (and there is no valid read); see
 
 `mag/rowdec.mag` with sub-cells `mag/rowdec_drv.mag` and `mag/rowdec_pre.mag`, drawn by the Magic
 scripts `mag/rowdec.tcl`, `mag/rowdec_drv.tcl`, `mag/rowdec_pre.tcl` (the source; procedures and
-floor plan in `mag/rowdec_lib.tcl`): `python -m plaquad.layout_flow draw rowdec [--install]`.
+floor plan in `mag/rowdec_lib.tcl`): `python -m plaquad.flow.layout_flow draw rowdec [--install]`.
 Devices drawn by the script (no generator, no kit cell); li1, metal1 and metal2 only.
 
 **Floor plan.** The block uses the array's coordinates: y = 0 is the bottom of array row 0, and
@@ -128,9 +128,9 @@ straps (a via2 on them is not yet DRC-checked here: the top level does that). Th
 | `make drc BLOCK=rowdec_drv` / `rowdec_pre` | 0 / 0 and 0 / 0 (each cell clean on its own) |
 | `make lvs BLOCK=rowdec` | Circuits match uniquely, no property errors, pins equivalent (rowdec_drv, rowdec_pre matched as sub-circuits); 2 s |
 | `make pex BLOCK=rowdec` | flattened R+C: 280 devices, 2510 R, 1825 C; 1.5 s. Extracted wiring C inside the block: WL<r> 2.1 fF, WLEN 27.6 fF, A0..A3 10-19 fF |
-| abutment with the array (`python -m plaquad.rowdec_layout abut`) | rowdec placed at array (-28.9, 0): WL<r> of both one net for all 16 rows (hierarchical extraction); Magic drc(full) 0 (hier + flat) and KLayout 0 on the pair; 32 s |
+| abutment with the array (`python -m plaquad.layout.rowdec_layout abut`) | rowdec placed at array (-28.9, 0): WL<r> of both one net for all 16 rows (hierarchical extraction); Magic drc(full) 0 (hier + flat) and KLayout 0 on the pair; 32 s |
 
-**Extracted vs schematic** (`python -m plaquad.rowdec_layout pex_timing`: tb_rowdec short form,
+**Extracted vs schematic** (`python -m plaquad.layout.rowdec_layout pex_timing`: tb_rowdec short form,
 rows 0 and 10 with their 16 real cells, the others the measured C_WL, all 16 codes; the rowdec
 subcircuit swapped for its flattened extraction with all C, no R - see the odd item below):
 

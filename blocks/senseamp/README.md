@@ -47,7 +47,7 @@ Sizing runs (tt_mm, 40 seeds, abs(mean)+3σ): input 2/0.5, latch 1/0.3 + 0.84/0.
 datasheet (worst ff, 1.98 V, 125 °C: 21.2 mV, margin 8.8 mV). Larger devices slow the latch: SE to valid is ~0.8 ns at tt and
 ~1.3 ns at ss, which the read-access budget (2 / 3.5 ns) absorbs easily.
 
-## Offset measurement (`xschem/tb_offset.spice`, run by `plaquad/bench_column.py`)
+## Offset measurement (`xschem/tb_offset.spice`, run by `plaquad/benches/bench_column.py`)
 
 Input common mode VDD − 0.1 V. Per seed k = 1..N: `setseed k`, `mc_source` (local mismatch,
 `*_mm` section), then a 10-step bisection of INP − INN over ±100 mV (0.2 mV resolution),
@@ -58,7 +58,7 @@ systematic offset counts). Planted fault: M1 at twice its width in a netlist cop
 ## Layout
 
 `mag/senseamp.mag`, drawn by `mag/senseamp.tcl` (the source; it uses `blocks/colpath/mag/fetprocs.tcl`):
-`python -m plaquad.layout_flow draw senseamp [--install]`. Picture: `mag/senseamp.png`. Figures and
+`python -m plaquad.flow.layout_flow draw senseamp [--install]`. Picture: `mag/senseamp.png`. Figures and
 commands: `reports/column_layout.md`.
 
 ![senseamp layout](mag/senseamp.png)
@@ -101,6 +101,6 @@ commands: `reports/column_layout.md`.
 
 ## CACE
 
-`cace/senseamp.yaml` (written by `python -m plaquad.column_cace`, the limit taken from
+`cace/senseamp.yaml` (written by `python -m plaquad.flow.column_cace`, the limit taken from
 spec/spec.csv): the same offset bench as an xschem testbench (`cace/templates/tb_cace_offset.sch`),
 40 seeds per PVT point. From `blocks/senseamp`: `cace cace/senseamp.yaml -s schematic -j 3`.

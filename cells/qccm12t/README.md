@@ -22,7 +22,7 @@ equal to the one before the redraw.)
 ## Layout
 
 `mag/qccm12t.mag`, drawn by the Magic script `mag/qccm12t.tcl` (the source; `python -m
-plaquad.layout_flow draw qccm12t` re-draws it into build/ and tells whether it still matches,
+plaquad.flow.layout_flow draw qccm12t` re-draws it into build/ and tells whether it still matches,
 `--install` copies it back). sky130A logic rules, no kit cell used.
 
 - **Size 4.600 x 3.485 um = 16.031 um²** (abutment box, Magic FIXED_BBOX / GDS 235/4). The array
@@ -44,7 +44,7 @@ plaquad.layout_flow draw qccm12t` re-draws it into build/ and tells whether it s
 - **Separation.** Only the circuit-tolerant neighbours I1/I2, I2/I3, I3/I4 sit side by side.
   The pairs that double-node strikes flip in simulation (I1/I3, I1/I4, I2/I4) are kept apart
   by at least `storage_node_separation_min` = 1.5 um (rule and reason in
-  `spec/layout_rules.csv`), checked on the GDS by `plaquad/spacing_check.py`:
+  `spec/layout_rules.csv`), checked on the GDS by `plaquad/flow/spacing_check.py`:
 
   | pair | in the cell | to abutting cells (2x2 tile) | rule |
   |---|---|---|---|
@@ -75,9 +75,9 @@ Area: QCCM12T / own 6T = **1.90** (paper TABLE 1: 8.71/4.35 = 2.00; brief limit 
 Planted faults caught (build/faults/): N2's gate on I3 in the schematic -> LVS fails; the I1
 column moved next to I4 (DRC-clean move) -> spacing check fails at 0.585 um; I2's li1 bus cut
 -> LVS fails; BL bridged to BLN -> LVS fails; a li1 spacing error -> Magic and KLayout DRC
-fail. Benches get the extracted cell with `plaquad.layout_flow.pex_netlist("qccm12t")`.
+fail. Benches get the extracted cell with `plaquad.flow.layout_flow.pex_netlist("qccm12t")`.
 
-## Static margins (schematic, 40 fixed-seed mismatch runs; `python -m plaquad.bench_margin`)
+## Static margins (schematic, 40 fixed-seed mismatch runs; `python -m plaquad.benches.bench_margin`)
 
 Read SNM: adverse DC noise in series with all eight storage-driven gates (WL = BL = BLN = VDD;
 for a 6T this is the butterfly's largest square - checked: 367.5 vs 367.6 mV). Write margin:
@@ -97,7 +97,7 @@ I2's or I3's access device does not (237-241 mV: the ring hides it). No single d
 wider fails the write margin (worst: pull-up P1 or P4, 443 mV nominal); a 10x pull-up (a
 decimal slip, 4.2 um) leaves no write. A 3x pull-up is caught by LVS only.
 
-## Strike in sleep (1.0 V retention supply; `python -m plaquad.bench_strike_sleep`)
+## Strike in sleep (1.0 V retention supply; `python -m plaquad.benches.bench_strike_sleep`)
 
 Recovery matrix at 50 fC equal to the awake table at tt, ss and ff, on the extracted cell
 (sign-off) and the schematic: every tolerant node recovers (row `strike_tolerant_fail_sleep` =

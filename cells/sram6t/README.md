@@ -21,7 +21,7 @@ equal to the one before the redraw.)
 ## Layout
 
 `mag/sram6t.mag`, drawn by the Magic script `mag/sram6t.tcl` (the source; `python -m
-plaquad.layout_flow draw sram6t` checks that it still reproduces the .mag). sky130A logic rules.
+plaquad.flow.layout_flow draw sram6t` checks that it still reproduces the .mag). sky130A logic rules.
 
 - **Size 2.640 x 3.195 um = 8.435 um²** (abutment box). Abuts mirrored in X and Y; the tap
   strips and rails at the top and bottom edges are shared with the Y-mirrored neighbour.
