@@ -64,34 +64,34 @@ pins:
     description: "write data bit 7, captured at the CLK rise"
     direction: input
   SLEEP:
-    description: "asynchronous: 1 = array on the retention rail VRET (no access allowed)"
+    description: "asynchronous: 1 = array on the retention rail VRET, periphery off (no access allowed)"
     direction: input
   DOUT0:
-    description: "read data bit 0, held until the next read resolves"
+    description: "read data bit 0, held until the next read resolves; 0 in sleep and until the periphery is back after the release (pgate's clamps)"
     direction: output
   DOUT1:
-    description: "read data bit 1, held until the next read resolves"
+    description: "read data bit 1, held until the next read resolves; 0 in sleep and until the periphery is back after the release (pgate's clamps)"
     direction: output
   DOUT2:
-    description: "read data bit 2, held until the next read resolves"
+    description: "read data bit 2, held until the next read resolves; 0 in sleep and until the periphery is back after the release (pgate's clamps)"
     direction: output
   DOUT3:
-    description: "read data bit 3, held until the next read resolves"
+    description: "read data bit 3, held until the next read resolves; 0 in sleep and until the periphery is back after the release (pgate's clamps)"
     direction: output
   DOUT4:
-    description: "read data bit 4, held until the next read resolves"
+    description: "read data bit 4, held until the next read resolves; 0 in sleep and until the periphery is back after the release (pgate's clamps)"
     direction: output
   DOUT5:
-    description: "read data bit 5, held until the next read resolves"
+    description: "read data bit 5, held until the next read resolves; 0 in sleep and until the periphery is back after the release (pgate's clamps)"
     direction: output
   DOUT6:
-    description: "read data bit 6, held until the next read resolves"
+    description: "read data bit 6, held until the next read resolves; 0 in sleep and until the periphery is back after the release (pgate's clamps)"
     direction: output
   DOUT7:
-    description: "read data bit 7, held until the next read resolves"
+    description: "read data bit 7, held until the next read resolves; 0 in sleep and until the periphery is back after the release (pgate's clamps)"
     direction: output
   VDD:
-    description: "1.8 V supply of the periphery and (through the header) of the array"
+    description: "1.8 V supply: of the periphery through pgate's header (VDDP), of the array through blocks/header (VDDA)"
     direction: inout
     type: power
   VRET:
