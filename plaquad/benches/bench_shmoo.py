@@ -86,20 +86,23 @@ def _dout0(o: list[dict]) -> list[int]:
     return [1 - (bm.pattern_data("ckb", first["row"], first["a4"]) >> b & 1) for b in range(bm.NB)]
 
 
-# bench_macro reads its clock period from the module global T_CYC (as bench_macro_pex does for its
-# diagnostic runs): deck writing and measuring set it under one lock; simulations run outside it
+# bench_macro takes every corner's clock period from bench_macro.period(), which returns
+# PERIOD_OVERRIDE when set (as bench_macro_pex does for its diagnostic runs): deck writing and
+# measuring set it under one lock; simulations run outside it. (Setting bm.T_CYC, as this module
+# did before period() existed, silently simulated every trial at the corner's own 6 / 8 ns: the
+# CI check of the committed failing period caught it.)
 _LOCK = threading.Lock()
 
 
 @contextmanager
 def _period(p: float):
     with _LOCK:
-        old = bm.T_CYC
-        bm.T_CYC = p
+        old = bm.PERIOD_OVERRIDE
+        bm.PERIOD_OVERRIDE = p
         try:
             yield
         finally:
-            bm.T_CYC = old
+            bm.PERIOD_OVERRIDE = old
 
 
 def _grid(p: float) -> float:
