@@ -774,12 +774,13 @@ def gate_status(rows: list[tuple]) -> dict:
 FAULT_CORNERS = {"wl_pfet_min": ("ss",), "replica_half": CORNERS}
 SHORT_FAULT_CORNERS = {"wl_pfet_min": ("ss",), "replica_half": ("tt",)}
 SHORT_HOLD, SHORT_POST = 60e-9, 2
-# March C- runs on the words of these rows (both A4 columns: 8 words, 80 cycles, 480 ns), not on
-# all 32: measured 1300-1670 s a corner for these 480 ns (5 runs sharing the machine), so the
-# 320 cycles (1.92 us) of a 32-word March C- would take ~1.5-2 h a corner. Rows 0/1 and 14/15
-# cover both ends of the decoder, adjacent-row coupling and both mux columns; the corner words
-# are written and read on the full array by tb_pattern with three data patterns.
-MARCH_ROWS = (0, 1, 14, 15)
+# March C- in the full form runs on all 32 words (320 cycles: 1.92 us at 6 ns, 2.56 us at ss's 8 ns).
+# With the shared size-class models a 10-cycle run takes ~60-80 s (bench_shmoo, session 5), so a
+# 32-word March C- is ~40-60 min a corner. The trimmed set (rows 0/1 and 14/15: both ends of the
+# decoder, adjacent-row coupling and both mux columns) is what the Verilog vectors replay and what the
+# extracted macro runs on request (bench_macro_pex --march).
+MARCH_ROWS = (0, 1, 14, 15)          # trimmed March C- (8 words): the vectors, the extracted macro's option
+MARCH_ROWS_FULL = tuple(range(NR))   # the full form's March C-: all 32 words (320 cycles, ~30-40 min a corner)
 
 
 GB_PER_RUN = 3.5        # one macro ngspice run with the kit's .lib holds ~3.3 GB (measured, KLU, 14k nodes)
@@ -815,7 +816,7 @@ def run(short: bool = False, jobs: int = 3, report: bool = True, faults: bool = 
     if not short:
         todo += [pattern_job(c, p, lib) for c in corners for p in PATTERNS]
     if march if march is not None else not short:
-        todo = [march_job(c, lib, MARCH_ROWS) for c in corners] + todo      # the longest runs first
+        todo = [march_job(c, lib, MARCH_ROWS_FULL) for c in corners] + todo      # the longest runs first
     # the long runs first, the short fault runs fill the cores at the end
     todo += [fault_job(c, f) for f, c in ftodo]
     nf = len(ftodo)

@@ -154,8 +154,12 @@ def _values(block: str, table: str) -> list[float]:
 def liberty(path: Path) -> dict:
     txt = path.read_text()
     corner = re.search(r"library\s*\(plaquad__(\S+?)\)", txt).group(1)
-    net = re.search(r"\((build/\S+?\.spice)\)", txt)
-    out = dict(corner=corner, netlist=net.group(1) if net else "?", pins={})
+    # the writer's header names the netlist of each part: "timing, pin capacitance, energy: <net> (<view>)"
+    # and "leakage: <net> (<view>)"
+    tim = re.search(r"timing, pin capacitance, energy:\s*(build/\S+?\.spice)\s*\((\w+)\)", txt)
+    leak = re.search(r"leakage:\s*(build/\S+?\.spice)\s*\((\w+)\)", txt)
+    out = dict(corner=corner, timing_view=tim.group(2) if tim else None, leakage_view=leak.group(2) if leak else None,
+               netlist=tim.group(1) if tim else None, pins={})
     for pm in re.finditer(r"^\s*pin\s*\((\w+)\)", txt, re.M):
         b = _block(txt, pm.end())
         p = dict()
@@ -281,11 +285,17 @@ def sec_liberty() -> list[str]:
     libs = [liberty(p) for p in liberty_files()]
     hdr = "| figure | " + " | ".join(l["corner"] for l in libs) + " |"
     L = ["### Liberty views (`views/plaquad__<corner>.lib`)", ""]
-    nets = sorted({l["netlist"] for l in libs})
     items = {it["id"]: it for it in spec_check.load_open()}
-    L += [f"Characterised (plaquad/views/views_char.py, ngspice) on the netlist{'s' if len(nets) > 1 else ''} "
-          + ", ".join(f"`{n}`" for n in nets) + " (the schematic macro with the bench wire load, frozen when "
-          "the views were made; views/README.md)."]
+    if any(l["timing_view"] is None and l["leakage_view"] is None for l in libs):
+        raise ValueError("a Liberty file without the writer's netlist header: " +
+                         ", ".join(l["corner"] for l in libs if l["timing_view"] is None and l["leakage_view"] is None))
+    L += ["Characterised by ngspice runs (plaquad/views/views_char.py) of the transistor-level macro; which view "
+          "each corner's figures come from (frozen netlists listed in views/README.md): "
+          + "; ".join(f"{l['corner']}: "
+                      + (f"timing, pin capacitance and energy on the **{l['timing_view']}** macro, "
+                         if l["timing_view"] else "leakage only, ")
+                      + f"leakage on the {l['leakage_view']} macro" for l in libs) + " (schematic = the committed top with the bench wire load; extracted = "
+          "`make pex BLOCK=plaquad`, R+C)."]
     if "views_liberty" in items:
         it = items["views_liberty"]
         L[-1] += f" **Open item `views_liberty`:** {it['what']} - {it['why']}."

@@ -159,7 +159,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 
 ### Liberty views (`views/plaquad__<corner>.lib`)
 
-Characterised (plaquad/views/views_char.py, ngspice) on the netlists `?`, `build/views/char/net/plaquad_afffdf435eed.spice` (the schematic macro with the bench wire load, frozen when the views were made; views/README.md). **Open item `views_liberty`:** Liberty ss_125C_1v62 and ff_n40C_1v98 (timing, pin cap, energy) still from the SCHEMATIC macro of before control fix d610b16 and before the periphery gate: optimistic - their min_period (5.16 / 2.63 ns) and CLK->DOUT are not the extracted macro's (extracted ss needs an 8 ns period; extracted tt CLK->DOUT 2.8-3.3 ns against 1.5-1.8 ns on the schematic); tt_025C_1v80 is characterised on the extracted R+C macro (views/README.md) - session 4: views_char runs on the extracted macro (--pex; harness = bench on the tt corner words); the extracted ss/ff characterisations (~4x the schematic's ngspice time) did not finish inside the session on a machine loaded 20-30.
+Characterised by ngspice runs (plaquad/views/views_char.py) of the transistor-level macro; which view each corner's figures come from (frozen netlists listed in views/README.md): tt_025C_1v80: timing, pin capacitance and energy on the **extracted** macro, leakage on the schematic macro; ss_125C_1v62: timing, pin capacitance and energy on the **schematic** macro, leakage on the schematic macro; ff_n40C_1v98: timing, pin capacitance and energy on the **schematic** macro, leakage on the schematic macro; ff_085C_1v98: leakage only, leakage on the schematic macro (schematic = the committed top with the bench wire load; extracted = `make pex BLOCK=plaquad`, R+C). **Open item `views_liberty`:** Liberty ss_125C_1v62 and ff_n40C_1v98 (timing, pin cap, energy) still from the SCHEMATIC macro of before control fix d610b16 and before the periphery gate: optimistic - their min_period (5.16 / 2.63 ns) and CLK->DOUT are not the extracted macro's (extracted ss needs an 8 ns period; extracted tt CLK->DOUT 2.8-3.3 ns against 1.5-1.8 ns on the schematic); tt_025C_1v80 is characterised on the extracted R+C macro (views/README.md) - session 4: views_char runs on the extracted macro (--pex; harness = bench on the tt corner words); the extracted ss/ff characterisations (~4x the schematic's ngspice time) did not finish inside the session on a machine loaded 20-30.
 
 | figure | tt_025C_1v80 | ss_125C_1v62 | ff_n40C_1v98 | ff_085C_1v98 |
 |---|---|---|---|---|
