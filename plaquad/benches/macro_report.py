@@ -134,12 +134,12 @@ def write(out: dict, md: Path = ROOT / "reports" / "macro.md", png: Path = ROOT 
     # times
     L += ["", "## Sim times", "",
           f"ngspice-45, {out['jobs']} parallel jobs, `{bm.OPTIONS}`, time step <= {bm.TMAX}, default reltol. "
-          "One ngspice process per run (~3.3 GB each). No operating point is solved per run: every run starts "
+          "One ngspice process per run (shared size-class models, plaquad/flow/models.py: ~0.2-0.5 GB each). No operating point is solved per run: every run starts "
           "(`tran ... uic`) from a cached operating point of the idle macro at its corner (build/plaquad/seed/, "
           "~2 min once per corner and netlist), with all four storage nodes of every cell, the output latches "
-          "and the control's state nodes set to their rails. March C- runs on "
-          + (", ".join(sorted({r["pattern"] for r in out["march"]})) + " (bench_macro.MARCH_ROWS_FULL: every row, "
-             "both A4 columns = all 32 words)" if out["march"] else "no words in this form") + ".", "",
+          "and the control's state nodes set to their rails. March C-: "
+          + ("every row, both A4 columns = all 32 words (bench_macro.MARCH_ROWS_FULL)" if out["march"]
+             else "not run in this form") + ".", "",
           "| run | corner | simulated ns | sim wall time (s) |", "|---|---|---|---|"]
     for r in [x | {"label": "tb_sleep_wake"} for x in out["sleep"]] + runs[len(out["sleep"]):] + \
              [x | {"label": f"fault {x['fault']}"} for rs in out["faults"].values() for x in rs]:
