@@ -11,11 +11,16 @@ import math
 import pytest
 
 from plaquad.benches import bench_shmoo as bs
+from plaquad.flow.spec_check import load_open
 
 
 def test_committed_shmoo_is_complete():
     tab = bs.load_csv()
-    assert set(tab) == {(p, v) for p in bs.PROCESS for v in bs.VDDS}
+    # every point simulated, or not simulated with the reason on the one open list
+    assert set(tab) | set(bs.UNRESOLVED) == {(p, v) for p in bs.PROCESS for v in bs.VDDS}
+    assert not set(tab) & set(bs.UNRESOLVED)
+    listed = {it["id"] for it in load_open()}
+    assert set(bs.UNRESOLVED.values()) <= listed, "a shmoo point left out without an open item"
     for (p, v), e in tab.items():
         assert not math.isnan(e["min_period_ns"]), (p, v)
         ok = {round(per, 2) for per, good, _ in e["trials"] if good}

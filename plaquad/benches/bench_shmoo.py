@@ -58,6 +58,8 @@ RES = 0.05e-9           # bracket width at which the bisection stops
 GRID = 10e-12           # periods are rounded to this grid (decks and stamps stay reusable)
 VERIFY = (0.05e-9, 0.1e-9, 0.2e-9, 0.4e-9)   # above the bisection's minimum, also simulated (monotonicity)
 SHORT_POINT = ("tt", 1.80)
+# points this shmoo does not simulate, each with the open item (spec/open_items.csv) that says why
+UNRESOLVED = {("tt", 1.62): "shmoo_tt162"}
 
 
 def point_corner(process: str, vdd: float) -> str:
@@ -134,6 +136,9 @@ def trial(corner: str, lib: Path, p: float, tag: str = "good") -> dict:
 
 def search(process: str, vdd: float, lib: Path) -> dict:
     corner = point_corner(process, vdd)
+    if (process, vdd) in UNRESOLVED:
+        return dict(process=process, vdd=vdd, corner=corner, min_period=math.nan, fail_below=math.nan,
+                    bound=f"not run: open item {UNRESOLVED[(process, vdd)]}", trials=[])
     bm.seed_op(corner, lib)
     trials, seen = [], {}
 
@@ -291,7 +296,7 @@ def write_report(points: dict, wall: float, jobs: int, path: Path = REPORT) -> N
         for v in VDDS:
             e = points.get((pr, v))
             if not e:
-                cells.append("not run")
+                cells.append(f"not run (open item {UNRESOLVED[(pr, v)]})" if (pr, v) in UNRESOLVED else "not run")
                 continue
             m = e["min_period_ns"]
             fails = [p for p, ok, _ in e["trials"] if not ok and (math.isnan(m) or p < m)]

@@ -65,7 +65,7 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 | precharge_time | ff | plaquad/tb_precharge | 1.03 | 3 | - | 1.97 | ns | PASS | - |
 
 ```
-OPEN ITEMS: 18
+OPEN ITEMS: 19
   [2b] row:read_mc_wrong@ss: 1 of 40 process+mismatch MC samples at ss gives no read: seed 17 has no solution at all (uic start: 'timestep too small' at the initial time point after 34 min; from its own operating point: gmin, source stepping and transient op all fail); the other 39 read right (since 2026-12-16) - session 4 on the gated top at the 8 ns ss period: seeds 9 and 36 (the old 2 wrong) now read right through the operating-point retry; seed 17 is a sample ngspice cannot solve (ss spread stacked on the ss corner, 125 C), not a wrong read of a simulated circuit; not yet analysed which device parameters make it singular
   [2b] row:bl_swing_mc@ss: bl_swing_mc at ss has no mean-3sigma: 39 of 40 samples give a swing (seed 17 unsolvable, above) (since 2026-12-16) - as row:read_mc_wrong@ss; the smallest swing over the 39 solved samples is 210 mV (reports/macro_read_mc.md)
   [3] row:wake_write_time: sleep release to first correct write on the extracted macro (since 2026-12-16) - the sign-off view (plaquad/tb_sleep_wake@pex from bench_sleep's extracted form) was not run in session 4's campaign (stopped for CPU); the periphery-gate helper's extracted run on its branch wrote right after the wake at tt / ff / ff 85 C (19.9 / 19.4 / 19.5 ns) and failed at ss because bench_sleep still clocked ss at 6 ns; bench_sleep now uses bench_macro.period() (8 ns at ss); schematic supporting values 19.1 / 19.6 / 18.8 ns
@@ -81,7 +81,8 @@ OPEN ITEMS: 18
   [2b] replica_half_ci: the halved-replica fault (8 of 14 idle replica cells removed) fails no gate row: the full-form 40-seed macro MC gives bl_swing_mc 179 mV mean-3s at tt (> 100; reports/macro_read_mc.md) and the nominal swing stays above 100 mV (since 2026-12-16) - corrected in session 4 (the earlier text said the full-form MC failed it; its own report says PASS): the swing margin of the 1.68 um detector is large enough that half a replica still leaves > 100 mV. Caught today only by LVS (device count) and by test_06's relative check (swing cut > 1/3 against the good macro); a gate row on SE timing against the real bitline (e.g. a minimum swing-per-offset ratio) is not defined
   [2c] supply_ir: supply resistance tails inside blocks on the extracted macro (VDD up to 744 ohm / VSS up to 565 ohm; rowdec p95 313 / 459 ohm); IR drop under switching not analysed (since 2026-12-16) - found by the macro supply-resistance check (reports/macro_layout.md); no block rail was widened yet
   [2c] ss_cycle: the macro needs an 8 ns clock period at ss (6 ns at tt/ff): the extracted write cycle at ss ends 5.4 ns after CLK (WL on 2.2 ns past the flip; ACT reset 0.8 ns through the 0.42 um GAB pfet; latch enable ~1 ns) and the sense amp resolves 1.9 ns after SE (0.42 um tail nfet) (since 2026-12-16) - found on the extracted macro in session 4; benches clock ss at 8 ns with the hand analysis in blocks/control/README.md 'Cycle time at ss'; the control/latch/SA resizing that would restore 6 ns is not done (re-layout of control, glue and senseamp)
-  [3] shmoo_pex: minimum clock period over VDD x corner on the EXTRACTED macro (reports/macro_shmoo.md is the schematic macro's: tt 2.20 / ss 3.18 / ff 1.54 ns at the corners' own VDD) (since 2026-12-16) - the extracted macro fails at ss at the 6 ns cycle (row:read_access@ss); a shmoo of it waits for that fix. The schematic shmoo took 104 runs / 134 ngspice-min; bench_shmoo runs the schematic netlist only
+  [3] shmoo_pex: minimum clock period over VDD x corner on the EXTRACTED macro (reports/macro_shmoo.md is the schematic gated macro's, session 5: tt 2.20 / ss 3.22 / ff 1.57 ns at the corners' own VDD; the extracted macro is far slower: the tt Liberty on the extracted macro gives a 5.21 ns minimum period and CLK->DOUT 2.8-3.3 ns against 1.6-1.7 ns on the schematic) (since 2026-12-16) - an extracted shmoo point costs ~10x a schematic one (the extracted runs take 25-60 min each on this machine); the extracted minimum period at each corner's own VDD is the Liberty's (views_char min_period, --pex). The schematic-vs-extracted gap (WL->SA +68-89 %, reports/macro_pex.md) is itself a design item: see supply_ir and ss_cycle
   [3] views_wake_recovery: Liberty recovery SLEEP fall -> CLK rise and the Verilog model's T_WAKE still 0 (characterised on the ungated macro); the gated macro needs the first CLK >= 12 ns after the release (since 2026-12-16) - blocks/pgate holds the decoder's WLENG low until VDDP is back and its delay chain has run (SLPX falls 2.3 / 3.3 / 5.0 ns after the release at ff / tt / ss on the schematic and 8.0 ns at ss extracted; reports/sleep.md and sleep_pex.md); the benches start the first access 12 ns after the release; views/ not re-characterised here (views_liberty)
   [3] header_mret: blocks/header's retention pfet MRET (L 0.18 W 6, on in sleep) is slow at ss -40 C: 206 kohm, VDDA reaches VRET + 50 mV 366 ns after SLEEP (the header CACE's window reads 1.071 V > 1.05 V); L 0.15 W 4 enters in 157 ns but leaks 24 nA from VDDA into VRET while awake at ff 85 C (since 2026-12-16) - found by the header redraw helper after the sign-off campaign of session 4 had started on L 0.18 W 6 (reports/header.md is to be re-run with the MRET study); the choice (size, or a longer specified entry time at ss -40 C) and the campaign re-run are left to the next session
+  [3] shmoo_tt162: shmoo point tt 1.62 V 27 C not simulated: every run of the schematic macro at this point spends 30-50 min in its first 2 ns (steps down to 1e-20 s; a run elsewhere takes 1-4 min), so its bisection (~12 runs) does not fit a session (since 2026-12-17) - found in session 5 (p06000 1770 s, p03750 2358 s, p02620 3036 s; the accepted time points pile up in 0-2 ns). The cached DC seed of this point has the output latches at their metastable point (Q = QB = 0.80 V), but so do the ff, ff 1.62 V, ss 1.80 V and ss 1.98 V seeds, which start fast; setting the latch's stack nodes consistent made the start fail outright (timestep too small at 0.1 ps, node xdut.wlen). Cause not found; bench_shmoo.UNRESOLVED
 ```

@@ -188,11 +188,11 @@ Smallest clock period from which every simulated longer period passed a write/re
 
 | process (temperature) | VDD 1.62 V | VDD 1.80 V | VDD 1.98 V |
 |---|---|---|---|
-| tt (27 C) | 2.66 ns | 2.20 ns | 1.88 ns |
-| ss (125 C) | 3.18 ns | 2.66 ns | 2.30 ns |
-| ff (-40 C) | 2.24 ns | 1.82 ns | 1.54 ns |
+| tt (27 C) | not run | 2.20 ns | 1.88 ns |
+| ss (125 C) | 3.22 ns | 2.69 ns | 2.34 ns |
+| ff (-40 C) | 2.27 ns | 1.85 ns | 1.57 ns |
 
-First error of the 19 failing periods: 16 a read wrong or not resolved, 3 a write incomplete. The wrong reads by cycle of the pattern: cycle 4 (read right after a write): 14, cycle 9 (read right after a write): 2.
+First error of the 19 failing periods: 16 a read wrong or not resolved, 3 a write incomplete. The wrong reads by cycle of the pattern: cycle 4 (read right after a write): 15, cycle 9 (read right after a write): 1.
 
 The Liberty minimum periods above are from the netlist the views were characterised on (see there); these are today's schematic's, at CLK high = half the period.
 
