@@ -219,6 +219,22 @@ def test_read_mc_checker_fails_on_planted_results():
     assert not few[("bl_swing_mc", "tt")][1].startswith("PASS")
 
 
+def test_read_mc_validity_screen_flags_the_invalid_sample():
+    """The model-validity screen (models.vsat_screen_lines, run before every Monte Carlo sample):
+    ss seed 17 of the macro's draws gives the L 1.0 / W 0.42 pfet bin a negative vsat at 125 C
+    (no drain current: the sample ngspice could not solve) and must be screened out; seed 16 (its
+    smallest vsat ~4.4e3 m/s) must pass; the in-deck formula equals models.vsat_at. Parse only, ~10 s."""
+    vs = bmc.screen("ss", bm.library(None), 17, tag="ci")
+    assert vs[17] <= 0 < vs[16], (vs[16], vs[17])
+    assert [k for k, v in vs.items() if v <= 0] == [17], vs
+    # the planted check: the same screen, given a valid sample's wint/lint, must not flag it and
+    # given seed 17's evaluated wint/lint (read with showmod in the investigation) must
+    mf = bm.macro_head("ss", "x", bm.library(None), "ss_mc")[0][1].split(None, 1)[1]
+    c = [x for x in models.vsat_classes(Path(mf)) if x["model"] == "pq_pfet_01v8__l1_w0p42_nf1_m"][0]
+    assert models.vsat_at(c, 4.47465e-08, -2.08305e-08, 125) < 0 < models.vsat_at(c, 3.98926e-08, -1.88564e-08, 125)
+    assert abs(models.vsat_at(c, 4.47465e-08, -2.08305e-08, 125) - vs[17]) < 1.0
+
+
 # ---- precharge recovery (plaquad/tb_precharge) ---------------------------------------------------
 @pytest.fixture(scope="module")
 def precharge():

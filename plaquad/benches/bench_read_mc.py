@@ -55,13 +55,20 @@ def memory() -> dict:
 
 
 def deck(corner: str, lib: Path, path: Path, seeds: list[int], section: str | None = None,
-         uic: bool = True) -> Path:
+         uic: bool = True, screen_only: bool = False) -> Path:
     """One ngspice process over `seeds`, each `setseed k; mc_source; tran; write mc_k.raw`
     (sample k depends only on k, so the 40 seeds may be split over processes). uic=False: every
     sample starts from its own DC operating point with the initial conditions held (the retry of
-    run_corner for samples whose uic start gave no waveform at all)."""
+    run_corner for samples whose uic start gave no waveform at all).
+    Every sample is first screened (models.vsat_screen_lines): a sample whose drawn process puts
+    the saturation velocity of any size class at or below 0 at the corner's temperature is outside
+    the model's physical range; it is not simulated (`RESULT invalid k`). screen_only: only the
+    screen, no transient (`RESULT vsatmin k v` for every seed)."""
+    from plaquad.flow import models
     model = ngspice.CORNERS[corner]["model"]
     L, vdd, inc = bm.macro_head(corner, "tb_read_mc plaquad macro", lib, section or f"{model}_mc")
+    mfile = Path(L[1].split(None, 1)[1])
+    screen = models.vsat_screen_lines(mfile, float(ngspice.CORNERS[corner]["temp"]))
     L += [bm.OPTIONS, f".include {inc}", f"Vret VRET 0 dc {bm.V_RET}"]
     st, _ = bm.stimulus(ops(), vdd, T_FIRST, t_cyc=bm.period(corner))
     tstop = T_FIRST + t_after(corner)
@@ -77,8 +84,14 @@ def deck(corner: str, lib: Path, path: Path, seeds: list[int], section: str | No
     sv += [f"v(xdut.saq{b})" for b in range(bm.NB)] + [f"v(xdut.saqb{b})" for b in range(bm.NB)]
     sv += [f"v(dout{b})" for b in range(bm.NB)]
     L += [".control", "set filetype=binary", "rusage time", "foreach k " + " ".join(str(k) for k in seeds),
-          "  setseed $k", "  mc_source",           # mc_source re-reads the circuit: `save` after it
-          "  save " + " ".join(sv),
+          "  setseed $k", "  mc_source"] + screen + ["  echo RESULT vsatmin $k $&pq_vsmin"]
+    if screen_only:
+        L += ["end", "echo RESULT done 1", ".endc", ".end"]
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(L) + "\n")
+        return path
+    L += ["  if pq_bad gt 0", "  echo RESULT invalid $k", "  else",
+          "  save " + " ".join(sv),              # mc_source re-reads the circuit: `save` after it
           f"  tran 10p {tstop:.4e} 0 {bm.TMAX}{' uic' if uic else ''}",
           # a sample may stop at t = 0.1 ps ("timestep too small": the nominal idle state given by
           # uic is too far from this sample's own, tt seed 30 and ss seeds 9 and 36 did; a finer
@@ -88,7 +101,7 @@ def deck(corner: str, lib: Path, path: Path, seeds: list[int], section: str | No
           f"  if tend < {0.999 * tstop:.4e}", "    echo RESULT retry $k",
           f"    tran 10p {tstop:.4e} 0 {bm.TMAX}", "  end",
           "  write mc_{$k}.raw", "  echo RESULT seed $k", "  rusage time",
-          "  destroy all", "end", "echo RESULT done 1", ".endc", ".end"]
+          "  destroy all", "  end", "end", "echo RESULT done 1", ".endc", ".end"]
     path.parent.mkdir(parents=True, exist_ok=True)
     for k in seeds:
         (path.parent / f"mc_{k}.raw").unlink(missing_ok=True)
@@ -132,16 +145,43 @@ def _complete(raw: Path, corner: str) -> bool:
         return False
 
 
+def screen(corner: str, lib: Path, upto: int, tag: str = "good", section: str | None = None) -> dict:
+    """{seed: smallest binned vsat (m/s) at the corner's temperature over the size classes} for
+    seeds 1..upto (deck(screen_only=True): parse and draw only, ~1 s a seed). A seed with a value
+    <= 0 is outside the model's physical range (models.vsat_screen_lines)."""
+    d = deck(corner, lib, bm.BUILD / f"tb_read_mc_{tag}_{corner}_screen" / "tb_read_mc.sp", list(range(1, upto + 1)),
+             section, screen_only=True)
+    out = {int(k): float(v) for k, v in re.findall(r"RESULT vsatmin (\d+) (\S+)", ngspice.run(d, timeout=3600))}
+    if sorted(out) != list(range(1, upto + 1)):
+        raise RuntimeError(f"screen of {corner} reported seeds {sorted(out)}, expected 1..{upto}")
+    return out
+
+
+def pick_seeds(corner: str, lib: Path, seeds: int = SEEDS, tag: str = "good", section: str | None = None):
+    """(the first `seeds` seeds k = 1, 2, ... whose sample passes the validity screen,
+    {screened-out seed: its vsat}): the same rule for every corner and every sample."""
+    upto = seeds + 5
+    while True:
+        vs = screen(corner, lib, upto, tag, section)
+        ok = [k for k in sorted(vs) if vs[k] > 0]
+        if len(ok) >= seeds:
+            use = ok[:seeds]
+            return use, {k: v for k, v in vs.items() if v <= 0 and k < use[-1]}
+        upto += seeds
+
+
 def run_corner(corner: str, lib: Path, seeds: int = SEEDS, tag: str = "good", parts: int = 1,
                reuse: bool = False, section: str | None = None) -> dict:
-    """Seeds 1..N at one corner, split over `parts` ngspice processes run at the same time.
-    reuse: keep the complete samples already simulated on this very netlist (src.txt holds its
-    digest) and simulate only the missing or incomplete seeds (sample k depends only on k)."""
+    """The first N valid seeds (pick_seeds) at one corner, split over `parts` ngspice processes run
+    at the same time. reuse: keep the complete samples already simulated on this very netlist
+    (src.txt holds its digest) and simulate only the missing or incomplete seeds (sample k depends
+    only on k)."""
     import hashlib
     from concurrent.futures import ThreadPoolExecutor
     src = hashlib.sha1(lib.read_bytes() + corner.encode() + (section or "").encode()).hexdigest()[:16]
     base = bm.BUILD / f"tb_read_mc_{tag}_{corner}"
-    where, todo = {}, list(range(1, seeds + 1))
+    use, invalid = pick_seeds(corner, lib, seeds, tag, section)
+    where, todo = {}, list(use)
     if reuse:
         for d in sorted(bm.BUILD.glob(f"tb_read_mc_{tag}_{corner}_*")):
             if (d / "src.txt").exists() and (d / "src.txt").read_text().strip() == src:
@@ -169,9 +209,9 @@ def run_corner(corner: str, lib: Path, seeds: int = SEEDS, tag: str = "good", pa
             list(ex.map(one, decks))
     dt = time.time() - t
     where.update({k: d.parent for d, g in zip(decks, groups) for k in g})
-    # a sample whose uic start gave no waveform at all (ss seed 17: "timestep too small" at the
-    # initial time point after 34 min, so the in-deck retry never ran): once more from its own
-    # DC operating point, in a process of its own
+    # a sample whose uic start gave no waveform at all (the in-deck retry then never runs): once
+    # more from its own DC operating point, in a process of its own. (ss seed 17, which failed
+    # both ways, was not numerical: its model is outside the physical range, see screen().)
     lost = [k for k in todo if not _complete(where[k] / f"mc_{k}.raw", corner)]
     if lost:
         d = deck(corner, lib, Path(f"{base}_opstart") / "tb_read_mc.sp", lost, section, uic=False)
@@ -179,12 +219,13 @@ def run_corner(corner: str, lib: Path, seeds: int = SEEDS, tag: str = "good", pa
         where.update({k: d.parent for k in lost})
     # simulation time behind the samples used (the reused folders' own runs included)
     dt = sum(float((d / "sim_s.txt").read_text()) for d in set(where.values()) if (d / "sim_s.txt").exists())
-    runs = [measure_run(where[k] / f"mc_{k}.raw", corner) for k in range(1, seeds + 1)]
+    runs = [dict(measure_run(where[k] / f"mc_{k}.raw", corner), seed=k) for k in use]
     # samples that needed the retry from their own operating point (said in the report)
     retried = sorted({int(m) for d in set(where.values()) if (d / "tb_read_mc.log").exists()
                       for m in re.findall(r"RESULT retry (\d+)", (d / "tb_read_mc.log").read_text())}
                      | {k for k, d in where.items() if d.name.endswith("_opstart")})
-    return dict(corner=corner, tag=tag, seeds=seeds, runs=runs, sim_s=dt, parts=parts, retried=retried,
+    return dict(corner=corner, tag=tag, seeds=len(use), seed_list=use, invalid=invalid, runs=runs, sim_s=dt,
+                parts=parts, retried=retried,
                 **stats(runs))
 
 
@@ -266,6 +307,10 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, report: bool = T
     out = dict(results=res, rows=rw, wall=time.time() - t0, short=short, offset=sa_offset(),
                faults=[v for v in var if v["tag"] == FAULT], study=[v for v in var if v["tag"] != FAULT])
     out["fault_status"] = {(v["tag"], k): s for v in out["faults"] for k, s in bm.gate_status(rows([v])).items()}
+    # every corner's figures kept in build/ (a later report of a partial run carries them)
+    import json
+    for r in res:
+        (bm.BUILD / f"read_mc_{r['tag']}_{r['corner']}.json").write_text(json.dumps(r, default=float, indent=0))
     if report:
         from plaquad.benches import macro_report
         macro_report.write_mc(out)
@@ -279,6 +324,18 @@ if __name__ == "__main__":
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--study", action="store_true", help="also the replica detector sizing study")
     ap.add_argument("--reuse", action="store_true", help="keep complete samples of the same netlist")
+    ap.add_argument("--corners", default=",".join(bm.CORNERS),
+                    help="e.g. ss: only these corners (the report carries the other corners' committed lines)")
+    ap.add_argument("--no-fault", action="store_true", help="without the planted replica_half run at tt")
+    ap.add_argument("--merge", action="store_true", help="stamp the rows and merge them into reports/results.csv "
+                    "(as `python -m plaquad.flow.campaign --only bench_read_mc` does for all corners)")
     a = ap.parse_args()
     REUSE = a.reuse
-    run(a.short, a.jobs, study=a.study)
+    import os
+    if a.merge:
+        os.environ["PLAQUAD_CAMPAIGN"] = cid = f"{os.getpid()}-{int(time.time())}"
+        print(f"campaign id {cid}", flush=True)
+    run(a.short, a.jobs, corners=tuple(a.corners.split(",")), study=a.study, fault=False if a.no_fault else None)
+    if a.merge:
+        from plaquad.flow import campaign
+        campaign.merge(campaign.stamp(campaign.RESULTS, cid))

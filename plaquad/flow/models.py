@@ -288,6 +288,66 @@ def shared_deck_lib(text: str, section: str) -> tuple[str, Path]:
     return rewrite(text), model_file(section, classes)
 
 
+# ---- sample validity: the binned saturation velocity at the run's temperature -------------------
+# Why: with the kit's process spread stacked on the ss corner (section ss_mc) the pfet bin that
+# holds L = 1.0 / W = 0.42 um (pgate's delay chain) has a binned vsat of only 1.3e4 m/s at 125 C,
+# and its temperature coefficient `at` (binned 4.9e4 m/s) exceeds it: a sample whose sw_activecd
+# draw is above ~+2.95 sigma (Weff 0.33 um instead of 0.36 um) gets vsat(125 C) = vsat - at *
+# (T/Tnom - 1) < 0. Negative saturation velocity has no physical meaning and BSIM4 then has no
+# drain current at all: a one-pfet deck with that sample's draws has no DC solution (ss seed 17
+# of tb_read_mc; build/ investigation in reports/macro_read_mc.md). A Monte Carlo sample whose
+# model is outside its physical range is not a circuit result: it is screened out by the same rule
+# for every sample, before it is simulated, and reported.
+_BIN_ZERO = ("ll", "lw", "lwl", "wl", "ww", "wwl", "xl", "xw")
+
+
+def _card(body: str) -> dict:
+    return dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", body))
+
+
+def vsat_classes(model_path: Path) -> list[dict]:
+    """Every shared class card of a model file: {model, L, W, nf (m), vsat, lvsat, ..., at, ..., tnom}."""
+    out = []
+    for m in re.finditer(r"^\.model (pq_\w+?__l(\S+?)_w(\S+?)_nf(\d+)_m) \w+ (.*)$", model_path.read_text(), re.M):
+        name, l, w, nf, body = m.groups()
+        d = _card(body)
+        for k in _BIN_ZERO:
+            if k in d and float(d[k]) != 0:
+                raise RuntimeError(f"{name}: {k} = {d[k]} (the screen assumes dL = lint, dW = wint)")
+        c = dict(model=name, L=float(l.replace("p", ".")) * 1e-6, W=float(w.replace("p", ".")) * 1e-6, nf=int(nf),
+                 tnom=float(d.get("tnom", 27)))
+        for b in ("vsat", "at"):
+            for pre in ("", "l", "w", "p"):
+                c[pre + b] = float(d.get(pre + b, 0))
+        out.append(c)
+    return out
+
+
+def vsat_at(c: dict, wint: float, lint: float, temp_c: float) -> float:
+    """BSIM4's binned, temperature-scaled saturation velocity (m/s) of class card c (binunit 2:
+    metres) for the sample's evaluated wint/lint: Leff = L - 2 lint, Weff = W/nf - 2 wint."""
+    le, we = c["L"] - 2 * lint, c["W"] / c["nf"] - 2 * wint
+    ev = lambda b: c[b] + c["l" + b] / le + c["w" + b] / we + c["p" + b] / (le * we)
+    return ev("vsat") - ev("at") * ((temp_c + 273.15) / (c["tnom"] + 273.15) - 1)
+
+
+def vsat_screen_lines(model_path: Path, temp_c: float) -> list[str]:
+    """ngspice control lines (after `mc_source`) that set vector `pq_bad` to the number of size
+    classes whose vsat(temp_c) is not positive for the sample just drawn (wint/lint read from
+    the models: they carry the global process draws), echo `RESULT vsat_bad <model>` for each, and
+    leave the smallest vsat in `pq_vsmin` (m/s). Same formula as vsat_at()."""
+    L = ["  let pq_bad = 0", "  let pq_vsmin = 1e9"]
+    tr = lambda c: (temp_c + 273.15) / (c["tnom"] + 273.15) - 1
+    for c in vsat_classes(model_path):
+        m = c["model"]
+        L += [f"  let pq_le = {c['L']!r} - 2 * @{m}[lint]", f"  let pq_we = {c['W'] / c['nf']!r} - 2 * @{m}[wint]",
+              f"  let pq_vs = {c['vsat']!r} + {c['lvsat']!r} / pq_le + {c['wvsat']!r} / pq_we + {c['pvsat']!r} / (pq_le * pq_we)"
+              f" - ({c['at']!r} + {c['lat']!r} / pq_le + {c['wat']!r} / pq_we + {c['pat']!r} / (pq_le * pq_we)) * {tr(c)!r}",
+              "  if pq_vs < pq_vsmin", "    let pq_vsmin = pq_vs", "  end",
+              "  if pq_vs le 0", "    let pq_bad = pq_bad + 1", f"    echo RESULT vsat_bad {m}", "  end"]
+    return L
+
+
 # ---- proof: drain currents, kit subckt vs shared model -----------------------------------------
 BIAS = (0.0, 0.45, 0.9, 1.35, 1.8)      # |Vgs| and |Vds| grid of the comparison (V)
 VBS = (0.0, -0.4)                        # body bias (V, reverse)

@@ -14,10 +14,10 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 | bl_swing | ss | plaquad/tb_pattern@pex | 373.1 | 100 | 100 | 273.1 | mV | PASS | colpath/tb_read = 350.8; plaquad/tb_pattern = 423.8 |
 | bl_swing | ff | plaquad/tb_pattern@pex | 269.7 | 100 | 100 | 169.7 | mV | PASS | colpath/tb_read = 1193; plaquad/tb_pattern = 476.5 |
 | bl_swing_mc | tt | plaquad/tb_read_mc | 216.4 | 100 | 100 | 116.4 | mV | PASS | - |
-| bl_swing_mc | ss | plaquad/tb_read_mc | - | 100 | 100 | - | mV | OPEN(FAIL(no result)) | - |
+| bl_swing_mc | ss | plaquad/tb_read_mc | 175.8 | 100 | 100 | 75.85 | mV | PASS | - |
 | bl_swing_mc | ff | plaquad/tb_read_mc | 233.7 | 100 | 100 | 133.7 | mV | PASS | - |
 | read_mc_wrong | tt | plaquad/tb_read_mc | 0 | 0 | 0 | 0 | count | PASS | - |
-| read_mc_wrong | ss | plaquad/tb_read_mc | 1 | 0 | 0 | -1 | count | OPEN(FAIL) | - |
+| read_mc_wrong | ss | plaquad/tb_read_mc | 0 | 0 | 0 | 0 | count | PASS | - |
 | read_mc_wrong | ff | plaquad/tb_read_mc | 0 | 0 | 0 | 0 | count | PASS | - |
 | sense_offset_3sigma | tt | senseamp/tb_offset | 13.41 | 30 | 30 | 16.59 | mV | PASS | - |
 | sense_offset_3sigma | ss | senseamp/tb_offset | 13.45 | 30 | 30 | 16.55 | mV | PASS | - |
@@ -65,9 +65,7 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 | precharge_time | ff | plaquad/tb_precharge | 1.03 | 3 | - | 1.97 | ns | PASS | - |
 
 ```
-OPEN ITEMS: 20
-  [2b] row:read_mc_wrong@ss: 1 of 40 process+mismatch MC samples at ss gives no read: seed 17 has no solution at all (uic start: 'timestep too small' at the initial time point after 34 min; from its own operating point: gmin, source stepping and transient op all fail); the other 39 read right (since 2026-12-16) - session 4 on the gated top at the 8 ns ss period: seeds 9 and 36 (the old 2 wrong) now read right through the operating-point retry; seed 17 is a sample ngspice cannot solve (ss spread stacked on the ss corner, 125 C), not a wrong read of a simulated circuit; not yet analysed which device parameters make it singular
-  [2b] row:bl_swing_mc@ss: bl_swing_mc at ss has no mean-3sigma: 39 of 40 samples give a swing (seed 17 unsolvable, above) (since 2026-12-16) - as row:read_mc_wrong@ss; the smallest swing over the 39 solved samples is 210 mV (reports/macro_read_mc.md)
+OPEN ITEMS: 18
   [3] row:wake_write_time: sleep release to first correct write on the extracted macro (since 2026-12-16) - the sign-off view (plaquad/tb_sleep_wake@pex from bench_sleep's extracted form) was not run in session 4's campaign (stopped for CPU); the periphery-gate helper's extracted run on its branch wrote right after the wake at tt / ff / ff 85 C (19.9 / 19.4 / 19.5 ns) and failed at ss because bench_sleep still clocked ss at 6 ns; bench_sleep now uses bench_macro.period() (8 ns at ss); schematic supporting values 19.1 / 19.6 / 18.8 ns
   [2c] macro_pex_patterns: extracted macro: March C- (rows 0 1 14 15) and the all0/all1 corner words not run in session 4's sign-off run, and tb_sleep_wake@pex ran with the CI hold (60 ns asleep, VDDA settled; the schematic form holds 200 ns) (since 2026-12-16) - session 4 ran the extracted form as checkerboard corner words + tb_sleep_wake (60 ns hold) at tt/ss/ff on a machine loaded 20-30 (1 h wall, reports/macro_pex.md); `python -m plaquad.benches.bench_macro_pex --march` runs the rest (~1 h a corner for March)
   [2b] march_32_words: March C- on all 32 words of the macro (today rows 0 1 14 15 = 8 words) (since 2026-12-16) - a 32-word run is 36 min per corner even with shared models; not yet scheduled in the full form

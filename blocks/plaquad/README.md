@@ -76,7 +76,7 @@ Measured on the same waveforms: write time: WL 50 % -> last storage node at 90 %
 
 ### Figures per corner (the sign-off gate)
 
-From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 54 of 59 row/corner entries signed off, 5 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
+From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 56 of 59 row/corner entries signed off, 3 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
 
 #### tt
 
@@ -107,8 +107,8 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | read_access | ss | 2.269 | <= 3.5 | 3.5 | 1.231 | ns | PASS | plaquad/tb_pattern@pex |
 | write_time | ss | 0.644 | <= 2 | 2 | 1.356 | ns | PASS | plaquad/tb_pattern@pex |
 | bl_swing | ss | 373.1 | >= 100 | 100 | 273.1 | mV | PASS | plaquad/tb_pattern@pex |
-| bl_swing_mc | ss | - | >= 100 | 100 | - | mV | **OPEN(FAIL(no result))** | plaquad/tb_read_mc |
-| read_mc_wrong | ss | 1 | <= 0 | 0 | -1 | count | **OPEN(FAIL)** | plaquad/tb_read_mc |
+| bl_swing_mc | ss | 175.8 | >= 100 | 100 | 75.85 | mV | PASS | plaquad/tb_read_mc |
+| read_mc_wrong | ss | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_read_mc |
 | sense_offset_3sigma | ss | 13.45 | <= 30 | 30 | 16.55 | mV | PASS | senseamp/tb_offset |
 | read_disturb_flips | ss | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
 | strike_tolerant_fail | ss | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_strike@pex |
@@ -159,7 +159,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 
 ### Liberty views (`views/plaquad__<corner>.lib`)
 
-Characterised (plaquad/views/views_char.py, ngspice) on the netlists `?`, `build/views/char/net/plaquad_afffdf435eed.spice` (the schematic macro with the bench wire load, frozen when the views were made; views/README.md). **Open item `views_liberty`:** Liberty ss_125C_1v62 and ff_n40C_1v98 (timing, pin cap, energy) still from the SCHEMATIC macro of before control fix d610b16 and before the periphery gate: optimistic - their min_period (5.16 / 2.63 ns) and CLK->DOUT are not the extracted macro's (extracted ss needs an 8 ns period; extracted tt CLK->DOUT 2.8-3.3 ns against 1.5-1.8 ns on the schematic); tt_025C_1v80 is characterised on the extracted R+C macro (views/README.md) - session 4: views_char runs on the extracted macro (--pex; harness = bench on the tt corner words); the extracted ss/ff characterisations (~4x the schematic's ngspice time) did not finish inside the session on a machine loaded 20-30.
+Characterised (plaquad/views/views_char.py, ngspice) on the netlist `?` (the schematic macro with the bench wire load, frozen when the views were made; views/README.md). **Open item `views_liberty`:** Liberty ss_125C_1v62 and ff_n40C_1v98 (timing, pin cap, energy) still from the SCHEMATIC macro of before control fix d610b16 and before the periphery gate: optimistic - their min_period (5.16 / 2.63 ns) and CLK->DOUT are not the extracted macro's (extracted ss needs an 8 ns period; extracted tt CLK->DOUT 2.8-3.3 ns against 1.5-1.8 ns on the schematic); tt_025C_1v80 is characterised on the extracted R+C macro (views/README.md) - session 4: views_char runs on the extracted macro (--pex; harness = bench on the tt corner words); the extracted ss/ff characterisations (~4x the schematic's ngspice time) did not finish inside the session on a machine loaded 20-30.
 
 | figure | tt_025C_1v80 | ss_125C_1v62 | ff_n40C_1v98 | ff_085C_1v98 |
 |---|---|---|---|---|
