@@ -1,9 +1,12 @@
 """blocks/header asleep and entering sleep (the L = 0.25 redraw): the header alone, DC at tt 27 C,
-ff 85 C and ff -40 C (VDD current and VRET current within plaquad.benches.bench_header.ALONE_BUDGET), and
-its sleep entry on a lumped VDDA load (within ENTRY_MAX). Planted faults, built in build/ from the
-netlist (never the source): the main pfet and inverters back at L = 0.15 must fail the budget; the
-retention pfet at L = 0.25 must fail the entry. About 30 s, 2 ngspice processes (small decks).
-The whole-array and whole-macro figures are in reports/header.md (python -m plaquad.benches.bench_header)."""
+ff 85 C, ff -40 C and ss -40 C (VDD current and VRET current within
+plaquad.benches.bench_header.ALONE_BUDGET), and its sleep entry on a lumped VDDA load: within
+ENTRY_MAX at the corners the macro's benches run (ENTRY_CORNERS) and within ENTRY_MAX_PVT over the
+whole PVT grid (entry_pvt: tt/ss/ff x -40/27/85/125 C x 1.62/1.8/1.98 V; slowest ss -40 C 1.98 V).
+Planted faults, built in build/ from the netlist (never the source): the main pfet and inverters
+back at L = 0.15 must fail the budget; the retention pfet at L = 0.25 must fail both entry limits.
+About 2 min, 2 ngspice processes (small decks). The whole-array and whole-macro figures are in
+reports/header.md (python -m plaquad.benches.bench_header)."""
 from __future__ import annotations
 
 import pytest
@@ -40,3 +43,16 @@ def test_sleep_entry_within_limit():
 def test_planted_long_retention_pfet_fails_entry():
     res = bh.entry_alone(("ffm40",), lib=bh.fault_lib("mret_l025"), tag="fault_mret_l025", jobs=1)
     assert bh.check_entry(res), res
+
+
+def test_sleep_entry_over_pvt_within_limit():
+    res = bh.entry_pvt(jobs=2)
+    assert len(res) == len(bh.PVT_GRID) == 36
+    assert bh.check_entry_pvt(res) == [], res
+    # the slowest point is the cold ss corner at the highest VDD (MRET's body at VDD: most reverse bias)
+    assert max(res, key=res.get) == ("ss", -40, 1.98), max(res, key=res.get)
+
+
+def test_planted_long_retention_pfet_fails_pvt_entry():
+    res = bh.entry_alone((("ss", -40, 1.98),), lib=bh.fault_lib("mret_l025"), tag="fault_mret_l025", jobs=1)
+    assert bh.check_entry_pvt(res), res

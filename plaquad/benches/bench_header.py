@@ -9,7 +9,7 @@
   tb_wake          wake time, sleep level and the IR drop of a read and of the worst write (8
                    columns) with the real 16 x 16 QCCM12T array on VDDA: bench_periphery.run_wake
                    (the same bench as the gate's supporting wake_time row).
-  macro sleep      the whole (ungated) macro asleep at tt 27 C, ff 85 C and ff -40 C:
+  macro sleep      the whole macro (periphery gated) asleep at tt 27 C, ff 85 C and ff -40 C:
                    bench_sleep.current_job; the VRET current there says whether the rail sources
                    or sinks with the real array and periphery.
 
@@ -30,7 +30,10 @@ ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "header_bench"
 # corner -> (model section, temperature, VDD of the always-on supply). The header sits on the
 # periphery's full VDD in sleep; only VRET (and so the array) is at 1.0 V.
-SLEEP_CORNERS = {"tt27": ("tt", 27, 1.8), "ff85": ("ff", 85, 1.98), "ffm40": ("ff", -40, 1.98)}
+SLEEP_CORNERS = {"tt27": ("tt", 27, 1.8), "ff85": ("ff", 85, 1.98), "ffm40": ("ff", -40, 1.98),
+                 # the slowest sleep entry of the PVT grid (entry_pvt): the retention pfet at |Vgs| = VRET
+                 # with the most reverse body bias (body at VDD = 1.98 V) and the ss threshold at -40 C
+                 "ssm40": ("ss", -40, 1.98)}
 V_RET = 1.0
 
 
@@ -89,6 +92,7 @@ def header_sleep(corners=tuple(SLEEP_CORNERS), jobs: int = 2, lib: Path | None =
 # ---- tb_sleep_entry: header + 16 x 16 array, from the active state into a long sleep ---------
 T_ENTRY = 5e-9
 ENTRY_PROBES = (0.05e-6, 0.1e-6, 0.2e-6, 0.5e-6, 1e-6)      # s after SLEEP rises
+ENTRY_ARRAY_CORNERS = ("ffm40", "ssm40")
 
 
 def entry_deck(corner: str, lib: Path, path: Path, tstop: float = 1.2e-6) -> Path:
@@ -142,6 +146,9 @@ def entry_measure(raw: Path) -> dict:
         m = (tu >= a) & (tu <= b)
         out[tp] = ((np.interp(b, t, q_cum) - np.interp(a, t, q_cum)) / (b - a), float(np.mean(vu[m])))
     out["q"] = float(np.interp(T_ENTRY + ENTRY_PROBES[-1], t, q_cum) - np.interp(T_ENTRY, t, q_cum))
+    # entry with the real array as the load: SLEEP rise to VDDA within 50 mV of VRET (last crossing)
+    above = np.nonzero((t >= T_ENTRY) & (va > V_RET + 0.05))[0]
+    out["t_entry"] = float(t[above[-1] + 1] - T_ENTRY) if len(above) and above[-1] + 1 < len(t) else math.nan
     out["peak"] = float(iret[(t >= T_ENTRY) & (t <= T_ENTRY + ENTRY_PROBES[-1])].min())
     # 'until': the last time the 20 ns running mean of i(VRET) is below -1 nA
     k = int(20e-9 / 0.5e-9)
@@ -157,6 +164,52 @@ def sleep_entry(corners=("ffm40",), lib: Path | None = None, jobs: int = 1, tag:
     decks = [entry_deck(c, lib, BUILD / f"tb_sleep_entry_{tag}_{c}" / "tb.sp", tstop) for c in corners]
     _run(decks, jobs)
     return {c: entry_measure(d.parent / "tb.raw") for c, d in zip(corners, decks)}
+
+
+def leak_deck(corner: str, lib: Path, path: Path, asleep: bool) -> Path:
+    """DC: the header + the 16 x 16 array (checkerboard, .nodeset), bitlines precharged, WLs low;
+    awake (SLEEP = 0: the array at VDD through MHDR) or asleep (VDDA on VRET)."""
+    model, temp, vdd = corner if isinstance(corner, tuple) else SLEEP_CORNERS[corner]
+    L = [f"* tb_array_leak {corner} {'asleep' if asleep else 'awake'}", ngspice.model_lib(model), f".temp {temp}",
+         f"Vdd VDD 0 {vdd}", f".include {lib}", f"Vret VRET 0 dc {V_RET}", f"Vddh VDDH 0 dc {vdd}",
+         f"Vsl SLEEP 0 dc {vdd if asleep else 0}", "xh SLEEP VDDA VRET VDDH 0 header", "Vwl WLOFF 0 dc 0"]
+    ns = []
+    for c in range(16):
+        L += [f"Vb{c} BL{c} VDD 0", f"Vbn{c} BLN{c} VDD 0"]
+        for r in range(16):
+            L.append(f"xa{r}_{c} WLOFF BL{c} BLN{c} VDDA 0 qccm12t")
+            ns += bp.ic_cell(f"xa{r}_{c}", (r + c) & 1, V_RET if asleep else vdd)
+    L += [l.replace(".ic ", ".nodeset ", 1) for l in wave.ic_lines(ns)]
+    L += [".control", "op", "let iva = -i(Vddh) - i(Vret)", "let va = v(VDDA)",
+          "echo RESULT i_array $&iva", "echo RESULT vdda $&va", ".endc", ".end"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L) + "\n")
+    return path
+
+
+# the array's leakage at every process and temperature of the header's CACE grid (its load resistor
+# per temperature, plaquad/flow/periphery_cace.py HEADER_LEAK) and at the slow-entry corners
+LEAK_POINTS = ("ffm40", "ssm40", ("tt", -40, 1.8), ("tt", 27, 1.8), ("tt", 125, 1.8), ("ss", 27, 1.62),
+               ("ss", 125, 1.62), ("ff", 27, 1.98), ("ff", 85, 1.98), ("ff", 125, 1.98))
+
+
+def array_leak(corners=("ffm40", "ssm40"), lib: Path | None = None, jobs: int = 1) -> dict:
+    """{corner: {awake, asleep}}: the current the 256-cell array (and the header) draws from VDD and
+    VRET together, awake (VDDA = VDD) and asleep (VDDA = VRET), A. The cost of a sleep entry that has
+    not finished is at most (awake - asleep) x t_entry (ENTRY_MAX_PVT's hand analysis)."""
+    lib = lib or bp.library(None, ("qccm12t", "header"))
+    keys = [(c, a) for c in corners for a in (False, True)]
+    name = lambda c: "_".join(map(str, c)) if isinstance(c, tuple) else c
+    decks = [leak_deck(c, lib, BUILD / f"tb_array_leak_{name(c)}_{'asleep' if a else 'awake'}" / "tb.sp", a)
+             for c, a in keys]
+    outs = _run(decks, jobs)
+    res = {}
+    for (c, a), o in zip(keys, outs):
+        r = ngspice.results(o)
+        res.setdefault(c, {})["asleep" if a else "awake"] = r.get("i_array", math.nan)
+        if a:
+            res[c]["vdda_asleep"] = r.get("vdda", math.nan)
+    return res
 
 
 # ---- the L = 0.15 drawing (or any revision) through the same benches -----------------------------
@@ -177,6 +230,7 @@ def rev_header(rev: str) -> Path:
 def with_header(lib: Path, header_net: Path, out: Path) -> Path:
     """A copy of netlist `lib` whose header subckt is the one in `header_net`."""
     import re
+    from plaquad.flow import netlist
     new = dict(netlist.subckts(header_net.read_text()))["header"]
     txt = lib.read_text()
     txt2, n = re.subn(r"^\.subckt header .*?^\.ends\s*$", lambda m: new.rstrip(), txt, count=1, flags=re.M | re.S | re.I)
@@ -197,7 +251,7 @@ def wake(corners=("tt", "ss", "ff"), lib: Path | None = None, jobs: int = 1, tag
 
 
 # ---- retention pfet length: on-resistance at |Vgs| = VRET, entry on 3 pF, active-mode reverse leak ---
-RET_OPTIONS = ((0.15, 4.0), (0.18, 6.0), (0.25, 6.0), (0.25, 12.0))
+RET_OPTIONS = ((0.15, 4.0), (0.18, 6.0), (0.18, 12.0), (0.25, 6.0), (0.25, 12.0))
 C_ENTRY = 3e-12          # VDDA wiring (2.2 pF) + some of the array's node capacitance: a lumped load
 
 
@@ -234,7 +288,7 @@ def mret_study(jobs: int = 2) -> dict:
                                     f".include {lib}", f"Vdd VDD 0 {vdd}", f"Vret VRET 0 {V_RET}",
                                     wave.pwl("Vsl", "SLEEP", wave.edges([(0, 0), (T_ENTRY, 1)], vdd)),
                                     "xh SLEEP VDDA VRET VDD 0 header", f"Cva VDDA 0 {C_ENTRY}", f".ic v(VDDA)={vdd}",
-                                    ".control", "tran 20p 400n uic", f"meas tran t50 when v(VDDA)={V_RET + 0.05} fall=1",
+                                    ".control", f"tran 50p {T_PVT_STOP * 1e9:g}n uic", f"meas tran t50 when v(VDDA)={V_RET + 0.05} fall=1",
                                     "echo RESULT t50 $&t50", "meas tran va300 find v(VDDA) at=300n",
                                     "echo RESULT va300 $&va300", "echo RESULT done 1", ".endc", ".end"]) + "\n")
             decks.append(d)
@@ -257,19 +311,19 @@ def mret_study(jobs: int = 2) -> dict:
     return res
 
 
-# ---- the whole (ungated) macro asleep ---------------------------------------------------------------
+# ---- the whole macro asleep (periphery gated) -----------------------------------------------------------
 MACRO_CORNERS = {"tt27": "tt27", "ff85": "ff85", "ffm40": "ff"}    # SLEEP_CORNERS key -> bench_sleep corner
 
 
 def macro_sleep(header_net: Path | None = None, tag: str = "good", jobs: int = 1) -> dict:
-    """bench_sleep's tb_sleep_current on the committed top (ungated periphery) with this header
-    or, given header_net, with that one in a copy of the netlist: {corner: result dict}."""
+    """bench_sleep's tb_sleep_current on the committed top (periphery gated by blocks/pgate) with
+    this header or, given header_net, with that one in a copy of the netlist: {corner: result dict}."""
     from plaquad.benches import bench_macro as bm
     from plaquad.benches import bench_sleep as bs
-    lib, gated = bs.library(False)
+    lib = bs.library(None)
     if header_net is not None:
         lib = with_header(lib, header_net, BUILD / "net" / f"plaquad_{tag}.spice")
-    todo = [bs.current_job(bc, lib, gated, f"hdr_{tag}") for bc in MACRO_CORNERS.values()]
+    todo = [bs.current_job(bc, lib, f"hdr_{tag}") for bc in MACRO_CORNERS.values()]
     bm.REUSE = REUSE
     res = bm._run_jobs(todo, jobs)
     return dict(zip(MACRO_CORNERS, res))
@@ -286,6 +340,23 @@ ALONE_BUDGET = 10e-9
 # sleep/wake bench (bench_macro tb_sleep_wake) sleeps 200 ns from the active state and reads VDDA
 # in sleep at its end; the README promises "tens of ns". 2x margin on the bench's window.
 ENTRY_MAX = 100e-9
+# ... that reason holds where the macro's benches run: the sleep corners above and the sign-off
+# corners of spec/corners.csv (tt 27 C 1.8 V = tt27, ss 125 C 1.62 V, ff -40 C 1.98 V = ffm40).
+ENTRY_CORNERS = {**{c: SLEEP_CORNERS[c] for c in ("tt27", "ff85", "ffm40")}, "ss125": ("ss", 125, 1.62)}
+# Over the whole PVT grid (tt/ss/ff x -40/27/85/125 C x 1.62/1.8/1.98 V, the CACE datasheet's grid and
+# more) the entry is specified per corner (reports/header.md) with one limit, 1 us. Why (hand
+# analysis, README 'Sleep entry time'): an entry that has not finished costs neither data nor wake
+# (VDDA falls monotonically from VDD to VRET: the cells sit above their retention supply; a wake
+# from there is shorter), nor charge into VRET (C_VDDA x (VDD - VRET) whatever the speed; slower
+# means a lower peak); it costs the array's leakage at the higher VDDA until the end of the entry,
+# and the macro's sleep current reaches its datasheet value only then. The entry is slow only cold
+# (MRET near threshold), where that leakage is a few nA (array_leak, ss -40 C 1.98 V: 6.6 nA awake,
+# 1.6 nA asleep): 1 us x 5 nA x 1.98 V = 10 fJ, 0.3 % of the ~3.7 pJ every sleep/wake cycle costs
+# anyway (VDDA's 1.85 pC recharged from 1.98 V, tb_sleep_entry); hot, where the array leaks ~1 uA,
+# the entry takes ~20 ns. The datasheet gives the sleep current after t_entry.
+ENTRY_MAX_PVT = 1e-6
+PVT_GRID = [(m, t, v) for m in ("tt", "ss", "ff") for t in (-40, 27, 85, 125) for v in (1.62, 1.8, 1.98)]
+T_PVT_STOP = 3e-6       # the slowest planted fault (MRET at L 0.25, ss -40 C 1.98 V) enters in ~2.1 us
 
 
 def check_alone(res: dict) -> list[str]:
@@ -301,29 +372,43 @@ def check_alone(res: dict) -> list[str]:
     return bad
 
 
-def entry_alone(corners=tuple(SLEEP_CORNERS), lib: Path | None = None, tag: str = "good", jobs: int = 2) -> dict:
+def entry_alone(corners=tuple(ENTRY_CORNERS), lib: Path | None = None, tag: str = "good", jobs: int = 2) -> dict:
     """{corner: SLEEP rise -> VDDA within 50 mV of VRET (s), nan if not within 400 ns}, the header
-    alone with C_ENTRY on VDDA."""
+    alone with C_ENTRY on VDDA. corners: names of ENTRY_CORNERS / SLEEP_CORNERS, or (model, temp,
+    vdd) points (entry_pvt)."""
     lib = lib or bp.library(None, ("header",))
     decks = []
     for c in corners:
-        model, temp, vdd = SLEEP_CORNERS[c]
-        d = BUILD / f"tb_entry_{tag}_{c}" / "e.sp"
+        model, temp, vdd = c if isinstance(c, tuple) else {**SLEEP_CORNERS, **ENTRY_CORNERS}[c]
+        tstop = T_PVT_STOP if isinstance(c, tuple) else 400e-9
+        name = "_".join(map(str, c)) if isinstance(c, tuple) else c
+        d = BUILD / f"tb_entry_{tag}_{name}" / "e.sp"
         d.parent.mkdir(parents=True, exist_ok=True)
         d.write_text("\n".join([f"* entry {c} {tag}", ngspice.model_lib(model), f".temp {temp}", f".include {lib}",
                                 f"Vdd VDD 0 {vdd}", f"Vret VRET 0 {V_RET}",
                                 wave.pwl("Vsl", "SLEEP", wave.edges([(0, 0), (T_ENTRY, 1)], vdd)),
                                 "xh SLEEP VDDA VRET VDD 0 header", f"Cva VDDA 0 {C_ENTRY}", f".ic v(VDDA)={vdd}",
-                                ".control", "tran 20p 400n uic", f"meas tran t50 when v(VDDA)={V_RET + 0.05} fall=1",
+                                ".control", f"tran {'50p' if isinstance(c, tuple) else '20p'} {tstop * 1e9:g}n uic",
+                                f"meas tran t50 when v(VDDA)={V_RET + 0.05} fall=1",
                                 "echo RESULT t50 $&t50", "echo RESULT done 1", ".endc", ".end"]) + "\n")
         decks.append(d)
     outs = _run(decks, jobs)
     return {c: ngspice.results(o).get("t50", math.nan) - T_ENTRY for c, o in zip(corners, outs)}
 
 
-def check_entry(res: dict) -> list[str]:
-    return [f"{c}: sleep entry {t * 1e9:.0f} ns (max {ENTRY_MAX * 1e9:g} ns)" if not math.isnan(t)
-            else f"{c}: VDDA not within 50 mV of VRET in 400 ns" for c, t in res.items() if not t <= ENTRY_MAX]
+def check_entry(res: dict, limit: float = ENTRY_MAX) -> list[str]:
+    return [f"{c}: sleep entry {t * 1e9:.0f} ns (max {limit * 1e9:g} ns)" if not math.isnan(t)
+            else f"{c}: VDDA not within 50 mV of VRET in the run" for c, t in res.items() if not t <= limit]
+
+
+def entry_pvt(lib: Path | None = None, tag: str = "good", jobs: int = 2) -> dict:
+    """{(model, temp, vdd): entry (s)} over PVT_GRID, the header alone with C_ENTRY on VDDA (no
+    array leakage: the slow, pessimistic case), runs of T_PVT_STOP."""
+    return entry_alone(tuple(PVT_GRID), lib, tag, jobs)
+
+
+def check_entry_pvt(res: dict) -> list[str]:
+    return check_entry(res, ENTRY_MAX_PVT)
 
 
 FAULTS = {
@@ -378,9 +463,9 @@ def write_report(out: dict, path: Path) -> Path:
             L.append(f"| {c} | {tag} | {_na(hs[(c, 'open')]['i_vdd'])} | {_sg(hs[(c, 'open')]['i_vret'])} | "
                      f"{_na(hs[(c, 'held')]['i_into_vdda'])} |")
     if out.get("macro"):
-        L += ["", "## Whole macro asleep, periphery not gated (bench_sleep tb_sleep_current)", "",
-              "The committed top with the ungated 1.8 V periphery (the rows macro_sleep_* stay open until the "
-              "periphery gate is integrated), this header or the earlier one in a copy of the netlist; the run "
+        L += ["", "## Whole macro asleep, periphery gated (bench_sleep tb_sleep_current)", "",
+              "The committed top (periphery on VDDP, gated off by blocks/pgate in sleep), "
+              "this header or the earlier one in a copy of the netlist; the run "
               "starts in the settled sleep state, average of the last third of 300 ns. 'header share' = the header "
               "alone's VDD current above. 'drift' = total of the last third minus the middle third: a run whose "
               "start transient has not died out (|drift| comparable to the VRET current) does not give the DC VRET "
@@ -393,24 +478,56 @@ def write_report(out: dict, path: Path) -> Path:
                 L.append(f"| {c} | {tag} | {_na(r['i_vdd'], 4)} | {_sg(r['i_vret'])} | {_na(r['i_pins'])} | "
                          f"{_na(r['total'], 4)} | {_na(r['drift'])} | {r['vdda']:.4f} | "
                          f"{_na(out['alone'][tag][(c, 'open')]['i_vdd'])} | {r['cells_wrong']} |")
-    if out.get("entry"):
-        L += ["", "## VRET after a sleep entry (tb_sleep_entry, header + 16 x 16 array, ff 1.98 V -40 C)", "",
+    for ec in (ENTRY_ARRAY_CORNERS if out.get("entry") else ()):
+        model, temp, vdd = SLEEP_CORNERS[ec]
+        L += ["", f"## VRET after a sleep entry (tb_sleep_entry, header + 16 x 16 array, {model} {vdd} V {temp} C)", "",
               "The array (checkerboard) at VDD, SLEEP rises and stays high, bitlines held precharged, WLs low. "
-              "VRET current averaged (over time) over +-10 % around each time after the SLEEP rise:", "",
+              "VRET current averaged (over time) over +-10 % around each time after the SLEEP rise; 'VDDA within "
+              "50 mV of VRET' is the entry time with the real array as the load:", "",
               "| time after SLEEP rise | " + " | ".join(f"{t} VRET (nA) / VDDA (V)" for t in out["entry"]) + " |",
               "|---|" + "---|" * len(out["entry"])]
         for tp in ENTRY_PROBES:
             cells = []
             for tag in out["entry"]:
-                v = out["entry"][tag].get("ffm40", {}).get(tp)
+                v = out["entry"][tag].get(ec, {}).get(tp)
                 cells.append("-" if v is None else f"{_sg(v[0])} / {v[1]:.4f}")
             L.append(f"| {tp * 1e6:g} us | " + " | ".join(cells) + " |")
+        L.append("| VDDA within 50 mV of VRET | " + " | ".join(
+            f"{out['entry'][tag][ec]['t_entry'] * 1e9:.0f} ns" for tag in out["entry"]) + " |")
         L.append("| charge into VRET, SLEEP rise to 1 us | " + " | ".join(
-            f"{out['entry'][tag]['ffm40']['q'] * 1e12:.2f} pC" for tag in out["entry"]) + " |")
+            f"{out['entry'][tag][ec]['q'] * 1e12:.2f} pC" for tag in out["entry"]) + " |")
         L.append("| largest sink current | " + " | ".join(
-            f"{-out['entry'][tag]['ffm40']['peak'] * 1e3:.2f} mA" for tag in out["entry"]) + " |")
+            f"{-out['entry'][tag][ec]['peak'] * 1e3:.2f} mA" for tag in out["entry"]) + " |")
         L.append("| VRET sinks > 1 nA (20 ns mean) until | " + " | ".join(
-            f"{out['entry'][tag]['ffm40']['until'] * 1e9:.0f} ns" for tag in out["entry"]) + " |")
+            f"{out['entry'][tag][ec]['until'] * 1e9:.0f} ns" for tag in out["entry"]) + " |")
+    if out.get("pvt"):
+        pv = out["pvt"]
+        w = max(pv, key=lambda k: pv[k] if not math.isnan(pv[k]) else math.inf)
+        L += ["", "## Sleep entry time over PVT (entry_pvt: header alone, "
+              f"{C_ENTRY * 1e12:g} pF on VDDA, no array leakage)", "",
+              "SLEEP rise (50 %) to VDDA within 50 mV of VRET (1.0 V), header schematic of this tree. This is the "
+              "entry time the macro datasheet specifies per corner (the lumped 3 pF is ~1.6x the VDDA charge the "
+              "real array takes: the tb_sleep_entry rows above give the real-array figure). Limits: "
+              f"{ENTRY_MAX * 1e9:g} ns at the corners the macro's benches run ({', '.join(ENTRY_CORNERS)}: "
+              f"{', '.join(f'{c} {t * 1e9:.0f} ns' for c, t in out['entry_corners'].items())}); "
+              f"{ENTRY_MAX_PVT * 1e9:g} ns over the whole grid (hand analysis: plaquad/benches/bench_header.py "
+              f"ENTRY_MAX_PVT, blocks/header/README.md 'Sleep entry time'). Slowest: {w[0]} {w[1]} C {w[2]} V, "
+              f"{pv[w] * 1e9:.0f} ns; check: {'; '.join(out['pvt_check']) or 'PASS'}.", "",
+              "| corner | temp (C) | " + " | ".join(f"VDD {v} V (ns)" for v in (1.62, 1.8, 1.98)) + " |", "|---|---|---|---|---|"]
+        for m in ("tt", "ss", "ff"):
+            for t in (-40, 27, 85, 125):
+                L.append(f"| {m} | {t} | " + " | ".join(
+                    "-" if math.isnan(pv[(m, t, v)]) else f"{pv[(m, t, v)] * 1e9:.0f}" for v in (1.62, 1.8, 1.98)) + " |")
+    if out.get("leak"):
+        L += ["", "## Array leakage awake and asleep (tb_array_leak: header + 16 x 16 array, DC)", "",
+              "What a sleep entry that has not finished costs: at most (awake - asleep) x the entry time (the array "
+              "at a VDDA between VDD and VRET). Current from VDD and VRET together:", "",
+              "| corner | awake, VDDA = VDD (nA) | asleep, VDDA = VRET (nA) | difference (nA) | VDDA asleep (V) |",
+              "|---|---|---|---|---|"]
+        for c, r in out["leak"].items():
+            m, t, v = c if isinstance(c, tuple) else SLEEP_CORNERS[c]
+            L.append(f"| {m} {t} C {v} V | {_na(r['awake'], 4)} | {_na(r['asleep'], 4)} | "
+                     f"{_na(r['awake'] - r['asleep'], 3)} | {r['vdda_asleep']:.4f} |")
     L += ["", "## Wake and IR drop (bench_periphery tb_wake, header + full 16 x 16 array)", "",
           "SLEEP high 5-125 ns, then a read of row 0 and a write of 8 columns of row 0; wake = SLEEP fall 50 % to "
           "VDDA within 5 % of VDD; IR drop = VDD - lowest VDDA in the access (design target <= 2 % of VDD). "
@@ -429,7 +546,7 @@ def write_report(out: dict, path: Path) -> Path:
         L += ["", "## Retention pfet length (mret_study)", "",
               "R: |Vds| = 20 mV, gate 0, source VRET + 20 mV, body at VDD (the sleep state). Reverse leak: the "
               "active state (gate, body, VDDA at VDD; VRET 1.0 V), current into VRET. Entry: the header alone with "
-              f"{C_ENTRY * 1e12:g} pF on VDDA, SLEEP rise to VDDA within 50 mV of VRET (VDDA at 300 ns if never).", "",
+              f"{C_ENTRY * 1e12:g} pF on VDDA, SLEEP rise to VDDA within 50 mV of VRET (runs of {T_PVT_STOP * 1e6:g} us; VDDA at 300 ns if never).", "",
               "| MRET | " + " | ".join(f"{c} R (kohm) / rev. leak (nA) / entry (ns)" for c in SLEEP_CORNERS) + " |",
               "|---|" + "---|" * len(SLEEP_CORNERS)]
         for l, w in RET_OPTIONS:
@@ -455,6 +572,11 @@ def run(rev: str = "69047a2", jobs: int = 1, macro: bool = True, entry: bool = T
     out = {"rev": rev}
     out["alone"] = {"now": header_sleep(jobs=max(jobs, 2)), rev: header_sleep(jobs=max(jobs, 2), lib=hdr_old, tag=rev)}
     out["mret"] = mret_study(max(jobs, 2))
+    out["pvt"] = entry_pvt(jobs=max(jobs, 2))
+    out["pvt_check"] = check_entry_pvt(out["pvt"])
+    out["entry_corners"] = entry_alone(jobs=max(jobs, 2))
+    out["pvt_check"] += check_entry(out["entry_corners"])
+    out["leak"] = array_leak(LEAK_POINTS, jobs=max(jobs, 2))
     out["wake"] = {"now": wake(lib=lib_now, jobs=jobs), rev: wake(lib=lib_old, jobs=jobs, tag=rev)}
     # the extracted header (layout R and C: finger source/drain strips, tracks) in the same bench
     from plaquad.flow import layout_flow as lf
@@ -463,7 +585,8 @@ def run(rev: str = "69047a2", jobs: int = 1, macro: bool = True, entry: bool = T
     if macro:
         out["macro"] = {"now": macro_sleep(jobs=jobs), rev: macro_sleep(old, rev, jobs)}
     if entry:
-        out["entry"] = {"now": sleep_entry(lib=lib_now, jobs=jobs), rev: sleep_entry(lib=lib_old, jobs=jobs, tag=rev)}
+        out["entry"] = {"now": sleep_entry(ENTRY_ARRAY_CORNERS, lib=lib_now, jobs=jobs),
+                        rev: sleep_entry(ENTRY_ARRAY_CORNERS, lib=lib_old, jobs=jobs, tag=rev)}
     out["wall"] = time.time() - t0
     if report:
         write_report(out, report)

@@ -325,6 +325,35 @@ def sec_liberty() -> list[str]:
     return L + [""]
 
 
+def sec_sleep_entry() -> list[str]:
+    """Sleep entry time per corner: reports/header.md, table 'Sleep entry time over PVT' (bench_header
+    entry_pvt: the header alone, 3 pF on VDDA, no array leakage) and the real-array entry rows."""
+    L = ["### Sleep entry: SLEEP rise to VDDA within 50 mV of VRET", ""]
+    txt = (REPORTS / "header.md").read_text() if (REPORTS / "header.md").exists() else ""
+    if "## Sleep entry time over PVT" not in txt:
+        return L + ["Not yet run (`python -m plaquad.benches.bench_header`).", ""]
+    rows = md_table(txt, "## Sleep entry time over PVT")
+    real = []
+    for m in re.finditer(r"^## VRET after a sleep entry \(tb_sleep_entry, header \+ 16 x 16 array, (\w+) (\S+) V (\S+) C\)",
+                         txt, re.M):
+        e = [r[1] for r in md_table(txt, m.group(0)) if r[0] == "VDDA within 50 mV of VRET"]
+        if e:
+            real.append((m.group(1), m.group(3), m.group(2), e[0]))
+    L += ["The array supply VDDA falls from VDD to the retention rail through the retention pfet after SLEEP "
+          "rises; the data are held throughout (VDDA stays above VRET) and a wake may come at any time. The sleep "
+          "current figures (rows macro_sleep_*) hold from t_entry after the SLEEP rise; until then the array "
+          "leaks at the higher VDDA. t_entry in ns, blocks/header with 3 pF on VDDA and no leakage "
+          "(pessimistic; reports/header.md; limit 1 us at every point, 100 ns where the macro's benches run; "
+          "reason in blocks/header/README.md 'Sleep entry time'):", "",
+          "| process | temperature (C) | VDD 1.62 V | VDD 1.8 V | VDD 1.98 V |", "|---|---|---|---|---|"]
+    L += ["| " + " | ".join(r) + " |" for r in rows]
+    if real:
+        L += ["", "With the real 16 x 16 array as the load (tb_sleep_entry): " + "; ".join(
+            f"{m} {t} C {v} V {e}" for m, t, v, e in real) + ". The VRET current itself settles later (it sinks "
+              "the tail of VDDA's charge, ~1.9 pC per entry: open item vret_sink)."]
+    return L + [""]
+
+
 def sec_shmoo() -> list[str]:
     from plaquad.benches import bench_shmoo as bs
     L = ["### Shmoo: minimum clock period over VDD and corner (schematic macro)", ""]
@@ -441,7 +470,7 @@ def section() -> str:
          "Generated from the committed results, views and reports by `python -m plaquad.benches.datasheet` (run by "
          "`make spec`); a test fails when this differs from what the generator writes. Synchronous 32 words x "
          "8 bits, one access per CLK rise, VDD 1.8 V, array on a 1.0 V retention rail in sleep.", ""]
-    for f in (sec_pinout, sec_timing, sec_gate, sec_liberty, sec_shmoo, sec_radiation, sec_plots_cace):
+    for f in (sec_pinout, sec_timing, sec_gate, sec_liberty, sec_sleep_entry, sec_shmoo, sec_radiation, sec_plots_cace):
         L += f()
     L.append(END)
     return "\n".join(L)

@@ -102,18 +102,31 @@ HEADER_TB = LIB + """
 Vdd VDD 0 CACE{vdd}
 Vss VSS 0 0
 Vret VRET 0 1.0
-Vsl SLEEP 0 PWL(0 0 5n 0 5.05n CACE{vdd} 105n CACE{vdd} 105.05n 0 1u 0)
+Vsl SLEEP 0 PWL(0 0 5n 0 5.05n CACE{vdd} 2005n CACE{vdd} 2005.05n 0 3u 0)
 Cva VDDA 0 CACE{cvdda}p
 Rva VDDA 0 CACE{rleak}
 .control
-tran 20p 120n 0 0.5n
-meas tran vsl avg v(VDDA) from=95n to=104n
+tran 50p 2020n 0 0.5n
+meas tran tsr when v(SLEEP)='CACE{vdd}/2' rise=1
+meas tran ten when v(VDDA)=1.05 fall=1
+let entry = (ten - tsr)
+meas tran vsl avg v(VDDA) from=1900n to=2000n
 meas tran tsl when v(SLEEP)='CACE{vdd}/2' fall=1
-meas tran t95 when v(VDDA)='0.95*CACE{vdd}' rise=1 td=105n
+meas tran t95 when v(VDDA)='0.95*CACE{vdd}' rise=1 td=2005n
 let wake = (t95 - tsl)
-echo $&wake $&vsl > CACE{simpath}/CACE{filename}_CACE{N}.data
+echo $&wake $&vsl $&entry > CACE{simpath}/CACE{filename}_CACE{N}.data
 .endc
 """
+# The array's leakage on VDDA asleep, as the header datasheet's load resistor at VRET = 1.0 V, per
+# temperature: 2x the largest over tt/ss/ff measured on the real 16 x 16 array at 1.0 V
+# (bench_header.array_leak, table in reports/header.md): -40 C 1.63 nA (ff), 27 C 33.9 nA (ff),
+# 125 C 3.58 uA (ff). One temperature-independent 1 uA (the earlier load) was 600x the real array's
+# leakage at -40 C, where the retention pfet is weakest (206 kohm at ss -40 C 1.98 V), and below it
+# at 125 C.
+HEADER_LEAK = (("m40", -40, 2 * 1.63e-9), ("27", 27, 2 * 33.9e-9), ("125", 125, 2 * 3.58e-6))
+# Sleep entry limit of the header's datasheet: read from bench_header.ENTRY_MAX_PVT in write() (its
+# hand analysis there and in blocks/header/README.md 'Sleep entry time'); the bench's own grid
+# (3 pF, no leakage) is the pessimistic sign-off of the same figure.
 
 PVT = """    conditions:
       corner:
@@ -169,6 +182,8 @@ HEADER_PINS_DOC = [
 def write() -> None:
     spec = {r["id"]: r for r in load_spec(ROOT / "spec/spec.csv")}
     wake_lim = max(pick(spec["wake_time"]["lim"], c) for c in ("tt", "ss", "ff"))
+    from plaquad.benches.bench_header import ENTRY_MAX_PVT
+    HEADER_ENTRY_MAX_NS = ENTRY_MAX_PVT * 1e9
     wt_min = min(pick(spec["write_time"]["lim"], c) for c in ("tt", "ss", "ff"))
 
     d = ROOT / "blocks/rowdec/cace"
@@ -264,10 +279,11 @@ def write() -> None:
     conn = {p: p for p, _, _ in HEADER_PINS_DOC}
     (d / "templates/tb_cace_header.sch").write_text(tb_sch("header", conn, HEADER_TB))
     y = head("header", "pfet power-gating header with 1.0 V retention rail", HEADER_PINS_DOC)
-    y += f"""parameters:
-  sleep_wake:
-    display: sleep level and header-only wake on a lumped array load
-    description: SLEEP high 100 ns, then low; wake = SLEEP 50 % fall to VDDA at 95 % VDD (spec row wake_time, header part)
+    y += "parameters:\n"
+    for key, temp, i_leak in HEADER_LEAK:
+        y += f"""  sleep_wake_{key}:
+    display: sleep entry, sleep level and header-only wake at {temp} C on a lumped array load
+    description: SLEEP high 2 us, then low; entry = SLEEP 50 % rise to VDDA within 50 mV of VRET (limit and its reason in blocks/header/README.md 'Sleep entry time'); VDDA in sleep = mean over the last 100 ns of the sleep; wake = SLEEP 50 % fall to VDDA at 95 % VDD (spec row wake_time, header part); array leakage at {temp} C as a resistor (HEADER_LEAK in plaquad/flow/periphery_cace.py)
     spec:
       wake:
         display: header wake
@@ -275,24 +291,40 @@ def write() -> None:
         maximum:
           value: {wake_lim:g}
       vdda_sleep:
-        display: VDDA in sleep
+        display: VDDA in sleep (after the entry)
         unit: V
         minimum:
           value: 0.95
         maximum:
           value: 1.05
+      entry:
+        display: sleep entry (SLEEP to VDDA within 50 mV of VRET)
+        unit: ns
+        maximum:
+          value: {HEADER_ENTRY_MAX_NS:g}
     tool:
       ngspice:
         template: tb_cace_header.sch
         format: ascii
         suffix: .data
-        variables: [wake, vdda_sleep]
-{PVT}      cvdda:
+        variables: [wake, vdda_sleep, entry]
+    conditions:
+      corner:
+        enumerate: [tt, ss, ff]
+      vdd:
+        description: supply
+        unit: V
+        enumerate: [1.62, 1.8, 1.98]
+      temperature:
+        description: ambient
+        unit: °C
+        enumerate: [{temp}]
+      cvdda:
         description: array supply capacitance (256 cells + wiring), pF
         typical: 2.2
       rleak:
-        description: array leakage as a resistor at 1.0 V (1 uA), ohm
-        typical: 1e6
+        description: array leakage at {temp} C as a resistor at 1.0 V ({i_leak * 1e9:.3g} nA), ohm
+        typical: {1.0 / i_leak:.4g}
 """
     (d / "header.yaml").write_text(y)
 

@@ -38,9 +38,9 @@ default_conditions:
     unit: °C
     typical: 27
 parameters:
-  sleep_wake:
-    display: sleep level and header-only wake on a lumped array load
-    description: SLEEP high 100 ns, then low; wake = SLEEP 50 % fall to VDDA at 95 % VDD (spec row wake_time, header part)
+  sleep_wake_m40:
+    display: sleep entry, sleep level and header-only wake at -40 C on a lumped array load
+    description: SLEEP high 2 us, then low; entry = SLEEP 50 % rise to VDDA within 50 mV of VRET (limit and its reason in blocks/header/README.md 'Sleep entry time'); VDDA in sleep = mean over the last 100 ns of the sleep; wake = SLEEP 50 % fall to VDDA at 95 % VDD (spec row wake_time, header part); array leakage at -40 C as a resistor (HEADER_LEAK in plaquad/flow/periphery_cace.py)
     spec:
       wake:
         display: header wake
@@ -48,18 +48,23 @@ parameters:
         maximum:
           value: 30
       vdda_sleep:
-        display: VDDA in sleep
+        display: VDDA in sleep (after the entry)
         unit: V
         minimum:
           value: 0.95
         maximum:
           value: 1.05
+      entry:
+        display: sleep entry (SLEEP to VDDA within 50 mV of VRET)
+        unit: ns
+        maximum:
+          value: 1000
     tool:
       ngspice:
         template: tb_cace_header.sch
         format: ascii
         suffix: .data
-        variables: [wake, vdda_sleep]
+        variables: [wake, vdda_sleep, entry]
     conditions:
       corner:
         enumerate: [tt, ss, ff]
@@ -70,10 +75,98 @@ parameters:
       temperature:
         description: ambient
         unit: °C
-        enumerate: [-40, 27, 125]
+        enumerate: [-40]
       cvdda:
         description: array supply capacitance (256 cells + wiring), pF
         typical: 2.2
       rleak:
-        description: array leakage as a resistor at 1.0 V (1 uA), ohm
-        typical: 1e6
+        description: array leakage at -40 C as a resistor at 1.0 V (3.26 nA), ohm
+        typical: 3.067e+08
+  sleep_wake_27:
+    display: sleep entry, sleep level and header-only wake at 27 C on a lumped array load
+    description: SLEEP high 2 us, then low; entry = SLEEP 50 % rise to VDDA within 50 mV of VRET (limit and its reason in blocks/header/README.md 'Sleep entry time'); VDDA in sleep = mean over the last 100 ns of the sleep; wake = SLEEP 50 % fall to VDDA at 95 % VDD (spec row wake_time, header part); array leakage at 27 C as a resistor (HEADER_LEAK in plaquad/flow/periphery_cace.py)
+    spec:
+      wake:
+        display: header wake
+        unit: ns
+        maximum:
+          value: 30
+      vdda_sleep:
+        display: VDDA in sleep (after the entry)
+        unit: V
+        minimum:
+          value: 0.95
+        maximum:
+          value: 1.05
+      entry:
+        display: sleep entry (SLEEP to VDDA within 50 mV of VRET)
+        unit: ns
+        maximum:
+          value: 1000
+    tool:
+      ngspice:
+        template: tb_cace_header.sch
+        format: ascii
+        suffix: .data
+        variables: [wake, vdda_sleep, entry]
+    conditions:
+      corner:
+        enumerate: [tt, ss, ff]
+      vdd:
+        description: supply
+        unit: V
+        enumerate: [1.62, 1.8, 1.98]
+      temperature:
+        description: ambient
+        unit: °C
+        enumerate: [27]
+      cvdda:
+        description: array supply capacitance (256 cells + wiring), pF
+        typical: 2.2
+      rleak:
+        description: array leakage at 27 C as a resistor at 1.0 V (67.8 nA), ohm
+        typical: 1.475e+07
+  sleep_wake_125:
+    display: sleep entry, sleep level and header-only wake at 125 C on a lumped array load
+    description: SLEEP high 2 us, then low; entry = SLEEP 50 % rise to VDDA within 50 mV of VRET (limit and its reason in blocks/header/README.md 'Sleep entry time'); VDDA in sleep = mean over the last 100 ns of the sleep; wake = SLEEP 50 % fall to VDDA at 95 % VDD (spec row wake_time, header part); array leakage at 125 C as a resistor (HEADER_LEAK in plaquad/flow/periphery_cace.py)
+    spec:
+      wake:
+        display: header wake
+        unit: ns
+        maximum:
+          value: 30
+      vdda_sleep:
+        display: VDDA in sleep (after the entry)
+        unit: V
+        minimum:
+          value: 0.95
+        maximum:
+          value: 1.05
+      entry:
+        display: sleep entry (SLEEP to VDDA within 50 mV of VRET)
+        unit: ns
+        maximum:
+          value: 1000
+    tool:
+      ngspice:
+        template: tb_cace_header.sch
+        format: ascii
+        suffix: .data
+        variables: [wake, vdda_sleep, entry]
+    conditions:
+      corner:
+        enumerate: [tt, ss, ff]
+      vdd:
+        description: supply
+        unit: V
+        enumerate: [1.62, 1.8, 1.98]
+      temperature:
+        description: ambient
+        unit: °C
+        enumerate: [125]
+      cvdda:
+        description: array supply capacitance (256 cells + wiring), pF
+        typical: 2.2
+      rleak:
+        description: array leakage at 125 C as a resistor at 1.0 V (7.16e+03 nA), ohm
+        typical: 1.397e+05

@@ -16,15 +16,18 @@ C {code_shown.sym} 300 -300 0 0 {name=s1 only_toplevel=false value=".lib CACE\{P
 Vdd VDD 0 CACE\{vdd\}
 Vss VSS 0 0
 Vret VRET 0 1.0
-Vsl SLEEP 0 PWL(0 0 5n 0 5.05n CACE\{vdd\} 105n CACE\{vdd\} 105.05n 0 1u 0)
+Vsl SLEEP 0 PWL(0 0 5n 0 5.05n CACE\{vdd\} 2005n CACE\{vdd\} 2005.05n 0 3u 0)
 Cva VDDA 0 CACE\{cvdda\}p
 Rva VDDA 0 CACE\{rleak\}
 .control
-tran 20p 120n 0 0.5n
-meas tran vsl avg v(VDDA) from=95n to=104n
+tran 50p 2020n 0 0.5n
+meas tran tsr when v(SLEEP)='CACE\{vdd\}/2' rise=1
+meas tran ten when v(VDDA)=1.05 fall=1
+let entry = (ten - tsr)
+meas tran vsl avg v(VDDA) from=1900n to=2000n
 meas tran tsl when v(SLEEP)='CACE\{vdd\}/2' fall=1
-meas tran t95 when v(VDDA)='0.95*CACE\{vdd\}' rise=1 td=105n
+meas tran t95 when v(VDDA)='0.95*CACE\{vdd\}' rise=1 td=2005n
 let wake = (t95 - tsl)
-echo $&wake $&vsl > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+echo $&wake $&vsl $&entry > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

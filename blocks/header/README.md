@@ -87,15 +87,59 @@ ACTIVE state it is off with VDD across it (VDDA -> VRET), a current VRET must ta
 ff 85 C for the L = 0.15, 4 um device. L = 0.18, W = 6 um: 31 / 8.7 / 3.7 kohm (ff -40 C / tt
 27 C / ff 85 C), entry on 3 pF 65 / 32 / 20 ns (L 0.15: 41 / 28 / 20), active-state reverse
 current 0.5 nA at ff 85 C (50x less). Asleep it holds VDDA within 3.1 mV of VRET against the
-array's 754 nA at ff 85 C (measured on the macro). Target for the entry (header alone, 3 pF):
-<= 100 ns at every sleep corner (the macro's sleep/wake bench sleeps 200 ns and reads VDDA in
-sleep at its end).
+array's 754 nA at ff 85 C (measured on the macro). Entry limits: below.
+
+**Sleep entry time (open item `header_mret`, closed): MRET kept at L 0.18 W 6, the entry specified
+per corner.** Entry = SLEEP rise to VDDA within 50 mV of VRET; header alone with 3 pF on VDDA and no
+array leakage (`entry_pvt`, ~1.6x the charge the real array takes, so pessimistic), over tt/ss/ff x
+-40/27/85/125 C x 1.62/1.8/1.98 V (table in reports/header.md, copied into the macro datasheet):
+14-65 ns everywhere but at tt and ss -40 C: tt -40 C 74 / 107 / 151 ns and ss -40 C 148 / 236 /
+**366 ns** at 1.62 / 1.8 / 1.98 V (with the real array as the load, tb_sleep_entry: 232 ns at ss
+-40 C 1.98 V, 40 ns at ff -40 C). Why slow there: in sleep MRET has |Vgs| = VRET = 1.0 V and its
+body at VDD, ~1 V of reverse body bias on the ss threshold at -40 C: 206 kohm at ss -40 C 1.98 V
+(31 kohm at ff -40 C); the higher VDD, the more body bias (148 ns at 1.62 V, 366 ns at 1.98 V).
+What an entry that has not finished costs, and what it does not:
+- data: nothing. VDDA falls monotonically from VDD towards VRET; the cells sit above their
+  retention supply throughout (a higher supply: more margin, higher Qcrit).
+- wake: nothing. SLEEP may fall at any time; a wake from a higher VDDA is shorter.
+- VRET: the same charge whatever the speed (C_VDDA x (VDD - VRET), 1.85 pC at ff -40 C); a slower
+  entry only spreads it (a lower peak sink current, open item `vret_sink`).
+- sleep current: until the entry ends the array leaks at the higher VDDA, so the macro's sleep
+  current reaches its datasheet value t_entry after SLEEP (the datasheet says so). Measured
+  (`array_leak`, header + array, DC): 6.6 nA awake against 1.6 nA asleep at ss -40 C 1.98 V:
+  <= 5 nA x 366 ns x 1.98 V = 3.6 fJ per entry, 0.1 % of the ~3.7 pJ the VDDA recharge costs at
+  every sleep/wake cycle anyway. Hot, where the array leaks ~1 uA (1.90 uA awake, 0.75 uA asleep at
+  ff 85 C), the entry takes ~20 ns.
+Against that, the faster options cost something that lasts: L 0.15 W 4 (157 ns at ss -40 C 1.98 V)
+leaks 24 nA from VDDA into VRET at ff 85 C for the whole time the macro is awake, a DC current the
+VRET rail would have to sink while its load (the array) is on VDD (L 0.15 is the leaky
+short-channel bin). L 0.18 W 12 (224 ns; 0.36 nA reverse leak, its 6 um fingers fall in another
+bin) costs no leakage but two more 3 um fingers in a footprint whose 20 slots are all used (six
+inverter devices, 12 MHDR, 2 MRET): a re-layout of the header and of its place in the macro, for
+366 -> 224 ns of a figure that costs 0.1 % of the cycle energy. None of them changes a figure the
+macro is specified on; each changes the macro netlist (every committed macro figure stale). So the
+device stays (mret_study in reports/header.md has all five options at the four sleep corners).
+Limits: **100 ns** where the macro's benches run (tt 27 C, ss 125 C, ff -40 C and ff 85 C: their
+sleep/wake bench sleeps 200 ns and reads VDDA at its end; measured 32 / 19 / 65 / 20 ns), and
+**1 us** at every point of the grid (new: the hand analysis above; 1 us x 5 nA x 1.98 V = 10 fJ,
+0.3 % of a cycle's recharge). The planted MRET at L 0.25 fails both (589 ns at ff -40 C; 2.1 us at
+ss -40 C 1.98 V). The header's CACE datasheet measures the entry as its own figure (limit 1 us) and
+reads the sleep level at the end of a 2 us sleep: its earlier window (90-99 ns after SLEEP) read
+the entry, not the level (1.071 V at ss -40 C 1.98 V on its 2.2 pF + 1 Mohm load). Its leakage
+load is now the array's, per temperature: one 1 Mohm (1 uA) at every temperature held VDDA at
+0.54 V at the end of a 2 us sleep at ss -40 C 1.98 V (MRET at 206 kohm cannot carry 1 uA there),
+but the real array leaks 1.6 nA at -40 C (`array_leak`, 600x less; 3.6 uA at ff 125 C, more than
+1 uA). The datasheet's load is 2x the worst measured over tt/ss/ff at each temperature (-40 / 27 /
+125 C: 3.3 nA / 68 nA / 7.2 uA; plaquad/flow/periphery_cace.py HEADER_LEAK). Measured there
+(`cace cace/header.yaml -s schematic`, 27 points): entry <= 268 ns (-40 C), 42 ns (27 C), 16 ns
+(125 C); VDDA in sleep 0.958-1.001 V; wake <= 1.59 ns. With the real array on VRET the sleep level
+is 0.989 V at ff 125 C and >= 0.997 V elsewhere (reports/header.md).
 
 **Wake**: VDDA from VRET to within 5 % of VDD in 1.15 / 1.40 / 0.90 ns (tt / ss / ff; extracted
 header 1.32 / 1.60 / 1.07 ns; L = 0.15 drawing 1.07 / 1.21 / 0.93 ns), far inside the 30 ns wake
 budget.
 
-## Measured (reports/header.md, `python -m plaquad.benches.bench_header`; CI: tests/test_05_header_sleep.py)
+## Measured (reports/header.md, `python -m plaquad.benches.bench_header`; CI: tests/test_05_header_sleep.py, tests/test_05_header_cace.py)
 
 Header alone asleep (VDD = 1.8 V at tt, 1.98 V at ff; SLEEP = VDD, VRET = 1.0 V, DC):
 
@@ -104,22 +148,23 @@ Header alone asleep (VDD = 1.8 V at tt, 1.98 V at ff; SLEEP = VDD, VRET = 1.0 V,
 | tt 27 C | 0.008 nA | -0.002 nA (sinks) | 0.82 nA / -0.33 nA |
 | ff 85 C | 0.044 nA | -0.020 nA (sinks) | 214 nA / -140 nA |
 | ff -40 C | 0.009 nA | -0.003 nA (sinks) | 0.12 nA / -0.021 nA |
+| ss -40 C (1.98 V) | 0.010 nA | -0.003 nA (sinks) | 0.015 nA / -0.003 nA |
 
-Its share in the whole (ungated) macro asleep (bench_sleep tb_sleep_current): at ff 85 C the
-macro's VDD current falls by 215 nA (10990 -> 10775 nA) but VRET's rises by 140 nA (614 -> 754 nA):
-140 nA of the old header's leakage went into VDDA and fed the array, which VRET now supplies.
-The macro total falls by 75 nA (11611 -> 11537 nA; 63.0 -> 62.5 nA at tt 27 C). With the periphery
-gated (blocks/pgate: 234 nA VDD + 613 nA VRET at ff 85 C with the L = 0.15 header), the redrawn
-header makes that ~20 nA + ~754 nA: the array on VRET is then nearly all of it. The rows
-macro_sleep_* stay open until the periphery gate is integrated (another block).
+Its share in the whole macro asleep (periphery gated by blocks/pgate; bench_sleep
+tb_sleep_current, the same run as the rows macro_sleep_*): at ff 85 C 19.3 nA from VDD + 754 nA from
+VRET = 779 nA (the L = 0.15 drawing in the same top: 234 + 613 = 854 nA: 214 nA of its leakage
+went into VDDA and fed the array, which VRET now supplies); at tt 27 C 8.3 nA (8.8 nA). The array on
+VRET is nearly all of the macro's sleep current.
 
 **VRET sources and sinks (open item `vret_sink`).** The off main header is not what made VRET sink
 at ff -40 C: the L = 0.15 header pushed 0.021 nA into VDDA there (the redrawn one 0.002 nA). The
 26-32 nA seen on the macro 150-200 ns into a sleep was the tail of the sleep entry: VDDA's charge
 (~1.9 pC, C_VDDA x (VDD - VRET)) returns to VRET through MRET, peaking at 0.9 mA, and VRET sinks
-(> 1 nA, 20 ns mean) for 450 ns at ff -40 C (220 ns with the L = 0.15 drawing; tb_sleep_entry).
-After it VRET sources the array's leakage: +1.6 nA at ff -40 C, +4.6 nA at tt 27 C, +754 nA at
-ff 85 C. So the rail must accept that charge at every sleep entry, and in the active state MRET's
+(> 1 nA, 20 ns mean) for 450 ns at ff -40 C (220 ns with the L = 0.15 drawing; tb_sleep_entry)
+and for 1.09 us at ss -40 C 1.98 V, where MRET is weakest (VDDA within 50 mV of VRET after 232 ns
+with the real array, 6.7 mV above VRET and 29 nA still sunk at 1 us; 1.0 us and 99 ns with the
+L = 0.15 drawing). After it VRET sources the array's leakage: +1.6 nA at ff -40 C, +4.6 nA at tt
+27 C, +754 nA at ff 85 C. So the rail must accept that charge at every sleep entry, and in the active state MRET's
 off-current (0.5 nA at ff 85 C, was 24 nA). A 300 ns macro sleep-current run at ff -40 C started
 from the settled state has not died out either (-11 nA at its end, drift -44 nA): not a DC figure.
 

@@ -180,6 +180,27 @@ Characterised (plaquad/views/views_char.py, ngspice) on the netlist `?` (the sch
 | energy per read / write / idle CLK edge, pJ | 9.31 / 8.37 / 1.52 | 6.02 / 5.06 / 0.28 | 9.76 / 7.18 / 0.38 | - |
 | leakage power awake / sleep, nW | 142.2 / 6.6 | 1984.9 / 1715.6 | 123.2 / 11.4 | 25368.9 / 22361.7 |
 
+### Sleep entry: SLEEP rise to VDDA within 50 mV of VRET
+
+The array supply VDDA falls from VDD to the retention rail through the retention pfet after SLEEP rises; the data are held throughout (VDDA stays above VRET) and a wake may come at any time. The sleep current figures (rows macro_sleep_*) hold from t_entry after the SLEEP rise; until then the array leaks at the higher VDDA. t_entry in ns, blocks/header with 3 pF on VDDA and no leakage (pessimistic; reports/header.md; limit 1 us at every point, 100 ns where the macro's benches run; reason in blocks/header/README.md 'Sleep entry time'):
+
+| process | temperature (C) | VDD 1.62 V | VDD 1.8 V | VDD 1.98 V |
+|---|---|---|---|---|
+| tt | -40 | 74 | 107 | 151 |
+| tt | 27 | 26 | 32 | 38 |
+| tt | 85 | 19 | 22 | 25 |
+| tt | 125 | 17 | 19 | 21 |
+| ss | -40 | 148 | 236 | 366 |
+| ss | 27 | 35 | 45 | 57 |
+| ss | 85 | 23 | 27 | 32 |
+| ss | 125 | 19 | 22 | 26 |
+| ff | -40 | 40 | 51 | 65 |
+| ff | 27 | 20 | 23 | 26 |
+| ff | 85 | 16 | 18 | 20 |
+| ff | 125 | 14 | 16 | 18 |
+
+With the real 16 x 16 array as the load (tb_sleep_entry): ff -40 C 1.98 V 40 ns; ss -40 C 1.98 V 232 ns. The VRET current itself settles later (it sinks the tail of VDDA's charge, ~1.9 pC per entry: open item vret_sink).
+
 ### Shmoo: minimum clock period over VDD and corner (schematic macro)
 
 ![shmoo](../../reports/macro_shmoo.png)
