@@ -3,9 +3,11 @@
 One read of word (row 15, A4 = 1) holding 0x55 (bits alternate, so both BL and BLN pulls are
 sampled) through the real control (replica column, RWL driver, detector, SE latch), the row
 decoder and WL driver, the 16-cell columns, the read mux and the sense amps of the whole
-16 x 16 schematic macro (bench_macro's netlist copy with its wire load), 40 fixed seeds
-(`setseed k` + `mc_source`, k = 1..40, one ngspice process per corner, shared size-class models
-from plaquad/flow/models.py).
+16 x 16 schematic macro (bench_macro's netlist copy with its wire load), 40 seeds
+(`setseed k` + `mc_source`: the first 40 of k = 1, 2, ... whose sample passes the model-validity
+screen, pick_seeds(); one ngspice process per corner, shared size-class models from
+plaquad/flow/models.py). Screened out so far: ss seed 17 (the L 1.0 / W 0.42 pfet bin at a
+negative vsat at 125 C), replaced by seed 41.
 
 Variation: at tt the kit's `mc` section with `mc_mm_switch=1` (global process spread + local
 mismatch of every transistor); at ss and ff the corner's parameters with the same two switches

@@ -47,5 +47,8 @@
 - Netlists: `netlist.cell_netlist(name)` (works for cells and blocks) -> build/<name>/net/<name>.spice.
 - Models: `ngspice.model_lib(section)` (combined library; `tt`, `ss`, `ff`, `tt_mm`, ...).
 - Corners: `spec/corners.csv` (tt 1.8 V 27 C; ss 1.62 V 125 C; ff 1.98 V -40 C; tt27/ff85 at 1.0 V).
-- Monte Carlo: one ngspice process, `setseed $&k` + `mc_source` loop, fixed seeds 1..N.
+- Monte Carlo: one ngspice process, `setseed $&k` + `mc_source` loop, fixed seeds 1..N. A sample whose
+  drawn process puts a size class outside the model's physical range (binned vsat <= 0 at the run's
+  temperature, `models.vsat_screen_lines`) is screened out before it is simulated and reported; the
+  whole-macro read MC takes the first N valid seeds.
 - A missing or non-converged measurement is written as an empty value: the gate counts it FAIL.
