@@ -76,7 +76,7 @@ Measured on the same waveforms: write time: WL 50 % -> last storage node at 90 %
 
 ### Figures per corner (the sign-off gate)
 
-From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 54 of 59 row/corner entries signed off, 5 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
+From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 56 of 59 row/corner entries signed off, 3 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
 
 #### tt
 
@@ -107,8 +107,8 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | read_access | ss | 2.269 | <= 3.5 | 3.5 | 1.231 | ns | PASS | plaquad/tb_pattern@pex |
 | write_time | ss | 0.644 | <= 2 | 2 | 1.356 | ns | PASS | plaquad/tb_pattern@pex |
 | bl_swing | ss | 373.1 | >= 100 | 100 | 273.1 | mV | PASS | plaquad/tb_pattern@pex |
-| bl_swing_mc | ss | - | >= 100 | 100 | - | mV | **OPEN(FAIL(no result))** | plaquad/tb_read_mc |
-| read_mc_wrong | ss | 1 | <= 0 | 0 | -1 | count | **OPEN(FAIL)** | plaquad/tb_read_mc |
+| bl_swing_mc | ss | 175.8 | >= 100 | 100 | 75.85 | mV | PASS | plaquad/tb_read_mc |
+| read_mc_wrong | ss | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_read_mc |
 | sense_offset_3sigma | ss | 13.45 | <= 30 | 30 | 16.55 | mV | PASS | senseamp/tb_offset |
 | read_disturb_flips | ss | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
 | strike_tolerant_fail | ss | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_strike@pex |
@@ -179,6 +179,27 @@ Characterised by ngspice runs (plaquad/views/views_char.py) of the transistor-le
 | pin capacitance CLK / other inputs / SLEEP, fF | 34.44 / 12.590..18.880 / 30.32 | 6.18 / 3.810..3.880 / 1.59 | 6.32 / 3.650..3.670 / 1.64 | - |
 | energy per read / write / idle CLK edge, pJ | 9.31 / 8.37 / 1.52 | 6.02 / 5.06 / 0.28 | 9.76 / 7.18 / 0.38 | - |
 | leakage power awake / sleep, nW | 142.2 / 6.6 | 1984.9 / 1715.6 | 123.2 / 11.4 | 25368.9 / 22361.7 |
+
+### Sleep entry: SLEEP rise to VDDA within 50 mV of VRET
+
+The array supply VDDA falls from VDD to the retention rail through the retention pfet after SLEEP rises; the data are held throughout (VDDA stays above VRET) and a wake may come at any time. The sleep current figures (rows macro_sleep_*) hold from t_entry after the SLEEP rise; until then the array leaks at the higher VDDA. t_entry in ns, blocks/header with 3 pF on VDDA and no leakage (pessimistic; reports/header.md; limit 1 us at every point, 100 ns where the macro's benches run; reason in blocks/header/README.md 'Sleep entry time'):
+
+| process | temperature (C) | VDD 1.62 V | VDD 1.8 V | VDD 1.98 V |
+|---|---|---|---|---|
+| tt | -40 | 74 | 107 | 151 |
+| tt | 27 | 26 | 32 | 38 |
+| tt | 85 | 19 | 22 | 25 |
+| tt | 125 | 17 | 19 | 21 |
+| ss | -40 | 148 | 236 | 366 |
+| ss | 27 | 35 | 45 | 57 |
+| ss | 85 | 23 | 27 | 32 |
+| ss | 125 | 19 | 22 | 26 |
+| ff | -40 | 40 | 51 | 65 |
+| ff | 27 | 20 | 23 | 26 |
+| ff | 85 | 16 | 18 | 20 |
+| ff | 125 | 14 | 16 | 18 |
+
+With the real 16 x 16 array as the load (tb_sleep_entry): ff -40 C 1.98 V 40 ns; ss -40 C 1.98 V 232 ns. The VRET current itself settles later (it sinks the tail of VDDA's charge, ~1.9 pC per entry: open item vret_sink).
 
 ### Shmoo: minimum clock period over VDD and corner (schematic macro)
 
