@@ -48,9 +48,9 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 | macro_retention_fails | ss | plaquad/tb_retention | 0 | 0 | 0 | 0 | count | PASS | - |
 | macro_retention_fails | ff | plaquad/tb_retention | 0 | 0 | 0 | 0 | count | PASS | - |
 | macro_retention_fails | ff85 | plaquad/tb_retention | 0 | 0 | 0 | 0 | count | PASS | - |
-| wake_write_time | tt | plaquad/tb_sleep_wake@pex | - | 30 | - | - | ns | OPEN | - |
-| wake_write_time | ss | plaquad/tb_sleep_wake@pex | - | 30 | - | - | ns | OPEN | - |
-| wake_write_time | ff | plaquad/tb_sleep_wake@pex | - | 30 | - | - | ns | OPEN | - |
+| wake_write_time | tt | plaquad/tb_sleep_wake@pex | 19.89 | 30 | - | 10.11 | ns | PASS | - |
+| wake_write_time | ss | plaquad/tb_sleep_wake@pex | 22.71 | 30 | - | 7.289 | ns | PASS | - |
+| wake_write_time | ff | plaquad/tb_sleep_wake@pex | 19.4 | 30 | - | 10.6 | ns | PASS | - |
 | read_snm | tt | qccm12t/tb_rsnm@pex | 259.7 | 90 | - | 169.7 | mV | PASS | qccm12t/tb_rsnm = 274.7 |
 | read_snm | ss | qccm12t/tb_rsnm@pex | 264.3 | 90 | - | 174.3 | mV | PASS | qccm12t/tb_rsnm = 274 |
 | read_snm | ff | qccm12t/tb_rsnm@pex | 247.9 | 90 | - | 157.9 | mV | PASS | qccm12t/tb_rsnm = 264 |
@@ -65,9 +65,8 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 | precharge_time | ff | plaquad/tb_precharge | 1.03 | 3 | - | 1.97 | ns | PASS | - |
 
 ```
-OPEN ITEMS: 16
-  [3] row:wake_write_time: sleep release to first correct write on the extracted macro (since 2026-12-16) - the sign-off view (plaquad/tb_sleep_wake@pex from bench_sleep's extracted form) was not run in session 4's campaign (stopped for CPU); the periphery-gate helper's extracted run on its branch wrote right after the wake at tt / ff / ff 85 C (19.9 / 19.4 / 19.5 ns) and failed at ss because bench_sleep still clocked ss at 6 ns; bench_sleep now uses bench_macro.period() (8 ns at ss); schematic supporting values 19.1 / 19.6 / 18.8 ns
-  [2c] macro_pex_patterns: extracted macro: March C- (rows 0 1 14 15) and the all0/all1 corner words not run in session 4's sign-off run, and tb_sleep_wake@pex ran with the CI hold (60 ns asleep, VDDA settled; the schematic form holds 200 ns) (since 2026-12-16) - session 4 ran the extracted form as checkerboard corner words + tb_sleep_wake (60 ns hold) at tt/ss/ff on a machine loaded 20-30 (1 h wall, reports/macro_pex.md); `python -m plaquad.benches.bench_macro_pex --march` runs the rest (~1 h a corner for March)
+OPEN ITEMS: 15
+  [2c] macro_pex_patterns: extracted macro: March C- (rows 0 1 14 15) and the all0/all1 corner words not run (the schematic macro runs March C- on all 32 words and all three patterns at tt/ss/ff, reports/macro.md); the wake_time@pex row's tb_sleep_wake holds sleep 60 ns (the settled-sleep extracted run is bench_sleep's: 32 words right after the wake at tt/ss/ff/ff85, reports/sleep_pex.md) (since 2026-12-16) - an extracted macro run costs 25-65 min per 10-40 cycles on this machine (reports/sleep_pex.md sim column); the 80-cycle trimmed March C- is several hours a corner; session 5 spent the CPU on the sleep/retention/wake sign-off, the full shmoo, the 32-word March on the schematic and the ss/ff Liberty on the extracted macro
   [3] macro_drv: DRV of the macro (lowest VRET at which every cell holds; 40 mismatch seeds; worst corner) (since 2026-12-16) - no bench yet (cell DRV 0.31-0.37 V extracted is the row's sign-off)
   [3] vret_sink: VRET takes back VDDA's charge at every sleep entry (~1.9 pC; peak 0.9 mA; sinks > 1 nA for ~450 ns at ff -40 C and ~1.1 us at ss -40 C 1.98 V where the retention pfet is weakest) and the retention pfet's off-current while active (0.5 nA at ff 85 C); asleep it sources (+1.6 nA ff -40 C; +754 nA ff 85 C): the rail must be specified to sink and source (since 2026-12-16) - measured after the header redraw (reports/header.md tb_sleep_entry): the 26-32 nA seen 150-200 ns into the macro's sleep was this entry tail; not the off main header (0.021 nA into VDDA at ff -40 C before the redraw; 0.002 nA now); no VRET rail spec in the datasheet/views yet
   [3] views_liberty: Liberty ss_125C_1v62 and ff_n40C_1v98 (timing, pin cap, energy) still from the SCHEMATIC macro of before control fix d610b16 and before the periphery gate: optimistic - their min_period (5.16 / 2.63 ns) and CLK->DOUT are not the extracted macro's (extracted ss needs an 8 ns period; extracted tt CLK->DOUT 2.8-3.3 ns against 1.5-1.8 ns on the schematic); tt_025C_1v80 is characterised on the extracted R+C macro (views/README.md) (since 2026-12-16) - session 4: views_char runs on the extracted macro (--pex; harness = bench on the tt corner words); the extracted ss/ff characterisations (~4x the schematic's ngspice time) did not finish inside the session on a machine loaded 20-30

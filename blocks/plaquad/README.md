@@ -76,7 +76,7 @@ Measured on the same waveforms: write time: WL 50 % -> last storage node at 90 %
 
 ### Figures per corner (the sign-off gate)
 
-From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 56 of 59 row/corner entries signed off, 3 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
+From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 59 of 59 row/corner entries signed off, 0 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
 
 #### tt
 
@@ -94,7 +94,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | drv | tt | 0.34 | <= 0.9 | 0.9 | 0.56 | V | PASS | qccm12t/tb_drv@pex |
 | retention_1v0_fails | tt | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_drv@pex |
 | macro_retention_fails | tt | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
-| wake_write_time | tt | - | <= 30 | - | - | ns | **OPEN** | plaquad/tb_sleep_wake@pex |
+| wake_write_time | tt | 19.89 | <= 30 | - | 10.11 | ns | PASS | plaquad/tb_sleep_wake@pex |
 | read_snm | tt | 259.7 | >= 90 | - | 169.7 | mV | PASS | qccm12t/tb_rsnm@pex |
 | write_margin | tt | 522 | >= 130 | - | 392 | mV | PASS | qccm12t/tb_wmargin@pex |
 | strike_tolerant_fail_sleep | tt | 0 | <= 0 | - | 0 | count | PASS | qccm12t/tb_strike_sleep@pex |
@@ -116,7 +116,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | drv | ss | 0.37 | <= 0.9 | 0.9 | 0.53 | V | PASS | qccm12t/tb_drv@pex |
 | retention_1v0_fails | ss | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_drv@pex |
 | macro_retention_fails | ss | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
-| wake_write_time | ss | - | <= 30 | - | - | ns | **OPEN** | plaquad/tb_sleep_wake@pex |
+| wake_write_time | ss | 22.71 | <= 30 | - | 7.289 | ns | PASS | plaquad/tb_sleep_wake@pex |
 | read_snm | ss | 264.3 | >= 90 | - | 174.3 | mV | PASS | qccm12t/tb_rsnm@pex |
 | write_margin | ss | 349 | >= 130 | - | 219 | mV | PASS | qccm12t/tb_wmargin@pex |
 | strike_tolerant_fail_sleep | ss | 0 | <= 0 | - | 0 | count | PASS | qccm12t/tb_strike_sleep@pex |
@@ -138,7 +138,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | drv | ff | 0.31 | <= 0.9 | 0.9 | 0.59 | V | PASS | qccm12t/tb_drv@pex |
 | retention_1v0_fails | ff | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_drv@pex |
 | macro_retention_fails | ff | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
-| wake_write_time | ff | - | <= 30 | - | - | ns | **OPEN** | plaquad/tb_sleep_wake@pex |
+| wake_write_time | ff | 19.4 | <= 30 | - | 10.6 | ns | PASS | plaquad/tb_sleep_wake@pex |
 | read_snm | ff | 247.9 | >= 90 | - | 157.9 | mV | PASS | qccm12t/tb_rsnm@pex |
 | write_margin | ff | 691.8 | >= 130 | - | 561.8 | mV | PASS | qccm12t/tb_wmargin@pex |
 | strike_tolerant_fail_sleep | ff | 0 | <= 0 | - | 0 | count | PASS | qccm12t/tb_strike_sleep@pex |
@@ -205,7 +205,7 @@ With the real 16 x 16 array as the load (tb_sleep_entry): ff -40 C 1.98 V 40 ns;
 
 ![shmoo](../../reports/macro_shmoo.png)
 
-Smallest clock period from which every simulated longer period passed a write/read pattern of the corner words (every read right, every write complete); bisection on the **schematic** macro with the bench wire load (`plaquad/benches/bench_shmoo.py`, every trial in `reports/macro_shmoo.md`), not the layout. The extracted macro is not signed off everywhere yet (open items row:wake_write_time).
+Smallest clock period from which every simulated longer period passed a write/read pattern of the corner words (every read right, every write complete); bisection on the **schematic** macro with the bench wire load (`plaquad/benches/bench_shmoo.py`, every trial in `reports/macro_shmoo.md`), not the layout.
 
 | process (temperature) | VDD 1.62 V | VDD 1.80 V | VDD 1.98 V |
 |---|---|---|---|
