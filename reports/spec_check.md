@@ -42,12 +42,12 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 | sleep_leak_ff85 | ff85 | qccm12t/tb_leak@pex | 757.8 | 1000 | 1000 | 242.2 | nA | PASS | - |
 | cell_area_ratio | layout | qccm12t/magic_area | 1.901 | 2.5 | 2.5 | 0.5994 | ratio | PASS | - |
 | macro_area | layout | plaquad/magic_area | 0.01371 | 0.04 | 0.04 | 0.02629 | mm2 | PASS | - |
-| macro_sleep_tt27 | tt27 | plaquad/tb_sleep_current | 8.318 | 20 | - | 11.68 | nA | PASS | - |
-| macro_sleep_ff85 | ff85 | plaquad/tb_sleep_current | 779.2 | 1000 | - | 220.8 | nA | PASS | - |
-| macro_retention_fails | tt | plaquad/tb_retention | 0 | 0 | 0 | 0 | count | PASS | - |
-| macro_retention_fails | ss | plaquad/tb_retention | 0 | 0 | 0 | 0 | count | PASS | - |
-| macro_retention_fails | ff | plaquad/tb_retention | 0 | 0 | 0 | 0 | count | PASS | - |
-| macro_retention_fails | ff85 | plaquad/tb_retention | 0 | 0 | 0 | 0 | count | PASS | - |
+| macro_sleep_tt27 | tt27 | plaquad/tb_sleep_current@pex | 7.94 | 20 | - | 12.06 | nA | PASS | plaquad/tb_sleep_current = 8.318 |
+| macro_sleep_ff85 | ff85 | plaquad/tb_sleep_current@pex | 778.8 | 1000 | - | 221.2 | nA | PASS | plaquad/tb_sleep_current = 779.2 |
+| macro_retention_fails | tt | plaquad/tb_retention@pex | 0 | 0 | 0 | 0 | count | PASS | plaquad/tb_retention = 0 |
+| macro_retention_fails | ss | plaquad/tb_retention@pex | 0 | 0 | 0 | 0 | count | PASS | plaquad/tb_retention = 0 |
+| macro_retention_fails | ff | plaquad/tb_retention@pex | 0 | 0 | 0 | 0 | count | PASS | plaquad/tb_retention = 0 |
+| macro_retention_fails | ff85 | plaquad/tb_retention@pex | 0 | 0 | 0 | 0 | count | PASS | plaquad/tb_retention = 0 |
 | wake_write_time | tt | plaquad/tb_sleep_wake@pex | 19.89 | 30 | - | 10.11 | ns | PASS | - |
 | wake_write_time | ss | plaquad/tb_sleep_wake@pex | 22.71 | 30 | - | 7.289 | ns | PASS | - |
 | wake_write_time | ff | plaquad/tb_sleep_wake@pex | 19.4 | 30 | - | 10.6 | ns | PASS | - |

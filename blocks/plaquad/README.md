@@ -93,7 +93,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | wake_time | tt | 14.84 | <= 30 | 30 | 15.16 | ns | PASS | plaquad/tb_sleep_wake@pex |
 | drv | tt | 0.34 | <= 0.9 | 0.9 | 0.56 | V | PASS | qccm12t/tb_drv@pex |
 | retention_1v0_fails | tt | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_drv@pex |
-| macro_retention_fails | tt | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
+| macro_retention_fails | tt | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention@pex |
 | wake_write_time | tt | 19.89 | <= 30 | - | 10.11 | ns | PASS | plaquad/tb_sleep_wake@pex |
 | read_snm | tt | 259.7 | >= 90 | - | 169.7 | mV | PASS | qccm12t/tb_rsnm@pex |
 | write_margin | tt | 522 | >= 130 | - | 392 | mV | PASS | qccm12t/tb_wmargin@pex |
@@ -115,7 +115,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | wake_time | ss | 16.23 | <= 30 | 30 | 13.77 | ns | PASS | plaquad/tb_sleep_wake@pex |
 | drv | ss | 0.37 | <= 0.9 | 0.9 | 0.53 | V | PASS | qccm12t/tb_drv@pex |
 | retention_1v0_fails | ss | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_drv@pex |
-| macro_retention_fails | ss | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
+| macro_retention_fails | ss | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention@pex |
 | wake_write_time | ss | 22.71 | <= 30 | - | 7.289 | ns | PASS | plaquad/tb_sleep_wake@pex |
 | read_snm | ss | 264.3 | >= 90 | - | 174.3 | mV | PASS | qccm12t/tb_rsnm@pex |
 | write_margin | ss | 349 | >= 130 | - | 219 | mV | PASS | qccm12t/tb_wmargin@pex |
@@ -137,7 +137,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | wake_time | ff | 14.02 | <= 30 | 30 | 15.98 | ns | PASS | plaquad/tb_sleep_wake@pex |
 | drv | ff | 0.31 | <= 0.9 | 0.9 | 0.59 | V | PASS | qccm12t/tb_drv@pex |
 | retention_1v0_fails | ff | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_drv@pex |
-| macro_retention_fails | ff | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
+| macro_retention_fails | ff | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention@pex |
 | wake_write_time | ff | 19.4 | <= 30 | - | 10.6 | ns | PASS | plaquad/tb_sleep_wake@pex |
 | read_snm | ff | 247.9 | >= 90 | - | 157.9 | mV | PASS | qccm12t/tb_rsnm@pex |
 | write_margin | ff | 691.8 | >= 130 | - | 561.8 | mV | PASS | qccm12t/tb_wmargin@pex |
@@ -153,9 +153,9 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | sleep_leak_ff85 | ff85 | 757.8 | <= 1000 | 1000 | 242.2 | nA | PASS | qccm12t/tb_leak@pex |
 | cell_area_ratio | layout | 1.901 | <= 2.5 | 2.5 | 0.5994 | ratio | PASS | qccm12t/magic_area |
 | macro_area | layout | 0.01371 | <= 0.04 | 0.04 | 0.02629 | mm2 | PASS | plaquad/magic_area |
-| macro_sleep_tt27 | tt27 | 8.318 | <= 20 | - | 11.68 | nA | PASS | plaquad/tb_sleep_current |
-| macro_sleep_ff85 | ff85 | 779.2 | <= 1000 | - | 220.8 | nA | PASS | plaquad/tb_sleep_current |
-| macro_retention_fails | ff85 | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
+| macro_sleep_tt27 | tt27 | 7.94 | <= 20 | - | 12.06 | nA | PASS | plaquad/tb_sleep_current@pex |
+| macro_sleep_ff85 | ff85 | 778.8 | <= 1000 | - | 221.2 | nA | PASS | plaquad/tb_sleep_current@pex |
+| macro_retention_fails | ff85 | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention@pex |
 
 ### Liberty views (`views/plaquad__<corner>.lib`)
 
