@@ -167,15 +167,18 @@ OPEN ITEMS: 15
     reports/         measured reports and plots written by the benches; results.csv is the
                      summary the gate reads
 
-## State (2026-12-16, end of session 4)
+## State (2026-12-17, end of session 5)
 
 The whole macro is laid out (130.6 x 105.0 um = 0.0137 mm2; Magic drc(full) 0, KLayout 0, netgen
-LVS unique down to its 256 cells), with the 1.8 V periphery gated in sleep by blocks/pgate and the
-array header redrawn at L 0.25. Extracted with each capacitance counted once and re-simulated at
-tt, ss and ff, every read and write of the corner words is right and inside its limit (table
-above). The benches clock ss at 8 ns and tt/ff at 6 ns: at 6 ns the extracted ss write cycle does
-not end in time for the input latches to reopen (blocks/control/README.md 'Cycle time at ss').
-Whole-macro sleep current 8.3 nA tt27 / 779 nA ff85 (limits 20 / 1000 nA). The 40-seed read Monte
-Carlo reads every sample right at tt and ff; at ss one sample (seed 17) cannot be solved by ngspice
-at all. The tt Liberty is characterised on the extracted macro; the ss/ff Liberty files are still
-the old schematic ones (optimistic; listed). Every open figure is on the open list above.
+LVS unique down to its 256 cells), with the 1.8 V periphery gated in sleep by blocks/pgate.
+Extracted (R+C, each capacitance once) and re-simulated at tt, ss and ff: every read and write of
+the corner words is right and inside its limit, the macro wakes and writes right after a settled
+sleep (wake read 14.8 / 16.2 / 14.0 ns, first write 19.9 / 22.7 / 19.4 ns) and all 32 words read
+back right at tt/ss/ff/ff85; sleep current 7.9 nA tt27 / 779 nA ff85 (limits 20 / 1000 nA). The
+schematic macro passes March C- on all 32 words at tt/ss/ff. The benches clock ss at 8 ns and
+tt/ff at 6 ns (blocks/control/README.md 'Cycle time at ss'). The 40-seed read Monte Carlo reads
+every sample right at tt, ss and ff (at ss the first 40 valid seeds: seed 17 is screened out, its
+drawn process takes the kit's L 1.0 / W 0.42 um pfet bin to a negative saturation velocity at
+125 C, reports/macro_read_mc.md). The extracted macro is markedly slower than the schematic
+(WL->SA +68-89 %, CLK->DOUT ~2x): the next design work is the control's ss timing (ss_cycle) and
+the supply resistance inside blocks (supply_ir). Every open figure is on the open list above.
