@@ -47,6 +47,21 @@ def test_lib_is_the_characterisation(corner, tmp_path, monkeypatch):
     assert vl.text(corner) == lib.read_text(), f"{lib.name} differs from the writer's output"
 
 
+def _not_extracted(rec: dict) -> list[str]:
+    """Timing parts of a record (NLDM, pin cap, energy, every search) not measured on the R+C
+    extracted macro (views_char --pex); leakage is a DC state and comes from the schematic."""
+    return [k for k in vl.TIMING_KEYS if k != "leakage" and (rec.get(k) or {}).get("view") != "extracted"]
+
+
+@pytest.mark.parametrize("corner", TIMING)
+def test_timing_is_from_the_extracted_macro(corner):
+    rec = json.loads((vl.VIEWS / "char" / f"{corner}.json").read_text())
+    assert _not_extracted(rec) == []
+    # planted: the same record with one search from the schematic macro is refused
+    bad = dict(rec, min_period=dict(rec["min_period"], view="schematic"))
+    assert _not_extracted(bad) == ["min_period"]
+
+
 def test_incomplete_characterisation_writes_nothing(tmp_path, monkeypatch):
     """The writer refuses a record with a failed search (planted: one search's value removed)."""
     rec = json.loads((vl.VIEWS / "char" / f"{TIMING[0]}.json").read_text())
@@ -55,6 +70,20 @@ def test_incomplete_characterisation_writes_nothing(tmp_path, monkeypatch):
     (tmp_path / TIMING[0] / "char.json").write_text(json.dumps(rec))
     monkeypatch.setattr(vl, "CHAR", tmp_path)
     with pytest.raises(vl.IncompleteChar, match="din_hold"):
+        vl.write(TIMING[0], tmp_path)
+    assert not (tmp_path / f"plaquad__{TIMING[0]}.lib").exists()
+
+
+def test_recovery_without_a_following_access_writes_nothing(tmp_path, monkeypatch):
+    """The writer refuses a recovery whose trials had no access after the first one (the first
+    form of the trial; planted: the record's follow_period removed)."""
+    rec = json.loads((vl.VIEWS / "char" / f"{TIMING[0]}.json").read_text())
+    assert rec["sleep_setup"].get("follow_period")
+    (tmp_path / TIMING[0]).mkdir()
+    monkeypatch.setattr(vl, "CHAR", tmp_path)
+    bad = dict(rec, sleep_setup={k: v for k, v in rec["sleep_setup"].items() if k != "follow_period"})
+    (tmp_path / TIMING[0] / "char.json").write_text(json.dumps(bad))
+    with pytest.raises(vl.IncompleteChar, match="sleep_setup"):
         vl.write(TIMING[0], tmp_path)
     assert not (tmp_path / f"plaquad__{TIMING[0]}.lib").exists()
 

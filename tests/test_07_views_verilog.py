@@ -96,6 +96,46 @@ def test_model_power_pins_and_specify():
     assert len(re.findall(r"\(posedge CLK => \(DOUT\d : 1'bx\)\) = \(([\d.]+), ([\d.]+)\)", txt)) == 8
 
 
+def _wake_problems(txt: str) -> list[str]:
+    """The model's wake time (T_WAKE and its $recovery check) against the SLEEP recovery the
+    characterisation measured at each timing corner (views/char/<corner>.json, sleep_setup)."""
+    import json
+    rec = {}
+    for c in ("tt_025C_1v80", "ss_125C_1v62", "ff_n40C_1v98"):
+        p = ROOT / "views" / "char" / f"{c}.json"
+        if not p.exists():
+            return [f"{c}: no characterisation record"]
+        rec[c] = json.loads(p.read_text())["sleep_setup"]["value"] * 1e9
+    out = []
+    m = re.search(r"parameter real T_WAKE = ([\d.]+);", txt)
+    r = re.search(r"\$recovery\(negedge SLEEP, posedge CLK, ([\d.]+), notifier\)", txt)
+    if not m or not r:
+        return ["no T_WAKE parameter or no $recovery check"]
+    worst = max(rec.values())
+    if abs(float(m.group(1)) - worst) > 1e-3:
+        out.append(f"T_WAKE {m.group(1)} != slowest characterised recovery {worst:.3f} ns ({rec})")
+    if abs(float(r.group(1)) - float(m.group(1))) > 1e-3:
+        out.append(f"$recovery {r.group(1)} != T_WAKE {m.group(1)}")
+    for c, v in rec.items():        # each corner's figure named beside the parameter
+        if f"{c} {v:.3f}" not in txt:
+            out.append(f"{c} recovery {v:.3f} ns not listed in the model")
+    return out
+
+
+def test_wake_time_is_the_slowest_characterised_recovery():
+    """T_WAKE = the largest SLEEP recovery over tt/ss/ff (an access sooner reads X in the model);
+    planted: the model with the tt figure as its wake time (what it had before ss/ff were
+    characterised on the gated macro) is refused."""
+    txt = MODEL.read_text()
+    assert _wake_problems(txt) == []
+    import json
+    tt = json.loads((ROOT / "views" / "char" / "tt_025C_1v80.json").read_text())["sleep_setup"]["value"] * 1e9
+    m = re.search(r"parameter real T_WAKE = ([\d.]+);", txt)
+    assert float(m.group(1)) > tt + 1e-3, "planted fault would not differ: the slowest recovery is tt's"
+    bad = txt.replace(m.group(0), f"parameter real T_WAKE = {tt:.3f};")
+    assert _wake_problems(bad)
+
+
 @pytest.mark.parametrize("vec", VECS, ids=[p.stem for p in VECS])
 def test_icarus_runs_the_vectors(vec, tmp_path):
     out = _icarus(MODEL, TB, tmp_path, [f"+VEC={vec}"])

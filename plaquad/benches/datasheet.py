@@ -154,8 +154,10 @@ def _values(block: str, table: str) -> list[float]:
 def liberty(path: Path) -> dict:
     txt = path.read_text()
     corner = re.search(r"library\s*\(plaquad__(\S+?)\)", txt).group(1)
-    net = re.search(r"\((build/\S+?\.spice)\)", txt)
-    out = dict(corner=corner, netlist=net.group(1) if net else "?", pins={})
+    # the header names each part's netlist: "<what>: build/...spice (<view>)" (views_liberty.sources)
+    parts = dict(re.findall(r"^\s+(timing, pin capacitance, energy|leakage): (build/\S+?\.spice \(\w+\))", txt, re.M))
+    out = dict(corner=corner, netlist=parts.get("timing, pin capacitance, energy", "?"),
+               leak_netlist=parts.get("leakage", "?"), pins={})
     for pm in re.finditer(r"^\s*pin\s*\((\w+)\)", txt, re.M):
         b = _block(txt, pm.end())
         p = dict()
@@ -281,11 +283,13 @@ def sec_liberty() -> list[str]:
     libs = [liberty(p) for p in liberty_files()]
     hdr = "| figure | " + " | ".join(l["corner"] for l in libs) + " |"
     L = ["### Liberty views (`views/plaquad__<corner>.lib`)", ""]
-    nets = sorted({l["netlist"] for l in libs})
+    nets = sorted({l["netlist"] for l in libs if l["netlist"] != "?"})
+    leak = sorted({l["leak_netlist"] for l in libs})
     items = {it["id"]: it for it in spec_check.load_open()}
-    L += [f"Characterised (plaquad/views/views_char.py, ngspice) on the netlist{'s' if len(nets) > 1 else ''} "
-          + ", ".join(f"`{n}`" for n in nets) + " (the schematic macro with the bench wire load, frozen when "
-          "the views were made; views/README.md)."]
+    L += ["Characterised (plaquad/views/views_char.py, ngspice): timing, pin capacitance and energy on "
+          + ", ".join(f"`{n}`" for n in nets) + "; leakage on " + ", ".join(f"`{n}`" for n in leak)
+          + " (netlists frozen under build/ by content hash when the views were made: extracted = the R+C "
+          "layout extraction, schematic = the gated top with the bench wire load; views/README.md)."]
     if "views_liberty" in items:
         it = items["views_liberty"]
         L[-1] += f" **Open item `views_liberty`:** {it['what']} - {it['why']}."

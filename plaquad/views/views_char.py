@@ -98,7 +98,8 @@ def ranges(corner: str, kind: str) -> tuple[float, float]:
       setup/hold   1.2 .. -0.8 ns (x RANGE_SCALE: 1.6 at ss); the macro benches change inputs 1 ns
                    before CLK, hold to the next cycle; the schematic macro's figures were -0.07 .. 0.35 ns
       sleep_setup  SLEEP fall -> CLK rise, from the settled sleep state: 1.5 P .. 0 (the periphery
-                   must come up from 0 V; SLPX falls 2.3-5.0 ns after the release on the schematic)
+                   must come up from 0 V; SLPX falls 2.3-5.0 ns after the release on the schematic);
+                   the first access and the ones after it at P (follow_period)
       sleep_hold   CLK rise -> SLEEP rise during a write: 0.75 P .. 0 (the write's word line is
                    cut by WLENG as soon as SLEEP rises)
       period       P .. 0.4 P (P = the bench period the macro benches pass at; 1.25 P at ss)
@@ -393,25 +394,39 @@ def sleep_hold_trials(offsets: list[float], per: float, h_max: float, t0: float)
 
 
 RECOVERY_WORD = (15, 1)     # the far corner from the row decoder and the column periphery
+RECOVERY_NEXT = (0, 0)      # the second read of the 'r' trial: the near corner, DOUT toggles every bit
+# A recovery trial's accesses after the first run at the corner's trial period (the bench period:
+# 6 ns tt/ff, 8 ns ss), not at the characterised min_period: at the tt min_period (5.21 ns) a read
+# that follows a write (same word, or another row) is wrong even awake, and the search then
+# measured that, not the wake (spec/open_items.csv min_period_wr; plaquad/views/views_wr_check.py).
+def follow_period(corner: str) -> float:
+    return period(corner)
 
 
 def recovery_run(corner: str, lib: Path, name: str, rnd: int, k: int, s: float, variant: str) -> tuple[bool, list, float]:
     """sleep_setup (recovery) s: one run from the settled sleep state (bench_sleep.sleep_state: the
     array on VRET, VDDP and the periphery at 0 V, the state a long sleep converges to; a short sleep
     inside a run would leave VDDP charged and the wake would look faster than it is). SLEEP falls
-    at T_WAKE0, the first access's CLK rises s later. variant 'r': that access reads the word
-    (DOUT and the cells checked); 'w': it writes the complement (the cells checked at the end of
-    the cycle: the stored word is what a later read returns)."""
+    at T_WAKE0, the first access's CLK rises s later and more accesses follow, all at the trial
+    period pf (follow_period: the bench period, CLK high pf/2). variant 'r': read the far word, then the near one
+    holding its complement (DOUT and the cells checked); 'w': write the complement into the far
+    word, read the near word (0x55), read the far word back (the cells at the end of each cycle,
+    DOUT of the reads). The first form of this trial had the first access alone: it proved
+    nothing of the access after it, which a late first access (pgate holds WLENG until SLPX falls)
+    could spoil."""
     from plaquad.benches import bench_sleep as bs
     vdd = LIB_CORNERS[corner][2]
-    per = period(corner)
-    A = RECOVERY_WORD
+    pf = follow_period(corner)
+    A, B = RECOVERY_WORD, RECOVERY_NEXT
     if variant == "r":
-        words = {A: 0x55}
-        cycles = [cyc("r", *A, period=per, exp_dout=0x55, exp_word=0x55)]
+        words = {A: 0x55, B: 0xAA}
+        cycles = [cyc("r", *A, period=pf, exp_dout=0x55, exp_word=0x55),
+                  cyc("r", *B, period=pf, exp_dout=0xAA, exp_word=0xAA)]
     else:
-        words = {A: 0x55}
-        cycles = [cyc("w", *A, data=0xAA, period=per, exp_word=0xAA)]
+        words = {A: 0x55, B: 0x55}
+        cycles = [cyc("w", *A, data=0xAA, period=pf, exp_word=0xAA),
+                  cyc("r", *B, period=pf, exp_dout=0x55, exp_word=0x55),
+                  cyc("r", *A, period=pf, exp_dout=0xAA, exp_word=0xAA)]
     mem = mem_with(words)
     tc = T_WAKE0 + s
     d, tcs = deck(corner, lib, OUT / corner / f"{name}_r{rnd}_k{k}{variant}" / "char.sp", cycles, mem, 0,
@@ -559,6 +574,8 @@ def search(corner: str, lib: Path, name: str, kind: str, group: str | None = Non
                 hi = passed = pts[first_fail - 1]
             lo = failed = pts[first_fail]
     out = dict(name=name, range=[safe, risky], k_points=k_points, rounds=rounds, history=hist, sim_s=sims)
+    if kind == "sleep_setup":
+        out["follow_period"] = follow_period(corner)
     if passed is None:
         return out | dict(value=None, error=f"no trial passed (closest to the safe end: {failed * 1e9:.3f} ns)")
     return out | dict(value=float(passed), fail_at=None if failed is None else float(failed), bounded=failed is None,
@@ -787,7 +804,9 @@ def characterize(corner: str, jobs: int = 2, lib: Path | None = None, only=None,
     out["corner"] = corner
     out["conditions"] = dict(zip(("model", "temp", "vdd"), LIB_CORNERS[corner][:3]))
     searched = [n for n, _, _ in SEARCHES if n in tasks]
-    if searched:
+    if searched and only is not None:               # some searches re-run: the record's others stay
+        out["wall_s_" + "_".join(searched)] = time.time() - t0
+    elif searched:
         out["netlist"], out["view"] = str(lib.relative_to(ROOT)), view
         out["wall_s"] = time.time() - t0            # wall time of the searches' process
         out["rounds"], out["k_points"] = ROUNDS, K_POINTS

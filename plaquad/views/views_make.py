@@ -148,7 +148,8 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
         for g in ("addr", "din", "we", "ce"):
             for k in ("setup", "hold"):
                 row(f"{g.upper()} {k}", lambda r, key=f"{g}_{k}": ns(r[key]["value"]) + mark(r[key]))
-        row("SLEEP fall -> CLK rise (recovery, from a settled sleep)", lambda r: ns(r["sleep_setup"]["value"]) + mark(r["sleep_setup"]))
+        row("SLEEP fall -> CLK rise (recovery, from a settled sleep; next accesses at the trial period)",
+            lambda r: ns(r["sleep_setup"]["value"]) + mark(r["sleep_setup"]))
         row("CLK rise -> SLEEP rise (hold: the write completes)", lambda r: ns(r["sleep_hold"]["value"]) + mark(r["sleep_hold"]))
         row("min period", lambda r: ns(r["min_period"]["value"]) + mark(r["min_period"]))
         row("min CLK high", lambda r: ns(r["min_high"]["value"]) + mark(r["min_high"]))
@@ -186,7 +187,11 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
               "'search resolution' row). '(range end)' = the whole search range passed, so the figure is a",
               "bound from the safe side. Negative = the input may change after the CLK rise (setup) /",
               "before it (hold). Recovery runs start from the settled sleep state (array on VRET, periphery",
-              "supply VDDP at 0 V) with a read and, separately, a write + read-back as the first access.",
+              "supply VDDP at 0 V); the first CLK rises the trial offset after the SLEEP fall and the next",
+              "accesses follow at the trial period (CLK high half of it): a read of the far word then of the",
+              "near word (DOUT toggles every bit) and, separately, a write of the far word, a read of the",
+              "near word and the far word's read-back. Not at the min period: there a read after a write is",
+              "wrong at tt even awake (spec/open_items.csv min_period_wr).",
               ""]
     L += ["## Known limits (measured)", ""]
     for c, r in timing.items():

@@ -38,9 +38,9 @@ def read_warnings(lib: Path, cwd: Path) -> list[str]:
 def tiny_design(hold_buffers: bool = True) -> str:
     """15 launch flops -> the macro's inputs, DOUT -> 8 capture flops, all on one clock.
     With hold_buffers, a sky130_fd_sc_hd__dlygate4sd3_1 sits between each launch flop and the
-    macro input, as an integrator's hold fixing puts it: the macro's ADDR/DIN/WE hold (0.187 ns
-    at ff -40 C, views/README.md) exceeds an hd dfxtp_1's clock-to-Q there (0.178 ns), so a bare
-    flop-to-macro path fails hold by 9 ps (spec/open_items.csv `input_hold`)."""
+    macro input, as an integrator's hold fixing puts it: the macro's ADDR/DIN/WE hold on the
+    extracted macro (0.6-1.1 ns over tt/ss/ff, views/README.md) exceeds an hd dfxtp_1's clock-to-Q
+    at every corner, so a bare flop-to-macro path fails hold (spec/open_items.csv `input_hold`)."""
     L = ["module tiny (input clk, input [14:0] d, output [7:0] q);",
          "  wire [14:0] m, f;", "  wire [7:0] o;"]
     for i in range(15):
