@@ -35,10 +35,17 @@ def read_warnings(lib: Path, cwd: Path) -> list[str]:
     return [l for l in out.splitlines() if re.search(r"warning|error", l, re.I)]
 
 
+# hold-fixing delay cells per macro input in the tiny design: two, since the extracted macro's
+# ADDR/DIN/WE hold at ff -40 C (0.70 ns) exceeds an hd dfxtp_1 clock-to-Q plus one
+# dlygate4sd3_1 there (hold slack -0.13 ns measured with one; the schematic macro's 0.19 ns
+# needed one); setup keeps > 7 ns of slack at the 10 ns clock at every corner with two
+N_HOLD_BUF = 2
+
+
 def tiny_design(hold_buffers: bool = True) -> str:
     """15 launch flops -> the macro's inputs, DOUT -> 8 capture flops, all on one clock.
-    With hold_buffers, a sky130_fd_sc_hd__dlygate4sd3_1 sits between each launch flop and the
-    macro input, as an integrator's hold fixing puts it: the macro's ADDR/DIN/WE hold on the
+    With hold_buffers, N_HOLD_BUF sky130_fd_sc_hd__dlygate4sd3_1 in series sit between each launch
+    flop and the macro input, as an integrator's hold fixing puts it: the macro's ADDR/DIN/WE hold on the
     extracted macro (0.6-1.1 ns over tt/ss/ff, views/README.md) exceeds an hd dfxtp_1's clock-to-Q
     at every corner, so a bare flop-to-macro path fails hold (spec/open_items.csv `input_hold`)."""
     L = ["module tiny (input clk, input [14:0] d, output [7:0] q);",
@@ -46,7 +53,10 @@ def tiny_design(hold_buffers: bool = True) -> str:
     for i in range(15):
         if hold_buffers:
             L.append(f"  sky130_fd_sc_hd__dfxtp_1 fin{i} (.CLK(clk), .D(d[{i}]), .Q(f[{i}]));")
-            L.append(f"  sky130_fd_sc_hd__dlygate4sd3_1 hb{i} (.A(f[{i}]), .X(m[{i}]));")
+            nets = [f"f[{i}]"] + [f"h{k}_{i}" for k in range(1, N_HOLD_BUF)] + [f"m[{i}]"]
+            L += [f"  wire {n};" for n in nets[1:-1]]
+            for k in range(N_HOLD_BUF):
+                L.append(f"  sky130_fd_sc_hd__dlygate4sd3_1 hb{i}_{k} (.A({nets[k]}), .X({nets[k + 1]}));")
         else:
             L.append(f"  sky130_fd_sc_hd__dfxtp_1 fin{i} (.CLK(clk), .D(d[{i}]), .Q(m[{i}]));")
     conn = ", ".join(f".{p}(m[{i}])" for i, p in enumerate(INPUTS))
