@@ -16,8 +16,10 @@ module plaquad (
     input SLEEP,
     output DOUT0, output DOUT1, output DOUT2, output DOUT3, output DOUT4, output DOUT5, output DOUT6, output DOUT7
 );
-    // SLEEP release to the first CLK rise that may start an access (Liberty recovery, ns)
-    parameter real T_WAKE = 4.500;
+    // SLEEP release to the first CLK rise that may start an access (ns): the largest Liberty
+    // recovery (SLEEP fall -> CLK rise) characterised on the transistor-level macro, per corner
+    // tt_025C_1v80 4.500, ss_125C_1v62 6.375, ff_n40C_1v98 3.375
+    parameter real T_WAKE = 6.375;
     reg [7:0] mem [0:31];
     reg [7:0] dout;
     realtime t_release;
@@ -111,8 +113,9 @@ module plaquad (
         $setuphold(posedge CLK, DIN7, 0.000, 0.825, notifier);
         $setuphold(posedge CLK, WE, 0.325, 0.762, notifier);
         $setuphold(posedge CLK, CE, 0.137, 0.200, notifier);
-        // SLEEP release before an access (recovery), SLEEP entry after an access starts (hold)
-        $recovery(negedge SLEEP, posedge CLK, 4.500, notifier);
+        // SLEEP release before an access (recovery: T_WAKE, the slowest corner's), SLEEP entry after
+        // an access starts (hold, tt)
+        $recovery(negedge SLEEP, posedge CLK, 6.375, notifier);
         $hold(posedge CLK, posedge SLEEP, 0.422, notifier);
         $width(posedge CLK, 0.191, 0, notifier);
         $width(negedge CLK, 2.275, 0, notifier);

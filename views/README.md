@@ -15,13 +15,13 @@ ngspice runs of the transistor-level macro (plaquad/views/views_char.py), record
 
 | corner | part | netlist (build/, frozen by content hash) |
 |---|---|---|
-| tt_025C_1v80 | timing, pin capacitance, energy | build/views/char/net/plaquad_pex_8b909f63e91e.spice (extracted) |
-| tt_025C_1v80 | leakage | build/views/char/net/plaquad_df92b23e312f.spice (schematic) |
-| ss_125C_1v62 | timing, pin capacitance, energy | build/views/char/net/plaquad_afffdf435eed.spice (schematic) |
-| ss_125C_1v62 | leakage | build/views/char/net/plaquad_afffdf435eed.spice (schematic) |
-| ff_n40C_1v98 | timing, pin capacitance, energy | build/views/char/net/plaquad_afffdf435eed.spice (schematic) |
-| ff_n40C_1v98 | leakage | build/views/char/net/plaquad_afffdf435eed.spice (schematic) |
-| ff_085C_1v98 | leakage | build/views/char/net/plaquad_afffdf435eed.spice (schematic) |
+| tt_025C_1v80 | timing, pin capacitance, energy | build/views/char/net/plaquad_pex_8b909f63e91e.spice (extracted); build/views/char/net/plaquad_pex_c92a698d2a08.spice (extracted) |
+| tt_025C_1v80 | leakage | build/views/char/net/plaquad_10be058079a2.spice (schematic) |
+| ss_125C_1v62 | timing, pin capacitance, energy | build/views/char/net/plaquad_pex_c92a698d2a08.spice (extracted) |
+| ss_125C_1v62 | leakage | build/views/char/net/plaquad_10be058079a2.spice (schematic) |
+| ff_n40C_1v98 | timing, pin capacitance, energy | build/views/char/net/plaquad_pex_c92a698d2a08.spice (extracted) |
+| ff_n40C_1v98 | leakage | build/views/char/net/plaquad_10be058079a2.spice (schematic) |
+| ff_085C_1v98 | leakage | build/views/char/net/plaquad_10be058079a2.spice (schematic) |
 
 - extracted: `make pex BLOCK=plaquad` (Magic R+C, flattened, every capacitance once;
   plaquad/bench_macro_pex.fixed_netlist), frozen under build/views/char/net/; the decks are
@@ -55,43 +55,47 @@ Every word the same: yes; largest CLK->DOUT difference 14 ps (the two stimuli pl
 
 | figure | tt_025C_1v80 | ss_125C_1v62 | ff_n40C_1v98 |
 |---|---|---|---|
-| trial clock period (bench period at the corner) | 6.000 | 6.000 | 6.000 |
-| CLK->DOUT rise (min..max over slew x load) | 2.813..3.088 | 2.309..2.571 | 1.022..1.210 |
-| CLK->DOUT fall (min..max) | 3.145..3.335 | 2.486..2.786 | 1.119..1.270 |
-| ADDR setup | -0.113 | -0.074 | -0.034 |
-| ADDR hold | 0.825 | 0.349 | 0.187 |
-| DIN setup | -0.113 | -0.074 | -0.054 |
-| DIN hold | 0.825 | 0.349 | 0.187 |
-| WE setup | 0.325 | 0.006 | -0.014 |
-| WE hold | 0.762 | 0.349 | 0.187 |
-| CE setup | 0.137 | 0.167 | 0.087 |
-| CE hold | 0.200 | -0.014 | -0.014 |
-| SLEEP fall -> CLK rise (recovery, from a settled sleep) | 4.500 | -1.000 (range end) | -1.000 (range end) |
-| CLK rise -> SLEEP rise (hold: the write completes) | 0.422 | -4.000 (range end) | -4.000 (range end) |
-| min period | 5.213 | 5.156 | 2.625 |
-| min CLK high | 0.191 (range end) | 0.181 | 0.100 (range end) |
-| min CLK low | 2.275 | 2.134 | 0.462 |
+| trial clock period (bench period at the corner) | 6.000 | 8.000 | 6.000 |
+| CLK->DOUT rise (min..max over slew x load) | 2.813..3.088 | 4.216..4.544 | 2.000..2.216 |
+| CLK->DOUT fall (min..max) | 3.145..3.335 | 4.656..4.982 | 2.221..2.365 |
+| ADDR setup | -0.113 | -0.080 | -0.113 |
+| ADDR hold | 0.825 | 1.120 | 0.637 |
+| DIN setup | -0.113 | -0.080 | -0.113 |
+| DIN hold | 0.825 | 1.120 | 0.700 |
+| WE setup | 0.325 | 0.520 | 0.262 |
+| WE hold | 0.762 | 1.120 | 0.575 |
+| CE setup | 0.137 | 0.220 | 0.137 |
+| CE hold | 0.200 | 0.220 | 0.200 |
+| SLEEP fall -> CLK rise (recovery, from a settled sleep; next accesses at the trial period) | 4.500 | 6.375 | 3.375 |
+| CLK rise -> SLEEP rise (hold: the write completes) | 0.422 | 0.563 | 0.281 |
+| min period | 5.213 | 7.662 | 3.750 |
+| min CLK high | 0.191 (range end) | 0.281 | 0.191 (range end) |
+| min CLK low | 2.275 | 3.513 | 1.097 |
 | CLK max transition (20-80 %, characterised) | 0.200 | 0.200 | 0.200 |
-| pin cap CLK / other inputs / SLEEP (fF) | 34.44 / 18.88 / 30.32 | 6.18 / 3.88 / 1.59 | 6.32 / 3.67 / 1.64 |
-| energy read / write / idle CLK edge (pJ) | 9.31 / 8.37 / 1.520 | 6.02 / 5.06 / 0.281 | 9.76 / 7.18 / 0.378 |
-| search resolution: widest final bracket (ns) | 0.281 | 0.031 | 0.188 |
-| ngspice time of the timing characterisation (sum over rounds) | 496 min in 67 rounds | 84 min in 36 rounds | 89 min in 32 rounds |
+| pin cap CLK / other inputs / SLEEP (fF) | 34.44 / 18.88 / 30.32 | 34.53 / 17.56 / 30.37 | 34.43 / 18.98 / 30.29 |
+| energy read / write / idle CLK edge (pJ) | 9.31 / 8.37 / 1.520 | 7.37 / 7.09 / 1.330 | 12.20 / 9.41 / 1.464 |
+| search resolution: widest final bracket (ns) | 0.281 | 0.375 | 0.563 |
+| ngspice time of the timing characterisation (sum over rounds) | 482 min in 67 rounds | 163 min in 66 rounds | 218 min in 65 rounds |
 
 Setup/hold and the clock figures: smallest offset/width at which every trial passed, found
-by a multi-point bisection (tt_025C_1v80: 1 points x 5-5 rounds, ss_125C_1v62: 5 points x 1-3 rounds, ff_n40C_1v98: 5 points x 1-3 rounds; two switching directions per point) from the safe end
+by a multi-point bisection (tt_025C_1v80: 1 points x 5-5 rounds, ss_125C_1v62: 1 points x 5-5 rounds, ff_n40C_1v98: 1 points x 4-5 rounds; two switching directions per point) from the safe end
 of a range (views_char.ranges). Each figure is the conservative end of its final bracket: the
 true figure lies between it and the next point, which failed (the bracket is at most the
 'search resolution' row). '(range end)' = the whole search range passed, so the figure is a
 bound from the safe side. Negative = the input may change after the CLK rise (setup) /
 before it (hold). Recovery runs start from the settled sleep state (array on VRET, periphery
-supply VDDP at 0 V) with a read and, separately, a write + read-back as the first access.
+supply VDDP at 0 V); the first CLK rises the trial offset after the SLEEP fall and the next
+accesses follow at the trial period (CLK high half of it): a read of the far word then of the
+near word (DOUT toggles every bit) and, separately, a write of the far word, a read of the
+near word and the far word's read-back. Not at the min period: there a read after a write is
+wrong at tt even awake (spec/open_items.csv min_period_wr).
 
 ## Known limits (measured)
 
 - tt_025C_1v80: CLK edges (20-80 %) tried on the extracted macro: 0.30 ns works, 0.45 ns works, 0.70 ns works, 1.00 ns works; the Liberty sets CLK max_transition to the largest NLDM slew.
 - tt_025C_1v80: ADDR/DIN/WE hold up to 0.825 ns; a bare sky130_fd_sc_hd__dfxtp_1 -> macro input path (tests/test_07_views_liberty.py tiny design, no hold buffers) has hold slack -0.512 ns (integrators must hold-buffer)
-- ss_125C_1v62: ADDR/DIN/WE hold up to 0.349 ns; a bare sky130_fd_sc_hd__dfxtp_1 -> macro input path (tests/test_07_views_liberty.py tiny design, no hold buffers) has hold slack +0.067 ns
-- ff_n40C_1v98: ADDR/DIN/WE hold up to 0.187 ns; a bare sky130_fd_sc_hd__dfxtp_1 -> macro input path (tests/test_07_views_liberty.py tiny design, no hold buffers) has hold slack -0.009 ns (integrators must hold-buffer)
+- ss_125C_1v62: ADDR/DIN/WE hold up to 1.120 ns; a bare sky130_fd_sc_hd__dfxtp_1 -> macro input path (tests/test_07_views_liberty.py tiny design, no hold buffers) has hold slack -0.510 ns (integrators must hold-buffer)
+- ff_n40C_1v98: ADDR/DIN/WE hold up to 0.700 ns; a bare sky130_fd_sc_hd__dfxtp_1 -> macro input path (tests/test_07_views_liberty.py tiny design, no hold buffers) has hold slack -0.496 ns (integrators must hold-buffer)
 - SLEEP clamps DOUT to 0 and cuts the word line (WLENG) at once: a read's data does not survive
   SLEEP; the SLEEP hold is the time a started write needs. The recovery includes the periphery
   power-up from 0 V (blocks/pgate wake interlock).
@@ -106,8 +110,8 @@ balances the periphery's.
 
 | corner | netlist | idle VDD (nA) | idle power (nW) | sleep VDD (nA) | sleep VRET (nA) | sleep power (nW) | drift (nA) | VDDP (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | schematic | 79.02 | 142.24 | 1.39 | 4.15 | 6.64 | -0.51 | 0.216 |
-| ss_125C_1v62 | schematic | 1227.13 | 1984.88 | 964.62 | 152.93 | 1715.62 | nan | nan |
-| ff_n40C_1v98 | schematic | 62.21 | 123.17 | 18.82 | -25.86 | 11.41 | nan | nan |
-| ff_085C_1v98 | schematic | 12824.57 | 25368.89 | 10983.71 | 613.97 | 22361.72 | nan | nan |
+| tt_025C_1v80 | schematic | 78.98 | 142.16 | 1.39 | 4.15 | 6.65 | -0.52 | 0.216 |
+| ss_125C_1v62 | schematic | 1199.86 | 1944.04 | 2.66 | 171.86 | 176.17 | -2.23 | 0.051 |
+| ff_n40C_1v98 | schematic | 34.26 | 67.84 | 0.26 | 1.61 | 2.13 | -0.06 | 0.256 |
+| ff_085C_1v98 | schematic | 12982.95 | 25706.76 | 1.02 | 756.75 | 758.77 | -1.24 | 0.047 |
 
