@@ -57,7 +57,7 @@ of every CI run; `make release` refuses while it holds an item.
 
 <!-- gate:begin (written by `make spec` from reports/results.csv; do not edit) -->
 
-Gate: **PASS** - 54 of 59 row/corner entries signed off, 5 open; 20 items on the open list (spec/open_items.csv). Limits beside the brief's figure ('-': not a brief figure); every value is the sign-off bench's, supporting benches beside it.
+Gate: **PASS** - 54 of 59 row/corner entries signed off, 5 open; 19 items on the open list (spec/open_items.csv). Limits beside the brief's figure ('-': not a brief figure); every value is the sign-off bench's, supporting benches beside it.
 
 | row | corner | sign-off bench | measured | limit | brief | margin | unit | status | supporting (bench = value) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -124,7 +124,7 @@ Gate: **PASS** - 54 of 59 row/corner entries signed off, 5 open; 20 items on the
 Open list:
 
 ```
-OPEN ITEMS: 20
+OPEN ITEMS: 19
   [2b] row:read_mc_wrong@ss: 1 of 40 process+mismatch MC samples at ss gives no read: seed 17 has no solution at all (uic start: 'timestep too small' at the initial time point after 34 min; from its own operating point: gmin, source stepping and transient op all fail); the other 39 read right (since 2026-12-16) - session 4 on the gated top at the 8 ns ss period: seeds 9 and 36 (the old 2 wrong) now read right through the operating-point retry; seed 17 is a sample ngspice cannot solve (ss spread stacked on the ss corner, 125 C), not a wrong read of a simulated circuit; not yet analysed which device parameters make it singular
   [2b] row:bl_swing_mc@ss: bl_swing_mc at ss has no mean-3sigma: 39 of 40 samples give a swing (seed 17 unsolvable, above) (since 2026-12-16) - as row:read_mc_wrong@ss; the smallest swing over the 39 solved samples is 210 mV (reports/macro_read_mc.md)
   [3] row:wake_write_time: sleep release to first correct write on the extracted macro (since 2026-12-16) - the sign-off view (plaquad/tb_sleep_wake@pex from bench_sleep's extracted form) was not run in session 4's campaign (stopped for CPU); the periphery-gate helper's extracted run on its branch wrote right after the wake at tt / ff / ff 85 C (19.9 / 19.4 / 19.5 ns) and failed at ss because bench_sleep still clocked ss at 6 ns; bench_sleep now uses bench_macro.period() (8 ns at ss); schematic supporting values 19.1 / 19.6 / 18.8 ns
@@ -132,9 +132,8 @@ OPEN ITEMS: 20
   [2b] march_32_words: March C- on all 32 words of the macro (today rows 0 1 14 15 = 8 words) (since 2026-12-16) - a 32-word run is 36 min per corner even with shared models; not yet scheduled in the full form
   [3] macro_drv: DRV of the macro (lowest VRET at which every cell holds; 40 mismatch seeds; worst corner) (since 2026-12-16) - no bench yet (cell DRV 0.31-0.37 V extracted is the row's sign-off)
   [3] vret_sink: VRET takes back VDDA's charge at every sleep entry (~1.9 pC; peak 0.9 mA; sinks > 1 nA for ~450 ns at ff -40 C) and the retention pfet's off-current while active (0.5 nA at ff 85 C); asleep it sources (+1.6 nA ff -40 C; +754 nA ff 85 C): the rail must be specified to sink and source (since 2026-12-16) - measured after the header redraw (reports/header.md tb_sleep_entry): the 26-32 nA seen 150-200 ns into the macro's sleep was this entry tail; not the off main header (0.021 nA into VDDA at ff -40 C before the redraw; 0.002 nA now); no VRET rail spec in the datasheet/views yet
-  [3] views_liberty: Liberty ss_125C_1v62 and ff_n40C_1v98 (timing, pin cap, energy) still from the SCHEMATIC macro of before control fix d610b16 and before the periphery gate: optimistic - their min_period (5.16 / 2.63 ns) and CLK->DOUT are not the extracted macro's (extracted ss needs an 8 ns period; extracted tt CLK->DOUT 2.8-3.3 ns against 1.5-1.8 ns on the schematic); tt_025C_1v80 is characterised on the extracted R+C macro (views/README.md) (since 2026-12-16) - session 4: views_char runs on the extracted macro (--pex; harness = bench on the tt corner words); the extracted ss/ff characterisations (~4x the schematic's ngspice time) did not finish inside the session on a machine loaded 20-30
   [2c] sense_offset_pex: sense offset signed off on the extracted senseamp (measured 11.1 / 10.7 / 11.1 mV |mean|+3s over 40 seeds in reports/column_layout.md; not in the campaign) (since 2026-12-16) - the 40-seed extracted offset run is ~30 min a corner on a loaded machine; row still signed off on the schematic senseamp
-  [3] input_hold: macro ADDR/DIN/WE hold 0.187 ns at ff -40 C exceeds an hd dfxtp_1 clock-to-Q (0.178 ns): a bare flop-to-macro path fails hold by 9 ps; integrators must hold-buffer (since 2026-12-16) - the input latches close one NOR + two buffers after CLK; a data-path delay in pq_dlat would trade the 0.05 ns of negative setup for hold; tests/test_07_views_liberty keeps the bare path measured
+  [3] input_hold: macro ADDR/DIN/WE hold on the extracted macro 0.825 / 1.120 / 0.700 ns at tt / ss / ff exceeds an hd dfxtp_1 clock-to-Q at every corner: a bare flop-to-macro path fails hold (slack -0.512 / -0.510 / -0.496 ns, views/README.md); integrators must hold-buffer (the tests' tiny design needs two sky130_fd_sc_hd__dlygate4sd3_1 in series per input: with one, ff hold slack is -0.13 ns) (since 2026-12-16) - the input latches close one NOR + two buffers after CLK; on the schematic macro the ff hold was 0.187 ns (9 ps short), the extracted wiring made it 0.64-0.70 ns at ff; a data-path delay in pq_dlat would trade the negative setup for hold; tests/test_07_views_liberty keeps the bare path measured
   [3] clk_slew: CLK edges slower than 0.2 ns (20-80 %) are not characterised: at tt a 0.45 ns edge launched no access (since 2026-12-16) - measured before control fix d610b16 (longer-L start delay); Liberty sets CLK max_transition 0.2 ns
   [2b] pch_pfet_min_uncaught: a minimum-width precharge pfet still restores within the 3 ns window at the 6 ns cycle (2.54 ns at ss): only LVS catches it (since 2026-12-16) - the precharge row is held at the benches' 6 ns cycle; a shorter characterised minimum period would tighten the budget
   [2b] write_pulse_vs_limit: the control's write WL pulse (1.49 / 0.70 ns at ss / ff on the block bench) no longer covers the spec's write-time limit (2 / 1 ns): a cell as slow as the limit allows would not be written (since 2026-12-16) - a longer write stretch made the extracted control's SE fire into the next read at ss; needs the SE set gated by the cycle (blocks/control/README.md)
@@ -143,8 +142,8 @@ OPEN ITEMS: 20
   [2c] supply_ir: supply resistance tails inside blocks on the extracted macro (VDD up to 744 ohm / VSS up to 565 ohm; rowdec p95 313 / 459 ohm); IR drop under switching not analysed (since 2026-12-16) - found by the macro supply-resistance check (reports/macro_layout.md); no block rail was widened yet
   [2c] ss_cycle: the macro needs an 8 ns clock period at ss (6 ns at tt/ff): the extracted write cycle at ss ends 5.4 ns after CLK (WL on 2.2 ns past the flip; ACT reset 0.8 ns through the 0.42 um GAB pfet; latch enable ~1 ns) and the sense amp resolves 1.9 ns after SE (0.42 um tail nfet) (since 2026-12-16) - found on the extracted macro in session 4; benches clock ss at 8 ns with the hand analysis in blocks/control/README.md 'Cycle time at ss'; the control/latch/SA resizing that would restore 6 ns is not done (re-layout of control, glue and senseamp)
   [3] shmoo_pex: minimum clock period over VDD x corner on the EXTRACTED macro (reports/macro_shmoo.md is the schematic macro's: tt 2.20 / ss 3.18 / ff 1.54 ns at the corners' own VDD) (since 2026-12-16) - the extracted macro fails at ss at the 6 ns cycle (row:read_access@ss); a shmoo of it waits for that fix. The schematic shmoo took 104 runs / 134 ngspice-min; bench_shmoo runs the schematic netlist only
-  [3] views_wake_recovery: Liberty recovery SLEEP fall -> CLK rise and the Verilog model's T_WAKE still 0 (characterised on the ungated macro); the gated macro needs the first CLK >= 12 ns after the release (since 2026-12-16) - blocks/pgate holds the decoder's WLENG low until VDDP is back and its delay chain has run (SLPX falls 2.3 / 3.3 / 5.0 ns after the release at ff / tt / ss on the schematic and 8.0 ns at ss extracted; reports/sleep.md and sleep_pex.md); the benches start the first access 12 ns after the release; views/ not re-characterised here (views_liberty)
   [3] header_mret: blocks/header's retention pfet MRET (L 0.18 W 6, on in sleep) is slow at ss -40 C: 206 kohm, VDDA reaches VRET + 50 mV 366 ns after SLEEP (the header CACE's window reads 1.071 V > 1.05 V); L 0.15 W 4 enters in 157 ns but leaks 24 nA from VDDA into VRET while awake at ff 85 C (since 2026-12-16) - found by the header redraw helper after the sign-off campaign of session 4 had started on L 0.18 W 6 (reports/header.md is to be re-run with the MRET study); the choice (size, or a longer specified entry time at ss -40 C) and the campaign re-run are left to the next session
+  [3] min_period_wr: Liberty min_period / min CLK low trials (write a, write b, read a, read b) never read a word in the cycle after a write of the same columns: on the extracted macro at tt, write then read-back of the same word at the Liberty min_period 5.213 ns reads the OLD word (at 6.0 ns it reads right; ss at its 7.662 ns and ff at its 3.750 ns read right); at 5.213 ns a wake write followed by a read of another row also read 0xff even 7.9 ns after the release: the tt min_period is optimistic for back-to-back write -> read (since 2026-12-17) - found by the liberty helper in session 5 (plaquad/views/views_wr_check.py; the recovery search with its follow-up accesses at the min period measured this, not the wake); the fix is a min_period/min_low trial with write -> read of the same word and of another row (views_char.clock_trials) and a re-run at the three corners (~25 ngspice-min a corner); the recovery trials' follow-up accesses run at the bench period meanwhile (6 / 8 / 6 ns)
 ```
 
 <!-- gate:end -->

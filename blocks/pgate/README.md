@@ -232,7 +232,9 @@ stays at 0.10 V (coupling) and every word reads back; with the decoder fed by WL
 - bl_swing margin after gating (above): replica re-centring in blocks/control.
 - blocks/header's own 215 nA at ff 85 C (L = 0.15 main pfet and inverters): the largest part of
   the macro's sleep current after the array; a redraw at L = 0.25 is the header owner's.
-- views (Liberty recovery, Verilog T_WAKE) still give 0 ns from SLEEP fall to CLK; the gated macro
-  needs 12 ns (open item views_wake_recovery).
+- (done) views: the Liberty recovery (SLEEP fall -> CLK) is characterised on the extracted gated
+  macro at tt/ss/ff from the settled sleep state, the first access and two after it checked; the
+  Verilog T_WAKE is the slowest corner's (views/README.md). The benches' 12 ns to the first access
+  is margin over it, not a need.
 - The extracted macro fails at ss at the 6 ns cycle (the control's write WL overruns, known before
   the gate; blocks/control): after the wake at ss extracted every read but the first is wrong.

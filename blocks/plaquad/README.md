@@ -159,26 +159,26 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 
 ### Liberty views (`views/plaquad__<corner>.lib`)
 
-Characterised (plaquad/views/views_char.py, ngspice) on the netlists `?`, `build/views/char/net/plaquad_afffdf435eed.spice` (the schematic macro with the bench wire load, frozen when the views were made; views/README.md). **Open item `views_liberty`:** Liberty ss_125C_1v62 and ff_n40C_1v98 (timing, pin cap, energy) still from the SCHEMATIC macro of before control fix d610b16 and before the periphery gate: optimistic - their min_period (5.16 / 2.63 ns) and CLK->DOUT are not the extracted macro's (extracted ss needs an 8 ns period; extracted tt CLK->DOUT 2.8-3.3 ns against 1.5-1.8 ns on the schematic); tt_025C_1v80 is characterised on the extracted R+C macro (views/README.md) - session 4: views_char runs on the extracted macro (--pex; harness = bench on the tt corner words); the extracted ss/ff characterisations (~4x the schematic's ngspice time) did not finish inside the session on a machine loaded 20-30.
+Characterised (plaquad/views/views_char.py, ngspice): timing, pin capacitance and energy on `build/views/char/net/plaquad_pex_8b909f63e91e.spice (extracted)`, `build/views/char/net/plaquad_pex_c92a698d2a08.spice (extracted)`; leakage on `build/views/char/net/plaquad_10be058079a2.spice (schematic)` (netlists frozen under build/ by content hash when the views were made: extracted = the R+C layout extraction, schematic = the gated top with the bench wire load; views/README.md).
 
 | figure | tt_025C_1v80 | ss_125C_1v62 | ff_n40C_1v98 | ff_085C_1v98 |
 |---|---|---|---|---|
-| CLK->DOUT rise, ns (min..max over CLK slew x load, all DOUT) | 2.813..3.088 | 2.309..2.571 | 1.022..1.210 | - |
-| CLK->DOUT fall, ns | 3.145..3.335 | 2.486..2.786 | 1.119..1.270 | - |
-| ADDR (A0..A4) setup, ns (worst pin) | -0.113 | -0.074 | -0.034 | - |
-| ADDR (A0..A4) hold, ns (worst pin) | 0.825 | 0.349 | 0.188 | - |
-| DIN setup, ns (worst pin) | -0.113 | -0.074 | -0.054 | - |
-| DIN hold, ns (worst pin) | 0.825 | 0.349 | 0.188 | - |
-| WE setup, ns (worst pin) | 0.325 | 0.006 | -0.014 | - |
-| WE hold, ns (worst pin) | 0.762 | 0.349 | 0.188 | - |
-| CE setup, ns (worst pin) | 0.138 | 0.167 | 0.087 | - |
-| CE hold, ns (worst pin) | 0.200 | -0.014 | -0.014 | - |
-| min CLK period, ns | 5.213 | 5.156 | 2.625 | - |
-| min CLK high / low, ns | 0.191 / 2.275 | 0.181 / 2.134 | 0.100 / 0.463 | - |
+| CLK->DOUT rise, ns (min..max over CLK slew x load, all DOUT) | 2.813..3.088 | 4.215..4.544 | 2.000..2.216 | - |
+| CLK->DOUT fall, ns | 3.145..3.335 | 4.656..4.982 | 2.221..2.365 | - |
+| ADDR (A0..A4) setup, ns (worst pin) | -0.113 | -0.080 | -0.113 | - |
+| ADDR (A0..A4) hold, ns (worst pin) | 0.825 | 1.120 | 0.637 | - |
+| DIN setup, ns (worst pin) | -0.113 | -0.080 | -0.113 | - |
+| DIN hold, ns (worst pin) | 0.825 | 1.120 | 0.700 | - |
+| WE setup, ns (worst pin) | 0.325 | 0.520 | 0.263 | - |
+| WE hold, ns (worst pin) | 0.762 | 1.120 | 0.575 | - |
+| CE setup, ns (worst pin) | 0.138 | 0.220 | 0.138 | - |
+| CE hold, ns (worst pin) | 0.200 | 0.220 | 0.200 | - |
+| min CLK period, ns | 5.213 | 7.662 | 3.750 | - |
+| min CLK high / low, ns | 0.191 / 2.275 | 0.281 / 3.513 | 0.191 / 1.097 | - |
 | CLK max transition, ns | 0.200 | 0.200 | 0.200 | 0.200 |
-| pin capacitance CLK / other inputs / SLEEP, fF | 34.44 / 12.590..18.880 / 30.32 | 6.18 / 3.810..3.880 / 1.59 | 6.32 / 3.650..3.670 / 1.64 | - |
-| energy per read / write / idle CLK edge, pJ | 9.31 / 8.37 / 1.52 | 6.02 / 5.06 / 0.28 | 9.76 / 7.18 / 0.38 | - |
-| leakage power awake / sleep, nW | 142.2 / 6.6 | 1984.9 / 1715.6 | 123.2 / 11.4 | 25368.9 / 22361.7 |
+| pin capacitance CLK / other inputs / SLEEP, fF | 34.44 / 12.590..18.880 / 30.32 | 34.53 / 12.250..17.560 / 30.37 | 34.43 / 12.690..18.980 / 30.29 | - |
+| energy per read / write / idle CLK edge, pJ | 9.31 / 8.37 / 1.52 | 7.37 / 7.09 / 1.33 | 12.20 / 9.41 / 1.46 | - |
+| leakage power awake / sleep, nW | 142.2 / 6.6 | 1944.0 / 176.2 | 67.8 / 2.1 | 25706.8 / 758.8 |
 
 ### Shmoo: minimum clock period over VDD and corner (schematic macro)
 
