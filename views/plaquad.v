@@ -18,7 +18,7 @@ module plaquad (
 );
     // SLEEP release to the first CLK rise that may start an access (ns): the largest Liberty
     // recovery (SLEEP fall -> CLK rise) characterised on the transistor-level macro, per corner
-    // tt_025C_1v80 4.500, ss_125C_1v62 6.375, ff_n40C_1v98 3.375
+    // tt_025C_1v80 4.500, ss_125C_1v62 6.375, ff_n40C_1v98 3.094
     parameter real T_WAKE = 6.375;
     reg [7:0] mem [0:31];
     reg [7:0] dout;

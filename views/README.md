@@ -66,7 +66,7 @@ Every word the same: yes; largest CLK->DOUT difference 14 ps (the two stimuli pl
 | WE hold | 0.762 | 1.120 | 0.575 |
 | CE setup | 0.137 | 0.220 | 0.137 |
 | CE hold | 0.200 | 0.220 | 0.200 |
-| SLEEP fall -> CLK rise (recovery, from a settled sleep; next accesses at the trial period) | 4.500 | 6.375 | 3.375 |
+| SLEEP fall -> CLK rise (recovery, from a settled sleep; next accesses at the trial period) | 4.500 | 6.375 | 3.094 |
 | CLK rise -> SLEEP rise (hold: the write completes) | 0.422 | 0.563 | 0.281 |
 | min period | 5.213 | 7.662 | 3.750 |
 | min CLK high | 0.191 (range end) | 0.281 | 0.191 (range end) |
@@ -74,11 +74,11 @@ Every word the same: yes; largest CLK->DOUT difference 14 ps (the two stimuli pl
 | CLK max transition (20-80 %, characterised) | 0.200 | 0.200 | 0.200 |
 | pin cap CLK / other inputs / SLEEP (fF) | 34.44 / 18.88 / 30.32 | 34.53 / 17.56 / 30.37 | 34.43 / 18.98 / 30.29 |
 | energy read / write / idle CLK edge (pJ) | 9.31 / 8.37 / 1.520 | 7.37 / 7.09 / 1.330 | 12.20 / 9.41 / 1.464 |
-| search resolution: widest final bracket (ns) | 0.281 | 0.375 | 0.563 |
-| ngspice time of the timing characterisation (sum over rounds) | 482 min in 67 rounds | 163 min in 66 rounds | 218 min in 65 rounds |
+| search resolution: widest final bracket (ns) | 0.281 | 0.375 | 0.281 |
+| ngspice time of the timing characterisation (sum over rounds) | 482 min in 67 rounds | 163 min in 66 rounds | 226 min in 66 rounds |
 
 Setup/hold and the clock figures: smallest offset/width at which every trial passed, found
-by a multi-point bisection (tt_025C_1v80: 1 points x 5-5 rounds, ss_125C_1v62: 1 points x 5-5 rounds, ff_n40C_1v98: 1 points x 4-5 rounds; two switching directions per point) from the safe end
+by a multi-point bisection (tt_025C_1v80: 1 points x 5-5 rounds, ss_125C_1v62: 1 points x 5-5 rounds, ff_n40C_1v98: 1 points x 5-5 rounds; two switching directions per point) from the safe end
 of a range (views_char.ranges). Each figure is the conservative end of its final bracket: the
 true figure lies between it and the next point, which failed (the bracket is at most the
 'search resolution' row). '(range end)' = the whole search range passed, so the figure is a
