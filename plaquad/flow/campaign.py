@@ -27,6 +27,7 @@ BENCHES = [
     ("qccm12t", "plaquad.benches.bench_margin"),
     ("qccm12t", "plaquad.benches.bench_strike_sleep"),
     ("colpath", "plaquad.benches.bench_column"),
+    ("senseamp", "plaquad.benches.bench_offset_pex"),     # sense offset on the extracted senseamp (sign-off)
     ("periphery", "plaquad.benches.bench_periphery"),
     ("plaquad", "plaquad.benches.bench_macro"),
     ("plaquad", "plaquad.benches.bench_precharge"),

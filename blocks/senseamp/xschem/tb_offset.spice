@@ -4,6 +4,8 @@
 * Per seed: setseed k + mc_source (new mismatch draw), then bisection of the input differential
 * d = INP - INN over [-@BOUND@, +@BOUND@] V: decision '1' (DOUT > DOUTB after SE) -> offset < d.
 * An offset beyond the bound converges onto the bound, so it is reported (and fails), not lost.
+* KLU solver and only the two outputs saved: the same decisions as the default solver, ~1.4x faster
+* (the extracted senseamp has ~300 nodes).
 @LIB@
 .include @SENSEAMP@
 .temp @TEMP@
@@ -15,7 +17,9 @@ Vse se 0 PULSE(0 @VDD@ 0.3n 50p 50p 10n 20n)
 xsa se inp inn dout doutb vdd 0 senseamp
 Cl1 dout 0 @CLOAD@
 Cl2 doutb 0 @CLOAD@
+.options klu
 .control
+save v(dout) v(doutb)
 let k = @K0@
 dowhile k <= @K1@
   setseed $&k

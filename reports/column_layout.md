@@ -61,6 +61,7 @@ the extracted blocks. No read flips, no disturbed cell in any write, read bumps 
   views draw mismatch per instance (`/sqrt(l*w*mult)`); the layout view has 4 + 4 + 3 + 3 + 3 + 3
   finger instances instead of 6 devices, so its draws are not the schematic's and the 40-sample
   σ differ; why by this much is not established here (see the open list).
+- **Since then** the extracted offset is the sign-off of `sense_offset_3sigma` in the campaign: `senseamp/tb_offset@pex`, plaquad/benches/bench_offset_pex.py, reports/sense_offset_pex.md (11.2 / 10.8 / 11.0 mV with the KLU deck, ~105 s per corner).
 - Run time: a 40-seed offset on the extracted SA took 1780-1790 s (tt, ss; 2 runs in parallel on
   the loaded machine) against 27 s on the schematic, 216 s at ff once the machine was quieter.
   Read/write decks 9-19 s either way.

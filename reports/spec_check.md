@@ -19,9 +19,9 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 | read_mc_wrong | tt | plaquad/tb_read_mc | 0 | 0 | 0 | 0 | count | PASS | - |
 | read_mc_wrong | ss | plaquad/tb_read_mc | 1 | 0 | 0 | -1 | count | OPEN(FAIL) | - |
 | read_mc_wrong | ff | plaquad/tb_read_mc | 0 | 0 | 0 | 0 | count | PASS | - |
-| sense_offset_3sigma | tt | senseamp/tb_offset | 13.41 | 30 | 30 | 16.59 | mV | PASS | - |
-| sense_offset_3sigma | ss | senseamp/tb_offset | 13.45 | 30 | 30 | 16.55 | mV | PASS | - |
-| sense_offset_3sigma | ff | senseamp/tb_offset | 13.61 | 30 | 30 | 16.39 | mV | PASS | - |
+| sense_offset_3sigma | tt | senseamp/tb_offset@pex | 11.16 | 30 | 30 | 18.84 | mV | PASS | senseamp/tb_offset = 13.41 |
+| sense_offset_3sigma | ss | senseamp/tb_offset@pex | 10.76 | 30 | 30 | 19.24 | mV | PASS | senseamp/tb_offset = 13.45 |
+| sense_offset_3sigma | ff | senseamp/tb_offset@pex | 10.95 | 30 | 30 | 19.05 | mV | PASS | senseamp/tb_offset = 13.61 |
 | read_disturb_flips | tt | colpath/tb_read_disturb | 0 | 0 | 0 | 0 | count | PASS | - |
 | read_disturb_flips | ss | colpath/tb_read_disturb | 0 | 0 | 0 | 0 | count | PASS | - |
 | read_disturb_flips | ff | colpath/tb_read_disturb | 0 | 0 | 0 | 0 | count | PASS | - |
@@ -65,7 +65,7 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 | precharge_time | ff | plaquad/tb_precharge | 1.03 | 3 | - | 1.97 | ns | PASS | - |
 
 ```
-OPEN ITEMS: 20
+OPEN ITEMS: 19
   [2b] row:read_mc_wrong@ss: 1 of 40 process+mismatch MC samples at ss gives no read: seed 17 has no solution at all (uic start: 'timestep too small' at the initial time point after 34 min; from its own operating point: gmin, source stepping and transient op all fail); the other 39 read right (since 2026-12-16) - session 4 on the gated top at the 8 ns ss period: seeds 9 and 36 (the old 2 wrong) now read right through the operating-point retry; seed 17 is a sample ngspice cannot solve (ss spread stacked on the ss corner, 125 C), not a wrong read of a simulated circuit; not yet analysed which device parameters make it singular
   [2b] row:bl_swing_mc@ss: bl_swing_mc at ss has no mean-3sigma: 39 of 40 samples give a swing (seed 17 unsolvable, above) (since 2026-12-16) - as row:read_mc_wrong@ss; the smallest swing over the 39 solved samples is 210 mV (reports/macro_read_mc.md)
   [3] row:wake_write_time: sleep release to first correct write on the extracted macro (since 2026-12-16) - the sign-off view (plaquad/tb_sleep_wake@pex from bench_sleep's extracted form) was not run in session 4's campaign (stopped for CPU); the periphery-gate helper's extracted run on its branch wrote right after the wake at tt / ff / ff 85 C (19.9 / 19.4 / 19.5 ns) and failed at ss because bench_sleep still clocked ss at 6 ns; bench_sleep now uses bench_macro.period() (8 ns at ss); schematic supporting values 19.1 / 19.6 / 18.8 ns
@@ -74,7 +74,6 @@ OPEN ITEMS: 20
   [3] macro_drv: DRV of the macro (lowest VRET at which every cell holds; 40 mismatch seeds; worst corner) (since 2026-12-16) - no bench yet (cell DRV 0.31-0.37 V extracted is the row's sign-off)
   [3] vret_sink: VRET takes back VDDA's charge at every sleep entry (~1.9 pC; peak 0.9 mA; sinks > 1 nA for ~450 ns at ff -40 C) and the retention pfet's off-current while active (0.5 nA at ff 85 C); asleep it sources (+1.6 nA ff -40 C; +754 nA ff 85 C): the rail must be specified to sink and source (since 2026-12-16) - measured after the header redraw (reports/header.md tb_sleep_entry): the 26-32 nA seen 150-200 ns into the macro's sleep was this entry tail; not the off main header (0.021 nA into VDDA at ff -40 C before the redraw; 0.002 nA now); no VRET rail spec in the datasheet/views yet
   [3] views_liberty: Liberty ss_125C_1v62 and ff_n40C_1v98 (timing, pin cap, energy) still from the SCHEMATIC macro of before control fix d610b16 and before the periphery gate: optimistic - their min_period (5.16 / 2.63 ns) and CLK->DOUT are not the extracted macro's (extracted ss needs an 8 ns period; extracted tt CLK->DOUT 2.8-3.3 ns against 1.5-1.8 ns on the schematic); tt_025C_1v80 is characterised on the extracted R+C macro (views/README.md) (since 2026-12-16) - session 4: views_char runs on the extracted macro (--pex; harness = bench on the tt corner words); the extracted ss/ff characterisations (~4x the schematic's ngspice time) did not finish inside the session on a machine loaded 20-30
-  [2c] sense_offset_pex: sense offset signed off on the extracted senseamp (measured 11.1 / 10.7 / 11.1 mV |mean|+3s over 40 seeds in reports/column_layout.md; not in the campaign) (since 2026-12-16) - the 40-seed extracted offset run is ~30 min a corner on a loaded machine; row still signed off on the schematic senseamp
   [3] input_hold: macro ADDR/DIN/WE hold 0.187 ns at ff -40 C exceeds an hd dfxtp_1 clock-to-Q (0.178 ns): a bare flop-to-macro path fails hold by 9 ps; integrators must hold-buffer (since 2026-12-16) - the input latches close one NOR + two buffers after CLK; a data-path delay in pq_dlat would trade the 0.05 ns of negative setup for hold; tests/test_07_views_liberty keeps the bare path measured
   [3] clk_slew: CLK edges slower than 0.2 ns (20-80 %) are not characterised: at tt a 0.45 ns edge launched no access (since 2026-12-16) - measured before control fix d610b16 (longer-L start delay); Liberty sets CLK max_transition 0.2 ns
   [2b] pch_pfet_min_uncaught: a minimum-width precharge pfet still restores within the 3 ns window at the 6 ns cycle (2.54 ns at ss): only LVS catches it (since 2026-12-16) - the precharge row is held at the benches' 6 ns cycle; a shorter characterised minimum period would tighten the budget

@@ -87,7 +87,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | bl_swing | tt | 350.4 | >= 100 | 100 | 250.4 | mV | PASS | plaquad/tb_pattern@pex |
 | bl_swing_mc | tt | 216.4 | >= 100 | 100 | 116.4 | mV | PASS | plaquad/tb_read_mc |
 | read_mc_wrong | tt | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_read_mc |
-| sense_offset_3sigma | tt | 13.41 | <= 30 | 30 | 16.59 | mV | PASS | senseamp/tb_offset |
+| sense_offset_3sigma | tt | 11.16 | <= 30 | 30 | 18.84 | mV | PASS | senseamp/tb_offset@pex |
 | read_disturb_flips | tt | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
 | strike_tolerant_fail | tt | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_strike@pex |
 | wake_time | tt | 14.84 | <= 30 | 30 | 15.16 | ns | PASS | plaquad/tb_sleep_wake@pex |
@@ -109,7 +109,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | bl_swing | ss | 373.1 | >= 100 | 100 | 273.1 | mV | PASS | plaquad/tb_pattern@pex |
 | bl_swing_mc | ss | - | >= 100 | 100 | - | mV | **OPEN(FAIL(no result))** | plaquad/tb_read_mc |
 | read_mc_wrong | ss | 1 | <= 0 | 0 | -1 | count | **OPEN(FAIL)** | plaquad/tb_read_mc |
-| sense_offset_3sigma | ss | 13.45 | <= 30 | 30 | 16.55 | mV | PASS | senseamp/tb_offset |
+| sense_offset_3sigma | ss | 10.76 | <= 30 | 30 | 19.24 | mV | PASS | senseamp/tb_offset@pex |
 | read_disturb_flips | ss | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
 | strike_tolerant_fail | ss | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_strike@pex |
 | wake_time | ss | 16.23 | <= 30 | 30 | 13.77 | ns | PASS | plaquad/tb_sleep_wake@pex |
@@ -131,7 +131,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | bl_swing | ff | 269.7 | >= 100 | 100 | 169.7 | mV | PASS | plaquad/tb_pattern@pex |
 | bl_swing_mc | ff | 233.7 | >= 100 | 100 | 133.7 | mV | PASS | plaquad/tb_read_mc |
 | read_mc_wrong | ff | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_read_mc |
-| sense_offset_3sigma | ff | 13.61 | <= 30 | 30 | 16.39 | mV | PASS | senseamp/tb_offset |
+| sense_offset_3sigma | ff | 10.95 | <= 30 | 30 | 19.05 | mV | PASS | senseamp/tb_offset@pex |
 | read_disturb_flips | ff | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
 | strike_tolerant_fail | ff | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_strike@pex |
 | wake_time | ff | 14.02 | <= 30 | 30 | 15.98 | ns | PASS | plaquad/tb_sleep_wake@pex |
@@ -159,7 +159,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 
 ### Liberty views (`views/plaquad__<corner>.lib`)
 
-Characterised (plaquad/views/views_char.py, ngspice) on the netlists `?`, `build/views/char/net/plaquad_afffdf435eed.spice` (the schematic macro with the bench wire load, frozen when the views were made; views/README.md). **Open item `views_liberty`:** Liberty ss_125C_1v62 and ff_n40C_1v98 (timing, pin cap, energy) still from the SCHEMATIC macro of before control fix d610b16 and before the periphery gate: optimistic - their min_period (5.16 / 2.63 ns) and CLK->DOUT are not the extracted macro's (extracted ss needs an 8 ns period; extracted tt CLK->DOUT 2.8-3.3 ns against 1.5-1.8 ns on the schematic); tt_025C_1v80 is characterised on the extracted R+C macro (views/README.md) - session 4: views_char runs on the extracted macro (--pex; harness = bench on the tt corner words); the extracted ss/ff characterisations (~4x the schematic's ngspice time) did not finish inside the session on a machine loaded 20-30.
+Characterised (plaquad/views/views_char.py, ngspice) on the netlist `?` (the schematic macro with the bench wire load, frozen when the views were made; views/README.md). **Open item `views_liberty`:** Liberty ss_125C_1v62 and ff_n40C_1v98 (timing, pin cap, energy) still from the SCHEMATIC macro of before control fix d610b16 and before the periphery gate: optimistic - their min_period (5.16 / 2.63 ns) and CLK->DOUT are not the extracted macro's (extracted ss needs an 8 ns period; extracted tt CLK->DOUT 2.8-3.3 ns against 1.5-1.8 ns on the schematic); tt_025C_1v80 is characterised on the extracted R+C macro (views/README.md) - session 4: views_char runs on the extracted macro (--pex; harness = bench on the tt corner words); the extracted ss/ff characterisations (~4x the schematic's ngspice time) did not finish inside the session on a machine loaded 20-30.
 
 | figure | tt_025C_1v80 | ss_125C_1v62 | ff_n40C_1v98 | ff_085C_1v98 |
 |---|---|---|---|---|

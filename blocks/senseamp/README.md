@@ -47,13 +47,31 @@ Sizing runs (tt_mm, 40 seeds, abs(mean)+3σ): input 2/0.5, latch 1/0.3 + 0.84/0.
 datasheet (worst ff, 1.98 V, 125 °C: 21.2 mV, margin 8.8 mV). Larger devices slow the latch: SE to valid is ~0.8 ns at tt and
 ~1.3 ns at ss, which the read-access budget (2 / 3.5 ns) absorbs easily.
 
-## Offset measurement (`xschem/tb_offset.spice`, run by `plaquad/benches/bench_column.py`)
+## Offset measurement (`xschem/tb_offset.spice`)
 
 Input common mode VDD − 0.1 V. Per seed k = 1..N: `setseed k`, `mc_source` (local mismatch,
 `*_mm` section), then a 10-step bisection of INP − INN over ±100 mV (0.2 mV resolution),
-decision = DOUT > DOUTB 2.1 ns after SE. Row value `sense_offset_3sigma` = |mean| + 3σ (a
-systematic offset counts). Planted fault: M1 at twice its width in a netlist copy in build/
-(`bench_column.faulty_senseamp`) → ~43 mV systematic offset → the row fails.
+decision = DOUT > DOUTB 2.1 ns after SE; KLU solver, only DOUT/DOUTB saved (the same decisions
+as the default solver, checked seed by seed; ~1.4x faster on the extracted netlist). Row value
+`sense_offset_3sigma` = |mean| + 3σ (a systematic offset counts).
+
+| bench | DUT | run by | role | tt / ss / ff (40 seeds, mV) |
+|---|---|---|---|---|
+| `senseamp/tb_offset@pex` | Magic R+C extraction of `mag/senseamp.mag` (`make pex BLOCK=senseamp`) | `plaquad/benches/bench_offset_pex.py` (campaign) | **sign-off** | **11.2 / 10.8 / 11.0** (σ 3.2-3.4, mean −0.9..−1.3) |
+| `senseamp/tb_offset` | xschem netlist | `plaquad/benches/bench_column.py` | support | 13.4 / 13.5 / 13.6 (σ 4.4-4.5) |
+
+Same deck, same seeds; only the included netlist differs (tests/test_05_sense_offset_pex.py holds
+them equal). Report: `reports/sense_offset_pex.md`. Full form (40 seeds x 3 corners extracted +
+the same on the schematic + the fault): 4.3 min wall, 2 ngspice at a time, ~105 s per extracted
+corner, ~22 s per schematic corner. CI: 10 seeds at tt, extracted good and faulty, ~30-60 s.
+
+Planted faults: (1) schematic, M1 at twice its width in a netlist copy in build/
+(`bench_column.faulty_senseamp`) → ~43 mV → the row fails; (2) **layout**, `sa_input_2w`
+(`plaquad/planted/senseamp_layout_faults.py`): M1 drawn twice as wide in a copy of senseamp.mag
+(everything above the input pair stretched up 2.0 um with Magic `stretch`, the diffusion under
+M1's four fingers extended by 2.0 um; extracted: 4 x W 4.0 against M2's 4 x 2.0), extracted and
+run in the same deck at tt: mean −44.9 mV, |mean| + 3σ = 55.7 mV over 40 seeds → FAIL (LVS also
+flags it as a property error on M1's W).
 
 ## Layout
 
@@ -93,9 +111,10 @@ commands: `reports/column_layout.md`.
   DOUTB metal2 at the bottom edge at x 1.05 / 8.15 (towards the output latches), SE, VDD, VSS metal1
   rails across the full width (continued by abutment). No metal2 in x 2.85-3.75: the colpath's
   DIN is routed through there from the data-in latch below.
-- **Extracted offset** (40 seeds, column bench): |mean| + 3σ = 11.1 / 10.7 / 11.1 mV at tt / ss / ff
-  (σ 3.1-3.3 mV, mean -1.3..-1.5 mV: INP carries ~1 fF more wiring than INN), against 13.4-13.6 mV
-  for the schematic in the same decks. The extracted SA resolves 0.23-0.46 ns later than the
+- **Extracted offset** (the sign-off, above): |mean| + 3σ = 11.2 / 10.8 / 11.0 mV at tt / ss / ff
+  (σ 3.2-3.4 mV, mean -0.9..-1.3 mV: INP carries ~1 fF more wiring than INN), against 13.4-13.6 mV
+  for the schematic in the same decks (an earlier column-bench run, reports/column_layout.md:
+  11.1 / 10.7 / 11.1 mV). The extracted SA resolves 0.23-0.46 ns later than the
   schematic one (its wiring C); read access stays ≤ 1.25 ns tt and ≤ 1.89 ns ss in the column
   bench.
 
