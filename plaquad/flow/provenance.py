@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[2]
 EXTRA = {
     "colpath": ["colpath", "senseamp", "qccm12t"],
     "qccm12t/magic_area": ["qccm12t", "sram6t"],
+    "plaquad/tb_drv_array": ["array", "header"],      # the array behind its header (bench_macro_drv)
 }
 
 
