@@ -564,11 +564,13 @@ def write_report(out: dict) -> None:
           f"2 patterns: worst {_f(s['drv'])} V, seeds {_f(min(s['per_seed']))}-{_f(max(s['per_seed']))} V "
           f"(support row `plaquad/tb_drv_array`), {s['run_s']:.0f} ngspice-s.", "",
           "## Worst corner (nominal devices, schematic view, checkerboard)", "",
-          "| process | VDD (V) | T (C) | macro DRV (V) | VDDA at the loss (V) | VRET - VDDA at VRET 0.5 V (mV) |",
-          "|---|---|---|---|---|---|"]
+          "| process | VDD (V) | T (C) | macro DRV (V) | VDDA at the first loss (V) | VRET - VDDA then (mV) | ngspice s |",
+          "|---|---|---|---|---|---|---|"]
     for x in out["search"]:
         L.append(f"| {x['process']} | {x['vdd']:g} | {x['temp']:g} | {_f(x['drv'])} | {_f(x['vdda_at'])} | "
-                 f"{_f(x['drop_mV_at_0v5'], 0)} |")
+                 f"{_f((x['drv'] - x['vdda_at']) * 1e3, 0)} | {x['run_s']:.0f} |")
+    L += ["", "Not searched: ss and sf at -40 C (their decks crawled, 0.8 ms of the 1 s ramp in 15 min, in a "
+          "run before the detector's stop existed; -40 C is where each process's DRV is lowest above)."]
     rs, bg, bv = by["study_ramp10"], by["study_bl_gnd"], by["study_bl_vdda"]
     nomc = [x for x in by["pex_wc_nom"]["jobs"] if x["pattern"] == "ckb"][0]["runs"][0]
     L += ["", "## Checks of the method (extracted, nominal, worst corner, checkerboard)", "",
@@ -594,8 +596,9 @@ def write_report(out: dict) -> None:
           "- **The header, not the cell, sets the macro's DRV.** In sleep MRET's gate is at 0 V and its n-well "
           "on VDD, so at a low VRET it is a sub-threshold pfet with |Vgs| = VRET and 1-1.5 V of reverse body "
           "bias. Once its current falls to the array's leakage, VDDA drops below VRET and then collapses "
-          f"(VRET - VDDA at VRET = 0.5 V: {_f(ttn.get('drop_mV_at_0v5'), 0)} mV at tt 27 C, "
-          f"{_f(out['search'][0]['drop_mV_at_0v5'], 0)} mV at the worst corner, nominal). The first cell loses its "
+          f"(VRET - VDDA at the first loss: {_f((ttn['drv'] - ttn['vdda_at']) * 1e3, 0)} mV at tt 27 C, "
+          f"{_f((out['search'][0]['drv'] - out['search'][0]['vdda_at']) * 1e3, 0)} mV at the worst corner, "
+          "nominal). The first cell loses its "
           f"data at VDDA {_f(by['pex_wc']['worst'].get('vdda_at'))} V (worst corner, worst seed) while VRET is still "
           f"{_f(by['pex_wc']['drv'])} V. The cell alone (qccm12t/tb_drv@pex, 40 seeds, its supply driven directly) "
           f"holds to {cell_rows}.",

@@ -32,9 +32,10 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 | wake_time | tt | plaquad/tb_sleep_wake@pex | 14.84 | 30 | 30 | 15.16 | ns | PASS | plaquad/tb_sleep_wake = 2.421 |
 | wake_time | ss | plaquad/tb_sleep_wake@pex | 16.23 | 30 | 30 | 13.77 | ns | PASS | plaquad/tb_sleep_wake = 3.227 |
 | wake_time | ff | plaquad/tb_sleep_wake@pex | 14.02 | 30 | 30 | 15.98 | ns | PASS | plaquad/tb_sleep_wake = 1.98 |
-| drv | tt | qccm12t/tb_drv@pex | 0.34 | 0.9 | 0.9 | 0.56 | V | PASS | - |
-| drv | ss | qccm12t/tb_drv@pex | 0.37 | 0.9 | 0.9 | 0.53 | V | PASS | - |
-| drv | ff | qccm12t/tb_drv@pex | 0.31 | 0.9 | 0.9 | 0.59 | V | PASS | - |
+| drv | tt | plaquad/tb_drv_array@pex | 0.5688 | 0.9 | 0.9 | 0.3312 | V | PASS | qccm12t/tb_drv@pex = 0.34 |
+| drv | ss | plaquad/tb_drv_array@pex | 0.6081 | 0.9 | 0.9 | 0.2919 | V | PASS | qccm12t/tb_drv@pex = 0.37 |
+| drv | ff | plaquad/tb_drv_array@pex | 0.5197 | 0.9 | 0.9 | 0.3803 | V | OPEN(FAIL(runs)) (2 of 40 MC runs) | qccm12t/tb_drv@pex = 0.31 |
+| drv | wc | plaquad/tb_drv_array@pex | 0.7881 | 0.9 | 0.9 | 0.1119 | V | PASS | plaquad/tb_drv_array = 0.7932 |
 | retention_1v0_fails | tt | qccm12t/tb_drv@pex | 0 | 0 | 0 | 0 | count | PASS | - |
 | retention_1v0_fails | ss | qccm12t/tb_drv@pex | 0 | 0 | 0 | 0 | count | PASS | - |
 | retention_1v0_fails | ff | qccm12t/tb_drv@pex | 0 | 0 | 0 | 0 | count | PASS | - |
@@ -66,12 +67,12 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 
 ```
 OPEN ITEMS: 19
+  [1b] row:drv@ff: macro DRV at ff 1.98 V -40 C on the extracted array + header measured with 2 mismatch seeds x 2 patterns, not 40 (since 2026-12-17) - -40 C costs ~4 min of CPU per seed on the extracted array (7-15 s at 27 / 125 C): the ramp runs to a lower VRET and the leakage that moves the nodes is 2-3 decades smaller; 40 seeds x 2 patterns is ~5 h of CPU. ff -40 C is the corner furthest from the limit (nominal 0.48 V on the schematic view; reports/macro_drv.md); tt / ss / worst corner carry 40 seeds
   [2b] row:read_mc_wrong@ss: 1 of 40 process+mismatch MC samples at ss gives no read: seed 17 has no solution at all (uic start: 'timestep too small' at the initial time point after 34 min; from its own operating point: gmin, source stepping and transient op all fail); the other 39 read right (since 2026-12-16) - session 4 on the gated top at the 8 ns ss period: seeds 9 and 36 (the old 2 wrong) now read right through the operating-point retry; seed 17 is a sample ngspice cannot solve (ss spread stacked on the ss corner, 125 C), not a wrong read of a simulated circuit; not yet analysed which device parameters make it singular
   [2b] row:bl_swing_mc@ss: bl_swing_mc at ss has no mean-3sigma: 39 of 40 samples give a swing (seed 17 unsolvable, above) (since 2026-12-16) - as row:read_mc_wrong@ss; the smallest swing over the 39 solved samples is 210 mV (reports/macro_read_mc.md)
   [3] row:wake_write_time: sleep release to first correct write on the extracted macro (since 2026-12-16) - the sign-off view (plaquad/tb_sleep_wake@pex from bench_sleep's extracted form) was not run in session 4's campaign (stopped for CPU); the periphery-gate helper's extracted run on its branch wrote right after the wake at tt / ff / ff 85 C (19.9 / 19.4 / 19.5 ns) and failed at ss because bench_sleep still clocked ss at 6 ns; bench_sleep now uses bench_macro.period() (8 ns at ss); schematic supporting values 19.1 / 19.6 / 18.8 ns
   [2c] macro_pex_patterns: extracted macro: March C- (rows 0 1 14 15) and the all0/all1 corner words not run in session 4's sign-off run, and tb_sleep_wake@pex ran with the CI hold (60 ns asleep, VDDA settled; the schematic form holds 200 ns) (since 2026-12-16) - session 4 ran the extracted form as checkerboard corner words + tb_sleep_wake (60 ns hold) at tt/ss/ff on a machine loaded 20-30 (1 h wall, reports/macro_pex.md); `python -m plaquad.benches.bench_macro_pex --march` runs the rest (~1 h a corner for March)
   [2b] march_32_words: March C- on all 32 words of the macro (today rows 0 1 14 15 = 8 words) (since 2026-12-16) - a 32-word run is 36 min per corner even with shared models; not yet scheduled in the full form
-  [3] macro_drv: DRV of the macro (lowest VRET at which every cell holds; 40 mismatch seeds; worst corner) (since 2026-12-16) - no bench yet (cell DRV 0.31-0.37 V extracted is the row's sign-off)
   [3] vret_sink: VRET takes back VDDA's charge at every sleep entry (~1.9 pC; peak 0.9 mA; sinks > 1 nA for ~450 ns at ff -40 C) and the retention pfet's off-current while active (0.5 nA at ff 85 C); asleep it sources (+1.6 nA ff -40 C; +754 nA ff 85 C): the rail must be specified to sink and source (since 2026-12-16) - measured after the header redraw (reports/header.md tb_sleep_entry): the 26-32 nA seen 150-200 ns into the macro's sleep was this entry tail; not the off main header (0.021 nA into VDDA at ff -40 C before the redraw; 0.002 nA now); no VRET rail spec in the datasheet/views yet
   [3] views_liberty: Liberty ss_125C_1v62 and ff_n40C_1v98 (timing, pin cap, energy) still from the SCHEMATIC macro of before control fix d610b16 and before the periphery gate: optimistic - their min_period (5.16 / 2.63 ns) and CLK->DOUT are not the extracted macro's (extracted ss needs an 8 ns period; extracted tt CLK->DOUT 2.8-3.3 ns against 1.5-1.8 ns on the schematic); tt_025C_1v80 is characterised on the extracted R+C macro (views/README.md) (since 2026-12-16) - session 4: views_char runs on the extracted macro (--pex; harness = bench on the tt corner words); the extracted ss/ff characterisations (~4x the schematic's ngspice time) did not finish inside the session on a machine loaded 20-30
   [3] input_hold: macro ADDR/DIN/WE hold 0.187 ns at ff -40 C exceeds an hd dfxtp_1 clock-to-Q (0.178 ns): a bare flop-to-macro path fails hold by 9 ps; integrators must hold-buffer (since 2026-12-16) - the input latches close one NOR + two buffers after CLK; a data-path delay in pq_dlat would trade the 0.05 ns of negative setup for hold; tests/test_07_views_liberty keeps the bare path measured

@@ -52,6 +52,14 @@ is in `reports/array.md`.
 Run times: DRC 8-12 s, LVS 11-15 s, PEX 12-16 s, spacing 1 s, R/C figures 132 s;
 `tests/test_04_array.py` (10 tests) 51 s on 2 cores.
 
+### Retention (the macro's DRV)
+
+The extracted array behind the extracted header in sleep, VRET ramped down, the first of the 256
+cells to lose its data (`plaquad/benches/bench_macro_drv.py`, reports/macro_drv.md, row `drv`):
+the array's own cells are not what limits it; the retention pfet of blocks/header is (its
+sub-threshold current against the array's total leakage, blocks/header/README.md). In gated
+sleep the bit lines float (nothing on VDDP drives them) and settle near 0 V.
+
 ### Loads for the column and row-decoder designers (tt, extracted)
 
 | line | C total fF (AC on PEX, incl. devices) | of which wiring + coupling fF | line R ohm (metal, pin to far cell) |

@@ -123,6 +123,26 @@ ff 85 C. So the rail must accept that charge at every sleep entry, and in the ac
 off-current (0.5 nA at ff 85 C, was 24 nA). A 300 ns macro sleep-current run at ff -40 C started
 from the settled state has not died out either (-11 nA at its end, drift -44 nA): not a DC figure.
 
+## Retention range: MRET sets the macro's DRV (reports/macro_drv.md)
+
+Measured on the extracted array behind the extracted header in sleep, VRET ramped down slowly
+(`plaquad/benches/bench_macro_drv.py`, row `drv`, sign-off `plaquad/tb_drv_array@pex`): in sleep
+MRET's gate is at 0 V and its n-well on VDD, so at a low VRET it is a sub-threshold pfet with
+|Vgs| = VRET and VDD - VRET of reverse body bias. When its current falls to the array's leakage,
+VDDA drops below VRET and then collapses, and the cells lose their data with it. Nominal devices
+(the bench's worst-corner search, schematic view; the extracted view gives the same, e.g. 0.537 V
+at tt and 0.753 V at the worst corner): the first cell is lost at VRET = 0.54 V at tt 27 C (VDDA
+0.18 V then; the cell alone holds to 0.34 V on its own supply), 0.58 V at ss 1.62 V 125 C, 0.48 V
+at ff 1.98 V -40 C and **0.76 V at fs 1.98 V 125 C**, the worst corner of the search (fast leaky
+nfets, slow pfets: a weak MRET and weak cell pull-ups).
+The VDD dependence is MRET's body effect: fs 125 C 0.71 / 0.74 / 0.76 V at VDD 1.62 / 1.8 / 1.98 V.
+With mismatch the row (worst over seeds and both stored patterns) is in reports/macro_drv.md and
+the gate table. Everything stays under the brief's 0.9 V and the 1.0 V sleep supply, but the margin
+at the worst corner is ~0.1 V, not the ~0.5 V the cell alone suggests. Directions that would
+widen it, none simulated here: MRET's n-well on VRET instead of VDD (a separate well: less body
+bias), a wider MRET (its sub-threshold current scales with W against the same array leakage), or
+MRET's gate driven below 0 V in sleep.
+
 ## Layout
 
 `mag/header.mag`, drawn by `mag/header.tcl`, which `python -m plaquad.layout.header_layout` writes from

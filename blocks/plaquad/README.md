@@ -76,7 +76,7 @@ Measured on the same waveforms: write time: WL 50 % -> last storage node at 90 %
 
 ### Figures per corner (the sign-off gate)
 
-From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 54 of 59 row/corner entries signed off, 5 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
+From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 54 of 60 row/corner entries signed off, 6 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
 
 #### tt
 
@@ -91,7 +91,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | read_disturb_flips | tt | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
 | strike_tolerant_fail | tt | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_strike@pex |
 | wake_time | tt | 14.84 | <= 30 | 30 | 15.16 | ns | PASS | plaquad/tb_sleep_wake@pex |
-| drv | tt | 0.34 | <= 0.9 | 0.9 | 0.56 | V | PASS | qccm12t/tb_drv@pex |
+| drv | tt | 0.5688 | <= 0.9 | 0.9 | 0.3312 | V | PASS | plaquad/tb_drv_array@pex |
 | retention_1v0_fails | tt | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_drv@pex |
 | macro_retention_fails | tt | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
 | wake_write_time | tt | - | <= 30 | - | - | ns | **OPEN** | plaquad/tb_sleep_wake@pex |
@@ -113,7 +113,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | read_disturb_flips | ss | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
 | strike_tolerant_fail | ss | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_strike@pex |
 | wake_time | ss | 16.23 | <= 30 | 30 | 13.77 | ns | PASS | plaquad/tb_sleep_wake@pex |
-| drv | ss | 0.37 | <= 0.9 | 0.9 | 0.53 | V | PASS | qccm12t/tb_drv@pex |
+| drv | ss | 0.6081 | <= 0.9 | 0.9 | 0.2919 | V | PASS | plaquad/tb_drv_array@pex |
 | retention_1v0_fails | ss | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_drv@pex |
 | macro_retention_fails | ss | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
 | wake_write_time | ss | - | <= 30 | - | - | ns | **OPEN** | plaquad/tb_sleep_wake@pex |
@@ -135,7 +135,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | read_disturb_flips | ff | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
 | strike_tolerant_fail | ff | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_strike@pex |
 | wake_time | ff | 14.02 | <= 30 | 30 | 15.98 | ns | PASS | plaquad/tb_sleep_wake@pex |
-| drv | ff | 0.31 | <= 0.9 | 0.9 | 0.59 | V | PASS | qccm12t/tb_drv@pex |
+| drv | ff | 0.5197 | <= 0.9 | 0.9 | 0.3803 | V | **OPEN(FAIL(runs))** | plaquad/tb_drv_array@pex |
 | retention_1v0_fails | ff | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_drv@pex |
 | macro_retention_fails | ff | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention |
 | wake_write_time | ff | - | <= 30 | - | - | ns | **OPEN** | plaquad/tb_sleep_wake@pex |
@@ -149,6 +149,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | figure | corner | value | limit | brief | margin | unit | status | sign-off bench |
 |---|---|---|---|---|---|---|---|---|
 | read_disturb_flips | wc | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
+| drv | wc | 0.7881 | <= 0.9 | 0.9 | 0.1119 | V | PASS | plaquad/tb_drv_array@pex |
 | sleep_leak_tt27 | tt27 | 3.088 | <= 20 | 20 | 16.91 | nA | PASS | qccm12t/tb_leak@pex |
 | sleep_leak_ff85 | ff85 | 757.8 | <= 1000 | 1000 | 242.2 | nA | PASS | qccm12t/tb_leak@pex |
 | cell_area_ratio | layout | 1.901 | <= 2.5 | 2.5 | 0.5994 | ratio | PASS | qccm12t/magic_area |
@@ -184,7 +185,7 @@ Characterised (plaquad/views/views_char.py, ngspice) on the netlist `?` (the sch
 
 ![shmoo](../../reports/macro_shmoo.png)
 
-Smallest clock period from which every simulated longer period passed a write/read pattern of the corner words (every read right, every write complete); bisection on the **schematic** macro with the bench wire load (`plaquad/benches/bench_shmoo.py`, every trial in `reports/macro_shmoo.md`), not the layout. The extracted macro is not signed off everywhere yet (open items row:wake_write_time).
+Smallest clock period from which every simulated longer period passed a write/read pattern of the corner words (every read right, every write complete); bisection on the **schematic** macro with the bench wire load (`plaquad/benches/bench_shmoo.py`, every trial in `reports/macro_shmoo.md`), not the layout. The extracted macro is not signed off everywhere yet (open items row:drv@ff, row:wake_write_time).
 
 | process (temperature) | VDD 1.62 V | VDD 1.80 V | VDD 1.98 V |
 |---|---|---|---|
