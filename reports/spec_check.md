@@ -19,9 +19,9 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 | read_mc_wrong | tt | plaquad/tb_read_mc | 0 | 0 | 0 | 0 | count | PASS | - |
 | read_mc_wrong | ss | plaquad/tb_read_mc | 0 | 0 | 0 | 0 | count | PASS | - |
 | read_mc_wrong | ff | plaquad/tb_read_mc | 0 | 0 | 0 | 0 | count | PASS | - |
-| sense_offset_3sigma | tt | senseamp/tb_offset | 13.41 | 30 | 30 | 16.59 | mV | PASS | - |
-| sense_offset_3sigma | ss | senseamp/tb_offset | 13.45 | 30 | 30 | 16.55 | mV | PASS | - |
-| sense_offset_3sigma | ff | senseamp/tb_offset | 13.61 | 30 | 30 | 16.39 | mV | PASS | - |
+| sense_offset_3sigma | tt | senseamp/tb_offset@pex | 11.16 | 30 | 30 | 18.84 | mV | PASS | senseamp/tb_offset = 13.41 |
+| sense_offset_3sigma | ss | senseamp/tb_offset@pex | 10.76 | 30 | 30 | 19.24 | mV | PASS | senseamp/tb_offset = 13.45 |
+| sense_offset_3sigma | ff | senseamp/tb_offset@pex | 10.95 | 30 | 30 | 19.05 | mV | PASS | senseamp/tb_offset = 13.61 |
 | read_disturb_flips | tt | colpath/tb_read_disturb | 0 | 0 | 0 | 0 | count | PASS | - |
 | read_disturb_flips | ss | colpath/tb_read_disturb | 0 | 0 | 0 | 0 | count | PASS | - |
 | read_disturb_flips | ff | colpath/tb_read_disturb | 0 | 0 | 0 | 0 | count | PASS | - |
@@ -32,9 +32,10 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 | wake_time | tt | plaquad/tb_sleep_wake@pex | 14.84 | 30 | 30 | 15.16 | ns | PASS | plaquad/tb_sleep_wake = 13.44 |
 | wake_time | ss | plaquad/tb_sleep_wake@pex | 16.23 | 30 | 30 | 13.77 | ns | PASS | plaquad/tb_sleep_wake = 14.25 |
 | wake_time | ff | plaquad/tb_sleep_wake@pex | 14.02 | 30 | 30 | 15.98 | ns | PASS | plaquad/tb_sleep_wake = 12.99 |
-| drv | tt | qccm12t/tb_drv@pex | 0.34 | 0.9 | 0.9 | 0.56 | V | PASS | - |
-| drv | ss | qccm12t/tb_drv@pex | 0.37 | 0.9 | 0.9 | 0.53 | V | PASS | - |
-| drv | ff | qccm12t/tb_drv@pex | 0.31 | 0.9 | 0.9 | 0.59 | V | PASS | - |
+| drv | tt | plaquad/tb_drv_array@pex | 0.5688 | 0.9 | 0.9 | 0.3312 | V | PASS | qccm12t/tb_drv@pex = 0.34 |
+| drv | ss | plaquad/tb_drv_array@pex | 0.6081 | 0.9 | 0.9 | 0.2919 | V | PASS | qccm12t/tb_drv@pex = 0.37 |
+| drv | ff | plaquad/tb_drv_array@pex | 0.5197 | 0.9 | 0.9 | 0.3803 | V | OPEN(FAIL(runs)) (2 of 40 MC runs) | qccm12t/tb_drv@pex = 0.31 |
+| drv | wc | plaquad/tb_drv_array@pex | 0.7881 | 0.9 | 0.9 | 0.1119 | V | PASS | plaquad/tb_drv_array = 0.7932 |
 | retention_1v0_fails | tt | qccm12t/tb_drv@pex | 0 | 0 | 0 | 0 | count | PASS | - |
 | retention_1v0_fails | ss | qccm12t/tb_drv@pex | 0 | 0 | 0 | 0 | count | PASS | - |
 | retention_1v0_fails | ff | qccm12t/tb_drv@pex | 0 | 0 | 0 | 0 | count | PASS | - |
@@ -65,11 +66,9 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 | precharge_time | ff | plaquad/tb_precharge | 1.03 | 3 | - | 1.97 | ns | PASS | - |
 
 ```
-OPEN ITEMS: 14
+OPEN ITEMS: 13
   [2c] macro_pex_patterns: extracted macro: March C- (rows 0 1 14 15) and the all0/all1 corner words not run (the schematic macro runs March C- on all 32 words and all three patterns at tt/ss/ff, reports/macro.md); the wake_time@pex row's tb_sleep_wake holds sleep 60 ns (the settled-sleep extracted run is bench_sleep's: 32 words right after the wake at tt/ss/ff/ff85, reports/sleep_pex.md) (since 2026-12-16) - an extracted macro run costs 25-65 min per 10-40 cycles on this machine (reports/sleep_pex.md sim column); the 80-cycle trimmed March C- is several hours a corner; session 5 spent the CPU on the sleep/retention/wake sign-off, the full shmoo, the 32-word March on the schematic and the ss/ff Liberty on the extracted macro
-  [3] macro_drv: DRV of the macro (lowest VRET at which every cell holds; 40 mismatch seeds; worst corner) (since 2026-12-16) - no bench yet (cell DRV 0.31-0.37 V extracted is the row's sign-off)
   [3] vret_sink: VRET takes back VDDA's charge at every sleep entry (~1.9 pC; peak 0.9 mA; sinks > 1 nA for ~450 ns at ff -40 C and ~1.1 us at ss -40 C 1.98 V where the retention pfet is weakest) and the retention pfet's off-current while active (0.5 nA at ff 85 C); asleep it sources (+1.6 nA ff -40 C; +754 nA ff 85 C): the rail must be specified to sink and source (since 2026-12-16) - measured after the header redraw (reports/header.md tb_sleep_entry): the 26-32 nA seen 150-200 ns into the macro's sleep was this entry tail; not the off main header (0.021 nA into VDDA at ff -40 C before the redraw; 0.002 nA now); no VRET rail spec in the datasheet/views yet
-  [2c] sense_offset_pex: sense offset signed off on the extracted senseamp (measured 11.1 / 10.7 / 11.1 mV |mean|+3s over 40 seeds in reports/column_layout.md; not in the campaign) (since 2026-12-16) - the 40-seed extracted offset run is ~30 min a corner on a loaded machine; row still signed off on the schematic senseamp
   [3] input_hold: macro ADDR/DIN/WE hold on the extracted macro 0.825 / 1.120 / 0.700 ns at tt / ss / ff exceeds an hd dfxtp_1 clock-to-Q at every corner: a bare flop-to-macro path fails hold (slack -0.512 / -0.510 / -0.496 ns, views/README.md); integrators must hold-buffer (the tests' tiny design needs two sky130_fd_sc_hd__dlygate4sd3_1 in series per input: with one, ff hold slack is -0.13 ns) (since 2026-12-16) - the input latches close one NOR + two buffers after CLK; on the schematic macro the ff hold was 0.187 ns (9 ps short), the extracted wiring made it 0.64-0.70 ns at ff; a data-path delay in pq_dlat would trade the negative setup for hold; tests/test_07_views_liberty keeps the bare path measured
   [3] clk_slew: CLK edges slower than 0.2 ns (20-80 %) are not characterised: at tt a 0.45 ns edge launched no access (since 2026-12-16) - measured before control fix d610b16 (longer-L start delay); Liberty sets CLK max_transition 0.2 ns
   [2b] pch_pfet_min_uncaught: a minimum-width precharge pfet still restores within the 3 ns window at the 6 ns cycle (2.54 ns at ss): only LVS catches it (since 2026-12-16) - the precharge row is held at the benches' 6 ns cycle; a shorter characterised minimum period would tighten the budget
@@ -80,4 +79,5 @@ OPEN ITEMS: 14
   [3] shmoo_pex: minimum clock period over VDD x corner on the EXTRACTED macro (reports/macro_shmoo.md is the schematic gated macro's, session 5: tt 2.20 / ss 3.22 / ff 1.57 ns at the corners' own VDD; the extracted macro is far slower: the tt Liberty on the extracted macro gives a 5.21 ns minimum period and CLK->DOUT 2.8-3.3 ns against 1.6-1.7 ns on the schematic) (since 2026-12-16) - an extracted shmoo point costs ~10x a schematic one (the extracted runs take 25-60 min each on this machine); the extracted minimum period at each corner's own VDD is the Liberty's (views_char min_period, --pex). The schematic-vs-extracted gap (WL->SA +68-89 %, reports/macro_pex.md) is itself a design item: see supply_ir and ss_cycle
   [3] shmoo_tt162: shmoo point tt 1.62 V 27 C not simulated: every run of the schematic macro at this point spends 30-50 min in its first 2 ns (steps down to 1e-20 s; a run elsewhere takes 1-4 min), so its bisection (~12 runs) does not fit a session (since 2026-12-17) - found in session 5 (p06000 1770 s, p03750 2358 s, p02620 3036 s; the accepted time points pile up in 0-2 ns). The cached DC seed of this point has the output latches at their metastable point (Q = QB = 0.80 V), but so do the ff, ff 1.62 V, ss 1.80 V and ss 1.98 V seeds, which start fast; setting the latch's stack nodes consistent made the start fail outright (timestep too small at 0.1 ps, node xdut.wlen). Cause not found; bench_shmoo.UNRESOLVED
   [3] min_period_wr: Liberty min_period / min CLK low trials (write a, write b, read a, read b) never read a word in the cycle after a write of the same columns: on the extracted macro at tt, write then read-back of the same word at the Liberty min_period 5.213 ns reads the OLD word (at 6.0 ns it reads right; ss at its 7.662 ns and ff at its 3.750 ns read right); at 5.213 ns a wake write followed by a read of another row also read 0xff even 7.9 ns after the release: the tt min_period is optimistic for back-to-back write -> read (since 2026-12-17) - found by the liberty helper in session 5 (plaquad/views/views_wr_check.py; the recovery search with its follow-up accesses at the min period measured this, not the wake); the fix is a min_period/min_low trial with write -> read of the same word and of another row (views_char.clock_trials) and a re-run at the three corners (~25 ngspice-min a corner); the recovery trials' follow-up accesses run at the bench period meanwhile (6 / 8 / 6 ns)
+  [1b] row:drv@ff: macro DRV at ff 1.98 V -40 C on the extracted array + header measured with 2 mismatch seeds x 2 patterns, not 40 (since 2026-12-17) - -40 C costs ~4 min of CPU per seed on the extracted array (7-15 s at 27 / 125 C): the ramp runs to a lower VRET and the leakage that moves the nodes is 2-3 decades smaller; 40 seeds x 2 patterns is ~5 h of CPU. ff -40 C is the corner furthest from the limit (nominal 0.48 V on the schematic view; reports/macro_drv.md); tt / ss / worst corner carry 40 seeds
 ```
