@@ -16,6 +16,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from plaquad.flow.periphery_cace import PVT
 from plaquad.flow.spec_check import load_spec, pick
 from plaquad.flow.xsch import HDR, sym_pins
 
@@ -124,18 +125,6 @@ echo $&wr $&pc $&hold > CACE{simpath}/CACE{filename}_CACE{N}.data
 .endc
 """
 
-PVT = """    conditions:
-      corner:
-        enumerate: [tt, ss, ff]
-      vdd:
-        description: supply
-        unit: V
-        enumerate: [1.62, 1.8, 1.98]
-      temperature:
-        description: ambient
-        unit: °C
-        enumerate: [-40, 27, 125]
-"""
 
 
 def header(name: str, desc: str, pins: list[tuple]) -> str:

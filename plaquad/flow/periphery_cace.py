@@ -128,7 +128,9 @@ HEADER_LEAK = (("m40", -40, 2 * 1.63e-9), ("27", 27, 2 * 33.9e-9), ("125", 125, 
 # hand analysis there and in blocks/header/README.md 'Sleep entry time'); the bench's own grid
 # (3 pF, no leakage) is the pessimistic sign-off of the same figure.
 
-PVT = """    conditions:
+def conditions(temps: str = "-40, 27, 125") -> str:
+    """The PVT conditions block every block datasheet sweeps (corner x supply x temperature)."""
+    return f"""    conditions:
       corner:
         enumerate: [tt, ss, ff]
       vdd:
@@ -138,8 +140,11 @@ PVT = """    conditions:
       temperature:
         description: ambient
         unit: °C
-        enumerate: [-40, 27, 125]
+        enumerate: [{temps}]
 """
+
+
+PVT = conditions()
 
 
 def head(name: str, desc: str, pins: list[tuple]) -> str:
@@ -308,18 +313,7 @@ def write() -> None:
         format: ascii
         suffix: .data
         variables: [wake, vdda_sleep, entry]
-    conditions:
-      corner:
-        enumerate: [tt, ss, ff]
-      vdd:
-        description: supply
-        unit: V
-        enumerate: [1.62, 1.8, 1.98]
-      temperature:
-        description: ambient
-        unit: °C
-        enumerate: [{temp}]
-      cvdda:
+{conditions(str(temp))}      cvdda:
         description: array supply capacitance (256 cells + wiring), pF
         typical: 2.2
       rleak:
