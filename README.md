@@ -178,6 +178,11 @@ schematic macro passes March C- on all 32 words at tt/ss/ff. The benches clock s
 tt/ff at 6 ns (blocks/control/README.md 'Cycle time at ss'). The 40-seed read Monte Carlo reads
 every sample right at tt, ss and ff (at ss the first 40 valid seeds: seed 17 is screened out, its
 drawn process takes the kit's L 1.0 / W 0.42 um pfet bin to a negative saturation velocity at
-125 C, reports/macro_read_mc.md). The extracted macro is markedly slower than the schematic
+125 C, reports/macro_read_mc.md). The sense offset is signed off on the extracted sense amp
+(11.2 / 10.8 / 11.0 mV) and the DRV on the extracted array behind its header (0.57 / 0.61 V tt/ss,
+0.79 V at the worst corner fs 1.98 V 125 C, limit 0.9 V): the header's retention pfet, not the cell
+(0.31-0.37 V), sets the macro's DRV (reports/macro_drv.md). All three timing Liberty files are
+characterised on the extracted macro (min period tt 5.21 (optimistic for a write-then-read of the
+same word: open item min_period_wr) / ss 7.66 / ff 3.75 ns). The extracted macro is markedly slower than the schematic
 (WL->SA +68-89 %, CLK->DOUT ~2x): the next design work is the control's ss timing (ss_cycle) and
 the supply resistance inside blocks (supply_ir). Every open figure is on the open list above.
