@@ -550,34 +550,6 @@ def _jsonable(x):
     return x
 
 
-if __name__ == "__main__":
-    import argparse
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--short", action="store_true")
-    ap.add_argument("--jobs", type=int, default=2)
-    ap.add_argument("--corners", nargs="+", default=list(bm.CORNERS))
-    ap.add_argument("--reuse", action="store_true")
-    ap.add_argument("--tcyc-ns", type=float, default=None, help="diagnostic: another clock period")
-    ap.add_argument("--march", action="store_true", help="also March C- on rows 0 1 14 15 (~1 h a corner)")
-    ap.add_argument("--short-sleep", action="store_true", help="tb_sleep_wake with the CI hold (60 ns, 2 reads)")
-    ap.add_argument("--pex-dir", help="use this extraction (plaquad_pex.spice + plaquad_flat.ext) instead of make pex")
-    ap.add_argument("--patterns", nargs="*", default=list(bm.PATTERNS),
-                    help="tb_pattern data patterns (tb_sleep_wake's first 8 cycles are the checkerboard)")
-    ap.add_argument("--out", help="output folder instead of build/plaquad/pex_bench[_tcyc<ns>]")
-    a = ap.parse_args()
-    REUSE = a.reuse
-    if a.pex_dir:
-        PEX_DIR = Path(a.pex_dir).resolve()
-    if a.out:
-        OUT = Path(a.out).resolve()
-    r = run(a.short, a.jobs, tuple(a.corners), t_cyc=a.tcyc_ns * 1e-9 if a.tcyc_ns else None,
-            march=a.march, short_sleep=a.short_sleep, patterns=tuple(a.patterns))
-    for row in r["rows"]:
-        print(*row)
-    print(f"wall {r['wall']:.0f} s")
-
-
-# ---- report ---------------------------------------------------------------------------------------
 def _sch_rows() -> dict:
     """(id, corner) -> value of the schematic macro bench (build/results/macro.csv), if run."""
     import csv
@@ -669,3 +641,34 @@ def report(results: list[dict], faults: list[dict] | None = None, path: Path | N
     path = path or ROOT / "reports" / "macro_pex.md"
     path.write_text(txt)
     return txt
+
+
+# after every definition: the CLI calls report(), defined below run() (it failed with a NameError here)
+if __name__ == "__main__":
+    import argparse
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--short", action="store_true")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--corners", nargs="+", default=list(bm.CORNERS))
+    ap.add_argument("--reuse", action="store_true")
+    ap.add_argument("--tcyc-ns", type=float, default=None, help="diagnostic: another clock period")
+    ap.add_argument("--march", action="store_true", help="also March C- on rows 0 1 14 15 (~1 h a corner)")
+    ap.add_argument("--short-sleep", action="store_true", help="tb_sleep_wake with the CI hold (60 ns, 2 reads)")
+    ap.add_argument("--pex-dir", help="use this extraction (plaquad_pex.spice + plaquad_flat.ext) instead of make pex")
+    ap.add_argument("--patterns", nargs="*", default=list(bm.PATTERNS),
+                    help="tb_pattern data patterns (tb_sleep_wake's first 8 cycles are the checkerboard)")
+    ap.add_argument("--out", help="output folder instead of build/plaquad/pex_bench[_tcyc<ns>]")
+    a = ap.parse_args()
+    REUSE = a.reuse
+    if a.pex_dir:
+        PEX_DIR = Path(a.pex_dir).resolve()
+    if a.out:
+        OUT = Path(a.out).resolve()
+    r = run(a.short, a.jobs, tuple(a.corners), t_cyc=a.tcyc_ns * 1e-9 if a.tcyc_ns else None,
+            march=a.march, short_sleep=a.short_sleep, patterns=tuple(a.patterns))
+    for row in r["rows"]:
+        print(*row)
+    print(f"wall {r['wall']:.0f} s")
+
+
+# ---- report ---------------------------------------------------------------------------------------
