@@ -33,6 +33,7 @@ import collections
 import contextlib
 import json
 import math
+import os
 import re
 import time
 from pathlib import Path
@@ -527,7 +528,7 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, write: bool = Tr
     rows = bm.pattern_rows([r["pre"] for r in sw] + pat + mar, bench="plaquad/tb_pattern@pex")
     rows += [(i, c, v, "plaquad/tb_sleep_wake@pex") for i, c, v, _ in bm.wake_rows(sw)]
     out = dict(short=short, rows=rows, patterns=pat, march=mar, sleep=sw, netlist=summ, seed_s=tseed,
-               wall=time.time() - t0, jobs=jobs, t_cyc=t_cyc)
+               wall=time.time() - t0, jobs=jobs, t_cyc=t_cyc, load=os.getloadavg()[:2])
     out_dir.mkdir(parents=True, exist_ok=True)
     tag = "" if tuple(corners) == tuple(bm.CORNERS) else "_" + "_".join(corners)
     (out_dir / (f"result_{'short' if short else 'full'}{tag}.json")).write_text(
@@ -624,8 +625,11 @@ def report(results: list[dict], faults: list[dict] | None = None, path: Path | N
         errs = [(name, r["corner"], e) for name, r in runs for e in r["errors"]]
         if errs:
             L += ["", "Wrong reads / failed operations:", ""] + [f"- {n} {c}: {e}" for n, c, e in errs]
-        L += ["", f"Wall time {res['wall']:.0f} s ({res['jobs']} job(s) at a time, machine load 20-26 on 8 cores; "
-              f"seed operating points {res['seed_s']:.0f} s).", ""]
+        ld = res.get("load")
+        L += ["", f"Wall time {res['wall']:.0f} s ({res['jobs']} job(s) at a time, "
+              + (f"machine load {ld[0]:.1f} / {ld[1]:.1f} (1 / 5 min) at the end on {os.cpu_count()} cores; "
+                 if ld else "machine load not recorded; ")
+              + f"seed operating points {res['seed_s']:.0f} s).", ""]
     if faults:
         L += ["## Planted faults in the macro layout (tests/test_06_macro_pex.py)", "",
               "| fault | check | caught | detail |", "|---|---|---|---|"]

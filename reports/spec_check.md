@@ -4,15 +4,15 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 
 | row | corner | sign-off bench | measured | limit | brief | margin | unit | status | supporting (bench = value) |
 |---|---|---|---|---|---|---|---|---|---|
-| read_access | tt | plaquad/tb_pattern@pex | 1.431 | 2 | 2 | 0.5685 | ns | PASS | colpath/tb_read = 0.9265; plaquad/tb_pattern = 0.8017 |
-| read_access | ss | plaquad/tb_pattern@pex | 2.269 | 3.5 | 3.5 | 1.231 | ns | PASS | colpath/tb_read = 1.413; plaquad/tb_pattern = 1.343 |
-| read_access | ff | plaquad/tb_pattern@pex | 0.9696 | 2 | - | 1.03 | ns | PASS | colpath/tb_read = 0.6714; plaquad/tb_pattern = 0.5177 |
-| write_time | tt | plaquad/tb_pattern@pex | 0.4474 | 1 | 1 | 0.5526 | ns | PASS | colpath/tb_write = 0.2669; plaquad/tb_pattern = 0.3952; qccm12t/tb_write@pex = 0.4529 |
-| write_time | ss | plaquad/tb_pattern@pex | 0.644 | 2 | 2 | 1.356 | ns | PASS | colpath/tb_write = 0.567; plaquad/tb_pattern = 0.6217; qccm12t/tb_write@pex = 0.7655 |
-| write_time | ff | plaquad/tb_pattern@pex | 0.3342 | 1 | - | 0.6658 | ns | PASS | colpath/tb_write = 0.1459; plaquad/tb_pattern = 0.3094; qccm12t/tb_write@pex = 0.3151 |
-| bl_swing | tt | plaquad/tb_pattern@pex | 350.4 | 100 | 100 | 250.4 | mV | PASS | colpath/tb_read = 688.1; plaquad/tb_pattern = 367.4 |
-| bl_swing | ss | plaquad/tb_pattern@pex | 373.1 | 100 | 100 | 273.1 | mV | PASS | colpath/tb_read = 350.8; plaquad/tb_pattern = 315.3 |
-| bl_swing | ff | plaquad/tb_pattern@pex | 269.7 | 100 | 100 | 169.7 | mV | PASS | colpath/tb_read = 1193; plaquad/tb_pattern = 396.7 |
+| read_access | tt | plaquad/tb_pattern@pex | 1.436 | 2 | 2 | 0.5636 | ns | PASS | colpath/tb_read = 0.9265; plaquad/tb_pattern = 0.8017 |
+| read_access | ss | plaquad/tb_pattern@pex | 2.257 | 3.5 | 3.5 | 1.243 | ns | PASS | colpath/tb_read = 1.413; plaquad/tb_pattern = 1.343 |
+| read_access | ff | plaquad/tb_pattern@pex | 0.9685 | 2 | - | 1.031 | ns | PASS | colpath/tb_read = 0.6714; plaquad/tb_pattern = 0.5177 |
+| write_time | tt | plaquad/tb_pattern@pex | 0.4599 | 1 | 1 | 0.5401 | ns | PASS | colpath/tb_write = 0.2669; plaquad/tb_pattern = 0.3952; qccm12t/tb_write@pex = 0.4529 |
+| write_time | ss | plaquad/tb_pattern@pex | 0.64 | 2 | 2 | 1.36 | ns | PASS | colpath/tb_write = 0.567; plaquad/tb_pattern = 0.6217; qccm12t/tb_write@pex = 0.7655 |
+| write_time | ff | plaquad/tb_pattern@pex | 0.341 | 1 | - | 0.659 | ns | PASS | colpath/tb_write = 0.1459; plaquad/tb_pattern = 0.3094; qccm12t/tb_write@pex = 0.3151 |
+| bl_swing | tt | plaquad/tb_pattern@pex | 350.9 | 100 | 100 | 250.9 | mV | PASS | colpath/tb_read = 688.1; plaquad/tb_pattern = 367.4 |
+| bl_swing | ss | plaquad/tb_pattern@pex | 374 | 100 | 100 | 274 | mV | PASS | colpath/tb_read = 350.8; plaquad/tb_pattern = 315.3 |
+| bl_swing | ff | plaquad/tb_pattern@pex | 269.8 | 100 | 100 | 169.8 | mV | PASS | colpath/tb_read = 1193; plaquad/tb_pattern = 396.7 |
 | bl_swing_mc | tt | plaquad/tb_read_mc | 216.4 | 100 | 100 | 116.4 | mV | PASS | - |
 | bl_swing_mc | ss | plaquad/tb_read_mc | 175.8 | 100 | 100 | 75.85 | mV | PASS | - |
 | bl_swing_mc | ff | plaquad/tb_read_mc | 233.7 | 100 | 100 | 133.7 | mV | PASS | - |
@@ -67,7 +67,7 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 
 ```
 OPEN ITEMS: 13
-  [2c] macro_pex_patterns: extracted macro: March C- (rows 0 1 14 15) and the all0/all1 corner words not run (the schematic macro runs March C- on all 32 words and all three patterns at tt/ss/ff, reports/macro.md); the wake_time@pex row's tb_sleep_wake holds sleep 60 ns (the settled-sleep extracted run is bench_sleep's: 32 words right after the wake at tt/ss/ff/ff85, reports/sleep_pex.md) (since 2026-12-16) - an extracted macro run costs 25-65 min per 10-40 cycles on this machine (reports/sleep_pex.md sim column); the 80-cycle trimmed March C- is several hours a corner; session 5 spent the CPU on the sleep/retention/wake sign-off, the full shmoo, the 32-word March on the schematic and the ss/ff Liberty on the extracted macro
+  [2c] macro_pex_patterns: extracted macro: March C- (rows 0 1 14 15) not run (the schematic macro runs March C- on all 32 words at tt/ss/ff, reports/macro.md; the extracted macro passes the corner words with all three data patterns and tb_sleep_wake with the 200 ns hold at tt/ss/ff, reports/macro_pex.md, and reads all 32 words right after a settled sleep, reports/sleep_pex.md) (since 2026-12-16) - on an unloaded machine an extracted 8-cycle run takes 6-9 min (session 5), so the 80-cycle trimmed March C- is ~1-1.5 h a corner and 32 words ~5 h: next session, started early (python -m plaquad.benches.bench_macro_pex --march)
   [3] vret_sink: VRET takes back VDDA's charge at every sleep entry (~1.9 pC; peak 0.9 mA; sinks > 1 nA for ~450 ns at ff -40 C and ~1.1 us at ss -40 C 1.98 V where the retention pfet is weakest) and the retention pfet's off-current while active (0.5 nA at ff 85 C); asleep it sources (+1.6 nA ff -40 C; +754 nA ff 85 C): the rail must be specified to sink and source (since 2026-12-16) - measured after the header redraw (reports/header.md tb_sleep_entry): the 26-32 nA seen 150-200 ns into the macro's sleep was this entry tail; not the off main header (0.021 nA into VDDA at ff -40 C before the redraw; 0.002 nA now); no VRET rail spec in the datasheet/views yet
   [3] input_hold: macro ADDR/DIN/WE hold on the extracted macro 0.825 / 1.120 / 0.700 ns at tt / ss / ff exceeds an hd dfxtp_1 clock-to-Q at every corner: a bare flop-to-macro path fails hold (slack -0.512 / -0.510 / -0.496 ns, views/README.md); integrators must hold-buffer (the tests' tiny design needs two sky130_fd_sc_hd__dlygate4sd3_1 in series per input: with one, ff hold slack is -0.13 ns) (since 2026-12-16) - the input latches close one NOR + two buffers after CLK; on the schematic macro the ff hold was 0.187 ns (9 ps short), the extracted wiring made it 0.64-0.70 ns at ff; a data-path delay in pq_dlat would trade the negative setup for hold; tests/test_07_views_liberty keeps the bare path measured
   [3] clk_slew: CLK edges slower than 0.2 ns (20-80 %) are not characterised: at tt a 0.45 ns edge launched no access (since 2026-12-16) - measured before control fix d610b16 (longer-L start delay); Liberty sets CLK max_transition 0.2 ns

@@ -82,9 +82,9 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 
 | figure | corner | value | limit | brief | margin | unit | status | sign-off bench |
 |---|---|---|---|---|---|---|---|---|
-| read_access | tt | 1.431 | <= 2 | 2 | 0.5685 | ns | PASS | plaquad/tb_pattern@pex |
-| write_time | tt | 0.4474 | <= 1 | 1 | 0.5526 | ns | PASS | plaquad/tb_pattern@pex |
-| bl_swing | tt | 350.4 | >= 100 | 100 | 250.4 | mV | PASS | plaquad/tb_pattern@pex |
+| read_access | tt | 1.436 | <= 2 | 2 | 0.5636 | ns | PASS | plaquad/tb_pattern@pex |
+| write_time | tt | 0.4599 | <= 1 | 1 | 0.5401 | ns | PASS | plaquad/tb_pattern@pex |
+| bl_swing | tt | 350.9 | >= 100 | 100 | 250.9 | mV | PASS | plaquad/tb_pattern@pex |
 | bl_swing_mc | tt | 216.4 | >= 100 | 100 | 116.4 | mV | PASS | plaquad/tb_read_mc |
 | read_mc_wrong | tt | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_read_mc |
 | sense_offset_3sigma | tt | 11.16 | <= 30 | 30 | 18.84 | mV | PASS | senseamp/tb_offset@pex |
@@ -104,9 +104,9 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 
 | figure | corner | value | limit | brief | margin | unit | status | sign-off bench |
 |---|---|---|---|---|---|---|---|---|
-| read_access | ss | 2.269 | <= 3.5 | 3.5 | 1.231 | ns | PASS | plaquad/tb_pattern@pex |
-| write_time | ss | 0.644 | <= 2 | 2 | 1.356 | ns | PASS | plaquad/tb_pattern@pex |
-| bl_swing | ss | 373.1 | >= 100 | 100 | 273.1 | mV | PASS | plaquad/tb_pattern@pex |
+| read_access | ss | 2.257 | <= 3.5 | 3.5 | 1.243 | ns | PASS | plaquad/tb_pattern@pex |
+| write_time | ss | 0.64 | <= 2 | 2 | 1.36 | ns | PASS | plaquad/tb_pattern@pex |
+| bl_swing | ss | 374 | >= 100 | 100 | 274 | mV | PASS | plaquad/tb_pattern@pex |
 | bl_swing_mc | ss | 175.8 | >= 100 | 100 | 75.85 | mV | PASS | plaquad/tb_read_mc |
 | read_mc_wrong | ss | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_read_mc |
 | sense_offset_3sigma | ss | 10.76 | <= 30 | 30 | 19.24 | mV | PASS | senseamp/tb_offset@pex |
@@ -126,9 +126,9 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 
 | figure | corner | value | limit | brief | margin | unit | status | sign-off bench |
 |---|---|---|---|---|---|---|---|---|
-| read_access | ff | 0.9696 | <= 2 | - | 1.03 | ns | PASS | plaquad/tb_pattern@pex |
-| write_time | ff | 0.3342 | <= 1 | - | 0.6658 | ns | PASS | plaquad/tb_pattern@pex |
-| bl_swing | ff | 269.7 | >= 100 | 100 | 169.7 | mV | PASS | plaquad/tb_pattern@pex |
+| read_access | ff | 0.9685 | <= 2 | - | 1.031 | ns | PASS | plaquad/tb_pattern@pex |
+| write_time | ff | 0.341 | <= 1 | - | 0.659 | ns | PASS | plaquad/tb_pattern@pex |
+| bl_swing | ff | 269.8 | >= 100 | 100 | 169.8 | mV | PASS | plaquad/tb_pattern@pex |
 | bl_swing_mc | ff | 233.7 | >= 100 | 100 | 133.7 | mV | PASS | plaquad/tb_read_mc |
 | read_mc_wrong | ff | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_read_mc |
 | sense_offset_3sigma | ff | 10.95 | <= 30 | 30 | 19.05 | mV | PASS | senseamp/tb_offset@pex |
