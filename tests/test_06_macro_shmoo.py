@@ -11,7 +11,6 @@ import math
 import pytest
 
 from plaquad.benches import bench_shmoo as bs
-from plaquad.flow.spec_check import load_open
 
 
 def test_committed_shmoo_is_complete():
@@ -19,8 +18,7 @@ def test_committed_shmoo_is_complete():
     # every point simulated, or not simulated with the reason on the one open list
     assert set(tab) | set(bs.UNRESOLVED) == {(p, v) for p in bs.PROCESS for v in bs.VDDS}
     assert not set(tab) & set(bs.UNRESOLVED)
-    listed = {it["id"] for it in load_open()}
-    assert set(bs.UNRESOLVED.values()) <= listed, "a shmoo point left out without an open item"
+    assert bs.unlisted_left_out() == [], "a shmoo point left out without an open item"
     for (p, v), e in tab.items():
         assert not math.isnan(e["min_period_ns"]), (p, v)
         ok = {round(per, 2) for per, good, _ in e["trials"] if good}
@@ -29,6 +27,11 @@ def test_committed_shmoo_is_complete():
         assert m in ok, (p, v)
         # the bracket closed: a failing trial within one step below the minimum
         assert any(0 < m - b <= bs.RES * 1e9 + 1e-6 for b in bad), (p, v)
+
+
+def test_point_left_out_without_open_item_is_caught():
+    """planted: a left-out point whose open item is not on the list"""
+    assert bs.unlisted_left_out({("ss", 1.62): "shmoo_not_listed"}) == ["shmoo_not_listed"]
 
 
 @pytest.fixture(scope="module")

@@ -62,6 +62,13 @@ SHORT_POINT = ("tt", 1.80)
 UNRESOLVED = {("tt", 1.62): "shmoo_tt162"}
 
 
+def unlisted_left_out(unresolved: dict | None = None) -> list[str]:
+    """Open-item ids of left-out points that spec/open_items.csv does not hold (must be empty)."""
+    from plaquad.flow.spec_check import load_open
+    listed = {it["id"] for it in load_open()}
+    return sorted(set((UNRESOLVED if unresolved is None else unresolved).values()) - listed)
+
+
 def point_corner(process: str, vdd: float) -> str:
     """A corner name bench_macro understands for (process, vdd): registered in ngspice.CORNERS
     (this process only) with the process's model and spec temperature and the given supply, so
