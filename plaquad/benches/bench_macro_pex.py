@@ -496,14 +496,16 @@ def short_job(corner: str, lib: Path):
 
 
 def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, write: bool = True,
-        t_cyc: float | None = None, march: bool = False, short_sleep: bool = False,
+        t_cyc: float | None = None, march: bool | None = None, short_sleep: bool = False,
         patterns=bm.PATTERNS) -> dict:
-    """march: False in the campaign (March C- on the extracted macro is ~1 h a corner: open item
-    macro_pex_patterns; `--march` runs it). short (CI): SHORT_OPS at each corner given. Full: corner words x 3 patterns, March C- on
+    """march: None = the full form runs it (the campaign's sign-off: issue 10 asks for March C- on
+    rows 0, 1, 14, 15 of the extracted macro; ~1-1.5 h a corner, started first), the short form
+    never. short (CI): SHORT_OPS at each corner given. Full: corner words x 3 patterns, March C- on
     rows 0, 1, 14, 15, tb_sleep_wake, at every corner. t_cyc: a longer clock period than the
     schematic bench's 6 ns (diagnostic: its figures go to build/plaquad/pex_bench_tcyc<ns>/ and
     never to build/results, whose rows are the bench as specified)."""
     t0 = time.time()
+    march = (not short) if march is None else march
     out_dir = OUT if not t_cyc else OUT.with_name(f"{OUT.name}_tcyc{t_cyc * 1e9:g}")
     lib, summ = fixed_netlist(out=out_dir / "plaquad_pex_fixed.spice")
     nm = NameMap(lib, bm.library(None))
@@ -656,7 +658,7 @@ if __name__ == "__main__":
     ap.add_argument("--corners", nargs="+", default=list(bm.CORNERS))
     ap.add_argument("--reuse", action="store_true")
     ap.add_argument("--tcyc-ns", type=float, default=None, help="diagnostic: another clock period")
-    ap.add_argument("--march", action="store_true", help="also March C- on rows 0 1 14 15 (~1 h a corner)")
+    ap.add_argument("--no-march", action="store_true", help="diagnostic: leave out March C- (rows 0 1 14 15, ~1 h a corner)")
     ap.add_argument("--short-sleep", action="store_true", help="tb_sleep_wake with the CI hold (60 ns, 2 reads)")
     ap.add_argument("--pex-dir", help="use this extraction (plaquad_pex.spice + plaquad_flat.ext) instead of make pex")
     ap.add_argument("--patterns", nargs="*", default=list(bm.PATTERNS),
@@ -669,7 +671,7 @@ if __name__ == "__main__":
     if a.out:
         OUT = Path(a.out).resolve()
     r = run(a.short, a.jobs, tuple(a.corners), t_cyc=a.tcyc_ns * 1e-9 if a.tcyc_ns else None,
-            march=a.march, short_sleep=a.short_sleep, patterns=tuple(a.patterns))
+            march=False if a.no_march else None, short_sleep=a.short_sleep, patterns=tuple(a.patterns))
     for row in r["rows"]:
         print(*row)
     print(f"wall {r['wall']:.0f} s")
