@@ -88,3 +88,7 @@ def test_planted_fault_caught(fault):
         assert r["lvs"]["final"].startswith("Circuits match uniquely") and r["lvs"]["property_errors"]
     if fault == "cp_m1_spacing":
         assert "m1.2" in r["drc"]["klayout"]["cell"]["by_rule"]
+    if fault == "cp_pch_pfet_min":       # netgen names the mis-sized width (its mirror-symmetric pins
+        # may then pair the other way round, hence 'failed pin matching' beside the property error)
+        txt = (cl.FAULTS_DIR / fault / "lvs" / "lvs_report.txt").read_text()
+        assert "circuit1: 0.42" in txt and "circuit2: 1.26" in txt, txt[-1500:]

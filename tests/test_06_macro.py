@@ -113,9 +113,11 @@ def test_fault_wl_driver_pfet_min_caught(short):
 
 def test_fault_replica_half_caught(short):
     """Replica load halved: SE fires early. With the 1.68 um detector (control fix d610b16, sized
-    from the MC margins) the nominal swing of the faulty macro may stay above 100 mV; the gate row
-    that fails is bl_swing_mc (40 seeds, full form: open item replica_half_ci). Here: the fault cuts
-    the swing at SE by more than a third at every corner it ran, against the good macro."""
+    from the MC margins) the swing of the faulty macro stays above the 100 mV row (186 / 142 /
+    240 mV, reports/macro.md): the row has the margin it was sized for and is not tightened to
+    catch the fault; a replica drawn short is LVS's to catch (test_05_control_layout rbl_open).
+    Here: the fault cuts the swing at SE by more than a third at every corner it ran, against the
+    good macro."""
     st = short["fault_status"]["replica_half"]
     good = {k: v for k, (v, s) in short["status"].items() if k[0] == "bl_swing"}
     cut = {k: (v, good[k]) for k, (v, s) in st.items() if k[0] == "bl_swing" and k in good}

@@ -165,8 +165,44 @@ CP_SHORT = "box 1.90um 12.15um 2.20um 12.47um\npaint m1\n"
 CP_SPACING = "box 1.96um 12.15um 2.07um 12.47um\npaint m1\n"
 
 
+# the precharge pfet of BL0 drawn at the kit's minimum width 0.42 um (the drawing script run with
+# that one size changed; the schematic keeps 1.26): the macro benches do not fail on it (the
+# restore still fits the cycle: reports/macro_precharge.md), LVS must (a property error on MPC0's W)
+PCH_LINE = "fet MPC0  p $xBL0  $ypc 1.26 0.15 1 $P"
+PCH_MIN_W = 0.42
+
+
+def _draw_variant(name: str, fault: str, old: str, new: str) -> Path:
+    """The block's committed drawing script with one line changed, run in the fault folder."""
+    import shutil
+    import subprocess
+    d = FAULTS_DIR / fault
+    d.mkdir(parents=True, exist_ok=True)
+    for f in d.glob("*.mag"):
+        f.unlink()
+    src = (lf.mag_dir(name) / f"{name}.tcl").read_text()
+    if src.count(old) != 1:
+        raise RuntimeError(f"fault {fault}: '{old}' not found once in {name}.tcl")
+    (d / f"{name}.tcl").write_text(src.replace(old, new))
+    for f in lf.mag_dir(name).glob("*.tcl"):
+        if f.name != f"{name}.tcl":
+            shutil.copy(f, d / f.name)
+    cmd = ["timeout", "300", "magic", "-dnull", "-noconsole", "-rcfile", str(lf.magicrc()), str(d / f"{name}.tcl")]
+    r = subprocess.run(cmd, cwd=d, capture_output=True, text=True, timeout=330)
+    (d / "draw.log").write_text(r.stdout + r.stderr)
+    mag = d / f"{name}.mag"
+    if not mag.exists():
+        raise RuntimeError(f"fault {fault}: the drawing script wrote no {name}.mag")
+    return mag
+
+
 def run_fault(fault: str, jobs: int = 2) -> dict:
     d = FAULTS_DIR / fault
+    if fault == "cp_pch_pfet_min":
+        mag = _draw_variant("colpath", fault, PCH_LINE, PCH_LINE.replace(" 1.26 ", f" {PCH_MIN_W} "))
+        r = lf.lvs("colpath", mag=mag, out=d / "lvs")
+        return {"fault": fault, "check": "lvs", "caught": bool(r["property_errors"]) and not r["pass"],
+                "detail": f"{r['final']}; property errors: {r['property_errors']}", "lvs": r}
     if fault == "sa_input_missized":
         r = lf.lvs("senseamp", mag=_edit("senseamp", fault, SA_MISSIZE), out=d / "lvs")
         return {"fault": fault, "check": "lvs", "caught": r["property_errors"] and not r["pass"],
@@ -187,7 +223,7 @@ def run_fault(fault: str, jobs: int = 2) -> dict:
     raise KeyError(fault)
 
 
-FAULTS = ["sa_input_missized", "cp_bl_bln_short", "cp_m1_spacing", "row_misaligned"]
+FAULTS = ["sa_input_missized", "cp_bl_bln_short", "cp_m1_spacing", "row_misaligned", "cp_pch_pfet_min"]
 
 
 def render(name: str, dst: Path | None = None) -> Path:

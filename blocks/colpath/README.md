@@ -146,4 +146,9 @@ the next read wrong, row FAIL. Precharge pfets at the minimum W = 0.42 um (`pch_
 after the write (2.4x slower, as estimated), which is still inside the 3 ns limit and the 3.54 ns
 budget: at a 6 ns cycle the minimum-width pfet would still work, so this fault is NOT caught by
 the row. The drawn 1.26 um keeps 2.9x margin on the restore; the row would catch a minimum pfet
-only at a cycle of ~5 ns or less (CLK-low half < 2.5 ns).
+only at a cycle of ~5 ns or less (CLK-low half < 2.5 ns). (Re-run on the gated macro:
+2.05 / 2.13 ns after the write / read at ss, reports/macro_precharge.md.) A device mis-sized
+this way is a layout fault, and LVS is the check that catches it: `cp_pch_pfet_min`
+(plaquad/layout/column_layout.py, run by tests/test_05_column_layout.py) draws colpath with
+MPC0 at 0.42 um and netgen reports the property error (w 0.42 against 1.26). The row is not
+tightened to catch it: its limit comes from the cycle, not from the fault.
