@@ -35,6 +35,9 @@ SLEEP_CORNERS = {"tt27": ("tt", 27, 1.8), "ff85": ("ff", 85, 1.98), "ffm40": ("f
                  # with the most reverse body bias (body at VDD = 1.98 V) and the ss threshold at -40 C
                  "ssm40": ("ss", -40, 1.98)}
 V_RET = 1.0
+# Largest rise of VRET one sleep entry may cause on a supply that only sources (design choice: 5 % of
+# the 1.0 V retention level; the macro datasheet sizes the VRET decoupling from it, sec_vret)
+VRET_RISE_MAX = 0.05
 
 
 REUSE = False        # --reuse: a deck whose text (and included netlist) is unchanged since its last run is not re-simulated
@@ -95,13 +98,19 @@ ENTRY_PROBES = (0.05e-6, 0.1e-6, 0.2e-6, 0.5e-6, 1e-6)      # s after SLEEP rise
 ENTRY_ARRAY_CORNERS = ("ffm40", "ssm40")
 
 
-def entry_deck(corner: str, lib: Path, path: Path, tstop: float = 1.2e-6) -> Path:
+def entry_deck(corner: str, lib: Path, path: Path, tstop: float = 1.2e-6, c_dec: float | None = None) -> Path:
     """The array (checkerboard) starts at the active VDD, SLEEP rises at T_ENTRY and stays; the
     bitlines are held precharged at VDD (bench pfets, as the idle ungated macro holds them), all
-    WLs low. i(VRET) against time: how long the rail sinks after a sleep entry (vret_sink)."""
+    WLs low. i(VRET) against time: how long the rail sinks after a sleep entry (vret_sink).
+    c_dec: VRET from a supply that only sources (bench elements: the ideal 1.0 V source behind a
+    near-ideal diode, ~4 mV forward at the nA the array draws, fA reverse) with c_dec of decoupling
+    on VRET: how far the entry charge lifts the rail (the datasheet's decoupling requirement)."""
     model, temp, vdd = SLEEP_CORNERS[corner]
+    vret = [f"Vret VRET 0 dc {V_RET}"] if c_dec is None else [
+        f"Vret VREG 0 dc {V_RET}", "Dreg VREG VRET dsrc", ".model dsrc D(is=1e-15 n=0.01)",
+        f"Cdec VRET 0 {c_dec:.4e}"]
     L = [f"* tb_sleep_entry {corner}", ngspice.model_lib(model), f".temp {temp}", f"Vdd VDD 0 {vdd}",
-         f".include {lib}", f"Vret VRET 0 dc {V_RET}", f"Vddh VDDH 0 dc {vdd}",
+         f".include {lib}", *vret, f"Vddh VDDH 0 dc {vdd}",
           wave.pwl("Vsl", "SLEEP", wave.edges([(0, 0), (T_ENTRY, 1)], vdd)),
           "xh SLEEP VDDA VRET VDDH 0 header", f"Cvdda VDDA 0 {bp.loads()['c_vdda']:.4e}", "Vwl WLOFF 0 dc 0",
           "Vpch PCH 0 dc 0"]
@@ -114,9 +123,11 @@ def entry_deck(corner: str, lib: Path, path: Path, tstop: float = 1.2e-6) -> Pat
             L.append(f"xa{r}_{c} WLOFF BL{c} BLN{c} VDDA 0 qccm12t")
             ics += bp.ic_cell(f"xa{r}_{c}", (r + c) & 1, vdd)
     ics += [f"v(VDDA)={vdd}"] + [f"v(BL{c})={vdd}" for c in range(16)] + [f"v(BLN{c})={vdd}" for c in range(16)]
+    if c_dec is not None:
+        ics.append(f"v(VRET)={V_RET}")
     L += wave.ic_lines(ics)
     probes = " ".join(f"v(xa0_{c}.i{k})" for c in (0, 1) for k in (1, 2, 3, 4))
-    sv = f"v(SLEEP) v(VDDA) i(Vddh) i(Vret) i(Vdd) v(xh.hg) v(xh.rg) {probes}"
+    sv = f"v(SLEEP) v(VDDA) v(VRET) i(Vddh) i(Vret) i(Vdd) v(xh.hg) v(xh.rg) {probes}"
     L += [".control", "set filetype=binary", f"save {sv}", f"tran 100p {tstop:.4e} uic",
           f"write {path.stem}.raw {sv}",
           "echo RESULT done 1", ".endc", ".end"]
@@ -155,13 +166,24 @@ def entry_measure(raw: Path) -> dict:
     ma = (qu[k:] - qu[:-k]) / (tu[k:] - tu[:-k])
     sink = np.nonzero(ma < -1e-9)[0]
     out["until"] = float(tu[sink[-1] + k // 2] - T_ENTRY) if len(sink) else 0.0
+    vr = w("v(vret)")
+    out["vret_rise"] = float(vr[t >= T_ENTRY].max() - V_RET)
+    # the probed cells (row 0, columns 0 and 1: checkerboard 0 and 1) still hold at the end of the run
+    held = True
+    for c in (0, 1):
+        val = (0 + c) & 1
+        ends = [float(w(f"v(xa0_{c}.i{k})")[-1]) for k in (1, 2, 3, 4)]
+        mid = float(va[-1]) / 2
+        want = [val, 1 - val, val, 1 - val]          # i1, i2, i3, i4 (bench_periphery.ic_cell)
+        held &= all((e > mid) == bool(x) for e, x in zip(ends, want))
+    out["held"] = held
     return out
 
 
 def sleep_entry(corners=("ffm40",), lib: Path | None = None, jobs: int = 1, tag: str = "good",
-                tstop: float = 1.2e-6) -> dict:
+                tstop: float = 1.2e-6, c_dec: float | None = None) -> dict:
     lib = lib or bp.library(None, ("qccm12t", "header"))
-    decks = [entry_deck(c, lib, BUILD / f"tb_sleep_entry_{tag}_{c}" / "tb.sp", tstop) for c in corners]
+    decks = [entry_deck(c, lib, BUILD / f"tb_sleep_entry_{tag}_{c}" / "tb.sp", tstop, c_dec) for c in corners]
     _run(decks, jobs)
     return {c: entry_measure(d.parent / "tb.raw") for c, d in zip(corners, decks)}
 
@@ -500,6 +522,18 @@ def write_report(out: dict, path: Path) -> Path:
             f"{-out['entry'][tag][ec]['peak'] * 1e3:.2f} mA" for tag in out["entry"]) + " |")
         L.append("| VRET sinks > 1 nA (20 ns mean) until | " + " | ".join(
             f"{out['entry'][tag][ec]['until'] * 1e9:.0f} ns" for tag in out["entry"]) + " |")
+    if out.get("entry_src"):
+        L += ["", "## VRET from a supply that only sources (tb_sleep_entry, decoupling on VRET)", "",
+              f"The same entry with VRET from an ideal 1.0 V source behind a near-ideal diode (it cannot sink) and "
+              f"{out['c_dec'] * 1e12:.1f} pF on VRET: the largest entry charge above over VRET_RISE_MAX = "
+              f"{VRET_RISE_MAX * 1e3:.0f} mV (the macro datasheet's decoupling requirement). Rise = highest VRET after "
+              "the SLEEP rise minus 1.0 V; held = the probed cells (row 0, columns 0 and 1) hold their data at the end.", "",
+              "| corner | decoupling (pF) | VRET rise (mV) | limit (mV) | cells held | check |", "|---|---|---|---|---|---|"]
+        for ec, r in out["entry_src"].items():
+            model, temp, vdd = SLEEP_CORNERS[ec]
+            ok = r["vret_rise"] <= VRET_RISE_MAX and r["held"]
+            L.append(f"| {model} {temp} C {vdd} V | {out['c_dec'] * 1e12:.1f} | {r['vret_rise'] * 1e3:.1f} | "
+                     f"{VRET_RISE_MAX * 1e3:.0f} | {'yes' if r['held'] else 'NO'} | {'PASS' if ok else 'FAIL'} |")
     if out.get("pvt"):
         pv = out["pvt"]
         w = max(pv, key=lambda k: pv[k] if not math.isnan(pv[k]) else math.inf)
@@ -587,6 +621,11 @@ def run(rev: str = "69047a2", jobs: int = 1, macro: bool = True, entry: bool = T
     if entry:
         out["entry"] = {"now": sleep_entry(ENTRY_ARRAY_CORNERS, lib=lib_now, jobs=jobs),
                         rev: sleep_entry(ENTRY_ARRAY_CORNERS, lib=lib_old, jobs=jobs, tag=rev)}
+        # a VRET supply that only sources, with the decoupling the datasheet asks for (largest entry
+        # charge / VRET_RISE_MAX): the rail must rise by at most VRET_RISE_MAX and the cells hold
+        q = max(-r["q"] for r in out["entry"]["now"].values())
+        out["c_dec"] = q / VRET_RISE_MAX
+        out["entry_src"] = sleep_entry(ENTRY_ARRAY_CORNERS, lib=lib_now, jobs=jobs, tag="src", c_dec=out["c_dec"])
     out["wall"] = time.time() - t0
     if report:
         write_report(out, report)

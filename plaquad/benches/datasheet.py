@@ -360,8 +360,75 @@ def sec_sleep_entry() -> list[str]:
     if real:
         L += ["", "With the real 16 x 16 array as the load (tb_sleep_entry): " + "; ".join(
             f"{m} {t} C {v} V {e}" for m, t, v, e in real) + ". The VRET current itself settles later (it sinks "
-              "the tail of VDDA's charge, ~1.9 pC per entry: open item vret_sink)."]
+              "the tail of VDDA's charge: next section)."]
     return L + [""]
+
+
+# Largest rise of VRET a sleep entry may cause on a rail that cannot sink (design choice: 5 % of the
+# 1.0 V retention level; a rise only raises the hold margin, it costs sleep leakage until the array
+# has drawn the rail back down).
+VRET_RISE_MAX = 0.05
+
+
+def _entry_rows(txt: str) -> list[dict]:
+    """The tb_sleep_entry tables of reports/header.md: per corner the charge VDDA gives back to VRET,
+    the peak sink current and how long the rail sinks more than 1 nA."""
+    out = []
+    for m in re.finditer(r"^## VRET after a sleep entry \(tb_sleep_entry, header \+ 16 x 16 array, (\w+) (\S+) V (\S+) C\)",
+                         txt, re.M):
+        rows = {r[0]: r[1] for r in md_table(txt, m.group(0))}
+        q, pk, until = (rows.get(k) for k in ("charge into VRET, SLEEP rise to 1 us", "largest sink current",
+                                              "VRET sinks > 1 nA (20 ns mean) until"))
+        if None in (q, pk, until):
+            raise DatasheetError(f"reports/header.md: tb_sleep_entry table of {m.group(0)} lacks a row")
+        out.append(dict(where=f"{m.group(1)} {m.group(3)} C {m.group(2)} V", q_pc=-float(q.split()[0]), peak=pk, until=until))
+    return out
+
+
+def sec_vret() -> list[str]:
+    """What the retention rail must do (open item vret_sink): source the array's sleep current, sink
+    the charge VDDA gives back at every sleep entry and the retention pfet's reverse leakage while
+    awake. Sleep/awake currents: the Liberty leakage records (views/char/<corner>.json, the gated
+    macro); entry charge: reports/header.md (tb_sleep_entry, header + real array)."""
+    import json
+    L = ["### Retention rail VRET: what its supply must source and sink", ""]
+    recs = []
+    for f in sorted(VIEWS.glob("char/*.json")):
+        d = json.loads(f.read_text())
+        lk = d.get("leakage")
+        if lk and "sleep_vret" in lk and "idle_vret" in lk:
+            recs.append((d.get("corner", f.stem), lk))
+    txt = (REPORTS / "header.md").read_text() if (REPORTS / "header.md").exists() else ""
+    entry = _entry_rows(txt)
+    if not recs or not entry:
+        raise DatasheetError("VRET section: no Liberty leakage records or no tb_sleep_entry table")
+    q_max = max(e["q_pc"] for e in entry)
+    c_min = q_max * 1e-12 / VRET_RISE_MAX
+    sink_awake = max(max(-lk["idle_vret"], 0.0) for _, lk in recs)
+    L += ["VRET (nominal 1.0 V) feeds the array through the header's retention pfet while SLEEP = 1. Its "
+          "current changes sign: it **sources** the array's sleep current, and it **sinks** twice: the charge "
+          "of VDDA (VDD -> VRET) at every sleep entry, and the retention pfet's reverse leakage while the macro "
+          "is awake (VDDA at VDD above VRET). Current > 0: the rail sources.", "",
+          "| corner | awake: VRET current (nA) | asleep: VRET current (nA) | asleep: VDD current (nA) |",
+          "|---|---|---|---|"]
+    for c, lk in recs:
+        L.append(f"| {c} | {lk['idle_vret'] * 1e9:+.3f} | {lk['sleep_vret'] * 1e9:+.2f} | {lk['sleep_vdd'] * 1e9:+.2f} |")
+    L += ["", "At each sleep entry (SLEEP rise; header + the real 16 x 16 array, reports/header.md tb_sleep_entry):", "",
+          "| corner | charge taken back by VRET (pC) | largest sink current | sinks > 1 nA until |", "|---|---|---|---|"]
+    L += [f"| {e['where']} | {e['q_pc']:.2f} | {e['peak']} | {e['until']} |" for e in entry]
+    L += ["", "Requirements on the VRET supply (hand analysis from the figures above):", "",
+          f"- A regulator that can sink takes the entry charge directly. One that only sources needs decoupling "
+          f"on VRET of at least {q_max:.2f} pC / {VRET_RISE_MAX * 1e3:.0f} mV = **{c_min * 1e12:.0f} pF** so that an "
+          f"entry lifts VRET by at most {VRET_RISE_MAX * 1e3:.0f} mV (the rise decays as the array's sleep current "
+          "above draws the rail back).",
+          f"- While the macro is awake the rail must sink up to **{sink_awake * 1e9:.2f} nA** (largest above), or "
+          "carry a standing load at least as large: otherwise the reverse leakage charges VRET towards VDD over "
+          "a long awake period. Data are not at risk (VDDA above VRET only raises the hold margin), but the next "
+          "sleep then starts at the higher rail and draws the awake array leakage until the rail is back at "
+          "1.0 V.",
+          "- VRET must never fall below the macro DRV (gate row `drv`) while SLEEP = 1, and must stay at or below VDD.",
+          ""]
+    return L
 
 
 def sec_shmoo() -> list[str]:
@@ -480,7 +547,7 @@ def section() -> str:
          "Generated from the committed results, views and reports by `python -m plaquad.benches.datasheet` (run by "
          "`make spec`); a test fails when this differs from what the generator writes. Synchronous 32 words x "
          "8 bits, one access per CLK rise, VDD 1.8 V, array on a 1.0 V retention rail in sleep.", ""]
-    for f in (sec_pinout, sec_timing, sec_gate, sec_liberty, sec_sleep_entry, sec_shmoo, sec_radiation, sec_plots_cace):
+    for f in (sec_pinout, sec_timing, sec_gate, sec_liberty, sec_sleep_entry, sec_vret, sec_shmoo, sec_radiation, sec_plots_cace):
         L += f()
     L.append(END)
     return "\n".join(L)

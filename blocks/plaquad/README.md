@@ -200,7 +200,31 @@ The array supply VDDA falls from VDD to the retention rail through the retention
 | ff | 85 | 16 | 18 | 20 |
 | ff | 125 | 14 | 16 | 18 |
 
-With the real 16 x 16 array as the load (tb_sleep_entry): ff -40 C 1.98 V 40 ns; ss -40 C 1.98 V 232 ns. The VRET current itself settles later (it sinks the tail of VDDA's charge, ~1.9 pC per entry: open item vret_sink).
+With the real 16 x 16 array as the load (tb_sleep_entry): ff -40 C 1.98 V 40 ns; ss -40 C 1.98 V 232 ns. The VRET current itself settles later (it sinks the tail of VDDA's charge: next section).
+
+### Retention rail VRET: what its supply must source and sink
+
+VRET (nominal 1.0 V) feeds the array through the header's retention pfet while SLEEP = 1. Its current changes sign: it **sources** the array's sleep current, and it **sinks** twice: the charge of VDDA (VDD -> VRET) at every sleep entry, and the retention pfet's reverse leakage while the macro is awake (VDDA at VDD above VRET). Current > 0: the rail sources.
+
+| corner | awake: VRET current (nA) | asleep: VRET current (nA) | asleep: VDD current (nA) |
+|---|---|---|---|
+| ff_085C_1v98 | -0.512 | +756.75 | +1.02 |
+| ff_n40C_1v98 | -0.001 | +1.61 | +0.26 |
+| ss_125C_1v62 | -0.263 | +171.86 | +2.66 |
+| tt_025C_1v80 | -0.001 | +4.15 | +1.39 |
+
+At each sleep entry (SLEEP rise; header + the real 16 x 16 array, reports/header.md tb_sleep_entry):
+
+| corner | charge taken back by VRET (pC) | largest sink current | sinks > 1 nA until |
+|---|---|---|---|
+| ff -40 C 1.98 V | 1.85 | 0.92 mA | 453 ns |
+| ss -40 C 1.98 V | 1.89 | 0.75 mA | 1090 ns |
+
+Requirements on the VRET supply (hand analysis from the figures above):
+
+- A regulator that can sink takes the entry charge directly. One that only sources needs decoupling on VRET of at least 1.89 pC / 50 mV = **38 pF** so that an entry lifts VRET by at most 50 mV (the rise decays as the array's sleep current above draws the rail back).
+- While the macro is awake the rail must sink up to **0.51 nA** (largest above), or carry a standing load at least as large: otherwise the reverse leakage charges VRET towards VDD over a long awake period. Data are not at risk (VDDA above VRET only raises the hold margin), but the next sleep then starts at the higher rail and draws the awake array leakage until the rail is back at 1.0 V.
+- VRET must never fall below the macro DRV (gate row `drv`) while SLEEP = 1, and must stay at or below VDD.
 
 ### Shmoo: minimum clock period over VDD and corner (schematic macro)
 
