@@ -499,7 +499,7 @@ def droop(raw: Path, corner: str, stages: dict, probes: dict, topo: Topo, ideal_
     i = -w("i(vdd)")[m]
     t1 = t[-1]
     act = tt >= bm.T0
-    cur = dict(i_peak=float(np.max(i[act])), i_avg=float(np.trapz(i[act], tt[act]) / (t1 - bm.T0)),
+    cur = dict(i_peak=float(np.max(i[act])), i_avg=float(np.trapezoid(i[act], tt[act]) / (t1 - bm.T0)),
                vddp_min=float(np.min(src["VDDP"])), header_drop_max=float(np.max(vdd - src["VDDP"])))
     return dict(stages=out, current=cur)
 
@@ -583,6 +583,7 @@ def run(corners=("tt", "ss", "ff"), jobs: int = 2, short: bool = False, ideal: b
         stamp = j["deck"].parent / "sim_s.txt"
         if reuse and stamp.exists() and stamp.read_text().split()[2] == bm._digest(j["deck"]):
             dt, mb = (float(x) for x in stamp.read_text().split()[:2])
+            j["reused"] = True
         else:
             dt, mb = bx._timed(j["deck"])
             stamp.write_text(f"{dt:.1f} {mb:.0f} {bm._digest(j['deck'])}\n")
@@ -599,6 +600,7 @@ def run(corners=("tt", "ss", "ff"), jobs: int = 2, short: bool = False, ideal: b
             fig = _measure(j["deck"], j["corner"], j["ops"], j["mem0"])
         dr = droop(j["deck"].parent / "tb_pattern.raw", j["corner"], st, probes, topo, j["canon"])
         res.append(dict(tag=j["tag"], corner=j["corner"], figures=fig, droop=dr, sim_s=j["sim_s"], peak_mb=j["peak_mb"],
+                        reused=j.get("reused", False),
                         deck=str(j["deck"].relative_to(ROOT))))
     out = dict(short=short, corners=list(corners), results=res, probes=probes, prep_s=tprep, wall=time.time() - t0,
                load=os.getloadavg()[:2], jobs=jobs, netlist=prep["summ"],
@@ -815,6 +817,7 @@ def report(out: dict, short_fault: dict | None = None, path: Path | None = None)
         L.append(f"| {c} | reads / writes right | {'yes' if ex['figures']['ok'] else 'NO'} | "
                  f"{'yes' if idl['figures']['ok'] else 'NO'} | | |")
     L += [""]
+    L += BUDGETS(out)
     if out.get("plot"):
         L += [f"![worst local supply](macro_ir_worst.png)", "",
               f"Local supply (lowest pull-up piece - highest pull-down piece) of the worst stage, {out['plot']}, "
@@ -826,6 +829,10 @@ def report(out: dict, short_fault: dict | None = None, path: Path | None = None)
     for r in res:
         L.append(f"| {r['tag']} | {r['corner']} | {r['sim_s']:.0f} | {r['peak_mb']:.0f} | `{r['deck']}` |")
     ld = out.get("load")
+    nre = sum(1 for r in res if r.get("reused"))
+    if nre:
+        L += ["", f"{nre} of {len(res)} runs measured again from their raw files (`--reuse`, same deck digest); "
+              "sim s above is each run's own simulation time."]
     L += ["", f"Wall time {out['wall']:.0f} s, {out['jobs']} ngspice runs at a time"
           + (f", machine load {ld[0]:.1f} / {ld[1]:.1f} (1 / 5 min) at the end on {os.cpu_count()} cores" if ld else "")
           + f"; netlists, topology and seeds {out['prep_s']:.0f} s.", ""]
@@ -854,8 +861,8 @@ LIMIT_TEXT = [
     "(~0.4 VDD); the latches (input dlat, output latch, sense amp after SE) need their held low below the "
     "switching threshold of their cross-coupled partner by the same argument.",
     "- The static budgets already in docs/hand_analysis.md (array VSS rise in a read 38 mV for read SNM; the "
-    "write driver's VSS rise 10 mV for write margin) are DC budgets for static margins with 170 / 219 mV of "
-    "measured slack at ss; the transient bounce measured here is reported beside them, not gated by them.", "",
+    "write driver's VSS rise 10 mV for write margin) are DC budgets for static margins with 174 / 219 mV of "
+    "measured slack at ss (reports/results.csv); the transient bounce measured here is reported beside them, not gated by them.", "",
     "The figures' change with ideal rails (below) is the direct measure of the rails' cost; the limit is what "
     "the CI short form (tests/test_06_macro_ir.py, one write + read at tt) asserts.", ""]
 
@@ -894,6 +901,50 @@ def CONCLUSION(out: dict) -> list[str]:
         L += [f"Over the limit at the corners run ({ran}):", ""] + [f"- {b}" for b in bad] + [""]
     return L
 
+
+def _committed(rid: str, corner: str, bench: str) -> float:
+    """A figure of the committed results summary (reports/results.csv), nan if absent."""
+    import csv
+    for r in csv.DictReader(open(ROOT / "reports" / "results.csv")):
+        if r["id"] == rid and r["corner"] == corner and r["bench"] == bench and r["value"]:
+            return float(r["value"])
+    return math.nan
+
+
+def BUDGETS(out: dict) -> list[str]:
+    """The transient rail noise against the DC budgets of docs/hand_analysis.md, and the rails' share
+    of the schematic -> extracted read-access gap."""
+    L = ["### Against the static budgets of docs/hand_analysis.md (not gated here)", "",
+         "| corner | array cell VSS rise, max over the run mV (read SNM budget 38 mV) | write driver VSS rise, max mV (write margin budget 10 mV) | WL driver local VDDP below VDD, max mV |",
+         "|---|---|---|---|"]
+    for r in out["results"]:
+        if r["tag"] != "extracted":
+            continue
+        st = r["droop"]["stages"]
+        arr = max(v["dn_bounce_all"] for v in st.values() if v["block"] == "array")
+        wd = max(v["dn_bounce_all"] for k, v in st.items() if k.startswith("write driver"))
+        wl = max(v["up_drop_all"] for k, v in st.items() if re.fullmatch(r"WL\d+ driver", k))
+        L.append(f"| {r['corner']} | {arr * 1e3:.0f} | {wd * 1e3:.0f} | {wl * 1e3:.0f} |")
+    L += ["", "These are transient peaks (sub-ns, at the stage's own edges: the stage's current through its "
+          "own source branch and the rail), set against DC budgets written for static margins; the static "
+          "margins' measured slack (read SNM >= 158 mV above its 90 mV limit, write margin >= 219 mV above 130 mV, "
+          "reports/results.csv) covers them several times over; the DC budgets themselves (38 / 10 mV) are below the transient peaks at ff.", "",
+          "### The rails' share of the schematic -> extracted read-access gap", "",
+          "| corner | schematic (plaquad/tb_pattern) ns | extracted (this run) ns | extracted, ideal rails ns | gap explained by the rails |",
+          "|---|---|---|---|---|"]
+    for c in out["corners"]:
+        ex = next((r for r in out["results"] if r["tag"] == "extracted" and r["corner"] == c), None)
+        idl = next((r for r in out["results"] if r["tag"] == "ideal" and r["corner"] == c), None)
+        sch = _committed("read_access", c, "plaquad/tb_pattern")
+        if not (ex and idl) or math.isnan(sch):
+            continue
+        a, b = ex["figures"]["read_access"] * 1e9, idl["figures"]["read_access"] * 1e9
+        L.append(f"| {c} | {sch:.3f} | {a:.3f} | {b:.3f} | {100 * (a - b) / (a - sch):.0f} % |")
+    L.append("")
+    return L
+
+
+# the CLI after every definition (report() calls the text helpers defined below it)
 
 if __name__ == "__main__":
     import argparse
