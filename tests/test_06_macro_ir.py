@@ -30,7 +30,7 @@ def test_probes_cover_the_critical_paths_and_every_block(short):
     for k in ("WL0 driver", "WL15 driver", "WL15 NAND (WLB)", "SE driver", "WLEN driver", "PCHB driver", "WEN_DRV driver"):
         assert k in p, k
     for stem in ("write driver WBL", "write driver WBLN", "SA OM", "SA out SAQ", "DOUT driver"):
-        assert sum(1 for k in p if k.startswith(stem)) == 8, stem
+        assert sum(1 for k in p if re.fullmatch(re.escape(stem) + r" b\d( \(.*\))?", k)) == 8, stem
     blocks = {v["block"] for v in _one(short, "extracted")["droop"]["stages"].values()}
     for b in ("rowdec", "colpath", "senseamp", "control", "array", "outlat (DOUT drivers)", "dlat (input latches)", "pgate"):
         assert b in blocks, b

@@ -739,14 +739,15 @@ def report(out: dict, short_fault: dict | None = None, path: Path | None = None)
     L += ["## Static supply resistance per block (device source pieces)", "",
           "Effective R from the rail's source to each device source piece, the device's own contact branch "
           "included; in brackets max / p95 up to that branch (the measure of reports/macro_layout.md).", "",
-          "| block | pull-up rail(s) | pull-up pieces | max (ohm) | p95 | median | [network max / p95] | VSS pieces | max (ohm) | p95 | median | [network max / p95] |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+          "| block | pull-up rail(s) | pull-up pieces | max (ohm) | p95 | median | [network max / p95] | VSS pieces | max (ohm) | p95 | median | [network max / p95] | worst pieces (up; VSS) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for blk in sorted(st):
         u, d = st[blk].get("VDDx", {}), st[blk].get("VSS", {})
         f = lambda x, k: f"{x[k]:.0f}" if x else "-"
         L.append(f"| {blk} | {'/'.join(u.get('rails', [])) or '-'} | {u.get('n', 0)} | {f(u, 'max')} | {f(u, 'p95')} | "
                  f"{f(u, 'median')} | [{f(u, 'net_max')} / {f(u, 'net_p95')}] | {d.get('n', 0)} | {f(d, 'max')} | "
-                 f"{f(d, 'p95')} | {f(d, 'median')} | [{f(d, 'net_max')} / {f(d, 'net_p95')}] |")
+                 f"{f(d, 'p95')} | {f(d, 'median')} | [{f(d, 'net_max')} / {f(d, 'net_p95')}] | "
+                 f"`{u.get('worst_piece', '-')}`; `{d.get('worst_piece', '-')}` |")
     L += ["", "VDDA (the array's supply behind the header) is one node in Magic's extresist: no resistance inside "
           "the array is extracted for it (the array's pull-up R is 0 here by construction, not by measurement).", ""]
     # dynamic per corner

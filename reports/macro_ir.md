@@ -24,19 +24,19 @@ The figures' change with ideal rails (below) is the direct measure of the rails'
 
 Effective R from the rail's source to each device source piece, the device's own contact branch included; in brackets max / p95 up to that branch (the measure of reports/macro_layout.md).
 
-| block | pull-up rail(s) | pull-up pieces | max (ohm) | p95 | median | [network max / p95] | VSS pieces | max (ohm) | p95 | median | [network max / p95] |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| array | VDDA | 1024 | 0 | 0 | 0 | [0 / 0] | 1024 | 224 | 224 | 223 | [10 / 10] |
-| colpath | VDDP | 72 | 428 | 428 | 399 | [15 / 14] | 24 | 420 | 420 | 124 | [8 / 8] |
-| colsel | VDDP | 20 | 422 | 422 | 344 | [2 / 2] | 12 | 249 | 249 | 173 | [6 / 6] |
-| control | VDDP | 158 | 998 | 873 | 663 | [809 / 241] | 105 | 449 | 427 | 223 | [331 / 120] |
-| dlat (input latches) | VDDP | 45 | 677 | 677 | 422 | [4 / 4] | 45 | 249 | 249 | 248 | [2 / 2] |
-| header | VDD/VDDA | 29 | 406 | 344 | 119 | [4 / 4] | 3 | 237 | 237 | 236 | [1 / 1] |
-| latctl | VDDP | 3 | 265 | 265 | 265 | [2 / 2] | 4 | 250 | 250 | 182 | [2 / 2] |
-| outlat (DOUT drivers) | VDDP | 24 | 422 | 422 | 422 | [2 / 2] | 40 | 250 | 249 | 249 | [3 / 1] |
-| pgate | VDD/VDDP | 97 | 682 | 428 | 31 | [28 / 28] | 21 | 254 | 254 | 154 | [6 / 5] |
-| rowdec | VDDP | 140 | 359 | 357 | 250 | [318 / 316] | 100 | 837 | 566 | 237 | [565 / 440] |
-| senseamp | VDDP | 96 | 730 | 730 | 298 | [648 / 648] | 24 | 324 | 323 | 180 | [9 / 8] |
+| block | pull-up rail(s) | pull-up pieces | max (ohm) | p95 | median | [network max / p95] | VSS pieces | max (ohm) | p95 | median | [network max / p95] | worst pieces (up; VSS) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| array | VDDA | 1024 | 0 | 0 | 0 | [0 / 0] | 1024 | 224 | 224 | 223 | [10 / 10] | `xhdr.VDDA`; `VSS.t1267` |
+| colpath | VDDP | 72 | 428 | 428 | 399 | [15 / 14] | 24 | 420 | 420 | 124 | [8 / 8] | `xsa0.VDD.t431`; `VSS.t480` |
+| colsel | VDDP | 20 | 422 | 422 | 344 | [2 / 2] | 12 | 249 | 249 | 173 | [6 / 6] | `xsa0.VDD.t1197`; `VSS.t1299` |
+| control | VDDP | 158 | 998 | 873 | 663 | [809 / 241] | 105 | 449 | 427 | 223 | [331 / 120] | `xsa0.VDD.t889`; `VSS.t1948` |
+| dlat (input latches) | VDDP | 45 | 677 | 677 | 422 | [4 / 4] | 45 | 249 | 249 | 248 | [2 / 2] | `xsa0.VDD.t304`; `VSS.t97` |
+| header | VDD/VDDA | 29 | 406 | 344 | 119 | [4 / 4] | 3 | 237 | 237 | 236 | [1 / 1] | `VDD.t61`; `VSS.t1520` |
+| latctl | VDDP | 3 | 265 | 265 | 265 | [2 / 2] | 4 | 250 | 250 | 182 | [2 / 2] | `xsa0.VDD.t69`; `VSS.t146` |
+| outlat (DOUT drivers) | VDDP | 24 | 422 | 422 | 422 | [2 / 2] | 40 | 250 | 249 | 249 | [3 / 1] | `xsa0.VDD.t211`; `VSS.t91` |
+| pgate | VDD/VDDP | 97 | 682 | 428 | 31 | [28 / 28] | 21 | 254 | 254 | 154 | [6 / 5] | `VDD.t41`; `VSS.t203` |
+| rowdec | VDDP | 140 | 359 | 357 | 250 | [318 / 316] | 100 | 837 | 566 | 237 | [565 / 440] | `xsa0.VDD.t816`; `VSS.t1929` |
+| senseamp | VDDP | 96 | 730 | 730 | 298 | [648 / 648] | 24 | 324 | 323 | 180 | [9 / 8] | `xsa0.VDD.t1059`; `VSS.t594` |
 
 VDDA (the array's supply behind the header) is one node in Magic's extresist: no resistance inside the array is extracted for it (the array's pull-up R is 0 here by construction, not by measurement).
 
@@ -225,7 +225,6 @@ Planted fault: the VSS rail segment `VSS.n1563` - `VSS.n2063` (13.8 ohm) x 30, t
 | run | worst stage | droop mV | % VDD | limit | result | read access ps | write ps |
 |---|---|---|---|---|---|---|---|
 | extracted tt | WEN_DRV driver | 134 | 7.4 | 10 % | PASS | 1428 | 448 |
-| ideal tt | SA OM b0 (tail path) | 57 | 3.2 | 10 % | PASS | 1350 | 429 |
 | fault tt | WL15 driver | 248 | 13.8 | 10 % | FAIL (1 stage(s)) | 1425 | 449 |
 
 ## Conclusion
@@ -245,5 +244,5 @@ At every corner run (ff, ss, tt) every probed stage's local supply stays within 
 
 6 of 6 runs measured again from their raw files (`--reuse`, same deck digest); sim s above is each run's own simulation time.
 
-Wall time 9 s, 2 ngspice runs at a time, machine load 14.9 / 14.5 (1 / 5 min) at the end on 8 cores; netlists, topology and seeds 9 s.
+Wall time 10 s, 2 ngspice runs at a time, machine load 15.9 / 15.9 (1 / 5 min) at the end on 8 cores; netlists, topology and seeds 10 s.
 
