@@ -749,7 +749,10 @@ def report(out: dict, short_fault: dict | None = None, path: Path | None = None)
                  f"{f(d, 'p95')} | {f(d, 'median')} | [{f(d, 'net_max')} / {f(d, 'net_p95')}] | "
                  f"`{u.get('worst_piece', '-')}`; `{d.get('worst_piece', '-')}` |")
     L += ["", "VDDA (the array's supply behind the header) is one node in Magic's extresist: no resistance inside "
-          "the array is extracted for it (the array's pull-up R is 0 here by construction, not by measurement).", ""]
+          "the array is extracted for it (the array's pull-up R is 0 here by construction, not by measurement). Hand "
+          "estimate in its place (not simulated): in a read no cell pull-up carries current (docs/hand_analysis.md); in "
+          "a write the 8 flipping cells' pull-ups carry ~85 uA each for a few hundred ps into a row rail like the VSS "
+          "one (metal1, ~40 ohm end to end): 8 x 85 uA x 40 ohm / 2 ~ 14 mV, well inside the limit.", ""]
     # dynamic per corner
     for c in corners:
         vdd = float(ngspice.CORNERS[c]["vdd"])

@@ -38,7 +38,7 @@ Effective R from the rail's source to each device source piece, the device's own
 | rowdec | VDDP | 140 | 359 | 357 | 250 | [318 / 316] | 100 | 837 | 566 | 237 | [565 / 440] | `xsa0.VDD.t816`; `VSS.t1929` |
 | senseamp | VDDP | 96 | 730 | 730 | 298 | [648 / 648] | 24 | 324 | 323 | 180 | [9 / 8] | `xsa0.VDD.t1059`; `VSS.t594` |
 
-VDDA (the array's supply behind the header) is one node in Magic's extresist: no resistance inside the array is extracted for it (the array's pull-up R is 0 here by construction, not by measurement).
+VDDA (the array's supply behind the header) is one node in Magic's extresist: no resistance inside the array is extracted for it (the array's pull-up R is 0 here by construction, not by measurement). Hand estimate in its place (not simulated): in a read no cell pull-up carries current (docs/hand_analysis.md); in a write the 8 flipping cells' pull-ups carry ~85 uA each for a few hundred ps into a row rail like the VSS one (metal1, ~40 ohm end to end): 8 x 85 uA x 40 ohm / 2 ~ 14 mV, well inside the limit.
 
 ## tt (1.8 V, 27 C, 6 ns clock): dynamic droop per block
 
@@ -244,5 +244,5 @@ At every corner run (ff, ss, tt) every probed stage's local supply stays within 
 
 6 of 6 runs measured again from their raw files (`--reuse`, same deck digest); sim s above is each run's own simulation time.
 
-Wall time 10 s, 2 ngspice runs at a time, machine load 15.9 / 15.9 (1 / 5 min) at the end on 8 cores; netlists, topology and seeds 10 s.
+Wall time 9 s, 2 ngspice runs at a time, machine load 16.3 / 16.0 (1 / 5 min) at the end on 8 cores; netlists, topology and seeds 9 s.
 
