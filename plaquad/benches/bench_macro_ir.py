@@ -412,7 +412,7 @@ def _raw_wave(raw: Path):
 SHORT_OPS = [dict(op="w", row=15, a4=1, data=0x55), dict(op="r", row=15, a4=1)]
 
 
-def _job(corner: str, lib: Path, short: bool, tag: str, extra_save: list[str]):
+def _job(corner: str, lib: Path, short: bool, tag: str, extra_save: list[str], pattern: str = "ckb"):
     """The corner-word ckb run (or the CI's write + read of word (15, A4 1)) on `lib`, with the
     supply pieces in `extra_save` saved. Call inside bench_macro_pex.on_extracted."""
     if short:
@@ -421,11 +421,11 @@ def _job(corner: str, lib: Path, short: bool, tag: str, extra_save: list[str]):
         d = bm.deck(corner, lib, bm.BUILD / f"ir_short_{tag}_{corner}" / "tb_pattern.sp", ops, mem0,
                     save_cells=[bm.cell_of(15, 1, b) for b in range(bm.NB)], dout0=[1] * bm.NB)
     else:
-        ops = bm.corner_ops("ckb")
+        ops = bm.corner_ops(pattern)
         mem0 = bm.initial_memory(ops)
         cells = sorted({bm.cell_of(o["row"], o["a4"], b) for o in ops for b in range(bm.NB)})
-        d = bm.deck(corner, lib, bm.BUILD / f"ir_ckb_{tag}_{corner}" / "tb_pattern.sp", ops, mem0,
-                    save_cells=cells, dout0=[1 - (bm.pattern_data("ckb", 0, 0) >> b & 1) for b in range(bm.NB)])
+        d = bm.deck(corner, lib, bm.BUILD / f"ir_{pattern}_{tag}_{corner}" / "tb_pattern.sp", ops, mem0,
+                    save_cells=cells, dout0=[1 - (bm.pattern_data(pattern, 0, 0) >> b & 1) for b in range(bm.NB)])
     txt = d.read_text().splitlines()
     k = next(i for i, ln in enumerate(txt) if ln.startswith("save "))
     have = set(txt[k].lower().split()[1:])
@@ -450,7 +450,7 @@ def droop(raw: Path, corner: str, stages: dict, probes: dict, topo: Topo, ideal_
     """Per probed stage: worst local supply (min over t > T_SETTLE, and within its own output
     transitions) as droop below the pin VDD and below its rail's source; the VDD pin current.
     ideal_canon: piece -> merged node of the ideal-rails netlist (None: the extracted run)."""
-    w = bx_wave(raw)
+    w = _raw_wave(raw)
     t = w.t
     vdd = float(ngspice.CORNERS[corner]["vdd"])
     m = t >= T_SETTLE
@@ -504,12 +504,8 @@ def droop(raw: Path, corner: str, stages: dict, probes: dict, topo: Topo, ideal_
     return dict(stages=out, current=cur)
 
 
-def bx_wave(raw: Path):
-    return _raw_wave(raw)
-
-
 def _waves_for_plot(raw: Path, stage: dict, topo: Topo, corner: str, ideal_canon=None) -> dict:
-    w = bx_wave(raw)
+    w = _raw_wave(raw)
     t = w.t
     up = np.min([_node(w, (ideal_canon or {}).get(p, p)) if (ideal_canon or {}).get(p, p) not in ("VDD", "VSS")
                  else np.full(len(t), float(ngspice.CORNERS[corner]["vdd"]) if (ideal_canon or {}).get(p) == "VDD" else 0.0)
@@ -548,10 +544,12 @@ def prepare(short: bool = False, fault: bool = False):
 
 
 def run(corners=("tt", "ss", "ff"), jobs: int = 2, short: bool = False, ideal: bool = True,
-        fault: bool = False, reuse: bool = False, report: bool = True) -> dict:
+        fault: bool = False, reuse: bool = False, report: bool = True, extra_patterns=(), extra_corners=("ff",)) -> dict:
     """Full form: the ckb corner-word run at each corner, extracted and ideal rails; writes
     reports/macro_ir.md and its PNG (report). short: the CI's write + read of one word; fault: also
-    the planted thin-strip netlist. reuse: re-measure decks already simulated (same deck digest)."""
+    the planted thin-strip netlist. reuse: re-measure decks already simulated (same deck digest).
+    extra_patterns (e.g. all0 all1): the other data patterns too, extracted rails only, at extra_corners
+    (tag extracted_<pattern>)."""
     t0 = time.time()
     prep = prepare(short, fault)
     topo, st, probes, sv = prep["topo"], prep["stages"], prep["probes"], prep["save"]
@@ -577,6 +575,14 @@ def run(corners=("tt", "ss", "ff"), jobs: int = 2, short: bool = False, ideal: b
             for c in corners:
                 d, ops, mem0 = _job(c, lib, short, tag, save)
                 todo.append(dict(tag=tag, lib=lib, nm=nm, canon=canon, corner=c, deck=d, ops=ops, mem0=mem0))
+            if tag == "extracted" and not short:
+                for c in extra_corners:
+                    if c not in corners:
+                        bm.seed_op(c)
+                    for pat in extra_patterns:
+                        d, ops, mem0 = _job(c, lib, short, tag, save, pattern=pat)
+                        todo.append(dict(tag=f"extracted_{pat}", lib=lib, nm=nm, canon=canon, corner=c, deck=d,
+                                         ops=ops, mem0=mem0))
     tprep = time.time() - t0
 
     def one(j):
@@ -822,6 +828,22 @@ def report(out: dict, short_fault: dict | None = None, path: Path | None = None)
                  f"{'yes' if idl['figures']['ok'] else 'NO'} | | |")
     L += [""]
     L += BUDGETS(out)
+    other = [r for r in res if r["tag"].startswith("extracted_")]
+    if other:
+        L += ["## The other data patterns (extracted rails)", "",
+              "The corner words written and read with all-0 and all-1 data (DOUT does not toggle between their reads, "
+              "so the checkerboard, where all 8 DOUT bits toggle every read, loads the output path most).", "",
+              "| pattern | corner | worst stage | droop mV | % VDD | limit | result | read access ps | write ps | CLK->DOUT ps |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+        for r in other:
+            vdd = float(ngspice.CORNERS[r["corner"]]["vdd"])
+            k, v = worst(r)
+            f = r["figures"]
+            L.append(f"| {r['tag'].split('_', 1)[1]} | {r['corner']} | {k} | {_mv(v['droop_sw'])} | "
+                     f"{_pct(v['droop_sw'], vdd)} | {LIMIT_FRAC * vdd * 1e3:.0f} | {'PASS' if not check(r) else 'FAIL'} | "
+                     + " | ".join("-" if f[x] is None else f"{f[x] * 1e12:.0f}" for x in ("read_access", "write_time", "clk_dout"))
+                     + " |")
+        L.append("")
     if out.get("plot"):
         L += [f"![worst local supply](macro_ir_worst.png)", "",
               f"Local supply (lowest pull-up piece - highest pull-down piece) of the worst stage, {out['plot']}, "
@@ -893,14 +915,37 @@ def SHORT_TEXT(sf: dict) -> list[str]:
 
 
 def CONCLUSION(out: dict) -> list[str]:
-    bad = [b for r in out["results"] if r["tag"] == "extracted" for b in check(r)]
-    ran = ", ".join(sorted({r["corner"] for r in out["results"] if r["tag"] == "extracted"}))
+    bad = [b for r in out["results"] if r["tag"].startswith("extracted") for b in check(r)]
+    ran = ", ".join(sorted({r["corner"] for r in out["results"] if r["tag"].startswith("extracted")}))
     L = ["## Conclusion", ""]
     if not bad:
         L += [f"At every corner run ({ran}) every probed stage's local supply stays within the "
               f"{100 * LIMIT_FRAC:.0f} % limit during its switching, and every read and write of the bench is right "
               "with the extracted rails: the supply IR drop under switching is analysed and within the limit. "
               "The open item supply_ir is closed (row removed from spec/open_items.csv).", ""]
+    ext = [r for r in out["results"] if r["tag"].startswith("extracted")]
+    if ext:
+        def margin(r):
+            return LIMIT_FRAC * float(ngspice.CORNERS[r["corner"]]["vdd"]) - worst(r)[1]["droop_sw"]
+        r = min(ext, key=margin)
+        k, v = worst(r)
+        L += [f"Smallest margin: {k} ({v['block']}, `{bx.base(v['net'])}`) at {r['corner']} ({r['tag']}): "
+              f"{v['droop_sw'] * 1e3:.0f} mV against {LIMIT_FRAC * float(ngspice.CORNERS[r['corner']]['vdd']) * 1e3:.0f} mV "
+              f"(static R up / dn {v['r_up']:.0f} / {v['r_dn']:.0f} ohm, rail share {v['rail_sw'] * 1e3:.0f} mV). "
+              "Were more margin wanted, that stage's rails are the ones to widen first.", ""]
+    chg = []
+    for c in out["corners"]:
+        ex = next((x for x in out["results"] if x["tag"] == "extracted" and x["corner"] == c), None)
+        idl = next((x for x in out["results"] if x["tag"] == "ideal" and x["corner"] == c), None)
+        if ex and idl:
+            chg.append((c, *(100 * (idl["figures"][f] - ex["figures"][f]) / ex["figures"][f]
+                             for f in ("read_access", "write_time", "clk_dout"))))
+    if chg:
+        L += ["With ideal rails the figures change by " + "; ".join(
+              f"{c}: read access {a:+.1f} %, write {w:+.1f} %, CLK->DOUT {d:+.1f} %" for c, a, w, d in chg)
+              + ". The rails cost the signed-off extracted figures a few per cent and do not set them: the extracted macro's "
+              "slowness against the schematic (WL->SA +68-89 %, reports/macro_pex.md) is the signal wiring's, "
+              "not the supply's (the rails' share of that gap is in the table above).", ""]
     else:
         L += [f"Over the limit at the corners run ({ran}):", ""] + [f"- {b}" for b in bad] + [""]
     return L
@@ -957,8 +1002,11 @@ if __name__ == "__main__":
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--short", action="store_true", help="CI form: one write + read at the corners given, with the planted fault")
     ap.add_argument("--reuse", action="store_true", help="re-measure decks already simulated")
+    ap.add_argument("--extra-patterns", nargs="*", default=[], help="also these data patterns (extracted rails), e.g. all0 all1")
+    ap.add_argument("--extra-corners", nargs="*", default=["ff"], help="corners of the extra patterns")
     a = ap.parse_args()
-    r = run(tuple(a.corners), a.jobs, short=a.short, ideal=not a.short, fault=a.short, reuse=a.reuse)
+    r = run(tuple(a.corners), a.jobs, short=a.short, ideal=not a.short, fault=a.short, reuse=a.reuse,
+            extra_patterns=tuple(a.extra_patterns), extra_corners=tuple(a.extra_corners))
     for x in r["results"]:
         k, v = worst(x)
         print(x["tag"], x["corner"], f"worst {k}: {v['droop_sw'] * 1e3:.0f} mV", check(x) or "PASS")

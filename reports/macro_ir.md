@@ -212,6 +212,15 @@ These are transient peaks (sub-ns, at the stage's own edges: the stage's current
 | ss | 1.343 | 2.270 | 2.182 | 9 % |
 | ff | 0.518 | 0.969 | 0.897 | 16 % |
 
+## The other data patterns (extracted rails)
+
+The corner words written and read with all-0 and all-1 data (DOUT does not toggle between their reads, so the checkerboard, where all 8 DOUT bits toggle every read, loads the output path most).
+
+| pattern | corner | worst stage | droop mV | % VDD | limit | result | read access ps | write ps | CLK->DOUT ps |
+|---|---|---|---|---|---|---|---|---|---|
+| all0 | ff | WEN_DRV driver | 178 | 9.0 | 198 | PASS | 932 | 316 | 2255 |
+| all1 | ff | WEN_DRV driver | 179 | 9.0 | 198 | PASS | 893 | 324 | 2065 |
+
 ![worst local supply](macro_ir_worst.png)
 
 Local supply (lowest pull-up piece - highest pull-down piece) of the worst stage, WEN_DRV driver at ff, extracted vs ideal rails; its output scaled x0.1 for timing.
@@ -231,6 +240,10 @@ Planted fault: the VSS rail segment `VSS.n1563` - `VSS.n2063` (13.8 ohm) x 30, t
 
 At every corner run (ff, ss, tt) every probed stage's local supply stays within the 10 % limit during its switching, and every read and write of the bench is right with the extracted rails: the supply IR drop under switching is analysed and within the limit. The open item supply_ir is closed (row removed from spec/open_items.csv).
 
+Smallest margin: WEN_DRV driver (control, `xcp0.WEN`) at ff (extracted_all1): 179 mV against 198 mV (static R up / dn 234 / 243 ohm, rail share 127 mV). Were more margin wanted, that stage's rails are the ones to widen first.
+
+With ideal rails the figures change by tt: read access -5.3 %, write -2.6 %, CLK->DOUT -7.2 %; ss: read access -3.9 %, write -2.4 %, CLK->DOUT -5.7 %; ff: read access -7.3 %, write -4.9 %, CLK->DOUT -8.8 %. The rails cost the signed-off extracted figures a few per cent and do not set them: the extracted macro's slowness against the schematic (WL->SA +68-89 %, reports/macro_pex.md) is the signal wiring's, not the supply's (the rails' share of that gap is in the table above).
+
 ## Runs
 
 | run | corner | sim s | peak MB | deck |
@@ -238,11 +251,13 @@ At every corner run (ff, ss, tt) every probed stage's local supply stays within 
 | extracted | tt | 491 | 212 | `build/plaquad/ir_bench/extracted/ir_ckb_extracted_tt/tb_pattern.sp` |
 | extracted | ss | 338 | 212 | `build/plaquad/ir_bench/extracted/ir_ckb_extracted_ss/tb_pattern.sp` |
 | extracted | ff | 523 | 214 | `build/plaquad/ir_bench/extracted/ir_ckb_extracted_ff/tb_pattern.sp` |
+| extracted_all0 | ff | 697 | 213 | `build/plaquad/ir_bench/extracted/ir_all0_extracted_ff/tb_pattern.sp` |
+| extracted_all1 | ff | 695 | 214 | `build/plaquad/ir_bench/extracted/ir_all1_extracted_ff/tb_pattern.sp` |
 | ideal | tt | 339 | 172 | `build/plaquad/ir_bench/ideal/ir_ckb_ideal_tt/tb_pattern.sp` |
 | ideal | ss | 173 | 172 | `build/plaquad/ir_bench/ideal/ir_ckb_ideal_ss/tb_pattern.sp` |
 | ideal | ff | 271 | 174 | `build/plaquad/ir_bench/ideal/ir_ckb_ideal_ff/tb_pattern.sp` |
 
-6 of 6 runs measured again from their raw files (`--reuse`, same deck digest); sim s above is each run's own simulation time.
+8 of 8 runs measured again from their raw files (`--reuse`, same deck digest); sim s above is each run's own simulation time.
 
-Wall time 9 s, 2 ngspice runs at a time, machine load 16.3 / 16.0 (1 / 5 min) at the end on 8 cores; netlists, topology and seeds 9 s.
+Wall time 10 s, 2 ngspice runs at a time, machine load 15.3 / 15.7 (1 / 5 min) at the end on 8 cores; netlists, topology and seeds 10 s.
 
