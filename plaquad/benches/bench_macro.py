@@ -285,7 +285,15 @@ def stimulus(ops: list[dict], vdd: float, t_first: float = T0, sleep: list | Non
 
 
 def deck(corner: str, lib: Path, path: Path, ops: list[dict], mem0: dict, save_cells: list | None = None,
-         t_first: float = T0, sleep=None, extra_t: float = 0.0, dout0: list[int] | None = None) -> Path:
+         t_first: float = T0, sleep=None, extra_t: float = 0.0, dout0: list[int] | None = None,
+         start: str = "uic") -> Path:
+    """start 'uic' (every bench's default): the transient starts from init_state() as given, and
+    ngspice starts every node not named there at 0 V, among them the 12,546 BSIM4 body-network
+    nodes (#body/#dbody/#sbody; .ic cannot name them). 'op': the same .ic values held in a DC
+    operating point that ngspice solves first (no uic), so those nodes start consistent; used by
+    bench_shmoo (its docstring: why)."""
+    if start not in ("uic", "op"):
+        raise ValueError(start)
     L, vdd, inc = macro_head(corner, "tb_pattern plaquad macro", lib)
     L += [OPTIONS, f".include {inc}", f"Vret VRET 0 dc {V_RET}"]
     st, tstop = stimulus(ops, vdd, t_first, sleep, period(corner))
@@ -305,7 +313,7 @@ def deck(corner: str, lib: Path, path: Path, ops: list[dict], mem0: dict, save_c
     for r, c in save_cells or []:
         sv += [f"v({cell_node(r, c, n)})" for n in ("i1", "i2", "i3", "i4")]
     L += [".control", "set filetype=binary", "save " + " ".join(sv),
-          f"tran 10p {tstop + extra_t:.4e} 0 {TMAX} uic", f"write {path.stem}.raw", "echo RESULT done 1", ".endc", ".end"]
+          f"tran 10p {tstop + extra_t:.4e} 0 {TMAX}" + (" uic" if start == "uic" else ""), f"write {path.stem}.raw", "echo RESULT done 1", ".endc", ".end"]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")
     return path
@@ -360,7 +368,10 @@ def init_state(corner: str, lib: Path, mem0: dict, dout0: list[int], vdd: float)
     Why not .ic + an operating point: ngspice's .ic costs (ic nodes x circuit nodes) on every
     operating-point iteration; for the 256 cells that is 1-4 min at a good corner and 10+ min
     when the solver falls back to gmin stepping (it did at ff). The device-internal body nodes
-    are not named here: they start at 0 and charge within the first steps (femtoseconds)."""
+    are not named here: they start at 0 and charge within the first steps (femtoseconds).
+    (Session 6, shmoo deck with shared models and KLU: the held-.ic operating point of deck(start=
+    'op') took ~10 s at tt 1.62 V; at ff 1.98 V -40 C gmin stepping, 1.5-4.5 min. The 0 V
+    body start kicks pfet-driven nodes up to 0.8 V above VDD in the first 0.1 ps: bench_shmoo.)"""
     # replica cells' internal nodes are left out (they start at 0 = the replica's stored 0),
     # so the same seed serves the replica fault, which removes some of them
     st = {k: v for k, v in seed_op(corner).items() if not re.match(r"(m\.)?xdut\.xctl\.xr\d+\.", k)}
