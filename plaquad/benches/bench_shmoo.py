@@ -22,6 +22,27 @@ the period, which it is not exactly near the edge (tt 1.80 V: 2.15 ns passed bet
 failure there restarts the bisection above it. The figure is the smallest period from which every
 simulated longer period passed; every simulated period is kept and plotted.
 
+Starting state (START = 'op'): the deck's initial values (bench_macro.init_state: the cached DC
+seed for the periphery, the array contents, the output latches, the control at idle) are held as
+.ic in a DC operating point that ngspice solves before the transient, instead of `tran ... uic`.
+With uic ngspice starts every node the deck does not name at 0 V, and .ic cannot name the 12,546
+BSIM4 body-network nodes (#body/#dbody/#sbody: rbodymod=1 in the kit's models): every pfet's body
+started up to VDD below its n-well, charged within 0.1 ps and kicked the pfet-driven nodes through
+their junction capacitance up to 0.8 V above VDD (at tt 1.62 V the header's SLB 2.41 V, the pgate's
+WLNG 2.03 V, at 0.1 ps). At tt 1.62 V 27 C the Newton iteration on the body of the header's XMP_S1
+then failed step after step (one accepted point had it at -281 V): 151 accepted points, 7,272
+iterations and 75 s of ngspice took the run from 0.1000 to 0.1009 ps, hence the 30-50 min spent
+in the first 2 ns; at tt 1.80 V the same start reached 2 ns in 67 points (301 iterations, 3 s).
+Held in an operating point the body nodes start at their bias, nothing is kicked, and tt 1.62 V
+reaches 2 ns in 43 points. At the first CLK rise (tt 1.80 V) the two starts differ only in the
+middle node of four output latches' pfet stacks, which a pfet discharges towards Q = 0 in
+subthreshold (0.63 V from uic, which first kicked it to 1.89 V, against 0.54 V); every other node
+is within 0.3 mV. start_check(): the committed bracket periods of tt 1.80 V,
+ff 1.98 V and ss 1.62 V from both starts give the same pass/fail and CLK->DOUT within 4 ps
+(reports/macro_shmoo_start.csv, shown in reports/macro_shmoo.md). Cost: the operating point takes
+~10 s at tt; at ff 1.98 V -40 C it falls back to gmin stepping, 1.5-4.5 min on the loaded machine
+(.nodeset instead of .ic was no faster there).
+
 Outputs: reports/macro_shmoo.png (pass/fail of every simulated period over VDD, one panel per
 corner, the minimum marked), reports/macro_shmoo.md, reports/macro_shmoo.csv (the figures and
 every trial). Short form (CI): one point (tt, 1.80 V), two runs: the committed minimum period
@@ -48,6 +69,7 @@ BUILD = ROOT / "build" / "shmoo"
 REPORT = ROOT / "reports" / "macro_shmoo.md"
 PNG = ROOT / "reports" / "macro_shmoo.png"
 CSV = ROOT / "reports" / "macro_shmoo.csv"
+START_CSV = ROOT / "reports" / "macro_shmoo_start.csv"   # start_check(): the same periods from both starts
 
 PROCESS = ("tt", "ss", "ff")
 VDDS = (1.62, 1.80, 1.98)
@@ -58,6 +80,8 @@ RES = 0.05e-9           # bracket width at which the bisection stops
 GRID = 10e-12           # periods are rounded to this grid (decks and stamps stay reusable)
 VERIFY = (0.05e-9, 0.1e-9, 0.2e-9, 0.4e-9)   # above the bisection's minimum, also simulated (monotonicity)
 SHORT_POINT = ("tt", 1.80)
+START_CHECK_POINTS = (("tt", 1.80), ("ff", 1.98), ("ss", 1.62))   # start_check(): one point per process
+START = "op"     # the deck's initial state held in a DC operating point first (docstring: why not uic)
 # points this shmoo does not simulate, each with the open item (spec/open_items.csv) that says why
 UNRESOLVED = {("tt", 1.62): "shmoo_tt162"}
 
@@ -118,14 +142,15 @@ def _grid(p: float) -> float:
     return round(p / GRID) * GRID
 
 
-def trial(corner: str, lib: Path, p: float, tag: str = "good") -> dict:
-    """Simulate the pattern at period p; pass = bench_macro.measure() found no error."""
+def trial(corner: str, lib: Path, p: float, tag: str = "good", start: str | None = None) -> dict:
+    """Simulate the pattern at period p; pass = bench_macro.measure() found no error.
+    start: bench_macro.deck's start ('op' or 'uic'); None = START."""
     o = ops()
     mem0 = bm.initial_memory(o)
     cells = sorted({bm.cell_of(x["row"], x["a4"], b) for x in o for b in range(bm.NB)})
     d = BUILD / tag / corner / f"p{round(p * 1e12):05d}" / "tb_shmoo.sp"
     with _period(p):
-        bm.deck(corner, lib, d, o, mem0, save_cells=cells, dout0=_dout0(o))
+        bm.deck(corner, lib, d, o, mem0, save_cells=cells, dout0=_dout0(o), start=start or START)
     t = time.time()
     stamp = d.parent / "sim_s.txt"
     dig = bm._digest(d)
@@ -138,7 +163,8 @@ def trial(corner: str, lib: Path, p: float, tag: str = "good") -> dict:
     with _period(p):
         r = bm.measure(d.parent / "tb_shmoo.raw", corner, o, mem0)
     return dict(period=p, ok=r["ok"], errors=r["errors"], read_access=r["read_access"],
-                write_time=r["write_time"], bl_swing=r["bl_swing"], clk_dout=r["clk_dout"], sim_s=sim_s)
+                write_time=r["write_time"], bl_swing=r["bl_swing"], clk_dout=r["clk_dout"], sim_s=sim_s,
+                start=start or START)
 
 
 def search(process: str, vdd: float, lib: Path) -> dict:
@@ -192,7 +218,7 @@ def write_csv(points: list[dict], path: Path = CSV) -> None:
     with open(path, "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["process", "temp_C", "vdd", "period_ns", "pass", "read_access_ns", "write_time_ns",
-                    "bl_swing_mV", "clk_dout_ns", "first_error", "sim_s", "min_period_ns"])
+                    "bl_swing_mV", "clk_dout_ns", "first_error", "sim_s", "min_period_ns", "start"])
         for pt in points:
             for x in sorted(pt["trials"], key=lambda x: x["period"]):
                 f = lambda v, s, n: "" if v is None or (isinstance(v, float) and math.isnan(v)) else round(v * s, n)
@@ -200,7 +226,7 @@ def write_csv(points: list[dict], path: Path = CSV) -> None:
                             f"{x['period'] * 1e9:.2f}", int(x["ok"]), f(x["read_access"], 1e9, 4),
                             f(x["write_time"], 1e9, 4), f(x["bl_swing"], 1e3, 1), f(x["clk_dout"], 1e9, 4),
                             (x["errors"][0] if x["errors"] else "")[:120], f"{x['sim_s']:.0f}",
-                            "" if math.isnan(pt["min_period"]) else f"{pt['min_period'] * 1e9:.2f}"])
+                            "" if math.isnan(pt["min_period"]) else f"{pt['min_period'] * 1e9:.2f}", x["start"]])
 
 
 def load_csv(path: Path = CSV) -> dict:
@@ -294,6 +320,7 @@ def write_report(points: dict, wall: float, jobs: int, path: Path = REPORT) -> N
          f"{GRID * 1e12:g} ps grid, then the periods " + ", ".join(f"+{d * 1e9:g}" for d in VERIFY) +
          " ns above the minimum simulated too (pass/fail is not exactly monotonic at the edge); the minimum is "
          "the smallest period from which every simulated longer period passed.", "",
+         start_note(points), "",
          "![shmoo](macro_shmoo.png)", "",
          "## Minimum period (ns)", "",
          "| process (temperature) | " + " | ".join(f"VDD {v:.2f} V" for v in VDDS) + " |",
@@ -311,6 +338,8 @@ def write_report(points: dict, wall: float, jobs: int, path: Path = REPORT) -> N
                          f"**{m:.2f}**" + (f" (fails {max(fails):.2f})" if fails else " (range end)"))
         L.append(f"| {pr} ({ngspice.CORNERS[pr]['temp']} C) | " + " | ".join(cells) + " |")
     L += ["", failure_summary(points)]
+    sec = start_section()
+    L += [""] + sec if sec else []
     L += ["", "## Every simulated period", "",
           "| process | VDD | period ns | result | read access ns | write ns | swing mV | CLK->DOUT ns | first error | ngspice s |",
           "|---|---|---|---|---|---|---|---|---|---|"]
@@ -355,6 +384,83 @@ def short_check(jobs: int = 2) -> dict:
     return dict(process=pr, vdd=v, min_period=pmin, fail_period=pfail, at_min=at_min, below=below)
 
 
+def start_check(points=START_CHECK_POINTS, jobs: int = 2, path: Path = START_CSV) -> list[dict]:
+    """The committed bracket of each point (its minimum period and the failing period below it)
+    simulated from both starting states, 'uic' (how the committed shmoo was run until session 6)
+    and 'op' (START): same pass/fail and figures within the run-to-run jitter, or the start moved
+    a figure. Written to reports/macro_shmoo_start.csv; write_report() shows it."""
+    from concurrent.futures import ThreadPoolExecutor
+    lib = bm.library(None)
+    bm.GOOD_LIB = lib
+    todo = []
+    for pr, v in points:
+        corner = point_corner(pr, v)
+        bm.seed_op(corner, lib)
+        for p in committed_bracket(pr, v):
+            todo += [(pr, v, corner, _grid(p), st) for st in ("uic", "op")]
+
+    def one(j):
+        pr, v, corner, p, st = j
+        return dict(process=pr, vdd=v, start=st, **trial(corner, lib, p, tag=f"start_{st}", start=st))
+    with ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as ex:
+        res = list(ex.map(one, todo))
+    f = lambda v, sc, n: "" if v is None or (isinstance(v, float) and math.isnan(v)) else round(v * sc, n)
+    with open(path, "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["process", "vdd", "period_ns", "start", "pass", "read_access_ns", "write_time_ns",
+                    "bl_swing_mV", "clk_dout_ns", "first_error", "sim_s"])
+        for x in res:
+            w.writerow([x["process"], f"{x['vdd']:.2f}", f"{x['period'] * 1e9:.2f}", x["start"], int(x["ok"]),
+                        f(x["read_access"], 1e9, 4), f(x["write_time"], 1e9, 4), f(x["bl_swing"], 1e3, 1),
+                        f(x["clk_dout"], 1e9, 4), (x["errors"][0] if x["errors"] else "")[:120], f"{x['sim_s']:.0f}"])
+    return res
+
+
+def start_note(points: dict) -> str:
+    """Which starting state each point's trials were simulated from (the csv's start column)."""
+    by = {}
+    for (pr, v), e in sorted(points.items(), key=lambda kv: (PROCESS.index(kv[0][0]), kv[0][1])):
+        for st in sorted({r.get("start") or "uic" for _, _, r in e["trials"]}):
+            by.setdefault(st, []).append(f"{pr} {v:.2f} V")
+    txt = {"op": "the deck's initial state held in a DC operating point (bench START = 'op')",
+           "uic": "`tran ... uic` (the bench before session 6)"}
+    return ("Starting state of the trials: " + "; ".join(f"{txt.get(st, st)}: {', '.join(pts)}" for st, pts in by.items())
+            + ". Why the start changed and what it moves: 'Starting state' below.")
+
+
+def start_section(path: Path = START_CSV) -> list[str]:
+    """Report lines: the start_check() table (op against uic at the same period), if it was run."""
+    if not path.exists():
+        return []
+    rows = list(csv.DictReader(open(path, newline="")))
+    by = {(r["process"], r["vdd"], r["period_ns"], r["start"]): r for r in rows}
+    L = ["## Starting state", "",
+         "The bench starts every trial from the deck's initial state held in a DC operating point (`START = 'op'`; "
+         "the docstring says why `tran ... uic` crawled at tt 1.62 V: the BSIM4 body nodes, which `.ic` cannot "
+         "name, started at 0 V). The committed bracket of one point per process simulated from both starts "
+         "(`python -m plaquad.benches.bench_shmoo --start-check`, reports/macro_shmoo_start.csv); "
+         "differences op - uic:", "",
+         "| process | VDD | period ns | pass uic / op | read access ps | write ps | swing mV | CLK->DOUT ps |",
+         "|---|---|---|---|---|---|---|---|"]
+    d = lambda a, b, sc: "-" if not a or not b else f"{(float(b) - float(a)) * sc:+.1f}"
+    for (pr, v, per, st), r in by.items():
+        if st != "uic" or (pr, v, per, "op") not in by:
+            continue
+        o = by[(pr, v, per, "op")]
+        L.append(f"| {pr} | {v} | {per} | {'pass' if r['pass'] == '1' else 'FAIL'} / {'pass' if o['pass'] == '1' else 'FAIL'} | "
+                 f"{d(r['read_access_ns'], o['read_access_ns'], 1e3)} | {d(r['write_time_ns'], o['write_time_ns'], 1e3)} | "
+                 f"{d(r['bl_swing_mV'], o['bl_swing_mV'], 1)} | {d(r['clk_dout_ns'], o['clk_dout_ns'], 1e3)} |")
+    # the uic runs against the committed rows of the same periods (same start as the committed shmoo)
+    com = {(k[0], f"{k[1]:.2f}", f"{per:.2f}"): r for k, e in load_csv().items() for per, _, r in e["trials"]}
+    keys = ("pass", "read_access_ns", "write_time_ns", "bl_swing_mV", "clk_dout_ns")
+    uic = [r for r in rows if r["start"] == "uic"]
+    same = [r for r in uic if (r["process"], r["vdd"], r["period_ns"]) in com
+            and all(r[k] == com[(r["process"], r["vdd"], r["period_ns"])][k] for k in keys)]
+    L += ["", f"The uic runs reproduce the committed rows of the same periods: {len(same)} of {len(uic)} with "
+          "pass/fail and all four figures equal."]
+    return L
+
+
 def run(short: bool = False, jobs: int = 2, points=None) -> dict:
     from concurrent.futures import ThreadPoolExecutor
     t0 = time.time()
@@ -371,7 +477,11 @@ def run(short: bool = False, jobs: int = 2, points=None) -> dict:
     rows = list(csv.DictReader(open(tmp, newline="")))
     if points and CSV.exists():          # a partial run (--point) keeps the committed rows of the other points
         done = {(p, round(v, 2)) for p, v in todo}
-        rows += [r for r in csv.DictReader(open(CSV, newline="")) if (r["process"], round(float(r["vdd"]), 2)) not in done]
+        old = [r for r in csv.DictReader(open(CSV, newline="")) if (r["process"], round(float(r["vdd"]), 2)) not in done]
+        for r in old:       # rows from before the start column were all run with `tran ... uic` (session 5)
+            if not r.get("start"):
+                r["start"] = "uic"
+        rows += old
     with open(CSV, "w", newline="") as fh:
         w = csv.DictWriter(fh, fieldnames=list(rows[0].keys()))
         w.writeheader()
@@ -388,8 +498,13 @@ if __name__ == "__main__":
     ap.add_argument("--short", action="store_true")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--point", action="append", help="process:vdd, e.g. tt:1.8 (repeatable); default all nine")
+    ap.add_argument("--start-check", action="store_true", help="the committed brackets from both starts (START_CSV)")
     a = ap.parse_args()
     pts = [(p.split(":")[0], float(p.split(":")[1])) for p in a.point] if a.point else None
+    if a.start_check:
+        for x in start_check(jobs=a.jobs):
+            print(f"{x['process']} {x['vdd']:.2f} V {x['period'] * 1e9:.2f} ns {x['start']}: {'pass' if x['ok'] else 'FAIL'}")
+        raise SystemExit(0)
     r = run(a.short, a.jobs, pts)
     if a.short:
         print(f"{r['process']} {r['vdd']} V: {r['min_period'] * 1e9:.2f} ns -> {'pass' if r['at_min']['ok'] else 'FAIL'}; "
