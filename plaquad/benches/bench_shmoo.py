@@ -83,7 +83,7 @@ SHORT_POINT = ("tt", 1.80)
 START_CHECK_POINTS = (("tt", 1.80), ("ff", 1.98), ("ss", 1.62))   # start_check(): one point per process
 START = "op"     # the deck's initial state held in a DC operating point first (docstring: why not uic)
 # points this shmoo does not simulate, each with the open item (spec/open_items.csv) that says why
-UNRESOLVED = {("tt", 1.62): "shmoo_tt162"}
+UNRESOLVED: dict = {}
 
 
 def unlisted_left_out(unresolved: dict | None = None) -> list[str]:

@@ -4,22 +4,51 @@ Written by `python -m plaquad.benches.bench_shmoo` (plaquad/benches/bench_shmoo.
 
 Pattern: write the four corner words (checkerboard, every bit flips), read them back (first the word just written), write one word again and read it; 10 cycles, CLK high half the period, inputs 1 ns before each rise. Pass = every read right on DOUT 50 ps before the next rise, every write complete (4 nodes at 90 %) inside its cycle, no stray WL or SE. Bisection to 0.05 ns on a 10 ps grid, then the periods +0.05, +0.1, +0.2, +0.4 ns above the minimum simulated too (pass/fail is not exactly monotonic at the edge); the minimum is the smallest period from which every simulated longer period passed.
 
+Starting state of the trials: the deck's initial state held in a DC operating point (bench START = 'op'): tt 1.62 V; `tran ... uic` (the bench before session 6): tt 1.80 V, tt 1.98 V, ss 1.62 V, ss 1.80 V, ss 1.98 V, ff 1.62 V, ff 1.80 V, ff 1.98 V. Why the start changed and what it moves: 'Starting state' below.
+
 ![shmoo](macro_shmoo.png)
 
 ## Minimum period (ns)
 
 | process (temperature) | VDD 1.62 V | VDD 1.80 V | VDD 1.98 V |
 |---|---|---|---|
-| tt (27 C) | not run (open item shmoo_tt162) | **2.20** (fails 2.16) | **1.88** (fails 1.85) |
+| tt (27 C) | **2.69** (fails 2.66) | **2.20** (fails 2.16) | **1.88** (fails 1.85) |
 | ss (125 C) | **3.22** (fails 3.18) | **2.69** (fails 2.66) | **2.34** (fails 2.30) |
 | ff (-40 C) | **2.27** (fails 2.24) | **1.85** (fails 1.82) | **1.57** (fails 1.54) |
 
-First error of the 19 failing periods: 16 a read wrong or not resolved, 3 a write incomplete. The wrong reads by cycle of the pattern: cycle 4 (read right after a write): 15, cycle 9 (read right after a write): 1.
+First error of the 21 failing periods: 18 a read wrong or not resolved, 3 a write incomplete. The wrong reads by cycle of the pattern: cycle 4 (read right after a write): 17, cycle 9 (read right after a write): 1.
+
+## Starting state
+
+The bench starts every trial from the deck's initial state held in a DC operating point (`START = 'op'`; the docstring says why `tran ... uic` crawled at tt 1.62 V: the BSIM4 body nodes, which `.ic` cannot name, started at 0 V). The committed bracket of one point per process simulated from both starts (`python -m plaquad.benches.bench_shmoo --start-check`, reports/macro_shmoo_start.csv); differences op - uic:
+
+| process | VDD | period ns | pass uic / op | read access ps | write ps | swing mV | CLK->DOUT ps |
+|---|---|---|---|---|---|---|---|
+| tt | 1.80 | 2.20 | pass / pass | +1.0 | -8.3 | -1.1 | -1.6 |
+| tt | 1.80 | 2.16 | FAIL / FAIL | - | +0.1 | -2.8 | - |
+| ff | 1.98 | 1.57 | pass / pass | +2.0 | -0.1 | -0.5 | +2.0 |
+| ff | 1.98 | 1.54 | FAIL / FAIL | - | +1.5 | +0.0 | - |
+| ss | 1.62 | 3.22 | pass / pass | +2.6 | +0.0 | -2.0 | +4.0 |
+| ss | 1.62 | 3.18 | FAIL / FAIL | - | -0.2 | +0.0 | - |
+
+The uic runs reproduce the committed rows of the same periods: 6 of 6 with pass/fail and all four figures equal.
 
 ## Every simulated period
 
 | process | VDD | period ns | result | read access ns | write ns | swing mV | CLK->DOUT ns | first error | ngspice s |
 |---|---|---|---|---|---|---|---|---|---|
+| tt | 1.62 | 2.62 | FAIL | - | 0.4837 | 282.2 | - | cycle 4: read r15 A4=1: got [0, 1, 0, 1, 0, 1, 0, 1] expected [1, 0, 1, 0, 1, 0, 1, 0] (t_valid nan) | 65 |
+| tt | 1.62 | 2.66 | FAIL | - | 0.4796 | 288.8 | - | cycle 4: read r15 A4=1: got [0, 1, 0, 1, 0, 1, 0, 1] expected [1, 0, 1, 0, 1, 0, 1, 0] (t_valid nan) | 128 |
+| tt | 1.62 | 2.69 | pass | 1.0501 | 0.4871 | 308.5 | 2.1179 | - | 79 |
+| tt | 1.62 | 2.74 | pass | 1.034 | 0.4808 | 320.0 | 2.1013 | - | 124 |
+| tt | 1.62 | 2.76 | pass | 1.0285 | 0.4899 | 316.8 | 2.0995 | - | 72 |
+| tt | 1.62 | 2.79 | pass | 1.0173 | 0.4808 | 325.1 | 2.0748 | - | 106 |
+| tt | 1.62 | 2.89 | pass | 1.0037 | 0.4828 | 336.7 | 2.0562 | - | 90 |
+| tt | 1.62 | 2.90 | pass | 1.0 | 0.49 | 334.7 | 2.0579 | - | 70 |
+| tt | 1.62 | 3.09 | pass | 0.9914 | 0.4836 | 343.4 | 2.063 | - | 69 |
+| tt | 1.62 | 3.18 | pass | 0.9911 | 0.4808 | 346.1 | 2.05 | - | 63 |
+| tt | 1.62 | 3.75 | pass | 0.9892 | 0.4808 | 352.3 | 2.059 | - | 84 |
+| tt | 1.62 | 6.00 | pass | 0.9899 | 0.4808 | 352.9 | 2.0579 | - | 96 |
 | tt | 1.80 | 2.06 | FAIL | - | 0.3782 | 268.1 | - | cycle 4: read r15 A4=1: got [0, 1, 0, 1, 0, 1, 0, 1] expected [1, 0, 1, 0, 1, 0, 1, 0] (t_valid nan) | 59 |
 | tt | 1.80 | 2.13 | FAIL | - | 0.3833 | 290.6 | - | cycle 4: read r15 A4=1: got [0, 1, 0, 1, 0, 1, 0, 1] expected [1, 0, 1, 0, 1, 0, 1, 0] (t_valid nan) | 76 |
 | tt | 1.80 | 2.16 | FAIL | - | 0.3799 | 313.0 | - | cycle 4: read r15 A4=1: got [0, 1, 0, 1, 0, 1, 0, 1] expected [1, 0, 1, 0, 1, 0, 1, 0] (t_valid nan) | 70 |
@@ -116,4 +145,4 @@ First error of the 19 failing periods: 16 a read wrong or not resolved, 3 a writ
 | ff | 1.98 | 3.75 | pass | 0.5157 | 0.3089 | 391.0 | 1.147 | - | 252 |
 | ff | 1.98 | 6.00 | pass | 0.5176 | 0.3094 | 397.3 | 1.1505 | - | 214 |
 
-95 simulated periods, 229 ngspice-min in all (the last column). Wall time of the run that wrote this: 7.1 min with 4 ngspice processes on the shared 8-core machine (a deck already simulated on the same netlist is re-measured, not re-run).
+107 simulated periods, 247 ngspice-min in all (the last column). Wall time of the run that wrote this: 0.1 min with 1 ngspice processes on the shared 8-core machine (a deck already simulated on the same netlist is re-measured, not re-run).
