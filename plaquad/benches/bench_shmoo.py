@@ -401,7 +401,7 @@ def start_check(points=START_CHECK_POINTS, jobs: int = 2, path: Path = START_CSV
 
     def one(j):
         pr, v, corner, p, st = j
-        return dict(process=pr, vdd=v, start=st, **trial(corner, lib, p, tag=f"start_{st}", start=st))
+        return dict(trial(corner, lib, p, tag=f"start_{st}", start=st), process=pr, vdd=v)
     with ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as ex:
         res = list(ex.map(one, todo))
     f = lambda v, sc, n: "" if v is None or (isinstance(v, float) and math.isnan(v)) else round(v * sc, n)
@@ -450,14 +450,15 @@ def start_section(path: Path = START_CSV) -> list[str]:
         L.append(f"| {pr} | {v} | {per} | {'pass' if r['pass'] == '1' else 'FAIL'} / {'pass' if o['pass'] == '1' else 'FAIL'} | "
                  f"{d(r['read_access_ns'], o['read_access_ns'], 1e3)} | {d(r['write_time_ns'], o['write_time_ns'], 1e3)} | "
                  f"{d(r['bl_swing_mV'], o['bl_swing_mV'], 1)} | {d(r['clk_dout_ns'], o['clk_dout_ns'], 1e3)} |")
-    # the uic runs against the committed rows of the same periods (same start as the committed shmoo)
-    com = {(k[0], f"{k[1]:.2f}", f"{per:.2f}"): r for k, e in load_csv().items() for per, _, r in e["trials"]}
+    # the uic runs against the committed rows of the same periods that were run with uic too
+    com = {(k[0], f"{k[1]:.2f}", f"{per:.2f}"): r for k, e in load_csv().items() for per, _, r in e["trials"]
+           if (r.get("start") or "uic") == "uic"}
     keys = ("pass", "read_access_ns", "write_time_ns", "bl_swing_mV", "clk_dout_ns")
-    uic = [r for r in rows if r["start"] == "uic"]
-    same = [r for r in uic if (r["process"], r["vdd"], r["period_ns"]) in com
-            and all(r[k] == com[(r["process"], r["vdd"], r["period_ns"])][k] for k in keys)]
-    L += ["", f"The uic runs reproduce the committed rows of the same periods: {len(same)} of {len(uic)} with "
-          "pass/fail and all four figures equal."]
+    uic = [r for r in rows if r["start"] == "uic" and (r["process"], r["vdd"], r["period_ns"]) in com]
+    same = [r for r in uic if all(r[k] == com[(r["process"], r["vdd"], r["period_ns"])][k] for k in keys)]
+    if uic:
+        L += ["", f"The uic runs reproduce the committed uic rows of the same periods: {len(same)} of {len(uic)} "
+              "with pass/fail and all four figures equal."]
     return L
 
 

@@ -31,7 +31,7 @@ The bench starts every trial from the deck's initial state held in a DC operatin
 | ss | 1.62 | 3.22 | pass / pass | +2.6 | +0.0 | -2.0 | +4.0 |
 | ss | 1.62 | 3.18 | FAIL / FAIL | - | -0.2 | +0.0 | - |
 
-The uic runs reproduce the committed rows of the same periods: 6 of 6 with pass/fail and all four figures equal.
+The uic runs reproduce the committed uic rows of the same periods: 6 of 6 with pass/fail and all four figures equal.
 
 ## Every simulated period
 
