@@ -38,8 +38,9 @@ reaches 2 ns in 43 points. At the first CLK rise (tt 1.80 V) the two starts diff
 middle node of four output latches' pfet stacks, which a pfet discharges towards Q = 0 in
 subthreshold (0.63 V from uic, which first kicked it to 1.89 V, against 0.54 V); every other node
 is within 0.3 mV. start_check(): the committed bracket periods of tt 1.80 V,
-ff 1.98 V and ss 1.62 V from both starts give the same pass/fail and CLK->DOUT within 4 ps
-(reports/macro_shmoo_start.csv, shown in reports/macro_shmoo.md). Cost: the operating point takes
+ff 1.98 V and ss 1.62 V, and of tt 1.62 V (uic 28 min a run, op 1-2 min), from both starts give
+the same pass/fail and CLK->DOUT within 4 ps (reports/macro_shmoo_start.csv, shown in
+reports/macro_shmoo.md). Cost: the operating point takes
 ~10 s at tt; at ff 1.98 V -40 C it falls back to gmin stepping, 1.5-4.5 min on the loaded machine
 (.nodeset instead of .ic was no faster there).
 
@@ -80,7 +81,8 @@ RES = 0.05e-9           # bracket width at which the bisection stops
 GRID = 10e-12           # periods are rounded to this grid (decks and stamps stay reusable)
 VERIFY = (0.05e-9, 0.1e-9, 0.2e-9, 0.4e-9)   # above the bisection's minimum, also simulated (monotonicity)
 SHORT_POINT = ("tt", 1.80)
-START_CHECK_POINTS = (("tt", 1.80), ("ff", 1.98), ("ss", 1.62))   # start_check(): one point per process
+# start_check(): one point per process, and tt 1.62 V (its two uic runs take ~28 min each: the crawl)
+START_CHECK_POINTS = (("tt", 1.62), ("tt", 1.80), ("ff", 1.98), ("ss", 1.62))
 START = "op"     # the deck's initial state held in a DC operating point first (docstring: why not uic)
 # points this shmoo does not simulate, each with the open item (spec/open_items.csv) that says why
 UNRESOLVED: dict = {}
@@ -437,11 +439,11 @@ def start_section(path: Path = START_CSV) -> list[str]:
     L = ["## Starting state", "",
          "The bench starts every trial from the deck's initial state held in a DC operating point (`START = 'op'`; "
          "the docstring says why `tran ... uic` crawled at tt 1.62 V: the BSIM4 body nodes, which `.ic` cannot "
-         "name, started at 0 V). The committed bracket of one point per process simulated from both starts "
+         "name, started at 0 V). The committed bracket of one point per process, and of tt 1.62 V, simulated from both starts "
          "(`python -m plaquad.benches.bench_shmoo --start-check`, reports/macro_shmoo_start.csv); "
          "differences op - uic:", "",
-         "| process | VDD | period ns | pass uic / op | read access ps | write ps | swing mV | CLK->DOUT ps |",
-         "|---|---|---|---|---|---|---|---|"]
+         "| process | VDD | period ns | pass uic / op | read access ps | write ps | swing mV | CLK->DOUT ps | ngspice s uic / op |",
+         "|---|---|---|---|---|---|---|---|---|"]
     d = lambda a, b, sc: "-" if not a or not b else f"{(float(b) - float(a)) * sc:+.1f}"
     for (pr, v, per, st), r in by.items():
         if st != "uic" or (pr, v, per, "op") not in by:
@@ -449,7 +451,8 @@ def start_section(path: Path = START_CSV) -> list[str]:
         o = by[(pr, v, per, "op")]
         L.append(f"| {pr} | {v} | {per} | {'pass' if r['pass'] == '1' else 'FAIL'} / {'pass' if o['pass'] == '1' else 'FAIL'} | "
                  f"{d(r['read_access_ns'], o['read_access_ns'], 1e3)} | {d(r['write_time_ns'], o['write_time_ns'], 1e3)} | "
-                 f"{d(r['bl_swing_mV'], o['bl_swing_mV'], 1)} | {d(r['clk_dout_ns'], o['clk_dout_ns'], 1e3)} |")
+                 f"{d(r['bl_swing_mV'], o['bl_swing_mV'], 1)} | {d(r['clk_dout_ns'], o['clk_dout_ns'], 1e3)} | "
+                 f"{r['sim_s']} / {o['sim_s']} |")
     # the uic runs against the committed rows of the same periods that were run with uic too
     com = {(k[0], f"{k[1]:.2f}", f"{per:.2f}"): r for k, e in load_csv().items() for per, _, r in e["trials"]
            if (r.get("start") or "uic") == "uic"}

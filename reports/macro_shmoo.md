@@ -20,16 +20,18 @@ First error of the 21 failing periods: 18 a read wrong or not resolved, 3 a writ
 
 ## Starting state
 
-The bench starts every trial from the deck's initial state held in a DC operating point (`START = 'op'`; the docstring says why `tran ... uic` crawled at tt 1.62 V: the BSIM4 body nodes, which `.ic` cannot name, started at 0 V). The committed bracket of one point per process simulated from both starts (`python -m plaquad.benches.bench_shmoo --start-check`, reports/macro_shmoo_start.csv); differences op - uic:
+The bench starts every trial from the deck's initial state held in a DC operating point (`START = 'op'`; the docstring says why `tran ... uic` crawled at tt 1.62 V: the BSIM4 body nodes, which `.ic` cannot name, started at 0 V). The committed bracket of one point per process, and of tt 1.62 V, simulated from both starts (`python -m plaquad.benches.bench_shmoo --start-check`, reports/macro_shmoo_start.csv); differences op - uic:
 
-| process | VDD | period ns | pass uic / op | read access ps | write ps | swing mV | CLK->DOUT ps |
-|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 2.20 | pass / pass | +1.0 | -8.3 | -1.1 | -1.6 |
-| tt | 1.80 | 2.16 | FAIL / FAIL | - | +0.1 | -2.8 | - |
-| ff | 1.98 | 1.57 | pass / pass | +2.0 | -0.1 | -0.5 | +2.0 |
-| ff | 1.98 | 1.54 | FAIL / FAIL | - | +1.5 | +0.0 | - |
-| ss | 1.62 | 3.22 | pass / pass | +2.6 | +0.0 | -2.0 | +4.0 |
-| ss | 1.62 | 3.18 | FAIL / FAIL | - | -0.2 | +0.0 | - |
+| process | VDD | period ns | pass uic / op | read access ps | write ps | swing mV | CLK->DOUT ps | ngspice s uic / op |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.62 | 2.69 | pass / pass | -3.6 | -0.1 | -4.1 | +0.5 | 1670 / 79 |
+| tt | 1.62 | 2.66 | FAIL / FAIL | - | +0.0 | +0.0 | - | 1671 / 128 |
+| tt | 1.80 | 2.20 | pass / pass | +1.0 | -8.3 | -1.1 | -1.6 | 61 / 59 |
+| tt | 1.80 | 2.16 | FAIL / FAIL | - | +0.1 | -2.8 | - | 59 / 57 |
+| ff | 1.98 | 1.57 | pass / pass | +2.0 | -0.1 | -0.5 | +2.0 | 73 / 167 |
+| ff | 1.98 | 1.54 | FAIL / FAIL | - | +1.5 | +0.0 | - | 66 / 183 |
+| ss | 1.62 | 3.22 | pass / pass | +2.6 | +0.0 | -2.0 | +4.0 | 59 / 69 |
+| ss | 1.62 | 3.18 | FAIL / FAIL | - | -0.2 | +0.0 | - | 66 / 72 |
 
 The uic runs reproduce the committed uic rows of the same periods: 6 of 6 with pass/fail and all four figures equal.
 
