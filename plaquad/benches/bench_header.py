@@ -22,6 +22,7 @@ import math
 import time
 from pathlib import Path
 
+from plaquad.flow import models
 from plaquad.flow import ngspice
 from plaquad.benches import bench_periphery as bp
 from plaquad.benches import wave
@@ -109,8 +110,16 @@ def entry_deck(corner: str, lib: Path, path: Path, tstop: float = 1.2e-6, c_dec:
     vret = [f"Vret VRET 0 dc {V_RET}"] if c_dec is None else [
         f"Vret VREG 0 dc {V_RET}", "Dreg VREG VRET dsrc", ".model dsrc D(is=1e-15 n=0.01)",
         f"Cdec VRET 0 {c_dec:.4e}"]
-    L = [f"* tb_sleep_entry {corner}", ngspice.model_lib(model), f".temp {temp}", f"Vdd VDD 0 {vdd}",
-         f".include {lib}", *vret, f"Vddh VDDH 0 dc {vdd}",
+    # the header, 256 cells and the bench's precharge pfets on the shared size-class models
+    # (plaquad/flow/models.py, same answers as the kit's subckts): with a private BSIM4 model per
+    # transistor the deck held 2.4 GB and took > 30 min on a loaded machine
+    bench_pfets = [f"Xp{b} {b} PCH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15"
+                   for c in range(16) for b in (f"BL{c}", f"BLN{c}")]
+    net, mfile = models.shared_deck_lib(lib.read_text() + "\n" + "\n".join(bench_pfets) + "\n", model)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    (path.parent / "dut.spice").write_text(net)
+    L = [f"* tb_sleep_entry {corner}", f".include {mfile}", f".temp {temp}", f"Vdd VDD 0 {vdd}",
+         f".include {path.parent / 'dut.spice'}", ".options klu", *vret, f"Vddh VDDH 0 dc {vdd}",
           wave.pwl("Vsl", "SLEEP", wave.edges([(0, 0), (T_ENTRY, 1)], vdd)),
           "xh SLEEP VDDA VRET VDDH 0 header", f"Cvdda VDDA 0 {bp.loads()['c_vdda']:.4e}", "Vwl WLOFF 0 dc 0",
           "Vpch PCH 0 dc 0"]
@@ -118,7 +127,6 @@ def entry_deck(corner: str, lib: Path, path: Path, tstop: float = 1.2e-6, c_dec:
     for c in range(16):
         for b in (f"BL{c}", f"BLN{c}"):
             L.append(f"Cb{b} {b} 0 {bp.loads()['c_bl']:.4e}")
-            L.append(f"Xp{b} {b} PCH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15")
         for r in range(16):
             L.append(f"xa{r}_{c} WLOFF BL{c} BLN{c} VDDA 0 qccm12t")
             ics += bp.ic_cell(f"xa{r}_{c}", (r + c) & 1, vdd)
@@ -522,18 +530,6 @@ def write_report(out: dict, path: Path) -> Path:
             f"{-out['entry'][tag][ec]['peak'] * 1e3:.2f} mA" for tag in out["entry"]) + " |")
         L.append("| VRET sinks > 1 nA (20 ns mean) until | " + " | ".join(
             f"{out['entry'][tag][ec]['until'] * 1e9:.0f} ns" for tag in out["entry"]) + " |")
-    if out.get("entry_src"):
-        L += ["", "## VRET from a supply that only sources (tb_sleep_entry, decoupling on VRET)", "",
-              f"The same entry with VRET from an ideal 1.0 V source behind a near-ideal diode (it cannot sink) and "
-              f"{out['c_dec'] * 1e12:.1f} pF on VRET: the largest entry charge above over VRET_RISE_MAX = "
-              f"{VRET_RISE_MAX * 1e3:.0f} mV (the macro datasheet's decoupling requirement). Rise = highest VRET after "
-              "the SLEEP rise minus 1.0 V; held = the probed cells (row 0, columns 0 and 1) hold their data at the end.", "",
-              "| corner | decoupling (pF) | VRET rise (mV) | limit (mV) | cells held | check |", "|---|---|---|---|---|---|"]
-        for ec, r in out["entry_src"].items():
-            model, temp, vdd = SLEEP_CORNERS[ec]
-            ok = r["vret_rise"] <= VRET_RISE_MAX and r["held"]
-            L.append(f"| {model} {temp} C {vdd} V | {out['c_dec'] * 1e12:.1f} | {r['vret_rise'] * 1e3:.1f} | "
-                     f"{VRET_RISE_MAX * 1e3:.0f} | {'yes' if r['held'] else 'NO'} | {'PASS' if ok else 'FAIL'} |")
     if out.get("pvt"):
         pv = out["pvt"]
         w = max(pv, key=lambda k: pv[k] if not math.isnan(pv[k]) else math.inf)
@@ -596,6 +592,40 @@ def write_report(out: dict, path: Path) -> Path:
     return path
 
 
+# ---- tb_vret_supply: the VRET supply the datasheet asks for (open item vret_sink) -------------
+def vret_supply(jobs: int = 2, report: Path | None = ROOT / "reports" / "vret_supply.md") -> dict:
+    """The sleep entry (tb_sleep_entry, header + real array) at ENTRY_ARRAY_CORNERS twice: VRET on
+    an ideal source (the charge it takes back: q), then on a supply that only sources with
+    c_dec = largest q / VRET_RISE_MAX on VRET (the decoupling blocks/plaquad's datasheet asks of
+    a non-sinking regulator). Check: VRET rises by at most VRET_RISE_MAX and the cells hold."""
+    t0 = time.time()
+    ent = sleep_entry(ENTRY_ARRAY_CORNERS, jobs=jobs)
+    c_dec = max(-r["q"] for r in ent.values()) / VRET_RISE_MAX
+    src = sleep_entry(ENTRY_ARRAY_CORNERS, jobs=jobs, tag="src", c_dec=c_dec)
+    out = dict(entry=ent, src=src, c_dec=c_dec, wall=time.time() - t0,
+               ok=all(r["vret_rise"] <= VRET_RISE_MAX and r["held"] for r in src.values()))
+    if report:
+        L = ["# VRET from a supply that only sources (tb_vret_supply)", "",
+             f"Written by `python -m plaquad.benches.bench_header --vret-supply` in {out['wall'] / 60:.0f} min "
+             "(plaquad/benches/bench_header.py vret_supply). The sleep entry of tb_sleep_entry (header + the "
+             "16 x 16 array, checkerboard, from the active state; SLEEP rises at 5 ns, run to 1.2 us), first with "
+             "VRET on an ideal 1.0 V source (the charge the rail takes back), then with VRET from the ideal source "
+             "behind a near-ideal diode (it cannot sink: ~4 mV forward at nA, fA reverse; bench elements) and "
+             f"c_dec = largest charge / VRET_RISE_MAX ({VRET_RISE_MAX * 1e3:.0f} mV) on VRET: the decoupling the "
+             "macro datasheet asks of a regulator that cannot sink. Rise = highest VRET after the SLEEP rise "
+             "minus 1.0 V; held = the probed cells (row 0, columns 0 and 1) hold their data at the end.", "",
+             "| corner | charge into VRET, ideal source (pC) | decoupling (pF) | VRET rise (mV) | limit (mV) | "
+             "VDDA at the end (V) | cells held | check |", "|---|---|---|---|---|---|---|---|"]
+        for ec, r in src.items():
+            model, temp, vdd = SLEEP_CORNERS[ec]
+            ok = r["vret_rise"] <= VRET_RISE_MAX and r["held"]
+            L.append(f"| {model} {temp} C {vdd} V | {ent[ec]['q'] * 1e12:.2f} | {c_dec * 1e12:.1f} | "
+                     f"{r['vret_rise'] * 1e3:.1f} | {VRET_RISE_MAX * 1e3:.0f} | {r[ENTRY_PROBES[-1]][1]:.4f} | "
+                     f"{'yes' if r['held'] else 'NO'} | {'PASS' if ok else 'FAIL'} |")
+        report.write_text("\n".join(L) + "\n")
+    return out
+
+
 def run(rev: str = "69047a2", jobs: int = 1, macro: bool = True, entry: bool = True,
         report: Path | None = ROOT / "reports" / "header.md") -> dict:
     t0 = time.time()
@@ -621,11 +651,7 @@ def run(rev: str = "69047a2", jobs: int = 1, macro: bool = True, entry: bool = T
     if entry:
         out["entry"] = {"now": sleep_entry(ENTRY_ARRAY_CORNERS, lib=lib_now, jobs=jobs),
                         rev: sleep_entry(ENTRY_ARRAY_CORNERS, lib=lib_old, jobs=jobs, tag=rev)}
-        # a VRET supply that only sources, with the decoupling the datasheet asks for (largest entry
-        # charge / VRET_RISE_MAX): the rail must rise by at most VRET_RISE_MAX and the cells hold
-        q = max(-r["q"] for r in out["entry"]["now"].values())
-        out["c_dec"] = q / VRET_RISE_MAX
-        out["entry_src"] = sleep_entry(ENTRY_ARRAY_CORNERS, lib=lib_now, jobs=jobs, tag="src", c_dec=out["c_dec"])
+
     out["wall"] = time.time() - t0
     if report:
         write_report(out, report)
@@ -640,7 +666,12 @@ if __name__ == "__main__":
     ap.add_argument("--no-macro", action="store_true")
     ap.add_argument("--no-entry", action="store_true")
     ap.add_argument("--reuse", action="store_true", help="do not re-simulate a deck identical to its last run")
+    ap.add_argument("--vret-supply", action="store_true", help="only tb_vret_supply (reports/vret_supply.md)")
     a = ap.parse_args()
     REUSE = a.reuse
+    if a.vret_supply:
+        r = vret_supply(max(a.jobs, 2))
+        print(f"reports/vret_supply.md written ({r['wall']:.0f} s): {'PASS' if r['ok'] else 'FAIL'}")
+        raise SystemExit(0 if r["ok"] else 1)
     r = run(a.rev, a.jobs, not a.no_macro, not a.no_entry)
     print(f"reports/header.md written ({r['wall']:.0f} s)")

@@ -364,12 +364,6 @@ def sec_sleep_entry() -> list[str]:
     return L + [""]
 
 
-# Largest rise of VRET a sleep entry may cause on a rail that cannot sink (design choice: 5 % of the
-# 1.0 V retention level; a rise only raises the hold margin, it costs sleep leakage until the array
-# has drawn the rail back down).
-VRET_RISE_MAX = 0.05
-
-
 def _entry_rows(txt: str) -> list[dict]:
     """The tb_sleep_entry tables of reports/header.md: per corner the charge VDDA gives back to VRET,
     the peak sink current and how long the rail sinks more than 1 nA."""
@@ -402,8 +396,15 @@ def sec_vret() -> list[str]:
     entry = _entry_rows(txt)
     if not recs or not entry:
         raise DatasheetError("VRET section: no Liberty leakage records or no tb_sleep_entry table")
+    # the largest rise one entry may cause on a rail that cannot sink (bench_header.VRET_RISE_MAX,
+    # 5 % of 1.0 V: a rise only raises the hold margin and costs sleep leakage until drawn back)
+    from plaquad.benches.bench_header import VRET_RISE_MAX
     q_max = max(e["q_pc"] for e in entry)
     c_min = q_max * 1e-12 / VRET_RISE_MAX
+    sup = (REPORTS / "vret_supply.md").read_text() if (REPORTS / "vret_supply.md").exists() else ""
+    if not sup:
+        raise DatasheetError("reports/vret_supply.md missing: python -m plaquad.benches.bench_header --vret-supply")
+    srows = md_table(sup, "| corner | charge into VRET")
     sink_awake = max(max(-lk["idle_vret"], 0.0) for _, lk in recs)
     L += ["VRET (nominal 1.0 V) feeds the array through the header's retention pfet while SLEEP = 1. Its "
           "current changes sign: it **sources** the array's sleep current, and it **sinks** twice: the charge "
@@ -427,7 +428,11 @@ def sec_vret() -> list[str]:
           "sleep then starts at the higher rail and draws the awake array leakage until the rail is back at "
           "1.0 V.",
           "- VRET must never fall below the macro DRV (gate row `drv`) while SLEEP = 1, and must stay at or below VDD.",
-          ""]
+          "", "Measured with a VRET supply that cannot sink (reports/vret_supply.md: an ideal 1.0 V source behind "
+          "a near-ideal diode, the decoupling computed as above from the same run's charge):", "",
+          "| corner | decoupling (pF) | VRET rise (mV) | limit (mV) | cells held | check |", "|---|---|---|---|---|---|"]
+    L += [f"| {r[0]} | {r[2]} | {r[3]} | {r[4]} | {r[6]} | {r[7]} |" for r in srows]
+    L.append("")
     return L
 
 

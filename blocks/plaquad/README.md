@@ -226,6 +226,13 @@ Requirements on the VRET supply (hand analysis from the figures above):
 - While the macro is awake the rail must sink up to **0.51 nA** (largest above), or carry a standing load at least as large: otherwise the reverse leakage charges VRET towards VDD over a long awake period. Data are not at risk (VDDA above VRET only raises the hold margin), but the next sleep then starts at the higher rail and draws the awake array leakage until the rail is back at 1.0 V.
 - VRET must never fall below the macro DRV (gate row `drv`) while SLEEP = 1, and must stay at or below VDD.
 
+Measured with a VRET supply that cannot sink (reports/vret_supply.md: an ideal 1.0 V source behind a near-ideal diode, the decoupling computed as above from the same run's charge):
+
+| corner | decoupling (pF) | VRET rise (mV) | limit (mV) | cells held | check |
+|---|---|---|---|---|---|
+| ff -40 C 1.98 V | 37.8 | 48.3 | 50 | yes | PASS |
+| ss -40 C 1.98 V | 37.8 | 49.5 | 50 | yes | PASS |
+
 ### Shmoo: minimum clock period over VDD and corner (schematic macro)
 
 ![shmoo](../../reports/macro_shmoo.png)
@@ -234,11 +241,11 @@ Smallest clock period from which every simulated longer period passed a write/re
 
 | process (temperature) | VDD 1.62 V | VDD 1.80 V | VDD 1.98 V |
 |---|---|---|---|
-| tt (27 C) | not run | 2.20 ns | 1.88 ns |
+| tt (27 C) | 2.69 ns | 2.20 ns | 1.88 ns |
 | ss (125 C) | 3.22 ns | 2.69 ns | 2.34 ns |
 | ff (-40 C) | 2.27 ns | 1.85 ns | 1.57 ns |
 
-First error of the 19 failing periods: 16 a read wrong or not resolved, 3 a write incomplete. The wrong reads by cycle of the pattern: cycle 4 (read right after a write): 15, cycle 9 (read right after a write): 1.
+First error of the 21 failing periods: 18 a read wrong or not resolved, 3 a write incomplete. The wrong reads by cycle of the pattern: cycle 4 (read right after a write): 17, cycle 9 (read right after a write): 1.
 
 The Liberty minimum periods above are from the netlist the views were characterised on (see there); these are today's schematic's, at CLK high = half the period.
 
