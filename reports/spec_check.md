@@ -66,18 +66,13 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 | precharge_time | ff | plaquad/tb_precharge | 1.03 | 3 | - | 1.97 | ns | PASS | - |
 
 ```
-OPEN ITEMS: 14
+OPEN ITEMS: 9
   [2c] macro_pex_patterns: extracted macro: March C- (rows 0 1 14 15) not run (the schematic macro runs March C- on all 32 words at tt/ss/ff, reports/macro.md; the extracted macro passes the corner words with all three data patterns and tb_sleep_wake with the 200 ns hold at tt/ss/ff, reports/macro_pex.md, and reads all 32 words right after a settled sleep, reports/sleep_pex.md) (since 2026-12-16) - on an unloaded machine an extracted 8-cycle run takes 6-9 min (session 5), so the 80-cycle trimmed March C- is ~1-1.5 h a corner and 32 words ~5 h: next session, started early (python -m plaquad.benches.bench_macro_pex --march)
-  [3] vret_sink: VRET takes back VDDA's charge at every sleep entry (~1.9 pC; peak 0.9 mA; sinks > 1 nA for ~450 ns at ff -40 C and ~1.1 us at ss -40 C 1.98 V where the retention pfet is weakest) and the retention pfet's off-current while active (0.5 nA at ff 85 C); asleep it sources (+1.6 nA ff -40 C; +754 nA ff 85 C): the rail must be specified to sink and source (since 2026-12-16) - measured after the header redraw (reports/header.md tb_sleep_entry): the 26-32 nA seen 150-200 ns into the macro's sleep was this entry tail; not the off main header (0.021 nA into VDDA at ff -40 C before the redraw; 0.002 nA now); no VRET rail spec in the datasheet/views yet
   [3] input_hold: macro ADDR/DIN/WE hold on the extracted macro 0.825 / 1.120 / 0.700 ns at tt / ss / ff exceeds an hd dfxtp_1 clock-to-Q at every corner: a bare flop-to-macro path fails hold (slack -0.512 / -0.510 / -0.496 ns, views/README.md); integrators must hold-buffer (the tests' tiny design needs two sky130_fd_sc_hd__dlygate4sd3_1 in series per input: with one, ff hold slack is -0.13 ns) (since 2026-12-16) - the input latches close one NOR + two buffers after CLK; on the schematic macro the ff hold was 0.187 ns (9 ps short), the extracted wiring made it 0.64-0.70 ns at ff; a data-path delay in pq_dlat would trade the negative setup for hold; tests/test_07_views_liberty keeps the bare path measured
   [3] clk_slew: CLK edges slower than 0.2 ns (20-80 %) are not characterised: at tt a 0.45 ns edge launched no access; the slow-edge probe (views_char --slew-probe) was not run at ss or ff on the extracted macro (since 2026-12-16) - measured before control fix d610b16 (longer-L start delay); Liberty sets CLK max_transition 0.2 ns
-  [2b] pch_pfet_min_uncaught: a minimum-width precharge pfet still restores within the 3 ns window at the 6 ns cycle (2.54 ns at ss): only LVS catches it (since 2026-12-16) - the precharge row is held at the benches' 6 ns cycle; a shorter characterised minimum period would tighten the budget
   [2b] write_pulse_vs_limit: the control's write WL pulse (1.49 / 0.70 ns at ss / ff on the block bench) no longer covers the spec's write-time limit (2 / 1 ns): a cell as slow as the limit allows would not be written (since 2026-12-16) - a longer write stretch made the extracted control's SE fire into the next read at ss; needs the SE set gated by the cycle (blocks/control/README.md)
-  [2b] replica_half_ci: the halved-replica fault (8 of 14 idle replica cells removed) fails no gate row: the full-form 40-seed macro MC gives bl_swing_mc 179 mV mean-3s at tt (> 100; reports/macro_read_mc.md) and the nominal swing stays above 100 mV (since 2026-12-16) - corrected in session 4 (the earlier text said the full-form MC failed it; its own report says PASS): the swing margin of the 1.68 um detector is large enough that half a replica still leaves > 100 mV. Caught today only by LVS (device count) and by test_06's relative check (swing cut > 1/3 against the good macro); a gate row on SE timing against the real bitline (e.g. a minimum swing-per-offset ratio) is not defined
-  [2c] supply_ir: supply resistance tails inside blocks on the extracted macro (VDD up to 744 ohm / VSS up to 565 ohm; rowdec p95 313 / 459 ohm); IR drop under switching not analysed (since 2026-12-16) - found by the macro supply-resistance check (reports/macro_layout.md); no block rail was widened yet
   [2c] ss_cycle: the macro needs an 8 ns clock period at ss (6 ns at tt/ff): the extracted write cycle at ss ends 5.4 ns after CLK (WL on 2.2 ns past the flip; ACT reset 0.8 ns through the 0.42 um GAB pfet; latch enable ~1 ns) and the sense amp resolves 1.9 ns after SE (0.42 um tail nfet) (since 2026-12-16) - found on the extracted macro in session 4; benches clock ss at 8 ns with the hand analysis in blocks/control/README.md 'Cycle time at ss'; the control/latch/SA resizing that would restore 6 ns is not done (re-layout of control, glue and senseamp)
-  [3] shmoo_pex: minimum clock period over VDD x corner on the EXTRACTED macro (reports/macro_shmoo.md is the schematic gated macro's, session 5: tt 2.20 / ss 3.22 / ff 1.57 ns at the corners' own VDD; the extracted macro is far slower: the tt Liberty on the extracted macro gives a 5.21 ns minimum period and CLK->DOUT 2.8-3.3 ns against 1.6-1.7 ns on the schematic) (since 2026-12-16) - an extracted shmoo point costs ~10x a schematic one (the extracted runs take 25-60 min each on this machine); the extracted minimum period at each corner's own VDD is the Liberty's (views_char min_period, --pex). The schematic-vs-extracted gap (WL->SA +68-89 %, reports/macro_pex.md) is itself a design item: see supply_ir and ss_cycle
-  [3] shmoo_tt162: shmoo point tt 1.62 V 27 C not simulated: every run of the schematic macro at this point spends 30-50 min in its first 2 ns (steps down to 1e-20 s; a run elsewhere takes 1-4 min), so its bisection (~12 runs) does not fit a session (since 2026-12-17) - found in session 5 (p06000 1770 s, p03750 2358 s, p02620 3036 s; the accepted time points pile up in 0-2 ns). The cached DC seed of this point has the output latches at their metastable point (Q = QB = 0.80 V), but so do the ff, ff 1.62 V, ss 1.80 V and ss 1.98 V seeds, which start fast; setting the latch's stack nodes consistent made the start fail outright (timestep too small at 0.1 ps, node xdut.wlen). Cause not found; bench_shmoo.UNRESOLVED
+  [3] shmoo_pex: minimum clock period over VDD x corner on the EXTRACTED macro (reports/macro_shmoo.md is the schematic gated macro's, session 5: tt 2.20 / ss 3.22 / ff 1.57 ns at the corners' own VDD; the extracted macro is far slower: the tt Liberty on the extracted macro gives a 5.21 ns minimum period and CLK->DOUT 2.8-3.3 ns against 1.6-1.7 ns on the schematic) (since 2026-12-16) - an extracted shmoo point costs ~10x a schematic one (the extracted runs take 25-60 min each on this machine); the extracted minimum period at each corner's own VDD is the Liberty's (views_char min_period, --pex). The schematic-vs-extracted gap (WL->SA +68-89 %, reports/macro_pex.md) is itself a design item: the supply rails explain only 9-16 % of it (reports/macro_ir.md, session 6: ideal rails move read access -4 to -7 %), so it sits in the signal wiring (see ss_cycle)
   [3] min_period_wr: Liberty min_period / min CLK low trials (write a, write b, read a, read b) never read a word in the cycle after a write of the same columns: on the extracted macro at tt, write then read-back of the same word at the Liberty min_period 5.213 ns reads the OLD word (at 6.0 ns it reads right; ss at its 7.662 ns and ff at its 3.750 ns read right); at 5.213 ns a wake write followed by a read of another row also read 0xff even 7.9 ns after the release: the tt min_period is optimistic for back-to-back write -> read (since 2026-12-17) - found by the liberty helper in session 5 (plaquad/views/views_wr_check.py; the recovery search with its follow-up accesses at the min period measured this, not the wake); the fix is a min_period/min_low trial with write -> read of the same word and of another row (views_char.clock_trials) and a re-run at the three corners (~25 ngspice-min a corner); the recovery trials' follow-up accesses run at the bench period meanwhile (6 / 8 / 6 ns)
   [1b] row:drv@ff: macro DRV at ff 1.98 V -40 C on the extracted array + header measured with 2 mismatch seeds x 2 patterns, not 40 (since 2026-12-17) - -40 C costs ~4 min of CPU per seed on the extracted array (7-15 s at 27 / 125 C): the ramp runs to a lower VRET and the leakage that moves the nodes is 2-3 decades smaller; 40 seeds x 2 patterns is ~5 h of CPU. ff -40 C is the corner furthest from the limit (nominal 0.48 V on the schematic view; reports/macro_drv.md); tt / ss / worst corner carry 40 seeds
   [3] drv_search_cold: macro DRV worst-corner search (bench_macro_drv.SEARCH) leaves out ss and sf at -40 C: those nominal decks crawled (0.8 ms of the 1 s VRET ramp in 15 min) before the first-loss stop existed; the worst corner found, fs 1.98 V 125 C (0.79 V), is from the corners that ran (since 2026-12-17) - found by the DRV helper in session 5; cold corners measured so far (tt / ff / fs -40 C) are the lowest of their process, so ss/sf -40 C are not expected to be worst, but they were not simulated; with the stop in place they should now finish (reports/macro_drv.md)
