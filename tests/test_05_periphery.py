@@ -90,8 +90,9 @@ def test_control_sequence(replica, corner):
     # the write WL pulse covers the cell's write with margin (1.5x the write time measured in
     # this bench). It no longer covers the spec's write-time LIMIT at ss/ff (1.49 / 0.70 ns vs
     # 2 / 1 ns since the control fix d610b16): a longer write stretch let the extracted control's
-    # SE fire into the next read at ss. That shortfall is on the open list (write_pulse_vs_limit)
-    # and this bench prints it.
+    # SE fire into the next read at ss. This block bench (schematic control, lumped loads) is not
+    # the sign-off: on the extracted macro the write pulse is 2.03 / 2.97 / 1.40 ns at tt / ss / ff,
+    # held against the limit by the gate row write_wl_pulse (plaquad/tb_pattern@pex). Printed here.
     wt = bp.limit("write_time", corner)
     print(f"{corner}: write WL pulse {wr['wl_pulse'] * 1e9:.3f} ns, write {wr['write_time'] * 1e9:.3f} ns, limit {wt} ns")
     assert wr["wl_pulse"] >= 1.5 * wr["write_time"], (corner, wr["wl_pulse"], wr["write_time"])

@@ -726,20 +726,21 @@ def _ns(x):
 
 
 def pattern_rows(res: list[dict], bench: str = "plaquad/tb_pattern") -> list[tuple]:
-    """Per corner over every good run: worst read access / write time, smallest swing. Any
-    wrong read, failed write or disturbed cell at a corner voids that corner's figures (empty =
-    FAIL at the gate)."""
+    """Per corner over every good run: worst read access / write time, smallest swing, shortest
+    write word-line pulse (it must cover the write_time limit: a cell as slow as the limit allows
+    is still written). Any wrong read, failed write or disturbed cell at a corner voids that
+    corner's figures (empty = FAIL at the gate)."""
     rows = []
     for c in CORNERS:
         rs = [r for r in res if r["corner"] == c]
         if not rs:
             continue
         def agg(key, f):
-            xs = [r[key] for r in rs if r[key] is not None]
+            xs = [r[key] for r in rs if r.get(key) is not None]
             return None if not xs else (math.nan if any(math.isnan(x) for x in xs) else f(xs))
         ok = all(r["ok"] for r in rs)
         figs = {"read_access": (agg("read_access", max), 1e9, 4), "write_time": (agg("write_time", max), 1e9, 4),
-                "bl_swing": (agg("bl_swing", min), 1e3, 2)}
+                "bl_swing": (agg("bl_swing", min), 1e3, 2), "write_wl_pulse": (agg("wl_pulse_w", min), 1e9, 4)}
         for rid, (v, scale, nd) in figs.items():
             if v is None:          # no read (or no write) in these runs: nothing to report
                 continue

@@ -554,13 +554,18 @@ def _jsonable(x):
 
 
 def _sch_rows() -> dict:
-    """(id, corner) -> value of the schematic macro bench (build/results/macro.csv), if run."""
+    """(id, corner) -> value of the schematic macro bench: this machine's run (build/results/
+    macro.csv) if there is one, else the committed summary's (reports/results.csv, benches
+    plaquad/tb_pattern and plaquad/tb_sleep_wake), so the comparison survives a fresh build/."""
     import csv
     p = ROOT / "build" / "results" / "macro.csv"
-    if not p.exists():
-        return {}
-    return {(r["id"], r["corner"]): (float(r["value"]) if r["value"] else math.nan)
-            for r in csv.DictReader(open(p))}
+    if p.exists():
+        rows = list(csv.DictReader(open(p)))
+    else:
+        q = ROOT / "reports" / "results.csv"
+        rows = [r for r in csv.DictReader(open(q)) if r["bench"] in ("plaquad/tb_pattern", "plaquad/tb_sleep_wake")] \
+            if q.exists() else []
+    return {(r["id"], r["corner"]): (float(r["value"]) if r["value"] else math.nan) for r in rows}
 
 
 def _f(x, nd=3):
@@ -628,6 +633,12 @@ def report(results: list[dict], faults: list[dict] | None = None, path: Path | N
         if errs:
             L += ["", "Wrong reads / failed operations:", ""] + [f"- {n} {c}: {e}" for n, c, e in errs]
         ld = res.get("load")
+        runs_all = res["patterns"] + res["march"] + res["sleep"]
+        sim = sum(r.get("sim_s") or 0 for r in runs_all)
+        reused = res["wall"] < 0.5 * max((r.get("sim_s") or 0) for r in runs_all) if runs_all else False
+        if reused:        # REUSE: the figures were re-measured from the raw files of an earlier run
+            L += ["", f"Re-measured from the raw files of the run that simulated them (REUSE: decks unchanged); "
+                      f"ngspice time of those runs {sim / 60:.0f} min in all, the longest {max(r.get('sim_s') or 0 for r in runs_all) / 60:.0f} min.", ""]
         L += ["", f"Wall time {res['wall']:.0f} s ({res['jobs']} job(s) at a time, "
               + (f"machine load {ld[0]:.1f} / {ld[1]:.1f} (1 / 5 min) at the end on {os.cpu_count()} cores; "
                  if ld else "machine load not recorded; ")

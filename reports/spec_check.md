@@ -4,15 +4,18 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 
 | row | corner | sign-off bench | measured | limit | brief | margin | unit | status | supporting (bench = value) |
 |---|---|---|---|---|---|---|---|---|---|
-| read_access | tt | plaquad/tb_pattern@pex | 1.436 | 2 | 2 | 0.5636 | ns | PASS | colpath/tb_read = 0.9265; plaquad/tb_pattern = 0.8017 |
-| read_access | ss | plaquad/tb_pattern@pex | 2.257 | 3.5 | 3.5 | 1.243 | ns | PASS | colpath/tb_read = 1.413; plaquad/tb_pattern = 1.343 |
+| read_access | tt | plaquad/tb_pattern@pex | 1.43 | 2 | 2 | 0.5698 | ns | PASS | colpath/tb_read = 0.9265; plaquad/tb_pattern = 0.8017 |
+| read_access | ss | plaquad/tb_pattern@pex | 2.27 | 3.5 | 3.5 | 1.23 | ns | PASS | colpath/tb_read = 1.413; plaquad/tb_pattern = 1.343 |
 | read_access | ff | plaquad/tb_pattern@pex | 0.9685 | 2 | - | 1.031 | ns | PASS | colpath/tb_read = 0.6714; plaquad/tb_pattern = 0.5177 |
-| write_time | tt | plaquad/tb_pattern@pex | 0.4599 | 1 | 1 | 0.5401 | ns | PASS | colpath/tb_write = 0.2669; plaquad/tb_pattern = 0.3952; qccm12t/tb_write@pex = 0.4529 |
-| write_time | ss | plaquad/tb_pattern@pex | 0.64 | 2 | 2 | 1.36 | ns | PASS | colpath/tb_write = 0.567; plaquad/tb_pattern = 0.6217; qccm12t/tb_write@pex = 0.7655 |
-| write_time | ff | plaquad/tb_pattern@pex | 0.341 | 1 | - | 0.659 | ns | PASS | colpath/tb_write = 0.1459; plaquad/tb_pattern = 0.3094; qccm12t/tb_write@pex = 0.3151 |
-| bl_swing | tt | plaquad/tb_pattern@pex | 350.9 | 100 | 100 | 250.9 | mV | PASS | colpath/tb_read = 688.1; plaquad/tb_pattern = 367.4 |
-| bl_swing | ss | plaquad/tb_pattern@pex | 374 | 100 | 100 | 274 | mV | PASS | colpath/tb_read = 350.8; plaquad/tb_pattern = 315.3 |
-| bl_swing | ff | plaquad/tb_pattern@pex | 269.8 | 100 | 100 | 169.8 | mV | PASS | colpath/tb_read = 1193; plaquad/tb_pattern = 396.7 |
+| write_time | tt | plaquad/tb_pattern@pex | 0.46 | 1 | 1 | 0.54 | ns | PASS | colpath/tb_write = 0.2669; plaquad/tb_pattern = 0.3952; qccm12t/tb_write@pex = 0.4529 |
+| write_time | ss | plaquad/tb_pattern@pex | 0.6433 | 2 | 2 | 1.357 | ns | PASS | colpath/tb_write = 0.567; plaquad/tb_pattern = 0.6217; qccm12t/tb_write@pex = 0.7655 |
+| write_time | ff | plaquad/tb_pattern@pex | 0.3342 | 1 | - | 0.6658 | ns | PASS | colpath/tb_write = 0.1459; plaquad/tb_pattern = 0.3094; qccm12t/tb_write@pex = 0.3151 |
+| write_wl_pulse | tt | plaquad/tb_pattern@pex | 2.026 | 1 | - | 1.026 | ns | PASS | - |
+| write_wl_pulse | ss | plaquad/tb_pattern@pex | 2.97 | 2 | - | 0.9704 | ns | PASS | - |
+| write_wl_pulse | ff | plaquad/tb_pattern@pex | 1.399 | 1 | - | 0.3986 | ns | PASS | - |
+| bl_swing | tt | plaquad/tb_pattern@pex | 346.7 | 100 | 100 | 246.7 | mV | PASS | colpath/tb_read = 688.1; plaquad/tb_pattern = 367.4 |
+| bl_swing | ss | plaquad/tb_pattern@pex | 345.6 | 100 | 100 | 245.6 | mV | PASS | colpath/tb_read = 350.8; plaquad/tb_pattern = 315.3 |
+| bl_swing | ff | plaquad/tb_pattern@pex | 253.3 | 100 | 100 | 153.3 | mV | PASS | colpath/tb_read = 1193; plaquad/tb_pattern = 396.7 |
 | bl_swing_mc | tt | plaquad/tb_read_mc | 216.4 | 100 | 100 | 116.4 | mV | PASS | - |
 | bl_swing_mc | ss | plaquad/tb_read_mc | 175.8 | 100 | 100 | 75.85 | mV | PASS | - |
 | bl_swing_mc | ff | plaquad/tb_read_mc | 233.7 | 100 | 100 | 133.7 | mV | PASS | - |
@@ -66,11 +69,9 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 | precharge_time | ff | plaquad/tb_precharge | 1.03 | 3 | - | 1.97 | ns | PASS | - |
 
 ```
-OPEN ITEMS: 9
-  [2c] macro_pex_patterns: extracted macro: March C- (rows 0 1 14 15) not run (the schematic macro runs March C- on all 32 words at tt/ss/ff, reports/macro.md; the extracted macro passes the corner words with all three data patterns and tb_sleep_wake with the 200 ns hold at tt/ss/ff, reports/macro_pex.md, and reads all 32 words right after a settled sleep, reports/sleep_pex.md) (since 2026-12-16) - on an unloaded machine an extracted 8-cycle run takes 6-9 min (session 5), so the 80-cycle trimmed March C- is ~1-1.5 h a corner and 32 words ~5 h: next session, started early (python -m plaquad.benches.bench_macro_pex --march)
+OPEN ITEMS: 7
   [3] input_hold: macro ADDR/DIN/WE hold on the extracted macro 0.825 / 1.120 / 0.700 ns at tt / ss / ff exceeds an hd dfxtp_1 clock-to-Q at every corner: a bare flop-to-macro path fails hold (slack -0.512 / -0.510 / -0.496 ns, views/README.md); integrators must hold-buffer (the tests' tiny design needs two sky130_fd_sc_hd__dlygate4sd3_1 in series per input: with one, ff hold slack is -0.13 ns) (since 2026-12-16) - the input latches close one NOR + two buffers after CLK; on the schematic macro the ff hold was 0.187 ns (9 ps short), the extracted wiring made it 0.64-0.70 ns at ff; a data-path delay in pq_dlat would trade the negative setup for hold; tests/test_07_views_liberty keeps the bare path measured
   [3] clk_slew: CLK edges slower than 0.2 ns (20-80 %) are not characterised: at tt a 0.45 ns edge launched no access; the slow-edge probe (views_char --slew-probe) was not run at ss or ff on the extracted macro (since 2026-12-16) - measured before control fix d610b16 (longer-L start delay); Liberty sets CLK max_transition 0.2 ns
-  [2b] write_pulse_vs_limit: the control's write WL pulse (1.49 / 0.70 ns at ss / ff on the block bench) no longer covers the spec's write-time limit (2 / 1 ns): a cell as slow as the limit allows would not be written (since 2026-12-16) - a longer write stretch made the extracted control's SE fire into the next read at ss; needs the SE set gated by the cycle (blocks/control/README.md)
   [2c] ss_cycle: the macro needs an 8 ns clock period at ss (6 ns at tt/ff): the extracted write cycle at ss ends 5.4 ns after CLK (WL on 2.2 ns past the flip; ACT reset 0.8 ns through the 0.42 um GAB pfet; latch enable ~1 ns) and the sense amp resolves 1.9 ns after SE (0.42 um tail nfet) (since 2026-12-16) - found on the extracted macro in session 4; benches clock ss at 8 ns with the hand analysis in blocks/control/README.md 'Cycle time at ss'; the control/latch/SA resizing that would restore 6 ns is not done (re-layout of control, glue and senseamp)
   [3] shmoo_pex: minimum clock period over VDD x corner on the EXTRACTED macro (reports/macro_shmoo.md is the schematic gated macro's, session 5: tt 2.20 / ss 3.22 / ff 1.57 ns at the corners' own VDD; the extracted macro is far slower: the tt Liberty on the extracted macro gives a 5.21 ns minimum period and CLK->DOUT 2.8-3.3 ns against 1.6-1.7 ns on the schematic) (since 2026-12-16) - an extracted shmoo point costs ~10x a schematic one (the extracted runs take 25-60 min each on this machine); the extracted minimum period at each corner's own VDD is the Liberty's (views_char min_period, --pex). The schematic-vs-extracted gap (WL->SA +68-89 %, reports/macro_pex.md) is itself a design item: the supply rails explain only 9-16 % of it (reports/macro_ir.md, session 6: ideal rails move read access -4 to -7 %), so it sits in the signal wiring (see ss_cycle)
   [3] min_period_wr: Liberty min_period / min CLK low trials (write a, write b, read a, read b) never read a word in the cycle after a write of the same columns: on the extracted macro at tt, write then read-back of the same word at the Liberty min_period 5.213 ns reads the OLD word (at 6.0 ns it reads right; ss at its 7.662 ns and ff at its 3.750 ns read right); at 5.213 ns a wake write followed by a read of another row also read 0xff even 7.9 ns after the release: the tt min_period is optimistic for back-to-back write -> read (since 2026-12-17) - found by the liberty helper in session 5 (plaquad/views/views_wr_check.py; the recovery search with its follow-up accesses at the min period measured this, not the wake); the fix is a min_period/min_low trial with write -> read of the same word and of another row (views_char.clock_trials) and a re-run at the three corners (~25 ngspice-min a corner); the recovery trials' follow-up accesses run at the bench period meanwhile (6 / 8 / 6 ns)

@@ -76,15 +76,16 @@ Measured on the same waveforms: write time: WL 50 % -> last storage node at 90 %
 
 ### Figures per corner (the sign-off gate)
 
-From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 59 of 60 row/corner entries signed off, 1 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
+From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 62 of 63 row/corner entries signed off, 1 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
 
 #### tt
 
 | figure | corner | value | limit | brief | margin | unit | status | sign-off bench |
 |---|---|---|---|---|---|---|---|---|
-| read_access | tt | 1.436 | <= 2 | 2 | 0.5636 | ns | PASS | plaquad/tb_pattern@pex |
-| write_time | tt | 0.4599 | <= 1 | 1 | 0.5401 | ns | PASS | plaquad/tb_pattern@pex |
-| bl_swing | tt | 350.9 | >= 100 | 100 | 250.9 | mV | PASS | plaquad/tb_pattern@pex |
+| read_access | tt | 1.43 | <= 2 | 2 | 0.5698 | ns | PASS | plaquad/tb_pattern@pex |
+| write_time | tt | 0.46 | <= 1 | 1 | 0.54 | ns | PASS | plaquad/tb_pattern@pex |
+| write_wl_pulse | tt | 2.026 | >= 1 | - | 1.026 | ns | PASS | plaquad/tb_pattern@pex |
+| bl_swing | tt | 346.7 | >= 100 | 100 | 246.7 | mV | PASS | plaquad/tb_pattern@pex |
 | bl_swing_mc | tt | 216.4 | >= 100 | 100 | 116.4 | mV | PASS | plaquad/tb_read_mc |
 | read_mc_wrong | tt | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_read_mc |
 | sense_offset_3sigma | tt | 11.16 | <= 30 | 30 | 18.84 | mV | PASS | senseamp/tb_offset@pex |
@@ -104,9 +105,10 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 
 | figure | corner | value | limit | brief | margin | unit | status | sign-off bench |
 |---|---|---|---|---|---|---|---|---|
-| read_access | ss | 2.257 | <= 3.5 | 3.5 | 1.243 | ns | PASS | plaquad/tb_pattern@pex |
-| write_time | ss | 0.64 | <= 2 | 2 | 1.36 | ns | PASS | plaquad/tb_pattern@pex |
-| bl_swing | ss | 374 | >= 100 | 100 | 274 | mV | PASS | plaquad/tb_pattern@pex |
+| read_access | ss | 2.27 | <= 3.5 | 3.5 | 1.23 | ns | PASS | plaquad/tb_pattern@pex |
+| write_time | ss | 0.6433 | <= 2 | 2 | 1.357 | ns | PASS | plaquad/tb_pattern@pex |
+| write_wl_pulse | ss | 2.97 | >= 2 | - | 0.9704 | ns | PASS | plaquad/tb_pattern@pex |
+| bl_swing | ss | 345.6 | >= 100 | 100 | 245.6 | mV | PASS | plaquad/tb_pattern@pex |
 | bl_swing_mc | ss | 175.8 | >= 100 | 100 | 75.85 | mV | PASS | plaquad/tb_read_mc |
 | read_mc_wrong | ss | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_read_mc |
 | sense_offset_3sigma | ss | 10.76 | <= 30 | 30 | 19.24 | mV | PASS | senseamp/tb_offset@pex |
@@ -127,8 +129,9 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | figure | corner | value | limit | brief | margin | unit | status | sign-off bench |
 |---|---|---|---|---|---|---|---|---|
 | read_access | ff | 0.9685 | <= 2 | - | 1.031 | ns | PASS | plaquad/tb_pattern@pex |
-| write_time | ff | 0.341 | <= 1 | - | 0.659 | ns | PASS | plaquad/tb_pattern@pex |
-| bl_swing | ff | 269.8 | >= 100 | 100 | 169.8 | mV | PASS | plaquad/tb_pattern@pex |
+| write_time | ff | 0.3342 | <= 1 | - | 0.6658 | ns | PASS | plaquad/tb_pattern@pex |
+| write_wl_pulse | ff | 1.399 | >= 1 | - | 0.3986 | ns | PASS | plaquad/tb_pattern@pex |
+| bl_swing | ff | 253.3 | >= 100 | 100 | 153.3 | mV | PASS | plaquad/tb_pattern@pex |
 | bl_swing_mc | ff | 233.7 | >= 100 | 100 | 133.7 | mV | PASS | plaquad/tb_read_mc |
 | read_mc_wrong | ff | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_read_mc |
 | sense_offset_3sigma | ff | 10.95 | <= 30 | 30 | 19.05 | mV | PASS | senseamp/tb_offset@pex |
