@@ -103,7 +103,7 @@ What an entry that has not finished costs, and what it does not:
   retention supply throughout (a higher supply: more margin, higher Qcrit).
 - wake: nothing. SLEEP may fall at any time; a wake from a higher VDDA is shorter.
 - VRET: the same charge whatever the speed (C_VDDA x (VDD - VRET), 1.85 pC at ff -40 C); a slower
-  entry only spreads it (a lower peak sink current, open item `vret_sink`).
+  entry only spreads it (a lower peak sink current; the rail's requirement is in the macro datasheet).
 - sleep current: until the entry ends the array leaks at the higher VDDA, so the macro's sleep
   current reaches its datasheet value t_entry after SLEEP (the datasheet says so). Measured
   (`array_leak`, header + array, DC): 6.6 nA awake against 1.6 nA asleep at ss -40 C 1.98 V:
@@ -156,7 +156,7 @@ VRET = 779 nA (the L = 0.15 drawing in the same top: 234 + 613 = 854 nA: 214 nA 
 went into VDDA and fed the array, which VRET now supplies); at tt 27 C 8.3 nA (8.8 nA). The array on
 VRET is nearly all of the macro's sleep current.
 
-**VRET sources and sinks (open item `vret_sink`).** The off main header is not what made VRET sink
+**VRET sources and sinks (specified in the macro datasheet since session 6).** The off main header is not what made VRET sink
 at ff -40 C: the L = 0.15 header pushed 0.021 nA into VDDA there (the redrawn one 0.002 nA). The
 26-32 nA seen on the macro 150-200 ns into a sleep was the tail of the sleep entry: VDDA's charge
 (~1.9 pC, C_VDDA x (VDD - VRET)) returns to VRET through MRET, peaking at 0.9 mA, and VRET sinks
@@ -167,6 +167,10 @@ L = 0.15 drawing). After it VRET sources the array's leakage: +1.6 nA at ff -40 
 27 C, +754 nA at ff 85 C. So the rail must accept that charge at every sleep entry, and in the active state MRET's
 off-current (0.5 nA at ff 85 C, was 24 nA). A 300 ns macro sleep-current run at ff -40 C started
 from the settled state has not died out either (-11 nA at its end, drift -44 nA): not a DC figure.
+What the VRET supply must therefore do is the macro datasheet's 'Retention rail VRET' section
+(blocks/plaquad/README.md): sink, or carry >= 38 pF of decoupling (1.89 pC / 50 mV) and a standing
+load >= the awake reverse leak; measured with a supply that cannot sink, VRET rises 48 / 50 mV at
+ff / ss -40 C 1.98 V and the data hold (reports/vret_supply.md, `bench_header --vret-supply`).
 
 ## Retention range: MRET sets the macro's DRV (reports/macro_drv.md)
 
