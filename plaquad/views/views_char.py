@@ -19,8 +19,9 @@ What is measured (per Liberty corner, results in build/views/char/<corner>/char.
              equal to the one on DOUT); input pin capacitance (charge from each pin's source over
              an isolated edge / VDD).
   setup/hold ADDR (all 5 bits switch together), DIN (all 8), WE, CE, SLEEP vs CLK rise.
-  clock      minimum period (write a, write b, read a, read b at period P, CLK high P/2),
-             minimum CLK high and CLK low width.
+  clock      minimum period (CLOCK_TRIAL: write a, write b, read a, read b, then write c and its
+             read-back at once, write c again and a read of b in another row, at period P, CLK
+             high P/2), minimum CLK low (the same trial) and CLK high width (write a, read a).
   leakage    idle (all inputs 0, SLEEP 0) and sleep (SLEEP 1, VRET 1.0 V, after the rail settles):
              total current from VDD and VRET.
 """
@@ -337,20 +338,43 @@ def trials(group: str, kind: str, offsets: list[float], per: float = T_CYC):
     return cycles, words, idx, (d0 if d0 is not None else 0)
 
 
-def clock_trials(kind: str, values: list[float], per: float = T_CYC):
-    """period P: write a, write b, read a, read b at period P (CLK high P/2); low w: the same at
-    CLK high per/2, CLK low w; high w: write a, read a with CLK high w at period per."""
+# The min_period / min CLK low trial (CLOCK_TRIAL names it in the search record; the Liberty writer
+# refuses a clock record without it). Its first four cycles are the first form of the trial
+# (write a, write b, read a, read b: two writes back to back, a read right after a write of the
+# other column pair of the same row, read after read with DOUT toggling every bit); that form never
+# read a word in the cycle right after a write of the same columns, and at tt on the extracted
+# macro a write then a read-back of the same word at its min period (5.213 ns) read the OLD word
+# (spec/open_items.csv min_period_wr, plaquad/views/views_wr_check.py). The last four cycles add:
+# write c -> read c at once (the same word; the old word is its complement), and write c -> read
+# b (another row on the same column pair: the bitlines just written are the ones read).
+# a = (k, 0), b = (k, 1), c = (15 - k, 1): c is the far corner for k = 0; every write flips all
+# eight bits of its word and every read's DOUT is the complement of the one before it.
+from plaquad.views.views_liberty import CLOCK_TRIAL, OLD_CLOCK_TRIAL     # noqa: E402 (the writer checks it)
+
+
+def clock_trials(kind: str, values: list[float], per: float = T_CYC, trial: str = CLOCK_TRIAL):
+    """period P: CLOCK_TRIAL at period P (CLK high P/2); low w: the same at CLK high per/2, CLK low
+    w; high w: write a, read a with CLK high w at period per (a write and the read-back of the same
+    word in the next cycle). trial = OLD_CLOCK_TRIAL: the first form (its first four cycles only;
+    kept to show what it misses, tests/test_07_views_char.py)."""
     cycles, words, idx = [], {}, []
     for k, v in enumerate(values):
-        a, b = (k, 0), (k, 1)
+        a, b, c = (k, 0), (k, 1), (15 - k, 1)
         if kind in ("period", "low"):
             d = 0x55
-            words[a], words[b] = d ^ 0xFF, d
+            words[a], words[b], words[c] = d ^ 0xFF, d, d ^ 0xFF
             p_, hi = (v, v / 2) if kind == "period" else (per / 2 + v, per / 2)
             cs = [cyc("w", *a, data=d, period=p_, high=hi, exp_word=d),
                   cyc("w", *b, data=d ^ 0xFF, period=p_, high=hi, exp_word=d ^ 0xFF),
                   cyc("r", *a, period=p_, high=hi, exp_dout=d, exp_word=d),
                   cyc("r", *b, period=p_, high=hi, exp_dout=d ^ 0xFF, exp_word=d ^ 0xFF)]
+            if trial == CLOCK_TRIAL:
+                cs += [cyc("w", *c, data=d, period=p_, high=hi, exp_word=d),
+                       cyc("r", *c, period=p_, high=hi, exp_dout=d, exp_word=d),
+                       cyc("w", *c, data=d ^ 0xFF, period=p_, high=hi, exp_word=d ^ 0xFF),
+                       cyc("r", *b, period=p_, high=hi, exp_dout=d ^ 0xFF, exp_word=d ^ 0xFF)]
+            elif trial != OLD_CLOCK_TRIAL:
+                raise ValueError(trial)
             d0 = 0xAA
         else:
             d = 0x55 if k % 2 == 0 else 0xAA
@@ -396,9 +420,9 @@ def sleep_hold_trials(offsets: list[float], per: float, h_max: float, t0: float)
 RECOVERY_WORD = (15, 1)     # the far corner from the row decoder and the column periphery
 RECOVERY_NEXT = (0, 0)      # the second read of the 'r' trial: the near corner, DOUT toggles every bit
 # A recovery trial's accesses after the first run at the corner's trial period (the bench period:
-# 6 ns tt/ff, 8 ns ss), not at the characterised min_period: at the tt min_period (5.21 ns) a read
-# that follows a write (same word, or another row) is wrong even awake, and the search then
-# measured that, not the wake (spec/open_items.csv min_period_wr; plaquad/views/views_wr_check.py).
+# 6 ns tt/ff, 8 ns ss), not at the characterised min_period: the recovery searches ran while the
+# clock trial's first form gave a tt min_period (5.21 ns) at which a read that follows a write was
+# wrong even awake, and a search there measured that, not the wake (plaquad/views/views_wr_check.py).
 def follow_period(corner: str) -> float:
     return period(corner)
 
@@ -544,6 +568,16 @@ def _round(corner: str, lib: Path, name: str, kind: str, group: str | None, rnd:
     return ok, why, sim
 
 
+# --range NAME SAFE RISKY (ns): a search over a narrower range than ranges(). Used to re-run a clock
+# search with a longer trial whose first cycles are the old trial's: every offset at which the old
+# trial failed fails the new one too (same stimulus and state up to there), so its first failing
+# offset is a valid risky end. The risky end is never tested itself (interior points only): a
+# true figure beyond it shows as '(range end)', a bound from the safe side, never an optimistic one.
+RANGE_OVERRIDE: dict[str, tuple[float, float]] = {}
+RANGE_OVERRIDE_NOTE = ("range narrowed (views_char --range): risky end = a failing offset of the "
+                       "previous search whose trial is the first cycles of this one")
+
+
 def search(corner: str, lib: Path, name: str, kind: str, group: str | None = None, k_points=None,
            rounds=None) -> dict:
     """Multi-point bisection of the range (safe end, risky end): each round tests k_points offsets
@@ -557,7 +591,7 @@ def search(corner: str, lib: Path, name: str, kind: str, group: str | None = Non
     trial."""
     k_points = k_points or K_POINTS
     rounds = rounds or ROUNDS
-    safe, risky = ranges(corner, kind)
+    safe, risky = RANGE_OVERRIDE.get(name, ranges(corner, kind))
     hi, lo = safe, risky            # bracket (safe side, risky side)
     passed, failed, hist, sims = None, None, [], []
     for rnd in range(rounds):
@@ -574,6 +608,12 @@ def search(corner: str, lib: Path, name: str, kind: str, group: str | None = Non
                 hi = passed = pts[first_fail - 1]
             lo = failed = pts[first_fail]
     out = dict(name=name, range=[safe, risky], k_points=k_points, rounds=rounds, history=hist, sim_s=sims)
+    if name in RANGE_OVERRIDE:
+        out["range_note"] = RANGE_OVERRIDE_NOTE
+    if kind in ("period", "low"):
+        out["trial"] = CLOCK_TRIAL
+    elif kind == "high":
+        out["trial"] = "w a, r a (CLK high w, period P)"
     if kind == "sleep_setup":
         out["follow_period"] = follow_period(corner)
     if passed is None:
@@ -839,8 +879,14 @@ if __name__ == "__main__":
     ap.add_argument("--slots", type=Path, help="share the --jobs budget with other runs through lock files here")
     ap.add_argument("--no-nldm", action="store_true", help="searches only (NLDM run separately)")
     ap.add_argument("--slew-probe", action="store_true", help="also: CLK edges slower than the NLDM's (slew_probe)")
+    ap.add_argument("--range", nargs=3, action="append", default=[], metavar=("NAME", "SAFE_NS", "RISKY_NS"),
+                    help="search NAME over SAFE..RISKY ns instead of ranges() (one corner per process)")
     a = ap.parse_args()
     ROUNDS = a.rounds
+    if a.range and len(a.corners) != 1:
+        ap.error("--range: one corner per process")
+    for n_, s_, r_ in a.range:
+        RANGE_OVERRIDE[n_] = (float(s_) * 1e-9, float(r_) * 1e-9)
     lib = a.lib.resolve() if a.lib else None
     if a.pex:
         lib, NM = extracted_library(lib)

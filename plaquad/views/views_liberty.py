@@ -23,6 +23,12 @@ TIMING_KEYS = ["nldm", "leakage"] + [f"{g}_{k}" for g in ("addr", "din", "we", "
 LEAKAGE_ONLY = ("ff_085C_1v98",)
 
 
+# the clock trial a min_period / min_low record must come from (views_char.clock_trials builds it;
+# defined here so that the writer needs no ngspice harness to check a record)
+CLOCK_TRIAL = "w a, w b, r a, r b, w c, r c, w c, r b (a=(k,0) b=(k,1) c=(15-k,1))"
+OLD_CLOCK_TRIAL = "w a, w b, r a, r b"
+
+
 class IncompleteChar(RuntimeError):
     pass
 
@@ -49,6 +55,11 @@ def load_char(corner: str, keys=None) -> dict:
                 bad.append("leakage: not finite")
         elif v.get("value") is None or not math.isfinite(v["value"]):
             bad.append(f"{k}: no value")
+        elif k in ("min_period", "min_low") and v.get("trial") != CLOCK_TRIAL:
+            # the first form of the clock trial (write a, write b, read a, read b) never read a word
+            # right after its write: at tt it passed a period at which a read-back is wrong
+            # (views_char.clock_trials, spec/open_items.csv min_period_wr)
+            bad.append(f"{k}: searched with trial {v.get('trial', OLD_CLOCK_TRIAL)!r}, not {CLOCK_TRIAL!r}")
         elif k == "sleep_setup" and v.get("follow_period") is None:
             # a recovery trial of the first form (one access after the wake) proves nothing of the
             # access after it (views_char.recovery_run)

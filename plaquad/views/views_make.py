@@ -190,9 +190,24 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
               "supply VDDP at 0 V); the first CLK rises the trial offset after the SLEEP fall and the next",
               "accesses follow at the trial period (CLK high half of it): a read of the far word then of the",
               "near word (DOUT toggles every bit) and, separately, a write of the far word, a read of the",
-              "near word and the far word's read-back. Not at the min period: there a read after a write is",
-              "wrong at tt even awake (spec/open_items.csv min_period_wr).",
-              ""]
+              "near word and the far word's read-back (at the bench period, not at the min period).",
+              "",
+              "Min period and min CLK low trial (views_char.CLOCK_TRIAL, every cycle at the trial period, CLK",
+              "high P/2 / the bench's P/2): write a, write b, read a, read b (a, b: the two column pairs of",
+              "one row), then write c (another row, b's column pair) and read it back in the next cycle,",
+              "write c again and read b (another row on the bitlines just written); every write flips all",
+              "eight bits of its word and every read's DOUT is the complement of the one before. The first",
+              "form (its first four cycles only) never read a word right after its write and gave a tt",
+              "min period at which a read-back is wrong. Min CLK high: write a, read a with CLK high w at",
+              "the bench period."]
+        narrowed = [f"{c} {k}" for c, r in timing.items() for k in ("min_period", "min_low", "min_high")
+                    if r[k].get("range_note")]
+        if narrowed:
+            L += [f"Searched over a narrowed range ({', '.join(narrowed)}): safe end the bench period (1.25x",
+                  "at ss), risky end the first failing point of the first form's search, which this trial",
+                  "fails as well (its first four cycles are that trial, same stimulus and state); the risky",
+                  "end itself is never tested (a figure at it would read '(range end)')."]
+        L.append("")
     L += ["## Known limits (measured)", ""]
     for c, r in timing.items():
         pr = r.get("clk_slew_probe")

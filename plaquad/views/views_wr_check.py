@@ -1,7 +1,8 @@
 """Write then read back the same word in the next cycle, awake, at a given clock period (CLK high
-half of it), on the extracted macro: the pattern the min_period search (views_char.clock_trials:
-write a, write b, read a, read b) does not contain - there a word is read back two cycles after
-its write and the read that follows a write is of the other column pair (A4 differs).
+half of it), on the extracted macro: the pattern the first form of the min_period trial (write a,
+write b, read a, read b) did not contain - there a word is read back two cycles after its write and
+the read that follows a write is of the other column pair (A4 differs). views_char.CLOCK_TRIAL now
+contains it (and a read of another row right after a write); this stays as a quick probe.
 
 Cycles from the awake idle state (views_char.deck), far word (15, A4 1) = 0x55 at the start:
 write 0xAA, read (expect 0xAA), write 0x55, read (expect 0x55). DOUT before each next rise and
