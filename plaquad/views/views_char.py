@@ -21,7 +21,7 @@ What is measured (per Liberty corner, results in build/views/char/<corner>/char.
   setup/hold ADDR (all 5 bits switch together), DIN (all 8), WE, CE, SLEEP vs CLK rise.
   clock      minimum period (CLOCK_TRIAL: write a, write b, read a, read b, then write c and its
              read-back at once, write c again and a read of b in another row, at period P, CLK
-             high P/2), minimum CLK low (the same trial) and CLK high width (write a, read a).
+             high P/2), minimum CLK low and CLK high width (the same trial).
   leakage    idle (all inputs 0, SLEEP 0) and sleep (SLEEP 1, VRET 1.0 V, after the rail settles):
              total current from VDD and VRET.
 """
@@ -338,32 +338,40 @@ def trials(group: str, kind: str, offsets: list[float], per: float = T_CYC):
     return cycles, words, idx, (d0 if d0 is not None else 0)
 
 
-# The min_period / min CLK low trial (CLOCK_TRIAL names it in the search record; the Liberty writer
-# refuses a clock record without it). Its first four cycles are the first form of the trial
-# (write a, write b, read a, read b: two writes back to back, a read right after a write of the
-# other column pair of the same row, read after read with DOUT toggling every bit); that form never
-# read a word in the cycle right after a write of the same columns, and at tt on the extracted
-# macro a write then a read-back of the same word at its min period (5.213 ns) read the OLD word
-# (spec/open_items.csv min_period_wr, plaquad/views/views_wr_check.py). The last four cycles add:
-# write c -> read c at once (the same word; the old word is its complement), and write c -> read
-# b (another row on the same column pair: the bitlines just written are the ones read).
+# The clock trial of the min_period / min CLK low / min CLK high searches (CLOCK_TRIAL names it in
+# the search record; the Liberty writer refuses a clock record without it). Its first four cycles
+# are the first form of the period / low trial (write a, write b, read a, read b: two writes back
+# to back, a read right after a write of the other column pair of the same row, read after read
+# with DOUT toggling every bit); that form never read a word in the cycle right after a write of
+# the same columns, and at tt on the extracted macro a write then a read-back of the same word at
+# its min period (5.213 ns) read the OLD word (spec/open_items.csv min_period_wr,
+# plaquad/views/views_wr_check.py). The last four cycles add: write c -> read c at once (the same
+# word; the old word is its complement), and write c -> read b (another row on the same column
+# pair: the bitlines just written are the ones read). The first form of the high trial was write
+# a, read a (OLD_HIGH_TRIAL), which the new trial's write c, read c contains.
 # a = (k, 0), b = (k, 1), c = (15 - k, 1): c is the far corner for k = 0; every write flips all
 # eight bits of its word and every read's DOUT is the complement of the one before it.
 from plaquad.views.views_liberty import CLOCK_TRIAL, OLD_CLOCK_TRIAL     # noqa: E402 (the writer checks it)
+OLD_HIGH_TRIAL = "w a, r a"
 
 
 def clock_trials(kind: str, values: list[float], per: float = T_CYC, trial: str = CLOCK_TRIAL):
-    """period P: CLOCK_TRIAL at period P (CLK high P/2); low w: the same at CLK high per/2, CLK low
-    w; high w: write a, read a with CLK high w at period per (a write and the read-back of the same
-    word in the next cycle). trial = OLD_CLOCK_TRIAL: the first form (its first four cycles only;
-    kept to show what it misses, tests/test_07_views_char.py)."""
+    """CLOCK_TRIAL per value: period P: at period P, CLK high P/2; low w: at period per/2 + w, CLK
+    high per/2; high w: at period per, CLK high w. trial = OLD_CLOCK_TRIAL (period, low) /
+    OLD_HIGH_TRIAL (high): the first forms, kept to show what they miss
+    (tests/test_07_views_clock.py)."""
     cycles, words, idx = [], {}, []
     for k, v in enumerate(values):
         a, b, c = (k, 0), (k, 1), (15 - k, 1)
-        if kind in ("period", "low"):
+        if trial == OLD_HIGH_TRIAL and kind == "high":
+            d = 0x55 if k % 2 == 0 else 0xAA
+            words[a] = d ^ 0xFF
+            cs = [cyc("w", *a, data=d, period=per, high=v, exp_word=d),
+                  cyc("r", *a, period=per, high=v, exp_dout=d, exp_word=d)]
+        elif trial in (CLOCK_TRIAL, OLD_CLOCK_TRIAL) and kind in ("period", "low", "high"):
             d = 0x55
             words[a], words[b], words[c] = d ^ 0xFF, d, d ^ 0xFF
-            p_, hi = (v, v / 2) if kind == "period" else (per / 2 + v, per / 2)
+            p_, hi = {"period": (v, v / 2), "low": (per / 2 + v, per / 2), "high": (per, v)}[kind]
             cs = [cyc("w", *a, data=d, period=p_, high=hi, exp_word=d),
                   cyc("w", *b, data=d ^ 0xFF, period=p_, high=hi, exp_word=d ^ 0xFF),
                   cyc("r", *a, period=p_, high=hi, exp_dout=d, exp_word=d),
@@ -373,18 +381,11 @@ def clock_trials(kind: str, values: list[float], per: float = T_CYC, trial: str 
                        cyc("r", *c, period=p_, high=hi, exp_dout=d, exp_word=d),
                        cyc("w", *c, data=d ^ 0xFF, period=p_, high=hi, exp_word=d ^ 0xFF),
                        cyc("r", *b, period=p_, high=hi, exp_dout=d ^ 0xFF, exp_word=d ^ 0xFF)]
-            elif trial != OLD_CLOCK_TRIAL:
-                raise ValueError(trial)
-            d0 = 0xAA
         else:
-            d = 0x55 if k % 2 == 0 else 0xAA
-            words[a] = d ^ 0xFF
-            cs = [cyc("w", *a, data=d, period=per, high=v, exp_word=d),
-                  cyc("r", *a, period=per, high=v, exp_dout=d, exp_word=d)]
-            d0 = 0xAA
+            raise ValueError((kind, trial))
         cycles += cs
         idx += [k] * len(cs)
-    return cycles, words, idx, d0
+    return cycles, words, idx, 0xAA
 
 
 def cycle_times(cycles, t0):
@@ -569,10 +570,11 @@ def _round(corner: str, lib: Path, name: str, kind: str, group: str | None, rnd:
 
 
 # --range NAME SAFE RISKY (ns): a search over a narrower range than ranges(). Used to re-run a clock
-# search with a longer trial whose first cycles are the old trial's: every offset at which the old
-# trial failed fails the new one too (same stimulus and state up to there), so its first failing
-# offset is a valid risky end. The risky end is never tested itself (interior points only): a
-# true figure beyond it shows as '(range end)', a bound from the safe side, never an optimistic one.
+# search with a longer trial whose first cycles are the old trial's: on the same netlist every
+# offset at which the old trial failed fails the new one too (same stimulus and state up to there),
+# so its first failing offset is a natural risky end. The risky end is never tested itself
+# (interior points only): a true figure beyond it (e.g. on another extraction) shows as
+# '(range end)', a bound from the safe side, never an optimistic one.
 RANGE_OVERRIDE: dict[str, tuple[float, float]] = {}
 RANGE_OVERRIDE_NOTE = ("range narrowed (views_char --range): risky end = a failing offset of the "
                        "previous search whose trial is the first cycles of this one")
@@ -610,10 +612,8 @@ def search(corner: str, lib: Path, name: str, kind: str, group: str | None = Non
     out = dict(name=name, range=[safe, risky], k_points=k_points, rounds=rounds, history=hist, sim_s=sims)
     if name in RANGE_OVERRIDE:
         out["range_note"] = RANGE_OVERRIDE_NOTE
-    if kind in ("period", "low"):
+    if kind in ("period", "low", "high"):
         out["trial"] = CLOCK_TRIAL
-    elif kind == "high":
-        out["trial"] = "w a, r a (CLK high w, period P)"
     if kind == "sleep_setup":
         out["follow_period"] = follow_period(corner)
     if passed is None:

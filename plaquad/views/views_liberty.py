@@ -55,11 +55,11 @@ def load_char(corner: str, keys=None) -> dict:
                 bad.append("leakage: not finite")
         elif v.get("value") is None or not math.isfinite(v["value"]):
             bad.append(f"{k}: no value")
-        elif k in ("min_period", "min_low") and v.get("trial") != CLOCK_TRIAL:
-            # the first form of the clock trial (write a, write b, read a, read b) never read a word
-            # right after its write: at tt it passed a period at which a read-back is wrong
-            # (views_char.clock_trials, spec/open_items.csv min_period_wr)
-            bad.append(f"{k}: searched with trial {v.get('trial', OLD_CLOCK_TRIAL)!r}, not {CLOCK_TRIAL!r}")
+        elif k in ("min_period", "min_low", "min_high") and v.get("trial") != CLOCK_TRIAL:
+            # the first form of the period/low trial (write a, write b, read a, read b) never read a
+            # word right after its write: at tt it passed a period at which a read-back is wrong
+            # (views_char.clock_trials); the high trial's first form (write a, read a) read no other row
+            bad.append(f"{k}: searched with trial {v.get('trial', 'first form')!r}, not {CLOCK_TRIAL!r}")
         elif k == "sleep_setup" and v.get("follow_period") is None:
             # a recovery trial of the first form (one access after the wake) proves nothing of the
             # access after it (views_char.recovery_run)

@@ -203,18 +203,22 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
         narrowed = [f"{c} {k}" for c, r in timing.items() for k in ("min_period", "min_low", "min_high")
                     if r[k].get("range_note")]
         if narrowed:
-            L += [f"Searched over a narrowed range ({', '.join(narrowed)}): safe end the bench period (1.25x",
-                  "at ss), risky end the first failing point of the first form's search, which this trial",
-                  "fails as well (its first four cycles are that trial, same stimulus and state); the risky",
-                  "end itself is never tested (a figure at it would read '(range end)')."]
+            L += [f"Searched over a narrowed range ({', '.join(narrowed)}; views_char --range): safe end the",
+                  "bench period (1.25x at ss) / half of it, risky end the first failing point of the first form's",
+                  "search (the previous record, whose trial is this one's first four cycles). The risky end is",
+                  "never tested: a figure marked '(range end)' there is a bound from the safe side (nothing",
+                  "shorter was tried on this netlist)."]
         L.append("")
     L += ["## Known limits (measured)", ""]
     for c, r in timing.items():
         pr = r.get("clk_slew_probe")
         if pr:
-            L.append(f"- {c}: CLK edges (20-80 %) tried on the {pr.get('view', '?')} macro: "
+            L.append(f"- {c}: CLK edges (20-80 %) slower than the NLDM's, tried on the {pr.get('view', '?')} macro "
+                     f"({Path(pr.get('netlist', '?')).name}; views_char.slew_probe: a write and its read-back per edge at "
+                     f"the bench period): "
                      + ", ".join(f"{s * 1e9:.2f} ns {'works' if ok else 'FAILS'}" for s, ok in zip(pr["slews"], pr["ok"]))
-                     + "; the Liberty sets CLK max_transition to the largest NLDM slew.")
+                     + f". Functional only, no timing measured: the Liberty sets CLK max_transition to the largest "
+                     f"NLDM slew ({max(r['nldm']['slews']) * 1e9:.3f} ns).")
     if not any(r.get("clk_slew_probe") for r in timing.values()):
         L += ["- CLK edges slower than 0.2 ns (20-80 %) are not characterised (the Liberty sets CLK",
               "  max_transition to 0.2 ns); the edge at which the control no longer launches was measured on",
