@@ -56,10 +56,13 @@ T_CYC = 6.0e-9          # trial clock period at tt and ff; per corner: period() 
 T_SET = 1.0e-9          # nominal: inputs change 1 ns before the CLK rise, held to the next change
 T_PRE = 2.5e-9          # a setup trial puts the wrong value on the pin this long before the rise
 TR_IN = 50e-12          # input edge (0-100 %) of every pin not under test
-# CLK transition 20-80 % (NLDM index_1). The largest is below the slowest edge that works: at tt
-# a CLK edge of 0.45 ns (20-80 %) started no access at all (the input latches close, the control
-# never launches; build/views/char/probe_slew), and 0.3 ns failed the same way once in the NLDM
-# run (a read after two 0.12 ns reads). The Liberty limits CLK's max_transition to SLEW[-1].
+# CLK transition 20-80 % (NLDM index_1). The Liberty limits CLK's max_transition to SLEW[-1].
+# Before control fix d610b16 a 0.45 ns edge started no access at tt on the schematic macro; on the
+# extracted macro after it, slew_probe reads and writes right with 0.30 / 0.45 / 0.70 / 1.00 ns
+# edges at tt, ss and ff (views/char/<corner>.json clk_slew_probe). SLEW is not extended to them:
+# the setup/hold, recovery and clock-width figures are scalar constraints searched with a
+# 0.03 ns CLK edge (TR_IN 0-100 %), and an edge slower than the NLDM's would need them re-searched
+# at that edge (views/README.md 'Known limits').
 SLEW = (0.02e-9, 0.08e-9, 0.2e-9)
 LOAD = (0.002e-12, 0.015e-12, 0.06e-12)   # DOUT load (NLDM index_2)
 C_DOUT = bm.C_DOUT
@@ -481,6 +484,7 @@ class _FileSlots:
         self.folder, self.n, self.local = Path(folder), n, threading.local()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cv, self.waiting, self.seq = threading.Condition(), [], 0
+        self.released = 0.0
 
     def __enter__(self):
         """Waiting runs of this process take a free slot in PRIORITY order of their corner (then
@@ -495,6 +499,12 @@ class _FileSlots:
         while True:
             with self.cv:
                 first = self.waiting[0] == me
+            # a process that just released a slot lets the other processes' waiting runs (which
+            # poll every 2 s) take it first: without this, a process whose next round is ready at
+            # once kept both slots round after round
+            if first and time.time() - self.released < 2.5:
+                time.sleep(2.5 - (time.time() - self.released))
+                continue
             if first:
                 for i in range(self.n):
                     fh = open(self.folder / f"slot{i}.lock", "w")
@@ -511,6 +521,7 @@ class _FileSlots:
 
     def __exit__(self, *exc):
         self.local.fh.close()
+        self.released = time.time()
 
 
 def _sim(d: Path) -> float:
@@ -575,7 +586,7 @@ def _round(corner: str, lib: Path, name: str, kind: str, group: str | None, rnd:
 # so its first failing offset is a natural risky end. The risky end is never tested itself
 # (interior points only): a true figure beyond it (e.g. on another extraction) shows as
 # '(range end)', a bound from the safe side, never an optimistic one.
-RANGE_OVERRIDE: dict[str, tuple[float, float]] = {}
+RANGE_OVERRIDE: dict[tuple[str, str], tuple[float, float]] = {}
 RANGE_OVERRIDE_NOTE = ("range narrowed (views_char --range): risky end = a failing offset of the "
                        "previous search whose trial is the first cycles of this one")
 
@@ -593,7 +604,7 @@ def search(corner: str, lib: Path, name: str, kind: str, group: str | None = Non
     trial."""
     k_points = k_points or K_POINTS
     rounds = rounds or ROUNDS
-    safe, risky = RANGE_OVERRIDE.get(name, ranges(corner, kind))
+    safe, risky = RANGE_OVERRIDE.get((corner, name), ranges(corner, kind))
     hi, lo = safe, risky            # bracket (safe side, risky side)
     passed, failed, hist, sims = None, None, [], []
     for rnd in range(rounds):
@@ -610,7 +621,7 @@ def search(corner: str, lib: Path, name: str, kind: str, group: str | None = Non
                 hi = passed = pts[first_fail - 1]
             lo = failed = pts[first_fail]
     out = dict(name=name, range=[safe, risky], k_points=k_points, rounds=rounds, history=hist, sim_s=sims)
-    if name in RANGE_OVERRIDE:
+    if (corner, name) in RANGE_OVERRIDE:
         out["range_note"] = RANGE_OVERRIDE_NOTE
     if kind in ("period", "low", "high"):
         out["trial"] = CLOCK_TRIAL
@@ -879,14 +890,12 @@ if __name__ == "__main__":
     ap.add_argument("--slots", type=Path, help="share the --jobs budget with other runs through lock files here")
     ap.add_argument("--no-nldm", action="store_true", help="searches only (NLDM run separately)")
     ap.add_argument("--slew-probe", action="store_true", help="also: CLK edges slower than the NLDM's (slew_probe)")
-    ap.add_argument("--range", nargs=3, action="append", default=[], metavar=("NAME", "SAFE_NS", "RISKY_NS"),
-                    help="search NAME over SAFE..RISKY ns instead of ranges() (one corner per process)")
+    ap.add_argument("--range", nargs=4, action="append", default=[], metavar=("CORNER", "NAME", "SAFE_NS", "RISKY_NS"),
+                    help="search NAME at CORNER over SAFE..RISKY ns instead of ranges()")
     a = ap.parse_args()
     ROUNDS = a.rounds
-    if a.range and len(a.corners) != 1:
-        ap.error("--range: one corner per process")
-    for n_, s_, r_ in a.range:
-        RANGE_OVERRIDE[n_] = (float(s_) * 1e-9, float(r_) * 1e-9)
+    for c_, n_, s_, r_ in a.range:
+        RANGE_OVERRIDE[(c_, n_)] = (float(s_) * 1e-9, float(r_) * 1e-9)
     lib = a.lib.resolve() if a.lib else None
     if a.pex:
         lib, NM = extracted_library(lib)

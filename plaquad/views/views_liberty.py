@@ -161,7 +161,8 @@ def text(corner: str) -> str:
             L.append(f"      capacitance : {_f(caps[p] * 1e12, 5)};")
         if p == "CLK":
             L.append("      clock : true;")
-            # the slowest CLK edge characterised (a slower edge starts no access at tt: views_char.SLEW)
+            # the slowest CLK edge characterised (slower ones work at tt/ss/ff, views_char.slew_probe, but
+            # the constraints were searched with a fast edge: views_char.SLEW)
             L.append(f"      max_transition : {_f(max(SLEW) * 1e9)};")
             if not lonly:
                 L += [f"      min_period : {_f(c['min_period']['value'] * 1e9)};",

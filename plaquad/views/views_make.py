@@ -219,6 +219,12 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
                      + ", ".join(f"{s * 1e9:.2f} ns {'works' if ok else 'FAILS'}" for s, ok in zip(pr["slews"], pr["ok"]))
                      + f". Functional only, no timing measured: the Liberty sets CLK max_transition to the largest "
                      f"NLDM slew ({max(r['nldm']['slews']) * 1e9:.3f} ns).")
+    if any(r.get("clk_slew_probe") for r in timing.values()):
+        from plaquad.views.views_char import TR_IN
+        L += [f"- CLK max_transition stays at the largest NLDM slew although slower edges work where probed:",
+              "  the setup/hold, recovery, SLEEP hold and clock-width figures are scalar constraints searched",
+              f"  with a {TR_IN * 0.6 * 1e9:.2f} ns CLK edge (20-80 %; views_char.TR_IN), and a slower edge would need the",
+              "  NLDM index extended and those constraints re-searched at that edge (not done)."]
     if not any(r.get("clk_slew_probe") for r in timing.values()):
         L += ["- CLK edges slower than 0.2 ns (20-80 %) are not characterised (the Liberty sets CLK",
               "  max_transition to 0.2 ns); the edge at which the control no longer launches was measured on",
