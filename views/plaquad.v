@@ -118,8 +118,8 @@ module plaquad (
         $recovery(negedge SLEEP, posedge CLK, 6.375, notifier);
         $hold(posedge CLK, posedge SLEEP, 0.422, notifier);
         $width(posedge CLK, 0.191, 0, notifier);
-        $width(negedge CLK, 2.275, 0, notifier);
-        $period(posedge CLK, 5.213, notifier);
+        $width(negedge CLK, 2.286, 0, notifier);
+        $period(posedge CLK, 5.325, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -192,14 +192,16 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
               "near word (DOUT toggles every bit) and, separately, a write of the far word, a read of the",
               "near word and the far word's read-back (at the bench period, not at the min period).",
               "",
-              "Min period and min CLK low trial (views_char.CLOCK_TRIAL, every cycle at the trial period, CLK",
-              "high P/2 / the bench's P/2): write a, write b, read a, read b (a, b: the two column pairs of",
-              "one row), then write c (another row, b's column pair) and read it back in the next cycle,",
-              "write c again and read b (another row on the bitlines just written); every write flips all",
-              "eight bits of its word and every read's DOUT is the complement of the one before. The first",
-              "form (its first four cycles only) never read a word right after its write and gave a tt",
-              "min period at which a read-back is wrong. Min CLK high: write a, read a with CLK high w at",
-              "the bench period."]
+              "Min period, min CLK low and min CLK high: one trial (views_char.CLOCK_TRIAL; every cycle at",
+              "period P with CLK high P/2, resp. at the bench period's half + the low width with CLK high",
+              "half the bench period, resp. at the bench period with CLK high w): write a, write b, read a,",
+              "read b (a, b: the two column pairs of one row), then write c (another row, b's column pair)",
+              "and read it back in the next cycle, write c again and read b (another row on the bitlines",
+              "just written); every write flips all eight bits of its word and every read's DOUT is the",
+              "complement of the one before. The first form of the period/low trial (its first four",
+              "cycles only) never read a word right after its write and gave a tt min period at which a",
+              "read-back is wrong (tests/test_07_views_clock.py); the high trial's first form was write a,",
+              "read a."]
         narrowed = [f"{c} {k}" for c, r in timing.items() for k in ("min_period", "min_low", "min_high")
                     if r[k].get("range_note")]
         if narrowed:

@@ -15,11 +15,11 @@ ngspice runs of the transistor-level macro (plaquad/views/views_char.py), record
 
 | corner | part | netlist (build/, frozen by content hash) |
 |---|---|---|
-| tt_025C_1v80 | timing, pin capacitance, energy | build/views/char/net/plaquad_pex_8b909f63e91e.spice (extracted); build/views/char/net/plaquad_pex_c92a698d2a08.spice (extracted) |
+| tt_025C_1v80 | timing, pin capacitance, energy | build/views/char/net/plaquad_pex_494567454b2b.spice (extracted); build/views/char/net/plaquad_pex_8b909f63e91e.spice (extracted); build/views/char/net/plaquad_pex_c92a698d2a08.spice (extracted) |
 | tt_025C_1v80 | leakage | build/views/char/net/plaquad_10be058079a2.spice (schematic) |
-| ss_125C_1v62 | timing, pin capacitance, energy | build/views/char/net/plaquad_pex_c92a698d2a08.spice (extracted) |
+| ss_125C_1v62 | timing, pin capacitance, energy | build/views/char/net/plaquad_pex_494567454b2b.spice (extracted); build/views/char/net/plaquad_pex_c92a698d2a08.spice (extracted) |
 | ss_125C_1v62 | leakage | build/views/char/net/plaquad_10be058079a2.spice (schematic) |
-| ff_n40C_1v98 | timing, pin capacitance, energy | build/views/char/net/plaquad_pex_c92a698d2a08.spice (extracted) |
+| ff_n40C_1v98 | timing, pin capacitance, energy | build/views/char/net/plaquad_pex_494567454b2b.spice (extracted); build/views/char/net/plaquad_pex_c92a698d2a08.spice (extracted) |
 | ff_n40C_1v98 | leakage | build/views/char/net/plaquad_10be058079a2.spice (schematic) |
 | ff_085C_1v98 | leakage | build/views/char/net/plaquad_10be058079a2.spice (schematic) |
 
@@ -68,17 +68,17 @@ Every word the same: yes; largest CLK->DOUT difference 14 ps (the two stimuli pl
 | CE hold | 0.200 | 0.220 | 0.200 |
 | SLEEP fall -> CLK rise (recovery, from a settled sleep; next accesses at the trial period) | 4.500 | 6.375 | 3.094 |
 | CLK rise -> SLEEP rise (hold: the write completes) | 0.422 | 0.563 | 0.281 |
-| min period | 5.213 | 7.662 | 3.750 |
-| min CLK high | 0.191 (range end) | 0.281 | 0.191 (range end) |
-| min CLK low | 2.275 | 3.513 | 1.097 |
+| min period | 5.325 | 7.769 (range end) | 3.785 |
+| min CLK high | 0.191 (range end) | 0.372 | 0.463 (range end) |
+| min CLK low | 2.286 | 3.619 | 1.069 (range end) |
 | CLK max transition (20-80 %, characterised) | 0.200 | 0.200 | 0.200 |
 | pin cap CLK / other inputs / SLEEP (fF) | 34.44 / 18.88 / 30.32 | 34.53 / 17.56 / 30.37 | 34.43 / 18.98 / 30.29 |
 | energy read / write / idle CLK edge (pJ) | 9.31 / 8.37 / 1.520 | 7.37 / 7.09 / 1.330 | 12.20 / 9.41 / 1.464 |
 | search resolution: widest final bracket (ns) | 0.281 | 0.375 | 0.281 |
-| ngspice time of the timing characterisation (sum over rounds) | 482 min in 67 rounds | 163 min in 66 rounds | 226 min in 66 rounds |
+| ngspice time of the timing characterisation (sum over rounds) | 414 min in 65 rounds | 180 min in 63 rounds | 275 min in 65 rounds |
 
 Setup/hold and the clock figures: smallest offset/width at which every trial passed, found
-by a multi-point bisection (tt_025C_1v80: 1 points x 5-5 rounds, ss_125C_1v62: 1 points x 5-5 rounds, ff_n40C_1v98: 1 points x 5-5 rounds; two switching directions per point) from the safe end
+by a multi-point bisection (tt_025C_1v80: 1 points x 3-5 rounds, ss_125C_1v62: 1 points x 3-5 rounds, ff_n40C_1v98: 1 points x 3-5 rounds; two switching directions per point) from the safe end
 of a range (views_char.ranges). Each figure is the conservative end of its final bracket: the
 true figure lies between it and the next point, which failed (the bracket is at most the
 'search resolution' row). '(range end)' = the whole search range passed, so the figure is a
@@ -87,12 +87,33 @@ before it (hold). Recovery runs start from the settled sleep state (array on VRE
 supply VDDP at 0 V); the first CLK rises the trial offset after the SLEEP fall and the next
 accesses follow at the trial period (CLK high half of it): a read of the far word then of the
 near word (DOUT toggles every bit) and, separately, a write of the far word, a read of the
-near word and the far word's read-back. Not at the min period: there a read after a write is
-wrong at tt even awake (spec/open_items.csv min_period_wr).
+near word and the far word's read-back (at the bench period, not at the min period).
+
+Min period, min CLK low and min CLK high: one trial (views_char.CLOCK_TRIAL; every cycle at
+period P with CLK high P/2, resp. at the bench period's half + the low width with CLK high
+half the bench period, resp. at the bench period with CLK high w): write a, write b, read a,
+read b (a, b: the two column pairs of one row), then write c (another row, b's column pair)
+and read it back in the next cycle, write c again and read b (another row on the bitlines
+just written); every write flips all eight bits of its word and every read's DOUT is the
+complement of the one before. The first form of the period/low trial (its first four
+cycles only) never read a word right after its write and gave a tt min period at which a
+read-back is wrong (tests/test_07_views_clock.py); the high trial's first form was write a,
+read a.
+Searched over a narrowed range (tt_025C_1v80 min_period, tt_025C_1v80 min_low, ss_125C_1v62 min_period, ss_125C_1v62 min_low, ff_n40C_1v98 min_period, ff_n40C_1v98 min_low; views_char --range): safe end the
+bench period (1.25x at ss) / half of it, risky end the first failing point of the first form's
+search (the previous record, whose trial is this one's first four cycles). The risky end is
+never tested: a figure marked '(range end)' there is a bound from the safe side (nothing
+shorter was tried on this netlist).
 
 ## Known limits (measured)
 
-- tt_025C_1v80: CLK edges (20-80 %) tried on the extracted macro: 0.30 ns works, 0.45 ns works, 0.70 ns works, 1.00 ns works; the Liberty sets CLK max_transition to the largest NLDM slew.
+- tt_025C_1v80: CLK edges (20-80 %) slower than the NLDM's, tried on the extracted macro (plaquad_pex_494567454b2b.spice; views_char.slew_probe: a write and its read-back per edge at the bench period): 0.30 ns works, 0.45 ns works, 0.70 ns works, 1.00 ns works. Functional only, no timing measured: the Liberty sets CLK max_transition to the largest NLDM slew (0.200 ns).
+- ss_125C_1v62: CLK edges (20-80 %) slower than the NLDM's, tried on the extracted macro (plaquad_pex_494567454b2b.spice; views_char.slew_probe: a write and its read-back per edge at the bench period): 0.30 ns works, 0.45 ns works, 0.70 ns works, 1.00 ns works. Functional only, no timing measured: the Liberty sets CLK max_transition to the largest NLDM slew (0.200 ns).
+- ff_n40C_1v98: CLK edges (20-80 %) slower than the NLDM's, tried on the extracted macro (plaquad_pex_494567454b2b.spice; views_char.slew_probe: a write and its read-back per edge at the bench period): 0.30 ns works, 0.45 ns works, 0.70 ns works, 1.00 ns works. Functional only, no timing measured: the Liberty sets CLK max_transition to the largest NLDM slew (0.200 ns).
+- CLK max_transition stays at the largest NLDM slew although slower edges work where probed:
+  the setup/hold, recovery, SLEEP hold and clock-width figures are scalar constraints searched
+  with a 0.03 ns CLK edge (20-80 %; views_char.TR_IN), and a slower edge would need the
+  NLDM index extended and those constraints re-searched at that edge (not done).
 - tt_025C_1v80: ADDR/DIN/WE hold up to 0.825 ns; a bare sky130_fd_sc_hd__dfxtp_1 -> macro input path (tests/test_07_views_liberty.py tiny design, no hold buffers) has hold slack -0.512 ns (integrators must hold-buffer)
 - ss_125C_1v62: ADDR/DIN/WE hold up to 1.120 ns; a bare sky130_fd_sc_hd__dfxtp_1 -> macro input path (tests/test_07_views_liberty.py tiny design, no hold buffers) has hold slack -0.510 ns (integrators must hold-buffer)
 - ff_n40C_1v98: ADDR/DIN/WE hold up to 0.700 ns; a bare sky130_fd_sc_hd__dfxtp_1 -> macro input path (tests/test_07_views_liberty.py tiny design, no hold buffers) has hold slack -0.496 ns (integrators must hold-buffer)
