@@ -112,9 +112,10 @@ def _read_back(lib: Path, per: float, tag: str) -> list[dict]:
     return vc.check(d.parent / "char.raw", CORNER, part, tcs)
 
 
-def test_first_form_min_period_reads_back_the_old_word(monkeypatch):
+def test_first_form_min_period_fails_the_read_back(monkeypatch):
     """Planted figure: the first form's tt min_period 5.2125 ns; the read-back of the word just
-    written must be wrong there (the open item), and right at the committed record's min_period."""
+    written must be wrong there (the open item: DOUT keeps 0xaa, which is both the word's old value
+    and the DOUT before it), and right at the committed record's min_period."""
     lf.pex_netlist("plaquad")
     lib, nm = vc.extracted_library()
     rec = json.loads((vl.VIEWS / "char" / f"{CORNER}.json").read_text())

@@ -68,17 +68,17 @@ Every word the same: yes; largest CLK->DOUT difference 14 ps (the two stimuli pl
 | CE hold | 0.200 | 0.220 | 0.200 |
 | SLEEP fall -> CLK rise (recovery, from a settled sleep; next accesses at the trial period) | 4.500 | 6.375 | 3.094 |
 | CLK rise -> SLEEP rise (hold: the write completes) | 0.422 | 0.563 | 0.281 |
-| min period | 5.325 | 7.769 (range end) | 3.785 |
-| min CLK high | 0.191 (range end) | 0.372 | 0.463 (range end) |
+| min period | 5.325 | 7.609 | 3.785 |
+| min CLK high | 0.191 (range end) | 0.372 | 0.191 (range end) |
 | min CLK low | 2.286 | 3.619 | 1.069 (range end) |
 | CLK max transition (20-80 %, characterised) | 0.200 | 0.200 | 0.200 |
 | pin cap CLK / other inputs / SLEEP (fF) | 34.44 / 18.88 / 30.32 | 34.53 / 17.56 / 30.37 | 34.43 / 18.98 / 30.29 |
 | energy read / write / idle CLK edge (pJ) | 9.31 / 8.37 / 1.520 | 7.37 / 7.09 / 1.330 | 12.20 / 9.41 / 1.464 |
 | search resolution: widest final bracket (ns) | 0.281 | 0.375 | 0.281 |
-| ngspice time of the timing characterisation (sum over rounds) | 414 min in 65 rounds | 180 min in 63 rounds | 275 min in 65 rounds |
+| ngspice time of the timing characterisation (sum over rounds) | 414 min in 65 rounds | 188 min in 65 rounds | 287 min in 67 rounds |
 
 Setup/hold and the clock figures: smallest offset/width at which every trial passed, found
-by a multi-point bisection (tt_025C_1v80: 1 points x 3-5 rounds, ss_125C_1v62: 1 points x 3-5 rounds, ff_n40C_1v98: 1 points x 3-5 rounds; two switching directions per point) from the safe end
+by a multi-point bisection (tt_025C_1v80: 1 points x 3-5 rounds, ss_125C_1v62: 1 points x 3-5 rounds, ff_n40C_1v98: 1 points x 5-5 rounds; two switching directions per point) from the safe end
 of a range (views_char.ranges). Each figure is the conservative end of its final bracket: the
 true figure lies between it and the next point, which failed (the bracket is at most the
 'search resolution' row). '(range end)' = the whole search range passed, so the figure is a
