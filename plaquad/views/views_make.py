@@ -190,16 +190,43 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
               "supply VDDP at 0 V); the first CLK rises the trial offset after the SLEEP fall and the next",
               "accesses follow at the trial period (CLK high half of it): a read of the far word then of the",
               "near word (DOUT toggles every bit) and, separately, a write of the far word, a read of the",
-              "near word and the far word's read-back. Not at the min period: there a read after a write is",
-              "wrong at tt even awake (spec/open_items.csv min_period_wr).",
-              ""]
+              "near word and the far word's read-back (at the bench period, not at the min period).",
+              "",
+              "Min period, min CLK low and min CLK high: one trial (views_char.CLOCK_TRIAL; every cycle at",
+              "period P with CLK high P/2, resp. at the bench period's half + the low width with CLK high",
+              "half the bench period, resp. at the bench period with CLK high w): write a, write b, read a,",
+              "read b (a, b: the two column pairs of one row), then write c (another row, b's column pair)",
+              "and read it back in the next cycle, write c again and read b (another row on the bitlines",
+              "just written); every write flips all eight bits of its word and every read's DOUT is the",
+              "complement of the one before. The first form of the period/low trial (its first four",
+              "cycles only) never read a word right after its write and gave a tt min period at which a",
+              "read-back is wrong (tests/test_07_views_clock.py); the high trial's first form was write a,",
+              "read a."]
+        narrowed = [f"{c} {k}" for c, r in timing.items() for k in ("min_period", "min_low", "min_high")
+                    if r[k].get("range_note")]
+        if narrowed:
+            L += [f"Searched over a narrowed range ({', '.join(narrowed)}; views_char --range): safe end the",
+                  "bench period (1.25x at ss) / half of it, risky end the first failing point of the first form's",
+                  "search (the previous record, whose trial is this one's first four cycles). The risky end is",
+                  "never tested: a figure marked '(range end)' there is a bound from the safe side (nothing",
+                  "shorter was tried on this netlist)."]
+        L.append("")
     L += ["## Known limits (measured)", ""]
     for c, r in timing.items():
         pr = r.get("clk_slew_probe")
         if pr:
-            L.append(f"- {c}: CLK edges (20-80 %) tried on the {pr.get('view', '?')} macro: "
+            L.append(f"- {c}: CLK edges (20-80 %) slower than the NLDM's, tried on the {pr.get('view', '?')} macro "
+                     f"({Path(pr.get('netlist', '?')).name}; views_char.slew_probe: a write and its read-back per edge at "
+                     f"the bench period): "
                      + ", ".join(f"{s * 1e9:.2f} ns {'works' if ok else 'FAILS'}" for s, ok in zip(pr["slews"], pr["ok"]))
-                     + "; the Liberty sets CLK max_transition to the largest NLDM slew.")
+                     + f". Functional only, no timing measured: the Liberty sets CLK max_transition to the largest "
+                     f"NLDM slew ({max(r['nldm']['slews']) * 1e9:.3f} ns).")
+    if any(r.get("clk_slew_probe") for r in timing.values()):
+        from plaquad.views.views_char import TR_IN
+        L += [f"- CLK max_transition stays at the largest NLDM slew although slower edges work where probed:",
+              "  the setup/hold, recovery, SLEEP hold and clock-width figures are scalar constraints searched",
+              f"  with a {TR_IN * 0.6 * 1e9:.2f} ns CLK edge (20-80 %; views_char.TR_IN), and a slower edge would need the",
+              "  NLDM index extended and those constraints re-searched at that edge (not done)."]
     if not any(r.get("clk_slew_probe") for r in timing.values()):
         L += ["- CLK edges slower than 0.2 ns (20-80 %) are not characterised (the Liberty sets CLK",
               "  max_transition to 0.2 ns); the edge at which the control no longer launches was measured on",
