@@ -57,7 +57,7 @@ of every CI run; `make release` refuses while it holds an item.
 
 <!-- gate:begin (written by `make spec` from reports/results.csv; do not edit) -->
 
-Gate: **PASS** - 62 of 63 row/corner entries signed off, 1 open; 7 items on the open list (spec/open_items.csv). Limits beside the brief's figure ('-': not a brief figure); every value is the sign-off bench's, supporting benches beside it.
+Gate: **PASS** - 62 of 63 row/corner entries signed off, 1 open; 5 items on the open list (spec/open_items.csv). Limits beside the brief's figure ('-': not a brief figure); every value is the sign-off bench's, supporting benches beside it.
 
 | row | corner | sign-off bench | measured | limit | brief | margin | unit | status | supporting (bench = value) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -128,12 +128,10 @@ Gate: **PASS** - 62 of 63 row/corner entries signed off, 1 open; 7 items on the 
 Open list:
 
 ```
-OPEN ITEMS: 7
+OPEN ITEMS: 5
   [3] input_hold: macro ADDR/DIN/WE hold on the extracted macro 0.825 / 1.120 / 0.700 ns at tt / ss / ff exceeds an hd dfxtp_1 clock-to-Q at every corner: a bare flop-to-macro path fails hold (slack -0.512 / -0.510 / -0.496 ns, views/README.md); integrators must hold-buffer (the tests' tiny design needs two sky130_fd_sc_hd__dlygate4sd3_1 in series per input: with one, ff hold slack is -0.13 ns) (since 2026-12-16) - the input latches close one NOR + two buffers after CLK; on the schematic macro the ff hold was 0.187 ns (9 ps short), the extracted wiring made it 0.64-0.70 ns at ff; a data-path delay in pq_dlat would trade the negative setup for hold; tests/test_07_views_liberty keeps the bare path measured
-  [3] clk_slew: CLK edges slower than 0.2 ns (20-80 %) are not characterised: at tt a 0.45 ns edge launched no access; the slow-edge probe (views_char --slew-probe) was not run at ss or ff on the extracted macro (since 2026-12-16) - measured before control fix d610b16 (longer-L start delay); Liberty sets CLK max_transition 0.2 ns
   [2c] ss_cycle: the macro needs an 8 ns clock period at ss (6 ns at tt/ff): the extracted write cycle at ss ends 5.4 ns after CLK (WL on 2.2 ns past the flip; ACT reset 0.8 ns through the 0.42 um GAB pfet; latch enable ~1 ns) and the sense amp resolves 1.9 ns after SE (0.42 um tail nfet) (since 2026-12-16) - found on the extracted macro in session 4; benches clock ss at 8 ns with the hand analysis in blocks/control/README.md 'Cycle time at ss'; the control/latch/SA resizing that would restore 6 ns is not done (re-layout of control, glue and senseamp)
-  [3] shmoo_pex: minimum clock period over VDD x corner on the EXTRACTED macro (reports/macro_shmoo.md is the schematic gated macro's, session 5: tt 2.20 / ss 3.22 / ff 1.57 ns at the corners' own VDD; the extracted macro is far slower: the tt Liberty on the extracted macro gives a 5.21 ns minimum period and CLK->DOUT 2.8-3.3 ns against 1.6-1.7 ns on the schematic) (since 2026-12-16) - an extracted shmoo point costs ~10x a schematic one (the extracted runs take 25-60 min each on this machine); the extracted minimum period at each corner's own VDD is the Liberty's (views_char min_period, --pex). The schematic-vs-extracted gap (WL->SA +68-89 %, reports/macro_pex.md) is itself a design item: the supply rails explain only 9-16 % of it (reports/macro_ir.md, session 6: ideal rails move read access -4 to -7 %), so it sits in the signal wiring (see ss_cycle)
-  [3] min_period_wr: Liberty min_period / min CLK low trials (write a, write b, read a, read b) never read a word in the cycle after a write of the same columns: on the extracted macro at tt, write then read-back of the same word at the Liberty min_period 5.213 ns reads the OLD word (at 6.0 ns it reads right; ss at its 7.662 ns and ff at its 3.750 ns read right); at 5.213 ns a wake write followed by a read of another row also read 0xff even 7.9 ns after the release: the tt min_period is optimistic for back-to-back write -> read (since 2026-12-17) - found by the liberty helper in session 5 (plaquad/views/views_wr_check.py; the recovery search with its follow-up accesses at the min period measured this, not the wake); the fix is a min_period/min_low trial with write -> read of the same word and of another row (views_char.clock_trials) and a re-run at the three corners (~25 ngspice-min a corner); the recovery trials' follow-up accesses run at the bench period meanwhile (6 / 8 / 6 ns)
+  [3] shmoo_pex: minimum clock period over VDD x corner on the EXTRACTED macro (reports/macro_shmoo.md is the schematic gated macro's, session 5: tt 2.20 / ss 3.22 / ff 1.57 ns at the corners' own VDD; the extracted macro is far slower: the tt Liberty on the extracted macro gives a 5.325 ns minimum period (session 6, with write -> read-back in the trial) and CLK->DOUT 2.8-3.3 ns against 1.6-1.7 ns on the schematic) (since 2026-12-16) - an extracted shmoo point costs ~10x a schematic one (the extracted runs take 25-60 min each on this machine); the extracted minimum period at each corner's own VDD is the Liberty's (views_char min_period, --pex). The schematic-vs-extracted gap (WL->SA +68-89 %, reports/macro_pex.md) is itself a design item: the supply rails explain only 9-16 % of it (reports/macro_ir.md, session 6: ideal rails move read access -4 to -7 %), so it sits in the signal wiring (see ss_cycle)
   [1b] row:drv@ff: macro DRV at ff 1.98 V -40 C on the extracted array + header measured with 2 mismatch seeds x 2 patterns, not 40 (since 2026-12-17) - -40 C costs ~4 min of CPU per seed on the extracted array (7-15 s at 27 / 125 C): the ramp runs to a lower VRET and the leakage that moves the nodes is 2-3 decades smaller; 40 seeds x 2 patterns is ~5 h of CPU. ff -40 C is the corner furthest from the limit (nominal 0.48 V on the schematic view; reports/macro_drv.md); tt / ss / worst corner carry 40 seeds
   [3] drv_search_cold: macro DRV worst-corner search (bench_macro_drv.SEARCH) leaves out ss and sf at -40 C: those nominal decks crawled (0.8 ms of the 1 s VRET ramp in 15 min) before the first-loss stop existed; the worst corner found, fs 1.98 V 125 C (0.79 V), is from the corners that ran (since 2026-12-17) - found by the DRV helper in session 5; cold corners measured so far (tt / ff / fs -40 C) are the lowest of their process, so ss/sf -40 C are not expected to be worst, but they were not simulated; with the stop in place they should now finish (reports/macro_drv.md)
 ```

@@ -177,8 +177,8 @@ Characterised by ngspice runs (plaquad/views/views_char.py) of the transistor-le
 | WE hold, ns (worst pin) | 0.762 | 1.120 | 0.575 | - |
 | CE setup, ns (worst pin) | 0.138 | 0.220 | 0.138 | - |
 | CE hold, ns (worst pin) | 0.200 | 0.220 | 0.200 | - |
-| min CLK period, ns | 5.213 | 7.662 | 3.750 | - |
-| min CLK high / low, ns | 0.191 / 2.275 | 0.281 / 3.513 | 0.191 / 1.097 | - |
+| min CLK period, ns | 5.325 | 7.609 | 3.785 | - |
+| min CLK high / low, ns | 0.191 / 2.286 | 0.372 / 3.619 | 0.191 / 1.069 | - |
 | CLK max transition, ns | 0.200 | 0.200 | 0.200 | 0.200 |
 | pin capacitance CLK / other inputs / SLEEP, fF | 34.44 / 12.590..18.880 / 30.32 | 34.53 / 12.250..17.560 / 30.37 | 34.43 / 12.690..18.980 / 30.29 | - |
 | energy per read / write / idle CLK edge, pJ | 9.31 / 8.37 / 1.52 | 7.37 / 7.09 / 1.33 | 12.20 / 9.41 / 1.46 | - |
