@@ -27,7 +27,9 @@ are reported beside it (the MRET drop), and the first full flip of a cell (`drv_
 
 Mismatch: `<process>_mm` sections through the shared size-class models (plaquad/flow/models.py:
 per-instance AGAUSS as in the kit), `setseed k` + `mc_source`, fixed seeds 1..N in one ngspice
-process per (corner, pattern). One seed draws all 3072 devices: 256 cell samples per seed.
+process per (corner, pattern); at -40 C (~4-5 min of CPU a seed) in decks of CHUNK_COLD consecutive
+seeds run side by side (mc_jobs / merge_parts: the seed alone sets the draw). One seed draws all
+3072 devices: 256 cell samples per seed.
 The worst corner comes from a nominal search over process x temperature x VDD on the schematic
 view of the same deck (SEARCH); planted fault: one cell without its pull-up P1 (fault_array).
 Run times and the CI short form: reports/macro_drv.md, tests/test_04_macro_drv.py.
@@ -67,16 +69,12 @@ T_SETTLE = 20e-6     # s at V_TOP before the ramp
 T_RAMP = 1.0         # s from V_TOP to V_FLOOR (the step count is set by N_STEP, not by T_RAMP)
 N_STEP = 170         # at most (V_TOP - V_FLOOR) / N_STEP of VRET per time step (5 mV)
 D_LOST = 0.5         # normalised differential below -D_LOST: the cell is in the other state
-MAX_JOBS = 2
+MAX_JOBS = 3         # ngspice processes at a time (the machine is shared)
 # spec corners: (kit section, VDD, T)
 CORNERS = {"tt": ("tt", 1.8, 27.0), "ss": ("ss", 1.62, 125.0), "ff": ("ff", 1.98, -40.0)}
 # the worst-corner search (nominal devices): process x temperature, VDD 1.98 V (the header's
 # n-well sits on VDD: the highest VDD gives MRET the most body bias) and the corners' own VDD.
-# At -40 C only tt / ff / fs: the ss and sf decks at -40 C crawled (0.8 ms of the 1 s ramp in 15 min,
-# steps of ~0.2 us, before the detector's stop existed; stopped) and -40 C is where the array leaks
-# least (the tt / ff / fs -40 C rows are the lowest of their process).
-SEARCH = [(p, 1.98, t) for p in ("tt", "ss", "ff", "fs", "sf") for t in (27.0, 125.0)]
-SEARCH += [("tt", 1.98, -40.0), ("ff", 1.98, -40.0), ("fs", 1.98, -40.0)]
+SEARCH = [(p, 1.98, t) for p in ("tt", "ss", "ff", "fs", "sf") for t in (27.0, 125.0, -40.0)]
 SEARCH += [("ss", 1.62, 125.0), ("tt", 1.8, 27.0), ("fs", 1.62, 125.0), ("fs", 1.8, 125.0)]
 
 
@@ -148,8 +146,10 @@ def header_state(mfile: Path, dut: Path, vdd: float, temp: float, d: Path) -> di
 
 def deck(path: Path, section: str, vdd: float, temp: float, pattern: str, seeds: int,
          bl: str = "float", t_ramp: float = T_RAMP, array_net: Path | None = None, view: str = "pex",
-         n_step: int = None) -> Path:
-    """One ngspice deck: seeds = 0 nominal (`section`), seeds = N: N mismatch runs (`section`_mm)."""
+         n_step: int = None, seed0: int = 1) -> Path:
+    """One ngspice deck: seeds = 0 nominal (`section`), seeds = N: N mismatch runs (`section`_mm),
+    fixed seeds seed0 .. seed0 + N - 1 (`setseed k` before each run's `mc_source`: the seed alone
+    sets the draw, so seeds 1..40 split over several decks give the runs one deck would)."""
     path.parent.mkdir(parents=True, exist_ok=True)
     text = dut_text(view, array_net)
     pc = pieces(text, view)
@@ -218,7 +218,7 @@ def deck(path: Path, section: str, vdd: float, temp: float, pattern: str, seeds:
     L += [".save " + " ".join(sv[i:i + 10]) for i in range(0, len(sv), 10)]
     ctl = [".control"]
     if seeds:
-        ctl += ["let k = 1", f"dowhile k <= {seeds}", "  setseed $&k", "  mc_source",
+        ctl += [f"let k = {seed0}", f"dowhile k <= {seed0 + seeds - 1}", "  setseed $&k", "  mc_source",
                 "  stop when v(mon) < 0",
                 f"  tran {tmax / 10:.4e} {tstop:.6e} 0 {tmax:.4e} uic",
                 "  set kk = \"$&k\"", "  write run_{$kk}.raw", "  echo RESULT done_$&k 1",
@@ -336,7 +336,8 @@ def _run(job: dict, reuse: bool = False) -> dict:
         out = f"FAILED {type(e).__name__}"
     res = ngspice.results(out)
     runs = []
-    for k in ([0] if not job["seeds"] else range(1, job["seeds"] + 1)):
+    s0 = job.get("seed0", 1)
+    for k in ([0] if not job["seeds"] else range(s0, s0 + job["seeds"])):
         raw = d.parent / f"run_{k}.raw"
         if res.get(f"done_{k}") != 1 or not raw.exists():
             runs.append(dict(seed=k, drv=math.nan, failed=True))
@@ -352,11 +353,45 @@ def _run(job: dict, reuse: bool = False) -> dict:
 
 def job(tag: str, section: str, vdd: float, temp: float, pattern: str, seeds: int, bl: str = "float",
         t_ramp: float = T_RAMP, array_net: Path | None = None, keep=(0, 1), view: str = "pex",
-        n_step: int | None = None) -> dict:
-    d = deck(BUILD / tag / pattern / "tb.sp", section, vdd, temp, pattern, seeds, bl, t_ramp, array_net,
-             view, n_step)
+        n_step: int | None = None, seed0: int = 1, part: str | None = None) -> dict:
+    d = deck(BUILD / tag / pattern / (part or "") / "tb.sp", section, vdd, temp, pattern, seeds, bl, t_ramp,
+             array_net, view, n_step, seed0)
     return dict(tag=tag, section=section, vdd=vdd, temp=temp, pattern=pattern, seeds=seeds, bl=bl,
-                t_ramp=t_ramp, deck=d, keep=set(keep), view=view)
+                t_ramp=t_ramp, deck=d, keep=set(keep), view=view, seed0=seed0)
+
+
+def mc_jobs(tag: str, section: str, vdd: float, temp: float, pattern: str, seeds: int, chunk: int = 0,
+            **kw) -> list[dict]:
+    """The mismatch runs of seeds 1..`seeds`: one deck, or (chunk > 0) decks of `chunk` consecutive
+    seeds each (build/plaquad_drv/<tag>/<pattern>/s<first>-<last>/), run as separate ngspice
+    processes and put back together by merge_parts(). Each run's draw is set by its seed only."""
+    if not chunk or seeds <= chunk:
+        return [job(tag, section, vdd, temp, pattern, seeds, **kw)]
+    out = []
+    for a in range(1, seeds + 1, chunk):
+        n = min(chunk, seeds + 1 - a)
+        j = job(tag, section, vdd, temp, pattern, n, seed0=a, part=f"s{a:02d}-{a + n - 1:02d}", **kw)
+        j["timeout"] = 900 + 600 * n         # -40 C: ~4-5 min of CPU per seed on a loaded machine
+        out.append(j)
+    return out
+
+
+def merge_parts(res: list[dict]) -> list[dict]:
+    """Results of the parts of one (tag, pattern) as one result (runs in seed order, run_s summed)."""
+    by: dict = {}
+    for r in res:
+        k = (r["tag"], r["pattern"])
+        if k not in by:
+            by[k] = dict(r, runs=list(r["runs"]), parts=[r["deck"]])
+            continue
+        m = by[k]
+        m["runs"] = sorted(m["runs"] + r["runs"], key=lambda x: x["seed"])
+        m["run_s"] += r["run_s"]
+        m["seeds"] += r["seeds"]
+        m["parts"].append(r["deck"])
+        if r["seed0"] < m["seed0"]:          # the first part's folder keeps seed 1's raw file (the plot)
+            m["seed0"], m["deck"] = r["seed0"], r["deck"]
+    return list(by.values())
 
 
 def run_jobs(jobs_: list[dict], jobs: int = 2, reuse: bool = False) -> list[dict]:
@@ -376,13 +411,13 @@ def worst(results: list[dict]) -> dict:
 
 
 # ---- the campaign ------------------------------------------------------------------------------
-# extracted: mismatch seeds per corner (x 2 patterns). ff (-40 C) only 2 (open item row:drv@ff): ~4 min
-# of CPU per seed there
-# against 7-15 s at 27 / 125 C (the ramp runs to a lower VRET and the leakage that moves the nodes is
-# 2-3 decades smaller), and it is the corner furthest from the limit (reports/macro_drv.md). One
-# seed draws every device of the 256 cells (256 cell samples per seed and pattern); the cell's own
-# 40-seed tail is the supporting cell row qccm12t/tb_drv@pex.
-SEEDS_PEX = {"tt": 40, "ss": 40, "ff": 2, "wc": 40}
+# extracted: mismatch seeds per corner (x 2 patterns). At -40 C a seed costs ~4-5 min of CPU (7-15 s
+# at 27 / 125 C: the ramp runs to a lower VRET and the leakage that moves the nodes is 2-3 decades
+# smaller), so there the seeds are split into decks of CHUNK_COLD seeds run side by side (mc_jobs).
+# One seed draws every device of the 256 cells (256 cell samples per seed and pattern); the cell's
+# own 40-seed tail is the supporting cell row qccm12t/tb_drv@pex.
+SEEDS_PEX = {"tt": 40, "ss": 40, "ff": 40, "wc": 40}
+CHUNK_COLD = 4
 SEEDS_SCH = 40                                          # schematic view at the worst corner (support)
 SEEDS_SHORT = 0                                         # CI: nominal devices
 N_STEP_SHORT = 85                                       # CI: 10 mV of VRET per step at most
@@ -429,18 +464,59 @@ def run(short: bool = False, jobs: int = 2, report: bool = True, reuse: bool = T
         return out
     # 1. worst corner: nominal schematic view (the ranking is the header's and the array's devices;
     #    the extracted view gives the same nominal DRV at tt: reports/macro_drv.md)
-    srch = run_jobs([job(f"search_sch_{p}_{v:g}V_{t:g}C", p, v, t, "ckb", 0, view="sch") for p, v, t in SEARCH],
-                    jobs, reuse)
+    srch = run_jobs(search_jobs(), jobs, reuse)
     table = search_table(srch)
     w = table[0]
     wc = (w["process"], w["vdd"], w["temp"])
     out["search"], out["wc"] = table, wc
     # 2. the sign-off runs (extracted), the schematic support, the studies, the fault
+    todo = signoff_jobs(wc, fault)
+    # the long (cold) parts first, then the worst corner, then the rest (each job's result is kept
+    # beside its deck as it ends)
+    res_o = run_jobs([todo[i] for i in order(todo)], jobs, reuse)
+    by = {}
+    for r in merge_parts(res_o):
+        by.setdefault(r["tag"], []).append(r)
+    out["by"] = {k: dict(worst(v), run_s=sum(x["run_s"] for x in v), jobs=v) for k, v in by.items()}
+    out["rows"] = rows(out)
+    out["wall_s"] = time.time() - t0
+    allr = srch + res_o
+    out["ngspice_s"] = sum(r["run_s"] for r in allr)
+    out["n_jobs"], out["n_reused"] = len(allr), sum(bool(r.get("reused")) for r in allr)
+    ngspice.write_results(RESULTS, out["rows"])
+    if report:
+        try:
+            write_report(out)
+        except Exception as e:       # the rows stand; the report can be rewritten from the cached runs
+            print(f"bench_macro_drv: report not written: {type(e).__name__}: {e}")
+    return out
+
+
+def search_jobs(points=None) -> list[dict]:
+    """The worst-corner search: nominal devices, schematic view, checkerboard, one deck a point."""
+    out = []
+    for p, v, t in (points or SEARCH):
+        j = job(f"search_sch_{p}_{v:g}V_{t:g}C", p, v, t, "ckb", 0, view="sch")
+        if t < 0:
+            j["timeout"] = 3600      # -40 C: the ramp runs to a low VRET in small steps
+        out.append(j)
+    return out
+
+
+def order(todo: list[dict]) -> list[int]:
+    """Run order: cold parts (longest) first, then the worst corner, its schematic view, ff, the rest."""
+    prio = {"pex_wc": 1, "sch_wc": 2, "pex_ff": 3, "pex_tt": 5, "pex_ss": 6}
+    return sorted(range(len(todo)), key=lambda i: (0 if todo[i]["seeds"] and todo[i]["temp"] < 0 else
+                                                   prio.get(todo[i]["tag"], 4), i))
+
+
+def signoff_jobs(wc: tuple, fault: bool = True) -> list[dict]:
+    """Every job of the full form once the worst corner `wc` (process, VDD, T) is known."""
     todo = []
     for tag in ("tt", "ss", "ff", "wc"):
         sec, v, t = corner_of(tag, wc)
         for pat in PATTERNS:
-            todo.append(job(f"pex_{tag}", sec, v, t, pat, SEEDS_PEX[tag]))
+            todo += mc_jobs(f"pex_{tag}", sec, v, t, pat, SEEDS_PEX[tag], chunk=CHUNK_COLD if t < 0 else 0)
     for pat in PATTERNS:
         todo.append(job("sch_wc", wc[0], wc[1], wc[2], pat, SEEDS_SCH, view="sch"))
         todo.append(job("pex_wc_nom", wc[0], wc[1], wc[2], pat, 0))
@@ -451,26 +527,7 @@ def run(short: bool = False, jobs: int = 2, report: bool = True, reuse: bool = T
     todo.append(job("pex_tt_nom", "tt", 1.8, 27.0, pat_f, 0))
     if fault:
         todo.append(job("fault_tt", "tt", 1.8, 27.0, pat_f, 0, array_net=fault_array(view="pex")))
-    # the worst corner first, then the rest (each job's result is kept beside its deck as it ends)
-    prio = {"pex_wc": 0, "sch_wc": 1, "pex_ff": 2, "pex_tt": 4, "pex_ss": 5}
-    order = sorted(range(len(todo)), key=lambda i: prio.get(todo[i]["tag"], 3))
-    res_o = run_jobs([todo[i] for i in order], jobs, reuse)
-    res = [None] * len(todo)
-    for i, r in zip(order, res_o):
-        res[i] = r
-    by = {}
-    for r in res:
-        by.setdefault(r["tag"], []).append(r)
-    out["by"] = {k: dict(worst(v), run_s=sum(x["run_s"] for x in v), jobs=v) for k, v in by.items()}
-    out["rows"] = rows(out)
-    out["wall_s"] = time.time() - t0
-    ngspice.write_results(RESULTS, out["rows"])
-    if report:
-        try:
-            write_report(out)
-        except Exception as e:       # the rows stand; the report can be rewritten from the cached runs
-            print(f"bench_macro_drv: report not written: {type(e).__name__}: {e}")
-    return out
+    return todo
 
 
 def rows(out: dict) -> list[tuple]:
@@ -569,8 +626,6 @@ def write_report(out: dict) -> None:
     for x in out["search"]:
         L.append(f"| {x['process']} | {x['vdd']:g} | {x['temp']:g} | {_f(x['drv'])} | {_f(x['vdda_at'])} | "
                  f"{_f((x['drv'] - x['vdda_at']) * 1e3, 0)} | {x['run_s']:.0f} |")
-    L += ["", "Not searched: ss and sf at -40 C (their decks crawled, 0.8 ms of the 1 s ramp in 15 min, in a "
-          "run before the detector's stop existed; -40 C is where each process's DRV is lowest above)."]
     rs, bg, bv = by["study_ramp10"], by["study_bl_gnd"], by["study_bl_vdda"]
     nomc = [x for x in by["pex_wc_nom"]["jobs"] if x["pattern"] == "ckb"][0]["runs"][0]
     L += ["", "## Checks of the method (extracted, nominal, worst corner, checkerboard)", "",
@@ -616,8 +671,13 @@ def write_report(out: dict) -> None:
           f"{_f((rs['drv'] - nomc['drv']) * 1e3, 0)} mV.",
           ]
     L += ["", "![VDDA against VRET, macro DRV per seed](macro_drv.png)", "",
-          f"Wall time of the full form: {out['wall_s'] / 60:.0f} min (2 ngspice at a time, one thread each, "
-          "on the shared 8-core machine)."]
+          f"ngspice time of all {out.get('n_jobs', '-')} decks (search, parts and studies): "
+          f"{out.get('ngspice_s', math.nan) / 3600:.1f} h, at most {MAX_JOBS} ngspice at a time, one thread "
+          "each, on the shared 8-core machine. "
+          + (f"Wall time of this run: {out['wall_s'] / 60:.0f} min" if not out.get("n_reused") else
+             f"This report's run took {out['n_reused']} of them from the cache (decks, netlists and models "
+             f"unchanged since they ran: result.json beside each deck) and ran {out['n_jobs'] - out['n_reused']}; "
+             f"its wall time: {out['wall_s'] / 60:.0f} min") + "."]
     REPORT.write_text("\n".join(L) + "\n")
     plot(out)
 
