@@ -76,6 +76,14 @@ CORNERS = {"tt": ("tt", 1.8, 27.0), "ss": ("ss", 1.62, 125.0), "ff": ("ff", 1.98
 # n-well sits on VDD: the highest VDD gives MRET the most body bias) and the corners' own VDD.
 SEARCH = [(p, 1.98, t) for p in ("tt", "ss", "ff", "fs", "sf") for t in (27.0, 125.0, -40.0)]
 SEARCH += [("ss", 1.62, 125.0), ("tt", 1.8, 27.0), ("fs", 1.62, 125.0), ("fs", 1.8, 125.0)]
+# ss and sf at -40 C: at abstol 1e-15 the transient takes ~0.1 us steps from the start of the ramp
+# (0.57 ms of the 1 s ramp in 5 min of CPU, i.e. days for the deck; the first-loss stop does not
+# help: nothing is lost yet), at 1e-14 it takes the ramp's own steps. ngspice's truncation-error
+# tolerance on a capacitor current is abstol + reltol |i|, and at ss / sf -40 C the displacement
+# currents of the ramp are ~fA. These two points run at abstol 1e-14; ABSTOL_CHECK runs the tt
+# -40 C point at 1e-14 too, beside its 1e-15 search run (the report gives both).
+SEARCH_ABSTOL = {("ss", -40.0): 1e-14, ("sf", -40.0): 1e-14}
+ABSTOL_CHECK = ("tt", 1.98, -40.0, 1e-14)
 
 
 def stored(r: int, c: int, pattern: str) -> int:
@@ -146,7 +154,7 @@ def header_state(mfile: Path, dut: Path, vdd: float, temp: float, d: Path) -> di
 
 def deck(path: Path, section: str, vdd: float, temp: float, pattern: str, seeds: int,
          bl: str = "float", t_ramp: float = T_RAMP, array_net: Path | None = None, view: str = "pex",
-         n_step: int = None, seed0: int = 1) -> Path:
+         n_step: int = None, seed0: int = 1, abstol: float = 1e-15) -> Path:
     """One ngspice deck: seeds = 0 nominal (`section`), seeds = N: N mismatch runs (`section`_mm),
     fixed seeds seed0 .. seed0 + N - 1 (`setseed k` before each run's `mc_source`: the seed alone
     sets the draw, so seeds 1..40 split over several decks give the runs one deck would)."""
@@ -183,7 +191,7 @@ def deck(path: Path, section: str, vdd: float, temp: float, pattern: str, seeds:
          ".options klu method=gear",
          # pA-level currents at -40 C: the default gmin (1e-12 S on every node) and abstol (1 pA)
          # would be as large as the leakage that holds (or discharges) a node
-         ".options gmin=1e-15 abstol=1e-15",
+         f".options gmin=1e-15 abstol={abstol:g}",
          f"Vdd vdd 0 {vdd:g}", f"Vslp sleep 0 {vdd:g}",
          f"Vret vret 0 pwl(0 {v0:g} {t1:.6e} {v0:g} {tstop:.6e} {V_FLOOR:g} {2 * tstop:.6e} {V_FLOOR:g})",
          "Xhdr sleep vdda vret vdd 0 header",
@@ -317,16 +325,19 @@ def _key(d: Path) -> str:
     return h.hexdigest()[:16]
 
 
-def _run(job: dict, reuse: bool = False) -> dict:
+def _run(job: dict, reuse: bool = False, cached_only: bool = False) -> dict:
     """Run one deck (or, reuse=True, take the result a run of the SAME deck, netlist and models left
-    beside it: result.json carries the digest) and detect the loss in every raw file."""
+    beside it: result.json carries the digest) and detect the loss in every raw file.
+    cached_only: never run; a deck without such a result comes back with no runs (`missing`)."""
     d = job["deck"]
     key = _key(d)
     cache = d.parent / "result.json"
-    if reuse and cache.exists():
+    if (reuse or cached_only) and cache.exists():
         old = json.loads(cache.read_text())
         if old.get("key") == key:
             return dict(job, runs=old["runs"], run_s=old["run_s"], deck=str(d), key=key, reused=True)
+    if cached_only:
+        return dict(job, runs=[], run_s=0.0, deck=str(d), key=key, missing=True)
     t0 = time.time()
     for f in d.parent.glob("run_*.raw"):
         f.unlink()
@@ -353,11 +364,11 @@ def _run(job: dict, reuse: bool = False) -> dict:
 
 def job(tag: str, section: str, vdd: float, temp: float, pattern: str, seeds: int, bl: str = "float",
         t_ramp: float = T_RAMP, array_net: Path | None = None, keep=(0, 1), view: str = "pex",
-        n_step: int | None = None, seed0: int = 1, part: str | None = None) -> dict:
+        n_step: int | None = None, seed0: int = 1, part: str | None = None, abstol: float = 1e-15) -> dict:
     d = deck(BUILD / tag / pattern / (part or "") / "tb.sp", section, vdd, temp, pattern, seeds, bl, t_ramp,
-             array_net, view, n_step, seed0)
+             array_net, view, n_step, seed0, abstol)
     return dict(tag=tag, section=section, vdd=vdd, temp=temp, pattern=pattern, seeds=seeds, bl=bl,
-                t_ramp=t_ramp, deck=d, keep=set(keep), view=view, seed0=seed0)
+                t_ramp=t_ramp, deck=d, keep=set(keep), view=view, seed0=seed0, abstol=abstol)
 
 
 def mc_jobs(tag: str, section: str, vdd: float, temp: float, pattern: str, seeds: int, chunk: int = 0,
@@ -394,19 +405,25 @@ def merge_parts(res: list[dict]) -> list[dict]:
     return list(by.values())
 
 
-def run_jobs(jobs_: list[dict], jobs: int = 2, reuse: bool = False) -> list[dict]:
+def run_jobs(jobs_: list[dict], jobs: int = 2, reuse: bool = False, cached_only: bool = False) -> list[dict]:
     with ThreadPoolExecutor(max(1, min(jobs, MAX_JOBS))) as ex:
-        return list(ex.map(lambda j: _run(j, reuse), jobs_))
+        return list(ex.map(lambda j: _run(j, reuse, cached_only), jobs_))
 
 
 def worst(results: list[dict]) -> dict:
     """Worst (highest) macro DRV over the runs and patterns of one (tag)."""
     runs = [dict(r, pattern=j["pattern"]) for j in results for r in j["runs"]]
-    if any(math.isnan(r["drv"]) for r in runs):
+    if not runs or any(math.isnan(r["drv"]) for r in runs):
         return dict(drv=math.nan, runs=len(runs), n_failed=sum(math.isnan(r["drv"]) for r in runs))
     w = max(runs, key=lambda r: r["drv"])
+    # `seeds`: the seeds run with every pattern (all of them unless a part is missing: cached_only)
+    by_pat: dict = {}
+    for r in runs:
+        by_pat.setdefault(r["pattern"], set()).add(r["seed"])
+    both = set.intersection(*by_pat.values()) if len(by_pat) == len({j["pattern"] for j in results}) else set()
     seeds = {r["seed"] for r in runs}
-    return dict(drv=w["drv"], worst=w, runs=len(runs), seeds=len(seeds),
+    return dict(drv=w["drv"], worst=w, runs=len(runs), seeds=len(both),
+                seeds_by_pattern={k: len(v) for k, v in sorted(by_pat.items())},
                 per_seed=[max(r["drv"] for r in runs if r["seed"] == s) for s in sorted(seeds)])
 
 
@@ -434,18 +451,20 @@ def search_table(res: list[dict]) -> list[dict]:
         out.append(dict(process=r["section"], vdd=r["vdd"], temp=r["temp"], drv=x["drv"],
                         vdda_at=x.get("vdda_at", math.nan), drop_mV_at_0v5=x.get("drop_mV_at_0v5", math.nan),
                         run_s=r["run_s"]))
-    return sorted(out, key=lambda x: -x["drv"])
+    # a point that did not finish (NaN) is listed last and never taken as the worst corner
+    return sorted(out, key=lambda x: (math.isnan(x["drv"]), 0.0 if math.isnan(x["drv"]) else -x["drv"]))
 
 
 def run(short: bool = False, jobs: int = 2, report: bool = True, reuse: bool = True,
-        fault: bool = True) -> dict:
+        fault: bool = True, cached_only: bool = False) -> dict:
     """Full form: worst-corner search (schematic view, nominal), extracted array + header with
     SEEDS_PEX mismatch seeds x both patterns at tt/ss/ff and the worst corner, the schematic view
     with SEEDS_SCH seeds at the worst corner, the ramp-rate and bit-line studies at the worst corner
     (extracted, nominal) and the planted fault (extracted, tt). Short form (CI): the schematic view,
     tt, nominal, the pattern in which the faulty cell holds 1, good and faulty.
     reuse: a deck whose text, netlist and model file are unchanged since its last run is not run
-    again; its result.json (with that digest) is taken."""
+    again; its result.json (with that digest) is taken. cached_only: nothing is run; decks without
+    such a result are left out and listed (out["missing"]; the report and the rows' run counts say so)."""
     t0 = time.time()
     BUILD.mkdir(parents=True, exist_ok=True)
     out: dict = dict(short=short)
@@ -464,8 +483,12 @@ def run(short: bool = False, jobs: int = 2, report: bool = True, reuse: bool = T
         return out
     # 1. worst corner: nominal schematic view (the ranking is the header's and the array's devices;
     #    the extracted view gives the same nominal DRV at tt: reports/macro_drv.md)
-    srch = run_jobs(search_jobs(), jobs, reuse)
-    table = search_table(srch)
+    srch = run_jobs(search_jobs() + [abstol_check_job()], jobs, reuse, cached_only)
+    out["missing"] = [r for r in srch if r.get("missing")]
+    srch = [r for r in srch if not r.get("missing")]
+    chk = [r for r in srch if r["tag"].startswith("check_abstol")]
+    out["abstol_check"] = chk[0] if chk else None
+    table = search_table([r for r in srch if not r["tag"].startswith("check_abstol")])
     w = table[0]
     wc = (w["process"], w["vdd"], w["temp"])
     out["search"], out["wc"] = table, wc
@@ -473,7 +496,9 @@ def run(short: bool = False, jobs: int = 2, report: bool = True, reuse: bool = T
     todo = signoff_jobs(wc, fault)
     # the long (cold) parts first, then the worst corner, then the rest (each job's result is kept
     # beside its deck as it ends)
-    res_o = run_jobs([todo[i] for i in order(todo)], jobs, reuse)
+    res_o = run_jobs([todo[i] for i in order(todo)], jobs, reuse, cached_only)
+    out["missing"] += [r for r in res_o if r.get("missing")]
+    res_o = [r for r in res_o if not r.get("missing")]
     by = {}
     for r in merge_parts(res_o):
         by.setdefault(r["tag"], []).append(r)
@@ -496,11 +521,17 @@ def search_jobs(points=None) -> list[dict]:
     """The worst-corner search: nominal devices, schematic view, checkerboard, one deck a point."""
     out = []
     for p, v, t in (points or SEARCH):
-        j = job(f"search_sch_{p}_{v:g}V_{t:g}C", p, v, t, "ckb", 0, view="sch")
+        j = job(f"search_sch_{p}_{v:g}V_{t:g}C", p, v, t, "ckb", 0, view="sch",
+                abstol=SEARCH_ABSTOL.get((p, t), 1e-15))
         if t < 0:
             j["timeout"] = 3600      # -40 C: the ramp runs to a low VRET in small steps
         out.append(j)
     return out
+
+
+def abstol_check_job() -> dict:
+    p, v, t, a = ABSTOL_CHECK
+    return job(f"check_abstol_sch_{p}_{v:g}V_{t:g}C", p, v, t, "ckb", 0, view="sch", abstol=a)
 
 
 def order(todo: list[dict]) -> list[int]:
@@ -613,9 +644,15 @@ def write_report(out: dict) -> None:
         ps = b.get("per_seed", [])
         nom = by["pex_wc_nom"]["drv"] if tag == "wc" else (by["pex_tt_nom"]["drv"] if tag == "tt" else math.nan)
         wr = b.get("worst", {})
-        L.append(f"| {labc[tag]} | **{_f(b['drv'])}** | {b.get('seeds', 0)} x 2 | {_f(float(np.mean(ps)) if ps else math.nan, 3)} | "
+        sp = b.get("seeds_by_pattern", {})
+        nsp = f"{b.get('seeds', 0)} x 2" + ("" if set(sp.values()) == {b.get("seeds", 0)} else
+                                          " (runs: " + ", ".join(f"{k} {v}" for k, v in sp.items()) + ")")
+        L.append(f"| {labc[tag]} | **{_f(b['drv'])}** | {nsp} | {_f(float(np.mean(ps)) if ps else math.nan, 3)} | "
                  f"{_f(min(ps) if ps else math.nan)}-{_f(max(ps) if ps else math.nan)} | {_f(wr.get('vdda_at'))} | "
                  f"{wr.get('lost', '-')} | {_f(nom)} | {b['run_s']:.0f} |")
+    if out.get("missing"):
+        L += ["", "Not in this report (decks not run; the report was written from the runs that had finished): "
+              + ", ".join(sorted(str(Path(m["deck"]).parent.relative_to(BUILD)) for m in out["missing"])) + "."]
     s = by["sch_wc"]
     L += ["", f"Schematic view (xschem array + header, same deck) at the worst corner, {s.get('seeds', 0)} seeds x "
           f"2 patterns: worst {_f(s['drv'])} V, seeds {_f(min(s['per_seed']))}-{_f(max(s['per_seed']))} V "
@@ -626,6 +663,22 @@ def write_report(out: dict) -> None:
     for x in out["search"]:
         L.append(f"| {x['process']} | {x['vdd']:g} | {x['temp']:g} | {_f(x['drv'])} | {_f(x['vdda_at'])} | "
                  f"{_f((x['drv'] - x['vdda_at']) * 1e3, 0)} | {x['run_s']:.0f} |")
+    lo = [f"{p} {t:g} C" for (p, t) in SEARCH_ABSTOL]
+    ck = out.get("abstol_check")
+    if lo:
+        p, v, t, a = ABSTOL_CHECK
+        ref = [x for x in out["search"] if (x["process"], x["vdd"], x["temp"]) == (p, v, t)]
+        L += ["", f"{' and '.join(lo)} ran with abstol {max(SEARCH_ABSTOL.values()):g} (the other points 1e-15): at "
+              "1e-15 those decks take ~0.1 us steps from the start of the ramp (0.57 ms of the 1 s ramp in 5 min "
+              "of CPU at ss), since ngspice's truncation-error tolerance on a capacitor current is abstol + "
+              "reltol |i| and the ramp's displacement currents there are ~fA. The same change at "
+              f"{p} {v:g} V {t:g} C: {_f(ref[0]['drv'], 3) if ref else '-'} V at 1e-15, "
+              f"{_f(ck['runs'][0]['drv'], 3) if ck else '-'} V at {a:g} "
+              f"({ck['run_s']:.0f} s against {ref[0]['run_s'] if ref else math.nan:.0f} s)." if ck else ""]
+    nf = [x for x in out["search"] if math.isnan(x["drv"])]
+    if nf:
+        L += ["", "Did not finish (no DRV; not a candidate for the worst corner): "
+              + ", ".join(f"{x['process']} {x['vdd']:g} V {x['temp']:g} C ({x['run_s']:.0f} s)" for x in nf) + "."]
     rs, bg, bv = by["study_ramp10"], by["study_bl_gnd"], by["study_bl_vdda"]
     nomc = [x for x in by["pex_wc_nom"]["jobs"] if x["pattern"] == "ckb"][0]["runs"][0]
     L += ["", "## Checks of the method (extracted, nominal, worst corner, checkerboard)", "",
