@@ -449,6 +449,7 @@ def search_table(res: list[dict]) -> list[dict]:
     for r in res:
         x = r["runs"][0]
         out.append(dict(process=r["section"], vdd=r["vdd"], temp=r["temp"], drv=x["drv"],
+                        held=bool(x.get("held_to_floor")),
                         vdda_at=x.get("vdda_at", math.nan), drop_mV_at_0v5=x.get("drop_mV_at_0v5", math.nan),
                         run_s=r["run_s"]))
     # a point that did not finish (NaN) is listed last and never taken as the worst corner
@@ -562,12 +563,14 @@ def signoff_jobs(wc: tuple, fault: bool = True) -> list[dict]:
 
 
 def rows(out: dict) -> list[tuple]:
-    rw = []
+    rw = []      # (a corner none of whose decks had run, cached_only, gives no row)
     for tag in ("tt", "ss", "ff", "wc"):
-        b = out["by"][f"pex_{tag}"]
-        rw.append(("drv", tag, b["drv"], BENCH, b.get("seeds", 0)))
-    b = out["by"]["sch_wc"]
-    rw.append(("drv", "wc", b["drv"], BENCH.replace("@pex", ""), b.get("seeds", 0)))
+        if f"pex_{tag}" in out["by"]:
+            b = out["by"][f"pex_{tag}"]
+            rw.append(("drv", tag, b["drv"], BENCH, b.get("seeds", 0)))
+    if "sch_wc" in out["by"]:
+        b = out["by"]["sch_wc"]
+        rw.append(("drv", "wc", b["drv"], BENCH.replace("@pex", ""), b.get("seeds", 0)))
     return rw
 
 
@@ -661,6 +664,10 @@ def write_report(out: dict) -> None:
           "| process | VDD (V) | T (C) | macro DRV (V) | VDDA at the first loss (V) | VRET - VDDA then (mV) | ngspice s |",
           "|---|---|---|---|---|---|---|"]
     for x in out["search"]:
+        if x.get("held"):        # no cell lost down to the ramp's floor: VDDA is its value at the end
+            L.append(f"| {x['process']} | {x['vdd']:g} | {x['temp']:g} | < {V_FLOOR:g} (none lost) | "
+                     f"({_f(x['vdda_at'])} at the end) | - | {x['run_s']:.0f} |")
+            continue
         L.append(f"| {x['process']} | {x['vdd']:g} | {x['temp']:g} | {_f(x['drv'])} | {_f(x['vdda_at'])} | "
                  f"{_f((x['drv'] - x['vdda_at']) * 1e3, 0)} | {x['run_s']:.0f} |")
     lo = [f"{p} {t:g} C" for (p, t) in SEARCH_ABSTOL]
