@@ -139,12 +139,21 @@ def header_state(mfile: Path, dut: Path, vdd: float, temp: float, d: Path) -> di
     from an operating point: the start state of the DRV run."""
     d.mkdir(parents=True, exist_ok=True)
     deck_ = d / "hdr_op.sp"
-    deck_.write_text("\n".join([
+    text = "\n".join([
         "* header alone in sleep: its node voltages", f".include {mfile}", f".include {dut}",
         f".temp {temp:g}", f"Vdd vdd 0 {vdd:g}", f"Vslp sleep 0 {vdd:g}", f"Vret vret 0 {V_TOP:g}",
         f"Vdda vdda 0 {V_TOP:g}", "Xhdr sleep vdda vret vdd 0 header",
-        ".control", "op", "print all", "echo RESULT done 1", ".endc", ".end"]) + "\n")
-    out = ngspice.run(deck_, timeout=900, threads=1)
+        ".control", "op", "print all", "echo RESULT done 1", ".endc", ".end"]) + "\n"
+    # an op already run on the same deck text and the same included files is read back from its log
+    import hashlib
+    key = hashlib.sha256(text.encode() + mfile.read_bytes() + dut.read_bytes()).hexdigest()[:16]
+    log, kf = d / "hdr_op.log", d / "hdr_op.key"
+    if deck_.exists() and log.exists() and kf.exists() and kf.read_text() == key:
+        out = log.read_text()
+    else:
+        deck_.write_text(text)
+        out = ngspice.run(deck_, timeout=900, threads=1)
+        kf.write_text(key)
     st = {m.group(1).lower(): float(m.group(2))
           for m in re.finditer(r"^\s*(xhdr\.\S+)\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)}
     if not st:
