@@ -27,7 +27,9 @@ are reported beside it (the MRET drop), and the first full flip of a cell (`drv_
 
 Mismatch: `<process>_mm` sections through the shared size-class models (plaquad/flow/models.py:
 per-instance AGAUSS as in the kit), `setseed k` + `mc_source`, fixed seeds 1..N in one ngspice
-process per (corner, pattern). One seed draws all 3072 devices: 256 cell samples per seed.
+process per (corner, pattern); at -40 C (~4-5 min of CPU a seed) in decks of CHUNK_COLD consecutive
+seeds run side by side (mc_jobs / merge_parts: the seed alone sets the draw). One seed draws all
+3072 devices: 256 cell samples per seed.
 The worst corner comes from a nominal search over process x temperature x VDD on the schematic
 view of the same deck (SEARCH); planted fault: one cell without its pull-up P1 (fault_array).
 Run times and the CI short form: reports/macro_drv.md, tests/test_04_macro_drv.py.
@@ -67,17 +69,21 @@ T_SETTLE = 20e-6     # s at V_TOP before the ramp
 T_RAMP = 1.0         # s from V_TOP to V_FLOOR (the step count is set by N_STEP, not by T_RAMP)
 N_STEP = 170         # at most (V_TOP - V_FLOOR) / N_STEP of VRET per time step (5 mV)
 D_LOST = 0.5         # normalised differential below -D_LOST: the cell is in the other state
-MAX_JOBS = 2
+MAX_JOBS = 3         # ngspice processes at a time (the machine is shared)
 # spec corners: (kit section, VDD, T)
 CORNERS = {"tt": ("tt", 1.8, 27.0), "ss": ("ss", 1.62, 125.0), "ff": ("ff", 1.98, -40.0)}
 # the worst-corner search (nominal devices): process x temperature, VDD 1.98 V (the header's
 # n-well sits on VDD: the highest VDD gives MRET the most body bias) and the corners' own VDD.
-# At -40 C only tt / ff / fs: the ss and sf decks at -40 C crawled (0.8 ms of the 1 s ramp in 15 min,
-# steps of ~0.2 us, before the detector's stop existed; stopped) and -40 C is where the array leaks
-# least (the tt / ff / fs -40 C rows are the lowest of their process).
-SEARCH = [(p, 1.98, t) for p in ("tt", "ss", "ff", "fs", "sf") for t in (27.0, 125.0)]
-SEARCH += [("tt", 1.98, -40.0), ("ff", 1.98, -40.0), ("fs", 1.98, -40.0)]
+SEARCH = [(p, 1.98, t) for p in ("tt", "ss", "ff", "fs", "sf") for t in (27.0, 125.0, -40.0)]
 SEARCH += [("ss", 1.62, 125.0), ("tt", 1.8, 27.0), ("fs", 1.62, 125.0), ("fs", 1.8, 125.0)]
+# ss and sf at -40 C: at abstol 1e-15 the transient takes ~0.1 us steps from the start of the ramp
+# (0.57 ms of the 1 s ramp in 5 min of CPU, i.e. days for the deck; the first-loss stop does not
+# help: nothing is lost yet), at 1e-14 it takes the ramp's own steps. ngspice's truncation-error
+# tolerance on a capacitor current is abstol + reltol |i|, and at ss / sf -40 C the displacement
+# currents of the ramp are ~fA. These two points run at abstol 1e-14; ABSTOL_CHECK runs the tt
+# -40 C point at 1e-14 too, beside its 1e-15 search run (the report gives both).
+SEARCH_ABSTOL = {("ss", -40.0): 1e-14, ("sf", -40.0): 1e-14}
+ABSTOL_CHECK = ("tt", 1.98, -40.0, 1e-14)
 
 
 def stored(r: int, c: int, pattern: str) -> int:
@@ -133,12 +139,21 @@ def header_state(mfile: Path, dut: Path, vdd: float, temp: float, d: Path) -> di
     from an operating point: the start state of the DRV run."""
     d.mkdir(parents=True, exist_ok=True)
     deck_ = d / "hdr_op.sp"
-    deck_.write_text("\n".join([
+    text = "\n".join([
         "* header alone in sleep: its node voltages", f".include {mfile}", f".include {dut}",
         f".temp {temp:g}", f"Vdd vdd 0 {vdd:g}", f"Vslp sleep 0 {vdd:g}", f"Vret vret 0 {V_TOP:g}",
         f"Vdda vdda 0 {V_TOP:g}", "Xhdr sleep vdda vret vdd 0 header",
-        ".control", "op", "print all", "echo RESULT done 1", ".endc", ".end"]) + "\n")
-    out = ngspice.run(deck_, timeout=900, threads=1)
+        ".control", "op", "print all", "echo RESULT done 1", ".endc", ".end"]) + "\n"
+    # an op already run on the same deck text and the same included files is read back from its log
+    import hashlib
+    key = hashlib.sha256(text.encode() + mfile.read_bytes() + dut.read_bytes()).hexdigest()[:16]
+    log, kf = d / "hdr_op.log", d / "hdr_op.key"
+    if deck_.exists() and log.exists() and kf.exists() and kf.read_text() == key:
+        out = log.read_text()
+    else:
+        deck_.write_text(text)
+        out = ngspice.run(deck_, timeout=900, threads=1)
+        kf.write_text(key)
     st = {m.group(1).lower(): float(m.group(2))
           for m in re.finditer(r"^\s*(xhdr\.\S+)\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)}
     if not st:
@@ -148,8 +163,10 @@ def header_state(mfile: Path, dut: Path, vdd: float, temp: float, d: Path) -> di
 
 def deck(path: Path, section: str, vdd: float, temp: float, pattern: str, seeds: int,
          bl: str = "float", t_ramp: float = T_RAMP, array_net: Path | None = None, view: str = "pex",
-         n_step: int = None) -> Path:
-    """One ngspice deck: seeds = 0 nominal (`section`), seeds = N: N mismatch runs (`section`_mm)."""
+         n_step: int = None, seed0: int = 1, abstol: float = 1e-15) -> Path:
+    """One ngspice deck: seeds = 0 nominal (`section`), seeds = N: N mismatch runs (`section`_mm),
+    fixed seeds seed0 .. seed0 + N - 1 (`setseed k` before each run's `mc_source`: the seed alone
+    sets the draw, so seeds 1..40 split over several decks give the runs one deck would)."""
     path.parent.mkdir(parents=True, exist_ok=True)
     text = dut_text(view, array_net)
     pc = pieces(text, view)
@@ -183,7 +200,7 @@ def deck(path: Path, section: str, vdd: float, temp: float, pattern: str, seeds:
          ".options klu method=gear",
          # pA-level currents at -40 C: the default gmin (1e-12 S on every node) and abstol (1 pA)
          # would be as large as the leakage that holds (or discharges) a node
-         ".options gmin=1e-15 abstol=1e-15",
+         f".options gmin=1e-15 abstol={abstol:g}",
          f"Vdd vdd 0 {vdd:g}", f"Vslp sleep 0 {vdd:g}",
          f"Vret vret 0 pwl(0 {v0:g} {t1:.6e} {v0:g} {tstop:.6e} {V_FLOOR:g} {2 * tstop:.6e} {V_FLOOR:g})",
          "Xhdr sleep vdda vret vdd 0 header",
@@ -218,7 +235,7 @@ def deck(path: Path, section: str, vdd: float, temp: float, pattern: str, seeds:
     L += [".save " + " ".join(sv[i:i + 10]) for i in range(0, len(sv), 10)]
     ctl = [".control"]
     if seeds:
-        ctl += ["let k = 1", f"dowhile k <= {seeds}", "  setseed $&k", "  mc_source",
+        ctl += [f"let k = {seed0}", f"dowhile k <= {seed0 + seeds - 1}", "  setseed $&k", "  mc_source",
                 "  stop when v(mon) < 0",
                 f"  tran {tmax / 10:.4e} {tstop:.6e} 0 {tmax:.4e} uic",
                 "  set kk = \"$&k\"", "  write run_{$kk}.raw", "  echo RESULT done_$&k 1",
@@ -317,16 +334,19 @@ def _key(d: Path) -> str:
     return h.hexdigest()[:16]
 
 
-def _run(job: dict, reuse: bool = False) -> dict:
+def _run(job: dict, reuse: bool = False, cached_only: bool = False) -> dict:
     """Run one deck (or, reuse=True, take the result a run of the SAME deck, netlist and models left
-    beside it: result.json carries the digest) and detect the loss in every raw file."""
+    beside it: result.json carries the digest) and detect the loss in every raw file.
+    cached_only: never run; a deck without such a result comes back with no runs (`missing`)."""
     d = job["deck"]
     key = _key(d)
     cache = d.parent / "result.json"
-    if reuse and cache.exists():
+    if (reuse or cached_only) and cache.exists():
         old = json.loads(cache.read_text())
         if old.get("key") == key:
             return dict(job, runs=old["runs"], run_s=old["run_s"], deck=str(d), key=key, reused=True)
+    if cached_only:
+        return dict(job, runs=[], run_s=0.0, deck=str(d), key=key, missing=True)
     t0 = time.time()
     for f in d.parent.glob("run_*.raw"):
         f.unlink()
@@ -336,7 +356,8 @@ def _run(job: dict, reuse: bool = False) -> dict:
         out = f"FAILED {type(e).__name__}"
     res = ngspice.results(out)
     runs = []
-    for k in ([0] if not job["seeds"] else range(1, job["seeds"] + 1)):
+    s0 = job.get("seed0", 1)
+    for k in ([0] if not job["seeds"] else range(s0, s0 + job["seeds"])):
         raw = d.parent / f"run_{k}.raw"
         if res.get(f"done_{k}") != 1 or not raw.exists():
             runs.append(dict(seed=k, drv=math.nan, failed=True))
@@ -352,37 +373,77 @@ def _run(job: dict, reuse: bool = False) -> dict:
 
 def job(tag: str, section: str, vdd: float, temp: float, pattern: str, seeds: int, bl: str = "float",
         t_ramp: float = T_RAMP, array_net: Path | None = None, keep=(0, 1), view: str = "pex",
-        n_step: int | None = None) -> dict:
-    d = deck(BUILD / tag / pattern / "tb.sp", section, vdd, temp, pattern, seeds, bl, t_ramp, array_net,
-             view, n_step)
+        n_step: int | None = None, seed0: int = 1, part: str | None = None, abstol: float = 1e-15) -> dict:
+    d = deck(BUILD / tag / pattern / (part or "") / "tb.sp", section, vdd, temp, pattern, seeds, bl, t_ramp,
+             array_net, view, n_step, seed0, abstol)
     return dict(tag=tag, section=section, vdd=vdd, temp=temp, pattern=pattern, seeds=seeds, bl=bl,
-                t_ramp=t_ramp, deck=d, keep=set(keep), view=view)
+                t_ramp=t_ramp, deck=d, keep=set(keep), view=view, seed0=seed0, abstol=abstol)
 
 
-def run_jobs(jobs_: list[dict], jobs: int = 2, reuse: bool = False) -> list[dict]:
+def mc_jobs(tag: str, section: str, vdd: float, temp: float, pattern: str, seeds: int, chunk: int = 0,
+            **kw) -> list[dict]:
+    """The mismatch runs of seeds 1..`seeds`: one deck, or (chunk > 0) decks of `chunk` consecutive
+    seeds each (build/plaquad_drv/<tag>/<pattern>/s<first>-<last>/), run as separate ngspice
+    processes and put back together by merge_parts(). Each run's draw is set by its seed only."""
+    if not chunk or seeds <= chunk:
+        return [job(tag, section, vdd, temp, pattern, seeds, **kw)]
+    out = []
+    for a in range(1, seeds + 1, chunk):
+        n = min(chunk, seeds + 1 - a)
+        j = job(tag, section, vdd, temp, pattern, n, seed0=a, part=f"s{a:02d}-{a + n - 1:02d}", **kw)
+        j["timeout"] = 900 + 600 * n         # -40 C: ~4-5 min of CPU per seed on a loaded machine
+        out.append(j)
+    return out
+
+
+def merge_parts(res: list[dict]) -> list[dict]:
+    """Results of the parts of one (tag, pattern) as one result (runs in seed order, run_s summed)."""
+    by: dict = {}
+    for r in res:
+        k = (r["tag"], r["pattern"])
+        if k not in by:
+            by[k] = dict(r, runs=list(r["runs"]), parts=[r["deck"]])
+            continue
+        m = by[k]
+        m["runs"] = sorted(m["runs"] + r["runs"], key=lambda x: x["seed"])
+        m["run_s"] += r["run_s"]
+        m["seeds"] += r["seeds"]
+        m["parts"].append(r["deck"])
+        if r["seed0"] < m["seed0"]:          # the first part's folder keeps seed 1's raw file (the plot)
+            m["seed0"], m["deck"] = r["seed0"], r["deck"]
+    return list(by.values())
+
+
+def run_jobs(jobs_: list[dict], jobs: int = 2, reuse: bool = False, cached_only: bool = False) -> list[dict]:
     with ThreadPoolExecutor(max(1, min(jobs, MAX_JOBS))) as ex:
-        return list(ex.map(lambda j: _run(j, reuse), jobs_))
+        return list(ex.map(lambda j: _run(j, reuse, cached_only), jobs_))
 
 
 def worst(results: list[dict]) -> dict:
     """Worst (highest) macro DRV over the runs and patterns of one (tag)."""
     runs = [dict(r, pattern=j["pattern"]) for j in results for r in j["runs"]]
-    if any(math.isnan(r["drv"]) for r in runs):
+    if not runs or any(math.isnan(r["drv"]) for r in runs):
         return dict(drv=math.nan, runs=len(runs), n_failed=sum(math.isnan(r["drv"]) for r in runs))
     w = max(runs, key=lambda r: r["drv"])
+    # `seeds`: the seeds run with every pattern (all of them unless a part is missing: cached_only)
+    by_pat: dict = {}
+    for r in runs:
+        by_pat.setdefault(r["pattern"], set()).add(r["seed"])
+    both = set.intersection(*by_pat.values()) if len(by_pat) == len({j["pattern"] for j in results}) else set()
     seeds = {r["seed"] for r in runs}
-    return dict(drv=w["drv"], worst=w, runs=len(runs), seeds=len(seeds),
+    return dict(drv=w["drv"], worst=w, runs=len(runs), seeds=len(both),
+                seeds_by_pattern={k: len(v) for k, v in sorted(by_pat.items())},
                 per_seed=[max(r["drv"] for r in runs if r["seed"] == s) for s in sorted(seeds)])
 
 
 # ---- the campaign ------------------------------------------------------------------------------
-# extracted: mismatch seeds per corner (x 2 patterns). ff (-40 C) only 2 (open item row:drv@ff): ~4 min
-# of CPU per seed there
-# against 7-15 s at 27 / 125 C (the ramp runs to a lower VRET and the leakage that moves the nodes is
-# 2-3 decades smaller), and it is the corner furthest from the limit (reports/macro_drv.md). One
-# seed draws every device of the 256 cells (256 cell samples per seed and pattern); the cell's own
-# 40-seed tail is the supporting cell row qccm12t/tb_drv@pex.
-SEEDS_PEX = {"tt": 40, "ss": 40, "ff": 2, "wc": 40}
+# extracted: mismatch seeds per corner (x 2 patterns). At -40 C a seed costs ~4-5 min of CPU (7-15 s
+# at 27 / 125 C: the ramp runs to a lower VRET and the leakage that moves the nodes is 2-3 decades
+# smaller), so there the seeds are split into decks of CHUNK_COLD seeds run side by side (mc_jobs).
+# One seed draws every device of the 256 cells (256 cell samples per seed and pattern); the cell's
+# own 40-seed tail is the supporting cell row qccm12t/tb_drv@pex.
+SEEDS_PEX = {"tt": 40, "ss": 40, "ff": 40, "wc": 40}
+CHUNK_COLD = 4
 SEEDS_SCH = 40                                          # schematic view at the worst corner (support)
 SEEDS_SHORT = 0                                         # CI: nominal devices
 N_STEP_SHORT = 85                                       # CI: 10 mV of VRET per step at most
@@ -397,20 +458,23 @@ def search_table(res: list[dict]) -> list[dict]:
     for r in res:
         x = r["runs"][0]
         out.append(dict(process=r["section"], vdd=r["vdd"], temp=r["temp"], drv=x["drv"],
+                        held=bool(x.get("held_to_floor")),
                         vdda_at=x.get("vdda_at", math.nan), drop_mV_at_0v5=x.get("drop_mV_at_0v5", math.nan),
                         run_s=r["run_s"]))
-    return sorted(out, key=lambda x: -x["drv"])
+    # a point that did not finish (NaN) is listed last and never taken as the worst corner
+    return sorted(out, key=lambda x: (math.isnan(x["drv"]), 0.0 if math.isnan(x["drv"]) else -x["drv"]))
 
 
 def run(short: bool = False, jobs: int = 2, report: bool = True, reuse: bool = True,
-        fault: bool = True) -> dict:
+        fault: bool = True, cached_only: bool = False) -> dict:
     """Full form: worst-corner search (schematic view, nominal), extracted array + header with
     SEEDS_PEX mismatch seeds x both patterns at tt/ss/ff and the worst corner, the schematic view
     with SEEDS_SCH seeds at the worst corner, the ramp-rate and bit-line studies at the worst corner
     (extracted, nominal) and the planted fault (extracted, tt). Short form (CI): the schematic view,
     tt, nominal, the pattern in which the faulty cell holds 1, good and faulty.
     reuse: a deck whose text, netlist and model file are unchanged since its last run is not run
-    again; its result.json (with that digest) is taken."""
+    again; its result.json (with that digest) is taken. cached_only: nothing is run; decks without
+    such a result are left out and listed (out["missing"]; the report and the rows' run counts say so)."""
     t0 = time.time()
     BUILD.mkdir(parents=True, exist_ok=True)
     out: dict = dict(short=short)
@@ -429,18 +493,71 @@ def run(short: bool = False, jobs: int = 2, report: bool = True, reuse: bool = T
         return out
     # 1. worst corner: nominal schematic view (the ranking is the header's and the array's devices;
     #    the extracted view gives the same nominal DRV at tt: reports/macro_drv.md)
-    srch = run_jobs([job(f"search_sch_{p}_{v:g}V_{t:g}C", p, v, t, "ckb", 0, view="sch") for p, v, t in SEARCH],
-                    jobs, reuse)
-    table = search_table(srch)
+    srch = run_jobs(search_jobs() + [abstol_check_job()], jobs, reuse, cached_only)
+    out["missing"] = [r for r in srch if r.get("missing")]
+    srch = [r for r in srch if not r.get("missing")]
+    chk = [r for r in srch if r["tag"].startswith("check_abstol")]
+    out["abstol_check"] = chk[0] if chk else None
+    table = search_table([r for r in srch if not r["tag"].startswith("check_abstol")])
     w = table[0]
     wc = (w["process"], w["vdd"], w["temp"])
     out["search"], out["wc"] = table, wc
     # 2. the sign-off runs (extracted), the schematic support, the studies, the fault
+    todo = signoff_jobs(wc, fault)
+    # the long (cold) parts first, then the worst corner, then the rest (each job's result is kept
+    # beside its deck as it ends)
+    res_o = run_jobs([todo[i] for i in order(todo)], jobs, reuse, cached_only)
+    out["missing"] += [r for r in res_o if r.get("missing")]
+    res_o = [r for r in res_o if not r.get("missing")]
+    by = {}
+    for r in merge_parts(res_o):
+        by.setdefault(r["tag"], []).append(r)
+    out["by"] = {k: dict(worst(v), run_s=sum(x["run_s"] for x in v), jobs=v) for k, v in by.items()}
+    out["rows"] = rows(out)
+    out["wall_s"] = time.time() - t0
+    allr = srch + res_o
+    out["ngspice_s"] = sum(r["run_s"] for r in allr)
+    out["n_jobs"], out["n_reused"] = len(allr), sum(bool(r.get("reused")) for r in allr)
+    ngspice.write_results(RESULTS, out["rows"])
+    if report:
+        try:
+            write_report(out)
+        except Exception as e:       # the rows stand; the report can be rewritten from the cached runs
+            print(f"bench_macro_drv: report not written: {type(e).__name__}: {e}")
+    return out
+
+
+def search_jobs(points=None) -> list[dict]:
+    """The worst-corner search: nominal devices, schematic view, checkerboard, one deck a point."""
+    out = []
+    for p, v, t in (points or SEARCH):
+        j = job(f"search_sch_{p}_{v:g}V_{t:g}C", p, v, t, "ckb", 0, view="sch",
+                abstol=SEARCH_ABSTOL.get((p, t), 1e-15))
+        if t < 0:
+            j["timeout"] = 3600      # -40 C: the ramp runs to a low VRET in small steps
+        out.append(j)
+    return out
+
+
+def abstol_check_job() -> dict:
+    p, v, t, a = ABSTOL_CHECK
+    return job(f"check_abstol_sch_{p}_{v:g}V_{t:g}C", p, v, t, "ckb", 0, view="sch", abstol=a)
+
+
+def order(todo: list[dict]) -> list[int]:
+    """Run order: cold parts (longest) first, then the worst corner, its schematic view, ff, the rest."""
+    prio = {"pex_wc": 1, "sch_wc": 2, "pex_ff": 3, "pex_tt": 5, "pex_ss": 6}
+    return sorted(range(len(todo)), key=lambda i: (0 if todo[i]["seeds"] and todo[i]["temp"] < 0 else
+                                                   prio.get(todo[i]["tag"], 4), i))
+
+
+def signoff_jobs(wc: tuple, fault: bool = True) -> list[dict]:
+    """Every job of the full form once the worst corner `wc` (process, VDD, T) is known."""
     todo = []
     for tag in ("tt", "ss", "ff", "wc"):
         sec, v, t = corner_of(tag, wc)
         for pat in PATTERNS:
-            todo.append(job(f"pex_{tag}", sec, v, t, pat, SEEDS_PEX[tag]))
+            todo += mc_jobs(f"pex_{tag}", sec, v, t, pat, SEEDS_PEX[tag], chunk=CHUNK_COLD if t < 0 else 0)
     for pat in PATTERNS:
         todo.append(job("sch_wc", wc[0], wc[1], wc[2], pat, SEEDS_SCH, view="sch"))
         todo.append(job("pex_wc_nom", wc[0], wc[1], wc[2], pat, 0))
@@ -451,35 +568,18 @@ def run(short: bool = False, jobs: int = 2, report: bool = True, reuse: bool = T
     todo.append(job("pex_tt_nom", "tt", 1.8, 27.0, pat_f, 0))
     if fault:
         todo.append(job("fault_tt", "tt", 1.8, 27.0, pat_f, 0, array_net=fault_array(view="pex")))
-    # the worst corner first, then the rest (each job's result is kept beside its deck as it ends)
-    prio = {"pex_wc": 0, "sch_wc": 1, "pex_ff": 2, "pex_tt": 4, "pex_ss": 5}
-    order = sorted(range(len(todo)), key=lambda i: prio.get(todo[i]["tag"], 3))
-    res_o = run_jobs([todo[i] for i in order], jobs, reuse)
-    res = [None] * len(todo)
-    for i, r in zip(order, res_o):
-        res[i] = r
-    by = {}
-    for r in res:
-        by.setdefault(r["tag"], []).append(r)
-    out["by"] = {k: dict(worst(v), run_s=sum(x["run_s"] for x in v), jobs=v) for k, v in by.items()}
-    out["rows"] = rows(out)
-    out["wall_s"] = time.time() - t0
-    ngspice.write_results(RESULTS, out["rows"])
-    if report:
-        try:
-            write_report(out)
-        except Exception as e:       # the rows stand; the report can be rewritten from the cached runs
-            print(f"bench_macro_drv: report not written: {type(e).__name__}: {e}")
-    return out
+    return todo
 
 
 def rows(out: dict) -> list[tuple]:
-    rw = []
+    rw = []      # (a corner none of whose decks had run, cached_only, gives no row)
     for tag in ("tt", "ss", "ff", "wc"):
-        b = out["by"][f"pex_{tag}"]
-        rw.append(("drv", tag, b["drv"], BENCH, b.get("seeds", 0)))
-    b = out["by"]["sch_wc"]
-    rw.append(("drv", "wc", b["drv"], BENCH.replace("@pex", ""), b.get("seeds", 0)))
+        if f"pex_{tag}" in out["by"]:
+            b = out["by"][f"pex_{tag}"]
+            rw.append(("drv", tag, b["drv"], BENCH, b.get("seeds", 0)))
+    if "sch_wc" in out["by"]:
+        b = out["by"]["sch_wc"]
+        rw.append(("drv", "wc", b["drv"], BENCH.replace("@pex", ""), b.get("seeds", 0)))
     return rw
 
 
@@ -556,9 +656,15 @@ def write_report(out: dict) -> None:
         ps = b.get("per_seed", [])
         nom = by["pex_wc_nom"]["drv"] if tag == "wc" else (by["pex_tt_nom"]["drv"] if tag == "tt" else math.nan)
         wr = b.get("worst", {})
-        L.append(f"| {labc[tag]} | **{_f(b['drv'])}** | {b.get('seeds', 0)} x 2 | {_f(float(np.mean(ps)) if ps else math.nan, 3)} | "
+        sp = b.get("seeds_by_pattern", {})
+        nsp = f"{b.get('seeds', 0)} x 2" + ("" if set(sp.values()) == {b.get("seeds", 0)} else
+                                          " (runs: " + ", ".join(f"{k} {v}" for k, v in sp.items()) + ")")
+        L.append(f"| {labc[tag]} | **{_f(b['drv'])}** | {nsp} | {_f(float(np.mean(ps)) if ps else math.nan, 3)} | "
                  f"{_f(min(ps) if ps else math.nan)}-{_f(max(ps) if ps else math.nan)} | {_f(wr.get('vdda_at'))} | "
                  f"{wr.get('lost', '-')} | {_f(nom)} | {b['run_s']:.0f} |")
+    if out.get("missing"):
+        L += ["", "Not in this report (decks not run; the report was written from the runs that had finished): "
+              + ", ".join(sorted(str(Path(m["deck"]).parent.relative_to(BUILD)) for m in out["missing"])) + "."]
     s = by["sch_wc"]
     L += ["", f"Schematic view (xschem array + header, same deck) at the worst corner, {s.get('seeds', 0)} seeds x "
           f"2 patterns: worst {_f(s['drv'])} V, seeds {_f(min(s['per_seed']))}-{_f(max(s['per_seed']))} V "
@@ -567,10 +673,28 @@ def write_report(out: dict) -> None:
           "| process | VDD (V) | T (C) | macro DRV (V) | VDDA at the first loss (V) | VRET - VDDA then (mV) | ngspice s |",
           "|---|---|---|---|---|---|---|"]
     for x in out["search"]:
+        if x.get("held"):        # no cell lost down to the ramp's floor: VDDA is its value at the end
+            L.append(f"| {x['process']} | {x['vdd']:g} | {x['temp']:g} | < {V_FLOOR:g} (none lost) | "
+                     f"({_f(x['vdda_at'])} at the end) | - | {x['run_s']:.0f} |")
+            continue
         L.append(f"| {x['process']} | {x['vdd']:g} | {x['temp']:g} | {_f(x['drv'])} | {_f(x['vdda_at'])} | "
                  f"{_f((x['drv'] - x['vdda_at']) * 1e3, 0)} | {x['run_s']:.0f} |")
-    L += ["", "Not searched: ss and sf at -40 C (their decks crawled, 0.8 ms of the 1 s ramp in 15 min, in a "
-          "run before the detector's stop existed; -40 C is where each process's DRV is lowest above)."]
+    lo = [f"{p} {t:g} C" for (p, t) in SEARCH_ABSTOL]
+    ck = out.get("abstol_check")
+    if lo:
+        p, v, t, a = ABSTOL_CHECK
+        ref = [x for x in out["search"] if (x["process"], x["vdd"], x["temp"]) == (p, v, t)]
+        L += ["", f"{' and '.join(lo)} ran with abstol {max(SEARCH_ABSTOL.values()):g} (the other points 1e-15): at "
+              "1e-15 those decks take ~0.1 us steps from the start of the ramp (0.57 ms of the 1 s ramp in 5 min "
+              "of CPU at ss), since ngspice's truncation-error tolerance on a capacitor current is abstol + "
+              "reltol |i| and the ramp's displacement currents there are ~fA. The same change at "
+              f"{p} {v:g} V {t:g} C: {_f(ref[0]['drv'], 3) if ref else '-'} V at 1e-15, "
+              f"{_f(ck['runs'][0]['drv'], 3) if ck else '-'} V at {a:g} "
+              f"({ck['run_s']:.0f} s against {ref[0]['run_s'] if ref else math.nan:.0f} s)." if ck else ""]
+    nf = [x for x in out["search"] if math.isnan(x["drv"])]
+    if nf:
+        L += ["", "Did not finish (no DRV; not a candidate for the worst corner): "
+              + ", ".join(f"{x['process']} {x['vdd']:g} V {x['temp']:g} C ({x['run_s']:.0f} s)" for x in nf) + "."]
     rs, bg, bv = by["study_ramp10"], by["study_bl_gnd"], by["study_bl_vdda"]
     nomc = [x for x in by["pex_wc_nom"]["jobs"] if x["pattern"] == "ckb"][0]["runs"][0]
     L += ["", "## Checks of the method (extracted, nominal, worst corner, checkerboard)", "",
@@ -616,8 +740,13 @@ def write_report(out: dict) -> None:
           f"{_f((rs['drv'] - nomc['drv']) * 1e3, 0)} mV.",
           ]
     L += ["", "![VDDA against VRET, macro DRV per seed](macro_drv.png)", "",
-          f"Wall time of the full form: {out['wall_s'] / 60:.0f} min (2 ngspice at a time, one thread each, "
-          "on the shared 8-core machine)."]
+          f"ngspice time of all {out.get('n_jobs', '-')} decks (search, parts and studies): "
+          f"{out.get('ngspice_s', math.nan) / 3600:.1f} h, at most {MAX_JOBS} ngspice at a time, one thread "
+          "each, on the shared 8-core machine. "
+          + (f"Wall time of this run: {out['wall_s'] / 60:.0f} min" if not out.get("n_reused") else
+             f"This report's run took {out['n_reused']} of them from the cache (decks, netlists and models "
+             f"unchanged since they ran: result.json beside each deck) and ran {out['n_jobs'] - out['n_reused']}; "
+             f"its wall time: {out['wall_s'] / 60:.0f} min") + "."]
     REPORT.write_text("\n".join(L) + "\n")
     plot(out)
 
