@@ -8,10 +8,8 @@ Written by `python -m plaquad.benches.bench_macro_drv` (the campaign's full form
 |---|---|---|---|---|---|---|---|---|
 | tt 1.8 V 27 C | **0.57** | 40 x 2 | 0.559 | 0.55-0.57 | 0.29 | 1 | 0.53 | 2028 |
 | ss 1.62 V 125 C | **0.61** | 40 x 2 | 0.598 | 0.59-0.61 | 0.35 | 1 | - | 1882 |
-| ff 1.98 V -40 C | **0.52** | 32 x 2 | 0.512 | 0.50-0.52 | 0.26 | 1 | - | 17861 |
+| ff 1.98 V -40 C | **0.52** | 40 x 2 | 0.512 | 0.50-0.52 | 0.26 | 1 | - | 21703 |
 | **wc** = fs 1.98 V 125 C | **0.79** | 40 x 2 | 0.779 | 0.77-0.79 | 0.55 | 2 | 0.75 | 897 |
-
-Not in this report (decks not run; the report was written from the runs that had finished): pex_ff/ckb/s33-36, pex_ff/ckb/s37-40, pex_ff/ickb/s33-36, pex_ff/ickb/s37-40.
 
 Schematic view (xschem array + header, same deck) at the worst corner, 40 seeds x 2 patterns: worst 0.79 V, seeds 0.77-0.79 V (support row `plaquad/tb_drv_array`), 370 ngspice-s.
 
@@ -63,4 +61,4 @@ Cell x_r5_c7 without its pull-up P1 (I1 to VDDA, gate I2), deleted from a copy o
 
 ![VDDA against VRET, macro DRV per seed](macro_drv.png)
 
-ngspice time of all 51 decks (search, parts and studies): 6.9 h, at most 3 ngspice at a time, one thread each, on the shared 8-core machine. This report's run took 51 of them from the cache (decks, netlists and models unchanged since they ran: result.json beside each deck) and ran 0; its wall time: 0 min.
+ngspice time of all 55 decks (search, parts and studies): 7.9 h, at most 4 ngspice at a time, one thread each, on the shared 8-core machine. This report's run took 51 of them from the cache (decks, netlists and models unchanged since they ran: result.json beside each deck) and ran 4; its wall time: 19 min.
