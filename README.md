@@ -57,7 +57,7 @@ of every CI run; `make release` refuses while it holds an item.
 
 <!-- gate:begin (written by `make spec` from reports/results.csv; do not edit) -->
 
-Gate: **PASS** - 62 of 63 row/corner entries signed off, 1 open; 5 items on the open list (spec/open_items.csv). Limits beside the brief's figure ('-': not a brief figure); every value is the sign-off bench's, supporting benches beside it.
+Gate: **PASS** - 63 of 63 row/corner entries signed off, 0 open; 3 items on the open list (spec/open_items.csv). Limits beside the brief's figure ('-': not a brief figure); every value is the sign-off bench's, supporting benches beside it.
 
 | row | corner | sign-off bench | measured | limit | brief | margin | unit | status | supporting (bench = value) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ Gate: **PASS** - 62 of 63 row/corner entries signed off, 1 open; 5 items on the 
 | wake_time | ff | plaquad/tb_sleep_wake@pex | 14.02 | 30 | 30 | 15.98 | ns | PASS | plaquad/tb_sleep_wake = 12.99 |
 | drv | tt | plaquad/tb_drv_array@pex | 0.5688 | 0.9 | 0.9 | 0.3312 | V | PASS | qccm12t/tb_drv@pex = 0.34 |
 | drv | ss | plaquad/tb_drv_array@pex | 0.6081 | 0.9 | 0.9 | 0.2919 | V | PASS | qccm12t/tb_drv@pex = 0.37 |
-| drv | ff | plaquad/tb_drv_array@pex | 0.5197 | 0.9 | 0.9 | 0.3803 | V | OPEN(FAIL(runs)) (2 of 40 MC runs) | qccm12t/tb_drv@pex = 0.31 |
+| drv | ff | plaquad/tb_drv_array@pex | 0.5224 | 0.9 | 0.9 | 0.3776 | V | PASS | qccm12t/tb_drv@pex = 0.31 |
 | drv | wc | plaquad/tb_drv_array@pex | 0.7881 | 0.9 | 0.9 | 0.1119 | V | PASS | plaquad/tb_drv_array = 0.7932 |
 | retention_1v0_fails | tt | qccm12t/tb_drv@pex | 0 | 0 | 0 | 0 | count | PASS | - |
 | retention_1v0_fails | ss | qccm12t/tb_drv@pex | 0 | 0 | 0 | 0 | count | PASS | - |
@@ -128,12 +128,10 @@ Gate: **PASS** - 62 of 63 row/corner entries signed off, 1 open; 5 items on the 
 Open list:
 
 ```
-OPEN ITEMS: 5
+OPEN ITEMS: 3
   [3] input_hold: macro ADDR/DIN/WE hold on the extracted macro 0.825 / 1.120 / 0.700 ns at tt / ss / ff exceeds an hd dfxtp_1 clock-to-Q at every corner: a bare flop-to-macro path fails hold (slack -0.512 / -0.510 / -0.496 ns, views/README.md); integrators must hold-buffer (the tests' tiny design needs two sky130_fd_sc_hd__dlygate4sd3_1 in series per input: with one, ff hold slack is -0.13 ns) (since 2026-12-16) - the input latches close one NOR + two buffers after CLK; on the schematic macro the ff hold was 0.187 ns (9 ps short), the extracted wiring made it 0.64-0.70 ns at ff; a data-path delay in pq_dlat would trade the negative setup for hold; tests/test_07_views_liberty keeps the bare path measured
   [2c] ss_cycle: the macro needs an 8 ns clock period at ss (6 ns at tt/ff): the extracted write cycle at ss ends 5.4 ns after CLK (WL on 2.2 ns past the flip; ACT reset 0.8 ns through the 0.42 um GAB pfet; latch enable ~1 ns) and the sense amp resolves 1.9 ns after SE (0.42 um tail nfet) (since 2026-12-16) - found on the extracted macro in session 4; benches clock ss at 8 ns with the hand analysis in blocks/control/README.md 'Cycle time at ss'; the control/latch/SA resizing that would restore 6 ns is not done (re-layout of control, glue and senseamp)
   [3] shmoo_pex: minimum clock period over VDD x corner on the EXTRACTED macro (reports/macro_shmoo.md is the schematic gated macro's, session 5: tt 2.20 / ss 3.22 / ff 1.57 ns at the corners' own VDD; the extracted macro is far slower: the tt Liberty on the extracted macro gives a 5.325 ns minimum period (session 6, with write -> read-back in the trial) and CLK->DOUT 2.8-3.3 ns against 1.6-1.7 ns on the schematic) (since 2026-12-16) - an extracted shmoo point costs ~10x a schematic one (the extracted runs take 25-60 min each on this machine); the extracted minimum period at each corner's own VDD is the Liberty's (views_char min_period, --pex). The schematic-vs-extracted gap (WL->SA +68-89 %, reports/macro_pex.md) is itself a design item: the supply rails explain only 9-16 % of it (reports/macro_ir.md, session 6: ideal rails move read access -4 to -7 %), so it sits in the signal wiring (see ss_cycle)
-  [1b] row:drv@ff: macro DRV at ff 1.98 V -40 C on the extracted array + header measured with 2 mismatch seeds x 2 patterns, not 40 (since 2026-12-17) - -40 C costs ~4 min of CPU per seed on the extracted array (7-15 s at 27 / 125 C): the ramp runs to a lower VRET and the leakage that moves the nodes is 2-3 decades smaller; 40 seeds x 2 patterns is ~5 h of CPU. ff -40 C is the corner furthest from the limit (nominal 0.48 V on the schematic view; reports/macro_drv.md); tt / ss / worst corner carry 40 seeds
-  [3] drv_search_cold: macro DRV worst-corner search (bench_macro_drv.SEARCH) leaves out ss and sf at -40 C: those nominal decks crawled (0.8 ms of the 1 s VRET ramp in 15 min) before the first-loss stop existed; the worst corner found, fs 1.98 V 125 C (0.79 V), is from the corners that ran (since 2026-12-17) - found by the DRV helper in session 5; cold corners measured so far (tt / ff / fs -40 C) are the lowest of their process, so ss/sf -40 C are not expected to be worst, but they were not simulated; with the stop in place they should now finish (reports/macro_drv.md)
 ```
 
 <!-- gate:end -->
@@ -161,24 +159,31 @@ OPEN ITEMS: 5
     reports/         measured reports and plots written by the benches; results.csv is the
                      summary the gate reads
 
-## State (2026-12-17, end of session 5)
+## State (2026-12-17, end of session 6)
 
 The whole macro is laid out (130.6 x 105.0 um = 0.0137 mm2; Magic drc(full) 0, KLayout 0, netgen
 LVS unique down to its 256 cells), with the 1.8 V periphery gated in sleep by blocks/pgate.
-Extracted (R+C, each capacitance once) and re-simulated at tt, ss and ff: every read and write of
-the corner words is right and inside its limit, the macro wakes and writes right after a settled
-sleep (wake read 14.8 / 16.2 / 14.0 ns, first write 19.9 / 22.7 / 19.4 ns) and all 32 words read
-back right at tt/ss/ff/ff85; sleep current 7.9 nA tt27 / 779 nA ff85 (limits 20 / 1000 nA). The
-schematic macro passes March C- on all 32 words at tt/ss/ff. The benches clock ss at 8 ns and
-tt/ff at 6 ns (blocks/control/README.md 'Cycle time at ss'). The 40-seed read Monte Carlo reads
-every sample right at tt, ss and ff (at ss the first 40 valid seeds: seed 17 is screened out, its
-drawn process takes the kit's L 1.0 / W 0.42 um pfet bin to a negative saturation velocity at
-125 C, reports/macro_read_mc.md). The sense offset is signed off on the extracted sense amp
-(11.2 / 10.8 / 11.0 mV) and the DRV on the extracted array behind its header (0.57 / 0.61 V tt/ss,
-0.79 V at the worst corner fs 1.98 V 125 C, limit 0.9 V): the header's retention pfet, not the cell
-(0.31-0.37 V), sets the macro's DRV (reports/macro_drv.md). All three timing Liberty files are
-characterised on the extracted macro (ss/ff in session 5; tt in session 4 on an earlier extraction,
-its NLDM re-run on today's within 9 ps) (min period tt 5.21 (optimistic for a write-then-read of the
-same word: open item min_period_wr) / ss 7.66 / ff 3.75 ns). The extracted macro is markedly slower than the schematic
-(WL->SA +68-89 %, CLK->DOUT ~2x): the next design work is the control's ss timing (ss_cycle) and
-the supply resistance inside blocks (supply_ir). Every open figure is on the open list above.
+Extracted (R+C, each capacitance once) and re-simulated at tt, ss and ff: the corner words x 3
+data patterns, the trimmed March C- (rows 0, 1, 14, 15, 80 cycles) and sleep/wake all pass
+(reports/macro_pex.md: WL->SA 1.43 / 2.27 / 0.97 ns, write 0.46 / 0.64 / 0.33 ns, swing 347 / 346 /
+253 mV, wake read 14.8 / 16.2 / 14.0 ns, first write after a wake 19.9 / 22.7 / 19.4 ns); the
+write word-line pulse covers the write_time limit at every corner (row write_wl_pulse, 2.03 /
+2.97 / 1.40 ns). All 32 words read back right after a settled sleep at tt/ss/ff/ff85; sleep current
+7.9 nA tt27 / 779 nA ff85 (limits 20 / 1000 nA). The schematic macro passes March C- on all 32
+words. The benches clock ss at 8 ns and tt/ff at 6 ns (blocks/control/README.md 'Cycle time at
+ss'). Supply IR drop under switching is analysed on the extracted macro (reports/macro_ir.md:
+worst local droop 7.5 / 5.7 / 9.0 % of VDD, limit 10 %; the rails explain only 9-16 % of the
+schematic-to-extracted slow-down). The VRET rail is specified (datasheet: it sinks at every sleep
+entry; a supply that cannot sink needs >= 38 pF, measured 48-50 mV of rise, reports/vret_supply.md).
+The 40-seed read Monte Carlo reads every sample right at tt, ss and ff; the sense offset is signed
+off on the extracted sense amp (11.2 / 10.8 / 11.0 mV); the macro DRV on the extracted array
+behind its header, 40 seeds x 2 patterns at every corner, is 0.57 / 0.61 / 0.52 V at tt / ss / ff and
+0.79 V at the worst corner fs 1.98 V 125 C (limit 0.9 V; ss and sf at -40 C hold below 0.15 V): the
+header's retention pfet, not the cell (0.31-0.37 V), sets it (reports/macro_drv.md).
+All three Liberty files are characterised on the extracted macro; the clock trials now write and
+read back the same word (min period tt 5.325 / ss 7.609 / ff 3.785 ns), and CLK edges of 0.30-1.00 ns
+read and write right at every corner (max_transition kept at the 0.2 ns the constraints were
+searched with). The shmoo covers all nine VDD x corner points of the schematic macro (tt 1.62 V:
+2.69 ns, started from a solved operating point). Still open: the input hold (an integrator must
+hold-buffer), the ss cycle (8 ns) and the extracted shmoo: one control/input-latch redesign and a
+re-run of the extracted campaign. Every open figure is on the open list above.

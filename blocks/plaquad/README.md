@@ -76,7 +76,7 @@ Measured on the same waveforms: write time: WL 50 % -> last storage node at 90 %
 
 ### Figures per corner (the sign-off gate)
 
-From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 62 of 63 row/corner entries signed off, 1 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
+From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the top README): **PASS**, 63 of 63 row/corner entries signed off, 0 open, 0 failing. Sign-off value of the sign-off bench only (`@pex` = extracted layout); OPEN = not met or not measured and listed on `spec/open_items.csv`. Corners: tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C (spec/corners.csv).
 
 #### tt
 
@@ -138,7 +138,7 @@ From `plaquad/flow/spec_check.py` on `reports/results.csv` (the same gate as the
 | read_disturb_flips | ff | 0 | <= 0 | 0 | 0 | count | PASS | colpath/tb_read_disturb |
 | strike_tolerant_fail | ff | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_strike@pex |
 | wake_time | ff | 14.02 | <= 30 | 30 | 15.98 | ns | PASS | plaquad/tb_sleep_wake@pex |
-| drv | ff | 0.5197 | <= 0.9 | 0.9 | 0.3803 | V | **OPEN(FAIL(runs))** | plaquad/tb_drv_array@pex |
+| drv | ff | 0.5224 | <= 0.9 | 0.9 | 0.3776 | V | PASS | plaquad/tb_drv_array@pex |
 | retention_1v0_fails | ff | 0 | <= 0 | 0 | 0 | count | PASS | qccm12t/tb_drv@pex |
 | macro_retention_fails | ff | 0 | <= 0 | 0 | 0 | count | PASS | plaquad/tb_retention@pex |
 | wake_write_time | ff | 19.4 | <= 30 | - | 10.6 | ns | PASS | plaquad/tb_sleep_wake@pex |
@@ -240,7 +240,7 @@ Measured with a VRET supply that cannot sink (reports/vret_supply.md: an ideal 1
 
 ![shmoo](../../reports/macro_shmoo.png)
 
-Smallest clock period from which every simulated longer period passed a write/read pattern of the corner words (every read right, every write complete); bisection on the **schematic** macro with the bench wire load (`plaquad/benches/bench_shmoo.py`, every trial in `reports/macro_shmoo.md`), not the layout. The extracted macro is not signed off everywhere yet (open items row:drv@ff).
+Smallest clock period from which every simulated longer period passed a write/read pattern of the corner words (every read right, every write complete); bisection on the **schematic** macro with the bench wire load (`plaquad/benches/bench_shmoo.py`, every trial in `reports/macro_shmoo.md`), not the layout.
 
 | process (temperature) | VDD 1.62 V | VDD 1.80 V | VDD 1.98 V |
 |---|---|---|---|
