@@ -543,13 +543,19 @@ def prepare(short: bool = False, fault: bool = False):
     return prep
 
 
-def run(corners=("tt", "ss", "ff"), jobs: int = 2, short: bool = False, ideal: bool = True,
-        fault: bool = False, reuse: bool = False, report: bool = True, extra_patterns=(), extra_corners=("ff",)) -> dict:
+def run(corners=("tt", "ss", "ff"), jobs: int = 2, short: bool = False, ideal: bool | None = None,
+        fault: bool | None = None, reuse: bool = False, report: bool = True, extra_patterns=None,
+        extra_corners=("ff",)) -> dict:
     """Full form: the ckb corner-word run at each corner, extracted and ideal rails; writes
     reports/macro_ir.md and its PNG (report). short: the CI's write + read of one word; fault: also
     the planted thin-strip netlist. reuse: re-measure decks already simulated (same deck digest).
     extra_patterns (e.g. all0 all1): the other data patterns too, extracted rails only, at extra_corners
     (tag extracted_<pattern>)."""
+    # defaults as the campaign calls it (run(short, jobs)): the full form with ideal rails and the
+    # all0 / all1 patterns at ff (the committed report), the short form with the planted fault
+    ideal = (not short) if ideal is None else ideal
+    fault = short if fault is None else fault
+    extra_patterns = (() if short else ("all0", "all1")) if extra_patterns is None else tuple(extra_patterns)
     t0 = time.time()
     prep = prepare(short, fault)
     topo, st, probes, sv = prep["topo"], prep["stages"], prep["probes"], prep["save"]
@@ -1002,11 +1008,12 @@ if __name__ == "__main__":
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--short", action="store_true", help="CI form: one write + read at the corners given, with the planted fault")
     ap.add_argument("--reuse", action="store_true", help="re-measure decks already simulated")
-    ap.add_argument("--extra-patterns", nargs="*", default=[], help="also these data patterns (extracted rails), e.g. all0 all1")
+    ap.add_argument("--extra-patterns", nargs="*", default=None,
+                    help="also these data patterns (extracted rails); default all0 all1 in the full form")
     ap.add_argument("--extra-corners", nargs="*", default=["ff"], help="corners of the extra patterns")
     a = ap.parse_args()
     r = run(tuple(a.corners), a.jobs, short=a.short, ideal=not a.short, fault=a.short, reuse=a.reuse,
-            extra_patterns=tuple(a.extra_patterns), extra_corners=tuple(a.extra_corners))
+            extra_patterns=a.extra_patterns, extra_corners=tuple(a.extra_corners))
     for x in r["results"]:
         k, v = worst(x)
         print(x["tag"], x["corner"], f"worst {k}: {v['droop_sw'] * 1e3:.0f} mV", check(x) or "PASS")

@@ -34,6 +34,7 @@ BENCHES = [
     ("plaquad", "plaquad.benches.bench_read_mc"),
     ("plaquad", "plaquad.benches.bench_macro_layout"),
     ("plaquad", "plaquad.benches.bench_macro_pex"),       # the macro benches on the extracted layout (after its PEX)
+    ("plaquad", "plaquad.benches.bench_macro_ir"),        # supply IR drop under switching, extracted macro (no gate row)
     ("plaquad", "plaquad.benches.bench_sleep"),
     ("plaquad", "plaquad.benches.bench_macro_drv"),       # macro DRV: extracted array + header, VRET ramp
     ("plaquad", "plaquad.benches.bench_timing"),          # the datasheet's timing diagram (one write, one read)

@@ -52,3 +52,12 @@
   temperature, `models.vsat_screen_lines`) is screened out before it is simulated and reported; the
   whole-macro read MC takes the first N valid seeds.
 - A missing or non-converged measurement is written as an empty value: the gate counts it FAIL.
+- Big decks (the macro, the array + header): shared size-class models (`models.shared_deck_lib`),
+  never the kit subckts' private model per transistor (a 256-cell deck held 2.4 GB and timed out).
+- Starting state: the macro benches start with `tran ... uic` from cached initial values; `uic` starts
+  the BSIM4 body-network nodes (which `.ic` cannot name) at 0 V and kicks pfet-driven nodes above
+  VDD in the first 0.1 ps. Where that crawls (the shmoo's tt 1.62 V), `bench_macro.deck(start='op')`
+  holds the same values as `.ic` in a solved operating point (bench_shmoo docstring).
+- Re-measuring without re-simulating: the extracted macro bench keeps `sim_s.txt` with each deck's
+  digest; `bench_macro_pex.REUSE = True` then measures the existing raw files (used when a new row is
+  read off runs already made, e.g. `write_wl_pulse`).
