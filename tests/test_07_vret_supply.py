@@ -39,7 +39,7 @@ def test_committed_run_passes_and_is_in_the_datasheet():
         assert float(r[3]) <= bh.VRET_RISE_MAX * 1e3 and r[6] == "yes" and r[7] == "PASS", r
     # the decoupling is the largest charge over the limit, and the datasheet asks for it
     q = max(-float(r[1]) for r in rows)
-    assert float(rows[0][2]) == pytest.approx(q / (bh.VRET_RISE_MAX * 1e3) * 1e3, abs=0.1)
+    assert float(rows[0][2]) == pytest.approx(q / bh.VRET_RISE_MAX, abs=0.1)      # pC / V = pF
     sheet = (ROOT / "blocks" / "plaquad" / "README.md").read_text()
     m = re.search(r"= \*\*(\d+) pF\*\* so that an entry lifts VRET", sheet)
     assert m and abs(int(m.group(1)) - float(rows[0][2])) <= 0.5, m

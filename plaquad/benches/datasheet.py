@@ -343,12 +343,7 @@ def sec_sleep_entry() -> list[str]:
     if "## Sleep entry time over PVT" not in txt:
         return L + ["Not yet run (`python -m plaquad.benches.bench_header`).", ""]
     rows = md_table(txt, "## Sleep entry time over PVT")
-    real = []
-    for m in re.finditer(r"^## VRET after a sleep entry \(tb_sleep_entry, header \+ 16 x 16 array, (\w+) (\S+) V (\S+) C\)",
-                         txt, re.M):
-        e = [r[1] for r in md_table(txt, m.group(0)) if r[0] == "VDDA within 50 mV of VRET"]
-        if e:
-            real.append((m.group(1), m.group(3), m.group(2), e[0]))
+    real = [(e["where"], e["t_entry"]) for e in _entry_rows(txt)]
     L += ["The array supply VDDA falls from VDD to the retention rail through the retention pfet after SLEEP "
           "rises; the data are held throughout (VDDA stays above VRET) and a wake may come at any time. The sleep "
           "current figures (rows macro_sleep_*) hold from t_entry after the SLEEP rise; until then the array "
@@ -359,7 +354,7 @@ def sec_sleep_entry() -> list[str]:
     L += ["| " + " | ".join(r) + " |" for r in rows]
     if real:
         L += ["", "With the real 16 x 16 array as the load (tb_sleep_entry): " + "; ".join(
-            f"{m} {t} C {v} V {e}" for m, t, v, e in real) + ". The VRET current itself settles later (it sinks "
+            f"{w} {e}" for w, e in real) + ". The VRET current itself settles later (it sinks "
               "the tail of VDDA's charge: next section)."]
     return L + [""]
 
@@ -371,11 +366,12 @@ def _entry_rows(txt: str) -> list[dict]:
     for m in re.finditer(r"^## VRET after a sleep entry \(tb_sleep_entry, header \+ 16 x 16 array, (\w+) (\S+) V (\S+) C\)",
                          txt, re.M):
         rows = {r[0]: r[1] for r in md_table(txt, m.group(0))}
-        q, pk, until = (rows.get(k) for k in ("charge into VRET, SLEEP rise to 1 us", "largest sink current",
-                                              "VRET sinks > 1 nA (20 ns mean) until"))
-        if None in (q, pk, until):
+        q, pk, until, te = (rows.get(k) for k in ("charge into VRET, SLEEP rise to 1 us", "largest sink current",
+                                                  "VRET sinks > 1 nA (20 ns mean) until", "VDDA within 50 mV of VRET"))
+        if None in (q, pk, until, te):
             raise DatasheetError(f"reports/header.md: tb_sleep_entry table of {m.group(0)} lacks a row")
-        out.append(dict(where=f"{m.group(1)} {m.group(3)} C {m.group(2)} V", q_pc=-float(q.split()[0]), peak=pk, until=until))
+        out.append(dict(where=f"{m.group(1)} {m.group(3)} C {m.group(2)} V", q_pc=-float(q.split()[0]), peak=pk,
+                        until=until, t_entry=te))
     return out
 
 
