@@ -16,9 +16,10 @@ from plaquad.benches import bench_strike
 from plaquad.flow import cace_run
 from plaquad.flow import netlist
 from plaquad.benches import strike
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[1]
-WORK = ROOT / "build/test_cace"
+WORK = BUILD_ROOT / "test_cace"
 
 # (cell, node, value, corner)
 CASES = [

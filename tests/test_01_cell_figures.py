@@ -18,6 +18,7 @@ from plaquad.benches import bench_cell
 from plaquad.flow import cace_run
 from plaquad.flow import ngspice
 from plaquad.flow.spec_check import load_spec, pick
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = {r["id"]: r for r in load_spec(ROOT / "spec" / "spec.csv")}
@@ -50,7 +51,7 @@ def test_every_owned_row_measured_and_within_limit(res):
             assert ok, f"{rid} at {c}: {v} against limit {lim}"
     # and the CSVs for the gate were written
     for b in ("write", "read_disturb", "drv", "leak"):
-        assert (ROOT / "build" / "results" / f"qccm12t_tb_{b}.csv").exists()
+        assert (BUILD_ROOT / "results" / f"qccm12t_tb_{b}.csv").exists()
 
 
 def test_figures_are_physical(res):

@@ -19,9 +19,10 @@ import pytest
 from plaquad.flow import layout_flow as lf
 from plaquad.defs.cell_defs import CELLS
 from plaquad.flow.netlist import ROOT, cell_netlist, pdk_root
+from plaquad.flow.paths import BUILD_ROOT
 
 BEFORE = ROOT / "tests/cases/cells_before_redraw"
-WORK = ROOT / "build/cell_schematics"
+WORK = BUILD_ROOT / "cell_schematics"
 NAMES = list(CELLS)
 
 

@@ -10,9 +10,10 @@ from plaquad.planted import faults
 from plaquad.flow import netlist
 from plaquad.benches import strike
 from plaquad.defs.cell_defs import CELLS
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[1]
-WORK = ROOT / "build/test_strike"
+WORK = BUILD_ROOT / "test_strike"
 
 
 @pytest.fixture(scope="module")

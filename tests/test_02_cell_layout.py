@@ -16,6 +16,7 @@ from plaquad.flow import layout_flow as lf
 from plaquad.flow import ngspice
 from plaquad.flow import spacing_check
 from plaquad.flow.netlist import ROOT, sch_path, xschem_netlist
+from plaquad.flow.paths import BUILD_ROOT
 
 CELLS = ["qccm12t", "sram6t", "qccm10t"]
 
@@ -95,7 +96,7 @@ def test_spacing_check_passes(signoff, cell):
 
 
 def test_area_row(signoff):
-    rows = list(csv.DictReader(open(ROOT / "build/results/cell_area.csv")))
+    rows = list(csv.DictReader(open(BUILD_ROOT / "results/cell_area.csv")))
     assert [(r["id"], r["corner"], r["bench"]) for r in rows] == [("cell_area_ratio", "layout", "qccm12t/magic_area")]
     ratio = float(rows[0]["value"])
     assert ratio == pytest.approx(signoff["qccm12t"]["area"] / signoff["sram6t"]["area"], rel=1e-3)

@@ -10,6 +10,7 @@ import pytest
 
 from plaquad.benches import bench_column as bc
 from plaquad.flow import spec_check
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = spec_check.load_spec(ROOT / "spec/spec.csv")
@@ -41,7 +42,7 @@ def test_row_passes_at_three_corners(summary, rid):
 
 
 def test_results_csv_written(summary):
-    res = spec_check.load_results(ROOT / "build" / "results")
+    res = spec_check.load_results(BUILD_ROOT / "results")
     for rid in COLUMN_ROWS:
         for corner in bc.SPEC_CORNERS:
             assert (rid, corner) in res
@@ -99,7 +100,7 @@ def test_planted_fault_sa_input_doubled_fails_offset_row(summary):
     # the fault is a copy in build/, the source netlist is untouched
     import re
     f = bc.faulty_senseamp()
-    assert ROOT / "build" in f.parents
+    assert BUILD_ROOT in f.parents
     w = lambda text: float(re.search(r"^XM1 .*?\bW=([0-9.]+)", text, re.M).group(1))
     src = bc.cell_netlist("senseamp").read_text()
     assert w(f.read_text()) == 2 * w(src)

@@ -24,9 +24,10 @@ from plaquad.defs import macro_defs
 from plaquad.defs import periphery_defs
 from plaquad.flow import layout_flow as lf
 from plaquad.flow.netlist import ROOT, pdk_root, xschem_netlist
+from plaquad.flow.paths import BUILD_ROOT
 
 BEFORE = ROOT / "tests/cases/blocks_before_redraw"
-WORK = ROOT / "build/block_schematics"
+WORK = BUILD_ROOT / "block_schematics"
 # schematic -> block folder holding it
 BLOCK = {"senseamp": "senseamp", "colpath": "colpath", "rowdec": "rowdec", "rowdec_pre": "rowdec",
          "rowdec_drv": "rowdec", "control": "control", "qccm12t_rep": "control", "header": "header",

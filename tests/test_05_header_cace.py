@@ -19,10 +19,11 @@ from pathlib import Path
 import pytest
 
 from plaquad.flow import plaquad_cace as pc
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[1]
 YAML = ROOT / "blocks/header/cace/header.yaml"
-BUILD = ROOT / "build/header/cace"
+BUILD = BUILD_ROOT / "header/cace"
 
 
 def scratch(tag: str, old: str, new: str) -> Path:

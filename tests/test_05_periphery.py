@@ -14,6 +14,7 @@ import pytest
 from plaquad.benches import bench_periphery as bp
 from plaquad.flow import ngspice
 from plaquad.flow import spec_check
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = spec_check.load_spec(ROOT / "spec" / "spec.csv")
@@ -29,7 +30,7 @@ def gate(rows, name):
     """Hold (id, corner, value, bench) rows against the spec table the way the campaign does:
     written with ngspice.write_results, read back with spec_check.load_results, checked by
     spec_check.check. -> {(id, corner): status}."""
-    d = ROOT / "build" / "periphery" / "test_gate" / name
+    d = BUILD_ROOT / "periphery" / "test_gate" / name
     for f in d.glob("*.csv"):
         f.unlink()
     ngspice.write_results(d / "rows.csv", rows)

@@ -15,6 +15,7 @@ import pytest
 from plaquad.flow import layout_flow as lf
 from plaquad.layout import pgate_layout as pl
 from plaquad.flow.netlist import ROOT, xschem_netlist
+from plaquad.flow.paths import BUILD_ROOT
 
 TCL = ROOT / "blocks/pgate/mag/pgate.tcl"
 
@@ -91,7 +92,7 @@ FAULTS = {"via_open": _via_open, "hg_jumper_open": _jumper_open, "m2_spacing": _
 
 
 def draw_fault(fault: str):
-    d = ROOT / "build" / "faults" / f"pgate_{fault}"
+    d = BUILD_ROOT / "faults" / f"pgate_{fault}"
     d.mkdir(parents=True, exist_ok=True)
     for f in d.glob("*.mag"):
         f.unlink()

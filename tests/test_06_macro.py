@@ -19,6 +19,7 @@ import pytest
 from plaquad.benches import bench_macro as bm
 from plaquad.defs import macro_defs
 from plaquad.flow import netlist
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[1]
 MACRO_ROWS = ("read_access", "write_time", "bl_swing")
@@ -86,7 +87,7 @@ def test_sleep_level_and_data_after_wake(short):
 
 
 def test_results_csv(short):
-    rows = list(csv.DictReader(open(ROOT / "build/results/macro.csv")))
+    rows = list(csv.DictReader(open(BUILD_ROOT / "results/macro.csv")))
     got = {(r["id"], r["corner"]): r["bench"] for r in rows}
     for c in bm.CORNERS:
         for rid in MACRO_ROWS:
@@ -194,7 +195,7 @@ def test_read_mc_rows_pass(read_mc):
     for rid in ("bl_swing_mc", "read_mc_wrong"):
         v, s = st[(rid, "tt")]
         assert s.startswith("PASS"), (rid, v, s)
-    rows = list(csv.DictReader(open(ROOT / "build/results/macro_mc.csv")))
+    rows = list(csv.DictReader(open(BUILD_ROOT / "results/macro_mc.csv")))
     got = {(x["id"], x["corner"]): x for x in rows}
     assert got[("bl_swing_mc", "tt")]["bench"] == "plaquad/tb_read_mc"
     assert got[("bl_swing_mc", "tt")]["runs"] == "40"

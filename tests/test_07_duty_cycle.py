@@ -25,8 +25,9 @@ from plaquad.flow.netlist import ROOT, xschem_netlist
 
 sys.path.insert(0, str(Path(__file__).parent))
 from test_05_block_schematics import defs_vs_drawing  # noqa: E402
+from plaquad.flow.paths import BUILD_ROOT
 
-WORK = ROOT / "build" / "test_07_duty_cycle"
+WORK = BUILD_ROOT / "test_07_duty_cycle"
 
 
 @pytest.fixture(scope="module")

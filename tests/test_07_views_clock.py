@@ -27,6 +27,7 @@ from plaquad.benches import bench_macro as bm
 from plaquad.flow import layout_flow as lf
 from plaquad.views import views_char as vc
 from plaquad.views import views_liberty as vl
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt_025C_1v80"
@@ -123,8 +124,8 @@ def test_first_form_min_period_fails_the_read_back(monkeypatch):
     assert rec["min_period"]["view"] == "extracted" and rec["min_period"]["trial"] == vc.CLOCK_TRIAL
     assert p_new > P_FIRST_FORM
     monkeypatch.setattr(vc, "NM", nm)
-    monkeypatch.setattr(vc, "OUT", ROOT / "build" / "views" / "clock_test")
-    monkeypatch.setattr(vc, "_SEM", vc._FileSlots(ROOT / "build" / "views" / "slots", 2))
+    monkeypatch.setattr(vc, "OUT", BUILD_ROOT / "views" / "clock_test")
+    monkeypatch.setattr(vc, "_SEM", vc._FileSlots(BUILD_ROOT / "views" / "slots", 2))
     monkeypatch.setattr(bm, "GOOD_LIB", lib)
     bm.seed_op(vc.LIB_CORNERS[CORNER][3], lib)
     res = {}

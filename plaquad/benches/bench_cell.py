@@ -32,11 +32,12 @@ from plaquad.flow import ngspice
 from plaquad.defs.cell_defs import STORAGE
 from plaquad.flow.netlist import cell_netlist, xschem_netlist
 from plaquad.flow.xsch import sym_pins
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
 XDIR = ROOT / "cells" / "qccm12t" / "xschem"
-BUILD = ROOT / "build" / "cellfig"
-RESULTS = ROOT / "build" / "results"
+BUILD = BUILD_ROOT / "cellfig"
+RESULTS = BUILD_ROOT / "results"
 
 # ---------------------------------------------------------------------------------------------
 # Bench constants (stated in reports/cell_figures.md)

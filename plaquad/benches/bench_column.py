@@ -25,10 +25,11 @@ from pathlib import Path
 
 from plaquad.flow import ngspice
 from plaquad.flow.netlist import cell_netlist
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-WORK = ROOT / "build" / "colpath" / "bench"
-RESULTS = ROOT / "build" / "results" / "column.csv"
+WORK = BUILD_ROOT / "colpath" / "bench"
+RESULTS = BUILD_ROOT / "results" / "column.csv"
 TB_READ = ROOT / "blocks/colpath/xschem/tb_read.spice"
 TB_WRITE = ROOT / "blocks/colpath/xschem/tb_write.spice"
 TB_OFFSET = ROOT / "blocks/senseamp/xschem/tb_offset.spice"
@@ -337,7 +338,7 @@ def faulty_senseamp(out_dir: Path | None = None) -> Path:
     if not m:
         raise RuntimeError("planted fault: input device XM1 not found in the senseamp netlist")
     text = pat.sub(lambda mm: f"{mm.group(1)}{2 * float(mm.group(2)):g}", text, count=1)
-    out_dir = out_dir or ROOT / "build" / "faults" / "senseamp_m1_2w"
+    out_dir = out_dir or BUILD_ROOT / "faults" / "senseamp_m1_2w"
     out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / "senseamp.spice"
     out.write_text(text)
@@ -354,7 +355,7 @@ def one_sided_colpath(keep: str) -> Path:
     new, n = re.subn(rf"^({cut}) WSEL0 ", r"\1 VSS ", text, flags=re.M)
     if n != 1:
         raise RuntimeError(f"one_sided_colpath: {cut} not found")
-    out = ROOT / "build" / "colpath" / "net" / f"colpath_only_{keep}.spice"
+    out = BUILD_ROOT / "colpath" / "net" / f"colpath_only_{keep}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(new)
     return out
@@ -479,7 +480,7 @@ def cell_with_ports() -> Path:
     """The QCCM12T netlist with I1..I4 as extra ports (a copy in build/, for tb_disturb_trip)."""
     text = cell_netlist("qccm12t").read_text()
     text = re.sub(r"^\.subckt qccm12t (.*)$", r".subckt qccm12t_ports \1 I1 I2 I3 I4", text, flags=re.M)
-    out = ROOT / "build" / "colpath" / "net" / "qccm12t_ports.spice"
+    out = BUILD_ROOT / "colpath" / "net" / "qccm12t_ports.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out

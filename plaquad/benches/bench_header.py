@@ -26,9 +26,10 @@ from plaquad.flow import models
 from plaquad.flow import ngspice
 from plaquad.benches import bench_periphery as bp
 from plaquad.benches import wave
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build" / "header_bench"
+BUILD = BUILD_ROOT / "header_bench"
 # corner -> (model section, temperature, VDD of the always-on supply). The header sits on the
 # periphery's full VDD in sleep; only VRET (and so the array) is at 1.0 V.
 SLEEP_CORNERS = {"tt27": ("tt", 27, 1.8), "ff85": ("ff", 85, 1.98), "ffm40": ("ff", -40, 1.98),

@@ -17,6 +17,7 @@ from pathlib import Path
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import ngspice
 from plaquad.flow import spacing_check
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ["qccm12t", "sram6t", "qccm10t"]
@@ -104,7 +105,7 @@ def run(short: bool = True, jobs: int = 2, cells: list[str] | None = None,
     res = {n: signoff(n, jobs, mags.get(n), out / "cells" if out else None) for n in (cells or CELLS)}
     ratio = res["qccm12t"]["area"] / res["sram6t"]["area"]
     ok = all(r["clean"] for r in res.values())
-    ngspice.write_results((out / "results" if out else ROOT / "build/results") / "cell_area.csv",
+    ngspice.write_results((out / "results" if out else BUILD_ROOT / "results") / "cell_area.csv",
                           [("cell_area_ratio", "layout", round(ratio, 4) if ok else math.nan,
                             "qccm12t/magic_area")])
     rep = out / "cell_area.md" if out else ROOT / "reports/cell_area.md"

@@ -37,9 +37,10 @@ from plaquad.flow import netlist
 from plaquad.flow import ngspice
 from plaquad.benches import bench_periphery as bp
 from plaquad.benches.wave import Wave, at, cross, edges, ic_lines, pwl, window
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build" / "plaquad"
+BUILD = BUILD_ROOT / "plaquad"
 CORNERS = ("tt", "ss", "ff")
 NB, NR = 8, 16
 T0 = 2.0e-9            # first CLK rise
@@ -842,7 +843,7 @@ def run(short: bool = False, jobs: int = 3, report: bool = True, faults: bool = 
     for r in fres:
         flt.setdefault(r["fault"], []).append(r)
     rows = pattern_rows([r["pre"] for r in sw] + pat + mar) + wake_rows(sw)
-    ngspice.write_results(ROOT / "build" / "results" / "macro.csv", rows)
+    ngspice.write_results(BUILD_ROOT / "results" / "macro.csv", rows)
     out = dict(patterns=pat, march=mar, sleep=sw, faults=flt, rows=rows, wall=time.time() - t0, short=short,
                jobs=jobs, status=gate_status(rows),
                fault_status={f: gate_status(pattern_rows(rs)) for f, rs in flt.items()})

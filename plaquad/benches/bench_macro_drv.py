@@ -53,10 +53,11 @@ from plaquad.flow import layout_flow as lf
 from plaquad.flow import models
 from plaquad.flow import ngspice
 from plaquad.benches.wave import RawWave, ic_lines
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build" / "plaquad_drv"
-RESULTS = ROOT / "build" / "results" / "macro_drv.csv"
+BUILD = BUILD_ROOT / "plaquad_drv"
+RESULTS = BUILD_ROOT / "results" / "macro_drv.csv"
 REPORT = ROOT / "reports" / "macro_drv.md"
 PLOT = ROOT / "reports" / "macro_drv.png"
 BENCH = "plaquad/tb_drv_array@pex"
@@ -258,7 +259,7 @@ def fault_array(cell: tuple = FAULT_CELL, view: str = "pex") -> Path:
     1, that cell's I1 has nothing holding it high. 'pex': the line deleted from the extracted
     array; 'sch': that instance pointed at a copy of the qccm12t subckt without XP1."""
     r, c = cell
-    out = ROOT / "build" / "faults" / f"array_no_p1_r{r}c{c}_{view}" / "array.spice"
+    out = BUILD_ROOT / "faults" / f"array_no_p1_r{r}c{c}_{view}" / "array.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
     if view == "pex":
         txt = lf.pex_netlist("array").read_text()

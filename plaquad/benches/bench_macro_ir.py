@@ -42,9 +42,10 @@ from plaquad.benches import bench_macro as bm
 from plaquad.benches import bench_macro_pex as bx
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import ngspice
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-OUT = ROOT / "build" / "plaquad" / "ir_bench"
+OUT = BUILD_ROOT / "plaquad" / "ir_bench"
 
 # engineering limit (reports/macro_ir.md "Limit"): the local supply of every probed stage, during
 # its own switching, stays within LIMIT_FRAC of VDD below the pin VDD

@@ -18,6 +18,7 @@ from pathlib import Path
 
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import ngspice
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -204,7 +205,7 @@ def run(short: bool = True, jobs: int = 2, mag: Path | None = None, out: Path | 
     t2 = time.time()
     a = areas(mag)
     ok = drc["pass"] and lvs["pass"]
-    res_dir = out or ROOT / "build" / "results"
+    res_dir = out or BUILD_ROOT / "results"
     ngspice.write_results(res_dir / "macro_area.csv",
                           [("macro_area", "layout", a["area_mm2"] if ok else math.nan, "plaquad/magic_area")])
     rep = (out or ROOT / "reports") / "macro_layout.md"

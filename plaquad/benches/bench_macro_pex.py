@@ -44,9 +44,10 @@ from plaquad.flow import netlist
 from plaquad.benches import wave
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import ngspice
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-OUT = ROOT / "build" / "plaquad" / "pex_bench"
+OUT = BUILD_ROOT / "plaquad" / "pex_bench"
 SUPPLIES = ("vdd", "vss", "xhdr.vdda", "vret")
 INTERNAL_SUPPLIES = ("vddp",)        # schematic names of supplies without a pin (blocks/pgate)
 _MULT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}
@@ -538,7 +539,7 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, write: bool = Tr
     if write and not short:
         report([out])
     if write:
-        ngspice.write_results(ROOT / "build" / "results" / ("macro_pex_short.csv" if short else "macro_pex.csv"),
+        ngspice.write_results(BUILD_ROOT / "results" / ("macro_pex_short.csv" if short else "macro_pex.csv"),
                               rows)
     return out
 
@@ -558,7 +559,7 @@ def _sch_rows() -> dict:
     macro.csv) if there is one, else the committed summary's (reports/results.csv, benches
     plaquad/tb_pattern and plaquad/tb_sleep_wake), so the comparison survives a fresh build/."""
     import csv
-    p = ROOT / "build" / "results" / "macro.csv"
+    p = BUILD_ROOT / "results" / "macro.csv"
     if p.exists():
         rows = list(csv.DictReader(open(p)))
     else:

@@ -30,10 +30,11 @@ from pathlib import Path
 from plaquad.flow import ngspice
 from plaquad.defs.cell_defs import STORAGE
 from plaquad.flow.netlist import cell_netlist
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build" / "margins"
-RESULTS = ROOT / "build" / "results" / "cell_margins.csv"
+BUILD = BUILD_ROOT / "margins"
+RESULTS = BUILD_ROOT / "results" / "cell_margins.csv"
 CORNERS = ["tt", "ss", "ff"]
 NMC = 40
 STEP = 0.005            # V, DC sweep step: the flip lies between two points, the crossing is

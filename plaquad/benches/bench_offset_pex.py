@@ -29,10 +29,11 @@ from plaquad.benches import bench_column as bc
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import ngspice
 from plaquad.flow.netlist import cell_netlist
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-WORK = ROOT / "build" / "senseamp" / "bench_pex"
-RESULTS = ROOT / "build" / "results" / "offset_pex.csv"
+WORK = BUILD_ROOT / "senseamp" / "bench_pex"
+RESULTS = BUILD_ROOT / "results" / "offset_pex.csv"
 REPORT = ROOT / "reports" / "sense_offset_pex.md"
 HIST = ROOT / "reports" / "sense_offset_pex_hist.png"
 BENCH = "senseamp/tb_offset@pex"

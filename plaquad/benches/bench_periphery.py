@@ -28,9 +28,10 @@ from plaquad.flow.netlist import subckts as _subckts
 from plaquad.benches.wave import Wave, at, cross, edges, ic_lines, pwl, window  # noqa: F401
 from plaquad.defs import periphery_defs as pd
 from plaquad.flow.spec_check import load_spec
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build" / "periphery"
+BUILD = BUILD_ROOT / "periphery"
 CORNERS = ("tt", "ss", "ff")
 
 # ---- wire and load model (bench elements) ----------------------------------------------------
@@ -815,7 +816,7 @@ def run(short: bool = False, jobs: int = 3) -> dict:
     faults = {"wl_pfet_min": r["fault_wl"], "replica_half": r["fault_half"]}
     hleak = header_leak(("tt27", "ff85"), jobs)
     clamp = {} if short else clamp_study(("tt27", "ff85"), jobs)
-    ngspice.write_results(ROOT / "build" / "results" / "periphery.csv", swing_rows(reps) + wake_rows(wk))
+    ngspice.write_results(BUILD_ROOT / "results" / "periphery.csv", swing_rows(reps) + wake_rows(wk))
     out = BUILD if short else ROOT / "reports"      # the short (CI) form does not touch the committed report
     plot_control(BUILD / "tb_replica_good_tt_v0" / "tb_replica.raw", "tt", out / "periphery_control.png")
     write_report(out / "periphery.md", rd, reps, wk, faults,

@@ -35,6 +35,7 @@ import numpy as np
 from plaquad.benches import bench_macro as bm
 from plaquad.flow import ngspice
 from plaquad.benches.wave import Wave, at, cross
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = "plaquad/tb_precharge"
@@ -161,7 +162,7 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, fault_corners=No
     res = bm._run_jobs(todo, jobs)
     good, bad = res[:len(corners)], res[len(corners):]
     rw = rows(good)
-    ngspice.write_results(ROOT / "build" / "results" / "macro_precharge.csv", rw)
+    ngspice.write_results(BUILD_ROOT / "results" / "macro_precharge.csv", rw)
     out = dict(results=good, faults=bad, rows=rw, wall=time.time() - t0, short=short, status=bm.gate_status(rw),
                fault_status={(r["fault"], r["corner"]): bm.gate_status(rows([r]))[("precharge_time", r["corner"])]
                              for r in bad})

@@ -33,6 +33,7 @@ import numpy as np
 from plaquad.benches import bench_macro as bm
 from plaquad.flow import ngspice
 from plaquad.benches.wave import Wave, at, cross
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = "plaquad/tb_read_mc"
@@ -299,7 +300,7 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, report: bool = T
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
             res = list(ex.map(lambda c: run_corner(c, lib, reuse=REUSE), cs))
     rw = rows(res)
-    ngspice.write_results(ROOT / "build" / "results" / "macro_mc.csv", rw)
+    ngspice.write_results(BUILD_ROOT / "results" / "macro_mc.csv", rw)
     extra = []
     if fault if fault is not None else not short:
         extra += [(FAULT, "tt")]

@@ -64,9 +64,10 @@ from pathlib import Path
 
 from plaquad.benches import bench_macro as bm
 from plaquad.flow import ngspice
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build" / "shmoo"
+BUILD = BUILD_ROOT / "shmoo"
 REPORT = ROOT / "reports" / "macro_shmoo.md"
 PNG = ROOT / "reports" / "macro_shmoo.png"
 CSV = ROOT / "reports" / "macro_shmoo.csv"

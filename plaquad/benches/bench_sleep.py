@@ -50,9 +50,10 @@ import numpy as np
 from plaquad.benches import bench_macro as bm
 from plaquad.flow import ngspice
 from plaquad.benches.wave import RawWave as Wave, at, cross, ic_lines, window
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build" / "plaquad_sleep"
+BUILD = BUILD_ROOT / "plaquad_sleep"
 V_RET = bm.V_RET
 # corner -> (model corner whose VDD is used, temperature). tt27/ff85 in spec/corners.csv carry
 # the 1.0 V of the array's retention rows; the macro's periphery sits on the full VDD.
@@ -503,7 +504,7 @@ def run_view(short: bool = False, jobs: int = 2, report: bool = True,
     ret = [r for r in res if "wrong_words" in r and not r["tag"].startswith(("fault", "kick"))]
     flt = [r for r in res if r["tag"].startswith(("fault", "kick"))]
     rows = rows_of(cur, ret, "@pex" if pex else "")
-    ngspice.write_results(ROOT / "build" / "results" / ("sleep_pex.csv" if pex else "sleep.csv"), rows)
+    ngspice.write_results(BUILD_ROOT / "results" / ("sleep_pex.csv" if pex else "sleep.csv"), rows)
     out = dict(current=cur, retention=ret, faults=flt, rows=rows, pfet=tab, short=short, wall=time.time() - t0,
                pex=pex)
     if report:

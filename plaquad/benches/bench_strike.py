@@ -13,6 +13,7 @@ from plaquad.flow import netlist
 from plaquad.flow import ngspice
 from plaquad.benches import strike
 from plaquad.defs.cell_defs import CELLS, STORAGE
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
 REPORTS = ROOT / "reports"
@@ -186,7 +187,7 @@ def write_pex_report(rows: list[dict], bad: list[str], q: list[dict]) -> None:
 
 
 def run(short: bool = False, jobs: int = 8, net: dict | None = None) -> dict:
-    work = ROOT / "build/strike"
+    work = BUILD_ROOT / "strike"
     net = net or {c: netlist.cell_netlist(c) for c in CELLS}
     t = time.time()
     rows = strike.matrix(list(CELLS), CORNERS, list(strike.SHAPES), net, work / "matrix", parallel=jobs)
@@ -212,7 +213,7 @@ def run(short: bool = False, jobs: int = 8, net: dict | None = None) -> dict:
     tfx = tolerant_fails(rows_x, exp)
     results += [("strike_tolerant_fail", c, tfx.get(c, math.nan), "qccm12t/tb_strike@pex") for c in CORNERS]
     bad += [f"pex: {b}" for b in bad_x]
-    ngspice.write_results(ROOT / "build/results/strike.csv", results)
+    ngspice.write_results(BUILD_ROOT / "results/strike.csv", results)
     print(f"strike: matrix {wall_m:.1f} s, qcrit {wall_q:.1f} s, mismatches {len(bad)}")
     return dict(rows=rows, mismatches=bad, qcrit=q, wall=(wall_m, wall_q))
 

@@ -22,11 +22,12 @@ from plaquad.flow import ngspice
 from plaquad.benches import strike
 from plaquad.benches.bench_strike import load_expected, mismatches, tolerant_fails
 from plaquad.defs.cell_defs import STORAGE
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-WORK = ROOT / "build" / "strike_sleep"
+WORK = BUILD_ROOT / "strike_sleep"
 REPORT = ROOT / "reports" / "strike_sleep.md"
-RESULTS = ROOT / "build" / "results" / "strike_sleep.csv"
+RESULTS = BUILD_ROOT / "results" / "strike_sleep.csv"
 BENCH = "qccm12t/tb_strike_sleep"
 V_SLEEP = 1.0
 CORNERS = ["tt", "ss", "ff"]

@@ -37,9 +37,10 @@ from plaquad.defs.cell_defs import STORAGE
 from plaquad.flow.netlist import xschem_netlist
 from plaquad.benches.strike import RAIL_TOL, SHAPES, T_STRIKE
 from plaquad.flow.xsch import sym_pins
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build" / "cace_run"
+BUILD = BUILD_ROOT / "cace_run"
 EXPECTED = ROOT / "spec" / "recovery_expected.csv"
 CELLS = list(STORAGE)
 CODES = {0: "recovered", 1: "flipped", 2: "stuck"}
@@ -427,7 +428,7 @@ def scratch_datasheet(cell: str, tag: str, force_tolerant=(), corners=CORNER_SET
                       qcrit: bool = True) -> Path:
     """A variant datasheet under build/cace_sheets/<tag>/<cell>/cace/ (root pointing back at
     cells/<cell> by a relative path), e.g. with a non-tolerant node given a 'recovered' spec."""
-    d = ROOT / "build" / "cace_sheets" / tag / cell / "cace"
+    d = BUILD_ROOT / "cace_sheets" / tag / cell / "cace"
     d.mkdir(parents=True, exist_ok=True)
     root = Path(os.path.relpath(ROOT / "cells" / cell, d)).as_posix()
     p = d / f"{cell}.yaml"
@@ -445,11 +446,11 @@ def run_cace(yaml: Path, params: list[str] | None = None, jobs: int = 3,
     if params:
         cmd += ["-p", *params]
     pattern = f"{yaml.stem}/runs/RUN_*"
-    before = set((ROOT / "build" / "cace").glob(pattern))
+    before = set((BUILD_ROOT / "cace").glob(pattern))
     t = time.time()
     r = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=ROOT)
     wall = time.time() - t
-    new = sorted(set((ROOT / "build" / "cace").glob(pattern)) - before)
+    new = sorted(set((BUILD_ROOT / "cace").glob(pattern)) - before)
     summary = ""
     if new and (new[-1] / "summary.md").exists():
         summary = (new[-1] / "summary.md").read_text()

@@ -16,6 +16,7 @@ from pathlib import Path
 
 from plaquad.flow import provenance
 from plaquad.flow import spec_check
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -68,7 +69,7 @@ def main(argv=None) -> int:
     return datasheet.main([]) or rc
 
 
-RESULTS = ROOT / "build" / "results"
+RESULTS = BUILD_ROOT / "results"
 FIELDS = ["id", "corner", "value", "bench", "runs", "digest"]
 
 

@@ -30,8 +30,9 @@ from pathlib import Path
 
 from plaquad.flow import pex_caps
 from plaquad.flow.netlist import ROOT, pdk_root, sch_path, xschem_netlist
+from plaquad.flow.paths import BUILD_ROOT
 
-BUILD = ROOT / "build"
+BUILD = BUILD_ROOT
 # R+C total capacitance may differ from the C-only extraction by the dropped negative coupling
 # caps (aF) and rounding only: 1 % leaves room for those, a double count (+50..200 %) cannot hide
 PEX_C_TOL = 0.01

@@ -30,9 +30,10 @@ import subprocess
 from pathlib import Path
 
 from plaquad.flow.netlist import pdk_root
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build" / "models"
+BUILD = BUILD_ROOT / "models"
 DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 # extra section switches on top of a kit corner: "<corner>_mc" = the corner's parameters with the
 # kit's process spread (MC_PR_SWITCH) and local mismatch (MC_MM_SWITCH) both on. For tt this is

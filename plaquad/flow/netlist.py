@@ -5,6 +5,7 @@ import os
 import subprocess
 import re
 from pathlib import Path
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -42,7 +43,7 @@ def xschem_netlist(sch: Path, out_dir: Path, subckt: bool = True, lvs: bool = Fa
 
 
 def cell_netlist(name: str, lvs: bool = False) -> Path:
-    return xschem_netlist(sch_path(name), ROOT / "build" / name / ("lvs" if lvs else "net"), lvs=lvs)
+    return xschem_netlist(sch_path(name), BUILD_ROOT / name / ("lvs" if lvs else "net"), lvs=lvs)
 
 
 def subckts(text: str) -> list[tuple[str, str]]:

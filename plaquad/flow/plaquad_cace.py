@@ -41,12 +41,13 @@ from plaquad.benches import bench_periphery as bp
 from plaquad.benches.datasheet import PIN_FUNCTION, sym_pins
 from plaquad.flow.periphery_cace import LIB, tb_sch
 from plaquad.flow.spec_check import load_spec, pick
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
 CDIR = ROOT / "blocks/plaquad/cace"
 YAML = CDIR / "plaquad.yaml"
 TEMPLATE = CDIR / "templates/tb_cace_access.sch"
-BUILD = ROOT / "build/plaquad/cace"
+BUILD = BUILD_ROOT / "plaquad/cace"
 REPORT = ROOT / "reports/plaquad_cace.md"
 ROW, A4, DATA = 15, 1, 0x55            # the far corner word (last row, mux column 1)
 T0, TC = 2e-9, bm.T_CYC                 # first CLK rise, cycle (the macro bench's 6 ns)

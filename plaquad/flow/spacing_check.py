@@ -23,6 +23,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -210,7 +211,7 @@ def main(argv=None) -> int:
     ap.add_argument("--tile", help="2x2 tile GDS (default build/<name>/drc/tile_<name>.gds)")
     ap.add_argument("--rule", type=float, help="override the rule (um)")
     a = ap.parse_args(argv)
-    gds = Path(a.gds) if a.gds else ROOT / "build" / a.name / "drc" / f"{a.name}.gds"
+    gds = Path(a.gds) if a.gds else BUILD_ROOT / a.name / "drc" / f"{a.name}.gds"
     tile = Path(a.tile) if a.tile else (None if a.gds else gds.parent / f"tile_{a.name}.gds")
     if not gds.exists():
         from plaquad.flow import layout_flow
@@ -219,7 +220,7 @@ def main(argv=None) -> int:
         res = check(a.name, gds, tile, a.rule)
     else:  # a block: the cell's own geometry and every placement of it in the block's GDS
         res = check(protected_cell_in(gds), gds, gds, a.rule, block=a.name)
-    print(report(res, ROOT / "build" / a.name / "spacing" if not a.gds else None))
+    print(report(res, BUILD_ROOT / a.name / "spacing" if not a.gds else None))
     return 0 if res["pass"] else 1
 
 

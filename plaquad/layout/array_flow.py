@@ -41,11 +41,12 @@ from plaquad.flow import layout_flow as lf
 from plaquad.flow import ngspice
 from plaquad.flow import spacing_check
 from plaquad.flow.netlist import ROOT, pdk_root
+from plaquad.flow.paths import BUILD_ROOT
 
 NAME = "array"
 ROWS = COLS = 16
-BUILD = ROOT / "build" / NAME
-FAULTS_DIR = ROOT / "build" / "faults"
+BUILD = BUILD_ROOT / NAME
+FAULTS_DIR = BUILD_ROOT / "faults"
 PINS = ([f"WL{r}" for r in range(ROWS)] + [f"BL{c}" for c in range(COLS)]
         + [f"BLN{c}" for c in range(COLS)] + ["VDDA", "VSS"])
 

@@ -28,9 +28,10 @@ from pathlib import Path
 
 from plaquad.flow import layout_flow as lf
 from plaquad.flow.netlist import ROOT
+from plaquad.flow.paths import BUILD_ROOT
 
 BLOCKS = ("colpath", "senseamp")
-FAULTS_DIR = ROOT / "build" / "faults"
+FAULTS_DIR = BUILD_ROOT / "faults"
 NCOL = 16            # array columns; one colpath + one senseamp per pair
 PAIR = 9.2           # colpath / senseamp pitch (um) = 2 x qccm12t_cell_width
 STUB = 0.5           # the array's bit-line stubs below its bottom edge (blocks/array/README.md)
@@ -246,7 +247,7 @@ def render(name: str, dst: Path | None = None) -> Path:
 
 
 # ------------------------------------------------------------------ extracted vs schematic benches
-BENCH = ROOT / "build" / "column_row" / "bench"
+BENCH = BUILD_ROOT / "column_row" / "bench"
 
 
 def schematic_netlist(name: str) -> Path:

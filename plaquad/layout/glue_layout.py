@@ -30,6 +30,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from plaquad.flow.netlist import ROOT, xschem_netlist
+from plaquad.flow.paths import BUILD_ROOT
 
 # ---- geometry (nm) --------------------------------------------------------------------------
 SLOT = 1200
@@ -262,7 +263,7 @@ def pin_dirs(path: Path) -> dict:
 
 def make(name: str) -> Cell:
     blk, sch, bus = CELLS[name]
-    net = xschem_netlist(ROOT / sch, ROOT / "build" / name / "glue", lvs=True)
+    net = xschem_netlist(ROOT / sch, BUILD_ROOT / name / "glue", lvs=True)
     pins, fets = parse_netlist(net, name)
     c = Cell(name, pins, fets, bus, pin_dirs(net))
     c.build()
@@ -310,7 +311,7 @@ def draw_fault(fault: str) -> tuple[str, Path]:
         m = re.search(r"^r m2 (\S+) (\S+) (\S+) (\S+)$", tcl, re.M)
         x1, y1, x2, y2 = map(float, m.groups())
         edit = _add_before_save(f"r m2 {x1:.3f} {y2 + 0.07:.3f} {x1 + 0.5:.3f} {y2 + 0.30:.3f}")
-    d = ROOT / "build" / "faults" / f"{name}_{fault}"
+    d = BUILD_ROOT / "faults" / f"{name}_{fault}"
     d.mkdir(parents=True, exist_ok=True)
     for f in d.glob("*.mag"):
         f.unlink()

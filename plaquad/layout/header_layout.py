@@ -35,6 +35,7 @@ from pathlib import Path
 
 from plaquad.layout.glue_layout import COLS, H, RAIL, ROWB, SLOT, TAP, TAPC, TRK_W, pin_dirs
 from plaquad.flow.netlist import ROOT, xschem_netlist
+from plaquad.flow.paths import BUILD_ROOT
 
 NAME = "header"
 SCH = "blocks/header/xschem/header.sch"
@@ -261,7 +262,7 @@ class Header:
 
 
 def make() -> Header:
-    net = xschem_netlist(ROOT / SCH, ROOT / "build" / NAME / "hdrlay", lvs=True)
+    net = xschem_netlist(ROOT / SCH, BUILD_ROOT / NAME / "hdrlay", lvs=True)
     pins, fets = parse(net)
     h = Header(pins, fets, pin_dirs(net))
     h.build()
@@ -289,7 +290,7 @@ def draw_fault(fault: str) -> Path:
     """Draw a faulty copy of the header; return the path of its .mag."""
     import subprocess
     from plaquad.flow.layout_flow import magicrc
-    d = ROOT / "build" / "faults" / f"{NAME}_{fault}"
+    d = BUILD_ROOT / "faults" / f"{NAME}_{fault}"
     d.mkdir(parents=True, exist_ok=True)
     for f in d.glob("*.mag"):
         f.unlink()

@@ -33,6 +33,7 @@ import numpy as np
 from plaquad.flow import layout_flow as lf
 from plaquad.defs.macro_defs import plaquad as top_circuit
 from plaquad.flow.netlist import ROOT
+from plaquad.flow.paths import BUILD_ROOT
 
 # ---- units: du = 0.005 um (Magic internal units at magscale 1 2) -----------------------------
 RES = 10                      # occupancy bitmap cell = 0.05 um
@@ -1003,7 +1004,7 @@ FAULTS = {
 def draw_fault(fault: str) -> Path:
     """Draw a faulty copy of the macro in build/faults/plaquad_<fault>/; return its .mag."""
     import subprocess
-    d = ROOT / "build" / "faults" / f"plaquad_{fault}"
+    d = BUILD_ROOT / "faults" / f"plaquad_{fault}"
     d.mkdir(parents=True, exist_ok=True)
     for f in d.glob("*.mag"):
         f.unlink()

@@ -36,6 +36,7 @@ from pathlib import Path
 
 from plaquad.layout import glue_layout as gl
 from plaquad.flow.netlist import ROOT, xschem_netlist
+from plaquad.flow.paths import BUILD_ROOT
 
 SCH = "blocks/pgate/xschem/pgate.sch"
 H = gl.H                       # row height (6.0 um, as the glue rows)
@@ -279,7 +280,7 @@ def _place(row: Row, dx: int, dy: int, mirror: bool, out: Layout) -> dict:
 
 
 def build() -> tuple[Layout, list[str], dict]:
-    net = xschem_netlist(ROOT / SCH, ROOT / "build" / "pgate" / "layout_net", lvs=True)
+    net = xschem_netlist(ROOT / SCH, BUILD_ROOT / "pgate" / "layout_net", lvs=True)
     pins, fets = gl.parse_netlist(net, "pgate")
     dirs = gl.pin_dirs(net)
     hdr = [f for f in fets if f.name.startswith("XMPG_")]

@@ -22,13 +22,14 @@ from pathlib import Path
 from plaquad.layout import control_layout as cl
 from plaquad.flow import layout_flow as lf
 from plaquad.flow.netlist import ROOT, cell_netlist
+from plaquad.flow.paths import BUILD_ROOT
 
 NAME = "control"
 FAULTS = ["rep_wl_tie_open", "rbl_open", "detector_wide", "m2_spacing"]
 
 
 def fault_dir(fault: str) -> Path:
-    d = ROOT / "build" / "faults" / f"control_{fault}"
+    d = BUILD_ROOT / "faults" / f"control_{fault}"
     d.mkdir(parents=True, exist_ok=True)
     return d
 

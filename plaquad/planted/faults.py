@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import re
 from pathlib import Path
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -44,4 +45,4 @@ def scale_width(src: Path, dst: Path, device: str, factor: float) -> Path:
 
 def qccm12t_n2_gate_to_i3(src: Path) -> Path:
     """Brief's planted fault: N2's gate rewired from I1 to I3."""
-    return rewire_gate(src, ROOT / "build/faults/n2_gate_i3/qccm12t.spice", "N2", "I1", "I3")
+    return rewire_gate(src, BUILD_ROOT / "faults/n2_gate_i3/qccm12t.spice", "N2", "I1", "I3")

@@ -21,9 +21,10 @@ from pathlib import Path
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import spacing_check
 from plaquad.flow.netlist import ROOT, sch_path, xschem_netlist
+from plaquad.flow.paths import BUILD_ROOT
 
 CELL = "qccm12t"
-FAULTS_DIR = ROOT / "build" / "faults"
+FAULTS_DIR = BUILD_ROOT / "faults"
 
 
 def fault_dir(fault: str) -> Path:

@@ -29,9 +29,10 @@ from plaquad.layout import column_layout as cl
 from plaquad.planted import faults_layout as fl
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import spacing_check
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-FAULTS_DIR = ROOT / "build" / "faults"
+FAULTS_DIR = BUILD_ROOT / "faults"
 # the array's WL5 stub: metal1 x -400..0, y 4170..4216 (internal units, magscale 1 2: -2.0..0 um);
 # its WL5 port label sits at x -400..-360 (the rowdec side), the cells start at x = 0
 # cell -> .mag copied beside every build (e.g. a block's layout as of the macro's last drawing,

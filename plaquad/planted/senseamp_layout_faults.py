@@ -19,9 +19,10 @@ import sys
 from pathlib import Path
 
 from plaquad.flow import layout_flow as lf
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-FAULTS_DIR = ROOT / "build" / "faults"
+FAULTS_DIR = BUILD_ROOT / "faults"
 
 # blocks/senseamp/mag/senseamp.tcl: input pair diffusion y 3.42..5.42 (W 2.0), columns at
 # x = 1.40 + 0.8 k (k = 0..8, T D T D T D T D T), A gates 0, 1, 6, 7 (poly to y 5.55); the cut at

@@ -40,9 +40,10 @@ import numpy as np
 from plaquad.benches import bench_macro as bm
 from plaquad.flow import ngspice
 from plaquad.benches.wave import Wave, at, cross, pwl
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-OUT = ROOT / "build" / "views" / "char"
+OUT = BUILD_ROOT / "views" / "char"
 NB = bm.NB
 
 # Liberty corner -> (model section, temperature C, VDD, seed corner of bench_macro)

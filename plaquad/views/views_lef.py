@@ -14,9 +14,10 @@ from __future__ import annotations
 
 import re
 from pathlib import Path
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build" / "views" / "lef"
+BUILD = BUILD_ROOT / "views" / "lef"
 
 # GDS (layer, datatype) of sky130: drawing, label, pin
 ROUTING = {"li1": (67, 20, 5, 16), "met1": (68, 20, 5, 16), "met2": (69, 20, 5, 16), "met3": (70, 20, 5, 16),

@@ -13,9 +13,10 @@ from __future__ import annotations
 import json
 import math
 from pathlib import Path
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-CHAR = ROOT / "build" / "views" / "char"
+CHAR = BUILD_ROOT / "views" / "char"
 VIEWS = ROOT / "views"
 NB = 8
 TIMING_KEYS = ["nldm", "leakage"] + [f"{g}_{k}" for g in ("addr", "din", "we", "ce") for k in ("setup", "hold")] + \

@@ -21,6 +21,7 @@ from plaquad.views import views_liberty
 from plaquad.views import views_vectors
 from plaquad.views import views_verilog
 from plaquad.views.views_char import LIB_CORNERS
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
 TOP_MAG = ROOT / "blocks" / "plaquad" / "mag" / "plaquad.mag"
@@ -49,7 +50,7 @@ def main(char=(), jobs=2) -> list[str]:
                     stale.unlink()
                     notes.append(f"removed stale {stale.relative_to(ROOT)}")
             notes.append(f"NOT written: {e}")
-    for pf in sorted((ROOT / "build" / "views" / "pex_proof").glob("*.json")):    # views_pex_proof runs
+    for pf in sorted((BUILD_ROOT / "views" / "pex_proof").glob("*.json")):    # views_pex_proof runs
         shutil.copy(pf, views_liberty.VIEWS / "char" / f"pex_proof_{pf.name}")
     notes.append(f"wrote {summary().relative_to(ROOT)}")
     try:
@@ -57,7 +58,7 @@ def main(char=(), jobs=2) -> list[str]:
     except views_liberty.IncompleteChar as e:
         notes.append(f"NOT written: views/plaquad.v ({e})")
     if TOP_MAG.exists():
-        gds = views_lef.mag_to_gds(TOP_MAG, ROOT / "build" / "views" / "plaquad.gds")
+        gds = views_lef.mag_to_gds(TOP_MAG, BUILD_ROOT / "views" / "plaquad.gds")
         notes.append(f"wrote {views_lef.write(gds, ROOT / 'views' / 'plaquad.lef', 'plaquad', 'plaquad').relative_to(ROOT)}")
     else:
         arr = ROOT / "blocks" / "array" / "mag" / "array.mag"

@@ -19,9 +19,10 @@ from plaquad.benches import bench_macro as bm
 from plaquad.benches import bench_macro_pex as bx
 from plaquad.views import views_char as vc
 from plaquad.benches.wave import at, cross
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-OUT = ROOT / "build" / "views" / "pex_proof"
+OUT = BUILD_ROOT / "views" / "pex_proof"
 
 
 def _clk_dout(w, tc: float, per: float, vdd: float, prev: list[int], word: int) -> float | None:

@@ -15,9 +15,10 @@ from __future__ import annotations
 
 import json
 from pathlib import Path
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-CHAR = ROOT / "build" / "views" / "char"
+CHAR = BUILD_ROOT / "views" / "char"
 OUT = ROOT / "views" / "plaquad.v"
 NB = 8
 

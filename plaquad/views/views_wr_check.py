@@ -18,9 +18,10 @@ import threading
 from pathlib import Path
 
 from plaquad.views import views_char as vc
+from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
-OUT = ROOT / "build" / "views" / "wr_check"
+OUT = BUILD_ROOT / "views" / "wr_check"
 WORD = (15, 1)
 
 
