@@ -37,8 +37,11 @@ tools:
 signoff: setup
 	$(PY) -m plaquad.flow.campaign --jobs $(JOBS)
 
+# one pytest worker a core, each in its own run folder build/tests/<worker>/ (tests/conftest.py);
+# a module's tests stay on one worker (its fixtures run once), heavy modules start first
 test: setup
-	$(PY) -m pytest -q --durations=20 tests
+	$(PY) -m pytest -q -n $(JOBS) --dist loadscope --no-loadscope-reorder \
+	  --basetemp=build/tests/tmp --durations=20 tests
 
 sim: setup
 	$(PY) -m plaquad.flow.campaign --jobs $(JOBS) --only $(BLOCK)
