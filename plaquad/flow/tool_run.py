@@ -14,13 +14,16 @@ threads) is max_jobs(): the test suite sets PLAQUAD_JOBS for each test to the sl
 from __future__ import annotations
 
 import os
+import signal
 import subprocess
 from pathlib import Path
 
-# hang guards (seconds), by the kind of run; the normal times are a few seconds to minutes
-GUARD_SHORT = 1800        # netlisting, drawing, small Magic/netgen/KLayout/STA/Icarus runs
-GUARD_LAYOUT = 4 * 3600   # extraction and DRC of the whole macro
-GUARD_SIM = 8 * 3600      # an ngspice deck or a CACE run (the full extracted-macro decks: 1-2 h)
+# hang guards (seconds), by the kind of run, each >= 10x the longest normal run of its kind
+GUARD_SHORT = 1800        # netlisting, drawing a block, small Magic/netgen/STA/Icarus/OpenROAD runs (s..2 min)
+GUARD_LAYOUT = 4 * 3600   # DRC, extraction, LVS and drawing of the whole macro (KLayout DRC 103 s,
+                          # netgen 187 s, pex 44-98 s on a shared 8-core machine: reports/macro_layout.md)
+GUARD_SIM = 24 * 3600     # an ngspice deck or a CACE run (the full extracted-macro decks: up to 88 min
+                          # on a loaded 8-core machine, reports/macro_pex.md; 2-3 h on a loaded 2-core one)
 
 
 class TimedOut(RuntimeError):
@@ -47,13 +50,41 @@ def jobs(wanted: int | None = None) -> int:
 def run(cmd: list[str], *, cwd: Path | str | None = None, guard: float = GUARD_SHORT,
         env: dict | None = None, input: str | None = None) -> subprocess.CompletedProcess:
     """subprocess.run with text output captured; raises TimedOut (message: '<tool> timed out
-    after N s') when the hang guard is reached. The caller judges the exit status."""
+    after N s') when the hang guard is reached. The caller judges the exit status.
+
+    The tool runs in its own process group, and the whole group is killed at the guard (or when
+    the caller is interrupted): a wrapper (`/usr/bin/time ngspice`, the `magic` shell script)
+    leaves no simulator or layout process running behind it."""
+    p = subprocess.Popen(cmd, cwd=cwd, env=env, text=True, start_new_session=True,
+                         stdin=subprocess.PIPE if input is not None else subprocess.DEVNULL,
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE)
     try:
-        return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=guard,
-                              env=env, input=input)
-    except subprocess.TimeoutExpired as e:
-        tail = (e.stdout or b"")[-2000:]
-        if isinstance(tail, bytes):
-            tail = tail.decode(errors="replace")
+        out, err = p.communicate(input=input, timeout=guard)
+    except subprocess.TimeoutExpired:
+        _kill_group(p)
+        out, err = _drain(p)
         raise TimedOut(f"{Path(cmd[0]).name} timed out after {guard:g} s (hang guard) in {cwd}: "
-                       f"{' '.join(map(str, cmd))}\n{tail}") from None
+                       f"{' '.join(map(str, cmd))}\n{(out or '')[-2000:]}{(err or '')[-2000:]}") from None
+    except BaseException:
+        _kill_group(p)
+        _drain(p)
+        raise
+    return subprocess.CompletedProcess(cmd, p.returncode, out, err)
+
+
+def _kill_group(p: subprocess.Popen) -> None:
+    """SIGKILL to the process group the tool leads (its own: start_new_session)."""
+    try:
+        os.killpg(p.pid, signal.SIGKILL)
+    except (ProcessLookupError, PermissionError):
+        p.kill()
+
+
+def _drain(p: subprocess.Popen) -> tuple[str, str]:
+    """What the killed tool had written (a descendant that left the group may hold the pipes: 10 s)."""
+    try:
+        return p.communicate(timeout=10)
+    except subprocess.TimeoutExpired:
+        p.kill()
+        p.wait()
+        return "", ""
