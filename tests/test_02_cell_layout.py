@@ -130,7 +130,7 @@ def test_pex_is_a_dropin(signoff):
         "meas tran i4b find v(x1.I4) at=4.9n",
         "echo RESULT i1a $&i1a", "echo RESULT i1b $&i1b", "echo RESULT i2b $&i2b",
         "echo RESULT i3b $&i3b", "echo RESULT i4b $&i4b", ".endc", ".end", ""]))
-    v = ngspice.results(ngspice.run(deck, timeout=300))
+    v = ngspice.results(ngspice.run(deck))
     assert v["i1a"] > 1.6                                  # held before the word line opens
     assert v["i1b"] < 0.2 and v["i3b"] < 0.2               # written
     assert v["i2b"] > 1.6 and v["i4b"] > 1.6

@@ -14,16 +14,14 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import shutil
 import statistics
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from plaquad.flow import ngspice
+from plaquad.flow import ngspice, tool_run
 from plaquad.flow.netlist import cell_netlist
 from plaquad.flow.paths import BUILD_ROOT
 
@@ -73,6 +71,8 @@ def wire_caps() -> dict:
         if caps["BL"] > 0 and caps["BLN"] > 0:
             return dict(CBL=ROWS * caps["BL"] * 1e-15, CBLN=ROWS * caps["BLN"] * 1e-15,
                         per_cell_fF=caps, source="extracted QCCM12T layout (PEX), 16 cells")
+    except tool_run.TimedOut:
+        raise                   # a hung extraction is a failure, never the estimate
     except Exception as e:  # no magic / no layout: say so in the report
         err = f"{type(e).__name__}: {e}"[:200]
     else:
@@ -92,15 +92,9 @@ def wire() -> dict:
     return _WIRE
 
 
-def _env() -> dict:
-    return dict(os.environ, OMP_NUM_THREADS="1")
-
-
-def run_deck(deck: Path, timeout: int = 3600) -> str:
-    ngspice.prepare_dir(deck.parent)
-    r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
-                       text=True, timeout=timeout, env=_env())
-    (deck.parent / (deck.stem + ".log")).write_text(r.stdout + r.stderr)
+def run_deck(deck: Path, timeout: float | None = None) -> str:
+    """ngspice.launch (one thread, hang guard); fails unless the deck printed a RESULT line."""
+    r = ngspice.launch(deck, timeout)
     if "RESULT" not in r.stdout:
         raise RuntimeError(f"ngspice failed on {deck}:\n{r.stdout[-3000:]}\n{r.stderr[-3000:]}")
     return r.stdout
@@ -399,7 +393,7 @@ def run(short: bool = False, jobs: int = 3, fault: bool = True, report: bool = T
         tasks[("offset_fault", "tt", 0)] = offset_deck(WORK / "offset_fault_tt" / "tb.sp", corner("tt"),
                                                        seeds, faulty_senseamp())
     keys = list(tasks)
-    with ThreadPoolExecutor(jobs) as ex:
+    with ThreadPoolExecutor(tool_run.jobs(jobs)) as ex:
         outs = dict(zip(keys, ex.map(lambda k: run_deck(tasks[k]), keys)))
     summary = summarise(outs, seeds, wc)
     summary["wall_s"] = time.time() - t0
@@ -511,7 +505,7 @@ def disturb_search(cands: list[tuple], net: dict, jobs: int) -> list[dict]:
             decks[("read", p, v, t, d)] = read_deck(base / tag / "tb.sp", corner("tt"), d, net=net,
                                                     model=p, vdd=v, temp=t, fast=True)
             decks[("trip", p, v, t, d)] = trip_deck(base / tag / "trip.sp", p, v, t, d, cellp)
-    with ThreadPoolExecutor(jobs) as ex:
+    with ThreadPoolExecutor(tool_run.jobs(jobs)) as ex:
         outs = dict(zip(decks, ex.map(lambda k: run_deck(decks[k]), decks)))
     table = []
     for p, v, t in cands:

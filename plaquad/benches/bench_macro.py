@@ -35,6 +35,7 @@ import numpy as np
 
 from plaquad.flow import netlist
 from plaquad.flow import ngspice
+from plaquad.flow import tool_run
 from plaquad.benches import bench_periphery as bp
 from plaquad.benches.wave import Wave, at, cross, edges, ic_lines, pwl, window
 from plaquad.flow.paths import BUILD_ROOT
@@ -59,7 +60,7 @@ PATTERNS = ("ckb", "all0", "all1")
 SCHEMATIC_NETLIST: Path | None = None   # a frozen xschem netlist of plaquad to use instead of netlisting the tree
 GOOD_LIB: Path | None = None    # the macro netlist under test (None: the schematic's, library(None)); set by run()
 SHARED_MODELS = True    # False: the kit's .lib (a private model per transistor, 3.3 GB): kept for the before/after proof
-THREADS = 1             # ngspice `num_threads`: 2 or 4 gave no gain (29 s vs 41 s with 4) on this shared, loaded machine (reports/macro_speed.md)
+# ngspice runs with one thread (ngspice.prepare_dir): 2 or 4 gave no gain on a shared, loaded machine (reports/macro_speed.md)
 
 
 def macro_head(corner: str, title: str, lib: Path, section: str | None = None) -> tuple[list[str], float, Path]:
@@ -340,7 +341,7 @@ def seed_op(corner: str, lib: Path | None = None) -> dict:
         L += [".control", "set filetype=binary", "op", "write seed.raw all", "echo RESULT done 1", ".endc", ".end"]
         d.mkdir(parents=True, exist_ok=True)
         (d / "seed.sp").write_text("\n".join(L) + "\n")
-        ngspice.run(d / "seed.sp", timeout=3600, threads=THREADS)
+        ngspice.run(d / "seed.sp")
     out = {}
     for n, x in _op_raw(raw).items():
         m = re.fullmatch(r"v\(([^()]+)\)", n, re.I)
@@ -541,14 +542,14 @@ def _run_jobs(jobs_list, jobs):
             dt = float(stamp.read_text().split()[0])     # same deck already simulated: measure only
         else:
             t = time.time()
-            ngspice.run(d, timeout=6 * 3600, threads=THREADS)
+            ngspice.run(d)
             dt = time.time() - t
             stamp.write_text(f"{dt:.1f} {_digest(d)}\n")
         r = fn()
         r["sim_s"] = dt
         r["deck"] = str(d.relative_to(ROOT))
         return r
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
+    with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
         return list(ex.map(one, jobs_list))
 
 
@@ -665,28 +666,25 @@ def measure_sleep(raw: Path, corner: str, ops, mem0, t_sl, t_wk, n_pre) -> dict:
 
 
 # ---- speed proof: kit models vs shared size-class models ---------------------------------------
-def _timed_run(deck_path: Path, threads: int | None) -> tuple[float, float]:
-    """Run one deck under /usr/bin/time: (wall s, peak RSS MB)."""
-    import subprocess
-    ngspice.prepare_dir(deck_path.parent, threads)
-    r = subprocess.run(["/usr/bin/time", "-f", "TIME %e %M", "ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                       capture_output=True, text=True, timeout=6 * 3600)
-    (deck_path.parent / (deck_path.stem + ".log")).write_text(r.stdout + r.stderr)
+def _timed_run(deck_path: Path) -> tuple[float, float]:
+    """Run one deck under /usr/bin/time (ngspice.launch: one thread, hang guard): (wall s, peak RSS MB)."""
+    r = ngspice.launch(deck_path, wrap=["/usr/bin/time", "-f", "TIME %e %M"])
     m = re.search(r"TIME (\S+) (\d+)", r.stderr)
     if "RESULT done" not in r.stdout or not m:
         raise RuntimeError(f"ngspice failed on {deck_path}: {r.stderr[-2000:]}")
     return float(m.group(1)), int(m.group(2)) / 1024
 
 
-SPEED_VARIANTS = (("kit", False, None), ("shared", True, None), ("shared_2thr", True, 2))
+SPEED_VARIANTS = (("kit", False), ("shared", True))
 
 
 def speed_proof(corner: str = "tt", variants=SPEED_VARIANTS, parallel: bool = False) -> dict:
     """The same two-cycle deck (write word (0, A4 0) = 0x55 with every bit flipping, read it
-    back) with the kit's .lib (a private model per transistor) and with the shared models, 1 and
-    2 threads: wall time, peak memory, the macro figures and the largest difference of every
-    saved waveform against the kit run (on the kit run's time points). parallel: the variants
-    run at the same time (for the test; wall times then share the machine)."""
+    back) with the kit's .lib (a private model per transistor) and with the shared models, one
+    ngspice thread each: wall time, peak memory, the macro figures and the largest difference of
+    every saved waveform against the kit run (on the kit run's time points). parallel: the
+    variants run at the same time, at most tool_run.jobs() (for the test; wall times then share
+    the machine)."""
     from concurrent.futures import ThreadPoolExecutor
     global SHARED_MODELS
     lib = GOOD_LIB or library(None)
@@ -696,7 +694,7 @@ def speed_proof(corner: str = "tt", variants=SPEED_VARIANTS, parallel: bool = Fa
     old = SHARED_MODELS
     decks = {}
     try:
-        for tag, shared, thr in variants:          # decks are written with the module switch set
+        for tag, shared in variants:               # decks are written with the module switch set
             SHARED_MODELS = shared
             decks[tag] = deck(corner, lib, BUILD / f"speed_{tag}_{corner}" / "tb_pattern.sp", ops, mem0,
                               save_cells=[cell_of(0, 0, b) for b in range(NB)], dout0=[0] * NB)
@@ -704,14 +702,14 @@ def speed_proof(corner: str = "tt", variants=SPEED_VARIANTS, parallel: bool = Fa
         SHARED_MODELS = old
 
     def one(v):
-        tag, _, thr = v
+        tag = v[0]
         d = decks[tag]
-        wall, mb = _timed_run(d, thr)
+        wall, mb = _timed_run(d)
         r = measure(d.parent / "tb_pattern.raw", corner, ops, mem0)
-        return tag, dict(wall=wall, mb=mb, threads=thr or 1, ok=r["ok"], errors=r["errors"],
+        return tag, dict(wall=wall, mb=mb, threads=1, ok=r["ok"], errors=r["errors"],
                          read_access=r["read_access"], write_time=r["write_time"], bl_swing=r["bl_swing"],
                          raw=d.parent / "tb_pattern.raw", deck_lines=sum(1 for _ in open(d)))
-    with ThreadPoolExecutor(max_workers=len(variants) if parallel else 1) as ex:
+    with ThreadPoolExecutor(max_workers=tool_run.jobs(len(variants)) if parallel else 1) as ex:
         out = dict(ex.map(one, variants))
     ref = Wave(out[variants[0][0]]["raw"])
     for tag, *_ in variants[1:]:
@@ -823,7 +821,7 @@ def run(short: bool = False, jobs: int = 3, report: bool = True, faults: bool = 
     GOOD_LIB = lib
     ftodo = [(f, c) for f, cs in (SHORT_FAULT_CORNERS if short else FAULT_CORNERS).items() for c in cs] if faults else []
     from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=jobs) as ex:      # the starting states, one per corner
+    with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:      # the starting states, one per corner
         list(ex.map(seed_op, sorted(set(corners) | {c for _, c in ftodo})))
     todo = [sleep_job(c, lib, SHORT_HOLD, SHORT_POST) if short else sleep_job(c, lib) for c in corners]
     if not short:

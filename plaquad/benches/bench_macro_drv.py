@@ -52,6 +52,7 @@ import numpy as np
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import models
 from plaquad.flow import ngspice
+from plaquad.flow import tool_run
 from plaquad.benches.wave import RawWave, ic_lines
 from plaquad.flow.paths import BUILD_ROOT
 
@@ -153,7 +154,7 @@ def header_state(mfile: Path, dut: Path, vdd: float, temp: float, d: Path) -> di
         out = log.read_text()
     else:
         deck_.write_text(text)
-        out = ngspice.run(deck_, timeout=900, threads=1)
+        out = ngspice.run(deck_)
         kf.write_text(key)
     st = {m.group(1).lower(): float(m.group(2))
           for m in re.finditer(r"^\s*(xhdr\.\S+)\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)}
@@ -352,8 +353,10 @@ def _run(job: dict, reuse: bool = False, cached_only: bool = False) -> dict:
     for f in d.parent.glob("run_*.raw"):
         f.unlink()
     try:
-        out = ngspice.run(d, timeout=job.get("timeout") or (900 + 300 * job["seeds"]), threads=1)
-    except Exception as e:          # a stalled or failed deck: its runs are NaN (the gate counts them FAIL)
+        out = ngspice.run(d)
+    except tool_run.TimedOut:
+        raise                       # a hung deck fails the bench: never cached as runs
+    except Exception as e:          # a failed deck: its runs are NaN (the gate counts them FAIL)
         out = f"FAILED {type(e).__name__}"
     res = ngspice.results(out)
     runs = []
@@ -392,7 +395,6 @@ def mc_jobs(tag: str, section: str, vdd: float, temp: float, pattern: str, seeds
     for a in range(1, seeds + 1, chunk):
         n = min(chunk, seeds + 1 - a)
         j = job(tag, section, vdd, temp, pattern, n, seed0=a, part=f"s{a:02d}-{a + n - 1:02d}", **kw)
-        j["timeout"] = 900 + 600 * n         # -40 C: ~4-5 min of CPU per seed on a loaded machine
         out.append(j)
     return out
 
@@ -416,7 +418,7 @@ def merge_parts(res: list[dict]) -> list[dict]:
 
 
 def run_jobs(jobs_: list[dict], jobs: int = 2, reuse: bool = False, cached_only: bool = False) -> list[dict]:
-    with ThreadPoolExecutor(max(1, min(jobs, MAX_JOBS))) as ex:
+    with ThreadPoolExecutor(tool_run.jobs(min(jobs, MAX_JOBS))) as ex:
         return list(ex.map(lambda j: _run(j, reuse, cached_only), jobs_))
 
 
@@ -534,8 +536,6 @@ def search_jobs(points=None) -> list[dict]:
     for p, v, t in (points or SEARCH):
         j = job(f"search_sch_{p}_{v:g}V_{t:g}C", p, v, t, "ckb", 0, view="sch",
                 abstol=SEARCH_ABSTOL.get((p, t), 1e-15))
-        if t < 0:
-            j["timeout"] = 3600      # -40 C: the ramp runs to a low VRET in small steps
         out.append(j)
     return out
 

@@ -42,6 +42,7 @@ from plaquad.benches import bench_macro as bm
 from plaquad.benches import bench_macro_pex as bx
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import ngspice
+from plaquad.flow import tool_run
 from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -577,7 +578,7 @@ def run(corners=("tt", "ss", "ff"), jobs: int = 2, short: bool = False, ideal: b
         save = sv if canon is None else sorted({canon.get(p, p).lower() for p in [x for x in sv]} - {"vdd", "vss", "vret"})
         with bx.on_extracted(lib, nm, OUT / tag):
             from concurrent.futures import ThreadPoolExecutor
-            with ThreadPoolExecutor(max_workers=jobs) as ex:
+            with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
                 list(ex.map(bm.seed_op, corners))
             for c in corners:
                 d, ops, mem0 = _job(c, lib, short, tag, save)
@@ -604,7 +605,7 @@ def run(corners=("tt", "ss", "ff"), jobs: int = 2, short: bool = False, ideal: b
         return j
     from concurrent.futures import ThreadPoolExecutor
     order = sorted(todo, key=lambda j: {"ss": 0, "ff": 1, "tt": 2}.get(j["corner"], 3))   # ss runs longest
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
+    with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
         list(ex.map(one, order))
     res = []
     for j in todo:

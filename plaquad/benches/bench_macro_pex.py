@@ -44,6 +44,7 @@ from plaquad.flow import netlist
 from plaquad.benches import wave
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import ngspice
+from plaquad.flow import tool_run
 from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -444,17 +445,12 @@ def peak_mb(deck: Path) -> float:
 
 
 def _timed(d: Path) -> tuple[float, float]:
-    import resource
-    import subprocess
-    ngspice.prepare_dir(d.parent, bm.THREADS)
+    """Run one deck under /usr/bin/time (ngspice.launch: one thread, hang guard): (wall s, peak MB)."""
     t = time.time()
-    r = subprocess.run(["/usr/bin/time", "-f", "TIME %e %M", "ngspice", "-b", d.name], cwd=d.parent,
-                       capture_output=True, text=True, timeout=6 * 3600)
-    (d.parent / (d.stem + ".log")).write_text(r.stdout + r.stderr)
+    r = ngspice.launch(d, wrap=["/usr/bin/time", "-f", "TIME %e %M"])
     m = re.search(r"TIME (\S+) (\d+)", r.stderr)
     if "RESULT done" not in r.stdout:
         raise RuntimeError(f"ngspice failed on {d}:\n{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
-    del resource
     return time.time() - t, (int(m.group(2)) / 1024 if m else math.nan)
 
 
@@ -472,7 +468,7 @@ def _run_jobs(todo, jobs):
         r = fn()
         r["sim_s"], r["peak_mb"], r["deck"] = dt, mb, str(d.relative_to(ROOT))
         return r
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
+    with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
         return list(ex.map(one, todo))
 
 
@@ -514,7 +510,7 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, write: bool = Tr
     with on_extracted(lib, nm, out_dir, t_cyc):
         tseed = time.time()
         from concurrent.futures import ThreadPoolExecutor
-        with ThreadPoolExecutor(max_workers=jobs) as ex:
+        with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
             list(ex.map(bm.seed_op, corners))
         tseed = time.time() - tseed
         if short:

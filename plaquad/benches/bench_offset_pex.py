@@ -28,6 +28,7 @@ from pathlib import Path
 from plaquad.benches import bench_column as bc
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import ngspice
+from plaquad.flow import tool_run
 from plaquad.flow.netlist import cell_netlist
 from plaquad.flow.paths import BUILD_ROOT
 
@@ -44,7 +45,7 @@ MAX_JOBS = 2            # ngspice processes at once (shared machine)
 
 def _run(deck: Path) -> tuple[list[float], float]:
     t0 = time.time()
-    out = ngspice.run(deck, timeout=4 * 3600, threads=1)
+    out = ngspice.run(deck)
     return bc.offsets(out), time.time() - t0
 
 
@@ -70,7 +71,7 @@ def run(short: bool = False, jobs: int = 2, fault: bool = True, report: bool = T
         tasks[("fault", "tt")] = bc.offset_deck(WORK / "fault_tt" / "tb.sp", bc.corner("tt"), seeds,
                                                 flt["netlist"])
     keys = sorted(tasks, key=lambda k: (k[0] == "sch", k[1] != "ss"))    # the long extracted ss first
-    with ThreadPoolExecutor(max(1, min(jobs, MAX_JOBS))) as ex:
+    with ThreadPoolExecutor(tool_run.jobs(min(jobs, MAX_JOBS))) as ex:
         outs = dict(zip(keys, ex.map(lambda k: _run(tasks[k]), keys)))
     res = {}
     for (v, c), (offs, dt) in outs.items():

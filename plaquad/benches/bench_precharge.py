@@ -34,6 +34,7 @@ import numpy as np
 
 from plaquad.benches import bench_macro as bm
 from plaquad.flow import ngspice
+from plaquad.flow import tool_run
 from plaquad.benches.wave import Wave, at, cross
 from plaquad.flow.paths import BUILD_ROOT
 
@@ -156,7 +157,7 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, fault_corners=No
     t0 = time.time()
     bm.GOOD_LIB = Path(netlist) if netlist else bm.library(None)    # e.g. the extracted macro; faults stay on the schematic
     fcs = fault_corners if fault_corners is not None else ("ss",)
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+    with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
         list(ex.map(bm.seed_op, sorted(set(corners) | set(fcs))))
     todo = [job(c) for c in corners] + [job(c, f) for f in FAULTS for c in fcs]
     res = bm._run_jobs(todo, jobs)

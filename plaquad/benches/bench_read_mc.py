@@ -32,6 +32,7 @@ import numpy as np
 
 from plaquad.benches import bench_macro as bm
 from plaquad.flow import ngspice
+from plaquad.flow import tool_run
 from plaquad.benches.wave import Wave, at, cross
 from plaquad.flow.paths import BUILD_ROOT
 
@@ -154,7 +155,7 @@ def screen(corner: str, lib: Path, upto: int, tag: str = "good", section: str | 
     <= 0 is outside the model's physical range (models.vsat_screen_lines)."""
     d = deck(corner, lib, bm.BUILD / f"tb_read_mc_{tag}_{corner}_screen" / "tb_read_mc.sp", list(range(1, upto + 1)),
              section, screen_only=True)
-    out = {int(k): float(v) for k, v in re.findall(r"RESULT vsatmin (\d+) (\S+)", ngspice.run(d, timeout=3600))}
+    out = {int(k): float(v) for k, v in re.findall(r"RESULT vsatmin (\d+) (\S+)", ngspice.run(d))}
     if sorted(out) != list(range(1, upto + 1)):
         raise RuntimeError(f"screen of {corner} reported seeds {sorted(out)}, expected 1..{upto}")
     return out
@@ -201,14 +202,16 @@ def run_corner(corner: str, lib: Path, seeds: int = SEEDS, tag: str = "good", pa
     def one(d):
         t1 = time.time()
         try:
-            ngspice.run(d, timeout=6 * 3600, threads=bm.THREADS)
+            ngspice.run(d)
+        except tool_run.TimedOut:
+            raise                # a hung run is a failure of the bench, never wrong reads
         except RuntimeError:
             pass                 # missing seeds are counted below as wrong reads with no swing
         (d.parent / "src.txt").write_text(src + "\n")
         (d.parent / "sim_s.txt").write_text(f"{time.time() - t1:.1f}\n")
     t = time.time()
     if decks:
-        with ThreadPoolExecutor(max_workers=len(decks)) as ex:
+        with ThreadPoolExecutor(max_workers=tool_run.jobs(len(decks))) as ex:
             list(ex.map(one, decks))
     dt = time.time() - t
     where.update({k: d.parent for d, g in zip(decks, groups) for k in g})
@@ -279,25 +282,26 @@ def variants(todo, jobs: int = 2) -> list[dict]:
     """[(tag, corner)] with tag a bench_macro.library() fault or study variant: 40 seeds each."""
     from concurrent.futures import ThreadPoolExecutor
     libs = {tag: bm.library(tag) for tag, _ in todo}
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+    with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
         return list(ex.map(lambda tc: run_corner(tc[1], libs[tc[0]], tag=tc[0], reuse=REUSE), todo))
 
 
 def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, report: bool = True, fault: bool | None = None,
         study: bool = False, netlist: Path | None = None) -> dict:
     """full: 40 seeds at tt, ss, ff (one process per corner, `jobs` at a time); short (CI): 40
-    seeds at tt split over `jobs` processes (fewer seeds never make a row)."""
+    seeds at tt split over `jobs` processes (fewer seeds never make a row). `jobs` is capped by
+    tool_run.jobs(); a sample depends only on its seed, not on the split."""
     from concurrent.futures import ThreadPoolExecutor
     t0 = time.time()
     lib = Path(netlist) if netlist else bm.library(None)     # netlist: e.g. the extracted macro (bench_macro.run)
     bm.GOOD_LIB = lib
     cs = ("tt",) if short else tuple(corners)
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+    with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
         list(ex.map(bm.seed_op, cs))
     if short:
-        res = [run_corner("tt", lib, parts=max(1, jobs), reuse=REUSE)]
+        res = [run_corner("tt", lib, parts=tool_run.jobs(jobs), reuse=REUSE)]
     else:
-        with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
             res = list(ex.map(lambda c: run_corner(c, lib, reuse=REUSE), cs))
     rw = rows(res)
     ngspice.write_results(BUILD_ROOT / "results" / "macro_mc.csv", rw)

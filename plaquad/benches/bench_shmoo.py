@@ -64,6 +64,7 @@ from pathlib import Path
 
 from plaquad.benches import bench_macro as bm
 from plaquad.flow import ngspice
+from plaquad.flow import tool_run
 from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -160,7 +161,7 @@ def trial(corner: str, lib: Path, p: float, tag: str = "good", start: str | None
     if stamp.exists() and stamp.read_text().split()[1] == dig and (d.parent / "tb_shmoo.raw").exists():
         sim_s = float(stamp.read_text().split()[0])      # this exact deck ran already: measure only
     else:
-        ngspice.run(d, timeout=3 * 3600, threads=bm.THREADS)
+        ngspice.run(d)
         sim_s = time.time() - t
         stamp.write_text(f"{sim_s:.1f} {dig}\n")
     with _period(p):
@@ -382,7 +383,7 @@ def short_check(jobs: int = 2) -> dict:
     corner = point_corner(pr, v)
     bm.seed_op(corner, lib)
     pmin, pfail = committed_bracket(pr, v)
-    with ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as ex:
+    with ThreadPoolExecutor(max_workers=tool_run.jobs(min(2, jobs))) as ex:
         at_min, below = ex.map(lambda p: trial(corner, lib, _grid(p)), (pmin, pfail))
     return dict(process=pr, vdd=v, min_period=pmin, fail_period=pfail, at_min=at_min, below=below)
 
@@ -405,7 +406,7 @@ def start_check(points=START_CHECK_POINTS, jobs: int = 2, path: Path = START_CSV
     def one(j):
         pr, v, corner, p, st = j
         return dict(trial(corner, lib, p, tag=f"start_{st}", start=st), process=pr, vdd=v)
-    with ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as ex:
+    with ThreadPoolExecutor(max_workers=tool_run.jobs(min(2, jobs))) as ex:
         res = list(ex.map(one, todo))
     f = lambda v, sc, n: "" if v is None or (isinstance(v, float) and math.isnan(v)) else round(v * sc, n)
     with open(path, "w", newline="") as fh:
@@ -474,7 +475,7 @@ def run(short: bool = False, jobs: int = 2, points=None) -> dict:
     lib = bm.library(None)
     bm.GOOD_LIB = lib
     todo = points or [(pr, v) for pr in PROCESS for v in VDDS]
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, bm._mem_jobs()))) as ex:
+    with ThreadPoolExecutor(max_workers=tool_run.jobs(min(jobs, bm._mem_jobs()))) as ex:
         res = list(ex.map(lambda pv: search(pv[0], pv[1], lib), todo))
     tmp = BUILD / "shmoo_new.csv"
     tmp.parent.mkdir(parents=True, exist_ok=True)

@@ -26,9 +26,9 @@ from __future__ import annotations
 import hashlib
 import json
 import re
-import subprocess
 from pathlib import Path
 
+from plaquad.flow import ngspice
 from plaquad.flow.netlist import pdk_root
 from plaquad.flow.paths import BUILD_ROOT
 
@@ -176,8 +176,7 @@ def rewrite(text: str) -> str:
 
 # ---- bins as ngspice chooses them inside the kit subckt ----------------------------------------
 def _prep(d: Path) -> None:
-    d.mkdir(parents=True, exist_ok=True)
-    (d / ".spiceinit").write_text((kit_dir() / "spinit").read_text())
+    ngspice.prepare_dir(d)      # the kit's spinit + one thread
 
 
 def probe_bins(classes: list[tuple]) -> dict:
@@ -206,8 +205,7 @@ def _probe_bins(classes: list[tuple]) -> dict:
             L.append(f"Xc{k} d g 0 0 {dev} L={l} W={w} nf={nf} mult=1 m=1")
         L += [".control", "op", "show all : model", "showmod all : rsh", ".endc", ".end"]
         (d / "probe.sp").write_text("\n".join(L) + "\n")
-        r = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=d, capture_output=True, text=True, timeout=600)
-        (d / "probe.log").write_text(r.stdout + r.stderr)
+        r = ngspice.launch(d / "probe.sp")      # log: probe.log
         bins = dict((int(k), int(b)) for k, b in re.findall(r"\bxc(\d+):\w+?\.(\d+)\b", r.stdout, re.I))
         rsh = {}
         for line in r.stdout.splitlines():
@@ -415,8 +413,7 @@ def compare_currents(section: str, classes: list[tuple], mc_seed: int | None = N
         for f in d.glob("id_*.txt"):
             f.unlink()
         p = _iv_deck(d, classes, head, names, mc_seed)
-        r = subprocess.run(["ngspice", "-b", p.name], cwd=d, capture_output=True, text=True, timeout=900)
-        (d / "iv.log").write_text(r.stdout + r.stderr)
+        r = ngspice.launch(p)                   # log: iv.log
         if "RESULT done" not in r.stdout:
             raise RuntimeError(f"I-V deck failed: {d / 'iv.log'}")
         res[tag] = _read_iv(d, classes)

@@ -3,11 +3,13 @@ from __future__ import annotations
 
 import csv
 import math
+import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from plaquad.flow import tool_run
 from plaquad.flow.netlist import pdk_root
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -18,30 +20,51 @@ def model_lib(section: str) -> str:
     return f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {section}"
 
 
-def prepare_dir(d: Path, threads: int | None = None) -> Path:
-    """The kit's spinit as .spiceinit; threads: `set num_threads` (BSIM4 loads in parallel,
-    bit-identical answers; 2 is the best throughput per core on a shared machine, TOOLCHAIN.md)."""
+THREADS_LINE = "set num_threads=1"
+
+
+def prepare_dir(d: Path) -> Path:
+    """The kit's spinit as .spiceinit, plus `set num_threads=1`: one thread a ngspice run (the
+    installed spinit gives 2); decks run side by side instead, one folder each (run_many)."""
     d.mkdir(parents=True, exist_ok=True)
     txt = (pdk_root() / "sky130A/libs.tech/combined/spinit").read_text()
-    if threads:
-        txt += f"\nset num_threads={int(threads)}\n"
-    (d / ".spiceinit").write_text(txt)
+    (d / ".spiceinit").write_text(txt.rstrip("\n") + f"\n{THREADS_LINE}\n")
     return d
 
 
-def run(deck: Path, timeout: int = 1800, threads: int | None = None) -> str:
-    """Run a deck in batch mode in its own folder; return stdout (raises on a crash)."""
-    prepare_dir(deck.parent, threads)
-    r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
-                       text=True, timeout=timeout)
+def env() -> dict:
+    """The environment of a ngspice run: OpenMP held to one thread as well."""
+    return dict(os.environ, OMP_NUM_THREADS="1")
+
+
+def guard(timeout: float | None) -> float:
+    """The hang guard of a run: `timeout` when given, never below tool_run.GUARD_SIM (a busy
+    machine must not end a run; the deck's own counts bound it)."""
+    return max(float(timeout or 0), tool_run.GUARD_SIM)
+
+
+def launch(deck: Path, timeout: float | None = None, wrap: list[str] = ()) -> subprocess.CompletedProcess:
+    """`ngspice -b deck` in the deck's folder prepared by prepare_dir (one thread), under the hang
+    guard (tool_run.TimedOut when reached), optionally behind a wrapper command (`/usr/bin/time
+    -f ...`); the log goes beside the deck. The caller judges the exit status and the output."""
+    prepare_dir(deck.parent)
+    r = tool_run.run([*wrap, "ngspice", "-b", deck.name], cwd=deck.parent, guard=guard(timeout), env=env())
     (deck.parent / (deck.stem + ".log")).write_text(r.stdout + r.stderr)
+    return r
+
+
+def run(deck: Path, timeout: float | None = None) -> str:
+    """Run a deck in batch mode in its own folder; return stdout (raises on a crash, and
+    tool_run.TimedOut at the hang guard: `timeout`, at least tool_run.GUARD_SIM)."""
+    r = launch(deck, timeout)
     if r.returncode != 0 and "RESULT" not in r.stdout:
         raise RuntimeError(f"ngspice failed on {deck}:\n{r.stdout[-3000:]}\n{r.stderr[-3000:]}")
     return r.stdout
 
 
-def run_many(decks: list[Path], jobs: int = 8) -> list[str]:
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
+def run_many(decks: list[Path], jobs: int | None = None) -> list[str]:
+    """run() on every deck, at most tool_run.jobs(jobs) at once; outputs in the decks' order."""
+    with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
         return list(ex.map(run, decks))
 
 

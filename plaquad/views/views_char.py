@@ -27,7 +27,6 @@ What is measured (per Liberty corner, results in build/views/char/<corner>/char.
 """
 from __future__ import annotations
 
-import inspect
 import json
 import math
 import shutil
@@ -39,6 +38,7 @@ import numpy as np
 
 from plaquad.benches import bench_macro as bm
 from plaquad.flow import ngspice
+from plaquad.flow import tool_run
 from plaquad.benches.wave import Wave, at, cross, pwl
 from plaquad.flow.paths import BUILD_ROOT
 
@@ -472,7 +472,7 @@ def recovery_run(corner: str, lib: Path, name: str, rnd: int, k: int, s: float, 
 
 # ---- running ------------------------------------------------------------------------------------
 import threading
-_SEM = None
+_SEM = None      # ngspice runs at once: tool_run.jobs(jobs) slots; the thread pools below only wait on it
 PRIORITY = ["tt_025C_1v80", "ss_125C_1v62", "ff_n40C_1v98", "ff_085C_1v98"]
 _CTX = threading.local()    # the corner a thread works for (inherited by hand into sub-threads)
 
@@ -534,10 +534,7 @@ def _sim(d: Path) -> float:
         return float(stamp.read_text().split()[0])
     with _SEM:
         t = time.time()
-        if "threads" in inspect.signature(ngspice.run).parameters:
-            ngspice.run(d, timeout=6 * 3600, threads=getattr(bm, "THREADS", None))
-        else:
-            ngspice.run(d, timeout=6 * 3600)
+        ngspice.run(d)
         dt = time.time() - t
     stamp.write_text(f"{dt:.1f} {dig}\n")
     return dt
@@ -819,7 +816,7 @@ def characterize(corner: str, jobs: int = 2, lib: Path | None = None, only=None,
     is there: timing and leakage may come from separate runs, each record names its netlist)."""
     global _SEM
     if _SEM is None:
-        _SEM = threading.Semaphore(jobs)
+        _SEM = threading.Semaphore(tool_run.jobs(jobs))
     lib = Path(lib).resolve() if lib else frozen_library()
     view = "extracted" if NM is not None else "schematic"
     if hasattr(bm, "GOOD_LIB"):
@@ -900,7 +897,7 @@ if __name__ == "__main__":
     lib = a.lib.resolve() if a.lib else None
     if a.pex:
         lib, NM = extracted_library(lib)
-    _SEM = _FileSlots(a.slots, a.jobs) if a.slots else threading.Semaphore(a.jobs)
+    _SEM = _FileSlots(a.slots, tool_run.jobs(a.jobs)) if a.slots else threading.Semaphore(tool_run.jobs(a.jobs))
     with ThreadPoolExecutor(max_workers=len(a.corners)) as ex:      # corners share the job limit
         list(ex.map(lambda c: characterize(c, a.jobs, lib=lib, only=a.only, leakage=not a.no_leakage,
                                            nldm=not a.no_nldm, slew=a.slew_probe,

@@ -19,6 +19,7 @@ from plaquad.benches import bench_macro as bm
 from plaquad.benches import bench_macro_pex as bx
 from plaquad.views import views_char as vc
 from plaquad.benches.wave import at, cross
+from plaquad.flow import tool_run
 from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -54,8 +55,8 @@ def run(corner: str = "tt", pattern: str = "ckb", lib: Path | None = None) -> di
     d_v, tcs = vc.deck(name, lib, out / "harness" / "char.sp", cycles, mem0, 0xFF, words=bm.CORNER_WORDS,
                        t0=bm.T0)
     import threading
-    vc._SEM = vc._SEM or threading.Semaphore(2)
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    vc._SEM = vc._SEM or threading.Semaphore(tool_run.jobs(2))
+    with ThreadPoolExecutor(max_workers=tool_run.jobs(2)) as ex:
         f_b = ex.submit(bx._timed, d_b)
         f_v = ex.submit(vc._sim, d_v)
         sim_b, sim_v = f_b.result()[0], f_v.result()

@@ -140,7 +140,7 @@ def run_transistor(vec: Path, corner: str = "tt", lib: Path | None = None) -> di
     cells = sorted({bm.cell_of(o["row"], o["a4"], b) for o in ops for b in range(bm.NB)})
     d = bm.deck(corner, lib, bm.BUILD / f"vec_{vec.stem}_{corner}" / "tb_pattern.sp", ops, mem0, save_cells=cells,
                 dout0=[1 - ((first >> b) & 1) for b in range(bm.NB)])
-    ngspice.run(d, timeout=3 * 3600, **({"threads": bm.THREADS} if hasattr(bm, "THREADS") else {}))
+    ngspice.run(d)
     r = bm.measure(d.parent / "tb_pattern.raw", corner, ops, mem0)
     r["reads"] = [sum(g << b for b, g in enumerate(c["got"])) for c in r["cycles"] if c["op"] == "r"]
     r["expected"] = [it[2] for it in v["items"] if it[0] == "R"]
