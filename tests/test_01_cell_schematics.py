@@ -11,12 +11,12 @@ The device lists in plaquad/defs/cell_defs.py (data the benches use) are held eq
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from plaquad.flow import layout_flow as lf
+from plaquad.flow import tool_run
 from plaquad.defs.cell_defs import CELLS
 from plaquad.flow.netlist import ROOT, cell_netlist, pdk_root
 from plaquad.flow.paths import BUILD_ROOT
@@ -41,9 +41,9 @@ def devices(spice: Path) -> dict:
 def netgen(a: Path, b: Path, name: str, out: Path) -> dict:
     out.mkdir(parents=True, exist_ok=True)
     rep = out / "lvs.out"
+    rep.unlink(missing_ok=True)
     setup = pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
-    subprocess.run(["netgen", "-batch", "lvs", f"{a} {name}", f"{b} {name}", str(setup), str(rep)],
-                   cwd=out, capture_output=True, text=True, timeout=120)
+    tool_run.run(["netgen", "-batch", "lvs", f"{a} {name}", f"{b} {name}", str(setup), str(rep)], cwd=out)
     assert rep.exists(), "netgen wrote no report"
     return lf.parse_netgen(rep)
 

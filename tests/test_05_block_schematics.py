@@ -14,7 +14,6 @@ Three checks per schematic, each able to fail:
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -23,6 +22,7 @@ from plaquad.defs import column_defs
 from plaquad.defs import macro_defs
 from plaquad.defs import periphery_defs
 from plaquad.flow import layout_flow as lf
+from plaquad.flow import tool_run
 from plaquad.flow.netlist import ROOT, pdk_root, xschem_netlist
 from plaquad.flow.paths import BUILD_ROOT
 
@@ -72,8 +72,7 @@ def netgen(a: Path, b: Path, name: str, out: Path) -> dict:
     rep = out / "lvs.out"
     rep.unlink(missing_ok=True)
     setup = pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
-    subprocess.run(["netgen", "-batch", "lvs", f"{a} {name}", f"{b} {name}", str(setup), str(rep)],
-                   cwd=out, capture_output=True, text=True, timeout=300)
+    tool_run.run(["netgen", "-batch", "lvs", f"{a} {name}", f"{b} {name}", str(setup), str(rep)], cwd=out)
     assert rep.exists(), "netgen wrote no report"
     return lf.parse_netgen(rep)
 

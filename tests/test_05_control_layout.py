@@ -6,7 +6,6 @@ spacing).  About 1 min on 2 cores; output under build/control and build/faults/c
 from __future__ import annotations
 
 import re
-import subprocess
 
 import pytest
 
@@ -58,9 +57,8 @@ def test_replica_cell_is_the_qccm12t_drawing():
     out = lf.out_dir("control", "rep")
     for f in out.glob("*.mag"):
         f.unlink()
-    cmd = ["timeout", "120", "magic", "-dnull", "-noconsole", "-rcfile", str(lf.magicrc()),
-           str(cl.MAGDIR / "qccm12t_rep.tcl")]
-    subprocess.run(cmd, cwd=out, capture_output=True, text=True, timeout=150, check=True)
+    r = lf.magic(cl.MAGDIR / "qccm12t_rep.tcl", out)
+    assert r.returncode == 0, (r.stdout[-2000:], r.stderr[-2000:])
     body = lambda p: [ln for ln in p.read_text().splitlines() if not ln.startswith("timestamp")]
     assert body(out / "qccm12t_rep.mag") == body(cl.MAGDIR / "qccm12t_rep.mag")
     assert lf.draw("qccm12t")["matches_committed"]

@@ -8,7 +8,6 @@ Planted faults (copies in build/faults/pgate_*): one via1 strip of a VDDP header
 from __future__ import annotations
 
 import re
-import subprocess
 
 import pytest
 
@@ -97,8 +96,7 @@ def draw_fault(fault: str):
     for f in d.glob("*.mag"):
         f.unlink()
     (d / "pgate.tcl").write_text(FAULTS[fault](TCL.read_text()))
-    subprocess.run(["timeout", "120", "magic", "-dnull", "-noconsole", "-rcfile", str(lf.magicrc()), "pgate.tcl"],
-                   cwd=d, capture_output=True, text=True, timeout=150)
+    lf.magic("pgate.tcl", d)
     assert (d / "pgate.mag").exists()
     return d / "pgate.mag"
 

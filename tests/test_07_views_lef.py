@@ -11,11 +11,11 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from plaquad.flow import tool_run
 from plaquad.views import views_lef
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -90,8 +90,7 @@ def _openroad(lef: Path, tmp: Path) -> str:
            'puts "MACRO [[$b findInst u_mem] getPlacementStatus] [[$b findInst u_mem] getLocation]"',
            'foreach i [$b getInsts] { puts "INST [$i getName] [$i getPlacementStatus]" }', ""]
     (tmp / "run.tcl").write_text("\n".join(tcl))
-    r = subprocess.run(["timeout", "600", "openroad", "-no_splash", "-exit", "run.tcl"], cwd=tmp,
-                       capture_output=True, text=True)
+    r = tool_run.run(["openroad", "-no_splash", "-exit", "run.tcl"], cwd=tmp)
     out = r.stdout + r.stderr
     (tmp / "openroad.log").write_text(out)
     return out

@@ -9,12 +9,12 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from plaquad.benches import bench_macro as bm
+from plaquad.flow import tool_run
 from plaquad.views import views_vectors as vv
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,10 +27,9 @@ VECS = sorted(vv.VEC_DIR.glob("*.vec"))
 def _icarus(model: Path, tb: Path, tmp: Path, plus: list[str] = ()) -> str:
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
     exe = tmp / "sim.vvp"
-    r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(exe), str(model), str(tb)],
-                       capture_output=True, text=True, timeout=120)
+    r = tool_run.run(["iverilog", "-g2012", "-gspecify", "-o", str(exe), str(model), str(tb)])
     assert r.returncode == 0, r.stderr
-    r = subprocess.run(["vvp", "-n", str(exe), *plus], capture_output=True, text=True, timeout=120)
+    r = tool_run.run(["vvp", "-n", str(exe), *plus])
     return r.stdout + r.stderr
 
 
@@ -80,8 +79,7 @@ def test_vectors_are_the_transistor_bench_operations():
 def test_model_lints_in_verilator():
     assert shutil.which("verilator"), "Verilator is not on PATH"
     for defs in ([], ["-DUSE_POWER_PINS"]):
-        r = subprocess.run(["verilator", "--lint-only", "-Wall", *defs, str(MODEL)], capture_output=True, text=True,
-                           timeout=120)
+        r = tool_run.run(["verilator", "--lint-only", "-Wall", *defs, str(MODEL)])
         assert r.returncode == 0 and "%Warning" not in r.stderr and "%Error" not in r.stderr, r.stderr
 
 

@@ -18,6 +18,7 @@ import pytest
 
 from plaquad.benches import bench_header as bh
 from plaquad.benches import datasheet
+from plaquad.flow import tool_run
 from plaquad.flow.netlist import ROOT
 
 T_SHORT = 0.3e-6
@@ -54,7 +55,7 @@ def short():
     def one(item):
         tag, cap = item
         return tag, bh.sleep_entry(("ffm40",), lib=lib, tag=f"ci_{tag}", tstop=T_SHORT, c_dec=cap)["ffm40"]
-    with ThreadPoolExecutor(2) as ex:
+    with ThreadPoolExecutor(tool_run.jobs(2)) as ex:
         return dict(ex.map(one, cases.items()))
 
 

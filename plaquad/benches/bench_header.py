@@ -247,14 +247,14 @@ def array_leak(corners=("ffm40", "ssm40"), lib: Path | None = None, jobs: int = 
 def rev_header(rev: str) -> Path:
     """The simulation netlist of blocks/header/xschem/header.sch as of git revision `rev`
     (netlisted from a copy in build/), to put the earlier drawing through the same benches."""
-    import subprocess
-    from plaquad.flow import netlist
+    from plaquad.flow import netlist, tool_run
     d = BUILD / f"rev_{rev}"
     d.mkdir(parents=True, exist_ok=True)
     for f in ("header.sch", "header.sym"):
-        txt = subprocess.run(["git", "show", f"{rev}:blocks/header/xschem/{f}"], cwd=ROOT, capture_output=True,
-                             text=True, check=True).stdout
-        (d / f).write_text(txt)
+        r = tool_run.run(["git", "show", f"{rev}:blocks/header/xschem/{f}"], cwd=ROOT)
+        if r.returncode != 0:
+            raise RuntimeError(f"git show {rev}:blocks/header/xschem/{f} failed: {r.stderr[-1000:]}")
+        (d / f).write_text(r.stdout)
     return netlist.xschem_netlist(d / "header.sch", d / "net")
 
 

@@ -28,7 +28,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from plaquad.flow import pex_caps
+from plaquad.flow import pex_caps, tool_run
 from plaquad.flow.netlist import ROOT, pdk_root, sch_path, xschem_netlist
 from plaquad.flow.paths import BUILD_ROOT
 
@@ -115,14 +115,21 @@ def cell_size(mag: Path) -> tuple[float, float]:
 
 
 # ------------------------------------------------------------------ tool runners
-def run_magic(script: str, cwd: Path, tag: str, timeout: int = 900) -> str:
-    """Run a Magic Tcl script (headless) in cwd; the script and its log stay in cwd."""
+def magic(script: Path | str, cwd: Path, guard: float = tool_run.GUARD_SHORT) -> subprocess.CompletedProcess:
+    """Magic (headless, the kit's rc) on a Tcl script file in cwd, under the hang guard
+    (tool_run.TimedOut when reached). The caller judges the exit status and what was written."""
+    return tool_run.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+                        cwd=cwd, guard=guard)
+
+
+def run_magic(script: str, cwd: Path, tag: str, guard: float = tool_run.GUARD_LAYOUT) -> str:
+    """Run a Magic Tcl script (headless) in cwd; the script and its log stay in cwd. A nonzero
+    exit raises; so does the hang guard (GUARD_LAYOUT: DRC and extraction of the whole macro)."""
     cwd.mkdir(parents=True, exist_ok=True)
     tcl = cwd / f"{tag}.tcl"
     paths = "".join(f"addpath {p}\n" for p in search_paths())
     tcl.write_text("drc off\nsnap internal\n" + paths + script + "\nquit -noprompt\n")
-    cmd = ["timeout", str(timeout), "magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), tcl.name]
-    r = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout + 30)
+    r = magic(tcl.name, cwd, guard)
     log = r.stdout + r.stderr
     (cwd / f"{tag}.log").write_text(log)
     if r.returncode != 0:
@@ -138,11 +145,13 @@ def _load(mag: Path) -> str:
     return f"load {mag.with_suffix('')}\nselect top cell\n"
 
 
-def klayout_drc(gds: Path, report: Path, threads: int = 2, timeout: int = 1800) -> dict:
+def klayout_drc(gds: Path, report: Path, threads: int | None = 2, guard: float = tool_run.GUARD_LAYOUT) -> dict:
+    """The kit's KLayout deck on gds with thr = tool_run.jobs(threads) (never above the cap)."""
     deck = pdk_root() / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
     cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={report}",
-           "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true", "-rd", f"thr={threads}"]
-    r = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
+           "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true", "-rd", f"thr={tool_run.jobs(threads)}"]
+    report.unlink(missing_ok=True)       # a report left by an earlier run is never read as this one's
+    r = tool_run.run(cmd, guard=guard)
     report.with_suffix(".log").write_text(r.stdout + r.stderr)
     if not report.exists():
         raise RuntimeError(f"KLayout DRC wrote no report for {gds}:\n{r.stdout[-2000:]}{r.stderr[-2000:]}")
@@ -204,7 +213,8 @@ def drc(name: str, mag: Path | None = None, out: Path | None = None, tile: bool 
         k, n, why = ln.split(" ", 2)
         res["magic"][k]["why"].append(f"{n} x {why}")
     targets = {"cell": gds} | ({"tile": out / f"tile_{name}.gds"} if tile else {})
-    thr = max(1, min(2, jobs))
+    jobs = tool_run.jobs(jobs)           # KLayout threads over every deck run at once
+    thr = min(2, jobs)
     with ThreadPoolExecutor(max_workers=min(len(targets), max(1, jobs // thr))) as ex:
         futs = {k: ex.submit(klayout_drc, g, out / f"{g.stem}.lyrdb", thr) for k, g in targets.items()}
         for k, f in futs.items():
@@ -276,7 +286,8 @@ def lvs(name: str, mag: Path | None = None, sch_netlist: Path | None = None,
     rep = out / "lvs_report.txt"
     setup = pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
     cmd = ["netgen", "-batch", "lvs", f"{lay} {name}", f"{sch} {name}", str(setup), str(rep), "-json"]
-    r = subprocess.run(cmd, cwd=out, capture_output=True, text=True, timeout=900)
+    rep.unlink(missing_ok=True)          # a report left by an earlier run is never read as this one's
+    r = tool_run.run(cmd, cwd=out, guard=tool_run.GUARD_LAYOUT)
     (out / "netgen.log").write_text(r.stdout + r.stderr)
     if not rep.exists():
         raise RuntimeError(f"netgen wrote no report:\n{r.stdout[-2000:]}{r.stderr[-2000:]}")
@@ -397,8 +408,7 @@ def draw(name: str, install: bool = False) -> dict:
     out = out_dir(name, "draw")
     for f in out.glob("*.mag"):
         f.unlink()
-    cmd = ["timeout", "300", "magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(src)]
-    r = subprocess.run(cmd, cwd=out, capture_output=True, text=True, timeout=330)
+    r = magic(src, out, tool_run.GUARD_LAYOUT)      # the macro's drawing script too
     (out / "draw.log").write_text(r.stdout + r.stderr)
     new = out / f"{name}.mag"
     if not new.exists():

@@ -2,9 +2,10 @@
 from __future__ import annotations
 
 import os
-import subprocess
 import re
 from pathlib import Path
+
+from plaquad.flow import tool_run
 from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -35,7 +36,7 @@ def xschem_netlist(sch: Path, out_dir: Path, subckt: bool = True, lvs: bool = Fa
     cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", tcl,
            "-o", str(out_dir), "-N", f"{sch.stem}.spice", str(sch)]
     env = dict(os.environ, PDK=os.environ.get("PDK", "sky130A"))
-    r = subprocess.run(cmd, cwd=sch.parent, capture_output=True, text=True, env=env, timeout=120)
+    r = tool_run.run(cmd, cwd=sch.parent, guard=tool_run.GUARD_SHORT, env=env)
     out = out_dir / f"{sch.stem}.spice"
     if r.returncode != 0 or not out.exists():
         raise RuntimeError(f"xschem netlisting of {sch} failed:\n{r.stdout}\n{r.stderr}")

@@ -40,6 +40,7 @@ from pathlib import Path
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import ngspice
 from plaquad.flow import spacing_check
+from plaquad.flow import tool_run
 from plaquad.flow.netlist import ROOT, pdk_root
 from plaquad.flow.paths import BUILD_ROOT
 
@@ -209,8 +210,8 @@ def rc(jobs: int = 2) -> dict:
     decks = [_cap_deck(pex, out, m, tag=k) for k, m in runs.items()]
     # a word line that is on (gates inverted): WL7 at 1.8 V, row 7 reading
     decks.append(_cap_deck(pex, out, [("WL7", 0)], wl_on=["WL7"], tag="d_wl7_on"))
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as ex:
-        outs = list(ex.map(lambda dk: ngspice.run(dk, timeout=1800), decks))
+    with ThreadPoolExecutor(max_workers=tool_run.jobs(min(jobs, 3))) as ex:
+        outs = list(ex.map(ngspice.run, decks))
     caps = {}
     for k, o in zip(list(runs) + ["d"], outs):
         for n, v in ngspice.results(o).items():
@@ -274,12 +275,10 @@ def columns_unmirrored() -> Path:
 
 def no_row_gap() -> Path:
     """The array drawn by array.tcl with the row-pair gap G = 0 (bottom edges abutting)."""
-    import subprocess
     d = _fault_dir("no_row_gap")
     src = lf.mag_dir(NAME) / f"{NAME}.tcl"
     (d / "draw_g0.tcl").write_text(f"set G 0\nsource {src}\n")
-    r = subprocess.run(["timeout", "300", "magic", "-dnull", "-noconsole", "-rcfile", str(lf.magicrc()),
-                        "draw_g0.tcl"], cwd=d, capture_output=True, text=True, timeout=330)
+    r = lf.magic("draw_g0.tcl", d)
     (d / "draw.log").write_text(r.stdout + r.stderr)
     if not (d / f"{NAME}.mag").exists():
         raise RuntimeError(f"no G=0 array drawn:\n{r.stdout[-2000:]}{r.stderr[-2000:]}")

@@ -27,6 +27,7 @@ import sys
 from pathlib import Path
 
 from plaquad.flow import layout_flow as lf
+from plaquad.flow import tool_run
 from plaquad.flow.netlist import ROOT
 from plaquad.flow.paths import BUILD_ROOT
 
@@ -176,7 +177,6 @@ PCH_MIN_W = 0.42
 def _draw_variant(name: str, fault: str, old: str, new: str) -> Path:
     """The block's committed drawing script with one line changed, run in the fault folder."""
     import shutil
-    import subprocess
     d = FAULTS_DIR / fault
     d.mkdir(parents=True, exist_ok=True)
     for f in d.glob("*.mag"):
@@ -188,8 +188,7 @@ def _draw_variant(name: str, fault: str, old: str, new: str) -> Path:
     for f in lf.mag_dir(name).glob("*.tcl"):
         if f.name != f"{name}.tcl":
             shutil.copy(f, d / f.name)
-    cmd = ["timeout", "300", "magic", "-dnull", "-noconsole", "-rcfile", str(lf.magicrc()), str(d / f"{name}.tcl")]
-    r = subprocess.run(cmd, cwd=d, capture_output=True, text=True, timeout=330)
+    r = lf.magic(d / f"{name}.tcl", d)
     (d / "draw.log").write_text(r.stdout + r.stderr)
     mag = d / f"{name}.mag"
     if not mag.exists():
@@ -297,7 +296,7 @@ def extracted(corners=("tt", "ss", "ff"), seeds: int = 40, jobs: int = 2,
 
     # the long (pex offset) decks first
     keys = sorted(tasks, key=lambda k: (k[1] != "offset", k[0] != "pex"))
-    with ThreadPoolExecutor(max(1, min(jobs, 2))) as ex:
+    with ThreadPoolExecutor(tool_run.jobs(min(jobs, 2))) as ex:
         outs = dict(zip(keys, ex.map(one, keys)))
     res: dict = {}
     for (v, kind, c, d), (out, dt) in outs.items():

@@ -316,10 +316,8 @@ def draw_fault(fault: str) -> tuple[str, Path]:
     for f in d.glob("*.mag"):
         f.unlink()
     (d / f"{name}.tcl").write_text(edit(tcl))
-    from plaquad.flow.layout_flow import magicrc
-    import subprocess
-    r = subprocess.run(["timeout", "120", "magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()),
-                        f"{name}.tcl"], cwd=d, capture_output=True, text=True, timeout=150)
+    from plaquad.flow.layout_flow import magic
+    r = magic(f"{name}.tcl", d)
     mag = d / f"{name}.mag"
     if not mag.exists():
         raise RuntimeError(f"fault {fault}: no layout drawn\n{r.stdout[-1500:]}{r.stderr[-1500:]}")

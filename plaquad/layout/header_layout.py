@@ -288,15 +288,13 @@ FAULTS = {"mhdr_finger_short": _short_finger}
 
 def draw_fault(fault: str) -> Path:
     """Draw a faulty copy of the header; return the path of its .mag."""
-    import subprocess
-    from plaquad.flow.layout_flow import magicrc
+    from plaquad.flow.layout_flow import magic
     d = BUILD_ROOT / "faults" / f"{NAME}_{fault}"
     d.mkdir(parents=True, exist_ok=True)
     for f in d.glob("*.mag"):
         f.unlink()
     (d / f"{NAME}.tcl").write_text(FAULTS[fault]((ROOT / "blocks" / NAME / "mag" / f"{NAME}.tcl").read_text()))
-    r = subprocess.run(["timeout", "120", "magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()),
-                        f"{NAME}.tcl"], cwd=d, capture_output=True, text=True, timeout=150)
+    r = magic(f"{NAME}.tcl", d)
     mag = d / f"{NAME}.mag"
     if not mag.exists():
         raise RuntimeError(f"fault {fault}: no layout drawn\n{r.stdout[-1500:]}{r.stderr[-1500:]}")

@@ -31,6 +31,7 @@ from pathlib import Path
 import numpy as np
 
 from plaquad.flow import layout_flow as lf
+from plaquad.flow import tool_run
 from plaquad.defs.macro_defs import plaquad as top_circuit
 from plaquad.flow.netlist import ROOT
 from plaquad.flow.paths import BUILD_ROOT
@@ -1003,15 +1004,13 @@ FAULTS = {
 
 def draw_fault(fault: str) -> Path:
     """Draw a faulty copy of the macro in build/faults/plaquad_<fault>/; return its .mag."""
-    import subprocess
     d = BUILD_ROOT / "faults" / f"plaquad_{fault}"
     d.mkdir(parents=True, exist_ok=True)
     for f in d.glob("*.mag"):
         f.unlink()
     src = (ROOT / "blocks" / "plaquad" / "mag" / "plaquad.tcl").read_text()
     (d / "plaquad.tcl").write_text(f"set root {{{ROOT}}}\n" + FAULTS[fault](src))
-    r = subprocess.run(["timeout", "300", "magic", "-dnull", "-noconsole", "-rcfile", str(lf.magicrc()),
-                        "plaquad.tcl"], cwd=d, capture_output=True, text=True, timeout=330)
+    r = lf.magic("plaquad.tcl", d, tool_run.GUARD_LAYOUT)
     mag = d / "plaquad.mag"
     if not mag.exists():
         raise RuntimeError(f"fault {fault}: no layout drawn\n{r.stdout[-1500:]}{r.stderr[-1500:]}")

@@ -15,7 +15,6 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -86,8 +85,7 @@ def detector_wide() -> Path:
     shutil.copy(lf.mag_dir(NAME) / "qccm12t_rep.mag", d / "qccm12t_rep.mag")
     for f in ("control.mag",):
         (d / f).unlink(missing_ok=True)
-    cmd = ["timeout", "300", "magic", "-dnull", "-noconsole", "-rcfile", str(lf.magicrc()), str(tcl)]
-    r = subprocess.run(cmd, cwd=d, capture_output=True, text=True, timeout=330)
+    r = lf.magic(tcl, d)
     (d / "draw.log").write_text(r.stdout + r.stderr)
     mag = d / "control.mag"
     if not mag.exists():

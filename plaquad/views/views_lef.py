@@ -34,8 +34,7 @@ def mag_to_gds(mag: Path, out: Path | None = None) -> Path:
     from plaquad.flow.layout_flow import run_magic
     out = out or BUILD / mag.stem / f"{mag.stem}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
-    run_magic(f"addpath {mag.parent}\nload {mag.stem}\nselect top cell\ngds write {out}\n", out.parent,
-              "gds", timeout=600)
+    run_magic(f"addpath {mag.parent}\nload {mag.stem}\nselect top cell\ngds write {out}\n", out.parent, "gds")
     if not out.exists():
         raise RuntimeError(f"magic wrote no GDS for {mag}")
     return out

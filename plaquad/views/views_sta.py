@@ -6,9 +6,9 @@ ss_100C_1v60, ff_n40C_1v95; no 125 C / 1.62 V / 1.98 V).
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
+from plaquad.flow import tool_run
 from plaquad.flow.netlist import pdk_root
 
 HD_LIB = {"tt_025C_1v80": "tt_025C_1v80", "ss_125C_1v62": "ss_100C_1v60", "ff_n40C_1v98": "ff_n40C_1v95"}
@@ -19,11 +19,11 @@ def hd_lib(corner: str) -> Path:
     return pdk_root() / f"sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{HD_LIB[corner]}.lib"
 
 
-def sta(script: str, cwd: Path, timeout: int = 300) -> str:
+def sta(script: str, cwd: Path, guard: float = tool_run.GUARD_SHORT) -> str:
+    """OpenSTA on `script` in cwd; its output (the caller reads it). tool_run.TimedOut at the hang guard."""
     cwd.mkdir(parents=True, exist_ok=True)
     (cwd / "run.tcl").write_text(script)
-    r = subprocess.run(["sta", "-no_splash", "-exit", "run.tcl"], cwd=cwd, capture_output=True, text=True,
-                       timeout=timeout)
+    r = tool_run.run(["sta", "-no_splash", "-exit", "run.tcl"], cwd=cwd, guard=guard)
     out = r.stdout + r.stderr
     (cwd / "sta.log").write_text(out)
     return out
