@@ -24,6 +24,7 @@ import numpy as np
 
 from plaquad.flow import netlist
 from plaquad.flow import ngspice
+from plaquad.flow import tool_run
 from plaquad.flow.netlist import subckts as _subckts
 from plaquad.benches.wave import Wave, at, cross, edges, ic_lines, pwl, window  # noqa: F401
 from plaquad.defs import periphery_defs as pd
@@ -64,6 +65,8 @@ def loads() -> dict:
             raise ValueError("extraction gave a zero net capacitance")
         per = {k: v * 1e-15 for k, v in caps.items()}
         src = "extracted QCCM12T layout (PEX)"
+    except tool_run.TimedOut:
+        raise               # a hung extraction is a failure, never the estimate
     except Exception as e:
         per = {"BL": pitch["h"] * C_PER_UM, "BLN": pitch["h"] * C_PER_UM, "WL": pitch["w"] * C_PER_UM,
                "VDD": 2 * pitch["w"] * C_PER_UM}

@@ -78,7 +78,10 @@ def layout_digest(name: str) -> str:
 def digest(bench: str) -> str:
     kind, names = dut(bench)
     f = layout_digest if kind == "lay" else netlist_digest
+    from plaquad.flow import tool_run
     try:
         return "+".join(f(n) for n in names)
+    except tool_run.TimedOut:
+        raise                                           # a hung netlister never stamps a digest
     except (FileNotFoundError, RuntimeError) as e:     # no schematic: nothing to compare against
         return f"unknown({type(e).__name__})"
