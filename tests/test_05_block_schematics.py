@@ -72,7 +72,8 @@ def netgen(a: Path, b: Path, name: str, out: Path) -> dict:
     rep = out / "lvs.out"
     rep.unlink(missing_ok=True)
     setup = pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
-    tool_run.run(["netgen", "-batch", "lvs", f"{a} {name}", f"{b} {name}", str(setup), str(rep)], cwd=out)
+    tool_run.run(["netgen", "-batch", "lvs", f"{a} {name}", f"{b} {name}", str(setup), str(rep)], cwd=out,
+                 guard=tool_run.GUARD_LAYOUT)          # the whole macro too
     assert rep.exists(), "netgen wrote no report"
     return lf.parse_netgen(rep)
 

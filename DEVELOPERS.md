@@ -46,6 +46,13 @@
   kept as data in `*_defs.py` are held equal to the drawings by tests/test_05_block_schematics.py.
 - Netlists: `netlist.cell_netlist(name)` (works for cells and blocks) -> build/<name>/net/<name>.spice.
 - Models: `ngspice.model_lib(section)` (combined library; `tt`, `ss`, `ff`, `tt_mm`, ...).
+- External tools start through `plaquad/flow/tool_run.run(cmd, cwd=, guard=)` only (the test
+  tests/test_00_tool_run.py scans for any other start): the guard (`GUARD_SHORT`, `GUARD_LAYOUT`,
+  `GUARD_SIM`) is a hang guard, >= 10x a normal run, and reaching it raises `tool_run.TimedOut`,
+  never caught as a result; no `timeout N` prefixes. Magic: `layout_flow.magic()` / `run_magic()`.
+  ngspice: `ngspice.run()` / `launch()` only, one thread a run (`prepare_dir` writes
+  `set num_threads=1`), several decks side by side instead. Processes or KLayout threads at once:
+  `tool_run.jobs(wanted)`, capped by `PLAQUAD_JOBS` (else the core count).
 - Corners: `spec/corners.csv` (tt 1.8 V 27 C; ss 1.62 V 125 C; ff 1.98 V -40 C; tt27/ff85 at 1.0 V).
 - Monte Carlo: one ngspice process, `setseed $&k` + `mc_source` loop, fixed seeds 1..N. A sample whose
   drawn process puts a size class outside the model's physical range (binned vsat <= 0 at the run's
