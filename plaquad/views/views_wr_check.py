@@ -17,6 +17,7 @@ import json
 import threading
 from pathlib import Path
 
+from plaquad.flow import tool_run
 from plaquad.views import views_char as vc
 from plaquad.flow.paths import BUILD_ROOT
 
@@ -62,7 +63,8 @@ if __name__ == "__main__":
     a = ap.parse_args()
     lib, vc.NM = vc.extracted_library()
     bm.GOOD_LIB = lib
-    vc._SEM = vc._FileSlots(a.slots, a.jobs) if a.slots else threading.Semaphore(a.jobs)
+    n = tool_run.jobs(a.jobs)
+    vc._SEM = vc._FileSlots(a.slots, n) if a.slots else threading.Semaphore(n)
     per = a.period * 1e-9 if a.period else json.loads((ROOT / "views" / "char" / f"{a.corner}.json").read_text())["min_period"]["value"]
     r = run(a.corner, lib, per)
     print(r["corner"], f"period {per * 1e9:.4f} ns", "PASS" if r["ok"] else "FAIL", [c["why"] for c in r["cycles"]])
