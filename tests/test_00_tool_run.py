@@ -151,6 +151,11 @@ def _strings(node: ast.AST) -> list[str]:
     return [n.value for n in ast.walk(node) if isinstance(n, ast.Constant) and isinstance(n.value, str)]
 
 
+# files that name a .spiceinit without writing one for a run: the writer itself, the checker that
+# reads them, and the suite test that plants bad ones in a scratch folder
+SPICEINIT_READERS = {"plaquad/flow/ngspice.py", "plaquad/flow/threads_check.py", "tests/test_00_suite.py"}
+
+
 def scan(path: Path, rel: str) -> list[str]:
     bad = []
     tree = ast.parse(path.read_text(), str(path))
@@ -175,7 +180,7 @@ def scan(path: Path, rel: str) -> list[str]:
                     and node.args and "ngspice" in _strings(node.args[0]):
                 bad.append(f"{where}: ngspice started outside plaquad.flow.ngspice (launch/run)")
         if isinstance(node, ast.Constant) and isinstance(node.value, str) \
-                and re.search(r"(^|/)\.spiceinit$", node.value) and rel != "plaquad/flow/ngspice.py":
+                and re.search(r"(^|/)\.spiceinit$", node.value) and rel not in SPICEINIT_READERS:
             bad.append(f"{where}: a .spiceinit written outside ngspice.prepare_dir")
     return bad
 
