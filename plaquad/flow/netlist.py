@@ -26,18 +26,30 @@ def sch_path(name: str) -> Path:
     raise FileNotFoundError(f"no schematic for {name} under cells/ or blocks/")
 
 
+def xschem_home() -> Path:
+    """xschem's HOME: a folder of the run (under BUILD_ROOT) holding the .xschem folder xschem
+    wants (without it some runs started together exit 1 with no netlist); the user's HOME,
+    empty in CI, is never written."""
+    h = BUILD_ROOT / "xschem_home"
+    (h / ".xschem").mkdir(parents=True, exist_ok=True)
+    return h
+
+
 def xschem_netlist(sch: Path, out_dir: Path, subckt: bool = True, lvs: bool = False) -> Path:
     """Netlist `sch` into out_dir/<stem>.spice (a .subckt when subckt=True)."""
     out_dir.mkdir(parents=True, exist_ok=True)
     rc = pdk_root() / "sky130A/libs.tech/xschem/xschemrc"
-    tcl = f"set top_is_subckt {1 if subckt else 0}"
+    # undo_type memory: xschem runs started in the same second otherwise share undo files and
+    # some exit 1 without a netlist (TOOLCHAIN.md, seen with ten or more)
+    tcl = f"set top_is_subckt {1 if subckt else 0}; set undo_type memory"
     if lvs:
         tcl += "; set lvs_netlist 1"
     cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", tcl,
            "-o", str(out_dir), "-N", f"{sch.stem}.spice", str(sch)]
-    env = dict(os.environ, PDK=os.environ.get("PDK", "sky130A"))
-    r = tool_run.run(cmd, cwd=sch.parent, guard=tool_run.GUARD_SHORT, env=env)
+    env = dict(os.environ, PDK=os.environ.get("PDK", "sky130A"), HOME=str(xschem_home()))
     out = out_dir / f"{sch.stem}.spice"
+    out.unlink(missing_ok=True)          # a failed run must not leave an earlier netlist to be read
+    r = tool_run.run(cmd, cwd=sch.parent, guard=tool_run.GUARD_SHORT, env=env)
     if r.returncode != 0 or not out.exists():
         raise RuntimeError(f"xschem netlisting of {sch} failed:\n{r.stdout}\n{r.stderr}")
     return out
