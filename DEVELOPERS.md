@@ -23,6 +23,17 @@
 - `tests/test_NN_<level>_*.py`, numbered bottom-up: 01 cell, 02 cell layout, 03 column,
   04 array, 05 periphery, 06 macro, 07 duty cycling/views; 00 the checker itself.
 - Everything generated goes to `build/<name>/<step>/`; results for the gate to `build/results/*.csv`.
+  Code names the root as `plaquad.flow.paths.BUILD_ROOT` (never `ROOT / "build"`): the test suite
+  points it at one run folder a worker.
+- The test suite (`make test`, tests/conftest.py): pytest-xdist with one worker a core, `--dist
+  loadscope` (a module's tests, and so its fixtures, on one worker), each worker in its own run
+  folder `build/tests/<worker>/` (PLAQUAD_BUILD), emptied at the start of every run. The cores are
+  slots shared by the workers (tests/suite_slots.py): a test holds one, or N with
+  `@pytest.mark.procs(N)` when it runs N processes at once (the product reads the count as
+  PLAQUAD_JOBS through `tool_run.jobs()`); a module's `cost(minutes)` mark (CPU minutes measured in
+  CI) starts the heavy modules first. At the end the suite prints the 20 largest CPU times per test
+  (user + sys of the tools it ran included; all of them in build/tests/cpu.csv) and fails if any
+  deck or `.spiceinit` under build/tests/ lacks `set num_threads=1` (plaquad/flow/threads_check.py).
 - The gate (`plaquad/flow/spec_check.py`): every row of spec.csv names ONE sign-off bench (`bench`,
   the most complete circuit: the whole macro, `@pex` = the extracted view) and supporting benches
   (`support`, shown beside, never instead), and `min_runs` for Monte Carlo rows. The campaign stamps
