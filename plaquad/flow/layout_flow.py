@@ -21,6 +21,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -81,7 +82,18 @@ def search_paths() -> list[Path]:
 
 
 def magicrc() -> Path:
-    return pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
+    """The kit's magicrc with file locking off, copied into the run folder. Magic locks every
+    .mag it opens; a second Magic (another test worker, another fault) opening the same
+    committed cell then gets it read-only and cannot save the copy it was asked to write."""
+    kit = pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
+    rc = BUILD / "magic" / "sky130A.magicrc"
+    txt = kit.read_text() + "\n# written by plaquad/flow/layout_flow.py: no .mag locks between runs\nlocking disable\n"
+    if not rc.exists() or rc.read_text() != txt:
+        rc.parent.mkdir(parents=True, exist_ok=True)
+        tmp = rc.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_text(txt)
+        tmp.replace(rc)              # atomic: a Magic starting meanwhile reads a whole file
+    return rc
 
 
 # ------------------------------------------------------------------ .mag helpers
