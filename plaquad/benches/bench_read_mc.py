@@ -165,13 +165,15 @@ def pick_seeds(corner: str, lib: Path, seeds: int = SEEDS, tag: str = "good", se
     """(the first `seeds` seeds k = 1, 2, ... whose sample passes the validity screen,
     {screened-out seed: its vsat}): the same rule for every corner and every sample."""
     upto = seeds + 5
-    while True:
+    for _ in range(4):               # a count limit: at most 3 * seeds + 5 seeds screened
         vs = screen(corner, lib, upto, tag, section)
         ok = [k for k in sorted(vs) if vs[k] > 0]
         if len(ok) >= seeds:
             use = ok[:seeds]
             return use, {k: v for k, v in vs.items() if v <= 0 and k < use[-1]}
         upto += seeds
+    raise RuntimeError(f"read MC at {corner}: only {len(ok)} of {upto - seeds} seeds pass the validity "
+                       f"screen, {seeds} needed")
 
 
 def run_corner(corner: str, lib: Path, seeds: int = SEEDS, tag: str = "good", parts: int = 1,
