@@ -5,6 +5,7 @@ of its own, on a scratch tree of run folders."""
 from __future__ import annotations
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -60,7 +61,6 @@ def test_threads_check_finds_each_kind(tmp_path):
             _deck(d, body=".tran 1n 10n\n")
         bad, _ = threads_check.offenders(tmp_path)
         assert bad and all(str(d) in b for b in bad), (kind, bad)
-        import shutil
         shutil.rmtree(d)
 
 
@@ -88,3 +88,6 @@ def test_probe_with_two_threads_fails_the_run(tmp_path):
     r = _probe(tmp_path, "2")
     assert r.returncode != 0, r.stdout[-3000:]
     assert "without 'set num_threads=1'" in r.stdout and "FAIL " in r.stdout, r.stdout[-3000:]
+    # the planted two-thread folder sits under this run's build/tests/ too: gone once it has failed
+    # the probe's run, so the suite's own check sees only what the suite wrote
+    shutil.rmtree(tmp_path / "runs")

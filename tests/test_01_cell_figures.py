@@ -20,6 +20,9 @@ from plaquad.flow import ngspice
 from plaquad.flow.spec_check import load_spec, pick
 from plaquad.flow.paths import BUILD_ROOT
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(7.2)
+
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = {r["id"]: r for r in load_spec(ROOT / "spec" / "spec.csv")}
 OWN_ROWS = {"write_time", "read_disturb_flips", "drv", "retention_1v0_fails",

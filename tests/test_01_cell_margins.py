@@ -11,6 +11,9 @@ import pytest
 from plaquad.benches import bench_margin as bm
 from plaquad.flow import spec_check
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(2.2)
+
 NMC = 40
 
 

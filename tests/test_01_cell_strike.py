@@ -12,6 +12,9 @@ from plaquad.benches import strike
 from plaquad.defs.cell_defs import CELLS
 from plaquad.flow.paths import BUILD_ROOT
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(6.1)
+
 ROOT = Path(__file__).resolve().parents[1]
 WORK = BUILD_ROOT / "test_strike"
 

@@ -11,6 +11,9 @@ from plaquad.benches import bench_strike_sleep as ss
 from plaquad.planted import faults
 from plaquad.flow import netlist
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(1.3)
+
 
 @pytest.fixture(scope="module")
 def net():

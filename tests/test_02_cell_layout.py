@@ -18,6 +18,9 @@ from plaquad.flow import spacing_check
 from plaquad.flow.netlist import ROOT, sch_path, xschem_netlist
 from plaquad.flow.paths import BUILD_ROOT
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(1.8)
+
 CELLS = ["qccm12t", "sram6t", "qccm10t"]
 
 

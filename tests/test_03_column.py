@@ -12,6 +12,9 @@ from plaquad.benches import bench_column as bc
 from plaquad.flow import spec_check
 from plaquad.flow.paths import BUILD_ROOT
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(10.3)
+
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = spec_check.load_spec(ROOT / "spec/spec.csv")
 ROW = {r["id"]: r for r in SPEC}

@@ -13,6 +13,9 @@ from plaquad.flow import layout_flow as lf
 from plaquad.flow import spacing_check
 from plaquad.flow.netlist import cell_netlist
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(1.6)
+
 
 @pytest.fixture(scope="module")
 def so():

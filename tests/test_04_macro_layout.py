@@ -15,6 +15,9 @@ from plaquad.layout import glue_layout as gl
 from plaquad.layout import header_layout as hl
 from plaquad.flow import layout_flow as lf
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(5.7)
+
 CELLS = list(gl.CELLS) + ["header"]
 
 

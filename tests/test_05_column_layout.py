@@ -13,6 +13,9 @@ from plaquad.layout import column_layout as cl
 from plaquad.flow import layout_flow as lf
 from plaquad.flow.netlist import cell_netlist
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(1.6)
+
 DEVICES = {"colpath": 24, "senseamp": 15}          # schematic devices
 FINGERS = {"colpath": 24, "senseamp": 29}          # layout devices (senseamp: multi-finger)
 

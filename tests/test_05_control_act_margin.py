@@ -12,6 +12,9 @@ from plaquad.benches import bench_periphery as bp
 from plaquad.benches import control_act_margin as am
 from plaquad.flow import layout_flow as lf
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(1.4)
+
 
 @pytest.fixture(scope="module")
 def load_ff():

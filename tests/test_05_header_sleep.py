@@ -13,6 +13,9 @@ import pytest
 
 from plaquad.benches import bench_header as bh
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(8.8)
+
 
 @pytest.fixture(scope="module")
 def alone():

@@ -16,6 +16,9 @@ from plaquad.flow import ngspice
 from plaquad.flow import spec_check
 from plaquad.flow.paths import BUILD_ROOT
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(8.0)
+
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = spec_check.load_spec(ROOT / "spec" / "spec.csv")
 JOBS = 2

@@ -14,6 +14,9 @@ import pytest
 from plaquad.flow import layout_flow as lf
 from plaquad.layout import rowdec_layout as rl
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(1.4)
+
 CELLS = ["rowdec_drv", "rowdec_pre", "rowdec"]
 
 

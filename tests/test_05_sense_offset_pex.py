@@ -16,6 +16,9 @@ from plaquad.benches import bench_offset_pex as bop
 from plaquad.flow import campaign, layout_flow as lf, spec_check
 from plaquad.flow.netlist import cell_netlist
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(1.0)
+
 ROOT = Path(__file__).resolve().parents[1]
 ROW = {r["id"]: r for r in spec_check.load_spec(ROOT / "spec/spec.csv")}["sense_offset_3sigma"]
 

@@ -15,6 +15,9 @@ import pytest
 from plaquad.benches import bench_macro_ir as ir
 from plaquad.flow import ngspice
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(7.3)
+
 
 @pytest.fixture(scope="module")
 def short():

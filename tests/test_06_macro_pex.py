@@ -22,6 +22,9 @@ from plaquad.flow import layout_flow as lf
 from plaquad.planted import macro_faults as mf
 from plaquad.benches.bench_periphery import limit, spec_limits
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(5.2)
+
 ROOT = Path(__file__).resolve().parents[1]
 
 

@@ -12,6 +12,9 @@ import pytest
 
 from plaquad.benches import bench_shmoo as bs
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(3.5)
+
 
 def test_committed_shmoo_is_complete():
     tab = bs.load_csv()

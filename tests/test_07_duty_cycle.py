@@ -27,6 +27,9 @@ sys.path.insert(0, str(Path(__file__).parent))
 from test_05_block_schematics import defs_vs_drawing  # noqa: E402
 from plaquad.flow.paths import BUILD_ROOT
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(6.0)
+
 WORK = BUILD_ROOT / "test_07_duty_cycle"
 
 

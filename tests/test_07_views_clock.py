@@ -29,6 +29,9 @@ from plaquad.views import views_char as vc
 from plaquad.views import views_liberty as vl
 from plaquad.flow.paths import BUILD_ROOT
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(7.1)
+
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt_025C_1v80"
 P_FIRST_FORM = 5.2125e-9    # planted: the tt min_period the first form of the trial gave (session 4/5 record)

@@ -17,6 +17,9 @@ from plaquad.benches import bench_macro as bm
 from plaquad.flow import tool_run
 from plaquad.views import views_vectors as vv
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(1.9)
+
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "views" / "plaquad.v"
 TB = vv.VEC_DIR / "tb_plaquad.v"

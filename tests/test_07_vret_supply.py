@@ -21,6 +21,9 @@ from plaquad.benches import datasheet
 from plaquad.flow import tool_run
 from plaquad.flow.netlist import ROOT
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(3.2)
+
 T_SHORT = 0.3e-6
 
 

@@ -595,6 +595,7 @@ _NET_CACHE: dict = {}
 def bench_netlist(bench: str) -> str:
     if bench not in _NET_CACHE:
         out = BUILD / "net" / f"pid{os.getpid()}"
+        ngspice.prepare_dir(out)      # a testbench deck: one thread, even where it is only read
         p = xschem_netlist(XDIR / f"tb_{bench}.sch", out, subckt=False)
         _NET_CACHE[bench] = p.read_text()
     return _NET_CACHE[bench]
