@@ -6,14 +6,18 @@ ngspice runner and its CACE datasheet.
   with plaquad/benches/strike.py (an independent deck) and with spec/recovery_expected.csv, and its
   critical-charge search lands inside a bracket that strike.py confirms;
 * CACE on a hardened cell passes (exit 0) on a tolerant node set and fails (exit 2) when a
-  node the table does not call tolerant is given the 'recovered' spec.
+  node the table does not call tolerant is given the 'recovered' spec;
+* every CACE run is a staged copy of its datasheet under the build root (plaquad/flow/cace_run.py
+  `stage`): outputs only there, ngspice with one thread; two build roots share no file.
 """
+import os
 from pathlib import Path
 
 import pytest
+import yaml
 
 from plaquad.benches import bench_strike
-from plaquad.flow import cace_run
+from plaquad.flow import cace_run, tool_run
 from plaquad.flow import netlist
 from plaquad.benches import strike
 from plaquad.flow.paths import BUILD_ROOT
@@ -54,7 +58,7 @@ def reference():
         cs = [strike.Case(c, (n,), v, 50e-15) for c, n, v, k in CASES if k == corner]
         jobs.append((corner, "bulk130", cs))
     out = {}
-    for (corner, _, cs), cls in zip(jobs, strike.simulate(jobs, net, WORK / "ref", parallel=3)):
+    for (corner, _, cs), cls in zip(jobs, strike.simulate(jobs, net, WORK / "ref", parallel=tool_run.jobs(3))):
         for c, r in zip(cs, cls):
             out[(c.cell, c.nodes[0], c.value, corner)] = r
     return out
@@ -99,10 +103,50 @@ def test_qcrit_search_bracketed_by_strike_py():
     assert cls[2] == "recovered" and cls[3] != "recovered"
 
 
+def _tree(d: Path) -> dict:
+    return {p: p.stat().st_mtime_ns for p in d.rglob("*")}
+
+
 def test_cace_passes_on_tolerant_nodes():
-    r = cace_run.run_cace(ROOT / "cells/qccm10t/cace/qccm10t.yaml", ["strike_tt_v1_tolerant"])
+    cell = ROOT / "cells/qccm10t"
+    before = _tree(cell)
+    r = cace_run.run_cace(cell / "cace/qccm10t.yaml", ["strike_tt_v1_tolerant"])
     assert r["rc"] == 0, r["log"]
     assert "Pass" in r["summary"] and "Fail" not in r["summary"]
+    # the run wrote nothing into the source tree, all of it into its stage under the build root
+    assert _tree(cell) == before
+    stage = cace_run.stage_dir("qccm10t", "committed")
+    assert BUILD_ROOT in stage.parents and stage in r["run"].parents
+    assert r["sim_dirs"] and all(stage in d.parents for d in r["sim_dirs"])
+    for d in r["sim_dirs"]:
+        assert (d / ".spiceinit").read_text().splitlines()[-1] == "set num_threads=1"
+        assert (d / "conditions.yaml").exists() and list(d.glob("*.data"))
+
+
+def test_staged_sheets_of_two_build_roots_share_no_file(tmp_path):
+    """The same datasheet staged for two build roots (two test workers): root points back at the
+    cell, every output path and the spiceinit lie inside the own root, none in the other's."""
+    src = ROOT / "cells/qccm10t/cace/qccm10t.yaml"
+    roots = [tmp_path / "w0", tmp_path / "w1"]
+    outs = []
+    for b in roots:
+        y = cace_run.stage(src, "committed", build_root=b)
+        assert b in y.parents and cace_run.is_staged(y)
+        d = yaml.safe_load(y.read_text())
+        root = (y.parent / d["paths"]["root"]).resolve()
+        assert root == (ROOT / "cells/qccm10t").resolve()
+        files = {(root / d["paths"][k]).resolve() for k in ("netlist", "runs")}
+        files |= {Path(p["tool"]["ngspice"]["spiceinit_path"]) for p in d["parameters"].values()}
+        assert all(b.resolve() in f.parents for f in files), files
+        ini = Path(d["parameters"]["strike_tt_v1_tolerant"]["tool"]["ngspice"]["spiceinit_path"])
+        assert ini.is_absolute() and ini.read_text().splitlines()[-1] == "set num_threads=1"
+        # the kit's spinit is in it as it is
+        kit = (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/spinit").read_text()
+        assert ini.read_text().startswith(kit.rstrip("\n"))
+        outs.append(files)
+    assert not any(a == b or a in b.parents or b in a.parents for a in outs[0] for b in outs[1])
+    # the committed sheet is what the generator writes (not touched by staging)
+    assert src.read_text() == cace_run.datasheet_yaml("qccm10t")
 
 
 def test_cace_fails_on_non_tolerant_node():

@@ -12,6 +12,11 @@ Sources (committed) and how they are made -- `python -m plaquad.flow.cace_run dr
   * cells/<cell>/cace/<cell>.yaml   (cace_format 5.2) for every cell but qccm12t, whose datasheet
     belongs to another designer: `python -m plaquad.flow.cace_run snippet` prints its strike part.
 
+CACE runs (every CACE start of the project goes through `stage` + `run_staged` here): the
+datasheet is copied under BUILD_ROOT/cace_sheets/<name>/<tag>/ with its output folders there and
+a spiceinit with one ngspice thread (section 'staged runs' below); CACE is started by
+plaquad.flow.tool_run with the GUARD_SIM hang guard and -j tool_run.jobs(jobs).
+
 Plain runner (the CI fallback when CACE is not needed): `run_case` netlists tb_strike.sch with
 xschem (subckt=False) into build/cace_run/, substitutes the parameters in the netlist, runs
 ngspice and returns the class; `python -m plaquad.flow.cace_run run CELL NODE VALUE [QfC] [corner]`.
@@ -32,7 +37,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from plaquad.flow import ngspice
+from plaquad.flow import netlist, ngspice, tool_run
 from plaquad.defs.cell_defs import STORAGE
 from plaquad.flow.netlist import xschem_netlist
 from plaquad.benches.strike import RAIL_TOL, SHAPES, T_STRIKE
@@ -424,40 +429,180 @@ def draw() -> list[Path]:
     return written
 
 
-def scratch_datasheet(cell: str, tag: str, force_tolerant=(), corners=CORNER_SET,
-                      qcrit: bool = True) -> Path:
-    """A variant datasheet under build/cace_sheets/<tag>/<cell>/cace/ (root pointing back at
-    cells/<cell> by a relative path), e.g. with a non-tolerant node given a 'recovered' spec."""
-    d = BUILD_ROOT / "cace_sheets" / tag / cell / "cace"
-    d.mkdir(parents=True, exist_ok=True)
-    root = Path(os.path.relpath(ROOT / "cells" / cell, d)).as_posix()
-    p = d / f"{cell}.yaml"
-    p.write_text(datasheet_yaml(cell, force_tolerant, root=root, qcrit=qcrit, corners=corners))
-    return p
+# ---------------------------------------------------------------------------------------------
+# staged runs: every CACE start runs a copy of its datasheet written under BUILD_ROOT
+# ---------------------------------------------------------------------------------------------
+# A committed datasheet names its output folders relative to its source folder (../../build/...),
+# and CACE copies the kit's ngspice spinit (no thread setting: 2 threads) into every run folder.
+# So no CACE run starts on a committed yaml: stage() writes a copy under
+#   BUILD_ROOT/cace_sheets/<name>/<tag>/cace/<name>.yaml
+# whose `root` points back at the source folder (relative path; schematic, templates and scripts
+# are read there), whose netlist / runs / magic (and layout, documentation) folders are inside
+# that stage folder (absolute paths, which CACE joins to root unchanged; with magic and no layout
+# CACE would write its GDS into <root>/gds), and whose every `ngspice:` tool block names
+# spiceinit_path = the stage's `spiceinit` (the kit's combined spinit + `set num_threads=1`).
+# CACE 2.13 takes spiceinit_path as given (os.path.isfile, then a copy to <run folder>/.spiceinit;
+# parameter_ngspice.py), so the path is absolute; run_staged checks every copy. Two processes with
+# different build roots share no file; two runs of one stage folder in one build root take turns
+# (a lock file).
+STAGE_DIR = "cace_sheets"
+THREADS_LINE = "set num_threads=1"
+OUT_PATHS = {"netlist": "netlist", "runs": "runs", "magic": "layout", "layout": "gds",
+             "documentation": "doc"}
 
 
-def run_cace(yaml: Path, params: list[str] | None = None, jobs: int = 3,
-             timeout: int = 1200) -> dict:
-    """Run the CACE CLI of the project venv on a datasheet; exit code (0 pass, 2 a spec
-    failed, 1 error), the summary.md of the run, wall time."""
-    import subprocess
+def stage_dir(name: str, tag: str, build_root: Path | None = None) -> Path:
+    if not re.fullmatch(r"[\w.-]+", tag):
+        raise ValueError(f"stage tag {tag!r}: letters, digits, '_', '.', '-' only")
+    return (build_root or BUILD_ROOT) / STAGE_DIR / name / tag
+
+
+def spiceinit_text() -> str:
+    """The kit's combined spinit with one ngspice thread."""
+    kit = (netlist.pdk_root() / "sky130A/libs.tech/combined/spinit").read_text()
+    return kit.rstrip("\n") + "\n* one thread a ngspice run (runs go side by side instead)\n" + THREADS_LINE + "\n"
+
+
+def _path_value(text: str, key: str) -> str | None:
+    m = re.search(rf"^  {key}:\s*(\S+)\s*$", text, re.M)
+    return m.group(1) if m else None
+
+
+def stage(source: Path, tag: str = "committed", text: str | None = None,
+          build_root: Path | None = None, templates: Path | None = None) -> Path:
+    """Write the run copy of a datasheet and its spiceinit; return the staged yaml.
+    source: the datasheet's place in the tree (cells|blocks/<x>/cace/<name>.yaml; its `root` is
+    read relative to it); text: the datasheet text to stage (default: the file's own; a scratch
+    variant passes its changed text); templates: a folder of bench templates written into the
+    stage (default: the source's cace/templates)."""
+    source = Path(source).resolve()
+    text = source.read_text() if text is None else text
+    m = re.search(r"^name:\s*(\S+)\s*$", text, re.M)
+    if not m:
+        raise ValueError(f"{source}: no 'name:'")
+    name = m.group(1)
+    root_rel = _path_value(text, "root")
+    if root_rel is None:
+        raise ValueError(f"{source}: no paths/root")
+    src_root = (source.parent / root_rel).resolve()
+    S = stage_dir(name, tag, build_root)
+    cdir = S / "cace"
+    cdir.mkdir(parents=True, exist_ok=True)
+    out = re.sub(r"^  root:\s*\S+\s*$", f"  root: {os.path.relpath(src_root, cdir)}", text, count=1, flags=re.M)
+    keys = [k for k in OUT_PATHS if _path_value(text, k) is not None]
+    if "magic" in keys and "layout" not in keys:
+        keys.append("layout")        # CACE writes the GDS it makes from the .mag there
+    for k in keys:
+        rel = (S / OUT_PATHS[k]).resolve()           # absolute: CACE joins it to root unchanged
+        if _path_value(out, k) is None:
+            out = re.sub(r"^(  root:.*)$", rf"\1\n  {k}: {rel}", out, count=1, flags=re.M)
+        else:
+            out = re.sub(rf"^  {k}:\s*\S+\s*$", f"  {k}: {rel}", out, count=1, flags=re.M)
+    if templates is not None:
+        if S.resolve() not in Path(templates).resolve().parents:
+            raise ValueError(f"staged templates {templates} must lie in {S}")
+        rel = Path(templates).resolve()
+        if _path_value(out, "templates") is None:
+            out = re.sub(r"^(  root:.*)$", rf"\1\n  templates: {rel}", out, count=1, flags=re.M)
+        else:
+            out = re.sub(r"^  templates:\s*\S+\s*$", f"  templates: {rel}", out, count=1, flags=re.M)
+    ini = S / "spiceinit"
+    ini.write_text(spiceinit_text())
+    if re.search(r"^\s*tool:\s*ngspice\s*$", out, re.M):
+        raise ValueError(f"{source}: 'tool: ngspice' without a block (write 'tool:' / 'ngspice:' / options)")
+    if "spiceinit_path" in out:
+        raise ValueError(f"{source}: sets spiceinit_path itself")
+    out = re.sub(r"^(\s*)ngspice:\s*$", lambda mm: f"{mm.group(0)}\n{mm.group(1)}  spiceinit_path: {ini}",
+                 out, flags=re.M)
+    _check_staged(out, S, src_root, cdir, ini)
+    y = cdir / f"{name}.yaml"
+    y.write_text(out)
+    return y
+
+
+def _check_staged(text: str, S: Path, src_root: Path, cdir: Path, ini: Path) -> None:
+    """The staged sheet as CACE reads it: root = the source folder, every output folder inside
+    the stage folder, every ngspice block with our spiceinit."""
+    import yaml as _yaml
+    d = _yaml.safe_load(text)
+    p = d["paths"]
+    root = (cdir / p["root"]).resolve()
+    if root != src_root:
+        raise RuntimeError(f"staged root {root} is not {src_root}")
+    for k in OUT_PATHS:
+        if k in p and S.resolve() not in (root / p[k]).resolve().parents:
+            raise RuntimeError(f"staged paths/{k} {p[k]} is outside {S}")
+    for pname, par in d.get("parameters", {}).items():
+        tool = par.get("tool")
+        if isinstance(tool, dict) and "ngspice" in tool:
+            if tool["ngspice"].get("spiceinit_path") != str(ini):
+                raise RuntimeError(f"staged parameter {pname}: no spiceinit_path")
+
+
+def is_staged(yaml: Path) -> bool:
+    """<build root>/cace_sheets/<name>/<tag>/cace/<name>.yaml, as stage() writes it."""
+    p = Path(yaml).resolve()
+    return len(p.parents) > 4 and p.parents[3].name == STAGE_DIR and p.parent.name == "cace" \
+        and p.parents[2].name == p.stem
+
+
+def _lock(S: Path):
+    import fcntl
+    S.mkdir(parents=True, exist_ok=True)
+    fh = open(S / "run.lock", "w")
+    fcntl.flock(fh, fcntl.LOCK_EX)
+    return fh
+
+
+def run_staged(yaml: Path, params: list[str] | None = None, jobs: int | None = None,
+               source: str = "schematic") -> dict:
+    """Run the CACE CLI of the project venv on a staged datasheet (tool_run, GUARD_SIM hang
+    guard: a time-out raises TimedOut). Returns exit code (0 pass, 2 a spec failed, 1 error),
+    the summary.md of the new run, wall time, the log and the run folder. Raises if a ngspice run
+    folder of the run holds a .spiceinit without the one-thread line."""
+    if not is_staged(yaml):
+        raise ValueError(f"{yaml} is not a staged datasheet (stage() it first)")
+    S = Path(yaml).resolve().parents[1]
     cace = Path(sys.executable).parent / "cace"
-    cmd = [str(cace), str(yaml), "-s", "schematic", "-j", str(jobs), "--no-progress-bar"]
+    cmd = [str(cace), str(yaml), "-s", source, "-j", str(tool_run.jobs(jobs)), "--no-progress-bar"]
     if params:
         cmd += ["-p", *params]
-    pattern = f"{yaml.stem}/runs/RUN_*"
-    before = set((BUILD_ROOT / "cace").glob(pattern))
-    t = time.time()
-    r = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=ROOT)
-    wall = time.time() - t
-    new = sorted(set((BUILD_ROOT / "cace").glob(pattern)) - before)
-    summary = ""
-    if new and (new[-1] / "summary.md").exists():
-        summary = (new[-1] / "summary.md").read_text()
-    log = BUILD / f"cace_{yaml.stem}.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
+    runs = S / "runs"
+    with _lock(S):
+        before = set(runs.glob("RUN_*")) if runs.exists() else set()
+        # CACE names a run by the second it starts: never two in one second in one folder
+        while before and time.strftime("RUN_%Y-%m-%d_%H-%M-%S") in {p.name for p in before}:
+            time.sleep(0.2)
+        t = time.time()
+        r = tool_run.run(cmd, cwd=S, guard=tool_run.GUARD_SIM)
+        wall = time.time() - t
+        new = sorted(set(runs.glob("RUN_*")) - before) if runs.exists() else []
+    run = new[-1] if new else None
+    summary = (run / "summary.md").read_text() if run and (run / "summary.md").exists() else ""
+    log = S / f"cace_{source}.log"
     log.write_text(r.stdout + r.stderr)
-    return dict(rc=r.returncode, summary=summary, wall=wall, log=log)
+    # every ngspice run folder (CACE writes conditions.yaml into each) holds our .spiceinit
+    sims = sorted(c.parent for c in run.glob("parameters/**/conditions.yaml")) if run else []
+    bad = [d for d in sims if not (d / ".spiceinit").exists()
+           or THREADS_LINE not in (d / ".spiceinit").read_text().splitlines()]
+    if bad:
+        raise RuntimeError(f"CACE ran ngspice without '{THREADS_LINE}' in .spiceinit: {bad[:3]}")
+    return dict(rc=r.returncode, summary=summary, wall=wall, log=log, run=run, sim_dirs=sims)
+
+
+def scratch_datasheet(cell: str, tag: str, force_tolerant=(), corners=CORNER_SET,
+                      qcrit: bool = True) -> Path:
+    """A variant datasheet of a cell (e.g. a non-tolerant node given a 'recovered' spec),
+    staged as any run: BUILD_ROOT/cace_sheets/<cell>/<tag>/cace/<cell>.yaml."""
+    return stage(yaml_path(cell), tag, datasheet_yaml(cell, force_tolerant, qcrit=qcrit, corners=corners))
+
+
+def run_cace(yaml: Path, params: list[str] | None = None, jobs: int | None = None,
+             source: str = "schematic") -> dict:
+    """CACE on a datasheet: a committed one is staged first (tag 'committed'), a staged one
+    (scratch_datasheet, stage) runs as it is. -j is tool_run.jobs(jobs)."""
+    y = Path(yaml) if is_staged(yaml) else stage(Path(yaml))
+    return run_staged(y, params, jobs, source)
 
 
 def check() -> list[str]:
@@ -547,10 +692,10 @@ def run_case(case: StrikeCase) -> dict:
                 datafile=data)
 
 
-def run_cases(cases: list[StrikeCase], jobs: int = 3) -> list[dict]:
+def run_cases(cases: list[StrikeCase], jobs: int | None = 3) -> list[dict]:
     for c in {k.cell for k in cases}:   # netlist once per cell before the threads start
         bench_netlist(c)
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
+    with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
         return list(ex.map(run_case, cases))
 
 
@@ -560,6 +705,11 @@ def main(argv=None) -> int:
     sub.add_parser("draw", help="write tb_strike.sch, CACE templates and datasheets")
     sub.add_parser("check", help="fail if the committed files differ from the generator")
     sub.add_parser("snippet", help="print the strike parameters for cells/qccm12t/cace/qccm12t.yaml")
+    c = sub.add_parser("cace", help="CACE on a staged copy of a datasheet (cells|blocks/<x>/cace/<x>.yaml)")
+    c.add_argument("yaml", type=Path)
+    c.add_argument("-p", "--params", nargs="+")
+    c.add_argument("-s", "--source", default="schematic")
+    c.add_argument("-j", "--jobs", type=int, default=None)
     r = sub.add_parser("run", help="plain runner on one case")
     r.add_argument("cell")
     r.add_argument("node")
@@ -577,6 +727,14 @@ def main(argv=None) -> int:
         for b in bad:
             print("out of date:", b)
         return 1 if bad else 0
+    elif a.cmd == "cace":
+        if a.yaml.resolve() == (ROOT / "blocks/plaquad/cace/plaquad.yaml").resolve():
+            print("the macro's datasheet: python -m plaquad.flow.plaquad_cace run (its DUT on the shared models)")
+            return 1
+        x = run_cace(a.yaml, a.params, a.jobs, a.source)
+        print(x["summary"])
+        print(f"exit {x['rc']} in {x['wall']:.0f} s; run {x['run']}; log {x['log']}")
+        return x["rc"]
     elif a.cmd == "snippet":
         print(strike_params_yaml("qccm12t"), end="")
     else:
