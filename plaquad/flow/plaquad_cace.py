@@ -3,7 +3,9 @@ blocks/plaquad/cace/plaquad.yaml and its xschem testbench template
 blocks/plaquad/cace/templates/tb_cace_access.sch; `run` runs CACE and writes reports/plaquad_cace.md.
 
 The bench (one parameter, tt): the macro symbol (CACE includes the netlist it makes from
-xschem/plaquad.sch, or the layout extraction with -s layout) with ideal sources on its pins, 15 fF
+xschem/plaquad.sch, its transistors on the shared size-class models: see `share_dut` and
+SHARED_SUFFIX; `--models kit` runs the kit's private models for the before/after proof) with ideal
+sources on its pins, 15 fF
 on each DOUT and the bench wire load of plaquad/benches/bench_macro.py (bitlines, word lines, replica
 bitline, VDDA, control lines; values from plaquad.benches.bench_periphery.loads(), the extracted QCCM12T
 layout per cell) hung on the DUT's internal nets by their hierarchical names. Two cycles of the
@@ -22,32 +24,36 @@ A measurement that never happens keeps its sentinel (1 s, -1 V, 8 bits), so a br
 spec failure (exit 2), not an error. Limits of spec rows are read from spec/spec.csv (tt) when
 the yaml is written. Physical parameters (only with -s layout): magic_area (limit: macro_area),
 magic_drc, netgen_lvs. CACE looks for sub-cells only beside the top .mag, so `run` first links
-every cells/*/mag and blocks/*/mag .mag into build/plaquad/cace/layout (paths: magic).
+every cells/*/mag and blocks/*/mag .mag into the staged sheet's magic folder.
+
+Every run is CACE on a staged copy of the datasheet (plaquad/flow/cace_run.py `stage`):
+BUILD_ROOT/cace_sheets/plaquad/<tag>/ holds its netlists, runs, layout links and the spiceinit
+(one ngspice thread); nothing is written into the source tree.
 """
 from __future__ import annotations
 
 import argparse
+import hashlib
 import os
 import re
 import shutil
-import subprocess
 import sys
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from plaquad.benches import bench_macro as bm
 from plaquad.benches import bench_periphery as bp
 from plaquad.benches.datasheet import PIN_FUNCTION, sym_pins
-from plaquad.flow.periphery_cace import LIB, tb_sch
+from plaquad.flow import cace_run, models, tool_run
+from plaquad.flow.periphery_cace import LIB, _esc, tb_sch
 from plaquad.flow.spec_check import load_spec, pick
-from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
 CDIR = ROOT / "blocks/plaquad/cace"
 YAML = CDIR / "plaquad.yaml"
 TEMPLATE = CDIR / "templates/tb_cace_access.sch"
-BUILD = BUILD_ROOT / "plaquad/cace"
 REPORT = ROOT / "reports/plaquad_cace.md"
 ROW, A4, DATA = 15, 1, 0x55            # the far corner word (last row, mux column 1)
 T0, TC = 2e-9, bm.T_CYC                 # first CLK rise, cycle (the macro bench's 6 ns)
@@ -78,7 +84,27 @@ def wire_load() -> list[str]:
     return out
 
 
-def bench_code() -> str:
+# The DUT of the bench: CACE's own netlist of xschem/plaquad.sch (CACE{DUT_path}) with every kit
+# nfet/pfet instance pointed at its shared size-class model (plaquad/flow/models.py: the bin ngspice
+# picks inside the kit subckt, one model per (device, L, W, nf) instead of a private BSIM4 model
+# per transistor: ~100 MB instead of ~3.3 GB). `share_dut` writes it beside CACE's netlist, as
+# CACE{DUT_path} + SHARED_SUFFIX, with the trimmed model file of the corner's kit section included
+# at its top; run_cace checks that CACE's netlist of the run is the one it was made from.
+SHARED_SUFFIX = ".CACE{corner}_shared.spice"
+MODELS = ("shared", "kit")
+
+
+def models_lines(models: str = "shared") -> list[str]:
+    if models == "shared":
+        return ["* DUT: the CACE netlist of the macro with its transistors on the shared size-class models",
+                "* (plaquad/flow/models.py) and their model file, written by plaquad_cace.share_dut",
+                ".include CACE{DUT_path}" + SHARED_SUFFIX]
+    if models == "kit":
+        return [LIB, ".include CACE{DUT_path}"]
+    raise ValueError(models)
+
+
+def bench_code(models: str = "shared") -> str:
     v = "CACE{vdd}"
     t1, t2 = T0, T0 + TC
     clk = (f"PWL(0 0 {t1 * 1e9:g}n 0 {t1 * 1e9 + 0.05:g}n {v} {(t1 + TC / 2) * 1e9:g}n {v} "
@@ -87,7 +113,7 @@ def bench_code() -> str:
     t_we = (t2 - 1e-9) * 1e9          # WE falls 1 ns before the read's CLK rise (bench_macro's setup)
     addr = ROW | (A4 << 4)
     tstop = t2 + TC
-    L = [LIB, ".include CACE{DUT_path}", ".temp CACE{temperature}", ".options method=gear klu",
+    L = models_lines(models) + [".temp CACE{temperature}", ".options method=gear klu",
          f"Vdd VDD 0 {v}", "Vss VSS 0 0", "Vret VRET 0 CACE{vret}", "Vsleep SLEEP 0 0", f"Vce CE 0 {v}",
          f"Vclk CLK 0 {clk}", f"Vwe WE 0 PWL(0 {v} {t_we:g}n {v} {t_we + 0.05:g}n 0)"]
     L += [f"Va{k} A{k} 0 {v if addr >> k & 1 else 0}" for k in range(5)]
@@ -151,9 +177,9 @@ def bench_code() -> str:
     return "\n".join(L + C) + "\n"
 
 
-def template_text() -> str:
+def template_text(models: str = "shared") -> str:
     conn = {p: p for p, _ in sym_pins()}
-    return tb_sch("plaquad", conn, bench_code())
+    return tb_sch("plaquad", conn, bench_code(models))
 
 
 def yaml_text() -> str:
@@ -161,8 +187,9 @@ def yaml_text() -> str:
     lim = lambda rid, c="tt": pick(spec[rid]["lim"], c)
     area_um2 = lim("macro_area", "layout") * 1e6
     s = ["# CACE datasheet of plaquad (the whole macro): written by `python -m plaquad.flow.plaquad_cace draw`",
-         "# (limits of spec rows from spec/spec.csv). Run: `python -m plaquad.flow.plaquad_cace run [-s layout]`",
-         "# (links the layout cells first), or from blocks/plaquad: cace cace/plaquad.yaml -s schematic",
+         "# (limits of spec rows from spec/spec.csv). Run: `python -m plaquad.flow.plaquad_cace run [-s layout]`:",
+         "# CACE on a staged copy under the build root, the bench's DUT (CACE's netlist) on the shared",
+         "# size-class models (written before CACE starts), the layout cells linked for -s layout",
          "name: plaquad",
          "description: Plaquad 32 x 8 radiation-hardened SRAM macro (16 x 16 QCCM12T), SKY130",
          "PDK: sky130A", "cace_format: 5.2",
@@ -286,10 +313,9 @@ def check() -> list[str]:
 _STAGE_LOCK = threading.Lock()
 
 
-def stage_layout() -> Path:
-    """build/plaquad/cace/layout: a link to every cell and block .mag (relative links; rebuilt, so
-    a removed cell does not linger). Only the layout runs need it."""
-    d = BUILD / "layout"
+def stage_layout(d: Path) -> Path:
+    """d (the staged sheet's magic folder): a link to every cell and block .mag (relative links;
+    rebuilt, so a removed cell does not linger). Only the layout runs need it."""
     with _STAGE_LOCK:
         if d.exists():
             shutil.rmtree(d)
@@ -300,60 +326,183 @@ def stage_layout() -> Path:
     return d
 
 
+def stage_sheet(tag: str = "committed", text: str | None = None, models: str = "shared") -> Path:
+    """The run copy of the datasheet (cace_run.stage): BUILD_ROOT/cace_sheets/plaquad/<tag>/.
+    models='kit': the bench template of the stage is the committed one with its models lines
+    replaced by the kit's `.lib` and CACE's netlist as it is (a private model per transistor,
+    ~3.3 GB: the before/after proof of the shared models only)."""
+    if models not in MODELS:
+        raise ValueError(models)
+    templates = None
+    if models == "kit":
+        templates = cace_run.stage_dir("plaquad", tag) / "templates"
+        templates.mkdir(parents=True, exist_ok=True)
+        t = TEMPLATE.read_text()
+        old, new = (_esc("\n".join(models_lines(m))) for m in ("shared", "kit"))
+        if t.count(old) != 1:
+            raise RuntimeError(f"{TEMPLATE.name}: the shared models lines are not there once")
+        (templates / TEMPLATE.name).write_text(t.replace(old, new))
+    return cace_run.stage(YAML, tag, text, templates=templates)
+
+
 def scratch_yaml(tag: str, changes: dict) -> Path:
-    """A copy of the datasheet with some spec values replaced (tests: a limit the macro cannot
-    meet must make CACE report a failure), under build/plaquad/cace/sheets/<tag>/cace/ with its
-    root pointing back at blocks/plaquad."""
-    d = BUILD / "sheets" / tag / "cace"
-    d.mkdir(parents=True, exist_ok=True)
+    """A staged copy of the datasheet with some spec values replaced (tests: a limit the macro
+    cannot meet must make CACE report a failure)."""
     txt = yaml_text()
-    root = os.path.relpath(ROOT / "blocks/plaquad", d)
-    txt = txt.replace("  root: ..\n", f"  root: {root}\n", 1)
-    for k in ("magic", "netlist", "runs"):
-        txt = re.sub(rf"^  {k}: \.\./\.\./build/plaquad/cace/(\w+)$",
-                     lambda m: f"  {k}: " + os.path.relpath(BUILD / "sheets" / tag / m.group(1), ROOT / "blocks/plaquad"),
-                     txt, flags=re.M)
     for old, new in changes.items():
         if txt.count(old) != 1:
             raise ValueError(f"scratch datasheet: '{old}' found {txt.count(old)} times")
         txt = txt.replace(old, new)
-    p = d / "plaquad.yaml"
-    p.write_text(txt)
-    return p
+    return stage_sheet(tag, txt)
 
 
-def run_cace(yaml: Path = YAML, source: str = "schematic", params=None, jobs: int = 1, timeout: int = 3600) -> dict:
-    """CACE CLI of the venv on a datasheet: exit code (0 pass, 2 a spec failed, 1 error), summary."""
+# CACE's own first step (cace.common.cace_regenerate, as `cace` runs it before any parameter): the
+# netlist of xschem/plaquad.sch into <stage>/netlist/schematic/plaquad.spice
+_CACE_NETLIST = """import sys
+from cace.parameter.parameter_manager import ParameterManager
+from cace.common.cace_regenerate import regenerate_schematic_netlist
+pm = ParameterManager()
+if pm.load_datasheet(sys.argv[1], init_run_dir=False):
+    sys.exit(1)
+pm.runtime_options.update(force=False, netlist_source="schematic")
+sys.exit(0 if regenerate_schematic_netlist(pm.datasheet, pm.runtime_options) else 1)
+"""
+
+
+def _sha1(p: Path) -> str:
+    return hashlib.sha1(p.read_bytes()).hexdigest()
+
+
+def _sheet(staged: Path) -> dict:
+    import yaml as _yaml
+    return _yaml.safe_load(staged.read_text())
+
+
+def _ngspice_params(sheet: dict, params) -> list[str]:
+    out = []
+    for name, par in sheet["parameters"].items():
+        tool = par.get("tool")
+        if isinstance(tool, dict) and "ngspice" in tool and (not params or name in params):
+            out.append(name)
+    return out
+
+
+def _corners(sheet: dict, pnames: list[str]) -> list[str]:
+    out = set()
+    for n in pnames:
+        c = sheet["parameters"][n].get("conditions", {}).get("corner", {})
+        out.update(c.get("enumerate") or [c.get("typical") or sheet["default_conditions"]["corner"]["typical"]])
+    return sorted(out)
+
+
+def share_dut(staged: Path, corners: list[str]) -> dict:
+    """CACE's netlist of the macro (made by CACE's own netlist step into the stage) with every
+    transistor on its shared size-class model: <DUT netlist>.<corner>_shared.spice per corner
+    (the CACE{corner} value is the kit section), the corner's model file included at its top.
+    Returns the DUT netlist's sha1 (checked again after the CACE run) and the files."""
+    S = staged.parents[1]
+    r = tool_run.run([sys.executable, "-c", _CACE_NETLIST, str(staged)], cwd=S, guard=tool_run.GUARD_SHORT)
+    net = S / "netlist" / "schematic" / "plaquad.spice"
+    if r.returncode != 0 or not net.exists():
+        raise RuntimeError(f"CACE's netlist step failed (exit {r.returncode}):\n{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
+    text = net.read_text()
+    digest = _sha1(net)
+    files = {}
+    for corner in corners:
+        txt, mf = models.shared_deck_lib(text, corner)
+        left = [l for l in txt.splitlines() if l[:1] in "xX" and "sky130_fd_pr__" in l]
+        if left:
+            raise RuntimeError(f"kit devices left after the shared-model rewrite (no shared class): {left[:3]}")
+        out = Path(str(net) + SHARED_SUFFIX.replace("CACE{corner}", corner))
+        out.write_text(f"* {net.name} (sha1 {digest}, CACE's netlist of xschem/plaquad.sch) with every transistor on\n"
+                       f"* its shared size-class model (plaquad/flow/models.py), kit section {corner}\n"
+                       f".include {mf}\n" + txt)
+        files[corner] = out
+    return dict(net=net, sha1=digest, files=files, classes=len(models.size_classes(text)))
+
+
+def _figures(run: Path | None, sheet: dict, pname: str) -> dict:
+    """The values of the parameter's data file(s), full precision (SI units)."""
+    if run is None:
+        return {}
+    var = sheet["parameters"][pname]["tool"]["ngspice"]["variables"]
+    out = {}
+    for f in sorted((run / "parameters" / pname).glob("run_*/*.data")):
+        vals = f.read_text().split()
+        for k, v in zip(var, vals):
+            if k:
+                out.setdefault(k, []).append(float(v))
+    return {k: v[0] if len(v) == 1 else v for k, v in out.items()}
+
+
+def run_cace(yaml: Path = YAML, source: str = "schematic", params=None, jobs: int | None = None,
+             tag: str | None = None, models: str = "shared") -> dict:
+    """CACE CLI of the venv on the macro's datasheet (a staged copy: cace_run.stage): exit code
+    (0 pass, 2 a spec failed, 1 error), summary, run folder, the bench's figures (full precision),
+    models. The electrical bench (access) runs on the schematic only, with `models`: 'shared' (CACE's
+    netlist pointed at the shared size-class models by share_dut before CACE starts; after the run
+    CACE's own netlist must still be the one that was shared) or 'kit'."""
+    if cace_run.is_staged(yaml):
+        staged = Path(yaml)
+    elif Path(yaml).resolve() == YAML.resolve():
+        staged = stage_sheet(tag or ("committed" if models == "shared" else "kit"), models=models)
+    else:
+        raise ValueError(f"{yaml}: pass the committed datasheet or a staged one (scratch_yaml)")
+    S = staged.parents[1]
+    sheet = _sheet(staged)
+    sims = _ngspice_params(sheet, params)
+    if sims and source != "schematic":
+        raise ValueError(f"{sims}: the electrical bench runs on the schematic netlist only (-s schematic)")
     if source != "schematic":
-        stage_layout()
-    cace = Path(sys.executable).parent / "cace"
-    cmd = [str(cace), str(yaml), "-s", source, "-j", str(jobs), "--no-progress-bar"]
-    if params:
-        cmd += ["-p", *params]
-    txt = yaml.read_text()
-    root = (yaml.parent / re.search(r"^  root: (\S+)$", txt, re.M).group(1)).resolve()
-    runs = (root / re.search(r"^  runs: (\S+)$", txt, re.M).group(1)).resolve()
-    before = set(runs.glob("RUN_*")) if runs.exists() else set()
-    t = time.time()
-    r = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=ROOT)
-    wall = time.time() - t
-    new = sorted(set(runs.glob("RUN_*")) - before) if runs.exists() else []
-    summary = (new[-1] / "summary.md").read_text() if new and (new[-1] / "summary.md").exists() else ""
-    BUILD.mkdir(parents=True, exist_ok=True)
-    log = BUILD / f"cace_{yaml.parent.parent.name}_{source}.log"
-    log.write_text(r.stdout + r.stderr)
-    return dict(rc=r.returncode, summary=summary, wall=wall, log=log, run=new[-1] if new else None)
+        stage_layout(S / "layout")
+    shared = None
+    if sims and models == "shared":
+        shared = share_dut(staged, _corners(sheet, sims))
+    r = cace_run.run_staged(staged, params, jobs, source)
+    if shared:
+        if not shared["net"].exists() or _sha1(shared["net"]) != shared["sha1"]:
+            raise RuntimeError(f"CACE's netlist of this run ({shared['net']}) is not the one the shared "
+                               f"DUT was made from (sha1 {shared['sha1']}): the run simulated another circuit")
+        for d in r["sim_dirs"]:
+            tb = d / TEMPLATE.with_suffix(".spice").name
+            if tb.exists() and (".include " + str(shared["net"])) not in tb.read_text():
+                raise RuntimeError(f"{tb}: does not include the shared DUT of {shared['net']}")
+    r.update(models=models, shared=shared, source=source, staged=staged,
+             figures={p: _figures(r["run"], sheet, p) for p in sims})
+    return r
 
 
-def write_report(results: list[tuple[str, dict]]) -> None:
+def write_report(results: list[dict]) -> None:
     L = ["# CACE datasheet of the macro (blocks/plaquad/cace/plaquad.yaml)", "",
          "Written by `python -m plaquad.flow.plaquad_cace run` (plaquad/flow/plaquad_cace.py; the bench in its docstring). "
-         "CACE 2.13, ngspice with the kit's models (a private model per transistor: ~3.3 GB for the macro). "
-         "Exit code 0 = every spec passed, 2 = a spec failed, 1 = error. `-s layout` selects the physical "
-         "parameters (`-p area drc lvs`): the macro's electrical figures on its layout are the R+C extracted "
-         "benches' (plaquad/benches/bench_macro_pex.py, in the gate), not CACE's LVS netlist's.", ""]
-    for source, r in results:
-        L += [f"## `cace cace/plaquad.yaml -s {source}`: exit {r['rc']}, {r['wall'] / 60:.1f} min", ""]
+         "CACE 2.13 on a staged copy of the datasheet under the build root (plaquad/flow/cace_run.py `stage`), ngspice "
+         "with one thread. The bench's DUT is CACE's own netlist of xschem/plaquad.sch (the whole macro at transistor "
+         "level) with every transistor on its shared size-class model (plaquad/flow/models.py: per (device, L, W, nf) "
+         "the bin ngspice picks inside the kit subckt, one BSIM4 model each; ~100 MB instead of ~3.3 GB with the "
+         "kit's private model per transistor). Exit code 0 = every spec passed, 2 = a spec failed, 1 = error. "
+         "`-s layout` selects the physical parameters (`-p area drc lvs`): the macro's electrical figures on its "
+         "layout are the R+C extracted benches' (plaquad/benches/bench_macro_pex.py, in the gate), not CACE's LVS "
+         "netlist's.", ""]
+    runs = [r for r in results if r.get("figures", {}).get("access")]
+    if {r["models"] for r in runs} == {"shared", "kit"}:
+        f = {r["models"]: r["figures"]["access"] for r in runs}
+        L += ["## Shared size-class models against the kit's models (same bench, same CACE netlist)", "",
+              "| figure | kit's models | shared models | difference |", "| :-- | --: | --: | --: |"]
+        for k, unit, sc in (("read_access", "ns", 1e9), ("write_time", "ns", 1e9), ("bl_swing", "mV", 1e3),
+                            ("bits_wrong", "", 1)):
+            a, b = f["kit"].get(k), f["shared"].get(k)
+            d = "" if a is None or b is None else f"{(b - a) * sc:+.3g} {unit}".strip()
+            L.append(f"| {k} | {a * sc:.6g} {unit} | {b * sc:.6g} {unit} | {d} |".replace("  |", " |"))
+        L.append("")
+    for r in results:
+        head = (f"## `{'-s ' + r['source']}`, {r['models']} models: exit {r['rc']}, {r['wall'] / 60:.1f} min "
+                f"({r['date']})" if r.get("date") else
+                f"## `{'-s ' + r['source']}`, {r['models']} models: exit {r['rc']}, {r['wall'] / 60:.1f} min")
+        L += [head, ""]
+        if r.get("shared"):
+            L += [f"DUT netlist sha1 {r['shared']['sha1']} ({r['shared']['classes']} size classes).", ""]
+        elif r.get("net_sha1"):
+            L += [f"DUT netlist sha1 {r['net_sha1']}.", ""]
         summ = r["summary"].strip()
         # CACE's summary carries absolute paths of this machine in its header: keep the tables only
         keep = [l for l in summ.splitlines() if l.startswith("|") or l.startswith("#")]
@@ -368,6 +517,9 @@ def main(argv=None) -> int:
     sub.add_parser("check")
     r = sub.add_parser("run")
     r.add_argument("-s", "--source", action="append", choices=["schematic", "layout"])
+    r.add_argument("--models", nargs="+", choices=MODELS, default=["shared"],
+                   help="schematic runs: the bench's transistor models (kit: the before/after proof, ~3.3 GB)")
+    r.add_argument("-j", "--jobs", type=int, default=None, help="CACE runs side by side (1 ngspice each)")
     a = ap.parse_args(argv)
     if a.cmd == "draw":
         for p in draw():
@@ -378,14 +530,27 @@ def main(argv=None) -> int:
             print("out of date:", b)
         return 1 if bad else 0
     else:
-        res = []
-        for s in a.source or ["schematic"]:
+        def one(sm):
+            s, m = sm
             # -s layout: the physical parameters; the macro's figures on its layout come from the
             # R+C extracted benches (plaquad/benches/bench_macro_pex.py), not from CACE's LVS netlist
-            x = run_cace(source=s, params=PHYSICAL if s == "layout" else None)
-            print(f"-s {s}: exit {x['rc']} in {x['wall']:.0f} s; log {x['log']}")
+            date = time.strftime("%Y-%m-%d")
+            x = run_cace(source=s, params=PHYSICAL if s == "layout" else None, jobs=1, models=m,
+                         tag=f"{'committed' if m == 'shared' else m}{'' if s == 'schematic' else '_' + s}")
+            x["date"] = date
+            if m == "kit":
+                net = x["staged"].parents[1] / "netlist" / "schematic" / "plaquad.spice"
+                x["net_sha1"] = _sha1(net) if net.exists() else None
+            return x
+        todo = [(s, m) for s in a.source or ["schematic"] for m in (a.models if s == "schematic" else ["shared"])]
+        # the runs side by side, one ngspice each (the kit's models: ~3.3 GB)
+        with ThreadPoolExecutor(max_workers=tool_run.jobs(a.jobs or len(todo))) as ex:
+            res = list(ex.map(one, todo))
+        for (s, m), x in zip(todo, res):
+            print(f"-s {s} ({m} models): exit {x['rc']} in {x['wall']:.0f} s; log {x['log']}")
             print(x["summary"])
-            res.append((s, x))
+            for p, f in x["figures"].items():
+                print(p, f)
         write_report(res)
     return 0
 

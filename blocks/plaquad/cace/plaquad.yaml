@@ -1,6 +1,7 @@
 # CACE datasheet of plaquad (the whole macro): written by `python -m plaquad.flow.plaquad_cace draw`
-# (limits of spec rows from spec/spec.csv). Run: `python -m plaquad.flow.plaquad_cace run [-s layout]`
-# (links the layout cells first), or from blocks/plaquad: cace cace/plaquad.yaml -s schematic
+# (limits of spec rows from spec/spec.csv). Run: `python -m plaquad.flow.plaquad_cace run [-s layout]`:
+# CACE on a staged copy under the build root, the bench's DUT (CACE's netlist) on the shared
+# size-class models (written before CACE starts), the layout cells linked for -s layout
 name: plaquad
 description: Plaquad 32 x 8 radiation-hardened SRAM macro (16 x 16 QCCM12T), SKY130
 PDK: sky130A

@@ -33,8 +33,9 @@ C {lab_pin.sym} 100 140 2 0 {name=l24 lab=DOUT7}
 C {lab_pin.sym} -40 -40 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 0 -40 0 0 {name=l26 lab=VRET}
 C {lab_pin.sym} -40 420 0 0 {name=l27 lab=VSS}
-C {code_shown.sym} 300 -300 0 0 {name=s1 only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
-.include CACE\{DUT_path\}
+C {code_shown.sym} 300 -300 0 0 {name=s1 only_toplevel=false value="* DUT: the CACE netlist of the macro with its transistors on the shared size-class models
+* (plaquad/flow/models.py) and their model file, written by plaquad_cace.share_dut
+.include CACE\{DUT_path\}.CACE\{corner\}_shared.spice
 .temp CACE\{temperature\}
 .options method=gear klu
 Vdd VDD 0 CACE\{vdd\}
