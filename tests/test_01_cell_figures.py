@@ -16,7 +16,7 @@ import pytest
 
 from plaquad.benches import bench_cell
 from plaquad.flow import cace_run
-from plaquad.flow import ngspice
+from plaquad.flow import ngspice, tool_run
 from plaquad.flow.spec_check import load_spec, pick
 from plaquad.flow.paths import BUILD_ROOT
 
@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SPEC = {r["id"]: r for r in load_spec(ROOT / "spec" / "spec.csv")}
 OWN_ROWS = {"write_time", "read_disturb_flips", "drv", "retention_1v0_fails",
             "sleep_leak_tt27", "sleep_leak_ff85"}
-JOBS = 3
+JOBS = tool_run.jobs(3)
 
 
 @pytest.fixture(scope="module")
@@ -88,8 +88,10 @@ def test_disturb_check_fails_on_oversized_access():
 
 def test_cace_write_and_leak_tt(res):
     yaml = ROOT / "cells" / "qccm12t" / "cace" / "qccm12t.yaml"
-    r = cace_run.run_cace(yaml, ["write_time_tt", "sleep_leak_tt27"], jobs=2, timeout=900)
+    r = cace_run.run_cace(yaml, ["write_time_tt", "sleep_leak_tt27"], jobs=2)
     assert r["rc"] == 0, r["log"]
+    assert len(r["sim_dirs"]) == 2 and all(
+        "set num_threads=1" in (d / ".spiceinit").read_text().splitlines() for d in r["sim_dirs"])
     m = re.search(r"\|\s*write_time\s*\|.*?\|\s*([\d.]+) ns\s*\|\s*Pass", r["summary"])
     assert m and abs(float(m.group(1)) - res["write"]["tt"]["write"] * 1e9) < 0.01
     m = re.search(r"\|\s*array_leak\s*\|.*?\|\s*([\d.]+) nA\s*\|\s*Pass", r["summary"])
