@@ -680,7 +680,7 @@ def run_case(case: StrikeCase) -> dict:
     deck = d / "tb_strike.spice"
     d.mkdir(parents=True, exist_ok=True)
     deck.write_text(deck_text(case))
-    out = ngspice.run(deck, timeout=600)
+    out = ngspice.run(deck)          # ngspice.run sets the hang guard
     res = ngspice.results(out)
     code = res.get("strike_result", math.nan)
     data = (d / OUT_PLAIN).read_text().split() if (d / OUT_PLAIN).exists() else []
