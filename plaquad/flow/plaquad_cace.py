@@ -46,7 +46,8 @@ from pathlib import Path
 from plaquad.benches import bench_macro as bm
 from plaquad.benches import bench_periphery as bp
 from plaquad.benches.datasheet import PIN_FUNCTION, sym_pins
-from plaquad.flow import cace_run, models, tool_run
+from plaquad.flow import cace_run, tool_run
+from plaquad.flow import models as models_mod
 from plaquad.flow.periphery_cace import LIB, _esc, tb_sch
 from plaquad.flow.spec_check import load_spec, pick
 
@@ -409,7 +410,7 @@ def share_dut(staged: Path, corners: list[str]) -> dict:
     digest = _sha1(net)
     files = {}
     for corner in corners:
-        txt, mf = models.shared_deck_lib(text, corner)
+        txt, mf = models_mod.shared_deck_lib(text, corner)
         left = [l for l in txt.splitlines() if l[:1] in "xX" and "sky130_fd_pr__" in l]
         if left:
             raise RuntimeError(f"kit devices left after the shared-model rewrite (no shared class): {left[:3]}")
@@ -418,7 +419,7 @@ def share_dut(staged: Path, corners: list[str]) -> dict:
                        f"* its shared size-class model (plaquad/flow/models.py), kit section {corner}\n"
                        f".include {mf}\n" + txt)
         files[corner] = out
-    return dict(net=net, sha1=digest, files=files, classes=len(models.size_classes(text)))
+    return dict(net=net, sha1=digest, files=files, classes=len(models_mod.size_classes(text)))
 
 
 def _figures(run: Path | None, sheet: dict, pname: str) -> dict:
@@ -465,16 +466,52 @@ def run_cace(yaml: Path = YAML, source: str = "schematic", params=None, jobs: in
                                f"DUT was made from (sha1 {shared['sha1']}): the run simulated another circuit")
         for d in r["sim_dirs"]:
             tb = d / TEMPLATE.with_suffix(".spice").name
-            if tb.exists() and (".include " + str(shared["net"])) not in tb.read_text():
-                raise RuntimeError(f"{tb}: does not include the shared DUT of {shared['net']}")
+            if not tb.exists() or not any(f".include {f}\n" in tb.read_text() for f in shared["files"].values()):
+                raise RuntimeError(f"{tb}: missing, or it does not include a shared DUT of {shared['net']}")
     r.update(models=models, shared=shared, source=source, staged=staged,
              figures={p: _figures(r["run"], sheet, p) for p in sims})
     return r
 
 
+def last_run(models: str = "shared", source: str = "schematic") -> dict | None:
+    """The newest finished run of the `run` command's stage for these models and source, read back
+    from its folder (summary, figures, DUT netlist digest) without simulating; None if there is none."""
+    tag = f"{'committed' if models == 'shared' else models}{'' if source == 'schematic' else '_' + source}"
+    S = cace_run.stage_dir("plaquad", tag)
+    staged = S / "cace" / "plaquad.yaml"
+    done = [r for r in sorted((S / "runs").glob("RUN_*")) if (r / "summary.md").exists()]
+    if not done or not staged.exists():
+        return None
+    run = done[-1]
+    summary = (run / "summary.md").read_text()
+    m = re.search(r"Done with CACE simulations and evaluations in (\d+):(\d+):(\d+)", (run / "flow.log").read_text())
+    wall = int(m.group(1)) * 3600 + int(m.group(2)) * 60 + int(m.group(3)) if m else float("nan")
+    rc = 2 if "Fail" in summary else 0 if "Pass" in summary else 1     # as CACE's exit code for a finished run
+    sheet = _sheet(staged)
+    sims = [p for p in _ngspice_params(sheet, None) if (run / "parameters" / p).exists()]
+    x = dict(rc=rc, summary=summary, wall=wall, run=run, models=models, source=source, staged=staged,
+             figures={p: _figures(run, sheet, p) for p in sims}, shared=None,
+             date=run.name[4:14])
+    net = S / "netlist" / "schematic" / "plaquad.spice"
+    if net.exists() and source == "schematic":
+        if models == "shared":
+            x["shared"] = dict(sha1=_sha1(net), classes=len(models_mod.size_classes(net.read_text())))
+        else:
+            x["net_sha1"] = _sha1(net)
+    return x
+
+
+def newest_runs() -> list[dict]:
+    """The newest finished run of each kind `run` makes: schematic with the kit's models, schematic
+    with the shared models, layout (physical parameters)."""
+    return [x for x in (last_run("kit"), last_run("shared"), last_run("shared", "layout")) if x]
+
+
 def write_report(results: list[dict]) -> None:
     L = ["# CACE datasheet of the macro (blocks/plaquad/cace/plaquad.yaml)", "",
-         "Written by `python -m plaquad.flow.plaquad_cace run` (plaquad/flow/plaquad_cace.py; the bench in its docstring). "
+         "Written by `python -m plaquad.flow.plaquad_cace run [-s schematic] [-s layout] [--models kit shared]`, "
+         "each section from the newest run of its kind in the build root (`report` rewrites it without simulating; "
+         "plaquad/flow/plaquad_cace.py, the bench in its docstring). "
          "CACE 2.13 on a staged copy of the datasheet under the build root (plaquad/flow/cace_run.py `stage`), ngspice "
          "with one thread. The bench's DUT is CACE's own netlist of xschem/plaquad.sch (the whole macro at transistor "
          "level) with every transistor on its shared size-class model (plaquad/flow/models.py: per (device, L, W, nf) "
@@ -495,9 +532,8 @@ def write_report(results: list[dict]) -> None:
             L.append(f"| {k} | {a * sc:.6g} {unit} | {b * sc:.6g} {unit} | {d} |".replace("  |", " |"))
         L.append("")
     for r in results:
-        head = (f"## `{'-s ' + r['source']}`, {r['models']} models: exit {r['rc']}, {r['wall'] / 60:.1f} min "
-                f"({r['date']})" if r.get("date") else
-                f"## `{'-s ' + r['source']}`, {r['models']} models: exit {r['rc']}, {r['wall'] / 60:.1f} min")
+        what = f"-s {r['source']}" + (f" --models {r['models']}" if r["source"] == "schematic" else "")
+        head = f"## `run {what}`: exit {r['rc']}, {r['wall'] / 60:.1f} min" + (f" ({r['date']})" if r.get("date") else "")
         L += [head, ""]
         if r.get("shared"):
             L += [f"DUT netlist sha1 {r['shared']['sha1']} ({r['shared']['classes']} size classes).", ""]
@@ -515,6 +551,7 @@ def main(argv=None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     sub.add_parser("draw")
     sub.add_parser("check")
+    sub.add_parser("report", help="rewrite the report from the newest runs of `run` (no simulation)")
     r = sub.add_parser("run")
     r.add_argument("-s", "--source", action="append", choices=["schematic", "layout"])
     r.add_argument("--models", nargs="+", choices=MODELS, default=["shared"],
@@ -529,6 +566,12 @@ def main(argv=None) -> int:
         for b in bad:
             print("out of date:", b)
         return 1 if bad else 0
+    elif a.cmd == "report":
+        res = newest_runs()
+        if not res:
+            print("no finished run to report")
+            return 1
+        write_report(res)
     else:
         def one(sm):
             s, m = sm
@@ -547,11 +590,11 @@ def main(argv=None) -> int:
         with ThreadPoolExecutor(max_workers=tool_run.jobs(a.jobs or len(todo))) as ex:
             res = list(ex.map(one, todo))
         for (s, m), x in zip(todo, res):
-            print(f"-s {s} ({m} models): exit {x['rc']} in {x['wall']:.0f} s; log {x['log']}")
+            print(f"-s {s}" + (f" ({m} models)" if s == "schematic" else "") + f": exit {x['rc']} in {x['wall']:.0f} s; log {x['log']}")
             print(x["summary"])
             for p, f in x["figures"].items():
                 print(p, f)
-        write_report(res)
+        write_report(newest_runs())
     return 0
 
 
