@@ -539,6 +539,15 @@ def _check_staged(text: str, S: Path, src_root: Path, cdir: Path, ini: Path) -> 
                 raise RuntimeError(f"staged parameter {pname}: no spiceinit_path")
 
 
+def stage_env(S: Path) -> dict:
+    """The environment of a staged run: HOME in the stage, because xschem (run by CACE) writes
+    $HOME/.xschem/recent_files and matplotlib (imported by CACE) its font cache under $HOME: with the
+    user's HOME, every run of every worker would write the same files."""
+    home = S / "home"
+    home.mkdir(parents=True, exist_ok=True)
+    return dict(os.environ, HOME=str(home))
+
+
 def is_staged(yaml: Path) -> bool:
     """<build root>/cace_sheets/<name>/<tag>/cace/<name>.yaml, as stage() writes it."""
     p = Path(yaml).resolve()
@@ -574,7 +583,7 @@ def run_staged(yaml: Path, params: list[str] | None = None, jobs: int | None = N
         while before and time.strftime("RUN_%Y-%m-%d_%H-%M-%S") in {p.name for p in before}:
             time.sleep(0.2)
         t = time.time()
-        r = tool_run.run(cmd, cwd=S, guard=tool_run.GUARD_SIM)
+        r = tool_run.run(cmd, cwd=S, guard=tool_run.GUARD_SIM, env=stage_env(S))
         wall = time.time() - t
         new = sorted(set(runs.glob("RUN_*")) - before) if runs.exists() else []
     run = new[-1] if new else None

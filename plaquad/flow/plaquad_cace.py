@@ -402,7 +402,8 @@ def share_dut(staged: Path, corners: list[str]) -> dict:
     (the CACE{corner} value is the kit section), the corner's model file included at its top.
     Returns the DUT netlist's sha1 (checked again after the CACE run) and the files."""
     S = staged.parents[1]
-    r = tool_run.run([sys.executable, "-c", _CACE_NETLIST, str(staged)], cwd=S, guard=tool_run.GUARD_SHORT)
+    r = tool_run.run([sys.executable, "-c", _CACE_NETLIST, str(staged)], cwd=S, guard=tool_run.GUARD_SHORT,
+                     env=cace_run.stage_env(S))
     net = S / "netlist" / "schematic" / "plaquad.spice"
     if r.returncode != 0 or not net.exists():
         raise RuntimeError(f"CACE's netlist step failed (exit {r.returncode}):\n{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
