@@ -123,12 +123,7 @@ def test_ngspice_run_reports_one_thread(tmp_path):
 # ---- (e) no tool is started any other way ------------------------------------------------------
 RUNNER = "plaquad/flow/tool_run.py"
 # moved in the CACE change (each starts `cace` through subprocess today)
-CACE_FILES = {
-    "plaquad/flow/cace_run.py": "moved in the CACE change",
-    "plaquad/flow/plaquad_cace.py": "moved in the CACE change",
-    "plaquad/flow/periphery_cace.py": "moved in the CACE change",
-    "plaquad/flow/column_cace.py": "moved in the CACE change",
-}
+CACE_FILES: dict = {}     # every CACE file starts CACE through tool_run (cace_run.stage / run_cace)
 SPAWN = {("subprocess", n) for n in ("run", "Popen", "call", "check_call", "check_output", "getoutput",
                                       "getstatusoutput")} | \
         {("os", n) for n in ("system", "popen", "spawnl", "spawnlp", "spawnv", "spawnvp", "execv", "execvp",
@@ -153,7 +148,12 @@ def _strings(node: ast.AST) -> list[str]:
 
 # files that name a .spiceinit without writing one for a run: the writer itself, the checker that
 # reads them, and the suite test that plants bad ones in a scratch folder
-SPICEINIT_READERS = {"plaquad/flow/ngspice.py", "plaquad/flow/threads_check.py", "tests/test_00_suite.py"}
+SPICEINIT_READERS = {"plaquad/flow/ngspice.py", "plaquad/flow/threads_check.py", "tests/test_00_suite.py",
+                     # the CACE tests read the .spiceinit CACE copied into each run folder
+                     "tests/test_01_cell_cace.py", "tests/test_01_cell_figures.py",
+                     "tests/test_05_header_cace.py", "tests/test_06_macro_cace.py",
+                     # cace_run checks the one-thread line in every CACE run folder after the run
+                     "plaquad/flow/cace_run.py"}
 
 
 def scan(path: Path, rel: str) -> list[str]:

@@ -22,6 +22,9 @@ from plaquad.flow import netlist
 from plaquad.benches import strike
 from plaquad.flow.paths import BUILD_ROOT
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(3.5)
+
 ROOT = Path(__file__).resolve().parents[1]
 WORK = BUILD_ROOT / "test_cace"
 

@@ -24,6 +24,9 @@ from plaquad.flow import models, tool_run
 from plaquad.flow import plaquad_cace as pc
 from plaquad.flow.spec_check import load_spec, pick
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first); its two CACE runs go side by side (two slots)
+pytestmark = [pytest.mark.cost(9.0), pytest.mark.procs(2)]
+
 FIGURES = ("read_access", "write_time", "bl_swing", "bits_wrong")
 
 
