@@ -27,10 +27,11 @@ from plaquad.benches import bench_macro as bm
 from plaquad.flow import layout_flow as lf
 from plaquad.views import views_char as vc
 from plaquad.views import views_liberty as vl
+from plaquad.flow import tool_run
 from plaquad.flow.paths import BUILD_ROOT
 
 # CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
-pytestmark = pytest.mark.cost(7.1)
+pytestmark = [pytest.mark.cost(7.1), pytest.mark.procs(2)]     # two extracted-macro decks side by side
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt_025C_1v80"
@@ -128,7 +129,7 @@ def test_first_form_min_period_fails_the_read_back(monkeypatch):
     assert p_new > P_FIRST_FORM
     monkeypatch.setattr(vc, "NM", nm)
     monkeypatch.setattr(vc, "OUT", BUILD_ROOT / "views" / "clock_test")
-    monkeypatch.setattr(vc, "_SEM", vc._FileSlots(BUILD_ROOT / "views" / "slots", 2))
+    monkeypatch.setattr(vc, "_SEM", vc._FileSlots(BUILD_ROOT / "views" / "slots", tool_run.jobs(2)))
     monkeypatch.setattr(bm, "GOOD_LIB", lib)
     bm.seed_op(vc.LIB_CORNERS[CORNER][3], lib)
     res = {}
