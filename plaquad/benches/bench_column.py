@@ -264,7 +264,7 @@ def offset_deck(path: Path, cn: dict, seeds: int, sa_netlist: Path | None = None
     toks = dict(LIB=lib(cn["model"], True), SENSEAMP=sa_netlist or cell_netlist("senseamp"),
                 TEMP=cn["temp"], VDD=f"{cn['vdd']:g}", VCM_DROP=VCM_DROP, BOUND=OFFSET_BOUND,
                 NBISECT=N_BISECT, CLOAD=f"{C_DOUT:.3e}", K0=1, K1=seeds)
-    path.parent.mkdir(parents=True, exist_ok=True)
+    ngspice.prepare_dir(path.parent)          # one thread, also for a deck only read back
     path.write_text(fill(TB_OFFSET, toks))
     return path
 

@@ -204,7 +204,7 @@ def deck(corner: str, lib: Path, path: Path, ops: list[dict], mem: dict, t_wake:
         sv += [f"v({bm.cell_node(r, c, n)})" for n in ("i1", "i2", "i3", "i4")]
     L += [".control", "set filetype=binary"] + ["save " + " ".join(sv[i:i + 40]) for i in range(0, len(sv), 40)]
     L += [f"tran 10p {tstop:.4e} 0 {bm.TMAX} uic", f"write {path.stem}.raw", "echo RESULT done 1", ".endc", ".end"]
-    path.parent.mkdir(parents=True, exist_ok=True)
+    ngspice.prepare_dir(path.parent)          # one thread, also for a deck only read back
     path.write_text("\n".join(L) + "\n")
     if nm is not None:        # the extracted macro: initial conditions on every piece, probes mapped
         from plaquad.benches.bench_macro_pex import rewrite_deck

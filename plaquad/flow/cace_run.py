@@ -635,6 +635,7 @@ _NET: dict = {}
 
 def bench_netlist(cell: str) -> str:
     if cell not in _NET:
+        ngspice.prepare_dir(BUILD / cell / "net")     # a testbench deck: one thread, though only read
         p = xschem_netlist(bench_path(cell), BUILD / cell / "net", subckt=False)
         _NET[cell] = p.read_text()
     return _NET[cell]

@@ -232,7 +232,7 @@ def deck(corner: str, lib: Path, path: Path, cycles: list[dict], mem0: dict, dou
             sv += [f"v({bm.cell_node(rr, cc, 'i1')})", f"v({bm.cell_node(rr, cc, 'i2')})"]
     L += [".control", "set filetype=binary", "save " + " ".join(sv),
           f"tran 10p {tend + extra:.4e} 0 {tmax} uic", f"write {path.stem}.raw", "echo RESULT done 1", ".endc", ".end"]
-    path.parent.mkdir(parents=True, exist_ok=True)
+    ngspice.prepare_dir(path.parent)          # one thread, also for a deck only read back
     path.write_text("\n".join(L) + "\n")
     if NM is not None:
         from plaquad.benches.bench_macro_pex import rewrite_deck
