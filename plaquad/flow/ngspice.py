@@ -16,8 +16,35 @@ ROOT = Path(__file__).resolve().parents[2]
 CORNERS = {r["corner"]: r for r in csv.DictReader(open(ROOT / "spec/corners.csv"))}
 
 
+# kit corners whose models this project's two devices read from the `continuous/` files alone
+PLAIN_SECTIONS = ("tt", "ss", "ff", "sf", "fs")
+
+
 def model_lib(section: str) -> str:
-    return f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {section}"
+    """The kit's models for a deck. A plain corner (tt ss ff sf fs): the section's own `.param`
+    switches and the files sky130_fd_pr__nfet_01v8 / pfet_01v8 read (continuous/parameters_*,
+    models_global, models_fet), as `.include` lines in the kit section's order: 0.1 s to load
+    instead of 6.5 s for the whole section (its diodes, resistors, capacitors, BJTs and legacy
+    discrete models), the same currents (tests/test_00_model_lib.py compares both at every plain
+    corner). A Monte Carlo section (`*_mm`, `mc`): the whole kit section, because the kit's other
+    subckts draw random numbers while they are parsed and so set which sample a seed gives."""
+    kit = pdk_root() / "sky130A/libs.tech/combined"
+    if section not in PLAIN_SECTIONS:
+        return f".lib {kit}/sky130.lib.spice {section}"
+    txt = (kit / "sky130.lib.spice").read_text()
+    m = re.search(rf"^\.lib {section}\n(.*?)^\.endl {section}", txt, re.M | re.S)
+    if not m:
+        raise ValueError(f"no section {section} in the kit library")
+    out = [f"* kit section {section}: the switches and files nfet_01v8 / pfet_01v8 read"]
+    for ln in m.group(1).splitlines():
+        if re.match(r"\.param\s", ln, re.I):
+            out.append(ln.strip())
+        im = re.match(r"\.include\s+(continuous/(parameters_\w+|models_global|models_fet)\.spice)\s*$", ln)
+        if im:
+            out.append(f".include {kit / im.group(1)}")
+    if not any("parameters_fet_" in x for x in out) or not any("models_fet" in x for x in out):
+        raise RuntimeError(f"kit section {section} no longer has the expected includes")
+    return "\n".join(out)
 
 
 THREADS_LINE = "set num_threads=1"
