@@ -15,7 +15,10 @@ Sources (committed) and how they are made -- `python -m plaquad.flow.cace_run dr
 CACE runs (every CACE start of the project goes through `stage` + `run_staged` here): the
 datasheet is copied under BUILD_ROOT/cace_sheets/<name>/<tag>/ with its output folders there and
 a spiceinit with one ngspice thread (section 'staged runs' below); CACE is started by
-plaquad.flow.tool_run with the GUARD_SIM hang guard and -j tool_run.jobs(jobs).
+plaquad.flow.tool_run with the GUARD_SIM hang guard and -j tool_run.jobs(jobs). The exit code a
+run returns is CACE's with two rules on top (`verdict`: a NaN or missing value is an error, a
+table row that says Fail is a failure); `rejudge` judges a finished run's data again against
+another staged datasheet (CACE's own evaluation, no simulation).
 
 Plain runner (the CI fallback when CACE is not needed): `run_case` netlists tb_strike.sch with
 xschem (subckt=False) into build/cace_run/, substitutes the parameters in the netlist, runs
@@ -28,6 +31,7 @@ from __future__ import annotations
 
 import argparse
 import csv
+import json
 import os
 import math
 import re
@@ -563,12 +567,63 @@ def _lock(S: Path):
     return fh
 
 
+def _data_files(yaml: Path, run: Path) -> list[tuple[Path, list]]:
+    """[(data file, variables)] of every ngspice run folder of a run, as CACE reads them."""
+    import yaml as _yaml
+    out = []
+    for pname, par in _yaml.safe_load(Path(yaml).read_text())["parameters"].items():
+        tool = par.get("tool")
+        if not (isinstance(tool, dict) and "ngspice" in tool):
+            continue
+        cfg = tool["ngspice"]
+        stem, suffix = Path(cfg["template"]).stem, cfg.get("suffix", ".data")
+        for c in sorted((run / "parameters" / pname).glob("**/conditions.yaml")):
+            d = c.parent
+            out.append((d / f"{stem}_{int(d.name[4:])}{suffix}", cfg.get("variables") or []))
+    return out
+
+
+def verdict(rc: int, summary: str, data: list[tuple[Path, list]]) -> tuple[int, list[str]]:
+    """CACE's exit code with two rules of the project on top (SIGNOFF.md 3, a zero or a NaN is never
+    a pass): a judged column that is missing, empty or not a finite number (nan, inf, text) in a
+    data file makes the run an error (1) -- CACE 2.13 passes a NaN (it compares with > and <); and
+    a table row that says Fail makes it a failure (2) where CACE exits 0 -- CACE 2.13 does not count
+    a limit missed by a value of exactly 0 (Parameter.evaluate_result: `if result[entry]:`)."""
+    notes = []
+    for f, var in data:
+        if not f.exists():
+            notes.append(f"{f}: no data file")
+            continue
+        rows = [l.split() for l in f.read_text().splitlines() if l.strip()]
+        if not rows:
+            notes.append(f"{f}: empty")
+        for row in rows:
+            for k, v in enumerate(var):
+                if v is None:
+                    continue
+                if k >= len(row):
+                    notes.append(f"{f}: no value for {v}")
+                    continue
+                try:
+                    ok = math.isfinite(float(row[k]))
+                except ValueError:
+                    ok = False
+                if not ok:
+                    notes.append(f"{f}: {v} = {row[k]!r} is not a finite number")
+    if notes and rc in (0, 2):
+        return 1, notes
+    if rc == 0 and re.search(r"\|\s*Fail\b", summary):
+        return 2, ["a row of the summary says Fail while CACE exits 0"]
+    return rc, notes
+
+
 def run_staged(yaml: Path, params: list[str] | None = None, jobs: int | None = None,
                source: str = "schematic") -> dict:
     """Run the CACE CLI of the project venv on a staged datasheet (tool_run, GUARD_SIM hang
-    guard: a time-out raises TimedOut). Returns exit code (0 pass, 2 a spec failed, 1 error),
-    the summary.md of the new run, wall time, the log and the run folder. Raises if a ngspice run
-    folder of the run holds a .spiceinit without the one-thread line."""
+    guard: a time-out raises TimedOut). Returns the exit code (0 pass, 2 a spec failed, 1 error;
+    CACE's, with the rules of `verdict`: rc_cace is CACE's own, notes say why they differ), the
+    summary.md of the new run, wall time, the log and the run folder. Raises if a ngspice run folder
+    of the run holds a .spiceinit without the one-thread line."""
     if not is_staged(yaml):
         raise ValueError(f"{yaml} is not a staged datasheet (stage() it first)")
     S = Path(yaml).resolve().parents[1]
@@ -596,7 +651,88 @@ def run_staged(yaml: Path, params: list[str] | None = None, jobs: int | None = N
            or THREADS_LINE not in (d / ".spiceinit").read_text().splitlines()]
     if bad:
         raise RuntimeError(f"CACE ran ngspice without '{THREADS_LINE}' in .spiceinit: {bad[:3]}")
-    return dict(rc=r.returncode, summary=summary, wall=wall, log=log, run=run, sim_dirs=sims)
+    rc, notes = verdict(r.returncode, summary, _data_files(yaml, run) if run else [])
+    if notes:
+        with open(log, "a") as fh:
+            fh.write("\n[plaquad] " + "\n[plaquad] ".join(notes) + "\n")
+    return dict(rc=rc, rc_cace=r.returncode, notes=notes, summary=summary, wall=wall, log=log, run=run,
+                sim_dirs=sims)
+
+
+# Judging finished results again against another datasheet, without simulating: CACE's own
+# judgement (Parameter.evaluate_result, the summary of ParameterManager.summarize_datasheet, the
+# exit code as cace_cli derives it) on the values CACE's ngspice parameter read from the run's
+# data files (read here as parameter_ngspice.py reads them: run_<i>/<template stem>_<i><suffix>,
+# space separated, column k = variables[k]). Used where a second simulation would only repeat the
+# first one to show that a tighter limit fails (tests/test_06_macro_cace.py); `rejudge` of the
+# run's own datasheet must give the run's own exit code and table.
+_CACE_REJUDGE = r"""
+import csv, json, os, sys
+from pathlib import Path
+from cace.parameter.parameter_manager import ParameterManager
+from cace.parameter.parameter import NamedResult, ResultType
+yaml, run, scratch, source, pnames = sys.argv[1], Path(sys.argv[2]), sys.argv[3], sys.argv[4], sys.argv[5:]
+pm = ParameterManager()
+if pm.load_datasheet(yaml, init_run_dir=False):
+    sys.exit(1)
+pm.run_dir = scratch
+pm.set_runtime_options("netlist_source", source)
+for pname in pnames:
+    pm.queue_parameter(pname)
+    p = pm.queued_threads.pop()
+    if p.toolname != "ngspice":
+        sys.exit(f"{pname}: not an ngspice parameter")
+    cfg = p.config
+    stem = os.path.splitext(str(cfg["template"]))[0]
+    var = cfg["variables"] or []
+    for v in var:
+        if v is not None:
+            p.add_result(NamedResult(v))
+    dirs = sorted((run / "parameters" / pname).glob("run_*"))
+    if not dirs or any(q.is_dir() for d in dirs for q in d.glob("run_*")):
+        sys.exit(f"{pname}: no run folders, or collated ones, in {run}")
+    try:
+        for d in dirs:
+            i = int(d.name[4:])
+            with open(d / f"{stem}_{i}{cfg['suffix']}", newline="") as fh:
+                for row in csv.reader(fh, delimiter=" ", skipinitialspace=True):
+                    for k, e in enumerate(row):
+                        if e != "" and var[k] is not None:
+                            p.get_result(var[k]).values.append(float(e))
+    except (OSError, ValueError, IndexError) as e:   # as CACE: a missing or unreadable result is an error
+        print(f"{pname}: {e}", file=sys.stderr)
+        p.result_type = ResultType.ERROR
+    else:
+        p.result_type = ResultType.SUCCESS
+        p.evaluate_result()
+    pm.results[pname] = p.results_dict
+    pm.result_types[pname] = p.result_type
+rc = 0
+for t in pm.result_types.values():
+    rc = {ResultType.ERROR: 1, ResultType.FAILURE: 2, ResultType.UNKNOWN: 3, ResultType.CANCELED: 4}.get(t, rc)
+print("REJUDGE " + json.dumps(dict(rc=rc, summary=pm.summarize_datasheet())))
+"""
+
+
+def rejudge(run: Path, yaml: Path, params: list[str], source: str = "schematic") -> dict:
+    """CACE's judgement of the data files of a finished run (its folder `run`) against the staged
+    datasheet `yaml` (e.g. a scratch copy with a limit changed): exit code as the CLI gives it (0
+    pass, 2 a spec failed, 1 error), summary. Writes the summary into the datasheet's stage."""
+    if not is_staged(yaml):
+        raise ValueError(f"{yaml} is not a staged datasheet")
+    S = Path(yaml).resolve().parents[1]
+    scratch = S / "rejudge"
+    r = tool_run.run([sys.executable, "-c", _CACE_REJUDGE, str(yaml), str(Path(run).resolve()), str(scratch),
+                      source, *params], cwd=S, guard=tool_run.GUARD_SHORT, env=stage_env(S))
+    m = re.search(r"^REJUDGE (.*)$", r.stdout, re.M)
+    if r.returncode != 0 or not m:
+        raise RuntimeError(f"CACE re-judgement failed (exit {r.returncode}):\n{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
+    out = json.loads(m.group(1))
+    data = [(f, v) for f, v in _data_files(yaml, Path(run)) if f.parts[-3] in params]
+    rc, notes = verdict(out["rc"], out["summary"], data)
+    scratch.mkdir(parents=True, exist_ok=True)
+    (scratch / f"summary_{Path(run).name}.md").write_text(out["summary"])
+    return dict(rc=rc, rc_cace=out["rc"], notes=notes, summary=out["summary"], run=Path(run), yaml=Path(yaml))
 
 
 def scratch_datasheet(cell: str, tag: str, force_tolerant=(), corners=CORNER_SET,
