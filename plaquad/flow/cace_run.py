@@ -656,7 +656,7 @@ def run_staged(yaml: Path, params: list[str] | None = None, jobs: int | None = N
         with open(log, "a") as fh:
             fh.write("\n[plaquad] " + "\n[plaquad] ".join(notes) + "\n")
     return dict(rc=rc, rc_cace=r.returncode, notes=notes, summary=summary, wall=wall, log=log, run=run,
-                sim_dirs=sims)
+                sim_dirs=sims, staged=Path(yaml))
 
 
 # Judging finished results again against another datasheet, without simulating: CACE's own
