@@ -18,6 +18,9 @@ from plaquad.flow import spacing_check
 from plaquad.flow.netlist import ROOT, sch_path, xschem_netlist
 from plaquad.flow.paths import BUILD_ROOT
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(1.8)
+
 CELLS = ["qccm12t", "sram6t", "qccm10t"]
 
 
@@ -130,7 +133,7 @@ def test_pex_is_a_dropin(signoff):
         "meas tran i4b find v(x1.I4) at=4.9n",
         "echo RESULT i1a $&i1a", "echo RESULT i1b $&i1b", "echo RESULT i2b $&i2b",
         "echo RESULT i3b $&i3b", "echo RESULT i4b $&i4b", ".endc", ".end", ""]))
-    v = ngspice.results(ngspice.run(deck, timeout=300))
+    v = ngspice.results(ngspice.run(deck))
     assert v["i1a"] > 1.6                                  # held before the word line opens
     assert v["i1b"] < 0.2 and v["i3b"] < 0.2               # written
     assert v["i2b"] > 1.6 and v["i4b"] > 1.6

@@ -24,6 +24,9 @@ import pytest
 
 from plaquad.flow import cace_run
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first); its two CACE runs go side by side (two slots)
+pytestmark = [pytest.mark.cost(6.0), pytest.mark.procs(2)]
+
 ROOT = Path(__file__).resolve().parents[1]
 YAML = ROOT / "blocks/header/cace/header.yaml"
 PARAMS = ["sleep_wake_m40", "sleep_wake_27", "sleep_wake_125"]

@@ -31,6 +31,9 @@ from plaquad.flow import cace_run, models
 from plaquad.flow import plaquad_cace as pc
 from plaquad.flow.spec_check import load_spec, pick
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first); its two CACE runs go side by side (two slots)
+pytestmark = [pytest.mark.cost(9.0), pytest.mark.procs(2)]
+
 FIGURES = ("read_access", "write_time", "bl_swing", "bits_wrong")
 LIM = pick({r["id"]: r for r in load_spec()}["read_access"]["lim"], "tt")
 RA_LIMIT = f"        maximum:\n          value: {LIM:g}\n      write_time:"

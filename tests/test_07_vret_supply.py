@@ -18,7 +18,11 @@ import pytest
 
 from plaquad.benches import bench_header as bh
 from plaquad.benches import datasheet
+from plaquad.flow import tool_run
 from plaquad.flow.netlist import ROOT
+
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = pytest.mark.cost(3.2)
 
 T_SHORT = 0.3e-6
 
@@ -54,7 +58,7 @@ def short():
     def one(item):
         tag, cap = item
         return tag, bh.sleep_entry(("ffm40",), lib=lib, tag=f"ci_{tag}", tstop=T_SHORT, c_dec=cap)["ffm40"]
-    with ThreadPoolExecutor(2) as ex:
+    with ThreadPoolExecutor(tool_run.jobs(2)) as ex:
         return dict(ex.map(one, cases.items()))
 
 

@@ -23,6 +23,17 @@
 - `tests/test_NN_<level>_*.py`, numbered bottom-up: 01 cell, 02 cell layout, 03 column,
   04 array, 05 periphery, 06 macro, 07 duty cycling/views; 00 the checker itself.
 - Everything generated goes to `build/<name>/<step>/`; results for the gate to `build/results/*.csv`.
+  Code names the root as `plaquad.flow.paths.BUILD_ROOT` (never `ROOT / "build"`): the test suite
+  points it at one run folder a worker.
+- The test suite (`make test`, tests/conftest.py): pytest-xdist with one worker a core, `--dist
+  loadscope` (a module's tests, and so its fixtures, on one worker), each worker in its own run
+  folder `build/tests/<worker>/` (PLAQUAD_BUILD), emptied at the start of every run. The cores are
+  slots shared by the workers (tests/suite_slots.py): a test holds one, or N with
+  `@pytest.mark.procs(N)` when it runs N processes at once (the product reads the count as
+  PLAQUAD_JOBS through `tool_run.jobs()`); a module's `cost(minutes)` mark (CPU minutes measured in
+  CI) starts the heavy modules first. At the end the suite prints the 20 largest CPU times per test
+  (user + sys of the tools it ran included; all of them in build/tests/cpu.csv) and fails if any
+  deck or `.spiceinit` under build/tests/ lacks `set num_threads=1` (plaquad/flow/threads_check.py).
 - The gate (`plaquad/flow/spec_check.py`): every row of spec.csv names ONE sign-off bench (`bench`,
   the most complete circuit: the whole macro, `@pex` = the extracted view) and supporting benches
   (`support`, shown beside, never instead), and `min_runs` for Monte Carlo rows. The campaign stamps
@@ -46,6 +57,13 @@
   kept as data in `*_defs.py` are held equal to the drawings by tests/test_05_block_schematics.py.
 - Netlists: `netlist.cell_netlist(name)` (works for cells and blocks) -> build/<name>/net/<name>.spice.
 - Models: `ngspice.model_lib(section)` (combined library; `tt`, `ss`, `ff`, `tt_mm`, ...).
+- External tools start through `plaquad/flow/tool_run.run(cmd, cwd=, guard=)` only (the test
+  tests/test_00_tool_run.py scans for any other start): the guard (`GUARD_SHORT`, `GUARD_LAYOUT`,
+  `GUARD_SIM`) is a hang guard, >= 10x a normal run, and reaching it raises `tool_run.TimedOut`,
+  never caught as a result; no `timeout N` prefixes. Magic: `layout_flow.magic()` / `run_magic()`.
+  ngspice: `ngspice.run()` / `launch()` only, one thread a run (`prepare_dir` writes
+  `set num_threads=1`), several decks side by side instead. Processes or KLayout threads at once:
+  `tool_run.jobs(wanted)`, capped by `PLAQUAD_JOBS` (else the core count).
 - Corners: `spec/corners.csv` (tt 1.8 V 27 C; ss 1.62 V 125 C; ff 1.98 V -40 C; tt27/ff85 at 1.0 V).
 - Monte Carlo: one ngspice process, `setseed $&k` + `mc_source` loop, fixed seeds 1..N. A sample whose
   drawn process puts a size class outside the model's physical range (binned vsat <= 0 at the run's
