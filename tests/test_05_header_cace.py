@@ -24,8 +24,9 @@ import pytest
 
 from plaquad.flow import cace_run
 
-# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first); its two CACE runs go side by side (two slots)
-pytestmark = [pytest.mark.cost(6.0), pytest.mark.procs(2)]
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first); its CACE run
+# runs two ngspice at a time (-j 2: two slots)
+pytestmark = [pytest.mark.cost(3.2), pytest.mark.procs(2)]
 
 ROOT = Path(__file__).resolve().parents[1]
 YAML = ROOT / "blocks/header/cace/header.yaml"

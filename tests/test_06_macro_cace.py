@@ -31,8 +31,8 @@ from plaquad.flow import cace_run, models
 from plaquad.flow import plaquad_cace as pc
 from plaquad.flow.spec_check import load_spec, pick
 
-# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first); its two CACE runs go side by side (two slots)
-pytestmark = [pytest.mark.cost(9.0), pytest.mark.procs(2)]
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first): one CACE run, one ngspice
+pytestmark = [pytest.mark.cost(5.9), pytest.mark.procs(1)]
 
 FIGURES = ("read_access", "write_time", "bl_swing", "bits_wrong")
 LIM = pick({r["id"]: r for r in load_spec()}["read_access"]["lim"], "tt")
