@@ -77,7 +77,7 @@ def macro_head(corner: str, title: str, lib: Path, section: str | None = None) -
     out = lib.with_name(lib.stem + "__shared.spice")
     if not out.exists() or out.read_text() != txt:
         out.write_text(txt)
-    assert L[1].startswith(".lib ")
+    assert L[1] == ngspice.model_lib(ngspice.CORNERS[corner]["model"]), L[1]   # the kit's models, replaced
     L[1] = f".include {mf}"
     return L, vdd, out
 
