@@ -815,7 +815,8 @@ def deck_text(case: StrikeCase) -> str:
     for k, v in vals.items():
         t = _set(t, rf"^\.param {k}=\S+\s*$", f".param {k}={v}")
     t = _set(t, r"^\.temp\s+\S+\s*$", f".temp {temp:g}")
-    t = _set(t, r"^(\.lib\s+\S+sky130\.lib\.spice)\s+\S+\s*$", rf"\1 {c['model']}")
+    # the corner's kit models as every bench loads them (ngspice.model_lib: 0.1 s instead of 6.5 s)
+    t = _set(t, r"^\.lib\s+\S+sky130\.lib\.spice\s+\S+\s*$", ngspice.model_lib(c["model"]).replace("\\", "\\\\"))
     t = _set(t, r"^(Istrike\s+)x1\.\S+", rf"\g<1>x1.{case.node}")
     t = _set(t, r"^\.param cls_s=\{cls_\w+\}\s*$", f".param cls_s={{cls_{case.node}}}")
     return t
