@@ -34,6 +34,15 @@
   CI) starts the heavy modules first. At the end the suite prints the 20 largest CPU times per test
   (user + sys of the tools it ran included; all of them in build/tests/cpu.csv) and fails if any
   deck or `.spiceinit` under build/tests/ lacks `set num_threads=1` (plaquad/flow/threads_check.py).
+- CACE runs are staged (plaquad/flow/cace_run.py `stage`): a copy of the datasheet under
+  `BUILD_ROOT/cace_sheets/<name>/<tag>/` whose netlist, runs, layout and HOME are there and whose
+  ngspice blocks name a one-thread spiceinit; start one with `python -m plaquad.flow.cace_run cace
+  <yaml>` (a bare `cace <yaml>` writes into ../../build with the kit's 2-thread spinit). The macro
+  datasheet needs `python -m plaquad.flow.plaquad_cace run` (its DUT on the shared size-class
+  models). A planted limit is judged by CACE's own code on the values a run simulated
+  (`cace_run.rejudge`), and `cace_run.verdict` fails a NaN or a missed limit CACE 2.13 lets pass.
+- Kit models in a deck: `ngspice.model_lib(section)`; at a plain corner it includes only the
+  files the two devices read (0.1 s instead of 6.5 s to load, equal currents: tests/test_00_model_lib.py).
 - The gate (`plaquad/flow/spec_check.py`): every row of spec.csv names ONE sign-off bench (`bench`,
   the most complete circuit: the whole macro, `@pex` = the extracted view) and supporting benches
   (`support`, shown beside, never instead), and `min_runs` for Monte Carlo rows. The campaign stamps
