@@ -60,6 +60,35 @@ def pytest_configure(config):
     config._plaquad_slots = Slots(TESTS_BUILD / "slots", cores())
 
 
+@pytest.fixture(scope="session")
+def extracted_macro():
+    """The macro's R+C extraction (Magic, ~1 CPU-minute), made once for the whole run: the first
+    worker that needs it extracts it into its own run folder and publishes a copy under
+    build/tests/shared/; every other worker copies that into its own run folder (mtimes kept, so
+    layout_flow.pex_netlist takes it as fresh), so each still reads only files of its own. Used by
+    the modules that simulate the extracted macro (`usefixtures("extracted_macro")`);
+    tests/test_04_macro_layout.py extracts on its own (it checks the extraction)."""
+    import fcntl
+    from plaquad.flow import layout_flow as lf
+    mine = lf.BUILD / "plaquad" / "pex"
+    shared = TESTS_BUILD / "shared" / "plaquad_pex"
+    shared.parent.mkdir(parents=True, exist_ok=True)
+    with open(shared.parent / "plaquad_pex.lock", "a") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        try:
+            if shared.is_dir():
+                if not mine.exists():
+                    shutil.copytree(shared, mine)
+            else:
+                lf.pex_netlist("plaquad")
+                tmp = shared.with_name(f"plaquad_pex.{WORKER}.tmp")
+                shutil.copytree(mine, tmp)
+                tmp.rename(shared)
+        finally:
+            fcntl.flock(lk, fcntl.LOCK_UN)
+    return lf.pex_netlist("plaquad")       # the copy: fresh, so nothing is extracted again
+
+
 def _cost(item) -> float:
     m = item.get_closest_marker("cost")
     return float(m.args[0]) if m else 0.0

@@ -16,7 +16,7 @@ from plaquad.benches import bench_macro_ir as ir
 from plaquad.flow import ngspice
 
 # CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
-pytestmark = pytest.mark.cost(7.3)
+pytestmark = [pytest.mark.cost(7.3), pytest.mark.usefixtures("extracted_macro")]
 
 
 @pytest.fixture(scope="module")

@@ -23,7 +23,7 @@ from plaquad.planted import macro_faults as mf
 from plaquad.benches.bench_periphery import limit, spec_limits
 
 # CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
-pytestmark = pytest.mark.cost(5.2)
+pytestmark = [pytest.mark.cost(5.2), pytest.mark.usefixtures("extracted_macro")]
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -28,7 +28,7 @@ from test_05_block_schematics import defs_vs_drawing  # noqa: E402
 from plaquad.flow.paths import BUILD_ROOT
 
 # CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
-pytestmark = pytest.mark.cost(6.0)
+pytestmark = [pytest.mark.cost(6.0), pytest.mark.usefixtures("extracted_macro")]
 
 WORK = BUILD_ROOT / "test_07_duty_cycle"
 

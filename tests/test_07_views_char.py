@@ -25,6 +25,9 @@ from plaquad.benches import bench_macro as bm
 from plaquad.flow import layout_flow as lf
 from plaquad.views import views_char as vc
 
+# CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
+pytestmark = [pytest.mark.cost(1.1), pytest.mark.usefixtures("extracted_macro")]
+
 CORNER = "tt_025C_1v80"
 
 

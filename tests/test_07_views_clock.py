@@ -31,7 +31,7 @@ from plaquad.flow import tool_run
 from plaquad.flow.paths import BUILD_ROOT
 
 # CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
-pytestmark = [pytest.mark.cost(7.1), pytest.mark.procs(2)]     # two extracted-macro decks side by side
+pytestmark = [pytest.mark.cost(7.1), pytest.mark.procs(2), pytest.mark.usefixtures("extracted_macro")]     # two extracted-macro decks side by side
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt_025C_1v80"

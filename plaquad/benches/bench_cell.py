@@ -905,7 +905,7 @@ echo $&arr $&cell > CACE{simpath}/CACE{filename}_CACE{N}.data
 
 def cace_setup(run: "Run", insts: list) -> str:
     lines = ["* written by plaquad/benches/bench_cell.py (draw_cace)",
-             ".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}",
+             ngspice.cace_model_lib(),
              ".include CACE{DUT_path}", ".temp CACE{temperature}", ".options method=gear"]
     if run.bench in ("drv", "leak"):
         lines.append(".options gmin=1e-15 abstol=1e-15")

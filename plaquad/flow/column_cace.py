@@ -17,6 +17,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from plaquad.flow.periphery_cace import PVT
+from plaquad.flow import ngspice
 from plaquad.flow.spec_check import load_spec, pick
 from plaquad.flow.xsch import HDR, sym_pins
 
@@ -42,9 +43,12 @@ def tb_sch(dut: str, conn: dict, code: str) -> str:
     return "".join(out)
 
 
-LIB = ".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}"
+# the corner's kit models as the benches load them (ngspice.model_lib: 0.1 s instead of 6.5 s)
+LIB = ngspice.cace_model_lib()
 
-SA_OFFSET = LIB + """_mm
+# Monte Carlo: the kit's whole section (its random draws depend on everything parsed)
+LIB_MM = ".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}_mm"
+SA_OFFSET = LIB_MM + """
 .include CACE{DUT_path}
 .temp CACE{temperature}
 Vdd VDD 0 CACE{vdd}

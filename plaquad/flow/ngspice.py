@@ -47,6 +47,18 @@ def model_lib(section: str) -> str:
     return "\n".join(out)
 
 
+def cace_model_lib() -> str:
+    """model_lib for a CACE template, whose corner is CACE{corner} (a plain corner: the five
+    share their `.param` switches and differ only in parameters_fet_<corner>)."""
+    kit = str(pdk_root() / "sky130A/libs.tech/combined")
+    heads = {s: model_lib(s).replace(kit, "CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined")
+             .replace(f"parameters_fet_{s}.spice", "parameters_fet_CACE{corner}.spice")
+             .replace(f"kit section {s}:", "kit section CACE{corner}:") for s in PLAIN_SECTIONS}
+    if len(set(heads.values())) != 1:
+        raise RuntimeError("the kit's plain corners no longer differ only in parameters_fet_<corner>")
+    return heads["tt"]
+
+
 THREADS_LINE = "set num_threads=1"
 
 

@@ -13,6 +13,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from plaquad.flow import ngspice
 from plaquad.flow.spec_check import load_spec, pick
 from plaquad.flow.xsch import HDR, sym_pins
 
@@ -34,7 +35,8 @@ def tb_sch(dut: str, conn: dict, code: str) -> str:
     return "".join(out)
 
 
-LIB = ".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}"
+# the corner's kit models as the benches load them (ngspice.model_lib: 0.1 s instead of 6.5 s)
+LIB = ngspice.cace_model_lib()
 
 ROWDEC_TB = LIB + """
 .include CACE{DUT_path}

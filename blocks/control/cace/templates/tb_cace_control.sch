@@ -16,7 +16,17 @@ C {lab_pin.sym} 110 80 2 0 {name=l7 lab=LHOLD}
 C {lab_pin.sym} 110 100 2 0 {name=l8 lab=RBL}
 C {lab_pin.sym} -50 -40 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} -50 200 0 0 {name=l10 lab=VSS}
-C {code_shown.sym} 300 -300 0 0 {name=s1 only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+C {code_shown.sym} 300 -300 0 0 {name=s1 only_toplevel=false value="* kit section CACE\{corner\}: the switches and files nfet_01v8 / pfet_01v8 read
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/parameters_fet_CACE\{corner\}.spice
+.include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/parameters_res_nom.spice
+.include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/models_global.spice
+.include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/models_fet.spice
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
 Vdd VDD 0 CACE\{vdd\}

@@ -10,7 +10,17 @@ C {lab_pin.sym} 100 0 2 0 {name=l1 lab=VDDA}
 C {lab_pin.sym} 0 -40 0 0 {name=l2 lab=VRET}
 C {lab_pin.sym} -40 -40 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} -40 100 0 0 {name=l4 lab=VSS}
-C {code_shown.sym} 300 -300 0 0 {name=s1 only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+C {code_shown.sym} 300 -300 0 0 {name=s1 only_toplevel=false value="* kit section CACE\{corner\}: the switches and files nfet_01v8 / pfet_01v8 read
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/parameters_fet_CACE\{corner\}.spice
+.include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/parameters_res_nom.spice
+.include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/models_global.spice
+.include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/models_fet.spice
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
 Vdd VDD 0 CACE\{vdd\}

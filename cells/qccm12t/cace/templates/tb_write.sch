@@ -117,7 +117,17 @@ C {lab_pin.sym} 760 1300 0 0 {name=l110 lab=WEN}
 C {lab_pin.sym} 800 1330 2 0 {name=l111 lab=0}
 C {lab_pin.sym} 800 1300 2 0 {name=l112 lab=0}
 C {code_shown.sym} 0 -700 0 0 {name=SETUP only_toplevel=true value="* written by plaquad/benches/bench_cell.py (draw_cace)
-.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+* kit section CACE\{corner\}: the switches and files nfet_01v8 / pfet_01v8 read
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/parameters_fet_CACE\{corner\}.spice
+.include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/parameters_res_nom.spice
+.include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/models_global.spice
+.include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/models_fet.spice
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
 .options method=gear
