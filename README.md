@@ -16,7 +16,9 @@ replica column, and a pfet header that drops the array to a 1.0 V retention supp
 ## Set-up on a fresh machine (two commands)
 
 Needs ngspice, xschem, magic, netgen, klayout on PATH, python3.11, and `PDK_ROOT` pointing at a
-folder with `sky130A`. The Makefile makes its own venv (`build/venv`, pinned `requirements.txt`).
+folder with `sky130A`; the tests also use openroad, sta, iverilog, vvp, verilator and GNU time
+(`.ci/run` installs the Debian ones when missing and names any other that is missing). The
+Makefile makes its own venv (`build/venv`, pinned `requirements.txt`).
 
     make          # main job: sign-off campaign (all benches, corners, reports, the gate)
     make test     # the test suite (what CI runs via .ci/run)
@@ -25,8 +27,29 @@ Also: `make open` (the open list), `make spec` (re-run the gate on the committed
 `make release` (refuses while the open list holds an item).
 
 Per step: `make sim|drc|lvs|pex BLOCK=<cell or block>` writes only into `build/<name>/<step>/`.
+
+### The test suite (`make test`, what `.ci/run` runs)
+
+pytest with pytest-xdist: one worker a core (`JOBS`, default `nproc`), each in its own run folder
+`build/tests/<worker>/`; the cores are slots shared by the workers (a test that runs N processes
+at once declares `procs(N)`), every ngspice run has one thread, and every external tool runs under
+a hang guard that fails with "timed out" (never a verdict by the clock). `.ci/run` installs or
+checks every tool the tests use and passes with an empty HOME. Each run prints the 20 largest
+tests by CPU time (user + sys of the tools they ran) and writes all of them to
+build/tests/cpu.csv. Measured: `bash .ci/run` on a clean clone of commit 27b3537
+with HOME an empty folder, this 8-core machine, 2026-12-17: 411 passed in 13.7 min wall, 96.6 min
+CPU (user + sys of the whole run, GNU time; the tests' own records add up to 95.5 min). Largest:
+the 40-seed read Monte Carlo of the whole macro (10.4 min), the macro's corner words at three
+corners (8.1), the extracted-macro clock trial (6.5), the column bench (6.1), the extracted-macro
+IR drop (5.5), the macro CACE datasheet (5.4). Earlier runs of the same suite on this host, with
+other simulations beside them, took 105-116 min of CPU for the same work: the CPU time of a
+memory-heavy deck moves with the machine's load. The same suite before this set-up (one test at a
+time, 2 ngspice threads, the kit's whole model section in every deck, two whole-macro CACE runs on
+the kit's private models) took 99.9 min wall and 173 min CPU. On a 2-core machine the wall time
+is expected near half the CPU time (about 50 min); that was not measured.
+
 Package note: every package named in the brief is served by PyPI (cace 2.13, spicelib 1.6, klayout
-0.30, numpy, pandas, pytest); none had to be replaced.
+0.30, numpy, pandas, pytest); none had to be replaced. The suite adds pytest-xdist 3.9 (its workers).
 
 ## Radiation hardness, as measured (not as claimed)
 
@@ -57,7 +80,7 @@ of every CI run; `make release` refuses while it holds an item.
 
 <!-- gate:begin (written by `make spec` from reports/results.csv; do not edit) -->
 
-Gate: **PASS** - 63 of 63 row/corner entries signed off, 0 open; 5 items on the open list (spec/open_items.csv). Limits beside the brief's figure ('-': not a brief figure); every value is the sign-off bench's, supporting benches beside it.
+Gate: **PASS** - 63 of 63 row/corner entries signed off, 0 open; 4 items on the open list (spec/open_items.csv). Limits beside the brief's figure ('-': not a brief figure); every value is the sign-off bench's, supporting benches beside it.
 
 | row | corner | sign-off bench | measured | limit | brief | margin | unit | status | supporting (bench = value) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -128,11 +151,10 @@ Gate: **PASS** - 63 of 63 row/corner entries signed off, 0 open; 5 items on the 
 Open list:
 
 ```
-OPEN ITEMS: 5
+OPEN ITEMS: 4
   [3] input_hold: macro ADDR/DIN/WE hold on the extracted macro 0.825 / 1.120 / 0.700 ns at tt / ss / ff exceeds an hd dfxtp_1 clock-to-Q at every corner: a bare flop-to-macro path fails hold (slack -0.512 / -0.510 / -0.496 ns, views/README.md); integrators must hold-buffer (the tests' tiny design needs two sky130_fd_sc_hd__dlygate4sd3_1 in series per input: with one, ff hold slack is -0.13 ns) (since 2026-12-16) - the input latches close one NOR + two buffers after CLK; on the schematic macro the ff hold was 0.187 ns (9 ps short), the extracted wiring made it 0.64-0.70 ns at ff; a data-path delay in pq_dlat would trade the negative setup for hold; tests/test_07_views_liberty keeps the bare path measured
   [2c] ss_cycle: the macro needs an 8 ns clock period at ss (6 ns at tt/ff): the extracted write cycle at ss ends 5.4 ns after CLK (WL on 2.2 ns past the flip; ACT reset 0.8 ns through the 0.42 um GAB pfet; latch enable ~1 ns) and the sense amp resolves 1.9 ns after SE (0.42 um tail nfet) (since 2026-12-16) - found on the extracted macro in session 4; benches clock ss at 8 ns with the hand analysis in blocks/control/README.md 'Cycle time at ss'; the control/latch/SA resizing that would restore 6 ns is not done (re-layout of control, glue and senseamp)
   [3] shmoo_pex: minimum clock period over VDD x corner on the EXTRACTED macro (reports/macro_shmoo.md is the schematic gated macro's, session 5: tt 2.20 / ss 3.22 / ff 1.57 ns at the corners' own VDD; the extracted macro is far slower: the tt Liberty on the extracted macro gives a 5.325 ns minimum period (session 6, with write -> read-back in the trial) and CLK->DOUT 2.8-3.3 ns against 1.6-1.7 ns on the schematic) (since 2026-12-16) - an extracted shmoo point costs ~10x a schematic one (the extracted runs take 25-60 min each on this machine); the extracted minimum period at each corner's own VDD is the Liberty's (views_char min_period, --pex). The schematic-vs-extracted gap (WL->SA +68-89 %, reports/macro_pex.md) is itself a design item: the supply rails explain only 9-16 % of it (reports/macro_ir.md, session 6: ideal rails move read access -4 to -7 %), so it sits in the signal wiring (see ss_cycle)
-  [3] ci_time: CI (bash .ci/run on a clean clone) within the brief's 60 minutes is not shown for the final tree: 43.7 min (user 77 min) on 8 cores beside helper simulations, 58.9 min (user 104 min) and 80.8 min (user 144 min) beside a second CI; on 2 cores 55-70 min is expected (since 2026-12-17) - measured in session 6; the largest single item is tests/test_06_macro_cace.py (two CACE runs of the whole macro on the kit's private models, 3.3 GB each, 5-17 min): moving its bench to the shared size-class models, then a CI run on an unloaded machine
   [3] data_slew: Liberty default_max_transition 1.5 ns on ADDR/DIN/WE/CE/SLEEP, but their setup/hold/recovery were searched with 0.03 ns input edges: input slews above that are not characterised (since 2026-12-17) - noticed by the views helper in session 6; either a max_transition on the data pins equal to the characterised edge or setup/hold searched at slower edges (views_char)
 ```
 

@@ -69,10 +69,9 @@ Written by `make spec` from reports/results.csv (plaquad/flow/spec_check.py); st
 | precharge_time | ff | plaquad/tb_precharge | 1.03 | 3 | - | 1.97 | ns | PASS | - |
 
 ```
-OPEN ITEMS: 5
+OPEN ITEMS: 4
   [3] input_hold: macro ADDR/DIN/WE hold on the extracted macro 0.825 / 1.120 / 0.700 ns at tt / ss / ff exceeds an hd dfxtp_1 clock-to-Q at every corner: a bare flop-to-macro path fails hold (slack -0.512 / -0.510 / -0.496 ns, views/README.md); integrators must hold-buffer (the tests' tiny design needs two sky130_fd_sc_hd__dlygate4sd3_1 in series per input: with one, ff hold slack is -0.13 ns) (since 2026-12-16) - the input latches close one NOR + two buffers after CLK; on the schematic macro the ff hold was 0.187 ns (9 ps short), the extracted wiring made it 0.64-0.70 ns at ff; a data-path delay in pq_dlat would trade the negative setup for hold; tests/test_07_views_liberty keeps the bare path measured
   [2c] ss_cycle: the macro needs an 8 ns clock period at ss (6 ns at tt/ff): the extracted write cycle at ss ends 5.4 ns after CLK (WL on 2.2 ns past the flip; ACT reset 0.8 ns through the 0.42 um GAB pfet; latch enable ~1 ns) and the sense amp resolves 1.9 ns after SE (0.42 um tail nfet) (since 2026-12-16) - found on the extracted macro in session 4; benches clock ss at 8 ns with the hand analysis in blocks/control/README.md 'Cycle time at ss'; the control/latch/SA resizing that would restore 6 ns is not done (re-layout of control, glue and senseamp)
   [3] shmoo_pex: minimum clock period over VDD x corner on the EXTRACTED macro (reports/macro_shmoo.md is the schematic gated macro's, session 5: tt 2.20 / ss 3.22 / ff 1.57 ns at the corners' own VDD; the extracted macro is far slower: the tt Liberty on the extracted macro gives a 5.325 ns minimum period (session 6, with write -> read-back in the trial) and CLK->DOUT 2.8-3.3 ns against 1.6-1.7 ns on the schematic) (since 2026-12-16) - an extracted shmoo point costs ~10x a schematic one (the extracted runs take 25-60 min each on this machine); the extracted minimum period at each corner's own VDD is the Liberty's (views_char min_period, --pex). The schematic-vs-extracted gap (WL->SA +68-89 %, reports/macro_pex.md) is itself a design item: the supply rails explain only 9-16 % of it (reports/macro_ir.md, session 6: ideal rails move read access -4 to -7 %), so it sits in the signal wiring (see ss_cycle)
-  [3] ci_time: CI (bash .ci/run on a clean clone) within the brief's 60 minutes is not shown for the final tree: 43.7 min (user 77 min) on 8 cores beside helper simulations, 58.9 min (user 104 min) and 80.8 min (user 144 min) beside a second CI; on 2 cores 55-70 min is expected (since 2026-12-17) - measured in session 6; the largest single item is tests/test_06_macro_cace.py (two CACE runs of the whole macro on the kit's private models, 3.3 GB each, 5-17 min): moving its bench to the shared size-class models, then a CI run on an unloaded machine
   [3] data_slew: Liberty default_max_transition 1.5 ns on ADDR/DIN/WE/CE/SLEEP, but their setup/hold/recovery were searched with 0.03 ns input edges: input slews above that are not characterised (since 2026-12-17) - noticed by the views helper in session 6; either a max_transition on the data pins equal to the characterised edge or setup/hold searched at slower edges (views_char)
 ```
