@@ -40,7 +40,7 @@ RUN_DIR = TESTS_BUILD / WORKER
 os.environ["PLAQUAD_BUILD"] = str(RUN_DIR)     # before any plaquad import (paths.BUILD_ROOT)
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from suite_slots import Slots, cores  # noqa: E402
+from suite_slots import Slots, cores, largest  # noqa: E402
 
 _IS_CONTROLLER = "PYTEST_XDIST_WORKER" not in os.environ
 
@@ -164,7 +164,7 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
     if not _IS_CONTROLLER or not hasattr(config, "_plaquad_cpu"):
         return
     tr = terminalreporter
-    rows = sorted(config._plaquad_cpu, key=lambda r: -r[1])
+    rows = largest(config._plaquad_cpu, len(config._plaquad_cpu))
     total = sum(r[1] for r in rows)
     wall = time.time() - config._plaquad_t0
     with open(TESTS_BUILD / "cpu.csv", "w") as fh:

@@ -16,6 +16,11 @@ from pathlib import Path
 POLL_S = 0.25     # how often a waiting test looks for a free slot (waiting is not a verdict)
 
 
+def largest(rows: list[tuple], n: int) -> list[tuple]:
+    """The n rows with the largest CPU time (second field), largest first, whatever their order."""
+    return sorted(rows, key=lambda r: r[1], reverse=True)[:n]
+
+
 def cores() -> int:
     """The slot count: PLAQUAD_CORES when set, else the cores this process may run on."""
     v = os.environ.get("PLAQUAD_CORES")

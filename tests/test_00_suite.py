@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from plaquad.flow import threads_check
-from suite_slots import Slots
+from suite_slots import Slots, largest
 
 ROOT = Path(__file__).resolve().parents[1]
 PROBE = ROOT / "tests/cases/suite_probe/probe_suite.py"
@@ -30,6 +30,13 @@ def test_slots_are_shared_and_bounded(tmp_path):
     b.release()
     c.release()
     assert Slots(tmp_path, 3).acquire(5) == 3      # a test declaring more takes all there are
+
+
+def test_largest_cpu_first_in_either_order():
+    a, b, c = ("t::a", 1.2, "gw0"), ("t::b", 1.5, "gw1"), ("t::c", 0.3, "gw0")
+    assert largest([a, b, c], 2) == [b, a]
+    assert largest([c, b, a], 2) == [b, a]
+    assert largest([b, a], 1) == [b] and largest([a, b], 1) == [b]
 
 
 def _deck(d: Path, name="tb.sp", body=".control\ntran 1n 10n\n.endc\n") -> Path:

@@ -487,7 +487,7 @@ def stage(source: Path, tag: str = "committed", text: str | None = None,
     name = m.group(1)
     root_rel = _path_value(text, "root")
     if root_rel is None:
-        raise ValueError(f"{source}: no paths/root")
+        raise ValueError(f"{source}: no 'root:' entry under 'paths:'")
     src_root = (source.parent / root_rel).resolve()
     S = stage_dir(name, tag, build_root)
     cdir = S / "cace"
