@@ -1153,7 +1153,7 @@ def spec_table(res: dict) -> list[str]:
         else:
             m = lim - val if r["sense"] == "max" else val - lim
             st = "PASS" if m >= 0 else "FAIL"
-        out.append(f"| {rid} | {c} | {_f(val, '{:.4g}')} | {lim:g} | {brief:g} | {_f(m, '{:.4g}')} | "
+        out.append(f"| {rid} | {c} | {_f(val, '{:.4g}')} | {lim:g} | {_f(brief, '{:g}')} | {_f(m, '{:.4g}')} | "
                    f"{r['unit']} | {st} |")
     return out
 
