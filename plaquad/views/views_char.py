@@ -29,6 +29,7 @@ from __future__ import annotations
 
 import json
 import math
+import os
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -867,7 +868,10 @@ def characterize(corner: str, jobs: int = 2, lib: Path | None = None, only=None,
         fcntl.flock(lk, fcntl.LOCK_EX)
         old = json.loads(path.read_text()) if path.exists() else {}
         old.update(out)
-        path.write_text(json.dumps(old, indent=1))
+        # whole or not at all: `make views` reads this record (a stopped run leaves the last one)
+        tmp = path.with_name(f".char.{os.getpid()}.tmp")
+        tmp.write_text(json.dumps(old, indent=1))
+        tmp.replace(path)
     return old
 
 

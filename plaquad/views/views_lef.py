@@ -34,9 +34,10 @@ def mag_to_gds(mag: Path, out: Path | None = None) -> Path:
     from plaquad.flow.layout_flow import run_magic
     out = out or BUILD / mag.stem / f"{mag.stem}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
+    out.unlink(missing_ok=True)         # a GDS of an earlier run is never taken for this one's
     run_magic(f"addpath {mag.parent}\nload {mag.stem}\nselect top cell\ngds write {out}\n", out.parent, "gds")
-    if not out.exists():
-        raise RuntimeError(f"magic wrote no GDS for {mag}")
+    if not out.exists() or out.stat().st_size == 0:
+        raise RuntimeError(f"magic wrote no GDS for {mag} ({out})")
     return out
 
 
@@ -155,7 +156,9 @@ def write(layout: Path, out: Path, macro: str | None = None, sym: str | None = N
     gds = mag_to_gds(layout) if layout.suffix == ".mag" else layout
     a = abstract(gds, dirs=sym_dirs(sym or layout.stem))
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(lef_text(a, macro))
+    tmp = out.with_name(f".{out.name}.tmp")         # whole or not at all
+    tmp.write_text(lef_text(a, macro))
+    tmp.replace(out)
     return out
 
 
@@ -171,6 +174,12 @@ if __name__ == "__main__":
 
 
 # ---- checker (tests and make views) --------------------------------------------------------------
+def tech_lef() -> Path:
+    """The kit's sky130_fd_sc_hd tech LEF (the layer names a LEF must use)."""
+    from plaquad.flow.netlist import pdk_root
+    return pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+
+
 def tech_layers(tlef: Path) -> set[str]:
     return set(re.findall(r"^LAYER\s+(\S+)", tlef.read_text(), re.M))
 
@@ -180,7 +189,9 @@ def check(lef: str, gds: Path, pins: dict, tlef: Path) -> list[str]:
     every expected pin present with its DIRECTION and a USE, every layer a tech-LEF layer, an OBS
     on every tech layer the layout uses. pins: {name: 'in'|'out'|'inout'}."""
     import klayout.db as db
-    bad = []
+    if not lef.strip():
+        return ["empty LEF"]
+    bad = syntax_problems(lef)
     if not re.search(r"^\s*CLASS BLOCK ;", lef, re.M):
         bad.append("no CLASS BLOCK")
     ly = db.Layout()
@@ -203,8 +214,11 @@ def check(lef: str, gds: Path, pins: dict, tlef: Path) -> list[str]:
             bad.append(f"pin {p}: DIRECTION is not {dmap[d]}")
         if not re.search(r"USE (SIGNAL|POWER|GROUND) ;", body):
             bad.append(f"pin {p}: no USE")
-        if not re.search(r"RECT|POLYGON", body):
-            bad.append(f"pin {p}: no shape")
+        port = re.search(r"^\s*PORT\s*\n(.*?)^\s*END\s*$", body, re.M | re.S)
+        if not port:
+            bad.append(f"pin {p}: no PORT")
+        elif not re.search(r"^\s*LAYER \S+ ;", port.group(1), re.M) or not re.search(r"RECT|POLYGON", port.group(1)):
+            bad.append(f"pin {p}: no shape on a layer in its PORT")
     for p in blocks:
         if p not in pins:
             bad.append(f"pin {p} is not a pin of the block")
@@ -218,3 +232,43 @@ def check(lef: str, gds: Path, pins: dict, tlef: Path) -> list[str]:
     for ln in sorted(used - obs_layers):
         bad.append(f"no OBS on used layer {ln}")
     return bad
+
+
+# statements of the LEF the writer makes: keyword -> the fields after it (before ';'), as a pattern
+_NUM = r"-?\d+(?:\.\d+)?"
+_LEF_LINE = {
+    "VERSION": rf"{_NUM} ;", "BUSBITCHARS": r'"\S+" ;', "DIVIDERCHAR": r'"\S+" ;', "MACRO": r"\S+",
+    "CLASS": r"\w+ ;", "FOREIGN": r"\S+ ;", "ORIGIN": rf"{_NUM} {_NUM} ;", "SIZE": rf"{_NUM} BY {_NUM} ;",
+    "SYMMETRY": r"[XY R90]+ ;", "PIN": r"\S+", "DIRECTION": r"(INPUT|OUTPUT|INOUT) ;",
+    "USE": r"(SIGNAL|POWER|GROUND) ;", "SHAPE": r"ABUTMENT ;", "PORT": r"", "OBS": r"", "LAYER": r"\S+ ;",
+    "RECT": rf"{_NUM} {_NUM} {_NUM} {_NUM} ;", "POLYGON": rf"(?:{_NUM} {_NUM} ){{3,}};", "END": r"(\S+)?",
+}
+
+
+def syntax_problems(lef: str) -> list[str]:
+    """Lines that are not a statement of the writer's LEF (unparsable, a NaN or a field cut off),
+    and an end that is missing (the MACRO's END and END LIBRARY: a file cut short)."""
+    bad = []
+    for n, line in enumerate(lef.splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        key, _, rest = s.partition(" ")
+        pat = _LEF_LINE.get(key)
+        if pat is None or not re.fullmatch(pat, rest.strip()):
+            bad.append(f"line {n}: unparsable: {s[:60]!r}")
+    m = re.search(r"^\s*MACRO\s+(\S+)\s*$", lef, re.M)
+    if not m:
+        bad.append("no MACRO")
+    elif not re.search(rf"^\s*END\s+{re.escape(m.group(1))}\s*$", lef, re.M):
+        bad.append(f"no END {m.group(1)} (file cut short)")
+    if not re.search(r"^\s*END LIBRARY\s*$", lef, re.M):
+        bad.append("no END LIBRARY (file cut short)")
+    return bad
+
+
+def check_file(lef: Path, gds: Path, pins: dict, tlef: Path) -> list[str]:
+    """check() of a LEF file; a missing file is a problem too."""
+    if not Path(lef).exists():
+        return [f"{lef} missing"]
+    return check(Path(lef).read_text(), gds, pins, tlef)

@@ -1,93 +1,280 @@
-"""`make views`: write the integrator views from what has been characterised and drawn.
+"""`make views`: write the integrator views from what has been characterised and drawn, never
+losing a committed view.
 
-  tests/cases/vectors/*.vec           from bench_macro's pattern functions (views_vectors)
-  views/plaquad__<corner>.lib         for every corner whose characterisation is complete
-                                      (build/views/char/<corner>/char.json, views_char); a corner
-                                      that is not is reported and gets no file
-  views/plaquad.v                     timing from the tt characterisation
-  views/plaquad.lef, build/views/plaquad.gds
-                                      from the macro layout blocks/plaquad/mag/plaquad.mag when it
-                                      exists; until then the writer runs on the array
-                                      (build/views/lef/array.lef) and no plaquad.lef is written
+Every view is made in a staging folder (BUILD_ROOT/views/stage/) and checked there; only when
+every view was made and passed its check are the files that changed moved into place (each
+through a temporary file beside it, then renamed). A file whose new bytes equal the committed
+ones is left alone. When anything fails, no file is replaced and the exit status is 1.
+
+  tests/cases/vectors/*.vec     from bench_macro's pattern functions (views_vectors), parsed back
+  views/char/<corner>.json      the record of each Liberty corner: build/views/char/<corner>/char.json
+                                (views_char) when it is complete; a corner not characterised in
+                                build/ keeps its committed record and Liberty file (said so). A
+                                build record that is there but incomplete or unreadable, or whose
+                                timing comes from a lesser view than the committed record's
+                                (schematic for extracted), is a failure
+  views/plaquad__<corner>.lib   from that record (views_liberty); checked by lib_problems and
+                                OpenSTA's read (no warning)
+  views/char/pex_proof_*.json   build/views/pex_proof/*.json (views_pex_proof), when there
+  views/plaquad.v               from the tt record and every timing corner's recovery
+                                (views_verilog); checked by model_problems, Verilator and Icarus
+                                on every vector file and the sleep bench
+  views/README.md               from the records; every timing corner's bare hold slack by OpenSTA
+                                (no sta or no Liberty: a failure, never a shorter README)
+  views/plaquad.lef             from the macro layout blocks/plaquad/mag/plaquad.mag (Magic -> GDS
+                                in build/); checked by views_lef.check against that GDS and the
+                                tech LEF
+Exit status: 0 when every view was made and checked (changed, equal to the committed file, or
+kept with its committed record); 1 otherwise, with every failure printed and nothing replaced.
 `--char CORNER...` runs the characterisation first (hours of ngspice; at most --jobs at once).
 """
 from __future__ import annotations
 
 import argparse
+import json
+import os
+import shutil
+import sys
 from pathlib import Path
 
 from plaquad.views import views_lef
 from plaquad.views import views_liberty
+from plaquad.views import views_sta
 from plaquad.views import views_vectors
 from plaquad.views import views_verilog
 from plaquad.views.views_char import LIB_CORNERS
+from plaquad.views.views_liberty import LEAKAGE_ONLY, shown
 from plaquad.flow.paths import BUILD_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
 TOP_MAG = ROOT / "blocks" / "plaquad" / "mag" / "plaquad.mag"
+VIEWS = views_liberty.VIEWS
+README = VIEWS / "README.md"
+STAGE = BUILD_ROOT / "views" / "stage"
+PROOFS = BUILD_ROOT / "views" / "pex_proof"
+TIMING_CORNERS = [c for c in LIB_CORNERS if c not in LEAKAGE_ONLY]
 
 
-def main(char=(), jobs=2) -> list[str]:
-    notes = []
+class Run:
+    """One `make views`: the files made so far (committed path -> staged file), notes, failures."""
+
+    def __init__(self):
+        self.staged: dict[Path, Path] = {}
+        self.notes: list[str] = []
+        self.failures: list[str] = []
+
+    def stage(self, dest: Path, text: str) -> Path:
+        p = STAGE / "files" / dest.relative_to(ROOT)
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(text)
+        self.staged[dest] = p
+        return p
+
+    def step(self, what: str, f, *a):
+        """f(*a); an exception is a failure named by `what` (the run goes on to report the rest)."""
+        try:
+            return f(*a)
+        except Exception as e:          # every failure is reported, none ends the run unreported
+            self.failures.append(f"{what}: {type(e).__name__}: {e}")
+            return None
+
+
+def stage_vectors(run: Run) -> list[Path]:
+    out = []
+    for name, txt in views_vectors.all_vectors().items():
+        p = run.stage(views_vectors.VEC_DIR / f"{name}.vec", txt)
+        views_vectors.parse(p)
+        out.append(p)
+    return out
+
+
+def _lesser_timing(new: dict, old: dict) -> list[str]:
+    """Timing parts measured on the extracted macro in `old` but not in `new`."""
+    return [k for k in views_liberty.TIMING_KEYS if k != "leakage"
+            and (old.get(k) or {}).get("view") == "extracted" and (new.get(k) or {}).get("view") != "extracted"]
+
+
+def choose_record(run: Run, corner: str, rec_dir: Path) -> dict | None:
+    """The record the views of `corner` are made from, copied to rec_dir/<corner>/char.json: the
+    complete build record (staged as views/char/<corner>.json), else the committed one (kept).
+    None (and a failure) when there is neither, or the build record is there but not usable."""
+    build = views_liberty.record_path(corner)
+    committed = VIEWS / "char" / f"{corner}.json"
+    dest = views_liberty.record_path(corner, rec_dir)
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    if build.exists():
+        shutil.copy(build, dest)        # one read of a record a characterisation may be updating
+        try:
+            rec = views_liberty.load_char(corner, char_dir=rec_dir)
+        except views_liberty.IncompleteChar as e:
+            run.failures.append(f"{corner}: the characterisation {shown(build)} is not complete or not "
+                                f"readable ({e}); {shown(committed)} and its Liberty file are kept")
+            return None
+        if committed.exists():
+            lesser = _lesser_timing(rec, json.loads(committed.read_text()))
+            if lesser:
+                run.failures.append(f"{corner}: {shown(build)} has {lesser} from a lesser view than the "
+                                    f"extracted macro of {shown(committed)}; that record is kept")
+                return None
+        run.stage(committed, dest.read_text())
+        run.notes.append(f"{corner}: from the characterisation {shown(build)}")
+        return rec
+    if not committed.exists():
+        run.failures.append(f"{corner}: no Liberty can be made: not characterised in build/ ({shown(build)} "
+                            f"missing) and no committed record {shown(committed)} "
+                            f"(make views VIEWS_CHAR={corner})")
+        return None
+    shutil.copy(committed, dest)
+    try:
+        rec = views_liberty.load_char(corner, char_dir=rec_dir)
+    except views_liberty.IncompleteChar as e:
+        run.failures.append(f"{corner}: the committed record {shown(committed)} is not complete ({e})")
+        return None
+    run.notes.append(f"{corner}: not characterised in build/ ({shown(build)} missing): the committed "
+                     f"{shown(committed)} and views/plaquad__{corner}.lib are kept (the file is checked "
+                     "as the writer makes it of that record)")
+    return rec
+
+
+def stage_lib(run: Run, corner: str, rec_dir: Path) -> Path:
+    txt = views_liberty.text(corner, rec_dir)
+    bad = views_liberty.lib_problems(txt, corner)
+    if bad:
+        raise views_liberty.LibertyProblems("; ".join(bad))
+    p = run.stage(VIEWS / f"plaquad__{corner}.lib", txt)
+    warn = views_sta.read_warnings(p, STAGE / "sta" / f"read_{corner}")
+    if warn:
+        raise views_sta.StaFailed(f"OpenSTA warns reading it: {warn[:5]}")
+    return p
+
+
+def stage_proofs(run: Run) -> None:
+    for pf in sorted(PROOFS.glob("*.json")):
+        pr = json.loads(pf.read_text())
+        missing = [k for k in ("corner", "pattern", "rows", "all_same", "clk_dout_max_diff_s") if k not in pr]
+        if missing:
+            raise ValueError(f"{shown(pf)} lacks {missing}")
+        run.stage(VIEWS / "char" / f"pex_proof_{pf.name}", pf.read_text())
+
+
+def proofs_in_effect(run: Run) -> list[tuple[Path, dict]]:
+    """(committed path, record) of every pex proof: the committed ones, replaced by new ones."""
+    paths = {p: p for p in (VIEWS / "char").glob("pex_proof_*.json")}
+    paths.update({d: s for d, s in run.staged.items() if d.name.startswith("pex_proof_")})
+    return [(d, json.loads(paths[d].read_text())) for d in sorted(paths)]
+
+
+def stage_verilog(run: Run, rec_dir: Path, vecs: list[Path]) -> None:
+    t = views_verilog.timing(char_dir=rec_dir)
+    missing = [c for c in TIMING_CORNERS if c not in t["wake"]]
+    if missing:         # T_WAKE is the slowest corner's: a model without one would wake too early
+        raise views_verilog.VerilogFailed(f"no recovery of {missing} for T_WAKE")
+    p = run.stage(views_verilog.OUT, views_verilog.text(t))
+    bad = views_verilog.check(p, STAGE / "verilog", vecs)
+    if bad:
+        raise views_verilog.VerilogFailed("; ".join(bad))
+
+
+def hold_slacks(run: Run, recs: dict) -> dict[str, float]:
+    """Bare hold slack of every timing corner on the Liberty file in effect (staged)."""
+    out = {}
+    for c in TIMING_CORNERS:
+        lib = run.staged.get(VIEWS / f"plaquad__{c}.lib")
+        if lib is None:
+            run.failures.append(f"views/README.md: no Liberty file of {c} for its hold-slack line")
+            continue
+        v = run.step(f"views/README.md: hold slack of {c} (OpenSTA)", views_sta.bare_hold_slack,
+                     lib, c, STAGE / "sta" / f"hold_{c}")
+        if v is not None:
+            out[c] = v
+    return out
+
+
+def readme_problems(txt: str, recs: dict) -> list[str]:
+    """Parts the README must hold for the records: a hold-slack line per timing corner and a
+    leakage row per corner."""
+    bad = [f"no hold-slack line for {c}" for c in recs if c in TIMING_CORNERS
+           and not any(l.startswith(f"- {c}: ADDR/DIN/WE hold") and "hold slack" in l for l in txt.splitlines())]
+    bad += [f"no leakage row for {c}" for c in recs if not any(l.startswith(f"| {c} | ") and l.count("|") == 10
+                                                               for l in txt.splitlines())]
+    return bad
+
+
+def stage_readme(run: Run, recs: dict) -> None:
+    hold = hold_slacks(run, recs)
+    if len(hold) != len([c for c in recs if c in TIMING_CORNERS]):
+        raise RuntimeError("not written: a timing corner's hold slack is missing (see above)")
+    txt = readme_text(recs, hold, proofs_in_effect(run))
+    bad = readme_problems(txt, recs)
+    if bad:
+        raise RuntimeError("; ".join(bad))
+    run.stage(README, txt)
+
+
+def stage_lef(run: Run) -> None:
+    if not TOP_MAG.exists():
+        raise FileNotFoundError(f"no macro layout {shown(TOP_MAG)}: views/plaquad.lef cannot be made")
+    gds = views_lef.mag_to_gds(TOP_MAG, BUILD_ROOT / "views" / "plaquad.gds")
+    p = STAGE / "files" / "views" / "plaquad.lef"
+    views_lef.write(gds, p, "plaquad", "plaquad")
+    tlef = views_lef.tech_lef()
+    bad = views_lef.check_file(p, gds, views_lef.sym_dirs("plaquad"), tlef)
+    if bad:
+        raise RuntimeError("; ".join(bad))
+    run.stage(VIEWS / "plaquad.lef", p.read_text())
+
+
+def install(run: Run) -> None:
+    """Move every staged file into place (temporary file beside it, renamed); equal ones stay."""
+    for dest, p in run.staged.items():
+        new = p.read_bytes()
+        if dest.exists() and dest.read_bytes() == new:
+            run.notes.append(f"unchanged {shown(dest)}")
+            continue
+        dest.parent.mkdir(parents=True, exist_ok=True)
+        tmp = dest.with_name(f".{dest.name}.{os.getpid()}.tmp")
+        tmp.write_bytes(new)
+        tmp.replace(dest)
+        run.notes.append(f"wrote {shown(dest)}")
+
+
+def make(char=(), jobs: int = 2) -> Run:
+    """Stage, check and (when everything passed) install every view; see the module docstring."""
+    run = Run()
+    shutil.rmtree(STAGE, ignore_errors=True)
+    STAGE.mkdir(parents=True)
     if char:
         from plaquad.views.views_char import characterize
         for c in char:
-            characterize(c, jobs, leakage_only=c in views_liberty.LEAKAGE_ONLY)
-    for p in views_vectors.write():
-        notes.append(f"wrote {p.relative_to(ROOT)}")
-    import shutil
+            run.step(f"{c}: characterisation", lambda c=c: characterize(c, jobs, leakage_only=c in LEAKAGE_ONLY))
+    vecs = run.step("tests/cases/vectors", stage_vectors, run) or []
+    rec_dir = STAGE / "records"
+    recs = {}
     for c in LIB_CORNERS:
-        try:
-            views_liberty.load_char(c)
-            # the record the file is made from, committed beside it (tests regenerate the file)
-            rec = views_liberty.VIEWS / "char" / f"{c}.json"
-            rec.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy(views_liberty.CHAR / c / "char.json", rec)
-            notes.append(f"wrote {views_liberty.write(c).relative_to(ROOT)}")
-        except views_liberty.IncompleteChar as e:
-            for stale in (views_liberty.VIEWS / f"plaquad__{c}.lib", views_liberty.VIEWS / "char" / f"{c}.json"):
-                if stale.exists():      # a file must not outlive the characterisation it came from
-                    stale.unlink()
-                    notes.append(f"removed stale {stale.relative_to(ROOT)}")
-            notes.append(f"NOT written: {e}")
-    for pf in sorted((BUILD_ROOT / "views" / "pex_proof").glob("*.json")):    # views_pex_proof runs
-        shutil.copy(pf, views_liberty.VIEWS / "char" / f"pex_proof_{pf.name}")
-    notes.append(f"wrote {summary().relative_to(ROOT)}")
-    try:
-        notes.append(f"wrote {views_verilog.write().relative_to(ROOT)}")
-    except views_liberty.IncompleteChar as e:
-        notes.append(f"NOT written: views/plaquad.v ({e})")
-    if TOP_MAG.exists():
-        gds = views_lef.mag_to_gds(TOP_MAG, BUILD_ROOT / "views" / "plaquad.gds")
-        notes.append(f"wrote {views_lef.write(gds, ROOT / 'views' / 'plaquad.lef', 'plaquad', 'plaquad').relative_to(ROOT)}")
+        rec = choose_record(run, c, rec_dir)
+        if rec is not None and run.step(f"views/plaquad__{c}.lib", stage_lib, run, c, rec_dir):
+            recs[c] = rec
+    run.step("views/char/pex_proof_*.json", stage_proofs, run)
+    if len(recs) == len(LIB_CORNERS):
+        run.step("views/plaquad.v", stage_verilog, run, rec_dir, vecs)
+        run.step("views/README.md", stage_readme, run, recs)
     else:
-        arr = ROOT / "blocks" / "array" / "mag" / "array.mag"
-        views_lef.write(arr, views_lef.BUILD / "array.lef")
-        notes.append("NOT written: views/plaquad.lef (no macro layout blocks/plaquad/mag/plaquad.mag yet); "
-                     "the writer ran on the array: build/views/lef/array.lef")
-    return notes
+        run.failures.append("views/plaquad.v and views/README.md: not made (a corner's record or Liberty "
+                            "failed, above)")
+    run.step("views/plaquad.lef", stage_lef, run)
+    if run.failures:
+        run.notes.append(f"NOTHING REPLACED: {len(run.failures)} failure(s); every committed view is as it was")
+    else:
+        install(run)
+    return run
 
 
-def _bare_hold_slack(corner: str) -> float | None:
-    """Worst hold slack (ns) of the tiny design without hold buffers (OpenSTA), None if unavailable."""
-    import shutil
-    import tempfile
-    from plaquad.views import views_sta
-    lib = views_liberty.VIEWS / f"plaquad__{corner}.lib"
-    if not shutil.which("sta") or not lib.exists() or corner not in views_sta.HD_LIB:
-        return None
-    with tempfile.TemporaryDirectory() as d:
-        r = views_sta.time_tiny(lib, corner, Path(d), 10.0, hold_buffers=False)
-    import re      # the slack that closes each "Path Type: min" report (hold checks only)
-    hold = [float(m) for m in re.findall(r"Path Type: min.*?^\s*(-?\d+\.\d+)\s+slack", r["out"], re.M | re.S)]
-    return min(hold) if hold else None
-
-
-def summary(path: Path = ROOT / "views" / "README.md") -> Path:
+def readme_text(recs: dict[str, dict], hold: dict[str, float], proofs: list[tuple[Path, dict]]) -> str:
     """views/README.md: what each view is, where every figure comes from (netlist, resolution),
-    and the characterised figures per corner (from the same records the Liberty files are
-    written from)."""
-    import json
+    and the characterised figures per corner (recs: the same records the Liberty files are
+    written from; hold: each timing corner's bare hold slack, views_sta.bare_hold_slack; proofs:
+    (committed path, record) of each views_pex_proof run). A timing corner without its hold
+    slack raises KeyError: never a shorter README."""
     ns = lambda x: f"{x * 1e9:.3f}"
     L = ["# Plaquad integrator views", "",
          "Generated by `make views` (plaquad/views/views_make.py); do not edit. Every figure below is from",
@@ -99,14 +286,9 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
          "| `plaquad.lef` | abstract from the macro layout: CLASS BLOCK, SIZE = GDS bbox, pins on tech-LEF layers, OBS | plaquad/views/views_lef.py |",
          "| `tests/cases/vectors/*.vec` | corner words x 3 patterns, March C- (rows 0,1,14,15), sleep/wake: the transistor bench's operations and expected reads | plaquad/views/views_vectors.py |",
          ""]
-    recs = {c: json.loads((views_liberty.VIEWS / "char" / f"{c}.json").read_text())
-            for c in LIB_CORNERS if (views_liberty.VIEWS / "char" / f"{c}.json").exists()}
     if not TOP_MAG.exists():
         L += ["**plaquad.lef is not written yet**: the macro layout (blocks/plaquad/mag/plaquad.mag) does not",
               "exist; the writer and its OpenROAD test run on the array layout meanwhile.", ""]
-    missing = [c for c in LIB_CORNERS if c not in recs]
-    if missing:
-        L += [f"**Not characterised (no Liberty file):** {', '.join(missing)}.", ""]
     if recs:
         L += ["## Which netlist each figure comes from", "",
               "| corner | part | netlist (build/, frozen by content hash) |", "|---|---|---|"]
@@ -122,9 +304,7 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
               "- schematic: the committed gated top netlisted by xschem with bench_macro's wire load. Used",
               "  for leakage only: leakage is device leakage (a DC state), which wiring R and C do not change.",
               ""]
-    proofs = sorted((views_liberty.VIEWS / "char").glob("pex_proof_*.json"))
-    for pf in proofs:
-        pr = json.loads(pf.read_text())
+    for pf, pr in proofs:
         L += [f"## Harness on the extracted macro vs the extracted macro bench ({pr['corner']}, {pr['pattern']} corner words)", "",
               "plaquad/views/views_pex_proof.py: bench_macro_pex's corner-word bench (write the four corner words, read",
               "them back) and the same operations as views_char cycles, on one frozen extracted netlist, same",
@@ -233,12 +413,11 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
               "  max_transition to 0.2 ns); the edge at which the control no longer launches was measured on",
               "  the schematic macro only (0.45 ns at tt), not on the extracted one."]
     for c, r in timing.items():
-        hs = _bare_hold_slack(c)
-        if hs is not None:
-            worst = max(r[f"{g}_hold"]["value"] for g in ("addr", "din", "we"))
-            L.append(f"- {c}: ADDR/DIN/WE hold up to {ns(worst)} ns; a bare sky130_fd_sc_hd__dfxtp_1 -> macro input "
-                     f"path (tests/test_07_views_liberty.py tiny design, no hold buffers) has hold slack {hs:+.3f} ns"
-                     + (" (integrators must hold-buffer)" if hs < 0 else ""))
+        hs = hold[c]
+        worst = max(r[f"{g}_hold"]["value"] for g in ("addr", "din", "we"))
+        L.append(f"- {c}: ADDR/DIN/WE hold up to {ns(worst)} ns; a bare sky130_fd_sc_hd__dfxtp_1 -> macro input "
+                 f"path (tests/test_07_views_liberty.py tiny design, no hold buffers) has hold slack {hs:+.3f} ns"
+                 + (" (integrators must hold-buffer)" if hs < 0 else ""))
     L += ["- SLEEP clamps DOUT to 0 and cuts the word line (WLENG) at once: a read's data does not survive",
           "  SLEEP; the SLEEP hold is the time a started write needs. The recovery includes the periphery",
           "  power-up from 0 V (blocks/pgate wake interlock).", ""]
@@ -257,14 +436,24 @@ def summary(path: Path = ROOT / "views" / "README.md") -> Path:
                      f"{k['sleep_vdd'] * 1e9:.2f} | {k['sleep_vret'] * 1e9:.2f} | {k['p_sleep'] * 1e9:.2f} | "
                      f"{k.get('sleep_drift', float('nan')) * 1e9:.2f} | {k.get('sleep_vddp', float('nan')):.3f} |")
         L.append("")
-    path.write_text("\n".join(L) + "\n")
-    return path
+    return "\n".join(L) + "\n"
 
 
-if __name__ == "__main__":
+def main(argv: list[str] | None = None) -> int:
+    """`make views` (python -m plaquad.views.views_make --jobs 2 [--char CORNER...]): prints what
+    was written, kept and failed; 0 when every view was made and checked, else 1."""
     ap = argparse.ArgumentParser()
     ap.add_argument("--char", nargs="*", default=[], choices=list(LIB_CORNERS))
     ap.add_argument("--jobs", type=int, default=2)
-    a = ap.parse_args()
-    for n in main(a.char, a.jobs):
+    a = ap.parse_args(argv)
+    run = make(a.char, a.jobs)
+    for n in run.notes:
         print(n)
+    for f in run.failures:
+        print("FAILED:", f)
+    sys.stdout.flush()
+    return 1 if run.failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -84,11 +84,16 @@ def all_vectors() -> dict[str, str]:
 
 
 def write(dest: Path = VEC_DIR) -> list[Path]:
+    """Every vector file into dest, each written whole (a temporary file, read back by parse,
+    then renamed)."""
     dest.mkdir(parents=True, exist_ok=True)
     out = []
     for name, txt in all_vectors().items():
         p = dest / f"{name}.vec"
-        p.write_text(txt)
+        tmp = p.with_name(f".{p.name}.tmp")
+        tmp.write_text(txt)
+        parse(tmp)
+        tmp.replace(p)
         out.append(p)
     return out
 
@@ -96,20 +101,26 @@ def write(dest: Path = VEC_DIR) -> list[Path]:
 def parse(path: Path) -> dict:
     """.vec -> dict(period, setup, init {addr: data}, items [(kind, a, b)])."""
     v = dict(init={}, items=[])
-    for line in path.read_text().splitlines():
+    fields = {"T": 3, "I": 3, "W": 3, "R": 3, "S": 4}
+    for n, line in enumerate(path.read_text().splitlines(), 1):
         f = line.split("#")[0].split()
         if not f:
             continue
-        if f[0] == "T":
-            v["period"], v["setup"] = int(f[1]) * 1e-12, int(f[2]) * 1e-12
-        elif f[0] == "I":
-            v["init"][int(f[1], 16)] = int(f[2], 16)
-        elif f[0] in "WR":
-            v["items"].append((f[0], int(f[1], 16), int(f[2], 16)))
-        elif f[0] == "S":
-            v["items"].append(("S", int(f[1]), int(f[2]), int(f[3])))
-        else:
-            raise ValueError(f"{path}: bad line {line!r}")
+        try:
+            if fields.get(f[0]) != len(f):
+                raise ValueError("unknown kind or wrong number of fields")
+            if f[0] == "T":
+                v["period"], v["setup"] = int(f[1]) * 1e-12, int(f[2]) * 1e-12
+            elif f[0] == "I":
+                v["init"][int(f[1], 16)] = int(f[2], 16)
+            elif f[0] in "WR":
+                v["items"].append((f[0], int(f[1], 16), int(f[2], 16)))
+            else:
+                v["items"].append(("S", int(f[1]), int(f[2]), int(f[3])))
+        except ValueError as e:
+            raise ValueError(f"{path.name} line {n}: bad line {line!r} ({e})") from None
+    if "period" not in v or not v["items"]:
+        raise ValueError(f"{path.name}: no T line or no cycles (empty or cut short)")
     return v
 
 

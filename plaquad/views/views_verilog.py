@@ -14,6 +14,8 @@ every corner; each corner's figure is listed beside it (the Liberty files carry 
 from __future__ import annotations
 
 import json
+import math
+import re
 from pathlib import Path
 from plaquad.flow.paths import BUILD_ROOT
 
@@ -23,10 +25,11 @@ OUT = ROOT / "views" / "plaquad.v"
 NB = 8
 
 
-def timing(corner: str = "tt_025C_1v80") -> dict:
-    """Figures (ns) for the specify block, all from the characterisation of `corner`."""
+def timing(corner: str = "tt_025C_1v80", char_dir: Path | None = None) -> dict:
+    """Figures (ns) for the specify block, all from the characterisation of `corner`
+    (char_dir: a folder of records laid out as CHAR; default CHAR)."""
     from plaquad.views.views_liberty import load_char
-    c = load_char(corner)
+    c = load_char(corner, char_dir=char_dir)
     n = c["nldm"]
     ns = lambda x: round(x * 1e9, 3)
     t = dict(source=f"build/views/char/{corner}/char.json ({c['netlist']}, {c.get('view', 'schematic')} macro)",
@@ -37,21 +40,21 @@ def timing(corner: str = "tt_025C_1v80") -> dict:
              sleep_removal=ns(c["sleep_hold"]["value"]))
     for g in ("addr", "din", "we", "ce"):
         t[f"{g}_setup"], t[f"{g}_hold"] = ns(c[f"{g}_setup"]["value"]), ns(c[f"{g}_hold"]["value"])
-    t["wake"] = wake_times()
+    t["wake"] = wake_times(char_dir)
     return t
 
 
 TIMING_CORNERS = ("tt_025C_1v80", "ss_125C_1v62", "ff_n40C_1v98")
 
 
-def wake_times() -> dict:
+def wake_times(char_dir: Path | None = None) -> dict:
     """SLEEP fall -> first CLK rise (recovery, ns) of every timing corner whose characterisation is
     complete (views_char sleep_setup: from the settled sleep state, periphery supply at 0 V)."""
     from plaquad.views.views_liberty import IncompleteChar, load_char
     out = {}
     for c in TIMING_CORNERS:
         try:
-            out[c] = round(load_char(c)["sleep_setup"]["value"] * 1e9, 3)
+            out[c] = round(load_char(c, char_dir=char_dir)["sleep_setup"]["value"] * 1e9, 3)
         except IncompleteChar:
             pass
     return out
@@ -180,9 +183,160 @@ def text(t: dict) -> str:
 
 
 def write(path: Path = OUT, t: dict | None = None) -> Path:
+    """The model at `path`, written whole (a temporary file beside it, checked by
+    model_problems, then renamed)."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(t or timing()))
+    txt = text(t or timing())
+    bad = model_problems(txt)
+    if bad:
+        raise VerilogFailed(f"{path.name}: the writer's output fails its check: " + "; ".join(bad))
+    tmp = path.with_name(f".{path.name}.tmp")
+    tmp.write_text(txt)
+    tmp.replace(path)
     return path
+
+
+# ---- checks of a model: its text, Verilator's lint, Icarus on the vectors -----------------------
+class VerilogFailed(RuntimeError):
+    pass
+
+
+INPUTS = ["CE", "WE"] + [f"A{i}" for i in range(5)] + [f"DIN{b}" for b in range(NB)]
+_T = r"(\S+?)"         # a number field, read with float() (a NaN or a cut-off field is named)
+
+
+def _fields(where: str, vals) -> list[str]:
+    bad = []
+    for v in vals:
+        try:
+            ok = math.isfinite(float(v)) and float(v) >= 0
+        except ValueError:
+            ok = False
+        if not ok:
+            bad.append(f"{where}: {v!r} is not a time >= 0")
+    return bad
+
+
+def model_problems(txt: str) -> list[str]:
+    """What is missing or unreadable in a model's text: the module header with every port, the
+    closing endmodule, T_WAKE, the CLK -> DOUT path delay of each of the 8 outputs, the
+    $setuphold of each captured input, $recovery, $hold, both $width and $period, every figure a
+    finite time."""
+    if not txt.strip():
+        return ["empty model"]
+    bad = []
+    m = re.search(r"^module plaquad \((.*?)^\);", txt, re.M | re.S)
+    if not m:
+        bad.append("no 'module plaquad (...);' header")
+    else:
+        ports = set(re.findall(r"(?:input|output|inout)\s+(\w+)", m.group(1)))
+        want = {"CLK", "SLEEP", *INPUTS, *(f"DOUT{b}" for b in range(NB))}
+        bad += [f"port {p} missing" for p in sorted(want - ports)]
+    if not re.search(r"^endmodule\s*$", txt, re.M):
+        bad.append("no endmodule (file cut short)")
+    w = re.search(rf"parameter real T_WAKE = {_T};", txt)
+    bad += ["no T_WAKE parameter"] if not w else _fields("T_WAKE", [w.group(1)])
+    for b in range(NB):
+        d = re.search(rf"\(posedge CLK => \(DOUT{b} : 1'bx\)\) = \({_T}, {_T}\);", txt)
+        bad += [f"DOUT{b}: no CLK -> DOUT{b} path delay"] if not d else _fields(f"CLK -> DOUT{b}", d.groups())
+    for p in INPUTS:
+        c = re.search(rf"\$setuphold\(posedge CLK, {p}, {_T}, {_T}, notifier\);", txt)
+        bad += [f"{p}: no $setuphold check"] if not c else _fields(f"{p} $setuphold", c.groups())
+    for name, pat in (("$recovery", r"\$recovery\(negedge SLEEP, posedge CLK, {t}, notifier\);"),
+                      ("$hold SLEEP", r"\$hold\(posedge CLK, posedge SLEEP, {t}, notifier\);"),
+                      ("$width high", r"\$width\(posedge CLK, {t}, 0, notifier\);"),
+                      ("$width low", r"\$width\(negedge CLK, {t}, 0, notifier\);"),
+                      ("$period", r"\$period\(posedge CLK, {t}, notifier\);")):
+        c = re.search(pat.format(t=_T), txt)
+        bad += [f"no {name} check"] if not c else _fields(name, c.groups())
+    return bad
+
+
+def lint(model: Path) -> list[str]:
+    """Verilator's lint (-Wall, with and without USE_POWER_PINS): a non-zero exit or any
+    warning is a problem (named with Verilator's own lines)."""
+    from plaquad.flow import tool_run
+    if not Path(model).exists():
+        return [f"{model} missing"]
+    bad = []
+    for defs in ([], ["-DUSE_POWER_PINS"]):
+        r = tool_run.run(["verilator", "--lint-only", "-Wall", *defs, str(model)])
+        msgs = [l for l in (r.stdout + r.stderr).splitlines() if l.startswith(("%Warning", "%Error"))]
+        if r.returncode != 0 or msgs:
+            bad.append(f"verilator {' '.join(defs) or '(no defines)'} exited {r.returncode}: "
+                       + ("; ".join(msgs[:5]) or (r.stdout + r.stderr).strip()[-500:] or "no output"))
+    return bad
+
+
+def simulate(model: Path, tb: Path, cwd: Path, plus: list[str] = ()) -> str:
+    """Icarus: compile model + tb into cwd/sim.vvp and run it; the run's output (also
+    cwd/sim.log). Both files of an earlier run are deleted first; a non-zero exit of iverilog or
+    vvp, or no compiled file, raises VerilogFailed naming the tool and its status."""
+    from plaquad.flow import tool_run
+    model, tb, cwd = Path(model).resolve(), Path(tb).resolve(), Path(cwd).resolve()   # the tools run in cwd
+    cwd.mkdir(parents=True, exist_ok=True)
+    exe, log = cwd / "sim.vvp", cwd / "sim.log"
+    exe.unlink(missing_ok=True)
+    log.unlink(missing_ok=True)
+    for f in (model, tb):
+        if not Path(f).exists():
+            raise VerilogFailed(f"{f} missing")
+    r = tool_run.run(["iverilog", "-g2012", "-gspecify", "-o", str(exe), str(model), str(tb)], cwd=cwd)
+    if r.returncode != 0 or not exe.exists():
+        raise VerilogFailed(f"iverilog exited {r.returncode}" + ("" if exe.exists() else ", no sim.vvp")
+                            + f" on {Path(model).name} + {Path(tb).name}: {(r.stdout + r.stderr).strip()[-800:] or 'no output'}")
+    r = tool_run.run(["vvp", "-n", str(exe), *plus], cwd=cwd)
+    out = r.stdout + r.stderr
+    log.write_text(out)
+    if r.returncode != 0:
+        raise VerilogFailed(f"vvp exited {r.returncode} on {Path(tb).name} {' '.join(plus)}: {out.strip()[-800:] or 'no output'}")
+    return out
+
+
+def vector_problems(model: Path, vec: Path, cwd: Path, tb: Path | None = None) -> list[str]:
+    """The vector testbench on `model` with `vec`: it must print 'VEC PASS n reads' with n the
+    vector file's R lines (a file that cannot be read, a run that fails, a report without that
+    line or with another count are problems)."""
+    from plaquad.views import views_vectors as vv
+    tb = tb or vv.VEC_DIR / "tb_plaquad.v"
+    try:
+        reads = sum(1 for it in vv.parse(Path(vec))["items"] if it[0] == "R")
+        out = simulate(model, tb, cwd, [f"+VEC={Path(vec).resolve()}"])
+    except (VerilogFailed, ValueError, OSError) as e:
+        return [f"{Path(vec).name}: {e}"]
+    m = re.findall(r"^VEC PASS (\d+) reads$", out, re.M)
+    if len(m) != 1:
+        why = [l for l in out.splitlines() if l.startswith("VEC ")][:5]
+        return [f"{Path(vec).name}: no 'VEC PASS n reads' line ({'; '.join(why) or 'testbench printed no VEC line'})"]
+    if int(m[0]) != reads:
+        return [f"{Path(vec).name}: VEC PASS {m[0]} reads, the vector file has {reads}"]
+    return []
+
+
+def sleep_problems(model: Path, cwd: Path, tb: Path | None = None) -> list[str]:
+    """The sleep testbench (a read in sleep gives X, the data survive): 'SLEEPX PASS' and no FAIL."""
+    from plaquad.views import views_vectors as vv
+    tb = tb or vv.VEC_DIR / "tb_sleep_x.v"
+    try:
+        out = simulate(model, tb, cwd)
+    except VerilogFailed as e:
+        return [f"{tb.name}: {e}"]
+    if "SLEEPX PASS" not in out.splitlines() or "SLEEPX FAIL" in out:
+        why = [l for l in out.splitlines() if l.startswith("SLEEPX")][:5]
+        return [f"{tb.name}: no 'SLEEPX PASS' ({'; '.join(why) or 'testbench printed no SLEEPX line'})"]
+    return []
+
+
+def check(model: Path, cwd: Path, vecs: list[Path] | None = None) -> list[str]:
+    """Every check of a model: its text, the lint, each vector file (default: the committed
+    ones) and the sleep bench."""
+    from plaquad.views import views_vectors as vv
+    if not Path(model).exists():
+        return [f"{model} missing"]
+    bad = model_problems(Path(model).read_text()) + lint(model)
+    for vec in vecs if vecs is not None else sorted(vv.VEC_DIR.glob("*.vec")):
+        bad += vector_problems(model, vec, cwd / vec.stem)
+    return bad + sleep_problems(model, cwd / "sleep")
 
 
 if __name__ == "__main__":
