@@ -7,7 +7,10 @@
 #                   and rewrite the macro datasheet (blocks/plaquad/README.md, plaquad/benches/datasheet.py)
 #   make open       print the one open list (first line OPEN ITEMS: N)
 #   make release    refuses while the open list holds an item or the gate fails
-#   make views      integrator views (vectors, Liberty per characterised corner, Verilog, LEF)
+#   make views      integrator views (vectors, Liberty per corner, Verilog, LEF, views/README.md):
+#                   each made and checked in build/views/stage/ first; committed files are replaced
+#                   only when every view passed (else exit 1, nothing touched); a corner not
+#                   characterised in build/ keeps its committed record and Liberty file
 #                   VIEWS_CHAR="tt_025C_1v80 ..." characterises those corners first (hours)
 SHELL   := /bin/bash
 PY311   ?= python3.11

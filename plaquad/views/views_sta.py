@@ -151,9 +151,15 @@ def time_tiny(lib: Path, corner: str, cwd: Path, period: float, hold_buffers: bo
     """Slack of the worst setup (max) and hold (min) path of the tiny design, and whether the
     worst max path goes through the macro's CLK -> DOUT arc; all output kept. StaFailed when sta
     fails or a report is missing or unreadable."""
+    from plaquad.views.views_liberty import lib_problems
     lib = Path(lib).resolve()          # OpenSTA runs in cwd
     if not lib.exists():
         raise StaFailed(f"no Liberty file {lib}")
+    # OpenSTA reads a NaN in a table, or a pin without its setup/hold group, without a word: the
+    # slacks of such a file would be a pass of checks that were never made
+    bad = lib_problems(lib.read_text(), corner)
+    if bad:
+        raise StaFailed(f"{lib.name} fails the Liberty check: " + "; ".join(bad[:5]))
     cwd.mkdir(parents=True, exist_ok=True)
     (cwd / "tiny.v").write_text(tiny_design(hold_buffers))
     script = [f"read_liberty {hd_lib(corner)}", f"read_liberty {lib}", "read_verilog tiny.v", "link_design tiny",

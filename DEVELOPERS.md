@@ -88,3 +88,36 @@
 - Re-measuring without re-simulating: the extracted macro bench keeps `sim_s.txt` with each deck's
   digest; `bench_macro_pex.REUSE = True` then measures the existing raw files (used when a new row is
   read off runs already made, e.g. `write_wl_pulse`).
+
+## `make views` never loses a committed view; the views' checks fail when they cannot run (issue 17)
+- `make views` (plaquad/views/views_make.py, `main(argv) -> exit status`) makes every view in
+  `BUILD_ROOT/views/stage/` and checks it there: vectors parsed back; each corner's Liberty file
+  by `views_liberty.lib_problems` and OpenSTA's read; `views/plaquad.v` by
+  `views_verilog.check` (text, Verilator, Icarus on every vector file and the sleep bench);
+  `views/plaquad.lef` by `views_lef.check` against the GDS Magic wrote; `views/README.md` with
+  every timing corner's bare hold slack (`views_sta.bare_hold_slack`). Only when all of that
+  passed are the files that changed moved into place (temporary file beside each, renamed);
+  otherwise it prints `FAILED: ...` lines and `NOTHING REPLACED` and exits 1.
+- Records: a corner whose `build/views/char/<corner>/char.json` is complete replaces its
+  committed `views/char/<corner>.json`; a corner with no build record keeps its committed
+  record and Liberty file and says so (exit 0: a fresh clone's `make views` leaves `git status`
+  clean). A build record that is there but incomplete or unreadable, or whose timing parts come
+  from the schematic where the committed ones are from the extracted macro, is a failure. No
+  sta (or a failed sta run, or a missing Liberty file) fails the README: never a shorter one.
+- Checks that name what is wrong (all return a list of problems or raise with the reason):
+  `views_liberty.lib_problems(text, corner)` / `check_libs(corners, folder)` (a small Liberty
+  parser: unparsable statement, group not closed = cut short, every pin, setup/hold per input,
+  SLEEP recovery/hold, the four DOUT tables, leakage, every number finite; OpenSTA reads a NaN or
+  a missing timing group silently); `views_sta.sta` (old `sta.log` deleted first; exit status;
+  an end marker the script prints last) and `parse_tiny` (each report between `PLAQUAD_SECTION`
+  markers must hold one finite slack; wns/tns); `views_sta.time_tiny` refuses a Liberty file that
+  fails `lib_problems`; `views_lef.syntax_problems` / `check_file` (unparsable line, END LIBRARY,
+  a PIN without PORT); `views_lef.mag_to_gds` deletes the old GDS first; `views_verilog.
+  model_problems`, `lint`, `simulate` (old `sim.vvp`/`sim.log` deleted; iverilog and vvp exit
+  status), `vector_problems` (`VEC PASS n` with n the file's reads); `views_vectors.parse` names a
+  bad line. `views_char.characterize` writes its record through a temporary file.
+- tests/test_07_views_inputs.py: `make views` in a copy of the tree (fresh, bad build records, a
+  new complete record, sta failing or missing, a corner with neither record nor Liberty, Magic
+  failing with a stale GDS), and each check on empty, truncated, one-part-missing, NaN,
+  unparsable and missing inputs and with tools (sta, magic, iverilog, vvp, verilator) replaced by
+  stand-ins that exit 1 (with a stale report left in place) or print a garbled report. ~0.5 CPU-min.
