@@ -112,8 +112,25 @@ def test_make_views_without_characterisation_keeps_every_view(tree):
     assert changed(before, digests(t)) == [], out
     assert rc == 0, out
     for c in ALL:
-        assert re.search(rf"^{c}: not characterised in build/ .* views/plaquad__{c}\.lib are kept", out, re.M), out
+        assert re.search(rf"^{c}: not characterised in build/ .* views/plaquad__{c}\.lib is made from it", out, re.M), out
+        assert f"kept views/plaquad__{c}.lib (as committed)" in out, out
     assert "removed" not in out and "FAILED" not in out, out
+
+
+def test_make_views_remakes_a_liberty_file_from_its_committed_record(tree):
+    """tt's committed Liberty file differs from the writer's output of its committed record (a
+    line added, as a writer change would): exit 0, the file is made again from that record (the
+    repository's file), said so; nothing else changes."""
+    t, before = tree
+    lib = t / "views" / f"plaquad__{TT}.lib"
+    lib.write_text(lib.read_text() + "/* an edit the record does not hold */\n")
+    edited = digests(t)
+    rc, out = make_views(t)
+    assert rc == 0, out
+    assert changed(edited, digests(t)) == [f"views/plaquad__{TT}.lib"], out
+    assert lib.read_text() == (VIEWS / f"plaquad__{TT}.lib").read_text()
+    assert f"wrote views/plaquad__{TT}.lib from its committed record views/char/{TT}.json" in out, out
+    assert changed(before, digests(t)) == []
 
 
 def test_make_views_refuses_a_bad_build_record_and_replaces_nothing(tree):

@@ -14,8 +14,8 @@ from pathlib import Path
 import pytest
 
 from plaquad.benches import bench_macro as bm
-from plaquad.flow import tool_run
 from plaquad.views import views_vectors as vv
+from plaquad.views import views_verilog as vlog
 
 # CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
 pytestmark = pytest.mark.cost(1.9)
@@ -28,12 +28,9 @@ VECS = sorted(vv.VEC_DIR.glob("*.vec"))
 
 
 def _icarus(model: Path, tb: Path, tmp: Path, plus: list[str] = ()) -> str:
+    """views_verilog.simulate: a failed compile or run raises, naming the tool and its status."""
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
-    exe = tmp / "sim.vvp"
-    r = tool_run.run(["iverilog", "-g2012", "-gspecify", "-o", str(exe), str(model), str(tb)])
-    assert r.returncode == 0, r.stderr
-    r = tool_run.run(["vvp", "-n", str(exe), *plus])
-    return r.stdout + r.stderr
+    return vlog.simulate(model, tb, tmp, list(plus))
 
 
 def _fault(tmp: Path, old: str, new: str) -> Path:
@@ -81,9 +78,7 @@ def test_vectors_are_the_transistor_bench_operations():
 
 def test_model_lints_in_verilator():
     assert shutil.which("verilator"), "Verilator is not on PATH"
-    for defs in ([], ["-DUSE_POWER_PINS"]):
-        r = tool_run.run(["verilator", "--lint-only", "-Wall", *defs, str(MODEL)])
-        assert r.returncode == 0 and "%Warning" not in r.stderr and "%Error" not in r.stderr, r.stderr
+    assert vlog.lint(MODEL) == []
 
 
 def test_model_power_pins_and_specify():

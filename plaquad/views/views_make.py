@@ -60,6 +60,7 @@ class Run:
 
     def __init__(self):
         self.staged: dict[Path, Path] = {}
+        self.from_committed: dict[Path, Path] = {}     # Liberty file -> the committed record it is made from
         self.notes: list[str] = []
         self.failures: list[str] = []
 
@@ -130,9 +131,9 @@ def choose_record(run: Run, corner: str, rec_dir: Path) -> dict | None:
     except views_liberty.IncompleteChar as e:
         run.failures.append(f"{corner}: the committed record {shown(committed)} is not complete ({e})")
         return None
-    run.notes.append(f"{corner}: not characterised in build/ ({shown(build)} missing): the committed "
-                     f"{shown(committed)} and views/plaquad__{corner}.lib are kept (the file is checked "
-                     "as the writer makes it of that record)")
+    run.notes.append(f"{corner}: not characterised in build/ ({shown(build)} missing): the committed record "
+                     f"{shown(committed)} is kept and views/plaquad__{corner}.lib is made from it")
+    run.from_committed[VIEWS / f"plaquad__{corner}.lib"] = committed
     return rec
 
 
@@ -228,14 +229,16 @@ def install(run: Run) -> None:
     """Move every staged file into place (temporary file beside it, renamed); equal ones stay."""
     for dest, p in run.staged.items():
         new = p.read_bytes()
+        rec = run.from_committed.get(dest)
         if dest.exists() and dest.read_bytes() == new:
-            run.notes.append(f"unchanged {shown(dest)}")
+            run.notes.append(f"kept {shown(dest)} (as committed)" if rec else f"unchanged {shown(dest)}")
             continue
         dest.parent.mkdir(parents=True, exist_ok=True)
         tmp = dest.with_name(f".{dest.name}.{os.getpid()}.tmp")
         tmp.write_bytes(new)
         tmp.replace(dest)
-        run.notes.append(f"wrote {shown(dest)}")
+        run.notes.append(f"wrote {shown(dest)}" + (f" from its committed record {shown(rec)} (the writer's "
+                                                     "output of that record changed)" if rec else ""))
 
 
 def make(char=(), jobs: int = 2) -> Run:
@@ -251,7 +254,7 @@ def make(char=(), jobs: int = 2) -> Run:
     rec_dir = STAGE / "records"
     recs = {}
     for c in LIB_CORNERS:
-        rec = choose_record(run, c, rec_dir)
+        rec = run.step(f"{c}: record", choose_record, run, c, rec_dir)
         if rec is not None and run.step(f"views/plaquad__{c}.lib", stage_lib, run, c, rec_dir):
             recs[c] = rec
     run.step("views/char/pex_proof_*.json", stage_proofs, run)

@@ -87,7 +87,9 @@ def run(corner: str = "tt", pattern: str = "ckb", lib: Path | None = None) -> di
          and not (math.isnan(r["clk_dout_bench"]) or math.isnan(r["clk_dout_harness"]))]
     res["clk_dout_max_diff_s"] = max(d) if d else None
     OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / f"{corner}_{pattern}.json").write_text(json.dumps(res, indent=1))
+    tmp = OUT / f".{corner}_{pattern}.json.tmp"         # whole or not at all: `make views` copies it
+    tmp.write_text(json.dumps(res, indent=1))
+    tmp.replace(OUT / f"{corner}_{pattern}.json")
     return res
 
 
