@@ -16,16 +16,26 @@ Steps (each writes only into build/<name>/<step>/):
          equal (PEX_C_TOL) to the C-only extraction of the same run (<name>_c.spice).
 Every step exits non-zero when it fails.  The functions take `mag=` / `sch_netlist=` so that
 planted faults (plaquad/planted/faults_layout.py) run through exactly the same code.
+
+A check that cannot run fails: each step deletes the reports, logs, netlists and summaries of its
+previous run before it starts, a tool's non-zero exit is a FAIL naming the tool and its status
+(even when a report was written), and each report must hold the sections the verdict reads
+(Magic's MAGICDRC count line of every part; the lyrdb's <categories> of every deck part run and
+its <items>; netgen's final line and the device/net summary, netlist verdict and pin-matching
+result of every cell it compared; R, C and parsable values in both PEX netlists).  A missing
+section is a FAIL that names it (`reasons` / `problems` of the step's result).
 """
 from __future__ import annotations
 
 import argparse
+import functools
 import json
 import os
 import re
 import shutil
 import subprocess
 import sys
+import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -127,6 +137,27 @@ def cell_size(mag: Path) -> tuple[float, float]:
 
 
 # ------------------------------------------------------------------ tool runners
+class StepFailed(RuntimeError):
+    """A flow step that could not produce its result (a tool's non-zero exit, a file it did not
+    write). Never tool_run.TimedOut (the hang guard), which is not caught as a result."""
+
+
+def clear(folder: Path, *patterns: str) -> None:
+    """Delete what an earlier run left in folder (files or folders matching the glob patterns):
+    a step never reads a previous run's report, log, netlist or summary as its own."""
+    for pat in patterns:
+        for p in folder.glob(pat):
+            if p.is_dir() and not p.is_symlink():
+                shutil.rmtree(p)
+            else:
+                p.unlink(missing_ok=True)
+
+
+def exit_problem(tool: str, r: subprocess.CompletedProcess, where: str = "") -> str | None:
+    """The failure a non-zero exit status stands for (None for 0)."""
+    return None if r.returncode == 0 else f"{tool} exited with status {r.returncode}" + (f" ({where})" if where else "")
+
+
 def magic(script: Path | str, cwd: Path, guard: float = tool_run.GUARD_SHORT) -> subprocess.CompletedProcess:
     """Magic (headless, the kit's rc) on a Tcl script file in cwd, under the hang guard
     (tool_run.TimedOut when reached). The caller judges the exit status and what was written."""
@@ -134,18 +165,26 @@ def magic(script: Path | str, cwd: Path, guard: float = tool_run.GUARD_SHORT) ->
                         cwd=cwd, guard=guard)
 
 
-def run_magic(script: str, cwd: Path, tag: str, guard: float = tool_run.GUARD_LAYOUT) -> str:
-    """Run a Magic Tcl script (headless) in cwd; the script and its log stay in cwd. A nonzero
-    exit raises; so does the hang guard (GUARD_LAYOUT: DRC and extraction of the whole macro)."""
+def magic_script(script: str, cwd: Path, tag: str, guard: float = tool_run.GUARD_LAYOUT) -> tuple[str, int]:
+    """Run a Magic Tcl script (headless) in cwd; the script and its log (<tag>.log, deleted
+    first) stay in cwd. Returns (log, exit status); the hang guard raises tool_run.TimedOut."""
     cwd.mkdir(parents=True, exist_ok=True)
     tcl = cwd / f"{tag}.tcl"
+    (cwd / f"{tag}.log").unlink(missing_ok=True)
     paths = "".join(f"addpath {p}\n" for p in search_paths())
     tcl.write_text("drc off\nsnap internal\n" + paths + script + "\nquit -noprompt\n")
     r = magic(tcl.name, cwd, guard)
     log = r.stdout + r.stderr
     (cwd / f"{tag}.log").write_text(log)
-    if r.returncode != 0:
-        raise RuntimeError(f"magic failed ({r.returncode}) on {tcl}:\n{log[-3000:]}")
+    return log, r.returncode
+
+
+def run_magic(script: str, cwd: Path, tag: str, guard: float = tool_run.GUARD_LAYOUT) -> str:
+    """magic_script, and a non-zero exit raises StepFailed naming Magic and its status; so does
+    the hang guard (GUARD_LAYOUT: DRC and extraction of the whole macro)."""
+    log, rc = magic_script(script, cwd, tag, guard)
+    if rc != 0:
+        raise StepFailed(f"magic exited with status {rc} on {cwd / (tag + '.tcl')}:\n{log[-3000:]}")
     return log
 
 
@@ -157,27 +196,120 @@ def _load(mag: Path) -> str:
     return f"load {mag.with_suffix('')}\nselect top cell\n"
 
 
+KLAYOUT_PARTS = ("feol", "beol", "offgrid")     # the deck parts every run switches on
+
+
+def klayout_deck() -> Path:
+    return pdk_root() / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
+
+
 def klayout_drc(gds: Path, report: Path, threads: int | None = 2, guard: float = tool_run.GUARD_LAYOUT) -> dict:
-    """The kit's KLayout deck on gds with thr = tool_run.jobs(threads) (never above the cap)."""
-    deck = pdk_root() / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
-    cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={report}",
-           "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true", "-rd", f"thr={tool_run.jobs(threads)}"]
+    """The kit's KLayout deck (parts KLAYOUT_PARTS) on gds with thr = tool_run.jobs(threads) (never
+    above the cap). The report and its log are deleted first; a non-zero exit, a missing report
+    or a report without the sections parse_lyrdb requires is in `errors`: never a count of 0."""
+    cmd = ["klayout", "-b", "-r", str(klayout_deck()), "-rd", f"input={gds}", "-rd", f"report={report}"]
+    cmd += [x for p in KLAYOUT_PARTS for x in ("-rd", f"{p}=true")] + ["-rd", f"thr={tool_run.jobs(threads)}"]
+    log = report.with_suffix(".log")
     report.unlink(missing_ok=True)       # a report left by an earlier run is never read as this one's
+    log.unlink(missing_ok=True)
     r = tool_run.run(cmd, guard=guard)
-    report.with_suffix(".log").write_text(r.stdout + r.stderr)
+    log.write_text(r.stdout + r.stderr)
+    res = parse_lyrdb(report) if report.exists() else \
+        {"count": None, "by_rule": {}, "by_part": {}, "errors": [f"KLayout wrote no report {report.name}"]}
+    bad = exit_problem("klayout", r, f"log {log.name}")
+    if bad:
+        res["errors"].insert(0, bad)
+    if res["errors"]:
+        res["errors"] = [f"{gds.name}: {e}" for e in res["errors"]]
+    return res
+
+
+@functools.lru_cache(maxsize=4)
+def deck_categories(deck: Path) -> dict[str, dict[str, frozenset]]:
+    """{part: {"all": every category the part's sections of the deck output, "always": those
+    output outside any nested `if` (written to the lyrdb by every run of the part, clean or
+    not)}}, read from the deck itself (`if FEOL` ... `end #FEOL`, BEOL, OFFGRID). Checked on
+    clean qccm12t reports: every category of the lyrdb belongs to exactly one part and every
+    `always` category is present."""
+    found: dict[str, dict[str, set]] = {}
+    part, depth = None, 0
+    for ln in deck.read_text().splitlines():
+        s = ln.strip()
+        if s.startswith("#"):
+            continue
+        if part is None:
+            m = re.match(r"if\s+(FEOL|BEOL|OFFGRID)\s*$", s)
+            if m:
+                part, depth = m.group(1).lower(), 1
+                found.setdefault(part, {"all": set(), "always": set()})
+            continue
+        if re.match(r"(if|unless|case|while|begin)\b", s) or re.search(r"\bdo\s*(\|[^|]*\|)?\s*$", s):
+            depth += 1
+        elif re.match(r"end\b", s):
+            depth -= 1
+            if depth == 0:
+                part = None
+            continue
+        for m in re.finditer(r"""\.output\(\s*["']([^"']+)["']""", s):
+            found[part]["all"].add(m.group(1))
+            if depth == 1:
+                found[part]["always"].add(m.group(1))
+    return {p: {k: frozenset(v) for k, v in d.items()} for p, d in found.items()}
+
+
+def parse_lyrdb(report: Path, parts: tuple[str, ...] = KLAYOUT_PARTS, deck: Path | None = None) -> dict:
+    """Errors of a KLayout report database, by rule and by deck part. The report must be a
+    whole XML report database holding <categories> with every category that each deck part in
+    `parts` always writes (deck_categories) and an <items> section; anything else is listed in
+    `errors` (and `count` is None when the items cannot be counted)."""
+    res: dict = {"count": None, "by_rule": {}, "by_part": {}, "errors": []}
+    err = res["errors"]
     if not report.exists():
-        raise RuntimeError(f"KLayout DRC wrote no report for {gds}:\n{r.stdout[-2000:]}{r.stderr[-2000:]}")
-    return parse_lyrdb(report)
-
-
-def parse_lyrdb(report: Path) -> dict:
-    txt = report.read_text()
-    cats: dict[str, int] = {}
-    for item in re.findall(r"<item>(.*?)</item>", txt, re.S):
-        m = re.search(r"<category>'?([^<']+)'?</category>", item)
-        c = m.group(1) if m else "?"
-        cats[c] = cats.get(c, 0) + 1
-    return {"count": sum(cats.values()), "by_rule": cats}
+        err.append(f"no report {report.name}")
+        return res
+    txt = report.read_text(errors="replace")
+    if not txt.strip():
+        err.append(f"{report.name} is empty")
+        return res
+    try:
+        root = ET.fromstring(txt)
+    except ET.ParseError as e:
+        err.append(f"{report.name} is not a whole XML file (truncated?): {e}")
+        return res
+    if root.tag != "report-database":
+        err.append(f"{report.name}: root element <{root.tag}>, not <report-database>")
+        return res
+    cats_el, items_el = root.find("categories"), root.find("items")
+    names = {c.findtext("name", "").strip() for c in cats_el.findall("category")} if cats_el is not None else set()
+    if cats_el is None:
+        err.append(f"{report.name} has no <categories> section")
+    if items_el is None:
+        err.append(f"{report.name} has no <items> section")
+    known = deck_categories(deck or klayout_deck())
+    part_of = {c: p for p, d in known.items() for c in d["all"]}
+    for p in parts:
+        want = known.get(p, {}).get("always", frozenset())
+        miss = sorted(want - names)
+        if not want:
+            err.append(f"the deck has no categories for part {p}")
+        elif len(miss) == len(want):
+            err.append(f"{report.name} holds no category of deck part {p} (e.g. {miss[0]}): the part did not run")
+        elif miss:
+            err.append(f"{report.name} lacks {len(miss)} categories of deck part {p}: {', '.join(miss[:5])}")
+    if items_el is None:
+        return res
+    for item in items_el.findall("item"):
+        c = (item.findtext("category") or "").strip().strip("'")
+        if not c:
+            err.append(f"{report.name}: an item without a category")
+            continue
+        res["by_rule"][c] = res["by_rule"].get(c, 0) + 1
+        p = part_of.get(c, "?")
+        res["by_part"][p] = res["by_part"].get(p, 0) + 1
+        if c not in names:
+            err.append(f"{report.name}: item of undeclared category {c}")
+    res["count"] = sum(res["by_rule"].values())
+    return res
 
 
 # ------------------------------------------------------------------ DRC
@@ -199,12 +331,63 @@ def tile_tcl(name: str, w: float, h: float, nx: int = 2, ny: int = 2) -> str:
     return s
 
 
+def parse_magic_drc(log: str, parts: list[str]) -> tuple[dict, list[str]]:
+    """({part: {"count", "why"}}, errors) from Magic's `MAGICDRC <part> <count>` and `DRCWHY <part>
+    <n> <rule>` lines. A part of `parts` without its count line, a count line that does not
+    parse, a part counted twice or a DRCWHY line that does not parse is an error."""
+    res: dict = {}
+    errors: list[str] = []
+    for ln in tagged(log, "MAGICDRC"):
+        f = ln.split()
+        if len(f) != 2 or not f[1].isdigit():
+            errors.append(f"unparsable Magic DRC count line 'MAGICDRC {ln}'")
+        elif f[0] in res:
+            errors.append(f"Magic printed two DRC counts for {f[0]}")
+        else:
+            res[f[0]] = {"count": int(f[1]), "why": []}
+    for ln in tagged(log, "DRCWHY"):
+        f = ln.split(" ", 2)
+        if len(f) != 3 or not f[1].isdigit() or f[0] not in res:
+            errors.append(f"unparsable Magic DRC rule line 'DRCWHY {ln}'")
+        else:
+            res[f[0]]["why"].append(f"{f[1]} x {f[2]}")
+    errors += [f"Magic printed no DRC count (MAGICDRC {k}) for part {k}" for k in parts if k not in res]
+    errors += [f"Magic printed a DRC count for part {k}, which this run does not check" for k in res if k not in parts]
+    return res, errors
+
+
+def drc_reasons(res: dict) -> list[str]:
+    """Why a DRC result fails: the checks that could not run, then every part with errors."""
+    out = list(res["errors"])
+    for k, v in res["magic"].items():
+        if v["count"]:
+            out.append(f"magic drc(full) {k}: {v['count']} errors")
+    for k, v in res["klayout"].items():
+        for p, n in sorted(v["by_part"].items()):
+            rules = sorted(r for r in v["by_rule"] if p == "?" or r in deck_categories(klayout_deck())[p]["all"])
+            out.append(f"klayout {k} {p}: {n} errors ({', '.join(rules)})")
+    return out
+
+
 def drc(name: str, mag: Path | None = None, out: Path | None = None, tile: bool | None = None,
         jobs: int = 2) -> dict:
+    """Magic drc(full) of the layout (part `cell`), the 2x2 tile (`tile`, bit cells) and the
+    flattened block (`flat`, hierarchical layouts), and the KLayout deck on the cell's and the
+    tile's GDS. Pass = every part of both tools counted, 0 errors each. `reasons` names every
+    failure: a tool's exit status, a missing count line, report or report section, each part
+    with errors."""
     mag = Path(mag) if mag else mag_path(name)
     out = out or out_dir(name, "drc")
+    out.mkdir(parents=True, exist_ok=True)
+    clear(out, "drc.tcl", "drc.log", "drc_summary.json", *(f"{c}.{x}" for c in (name, f"tile_{name}")
+                                                          for x in ("gds", "lyrdb", "log")), f"tile_{name}.mag")
+    res: dict = {"name": name, "mag": str(mag), "size_um": [None, None], "magic": {}, "klayout": {}, "errors": []}
+    if not mag.exists():
+        res["errors"].append(f"no layout {mag}")
+        return drc_verdict(res, out)
     tile = is_bitcell(name) if tile is None else tile
     w, h = cell_size(mag)
+    res["size_um"] = [w, h]
     gds = out / f"{name}.gds"
     script = _load(mag) + _drc_tcl("cell") + f"gds write {gds}\n"
     if tile:
@@ -216,51 +399,61 @@ def drc(name: str, mag: Path | None = None, out: Path | None = None, tile: bool 
     flat = has_subcells(mag)
     if flat:  # a hierarchical block: also check a flattened copy, every interaction as plain paint
         script += f"load {mag.stem}\nflatten {name}_flat\nload {name}_flat\nselect top cell\n" + _drc_tcl("flat")
-    log = run_magic(script, out, "drc")
-    res: dict = {"name": name, "mag": str(mag), "size_um": [w, h], "magic": {}, "klayout": {}}
-    for ln in tagged(log, "MAGICDRC"):
-        k, v = ln.split()
-        res["magic"][k] = {"count": int(v), "why": []}
-    for ln in tagged(log, "DRCWHY"):
-        k, n, why = ln.split(" ", 2)
-        res["magic"][k]["why"].append(f"{n} x {why}")
+    log, rc = magic_script(script, out, "drc")
+    if rc != 0:
+        res["errors"].append(f"magic exited with status {rc} (drc.log)")
+    parts = ["cell"] + (["tile"] if tile else []) + (["flat"] if flat else [])
+    res["magic"], errs = parse_magic_drc(log, parts)
+    res["errors"] += errs
     targets = {"cell": gds} | ({"tile": out / f"tile_{name}.gds"} if tile else {})
+    for k, g in list(targets.items()):
+        if not g.exists():
+            res["errors"].append(f"Magic wrote no {g.name}: KLayout DRC of {k} not run")
+            res["klayout"][k] = {"count": None, "by_rule": {}, "by_part": {}, "errors": [f"no {g.name}"]}
+            del targets[k]
     jobs = tool_run.jobs(jobs)           # KLayout threads over every deck run at once
     thr = min(2, jobs)
-    with ThreadPoolExecutor(max_workers=min(len(targets), max(1, jobs // thr))) as ex:
-        futs = {k: ex.submit(klayout_drc, g, out / f"{g.stem}.lyrdb", thr) for k, g in targets.items()}
-        for k, f in futs.items():
-            res["klayout"][k] = f.result()
-    missing = [k for k in list(targets) + (["flat"] if flat else []) if k not in res["magic"]]
-    res["pass"] = (not missing and all(v["count"] == 0 for v in res["magic"].values())
-                   and all(v["count"] == 0 for v in res["klayout"].values()))
-    if missing:
-        res["error"] = f"Magic produced no DRC count for {missing}"
+    if targets:
+        with ThreadPoolExecutor(max_workers=min(len(targets), max(1, jobs // thr))) as ex:
+            futs = {k: ex.submit(klayout_drc, g, out / f"{g.stem}.lyrdb", thr) for k, g in targets.items()}
+            for k, f in futs.items():
+                res["klayout"][k] = f.result()
+                res["errors"] += [f"klayout {k}: {e}" for e in res["klayout"][k]["errors"]]
+    return drc_verdict(res, out)
+
+
+def drc_verdict(res: dict, out: Path) -> dict:
+    res["reasons"] = drc_reasons(res)
+    res["pass"] = not res["reasons"]
     (out / "drc_summary.json").write_text(json.dumps(res, indent=1))
     return res
 
 
 def print_drc(res: dict) -> None:
-    print(f"DRC {res['name']} ({res['mag']}), cell {res['size_um'][0]:.3f} x {res['size_um'][1]:.3f} um")
+    w, h = res["size_um"]
+    print(f"DRC {res['name']} ({res['mag']})" + (f", cell {w:.3f} x {h:.3f} um" if w is not None else ""))
     for k in sorted(set(res["magic"]) | set(res["klayout"])):
         m = res["magic"].get(k, {}).get("count", "missing")
         kl = res["klayout"].get(k, {}).get("count", "n/a" if k == "flat" else "missing")
-        print(f"  {k:5s} magic drc(full): {m}   klayout sky130A_mr.drc: {kl}")
+        print(f"  {k:5s} magic drc(full): {m}   klayout sky130A_mr.drc: {'missing' if kl is None else kl}")
         for why in res["magic"].get(k, {}).get("why", []):
             print(f"        magic: {why}")
         for rule, n in res["klayout"].get(k, {}).get("by_rule", {}).items():
             print(f"        klayout: {n} x {rule}")
-    print("  DRC", "PASS" if res["pass"] else "FAIL")
+    print("  DRC", "PASS" if res["pass"] else "FAIL: " + "; ".join(res["reasons"]))
 
 
 # ------------------------------------------------------------------ extraction
 def extract_lvs(name: str, mag: Path, out: Path) -> Path:
+    """Magic's LVS extraction of mag into out/<name>_lay.spice (it and the .ext files of an
+    earlier run deleted first); StepFailed when Magic exits non-zero or writes no netlist."""
     sp = out / f"{name}_lay.spice"
+    clear(out, sp.name, "*.ext", "extract.tcl", "extract.log")
     script = (_load(mag) + f"extract path {out}\nextract all\next2spice lvs\n"
               f"ext2spice -p {out} -o {sp}\n")
     run_magic(script, out, "extract")
-    if not sp.exists():
-        raise RuntimeError(f"extraction wrote no netlist for {mag}")
+    if not sp.exists() or not sp.read_text().strip():
+        raise StepFailed(f"Magic's extraction wrote no layout netlist {sp.name} for {mag}")
     return sp
 
 
@@ -272,40 +465,146 @@ def subckt_pins(spice: Path, name: str) -> list[str]:
     return [t for t in m.group(1).split() if "=" not in t]
 
 
-def parse_netgen(report: Path) -> dict:
-    txt = report.read_text()
+def subckt_names(spice: Path) -> set[str]:
+    return {m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", spice.read_text(), re.M | re.I)}
+
+
+def compared_cells(lay: Path, sch: Path) -> set[str]:
+    """The cells netgen compares hierarchically: those defined in both netlists (lower case).
+    A cell of one side only is flattened into its parent (`Flattening unmatched subcell`) and
+    the devices (black boxes) are defined in neither. Checked on qccm12t, rowdec, control, array."""
+    return subckt_names(lay) & subckt_names(sch)
+
+
+# netgen's verdict on a compared cell's pins (netgen's `equate pins`; the first three pass)
+PIN_OK = (r"Cell pin lists are equivalent\.", r"Cell pin lists for \S+ and \S+ altered to match\.",
+          r"Cells have no pins;\s+pin matching not needed\.")
+PIN_BAD = (r"Cell pin lists for \S+ and \S+ do not match\.", r"Attempt to match empty cell to non-empty cell\.")
+
+
+def netgen_cells(txt: str) -> dict[str, dict]:
+    """{cell (lower case): sections found} for every compared cell of a netgen report: each
+    block starts at `Subcircuit summary:` (then `Circuit 1: <cell> |Circuit 2: <cell>`) and ends
+    at the next one or the final line; it holds the device and net counts, the netlist verdict
+    (`Netlists ...`) and the pin-matching result."""
+    cells: dict[str, dict] = {}
+    blocks = re.split(r"^Subcircuit summary:\s*$", txt, flags=re.M)[1:]
+    for blk in blocks:
+        blk = re.split(r"^Final result:", blk, flags=re.M)[0]
+        m = re.search(r"^Circuit 1:\s*(\S+)", blk, re.M)
+        name = m.group(1).lower() if m else f"(unnamed block {len(cells) + 1})"
+        pin = next((ln.strip() for ln in blk.splitlines()
+                    if any(re.match(p, ln.strip()) for p in PIN_OK + PIN_BAD)), None)
+        verdict = re.search(r"^(Netlists .*)$", blk, re.M)
+        cells[name] = {"devices": bool(re.search(r"^Number of devices:", blk, re.M)),
+                       "nets": bool(re.search(r"^Number of nets:", blk, re.M)),
+                       "verdict": verdict.group(1).strip() if verdict else None, "pins": pin}
+    return cells
+
+
+def netgen_cell_problems(cells: dict[str, dict], expected: set[str] | None) -> list[str]:
+    """Missing sections and failed pin matching, per compared cell; with `expected` (the cells
+    netgen must have compared), a cell without its block."""
+    out = []
+    if not cells:
+        out.append("no compared cell (no 'Subcircuit summary')")
+
+    def found(c: str) -> bool:   # netgen cuts names at 32 characters in the two-column table
+        return any(c == k or (len(k) >= 32 and c.startswith(k)) for k in cells)
+
+    for c in sorted(expected or ()):
+        if not found(c):
+            out.append(f"cell {c}: no device/net summary (netgen compared it, the report does not show it)")
+    for c, v in cells.items():
+        if not v["devices"]:
+            out.append(f"cell {c}: no device count ('Number of devices')")
+        if not v["nets"]:
+            out.append(f"cell {c}: no net count ('Number of nets')")
+        if v["verdict"] is None:
+            out.append(f"cell {c}: no netlist verdict ('Netlists ...')")
+        elif not v["verdict"].startswith("Netlists match uniquely"):
+            out.append(f"cell {c}: {v['verdict']}")
+        if v["pins"] is None:
+            out.append(f"cell {c}: no pin-matching result ('Cell pin lists ...')")
+        elif any(re.match(p, v["pins"]) for p in PIN_BAD):
+            out.append(f"cell {c}: {v['pins']}")
+    return out
+
+
+def parse_netgen(report: Path, cells: set[str] | None = None) -> dict:
+    """The LVS verdict of a netgen report: pass = the final line `Circuits match uniquely`, no
+    property errors, no `**Mismatch**` line, and every compared cell (`cells`, when given, the
+    cells both netlists define) with its device/net summary, a matching netlist verdict and a
+    passing pin-matching result. A missing, empty or cut report fails and says why."""
+    res = {"pass": False, "final": "(no final result)", "property_errors": False, "mismatches": 0,
+           "cells": {}, "reasons": []}
+    if not report.exists():
+        res["reasons"].append(f"no netgen report {report.name}")
+        return res
+    txt = report.read_text(errors="replace")
+    if not txt.strip():
+        res["reasons"].append(f"netgen report {report.name} is empty")
+        return res
     finals = re.findall(r"^Final result:\s*(.*)$", txt, re.M)
     final = finals[-1].strip() if finals else "(no final result)"
     prop = bool(re.search(r"property error", txt, re.I))
     mism = txt.count("**Mismatch**")
-    ok = final.startswith("Circuits match uniquely") and not prop and mism == 0
-    reasons = []
-    if not final.startswith("Circuits match uniquely"):
+    res |= {"final": final, "property_errors": prop, "mismatches": mism, "cells": netgen_cells(txt)}
+    reasons = res["reasons"]
+    if not finals:
+        reasons.append(f"no 'Final result' line in {report.name} (netgen stopped or the report is cut)")
+    elif not final.startswith("Circuits match uniquely"):
         reasons.append(f"final result: {final}")
     if prop:
         reasons.append("property errors")
     if mism:
         reasons.append(f"{mism} pin/net mismatch lines")
-    return {"pass": ok, "final": final, "property_errors": prop, "mismatches": mism, "reasons": reasons}
+    reasons += netgen_cell_problems(res["cells"], cells)
+    res["pass"] = not reasons
+    return res
 
 
 def lvs(name: str, mag: Path | None = None, sch_netlist: Path | None = None,
         out: Path | None = None) -> dict:
+    """Magic's extraction against the schematic's LVS netlist with netgen and the kit's setup.
+    Everything an earlier run left (report, JSON, log, summary, layout netlist) is deleted first;
+    Magic's or netgen's non-zero exit, a missing report and every missing report section is a
+    FAIL named in `reasons` (netgen exits 0 on a mismatch: the verdict is read from the report)."""
     mag = Path(mag) if mag else mag_path(name)
     out = out or out_dir(name, "lvs")
-    lay = extract_lvs(name, mag, out)
-    sch = Path(sch_netlist) if sch_netlist else xschem_netlist(sch_of(name), out / "sch", lvs=True)
+    out.mkdir(parents=True, exist_ok=True)
     rep = out / "lvs_report.txt"
+    clear(out, rep.name, "lvs_report.json", "netgen.log", "lvs_summary.json")
+    res = {"name": name, "mag": str(mag), "layout_netlist": "", "schematic_netlist": "", "report": str(rep),
+           "pass": False, "final": "(not run)", "property_errors": False, "mismatches": 0, "cells": {},
+           "reasons": [], "devices_layout": 0}
+    try:
+        if not mag.exists():
+            raise StepFailed(f"no layout {mag}")
+        lay = extract_lvs(name, mag, out)
+    except StepFailed as e:
+        res["reasons"].append(f"layout extraction: {str(e).splitlines()[0]}")
+        return lvs_done(res, out)
+    sch = Path(sch_netlist) if sch_netlist else xschem_netlist(sch_of(name), out / "sch", lvs=True)
+    res |= {"layout_netlist": str(lay), "schematic_netlist": str(sch),
+            "devices_layout": len(re.findall(r"^X", lay.read_text(), re.M))}
+    if not sch.exists():
+        res["reasons"].append(f"no schematic netlist {sch}")
+        return lvs_done(res, out)
     setup = pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
     cmd = ["netgen", "-batch", "lvs", f"{lay} {name}", f"{sch} {name}", str(setup), str(rep), "-json"]
-    rep.unlink(missing_ok=True)          # a report left by an earlier run is never read as this one's
     r = tool_run.run(cmd, cwd=out, guard=tool_run.GUARD_LAYOUT)
     (out / "netgen.log").write_text(r.stdout + r.stderr)
-    if not rep.exists():
-        raise RuntimeError(f"netgen wrote no report:\n{r.stdout[-2000:]}{r.stderr[-2000:]}")
-    res = {"name": name, "mag": str(mag), "layout_netlist": str(lay), "schematic_netlist": str(sch),
-           "report": str(rep)} | parse_netgen(rep)
-    res["devices_layout"] = len(re.findall(r"^X", lay.read_text(), re.M))
+    res |= parse_netgen(rep, compared_cells(lay, sch) | {name.lower()})
+    bad = exit_problem("netgen", r, "netgen.log")
+    if bad:
+        res["reasons"].insert(0, bad)
+        res["pass"] = False
+    return lvs_done(res, out)
+
+
+def lvs_done(res: dict, out: Path) -> dict:
+    res["pass"] = res["pass"] and not res["reasons"]
     (out / "lvs_summary.json").write_text(json.dumps(res, indent=1))
     return res
 
@@ -332,12 +631,20 @@ def extract_rc(load: str, top: str, out: Path, raw: Path, c_only: Path, recipe: 
         script += f"ext2spice extresist on\next2spice -p {out} -o {raw}\n"
     run_magic(script, out, "pex")
     if recipe == "once":
+        for f in (out / f"{top}.ext", out / f"{top}.res.ext"):
+            if not f.exists():
+                raise StepFailed(f"Magic wrote no {f.name} (extresist) in {out}")
         fix |= pex_caps.rewrite(out / f"{top}.ext", out / f"{top}.res.ext", out / "rc")
         run_magic("ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
                   f"ext2spice -p {out / 'rc'} -o {raw} {top}\n", out, "pex_rc")
-    if not raw.exists() or not c_only.exists():
-        raise RuntimeError(f"ext2spice wrote no netlist for {top} in {out}")
+    for f, what in ((raw, "R+C"), (c_only, "C-only")):
+        if not f.exists():
+            raise StepFailed(f"ext2spice wrote no {what} netlist {f.name} for {top} in {out}")
     return fix
+
+
+PEX_OUTPUTS = ("pex_summary.json", "pex.tcl", "pex.log", "pex_rc.tcl", "pex_rc.log", "rc", "*.ext", "*.nodes",
+               "*.sim", "*_pex.spice", "*_pex_raw.spice", "*_c.spice")
 
 
 def pex(name: str, mag: Path | None = None, out: Path | None = None, flat: bool | None = None,
@@ -346,10 +653,27 @@ def pex(name: str, mag: Path | None = None, out: Path | None = None, flat: bool 
     A hierarchical block (flat=None: the .mag places cells) is flattened first into <name>_flat
     (in memory; labels of the cells keep their instance path, e.g. x_r0_c0.I1), so that every
     net carries the parasitics of the cells it runs through; the .subckt is renamed <name>.
-    Pass also needs the capacitances honest (pex_caps.check against the C-only extraction);
-    recipe="magic" is the planted fault (see extract_rc)."""
+    Pass also needs the capacitances honest (pex_caps.check_files against the C-only extraction);
+    recipe="magic" is the planted fault (see extract_rc). What an earlier run left in out is
+    deleted first; Magic's non-zero exit or a netlist it did not write is a FAIL in `problems`."""
     mag = Path(mag) if mag else mag_path(name)
     out = out or out_dir(name, "pex")
+    out.mkdir(parents=True, exist_ok=True)
+    clear(out, *PEX_OUTPUTS)
+    res = {"name": name, "netlist": "", "flat": None, "pins": [], "resistors": 0, "capacitors": 0, "devices": 0,
+           "node_cap_fF": {}, "cap_rewrite": {}, "negative_caps": [], "vs_c_only": {}, "problems": [], "pass": False}
+    try:
+        res |= pex_extract(name, mag, out, flat, recipe)
+    except StepFailed as e:
+        res["problems"].append(str(e).splitlines()[0])
+    res["pass"] = not res["problems"]
+    (out / "pex_summary.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+def pex_extract(name: str, mag: Path, out: Path, flat: bool | None, recipe: str) -> dict:
+    if not mag.exists():
+        raise StepFailed(f"no layout {mag}")
     raw = out / f"{name}_pex_raw.spice"
     flat = has_subcells(mag) if flat is None else flat
     top = f"{name}_flat" if flat else name
@@ -365,25 +689,22 @@ def pex(name: str, mag: Path | None = None, out: Path | None = None, flat: bool 
         raw.write_text(txt)
     have = subckt_pins(raw, name)
     if sorted(want) != sorted(have):
-        raise RuntimeError(f"PEX pins {have} differ from schematic pins {want}")
+        raise StepFailed(f"PEX pins {have} differ from schematic pins {want}")
     dst = out / f"{name}_pex.spice"
     if have != want:  # keep the netlist, wrap it so that the pin order is the schematic's
         txt = re.sub(rf"^(\.subckt\s+){re.escape(name)}\b", rf"\1{name}_pexcore", txt, flags=re.M | re.I)
         txt = re.sub(rf"^(\.ends)\s+{re.escape(name)}\b", r"\1", txt, flags=re.M | re.I)
         txt += (f"\n.subckt {name} {' '.join(want)}\nXcore {' '.join(have)} {name}_pexcore\n.ends\n")
     dst.write_text(txt)
-    caps = node_caps(txt, want + labels(mag))
-    n_r = len(re.findall(r"^R", txt, re.M))
-    n_c = len(re.findall(r"^C", txt, re.M))
-    res = {"name": name, "netlist": str(dst), "flat": flat, "pins": want, "resistors": n_r, "capacitors": n_c,
-           "devices": len(re.findall(r"^X(?!core)", txt, re.M)), "node_cap_fF": caps,
-           "cap_rewrite": fix}
+    res = {"netlist": str(dst), "flat": flat, "pins": want, "resistors": len(re.findall(r"^R", txt, re.M)),
+           "capacitors": len(re.findall(r"^C", txt, re.M)), "devices": len(re.findall(r"^X(?!core)", txt, re.M)),
+           "node_cap_fF": node_caps(txt, want + labels(mag)), "cap_rewrite": fix}
     # honesty of the capacitances: none negative, per-net and total C as in the C-only extraction
-    gnd = {"0", "VSUBS"} | set(re.findall(r'^substrate "([^"]+)"', (out / f"{top}.ext").read_text(), re.M))
-    res |= pex_caps.check(txt, c_only.read_text(), gnd, PEX_C_TOL)
-    res["pass"] = n_c > 0 and n_r > 0 and not res["problems"]
-    (out / "pex_summary.json").write_text(json.dumps(res, indent=1))
-    return res
+    ext = out / f"{top}.ext"
+    if not ext.exists():
+        raise StepFailed(f"Magic wrote no {ext.name} in {out}")
+    gnd = {"0", "VSUBS"} | set(re.findall(r'^substrate "([^"]+)"', ext.read_text(), re.M))
+    return res | pex_caps.check_files(dst, c_only, gnd, PEX_C_TOL)
 
 
 def labels(mag: Path) -> list[str]:
@@ -392,12 +713,10 @@ def labels(mag: Path) -> list[str]:
 
 
 def node_caps(spice: str, nodes: list[str]) -> dict:
-    """Total extracted capacitance (fF) on each named net (all its R-split pieces)."""
-    mult = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6}
+    """Total extracted capacitance (fF) on each named net (all its R-split pieces); a card whose
+    value does not parse is left out here and failed by pex_caps.check."""
     tot = {n: 0.0 for n in nodes}
-    for m in re.finditer(r"^C\S*\s+(\S+)\s+(\S+)\s+([\d.eE+-]+)([afpn]?)", spice, re.M):
-        a, b, v, u = m.groups()
-        val = float(v) * (mult[u] if u else 1e15)
+    for a, b, val in pex_caps.caps(spice):
         for n in nodes:
             if a.split(".")[0] == n or b.split(".")[0] == n:
                 tot[n] += val
@@ -406,11 +725,35 @@ def node_caps(spice: str, nodes: list[str]) -> dict:
 
 def pex_netlist(name: str) -> Path:
     """build/<name>/pex/<name>_pex.spice, extracted now if absent or older than the .mag:
-    the drop-in for netlist.cell_netlist(name) in a bench."""
+    the drop-in for netlist.cell_netlist(name) in a bench.
+    A netlist whose extraction did not pass (pex_summary.json beside it) is extracted again; one
+    that still fails raises StepFailed with the problems: a bench never simulates it."""
     p = BUILD / name / "pex" / f"{name}_pex.spice"
-    if not p.exists() or p.stat().st_mtime < mag_path(name).stat().st_mtime:
-        pex(name)
+    if not p.exists() or p.stat().st_mtime < mag_path(name).stat().st_mtime or not pex_passed(p.parent):
+        r = pex(name)
+        if not r["pass"]:
+            raise StepFailed(f"PEX of {name} failed: {'; '.join(r['problems'])}")
     return p
+
+
+def pex_passed(out: Path) -> bool:
+    """The extraction in out passed (its pex_summary.json says so)."""
+    try:
+        return json.loads((out / "pex_summary.json").read_text())["pass"] is True
+    except (OSError, ValueError, KeyError, TypeError):
+        return False
+
+
+def print_pex(r: dict) -> None:
+    print(f"PEX {r['name']}: {r['netlist'] or '(no netlist)'}  pins {' '.join(r['pins'])}; "
+          f"{r['devices']} devices, {r['resistors']} R, {r['capacitors']} C")
+    print("  extracted wiring/coupling C per net (fF): "
+          + ", ".join(f"{k} {v:.2f}" for k, v in r["node_cap_fF"].items()))
+    v = r["vs_c_only"]
+    if v:
+        print(f"  total C {v['total_rc_fF']} fF (C-only extraction {v['total_c_fF']} fF), "
+              f"{len(r['negative_caps'])} negative caps")
+    print("  PEX", "PASS" if r["pass"] else "FAIL: " + "; ".join(r["problems"]))
 
 
 # ------------------------------------------------------------------ drawing source
@@ -462,13 +805,7 @@ def main(argv=None) -> int:
         ok &= r["pass"]
     if a.step in ("pex", "all"):
         r = pex(a.name, mag=a.mag)
-        print(f"PEX {a.name}: {r['netlist']}  pins {' '.join(r['pins'])}; "
-              f"{r['devices']} devices, {r['resistors']} R, {r['capacitors']} C")
-        print("  extracted wiring/coupling C per net (fF): "
-              + ", ".join(f"{k} {v:.2f}" for k, v in r["node_cap_fF"].items()))
-        v = r["vs_c_only"]
-        print(f"  total C {v['total_rc_fF']} fF (C-only extraction {v['total_c_fF']} fF), "
-              f"{len(r['negative_caps'])} negative caps" + "".join(f"\n  FAIL: {x}" for x in r["problems"]))
+        print_pex(r)
         ok &= r["pass"]
     return 0 if ok else 1
 

@@ -28,7 +28,9 @@ import re
 from pathlib import Path
 
 _PIECE = re.compile(r"\.[tn]\d+$")
-_MULT = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "": 1e15}
+_MULT = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "": 1e15}
+# a SPICE capacitance as Magic's ext2spice writes it (0.0565f), with an optional F and exponent
+_VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnu]?)F?", re.I)
 
 
 def _q(s: str) -> str:
@@ -139,13 +141,28 @@ def rewrite(ext: Path, res: Path, dst: Path) -> dict:
 
 
 # ------------------------------------------------------------------ checks on written netlists
-def caps(spice: str) -> list[tuple[str, str, float]]:
-    """(a, b, fF) of every capacitor card."""
+def cards(spice: str, letter: str) -> list[str]:
+    """The element cards of one kind (R, C, ...) of a netlist, continuation lines joined."""
     txt = re.sub(r"\n\+", " ", spice)
-    out = []
-    for m in re.finditer(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+\d.eE]+)([afpn]?)F?\b", txt, re.M | re.I):
-        out.append((m.group(1), m.group(2), float(m.group(3)) * _MULT[m.group(4).lower()]))
-    return out
+    return [ln for ln in txt.splitlines() if ln[:1].upper() == letter]
+
+
+def cap_card(card: str) -> tuple[str, str, float] | None:
+    """(a, b, fF) of one capacitor card, None when its value does not parse."""
+    f = card.split()
+    if len(f) < 4:
+        return None
+    m = _VALUE.fullmatch(f[3])
+    return (f[1], f[2], float(m.group(1)) * _MULT[m.group(2).lower()]) if m else None
+
+
+def caps(spice: str) -> list[tuple[str, str, float]]:
+    """(a, b, fF) of every capacitor card whose value parses (check() fails the others)."""
+    return [c for c in map(cap_card, cards(spice, "C")) if c is not None]
+
+
+def unparsable_caps(spice: str) -> list[str]:
+    return [c for c in cards(spice, "C") if cap_card(c) is None]
 
 
 def net_of_piece(node: str) -> str:
@@ -189,12 +206,47 @@ def compare(rc: str, c_only: str, ground: set[str], min_fF: float = 0.05) -> dic
             "worst_net_rel": round(worst, 4), "worst_net": where}
 
 
+def input_problems(rc: str, c_only: str) -> list[str]:
+    """Why the two netlists cannot be compared: empty, not a whole .subckt ... .ends, no
+    capacitor, no resistor in the R+C netlist, a capacitor card whose value does not parse
+    (never read as 0 fF)."""
+    out = []
+    for what, txt in (("R+C netlist", rc), ("C-only netlist", c_only)):
+        if not txt.strip():
+            out.append(f"the {what} is empty")
+            continue
+        n_sub = len(re.findall(r"^\s*\.subckt\s", txt, re.M | re.I))
+        if n_sub == 0:
+            out.append(f"the {what} holds no .subckt")
+        elif len(re.findall(r"^\s*\.ends\b", txt, re.M | re.I)) < n_sub:
+            out.append(f"the {what} lacks an .ends line (cut short?)")
+        if not cards(txt, "C"):
+            out.append(f"the {what} holds no capacitor")
+        bad = unparsable_caps(txt)
+        if bad:
+            out.append(f"the {what} holds {len(bad)} capacitor cards whose value does not parse, e.g. '{bad[0]}'")
+    if rc.strip() and not cards(rc, "R"):
+        out.append("the R+C netlist holds no resistor")
+    return out
+
+
+def check_files(rc: Path, c_only: Path, ground: set[str], tol: float) -> dict:
+    """check() on two netlist files; a missing file is a problem that names it."""
+    miss = [f"no {what} {p}" for what, p in (("R+C netlist", rc), ("C-only netlist", c_only)) if not Path(p).exists()]
+    if miss:
+        return {"negative_caps": [], "vs_c_only": {}, "problems": miss}
+    return check(Path(rc).read_text(), Path(c_only).read_text(), ground, tol)
+
+
 def check(rc: str, c_only: str, ground: set[str], tol: float) -> dict:
     """The honesty check of an R+C netlist against the C-only extraction of the same layout:
-    no negative capacitor, total C and every net's C (>= 0.05 fF) within tol of the C-only's."""
+    both hold parsable capacitors (and the R+C resistors), no negative capacitor, total C and
+    every net's C (>= 0.05 fF) within tol of the C-only's."""
+    problems = input_problems(rc, c_only)
+    if problems:
+        return {"negative_caps": [], "vs_c_only": {}, "problems": problems}
     neg = negatives(rc)
     cmp = compare(rc, c_only, ground)
-    problems = []
     if neg:
         problems.append(f"{len(neg)} negative capacitors (min {min(v for _, _, v in neg):.3f} fF)")
     if cmp["total_ratio"] is None or abs(cmp["total_ratio"] - 1) > tol:

@@ -13,6 +13,12 @@ islands, n and p alike. Taps (65/44) are not storage diffusion.
 
     python -m plaquad.flow.spacing_check qccm12t [--gds cell.gds] [--tile tile.gds]
 Exit status 1 when a pair is below the rule or a node has no diffusion.
+
+A check that cannot run fails (`errors`, each naming what is missing): a GDS that is missing,
+empty or unreadable, a cell or a layer the check reads that the GDS does not hold, a tile GDS
+that was named but is missing or places fewer than two copies of the cell, no neighbouring
+placements, a rule that is not a number. The CLI runs `make drc` first (unless --gds is given),
+so it never reads a GDS an earlier run left.
 """
 from __future__ import annotations
 
@@ -39,21 +45,59 @@ L = {"diff": (65, 20), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "li_
      "m2_lbl": (69, 5), "via2": (69, 44), "m3": (70, 20), "m3_lbl": (70, 5), "bnd": (235, 4)}
 
 
+# layers each node region is built from, and the abutment boundary: a GDS without one fails
+NEEDED = ("diff", "poly", "licon", "li", "bnd")
+
+
+class InputError(RuntimeError):
+    """An input of the spacing check is missing or unreadable (the message names it)."""
+
+
 def rule_um(name: str = "storage_node_separation_min") -> float:
-    with open(ROOT / "spec/layout_rules.csv") as fh:
+    src = ROOT / "spec/layout_rules.csv"
+    if not src.exists():
+        raise InputError(f"no {src.name}")
+    with open(src) as fh:
         for r in csv.DictReader(fh):
-            if r["rule"] == name:
-                return float(r["value_um"])
-    raise KeyError(f"{name} not in spec/layout_rules.csv")
+            if r.get("rule") == name:
+                try:
+                    return float(r["value_um"])
+                except (TypeError, ValueError):
+                    raise InputError(f"spec/layout_rules.csv: {name} value {r.get('value_um')!r} is not a number") from None
+    raise InputError(f"{name} not in spec/layout_rules.csv")
+
+
+def read_gds(gds: Path) -> db.Layout:
+    """The layout of a GDS file; InputError when it is missing, empty or unreadable."""
+    gds = Path(gds)
+    if not gds.exists():
+        raise InputError(f"no GDS {gds}")
+    if gds.stat().st_size == 0:
+        raise InputError(f"GDS {gds.name} is empty")
+    ly = db.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise InputError(f"GDS {gds.name} cannot be read (truncated?): {str(e).splitlines()[0]}") from None
+    return ly
+
+
+def missing_layers(ly: db.Layout, top: db.Cell) -> list[str]:
+    """Layers of NEEDED with no shape under top (labels are checked through the nodes found)."""
+    out = []
+    for k in NEEDED:
+        li = ly.find_layer(*L[k])
+        if li is None or top.begin_shapes_rec(li).at_end():
+            out.append(f"{k} {L[k][0]}/{L[k][1]}")
+    return out
 
 
 def node_regions(gds: Path, nodes: list[str], cell: str | None = None) -> tuple[dict, db.Layout, db.Cell]:
     """{node: Region of its source/drain diffusion} in the coordinates of `cell`."""
-    ly = db.Layout()
-    ly.read(str(gds))
+    ly = read_gds(gds)
     top = ly.cell(cell) if cell else ly.top_cell()
     if top is None:
-        raise RuntimeError(f"no cell {cell} in {gds}")
+        raise InputError(f"no cell {cell} in {Path(gds).name}")
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     lay = {k: (l2n.make_text_layer if k.endswith("_lbl") else l2n.make_layer)(ly.layer(*v), k)
            for k, v in L.items() if k != "bnd"}
@@ -95,22 +139,27 @@ def min_distance(a: db.Region, b: db.Region, dbu: float, reach_um: float = 50.0)
 
 
 def boundary(ly: db.Layout, top: db.Cell) -> db.Box:
-    r = db.Region(top.begin_shapes_rec(ly.layer(*L["bnd"])))
-    return r.bbox() if not r.is_empty() else top.bbox()
+    """The abutment box (235/4); InputError without it (the paint box is not the pitch)."""
+    li = ly.find_layer(*L["bnd"])
+    r = db.Region(top.begin_shapes_rec(li)) if li is not None else db.Region()
+    if r.is_empty():
+        raise InputError(f"no abutment boundary (layer {L['bnd'][0]}/{L['bnd'][1]}) in cell {top.name}")
+    return r.bbox()
 
 
 def tile_transforms(tile_gds: Path | None, cell: str, ly: db.Layout, top: db.Cell) -> list[db.ICplxTrans]:
-    """Placements of `cell` in the 2x2 tile: read from tile_gds, else mirrored about the boundary."""
-    if tile_gds is not None and Path(tile_gds).exists():
-        tl = db.Layout()
-        tl.read(str(tile_gds))
+    """Placements of `cell` in the 2x2 tile: read from tile_gds (InputError when it is missing or
+    places fewer than two copies); without a tile GDS (None), mirrored about the boundary."""
+    if tile_gds is not None:
+        tl = read_gds(tile_gds)
         tops = tl.top_cell()
         ts = []
         for inst in tops.each_inst():
             if inst.cell.name == cell:  # micron transform -> integer transform in this layout
                 ts.append(db.VCplxTrans(1.0 / ly.dbu) * inst.dcplx_trans * db.CplxTrans(ly.dbu))
-        if len(ts) >= 2:
-            return ts
+        if len(ts) < 2:
+            raise InputError(f"{Path(tile_gds).name} places {len(ts)} copies of {cell} (2 or more needed)")
+        return ts
     b = boundary(ly, top)
     w, h = b.width(), b.height()
     x0, y0 = b.left, b.bottom
@@ -133,11 +182,25 @@ def neighbours(ly: db.Layout, top: db.Cell, ts: list, rule: float) -> list[tuple
 def check(name: str, gds: Path, tile_gds: Path | None = None, rule: float | None = None,
           pairs: list | None = None, block: str | None = None) -> dict:
     """Spacing of cell `name`'s protected pairs, in the cell and between its placements in
-    tile_gds (a 2x2 tile, or a whole block such as the array: then block=<its name>)."""
+    tile_gds (a 2x2 tile, or a whole block such as the array: then block=<its name>).
+    An input that is missing or unreadable gives a FAIL whose `errors` name it."""
     pairs = pairs or PROTECTED[name]
-    rule = rule_um() if rule is None else rule
+    res = {"name": block or name, "cell": name, "gds": str(gds),
+           "tile": str(tile_gds) if tile_gds else "(built from boundary)", "instances": 0,
+           "neighbour_pairs": 0, "rule_um": rule, "missing_nodes": [], "rows": [], "errors": [], "pass": False}
+    try:
+        res |= measure(name, Path(gds), tile_gds, rule_um() if rule is None else rule, pairs)
+    except InputError as e:
+        res["errors"].append(str(e))
+    res["pass"] = (not res["errors"] and not res["missing_nodes"] and bool(res["rows"])
+                   and all(r["pass"] for r in res["rows"]))
+    return res
+
+
+def measure(name: str, gds: Path, tile_gds: Path | None, rule: float, pairs: list) -> dict:
     nodes = sorted({n for p in pairs for n in p})
     regs, ly, top = node_regions(gds, nodes, name)
+    errors = [f"{Path(gds).name} has no shapes on layer {m} under {name}" for m in missing_layers(ly, top)]
     dbu = ly.dbu
     missing = [n for n in nodes if regs[n].is_empty()]
     rows = []
@@ -146,6 +209,8 @@ def check(name: str, gds: Path, tile_gds: Path | None = None, rule: float | None
     ts = tile_transforms(tile_gds, name, ly, top)
     inst = [{n: regs[n].transformed(t) for n in nodes} for t in ts]
     nb = neighbours(ly, top, ts, rule)
+    if not nb:
+        errors.append(f"no two placements of {name} abut: nothing to check across cells")
     scope = "across cells (2x2 tile)" if len(ts) == 4 else f"across cells ({len(ts)} placed)"
     for a, b in pairs:
         d = math.inf
@@ -156,17 +221,13 @@ def check(name: str, gds: Path, tile_gds: Path | None = None, rule: float | None
         r["rule_um"] = rule
         dv = r["distance_um"]
         r["pass"] = (not math.isnan(dv)) and dv >= rule - 1e-9
-    res = {"name": block or name, "cell": name, "gds": str(gds),
-           "tile": str(tile_gds) if tile_gds else "(built from boundary)",
-           "instances": len(ts), "neighbour_pairs": len(nb), "rule_um": rule, "missing_nodes": missing,
-           "rows": rows, "pass": not missing and all(r["pass"] for r in rows)}
-    return res
+    return {"instances": len(ts), "neighbour_pairs": len(nb), "rule_um": rule, "missing_nodes": missing,
+            "rows": rows, "errors": errors}
 
 
 def protected_cell_in(gds: Path) -> str:
     """The (single) cell with protected pairs that a block's GDS places."""
-    ly = db.Layout()
-    ly.read(str(gds))
+    ly = read_gds(gds)
     found = [c for c in PROTECTED if ly.cell(c) is not None]
     if len(found) != 1:
         raise RuntimeError(f"{gds}: expected one cell of {sorted(PROTECTED)}, found {found}")
@@ -188,8 +249,11 @@ def report(res: dict, out: Path | None = None) -> str:
         d = r["distance_um"]
         ds = "missing" if math.isnan(d) else ("none" if math.isinf(d) else f"{d:.3f}")
         lines.append(f"{r['pair']:8s} {r['scope']:26s} {ds:>12s} {r['rule_um']:8.3f}  {'PASS' if r['pass'] else 'FAIL'}")
+    if not res["rows"]:
+        lines.append("FAIL: no pair measured")
     if res["missing_nodes"]:
         lines.append(f"FAIL: no diffusion found for {', '.join(res['missing_nodes'])}")
+    lines += [f"FAIL: {e}" for e in res.get("errors", [])]
     lines.append("spacing check " + ("PASS" if res["pass"] else "FAIL"))
     txt = "\n".join(lines)
     if out:
@@ -207,19 +271,26 @@ def report(res: dict, out: Path | None = None) -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="storage-node diffusion spacing check")
     ap.add_argument("name", help="a bit cell, or a block that places one (e.g. array)")
-    ap.add_argument("--gds", help="cell GDS (default build/<name>/drc/<name>.gds, made if absent)")
+    ap.add_argument("--gds", help="cell GDS (default: build/<name>/drc/<name>.gds, written now by make drc)")
     ap.add_argument("--tile", help="2x2 tile GDS (default build/<name>/drc/tile_<name>.gds)")
     ap.add_argument("--rule", type=float, help="override the rule (um)")
     a = ap.parse_args(argv)
     gds = Path(a.gds) if a.gds else BUILD_ROOT / a.name / "drc" / f"{a.name}.gds"
     tile = Path(a.tile) if a.tile else (None if a.gds else gds.parent / f"tile_{a.name}.gds")
-    if not gds.exists():
+    if not a.gds:    # the GDS of the layout as it is now, never one an earlier run left
         from plaquad.flow import layout_flow
-        layout_flow.drc(a.name)
+        d = layout_flow.drc(a.name)
+        if not d["pass"]:
+            print("make drc (which writes the GDS) failed: " + "; ".join(d["reasons"]))
     if a.name in PROTECTED:
         res = check(a.name, gds, tile, a.rule)
     else:  # a block: the cell's own geometry and every placement of it in the block's GDS
-        res = check(protected_cell_in(gds), gds, gds, a.rule, block=a.name)
+        try:
+            cell = protected_cell_in(gds)
+        except (InputError, RuntimeError) as e:
+            print(f"spacing check {a.name}: FAIL: {e}")
+            return 1
+        res = check(cell, gds, gds, a.rule, block=a.name)
     print(report(res, BUILD_ROOT / a.name / "spacing" if not a.gds else None))
     return 0 if res["pass"] else 1
 
