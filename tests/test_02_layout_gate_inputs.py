@@ -451,3 +451,22 @@ def test_pex_unparsable_capacitance(tmp_path):
     probs = pex_check(tmp_path, edit_rc=lambda t: re.sub(r"^(C3 \S+ \S+) \S+", r"\1 abc", t, count=1, flags=re.M))
     assert len(probs) == 1 and "R+C netlist holds 1 capacitor cards whose value does not parse" in probs[0]
     assert "abc" in probs[0]
+
+
+# ================================================================= the bench that reads them
+def test_cell_area_row_not_written_when_magic_exits_1(tmp_path, fake):
+    """bench_layout (the campaign's cell layout bench) with a Magic that exits 1 and writes
+    nothing: every step fails and says so, the area row is left empty (a FAIL at the gate) and
+    the report names why."""
+    import csv
+    from plaquad.benches import bench_layout
+    fake.install("magic", exit=1)
+    res = bench_layout.run(short=True, jobs=1, cells=["qccm12t", "sram6t"], out=tmp_path / "bench")
+    for n in ("qccm12t", "sram6t"):
+        f = joined(res[n]["failures"])
+        assert not res[n]["clean"] and "DRC: magic exited with status 1" in f
+        assert "LVS: layout extraction: magic exited with status 1" in f and "PEX: magic exited with status 1" in f
+    assert "spacing: no GDS" in joined(res["qccm12t"]["failures"])
+    rows = list(csv.DictReader(open(tmp_path / "bench" / "results" / "cell_area.csv")))
+    assert rows[0]["id"] == "cell_area_ratio" and rows[0]["value"] == ""
+    assert "qccm12t is not clean: DRC: magic exited with status 1" in (tmp_path / "bench" / "cell_area.md").read_text()

@@ -37,8 +37,32 @@ def signoff(name: str, jobs: int = 2, mag: Path | None = None, out: Path | None 
         spacing_check.report(r["spacing"], o("spacing"))
     w, h = lf.cell_size(mag)
     r["w"], r["h"], r["area"] = w, h, w * h
-    r["clean"] = r["drc"]["pass"] and r["lvs"]["pass"] and r["pex"]["pass"] and r.get("spacing", {"pass": True})["pass"]
+    r["failures"] = failures(r)
+    r["clean"] = not r["failures"]
     return r
+
+
+def failures(r: dict) -> list[str]:
+    """Why a cell's layout is not clean, per check (each step's own reasons: a tool's exit
+    status, a missing report or section, the errors found); a step that fails without a reason
+    still fails."""
+    named = {"DRC": r["drc"]["reasons"], "LVS": r["lvs"]["reasons"], "PEX": r["pex"]["problems"]}
+    if "spacing" in r:
+        sp = r["spacing"]
+        named["spacing"] = sp["errors"] + [f"no diffusion for {n}" for n in sp["missing_nodes"]] + \
+            [f"{x['pair']} {x['scope']} below the rule" for x in sp["rows"] if not x["pass"]]
+    out = []
+    for k, reasons in named.items():
+        out += [f"{k}: {x}" for x in reasons] or ([] if r[k.lower()]["pass"] else [f"{k}: FAIL"])
+    return out
+
+
+def count(by_part: dict, k: str) -> str:
+    """A DRC count for the table: '-' for a part not run, 'missing' for one that ran without a count."""
+    if k not in by_part:
+        return "-"
+    c = by_part[k].get("count")
+    return "missing" if c is None else str(c)
 
 
 def area_report(res: dict[str, dict]) -> str:
@@ -64,10 +88,12 @@ def area_report(res: dict[str, dict]) -> str:
         sp = r.get("spacing")
         lines.append(
             f"| {n} | {r['w']:.3f} | {r['h']:.3f} | {r['area']:.3f} | "
-            f"{dm.get('cell', {}).get('count', '-')}/{dm.get('tile', {}).get('count', '-')} | "
-            f"{dk.get('cell', {}).get('count', '-')}/{dk.get('tile', {}).get('count', '-')} | "
+            f"{count(dm, 'cell')}/{count(dm, 'tile')} | {count(dk, 'cell')}/{count(dk, 'tile')} | "
             f"{'match' if r['lvs']['pass'] else 'FAIL'} | "
             f"{('PASS' if sp['pass'] else 'FAIL') if sp else 'n/a'} |")
+    for n in CELLS:
+        if n in res and res[n]["failures"]:
+            lines += ["", f"{n} is not clean: " + "; ".join(res[n]["failures"])]
     lines += [
         "",
         "| figure | value |",
@@ -113,8 +139,10 @@ def run(short: bool = True, jobs: int = 2, cells: list[str] | None = None,
     rep.write_text(area_report(res))
     for n, r in res.items():
         print(f"{n}: {r['w']:.3f} x {r['h']:.3f} um = {r['area']:.3f} um2; DRC "
-              f"{'PASS' if r['drc']['pass'] else 'FAIL'}, LVS {'PASS' if r['lvs']['pass'] else 'FAIL'}"
-              + (f", spacing {'PASS' if r['spacing']['pass'] else 'FAIL'}" if "spacing" in r else ""))
+              f"{'PASS' if r['drc']['pass'] else 'FAIL'}, LVS {'PASS' if r['lvs']['pass'] else 'FAIL'}, "
+              f"PEX {'PASS' if r['pex']['pass'] else 'FAIL'}"
+              + (f", spacing {'PASS' if r['spacing']['pass'] else 'FAIL'}" if "spacing" in r else "")
+              + "".join(f"\n  FAIL {x}" for x in r["failures"]))
     print(f"cell_area_ratio = {ratio:.4f} ({'written' if ok else 'NOT written: a layout check failed'})")
     return res
 

@@ -143,11 +143,16 @@ def report(a: dict, drc: dict, lvs: dict, times: dict, mag: Path | None = None, 
         lines.append(f"| Magic drc(full), {'hierarchical' if k == 'cell' else 'flattened'} | "
                      f"{drc['magic'][k]['count']} | |")
     for k, v in drc["klayout"].items():
-        lines.append(f"| KLayout sky130A_mr.drc (feol, beol, offgrid) | {v['count']} | |")
+        lines.append(f"| KLayout sky130A_mr.drc (feol, beol, offgrid) | "
+                     f"{'missing' if v['count'] is None else v['count']} | |")
     lines[-1] = lines[-1][:-3] + f"| {times['drc']:.0f} |"
+    if not drc["pass"]:
+        lines.append(f"| DRC FAIL | {'; '.join(drc['reasons'])} | |")
     lines.append(f"| netgen LVS vs blocks/plaquad/xschem/plaquad.sch | {lvs['final']}"
                  f"{', property errors' if lvs['property_errors'] else ', no property errors'}; "
                  f"{lvs['devices_layout']} X lines (devices and sub-cells) in the extracted netlist | {times['lvs']:.0f} |")
+    if not lvs["pass"]:
+        lines.append(f"| LVS FAIL | {'; '.join(lvs['reasons'])} | |")
     lines += ["", "Pins (bottom edge; signals metal3, supplies metal4):", ""] + pin_table(mag or lf.mag_path("plaquad"))
     if sup:
         lines += ["", "Supply resistance on the extracted macro (`python -m plaquad.benches.bench_macro_layout --supply-r`, "
@@ -210,14 +215,16 @@ def run(short: bool = True, jobs: int = 2, mag: Path | None = None, out: Path | 
                           [("macro_area", "layout", a["area_mm2"] if ok else math.nan, "plaquad/magic_area")])
     rep = (out or ROOT / "reports") / "macro_layout.md"
     rep.parent.mkdir(parents=True, exist_ok=True)
-    # supply resistance when the PEX netlist of this very layout is at hand (make pex; not run here)
+    # supply resistance when the PEX netlist of this very layout is at hand and passed (make pex; not run here)
     pex = lf.BUILD / "plaquad" / "pex" / "plaquad_pex.spice"
     m = Path(mag) if mag else lf.mag_path("plaquad")
-    sup = supply_resistance(pex) if mag is None and pex.exists() and pex.stat().st_mtime > m.stat().st_mtime else None
+    fresh = mag is None and pex.exists() and pex.stat().st_mtime > m.stat().st_mtime and lf.pex_passed(pex.parent)
+    sup = supply_resistance(pex) if fresh else None
     rep.write_text(report(a, drc, lvs, {"drc": t1 - t, "lvs": t2 - t1}, Path(mag) if mag else None, sup))
     floorplan_png(Path(mag) if mag else lf.mag_path("plaquad"), rep.with_name("macro_floorplan.png"))
     print(f"macro {a['w_um']:.3f} x {a['h_um']:.3f} um = {a['area_mm2']:.5f} mm2; DRC "
-          f"{'PASS' if drc['pass'] else 'FAIL'}, LVS {'PASS' if lvs['pass'] else 'FAIL'}")
+          f"{'PASS' if drc['pass'] else 'FAIL'}, LVS {'PASS' if lvs['pass'] else 'FAIL'}"
+          + "".join(f"\n  FAIL {x}" for x in drc["reasons"] + lvs["reasons"]))
     return {"area": a, "drc": drc, "lvs": lvs, "pass": ok}
 
 

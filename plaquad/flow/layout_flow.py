@@ -520,9 +520,11 @@ def netgen_cell_problems(cells: dict[str, dict], expected: set[str] | None) -> l
             out.append(f"cell {c}: no device count ('Number of devices')")
         if not v["nets"]:
             out.append(f"cell {c}: no net count ('Number of nets')")
+        # "Netlists match uniquely", "... with property errors" (failed by parse_netgen) or "... with
+        # N symmetries", which netgen resolves by name before its final line (seen on dice)
         if v["verdict"] is None:
             out.append(f"cell {c}: no netlist verdict ('Netlists ...')")
-        elif not v["verdict"].startswith("Netlists match uniquely"):
+        elif not v["verdict"].startswith("Netlists match"):
             out.append(f"cell {c}: {v['verdict']}")
         if v["pins"] is None:
             out.append(f"cell {c}: no pin-matching result ('Cell pin lists ...')")

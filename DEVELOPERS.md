@@ -88,3 +88,34 @@
 - Re-measuring without re-simulating: the extracted macro bench keeps `sim_s.txt` with each deck's
   digest; `bench_macro_pex.REUSE = True` then measures the existing raw files (used when a new row is
   read off runs already made, e.g. `write_wl_pulse`).
+
+## Layout gates that cannot run fail (issue 17: DRC, LVS, PEX, spacing)
+- Each step of `plaquad/flow/layout_flow.py` deletes what its previous run left before it starts
+  (`clear`: DRC the GDS, lyrdbs and their logs, drc.log, drc_summary.json; LVS lvs_report.txt/.json,
+  netgen.log, the layout netlist and .ext files, lvs_summary.json; PEX every netlist, .ext/.sim/.nodes,
+  rc/ and pex_summary.json), so a crashed tool never leaves an earlier clean report to be read.
+- A tool's non-zero exit is a FAIL naming the tool and its status even when it wrote a report
+  (`exit_problem`). `drc` and `lvs` return `pass` False with `reasons`; `pex` with `problems`; Magic
+  inside a step raises `layout_flow.StepFailed` (a RuntimeError; never the hang guard's TimedOut),
+  which the step turns into its FAIL. `pex_netlist` raises StepFailed rather than hand a bench a
+  netlist whose extraction failed (it re-extracts when pex_summary.json beside it does not pass).
+- Sections each verdict requires: Magic's `MAGICDRC <part> <n>` line for every part run (cell,
+  tile of a bit cell, flat of a block; `parse_magic_drc`, an unparsable line fails); the lyrdb as
+  whole XML with `<items>` and, for each deck part run (feol, beol, offgrid), every category the part
+  always writes, read from the kit deck itself (`deck_categories`: outputs of `if FEOL`...`end` not
+  inside a nested `if`; each category of a clean report belongs to one part); netgen's final line
+  and, for every cell both netlists define (`compared_cells`), its device and net counts, its
+  `Netlists match ...` line and a passing pin result (`Cell pin lists are equivalent.` / `... altered
+  to match.` / no pins); PEX netlists that are whole (`.subckt` ... `.ends`), hold C cards whose
+  values all parse and, for R+C, resistors (`pex_caps.check_files`); the spacing check a readable
+  GDS, the layers it builds nodes from, the abutment boundary 235/4 (no more falling back to the
+  paint box), a tile GDS that places >= 2 copies when one is named, a numeric rule, and at least one
+  abutting pair (`spacing_check.check` `errors`). Its CLI runs `drc` first unless `--gds` is given.
+- DRC `reasons` name each failing part (`magic drc(full) tile: 1 errors`, `klayout cell offgrid: 1
+  errors (m1_OFFGRID)`); `by_part` counts KLayout items per deck part.
+- Tests: tests/test_02_layout_gate_inputs.py (Magic DRC, KLayout DRC, netgen LVS, PEX capacitance
+  check, and bench_layout's area row) and tests/test_04_spacing_inputs.py put stand-in tools first
+  on PATH (tests/fake_layout_tools.py writes them into the test's tmp folder) that exit 1, write
+  nothing, or replay the recorded clean run of tests/cases/layout_reports/ as recorded (PASS) or
+  garbled by the test (FAIL with the reason). One real KLayout run on the recorded GDS holds the
+  required categories to the installed deck. About 15 s of wall time, 0.1 CPU-min.
