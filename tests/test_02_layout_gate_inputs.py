@@ -372,6 +372,18 @@ def test_netgen_one_cell_fails_pin_matching(tmp_path, fake):
     assert not r["pass"] and r["reasons"] == ["cell rowdec_drv: Cell pin lists for rowdec_drv and rowdec_drv do not match."]
 
 
+def test_parse_netgen_without_the_cell_list(tmp_path):
+    """parse_netgen as the schematic-vs-schematic tests call it (no list of compared cells): a
+    report of only the final line, an empty one and a missing one still FAIL; the recorded passes."""
+    only = tmp_path / "final.txt"
+    only.write_text("Final result: Circuits match uniquely.\n")
+    assert lf.parse_netgen(only)["reasons"] == ["no compared cell (no 'Subcircuit summary')"]
+    (tmp_path / "empty.txt").write_text("")
+    assert lf.parse_netgen(tmp_path / "empty.txt")["reasons"] == ["netgen report empty.txt is empty"]
+    assert lf.parse_netgen(tmp_path / "none.txt")["reasons"] == ["no netgen report none.txt"]
+    assert lf.parse_netgen(CASES / "rowdec_lvs_report.txt")["pass"]
+
+
 # ================================================================= PEX capacitance check
 RC, C_ONLY = CASES / "qccm12t_rc.spice", CASES / "qccm12t_c.spice"
 GND = {"0", "VSUBS", "VSS"}          # qccm12t.ext: substrate "VSS"
