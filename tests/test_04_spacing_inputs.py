@@ -145,3 +145,20 @@ def test_unparsable_rule(tmp_path, monkeypatch):
     assert not r["pass"] and r["errors"] == [
         "spec/layout_rules.csv: storage_node_separation_min value 'abc' is not a number"]
     assert "FAIL: spec/layout_rules.csv" in sc.report(r)
+
+
+def test_tile_whose_placements_do_not_abut(tmp_path):
+    """Two copies of the cell 100 um apart: no pair across cells is measured, so none passes
+    (was: every across-cell row 'none' = PASS)."""
+    cell, _ = gds_pair(tmp_path)
+    ly = db.Layout()
+    ly.read(str(GDS))
+    c = ly.cell("qccm12t")
+    far = ly.create_cell("tile_far")
+    for x in (0, int(100 / ly.dbu)):
+        far.insert(db.CellInstArray(c.cell_index(), db.Trans(x, 0)))
+    tile = tmp_path / "far.gds"
+    ly.write(str(tile))
+    r = sc.check("qccm12t", cell, tile)
+    assert not r["pass"] and r["errors"] == ["no two placements of qccm12t abut: nothing to check across cells"]
+    assert r["instances"] == 2 and r["neighbour_pairs"] == 0
