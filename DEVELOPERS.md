@@ -118,4 +118,4 @@
   on PATH (tests/fake_layout_tools.py writes them into the test's tmp folder) that exit 1, write
   nothing, or replay the recorded clean run of tests/cases/layout_reports/ as recorded (PASS) or
   garbled by the test (FAIL with the reason). One real KLayout run on the recorded GDS holds the
-  required categories to the installed deck. About 15 s of wall time, 0.1 CPU-min.
+  required categories to the installed deck. 68 tests, about 11 s of wall time, 0.2 CPU-min (2 workers).
