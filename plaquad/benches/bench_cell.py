@@ -33,6 +33,7 @@ from plaquad.defs.cell_defs import STORAGE
 from plaquad.flow.netlist import cell_netlist, xschem_netlist
 from plaquad.flow.xsch import sym_pins
 from plaquad.flow.paths import BUILD_ROOT
+from plaquad.benches import report_input as ri
 
 ROOT = Path(__file__).resolve().parents[2]
 XDIR = ROOT / "cells" / "qccm12t" / "xschem"
@@ -1096,30 +1097,71 @@ def _wave(d: Path):
     return a[:, 0], a[:, 1::2]
 
 
-def plot(res: dict, peer: dict) -> None:
+WAVE_WINDOW = (0.8e-9, 2.2e-9)      # the write waveform plotted (and kept in the report input)
+WAVE_POINTS = 300
+
+
+def wave_numbers(res: dict) -> dict:
+    """The numbers the report reads off the write waveforms (write_wave.txt in build/), so that
+    the report input needs no file of build/: per corner the minimum of the high bitline BLN
+    during the 1->0 write, and the tt waveform in the plotted window, thinned to WAVE_POINTS."""
+    import numpy as np
+    out = {"bln_min": {}}
+    for (b, c), d in res["_dirs"].items():
+        if b == "write":
+            out["bln_min"][c] = float(_wave(d)[1][:, 2].min())
+    t, v = _wave(res["_dirs"][("write", "tt")])
+    keep = np.flatnonzero((t >= WAVE_WINDOW[0]) & (t <= WAVE_WINDOW[1]))
+    keep = keep[np.linspace(0, len(keep) - 1, min(WAVE_POINTS, len(keep))).astype(int)] if len(keep) else keep
+    out["t"] = [float(f"{x:.4g}") for x in t[keep]]
+    out["v"] = [[round(float(x), 3) for x in v[i, :7]] for i in keep]
+    return out
+
+
+def report_input(res: dict, peer: dict) -> dict:
+    """The full form's results as its report reads them (plain data, no build/ paths)."""
+    res = dict(res)
+    res["_wave"] = ri.optional("bench_cell write waveforms", wave_numbers, res) or {}
+    st = dict(res["_studies"])
+    fl = {}
+    for c, d in st["floating"].items():
+        d = dict(d)
+        dd = d.pop("dir")
+        fl[c] = d | {"bln_min": ri.optional(f"bench_cell floating-bitline minimum {c}",
+                                            lambda: float(_wave(dd)[1][:, 2].min()))}
+    res["_studies"] = st | {"floating": fl}
+    res.pop("_dirs", None)
+    return dict(res=res, peer={k: v for k, v in peer.items() if k != "_dirs"})
+
+
+def plot(res: dict, peer: dict, path: Path = FIG) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(1, 3, figsize=(13, 3.6), dpi=90)
-    t, v = _wave(res["_dirs"][("write", "tt")])
-    for k, lab in enumerate(["WL", "BL", "BLN", "I1", "I2", "I3", "I4"]):
-        ax[0].plot(t * 1e9, v[:, k], lw=1.6 if k >= 3 else 1.0, ls="-" if k >= 3 else "--",
-                   label=lab)
+    wv = res.get("_wave", {})
+    if wv.get("t"):
+        import numpy as np
+        t, v = np.array(wv["t"]), np.array(wv["v"])
+        for k, lab in enumerate(["WL", "BL", "BLN", "I1", "I2", "I3", "I4"]):
+            ax[0].plot(t * 1e9, v[:, k], lw=1.6 if k >= 3 else 1.0, ls="-" if k >= 3 else "--",
+                       label=lab)
     ax[0].set(xlim=(0.8, 2.2), xlabel="time (ns)", ylabel="V",
-              title=f"QCCM12T write 1->0, tt: {res['write']['tt']['write'] * 1e9:.2f} ns")
+              title=f"QCCM12T write 1->0, tt: {_f(res['write']['tt']['write'] * 1e9, '{:.2f}')} ns")
     ax[0].legend(fontsize=7, ncol=2)
     bins = [0.0 + 0.02 * k for k in range(0, 31)]
     for c in SPEC_CORNERS:
-        ax[1].hist(res["drv"][c]["per_run"], bins=bins, histtype="step", lw=1.5, label=f"QCCM12T {c}")
-    ax[1].hist(peer["drv"]["ss"]["per_run"], bins=bins, histtype="stepfilled", alpha=0.3,
-               label="6T ss")
+        ax[1].hist([x for x in res["drv"][c].get("per_run", []) if not math.isnan(x)], bins=bins,
+                   histtype="step", lw=1.5, label=f"QCCM12T {c}")
+    ax[1].hist([x for x in peer["drv"]["ss"].get("per_run", []) if not math.isnan(x)], bins=bins,
+               histtype="stepfilled", alpha=0.3, label="6T ss")
     ax[1].axvline(pick_limit("drv", "tt"), color="k", ls=":", label="limit")
     ax[1].set(xlabel="DRV per MC run (V)", ylabel="runs", xlim=(0, 1.0),
               title=f"data-retention voltage, {res['_nmc']} seeds")
     ax[1].legend(fontsize=7)
     cs = [c for c in res["read_disturb"]]
     ax[2].bar(range(len(cs)), [res["read_disturb"][c]["boost_min"] for c in cs], color="tab:blue",
-              label="QCCM12T")
+              label="QCCM12T")   # a NaN bar is left empty
     pc = [c for c in cs if c in peer["read_disturb"]]
     ax[2].bar([cs.index(c) + 0.3 for c in pc], [peer["read_disturb"][c]["boost_min"] for c in pc],
               width=0.3, color="tab:orange", label="6T")
@@ -1128,7 +1170,7 @@ def plot(res: dict, peer: dict) -> None:
               title="read-disturb margin (min over seeds)")
     ax[2].legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(FIG)
+    fig.savefig(path)
     plt.close(fig)
 
 
@@ -1150,16 +1192,20 @@ def spec_table(res: dict) -> list[str]:
         lim, brief = pick(r["lim"], c), pick(r["brief"], c)
         if val is None or (isinstance(val, float) and math.isnan(val)):
             st, m = "FAIL (no result)", math.nan
+        elif lim is None or (isinstance(lim, float) and math.isnan(lim)):
+            st, m = "FAIL (no limit)", math.nan
         else:
             m = lim - val if r["sense"] == "max" else val - lim
-            st = "PASS" if m >= 0 else "FAIL"
-        out.append(f"| {rid} | {c} | {_f(val, '{:.4g}')} | {lim:g} | {_f(brief, '{:g}')} | {_f(m, '{:.4g}')} | "
+            st = "PASS" if m >= 0 else "FAIL"     # a NaN limit or margin compares False: FAIL
+        out.append(f"| {rid} | {c} | {_f(val, '{:.4g}')} | {_f(lim, '{:g}')} | {_f(brief, '{:g}')} | {_f(m, '{:.4g}')} | "
                    f"{r['unit']} | {st} |")
     return out
 
 
-def write_report(res: dict, peer: dict) -> None:
-    plot(res, peer)
+def write_report(res: dict, peer: dict, out: Path = REPORT.parent) -> list[Path]:
+    """reports/cell_figures.md (+ PNG) from report_input()'s res and peer (no file of build/ read)."""
+    out.mkdir(parents=True, exist_ok=True)
+    plot(res, peer, out / FIG.name)
     nmc = res["_nmc"]
     st = res["_studies"]
     L = ["# QCCM12T cell figures (schematic level), with the 6T peer",
@@ -1170,7 +1216,7 @@ def write_report(res: dict, peer: dict) -> None:
          "DUT = `build/qccm12t/net/qccm12t.spice` (the xschem netlist of the cell). "
          f"Monte Carlo: local mismatch (`<corner>_mm` sections), fixed seeds 1..{nmc}, one ngspice "
          "process per bench and corner (`setseed k` + `mc_source`). Wall time of this run "
-         f"(QCCM12T + 6T, 3 processes in parallel): {res.get('_total_wall', math.nan):.0f} s.",
+         f"(QCCM12T + 6T, 3 processes in parallel): {_f(res.get('_total_wall'), '{:.0f}')} s.",
          "",
          "Corners (spec/corners.csv): tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C; "
          "tt27 and ff85 at 1.0 V for the sleep leakage.",
@@ -1189,12 +1235,12 @@ def write_report(res: dict, peer: dict) -> None:
         lambda c: _f(w[c]["write"] * 1e9))
     row("write time to last node crossing 50 % (ns)", lambda c: _f(w[c]["write_50"] * 1e9))
     row("high bitline (BLN, held by its 1 um pfet) during the 1->0 write: minimum (V)",
-        lambda c: _f(float(_wave(res["_dirs"][("write", c)])[1][:, 2].min()), "{:.2f}"))
+        lambda c: _f(res.get("_wave", {}).get("bln_min", {}).get(c), "{:.2f}"))
     fl = st["floating"]
     row("write time with the high line left floating instead (ns, report only)",
         lambda c: _f(fl[c]["write"] * 1e9))
     row("... floating high bitline minimum during that write (V)",
-        lambda c: _f(float(_wave(fl[c]["dir"])[1][:, 2].min()), "{:.2f}"))
+        lambda c: _f(fl[c].get("bln_min"), "{:.2f}"))
     row("read current into a bitline clamped at VDD (uA), min of both values",
         lambda c: _f(rd[c]["iread"] * 1e6))
     row("WL 50 % to 100 mV differential on a precharged 16-cell bitline (ps)",
@@ -1279,7 +1325,7 @@ def write_report(res: dict, peer: dict) -> None:
     for c in SPEC_CORNERS:
         d, pd = dv[c], peer["drv"][c]
         L.append(f"| {c} | {_f(d['drv'], '{:.2f}')} | {_f(_mean(d['per_run']), '{:.3f}')} | "
-                 f"{_f(max(d['drv_by_value'][1]), '{:.2f}')} | {_f(max(d['drv_by_value'][0]), '{:.2f}')} | "
+                 f"{_f(_worst(d, 1), '{:.2f}')} | {_f(_worst(d, 0), '{:.2f}')} | "
                  f"{_f(d['fails_1v0'], '{:g}')} | {_f(pd['drv'], '{:.2f}')} | "
                  f"{_f(_mean(pd['per_run']), '{:.3f}')} | {_f(pd['fails_1v0'], '{:g}')} |")
     L += [""] + drv_discussion(res, peer)
@@ -1293,8 +1339,14 @@ def write_report(res: dict, peer: dict) -> None:
     L.append("| QCCM12T / 6T read current | " + " | ".join(_f(rd[c]["iread"] / pr[c]["iread"]) for c in SPEC_CORNERS) + " |")
     L += ["", "![write waveform, DRV histogram, read-disturb margin](cell_figures.png)", ""]
     L += BENCH_NOTES
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text("\n".join(L) + "\n")
+    (out / REPORT.name).write_text(ri.no_nan("\n".join(L) + "\n"))
+    return [out / REPORT.name, out / FIG.name]
+
+
+def _worst(d: dict, value: int) -> float:
+    """The worst run's DRV for one stored value (NaN when the Monte Carlo was incomplete)."""
+    xs = [x for x in d.get("drv_by_value", {}).get(value, []) if not math.isnan(x)]
+    return max(xs) if xs else math.nan
 
 
 def disturb_discussion(res: dict, peer: dict, worst_spec: str) -> list[str]:
@@ -1305,7 +1357,7 @@ def disturb_discussion(res: dict, peer: dict, worst_spec: str) -> list[str]:
     acc = res["_studies"]["access"]
     first_w = min([w for w, d in acc.items() if d["flips"] and d["flips"] > 0] or [math.nan])
     bs = [di[c]["boost_min"] for c in di if not math.isnan(di[c]["boost_min"])]
-    lo_b, hi_b = round((min(bs) - 1) * 100), round((max(bs) - 1) * 100)
+    lo_b, hi_b = (_f((min(bs) - 1) * 100, "{:.0f}"), _f((max(bs) - 1) * 100, "{:.0f}")) if bs else ("-", "-")
     return [
         f"Why {worst_spec} among the spec corners: in a read the 0-nodes I1 and I3 are pulled up "
         "through N5/N7 against N1/N3 (gates on the 1-node I4). That is a ratio of two nfets, "
@@ -1480,11 +1532,18 @@ def run(short: bool = False, jobs: int = 3, dut: str | None = None, tag: str = "
         peer = figures("sram6t", short=False, jobs=jobs, tag=tag, boost=True)
         res["_studies"] = method_studies(jobs)
         res["_total_wall"] = time.time() - t0
-        import pickle
-        with open(BUILD / "full_results.pkl", "wb") as fh:       # `report` redraws from it
-            pickle.dump((res, peer), fh)
-        write_report(res, peer)
+        inp = report_input(res, peer)       # saved first: `report` rewrites the report from it
+        ri.save(REPORT_INPUT, "bench_cell", inp, "python -m plaquad.benches.bench_cell")
+        write_reports(inp)
     return res
+
+
+REPORT_INPUT = "cellfig"
+
+
+def write_reports(inp: dict, out: Path = REPORT.parent) -> list[Path]:
+    """The full form's report from its saved input (report_input(): {"res", "peer"})."""
+    return write_report(inp["res"], inp["peer"], out)
 
 
 def main(argv=None) -> int:
@@ -1496,14 +1555,15 @@ def main(argv=None) -> int:
     ap.add_argument("--tag", default="sch", help="'pex' for the extracted re-run")
     ap.add_argument("--cwire-ff", type=float, help="bitline wire capacitance per line (fF); "
                     f"default {CWIRE * 1e15:g} (schematic DUT), 0 with --dut")
+    ap.add_argument("--input", default=str(ri.path_of(REPORT_INPUT)), help="report: the saved results")
+    ap.add_argument("--out", default=str(REPORT.parent), help="report: the folder written")
     a = ap.parse_args(argv)
     if a.cmd == "draw":
         draw()
         return 0
     if a.cmd == "report":
-        import pickle
-        with open(BUILD / "full_results.pkl", "rb") as fh:
-            write_report(*pickle.load(fh))
+        for p in write_reports(ri.load(Path(a.input))[1], Path(a.out)):
+            print(f"written {p}")
         return 0
     run(short=a.short, jobs=a.jobs, dut=a.dut, tag=a.tag,
         cwire=None if a.cwire_ff is None else a.cwire_ff * 1e-15)

@@ -24,6 +24,7 @@ from pathlib import Path
 from plaquad.flow import ngspice, tool_run
 from plaquad.flow.netlist import cell_netlist
 from plaquad.flow.paths import BUILD_ROOT
+from plaquad.benches import report_input as ri
 
 ROOT = Path(__file__).resolve().parents[2]
 WORK = BUILD_ROOT / "colpath" / "bench"
@@ -402,8 +403,21 @@ def run(short: bool = False, jobs: int = 3, fault: bool = True, report: bool = T
     write_rows(summary)
     if report:
         from plaquad.benches import column_report
-        column_report.write(summary, WORK)
+        summary["_waves"] = ri.optional("bench_column waveforms", column_report.waves, WORK) or {}
+        ri.save(REPORT_INPUT, "bench_column", summary,
+                f"python -m plaquad.benches.bench_column{' --short' if short else ''}")
+        # the short (CI) form never replaces the committed report: it writes it beside its runs
+        column_report.write(summary, WORK / "report" if short else column_report.REPORT.parent)
     return summary
+
+
+REPORT_INPUT = "colpath_bench"
+
+
+def write_reports(summary: dict, out: Path) -> list[Path]:
+    """reports/column.md and its figures from the saved summary (report_input.json)."""
+    from plaquad.benches import column_report
+    return column_report.write(summary, out)
 
 
 def summarise(outs: dict, seeds: int, wc: dict) -> dict:
@@ -529,7 +543,14 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--short", action="store_true")
     ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("cmd", nargs="?", default="run", choices=["run", "report"])
+    ap.add_argument("--input", default=str(ri.path_of(REPORT_INPUT)), help="report: the saved summary")
+    ap.add_argument("--out", default=str(ROOT / "reports"), help="report: the folder written")
     a = ap.parse_args(argv)
+    if a.cmd == "report":
+        for p in write_reports(ri.load(Path(a.input))[1], Path(a.out)):
+            print(f"written {p}")
+        return 0
     s = run(short=a.short, jobs=a.jobs)
     for r in rows(s):
         print(*r)

@@ -18,6 +18,7 @@ from plaquad.flow import layout_flow as lf
 from plaquad.flow import ngspice
 from plaquad.flow import spacing_check
 from plaquad.flow.paths import BUILD_ROOT
+from plaquad.benches import report_input as ri
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ["qccm12t", "sram6t", "qccm10t"]
@@ -67,7 +68,7 @@ def count(by_part: dict, k: str) -> str:
 
 def area_report(res: dict[str, dict]) -> str:
     q, s = res["qccm12t"], res["sram6t"]
-    ratio = q["area"] / s["area"]
+    ratio = q["area"] / s["area"] if q.get("area") and s.get("area") else math.nan
     paper = PAPER_AREA["qccm12t"] / PAPER_AREA["sram6t"]
     t = res.get("qccm10t")
     lines = [
@@ -87,24 +88,24 @@ def area_report(res: dict[str, dict]) -> str:
         dm, dk = r["drc"]["magic"], r["drc"]["klayout"]
         sp = r.get("spacing")
         lines.append(
-            f"| {n} | {r['w']:.3f} | {r['h']:.3f} | {r['area']:.3f} | "
+            f"| {n} | {ri.fmt(r['w'], '{:.3f}')} | {ri.fmt(r['h'], '{:.3f}')} | {ri.fmt(r['area'], '{:.3f}')} | "
             f"{count(dm, 'cell')}/{count(dm, 'tile')} | {count(dk, 'cell')}/{count(dk, 'tile')} | "
             f"{'match' if r['lvs']['pass'] else 'FAIL'} | "
             f"{('PASS' if sp['pass'] else 'FAIL') if sp else 'n/a'} |")
     for n in CELLS:
-        if n in res and res[n]["failures"]:
+        if n in res and res[n].get("failures"):
             lines += ["", f"{n} is not clean: " + "; ".join(res[n]["failures"])]
     lines += [
         "",
         "| figure | value |",
         "|---|---|",
-        f"| QCCM12T / 6T area ratio (this layout) | **{ratio:.3f}** |",
+        f"| QCCM12T / 6T area ratio (this layout) | **{ri.fmt(ratio, '{:.3f}')}** |",
         f"| paper ratio, TABLE 1 of Yan et al. (8.71 / 4.35) | {paper:.3f} (compared, not a limit) |",
-        f"| brief limit (spec row `cell_area_ratio`) | <= {BRIEF_LIMIT} (margin {BRIEF_LIMIT - ratio:+.3f}) |",
+        f"| brief limit (spec row `cell_area_ratio`) | <= {BRIEF_LIMIT} (margin {ri.fmt(BRIEF_LIMIT - ratio, '{:+.3f}')}) |",
     ]
     if t:
         lines += [f"| QCCM10T / 6T (this layout; paper 7.79 / 4.35 = "
-                  f"{PAPER_AREA['qccm10t'] / PAPER_AREA['sram6t']:.3f}) | {t['area'] / s['area']:.3f} |"]
+                  f"{PAPER_AREA['qccm10t'] / PAPER_AREA['sram6t']:.3f}) | {ri.fmt(t['area'] / s['area'] if t.get('area') and s.get('area') else math.nan, '{:.3f}')} |"]
     lines += [
         "",
         "Both cells use the same devices (pull-down 0.65/0.15, access 0.42/0.15, pull-up "
@@ -123,6 +124,31 @@ def area_report(res: dict[str, dict]) -> str:
     return "\n".join(lines) + "\n"
 
 
+REPORT_INPUT = "cell_area"
+
+
+def area_input(r: dict) -> dict:
+    """What area_report reads of one cell's sign-off: size, DRC counts, LVS, spacing (paths as
+    written in the report, relative to the repository), the reasons it is not clean."""
+    drc = {tool: {k: {"count": v.get("count")} for k, v in r["drc"].get(tool, {}).items()
+                  if isinstance(v, dict)} for tool in ("magic", "klayout")}
+    out = dict(name=r["name"], w=r["w"], h=r["h"], area=r["area"], drc=drc, lvs={"pass": r["lvs"]["pass"]},
+               failures=list(r.get("failures", [])))
+    if "spacing" in r:
+        sp = dict(r["spacing"])
+        sp["gds"], sp["tile"] = spacing_check._rel(sp["gds"]), spacing_check._rel(sp["tile"])
+        out["spacing"] = sp
+    return out
+
+
+def write_reports(inp: dict, out: Path) -> list[Path]:
+    """reports/cell_area.md from the saved results (report_input.json): cell -> area_input()."""
+    rep = out / "cell_area.md"
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text(ri.no_nan(area_report(inp)))
+    return [rep]
+
+
 def run(short: bool = True, jobs: int = 2, cells: list[str] | None = None,
         mags: dict | None = None, out: Path | None = None) -> dict:
     """The campaign entry. `mags` (cell -> .mag copy) and `out` (a folder for every output,
@@ -134,9 +160,10 @@ def run(short: bool = True, jobs: int = 2, cells: list[str] | None = None,
     ngspice.write_results((out / "results" if out else BUILD_ROOT / "results") / "cell_area.csv",
                           [("cell_area_ratio", "layout", round(ratio, 4) if ok else math.nan,
                             "qccm12t/magic_area")])
-    rep = out / "cell_area.md" if out else ROOT / "reports/cell_area.md"
-    rep.parent.mkdir(parents=True, exist_ok=True)
-    rep.write_text(area_report(res))
+    inp = {n: area_input(r) for n, r in res.items()}
+    if out is None:         # a planted-fault copy (out given) keeps no report input
+        ri.save(REPORT_INPUT, "bench_layout", inp, "python -m plaquad.benches.bench_layout")
+    write_reports(inp, out or ROOT / "reports")
     for n, r in res.items():
         print(f"{n}: {r['w']:.3f} x {r['h']:.3f} um = {r['area']:.3f} um2; DRC "
               f"{'PASS' if r['drc']['pass'] else 'FAIL'}, LVS {'PASS' if r['lvs']['pass'] else 'FAIL'}, "
@@ -148,5 +175,7 @@ def run(short: bool = True, jobs: int = 2, cells: list[str] | None = None,
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["report"]:
+        sys.exit(ri.cli(sys.argv[2:], REPORT_INPUT, "bench_layout", write_reports))
     rr = run(short="--short" in sys.argv, jobs=2)
     sys.exit(0 if all(r["clean"] for r in rr.values()) else 1)

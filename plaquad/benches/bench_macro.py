@@ -39,6 +39,7 @@ from plaquad.flow import tool_run
 from plaquad.benches import bench_periphery as bp
 from plaquad.benches.wave import Wave, at, cross, edges, ic_lines, pwl, window
 from plaquad.flow.paths import BUILD_ROOT
+from plaquad.benches import report_input as ri
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = BUILD_ROOT / "plaquad"
@@ -847,8 +848,20 @@ def run(short: bool = False, jobs: int = 3, report: bool = True, faults: bool = 
                fault_status={f: gate_status(pattern_rows(rs)) for f, rs in flt.items()})
     if report:
         from plaquad.benches import macro_report
-        macro_report.write(out)
+        inp = macro_report.report_input(out)        # saved first: `report` rewrites macro.md from it
+        ri.save(REPORT_INPUT, "bench_macro", inp, f"python -m plaquad.benches.bench_macro{' --short' if short else ''}")
+        # the short (CI) form never replaces the committed report: it writes it beside its runs
+        write_reports(inp, BUILD / "report" if short else ROOT / "reports")
     return out
+
+
+REPORT_INPUT = "plaquad/macro_report"
+
+
+def write_reports(inp: dict, out: Path = ROOT / "reports") -> list[Path]:
+    """reports/macro.md and macro_wave.png from the saved results (macro_report.report_input())."""
+    from plaquad.benches import macro_report
+    return macro_report.write(inp, out / "macro.md", out / "macro_wave.png")
 
 
 if __name__ == "__main__":
@@ -858,6 +871,13 @@ if __name__ == "__main__":
     ap.add_argument("--jobs", type=int, default=3)
     ap.add_argument("--no-march", action="store_true")
     ap.add_argument("--reuse", action="store_true", help="do not re-simulate a deck whose raw file is current")
+    ap.add_argument("cmd", nargs="?", default="run", choices=["run", "report"])
+    ap.add_argument("--input", default=str(ri.path_of(REPORT_INPUT)), help="report: the saved results")
+    ap.add_argument("--out", default=str(ROOT / "reports"), help="report: the folder written")
     a = ap.parse_args()
     REUSE = a.reuse
-    run(a.short, a.jobs, march=False if a.no_march else None)
+    if a.cmd == "report":
+        for p in write_reports(ri.load(Path(a.input))[1], Path(a.out)):
+            print(f"written {p}")
+    else:
+        run(a.short, a.jobs, march=False if a.no_march else None)

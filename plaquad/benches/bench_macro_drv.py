@@ -55,6 +55,7 @@ from plaquad.flow import ngspice
 from plaquad.flow import tool_run
 from plaquad.benches.wave import RawWave, ic_lines
 from plaquad.flow.paths import BUILD_ROOT
+from plaquad.benches import report_input as ri
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = BUILD_ROOT / "plaquad_drv"
@@ -523,11 +524,44 @@ def run(short: bool = False, jobs: int = 2, report: bool = True, reuse: bool = T
     out["n_jobs"], out["n_reused"] = len(allr), sum(bool(r.get("reused")) for r in allr)
     ngspice.write_results(RESULTS, out["rows"])
     if report:
-        try:
-            write_report(out)
-        except Exception as e:       # the rows stand; the report can be rewritten from the cached runs
-            print(f"bench_macro_drv: report not written: {type(e).__name__}: {e}")
+        inp = report_input(out)     # saved first: `report` rewrites the report from it
+        ri.save(REPORT_INPUT, "bench_macro_drv", inp, "python -m plaquad.benches.bench_macro_drv")
+        write_reports(inp)
     return out
+
+
+REPORT_INPUT = "macro_drv_report"
+
+
+def _job_summary(j: dict) -> dict:
+    """A job as the report reads it: tag, pattern, per-seed runs (no deck path), and for seed 1
+    the VRET/VDDA curve (from its raw file, thinned) that the plot draws."""
+    out = {k: v for k, v in j.items() if k not in ("deck", "array_net")}
+    c = ri.optional(f"bench_macro_drv curve of {j.get('tag')}", _curve, j, 1) if j.get("deck") else None
+    if c:
+        k = np.linspace(0, len(c[0]) - 1, min(500, len(c[0]))).astype(int)
+        out["curve"] = {"vret": [float(f"{x:.4g}") for x in np.asarray(c[0])[k]],
+                        "vdda": [float(f"{x:.4g}") for x in np.asarray(c[1])[k]]}
+    return out
+
+
+def report_input(out: dict) -> dict:
+    """run()'s full-form result as write_report reads it: jobs without build/ paths (seed-1 curves
+    kept thinned), the decks not run named by their folder, the cell row it quotes."""
+    inp = dict(out)
+    inp["by"] = {k: dict(v, jobs=[_job_summary(j) for j in v.get("jobs", [])]) for k, v in out["by"].items()}
+    inp["missing"] = [str(Path(m["deck"]).parent.relative_to(BUILD)) if isinstance(m, dict) else m
+                      for m in out.get("missing", [])]
+    inp["cell_drv"] = _cell_drv()
+    return inp
+
+
+def write_reports(inp: dict, out: Path = REPORT.parent) -> list[Path]:
+    """reports/macro_drv.md and macro_drv.png from the saved results (report_input.json)."""
+    out.mkdir(parents=True, exist_ok=True)
+    write_report(inp, out / REPORT.name)
+    plot(inp, out / PLOT.name)
+    return [out / REPORT.name, out / PLOT.name]
 
 
 def search_jobs(points=None) -> list[dict]:
@@ -597,7 +631,7 @@ def _curve(job_: dict, k: int):
     return w("v(vret)"), w("v(vdda)"), w("v(bl0)")
 
 
-def plot(out: dict) -> None:
+def plot(out: dict, path: Path = PLOT) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -608,16 +642,16 @@ def plot(out: dict) -> None:
     lab = {"tt": "tt 1.8 V 27 C", "ss": "ss 1.62 V 125 C", "ff": "ff 1.98 V -40 C",
            "wc": f"wc {wc[0]} {wc[1]:g} V {wc[2]:g} C"}
     for tag in ("tt", "ss", "ff", "wc"):
-        j = [x for x in out["by"][f"pex_{tag}"]["jobs"] if x["pattern"] == "ckb"][0]
-        c = _curve(j, 1)
+        j = [x for x in out["by"][f"pex_{tag}"]["jobs"] if x["pattern"] == "ckb"]
+        c = j[0].get("curve") if j else None
         if c:
-            ax[0].plot(c[0], c[1], label=f"VDDA, {lab[tag]} (seed 1)")
-        ax[1].hist(out["by"][f"pex_{tag}"]["per_seed"], bins=np.arange(0.0, 1.0, 0.01), histtype="step",
-                   lw=1.5, label=f"extracted {lab[tag]}")
-    ax[1].hist(out["by"]["sch_wc"]["per_seed"], bins=np.arange(0.0, 1.0, 0.01), histtype="step", ls="--",
-               lw=1.2, label=f"schematic view {lab['wc']}")
+            ax[0].plot(c["vret"], c["vdda"], label=f"VDDA, {lab[tag]} (seed 1)")
+        ax[1].hist([x for x in out["by"][f"pex_{tag}"].get("per_seed", []) if not math.isnan(x)],
+                   bins=np.arange(0.0, 1.0, 0.01), histtype="step", lw=1.5, label=f"extracted {lab[tag]}")
+    ax[1].hist([x for x in out["by"]["sch_wc"].get("per_seed", []) if not math.isnan(x)],
+               bins=np.arange(0.0, 1.0, 0.01), histtype="step", ls="--", lw=1.2, label=f"schematic view {lab['wc']}")
     f = out["by"].get("fault_tt")
-    if f:
+    if f and not math.isnan(f["drv"]):
         ax[1].axvline(f["drv"], color="r", ls="-.", label="fault: one cell without P1 (tt)")
     ax[0].plot([0, 1], [0, 1], "k:", lw=0.8, label="VDDA = VRET")
     ax[0].set(xlabel="VRET (V), falling", ylabel="VDDA (V)", xlim=(1.0, V_FLOOR), ylim=(0, 1.02),
@@ -628,11 +662,11 @@ def plot(out: dict) -> None:
               title="macro DRV, both patterns, per mismatch seed")
     ax[1].legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(PLOT, dpi=85)
+    fig.savefig(path, dpi=85)
     plt.close(fig)
 
 
-def write_report(out: dict) -> None:
+def write_report(out: dict, path: Path = REPORT) -> Path:
     from plaquad.flow.spec_check import load_spec, pick
     lim = pick({r["id"]: r for r in load_spec(ROOT / "spec/spec.csv")}["drv"]["lim"], "tt")
     wc = out["wc"]
@@ -662,14 +696,16 @@ def write_report(out: dict) -> None:
                                           " (runs: " + ", ".join(f"{k} {v}" for k, v in sp.items()) + ")")
         L.append(f"| {labc[tag]} | **{_f(b['drv'])}** | {nsp} | {_f(float(np.mean(ps)) if ps else math.nan, 3)} | "
                  f"{_f(min(ps) if ps else math.nan)}-{_f(max(ps) if ps else math.nan)} | {_f(wr.get('vdda_at'))} | "
-                 f"{wr.get('lost', '-')} | {_f(nom)} | {b['run_s']:.0f} |")
+                 f"{wr.get('lost', '-')} | {_f(nom)} | {_f(b['run_s'], 0)} |")
     if out.get("missing"):
         L += ["", "Not in this report (decks not run; the report was written from the runs that had finished): "
-              + ", ".join(sorted(str(Path(m["deck"]).parent.relative_to(BUILD)) for m in out["missing"])) + "."]
+              + ", ".join(sorted(str(Path(m["deck"]).parent.relative_to(BUILD)) if isinstance(m, dict) else m
+                                 for m in out["missing"])) + "."]
     s = by["sch_wc"]
     L += ["", f"Schematic view (xschem array + header, same deck) at the worst corner, {s.get('seeds', 0)} seeds x "
-          f"2 patterns: worst {_f(s['drv'])} V, seeds {_f(min(s['per_seed']))}-{_f(max(s['per_seed']))} V "
-          f"(support row `plaquad/tb_drv_array`), {s['run_s']:.0f} ngspice-s.", "",
+          f"2 patterns: worst {_f(s['drv'])} V, seeds {_f(min(s.get('per_seed') or [math.nan]))}-"
+          f"{_f(max(s.get('per_seed') or [math.nan]))} V "
+          f"(support row `plaquad/tb_drv_array`), {_f(s['run_s'], 0)} ngspice-s.", "",
           "## Worst corner (nominal devices, schematic view, checkerboard)", "",
           "| process | VDD (V) | T (C) | macro DRV (V) | VDDA at the first loss (V) | VRET - VDDA then (mV) | ngspice s |",
           "|---|---|---|---|---|---|---|"]
@@ -691,7 +727,7 @@ def write_report(out: dict) -> None:
               "reltol |i| and the ramp's displacement currents there are ~fA. The same change at "
               f"{p} {v:g} V {t:g} C: {_f(ref[0]['drv'], 3) if ref else '-'} V at 1e-15, "
               f"{_f(ck['runs'][0]['drv'], 3) if ck else '-'} V at {a:g} "
-              f"({ck['run_s']:.0f} s against {ref[0]['run_s'] if ref else math.nan:.0f} s)." if ck else ""]
+              f"({_f(ck['run_s'], 0)} s against {_f(ref[0]['run_s'] if ref else math.nan, 0)} s)." if ck else ""]
     nf = [x for x in out["search"] if math.isnan(x["drv"])]
     if nf:
         L += ["", "Did not finish (no DRV; not a candidate for the worst corner): "
@@ -712,10 +748,11 @@ def write_report(out: dict) -> None:
               "from a copy of the extracted array netlist in build/faults/; tt, nominal devices, the pattern in "
               f"which that cell holds 1: macro DRV **{_f(f['drv'])} V** (first loss: cell {fw.get('cell')}, "
               f"{fw.get('lost', '-')} cells lost in the run) against {_f(by['pex_tt_nom']['drv'])} V for the good "
-              f"array: {'FAIL (caught)' if f['drv'] > lim else 'PASS (MISSED)'} against {lim:g} V."]
+              f"array: {'FAIL (caught)' if f['drv'] > lim else 'no result (MISSED)' if math.isnan(f['drv']) else 'PASS (MISSED)'} "
+              f"against {lim:g} V."]
     # what a designer should know (every figure from this run)
     fsv = {x["vdd"]: x["drv"] for x in out["search"] if (x["process"], x["temp"]) == (wc[0], wc[2])}
-    cell_rows = _cell_drv()
+    cell_rows = out["cell_drv"] if "cell_drv" in out else _cell_drv()
     ttn = by["pex_tt_nom"]["jobs"][0]["runs"][0]
     L += ["", "## What a designer should know", "",
           "- **The header, not the cell, sets the macro's DRV.** In sleep MRET's gate is at 0 V and its n-well "
@@ -742,14 +779,15 @@ def write_report(out: dict) -> None:
           ]
     L += ["", "![VDDA against VRET, macro DRV per seed](macro_drv.png)", "",
           f"ngspice time of all {out.get('n_jobs', '-')} decks (search, parts and studies): "
-          f"{out.get('ngspice_s', math.nan) / 3600:.1f} h, at most {MAX_JOBS} ngspice at a time, one thread "
+          f"{_f(out.get('ngspice_s', math.nan) / 3600, 1)} h, at most {MAX_JOBS} ngspice at a time, one thread "
           "each, on the shared 8-core machine. "
-          + (f"Wall time of this run: {out['wall_s'] / 60:.0f} min" if not out.get("n_reused") else
+          + (f"Wall time of this run: {_f(out['wall_s'] / 60, 0)} min" if not out.get("n_reused") else
              f"This report's run took {out['n_reused']} of them from the cache (decks, netlists and models "
              f"unchanged since they ran: result.json beside each deck) and ran {out['n_jobs'] - out['n_reused']}; "
-             f"its wall time: {out['wall_s'] / 60:.0f} min") + "."]
-    REPORT.write_text("\n".join(L) + "\n")
-    plot(out)
+             f"its wall time: {_f(out['wall_s'] / 60, 0)} min") + "."]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(ri.no_nan("\n".join(L) + "\n"))
+    return path
 
 
 def _cell_drv() -> str:
@@ -772,7 +810,14 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--view", default="pex", choices=["pex", "sch"])
     ap.add_argument("--nstep", type=int, default=None)
+    ap.add_argument("cmd", nargs="?", default="run", choices=["run", "report"])
+    ap.add_argument("--input", default=str(ri.path_of(REPORT_INPUT)), help="report: the saved results")
+    ap.add_argument("--out", default=str(REPORT.parent), help="report: the folder written")
     a = ap.parse_args(argv)
+    if a.cmd == "report":
+        for p in write_reports(ri.load(Path(a.input))[1], Path(a.out)):
+            print(f"written {p}")
+        return 0
     if a.one or a.search:
         if a.one:
             tag, sec, v, t, n = a.one

@@ -44,6 +44,7 @@ from plaquad.flow import layout_flow as lf
 from plaquad.flow import ngspice
 from plaquad.flow import tool_run
 from plaquad.flow.paths import BUILD_ROOT
+from plaquad.benches import report_input as ri
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = BUILD_ROOT / "plaquad" / "ir_bench"
@@ -622,9 +623,12 @@ def run(corners=("tt", "ss", "ff"), jobs: int = 2, short: bool = False, ideal: b
                static=static_table(topo, st))
     if report and not short and not fault:
         canon = next((v[2] for v in variants if v[0] == "ideal"), None)
-        out["plot"] = plot_worst(out, ROOT / "reports" / "macro_ir_worst.png", topo, st, canon)
-        sf = OUT / "result_short_fault_tt.json"
-        globals()["report"](out, json.loads(sf.read_text()) if sf.exists() else None)
+        inp = dict(out, plot_data=ri.optional("bench_macro_ir worst-stage plot", worst_plot_numbers, out, topo, st, canon))
+        sf = OUT / "result_short_fault_tt.json"       # the CI short form's result, when it ran here
+        inp["short_fault"] = json.loads(sf.read_text()) if sf.exists() else None
+        ri.save(REPORT_INPUT, "bench_macro_ir", inp, "python -m plaquad.benches.bench_macro_ir")
+        write_reports(inp)
+        out["plot"] = inp.get("plot")
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / f"result_{'short' if short else 'full'}{'_fault' if fault else ''}_{'_'.join(corners)}.json").write_text(
         json.dumps(out, indent=1, default=str))
@@ -655,6 +659,9 @@ def static_table(topo: Topo, st: dict) -> dict:
 def worst(res: dict, key: str = "droop_sw") -> tuple[str, dict]:
     """The probed stage with the largest droop (during its own switching) of one run."""
     st = {k: v for k, v in res["droop"]["stages"].items() if not math.isnan(v[key])}
+    if not st:          # no probed stage switched (or none gave a figure)
+        return "(no figure)", dict(droop_sw=math.nan, rail_sw=math.nan, droop_all=math.nan, r_up=math.nan,
+                                   r_dn=math.nan, block="-", net="-", inst="-")
     k = max(st, key=lambda k: st[k][key])
     return k, st[k]
 
@@ -682,28 +689,48 @@ def _pct(x, vdd):
     return "-" if x is None or (isinstance(x, float) and math.isnan(x)) else f"{100 * x / vdd:.1f}"
 
 
-def plot_worst(out: dict, path: Path, topo: Topo, stages: dict, canon: dict | None) -> str | None:
-    """Local supply vs time of the worst probed stage at the worst corner, extracted vs ideal rails."""
+PLOT_POINTS = 800      # samples of the worst-stage plot kept in the report input
+
+
+def _thin(t, ys: dict, points: int = PLOT_POINTS) -> dict:
+    k = np.linspace(0, len(t) - 1, min(points, len(t))).astype(int)
+    return {"t": [float(f"{x:.5g}") for x in np.asarray(t)[k]],
+            **{n: [float(f"{x:.4g}") for x in np.asarray(y)[k]] for n, y in ys.items()}}
+
+
+def worst_plot_numbers(out: dict, topo: Topo, stages: dict, canon: dict | None) -> dict:
+    """The worst probed stage at the worst corner (extracted rails) and its local supply vs time,
+    extracted and ideal rails, read from the raw files and thinned: what plot_worst draws."""
+    ext = [r for r in out["results"] if r["tag"] == "extracted"]
+    r = max(ext, key=lambda r: worst(r)[1]["droop_sw"] / float(ngspice.CORNERS[r["corner"]]["vdd"]))
+    label, st = worst(r)
+    s = stages[st["net"]]
+    c = r["corner"]
+    w = _waves_for_plot(ROOT / r["deck"].replace("tb_pattern.sp", "tb_pattern.raw"), s, topo, c)
+    nums = dict(label=label, inst=st["inst"], corner=c, ext=_thin(w["t"], {"local": w["local"], "out": w["out"]}))
+    ideal = [x for x in out["results"] if x["tag"] == "ideal" and x["corner"] == c]
+    if ideal:
+        wi = _waves_for_plot(ROOT / ideal[0]["deck"].replace("tb_pattern.sp", "tb_pattern.raw"), s, topo, c, canon)
+        nums["ideal"] = _thin(wi["t"], {"local": wi["local"]})
+    return nums
+
+
+def plot_worst(nums: dict, path: Path) -> str | None:
+    """Local supply vs time of the worst probed stage at the worst corner, extracted vs ideal rails
+    (from worst_plot_numbers())."""
     try:
         import matplotlib
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
     except ImportError:
         return None
-    ext = [r for r in out["results"] if r["tag"] == "extracted"]
-    r = max(ext, key=lambda r: worst(r)[1]["droop_sw"] / float(ngspice.CORNERS[r["corner"]]["vdd"]))
-    label, st = worst(r)
-    prep_topo = topo
-    s = stages[st["net"]]
-    c = r["corner"]
+    label, c = nums["label"], nums["corner"]
     vdd = float(ngspice.CORNERS[c]["vdd"])
     fig, ax = plt.subplots(figsize=(7, 3.2), dpi=100)
-    w = _waves_for_plot(ROOT / r["deck"].replace("tb_pattern.sp", "tb_pattern.raw"), s, prep_topo, c)
+    w = {k: np.array(v) for k, v in nums["ext"].items()}
     ax.plot(w["t"] * 1e9, w["local"], lw=0.9, label="local VDDP - local VSS, extracted rails")
-    ideal = [x for x in out["results"] if x["tag"] == "ideal" and x["corner"] == c]
-    if ideal:
-        wi = _waves_for_plot(ROOT / ideal[0]["deck"].replace("tb_pattern.sp", "tb_pattern.raw"), s, prep_topo, c,
-                             canon)
+    if nums.get("ideal"):
+        wi = {k: np.array(v) for k, v in nums["ideal"].items()}
         ax.plot(wi["t"] * 1e9, wi["local"], lw=0.9, label="ideal rails (header drop only)")
     ax.plot(w["t"] * 1e9, w["out"] * 0.1 + vdd * (1 - LIMIT_FRAC) - 0.25, lw=0.6, color="grey",
             label="stage output (scaled, offset)")
@@ -712,12 +739,27 @@ def plot_worst(out: dict, path: Path, topo: Topo, stages: dict, canon: dict | No
     ax.set_ylim(vdd * (1 - LIMIT_FRAC) - 0.3, vdd + 0.02)
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("V")
-    ax.set_title(f"{label} ({c}, {st['inst']})", fontsize=9)
+    ax.set_title(f"{label} ({c}, {nums['inst']})", fontsize=9)
     ax.legend(fontsize=6, loc="lower right")
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
     return f"{label} at {c}"
+
+
+REPORT_INPUT = "plaquad/ir_report"
+
+
+def write_reports(inp: dict, out: Path = ROOT / "reports") -> list[Path]:
+    """macro_ir.md and macro_ir_worst.png from the saved results (report_input.json: run()'s result,
+    the worst stage's plot numbers, the CI short form's result if it ran)."""
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    if inp.get("plot_data"):
+        inp["plot"] = plot_worst(inp["plot_data"], out / "macro_ir_worst.png")
+        written.append(out / "macro_ir_worst.png")
+    report(inp, inp.get("short_fault"), out / "macro_ir.md")
+    return [out / "macro_ir.md"] + written
 
 
 def report(out: dict, short_fault: dict | None = None, path: Path | None = None) -> str:
@@ -789,7 +831,7 @@ def report(out: dict, short_fault: dict | None = None, path: Path | None = None)
                 k, v = max(by[blk], key=lambda kv: kv[1]["droop_all"])
             else:
                 k, v = max(xs, key=lambda kv: kv[1]["droop_sw"])
-            vi = idl["droop"]["stages"][k] if idl else None
+            vi = idl["droop"]["stages"].get(k) if idl else None
             ok = "not switching" if math.isnan(v["droop_sw"]) else ("PASS" if v["droop_sw"] <= lim else "FAIL")
             L.append(f"| {blk} | {k} (`{bx.base(v['net'])}`) | {v['r_up']:.0f} / {v['r_dn']:.0f} | {_mv(v['droop_sw'])} | "
                      f"{_pct(v['droop_sw'], vdd)} | {_mv(v['rail_sw'])} | {_mv(v['droop_all'])} | "
@@ -807,7 +849,7 @@ def report(out: dict, short_fault: dict | None = None, path: Path | None = None)
         for g, ks in groups.items():
             xs = [(k, ex["droop"]["stages"][k]) for k in ks]
             k, v = max(xs, key=lambda kv: (-1 if math.isnan(kv[1]["droop_sw"]) else kv[1]["droop_sw"]))
-            vi = idl["droop"]["stages"][k] if idl else None
+            vi = idl["droop"]["stages"].get(k) if idl else None
             L.append(f"| {g if len(ks) > 1 else k} | {v['r_up']:.0f} / {v['r_dn']:.0f} | {_mv(v['droop_sw'])} | "
                      f"{_pct(v['droop_sw'], vdd)} | {_mv(v['rail_sw'])} | {_mv(vi['droop_sw']) if vi else '-'} |")
         cu = ex["droop"]["current"]
@@ -871,7 +913,8 @@ def report(out: dict, short_fault: dict | None = None, path: Path | None = None)
           + (f", machine load {ld[0]:.1f} / {ld[1]:.1f} (1 / 5 min) at the end on {os.cpu_count()} cores" if ld else "")
           + f"; netlists, topology and seeds {out['prep_s']:.0f} s.", ""]
     txt = "\n".join(L) + "\n"
-    path.write_text(txt)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(ri.no_nan(txt))
     return txt
 
 
@@ -947,6 +990,7 @@ def CONCLUSION(out: dict) -> list[str]:
         idl = next((x for x in out["results"] if x["tag"] == "ideal" and x["corner"] == c), None)
         if ex and idl:
             chg.append((c, *(100 * (idl["figures"][f] - ex["figures"][f]) / ex["figures"][f]
+                             if ex["figures"][f] and idl["figures"][f] is not None else math.nan
                              for f in ("read_access", "write_time", "clk_dout"))))
     if chg:
         L += ["With ideal rails the figures change by " + "; ".join(
@@ -978,9 +1022,9 @@ def BUDGETS(out: dict) -> list[str]:
         if r["tag"] != "extracted":
             continue
         st = r["droop"]["stages"]
-        arr = max(v["dn_bounce_all"] for v in st.values() if v["block"] == "array")
-        wd = max(v["dn_bounce_all"] for k, v in st.items() if k.startswith("write driver"))
-        wl = max(v["up_drop_all"] for k, v in st.items() if re.fullmatch(r"WL\d+ driver", k))
+        arr = max((v["dn_bounce_all"] for v in st.values() if v["block"] == "array"), default=math.nan)
+        wd = max((v["dn_bounce_all"] for k, v in st.items() if k.startswith("write driver")), default=math.nan)
+        wl = max((v["up_drop_all"] for k, v in st.items() if re.fullmatch(r"WL\d+ driver", k)), default=math.nan)
         L.append(f"| {r['corner']} | {arr * 1e3:.0f} | {wd * 1e3:.0f} | {wl * 1e3:.0f} |")
     L += ["", "These are transient peaks (sub-ns, at the stage's own edges: the stage's current through its "
           "own source branch and the rail), set against DC budgets written for static margins; the static "
@@ -1005,6 +1049,9 @@ def BUDGETS(out: dict) -> list[str]:
 
 if __name__ == "__main__":
     import argparse
+    import sys
+    if sys.argv[1:2] == ["report"]:
+        sys.exit(ri.cli(sys.argv[2:], REPORT_INPUT, "bench_macro_ir", write_reports))
     ap = argparse.ArgumentParser()
     ap.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     ap.add_argument("--jobs", type=int, default=2)

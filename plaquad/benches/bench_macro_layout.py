@@ -19,6 +19,7 @@ from pathlib import Path
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import ngspice
 from plaquad.flow.paths import BUILD_ROOT
+from plaquad.benches import report_input as ri
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -145,12 +146,12 @@ def report(a: dict, drc: dict, lvs: dict, times: dict, mag: Path | None = None, 
     for k, v in drc["klayout"].items():
         lines.append(f"| KLayout sky130A_mr.drc (feol, beol, offgrid) | "
                      f"{'missing' if v['count'] is None else v['count']} | |")
-    lines[-1] = lines[-1][:-3] + f"| {times['drc']:.0f} |"
+    lines[-1] = lines[-1][:-3] + f"| {ri.fmt(times.get('drc'), '{:.0f}')} |"
     if not drc["pass"]:
         lines.append(f"| DRC FAIL | {'; '.join(drc['reasons'])} | |")
     lines.append(f"| netgen LVS vs blocks/plaquad/xschem/plaquad.sch | {lvs['final']}"
                  f"{', property errors' if lvs['property_errors'] else ', no property errors'}; "
-                 f"{lvs['devices_layout']} X lines (devices and sub-cells) in the extracted netlist | {times['lvs']:.0f} |")
+                 f"{lvs['devices_layout']} X lines (devices and sub-cells) in the extracted netlist | {ri.fmt(times.get('lvs'), '{:.0f}')} |")
     if not lvs["pass"]:
         lines.append(f"| LVS FAIL | {'; '.join(lvs['reasons'])} | |")
     lines += ["", "Pins (bottom edge; signals metal3, supplies metal4):", ""] + pin_table(mag or lf.mag_path("plaquad"))
@@ -220,17 +221,37 @@ def run(short: bool = True, jobs: int = 2, mag: Path | None = None, out: Path | 
     m = Path(mag) if mag else lf.mag_path("plaquad")
     fresh = mag is None and pex.exists() and pex.stat().st_mtime > m.stat().st_mtime and lf.pex_passed(pex.parent)
     sup = supply_resistance(pex) if fresh else None
-    rep.write_text(report(a, drc, lvs, {"drc": t1 - t, "lvs": t2 - t1}, Path(mag) if mag else None, sup))
-    floorplan_png(Path(mag) if mag else lf.mag_path("plaquad"), rep.with_name("macro_floorplan.png"))
+    inp = dict(area=a, drc={tool: {k: {"count": v.get("count")} for k, v in drc[tool].items() if isinstance(v, dict)}
+                            for tool in ("magic", "klayout")} | {"pass": drc["pass"], "reasons": drc["reasons"]},
+               lvs={k: lvs.get(k) for k in ("final", "property_errors", "devices_layout", "pass", "reasons")},
+               times={"drc": t1 - t, "lvs": t2 - t1}, mag=str(mag) if mag else None, supply=sup)
+    if out is None:       # a planted-fault copy (out given) keeps no report input
+        ri.save(REPORT_INPUT, "bench_macro_layout", inp, "python -m plaquad.benches.bench_macro_layout")
+    write_reports(inp, rep.parent)
     print(f"macro {a['w_um']:.3f} x {a['h_um']:.3f} um = {a['area_mm2']:.5f} mm2; DRC "
           f"{'PASS' if drc['pass'] else 'FAIL'}, LVS {'PASS' if lvs['pass'] else 'FAIL'}"
           + "".join(f"\n  FAIL {x}" for x in drc["reasons"] + lvs["reasons"]))
     return {"area": a, "drc": drc, "lvs": lvs, "pass": ok}
 
 
+REPORT_INPUT = "plaquad/layout_report"
+
+
+def write_reports(inp: dict, out: Path) -> list[Path]:
+    """macro_layout.md and macro_floorplan.png from the saved results (report_input.json); the pin
+    table and the floorplan read the layout named in it (default: the committed plaquad.mag)."""
+    mag = Path(inp["mag"]) if inp.get("mag") else None
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "macro_layout.md").write_text(ri.no_nan(report(inp["area"], inp["drc"], inp["lvs"], inp["times"], mag, inp.get("supply"))))
+    floorplan_png(mag or lf.mag_path("plaquad"), out / "macro_floorplan.png")
+    return [out / "macro_layout.md", out / "macro_floorplan.png"]
+
+
 if __name__ == "__main__":
     import json
     import sys
+    if sys.argv[1:2] == ["report"]:
+        sys.exit(ri.cli(sys.argv[2:], REPORT_INPUT, "bench_macro_layout", write_reports))
     if "--supply-r" in sys.argv:   # on the extracted macro (make pex BLOCK=plaquad first)
         print(json.dumps(supply_resistance(lf.pex_netlist("plaquad")), indent=1))
         sys.exit(0)

@@ -31,6 +31,7 @@ from plaquad.flow import ngspice
 from plaquad.defs.cell_defs import STORAGE
 from plaquad.flow.netlist import cell_netlist
 from plaquad.flow.paths import BUILD_ROOT
+from plaquad.benches import report_input as ri
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = BUILD_ROOT / "margins"
@@ -198,26 +199,27 @@ def report(res: dict, faults: dict, bfly: dict | None = None, sens: dict | None 
              "|---|---|---|---|---|---|---|---|---|"]
     for view, rr in (("extracted", res_x or {}), ("schematic", res)):
         for (kind, c), st in rr.items():
-            f = lambda k: f"{st[k]*1e3:.1f}" if k in st else "-"
+            f = lambda k: ri.fmt(st[k] * 1e3, "{:.1f}") if k in st else "-"
             lines.append(f"| {view} | {'read SNM' if kind == 'rsnm' else 'write margin'} | {c} | {f('mean')} | "
-                         f"{f('sigma')} | {f('min')} | {f('m3s')} | {st['n']} | {st['wall_s']:.1f} |")
+                         f"{f('sigma')} | {f('min')} | {f('m3s')} | {st.get('n', '-')} | {ri.fmt(st.get('wall_s'), '{:.1f}')} |")
     if bfly:
         lines += ["", f"Definition check on the 6T peer (tt, nominal): noise-source SNM "
-                  f"{bfly['noise_source']*1e3:.1f} mV, largest butterfly square {bfly['butterfly']*1e3:.1f} mV."]
+                  f"{ri.fmt(bfly['noise_source'] * 1e3, '{:.1f}')} mV, largest butterfly square "
+                  f"{ri.fmt(bfly['butterfly'] * 1e3, '{:.1f}')} mV."]
     if faults:
         lines += ["", "## Planted faults (schematic, tt, same seeds)", "",
                   "| fault | figure | mean-3sigma (mV) | min (mV) |", "|---|---|---|---|"]
         for name, fr in faults.items():
             for (kind, c), st in fr.items():
-                f = lambda k: f"{st[k]*1e3:.1f}" if k in st else "-"
+                f = lambda k: ri.fmt(st[k] * 1e3, "{:.1f}") if k in st else "-"
                 lines.append(f"| {name} | {kind} {c} | {f('m3s')} | {f('min')} |")
     if sens:
         lines += ["", "## Which single mis-sized device each margin sees (tt, nominal, no mismatch)", "",
                   "Each device of the cell in turn drawn 3x wider; smaller of both stored values / directions.", "",
                   "| device 3x wider | read SNM (mV) | write margin (mV) |", "|---|---|---|"]
         for d, v in sens.items():
-            lines.append(f"| {d} | {v['rsnm']*1e3:.1f} | {v['wmargin']*1e3:.1f} |")
-    path.write_text("\n".join(lines) + "\n")
+            lines.append(f"| {d} | {ri.fmt(v['rsnm'] * 1e3, '{:.1f}')} | {ri.fmt(v['wmargin'] * 1e3, '{:.1f}')} |")
+    path.write_text(ri.no_nan("\n".join(lines) + "\n"))
 
 
 def plot(res: dict, path: Path = ROOT / "reports" / "cell_margins.png") -> None:
@@ -229,9 +231,10 @@ def plot(res: dict, path: Path = ROOT / "reports" / "cell_margins.png") -> None:
         for c in CORNERS:
             st = res.get((kind, c))
             if st:
-                ax.hist([x * 1e3 for x in st["seeds"] if not math.isnan(x)], bins=12, alpha=0.5, label=c)
+                ax.hist([x * 1e3 for x in st.get("seeds", []) if not math.isnan(x)], bins=12, alpha=0.5, label=c)
         ax.set_title(f"QCCM12T {title} (extracted), 40 seeds"); ax.set_xlabel("mV"); ax.legend()
     fig.tight_layout(); fig.savefig(path, dpi=90)
+    plt.close(fig)
 
 
 # Planted faults (one mis-sized device each; the test runs the first two). Read SNM: the BL-side
@@ -329,15 +332,35 @@ def run(short: bool = False, jobs: int = 2) -> None:
     ngspice.write_results(RESULTS, rows(res) + rows(res_x, "@pex"))
     if not short:
         faults = {n: {(k, "tt"): measure_one(k, "tt", nmc, s, n, jobs)} for n, (k, s) in (FAULTS | REPORT_ONLY).items()}
-        report(res, faults, butterfly_6t(), sensitivity(jobs=jobs), res_x)
-        plot(res_x)
+        inp = dict(res=res, faults=faults, bfly=butterfly_6t(), sens=sensitivity(jobs=jobs), res_x=res_x)
+        ri.save(REPORT_INPUT, "bench_margin", inp, "python -m plaquad.benches.bench_margin")
+        write_reports(inp)
+
+
+REPORT_INPUT = "margins"
+
+
+def write_reports(inp: dict, out: Path = ROOT / "reports") -> list[Path]:
+    """reports/cell_margins.md and .png from the saved results (report_input.json)."""
+    out.mkdir(parents=True, exist_ok=True)
+    report(inp["res"], inp.get("faults") or {}, inp.get("bfly"), inp.get("sens"), inp.get("res_x"),
+           path=out / "cell_margins.md")
+    plot(inp.get("res_x") or inp["res"], out / "cell_margins.png")
+    return [out / "cell_margins.md", out / "cell_margins.png"]
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--short", action="store_true")
+    ap.add_argument("cmd", nargs="?", default="run", choices=["run", "report"])
+    ap.add_argument("--input", default=str(ri.path_of(REPORT_INPUT)), help="report: the saved results")
+    ap.add_argument("--out", default=str(ROOT / "reports"), help="report: the folder written")
     a = ap.parse_args(argv)
+    if a.cmd == "report":
+        for p in write_reports(ri.load(Path(a.input))[1], Path(a.out)):
+            print(f"written {p}")
+        return 0
     t0 = time.time()
     run(a.short, a.jobs)
     print(f"bench_margin wall time {time.time() - t0:.0f} s")

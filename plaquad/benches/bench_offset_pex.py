@@ -31,6 +31,7 @@ from plaquad.flow import ngspice
 from plaquad.flow import tool_run
 from plaquad.flow.netlist import cell_netlist
 from plaquad.flow.paths import BUILD_ROOT
+from plaquad.benches import report_input as ri
 
 ROOT = Path(__file__).resolve().parents[2]
 WORK = BUILD_ROOT / "senseamp" / "bench_pex"
@@ -81,8 +82,17 @@ def run(short: bool = False, jobs: int = 2, fault: bool = True, report: bool = T
              fault=dict(widths=flt["widths"], good_widths=flt["good_widths"]) if flt else None)
     ngspice.write_results(RESULTS, rows(s))
     if report and not short:
+        ri.save(REPORT_INPUT, "bench_offset_pex", s, "python -m plaquad.benches.bench_offset_pex")
         write_report(s)
     return s
+
+
+REPORT_INPUT = "senseamp_offset_pex"
+
+
+def write_reports(s: dict, out: Path) -> list[Path]:
+    """reports/sense_offset_pex.md (+ histogram) from the saved results (report_input.json)."""
+    return write_report(s, out)
 
 
 def rows(s: dict) -> list[tuple]:
@@ -99,7 +109,7 @@ def fault_row(s: dict) -> float:
 
 
 # ---- report ----------------------------------------------------------------------------------
-def _plot(s: dict) -> None:
+def _plot(s: dict, png: Path = HIST) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -107,13 +117,13 @@ def _plot(s: dict) -> None:
     from plaquad.flow.spec_check import load_spec, pick
     lim = pick({r["id"]: r for r in load_spec(ROOT / "spec/spec.csv")}["sense_offset_3sigma"]["lim"], "tt")
     fig, ax = plt.subplots(figsize=(7, 3.6))
-    allv = [x * 1e3 for o in s["res"].values() for x in o["offsets"]] + [-35.0, 35.0]
+    allv = [x * 1e3 for o in s["res"].values() for x in o.get("offsets", []) if not math.isnan(x)] + [-35.0, 35.0]
     bins = np.arange(2 * math.floor(min(allv) / 2) - 2, 2 * math.ceil(max(allv) / 2) + 4, 2.0)
     for (v, c), o in sorted(s["res"].items()):
         if v == "sch" and c != "tt":
             continue
         lab = {"pex": f"extracted {c}", "sch": f"schematic {c}", "fault": "fault sa_input_2w (extracted) tt"}[v]
-        ax.hist(np.array(o["offsets"]) * 1e3, bins=bins, histtype="step", lw=1.5, label=lab,
+        ax.hist([x * 1e3 for x in o.get("offsets", []) if not math.isnan(x)], bins=bins, histtype="step", lw=1.5, label=lab,
                 ls="--" if v == "sch" else "-")
     ax.axvline(lim, color="k", ls=":", label=f"limit +-{lim:g} mV")
     ax.axvline(-lim, color="k", ls=":")
@@ -122,11 +132,11 @@ def _plot(s: dict) -> None:
     ax.set_title(f"StrongARM offset, {s['seeds']} fixed seeds per corner (*_mm), extracted senseamp")
     ax.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(HIST, dpi=90)
+    fig.savefig(png, dpi=90)
     plt.close(fig)
 
 
-def write_report(s: dict) -> None:
+def write_report(s: dict, out: Path = REPORT.parent) -> list[Path]:
     from plaquad.flow.spec_check import load_spec, pick
     lim = {c: pick({r["id"]: r for r in load_spec(ROOT / "spec/spec.csv")}["sense_offset_3sigma"]["lim"], c)
            for c in CORNERS}
@@ -148,38 +158,49 @@ def write_report(s: dict) -> None:
         o, h = s["res"][("pex", c)], s["res"].get(("sch", c), {})
         L.append(f"| {c} | **{f(o['row_mV'])}** | {f(o.get('mean_mV'), 2)} | {f(o.get('sigma_mV'), 2)} | "
                  f"{f(o.get('max_abs_mV'))} | {o['n']} | {lim[c]:g} | {f(h.get('row_mV'))} | "
-                 f"{f(h.get('mean_mV'), 2)} | {f(h.get('sigma_mV'), 2)} | {o['run_s']:.0f} / "
+                 f"{f(h.get('mean_mV'), 2)} | {f(h.get('sigma_mV'), 2)} | {f(o.get('run_s'), 0)} / "
                  f"{f(h.get('run_s'), 0)} |")
     fo = s["res"].get(("fault", "tt"))
+    fw = s.get("fault") or {}          # the faulty layout's input widths (absent: printed '-')
     if fo:
-        st = "FAIL (caught)" if fo["row_mV"] > lim["tt"] else "PASS (MISSED)"
+        st = "FAIL (caught)" if fo["row_mV"] > lim["tt"] else \
+            "no result (MISSED)" if ri.nan(fo["row_mV"]) else "PASS (MISSED)"
         L += ["", "## Planted fault: one input device drawn twice as wide (layout)", "",
               "`plaquad/planted/senseamp_layout_faults.py` `sa_input_2w`: a copy of senseamp.mag in build/ "
               "with everything above the input pair stretched up 2.0 um and the diffusion under M1's "
               "four fingers (A) extended by 2.0 um; extracted: INP fingers "
-              f"{s['fault']['widths']['INP']} um (good layout {s['fault']['good_widths']['INP']}), INN fingers "
-              f"{s['fault']['widths']['INN']} um. Same deck at tt:", "",
+              f"{fw.get('widths', {}).get('INP', '-')} um (good layout {fw.get('good_widths', {}).get('INP', '-')}), "
+              f"INN fingers {fw.get('widths', {}).get('INN', '-')} um. Same deck at tt:", "",
               "| | abs(mean)+3 sigma mV | mean mV | sigma mV | seeds | limit | status | ngspice s |",
               "|---|---|---|---|---|---|---|---|",
-              f"| sa_input_2w (extracted) | {f(fo['row_mV'])} | {f(fo['mean_mV'], 2)} | {f(fo['sigma_mV'], 2)} | "
-              f"{fo['n']} | {lim['tt']:g} | {st} | {fo['run_s']:.0f} |", "",
-              f"The doubled M1 moves the mean to {fo['mean_mV']:+.1f} mV (INP - INN at which the decision "
+              f"| sa_input_2w (extracted) | {f(fo['row_mV'])} | {f(fo.get('mean_mV'), 2)} | {f(fo.get('sigma_mV'), 2)} | "
+              f"{fo['n']} | {lim['tt']:g} | {st} | {f(fo.get('run_s'), 0)} |", "",
+              f"The doubled M1 moves the mean to {ri.fmt(fo.get('mean_mV'), '{:+.1f}')} mV (INP - INN at which the decision "
               "turns): a systematic offset that alone exceeds the limit, while sigma stays that of the good "
               "layout. The CI short "
               "form (tests/test_05_sense_offset_pex.py: 10 seeds at tt, extracted good and fault) shows "
               "the same pass / fail."]
     L += ["", f"![offset histograms]({HIST.name})", "",
-          f"Wall time of this run: {s['wall_s']:.0f} s ({len(s['res'])} decks, {MAX_JOBS} at a time, "
+          f"Wall time of this run: {f(s.get('wall_s'), 0)} s ({len(s['res'])} decks, {MAX_JOBS} at a time, "
           "one thread each, on the shared 8-core machine)."]
-    REPORT.write_text("\n".join(L) + "\n")
-    _plot(s)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / REPORT.name).write_text(ri.no_nan("\n".join(L) + "\n"))
+    _plot(s, out / HIST.name)
+    return [out / REPORT.name, out / HIST.name]
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--short", action="store_true")
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("cmd", nargs="?", default="run", choices=["run", "report"])
+    ap.add_argument("--input", default=str(ri.path_of(REPORT_INPUT)), help="report: the saved results")
+    ap.add_argument("--out", default=str(REPORT.parent), help="report: the folder written")
     a = ap.parse_args(argv)
+    if a.cmd == "report":
+        for p in write_reports(ri.load(Path(a.input))[1], Path(a.out)):
+            print(f"written {p}")
+        return 0
     s = run(short=a.short, jobs=a.jobs)
     for r in rows(s):
         print(*r)

@@ -37,6 +37,7 @@ from plaquad.flow import ngspice
 from plaquad.flow import tool_run
 from plaquad.benches.wave import Wave, at, cross
 from plaquad.flow.paths import BUILD_ROOT
+from plaquad.benches import report_input as ri
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = "plaquad/tb_precharge"
@@ -168,6 +169,36 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, fault_corners=No
                fault_status={(r["fault"], r["corner"]): bm.gate_status(rows([r]))[("precharge_time", r["corner"])]
                              for r in bad})
     if report:
-        from plaquad.benches import macro_report
-        macro_report.write_precharge(out)
+        ri.save(REPORT_INPUT, "bench_precharge", out, "python -m plaquad.benches.bench_precharge")
+        write_reports(out)
     return out
+
+
+REPORT_INPUT = "plaquad/precharge_report"
+
+
+def write_reports(out: dict, folder: Path = ROOT / "reports") -> list[Path]:
+    """reports/macro_precharge.md from the saved results (report_input.json)."""
+    from plaquad.benches import macro_report
+    return [macro_report.write_precharge(out, folder / "macro_precharge.md")]
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cmd", nargs="?", default="run", choices=["run", "report"])
+    ap.add_argument("--short", action="store_true")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--input", default=str(ri.path_of(REPORT_INPUT)), help="report: the saved results")
+    ap.add_argument("--out", default=str(ROOT / "reports"), help="report: the folder written")
+    a = ap.parse_args(argv)
+    if a.cmd == "report":
+        for p in write_reports(ri.load(Path(a.input))[1], Path(a.out)):
+            print(f"written {p}")
+        return 0
+    run(a.short, a.jobs)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -35,6 +35,7 @@ from plaquad.flow import ngspice
 from plaquad.flow import tool_run
 from plaquad.benches.wave import Wave, at, cross
 from plaquad.flow.paths import BUILD_ROOT
+from plaquad.benches import report_input as ri
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = "plaquad/tb_read_mc"
@@ -321,9 +322,18 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, report: bool = T
     for r in res:
         (bm.BUILD / f"read_mc_{r['tag']}_{r['corner']}.json").write_text(json.dumps(r, default=float, indent=0))
     if report:
-        from plaquad.benches import macro_report
-        macro_report.write_mc(out)
+        ri.save(REPORT_INPUT, "bench_read_mc", out, "python -m plaquad.benches.bench_read_mc")
+        write_reports(out)
     return out
+
+
+REPORT_INPUT = "plaquad/read_mc_report"
+
+
+def write_reports(out: dict, folder: Path = ROOT / "reports") -> list[Path]:
+    """reports/macro_read_mc.md and its histogram from the saved results (report_input.json)."""
+    from plaquad.benches import macro_report
+    return macro_report.write_mc(out, folder / "macro_read_mc.md", folder / "macro_read_mc_hist.png")
 
 
 if __name__ == "__main__":
@@ -338,8 +348,15 @@ if __name__ == "__main__":
     ap.add_argument("--no-fault", action="store_true", help="without the planted replica_half run at tt")
     ap.add_argument("--merge", action="store_true", help="stamp the rows and merge them into reports/results.csv "
                     "(as `python -m plaquad.flow.campaign --only bench_read_mc` does for all corners)")
+    ap.add_argument("cmd", nargs="?", default="run", choices=["run", "report"])
+    ap.add_argument("--input", default=str(ri.path_of(REPORT_INPUT)), help="report: the saved results")
+    ap.add_argument("--out", default=str(ROOT / "reports"), help="report: the folder written")
     a = ap.parse_args()
     REUSE = a.reuse
+    if a.cmd == "report":
+        for p in write_reports(ri.load(Path(a.input))[1], Path(a.out)):
+            print(f"written {p}")
+        raise SystemExit(0)
     import os
     if a.merge:
         os.environ["PLAQUAD_CAMPAIGN"] = cid = f"{os.getpid()}-{int(time.time())}"

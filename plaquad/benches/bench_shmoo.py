@@ -66,6 +66,7 @@ from plaquad.benches import bench_macro as bm
 from plaquad.flow import ngspice
 from plaquad.flow import tool_run
 from plaquad.flow.paths import BUILD_ROOT
+from plaquad.benches import report_input as ri
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = BUILD_ROOT / "shmoo"
@@ -310,7 +311,7 @@ def failure_summary(points: dict) -> str:
     return out
 
 
-def write_report(points: dict, wall: float, jobs: int, path: Path = REPORT) -> None:
+def write_report(points: dict, wall: float, jobs: int, path: Path = REPORT, start_rows: list | None = None) -> None:
     L = ["# Shmoo: minimum clock period of the macro over VDD and corner", "",
          "Written by `python -m plaquad.benches.bench_shmoo` (plaquad/benches/bench_shmoo.py; method in its docstring). "
          "Device: the **schematic** macro (xschem netlist of blocks/plaquad/xschem/plaquad.sch + the bench "
@@ -342,7 +343,7 @@ def write_report(points: dict, wall: float, jobs: int, path: Path = REPORT) -> N
                          f"**{m:.2f}**" + (f" (fails {max(fails):.2f})" if fails else " (range end)"))
         L.append(f"| {pr} ({ngspice.CORNERS[pr]['temp']} C) | " + " | ".join(cells) + " |")
     L += ["", failure_summary(points)]
-    sec = start_section()
+    sec = start_section(rows=start_rows, table=points)
     L += [""] + sec if sec else []
     L += ["", "## Every simulated period", "",
           "| process | VDD | period ns | result | read access ns | write ns | swing mV | CLK->DOUT ns | first error | ngspice s |",
@@ -355,10 +356,11 @@ def write_report(points: dict, wall: float, jobs: int, path: Path = REPORT) -> N
                          f"{r['first_error'] or '-'} | {r['sim_s']} |")
     nsim = sum(float(r["sim_s"]) for e in points.values() for _, _, r in e["trials"])
     L += ["", f"{sum(len(e['trials']) for e in points.values())} simulated periods, {nsim / 60:.0f} ngspice-min "
-          f"in all (the last column). Wall time of the run that wrote this: {wall / 60:.1f} min with {jobs} "
+          f"in all (the last column). Wall time of the run that wrote this: "
+          f"{'-' if wall is None or math.isnan(wall) else f'{wall / 60:.1f}'} min with {jobs} "
           "ngspice processes on the shared 8-core machine (a deck already simulated on the same netlist is "
           "re-measured, not re-run).", ""]
-    path.write_text("\n".join(L))
+    path.write_text(ri.no_nan("\n".join(L)))
 
 
 def committed_bracket(process: str, vdd: float) -> tuple[float, float]:
@@ -432,11 +434,15 @@ def start_note(points: dict) -> str:
             + ". Why the start changed and what it moves: 'Starting state' below.")
 
 
-def start_section(path: Path = START_CSV) -> list[str]:
-    """Report lines: the start_check() table (op against uic at the same period), if it was run."""
-    if not path.exists():
+def start_section(path: Path = START_CSV, rows: list | None = None, table: dict | None = None) -> list[str]:
+    """Report lines: the start_check() table (op against uic at the same period), if it was run
+    (rows: its CSV rows; table: load_csv() of the shmoo they are compared with)."""
+    if rows is None:
+        if not path.exists():
+            return []
+        rows = list(csv.DictReader(open(path, newline="")))
+    if not rows:
         return []
-    rows = list(csv.DictReader(open(path, newline="")))
     by = {(r["process"], r["vdd"], r["period_ns"], r["start"]): r for r in rows}
     L = ["## Starting state", "",
          "The bench starts every trial from the deck's initial state held in a DC operating point (`START = 'op'`; "
@@ -456,7 +462,8 @@ def start_section(path: Path = START_CSV) -> list[str]:
                  f"{d(r['bl_swing_mV'], o['bl_swing_mV'], 1)} | {d(r['clk_dout_ns'], o['clk_dout_ns'], 1e3)} | "
                  f"{r['sim_s']} / {o['sim_s']} |")
     # the uic runs against the committed rows of the same periods that were run with uic too
-    com = {(k[0], f"{k[1]:.2f}", f"{per:.2f}"): r for k, e in load_csv().items() for per, _, r in e["trials"]
+    com = {(k[0], f"{k[1]:.2f}", f"{per:.2f}"): r for k, e in (load_csv() if table is None else table).items()
+           for per, _, r in e["trials"]
            if (r.get("start") or "uic") == "uic"}
     keys = ("pass", "read_access_ns", "write_time_ns", "bl_swing_mV", "clk_dout_ns")
     uic = [r for r in rows if r["start"] == "uic" and (r["process"], r["vdd"], r["period_ns"]) in com]
@@ -488,18 +495,41 @@ def run(short: bool = False, jobs: int = 2, points=None) -> dict:
             if not r.get("start"):
                 r["start"] = "uic"
         rows += old
-    with open(CSV, "w", newline="") as fh:
+    inp = dict(rows=rows, wall=time.time() - t0, jobs=jobs,
+               start_rows=list(csv.DictReader(open(START_CSV, newline=""))) if START_CSV.exists() else [])
+    ri.save(REPORT_INPUT, "bench_shmoo", inp, "python -m plaquad.benches.bench_shmoo")
+    write_reports(inp)
+    return dict(points=res, wall=time.time() - t0)
+
+
+REPORT_INPUT = "plaquad/shmoo_report"
+
+
+def write_rows(rows: list[dict], path: Path = CSV) -> Path:
+    """reports/macro_shmoo.csv: every trial (write_csv's rows, merged with a partial run's committed ones)."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as fh:
         w = csv.DictWriter(fh, fieldnames=list(rows[0].keys()))
         w.writeheader()
         w.writerows(sorted(rows, key=lambda r: (PROCESS.index(r["process"]), float(r["vdd"]), float(r["period_ns"]))))
-    table = load_csv()
-    plot(table)
-    write_report(table, time.time() - t0, jobs)
-    return dict(points=res, wall=time.time() - t0)
+    return path
+
+
+def write_reports(inp: dict, out: Path = REPORT.parent) -> list[Path]:
+    """macro_shmoo.csv, .png and .md from the saved results (report_input.json: the CSV rows, the
+    start-check rows it quotes, wall time, jobs)."""
+    csv_p = write_rows(inp["rows"], out / CSV.name)
+    table = load_csv(csv_p)
+    plot(table, out / PNG.name)
+    write_report(table, inp["wall"], inp["jobs"], out / REPORT.name, start_rows=inp.get("start_rows"))
+    return [out / REPORT.name, csv_p, out / PNG.name]
 
 
 if __name__ == "__main__":
     import argparse
+    import sys
+    if sys.argv[1:2] == ["report"]:
+        sys.exit(ri.cli(sys.argv[2:], REPORT_INPUT, "bench_shmoo", write_reports))
     ap = argparse.ArgumentParser()
     ap.add_argument("--short", action="store_true")
     ap.add_argument("--jobs", type=int, default=2)

@@ -51,6 +51,7 @@ from plaquad.benches import bench_macro as bm
 from plaquad.flow import ngspice
 from plaquad.benches.wave import RawWave as Wave, at, cross, ic_lines, window
 from plaquad.flow.paths import BUILD_ROOT
+from plaquad.benches import report_input as ri
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = BUILD_ROOT / "plaquad_sleep"
@@ -425,6 +426,10 @@ def pfet_table(jobs: int = 2) -> dict:
 
 
 # ---- entry --------------------------------------------------------------------------------------
+def _n0(x) -> str:
+    return "-" if x is None or (isinstance(x, float) and math.isnan(x)) else f"{x:.0f}"
+
+
 def _ns(x):
     return round(x * 1e9, 3) if x is not None and not math.isnan(x) else math.nan
 
@@ -466,9 +471,33 @@ def pex_setup(lib: Path | None = None):
 def run(short: bool = False, jobs: int = 2, report: bool = True) -> dict:
     """Campaign entry: the schematic macro, and in the full form also the R+C-extracted macro
     (the sign-off view of wake_write_time is plaquad/tb_sleep_wake@pex)."""
-    out = run_view(short, jobs, report)
+    out = run_view(short, jobs, report=False)
     if not short:
-        out["pex_run"] = run_view(False, jobs, report, pex=True)
+        out["pex_run"] = run_view(False, jobs, report=False, pex=True)
+    if report:
+        inp = {"sch": report_input(out)} | ({"pex": report_input(out["pex_run"])} if not short else {})
+        ri.save(REPORT_INPUT, "bench_sleep", inp, f"python -m plaquad.benches.bench_sleep{' --short' if short else ''}")
+        write_reports(inp)
+    return out
+
+
+REPORT_INPUT = "plaquad/sleep_report"
+
+
+def report_input(out: dict) -> dict:
+    """A view's results as write_report reads them; the swing-cost study it quotes (a file of build/)
+    taken now, for the schematic view."""
+    inp = {k: v for k, v in out.items() if k != "pex_run"}
+    if not out.get("pex"):
+        inp["swing"] = out.get("swing") or ri.optional("bench_sleep swing study", swing_saved) or []
+    return inp
+
+
+def write_reports(inp: dict, folder: Path = ROOT / "reports") -> list[Path]:
+    """reports/sleep.md (schematic) and sleep_pex.md (extracted, full form) from the saved results."""
+    out = [write_report(inp["sch"], folder / "sleep.md")]
+    if inp.get("pex"):
+        out.append(write_report(inp["pex"], folder / "sleep_pex.md"))
     return out
 
 
@@ -522,7 +551,7 @@ def write_report(out: dict, path: Path | None = None) -> Path:
     for r in out["current"] + [f for f in out["faults"] if "total" in f]:
         L.append(f"| {r['corner']}{' ' + r['tag'] if r['tag'].startswith('fault') else ''} | {r['i_vdd'] * 1e9:.2f} | {r['i_vret'] * 1e9:.2f} | {r['i_pins'] * 1e9:.3f} | "
                  f"{r['total'] * 1e9:.2f} | {r['drift'] * 1e9:.2f} | {r['vdda']:.3f} | {r['vddp']:.3f} | "
-                 f"{r['cells_wrong']} | {r.get('sim_s', 0):.0f} |")
+                 f"{r['cells_wrong']} | {_n0(r.get('sim_s', 0))} |")
     L += ["", "Accesses after the wake (every read and the write of the retention run; the ungated macro's "
           "figures are in reports/macro.md):", "",
           "| corner | worst WL->SA valid (ns) | smallest BL differential at SE (mV) | write WL->4 nodes (ns) | CLK->DOUT (ns) |",
@@ -536,7 +565,7 @@ def write_report(out: dict, path: Path | None = None) -> Path:
         L.append(f"| {r['corner']} {r['tag']} | {r['words']} | {r['wrong_words']} | {r['cells_lost_in_sleep']} | "
                  f"{_ns(r['wake_read'])} | {_ns(r['wake_write'])} | {_ns(r.get('vddp_95', math.nan))} | "
                  f"{_ns(r.get('slpx_fall', math.nan))} | {r['inrush_peak'] * 1e3:.2f} | {r['wl_glitch']:.3f} | "
-                 f"{r.get('sim_s', 0):.0f} |")
+                 f"{_n0(r.get('sim_s', 0))} |")
     if out.get("pfet"):
         L += ["", "Header sizing data (pfet_01v8, W = 5 um, kit models; `pfet_table`): Ioff per um at Vgs = 0, "
               "|Vds| = VDD / R*W at |Vgs| = VDD, |Vds| = 50 mV", "",
@@ -545,15 +574,17 @@ def write_report(out: dict, path: Path | None = None) -> Path:
             L.append(f"| {l} | " + " | ".join(f"{out['pfet'][(c, l)][0] * 1e12:.3g} pA / {out['pfet'][(c, l)][1]:.0f} ohm*um"
                                              for c in IV_CORNERS) + " |")
     if not out.get("pex"):
-        L += swing_lines(out.get("swing") or swing_saved())
+        L += swing_lines(out["swing"] if "swing" in out else swing_saved())
     L += ["", "Rows: " + ", ".join(f"{a} {b} = {c}" for a, b, c, *_ in out["rows"]), ""]
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(L) + "\n")
+    path.write_text(ri.no_nan("\n".join(L) + "\n"))
     return path
 
 
 if __name__ == "__main__":
     import argparse
+    if sys.argv[1:2] == ["report"]:
+        sys.exit(ri.cli(sys.argv[2:], REPORT_INPUT, "bench_sleep", write_reports))
     ap = argparse.ArgumentParser()
     ap.add_argument("--short", action="store_true")
     ap.add_argument("--jobs", type=int, default=2)

@@ -23,6 +23,7 @@ from plaquad.benches import strike
 from plaquad.benches.bench_strike import load_expected, mismatches, tolerant_fails
 from plaquad.defs.cell_defs import STORAGE
 from plaquad.flow.paths import BUILD_ROOT
+from plaquad.benches import report_input as ri
 
 ROOT = Path(__file__).resolve().parents[2]
 WORK = BUILD_ROOT / "strike_sleep"
@@ -61,13 +62,15 @@ def run_qcrit(net: dict, corners=CORNERS, cells=CELLS, jobs: int = 2, rel: float
 
 
 def weakest(q: list[dict], cell: str, corner: str) -> dict:
-    return min((r for r in q if r["cell"] == cell and r["corner"] == corner), key=lambda r: r["qcrit_fC"])
+    # a missing (NaN) Qcrit sorts first: the weakest node is not known
+    return min((r for r in q if r["cell"] == cell and r["corner"] == corner),
+               key=lambda r: -math.inf if ri.nan(r["qcrit_fC"]) else r["qcrit_fC"])
 
 
-def report(out: dict) -> None:
+def report(out: dict, path: Path = REPORT) -> Path:
     exp = load_expected()
     ab = {"recovered": "R", "flipped": "F", "stuck": "S", "error": "E"}
-    f = lambda x: "> 1000" if math.isinf(x) else f"{x:.1f}"
+    f = lambda x: "> 1000" if not ri.nan(x) and math.isinf(x) else ri.fmt(x, "{:.1f}")
     views = [("@pex", "extracted"), ("sch", "schematic")]
     L = [f"# Strike in sleep: QCCM12T at the {V_SLEEP:.1f} V retention supply", "",
          "Written by `python -m plaquad.benches.bench_strike_sleep`. Bench: plaquad/benches/strike.py (bulk130 shape,",
@@ -76,7 +79,8 @@ def report(out: dict) -> None:
          "ff (-40 C). R recovered, F flipped, S stuck. Expected = the fixed table of the awake cell.",
          "The row is signed off on the extracted cell (Magic R+C), the schematic is supporting.", "",
          "Wall time (2 ngspice processes): " + "; ".join(
-             f"{n} matrix {out[v]['wall']['matrix']:.0f} s, Qcrit {out[v]['wall']['qcrit']:.0f} s" for v, n in views), "",
+             f"{n} matrix {ri.fmt(out[v]['wall'].get('matrix'), '{:.0f}')} s, "
+             f"Qcrit {ri.fmt(out[v]['wall'].get('qcrit'), '{:.0f}')} s" for v, n in views), "",
          "## Recovery matrix at 50 fC (extracted / schematic)", "",
          "| pattern | value | " + " | ".join(CORNERS) + " | expected (awake table) |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
     idx = {(v, r["cell"], r["pattern"], r["value"], r["corner"]): r["result"] for v, _ in views for r in out[v]["rows"]}
@@ -105,13 +109,25 @@ def report(out: dict) -> None:
     for v, n in views:
         for cell in CELLS:
             if any(r["cell"] == cell for r in out[v]["qcrit"]):
-                w = [weakest(out[v]["qcrit"], cell, c) for c in CORNERS]
+                w = [weakest(out[v]["qcrit"], cell, c) for c in CORNERS
+                     if any(r["cell"] == cell and r["corner"] == c for r in out[v]["qcrit"])]
                 L.append(f"| {n} | {cell} | " + " | ".join(f"{f(r['qcrit_fC'])} ({r['node']}={r['value']})" for r in w) + " |")
-    REPORT.write_text("\n".join(L) + "\n")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(ri.no_nan("\n".join(L) + "\n"))
+    return path
 
 
-def run(short: bool = False, jobs: int = 2, net: dict | None = None) -> dict:
-    """Schematic (both cells) and the extracted QCCM12T (the row's sign-off view)."""
+REPORT_INPUT = "strike_sleep"
+
+
+def write_reports(out: dict, folder: Path = REPORT.parent) -> list[Path]:
+    """reports/strike_sleep.md from the saved results (report_input.json): view -> rows, Qcrit, ..."""
+    return [report(out, folder / REPORT.name)]
+
+
+def run(short: bool = False, jobs: int = 2, net: dict | None = None, out_dir: Path = REPORT.parent) -> dict:
+    """Schematic (both cells) and the extracted QCCM12T (the row's sign-off view); the full form's
+    report into out_dir (reports/)."""
     from plaquad.flow.layout_flow import pex_netlist
     net = net or {c: netlist.cell_netlist(c) for c in CELLS}
     pex = {"qccm12t": pex_netlist("qccm12t").resolve()}
@@ -130,7 +146,8 @@ def run(short: bool = False, jobs: int = 2, net: dict | None = None) -> dict:
         out[view or "sch"] = dict(rows=rows, qcrit=q, tolerant_fails=tf, mismatches=mismatches(rows, exp), wall=wall)
     ngspice.write_results(RESULTS, results)
     if not short:
-        report(out)
+        ri.save(REPORT_INPUT, "bench_strike_sleep", out, "python -m plaquad.benches.bench_strike_sleep")
+        write_reports(out, out_dir)
     return out
 
 
@@ -138,7 +155,14 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--short", action="store_true")
+    ap.add_argument("cmd", nargs="?", default="run", choices=["run", "report"])
+    ap.add_argument("--input", default=str(ri.path_of(REPORT_INPUT)), help="report: the saved results")
+    ap.add_argument("--out", default=str(REPORT.parent), help="report: the folder written")
     a = ap.parse_args(argv)
+    if a.cmd == "report":
+        for p in write_reports(ri.load(Path(a.input))[1], Path(a.out)):
+            print(f"written {p}")
+        return 0
     r = run(a.short, a.jobs)
     for v, x in r.items():
         print(v, "tolerant fails in sleep:", x["tolerant_fails"], "wall", x["wall"])

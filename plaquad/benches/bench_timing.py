@@ -20,6 +20,7 @@ from pathlib import Path
 from plaquad.benches import bench_macro as bm
 from plaquad.flow import ngspice
 from plaquad.benches.wave import Wave, cross
+from plaquad.benches import report_input as ri
 
 ROOT = Path(__file__).resolve().parents[2]
 PNG = ROOT / "reports" / "macro_timing.png"
@@ -81,34 +82,51 @@ def intervals(res: dict) -> list[tuple[str, float]]:
             ("bitline differential at SE 50 % (mV)", res["bl_swing"] * 1e3)]
 
 
-def plot(w: Wave, tcs: list[float], vdd: float, res: dict, path: Path = PNG) -> None:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def _traces() -> list:
     col = A4
-    traces = [("CLK", ["v(clk)"]), ("CE", ["v(ce)"]), ("WE", ["v(we)"]),
+    return [("CLK", ["v(clk)"]), ("CE", ["v(ce)"]), ("WE", ["v(we)"]),
               (f"A0 (A = 0x{ROW | A4 << 4:02x})", ["v(a0)"]), ("A4", ["v(a4)"]),
               (f"DIN0 (DIN = 0x{DATA:02x})", ["v(din0)"]), ("PCHB", ["v(xdut.pchb)"]), ("WLEN", ["v(xdut.wlen)"]),
               (f"WL{ROW}", [f"v(xdut.wl{ROW})"]), ("SE", ["v(xdut.se)"]),
               (f"BL{col} / BLN{col}", [f"v(xdut.bl{col})", f"v(xdut.bln{col})"]),
               (f"cell r{ROW} c{col}: I1 / I2", [f"v({bm.cell_node(ROW, col, 'i1')})", f"v({bm.cell_node(ROW, col, 'i2')})"]),
               ("SAQ0 / SAQB0", ["v(xdut.saq0)", "v(xdut.saqb0)"]), ("DOUT0", ["v(dout0)"])]
-    t = w.t * 1e9
+
+
+WAVE_POINTS = 1000      # samples of the timing diagram kept in the report input
+
+
+def wave_numbers(w: Wave, points: int = WAVE_POINTS) -> dict:
+    """The traces the diagram draws, thinned: {"t": [...], "sig": {name: [...]}}."""
+    import numpy as np
+    k = np.linspace(0, len(w.t) - 1, min(points, len(w.t))).astype(int)
+    return {"t": [float(f"{x:.5g}") for x in w.t[k]],
+            "sig": {nm: [float(f"{x:.4g}") for x in np.asarray(w(nm))[k]] for _, names in _traces() for nm in names}}
+
+
+def plot(wave: dict, tcs: list[float], vdd: float, res: dict, path: Path = PNG) -> None:
+    """The timing diagram from wave_numbers() and the run's figures."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    traces = _traces()
+    t = np.array(wave["t"]) * 1e9
     fig, ax = plt.subplots(figsize=(10, 7.2))
     n = len(traces)
     for k, (lab, names) in enumerate(traces):
         y0 = (n - 1 - k) * 1.25
         for j, nm in enumerate(names):
-            ax.plot(t, y0 + w(nm) / vdd, lw=1.1, color=("tab:blue", "tab:orange")[j])
+            ax.plot(t, y0 + np.array(wave["sig"][nm]) / vdd, lw=1.1, color=("tab:blue", "tab:orange")[j])
         ax.text(t[0] - 0.2, y0 + 0.4, lab, ha="right", va="center", fontsize=8)
     for tc in tcs:
         ax.axvline((tc + 25e-12) * 1e9, color="grey", ls=":", lw=0.8)
     lab_y = n * 1.25
     ax.text((tcs[0] + 0.1e-9) * 1e9, lab_y, "write 0x%02x" % DATA, fontsize=9)
     ax.text((tcs[1] + 0.1e-9) * 1e9, lab_y, "read", fontsize=9)
-    txt = (f"measured on these waveforms: write time (WL 50 % -> last node at 90 %) {res['write_time'] * 1e9:.3f} ns; "
-           f"read access (WL 50 % -> last SA valid) {res['read_access'] * 1e9:.3f} ns; "
-           f"CLK -> DOUT {res['clk_dout'] * 1e9:.3f} ns; bitline differential at SE {res['bl_swing'] * 1e3:.0f} mV")
+    txt = (f"measured on these waveforms: write time (WL 50 % -> last node at 90 %) {_f(res['write_time'], 1e9, '{:.3f}')} ns; "
+           f"read access (WL 50 % -> last SA valid) {_f(res['read_access'], 1e9, '{:.3f}')} ns; "
+           f"CLK -> DOUT {_f(res['clk_dout'], 1e9, '{:.3f}')} ns; bitline differential at SE {_f(res['bl_swing'], 1e3, '{:.0f}')} mV")
     ax.set_xlim(t[0], t[-1])
     ax.set_yticks([])
     ax.set_xlabel("time (ns)")
@@ -139,23 +157,52 @@ def run(short: bool = False, jobs: int = 1) -> dict:
     if any(math.isnan(x) for _, _, x in ev):
         raise RuntimeError(f"an event was not found on the waveforms: {ev}")
     if not short:
-        plot(w, tcs, vdd, res)
-        with open(CSV, "w", newline="") as fh:
-            wr = csv.writer(fh)
-            wr.writerow(["cycle", "event", "t_ns", "note"])     # t_ns: from the cycle's CLK rise; cycle '-': an interval
-            wr.writerow(["", "_conditions", "",
-                         f"tt 1.8 V 27 C, {bm.T_CYC * 1e9:g} ns cycle, schematic macro + bench wire load, "
-                         f"word (row {ROW}, A4 {A4}) = 0x{DATA:02x}, inputs {bm.T_SETUP * 1e9:g} ns before the CLK rise"])
-            for cy, name, tv in ev:
-                wr.writerow([cy, name, f"{tv * 1e9:.4f}", ""])
-            for name, tv in intervals(res):
-                wr.writerow(["-", name, f"{tv:.4f}", "interval"])
+        inp = dict(events=ev, tcs=tcs, vdd=vdd, wave=ri.optional("bench_timing traces", wave_numbers, w),
+                   figures={k: res[k] for k in ("write_time", "read_access", "clk_dout", "bl_swing")})
+        ri.save(REPORT_INPUT, "bench_timing", inp, "python -m plaquad.benches.bench_timing")
+        write_reports(inp)
     return dict(events=ev, ok=res["ok"], read_access=res["read_access"], write_time=res["write_time"],
                 clk_dout=res["clk_dout"], wall=time.time() - t0)
 
 
+REPORT_INPUT = "timing_report"
+
+
+def _f(x, scale: float, spec: str) -> str:
+    return "-" if x is None or (isinstance(x, float) and math.isnan(x)) else spec.format(x * scale)
+
+
+def write_csv(ev: list, res: dict, path: Path = CSV) -> Path:
+    """reports/macro_timing.csv: event times from each CLK rise, then the intervals (datasheet.py reads it)."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as fh:
+        wr = csv.writer(fh)
+        wr.writerow(["cycle", "event", "t_ns", "note"])     # t_ns: from the cycle's CLK rise; cycle '-': an interval
+        wr.writerow(["", "_conditions", "",
+                     f"tt 1.8 V 27 C, {bm.T_CYC * 1e9:g} ns cycle, schematic macro + bench wire load, "
+                     f"word (row {ROW}, A4 {A4}) = 0x{DATA:02x}, inputs {bm.T_SETUP * 1e9:g} ns before the CLK rise"])
+        for cy, name, tv in ev:
+            wr.writerow([cy, name, _f(tv, 1e9, "{:.4f}"), ""])
+        for name, tv in intervals(res):
+            wr.writerow(["-", name, _f(tv, 1, "{:.4f}"), "interval"])
+    return path
+
+
+def write_reports(inp: dict, out: Path = ROOT / "reports") -> list[Path]:
+    """macro_timing.png and macro_timing.csv from the saved results (report_input.json)."""
+    out.mkdir(parents=True, exist_ok=True)
+    written = [write_csv(inp["events"], inp["figures"], out / CSV.name)]
+    if inp.get("wave"):                 # left out of the input when the raw file could not be read
+        plot(inp["wave"], inp["tcs"], inp["vdd"], inp["figures"], out / PNG.name)
+        written.append(out / PNG.name)
+    return written
+
+
 if __name__ == "__main__":
     import argparse
+    import sys
+    if sys.argv[1:2] == ["report"]:
+        sys.exit(ri.cli(sys.argv[2:], REPORT_INPUT, "bench_timing", write_reports))
     ap = argparse.ArgumentParser()
     ap.add_argument("--short", action="store_true")
     a = ap.parse_args()

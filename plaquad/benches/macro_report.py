@@ -7,6 +7,7 @@ from pathlib import Path
 
 from plaquad.benches import bench_macro as bm
 from plaquad.flow import ngspice
+from plaquad.benches import report_input as ri
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -17,19 +18,52 @@ def _f(x, scale=1.0, nd=0):
     return f"{x * scale:.{nd}f}"
 
 
-def plot_wave(raw: Path, corner: str, png: Path, ops: list[dict], i_write: int, i_read: int) -> None:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    w = bm.Wave(raw)
-    t = w.t
-    tc = bm.clk_times(ops, t_cyc=bm.period(corner))
-    a, b = tc[i_write] - 0.3e-9, tc[i_read] + bm.period(corner)
-    m = (t >= a) & (t <= b)
+WAVE_POINTS = 800      # samples of the macro waveform plot kept in the report input
+
+
+def _ops_of(r: dict) -> list[dict]:
+    """The operations of a measured run (op, row, a4, data), without the figures of each cycle."""
+    return [{k: c[k] for k in ("op", "row", "a4", "data", "t") if k in c} for c in r.get("cycles", [])]
+
+
+def compact(r: dict) -> dict:
+    """A measured run (bench_macro.measure / measure_sleep) as the report reads it: every figure of
+    the run, its cycles replaced by their count and last CLK (and, for a short run, its operations)."""
+    out = {k: v for k, v in r.items() if k not in ("cycles", "run", "pre")}
+    if "cycles" in r:
+        tcs = [c["t_clk"] for c in r["cycles"] if not math.isnan(c.get("t_clk", math.nan))]
+        out["n_cycles"] = len(r["cycles"])
+        out["t_last_clk"] = max(tcs) if tcs else math.nan
+        if len(r["cycles"]) <= 16:
+            out["ops"] = _ops_of(r)
+    for k in ("run", "pre"):
+        if k in r:
+            out[k] = compact(r[k])
+    return out
+
+
+def report_input(out: dict) -> dict:
+    """bench_macro.run()'s result as macro.md reads it (plain data; the plotted waveform thinned)."""
+    inp = dict(out)
+    for k in ("patterns", "march", "sleep"):
+        inp[k] = [compact(r) for r in out[k]]
+    inp["faults"] = {f: [compact(r) for r in rs] for f, rs in out["faults"].items()}
+    src = [r for r in out["patterns"] if r["corner"] == "tt" and r["pattern"] == "ckb"]
+    if src:
+        inp["wave"] = ri.optional("macro waveform", wave_numbers, ROOT / src[0]["deck"], "tb_pattern.raw", "tt",
+                                  bm.corner_ops("ckb"), 0, 4)
+    else:
+        r = [x for x in out["sleep"] if x["corner"] == "tt"][0]
+        inp["wave"] = ri.optional("macro waveform", wave_numbers, ROOT / r["deck"], "tb_sleep_wake.raw", "tt",
+                                  r["run"]["cycles"], 0, 4)
+    return inp
+
+
+def _panels(ops: list[dict], i_write: int) -> list:
     o = ops[i_write]
     r, col = bm.cell_of(o["row"], o["a4"], 0)
     cell = f"xdut.xarr.x_r{r}_c{col}"
-    panels = [
+    return [
         ("clock, captured enables", [("v(clk)", "CLK"), ("v(xdut.cel)", "CE (captured)"), ("v(xdut.wel)", "WE (captured)")]),
         ("control", [("v(xdut.pchb)", "PCHB"), ("v(xdut.wlen)", "WLEN"), (f"v(xdut.wl{r})", f"WL{r}"),
                      ("v(xdut.wen_drv)", "WEN_DRV")]),
@@ -39,11 +73,41 @@ def plot_wave(raw: Path, corner: str, png: Path, ops: list[dict], i_write: int, 
         ("sense", [("v(xdut.se)", "SE"), ("v(xdut.saq0)", "SA DOUT bit 0"), ("v(xdut.saqb0)", "SA DOUTB bit 0")]),
         ("output pin", [("v(dout0)", "DOUT0"), ("v(dout1)", "DOUT1")]),
     ]
+
+
+def wave_numbers(deck: Path, raw_name: str, corner: str, ops: list[dict], i_write: int, i_read: int,
+                 points: int = WAVE_POINTS) -> dict:
+    """The plotted window (write i_write .. one period after read i_read) of a run's raw file,
+    thinned: {"t", "sig": {name: [...]}, "write": the written word, "corner"}."""
+    import numpy as np
+    w = bm.Wave(deck.parent / raw_name)
+    t = w.t
+    tc = bm.clk_times(ops, t_cyc=bm.period(corner))
+    a, b = tc[i_write] - 0.3e-9, tc[i_read] + bm.period(corner)
+    idx = np.flatnonzero((t >= a) & (t <= b))
+    idx = idx[np.linspace(0, len(idx) - 1, min(points, len(idx))).astype(int)] if len(idx) else idx
+    names = [n for _, sigs in _panels(ops, i_write) for n, _ in sigs if n.lower() in w.names]
+    o = ops[i_write]
+    return {"corner": corner, "write": {k: o[k] for k in ("row", "a4", "data")},
+            "t": [float(f"{x:.5g}") for x in t[idx]],
+            "sig": {n: [float(f"{x:.4g}") for x in np.asarray(w(n))[idx]] for n in names}}
+
+
+def plot_wave(wave: dict, png: Path) -> None:
+    """The write-then-read waveform from wave_numbers()."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    o = dict(wave["write"], op="w")
+    corner = wave["corner"]
+    t = np.array(wave["t"])
+    panels = _panels([o], 0)
     fig, axs = plt.subplots(len(panels), 1, figsize=(10, 12), sharex=True)
     for ax, (title, sigs) in zip(axs, panels):
         for n, lab in sigs:
-            if n.lower() in w.names:
-                ax.plot(t[m] * 1e9, w(n)[m], label=lab, lw=1)
+            if n in wave["sig"]:
+                ax.plot(t * 1e9, wave["sig"][n], label=lab, lw=1)
         ax.set_title(title, fontsize=9, loc="left")
         ax.legend(fontsize=7, loc="right")
         ax.set_ylabel("V", fontsize=8)
@@ -56,11 +120,13 @@ def plot_wave(raw: Path, corner: str, png: Path, ops: list[dict], i_write: int, 
     plt.close(fig)
 
 
-def write(out: dict, md: Path = ROOT / "reports" / "macro.md", png: Path = ROOT / "reports" / "macro_wave.png") -> None:
+def write(out: dict, md: Path = ROOT / "reports" / "macro.md", png: Path = ROOT / "reports" / "macro_wave.png") -> list[Path]:
+    """reports/macro.md (+ waveform PNG) from report_input(bench_macro.run()) (runs compact())."""
     lim = bm.bp.spec_limits()
+    status = bm.gate_status(out["rows"])      # the gate's verdict on the rows as they stand (never a stale one)
     L = ["# Macro (Release 2b): the whole plaquad schematic at transistor level", "",
          f"Generated by `plaquad.benches.bench_macro.run(short={out['short']}, jobs={out['jobs']})`, wall time "
-         f"{out['wall'] / 60:.1f} min. Every number below is measured from an ngspice run of the xschem netlist of "
+         f"{_f(out['wall'], 1 / 60, 1)} min. Every number below is measured from an ngspice run of the xschem netlist of "
          "blocks/plaquad/xschem/plaquad.sch (all five blocks and the I/O glue at transistor level, the 256 QCCM12T "
          "cells included), with the bench wire load described in the last section. Limits are read from "
          "spec/spec.csv; the results go to build/results/macro.csv.", ""]
@@ -70,11 +136,11 @@ def write(out: dict, md: Path = ROOT / "reports" / "macro.md", png: Path = ROOT 
         r = lim[rid]
         lv = r["lim"].get(c, r["lim"].get("all"))
         br = r["brief"].get(c, r["brief"].get("all"))
-        st = out["status"][(rid, c)][1]
-        mg = (lv - v) if r["sense"] == "max" else (v - lv)
-        L.append(f"| {rid} | {c} | {_f(v, nd=3 if r['unit'] == 'ns' else 1)} | {lv:g} | {'-' if br is None else f'{br:g}'} | "
+        st = status[(rid, c)][1]
+        mg = math.nan if v is None or lv is None else (lv - v) if r["sense"] == "max" else (v - lv)
+        L.append(f"| {rid} | {c} | {_f(v, nd=3 if r['unit'] == 'ns' else 1)} | {'-' if lv is None else f'{lv:g}'} | {'-' if br is None else f'{br:g}'} | "
                  f"{_f(mg, nd=3 if r['unit'] == 'ns' else 1)} | {r['unit']} | {st} | {bench} |")
-    red = [(rid, c) for (rid, c), (v, st) in out["status"].items() if not st.startswith("PASS")]
+    red = [(rid, c) for (rid, c), (v, st) in status.items() if not st.startswith("PASS")]
     L += ["", "Red: " + (", ".join(f"{a} at {b}" for a, b in red) if red else "nothing at these corners.")]
     L += ["", "Definitions: read_access = selected WL 50 % rise to the last bit of the word SA-valid "
           "(|SAQ - SAQB| >= 0.9 VDD with the right sign); write_time = selected WL 50 % rise to the last of "
@@ -93,14 +159,15 @@ def write(out: dict, md: Path = ROOT / "reports" / "macro.md", png: Path = ROOT 
     runs += [r | {"label": f"tb_pattern {r['pattern']}"} for r in out["march"]]
     for c in bm.CORNERS:
         for r in [x for x in runs if x["corner"] == c]:
-            L.append(f"| {c} | {r['label']} | {len(r['cycles'])} | {'PASS' if r['ok'] else 'FAIL: ' + '; '.join(r['errors'][:2])} | "
+            L.append(f"| {c} | {r['label']} | {r['n_cycles']} | {'PASS' if r['ok'] else 'FAIL: ' + '; '.join(r['errors'][:2])} | "
                      f"{_f(r['read_access'], 1e12)} | {_f(r['clk_dout'], 1e12)} | {_f(r['write_time'], 1e12)} | "
                      f"{_f(r['bl_swing'], 1e3)} | {_f(r['wl_pulse_w'], 1e12)} | {_f(r.get('sim_s'))} |")
     if not out["march"]:
         L += ["", "March C- was not run in this form (see `Sim times`)."]
     # sleep / wake
     L += ["", "## Sleep / wake (tb_sleep_wake)", "",
-          f"Corner words written with the checkerboard and read back, SLEEP high for {out['sleep'][0]['hold'] * 1e9:.0f} ns "
+          f"Corner words written with the checkerboard and read back, SLEEP high for "
+          f"{_f(out['sleep'][0]['hold'] if out['sleep'] else math.nan, 1e9)} ns "
           "(CE low, no clock), SLEEP released, first CLK rise "
           f"{bm.T_FIRST_READ * 1e9:.1f} ns after the release, then one read every cycle "
           "(the four corner words). VRET = 1.0 V (ideal rail, bench).", "",
@@ -109,7 +176,7 @@ def write(out: dict, md: Path = ROOT / "reports" / "macro.md", png: Path = ROOT 
           "|---|---|---|---|---|---|---|---|---|---|"]
     for r in out["sleep"]:
         lv = lim["wake_time"]["lim"].get(r["corner"], lim["wake_time"]["lim"].get("all"))
-        L.append(f"| {r['corner']} | {r['vdda_sleep']:.3f} | {_f(r['entry'], 1e9, 1)} | {_f(r['i_vret'], 1e9, 1)} | "
+        L.append(f"| {r['corner']} | {_f(r['vdda_sleep'], 1, 3)} | {_f(r['entry'], 1e9, 1)} | {_f(r['i_vret'], 1e9, 1)} | "
                  f"{_f(r['vdda_95'], 1e9, 2)} | {_f(r['first_access'], 1e12)} / {_f(r['first_swing'], 1e3)} | "
                  f"{_f(r['wake'], 1e9, 2)} | {lv:g} | {_f(lv - r['wake'] * 1e9 if not math.isnan(r['wake']) else math.nan, nd=2)} | "
                  f"{'all correct' if r['ok'] else 'WRONG: ' + '; '.join(r['errors'][:2])} |")
@@ -125,7 +192,7 @@ def write(out: dict, md: Path = ROOT / "reports" / "macro.md", png: Path = ROOT 
             st = {k: v for k, v in out["fault_status"][f].items() if k[1] == r["corner"]}
             fails = [f"{k[0]} ({'empty' if v[0] is None or (isinstance(v[0], float) and math.isnan(v[0])) else v[0]})"
                      for k, v in st.items() if not v[1].startswith("PASS")]
-            what = ", ".join(f"{'write' if c['op'] == 'w' else 'read'} r{c['row']}/A4={c['a4']}" for c in r["cycles"])
+            what = ", ".join(f"{'write' if c['op'] == 'w' else 'read'} r{c['row']}/A4={c['a4']}" for c in r.get("ops", []))
             L.append(f"  - {r['corner']}: {what}: "
                      f"{'all reads right' if r['ok'] else 'errors: ' + '; '.join(r['errors'][:3])}; raw figures: "
                      f"read access {_f(r['read_access'], 1e12)} ps, write {_f(r['write_time'], 1e12)} ps, "
@@ -143,23 +210,17 @@ def write(out: dict, md: Path = ROOT / "reports" / "macro.md", png: Path = ROOT 
           "| run | corner | simulated ns | sim wall time (s) |", "|---|---|---|---|"]
     for r in [x | {"label": "tb_sleep_wake"} for x in out["sleep"]] + runs[len(out["sleep"]):] + \
              [x | {"label": f"fault {x['fault']}"} for rs in out["faults"].values() for x in rs]:
-        n = r["run"]["cycles"] if "run" in r else r["cycles"]
-        tcs = [c.get("t_clk", math.nan) for c in n]
-        L.append(f"| {r['label']} | {r['corner']} | {(max(tcs) + bm.period(r['corner'])) * 1e9:.0f} | {_f(r.get('sim_s'))} |")
-    L += ["", f"Whole run (all of the above, {out['jobs']} in parallel): {out['wall'] / 60:.1f} min.", ""]
+        t_last = (r["run"] if "run" in r else r).get("t_last_clk", math.nan)
+        L.append(f"| {r['label']} | {r['corner']} | {_f(t_last + bm.period(r['corner']), 1e9)} | {_f(r.get('sim_s'))} |")
+    L += ["", f"Whole run (all of the above, {out['jobs']} in parallel): {_f(out['wall'], 1 / 60, 1)} min.", ""]
     L += EXTRA_NOTES
     md.parent.mkdir(parents=True, exist_ok=True)
-    md.write_text("\n".join(L) + "\n")
+    md.write_text(ri.no_nan("\n".join(L) + "\n"))
     # waveform: a write then a read of the same word at tt
-    src = [r for r in out["patterns"] if r["corner"] == "tt" and r["pattern"] == "ckb"]
-    if src:
-        raw = ROOT / src[0]["deck"]
-        plot_wave(raw.parent / "tb_pattern.raw", "tt", png, bm.corner_ops("ckb"), 0, 4)
-    else:
-        r = [x for x in out["sleep"] if x["corner"] == "tt"][0]
-        raw = ROOT / r["deck"]
-        ops = [c for c in r["run"]["cycles"]]
-        plot_wave(raw.parent / "tb_sleep_wake.raw", "tt", png, ops, 0, 4)
+    if out.get("wave"):
+        plot_wave(out["wave"], png)
+        return [md, png]
+    return [md]
 
 
 EXTRA_NOTES: list[str] = []
@@ -176,7 +237,7 @@ def _screen_note(corner: str) -> str:
 
 
 def write_mc(out: dict, md: Path = ROOT / "reports" / "macro_read_mc.md",
-             png: Path = ROOT / "reports" / "macro_read_mc_hist.png") -> None:
+             png: Path = ROOT / "reports" / "macro_read_mc_hist.png") -> list[Path]:
     from plaquad.benches import bench_read_mc as mc
     import matplotlib
     matplotlib.use("Agg")
@@ -194,7 +255,7 @@ def write_mc(out: dict, md: Path = ROOT / "reports" / "macro_read_mc.md",
     if carried:
         png = png.with_name(png.stem + "_" + "_".join(sorted(ran, key=bm.CORNERS.index)) + png.suffix)
     L = ["# Self-timed read Monte Carlo on the whole macro (plaquad/tb_read_mc)", "",
-         f"Generated by `plaquad.benches.bench_read_mc.run(short={out['short']})` (wall time of this call {out['wall'] / 60:.1f} min; "
+         f"Generated by `plaquad.benches.bench_read_mc.run(short={out['short']})` (wall time of this call {_f(out['wall'], 1 / 60, 1)} min; "
          "with --reuse the samples already simulated on the same netlist are re-measured, not re-run: the ngspice time "
          "behind each row is in the table). "
          f"One read of word (row {mc.WORD[0]}, A4 {mc.WORD[1]}) = 0x{mc.DATA:02X} on the whole 16 x 16 schematic macro "
@@ -220,10 +281,10 @@ def write_mc(out: dict, md: Path = ROOT / "reports" / "macro_read_mc.md",
     for r in res:
         o = off.get(r["corner"], {})
         tot = o.get("total", math.nan)
-        margin = r["swing_m3s"] * 1e3 - tot
+        margin = (r["swing_m3s"] if r["swing_m3s"] is not None else math.nan) * 1e3 - tot
         L.append(f"| {r['corner']} | {r['seeds']} | {r['wrong']} | {_f(r['swing_mean'], 1e3, 1)} | {_f(r['swing_sigma'], 1e3, 1)} | "
                  f"{_f(r['swing_m3s'], 1e3, 1)} | {_f(r['swing_min'], 1e3, 1)} | {_f(tot, 1, 1)} | {_f(margin, 1, 1)} | "
-                 f"{_f(r['access_mean'], 1e12)} / {_f(r['access_max'], 1e12)} | {r['sim_s']:.0f} |")
+                 f"{_f(r['access_mean'], 1e12)} / {_f(r['access_max'], 1e12)} | {_f(r['sim_s'])} |")
     for c in carried:
         L += carry(rf"\| {c} \| \d+ \|")
     if carried:
@@ -242,7 +303,7 @@ def write_mc(out: dict, md: Path = ROOT / "reports" / "macro_read_mc.md",
           "is taken. At ss (the kit's process spread stacked on the ss corner: sw_activecd already +22.5 nm, "
           "sigma 5 nm) the pfet bin of L 1.0 / W 0.42 um (pgate's delay chain XMP_DL0..3) has 1.3e4 m/s at "
           "125 C for the nominal draw and reaches 0 at a +2.95 sigma activecd draw.", ""]
-    scr = [f"{r['corner']}: seed {k} (smallest vsat {v:.0f} m/s)" for r in res for k, v in sorted(r.get("invalid", {}).items())]
+    scr = [f"{r['corner']}: seed {k} (smallest vsat {_f(v)} m/s)" for r in res for k, v in sorted(r.get("invalid", {}).items())]
     L += ["Screened out (replaced by the next valid seed): " + ("; ".join(scr) if scr else "none") + ".", ""]
     rt = [f"{r['corner']} seeds {', '.join(map(str, r['retried']))}" for r in res if r.get("retried")]
     L += ["Samples whose first run stopped at t = 0.1 ps (\"timestep too small\" from the nominal idle state) "
@@ -271,15 +332,17 @@ def write_mc(out: dict, md: Path = ROOT / "reports" / "macro_read_mc.md",
     if carried:
         L += [f"Histograms of {', '.join(carried)}: macro_read_mc_hist.png (their last full run; its other panels are "
               "superseded by the one above).", ""]
-    md.write_text("\n".join(L))
+    md.parent.mkdir(parents=True, exist_ok=True)
+    md.write_text(ri.no_nan("\n".join(L)))
     fig, axs = plt.subplots(1, len(res), figsize=(4 * len(res), 3.2), squeeze=False)
     for ax, r in zip(axs[0], res):
         sw = [x["swing"] * 1e3 for x in r["runs"] if not math.isnan(x["swing"])]
         ax.hist(sw, bins=15, color="tab:blue", alpha=0.8)
-        ax.axvline(r["swing_m3s"] * 1e3, color="tab:red", ls="--", label="mean - 3 sigma")
+        if not math.isnan(r["swing_m3s"]):
+            ax.axvline(r["swing_m3s"] * 1e3, color="tab:red", ls="--", label="mean - 3 sigma")
         ax.axvline(100, color="k", ls=":", label="limit 100 mV")
         tot = off.get(r["corner"], {}).get("total")
-        if tot:
+        if tot and not math.isnan(tot):
             ax.axvline(tot, color="tab:orange", ls="-.", label="SA offset |mean|+3s")
         ax.set_title(f"{r['corner']}: {r['seeds']} seeds, {r['wrong']} wrong", fontsize=9)
         ax.set_xlabel("swing at SE, smallest bit (mV)", fontsize=8)
@@ -287,6 +350,7 @@ def write_mc(out: dict, md: Path = ROOT / "reports" / "macro_read_mc.md",
     fig.tight_layout()
     fig.savefig(png, dpi=72)
     plt.close(fig)
+    return [md, png]
 
 
 HEAD = ("| corner | after write ns | after read ns | lower bound only: write / read ns | BL low at WL fall (write) V | "
@@ -295,10 +359,11 @@ SEP = "|---|---|---|---|---|---|---|---|---|---|"
 
 
 # ---- tb_precharge: reports/macro_precharge.md ------------------------------------------------------
-def write_precharge(out: dict, md: Path = ROOT / "reports" / "macro_precharge.md") -> None:
+def write_precharge(out: dict, md: Path = ROOT / "reports" / "macro_precharge.md") -> Path:
     from plaquad.benches import bench_precharge as bpc
+    status = bm.gate_status(out["rows"])      # the gate's verdict on the rows as they stand
     L = ["# Bitline precharge recovery on the whole macro (plaquad/tb_precharge)", "",
-         f"Generated by `plaquad.benches.bench_precharge.run()`, wall time {out['wall'] / 60:.1f} min, whole 16 x 16 schematic "
+         f"Generated by `plaquad.benches.bench_precharge.run()`, wall time {_f(out['wall'], 1 / 60, 1)} min, whole 16 x 16 schematic "
          f"macro, shared models, cycle {', '.join(f'{c} {bm.period(c) * 1e9:g} ns' for c in bm.CORNERS)}. Accesses: write word (row {bpc.WORD[0]}, A4 {bpc.WORD[1]}) "
          "= 0x00 (every bit flips: BL of every accessed pair driven to 0 V), read it back, read word "
          f"(row {bpc.NEXT[0]}, A4 {bpc.NEXT[1]}), an idle cycle after each access. precharge_time = end of the access "
@@ -310,18 +375,21 @@ def write_precharge(out: dict, md: Path = ROOT / "reports" / "macro_precharge.md
         a = r["accesses"]
         return (f"| {r['corner']}{' ' + r['fault'] if r.get('fault') else ''} | {_f(r['write_rec'], 1e9, 3)} | {_f(r['read_rec'], 1e9, 3)} | "
                 f"{_f(r['write_rec_low'], 1e9, 3)} / {_f(r['read_rec_low'], 1e9, 3)} | "
-                f"{_f(a[0]['bl_low_at_end'], 1, 3)} | {_f(max(x['bl_max'] for x in a), 1, 3)} | "
+                f"{_f(a[0]['bl_low_at_end'] if a else math.nan, 1, 3)} | "
+                f"{_f(max((x['bl_max'] for x in a if not math.isnan(x['bl_max'])), default=math.nan), 1, 3)} | "
                 f"{_f(r['budget'], 1e9, 2)} | {_f(r['precharge_time'], 1e9, 3)} | {st} | "
                 f"{'; '.join(r['errors'])[:200] or '-'} |")
     for r in out["results"]:
-        L.append(line(r, out["status"][("precharge_time", r["corner"])][1]))
+        L.append(line(r, status[("precharge_time", r["corner"])][1]))
     L += ["", "Planted faults (netlist copies in build/): `pch_pfet_min` = the four precharge pfets of every colpath at "
           "W = 0.42 um; `pch_open` = the same pfets never switched on (gate at VDD).", "",
           HEAD, SEP]
     for r in out["faults"]:
         L.append(line(r, out["fault_status"][(r["fault"], r["corner"])][1]))
     L.append("")
-    md.write_text("\n".join(L))
+    md.parent.mkdir(parents=True, exist_ok=True)
+    md.write_text(ri.no_nan("\n".join(L)))
+    return md
 
 
 # ---- speed / memory: reports/macro_speed.md ---------------------------------------------------------

@@ -152,3 +152,25 @@
   nothing, or replay the recorded clean run of tests/cases/layout_reports/ as recorded (PASS) or
   garbled by the test (FAIL with the reason). One real KLayout run on the recorded GDS holds the
   required categories to the installed deck. 68 tests, about 11 s of wall time, 0.2 CPU-min (2 workers).
+
+## Report writers run on recorded results (issue 17)
+- A bench's full form ends in a report writer after minutes to hours of simulation. Each bench in
+  `campaign.BENCHES` saves what its writer reads, as plain JSON, to `BUILD_ROOT/<folder>/report_input.json`
+  (`REPORT_INPUT` names the folder) BEFORE the writer runs, and has `write_reports(data, folder) -> [paths]`,
+  which writes every report of the bench into `folder` from that structure only (no file of build/ is read).
+  After a writer crash: `python -m plaquad.benches.<bench> report [--input FILE] [--out DIR]` rewrites the
+  reports from the saved input (default: the last run's input, into reports/). Helpers: `plaquad/benches/report_input.py`
+  (`save`/`load`: tuples, sets and non-string keys tagged, NaN kept; `fmt` prints None/NaN as '-';
+  `no_nan` turns any figure that formatted as 'nan' into '-' in the report text; `optional` for the parts
+  read off raw files, e.g. a thinned waveform for a plot: an unreadable file leaves the plot out with a
+  message, never the results). Waveforms a writer plots are kept thinned (60-300 samples) in the input.
+- The short (CI) forms of bench_strike, bench_column and bench_macro write their reports beside their runs in
+  build/ (as bench_periphery's does), never over the committed ones in reports/.
+- The writers recompute the gate's verdict from the rows they print (a stale 'PASS' cannot reach a report);
+  a row without a figure prints '-' and FAIL; a spec row without a brief figure prints '-'.
+- `tests/cases/report_inputs/<bench>.json`: one recorded input per bench (tens of KB, no waveforms beyond
+  thinned plot traces, no paths of a machine); its `recorded_by` field says how it was made (a reduced real
+  run, or the figures of the committed report of a full run transcribed into the input's structure).
+  `tests/test_08_report_writers.py` runs every writer on it into the test's folder (spot values), with every
+  figure NaN, without each optional section, and fails for a bench in BENCHES without a writer entry or a
+  recorded input. A new bench: give it `REPORT_INPUT`, `write_reports`, save before writing, record an input.
