@@ -22,12 +22,14 @@ from plaquad.flow.paths import BUILD_ROOT
 pytestmark = pytest.mark.cost(1.8)
 
 CELLS = ["qccm12t", "sram6t", "qccm10t"]
+OUT = BUILD_ROOT / "bench_layout_signoff"
 
 
 @pytest.fixture(scope="module")
 def signoff():
-    """One sign-off run of both cells (what the campaign runs): DRC, LVS, PEX, spacing, area."""
-    return bench_layout.run(short=True, jobs=2)
+    """One sign-off run of the cells (what the campaign runs): DRC, LVS, PEX, spacing, area; its
+    results and report go into the run folder (OUT), never over the committed reports/cell_area.md."""
+    return bench_layout.run(short=True, jobs=2, out=OUT)
 
 
 def rules() -> dict:
@@ -48,7 +50,7 @@ def test_drc_clean_cell_and_tile(signoff, cell):
     for k in ("cell", "tile"):
         assert d["magic"][k]["count"] == 0, d["magic"][k]["why"]
         assert d["klayout"][k]["count"] == 0, d["klayout"][k]["by_rule"]
-    tile = lf.out_dir(cell, "drc") / f"tile_{cell}.gds"
+    tile = OUT / "cells" / cell / "drc" / f"tile_{cell}.gds"
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(tile))
@@ -99,12 +101,12 @@ def test_spacing_check_passes(signoff, cell):
 
 
 def test_area_row(signoff):
-    rows = list(csv.DictReader(open(BUILD_ROOT / "results/cell_area.csv")))
+    rows = list(csv.DictReader(open(OUT / "results/cell_area.csv")))
     assert [(r["id"], r["corner"], r["bench"]) for r in rows] == [("cell_area_ratio", "layout", "qccm12t/magic_area")]
     ratio = float(rows[0]["value"])
     assert ratio == pytest.approx(signoff["qccm12t"]["area"] / signoff["sram6t"]["area"], rel=1e-3)
     assert 1.0 < ratio <= 2.5
-    rep = (ROOT / "reports/cell_area.md").read_text()
+    rep = (OUT / "cell_area.md").read_text()
     assert f"{ratio:.3f}" in rep and "2.002" in rep
     # no path of this machine (checkout or kit) in the committed report
     assert not [m for m in (str(ROOT), os.environ.get("PDK_ROOT")) if m and m in rep]

@@ -383,3 +383,14 @@ def test_strike_sleep_run_saves_its_input_before_writing(tmp_path, monkeypatch):
     saved = ri.load(ri.path_of(bss.REPORT_INPUT))[1]
     assert saved["@pex"]["qcrit"] == rec["@pex"]["qcrit"]
     assert "| extracted | qccm12t | I1 | 1 | 354.0 |" in (tmp_path / "strike_sleep.md").read_text()
+
+
+def test_no_committed_report_names_a_test_run_folder():
+    """A committed report, view or datasheet is written by the main job, never by a test: a test
+    run's folder (build/tests/<worker>/) in one means a test wrote over the committed file."""
+    root = Path(__file__).resolve().parents[1]
+    files = [p for d in ("reports", "views") for p in (root / d).rglob("*") if p.suffix in (".md", ".csv", ".json", ".lib", ".lef", ".v")]
+    files += list(root.glob("cells/*/README.md")) + list(root.glob("blocks/*/README.md"))
+    assert len(files) > 20, "the committed reports were not found"
+    bad = [str(p.relative_to(root)) for p in files if "build/tests/" in p.read_text(errors="replace")]
+    assert not bad, f"committed files naming a test run folder: {bad}"

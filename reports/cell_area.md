@@ -20,7 +20,7 @@ Both cells use the same devices (pull-down 0.65/0.15, access 0.42/0.15, pull-up 
 Spacing check of qccm12t (plaquad/flow/spacing_check.py):
 
 ```
-spacing check qccm12t: build/tests/gw0/qccm12t/drc/qccm12t.gds  (tile: build/tests/gw0/qccm12t/drc/tile_qccm12t.gds, 4 cells)
+spacing check qccm12t: build/qccm12t/drc/qccm12t.gds  (tile: build/qccm12t/drc/tile_qccm12t.gds, 4 cells)
 pair     scope                       distance um  rule um  result
 I1/I3    in-cell                           1.550    1.500  PASS
 I1/I4    in-cell                           2.901    1.500  PASS
@@ -34,7 +34,7 @@ spacing check PASS
 Spacing check of qccm10t (plaquad/flow/spacing_check.py):
 
 ```
-spacing check qccm10t: build/tests/gw0/qccm10t/drc/qccm10t.gds  (tile: build/tests/gw0/qccm10t/drc/tile_qccm10t.gds, 4 cells)
+spacing check qccm10t: build/qccm10t/drc/qccm10t.gds  (tile: build/qccm10t/drc/tile_qccm10t.gds, 4 cells)
 pair     scope                       distance um  rule um  result
 I1/I3    in-cell                           1.550    1.500  PASS
 I1/I4    in-cell                           2.901    1.500  PASS
