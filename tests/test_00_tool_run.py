@@ -6,6 +6,7 @@ from __future__ import annotations
 import ast
 import os
 import re
+import signal
 import time
 from pathlib import Path
 
@@ -216,3 +217,46 @@ def test_scan_catches_each_way(tmp_path):
                   'subprocess.run([sys.executable, "-m", "plaquad.flow.spec_check", "open"])\n'
                   'tool_run.run(["netgen", "-batch", "lvs"], guard=tool_run.GUARD_LAYOUT)\n')
     assert scan(ok, "tests/ok.py") == []
+
+
+def test_a_stop_kills_the_tools_that_pool_threads_wait_on(tmp_path):
+    """SIGINT to a campaign-like process running tools from a thread pool: every running tool's
+    process group is killed at once, the queued ones never start, and the process ends (before,
+    the pool's threads were joined at exit, each waiting for its tool and then starting the next)."""
+    import subprocess, sys, time
+    pids = tmp_path / "pids"
+    prog = (
+        "import sys, threading\n"
+        "from concurrent.futures import ThreadPoolExecutor\n"
+        "from plaquad.flow import tool_run\n"
+        f"def one(i):\n"
+        f"    return tool_run.run(['sh', '-c', 'echo $$ >> {pids}; sleep 60'])\n"
+        "with ThreadPoolExecutor(2) as ex:\n"
+        "    list(ex.map(one, range(6)))\n")
+    p = subprocess.Popen([sys.executable, "-c", prog], env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    for _ in range(200):                                  # both pool threads have started their tool
+        if pids.exists() and len(pids.read_text().split()) == 2:
+            break
+        time.sleep(0.05)
+    started = pids.read_text().split()
+    assert len(started) == 2, started
+    t0 = time.time()
+    p.send_signal(signal.SIGINT)
+    try:
+        out, err = p.communicate(timeout=30)
+    except subprocess.TimeoutExpired:
+        p.kill()                                          # clean up what this test started
+        for pid in pids.read_text().split():
+            try:
+                os.killpg(int(pid), signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+        p.communicate()
+        pytest.fail("30 s after SIGINT the process still waited for its tools")
+    assert time.time() - t0 < 20, "the stop waited for the tools"
+    assert p.returncode != 0 and "KeyboardInterrupt" in err, err[-2000:]
+    time.sleep(0.2)
+    assert len(pids.read_text().split()) == 2, "a queued tool started after the stop"
+    for pid in started:                                   # every tool started is gone
+        assert not os.path.exists(f"/proc/{pid}") or "zombie" in open(f"/proc/{pid}/status").read().lower(), pid

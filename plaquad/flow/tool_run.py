@@ -16,6 +16,7 @@ from __future__ import annotations
 import os
 import signal
 import subprocess
+import threading
 from pathlib import Path
 
 # hang guards (seconds), by the kind of run, each >= 10x the longest normal run of its kind
@@ -28,6 +29,57 @@ GUARD_SIM = 24 * 3600     # an ngspice deck or a CACE run (the full extracted-ma
 
 class TimedOut(RuntimeError):
     """A run stopped by its hang guard: a failure, never a result."""
+
+
+class Stopped(RuntimeError):
+    """The process was told to stop (SIGINT or SIGTERM): no new tool starts, running ones are
+    killed; never a result."""
+
+
+# every tool running now (its process group), so that a stop reaches the ones that worker
+# threads wait on: a pool's threads are joined at exit, and each would otherwise wait for its
+# tool to finish, then start the queued ones
+_LIVE: set[subprocess.Popen] = set()
+_LOCK = threading.Lock()
+_STOPPING = threading.Event()
+
+
+def stop_all() -> int:
+    """Refuse every later start and kill the process group of every tool running now; returns
+    how many were killed."""
+    _STOPPING.set()
+    with _LOCK:
+        live = list(_LIVE)
+    for p in live:
+        _kill_group(p)
+    return len(live)
+
+
+def _on_signal(signum, frame, previous):
+    stop_all()
+    if callable(previous):
+        return previous(signum, frame)
+    signal.signal(signum, signal.SIG_DFL)        # the default action (end the process) as before
+    os.kill(os.getpid(), signum)
+
+
+def _install_stop_handlers() -> None:
+    """On SIGINT / SIGTERM first kill the running tools, then do what the signal did before
+    (KeyboardInterrupt, or the default end). Installed once, from the main thread only (Python
+    allows no other), and only over the default handlers: a test runner's own handler is kept."""
+    if threading.current_thread() is not threading.main_thread():
+        return
+    for sig in (signal.SIGINT, signal.SIGTERM):
+        prev = signal.getsignal(sig)
+        if getattr(prev, "_plaquad_stop", False) or prev not in (signal.default_int_handler, signal.SIG_DFL):
+            continue
+        def h(signum, frame, _prev=prev):
+            return _on_signal(signum, frame, _prev)
+        h._plaquad_stop = True
+        signal.signal(sig, h)
+
+
+_install_stop_handlers()        # at import (the main thread, as a rule): pool threads start the tools
 
 
 def max_jobs() -> int:
@@ -54,10 +106,16 @@ def run(cmd: list[str], *, cwd: Path | str | None = None, guard: float = GUARD_S
 
     The tool runs in its own process group, and the whole group is killed at the guard (or when
     the caller is interrupted): a wrapper (`/usr/bin/time ngspice`, the `magic` shell script)
-    leaves no simulator or layout process running behind it."""
+    leaves no simulator or layout process running behind it. After a stop (SIGINT/SIGTERM, see
+    _install_stop_handlers) every running tool's group is killed and no new one starts (Stopped)."""
+    _install_stop_handlers()
+    if _STOPPING.is_set():
+        raise Stopped(f"not started after a stop: {' '.join(map(str, cmd))}")
     p = subprocess.Popen(cmd, cwd=cwd, env=env, text=True, start_new_session=True,
                          stdin=subprocess.PIPE if input is not None else subprocess.DEVNULL,
                          stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    with _LOCK:
+        _LIVE.add(p)
     try:
         out, err = p.communicate(input=input, timeout=guard)
     except subprocess.TimeoutExpired:
@@ -69,6 +127,11 @@ def run(cmd: list[str], *, cwd: Path | str | None = None, guard: float = GUARD_S
         _kill_group(p)
         _drain(p)
         raise
+    finally:
+        with _LOCK:
+            _LIVE.discard(p)
+    if _STOPPING.is_set():
+        raise Stopped(f"{Path(cmd[0]).name} killed by a stop (exit {p.returncode}): {' '.join(map(str, cmd))}")
     return subprocess.CompletedProcess(cmd, p.returncode, out, err)
 
 
