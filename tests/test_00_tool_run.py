@@ -219,43 +219,51 @@ def test_scan_catches_each_way(tmp_path):
     assert scan(ok, "tests/ok.py") == []
 
 
-def test_a_stop_kills_the_tools_that_pool_threads_wait_on(tmp_path):
-    """SIGINT to a campaign-like process running tools from a thread pool: every running tool's
-    process group is killed at once, the queued ones never start, and the process ends (before,
-    the pool's threads were joined at exit, each waiting for its tool and then starting the next)."""
-    import subprocess, sys, time
+@pytest.mark.parametrize("sig", [signal.SIGINT, signal.SIGTERM])
+def test_a_stop_kills_the_tools_that_pool_threads_wait_on(tmp_path, sig):
+    """SIGINT (Ctrl-C) or SIGTERM to a campaign-like process running tools from a thread pool:
+    every running tool's process group is killed at once, the queued ones never start, and the
+    process ends as the signal ends it (before, the pool's threads were joined at exit, each
+    waiting for its tool and then starting the next). The child restores Python's own SIGINT
+    handler first, as an interactive shell gives it: a test worker's children inherit SIGINT
+    ignored."""
+    import subprocess, sys
     pids = tmp_path / "pids"
     prog = (
-        "import sys, threading\n"
+        "import signal\n"
+        "signal.signal(signal.SIGINT, signal.default_int_handler)\n"
         "from concurrent.futures import ThreadPoolExecutor\n"
         "from plaquad.flow import tool_run\n"
-        f"def one(i):\n"
+        "def one(i):\n"
         f"    return tool_run.run(['sh', '-c', 'echo $$ >> {pids}; sleep 60'])\n"
         "with ThreadPoolExecutor(2) as ex:\n"
         "    list(ex.map(one, range(6)))\n")
     p = subprocess.Popen([sys.executable, "-c", prog], env=dict(os.environ, PYTHONPATH=str(ROOT)),
                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    for _ in range(200):                                  # both pool threads have started their tool
+    for _ in range(600):                                  # both pool threads have started their tool
         if pids.exists() and len(pids.read_text().split()) == 2:
             break
         time.sleep(0.05)
-    started = pids.read_text().split()
-    assert len(started) == 2, started
+    started = pids.read_text().split() if pids.exists() else []
     t0 = time.time()
-    p.send_signal(signal.SIGINT)
+    p.send_signal(sig)
     try:
         out, err = p.communicate(timeout=30)
     except subprocess.TimeoutExpired:
         p.kill()                                          # clean up what this test started
-        for pid in pids.read_text().split():
+        for pid in (pids.read_text().split() if pids.exists() else []):
             try:
                 os.killpg(int(pid), signal.SIGKILL)
             except ProcessLookupError:
                 pass
         p.communicate()
-        pytest.fail("30 s after SIGINT the process still waited for its tools")
+        pytest.fail("30 s after the signal the process still waited for its tools")
+    assert len(started) == 2, started
     assert time.time() - t0 < 20, "the stop waited for the tools"
-    assert p.returncode != 0 and "KeyboardInterrupt" in err, err[-2000:]
+    if sig == signal.SIGINT:
+        assert p.returncode != 0 and "KeyboardInterrupt" in err, err[-2000:]
+    else:
+        assert p.returncode == -signal.SIGTERM, (p.returncode, err[-2000:])
     time.sleep(0.2)
     assert len(pids.read_text().split()) == 2, "a queued tool started after the stop"
     for pid in started:                                   # every tool started is gone

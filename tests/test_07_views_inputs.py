@@ -223,7 +223,7 @@ def test_make_views_fails_when_magic_fails_with_a_stale_gds_in_place(tree, tmp_p
     rc, out = make_views(t, path_with(tmp_path))
     assert changed(before, digests(t)) == [], out
     assert rc == 1, out
-    assert re.search(r"^FAILED: views/plaquad.lef: RuntimeError: magic failed \(1\)", out, re.M), out
+    assert re.search(r"^FAILED: views/plaquad.lef: StepFailed: magic exited with status 1 ", out, re.M), out
 
 
 # ---- Liberty checks -----------------------------------------------------------------------------
@@ -542,7 +542,7 @@ def test_lef_check_fails_a_missing_file(lef_gds, tmp_path):
     assert got == [f"{tmp_path / 'plaquad.lef'} missing"]
 
 
-@pytest.mark.parametrize("rc,expect", [(1, r"magic failed \(1\)"), (0, "magic wrote no GDS")])
+@pytest.mark.parametrize("rc,expect", [(1, r"magic exited with status 1 "), (0, "magic wrote no GDS")])
 def test_lef_gds_fails_when_magic_writes_nothing(tmp_path, monkeypatch, rc, expect):
     """Magic exits rc without writing while a GDS of an earlier run sits at the output: raises
     (exit status, or no GDS), and the earlier GDS is not left to be read."""
