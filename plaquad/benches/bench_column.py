@@ -37,8 +37,10 @@ ROWS = 16
 NODES = ["i1", "i2", "i3", "i4"]          # I1, I3 hold the bit (Q); I2, I4 its complement
 
 # ---- bench assumptions (stated in reports/column.md and the block READMEs) -----------------
-CELL_H_EST_UM = 3.5              # fallback cell height estimate along the bitline (um)
-C_WIRE_PER_UM = 0.15e-15         # fallback metal bitline capacitance (F/um), mid of 0.1-0.2 fF/um
+# no longer a bitline load of any run (wire_caps fails without the extraction); kept only because
+# the column report's text still quotes them
+CELL_H_EST_UM = 3.5
+C_WIRE_PER_UM = 0.15e-15
 C_SA_WIRE = 2e-15                # mux-to-SA wire, per SA input (F)
 C_DOUT = 10e-15                  # SA output load: output latch / data-out buffer + wire (F)
 T_PCH = 1.0e-9                   # precharge released
@@ -61,25 +63,29 @@ DISTURB_SEARCH_SHORT = [("tt", 1.8, 27), ("ss", 1.62, 125), ("ff", 1.98, -40), (
 
 
 def wire_caps() -> dict:
-    """Bitline wiring capacitance per bitline (F). Preferred: 16 x the BL / BLN net capacitance
-    of the extracted QCCM12T layout (Release 1b PEX: wiring + coupling, the device junctions are
-    in the models), so the column sees the cell's real bitline metal, jumpers and coupling.
-    Fallback when no layout extraction can run: 16 x cell height x 0.15 fF/um."""
-    try:
-        from plaquad.flow import layout_flow
-        caps = layout_flow.node_caps(layout_flow.pex_netlist("qccm12t").read_text(), ["BL", "BLN"])
-        if caps["BL"] > 0 and caps["BLN"] > 0:
-            return dict(CBL=ROWS * caps["BL"] * 1e-15, CBLN=ROWS * caps["BLN"] * 1e-15,
-                        per_cell_fF=caps, source="extracted QCCM12T layout (PEX), 16 cells")
-    except tool_run.TimedOut:
-        raise                   # a hung extraction is a failure, never the estimate
-    except Exception as e:  # no magic / no layout: say so in the report
-        err = f"{type(e).__name__}: {e}"[:200]
-    else:
-        err = "extraction gave no BL/BLN capacitance"
-    c = ROWS * CELL_H_EST_UM * C_WIRE_PER_UM
-    return dict(CBL=c, CBLN=c, per_cell_fF={"BL": c / ROWS * 1e15, "BLN": c / ROWS * 1e15},
-                source=f"estimate {ROWS} x {CELL_H_EST_UM} um x 0.15 fF/um ({err})")
+    """Bitline wiring capacitance per bitline (F): 16 x the BL / BLN net capacitance of the
+    extracted QCCM12T layout (Release 1b PEX: wiring + coupling, the device junctions are in the
+    models), so the column sees the cell's real bitline metal, jumpers and coupling. The disturb
+    row signs off on this bench: an extraction that cannot run or gives no BL/BLN capacitance
+    fails the bench (there is no estimate in its place)."""
+    from plaquad.flow import layout_flow
+    net = layout_flow.pex_netlist("qccm12t")
+    if not net.exists():
+        raise RuntimeError(f"column bench: no extracted QCCM12T netlist {net}: the bitline load is not known")
+    caps = bitline_caps(net.read_text(), str(net))
+    return dict(CBL=ROWS * caps["BL"] * 1e-15, CBLN=ROWS * caps["BLN"] * 1e-15,
+                per_cell_fF=caps, source="extracted QCCM12T layout (PEX), 16 cells")
+
+
+def bitline_caps(spice: str, where: str = "the extracted QCCM12T netlist") -> dict:
+    """{'BL': fF, 'BLN': fF} of one extracted cell; raises naming the net that has no
+    capacitance (an empty, truncated or unreadable extraction)."""
+    from plaquad.flow import layout_flow
+    caps = layout_flow.node_caps(spice, ["BL", "BLN"])
+    bad = [n for n, v in caps.items() if not v > 0]
+    if bad:
+        raise RuntimeError(f"column bench: {where} gives no capacitance on {', '.join(bad)}")
+    return caps
 
 
 _WIRE: dict | None = None
@@ -92,12 +98,34 @@ def wire() -> dict:
     return _WIRE
 
 
-def run_deck(deck: Path, timeout: float | None = None) -> str:
-    """ngspice.launch (one thread, hang guard); fails unless the deck printed a RESULT line."""
-    r = ngspice.launch(deck, timeout)
-    if "RESULT" not in r.stdout:
-        raise RuntimeError(f"ngspice failed on {deck}:\n{r.stdout[-3000:]}\n{r.stderr[-3000:]}")
-    return r.stdout
+def run_deck(deck: Path, timeout: float | None = None, expect=()) -> str:
+    """ngspice.run (one thread, hang guard): SimFailed on a non-zero exit, a count limit hit or a
+    measurement of `expect` missing or NaN."""
+    return ngspice.run(deck, timeout, expect)
+
+
+def expected(kind: str, d: int, seeds: int = 1) -> list[str]:
+    """The measurements a column deck must print (names as `echo RESULT`): the figures of its rows
+    and of the report, for every Monte Carlo index k. A disturb run needs the cells' final levels,
+    the read bumps and the SA's final level (a wrong read is counted, not lost); a nominal read
+    every timing figure too; a one-sided write (a design comparison) only the final levels."""
+    ks = range(1, max(seeds, 1) + 1)
+    finals = [f"f_{r}_{c}_{n}_{k}" for k in ks for c in (0, 1) for r in range(ROWS) for n in NODES]
+    bumps = [f"bump_{c}_{n}_{k}" for k in ks for c in (0, 1) for n in NODES
+             if node_level(stored(0, c, d), n) == 0]
+    if kind in ("disturb", "disturb_wc", "search"):
+        return finals + bumps + [f"dfin_{k}" for k in ks]
+    if kind == "read":
+        return finals + bumps + [f"{x}_{k}" for k in ks for x in ("access", "swing", "swingsa", "t100", "dfin")]
+    if kind == "write":
+        return finals + [f"w{p}_{n}_1" for p in (50, 90) for n in NODES]
+    if kind == "write1side":
+        return finals
+    if kind in ("offset", "offset_fault"):
+        return [f"off_{k}" for k in ks]
+    if kind == "trip":
+        return ["trip_a", "trip_b"]
+    raise ValueError(f"unknown column deck kind {kind}")
 
 
 def corner(name: str) -> dict:
@@ -394,7 +422,7 @@ def run(short: bool = False, jobs: int = 3, fault: bool = True, report: bool = T
                                                        seeds, faulty_senseamp())
     keys = list(tasks)
     with ThreadPoolExecutor(tool_run.jobs(jobs)) as ex:
-        outs = dict(zip(keys, ex.map(lambda k: run_deck(tasks[k]), keys)))
+        outs = dict(zip(keys, ex.map(lambda k: run_deck(tasks[k], expect=task_expect(k, seeds)), keys)))
     summary = summarise(outs, seeds, wc)
     summary["wall_s"] = time.time() - t0
     summary["short"] = short
@@ -404,6 +432,13 @@ def run(short: bool = False, jobs: int = 3, fault: bool = True, report: bool = T
         from plaquad.benches import column_report
         column_report.write(summary, WORK)
     return summary
+
+
+def task_expect(key: tuple, seeds: int) -> list[str]:
+    """expected() of a task of run(): (kind, corner, stored value)."""
+    kind, _, d = key
+    mc = kind in ("disturb", "disturb_wc", "offset", "offset_fault")
+    return expected(kind, d, seeds if mc else 1)
 
 
 def summarise(outs: dict, seeds: int, wc: dict) -> dict:
@@ -506,7 +541,8 @@ def disturb_search(cands: list[tuple], net: dict, jobs: int) -> list[dict]:
                                                     model=p, vdd=v, temp=t, fast=True)
             decks[("trip", p, v, t, d)] = trip_deck(base / tag / "trip.sp", p, v, t, d, cellp)
     with ThreadPoolExecutor(tool_run.jobs(jobs)) as ex:
-        outs = dict(zip(decks, ex.map(lambda k: run_deck(decks[k]), decks)))
+        outs = dict(zip(decks, ex.map(lambda k: run_deck(decks[k], expect=expected(
+            "search" if k[0] == "read" else "trip", k[4])), decks)))
     table = []
     for p, v, t in cands:
         for d in (0,):

@@ -91,7 +91,8 @@ def header_sleep(corners=tuple(SLEEP_CORNERS), jobs: int = 2, lib: Path | None =
             keys.append((c, load))
             decks.append(sleep_deck(c, lib, load, BUILD / f"tb_header_sleep_{tag}_{c}_{load}" / "tb.sp"))
     outs = _run(decks, jobs)
-    return {k: ngspice.results(o) for k, o in zip(keys, outs)}
+    return {k: ngspice.measurements(o, ["i_vdd", "i_vret", "vdda"] + (["i_into_vdda"] if k[1] == "held" else []), d)
+            for k, d, o in zip(keys, decks, outs)}
 
 
 # ---- tb_sleep_entry: header + 16 x 16 array, from the active state into a long sleep ---------
@@ -236,10 +237,10 @@ def array_leak(corners=("ffm40", "ssm40"), lib: Path | None = None, jobs: int = 
     outs = _run(decks, jobs)
     res = {}
     for (c, a), o in zip(keys, outs):
-        r = ngspice.results(o)
-        res.setdefault(c, {})["asleep" if a else "awake"] = r.get("i_array", math.nan)
+        r = ngspice.measurements(o, ["i_array", "vdda"])
+        res.setdefault(c, {})["asleep" if a else "awake"] = r["i_array"]
         if a:
-            res[c]["vdda_asleep"] = r.get("vdda", math.nan)
+            res[c]["vdda_asleep"] = r["vdda"]
     return res
 
 

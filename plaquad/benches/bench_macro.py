@@ -341,7 +341,11 @@ def seed_op(corner: str, lib: Path | None = None) -> dict:
         L += [".control", "set filetype=binary", "op", "write seed.raw all", "echo RESULT done 1", ".endc", ".end"]
         d.mkdir(parents=True, exist_ok=True)
         (d / "seed.sp").write_text("\n".join(L) + "\n")
-        ngspice.run(d / "seed.sp")
+        try:
+            ngspice.run(d / "seed.sp", expect=("done",))
+        except BaseException:
+            raw.unlink(missing_ok=True)       # a failed op's raw is never taken as the cached seed
+            raise
     out = {}
     for n, x in _op_raw(raw).items():
         m = re.fullmatch(r"v\(([^()]+)\)", n, re.I)
@@ -531,6 +535,16 @@ def _digest(d: Path) -> str:
     return hashlib.sha1(d.read_bytes()).hexdigest()[:16]
 
 
+def simulate(d: Path) -> str:
+    """Run one macro deck: SimFailed on a non-zero exit, a count limit hit, no `done`, or a raw file
+    that stops before the transient's end. Its stamp (sim_s.txt) goes first, so a failed run is
+    never taken for a finished one by a later REUSE."""
+    (d.parent / "sim_s.txt").unlink(missing_ok=True)
+    out = ngspice.run(d, expect=("done",))
+    ngspice.require_complete(d)
+    return out
+
+
 def _run_jobs(jobs_list, jobs):
     """jobs_list: [(deck_path, measure_fn)] -> results, each with the wall time of its simulation."""
     from concurrent.futures import ThreadPoolExecutor
@@ -542,7 +556,7 @@ def _run_jobs(jobs_list, jobs):
             dt = float(stamp.read_text().split()[0])     # same deck already simulated: measure only
         else:
             t = time.time()
-            ngspice.run(d)
+            simulate(d)
             dt = time.time() - t
             stamp.write_text(f"{dt:.1f} {_digest(d)}\n")
         r = fn()
@@ -669,9 +683,11 @@ def measure_sleep(raw: Path, corner: str, ops, mem0, t_sl, t_wk, n_pre) -> dict:
 def _timed_run(deck_path: Path) -> tuple[float, float]:
     """Run one deck under /usr/bin/time (ngspice.launch: one thread, hang guard): (wall s, peak RSS MB)."""
     r = ngspice.launch(deck_path, wrap=["/usr/bin/time", "-f", "TIME %e %M"])
+    ngspice.check(deck_path, r, expect=("done",))       # SimFailed: exit status, count limit, no done
+    ngspice.require_complete(deck_path)
     m = re.search(r"TIME (\S+) (\d+)", r.stderr)
-    if "RESULT done" not in r.stdout or not m:
-        raise RuntimeError(f"ngspice failed on {deck_path}: {r.stderr[-2000:]}")
+    if not m:
+        raise RuntimeError(f"/usr/bin/time printed no TIME line for {deck_path}: {r.stderr[-2000:]}")
     return float(m.group(1)), int(m.group(2)) / 1024
 
 

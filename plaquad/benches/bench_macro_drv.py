@@ -153,8 +153,9 @@ def header_state(mfile: Path, dut: Path, vdd: float, temp: float, d: Path) -> di
     if deck_.exists() and log.exists() and kf.exists() and kf.read_text() == key:
         out = log.read_text()
     else:
+        kf.unlink(missing_ok=True)        # the key is written only after a good run of this text
         deck_.write_text(text)
-        out = ngspice.run(deck_)
+        out = ngspice.run(deck_, expect=("done",))
         kf.write_text(key)
     st = {m.group(1).lower(): float(m.group(2))
           for m in re.finditer(r"^\s*(xhdr\.\S+)\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)}
@@ -336,6 +337,20 @@ def _key(d: Path) -> str:
     return h.hexdigest()[:16]
 
 
+def run_seeds(job: dict) -> list[int]:
+    """The runs of a deck: [0] nominal, else its mismatch seeds."""
+    s0 = job.get("seed0", 1)
+    return [0] if not job["seeds"] else list(range(s0, s0 + job["seeds"]))
+
+
+def cached_runs_complete(old: dict) -> bool:
+    """A result.json that may stand for a run: every run has a figure (a cache written before
+    failed runs raised may hold `failed` NaN runs: such a deck is run again)."""
+    runs = old.get("runs") or []
+    return bool(runs) and all(not r.get("failed") and isinstance(r.get("drv"), (int, float))
+                              and math.isfinite(r["drv"]) for r in runs)
+
+
 def _run(job: dict, reuse: bool = False, cached_only: bool = False) -> dict:
     """Run one deck (or, reuse=True, take the result a run of the SAME deck, netlist and models left
     beside it: result.json carries the digest) and detect the loss in every raw file.
@@ -345,27 +360,23 @@ def _run(job: dict, reuse: bool = False, cached_only: bool = False) -> dict:
     cache = d.parent / "result.json"
     if (reuse or cached_only) and cache.exists():
         old = json.loads(cache.read_text())
-        if old.get("key") == key:
+        if old.get("key") == key and cached_runs_complete(old):
             return dict(job, runs=old["runs"], run_s=old["run_s"], deck=str(d), key=key, reused=True)
     if cached_only:
         return dict(job, runs=[], run_s=0.0, deck=str(d), key=key, missing=True)
     t0 = time.time()
     for f in d.parent.glob("run_*.raw"):
         f.unlink()
-    try:
-        out = ngspice.run(d)
-    except tool_run.TimedOut:
-        raise                       # a hung deck fails the bench: never cached as runs
-    except Exception as e:          # a failed deck: its runs are NaN (the gate counts them FAIL)
-        out = f"FAILED {type(e).__name__}"
-    res = ngspice.results(out)
+    cache.unlink(missing_ok=True)
+    seeds = run_seeds(job)
+    # a failed deck (exit status, a count limit hit, a run without its done_k) raises SimFailed
+    # here: it is never cached, so no later run reads it as a figure
+    ngspice.run(d, expect=[f"done_{k}" for k in seeds])
     runs = []
-    s0 = job.get("seed0", 1)
-    for k in ([0] if not job["seeds"] else range(s0, s0 + job["seeds"])):
+    for k in seeds:
         raw = d.parent / f"run_{k}.raw"
-        if res.get(f"done_{k}") != 1 or not raw.exists():
-            runs.append(dict(seed=k, drv=math.nan, failed=True))
-            continue
+        if not raw.exists():
+            raise ngspice.SimFailed(f"ngspice on {d}: run {k} printed done but wrote no {raw.name}")
         runs.append(dict(seed=k, **detect(raw, job["pattern"])))
         if k not in job.get("keep", ()):
             raw.unlink()

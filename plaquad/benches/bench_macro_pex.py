@@ -403,6 +403,21 @@ def rewrite_deck(deck: Path, nm: NameMap) -> dict:
     return vmap
 
 
+def require_ics_mapped(deck: Path) -> None:
+    """A rewritten deck whose `.ic` names nodes the extracted netlist does not have (vmap.json
+    `ic_dropped`) would start from another state than the schematic bench's: refused, as
+    bench_sleep and views_char refuse it."""
+    vm = deck.parent / "vmap.json"
+    if not vm.exists():
+        raise RuntimeError(f"{deck}: no vmap.json beside the rewritten deck")
+    dropped = json.loads(vm.read_text()).get("ic_dropped")
+    if dropped is None:
+        raise RuntimeError(f"{vm}: no ic_dropped entry")
+    if dropped:
+        raise RuntimeError(f"initial state not set on the extracted macro for {len(dropped)} node(s) "
+                           f"{dropped[:8]} ({deck})")
+
+
 class PexWave(wave.Wave):
     """A raw file of a rewritten deck, read under the schematic names (vmap.json beside it)."""
 
@@ -425,6 +440,7 @@ def on_extracted(lib: Path, nm: NameMap, out: Path = OUT, t_cyc: float | None = 
     def deck(*a, **k):
         p = orig(*a, **k)
         rewrite_deck(p, nm)
+        require_ics_mapped(p)
         return p
     bm.BUILD, bm.GOOD_LIB, bm.deck, bm.Wave = out, lib, deck, PexWave
     if t_cyc:
@@ -447,10 +463,11 @@ def peak_mb(deck: Path) -> float:
 def _timed(d: Path) -> tuple[float, float]:
     """Run one deck under /usr/bin/time (ngspice.launch: one thread, hang guard): (wall s, peak MB)."""
     t = time.time()
+    (d.parent / "sim_s.txt").unlink(missing_ok=True)     # a failed run leaves no stamp REUSE could take
     r = ngspice.launch(d, wrap=["/usr/bin/time", "-f", "TIME %e %M"])
+    ngspice.check(d, r, expect=("done",))      # SimFailed: exit status, count limit hit, no `done`
+    ngspice.require_complete(d)                # the raw file reaches the transient's stop time
     m = re.search(r"TIME (\S+) (\d+)", r.stderr)
-    if "RESULT done" not in r.stdout:
-        raise RuntimeError(f"ngspice failed on {d}:\n{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
     return time.time() - t, (int(m.group(2)) / 1024 if m else math.nan)
 
 

@@ -36,56 +36,59 @@ BUILD = BUILD_ROOT / "periphery"
 CORNERS = ("tt", "ss", "ff")
 
 # ---- wire and load model (bench elements) ----------------------------------------------------
-# Preferred source: the extracted QCCM12T layout (Release 1b PEX, per-cell wiring + coupling
-# capacitance of the BL, BLN, WL and VDD nets; device junctions and gates are in the models) and
-# the cell pitch in spec/layout_rules.csv. Fallback, when no extraction can run: a 4.5 x 3.5 um
-# cell and 0.15 fF/um of metal. `loads()` says which one a run used (printed in the report).
-C_PER_UM = 0.15e-15    # F/um, metal line over a dense array (fallback)
+# Source: the extracted QCCM12T layout (Release 1b PEX, per-cell wiring + coupling capacitance of
+# the BL, BLN, WL and VDD nets; device junctions and gates are in the models) and the cell pitch in
+# spec/layout_rules.csv. These loads also go into the macro netlist of the schematic macro benches
+# (bench_macro._wire_caps), whose read MC and precharge rows sign off: a missing extraction or pitch
+# fails the bench, never an estimate in its place. `loads()` names its sources (printed in the report).
+C_PER_UM = 0.15e-15    # F/um, metal line over a dense array: the control outputs' run along the macro
 R_WL_PER_UM = 0.9      # ohm/um: met1 strap 0.14 um wide at 0.125 ohm/sq
 C_GATE_PER_UM = 1.5e-15  # gate cap per um of width at L=0.15 (with overlap), for lumped fan-out
 _LOADS: dict | None = None
+RULES = ROOT / "spec" / "layout_rules.csv"
+
+
+def cell_pitch(rules_csv: Path = RULES) -> dict:
+    """{'w': um, 'h': um} of the QCCM12T from the layout rules; raises naming the file and the
+    rule that is missing or not a number."""
+    import csv
+    if not rules_csv.exists():
+        raise RuntimeError(f"periphery loads: no {rules_csv}: the cell pitch is not known")
+    rules = {r.get("rule"): r for r in csv.DictReader(open(rules_csv))}
+    out = {}
+    for k, rule in (("w", "qccm12t_cell_width"), ("h", "qccm12t_cell_height")):
+        try:
+            out[k] = float(rules[rule]["value_um"])
+        except (KeyError, TypeError, ValueError):
+            raise RuntimeError(f"periphery loads: {rules_csv} has no number for {rule}") from None
+        if not out[k] > 0:
+            raise RuntimeError(f"periphery loads: {rules_csv} gives {rule} = {out[k]}")
+    return out
+
+
+def cell_caps(spice: str, where: str = "the extracted QCCM12T netlist") -> dict:
+    """{net: F} of one extracted cell's BL, BLN, WL and VDD nets; raises naming every net with
+    no capacitance (an empty, truncated or unreadable extraction)."""
+    from plaquad.flow import layout_flow
+    caps = layout_flow.node_caps(spice, ["BL", "BLN", "WL", "VDD"])
+    bad = [n for n, v in caps.items() if not v > 0]
+    if bad:
+        raise RuntimeError(f"periphery loads: {where} gives no capacitance on {', '.join(bad)}")
+    return {k: v * 1e-15 for k, v in caps.items()}
 
 
 def loads() -> dict:
     global _LOADS
     if _LOADS is not None:
         return _LOADS
-    import csv
-    pitch = {"w": 4.5, "h": 3.5}
-    try:
-        rules = {r["rule"]: r for r in csv.DictReader(open(ROOT / "spec" / "layout_rules.csv"))}
-        pitch = {"w": float(rules["qccm12t_cell_width"]["value_um"]), "h": float(rules["qccm12t_cell_height"]["value_um"])}
-        psrc = "spec/layout_rules.csv"
-    except Exception:
-        psrc = "estimate"
-    try:
-        from plaquad.flow import layout_flow
-        caps = layout_flow.node_caps(layout_flow.pex_netlist("qccm12t").read_text(), ["BL", "BLN", "WL", "VDD"])
-        if min(caps.values()) <= 0:
-            raise ValueError("extraction gave a zero net capacitance")
-        per = {k: v * 1e-15 for k, v in caps.items()}
-        src = "extracted QCCM12T layout (PEX)"
-    except tool_run.TimedOut:
-        raise               # a hung extraction is a failure, never the estimate
-    except Exception as e:
-        per = {"BL": pitch["h"] * C_PER_UM, "BLN": pitch["h"] * C_PER_UM, "WL": pitch["w"] * C_PER_UM,
-               "VDD": 2 * pitch["w"] * C_PER_UM}
-        src = f"estimate 0.15 fF/um ({type(e).__name__})"
+    from plaquad.flow import layout_flow
+    pitch = cell_pitch()
+    net = layout_flow.pex_netlist("qccm12t")
+    if not net.exists():
+        raise RuntimeError(f"periphery loads: no extracted QCCM12T netlist {net}")
+    per = cell_caps(net.read_text(), str(net))
+    src, psrc = "extracted QCCM12T layout (PEX)", "spec/layout_rules.csv"
     wire_out = 16 * 2 * pitch["w"] * C_PER_UM          # control outputs run along the 16-column macro
-    _LOADS = dict(
-        src=src, pitch_src=psrc, pitch=pitch, per_cell=per,
-        c_wl_seg=per["WL"], r_wl_seg=pitch["w"] * R_WL_PER_UM,
-        c_bl=16 * per["BL"], c_bln=16 * per["BLN"], c_rbl=16 * per["BL"],
-        c_vdda=256 * per["VDD"],
-        # the bench has one colpath / senseamp; the other 7 of each are lumped as gate cap + wire
-        c_pchb=7 * (2 * (2 * 0.84 + 0.42)) * C_GATE_PER_UM + wire_out,
-        c_se=7 * (2.0 + 4 * 0.42) * C_GATE_PER_UM + wire_out,
-        c_wen=7 * (2 * 1.68 + 2 * 0.84) * C_GATE_PER_UM + wire_out,
-        c_lhold=13 * 2.0 * C_GATE_PER_UM + wire_out,
-    )
-    return _LOADS
-
-
 def spec_limits() -> dict:
     return {r["id"]: r for r in load_spec(ROOT / "spec" / "spec.csv")}
 
@@ -303,8 +306,9 @@ def rowdec_jobs(corners=CORNERS, jobs: int = 3, fault: str | None = None, codes=
     codes = codes if codes is not None else list(range(16))
     lib = library(fault)
     tag = fault or "good"
-    ceq = [ngspice.results(o).get("ceq", math.nan) / float(ngspice.CORNERS[c]["vdd"]) for c, o in zip(corners, ngspice.run_many(
-        [wlcap_deck(c, lib, BUILD / f"tb_wlcap_{c}" / "tb_wlcap.sp") for c in corners], jobs))]
+    cap_decks = [wlcap_deck(c, lib, BUILD / f"tb_wlcap_{c}" / "tb_wlcap.sp") for c in corners]
+    ceq = [ngspice.measurements(o, ["ceq"], d)["ceq"] / float(ngspice.CORNERS[c]["vdd"])
+           for c, d, o in zip(corners, cap_decks, ngspice.run_many(cap_decks, jobs, expect=("ceq",)))]
     rows = REAL_ROWS_SHORT if short else REAL_ROWS
     decks = [rowdec_deck(c, lib, BUILD / f"tb_rowdec_{tag}_{c}" / "tb_rowdec.sp", codes, abs(q), rows)
              for c, q in zip(corners, ceq)]
@@ -321,7 +325,7 @@ def rowdec_jobs(corners=CORNERS, jobs: int = 3, fault: str | None = None, codes=
 def run_rowdec(corners=CORNERS, jobs: int = 3, fault: str | None = None, codes=None,
                short: bool = False) -> list[dict]:
     decks, finish = rowdec_jobs(corners, jobs, fault, codes, short)
-    ngspice.run_many(decks, jobs)
+    ngspice.run_many(decks, jobs, expect=("done",))
     return finish()
 
 
@@ -453,7 +457,7 @@ def replica_jobs(corners=CORNERS, values=(0, 1), fault: str | None = None, cycle
 def run_replica(corners=CORNERS, values=(0, 1), jobs: int = 3, fault: str | None = None,
                 cycles=CYCLES) -> list[dict]:
     decks, finish = replica_jobs(corners, values, fault, cycles)
-    ngspice.run_many(decks, jobs)
+    ngspice.run_many(decks, jobs, expect=("done",))
     return finish()
 
 
@@ -570,8 +574,9 @@ def wake_jobs(corners=CORNERS, jobs: int = 3, short: bool = False):
     rows = ROWS_SHORT if short else tuple(range(16))
     c_rest = [0.0] * len(corners)
     if short:
-        outs = ngspice.run_many([rowcap_deck(c, lib, BUILD / f"tb_rowcap_{c}" / "tb_rowcap.sp") for c in corners], jobs)
-        c_rest = [abs(ngspice.results(o).get("q", math.nan)) / (float(ngspice.CORNERS[c]["vdd"]) - 1.0)
+        outs = ngspice.run_many([rowcap_deck(c, lib, BUILD / f"tb_rowcap_{c}" / "tb_rowcap.sp") for c in corners], jobs,
+                                expect=("q",))
+        c_rest = [abs(ngspice.measurements(o, ["q"])["q"]) / (float(ngspice.CORNERS[c]["vdd"]) - 1.0)
                   * (16 - len(rows)) for c, o in zip(corners, outs)]
     tag = "short" if short else "full"
     decks = [wake_deck(c, lib, BUILD / f"tb_wake_{tag}_{c}" / "tb_wake.sp", rows, cr) for c, cr in zip(corners, c_rest)]
@@ -586,7 +591,7 @@ def wake_jobs(corners=CORNERS, jobs: int = 3, short: bool = False):
 
 def run_wake(corners=CORNERS, jobs: int = 3, short: bool = False) -> list[dict]:
     decks, finish = wake_jobs(corners, jobs, short)
-    ngspice.run_many(decks, jobs)
+    ngspice.run_many(decks, jobs, expect=("done",))
     return finish()
 
 
@@ -605,7 +610,7 @@ def suite(short: bool, jobs: int) -> dict:
         parts["fault_wl_rowdec"] = rowdec_jobs(("ss",), jobs, "wl_pfet_min")
     decks = [d for k in ("wake", "replica", "rowdec", "fault_wl_rowdec", "fault_half", "fault_wl")
              if k in parts for d in parts[k][0]]
-    ngspice.run_many(decks, jobs)
+    ngspice.run_many(decks, jobs, expect=("done",))
     return {k: fin() for k, (_, fin) in parts.items()}
 
 
@@ -622,9 +627,9 @@ def header_leak(corners=("tt27", "ff85"), jobs: int = 2) -> dict:
                                 "Vret VRET 0 1.0", "xh SLEEP VDDA VRET VDD 0 header", ".control", "op",
                                 "let il = i(Vva)", "echo RESULT ileak $&il", ".endc", ".end"]) + "\n")
         decks.append(p)
-    outs = ngspice.run_many(decks, jobs)
+    outs = ngspice.run_many(decks, jobs, expect=("ileak",))
     # the current into the forced VDDA node from the header (the inverters' leakage is not in it)
-    return {c: abs(ngspice.results(o).get("ileak", math.nan)) for c, o in zip(corners, outs)}
+    return {c: abs(ngspice.measurements(o, ["ileak"])["ileak"]) for c, o in zip(corners, outs)}
 
 
 def clamp_study(corners=("tt27", "ff85"), jobs: int = 2) -> dict:
@@ -648,8 +653,8 @@ def clamp_study(corners=("tt27", "ff85"), jobs: int = 2) -> dict:
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text("\n".join(L) + "\n")
         decks.append(p)
-    outs = ngspice.run_many(decks, jobs)
-    return {c: ngspice.results(o).get("va", math.nan) for c, o in zip(corners, outs)}
+    outs = ngspice.run_many(decks, jobs, expect=("va",))
+    return {c: ngspice.measurements(o, ["va"])["va"] for c, o in zip(corners, outs)}
 
 
 # ---- campaign entry, results and report --------------------------------------------------------

@@ -90,7 +90,9 @@ def deck(corner: str, lib: Path, path: Path, seeds: list[int], section: str | No
     L += [".control", "set filetype=binary", "rusage time", "foreach k " + " ".join(str(k) for k in seeds),
           "  setseed $k", "  mc_source"] + screen + ["  echo RESULT vsatmin $k $&pq_vsmin"]
     if screen_only:
-        L += ["end", "echo RESULT done 1", ".endc", ".end"]
+        # `quit`: a control section without an analysis otherwise ends with ngspice's "no
+        # simulations run!" and exit status 1, and a non-zero exit is always a failed run
+        L += ["end", "echo RESULT done 1", "quit", ".endc", ".end"]
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("\n".join(L) + "\n")
         return path
@@ -155,9 +157,25 @@ def screen(corner: str, lib: Path, upto: int, tag: str = "good", section: str | 
     <= 0 is outside the model's physical range (models.vsat_screen_lines)."""
     d = deck(corner, lib, bm.BUILD / f"tb_read_mc_{tag}_{corner}_screen" / "tb_read_mc.sp", list(range(1, upto + 1)),
              section, screen_only=True)
-    out = {int(k): float(v) for k, v in re.findall(r"RESULT vsatmin (\d+) (\S+)", ngspice.run(d))}
-    if sorted(out) != list(range(1, upto + 1)):
-        raise RuntimeError(f"screen of {corner} reported seeds {sorted(out)}, expected 1..{upto}")
+    return parse_screen(ngspice.run(d, expect=("done",)), upto, d)
+
+
+def parse_screen(stdout: str, upto: int, deck: Path | str = "the screen deck") -> dict:
+    """{seed: smallest vsat} of `RESULT vsatmin k v` for seeds 1..upto; raises naming the seeds
+    missing and any value that is not a finite number."""
+    out, bad = {}, []
+    for k, v in re.findall(r"^\s*RESULT vsatmin (\d+)(?:[ \t]+(\S*))?[ \t]*$", stdout, re.M):
+        try:
+            out[int(k)] = float(v)
+        except ValueError:
+            bad.append(f"seed {k}: '{v}'")
+            continue
+        if not math.isfinite(out[int(k)]):
+            bad.append(f"seed {k}: {v}")
+    missing = sorted(set(range(1, upto + 1)) - set(out))
+    if missing or bad:
+        raise ngspice.SimFailed(f"screen {deck}: vsatmin missing for seeds {missing}, unreadable {bad} "
+                                f"(expected seeds 1..{upto})")
     return out
 
 
@@ -208,7 +226,8 @@ def run_corner(corner: str, lib: Path, seeds: int = SEEDS, tag: str = "good", pa
         except tool_run.TimedOut:
             raise                # a hung run is a failure of the bench, never wrong reads
         except RuntimeError:
-            pass                 # missing seeds are counted below as wrong reads with no swing
+            pass                 # a sample that stopped (the in-deck retry prints the abort too) is
+                                 # found by its waveform below and run once more; none is measured short
         (d.parent / "src.txt").write_text(src + "\n")
         (d.parent / "sim_s.txt").write_text(f"{time.time() - t1:.1f}\n")
     t = time.time()
@@ -225,6 +244,10 @@ def run_corner(corner: str, lib: Path, seeds: int = SEEDS, tag: str = "good", pa
         d = deck(corner, lib, Path(f"{base}_opstart") / "tb_read_mc.sp", lost, section, uic=False)
         one(d)
         where.update({k: d.parent for k in lost})
+        short_ = [k for k in lost if not _complete(where[k] / f"mc_{k}.raw", corner)]
+        if short_:
+            raise ngspice.SimFailed(f"read MC at {corner}: seeds {short_} gave no waveform to the stop time "
+                                    f"from uic nor from their own operating point: see {d.parent / 'tb_read_mc.log'}")
     # simulation time behind the samples used (the reused folders' own runs included)
     dt = sum(float((d / "sim_s.txt").read_text()) for d in set(where.values()) if (d / "sim_s.txt").exists())
     runs = [dict(measure_run(where[k] / f"mc_{k}.raw", corner), seed=k) for k in use]

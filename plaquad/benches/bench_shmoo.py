@@ -161,7 +161,7 @@ def trial(corner: str, lib: Path, p: float, tag: str = "good", start: str | None
     if stamp.exists() and stamp.read_text().split()[1] == dig and (d.parent / "tb_shmoo.raw").exists():
         sim_s = float(stamp.read_text().split()[0])      # this exact deck ran already: measure only
     else:
-        ngspice.run(d)
+        bm.simulate(d)             # SimFailed on a failed run; drops the stamp first
         sim_s = time.time() - t
         stamp.write_text(f"{sim_s:.1f} {dig}\n")
     with _period(p):

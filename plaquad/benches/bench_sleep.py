@@ -417,8 +417,8 @@ def pfet_table(jobs: int = 2) -> dict:
         decks.append((c, d))
     outs = ngspice.run_many([d for _, d in decks], jobs)
     tab = {}
-    for (c, _), o in zip(decks, outs):
-        r = ngspice.results(o)
+    for (c, d), o in zip(decks, outs):
+        r = ngspice.measurements(o, [f"{x}_{k}" for x in ("ioff", "ion") for k in range(len(IV_L))], d)
         for k, l in enumerate(IV_L):
             tab[(c, l)] = (abs(r[f"ioff_{k}"]) / 5, 0.05 / abs(r[f"ion_{k}"]) * 5)
     return tab

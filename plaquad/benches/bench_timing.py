@@ -127,7 +127,7 @@ def run(short: bool = False, jobs: int = 1) -> dict:
     bm.GOOD_LIB = lib
     bm.seed_op(CORNER, lib)
     d, o, mem0 = build(lib)
-    ngspice.run(d)
+    bm.simulate(d)                  # SimFailed: exit status, count limit, no `done`, short raw
     raw = d.parent / "tb_timing.raw"
     res = bm.measure(raw, CORNER, o, mem0)
     if not res["ok"]:

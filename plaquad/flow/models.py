@@ -25,6 +25,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import math
 import re
 from pathlib import Path
 
@@ -205,15 +206,8 @@ def _probe_bins(classes: list[tuple]) -> dict:
             L.append(f"Xc{k} d g 0 0 {dev} L={l} W={w} nf={nf} mult=1 m=1")
         L += [".control", "op", "show all : model", "showmod all : rsh", ".endc", ".end"]
         (d / "probe.sp").write_text("\n".join(L) + "\n")
-        r = ngspice.launch(d / "probe.sp")      # log: probe.log
-        bins = dict((int(k), int(b)) for k, b in re.findall(r"\bxc(\d+):\w+?\.(\d+)\b", r.stdout, re.I))
-        rsh = {}
-        for line in r.stdout.splitlines():
-            if line.strip().startswith("model") and "xc" in line.lower():
-                names = re.findall(r"xc(\d+):", line, re.I)
-            elif line.strip().startswith("rsh"):
-                for k, v in zip(names, line.split()[1:]):
-                    rsh[int(k)] = float(v)
+        out = ngspice.run(d / "probe.sp")       # log: probe.log; SimFailed on a failed run
+        bins, rsh = parse_probe(out)
         for k, c in enumerate(todo):
             if k not in bins or k not in rsh:
                 raise RuntimeError(f"probe did not report a bin for {c}: see {d / 'probe.log'}")
@@ -221,6 +215,23 @@ def _probe_bins(classes: list[tuple]) -> dict:
         BUILD.mkdir(parents=True, exist_ok=True)
         cache.write_text(json.dumps({json.dumps(list(k)): v for k, v in sorted(known.items())}, indent=1))
     return {c: known[c] for c in classes}
+
+
+def parse_probe(stdout: str) -> tuple[dict, dict]:
+    """({instance k: bin}, {instance k: rsh}) from the probe's `show all : model` and
+    `showmod all : rsh` tables; a value that is not a number raises (never a bin of a guess)."""
+    bins = dict((int(k), int(b)) for k, b in re.findall(r"\bxc(\d+):\w+?\.(\d+)\b", stdout, re.I))
+    rsh, names = {}, []
+    for line in stdout.splitlines():
+        if line.strip().startswith("model") and "xc" in line.lower():
+            names = re.findall(r"xc(\d+):", line, re.I)
+        elif line.strip().startswith("rsh"):
+            for k, v in zip(names, line.split()[1:]):
+                x = float(v)
+                if not math.isfinite(x):
+                    raise ValueError(f"probe printed rsh {v} for instance xc{k}")
+                rsh[int(k)] = x
+    return bins, rsh
 
 
 # ---- the shared model file ---------------------------------------------------------------------
@@ -413,9 +424,7 @@ def compare_currents(section: str, classes: list[tuple], mc_seed: int | None = N
         for f in d.glob("id_*.txt"):
             f.unlink()
         p = _iv_deck(d, classes, head, names, mc_seed)
-        r = ngspice.launch(p)                   # log: iv.log
-        if "RESULT done" not in r.stdout:
-            raise RuntimeError(f"I-V deck failed: {d / 'iv.log'}")
+        ngspice.run(p, expect=("done",))         # log: iv.log; SimFailed on a failed run
         res[tag] = _read_iv(d, classes)
     out = {c: 0.0 for c in classes}
     for j in range(len(VBS)):

@@ -5,6 +5,7 @@ import csv
 import math
 import os
 import re
+import struct
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -92,23 +93,70 @@ def launch(deck: Path, timeout: float | None = None, wrap: list[str] = ()) -> su
     return r
 
 
-def run(deck: Path, timeout: float | None = None) -> str:
-    """Run a deck in batch mode in its own folder; return stdout (raises on a crash, and
-    tool_run.TimedOut at the hang guard: `timeout`, at least tool_run.GUARD_SIM)."""
-    r = launch(deck, timeout)
-    if r.returncode != 0 and "RESULT" not in r.stdout:
-        raise RuntimeError(f"ngspice failed on {deck}:\n{r.stdout[-3000:]}\n{r.stderr[-3000:]}")
+class SimFailed(RuntimeError):
+    """A ngspice run that gave no figures: a non-zero exit, a run stopped at one of its own count
+    limits, or an expected measurement missing, NaN or unreadable. The message names the deck, the
+    exit status and what is missing; never read as a result."""
+
+
+# ngspice's own words for a run stopped at one of its count limits (time step, Newton iterations,
+# source/gmin stepping): the run stopped before its end, whatever the exit status says (a deck
+# ending in `quit` exits 0 after an aborted transient)
+LIMIT_MARKS = (r"timestep too small", r"simulation\(s\) aborted", r"analysis\s+\S*\s*aborted",
+               r"too many iterations without convergence", r"iteration limit reached",
+               r"transient op failed", r"operating point could not be simulated")
+_LIMIT_RE = re.compile("|".join(LIMIT_MARKS), re.I)
+
+
+def limit_hit(text: str) -> str | None:
+    """The first line of a run's output by which ngspice says it stopped at a count limit, or None."""
+    for line in text.splitlines():
+        if _LIMIT_RE.search(line):
+            return line.strip()
+    return None
+
+
+def _tail(text: str, n: int = 1500) -> str:
+    return text[-n:].strip() or "(none)"
+
+
+def check(deck: Path, r: subprocess.CompletedProcess, expect=()) -> str:
+    """stdout of a finished launch() if the run is good, else SimFailed naming the deck, the exit
+    status and why: a non-zero exit (never accepted, whatever the deck printed), a count limit
+    hit (limit_hit), or a measurement of `expect` missing or NaN (measurements)."""
+    why = None
+    if r.returncode != 0:
+        why = f"exit status {r.returncode}" + (" (killed by signal %d)" % -r.returncode if r.returncode < 0 else "")
+    else:
+        hit = limit_hit(r.stdout + "\n" + r.stderr)
+        if hit:
+            why = f"exit status 0, but the run stopped at a count limit: '{hit}'"
+    if why:
+        raise SimFailed(f"ngspice failed on {deck}: {why}\nstdout tail:\n{_tail(r.stdout)}\n"
+                        f"stderr tail:\n{_tail(r.stderr)}")
+    if expect:
+        measurements(r.stdout, expect, deck)
     return r.stdout
 
 
-def run_many(decks: list[Path], jobs: int | None = None) -> list[str]:
-    """run() on every deck, at most tool_run.jobs(jobs) at once; outputs in the decks' order."""
+def run(deck: Path, timeout: float | None = None, expect=()) -> str:
+    """Run a deck in batch mode in its own folder; return stdout. Raises SimFailed on any failed
+    run (check(): non-zero exit, count limit hit, a name of `expect` missing or NaN), and
+    tool_run.TimedOut at the hang guard (`timeout`, at least tool_run.GUARD_SIM)."""
+    return check(deck, launch(deck, timeout), expect)
+
+
+def run_many(decks: list[Path], jobs: int | None = None, expect=()) -> list[str]:
+    """run() on every deck, at most tool_run.jobs(jobs) at once; outputs in the decks' order.
+    `expect`: the measurements every deck must print."""
     with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
-        return list(ex.map(run, decks))
+        return list(ex.map(lambda d: run(d, expect=expect), decks))
 
 
 def results(stdout: str, tag: str = "RESULT") -> dict:
-    """Lines printed by `echo RESULT name value` in a control script -> {name: float|nan}."""
+    """Lines printed by `echo RESULT name value` in a control script -> {name: float|nan}.
+    Lenient (a line without a value is left out, an unreadable value is NaN): a figure that signs
+    off is read with measurements(), which fails on both."""
     out = {}
     for line in stdout.splitlines():
         m = re.match(rf"\s*{tag}\s+(\S+)\s+(\S+)", line)
@@ -118,6 +166,114 @@ def results(stdout: str, tag: str = "RESULT") -> dict:
             except ValueError:
                 out[m.group(1)] = math.nan
     return out
+
+
+def measurements(stdout: str, names, deck: Path | str | None = None, tag: str = "RESULT") -> dict:
+    """{name: float} of the `echo RESULT name value` lines for every name of `names`; SimFailed
+    naming the deck and every name that is missing (not printed, or printed without a value: a
+    failed `meas`), NaN or infinite, or whose value line cannot be read. Other RESULT lines are
+    returned as results() reads them."""
+    got, bad = {}, {}
+    for line in stdout.splitlines():
+        m = re.match(rf"\s*{tag}\s+(\S+)(?:\s+(.*))?$", line)
+        if not m:
+            continue
+        name, val = m.group(1), (m.group(2) or "").strip()
+        try:
+            got[name] = float(val.split()[0]) if val else math.nan
+            if not val:
+                bad[name] = "printed without a value (a failed meas)"
+            elif len(val.split()) > 1:
+                bad[name] = f"unreadable value line '{line.strip()}'"
+        except ValueError:
+            got[name] = math.nan
+            bad[name] = f"unreadable value line '{line.strip()}'"
+    why = []
+    for n in names:
+        if n not in got:
+            why.append(f"{n}: missing")
+        elif n in bad:
+            why.append(f"{n}: {bad[n]}")
+        elif not math.isfinite(got[n]):
+            why.append(f"{n}: {got[n]}")
+    if why:
+        raise SimFailed(f"ngspice output of {deck or 'a deck'}: {len(why)} expected measurement(s) not "
+                        f"measured: " + "; ".join(why[:12]) + (" ..." if len(why) > 12 else ""))
+    return got
+
+
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(tok: str) -> float:
+    """'10p', '2.5e-9', '3meg' -> float; ValueError on anything else."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", tok.strip().lower())
+    if not m:
+        raise ValueError(f"not a number: '{tok}'")
+    return float(m.group(1)) * (_SCALE[m.group(2)] if m.group(2) else 1.0)
+
+
+def tran_stop(deck_text: str) -> float | None:
+    """The stop time of the one transient of a deck (`tran` or `.tran`), None without one or
+    with several (a deck that retries a run judges each of its own raw files)."""
+    stops = [spice_number(m.group(1)) for m in
+             re.finditer(r"^\s*\.?tran\s+\S+\s+(\S+)", deck_text, re.M | re.I)]
+    return stops[0] if len(stops) == 1 else None
+
+
+def raw_end_time(raw: Path) -> float:
+    """Last time point of a binary ngspice raw file, read from its header and its last row only
+    (a macro raw file is hundreds of MB); ValueError when the file is not a complete raw file."""
+    with open(raw, "rb") as fh:
+        head = b""
+        while b"Binary:\n" not in head:
+            chunk = fh.read(1 << 20)
+            if not chunk:
+                raise ValueError(f"{raw}: no 'Binary:' section (empty, truncated or not a binary raw file)")
+            head += chunk
+        k = head.index(b"Binary:\n") + len(b"Binary:\n")
+        text = head[:k].decode(errors="replace")
+        try:
+            nv = int(re.search(r"^No\. Variables:\s*(\d+)", text, re.M).group(1))
+            npt = int(re.search(r"^No\. Points:\s*(\d+)", text, re.M).group(1))
+        except AttributeError:
+            raise ValueError(f"{raw}: header without 'No. Variables' / 'No. Points'") from None
+        if re.search(r"^Flags:.*complex", text, re.M | re.I):
+            raise ValueError(f"{raw}: complex raw file")
+        if npt < 1:
+            raise ValueError(f"{raw}: no points")
+        off = k + (npt - 1) * nv * 8
+        fh.seek(0, 2)
+        if fh.tell() < off + 8:
+            raise ValueError(f"{raw}: {fh.tell()} bytes, shorter than its {npt} points (truncated)")
+        fh.seek(off)
+        return abs(float(struct.unpack("<d", fh.read(8))[0]))
+
+
+def written_raws(deck_text: str) -> list[str]:
+    """Raw files a deck writes under a fixed name (`write name.raw ...`)."""
+    return [m.group(1) for m in re.finditer(r"^\s*write\s+(\S+\.raw)\b", deck_text, re.M | re.I)
+            if "$" not in m.group(1)]
+
+
+def require_complete(deck: Path) -> None:
+    """SimFailed unless every raw file the deck writes under a fixed name exists and reaches the
+    stop time of its transient (a run that stopped early is never measured)."""
+    text = deck.read_text()
+    tstop = tran_stop(text)
+    if tstop is None:
+        return
+    for name in written_raws(text):
+        raw = deck.parent / name
+        if not raw.exists():
+            raise SimFailed(f"ngspice on {deck}: no {name} written")
+        try:
+            end = raw_end_time(raw)
+        except ValueError as e:
+            raise SimFailed(f"ngspice on {deck}: {e}") from None
+        if end < tstop * (1 - 1e-6):
+            raise SimFailed(f"ngspice on {deck}: {name} ends at {end:.4e} s, before the transient's "
+                            f"stop time {tstop:.4e} s")
 
 
 def write_results(path: Path, rows: list[tuple]) -> None:

@@ -85,3 +85,23 @@ def digest(bench: str) -> str:
         raise                                           # a hung netlister never stamps a digest
     except (FileNotFoundError, RuntimeError) as e:     # no schematic: nothing to compare against
         return f"unknown({type(e).__name__})"
+
+
+def known(d: str | None) -> bool:
+    """A digest that stands for a circuit: not empty, not `unknown(...)` (no netlist could be made)
+    and not `no-layout` (no .mag found); each part of a `+`-joined digest counts."""
+    if not d or not d.strip():
+        return False
+    return not any(p.startswith("unknown") or p == "no-layout" or not p for p in d.strip().split("+"))
+
+
+def stale_reason(recorded: str | None, now: str | None) -> str | None:
+    """None when a figure measured on `recorded` still stands for the tree's `now`, else why not.
+    A digest that is not known() on either side is stale: an unknown never equals an unknown."""
+    if not known(recorded):
+        return f"measured on an unknown circuit (digest '{recorded or ''}'), tree is {now or 'unknown'}"
+    if not known(now):
+        return f"measured on {recorded}, the tree's circuit cannot be digested now ('{now or ''}')"
+    if recorded != now:
+        return f"measured on {recorded}, tree is {now}"
+    return None

@@ -215,9 +215,11 @@ def gate(spec: list[dict], rows: list[dict], open_items: list[dict], digest=None
                 if status == "PASS" and r["runs_needed"] and (x["runs"] or 0) < r["runs_needed"]:
                     status, note = "FAIL(runs)", f"{x['runs'] or 0} of {r['runs_needed']} MC runs"
                 if status == "PASS" and digest is not None:
+                    from plaquad.flow.provenance import stale_reason
                     now = cur.setdefault(x["bench"], digest(x["bench"]))
-                    if x["digest"] != now:
-                        status, note = "FAIL(stale)", f"measured on {x['digest'] or 'unknown'}, tree is {now}"
+                    why = stale_reason(x["digest"], now)      # an unknown digest never matches
+                    if why:
+                        status, note = "FAIL(stale)", why
             if status != "PASS":
                 if listed:
                     status = "OPEN" if status == "NOT-MEASURED" else f"OPEN({status})"
