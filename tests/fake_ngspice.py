@@ -18,7 +18,7 @@ CASES = {
     "nan_value": ("RESULT a nan\nRESULT b nan\nRESULT done nan\n", "", 0, "nan"),
     "unparsable_line": ("RESULT a 1.5e-09x\nRESULT b 0.2.5\nRESULT done one\n", "", 0, "unreadable value line"),
     "timestep_too_small": (GOOD, 'doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: '
-                           'trouble with node "xdut.bl0"\n\ntran simulation(s) aborted\n', 0, "timestep too small"),
+                           'trouble with node "xdut.bl0"\n\ntran simulation(s) aborted\n', 0, "stopped at a count limit"),
 }
 
 

@@ -150,7 +150,7 @@ def run_many(decks: list[Path], jobs: int | None = None, expect=()) -> list[str]
     """run() on every deck, at most tool_run.jobs(jobs) at once; outputs in the decks' order.
     `expect`: the measurements every deck must print."""
     with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
-        return list(ex.map(lambda d: run(d, expect=expect), decks))
+        return list(ex.map((lambda d: run(d, expect=expect)) if expect else run, decks))
 
 
 def results(stdout: str, tag: str = "RESULT") -> dict:
