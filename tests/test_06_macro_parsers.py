@@ -194,6 +194,18 @@ def test_column_and_periphery_loads_have_no_estimate(tmp_path, monkeypatch):
         bp.loads()
 
 
+def test_column_and_periphery_loads_from_the_extraction(tmp_path, monkeypatch):
+    from plaquad.flow import layout_flow
+    (tmp_path / "qccm12t_pex.spice").write_text("C0 BL VSS 0.5f\nC1 BLN VSS 0.6f\nC2 WL VSS 1f\nC3 VDD VSS 2f\n")
+    monkeypatch.setattr(layout_flow, "pex_netlist", lambda name: tmp_path / f"{name}_pex.spice")
+    monkeypatch.setattr(bp, "_LOADS", None)
+    w = bc.wire_caps()
+    assert w["CBL"] == pytest.approx(16 * 0.5e-15) and w["CBLN"] == pytest.approx(16 * 0.6e-15)
+    ld = bp.loads()
+    assert ld["c_bl"] == pytest.approx(16 * 0.5e-15) and ld["c_vdda"] == pytest.approx(256 * 2e-15)
+    assert ld["pitch"] == {"w": 4.6, "h": 3.485} and "extracted" in ld["src"]
+
+
 @pytest.mark.parametrize("rules,why", [
     (None, "no .*layout_rules.csv"),
     ("rule,value_um,reason\nqccm12t_cell_width,4.6,x\n", "no number for qccm12t_cell_height"),

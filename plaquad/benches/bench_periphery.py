@@ -89,6 +89,20 @@ def loads() -> dict:
     per = cell_caps(net.read_text(), str(net))
     src, psrc = "extracted QCCM12T layout (PEX)", "spec/layout_rules.csv"
     wire_out = 16 * 2 * pitch["w"] * C_PER_UM          # control outputs run along the 16-column macro
+    _LOADS = dict(
+        src=src, pitch_src=psrc, pitch=pitch, per_cell=per,
+        c_wl_seg=per["WL"], r_wl_seg=pitch["w"] * R_WL_PER_UM,
+        c_bl=16 * per["BL"], c_bln=16 * per["BLN"], c_rbl=16 * per["BL"],
+        c_vdda=256 * per["VDD"],
+        # the bench has one colpath / senseamp; the other 7 of each are lumped as gate cap + wire
+        c_pchb=7 * (2 * (2 * 0.84 + 0.42)) * C_GATE_PER_UM + wire_out,
+        c_se=7 * (2.0 + 4 * 0.42) * C_GATE_PER_UM + wire_out,
+        c_wen=7 * (2 * 1.68 + 2 * 0.84) * C_GATE_PER_UM + wire_out,
+        c_lhold=13 * 2.0 * C_GATE_PER_UM + wire_out,
+    )
+    return _LOADS
+
+
 def spec_limits() -> dict:
     return {r["id"]: r for r in load_spec(ROOT / "spec" / "spec.csv")}
 
