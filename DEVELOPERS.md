@@ -88,3 +88,41 @@
 - Re-measuring without re-simulating: the extracted macro bench keeps `sim_s.txt` with each deck's
   digest; `bench_macro_pex.REUSE = True` then measures the existing raw files (used when a new row is
   read off runs already made, e.g. `write_wl_pulse`).
+
+## A simulation that cannot give figures fails (issue 17: runs, parsers, loads, provenance)
+- `ngspice.run(deck, expect=names)` (and `run_many(..., expect=)`, `check(deck, launch_result,
+  expect)` after a `launch` under a wrapper) raise `ngspice.SimFailed` (a RuntimeError) naming the
+  deck, the exit status and why: any non-zero exit (also after every RESULT line was printed, or a
+  kill by a signal); a run stopped at one of its count limits, seen in its output whatever the exit
+  status (`ngspice.LIMIT_MARKS`: "Timestep too small", "simulation(s) aborted", "too many
+  iterations without convergence", "Transient op failed", ...: a deck ending in `quit` exits 0 after
+  an aborted transient); a name of `expect` missing, printed without a value (a failed `meas`), NaN,
+  infinite or unreadable. `ngspice.measurements(stdout, names, deck)` is that check on its own and
+  returns the values; `ngspice.results()` stays the lenient reader for figures that do not sign off.
+  A control section without an analysis makes ngspice exit 1 ("no simulations run!"): such a deck
+  ends in `quit` (bench_read_mc's screen). `stop when` (bench_macro_drv) prints "interrupted", not a
+  limit.
+- `ngspice.require_complete(deck)`: every raw file a deck writes under a fixed name exists and
+  reaches the stop time of its one transient (read from the raw's header and last row only).
+  `bench_macro.simulate(deck)` = run(expect done) + require_complete, after deleting the deck's
+  `sim_s.txt` stamp (so REUSE never takes a failed run): used by bench_macro's jobs (and so
+  bench_sleep, bench_precharge), bench_shmoo and bench_timing; `bench_macro_pex._timed` (also
+  bench_macro_ir) does the same under /usr/bin/time. The models' bin probe and I-V decks, the
+  column decks (`bench_column.expected(kind, d, seeds)`: every measurement of its rows by name),
+  the periphery's op decks, header_sleep, array_leak, pfet_table and the DRV decks (`done_k` of
+  every seed) name what they need.
+- bench_macro_drv caches no failed deck (result.json is deleted before a run and written after a
+  good one; a cache holding `failed`/NaN runs is run again); its header op key is deleted before a
+  run. bench_read_mc: a sample still short of its stop time after the retry from its own operating
+  point fails the bench (it was counted as a wrong read).
+- No estimate in place of an extraction: `bench_column.wire_caps` (`bitline_caps`) and
+  `bench_periphery.loads` (`cell_pitch`, `cell_caps`; its loads go into the schematic macro, whose
+  read MC and precharge rows sign off) raise naming the missing file, rule or net.
+- bench_macro_pex refuses a rewritten deck whose `.ic` names nodes the extracted netlist lacks
+  (`require_ics_mapped`, vmap.json `ic_dropped`), as bench_sleep and views_char do.
+- Provenance: `provenance.known(d)` / `stale_reason(recorded, now)`; the gate calls a row stale when
+  either digest is empty, `unknown(...)` or `no-layout` (an unknown never equals an unknown).
+- Tests: tests/test_00_ngspice_run.py, tests/test_00_provenance.py, tests/test_06_macro_parsers.py,
+  with the fake `ngspice` of tests/fake_ngspice.py (a script each test writes into its tmp folder,
+  first on PATH) playing: exit 1 without output, all RESULT lines then exit 1, empty output, one
+  measurement left out, NaN, an unreadable value line, "Timestep too small" with exit 0.
