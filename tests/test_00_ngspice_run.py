@@ -43,7 +43,8 @@ def test_run_names_exit_status_and_missing_measurement(tmp_path, monkeypatch):
     with pytest.raises(ngspice.SimFailed, match=r"exit status 3"):
         ngspice.run(d, expect=NAMES)
     fake.install(tmp_path, monkeypatch, "RESULT a 1\nRESULT done 1\n", "", 0)
-    with pytest.raises(ngspice.SimFailed, match=r"tb\.sp: 1 expected measurement\(s\) not measured: b: missing"):
+    with pytest.raises(ngspice.SimFailed, match=r"tb\.sp: exit status 0, but .*tb\.sp: 1 expected measurement\(s\) "
+                       r"not measured: b: missing"):
         ngspice.run(d, expect=NAMES)
 
 

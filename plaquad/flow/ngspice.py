@@ -135,7 +135,10 @@ def check(deck: Path, r: subprocess.CompletedProcess, expect=()) -> str:
         raise SimFailed(f"ngspice failed on {deck}: {why}\nstdout tail:\n{_tail(r.stdout)}\n"
                         f"stderr tail:\n{_tail(r.stderr)}")
     if expect:
-        measurements(r.stdout, expect, deck)
+        try:
+            measurements(r.stdout, expect, deck)
+        except SimFailed as e:
+            raise SimFailed(f"ngspice on {deck}: exit status 0, but {e}\nstdout tail:\n{_tail(r.stdout)}") from None
     return r.stdout
 
 
