@@ -18,6 +18,7 @@ from __future__ import annotations
 
 import json
 import math
+import shutil
 
 import pytest
 
@@ -80,6 +81,17 @@ def test_macro_run_paths_refuse_a_short_raw(tmp_path, monkeypatch, raw20n, runne
     fake.install(tmp_path, monkeypatch, "RESULT done 1\n", files={"tb_pattern.raw": raw20n})
     d = _deck(tmp_path, text=DECK.replace("tran 10p 20n", "tran 10p 40n"))
     with pytest.raises(ngspice.SimFailed, match="before the transient's stop time"):
+        RUNNERS[runner](d)
+
+
+@pytest.mark.parametrize("runner", sorted(RUNNERS))
+def test_macro_run_paths_refuse_a_stale_raw(tmp_path, monkeypatch, raw20n, runner):
+    """A complete raw file of an earlier run left in place; this run prints `done`, exits 0 and
+    writes none: the old file is deleted before the run, so the run fails naming the raw."""
+    fake.install(tmp_path, monkeypatch, "RESULT done 1\n")
+    d = _deck(tmp_path)
+    shutil.copy(raw20n, d.parent / "tb_pattern.raw")
+    with pytest.raises(ngspice.SimFailed, match="no tb_pattern.raw written"):
         RUNNERS[runner](d)
 
 
@@ -338,3 +350,25 @@ def test_pex_ic_dropped_fails(tmp_path):
     (d.parent / "vmap.json").unlink()
     with pytest.raises(RuntimeError, match="no vmap.json"):
         bx.require_ics_mapped(d)
+
+
+# ---- the raw-file measurement parsers ---------------------------------------------------------------
+def test_raw_parsers_name_a_missing_vector(raw20n):
+    """bench_macro.measure (and so bench_precharge, bench_shmoo, bench_timing, bench_sleep, which
+    call it first) on a raw file without the macro's vectors: KeyError naming the vector."""
+    ops = [dict(op="r", row=0, a4=0)]
+    with pytest.raises(KeyError, match=r"v\(xdut\.se\)"):
+        bm.measure(raw20n, "tt", ops, bm.initial_memory(ops))
+
+
+def test_rawwave_refuses_a_truncated_raw(tmp_path, raw20n):
+    """wave.RawWave (bench_macro_ir, bench_macro_drv, the sleep runs): a cut file is named truncated."""
+    from plaquad.benches import wave
+    assert abs(wave.RawWave(raw20n).t[-1] - 20e-9) < 1e-15
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(raw20n.read_bytes()[:-64])
+    with pytest.raises(ValueError, match="truncated raw file"):
+        wave.RawWave(cut)
+    cut.write_bytes(b"")
+    with pytest.raises(ValueError):
+        wave.RawWave(cut)

@@ -35,6 +35,9 @@ class RawWave:
         names = [head[i0 + j].split("\t")[2].lower() for j in range(nv)]
         if any("complex" in l.lower() for l in head if l.startswith("Flags")):
             raise ValueError("complex raw file")
+        if len(data) < k + 8 + nv * npt * 8:
+            raise ValueError(f"{raw}: truncated raw file ({len(data)} bytes; {npt} points of {nv} vectors "
+                             f"need {k + 8 + nv * npt * 8})")
         self._m = np.frombuffer(data, dtype="<f8", count=nv * npt, offset=k + 8).reshape(npt, nv)
         self._i = {n: j for j, n in enumerate(names)}
         self.names = {n: n for n in names}

@@ -86,8 +86,11 @@ def guard(timeout: float | None) -> float:
 def launch(deck: Path, timeout: float | None = None, wrap: list[str] = ()) -> subprocess.CompletedProcess:
     """`ngspice -b deck` in the deck's folder prepared by prepare_dir (one thread), under the hang
     guard (tool_run.TimedOut when reached), optionally behind a wrapper command (`/usr/bin/time
-    -f ...`); the log goes beside the deck. The caller judges the exit status and the output."""
+    -f ...`); the log goes beside the deck. The raw files the deck writes under a fixed name are
+    deleted first. The caller judges the exit status and the output (check())."""
     prepare_dir(deck.parent)
+    for name in written_raws(deck.read_text()):     # a raw of an earlier run is never read as this run's
+        (deck.parent / name).unlink(missing_ok=True)
     r = tool_run.run([*wrap, "ngspice", "-b", deck.name], cwd=deck.parent, guard=guard(timeout), env=env())
     (deck.parent / (deck.stem + ".log")).write_text(r.stdout + r.stderr)
     return r
