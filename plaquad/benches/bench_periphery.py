@@ -54,7 +54,7 @@ def cell_pitch(rules_csv: Path = RULES) -> dict:
     import csv
     if not rules_csv.exists():
         raise RuntimeError(f"periphery loads: no {rules_csv}: the cell pitch is not known")
-    rules = {r.get("rule"): r for r in csv.DictReader(open(rules_csv))}
+    rules = {r.get("rule"): r for r in csv.DictReader(rules_csv.read_text().splitlines())}
     out = {}
     for k, rule in (("w", "qccm12t_cell_width"), ("h", "qccm12t_cell_height")):
         try:
