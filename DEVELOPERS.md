@@ -102,8 +102,10 @@
   A control section without an analysis makes ngspice exit 1 ("no simulations run!"): such a deck
   ends in `quit` (bench_read_mc's screen). `stop when` (bench_macro_drv) prints "interrupted", not a
   limit.
-- `ngspice.require_complete(deck)`: every raw file a deck writes under a fixed name exists and
-  reaches the stop time of its one transient (read from the raw's header and last row only).
+- `ngspice.launch` deletes the raw files a deck writes under a fixed name (`write x.raw`) before
+  the run, so a raw of an earlier run is never read as this run's; `ngspice.require_complete(deck)`:
+  every such raw file exists and reaches the stop time of the deck's one transient (read from the
+  raw's header and last row only); `wave.RawWave` names a truncated raw file.
   `bench_macro.simulate(deck)` = run(expect done) + require_complete, after deleting the deck's
   `sim_s.txt` stamp (so REUSE never takes a failed run): used by bench_macro's jobs (and so
   bench_sleep, bench_precharge), bench_shmoo and bench_timing; `bench_macro_pex._timed` (also
