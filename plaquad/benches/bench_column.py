@@ -38,10 +38,6 @@ ROWS = 16
 NODES = ["i1", "i2", "i3", "i4"]          # I1, I3 hold the bit (Q); I2, I4 its complement
 
 # ---- bench assumptions (stated in reports/column.md and the block READMEs) -----------------
-# no longer a bitline load of any run (wire_caps fails without the extraction); kept only because
-# the column report's text still quotes them
-CELL_H_EST_UM = 3.5
-C_WIRE_PER_UM = 0.15e-15
 C_SA_WIRE = 2e-15                # mux-to-SA wire, per SA input (F)
 C_DOUT = 10e-15                  # SA output load: output latch / data-out buffer + wire (F)
 T_PCH = 1.0e-9                   # precharge released

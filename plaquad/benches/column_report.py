@@ -142,8 +142,7 @@ def write(s: dict, out: Path = REPORT.parent) -> list[Path]:
           f"{f(s['wire']['CBL'] * 1e15)} fF on BL, {f(s['wire']['CBLN'] * 1e15)} fF on BLN, lumped "
           f"(the junctions of the 32 access devices per bitline are in the device models); "
           f"{bc.C_SA_WIRE * 1e15:.0f} fF per SA input wire, {bc.C_DOUT * 1e15:.0f} fF on each SA output. "
-          f"Fallback estimate when no extraction runs: {bc.ROWS} x {bc.CELL_H_EST_UM} um x "
-          f"{bc.C_WIRE_PER_UM * 1e15:.2f} fF/um.",
+          "Without the extraction the bench stops (no estimated bitline load).",
           f"- WL0: ideal ramp 0 -> VDD in {bc.TR_WL * 1e12:.0f} ps, on for {bc.T_WL_ON * 1e9:.1f} ns "
           "after its 50 % point; other rows at 0 V.",
           f"- SE: 50 % point **{bc.T_SE_DELAY * 1e12:.0f} ps after WL0's 50 % point** (bench SE delay), 50 ps edge.",
