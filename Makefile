@@ -1,5 +1,9 @@
 # Plaquad: one entry point per flow step. Everything is written under build/.
-#   make            main job: the sign-off campaign (benches at all corners, reports, spec check)
+#   make            main job: the sign-off campaign (benches at all corners, reports, spec check);
+#                   run again it skips every bench whose results are fresh (FORCE=1: run all)
+#   make short      the campaign's short (CI) forms, in a copy of the tree under build/short/ (never
+#                   touches reports/ or README.md); under an hour here at JOBS=2 (README)
+#   make times      the benches' recorded run times, read from the committed reports
 #   make test       the CI test suite (short forms), what .ci/run calls
 #   make sim|drc|lvs|pex BLOCK=<cell or block>
 #   make svg        render every cell/block schematic to cells|blocks/<name>/<name>.svg
@@ -18,7 +22,7 @@ JOBS    ?= $(shell nproc)
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all signoff test setup tools sim drc lvs pex spec open release clean svg views
+.PHONY: all signoff short times test setup tools sim drc lvs pex spec open release clean svg views
 
 all: signoff
 
@@ -35,7 +39,14 @@ tools:
 	@for t in ngspice xschem magic netgen klayout; do command -v $$t >/dev/null || { echo "ERROR: $$t not on PATH (see README set-up)"; exit 1; }; done
 
 signoff: setup
-	$(PY) -m plaquad.flow.campaign --jobs $(JOBS)
+	$(PY) -m plaquad.flow.campaign --jobs $(JOBS) $(if $(FORCE),--force)
+
+short: setup
+	$(PY) -m plaquad.flow.campaign --short --jobs $(JOBS) $(if $(FORCE),--force)
+
+# stdlib only
+times:
+	@$(PY311) -m plaquad.flow.campaign times
 
 # one pytest worker a core, each in its own run folder build/tests/<worker>/ (tests/conftest.py);
 # a module's tests stay on one worker (its fixtures run once), heavy modules start first
