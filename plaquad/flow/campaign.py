@@ -187,14 +187,29 @@ def select(benches: list, only: str | None) -> list:
 
 
 def run_benches(benches: list | None = None, *, short: bool = False, jobs: int = 8, force: bool = False,
-                only: str | None = None, results: Path = RESULTS, summary: Path = spec_check.SUMMARY,
-                records: Path = RECORDS) -> list[tuple[str, float | None]]:
+                only: str | None = None, results: Path | None = None, summary: Path | None = None,
+                records: Path | None = None) -> list[tuple[str, float | None]]:
     """Run the benches in order; returns (module, seconds or None when skipped). A bench that
     raises stops the campaign: BenchFailed names it. The full form merges each bench's rows into
-    `summary` before its completion record is written."""
+    `summary` (default the committed one) before its completion record is written; results and
+    records default to RESULTS and RECORDS."""
+    results, records = results or RESULTS, records or RECORDS
+    summary = summary or spec_check.SUMMARY
     sel = select(BENCHES if benches is None else benches, only)
-    n, t_all, timing = len(sel), time.time(), []
+    t_all = time.time()
     cid = f"{os.getpid()}-{int(t_all)}"
+    env0 = os.environ.get("PLAQUAD_CAMPAIGN")
+    try:
+        return _run_each(sel, short, jobs, force, results, summary, records, cid, t_all)
+    finally:
+        if env0 is None:
+            os.environ.pop("PLAQUAD_CAMPAIGN", None)
+        else:
+            os.environ["PLAQUAD_CAMPAIGN"] = env0
+
+
+def _run_each(sel, short, jobs, force, results, summary, records, cid, t_all) -> list:
+    n, timing = len(sel), []
     say(f"campaign, {'short' if short else 'full'} form: {n} benches, jobs {jobs}"
         f"{', --force: every bench runs' if force else ''}; completion records in {records}")
     for i, (owner, mod) in enumerate(sel, start=1):
@@ -289,9 +304,9 @@ def short_in_copy(argv: list[str]) -> int:
     return subprocess.run([sys.executable, "-m", "plaquad.flow.campaign", *argv], cwd=tree, env=env).returncode
 
 
-def short_limits(results: Path = RESULTS, spec: Path = ROOT / "spec/spec.csv") -> bool:
+def short_limits(results: Path | None = None, spec: Path = ROOT / "spec/spec.csv") -> bool:
     """The values the short form measured against the spec's limits (any bench): printed."""
-    table, ok = spec_check.check(spec_check.load_spec(spec), spec_check.load_results(results))
+    table, ok = spec_check.check(spec_check.load_spec(spec), spec_check.load_results(results or RESULTS))
     bad = [t for t in table if t["status"] != "PASS"]
     say(f"short form limit check: {len(table) - len(bad)} of {len(table)} values inside their limits "
         "(short-form values, not sign-off figures)")
@@ -436,6 +451,18 @@ def report_times(reports: Path = ROOT / "reports", dates: bool = False) -> dict[
     return out
 
 
+TIMES_BEGIN = "<!-- times:begin (written by `python -m plaquad.flow.campaign times --readme README.md`) -->"
+TIMES_END = "<!-- times:end -->"
+
+
+def write_times(readme: Path, table: str) -> None:
+    text = readme.read_text()
+    if TIMES_BEGIN not in text or TIMES_END not in text:
+        raise SystemExit(f"{readme}: run-time table markers missing")
+    pre, rest = text.split(TIMES_BEGIN, 1)
+    readme.write_text(pre + TIMES_BEGIN + "\n\n" + table + "\n\n" + TIMES_END + rest.split(TIMES_END, 1)[1])
+
+
 def times_table(t: dict[str, dict]) -> str:
     def h(s):
         return "-" if s is None else f"{s / 60:.1f}"
@@ -455,7 +482,8 @@ def times_table(t: dict[str, dict]) -> str:
 # ---- entry ------------------------------------------------------------------------------------
 def main(argv=None, benches: list | None = None) -> int:
     """benches: the (owner, module) list to run (default BENCHES; the tests give fake ones)."""
-    sys.stdout.reconfigure(line_buffering=True)      # progress shows as it happens, also into a pipe
+    if hasattr(sys.stdout, "reconfigure"):
+        sys.stdout.reconfigure(line_buffering=True)  # progress shows as it happens, also into a pipe
     argv = list(sys.argv[1:] if argv is None else argv)
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cmd", nargs="?", default="run", choices=["run", "times"])
@@ -465,9 +493,13 @@ def main(argv=None, benches: list | None = None) -> int:
     ap.add_argument("--only", help="run only these benches: comma-separated owners (cells, qccm12t, colpath, "
                     "periphery, plaquad) or module names (bench_macro, ...)")
     ap.add_argument("--force", action="store_true", help="run every bench, fresh or not")
+    ap.add_argument("--readme", type=Path, help="times: also write the table into this README")
     a = ap.parse_args(argv)
     if a.cmd == "times":
-        print(times_table(report_times(dates=True)))
+        table = times_table(report_times(dates=True))
+        print(table)
+        if a.readme:
+            write_times(a.readme, table)
         return 0
     if a.short and not (ROOT / SHORT_MARK).exists():
         return short_in_copy(argv)

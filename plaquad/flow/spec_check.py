@@ -11,6 +11,11 @@ beside it, never instead. A row/corner is
   FAIL   anything else: over the limit, no sign-off value, a non-converged value, too few runs,
          a stale value, or an open item that is in fact met (the list must stay true).
 NOT-YET-MEASURED is never PASS: a row without a sign-off value is OPEN if listed, else FAIL.
+A gate that cannot read its inputs fails (exit 2, the message names the file and what is wrong):
+a missing, empty or truncated spec table, results file or open list, a results header without
+id/corner/value, a row with fields missing. A value that is empty, NaN or not a number is
+FAIL(no result) with the reason; an unknown digest (provenance could not read the circuit) is
+FAIL(stale), also when the row carries the same unknown digest.
 
 Results: CSV rows `id,corner,value,bench[,runs[,digest]]`. Benches write them into
 build/results/*.csv; the campaign stamps each with the digest of its device under test and
@@ -25,6 +30,7 @@ from __future__ import annotations
 
 import argparse
 import csv
+import io
 import math
 import re
 import sys
@@ -45,6 +51,30 @@ class SpecError(Exception):
     pass
 
 
+def read_csv(path: Path, what: str) -> tuple[list[str], list[tuple[int, dict]]]:
+    """(header, [(line, row)]) of a CSV the gate reads; SpecError naming the file when it is
+    missing, empty, unreadable or has a row whose field count differs from the header's."""
+    try:
+        with open(path, newline="") as fh:
+            text = fh.read()
+        rd = csv.DictReader(io.StringIO(text, newline=""))
+        rows = [(rd.line_num, r) for r in rd]
+        head = rd.fieldnames
+    except FileNotFoundError:
+        raise SpecError(f"{path}: {what} missing") from None
+    except (OSError, UnicodeDecodeError, csv.Error) as e:
+        raise SpecError(f"{path}: {what} unreadable ({type(e).__name__}: {e})") from None
+    if not head:
+        raise SpecError(f"{path}: {what} empty (no header line)")
+    if not text.endswith("\n"):       # every writer ends its last line: a cut file does not
+        raise SpecError(f"{path}: {what} truncated (its last line has no end)")
+    for n, r in rows:
+        if None in r or any(v is None for v in r.values()):
+            got = sum(v is not None for k, v in r.items() if k is not None) + len(r.get(None) or [])
+            raise SpecError(f"{path}:{n}: {what} row has {got} fields, the header {len(head)} (truncated or garbled)")
+    return list(head), rows
+
+
 def _limits(text: str, where: str) -> dict:
     out = {}
     for part in text.split(";"):
@@ -57,38 +87,39 @@ def _limits(text: str, where: str) -> dict:
             out[k.strip()] = float(v)
         except ValueError:
             raise SpecError(f"{where}: limit value '{v}' is not a number") from None
+        if not math.isfinite(out[k.strip()]):
+            raise SpecError(f"{where}: limit value '{v}' is not a finite number")
     return out
 
 
 def load_spec(path: Path = ROOT / "spec/spec.csv") -> list[dict]:
     rows = []
-    with open(path, newline="") as fh:
-        rd = csv.DictReader(fh)
-        if rd.fieldnames != COLUMNS:
-            raise SpecError(f"{path}:1: header {rd.fieldnames} != {COLUMNS}")
-        for n, r in enumerate(rd, start=2):
-            where = f"{path}:{n}"
-            if None in r or any(r[c] is None for c in COLUMNS):
-                raise SpecError(f"{where}: wrong number of fields")
-            if r["unit"] not in UNITS:
-                raise SpecError(f"{where}: unknown unit '{r['unit']}'")
-            if r["sense"] not in ("max", "min"):
-                raise SpecError(f"{where}: sense must be max or min")
-            r["brief"] = _limits(r["brief_limit"], where)
-            r["lim"] = _limits(r["limit"], where)
-            if not r["lim"]:
-                raise SpecError(f"{where}: no limit")
-            if r["lim"] != r["brief"] and not r["revision"].strip():
-                raise SpecError(f"{where}: limit differs from the brief without a written revision reason")
-            if not r["bench"].strip():
-                raise SpecError(f"{where}: no sign-off bench")
-            r["corner_list"] = [c for c in r["corners"].split(";") if c]
-            r["support_list"] = [b for b in r["support"].split(";") if b]
-            try:
-                r["runs_needed"] = int(r["min_runs"]) if r["min_runs"].strip() else 0
-            except ValueError:
-                raise SpecError(f"{where}: min_runs '{r['min_runs']}' is not an integer") from None
-            rows.append(r)
+    head, body = read_csv(path, "spec table")
+    if head != COLUMNS:
+        raise SpecError(f"{path}:1: header {head} != {COLUMNS}")
+    if not body:
+        raise SpecError(f"{path}: spec table has no row")
+    for n, r in body:
+        where = f"{path}:{n}"
+        if r["unit"] not in UNITS:
+            raise SpecError(f"{where}: unknown unit '{r['unit']}'")
+        if r["sense"] not in ("max", "min"):
+            raise SpecError(f"{where}: sense must be max or min")
+        r["brief"] = _limits(r["brief_limit"], where)
+        r["lim"] = _limits(r["limit"], where)
+        if not r["lim"]:
+            raise SpecError(f"{where}: no limit")
+        if r["lim"] != r["brief"] and not r["revision"].strip():
+            raise SpecError(f"{where}: limit differs from the brief without a written revision reason")
+        if not r["bench"].strip():
+            raise SpecError(f"{where}: no sign-off bench")
+        r["corner_list"] = [c for c in r["corners"].split(";") if c]
+        r["support_list"] = [b for b in r["support"].split(";") if b]
+        try:
+            r["runs_needed"] = int(r["min_runs"]) if r["min_runs"].strip() else 0
+        except ValueError:
+            raise SpecError(f"{where}: min_runs '{r['min_runs']}' is not an integer") from None
+        rows.append(r)
     ids = [r["id"] for r in rows]
     if len(set(ids)) != len(ids):
         raise SpecError(f"{path}: duplicate row id")
@@ -102,21 +133,45 @@ def _num(x) -> float:
         return math.nan
 
 
+def _value_problem(x: str) -> str:
+    """Why a results value is not a measurement ('' when it is one)."""
+    x = (x or "").strip()
+    if not x:
+        return "no value (not measured or not converged)"
+    if math.isnan(_num(x)):
+        return "value is NaN" if x.lower() in ("nan", "+nan", "-nan") else f"value '{x}' is not a number"
+    return ""
+
+
+RESULT_COLUMNS = ("id", "corner", "value")
+
+
 def load_rows(paths) -> list[dict]:
-    """Results rows from CSV files or folders of them: dicts id, corner, value, bench, runs, digest."""
+    """Results rows from CSV files or folders of them: dicts id, corner, value, bench, runs,
+    digest and `problem` (why the value is no measurement, '' when it is one). A missing file or
+    folder, an empty or truncated file or a header without id/corner/value is a SpecError."""
     files = []
     for p in ([paths] if isinstance(paths, (str, Path)) else paths):
         p = Path(p)
-        files += sorted(p.glob("*.csv")) if p.is_dir() else ([p] if p.exists() else [])
+        if p.is_dir():
+            files += sorted(p.glob("*.csv"))
+        elif p.exists():
+            files.append(p)
+        else:
+            raise SpecError(f"{p}: results file missing")
     out = []
     for f in files:
-        with open(f, newline="") as fh:
-            for r in csv.DictReader(fh):
-                runs = _num(r.get("runs"))
-                out.append(dict(id=r["id"], corner=r["corner"], value=_num(r["value"]),
-                                bench=r.get("bench") or f.stem,
-                                runs=None if math.isnan(runs) else int(runs),
-                                digest=(r.get("digest") or "").strip()))
+        head, body = read_csv(f, "results file")
+        lack = [c for c in RESULT_COLUMNS if c not in head]
+        if lack:
+            raise SpecError(f"{f}:1: results header {head} lacks column(s) {', '.join(lack)}")
+        for n, r in body:
+            runs = _num(r.get("runs"))
+            out.append(dict(id=r["id"], corner=r["corner"], value=_num(r["value"]),
+                            bench=r.get("bench") or f.stem,
+                            runs=None if math.isnan(runs) else int(runs),
+                            digest=(r.get("digest") or "").strip(),
+                            problem=_value_problem(r["value"]) and f"{f.name}:{n}: {_value_problem(r['value'])}"))
     return out
 
 
@@ -157,13 +212,12 @@ def check(spec: list[dict], results: dict, finished: set[str] = frozenset()) -> 
 
 # ---- the one open list ---------------------------------------------------------------------
 def load_open(path: Path = OPEN_LIST) -> list[dict]:
-    with open(path, newline="") as fh:
-        rd = csv.DictReader(fh)
-        if rd.fieldnames != OPEN_COLUMNS:
-            raise SpecError(f"{path}:1: header {rd.fieldnames} != {OPEN_COLUMNS}")
-        items = list(rd)
-    for n, it in enumerate(items, start=2):
-        if None in it or any(not (it[c] or "").strip() for c in OPEN_COLUMNS):
+    head, body = read_csv(path, "open list")
+    if head != OPEN_COLUMNS:
+        raise SpecError(f"{path}:1: header {head} != {OPEN_COLUMNS}")
+    items = [it for _, it in body]
+    for n, it in body:
+        if any(not (it[c] or "").strip() for c in OPEN_COLUMNS):
             raise SpecError(f"{path}:{n}: every field of an open item must be filled")
     ids = [it["id"] for it in items]
     if len(set(ids)) != len(ids):
@@ -212,11 +266,15 @@ def gate(spec: list[dict], rows: list[dict], open_items: list[dict], digest=None
                 x = sign[-1]
                 val = x["value"]
                 margin, status = _limit_status(r, c, val)
+                if math.isnan(val):
+                    note = x.get("problem") or "no value"
                 if status == "PASS" and r["runs_needed"] and (x["runs"] or 0) < r["runs_needed"]:
                     status, note = "FAIL(runs)", f"{x['runs'] or 0} of {r['runs_needed']} MC runs"
                 if status == "PASS" and digest is not None:
                     now = cur.setdefault(x["bench"], digest(x["bench"]))
-                    if x["digest"] != now:
+                    if now.startswith("unknown") or x["digest"].startswith("unknown"):
+                        status, note = "FAIL(stale)", f"digest unknown: measured on {x['digest'] or 'none'}, tree is {now}"
+                    elif x["digest"] != now:
                         status, note = "FAIL(stale)", f"measured on {x['digest'] or 'unknown'}, tree is {now}"
             if status != "PASS":
                 if listed:
@@ -313,7 +371,9 @@ def main(argv=None) -> int:
             from plaquad.flow.provenance import digest as dig
         table, ok = gate(spec, load_rows(a.results or [SUMMARY]), items, dig)
     except SpecError as e:
-        print(f"spec table malformed: {e}", file=sys.stderr)
+        print(f"SPEC CHECK CANNOT RUN: {e}", file=sys.stderr)
+        if a.cmd == "release":
+            print(f"RELEASE REFUSED: the gate cannot run ({e})")
         return 2
     text = render(table)
     print(text)

@@ -20,11 +20,65 @@ folder with `sky130A`; the tests also use openroad, sta, iverilog, vvp, verilato
 (`.ci/run` installs the Debian ones when missing and names any other that is missing). The
 Makefile makes its own venv (`build/venv`, pinned `requirements.txt`).
 
-    make          # main job: sign-off campaign (all benches, corners, reports, the gate)
+    make          # main job: sign-off campaign (all benches, corners, reports, the gate): many hours
+    make short    # the same benches in their short (CI) forms, into build/short/ only: under an hour
     make test     # the test suite (what CI runs via .ci/run)
 
 Also: `make open` (the open list), `make spec` (re-run the gate on the committed results),
-`make release` (refuses while the open list holds an item).
+`make release` (refuses while the open list holds an item, the gate fails or cannot read its
+inputs), `make times` (the benches' recorded run times, below).
+
+### The main job (`make`)
+
+`make` runs the 18 benches of `plaquad/flow/campaign.py` bottom-up (cells, column, periphery, the
+schematic macro, the extracted macro), merges each bench's rows into `reports/results.csv`, then
+writes the gate table (below, `reports/spec_check.md`) and the macro datasheet. It prints as it
+goes, each line with the time of day: `bench i of 18: <module> (last recorded time ...)`, why it
+runs or is skipped, and `<module> done in T, elapsed E`. A bench that raises stops the job with
+exit 1 naming it. Run again, it takes up where it stopped: a bench is skipped when it completed
+in an earlier run (record `build/campaign/<module>.json`, written after its results were merged),
+its module's source is unchanged and every circuit its rows name has the same digest
+(`plaquad/flow/provenance.py`; an unknown digest is never fresh); `make FORCE=1` runs every bench.
+
+The full job's time on this machine, summed from the benches' recorded run times: each committed
+report states its run's wall time (or, where that run re-measured earlier simulations, the
+ngspice time behind it, counted here divided by the processes the report names).
+`python -m plaquad.flow.campaign times` prints this table from the reports; the date is that of
+the commit that wrote the report's time line. Where a report holds only ngspice time, or only part
+of a bench's run is timed, the share is a lower bound. It comes to roughly 14 hours.
+
+<!-- times:begin (written by `python -m plaquad.flow.campaign times --readme README.md`) -->
+
+| bench | recorded wall (min) | ngspice time (min) | share of a fresh job (min) | from (report, date) | note |
+|---|---|---|---|---|---|
+| bench_strike | 3.8 | - | 3.8 | reports/recovery_matrix.md (wall, 2026-12-16); reports/qcrit.md (wall, 2026-12-16) | the extracted cell's matrix and Qcrit (recovery_matrix_pex.md) have no recorded time |
+| bench_layout | - | - | - | no recorded time |  |
+| bench_cell | 6.5 | - | 6.5 | reports/cell_figures.md (wall, 2026-12-16) |  |
+| bench_margin | 5.0 | - | 5.0 | reports/cell_margins.md (wall, 2026-12-16) | sum of the per-corner runs; the planted faults and studies not timed |
+| bench_strike_sleep | 3.9 | - | 3.9 | reports/strike_sleep.md (wall, 2026-12-16) |  |
+| bench_column | 14.0 | - | 14.0 | reports/column.md (wall, 2026-12-16) |  |
+| bench_offset_pex | 4.2 | - | 4.2 | reports/sense_offset_pex.md (wall, 2026-12-16) |  |
+| bench_periphery | 14.2 | - | 14.2 | reports/periphery.md (wall, 2026-12-16) |  |
+| bench_macro | 136.1 | - | 136.1 | reports/macro.md (wall, 2026-12-17) |  |
+| bench_precharge | 12.6 | - | 12.6 | reports/macro_precharge.md (wall, 2026-12-16) |  |
+| bench_read_mc | 8.9 | 142.4 | 71.2 (ngspice / 2) | reports/macro_read_mc.md (wall, 2026-12-16); reports/macro_read_mc.md (ngspice, 2026-12-16) | its recorded call re-ran ss only (tt, ff carried): the ngspice time of the three corners, 2 at a time |
+| bench_macro_layout | 4.8 | - | 4.8 | reports/macro_layout.md (wall, 2026-12-16) | KLayout DRC and netgen LVS; Magic DRC not timed |
+| bench_macro_pex | 0.2 | 366.0 | 91.5 (ngspice / 4) | reports/macro_pex.md (wall, 2026-12-17); reports/macro_pex.md (ngspice, 2026-12-17) | its recorded run re-measured earlier simulations (REUSE): their ngspice time, 4 at a time |
+| bench_macro_ir | 0.2 | 58.8 | 29.4 (ngspice / 2) | reports/macro_ir.md (wall, 2026-12-17); reports/macro_ir.md (ngspice, 2026-12-17) | its recorded run re-measured earlier simulations (--reuse): their ngspice time, 2 at a time |
+| bench_sleep | - | 376.5 | 188.3 (ngspice / 2) | reports/sleep.md (ngspice, 2026-12-17); reports/sleep_pex.md (ngspice, 2026-12-17) | no wall time recorded: the ngspice time of its runs, 2 at a time |
+| bench_macro_drv | 19.0 | 474.0 | 118.5 (ngspice / 4) | reports/macro_drv.md (wall, 2026-12-17); reports/macro_drv.md (ngspice, 2026-12-17) | its recorded run took 51 of 55 decks from its cache: the ngspice time of all 55, 4 at a time |
+| bench_timing | - | - | - | no recorded time |  |
+| bench_shmoo | 0.1 | 247.0 | 123.5 (ngspice / 2) | reports/macro_shmoo.md (wall, 2026-12-17); reports/macro_shmoo.md (ngspice, 2026-12-17) | its recorded run re-measured earlier simulations: their ngspice time, 2 at a time |
+
+Sum of the shares: 828 min = 13.8 h; no recorded time: bench_layout, bench_timing.
+
+<!-- times:end -->
+
+`make short` runs the same 18 benches in their short (CI) forms (fewer seeds and corners, the
+planted faults of the CI) in a copy of the tree, `build/short/tree`, with `build/short/build` as
+its build folder: it never writes reports/, `reports/results.csv`, this README or a datasheet,
+prints the same progress, resumes the same way, and ends with a limit check of the values it
+measured (short-form values are not sign-off figures). SHORT_MEASURED
 
 Per step: `make sim|drc|lvs|pex BLOCK=<cell or block>` writes only into `build/<name>/<step>/`.
 
