@@ -88,3 +88,36 @@
 - Re-measuring without re-simulating: the extracted macro bench keeps `sim_s.txt` with each deck's
   digest; `bench_macro_pex.REUSE = True` then measures the existing raw files (used when a new row is
   read off runs already made, e.g. `write_wl_pulse`).
+
+## The main job: progress, resuming, `make short`, recorded times; the gate's inputs (issue 17)
+- `plaquad/flow/campaign.py`: `main(argv, benches=None)` / `run_benches(benches, short=, jobs=,
+  force=, only=, results=, summary=, records=)`; `benches` defaults to BENCHES (tests pass tiny
+  fake bench modules). Progress lines carry the time of day and are flushed (`bench i of N:
+  <module> (last recorded time ...)`, why it runs or is skipped, `<module> done in T, elapsed E`).
+  Each bench runs under its own PLAQUAD_CAMPAIGN id, so its rows are told apart. A bench that
+  raises stops the campaign (BenchFailed names it; exit 1; the gate is not run).
+- Resuming: after a bench's run and the merge of its rows, a completion record
+  `BUILD_ROOT/campaign/<module>[.short].json` (form, time, wall, digest of the module's source,
+  the digest of every bench name its rows carry). Fresh (skipped) = a record of the same form,
+  the same source digest, and every bench name's current `provenance.digest` equal to the
+  recorded one; an `unknown(...)` (or `no-layout`) digest is never fresh, nor is a bench whose
+  rows name no circuit (bench_macro_ir, bench_timing, ...: they always run). `--force` /
+  `make FORCE=1` runs everything.
+- `make short` = `campaign --short`: copies the source tree to `BUILD_ROOT/short/tree` (the bench
+  modules write their reports beside their sources: a copy is the only way the short forms
+  cannot touch reports/) and runs there with `BUILD_ROOT/short/build` as its build folder
+  (`.short_form_copy` in the copy's root marks it); it ends with `spec_check.check` of the values
+  it measured, not the gate.
+- Recorded run times: `campaign.RUN_TIMES` names, per bench, the report lines or table columns
+  that hold its run's wall time or ngspice time; `python -m plaquad.flow.campaign times
+  [--readme README.md]` prints (writes) the README table, the date of each figure from `git blame`
+  of its line. A bench report that changes how it states its time must keep RUN_TIMES matching
+  (tests/test_08_campaign.py fails naming the report otherwise); rewrite the README table after
+  a bench run.
+- The gate's inputs (`spec_check.read_csv`): a missing, empty or cut (no line end at its end) spec
+  table, results file or open list, a row with more or fewer fields than its header, a results
+  header without id/corner/value, a non-finite or unparsable limit: exit 2, `SPEC CHECK CANNOT
+  RUN: <file>: <why>` (release: `RELEASE REFUSED`). `spec_check open` never prints `OPEN ITEMS`
+  for a list it cannot read. A value that is empty, NaN or not a number is FAIL(no result) with
+  `<file>:<line>: <why>` in the note; a row or summary digest `unknown(...)` is FAIL(stale) even
+  when both sides are the same unknown. Tests: tests/test_00_spec_gate_inputs.py, tests/test_08_campaign.py.
