@@ -166,12 +166,12 @@ def load_rows(paths) -> list[dict]:
         if lack:
             raise SpecError(f"{f}:1: results header {head} lacks column(s) {', '.join(lack)}")
         for n, r in body:
-            runs = _num(r.get("runs"))
+            runs, why = _num(r.get("runs")), _value_problem(r["value"])
             out.append(dict(id=r["id"], corner=r["corner"], value=_num(r["value"]),
                             bench=r.get("bench") or f.stem,
                             runs=None if math.isnan(runs) else int(runs),
                             digest=(r.get("digest") or "").strip(),
-                            problem=_value_problem(r["value"]) and f"{f.name}:{n}: {_value_problem(r['value'])}"))
+                            problem=f"{f.name}:{n}: {why}" if why else ""))
     return out
 
 
