@@ -251,6 +251,12 @@ def test_short_form_runs_in_a_copy(monkeypatch, tmp_path):
     assert (dst / campaign.SHORT_MARK).exists() and (dst / "plaquad/flow/campaign.py").exists()
     assert (dst / "reports/results.csv").read_text() == (ROOT / "reports/results.csv").read_text()
     assert not (dst / "build").exists() and not (dst / ".git").exists()
+    # made again: the copy's own build/ (its runs, its completion records) kept, stale sources gone
+    (dst / "build/campaign").mkdir(parents=True)
+    (dst / "build/campaign/x.short.json").write_text("{}")
+    (dst / "plaquad/stale.py").write_text("")
+    campaign.short_copy(dst)
+    assert (dst / "build/campaign/x.short.json").exists() and not (dst / "plaquad/stale.py").exists()
 
 
 def test_short_limit_check(tmp_path, capsys):

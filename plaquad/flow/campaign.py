@@ -20,8 +20,8 @@ never fresh, and neither is a bench whose rows name no circuit (nothing to compa
 
 The short form (the CI forms of the benches, fewer seeds and corners) writes into build/ only:
 it copies the source tree to BUILD_ROOT/short/tree (the bench modules write their reports next
-to their sources) and runs there with BUILD_ROOT/short/build as its build folder; it never
-touches reports/, the committed summary, README.md or a datasheet. It ends with a limit check of
+to their sources) and runs there, its build folder the copy's own build/; it never touches
+reports/, the committed summary, README.md or a datasheet. It ends with a limit check of
 the values it measured (short-form values are not sign-off figures: too few seeds).
 """
 from __future__ import annotations
@@ -285,21 +285,28 @@ COPY_SKIP = {"build", ".git", "runs", "__pycache__", ".pytest_cache"}
 
 
 def short_copy(dst: Path = SHORT_DIR / "tree") -> Path:
-    """The source tree copied to `dst` (made anew each time; the short form's build folder and its
-    completion records are beside it, so a second run resumes)."""
+    """The source tree copied to `dst`, its sources made anew each time; the copy's own build/
+    (where its benches write, its completion records included) is kept, so a second run resumes.
+    The build folder is the copy's build/ (not one beside it): benches name their decks relative
+    to the tree they run from."""
     if dst.exists():
-        shutil.rmtree(dst)
-    shutil.copytree(ROOT, dst, ignore=lambda d, names: [n for n in names if n in COPY_SKIP
-                                                        or n.endswith((".raw", ".lock", ".tmp"))])
+        for p in dst.iterdir():
+            if p.name != "build":
+                shutil.rmtree(p) if p.is_dir() and not p.is_symlink() else p.unlink()
+    shutil.copytree(ROOT, dst, dirs_exist_ok=True,
+                    ignore=lambda d, names: [n for n in names if n in COPY_SKIP
+                                             or n.endswith((".raw", ".lock", ".tmp"))])
     (dst / SHORT_MARK).write_text(f"the short form's copy of {ROOT}: nothing here is committed\n")
     return dst
 
 
 def short_in_copy(argv: list[str]) -> int:
-    """Run `campaign --short` in a copy of the tree, its build folder BUILD_ROOT/short/build."""
+    """Run `campaign --short` in a copy of the tree, BUILD_ROOT/short/tree, whose build folder is
+    its own build/."""
     import subprocess
     tree = short_copy()
-    env = dict(os.environ, PYTHONPATH=str(tree), PLAQUAD_BUILD=str(SHORT_DIR / "build"))
+    env = dict(os.environ, PYTHONPATH=str(tree))
+    env.pop("PLAQUAD_BUILD", None)
     say(f"short form: source tree copied to {tree}; it writes into {SHORT_DIR} only")
     return subprocess.run([sys.executable, "-m", "plaquad.flow.campaign", *argv], cwd=tree, env=env).returncode
 

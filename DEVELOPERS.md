@@ -105,8 +105,8 @@
   `make FORCE=1` runs everything.
 - `make short` = `campaign --short`: copies the source tree to `BUILD_ROOT/short/tree` (the bench
   modules write their reports beside their sources: a copy is the only way the short forms
-  cannot touch reports/) and runs there with `BUILD_ROOT/short/build` as its build folder
-  (`.short_form_copy` in the copy's root marks it); it ends with `spec_check.check` of the values
+  cannot touch reports/) and runs there, its build folder the copy's own `build/` (benches name decks relative to
+  the tree; `.short_form_copy` in the copy's root marks it); it ends with `spec_check.check` of the values
   it measured, not the gate.
 - Recorded run times: `campaign.RUN_TIMES` names, per bench, the report lines or table columns
   that hold its run's wall time or ngspice time; `python -m plaquad.flow.campaign times

@@ -75,8 +75,8 @@ Sum of the shares: 828 min = 13.8 h; no recorded time: bench_layout, bench_timin
 <!-- times:end -->
 
 `make short` runs the same 18 benches in their short (CI) forms (fewer seeds and corners, the
-planted faults of the CI) in a copy of the tree, `build/short/tree`, with `build/short/build` as
-its build folder: it never writes reports/, `reports/results.csv`, this README or a datasheet,
+planted faults of the CI) in a copy of the tree, `build/short/tree` (its build folder the copy's own
+`build/`): it never writes reports/, `reports/results.csv`, this README or a datasheet,
 prints the same progress, resumes the same way, and ends with a limit check of the values it
 measured (short-form values are not sign-off figures). SHORT_MEASURED
 
