@@ -171,7 +171,7 @@ def last_time(records: Path, module: str, short: bool) -> str:
     if not short:
         t = report_times().get(module.rsplit(".", 1)[-1])
         if t and t["est_s"] is not None:
-            return f"{dur(t['est_s'])} from {', '.join(s['report'] for s in t['sources'])}"
+            return f"{dur(t['est_s'])} from {', '.join(dict.fromkeys(s['report'] for s in t['sources']))}"
     return "none recorded"
 
 
