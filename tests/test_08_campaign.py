@@ -260,13 +260,21 @@ def test_short_form_runs_in_a_copy(monkeypatch, tmp_path):
 
 
 def test_short_limit_check(tmp_path, capsys):
+    """A sign-off bench's value just past its limit fails the short form; a supporting bench's
+    value past the limit is listed, as the gate shows it, and does not."""
     res = tmp_path / "res"
     res.mkdir()
-    (res / "a.csv").write_text("id,corner,value,bench\nread_access,tt,1.98,x\n")
+    sign = "read_access,tt,{},plaquad/tb_pattern@pex\n"
+    (res / "a.csv").write_text("id,corner,value,bench\n" + sign.format(1.98))
     assert campaign.short_limits(res)
-    (res / "a.csv").write_text("id,corner,value,bench\nread_access,tt,2.02,x\n")     # just past 2 ns
+    (res / "a.csv").write_text("id,corner,value,bench\n" + sign.format(2.02))     # just past 2 ns
     assert not campaign.short_limits(res)
-    assert "FAIL: read_access tt = 2.02 ns" in capsys.readouterr().out
+    assert "FAIL: read_access tt = 2.02 ns (limit 2, plaquad/tb_pattern@pex: sign-off bench)" in capsys.readouterr().out
+    (res / "a.csv").write_text("id,corner,value,bench\nread_access,tt,2.02,colpath/tb_read\n")
+    assert campaign.short_limits(res)
+    assert "colpath/tb_read: supporting bench, not judged by the gate" in capsys.readouterr().out
+    (res / "a.csv").write_text("id,corner,value,bench\n" + sign.format(""))        # no measurement
+    assert not campaign.short_limits(res)
 
 
 # ---- recorded run times ------------------------------------------------------------------------

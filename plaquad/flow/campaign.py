@@ -312,15 +312,25 @@ def short_in_copy(argv: list[str]) -> int:
 
 
 def short_limits(results: Path | None = None, spec: Path = ROOT / "spec/spec.csv") -> bool:
-    """The values the short form measured against the spec's limits (any bench): printed."""
-    table, ok = spec_check.check(spec_check.load_spec(spec), spec_check.load_results(results or RESULTS))
+    """The values the short form measured against the spec's limits, printed. False when a value
+    of a row's sign-off bench (annotations such as ' (short, nominal)' aside) is outside its limit
+    or no measurement; a supporting or other bench's value outside a limit is listed (the gate
+    shows such figures beside the sign-off value, never judges them)."""
+    rows = {r["id"]: r for r in spec_check.load_spec(spec)}
+    table, _ = spec_check.check(list(rows.values()), spec_check.load_results(results or RESULTS))
     bad = [t for t in table if t["status"] != "PASS"]
+    failing = []
     say(f"short form limit check: {len(table) - len(bad)} of {len(table)} values inside their limits "
         "(short-form values, not sign-off figures)")
     for t in bad:
+        r, base = rows[t["id"]], t["bench"].split(" ")[0]
+        role = "sign-off bench" if base == r["bench"] else \
+            "supporting bench, not judged by the gate" if base in r["support_list"] else "not a bench of the row"
+        if role == "sign-off bench":
+            failing.append(t)
         print(f"  {t['status']}: {t['id']} {t['corner']} = {spec_check.fmt(t['measured'])} {t['unit']} "
-              f"(limit {spec_check.fmt(t['limit'])}, bench {t['bench']})", flush=True)
-    return ok
+              f"(limit {spec_check.fmt(t['limit'])}, {t['bench']}: {role})", flush=True)
+    return not failing
 
 
 # ---- the benches' recorded run times (committed reports) -------------------------------------
