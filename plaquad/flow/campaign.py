@@ -328,7 +328,8 @@ def short_limits(results: Path | None = None, spec: Path = ROOT / "spec/spec.csv
             "supporting bench, not judged by the gate" if base in r["support_list"] else "not a bench of the row"
         if role == "sign-off bench":
             failing.append(t)
-        print(f"  {t['status']}: {t['id']} {t['corner']} = {spec_check.fmt(t['measured'])} {t['unit']} "
+        print(f"  {t['status'] if role == 'sign-off bench' else 'outside the limit'}: {t['id']} {t['corner']} = "
+              f"{spec_check.fmt(t['measured'])} {t['unit']} "
               f"(limit {spec_check.fmt(t['limit'])}, {t['bench']}: {role})", flush=True)
     return not failing
 

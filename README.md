@@ -78,7 +78,19 @@ Sum of the shares: 828 min = 13.8 h; no recorded time: bench_layout, bench_timin
 planted faults of the CI) in a copy of the tree, `build/short/tree` (its build folder the copy's own
 `build/`): it never writes reports/, `reports/results.csv`, this README or a datasheet,
 prints the same progress, resumes the same way, and ends with a limit check of the values it
-measured (short-form values are not sign-off figures). SHORT_MEASURED
+measured (short-form values are not sign-off figures): it fails on a value of a row's sign-off
+bench only; a supporting figure outside a limit is listed, as the gate shows it.
+
+Measured: `make short JOBS=2` on a clean clone of commit db90939 (`git clone`, HOME an empty
+folder), this 8-core machine shared with other jobs (load average 5-7 when sampled), 2026-12-17: **44.3 min** wall
+(2656 s: the venv 0.5 min, the 18 benches 43.8 min). Nothing is left out. Longest: bench_macro_ir
+7.8 min, bench_read_mc 6.2, bench_macro_pex 5.8, bench_sleep 4.6,
+bench_macro 4.1, bench_strike 3.1; every other bench under 2.5 min. That run exited 1 at its end:
+its limit check then judged every bench's value, and the schematic macro's write word-line pulse
+(a supporting figure of row write_wl_pulse: 1.57 ns at ss, 0.77 ns at ff, against 2 / 1 ns; the
+row is signed off on the extracted macro, 2.97 / 1.40 ns) was outside. Run again on the same
+clone at commit d2345a1 (the check as above): 14 benches skipped as fresh, the 4 whose rows name
+no circuit (bench_macro_ir, bench_macro_drv, bench_timing, bench_shmoo) run again, 6.2 min, exit 0.
 
 Per step: `make sim|drc|lvs|pex BLOCK=<cell or block>` writes only into `build/<name>/<step>/`.
 
