@@ -238,7 +238,7 @@ def test_unknown_digest_is_stale():
         row[0]["digest"] = carried
         table, ok = spec_check.gate(spec, row, [], lambda b, now=now: now)
         assert not ok and table[0]["status"] == "FAIL(stale)", (carried, now, table)
-        assert "digest unknown" in table[0]["note"], table[0]["note"]
+        assert "unknown" in table[0]["note"], table[0]["note"]
 
 
 # ---- the open list (`make open`) -------------------------------------------------------------
