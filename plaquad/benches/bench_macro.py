@@ -33,6 +33,7 @@ from pathlib import Path
 
 import numpy as np
 
+from plaquad.flow import paths
 from plaquad.flow import netlist
 from plaquad.flow import ngspice
 from plaquad.flow import tool_run
@@ -562,7 +563,8 @@ def _run_jobs(jobs_list, jobs):
             stamp.write_text(f"{dt:.1f} {_digest(d)}\n")
         r = fn()
         r["sim_s"] = dt
-        r["deck"] = str(d.relative_to(ROOT))
+        # the deck relative to the run folder's root (BUILD_ROOT may lie outside the checkout)
+        r["deck"] = paths.rel(d)
         return r
     with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
         return list(ex.map(one, jobs_list))

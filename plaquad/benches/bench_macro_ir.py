@@ -40,6 +40,7 @@ import numpy as np
 
 from plaquad.benches import bench_macro as bm
 from plaquad.benches import bench_macro_pex as bx
+from plaquad.flow import paths
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import ngspice
 from plaquad.flow import tool_run
@@ -616,7 +617,7 @@ def run(corners=("tt", "ss", "ff"), jobs: int = 2, short: bool = False, ideal: b
         dr = droop(j["deck"].parent / "tb_pattern.raw", j["corner"], st, probes, topo, j["canon"])
         res.append(dict(tag=j["tag"], corner=j["corner"], figures=fig, droop=dr, sim_s=j["sim_s"], peak_mb=j["peak_mb"],
                         reused=j.get("reused", False),
-                        deck=str(j["deck"].relative_to(ROOT))))
+                        deck=paths.rel(j["deck"])))
     out = dict(short=short, corners=list(corners), results=res, probes=probes, prep_s=tprep, wall=time.time() - t0,
                load=os.getloadavg()[:2], jobs=jobs, netlist=prep["summ"],
                fault={k: (str(v) if isinstance(v, Path) else v) for k, v in prep.get("fault", {}).items()},
@@ -706,7 +707,7 @@ def worst_plot_numbers(out: dict, topo: Topo, stages: dict, canon: dict | None) 
     label, st = worst(r)
     s = stages[st["net"]]
     c = r["corner"]
-    w = _waves_for_plot(ROOT / r["deck"].replace("tb_pattern.sp", "tb_pattern.raw"), s, topo, c)
+    w = _waves_for_plot(paths.resolve(r["deck"].replace("tb_pattern.sp", "tb_pattern.raw")), s, topo, c)
     nums = dict(label=label, inst=st["inst"], corner=c, ext=_thin(w["t"], {"local": w["local"], "out": w["out"]}))
     ideal = [x for x in out["results"] if x["tag"] == "ideal" and x["corner"] == c]
     if ideal:

@@ -40,6 +40,7 @@ from pathlib import Path
 
 from plaquad.benches import bench_macro as bm
 from plaquad.benches import bench_periphery as bp
+from plaquad.flow import paths
 from plaquad.flow import netlist
 from plaquad.benches import wave
 from plaquad.flow import layout_flow as lf
@@ -236,7 +237,7 @@ def fixed_netlist(pex_dir: Path | None = None, out: Path | None = None) -> tuple
                     c_placed_F=sum(v for *_, v in caps), c_unplaced_F=0.0, negative_caps=0, most_negative_F=0.0,
                     capacitors=len(caps), resistors=sum(1 for ln in raw.splitlines() if ln.startswith("R")),
                     devices=sum(1 for ln in raw.splitlines() if ln.startswith("X") and "sky130_fd_pr__" in ln))
-    summ.update(rebuilt=bool(problems), problems_found=len(problems), pex_dir=str(pex_dir.relative_to(ROOT)))
+    summ.update(rebuilt=bool(problems), problems_found=len(problems), pex_dir=paths.rel(pex_dir))
     out.parent.mkdir(parents=True, exist_ok=True)
     if not out.exists() or out.read_text() != txt:
         out.write_text(txt)
@@ -484,7 +485,7 @@ def _run_jobs(todo, jobs):
             dt, mb = _timed(d)
             stamp.write_text(f"{dt:.1f} {mb:.0f} {bm._digest(d)}\n")
         r = fn()
-        r["sim_s"], r["peak_mb"], r["deck"] = dt, mb, str(d.relative_to(ROOT))
+        r["sim_s"], r["peak_mb"], r["deck"] = dt, mb, paths.rel(d)
         return r
     with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
         return list(ex.map(one, todo))

@@ -6,6 +6,7 @@ import math
 from pathlib import Path
 
 from plaquad.benches import bench_macro as bm
+from plaquad.flow import paths
 from plaquad.flow import ngspice
 from plaquad.benches import report_input as ri
 
@@ -50,11 +51,11 @@ def report_input(out: dict) -> dict:
     inp["faults"] = {f: [compact(r) for r in rs] for f, rs in out["faults"].items()}
     src = [r for r in out["patterns"] if r["corner"] == "tt" and r["pattern"] == "ckb"]
     if src:
-        inp["wave"] = ri.optional("macro waveform", wave_numbers, ROOT / src[0]["deck"], "tb_pattern.raw", "tt",
+        inp["wave"] = ri.optional("macro waveform", wave_numbers, paths.resolve(src[0]["deck"]), "tb_pattern.raw", "tt",
                                   bm.corner_ops("ckb"), 0, 4)
     else:
         r = [x for x in out["sleep"] if x["corner"] == "tt"][0]
-        inp["wave"] = ri.optional("macro waveform", wave_numbers, ROOT / r["deck"], "tb_sleep_wake.raw", "tt",
+        inp["wave"] = ri.optional("macro waveform", wave_numbers, paths.resolve(r["deck"]), "tb_sleep_wake.raw", "tt",
                                   r["run"]["cycles"], 0, 4)
     return inp
 

@@ -105,9 +105,7 @@ def source_digest(module: str) -> str:
     return hashlib.sha256(Path(spec.origin).read_bytes()).hexdigest()[:16]
 
 
-def known(d: str) -> bool:
-    """A digest that names a circuit: not empty, no part unknown(...) or no-layout."""
-    return bool(d) and not any(p.startswith("unknown") or p == "no-layout" for p in d.split("+"))
+known = provenance.known      # a digest that names a circuit: not empty, no part unknown(...) or no-layout
 
 
 def record_path(records: Path, module: str, short: bool) -> Path:

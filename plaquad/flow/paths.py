@@ -15,3 +15,16 @@ def build_root() -> Path:
 
 
 BUILD_ROOT = build_root()
+
+
+def rel(p: Path) -> str:
+    """A run file as a report names it: relative to the folder holding BUILD_ROOT ("build/...",
+    the same text whichever checkout ran it), absolute when it lies elsewhere."""
+    p = Path(p)
+    return str(p.relative_to(BUILD_ROOT.parent)) if p.is_relative_to(BUILD_ROOT.parent) else str(p)
+
+
+def resolve(name: str) -> Path:
+    """The run file rel() named."""
+    p = Path(name)
+    return p if p.is_absolute() else BUILD_ROOT.parent / p
