@@ -12,6 +12,7 @@ as a `setseed`/`mc_source` loop inside one process) and writes build/results/col
 """
 from __future__ import annotations
 
+import sys
 import argparse
 import math
 import re
@@ -572,17 +573,14 @@ def worst_disturb_corner(table: list[dict]) -> dict:
 
 
 def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["report"]:              # rewrite the reports from the saved results
+        return ri.cli(argv[1:], REPORT_INPUT, "bench_column", write_reports)
     ap = argparse.ArgumentParser()
     ap.add_argument("--short", action="store_true")
     ap.add_argument("--jobs", type=int, default=3)
-    ap.add_argument("cmd", nargs="?", default="run", choices=["run", "report"])
-    ap.add_argument("--input", default=str(ri.path_of(REPORT_INPUT)), help="report: the saved summary")
-    ap.add_argument("--out", default=str(ROOT / "reports"), help="report: the folder written")
+    ap.add_argument("cmd", nargs="?", default="run", choices=["run"])
     a = ap.parse_args(argv)
-    if a.cmd == "report":
-        for p in write_reports(ri.load(Path(a.input))[1], Path(a.out)):
-            print(f"written {p}")
-        return 0
     s = run(short=a.short, jobs=a.jobs)
     for r in rows(s):
         print(*r)

@@ -20,6 +20,7 @@ Figures per corner: mean - 3 sigma over the 40 seeds (and min, mean, sigma in th
 """
 from __future__ import annotations
 
+import sys
 import argparse
 import math
 import re
@@ -350,17 +351,14 @@ def write_reports(inp: dict, out: Path = ROOT / "reports") -> list[Path]:
 
 
 def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["report"]:              # rewrite the reports from the saved results
+        return ri.cli(argv[1:], REPORT_INPUT, "bench_margin", write_reports)
     ap = argparse.ArgumentParser()
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--short", action="store_true")
-    ap.add_argument("cmd", nargs="?", default="run", choices=["run", "report"])
-    ap.add_argument("--input", default=str(ri.path_of(REPORT_INPUT)), help="report: the saved results")
-    ap.add_argument("--out", default=str(ROOT / "reports"), help="report: the folder written")
+    ap.add_argument("cmd", nargs="?", default="run", choices=["run"])
     a = ap.parse_args(argv)
-    if a.cmd == "report":
-        for p in write_reports(ri.load(Path(a.input))[1], Path(a.out)):
-            print(f"written {p}")
-        return 0
     t0 = time.time()
     run(a.short, a.jobs)
     print(f"bench_margin wall time {time.time() - t0:.0f} s")

@@ -26,6 +26,7 @@ switched on (gate at VDD; bench_macro.fault_pch_open).
 """
 from __future__ import annotations
 
+import sys
 import math
 import time
 from pathlib import Path
@@ -184,18 +185,15 @@ def write_reports(out: dict, folder: Path = ROOT / "reports") -> list[Path]:
 
 
 def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["report"]:              # rewrite the reports from the saved results
+        return ri.cli(argv[1:], REPORT_INPUT, "bench_precharge", write_reports)
     import argparse
     ap = argparse.ArgumentParser()
-    ap.add_argument("cmd", nargs="?", default="run", choices=["run", "report"])
+    ap.add_argument("cmd", nargs="?", default="run", choices=["run"])
     ap.add_argument("--short", action="store_true")
     ap.add_argument("--jobs", type=int, default=2)
-    ap.add_argument("--input", default=str(ri.path_of(REPORT_INPUT)), help="report: the saved results")
-    ap.add_argument("--out", default=str(ROOT / "reports"), help="report: the folder written")
     a = ap.parse_args(argv)
-    if a.cmd == "report":
-        for p in write_reports(ri.load(Path(a.input))[1], Path(a.out)):
-            print(f"written {p}")
-        return 0
     run(a.short, a.jobs)
     return 0
 
