@@ -18,6 +18,7 @@ import pytest
 
 from plaquad.benches import bench_macro as bm
 from plaquad.benches import bench_macro_pex as bx
+from plaquad.flow import paths
 from plaquad.flow import layout_flow as lf
 from plaquad.planted import macro_faults as mf
 from plaquad.benches.bench_periphery import limit, spec_limits
@@ -106,7 +107,7 @@ def test_extracted_corner_word_reads_right_and_meets_spec(short):
 def test_extracted_measurement_catches_a_wrong_read(short):
     """Planted fault for the extracted-name path: the raw file of the run read with SAQ0/SAQB0
     swapped in the vector map must give a wrong read."""
-    d = ROOT / short["patterns"][0]["deck"]
+    d = paths.resolve(short["patterns"][0]["deck"])
     vm_path = d.parent / "vmap.json"
     vm = json.loads(vm_path.read_text())
     bad = dict(vm)

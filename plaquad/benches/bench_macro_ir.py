@@ -711,7 +711,7 @@ def worst_plot_numbers(out: dict, topo: Topo, stages: dict, canon: dict | None) 
     nums = dict(label=label, inst=st["inst"], corner=c, ext=_thin(w["t"], {"local": w["local"], "out": w["out"]}))
     ideal = [x for x in out["results"] if x["tag"] == "ideal" and x["corner"] == c]
     if ideal:
-        wi = _waves_for_plot(ROOT / ideal[0]["deck"].replace("tb_pattern.sp", "tb_pattern.raw"), s, topo, c, canon)
+        wi = _waves_for_plot(paths.resolve(ideal[0]["deck"]).replace("tb_pattern.sp", "tb_pattern.raw"), s, topo, c, canon)
         nums["ideal"] = _thin(wi["t"], {"local": wi["local"]})
     return nums
 
