@@ -71,6 +71,23 @@ def test_threads_check_finds_each_kind(tmp_path):
         shutil.rmtree(d)
 
 
+def test_threads_check_reads_only_the_build_of_a_copied_checkout(tmp_path):
+    """A test's copy of the checkout (make views, make short on a copy): its committed sources
+    (CACE templates, bench netlists: not runs) are not read; its build/ is, fully."""
+    tree = tmp_path / "tree"
+    (tree / "plaquad" / "flow").mkdir(parents=True)
+    (tree / "plaquad" / "flow" / "threads_check.py").write_text("")
+    (tree / "Makefile").write_text("")
+    _deck(tree / "blocks" / "colpath" / "xschem")              # a template: not a run
+    assert threads_check.offenders(tmp_path) == ([], 0)
+    _deck(tree / "build" / "colpath" / "run1")                 # a run in the copy's build/
+    bad, n = threads_check.offenders(tmp_path)
+    assert n == 1 and len(bad) == 1 and "build/colpath/run1" in bad[0], bad
+    (tree / "Makefile").unlink()                                # not a checkout: everything is read
+    bad, n = threads_check.offenders(tmp_path)
+    assert n == 2 and len(bad) == 2, bad
+
+
 def _probe(tmp_path: Path, threads: str) -> subprocess.CompletedProcess:
     env = dict(os.environ, PLAQUAD_TESTS_BUILD=str(tmp_path / "runs"), PROBE_THREADS=threads,
                PLAQUAD_CORES="2")

@@ -337,7 +337,7 @@ class _NoNodes:
 
 
 def test_pex_ic_dropped_fails(tmp_path):
-    d = _deck(tmp_path, "tb_pattern.sp", "* deck\n.ic v(xdut.xr0c0.i1)=1.8 v(vret)=1\n.control\n.endc\n.end\n")
+    d = _deck(tmp_path, "tb_pattern.sp", "* deck (never run: one thread all the same)\n.ic v(xdut.xr0c0.i1)=1.8 v(vret)=1\n.control\nset num_threads=1\n.endc\n.end\n")
     bx.rewrite_deck(d, _NoNodes())
     assert json.loads((d.parent / "vmap.json").read_text())["ic_dropped"] == ["xdut.xr0c0.i1"]
     with pytest.raises(RuntimeError, match=r"initial state not set on the extracted macro for 1 node\(s\) \['xdut.xr0c0.i1'\]"):

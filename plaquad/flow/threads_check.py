@@ -5,9 +5,14 @@ A `.spiceinit` must hold `set num_threads=1`. A deck (a .sp/.spice/.cir file wit
 section or an analysis card: what ngspice runs, not a netlist it includes) must hold the line
 itself or sit beside a `.spiceinit` that does. The test suite runs this over its run folders
 at the end (tests/conftest.py); a file it cannot read is reported too, never skipped.
+
+A test may copy the checkout into its run folder (make views, make short on a copy): in such a
+copy only its own build/ holds runs; its sources (CACE templates that CACE runs staged with a
+one-thread .spiceinit, xschem bench netlists) are the committed files, not runs, and are not read.
 """
 from __future__ import annotations
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -34,9 +39,7 @@ def offenders(root: Path) -> tuple[list[str], int]:
             init_ok[d] = f.is_file() and bool(ONE.search(_text(f)))
         return init_ok[d]
 
-    for p in sorted(root.rglob("*")):
-        if p.is_symlink() or not p.is_file():
-            continue
+    for p in run_files(root):
         try:
             if p.name == ".spiceinit":
                 checked += 1
@@ -52,6 +55,24 @@ def offenders(root: Path) -> tuple[list[str], int]:
         except OSError as e:
             bad.append(f"{p}: unreadable ({e})")
     return bad, checked
+
+
+def is_checkout(d: Path) -> bool:
+    """A copy of the project's tree (it holds this module)."""
+    return (d / "plaquad" / "flow" / "threads_check.py").is_file() and (d / "Makefile").is_file()
+
+
+def run_files(root: Path) -> list[Path]:
+    """Every regular file under root, in a copy of the checkout only those under its build/."""
+    out: list[Path] = []
+    for d, dirs, files in os.walk(root):
+        here = Path(d)
+        if here != root and is_checkout(here):
+            dirs[:] = [x for x in dirs if x == "build"]
+            files = []
+        dirs.sort()
+        out += [here / f for f in sorted(files) if not (here / f).is_symlink() and (here / f).is_file()]
+    return out
 
 
 def main(argv=None) -> int:
