@@ -23,6 +23,7 @@ import json
 import math
 import re
 import shutil
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -132,7 +133,7 @@ def problems(benches: list[tuple[str, str]]) -> list[str]:
             bad.append(f"{name}: header bench/recorded_by missing")
         if len(txt) > MAX_BYTES:
             bad.append(f"{name}: {len(txt)} bytes > {MAX_BYTES}")
-        for local in (str(ROOT), "/tmp/", "/home/", "/work/"):
+        for local in (str(ROOT), str(ROOT.parent) + "/", tempfile.gettempdir() + "/", "/home/"):
             if local in txt:
                 bad.append(f"{name}: a path of this machine ({local}) in the recorded input")
     return bad

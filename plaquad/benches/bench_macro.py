@@ -771,7 +771,7 @@ def wake_rows(sw: list[dict]) -> list[tuple]:
     return [("wake_time", r["corner"], _ns(r["wake"]), "plaquad/tb_sleep_wake") for r in sw]
 
 
-# Rows this bench family measures that spec/spec.csv may not hold yet (the lead adds rows): the
+# Rows this bench family measures that spec/spec.csv may not hold yet (added to it by hand): the
 # limit proposed from hand analysis (blocks/colpath/README.md "Precharge", issue 9), used only while
 # the row is missing, and the status then says so.
 PROPOSED = {

@@ -90,7 +90,7 @@ NETLIST: Path | None = None     # --netlist: a frozen macro netlist with bench w
 def _base() -> Path:
     """The macro netlist with bench wire load: bench_macro.library(None) (the committed top,
     netlisted from the working tree), or NETLIST when given (a frozen copy, so that a run over
-    several corners is not split by another helper's edit of a block mid-run)."""
+    several corners is not split by an edit of a block in the working tree mid-run)."""
     return NETLIST if NETLIST else bm.library(None)
 
 
