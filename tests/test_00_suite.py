@@ -86,6 +86,7 @@ def test_threads_check_reads_only_the_build_of_a_copied_checkout(tmp_path):
     (tree / "Makefile").unlink()                                # not a checkout: everything is read
     bad, n = threads_check.offenders(tmp_path)
     assert n == 2 and len(bad) == 2, bad
+    shutil.rmtree(tree)         # the planted decks must not reach the suite's own end-of-run check
 
 
 def _probe(tmp_path: Path, threads: str) -> subprocess.CompletedProcess:
