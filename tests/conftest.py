@@ -22,6 +22,7 @@ core, `--dist loadscope` so that a module's fixtures run once, on one worker).
 """
 from __future__ import annotations
 
+import csv
 import os
 import resource
 import shutil
@@ -167,10 +168,10 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
     rows = largest(config._plaquad_cpu, len(config._plaquad_cpu))
     total = sum(r[1] for r in rows)
     wall = time.time() - config._plaquad_t0
-    with open(TESTS_BUILD / "cpu.csv", "w") as fh:
-        fh.write("test,cpu_s,worker\n")
-        for r in rows:
-            fh.write(f"{r[0]},{r[1]:.3f},{r[2]}\n")
+    with open(TESTS_BUILD / "cpu.csv", "w", newline="") as fh:
+        w = csv.writer(fh)                 # quoted: a test id may hold commas (its parameters)
+        w.writerow(["test", "cpu_s", "worker"])
+        w.writerows([r[0], f"{r[1]:.3f}", r[2]] for r in rows)
     tr.write_sep("=", "CPU time per test (user+sys, the tools it ran included): 20 largest")
     for nodeid, s, w in rows[:20]:
         tr.write_line(f"{s / 60:8.2f} min  {nodeid}  [{w}]")

@@ -4,6 +4,7 @@ record of each test. The set-up itself is run on a probe (tests/cases/suite_prob
 of its own, on a scratch tree of run folders."""
 from __future__ import annotations
 
+import csv
 import os
 import shutil
 import subprocess
@@ -102,8 +103,7 @@ def _probe(tmp_path: Path, threads: str) -> subprocess.CompletedProcess:
 def test_probe_cpu_is_recorded_and_one_thread_passes(tmp_path):
     r = _probe(tmp_path, "1")
     assert r.returncode == 0, r.stdout[-3000:] + r.stderr[-2000:]
-    rows = {ln.split(",")[0]: float(ln.split(",")[1])
-            for ln in (tmp_path / "runs/cpu.csv").read_text().splitlines()[1:]}
+    rows = {r["test"]: float(r["cpu_s"]) for r in csv.DictReader(open(tmp_path / "runs/cpu.csv", newline=""))}
     burn = [v for k, v in rows.items() if k.endswith("test_probe_burns_cpu")]
     assert burn and 1.0 <= burn[0] < 10, rows
     assert "2 decks and .spiceinit files checked, 0 without" in r.stdout, r.stdout[-2000:]
