@@ -323,7 +323,7 @@ def readme_block(table: list[dict], items: list[dict], ok: bool) -> str:
     head = [README_BEGIN, "",
             f"Gate: **{'PASS' if ok else 'FAIL'}** - {n_pass} of {len(table)} row/corner entries signed off, "
             f"{n_open} open; {len(items)} items on the open list (spec/open_items.csv). Limits beside the "
-            "brief's figure ('-': not a brief figure); every value is the sign-off bench's, supporting "
+            "specification's own figure (column brief; '-': the specification gives none); every value is the sign-off bench's, supporting "
             "benches beside it.", "", render(table), "", "Open list:", "", "```", render_open(items), "```",
             "", README_END]
     return "\n".join(head)

@@ -75,7 +75,7 @@
   `tool_run.jobs(wanted)`, capped by `PLAQUAD_JOBS` (else the core count). Stopping a run
   (Ctrl-C, SIGTERM) kills the process group of every tool running at that moment and refuses any
   later start (`tool_run.Stopped`): a pool's threads would otherwise each wait for their tool and
-  then start the queued ones, and the tools (own sessions) would outlive the run.
+  then start the queued ones, and the tools (each in its own process group) would outlive the run.
 - Corners: `spec/corners.csv` (tt 1.8 V 27 C; ss 1.62 V 125 C; ff 1.98 V -40 C; tt27/ff85 at 1.0 V).
 - Monte Carlo: one ngspice process, `setseed $&k` + `mc_source` loop, fixed seeds 1..N. A sample whose
   drawn process puts a size class outside the model's physical range (binned vsat <= 0 at the run's
