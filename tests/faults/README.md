@@ -1,0 +1,23 @@
+# Planted faults: patches applied to a copy
+
+Each planted fault or earlier bug is a patch here, `<name>.patch`. A test copies the source tree
+(tests/fault_tree.py), applies the patch to the copy and runs, in that copy, the check that must
+catch it. The product carries no fault switch: no flag, argument, table or environment variable
+of `plaquad/` plants a fault, and `make` runs none.
+
+Every patch starts with four header lines, above its first `diff --git` line:
+
+    Deliberate test bug: <what is broken; never applied to the product>
+    Breaks: <what the fault does to the design or the flow>
+    Caught by: <the check that must fail>
+    Test: tests/<file>.py::<test function>
+
+tests/test_00_faults.py checks, on every run, that each patch has its header, applies to a fresh
+copy of the current tree and changes every file it names (a patch that stopped applying is a
+check that cannot run, and fails), that this table lists exactly the patches present, and that
+no fault switch is left in `plaquad/`.
+
+## The table
+
+| fault | design | patched | expected catcher | test |
+|---|---|---|---|---|
