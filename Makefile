@@ -25,7 +25,7 @@ JOBS    ?= $(shell nproc)
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all signoff short times test setup tools sim drc lvs pex spec open release clean svg views
+.PHONY: all signoff short times test faults setup tools sim drc lvs pex spec open release clean svg views
 
 all: signoff
 
@@ -55,7 +55,12 @@ times:
 # a module's tests stay on one worker (its fixtures run once), heavy modules start first
 test: setup
 	$(PY) -m pytest -q -n $(JOBS) --dist loadscope --no-loadscope-reorder \
-	  --basetemp=build/tests/tmp --durations=20 tests
+	  --basetemp=build/tests/tmp --durations=20 -m "not full" tests
+
+# the planted faults whose catcher is a full-form run (tests/faults/README.md): hours, by hand
+faults: setup
+	$(PY) -m pytest -q -n $(JOBS) --dist loadscope --no-loadscope-reorder \
+	  --basetemp=build/tests/tmp --durations=20 -m full tests
 
 sim: setup
 	$(PY) -m plaquad.flow.campaign --jobs $(JOBS) --only $(BLOCK)

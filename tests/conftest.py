@@ -51,6 +51,8 @@ def pytest_configure(config):
                             "KLayout) at once; it holds n of the suite's slots")
     config.addinivalue_line("markers", "cost(minutes): the module's CPU minutes in CI; heavy "
                             "modules are started first")
+    config.addinivalue_line("markers", "full: a planted fault whose catcher is a full-form run "
+                            "(hours of simulation): run by `make faults`, not by `make test`")
     if _IS_CONTROLLER:
         # a fresh tree of run folders: nothing of an earlier run is read or checked
         if TESTS_BUILD.exists():
