@@ -272,14 +272,14 @@ def class_text(cls: tuple, bin_no: int) -> str:
                       sub, k["param"], mline, ".ends", f".model {mname} {card['kind']} {body}", ""])
 
 
-def model_file(section: str, classes: list[tuple], wrong_bins: dict | None = None) -> Path:
-    """build/models/<section>/shared_<digest>.spice for these classes. wrong_bins {class: bin}:
-    a planted fault for the tests (that class gets another bin than the kit's choice)."""
+def model_file(section: str, classes: list[tuple]) -> Path:
+    """build/models/<section>/shared_<digest>.spice for these classes, each on the bin ngspice
+    picks inside the kit subckt (probe_bins)."""
     bins = probe_bins(classes)
     for c, (b, rsh_ng) in bins.items():
         if abs(swx_nrds(c[0], c[2], c[3]) - rsh_ng) > 1e-3 * rsh_ng:
             raise RuntimeError(f"swx_nrds of {c}: formula {swx_nrds(c[0], c[2], c[3])} vs ngspice {rsh_ng}")
-    use = {c: (wrong_bins or {}).get(c, bins[c][0]) for c in classes}
+    use = {c: bins[c][0] for c in classes}
     txt = "\n".join(_section_head(section)) + "\n\n" + "\n".join(class_text(c, use[c]) for c in classes)
     key = hashlib.sha1(txt.encode()).hexdigest()[:12]
     p = BUILD / section / f"shared_{key}.spice"
@@ -404,8 +404,7 @@ def _read_iv(d: Path, classes) -> "np.ndarray":
     return out
 
 
-def compare_currents(section: str, classes: list[tuple], mc_seed: int | None = None,
-                     wrong_bins: dict | None = None) -> dict:
+def compare_currents(section: str, classes: list[tuple], mc_seed: int | None = None) -> dict:
     """Run the same I-V deck on the kit's .lib section and on the shared model file; return
     {class: max |dI| / max |I| of that class} (0.0 = equal to all printed digits)."""
     import numpy as np
@@ -415,11 +414,11 @@ def compare_currents(section: str, classes: list[tuple], mc_seed: int | None = N
         if section != "tt_mc":
             raise ValueError("the kit has a process-MC section only around tt")
         kit_head.append(".param mc_mm_switch=1")
-    shared = model_file(section, classes, wrong_bins)
+    shared = model_file(section, classes)
     res = {}
     for tag, head, names in (("kit", kit_head, [c[0] for c in classes]),
                              ("shared", [f".include {shared}"], [class_name(c) for c in classes])):
-        d = BUILD / "compare" / f"{kit_sec}{'' if mc_seed is None else f'_s{mc_seed}'}{'_fault' if wrong_bins else ''}" / tag
+        d = BUILD / "compare" / f"{kit_sec}{'' if mc_seed is None else f'_s{mc_seed}'}" / tag
         _prep(d)
         for f in d.glob("id_*.txt"):
             f.unlink()
