@@ -353,41 +353,32 @@ def trials(group: str, kind: str, offsets: list[float], per: float = T_CYC):
 # plaquad/views/views_wr_check.py). The last four cycles add: write c -> read c at once (the same
 # word; the old word is its complement), and write c -> read b (another row on the same column
 # pair: the bitlines just written are the ones read). The first form of the high trial was write
-# a, read a (OLD_HIGH_TRIAL), which the new trial's write c, read c contains.
+# a, read a, which the new trial's write c, read c contains. Both first forms are kept as patches
+# in tests/faults/ (tests/test_07_views_clock.py shows what they miss).
 # a = (k, 0), b = (k, 1), c = (15 - k, 1): c is the far corner for k = 0; every write flips all
 # eight bits of its word and every read's DOUT is the complement of the one before it.
-from plaquad.views.views_liberty import CLOCK_TRIAL, OLD_CLOCK_TRIAL     # noqa: E402 (the writer checks it)
-OLD_HIGH_TRIAL = "w a, r a"
+from plaquad.views.views_liberty import CLOCK_TRIAL     # noqa: E402 (the writer checks it)
 
 
-def clock_trials(kind: str, values: list[float], per: float = T_CYC, trial: str = CLOCK_TRIAL):
+def clock_trials(kind: str, values: list[float], per: float = T_CYC):
     """CLOCK_TRIAL per value: period P: at period P, CLK high P/2; low w: at period per/2 + w, CLK
-    high per/2; high w: at period per, CLK high w. trial = OLD_CLOCK_TRIAL (period, low) /
-    OLD_HIGH_TRIAL (high): the first forms, kept to show what they miss
-    (tests/test_07_views_clock.py)."""
+    high per/2; high w: at period per, CLK high w."""
+    if kind not in ("period", "low", "high"):
+        raise ValueError(kind)
     cycles, words, idx = [], {}, []
     for k, v in enumerate(values):
         a, b, c = (k, 0), (k, 1), (15 - k, 1)
-        if trial == OLD_HIGH_TRIAL and kind == "high":
-            d = 0x55 if k % 2 == 0 else 0xAA
-            words[a] = d ^ 0xFF
-            cs = [cyc("w", *a, data=d, period=per, high=v, exp_word=d),
-                  cyc("r", *a, period=per, high=v, exp_dout=d, exp_word=d)]
-        elif trial in (CLOCK_TRIAL, OLD_CLOCK_TRIAL) and kind in ("period", "low", "high"):
-            d = 0x55
-            words[a], words[b], words[c] = d ^ 0xFF, d, d ^ 0xFF
-            p_, hi = {"period": (v, v / 2), "low": (per / 2 + v, per / 2), "high": (per, v)}[kind]
-            cs = [cyc("w", *a, data=d, period=p_, high=hi, exp_word=d),
-                  cyc("w", *b, data=d ^ 0xFF, period=p_, high=hi, exp_word=d ^ 0xFF),
-                  cyc("r", *a, period=p_, high=hi, exp_dout=d, exp_word=d),
-                  cyc("r", *b, period=p_, high=hi, exp_dout=d ^ 0xFF, exp_word=d ^ 0xFF)]
-            if trial == CLOCK_TRIAL:
-                cs += [cyc("w", *c, data=d, period=p_, high=hi, exp_word=d),
-                       cyc("r", *c, period=p_, high=hi, exp_dout=d, exp_word=d),
-                       cyc("w", *c, data=d ^ 0xFF, period=p_, high=hi, exp_word=d ^ 0xFF),
-                       cyc("r", *b, period=p_, high=hi, exp_dout=d ^ 0xFF, exp_word=d ^ 0xFF)]
-        else:
-            raise ValueError((kind, trial))
+        d = 0x55
+        words[a], words[b], words[c] = d ^ 0xFF, d, d ^ 0xFF
+        p_, hi = {"period": (v, v / 2), "low": (per / 2 + v, per / 2), "high": (per, v)}[kind]
+        cs = [cyc("w", *a, data=d, period=p_, high=hi, exp_word=d),
+              cyc("w", *b, data=d ^ 0xFF, period=p_, high=hi, exp_word=d ^ 0xFF),
+              cyc("r", *a, period=p_, high=hi, exp_dout=d, exp_word=d),
+              cyc("r", *b, period=p_, high=hi, exp_dout=d ^ 0xFF, exp_word=d ^ 0xFF)]
+        cs += [cyc("w", *c, data=d, period=p_, high=hi, exp_word=d),
+               cyc("r", *c, period=p_, high=hi, exp_dout=d, exp_word=d),
+               cyc("w", *c, data=d ^ 0xFF, period=p_, high=hi, exp_word=d ^ 0xFF),
+               cyc("r", *b, period=p_, high=hi, exp_dout=d ^ 0xFF, exp_word=d ^ 0xFF)]
         cycles += cs
         idx += [k] * len(cs)
     return cycles, words, idx, 0xAA

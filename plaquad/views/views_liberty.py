@@ -29,7 +29,6 @@ LEAKAGE_ONLY = ("ff_085C_1v98",)
 # the clock trial a min_period / min_low record must come from (views_char.clock_trials builds it;
 # defined here so that the writer needs no ngspice harness to check a record)
 CLOCK_TRIAL = "w a, w b, r a, r b, w c, r c, w c, r b (a=(k,0) b=(k,1) c=(15-k,1))"
-OLD_CLOCK_TRIAL = "w a, w b, r a, r b"
 
 
 class IncompleteChar(RuntimeError):
