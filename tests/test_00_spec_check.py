@@ -1,4 +1,4 @@
-"""The gate itself (plaquad/flow/spec_check.py) on planted results, the open list, the committed
+"""The gate itself (plaquad/flow/spec_check.py) on made-up results, the open list, the committed
 results summary and README table, and the brief column of spec.csv against the brief."""
 import csv
 import math
@@ -19,7 +19,7 @@ ROW = {r["id"]: r for r in ROWS}
 
 
 def clean_rows() -> list[dict]:
-    """A planted results set that signs every row off inside its limit (half way to the limit
+    """A made-up results set that signs every row off inside its limit (half way to the limit
     on the right side), with the runs each row needs."""
     out = []
     for r in ROWS:
@@ -34,7 +34,7 @@ def status(table, rid, corner):
     return [t for t in table if t["id"] == rid and t["corner"] == corner][0]["status"]
 
 
-def test_clean_planted_set_passes():
+def test_clean_results_set_passes():
     table, ok = spec_check.gate(ROWS, clean_rows(), [])
     assert ok, [t for t in table if t["status"] != "PASS"]
 

@@ -5,8 +5,12 @@ extracted sizes map onto the same classes. (Split from test_06_macro.py so that 
 on another worker.)"""
 from __future__ import annotations
 
+import json
+import shutil
+
 import pytest
 
+import fault_tree as ft
 from plaquad.benches import bench_macro as bm
 from plaquad.flow import models
 
@@ -15,7 +19,7 @@ pytestmark = pytest.mark.cost(2.0)
 
 @pytest.fixture(scope="module")
 def classes():
-    return models.size_classes(bm.library(None).read_text())
+    return models.size_classes(bm.library().read_text())
 
 
 @pytest.mark.parametrize("corner", bm.CORNERS)
@@ -29,17 +33,29 @@ def test_shared_models_equal_kit_currents(classes, corner):
     assert worst[1] < 1e-9, worst
 
 
-def test_shared_models_wrong_bin_caught(classes):
-    """Planted fault: a multi-finger class given the bin its TOTAL width falls in (what binning
-    outside the kit subckt, by W instead of W/nf, does): the comparison must see it. (On a bin
-    edge the two bins that both cover a size give equal DC currents to 1e-9: the kit's bins are
-    continuous there.)"""
+def test_shared_models_wrong_bin_caught(classes, tmp_path):
+    """Patch model_bins_by_total_width (tests/faults/): the first multi-finger class whose TOTAL
+    width falls in another bin gets that bin (what binning outside the kit subckt, by W instead of
+    W/nf, does); the same comparison, run in the patched copy, must see it on that class and on no
+    other. (On a bin edge the two bins that both cover a size give equal DC currents to 1e-9: the kit's
+    bins are continuous there.)"""
     probe = models.probe_bins(classes)
     multi = [c for c in classes if c[3] > 1 and models.candidate_bins(c, per_finger=False)
              and models.candidate_bins(c, per_finger=False)[0] != probe[c][0]]
     assert multi, "no multi-finger class whose total width sits in another bin"
+    tree = ft.fault_tree("model_bins_by_total_width", tmp_path)
+    # the probe's cache (which bin ngspice picks inside the kit subckt, build/models/bins.json)
+    # comes from the kit and the size classes alone, neither of which the patch touches: the copy
+    # starts from this run folder's cache instead of probing again
+    (tree / "build" / "models").mkdir(parents=True)
+    shutil.copy2(models.BUILD / "bins.json", tree / "build" / "models" / "bins.json")
+    got = ft.run_py(tree, "import json\nfrom plaquad.flow import models\n"
+                          f"cls = [tuple(c) for c in json.loads({json.dumps(classes)!r})]\n"
+                          "d = models.compare_currents('tt', cls)\n"
+                          "print(json.dumps([[list(c), v] for c, v in d.items()]))")
+    diff = {tuple(c): v for c, v in got}
+    assert set(diff) == set(classes)
     c = multi[0]
-    diff = models.compare_currents("tt", classes, wrong_bins={c: models.candidate_bins(c, per_finger=False)[0]})
     assert diff[c] > 1e-3, (c, diff[c])
     assert max(v for k, v in diff.items() if k != c) < 1e-9
 

@@ -4,9 +4,9 @@
   (NLDM, each setup/hold and clock search, the recovery runs from the settled sleep state, the
   SLEEP hold trials) is rewritten to the extracted node names with nothing lost: every saved
   schematic node has an extracted probe, every initial condition lands on a node of the netlist.
-  Planted fault: a schematic node that does not exist in the macro must stop the rewrite.
+  Input case: a schematic node that does not exist in the macro must stop the rewrite.
 - The checker (views_char.check): a run whose DOUT or stored word is right passes, a wrong one
-  fails (planted: one DOUT bit wrong, one cell unresolved).
+  fails (input cases: one DOUT bit wrong, one cell unresolved).
 - The search (multi-point bisection): on a synthetic pass/fail threshold it returns the
   conservative end of a bracket that holds the threshold, reports an error when the safe end
   fails and a bound when the whole range passes.
@@ -97,10 +97,10 @@ def test_every_extracted_deck_maps_every_node(dry):
 
 
 def test_rewrite_refuses_an_unknown_node(dry):
-    """Planted fault: a saved schematic node that is not in the macro (a cell of row 16)."""
+    """Input case: a saved schematic node that is not in the macro (a cell of row 16)."""
     lib, nm, decks = dry
     with pytest.raises(KeyError):
-        vc.deck(CORNER, lib, vc.OUT / "fault" / "char.sp", [vc.cyc("r", 0, 0, exp_dout=0)], vc.mem_with({}), 0,
+        vc.deck(CORNER, lib, vc.OUT / "unknown_node" / "char.sp", [vc.cyc("r", 0, 0, exp_dout=0)], vc.mem_with({}), 0,
                 saves=["v(xdut.xarr.x_r16_c0.i1)"])
 
 
@@ -120,15 +120,15 @@ class _FakeWave:
         return np.full_like(self.t, self.v[name])
 
 
-@pytest.mark.parametrize("fault", [None, "dout_bit", "cell_unresolved"])
-def test_check_catches_a_wrong_read_or_word(fault, monkeypatch):
+@pytest.mark.parametrize("case", [None, "dout_bit", "cell_unresolved"])
+def test_check_catches_a_wrong_read_or_word(case, monkeypatch):
     vdd = vc.LIB_CORNERS[CORNER][2]
     d = 0x5A
-    w = _FakeWave(d ^ (0x08 if fault == "dout_bit" else 0), d, vdd, 3 if fault == "cell_unresolved" else None)
+    w = _FakeWave(d ^ (0x08 if case == "dout_bit" else 0), d, vdd, 3 if case == "cell_unresolved" else None)
     monkeypatch.setattr(vc, "_wave", lambda raw: w)
     cycles = [vc.cyc("r", 0, 0, period=6e-9, exp_dout=d, exp_word=d)]
     res = vc.check(Path("unused.raw"), CORNER, cycles, [4e-9])
-    assert res[0]["ok"] is (fault is None), res
+    assert res[0]["ok"] is (case is None), res
 
 
 @pytest.mark.parametrize("threshold, expect", [(0.37e-9, "bracket"), (5e-9, "error"), (-5e-9, "bound")])

@@ -6,13 +6,15 @@
   read-back of the SAME word in the next cycle (the old word is its complement, so a read of the
   old word fails), and a write followed by a read of ANOTHER row on the same column pair; every
   read's DOUT differs from the one before it in every bit (a read that launches nothing fails).
-  The new trial keeps the old one as its first four cycles. Planted fault: the first form of the
-  trial (write a, write b, read a, read b) lacks the read-back and the other-row read.
+  The new trial keeps the old one as its first four cycles. The first forms of the trial, as
+  patches on a copy of the tree (tests/faults/clock_trial_first_form.patch: write a, write b,
+  read a, read b for the period and low searches; tests/faults/high_trial_first_form.patch:
+  write a, read a for the high search), lack the read-back and the other-row read.
 - The Liberty writer refuses a min_period / min_low / min_high record not searched with this
-  trial (planted: the record's trial tag set to a first form).
+  trial (input case: the record's trial tag set to a first form).
 - On the extracted macro at tt (two ngspice runs of three cycles, ~20 ns each, ~2 min each on
   a quiet machine, plus the seed operating point if not cached): the trial's read b -> write c ->
-  read-back c at the first form's min period (5.2125 ns, the planted figure) reads the wrong word,
+  read-back c at the first form's min period (5.2125 ns, its recorded figure) reads the wrong word,
   and at the committed record's min_period it reads right.
 """
 from __future__ import annotations
@@ -23,6 +25,7 @@ from pathlib import Path
 
 import pytest
 
+import fault_tree as ft
 from plaquad.benches import bench_macro as bm
 from plaquad.flow import layout_flow as lf
 from plaquad.views import views_char as vc
@@ -35,8 +38,10 @@ pytestmark = [pytest.mark.cost(7.1), pytest.mark.procs(2), pytest.mark.usefixtur
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt_025C_1v80"
-P_FIRST_FORM = 5.2125e-9    # planted: the tt min_period the first form of the trial gave (session 4/5 record)
+P_FIRST_FORM = 5.2125e-9    # the tt min_period the first form of the trial gave (its record before the trial changed)
 NEEDED = {"w->w", "w->r same row, other columns", "r->r", "w->r same word", "w->r other row, same columns"}
+# the trial tags of the first forms, as a record searched with them would carry (input case of the writer)
+FIRST_FORM_TAG = {"min_period": "w a, w b, r a, r b", "min_low": "w a, w b, r a, r b", "min_high": "w a, r a"}
 
 
 def _exercised(cycles, words, d0) -> set[str]:
@@ -73,14 +78,41 @@ def test_clock_trial_reads_back_right_after_a_write(kind):
     v = {"period": 0.9 * P, "low": 0.4 * P, "high": 0.1 * P}[kind]
     new = vc.clock_trials(kind, [v], P)
     assert NEEDED <= _exercised(*[new[i] for i in (0, 1, 3)])
-    if kind == "high":      # first form: write a, read a (the same word; no other row, no write after write)
-        old = vc.clock_trials(kind, [v], P, trial=vc.OLD_HIGH_TRIAL)
-        assert "w->r other row, same columns" in NEEDED - _exercised(*[old[i] for i in (0, 1, 3)])
+
+
+def _trials_in(tree: Path, kinds: list[str]) -> dict:
+    """views_char.clock_trials of the copy for each kind, at the values of the test above: the
+    cycles, the preloaded words (row, A4, word) and the first DOUT, as JSON."""
+    code = ("import json\nfrom plaquad.views import views_char as vc\n"
+            f"P = vc.period({CORNER!r})\nout = {{}}\n"
+            f"for kind in {kinds!r}:\n"
+            "    v = {'period': 0.9 * P, 'low': 0.4 * P, 'high': 0.1 * P}[kind]\n"
+            "    cycles, words, idx, d0 = vc.clock_trials(kind, [v], P)\n"
+            "    out[kind] = [cycles, [[r, a, w] for (r, a), w in words.items()], d0]\n"
+            "print(json.dumps(out))")
+    got = ft.run_py(tree, code)
+    return {k: (cycles, {(r, a): w for r, a, w in words}, d0) for k, (cycles, words, d0) in got.items()}
+
+
+@pytest.mark.parametrize("name", ["clock_trial_first_form", "high_trial_first_form"])
+def test_first_forms_of_the_clock_trial_are_caught(name, tmp_path):
+    """The first forms of the trial, each a patch on a copy of the tree: the same model of the
+    memory, on the copy's trial, finds the transitions they never exercise."""
+    tree = ft.fault_tree(name, tmp_path)
+    P = vc.period(CORNER)
+    if name == "high_trial_first_form":      # write a, read a: the same word, no other row
+        old = _trials_in(tree, ["high"])["high"]
+        assert [c["op"] for c in old[0]] == ["w", "r"]
+        assert "w->r other row, same columns" in NEEDED - _exercised(*old)
         return
-    old = vc.clock_trials(kind, [v], P, trial=vc.OLD_CLOCK_TRIAL)
-    assert new[0][:4] == old[0] and new[3] == old[3]        # the first form is kept as its first four cycles
-    # planted fault: the first form misses exactly the two transitions of the open item
-    assert NEEDED - _exercised(*[old[i] for i in (0, 1, 3)]) == {"w->r same word", "w->r other row, same columns"}
+    got = _trials_in(tree, ["period", "low"])
+    for kind, old in got.items():
+        v = {"period": 0.9 * P, "low": 0.4 * P}[kind]
+        new = vc.clock_trials(kind, [v], P)
+        new_json = json.loads(json.dumps(new[0]))       # tuples as the copy's JSON gives them
+        assert new_json[:4] == old[0] and new[3] == old[2]      # the first form: the first four cycles
+        # the first form misses exactly the two transitions of the open item
+        assert NEEDED - _exercised(*old) == {"w->r same word", "w->r other row, same columns"}, kind
 
 
 def test_writer_refuses_a_clock_record_of_the_first_trial(tmp_path, monkeypatch):
@@ -89,7 +121,7 @@ def test_writer_refuses_a_clock_record_of_the_first_trial(tmp_path, monkeypatch)
     (tmp_path / CORNER).mkdir()
     monkeypatch.setattr(vl, "CHAR", tmp_path)
     for key in ("min_period", "min_low", "min_high"):
-        bad = dict(rec, **{key: dict(rec[key], trial=vc.OLD_HIGH_TRIAL if key == "min_high" else vc.OLD_CLOCK_TRIAL)})
+        bad = dict(rec, **{key: dict(rec[key], trial=FIRST_FORM_TAG[key])})
         (tmp_path / CORNER / "char.json").write_text(json.dumps(bad))
         with pytest.raises(vl.IncompleteChar, match=key):
             vl.write(CORNER, tmp_path)
@@ -118,7 +150,7 @@ def _read_back(lib: Path, per: float, tag: str) -> list[dict]:
 
 
 def test_first_form_min_period_fails_the_read_back(monkeypatch):
-    """Planted figure: the first form's tt min_period 5.2125 ns; the read-back of the word just
+    """The first form's recorded tt min_period 5.2125 ns; the read-back of the word just
     written must be wrong there (the open item: DOUT keeps 0xaa, which is both the word's old value
     and the DOUT before it), and right at the committed record's min_period."""
     lf.pex_netlist("plaquad")

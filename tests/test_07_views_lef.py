@@ -4,8 +4,10 @@ The macro layout does not exist yet (blocks/plaquad/mag/plaquad.mag, release 2c)
 exercised on the array layout (blocks/array/mag/array.mag -> GDS by Magic -> LEF in build/); when
 the macro layout lands, the same tests run on views/plaquad.lef. Checker: CLASS BLOCK, SIZE = the
 GDS bbox, pins with DIRECTION/USE, tech-LEF layer names, OBS on every used layer; each shown
-failing on a planted fault. OpenROAD: tech LEF, hd cell LEF, the LEF, floorplan, place the macro,
-global placement; a LEF with a pin on an unknown layer ('m4') must be caught. ~30 s."""
+failing on a fault of tests/faults/ (lef_layer_m4, lef_size_off, lef_no_obs_met1, lef_direction:
+patches on views/plaquad.lef in a copy of the tree). OpenROAD: tech LEF, hd cell LEF, the LEF,
+floorplan, place the macro, global placement; the LEF with a shape on an unknown layer ('m4',
+lef_layer_m4) must be caught. ~30 s."""
 from __future__ import annotations
 
 import os
@@ -15,6 +17,7 @@ from pathlib import Path
 
 import pytest
 
+import fault_tree as ft
 from plaquad.flow import tool_run
 from plaquad.views import views_lef
 
@@ -45,25 +48,25 @@ def test_lef_matches_layout(lef):
     assert views_lef.check(out.read_text(), gds, pins, _tlef()) == []
 
 
-@pytest.mark.parametrize("fault,old,new,expect", [
-    ("pin on m4", "LAYER met2 ;", "LAYER m4 ;", "not in the tech LEF"),
-    ("size off", "SIZE ", "SIZE 1", "SIZE"),
-    ("no OBS on met1", "      LAYER met1 ;\n        RECT", "      LAYER li1 ;\n        RECT", "no OBS on used layer met1"),
-    ("direction", "DIRECTION INPUT ;", "DIRECTION OUTPUT ;", "DIRECTION is not INPUT"),
-])
-def test_lef_checker_catches_planted_faults(lef, fault, old, new, expect):
+# fault patch -> what views_lef.check must say
+LEF_FAULTS = {"lef_layer_m4": "not in the tech LEF", "lef_size_off": "SIZE",
+              "lef_no_obs_met1": "no OBS on used layer met1", "lef_direction": "DIRECTION is not INPUT"}
+
+
+def _lef_fault(name: str, tmp: Path) -> Path:
+    """views/plaquad.lef of a copy of the tree with tests/faults/<name>.patch applied. The patch
+    changes the LEF only (no Python file, not the layout), so the product's check run from here on
+    the copy's LEF, with this run's GDS of the same layout, is the check the copy would run."""
+    assert ft.files(name) == ["views/plaquad.lef"], ft.files(name)
+    return ft.fault_tree(name, tmp / "tree") / "views" / "plaquad.lef"
+
+
+@pytest.mark.parametrize("name", sorted(LEF_FAULTS))
+def test_lef_checker_catches_planted_faults(lef, name, tmp_path):
     out, gds = lef
-    txt = out.read_text()
-    if fault == "no OBS on met1":
-        k = txt.index("  OBS")
-        body = txt[k:]
-        assert old in body
-        txt = txt[:k] + body.replace(old, new)
-    else:
-        assert old in txt
-        txt = txt.replace(old, new, 1)
-    bad = views_lef.check(txt, gds, views_lef.sym_dirs(NAME), _tlef())
-    assert any(expect in b for b in bad), bad
+    assert TOP.exists(), "the fault patches are on views/plaquad.lef, the macro layout's LEF"
+    bad = views_lef.check(_lef_fault(name, tmp_path).read_text(), gds, views_lef.sym_dirs(NAME), _tlef())
+    assert any(LEF_FAULTS[name] in b for b in bad), bad
 
 
 def _openroad(lef: Path, tmp: Path) -> str:
@@ -112,8 +115,8 @@ def test_openroad_places_the_macro(lef, tmp_path):
     assert _lef_warnings(out, lef[0]) == [], out[-3000:]
 
 
-def test_openroad_flags_a_pin_on_an_unknown_layer(lef, tmp_path):
-    bad = tmp_path / "bad.lef"
-    bad.write_text(lef[0].read_text().replace("LAYER met2 ;", "LAYER m4 ;", 1))
+def test_openroad_flags_an_unknown_layer(lef, tmp_path):
+    """Patch lef_layer_m4: OpenROAD reading the copy's LEF warns."""
+    bad = _lef_fault("lef_layer_m4", tmp_path)
     out = _openroad(bad, tmp_path)
     assert _lef_warnings(out, bad), out[-3000:]

@@ -4,17 +4,20 @@ Each file must exist for the three timing corners (a corner that is not characte
 here: its file must not exist, see plaquad/views/views_liberty.py), be what the writer makes of the
 committed characterisation record views/char/<corner>.json (no hand-edited number), load in
 OpenSTA without a warning, and time a tiny design (hd flops around the macro) with every check
-met at a 10 ns clock. Planted faults: a misspelt attribute must give an OpenSTA warning; a
-CLK->DOUT table 100x slower must make the tiny design fail. Seconds; no ngspice."""
+met at a 10 ns clock. Faults of tests/faults/, patches on views/plaquad__tt_025C_1v80.lib in a copy
+of the tree: a misspelt attribute (lib_misspelt_timing_type) must give an OpenSTA warning; a
+CLK->DOUT table 100x slower (lib_clk_dout_100x) must make the tiny design fail. The record checks
+are shown on input cases, records edited here (a search from the schematic macro, a search
+without its value, a recovery without its follow_period). Seconds; no ngspice."""
 from __future__ import annotations
 
 import json
-import re
 import shutil
 from pathlib import Path
 
 import pytest
 
+import fault_tree as ft
 from plaquad.views import views_liberty as vl
 from plaquad.views import views_sta
 
@@ -57,13 +60,13 @@ def _not_extracted(rec: dict) -> list[str]:
 def test_timing_is_from_the_extracted_macro(corner):
     rec = json.loads((vl.VIEWS / "char" / f"{corner}.json").read_text())
     assert _not_extracted(rec) == []
-    # planted: the same record with one search from the schematic macro is refused
+    # input case: the same record with one search from the schematic macro is refused
     bad = dict(rec, min_period=dict(rec["min_period"], view="schematic"))
     assert _not_extracted(bad) == ["min_period"]
 
 
 def test_incomplete_characterisation_writes_nothing(tmp_path, monkeypatch):
-    """The writer refuses a record with a failed search (planted: one search's value removed)."""
+    """The writer refuses a record with a failed search (input case: one search's value removed)."""
     rec = json.loads((vl.VIEWS / "char" / f"{TIMING[0]}.json").read_text())
     rec["din_hold"] = dict(rec["din_hold"], value=None)
     (tmp_path / TIMING[0]).mkdir()
@@ -76,7 +79,7 @@ def test_incomplete_characterisation_writes_nothing(tmp_path, monkeypatch):
 
 def test_recovery_without_a_following_access_writes_nothing(tmp_path, monkeypatch):
     """The writer refuses a recovery whose trials had no access after the first one (the first
-    form of the trial; planted: the record's follow_period removed)."""
+    form of the trial; input case: the record's follow_period removed)."""
     rec = json.loads((vl.VIEWS / "char" / f"{TIMING[0]}.json").read_text())
     assert rec["sleep_setup"].get("follow_period")
     (tmp_path / TIMING[0]).mkdir()
@@ -93,10 +96,17 @@ def test_opensta_reads_without_warnings(corner, tmp_path):
     assert views_sta.read_warnings(_lib(corner), tmp_path) == []
 
 
+def _lib_fault(name: str, tmp: Path) -> Path:
+    """views/plaquad__tt_025C_1v80.lib of a copy of the tree with tests/faults/<name>.patch
+    applied. The patch changes that file only (no Python file), so the product's check run from
+    here on the copy's file is the check the copy would run."""
+    assert ft.files(name) == [f"views/plaquad__{TIMING[0]}.lib"], ft.files(name)
+    return ft.fault_tree(name, tmp / "tree") / "views" / f"plaquad__{TIMING[0]}.lib"
+
+
 def test_opensta_warns_on_a_planted_fault(tmp_path):
-    bad = tmp_path / "bad.lib"
-    bad.write_text(_lib(TIMING[0]).read_text().replace("timing_type : setup_rising;", "timing_type : setup_risin;", 1))
-    assert views_sta.read_warnings(bad, tmp_path)
+    """Patch lib_misspelt_timing_type: OpenSTA warns on the copy's file."""
+    assert views_sta.read_warnings(_lib_fault("lib_misspelt_timing_type", tmp_path), tmp_path)
 
 
 @pytest.mark.parametrize("corner", TIMING)
@@ -116,15 +126,6 @@ def test_bare_flop_to_macro_hold_is_measured_short_at_ff(tmp_path):
 
 
 def test_tiny_design_fails_with_a_slow_macro(tmp_path):
-    """Planted fault: every CLK->DOUT delay x100 -> the capture flops' setup fails."""
-    txt = _lib(TIMING[0]).read_text()
-
-    def slow(m):
-        vals = re.sub(r"-?\d+\.\d+", lambda x: f"{float(x.group(0)) * 100:.4f}", m.group(2))
-        return m.group(1) + vals
-    bad = re.sub(r"(cell_(?:rise|fall) \(plaquad_delay\) \{\s*values \()(.*?\);)", slow, txt, flags=re.S)
-    assert bad != txt
-    p = tmp_path / "slow.lib"
-    p.write_text(bad)
-    r = views_sta.time_tiny(p, TIMING[0], tmp_path, PERIOD)
+    """Patch lib_clk_dout_100x: every CLK->DOUT delay x100 -> the capture flops' setup fails."""
+    r = views_sta.time_tiny(_lib_fault("lib_clk_dout_100x", tmp_path), TIMING[0], tmp_path, PERIOD)
     assert min(r["slacks"]) < 0, r["out"][-3000:]

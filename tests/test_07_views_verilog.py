@@ -3,8 +3,9 @@
 The vectors (tests/cases/vectors/*.vec) are generated from bench_macro's own pattern functions;
 these tests prove that the transistor-level bench would simulate the same operations and expect
 the same read data, run every vector file in Icarus on views/plaquad.v, lint the model with
-Verilator, and show planted faults failing (a model that ignores A4; a model that reads in sleep).
-Seconds; no ngspice."""
+Verilator, and show the faults of tests/faults/ failing, each a patch on views/plaquad.v in a copy
+of the tree (verilog_a4_ignored: a model that ignores A4; verilog_read_in_sleep: a model that
+reads in sleep; verilog_wake_tt: the tt recovery as the wake time). Seconds; no ngspice."""
 from __future__ import annotations
 
 import re
@@ -13,6 +14,7 @@ from pathlib import Path
 
 import pytest
 
+import fault_tree as ft
 from plaquad.benches import bench_macro as bm
 from plaquad.views import views_vectors as vv
 from plaquad.views import views_verilog as vlog
@@ -33,12 +35,17 @@ def _icarus(model: Path, tb: Path, tmp: Path, plus: list[str] = ()) -> str:
     return vlog.simulate(model, tb, tmp, list(plus))
 
 
-def _fault(tmp: Path, old: str, new: str) -> Path:
-    txt = MODEL.read_text()
-    assert old in txt, f"planted fault: {old!r} not in the model"
-    p = tmp / "plaquad_fault.v"
-    p.write_text(txt.replace(old, new))
-    return p
+def _model_fault(name: str, tmp: Path) -> Path:
+    """A copy of the tree with tests/faults/<name>.patch applied; the patch changes the view only
+    (no Python file), so the product's check run from here on the copy's files is the check the
+    copy would run."""
+    assert ft.files(name) == ["views/plaquad.v"], ft.files(name)
+    return ft.fault_tree(name, tmp / "tree")
+
+
+def _in(tree: Path, p: Path) -> Path:
+    """The copy's file of checkout file p."""
+    return tree / p.relative_to(ROOT)
 
 
 def test_vectors_are_generated_from_bench_macro():
@@ -92,13 +99,13 @@ def test_model_power_pins_and_specify():
     assert len(re.findall(r"\(posedge CLK => \(DOUT\d : 1'bx\)\) = \(([\d.]+), ([\d.]+)\)", txt)) == 8
 
 
-def _wake_problems(txt: str) -> list[str]:
+def _wake_problems(txt: str, root: Path = ROOT) -> list[str]:
     """The model's wake time (T_WAKE and its $recovery check) against the SLEEP recovery the
-    characterisation measured at each timing corner (views/char/<corner>.json, sleep_setup)."""
+    characterisation measured at each timing corner (<root>/views/char/<corner>.json, sleep_setup)."""
     import json
     rec = {}
     for c in ("tt_025C_1v80", "ss_125C_1v62", "ff_n40C_1v98"):
-        p = ROOT / "views" / "char" / f"{c}.json"
+        p = root / "views" / "char" / f"{c}.json"
         if not p.exists():
             return [f"{c}: no characterisation record"]
         rec[c] = json.loads(p.read_text())["sleep_setup"]["value"] * 1e9
@@ -118,18 +125,20 @@ def _wake_problems(txt: str) -> list[str]:
     return out
 
 
-def test_wake_time_is_the_slowest_characterised_recovery():
+def test_wake_time_is_the_slowest_characterised_recovery(tmp_path):
     """T_WAKE = the largest SLEEP recovery over tt/ss/ff (an access sooner reads X in the model);
-    planted: the model with the tt figure as its wake time (what it had before ss/ff were
-    characterised on the gated macro) is refused."""
+    patch verilog_wake_tt: the model with the tt figure as its wake time (what it had before ss/ff
+    were characterised on the gated macro) is refused."""
     txt = MODEL.read_text()
     assert _wake_problems(txt) == []
     import json
     tt = json.loads((ROOT / "views" / "char" / "tt_025C_1v80.json").read_text())["sleep_setup"]["value"] * 1e9
     m = re.search(r"parameter real T_WAKE = ([\d.]+);", txt)
-    assert float(m.group(1)) > tt + 1e-3, "planted fault would not differ: the slowest recovery is tt's"
-    bad = txt.replace(m.group(0), f"parameter real T_WAKE = {tt:.3f};")
-    assert _wake_problems(bad)
+    assert float(m.group(1)) > tt + 1e-3, "the patch would not differ: the slowest recovery is tt's"
+    tree = _model_fault("verilog_wake_tt", tmp_path)
+    bad = _in(tree, MODEL).read_text()
+    assert f"parameter real T_WAKE = {tt:.3f};" in bad
+    assert _wake_problems(bad, tree)
 
 
 @pytest.mark.parametrize("vec", VECS, ids=[p.stem for p in VECS])
@@ -139,9 +148,11 @@ def test_icarus_runs_the_vectors(vec, tmp_path):
 
 
 def test_planted_fault_a4_ignored_fails(tmp_path):
-    """A model that drops address bit A4 (the column-mux select) must fail the vectors."""
-    bad = _fault(tmp_path, "wire [4:0] a = {A4, A3, A2, A1, A0};", "wire [4:0] a = {1'b0, A3, A2, A1, A0};")
-    fails = [v.stem for v in VECS if "VEC FAIL" in _icarus(bad, TB, tmp_path, [f"+VEC={v}"])]
+    """Patch verilog_a4_ignored: a model that drops address bit A4 (the column-mux select) must
+    fail the vectors."""
+    tree = _model_fault("verilog_a4_ignored", tmp_path)
+    fails = [v.stem for v in VECS
+             if "VEC FAIL" in _icarus(_in(tree, MODEL), _in(tree, TB), tmp_path, [f"+VEC={_in(tree, v)}"])]
     assert "corner_ckb" in fails and "march_cm" in fails, fails
 
 
@@ -151,9 +162,10 @@ def test_sleep_gives_x_and_keeps_data(tmp_path):
 
 
 def test_planted_fault_read_in_sleep_fails(tmp_path):
-    """A model that lets a read through while SLEEP is high must fail the sleep bench."""
-    bad = _fault(tmp_path, "wire asleep = (SLEEP !== 1'b0);", "wire asleep = 1'b0;")
-    out = _icarus(bad, TB_SLEEP, tmp_path)
+    """Patch verilog_read_in_sleep: a model that lets a read through while SLEEP is high must fail
+    the sleep bench."""
+    tree = _model_fault("verilog_read_in_sleep", tmp_path)
+    out = _icarus(_in(tree, MODEL), _in(tree, TB_SLEEP), tmp_path)
     assert "SLEEPX FAIL" in out, out
 
 

@@ -420,9 +420,10 @@ def write_speed(proof: dict, currents: dict, corner: str = "tt", extra: list[str
           "| corner | classes | worst relative difference |", "|---|---|---|"]
     for c, d in currents.items():
         L.append(f"| {c} | {len(d)} | {max(d.values()):.1e} |")
-    L += ["", "Planted fault (tests/test_06_macro.py): a multi-finger class given the bin its total width falls in "
-          "(binning by W instead of W/nf, as a model chosen outside the kit subckt would be) differs by 2.6-68 % "
-          "(one class did not converge at all) and is caught. On a bin edge (W = 1.0, W/nf = 2.0, L = 0.5) the two bins "
+    L += ["", "A wrong bin is seen (patch model_bins_by_total_width on a copy of the tree, "
+          "tests/test_06_macro_models.py): the first multi-finger class whose total width falls in another bin than "
+          "W/nf, given that bin (binning by W instead of W/nf, as a model chosen outside the kit subckt would be), "
+          "differs by 5.2 % at tt (measured on the 38 size classes the macro has at this revision). On a bin edge (W = 1.0, W/nf = 2.0, L = 0.5) the two bins "
           "that both cover the size give equal DC currents (within 1e-9): the probe still fixes the kit's choice, since "
           "capacitance parameters are not compared here."]
     if extra:

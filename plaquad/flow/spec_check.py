@@ -243,7 +243,7 @@ def _limit_status(r: dict, c: str, val: float) -> tuple[float, str]:
 
 def gate(spec: list[dict], rows: list[dict], open_items: list[dict], digest=None) -> tuple[list[dict], bool]:
     """digest: bench -> current digest of its device under test (None: provenance not checked,
-    for tables of planted results that carry none)."""
+    for results tables made up by the tests, which carry none)."""
     open_ids = {it["id"] for it in open_items}
     known = {r["id"] for r in spec}
     table, ok = [], True
@@ -351,7 +351,7 @@ def main(argv=None) -> int:
                     help="results CSV file or folder (repeatable); default reports/results.csv")
     ap.add_argument("--open-list", type=Path, default=OPEN_LIST)
     ap.add_argument("--no-provenance", action="store_true",
-                    help="do not check digests (planted tables in tests carry none)")
+                    help="do not check digests (results tables made up by the tests carry none)")
     ap.add_argument("--report", type=Path)
     ap.add_argument("--readme", type=Path)
     a = ap.parse_args(argv)

@@ -354,7 +354,7 @@ def trials(group: str, kind: str, offsets: list[float], per: float = T_CYC):
 # word; the old word is its complement), and write c -> read b (another row on the same column
 # pair: the bitlines just written are the ones read). The first form of the high trial was write
 # a, read a, which the new trial's write c, read c contains. Both first forms are kept as patches
-# in tests/faults/ (tests/test_07_views_clock.py shows what they miss).
+# that tests/test_07_views_clock.py applies to a copy of the tree to show what they miss.
 # a = (k, 0), b = (k, 1), c = (15 - k, 1): c is the far corner for k = 0; every write flips all
 # eight bits of its word and every read's DOUT is the complement of the one before it.
 from plaquad.views.views_liberty import CLOCK_TRIAL     # noqa: E402 (the writer checks it)

@@ -21,3 +21,15 @@ no fault switch is left in `plaquad/`.
 
 | fault | design | patched | expected catcher | test |
 |---|---|---|---|---|
+| clock_trial_first_form | flow: Liberty characterisation, min_period / min CLK low trial | plaquad/views/views_char.py | the memory model of the trial (_exercised): 'w->r same word' and 'w->r other row, same columns' missing | tests/test_07_views_clock.py::test_first_forms_of_the_clock_trial_are_caught[clock_trial_first_form] |
+| high_trial_first_form | flow: Liberty characterisation, min CLK high trial | plaquad/views/views_char.py | the memory model of the trial (_exercised): 'w->r other row, same columns' missing | tests/test_07_views_clock.py::test_first_forms_of_the_clock_trial_are_caught[high_trial_first_form] |
+| model_bins_by_total_width | flow: shared size-class models of the macro | plaquad/flow/models.py | models.compare_currents at tt: the class off by more than 1e-3, every other class within 1e-9 | tests/test_06_macro_models.py::test_shared_models_wrong_bin_caught |
+| verilog_a4_ignored | block plaquad: behavioural Verilog view | views/plaquad.v | Icarus vector runs: corner_ckb and march_cm VEC FAIL | tests/test_07_views_verilog.py::test_planted_fault_a4_ignored_fails |
+| verilog_read_in_sleep | block plaquad: behavioural Verilog view | views/plaquad.v | Icarus sleep bench: SLEEPX FAIL | tests/test_07_views_verilog.py::test_planted_fault_read_in_sleep_fails |
+| verilog_wake_tt | block plaquad: behavioural Verilog view | views/plaquad.v | wake-time check (_wake_problems): T_WAKE is not the slowest characterised recovery | tests/test_07_views_verilog.py::test_wake_time_is_the_slowest_characterised_recovery |
+| lef_layer_m4 | block plaquad: LEF view | views/plaquad.lef | views_lef.check: layer not in the tech LEF; OpenROAD warns | tests/test_07_views_lef.py::test_lef_checker_catches_planted_faults[lef_layer_m4] |
+| lef_size_off | block plaquad: LEF view | views/plaquad.lef | views_lef.check: SIZE is not the GDS bounding box | tests/test_07_views_lef.py::test_lef_checker_catches_planted_faults[lef_size_off] |
+| lef_no_obs_met1 | block plaquad: LEF view | views/plaquad.lef | views_lef.check: no OBS on used layer met1 | tests/test_07_views_lef.py::test_lef_checker_catches_planted_faults[lef_no_obs_met1] |
+| lef_direction | block plaquad: LEF view | views/plaquad.lef | views_lef.check: DIRECTION is not INPUT | tests/test_07_views_lef.py::test_lef_checker_catches_planted_faults[lef_direction] |
+| lib_misspelt_timing_type | block plaquad: tt Liberty view | views/plaquad__tt_025C_1v80.lib | OpenSTA read_liberty warns (views_sta.read_warnings) | tests/test_07_views_liberty.py::test_opensta_warns_on_a_planted_fault |
+| lib_clk_dout_100x | block plaquad: tt Liberty view | views/plaquad__tt_025C_1v80.lib | tiny design in OpenSTA (views_sta.time_tiny): worst slack below 0 | tests/test_07_views_liberty.py::test_tiny_design_fails_with_a_slow_macro |
