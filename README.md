@@ -54,7 +54,7 @@ of a bench's run is timed, the share is a lower bound. It comes to roughly 14 ho
 | bench_strike | 3.8 | - | 3.8 | reports/recovery_matrix.md (wall, 2026-12-16); reports/qcrit.md (wall, 2026-12-16) | the extracted cell's matrix and Qcrit (recovery_matrix_pex.md) have no recorded time |
 | bench_layout | - | - | - | no recorded time |  |
 | bench_cell | 6.5 | - | 6.5 | reports/cell_figures.md (wall, 2026-12-16) |  |
-| bench_margin | 5.0 | - | 5.0 | reports/cell_margins.md (wall, 2026-12-16) | sum of the per-corner runs; the planted faults and studies not timed |
+| bench_margin | 5.0 | - | 5.0 | reports/cell_margins.md (wall, 2026-12-16) | sum of the per-corner runs; the studies not timed |
 | bench_strike_sleep | 3.9 | - | 3.9 | reports/strike_sleep.md (wall, 2026-12-16) |  |
 | bench_column | 14.0 | - | 14.0 | reports/column.md (wall, 2026-12-16) |  |
 | bench_offset_pex | 4.2 | - | 4.2 | reports/sense_offset_pex.md (wall, 2026-12-16) |  |
