@@ -1,13 +1,16 @@
 """Release 2a, the column: short benches at tt/ss/ff (read access, bitline swing, write through
-mux + write driver, offset Monte Carlo, read-disturb Monte Carlo) and the planted sense-amp
-fault. Limits come from spec/spec.csv; nothing here re-types a limit."""
+mux + write driver, offset Monte Carlo, read-disturb Monte Carlo), and the sense-amp fault
+tests/faults/senseamp_m1_2w.patch applied to a copy of the tree, where the offset row must fail.
+Limits come from spec/spec.csv; nothing here re-types a limit."""
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import pytest
 
+import fault_tree as ft
 from plaquad.benches import bench_column as bc
 from plaquad.flow import spec_check
 from plaquad.flow.paths import BUILD_ROOT
@@ -25,7 +28,7 @@ COLUMN_ROWS = ["read_access", "bl_swing", "write_time", "sense_offset_3sigma", "
 def summary():
     # short form: 10 fixed seeds, reduced disturb-corner search; the committed report is not
     # rewritten by the test (report=False), the gate's CSV is.
-    return bc.run(short=True, jobs=2, fault=True, report=False)
+    return bc.run(short=True, jobs=2, report=False)
 
 
 def _status(rid, corner, value):
@@ -95,15 +98,32 @@ def test_disturb_worst_corner_found(summary):
     assert ("wc:" + wc["label"], 0) in summary["disturb"]
 
 
-def test_planted_fault_sa_input_doubled_fails_offset_row(summary):
+# run in the patched copy: the short form's offset deck at tt on the copy's schematic netlist
+OFFSET_IN_COPY = """
+import json, re
+from plaquad.benches import bench_column as bc
+from plaquad.flow.netlist import cell_netlist
+from plaquad.flow.paths import BUILD_ROOT
+net = cell_netlist("senseamp")
+deck = bc.offset_deck(BUILD_ROOT / "offset_tt" / "tb.sp", bc.corner("tt"), bc.SEEDS_SHORT, net)
+out = bc.run_deck(deck, expect=bc.expected("offset", 0, bc.SEEDS_SHORT))
+w = float(re.search(r"^XM1 .*?\\bW=([0-9.]+)", net.read_text(), re.M).group(1))
+print(json.dumps(dict(bc.offset_stats(bc.offsets(out)), xm1_w=w)))
+"""
+
+
+def _xm1_w(text: str) -> float:
+    return float(re.search(r"^XM1 .*?\bW=([0-9.]+)", text, re.M).group(1))
+
+
+def test_senseamp_m1_2w_fails_offset_row(summary):
+    """tests/faults/senseamp_m1_2w.patch (M1 at twice its width in senseamp.sch) in a copy of the
+    tree: the same offset deck, seeds and row as the short form's tt run fail on it; the
+    unpatched senseamp passes (the short form's own tt row)."""
     good = summary["offset"]["tt"]["row_mV"]
-    bad = summary["offset"]["fault:tt"]["row_mV"]
     assert _status("sense_offset_3sigma", "tt", good) == "PASS"
-    assert _status("sense_offset_3sigma", "tt", bad).startswith("FAIL"), bad
-    # the fault is a copy in build/, the source netlist is untouched
-    import re
-    f = bc.faulty_senseamp()
-    assert BUILD_ROOT in f.parents
-    w = lambda text: float(re.search(r"^XM1 .*?\bW=([0-9.]+)", text, re.M).group(1))
-    src = bc.cell_netlist("senseamp").read_text()
-    assert w(f.read_text()) == 2 * w(src)
+    tree = ft.fault_tree("senseamp_m1_2w", BUILD_ROOT / "fault_trees")
+    r = ft.run_py(tree, OFFSET_IN_COPY)
+    assert r["xm1_w"] == 2 * _xm1_w(bc.cell_netlist("senseamp").read_text())   # the fault it names
+    assert r["n"] == bc.SEEDS_SHORT
+    assert _status("sense_offset_3sigma", "tt", r["row_mV"]).startswith("FAIL"), r

@@ -1,5 +1,5 @@
 """Column benches (Release 2a): read access, bitline swing at SE, write time through the mux and
-write driver, sense-amp offset Monte Carlo, read disturb Monte Carlo, the planted SA fault.
+write driver, sense-amp offset Monte Carlo, read disturb Monte Carlo.
 
 Bench sources are SPICE deck templates beside the schematics:
   blocks/colpath/xschem/tb_read.spice, tb_write.spice   (2 x 16 QCCM12T + colpath + senseamp)
@@ -119,7 +119,7 @@ def expected(kind: str, d: int, seeds: int = 1) -> list[str]:
         return finals + [f"w{p}_{n}_1" for p in (50, 90) for n in NODES]
     if kind == "write1side":
         return finals
-    if kind in ("offset", "offset_fault"):
+    if kind == "offset":
         return [f"off_{k}" for k in ks]
     if kind == "trip":
         return ["trip_a", "trip_b"]
@@ -348,23 +348,6 @@ def offset_stats(offs: list[float]) -> dict:
                 row_mV=(abs(mu) + 3 * sd) * 1e3, max_abs_mV=max(abs(o) for o in offs) * 1e3)
 
 
-# ---- planted fault ---------------------------------------------------------------------------
-def faulty_senseamp(out_dir: Path | None = None) -> Path:
-    """Copy of the senseamp netlist in build/ with input device M1 doubled in width."""
-    src = cell_netlist("senseamp")
-    text = src.read_text()
-    pat = re.compile(r"^(XM1 \S+ \S+ \S+ \S+ \S+ .*?\bW=)([0-9.]+)", re.M)
-    m = pat.search(text)
-    if not m:
-        raise RuntimeError("planted fault: input device XM1 not found in the senseamp netlist")
-    text = pat.sub(lambda mm: f"{mm.group(1)}{2 * float(mm.group(2)):g}", text, count=1)
-    out_dir = out_dir or BUILD_ROOT / "faults" / "senseamp_m1_2w"
-    out_dir.mkdir(parents=True, exist_ok=True)
-    out = out_dir / "senseamp.spice"
-    out.write_text(text)
-    return out
-
-
 # ---- design experiment: why the write driver drives both lines ------------------------------
 def one_sided_colpath(keep: str) -> Path:
     """Copy of the colpath netlist in build/ whose write mux drives only one line of pair 0
@@ -382,7 +365,7 @@ def one_sided_colpath(keep: str) -> Path:
 
 
 # ---- campaign ---------------------------------------------------------------------------------
-def run(short: bool = False, jobs: int = 3, fault: bool = True, report: bool = True) -> dict:
+def run(short: bool = False, jobs: int = 3, report: bool = True) -> dict:
     t0 = time.time()
     jobs = max(1, min(jobs, 3))
     seeds = SEEDS_SHORT if short else SEEDS_FULL
@@ -415,9 +398,6 @@ def run(short: bool = False, jobs: int = 3, fault: bool = True, report: bool = T
             n1 = dict(net, COLPATH=one_sided_colpath(keep))
             tasks[("write1side", "ss", d)] = write_deck(WORK / f"write1side_ss_d{d}" / "tb.sp",
                                                         corner("ss"), d, net=n1)
-    if fault:
-        tasks[("offset_fault", "tt", 0)] = offset_deck(WORK / "offset_fault_tt" / "tb.sp", corner("tt"),
-                                                       seeds, faulty_senseamp())
     keys = list(tasks)
     with ThreadPoolExecutor(tool_run.jobs(jobs)) as ex:
         outs = dict(zip(keys, ex.map(lambda k: run_deck(tasks[k], expect=task_expect(k, seeds)), keys)))
@@ -448,7 +428,7 @@ def write_reports(summary: dict, out: Path) -> list[Path]:
 def task_expect(key: tuple, seeds: int) -> list[str]:
     """expected() of a task of run(): (kind, corner, stored value)."""
     kind, _, d = key
-    mc = kind in ("disturb", "disturb_wc", "offset", "offset_fault")
+    mc = kind in ("disturb", "disturb_wc", "offset")
     return expected(kind, d, seeds if mc else 1)
 
 
@@ -463,10 +443,9 @@ def summarise(outs: dict, seeds: int, wc: dict) -> dict:
             s["write"][(cn_name, d)] = write_figures(res, d, vdd)
         elif kind == "write1side":
             s.setdefault("write1side", {})[(cn_name, d)] = write_figures(res, d, vdd)
-        elif kind in ("offset", "offset_fault"):
+        elif kind == "offset":
             offs = offsets(out)
-            key = cn_name if kind == "offset" else "fault:" + cn_name
-            s["offset"][key] = dict(offsets=offs, **offset_stats(offs))
+            s["offset"][cn_name] = dict(offsets=offs, **offset_stats(offs))
         else:
             runs = [read_figures(res, d, vdd, k) for k in range(1, seeds + 1)]
             s["disturb"][(cn_name if kind == "disturb" else "wc:" + cn_name, d)] = dict(

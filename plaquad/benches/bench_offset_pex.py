@@ -8,13 +8,10 @@ R+C extraction of blocks/senseamp/mag/senseamp.mag (`make pex BLOCK=senseamp`). 
 at tt / ss / ff; row value |mean| + 3 sigma (mV). The schematic senseamp runs in the same decks
 with the same seeds for the report (its gate row is written by bench_column, support).
 
-Planted fault (plaquad/planted/senseamp_layout_faults.py `sa_input_2w`): M1 drawn twice as wide
-in a layout copy, extracted, same deck at tt: the row must FAIL.
-
     PYTHONPATH=. build/venv/bin/python -m plaquad.benches.bench_offset_pex [--short] [--jobs 2]
 
-Full form: 40 seeds x (tt, ss, ff) extracted + the same on the schematic + the fault at tt (7 decks,
-2 at a time). Short form (CI, tests/test_05_sense_offset_pex.py): 10 seeds, tt, extracted and fault.
+Full form: 40 seeds x (tt, ss, ff) extracted + the same on the schematic (6 decks, 2 at a time).
+Short form (CI, tests/test_05_sense_offset_pex.py): 10 seeds, tt, extracted.
 """
 from __future__ import annotations
 
@@ -50,7 +47,7 @@ def _run(deck: Path) -> tuple[list[float], float]:
     return bc.offsets(out), time.time() - t0
 
 
-def run(short: bool = False, jobs: int = 2, fault: bool = True, report: bool = True,
+def run(short: bool = False, jobs: int = 2, report: bool = True,
         schematic: bool | None = None) -> dict:
     t0 = time.time()
     seeds = SEEDS_SHORT if short else SEEDS_FULL
@@ -65,12 +62,6 @@ def run(short: bool = False, jobs: int = 2, fault: bool = True, report: bool = T
     for v, net in views.items():
         for c in corners:
             tasks[(v, c)] = bc.offset_deck(WORK / f"{v}_{c}" / "tb.sp", bc.corner(c), seeds, net)
-    flt = None
-    if fault:
-        from plaquad.planted import senseamp_layout_faults as slf
-        flt = slf.input_2w()
-        tasks[("fault", "tt")] = bc.offset_deck(WORK / "fault_tt" / "tb.sp", bc.corner("tt"), seeds,
-                                                flt["netlist"])
     keys = sorted(tasks, key=lambda k: (k[0] == "sch", k[1] != "ss"))    # the long extracted ss first
     with ThreadPoolExecutor(tool_run.jobs(min(jobs, MAX_JOBS))) as ex:
         outs = dict(zip(keys, ex.map(lambda k: _run(tasks[k]), keys)))
@@ -78,8 +69,7 @@ def run(short: bool = False, jobs: int = 2, fault: bool = True, report: bool = T
     for (v, c), (offs, dt) in outs.items():
         st = bc.offset_stats(offs) if offs else dict(n=0, row_mV=math.nan)
         res[(v, c)] = dict(offsets=offs, run_s=dt, **st)
-    s = dict(res=res, seeds=seeds, corners=corners, short=short, wall_s=time.time() - t0,
-             fault=dict(widths=flt["widths"], good_widths=flt["good_widths"]) if flt else None)
+    s = dict(res=res, seeds=seeds, corners=corners, short=short, wall_s=time.time() - t0)
     ngspice.write_results(RESULTS, rows(s))
     if report and not short:
         ri.save(REPORT_INPUT, "bench_offset_pex", s, "python -m plaquad.benches.bench_offset_pex")
@@ -103,11 +93,6 @@ def rows(s: dict) -> list[tuple]:
     return out
 
 
-def fault_row(s: dict) -> float:
-    o = s["res"].get(("fault", "tt"))
-    return o["row_mV"] if o and o["n"] >= s["seeds"] else math.nan
-
-
 # ---- report ----------------------------------------------------------------------------------
 def _plot(s: dict, png: Path = HIST) -> None:
     import matplotlib
@@ -122,7 +107,7 @@ def _plot(s: dict, png: Path = HIST) -> None:
     for (v, c), o in sorted(s["res"].items()):
         if v == "sch" and c != "tt":
             continue
-        lab = {"pex": f"extracted {c}", "sch": f"schematic {c}", "fault": "fault sa_input_2w (extracted) tt"}[v]
+        lab = {"pex": f"extracted {c}", "sch": f"schematic {c}"}[v]
         ax.hist([x * 1e3 for x in o.get("offsets", []) if not math.isnan(x)], bins=bins, histtype="step", lw=1.5, label=lab,
                 ls="--" if v == "sch" else "-")
     ax.axvline(lim, color="k", ls=":", label=f"limit +-{lim:g} mV")
@@ -160,26 +145,6 @@ def write_report(s: dict, out: Path = REPORT.parent) -> list[Path]:
                  f"{f(o.get('max_abs_mV'))} | {o['n']} | {lim[c]:g} | {f(h.get('row_mV'))} | "
                  f"{f(h.get('mean_mV'), 2)} | {f(h.get('sigma_mV'), 2)} | {f(o.get('run_s'), 0)} / "
                  f"{f(h.get('run_s'), 0)} |")
-    fo = s["res"].get(("fault", "tt"))
-    fw = s.get("fault") or {}          # the faulty layout's input widths (absent: printed '-')
-    if fo:
-        st = "FAIL (caught)" if fo["row_mV"] > lim["tt"] else \
-            "no result (MISSED)" if ri.nan(fo["row_mV"]) else "PASS (MISSED)"
-        L += ["", "## Planted fault: one input device drawn twice as wide (layout)", "",
-              "`plaquad/planted/senseamp_layout_faults.py` `sa_input_2w`: a copy of senseamp.mag in build/ "
-              "with everything above the input pair stretched up 2.0 um and the diffusion under M1's "
-              "four fingers (A) extended by 2.0 um; extracted: INP fingers "
-              f"{fw.get('widths', {}).get('INP', '-')} um (good layout {fw.get('good_widths', {}).get('INP', '-')}), "
-              f"INN fingers {fw.get('widths', {}).get('INN', '-')} um. Same deck at tt:", "",
-              "| | abs(mean)+3 sigma mV | mean mV | sigma mV | seeds | limit | status | ngspice s |",
-              "|---|---|---|---|---|---|---|---|",
-              f"| sa_input_2w (extracted) | {f(fo['row_mV'])} | {f(fo.get('mean_mV'), 2)} | {f(fo.get('sigma_mV'), 2)} | "
-              f"{fo['n']} | {lim['tt']:g} | {st} | {f(fo.get('run_s'), 0)} |", "",
-              f"The doubled M1 moves the mean to {ri.fmt(fo.get('mean_mV'), '{:+.1f}')} mV (INP - INN at which the decision "
-              "turns): a systematic offset that alone exceeds the limit, while sigma stays that of the good "
-              "layout. The CI short "
-              "form (tests/test_05_sense_offset_pex.py: 10 seeds at tt, extracted good and fault) shows "
-              "the same pass / fail."]
     L += ["", f"![offset histograms]({HIST.name})", "",
           f"Wall time of this run: {f(s.get('wall_s'), 0)} s ({len(s['res'])} decks, {MAX_JOBS} at a time, "
           "one thread each, on the shared 8-core machine)."]
@@ -204,7 +169,6 @@ def main(argv=None) -> int:
     s = run(short=a.short, jobs=a.jobs)
     for r in rows(s):
         print(*r)
-    print("fault tt", fault_row(s))
     for k, o in sorted(s["res"].items()):
         print(k, f"{o['row_mV']:.2f} mV  n {o['n']}  {o['run_s']:.0f} s")
     print(f"wall {s['wall_s']:.0f} s")

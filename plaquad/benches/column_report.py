@@ -183,13 +183,6 @@ def write(s: dict, out: Path = REPORT.parent) -> list[Path]:
     for key, o in s["offset"].items():
         L.append(f"| {key} | {o['n']} | {f(o['mean_mV'])} | {f(o['sigma_mV'])} | {f(o['three_sigma_mV'])} | "
                  f"{f(o['row_mV'])} | {f(o['max_abs_mV'])} |")
-    if "fault:tt" in s["offset"]:
-        lim = pick({r["id"]: r for r in load_spec(ROOT / "spec/spec.csv")}["sense_offset_3sigma"]["lim"], "tt")
-        v = s["offset"]["fault:tt"]["row_mV"]
-        caught = "FAIL (caught)" if not ri.nan(v) and v > lim else \
-            "no result (NOT caught)" if ri.nan(v) else "PASS (NOT caught)"
-        L += ["", f"Planted fault (input device M1 at twice its width, netlist copy in build/): "
-              f"{f(v)} mV against {f(lim)} mV -> {caught}."]
     L += ["", f"![offset histogram]({HIST.name})", "",
           "## Read disturb", "",
           "Worst corner search (nominal reads, stored 0; the cell is symmetric under I1<->I4, "

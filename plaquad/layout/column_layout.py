@@ -1,23 +1,13 @@
-"""Column periphery layout (colpath + senseamp): sign-off, abutment under the array, planted faults.
+"""Column periphery layout (colpath + senseamp): sign-off, abutment under the array.
 
     python -m plaquad.layout.column_layout signoff     DRC / LVS / PEX of colpath and senseamp
     python -m plaquad.layout.column_layout row         the array with 8 colpaths and 8 senseamps abutted
                                                 under it: DRC of the assembly + a connectivity
                                                 check of every abutted pin (extracted netlist)
-    python -m plaquad.layout.column_layout faults      planted faults, each must be CAUGHT
     python -m plaquad.layout.column_layout render      blocks/<name>/mag/<name>.png from the drc step's GDS
     python -m plaquad.layout.column_layout extracted   the column benches (plaquad/benches/bench_column.py) with the
                                                 extracted colpath + senseamp beside the schematic
                                                 ones: offset (40 seeds), read, write at tt/ss/ff
-
-Faults (layout copies built in build/faults/<fault>/ by the same layout_flow functions):
-  sa_input_missized  senseamp: M1's first finger 0.20 um wider (its diffusion grown under the
-                     gate on the INP side)                     -> LVS must report a property error
-  cp_bl_bln_short    colpath: metal1 bridge between the BL0 and BLN0 equaliser wires -> LVS fails
-  cp_m1_spacing      colpath: the BL0 equaliser wire grown to 0.07 um from BLN0's (rule 0.14)
-                                                               -> Magic and KLayout DRC both fail
-  row_misaligned     assembly: colpath 3 placed 0.46 um right of its column pair
-                                                               -> the connectivity check fails
 """
 from __future__ import annotations
 
@@ -32,7 +22,6 @@ from plaquad.flow.netlist import ROOT
 from plaquad.flow.paths import BUILD_ROOT
 
 BLOCKS = ("colpath", "senseamp")
-FAULTS_DIR = BUILD_ROOT / "faults"
 NCOL = 16            # array columns; one colpath + one senseamp per pair
 PAIR = 9.2           # colpath / senseamp pitch (um) = 2 x qccm12t_cell_width
 STUB = 0.5           # the array's bit-line stubs below its bottom edge (blocks/array/README.md)
@@ -43,11 +32,10 @@ def signoff(name: str, jobs: int = 2) -> dict:
 
 
 # ------------------------------------------------------------------ assembly under the array
-def row_tcl(shift: dict | None = None) -> str:
+def row_tcl() -> str:
     """Tcl building cell column_row: the array with its origin at (0, 0), colpath k at
     x = 9.2 k directly below the bit-line stubs, senseamp k below colpath k.  getcell puts
     the lower-left corner of a cell's FIXED_BBOX at the box corner."""
-    shift = shift or {}
     ax1, ay1, _, _ = lf.mag_bbox(lf.mag_path("array"))
     cw, ch = lf.cell_size(lf.mag_path("colpath"))
     sw, sh = lf.cell_size(lf.mag_path("senseamp"))
@@ -55,7 +43,7 @@ def row_tcl(shift: dict | None = None) -> str:
     s = "cellname create column_row\nload column_row\n"
     s += f"box {ax1:.3f}um {ay1:.3f}um {ax1:.3f}um {ay1:.3f}um\ngetcell array\nidentify xa\n"
     for k in range(NCOL // 2):
-        x = k * PAIR + shift.get(k, 0.0)
+        x = k * PAIR
         yc = -STUB - ch
         ys = yc - sh
         s += f"box {x:.3f}um {yc:.3f}um {x:.3f}um {yc:.3f}um\ngetcell colpath\nidentify xc{k}\n"
@@ -63,10 +51,10 @@ def row_tcl(shift: dict | None = None) -> str:
     return s
 
 
-def build_row(out: Path, shift: dict | None = None) -> Path:
+def build_row(out: Path) -> Path:
     for f in out.glob("*.mag"):
         f.unlink()
-    lf.run_magic(row_tcl(shift) + f"select top cell\nsave {out / 'column_row'}\n", out, "build_row")
+    lf.run_magic(row_tcl() + f"select top cell\nsave {out / 'column_row'}\n", out, "build_row")
     mag = out / "column_row.mag"
     if not mag.exists():
         raise RuntimeError("Magic wrote no column_row.mag")
@@ -132,9 +120,9 @@ def connectivity(mag: Path, out: Path) -> dict:
             "bitline_nets": len(set(bl_nets))}
 
 
-def row(shift: dict | None = None, out: Path | None = None, jobs: int = 2, drc: bool = True) -> dict:
+def row(out: Path | None = None, jobs: int = 2, drc: bool = True) -> dict:
     out = out or lf.out_dir("column_row", "row")
-    mag = build_row(out, shift)
+    mag = build_row(out)
     res = {"mag": str(mag), "connectivity": connectivity(mag, out / "ext")}
     if drc:
         res["drc"] = lf.drc("column_row", mag=mag, out=out / "drc", tile=False, jobs=jobs)
@@ -144,86 +132,6 @@ def row(shift: dict | None = None, out: Path | None = None, jobs: int = 2, drc: 
     res["pass"] = res["connectivity"]["pass"] and (not drc or res["drc"]["pass"])
     (out / "row_summary.json").write_text(json.dumps(res, indent=1))
     return res
-
-
-# ------------------------------------------------------------------ planted faults
-def _edit(name: str, fault: str, tcl: str) -> Path:
-    d = FAULTS_DIR / fault
-    d.mkdir(parents=True, exist_ok=True)
-    for f in d.glob("*.mag"):
-        f.unlink()
-    lf.run_magic(lf._load(lf.mag_path(name)) + tcl + f"\nsave {d / name}\n", d, "make_fault")
-    mag = d / f"{name}.mag"
-    if not mag.exists():
-        raise RuntimeError(f"fault {fault}: Magic wrote no layout copy")
-    return mag
-
-
-# the senseamp input pair: diffusion bottom y 3.42, first column x 1.40 (left edge 1.275),
-# first gate (INP, M1) x 1.55..2.05, its poly continues down to the INP bar (top y 3.075)
-SA_MISSIZE = "box 1.275um 3.22um 2.20um 3.42um\npaint ndiff\n"
-# the colpath equaliser wires at y 12.31 (+-0.16): BL0's ends at x 1.96, BLN0's starts at 2.14
-CP_SHORT = "box 1.90um 12.15um 2.20um 12.47um\npaint m1\n"
-CP_SPACING = "box 1.96um 12.15um 2.07um 12.47um\npaint m1\n"
-
-
-# the precharge pfet of BL0 drawn at the kit's minimum width 0.42 um (the drawing script run with
-# that one size changed; the schematic keeps 1.26): the macro benches do not fail on it (the
-# restore still fits the cycle: reports/macro_precharge.md), LVS must (a property error on MPC0's W)
-PCH_LINE = "fet MPC0  p $xBL0  $ypc 1.26 0.15 1 $P"
-PCH_MIN_W = 0.42
-
-
-def _draw_variant(name: str, fault: str, old: str, new: str) -> Path:
-    """The block's committed drawing script with one line changed, run in the fault folder."""
-    import shutil
-    d = FAULTS_DIR / fault
-    d.mkdir(parents=True, exist_ok=True)
-    for f in d.glob("*.mag"):
-        f.unlink()
-    src = (lf.mag_dir(name) / f"{name}.tcl").read_text()
-    if src.count(old) != 1:
-        raise RuntimeError(f"fault {fault}: '{old}' not found once in {name}.tcl")
-    (d / f"{name}.tcl").write_text(src.replace(old, new))
-    for f in lf.mag_dir(name).glob("*.tcl"):
-        if f.name != f"{name}.tcl":
-            shutil.copy(f, d / f.name)
-    r = lf.magic(d / f"{name}.tcl", d)
-    (d / "draw.log").write_text(r.stdout + r.stderr)
-    mag = d / f"{name}.mag"
-    if not mag.exists():
-        raise RuntimeError(f"fault {fault}: the drawing script wrote no {name}.mag")
-    return mag
-
-
-def run_fault(fault: str, jobs: int = 2) -> dict:
-    d = FAULTS_DIR / fault
-    if fault == "cp_pch_pfet_min":
-        mag = _draw_variant("colpath", fault, PCH_LINE, PCH_LINE.replace(" 1.26 ", f" {PCH_MIN_W} "))
-        r = lf.lvs("colpath", mag=mag, out=d / "lvs")
-        return {"fault": fault, "check": "lvs", "caught": bool(r["property_errors"]) and not r["pass"],
-                "detail": f"{r['final']}; property errors: {r['property_errors']}", "lvs": r}
-    if fault == "sa_input_missized":
-        r = lf.lvs("senseamp", mag=_edit("senseamp", fault, SA_MISSIZE), out=d / "lvs")
-        return {"fault": fault, "check": "lvs", "caught": r["property_errors"] and not r["pass"],
-                "detail": f"{r['final']}; property errors: {r['property_errors']}", "lvs": r}
-    if fault == "cp_bl_bln_short":
-        r = lf.lvs("colpath", mag=_edit("colpath", fault, CP_SHORT), out=d / "lvs")
-        return {"fault": fault, "check": "lvs", "caught": not r["pass"], "detail": r["final"], "lvs": r}
-    if fault == "cp_m1_spacing":
-        r = lf.drc("colpath", mag=_edit("colpath", fault, CP_SPACING), out=d / "drc", tile=False, jobs=jobs)
-        m, k = r["magic"]["cell"]["count"], r["klayout"]["cell"]["count"]
-        return {"fault": fault, "check": "drc", "caught": m > 0 and k > 0,
-                "detail": f"magic {m}, klayout {k}: {sorted(r['klayout']['cell']['by_rule'])}", "drc": r}
-    if fault == "row_misaligned":
-        r = row(shift={3: 0.46}, out=d, drc=False)
-        c = r["connectivity"]
-        return {"fault": fault, "check": "connectivity", "caught": not c["pass"],
-                "detail": "; ".join(c["errors"][:3]), "row": r}
-    raise KeyError(fault)
-
-
-FAULTS = ["sa_input_missized", "cp_bl_bln_short", "cp_m1_spacing", "row_misaligned", "cp_pch_pfet_min"]
 
 
 def render(name: str, dst: Path | None = None) -> Path:
@@ -333,11 +241,6 @@ def main(argv=None) -> int:
         for e in c["errors"]:
             print("  ", e)
         ok = r["pass"]
-    elif what == "faults":
-        for f in argv[1:] or FAULTS:
-            r = run_fault(f)
-            print(f"{f:18s} {r['check']:12s} {'CAUGHT' if r['caught'] else 'MISSED'}  ({r['detail']})")
-            ok &= r["caught"]
     elif what == "render":
         for b in BLOCKS:
             print(render(b))
