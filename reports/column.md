@@ -73,9 +73,6 @@ Design check, full form only: the same write at ss with the write mux driving on
 | tt | 40 | -0.278 | 4.38 | 13.1 | 13.4 | 10.6 |
 | ss | 40 | -0.366 | 4.36 | 13.1 | 13.5 | 10.1 |
 | ff | 40 | -0.264 | 4.45 | 13.3 | 13.6 | 11 |
-| fault:tt | 40 | -41.6 | 4.51 | 13.5 | 55.1 | 49.3 |
-
-Planted fault (input device M1 at twice its width, netlist copy in build/): 55.1 mV against 30 mV -> FAIL (caught).
 
 ![offset histogram](column_offset_hist.png)
 

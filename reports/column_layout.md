@@ -1,7 +1,7 @@
 # Column periphery layout: colpath + senseamp (issue 10, items 1 and 6)
 
 Runs of 2026-12-16 on this machine (shared, 8 cores, ~8 other sessions). Commands:
-`make drc|lvs|pex BLOCK=colpath|senseamp`, `python -m plaquad.layout.column_layout row|faults|extracted`,
+`make drc|lvs|pex BLOCK=colpath|senseamp`, `python -m plaquad.layout.column_layout row|extracted`,
 `tests/test_05_column_layout.py`.
 
 ## Sign-off
@@ -26,14 +26,19 @@ bit lines joined by abutment alone (32 distinct nets, array BL/BLN c = colpath k
 colpath's SAIN/SAINB = its senseamp's INP/INN, and every rail (PCHB, RSELB0/1, WSEL0/1, WEN, SE,
 VDD, VSS) one net across the 8 instances. ~40 s DRC + ~20 s extraction.
 
-## Planted faults (all CAUGHT, `python -m plaquad.layout.column_layout faults`)
+## Layout faults (patches in tests/faults/, all caught)
 
-| fault | built as | result |
+Each fault is a patch, `tests/faults/<name>.patch` (table: tests/faults/README.md), that
+tests/test_05_column_layout.py applies to a copy of the tree; the check runs in that copy. Run of
+2026-12-17 (`pytest tests/test_05_column_layout.py`, 2 workers):
+
+| fault (patch) | patched | result |
 |---|---|---|
-| sa_input_missized | senseamp copy, M1's first finger 0.20 um wider | LVS: "match uniquely" + property error `w 8.2 vs 8 (2.47 %)` -> FAIL |
-| cp_bl_bln_short | colpath copy, metal1 bridge BL0-BLN0 at the equaliser | LVS: pin matching fails (23 vs 24 devices, 19 vs 20 nets) |
-| cp_m1_spacing | colpath copy, BL0 wire 0.07 um from BLN0's | Magic 2, KLayout 1 (m1.2) |
-| row_misaligned | assembly with colpath 3 moved 0.46 um | connectivity: colpath 3 BL0/BLN0/... not the array's BL6/BLN6/... |
+| senseamp_input_missized | senseamp.mag: M1's first finger 0.20 um wider | LVS: "Circuits match uniquely." + property error `w 8.2 vs 8 (2.47 %)` -> FAIL |
+| cp_bl_bln_short | colpath.mag: metal1 bridge BL0-BLN0 at the equaliser | LVS: "Top level cell failed pin matching." (colpath: netlists do not match) -> FAIL |
+| cp_m1_spacing | colpath.mag: BL0 wire 0.07 um from BLN0's | DRC: Magic 2, KLayout 1 (m1.2) -> FAIL |
+| column_row_misaligned | column_layout.row_tcl: colpath 3 and senseamp 3 placed 0.46 um right | connectivity: colpath 3 BL0/BLN0/BL1/BLN1 not the array's BL6/BLN6/BL7/BLN7, colpath rails split in two nets -> FAIL |
+| cp_pch_pfet_min | colpath.tcl and the colpath.mag it draws: MPC0 at 0.42 um | LVS: property error `w 0.42 vs 1.26` (and failed pin matching) -> FAIL |
 
 ## Extracted vs schematic (block-level column benches)
 

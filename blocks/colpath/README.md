@@ -148,7 +148,8 @@ budget: at a 6 ns cycle the minimum-width pfet would still work, so this fault i
 the row. The drawn 1.26 um keeps 2.9x margin on the restore; the row would catch a minimum pfet
 only at a cycle of ~5 ns or less (CLK-low half < 2.5 ns). (Re-run on the gated macro:
 2.05 / 2.13 ns after the write / read at ss, reports/macro_precharge.md.) A device mis-sized
-this way is a layout fault, and LVS is the check that catches it: `cp_pch_pfet_min`
-(plaquad/layout/column_layout.py, run by tests/test_05_column_layout.py) draws colpath with
-MPC0 at 0.42 um and netgen reports the property error (w 0.42 against 1.26). The row is not
-tightened to catch it: its limit comes from the cycle, not from the fault.
+this way is a layout fault, and LVS is the check that catches it: the patch
+`tests/faults/cp_pch_pfet_min.patch` (applied to a copy of the tree by
+tests/test_05_column_layout.py) draws colpath with MPC0 at 0.42 um and netgen reports the
+property error (w 0.42 against 1.26). The row is not tightened to catch it: its limit comes from
+the cycle, not from the fault.

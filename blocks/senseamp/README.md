@@ -62,16 +62,20 @@ as the default solver, checked seed by seed; ~1.4x faster on the extracted netli
 
 Same deck, same seeds; only the included netlist differs (tests/test_05_sense_offset_pex.py holds
 them equal). Report: `reports/sense_offset_pex.md`. Full form (40 seeds x 3 corners extracted +
-the same on the schematic + the fault): 4.3 min wall, 2 ngspice at a time, ~105 s per extracted
-corner, ~22 s per schematic corner. CI: 10 seeds at tt, extracted good and faulty, ~30-60 s.
+the same on the schematic): 5.5 min wall on the shared machine (331 s, 2026-12-17), 2 ngspice at
+a time, 150-180 s per extracted corner, 34-47 s per schematic corner. CI: 10 seeds at tt on the
+extracted senseamp, ~30-60 s.
 
-Planted faults: (1) schematic, M1 at twice its width in a netlist copy in build/
-(`bench_column.faulty_senseamp`) → ~43 mV → the row fails; (2) **layout**, `sa_input_2w`
-(`plaquad/planted/senseamp_layout_faults.py`): M1 drawn twice as wide in a copy of senseamp.mag
-(everything above the input pair stretched up 2.0 um with Magic `stretch`, the diffusion under
-M1's four fingers extended by 2.0 um; extracted: 4 x W 4.0 against M2's 4 x 2.0), extracted and
-run in the same deck at tt: mean −44.9 mV, |mean| + 3σ = 55.7 mV over 40 seeds → FAIL (LVS also
-flags it as a property error on M1's W).
+Faults that the offset row must catch are patches in `tests/faults/` (table:
+`tests/faults/README.md`), each applied by its test to a copy of the tree, never to the product:
+`senseamp_m1_2w` (schematic: M1 at twice its width in `senseamp.sch`; the schematic bench, 10 seeds
+at tt, tests/test_03_column.py) and `sa_input_2w` (layout: M1 drawn twice as wide in
+`senseamp.mag`, everything above the input pair moved up 2.0 um with Magic `stretch` and the
+diffusion under M1's four fingers extended by 2.0 um; extracted 4 x W 4.0 against M2's 4 x 2.0;
+the extracted bench, 10 seeds at tt, tests/test_05_sense_offset_pex.py). A 40-seed run of the
+layout fault before it became a patch (2026-12-16) gave mean −44.9 mV, |mean| + 3σ = 55.7 mV,
+against the 30 mV limit. The layout patch `senseamp_input_missized` (M1's first finger 0.20 um
+wider) is caught by LVS as a property error on M1's W (tests/test_05_column_layout.py).
 
 ## Layout
 
