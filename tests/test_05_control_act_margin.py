@@ -1,16 +1,18 @@
 """The control's cycle start must survive load on ACT (defect 2 of 2026-12-16): with 5x the
 extracted ACT wire capacitance added on ACT of the devices-only LVS extraction of the layout, a
 read cycle still starts at tt, ss and ff. Planted fault: the pre-fix start pulse (minimum-L CLK
-delay chain, 0.84 um set pfet) on the schematic netlist must fail the same load."""
+delay chain, 0.84 um set pfet), a patch of control.sch (tests/faults/control_weak_start.patch)
+applied to a copy of the tree, must fail the same load on the copy's schematic netlist."""
 from __future__ import annotations
 
 import math
 
 import pytest
 
-from plaquad.benches import bench_periphery as bp
+import fault_tree as ft
 from plaquad.benches import control_act_margin as am
 from plaquad.flow import layout_flow as lf
+from plaquad.flow.paths import BUILD_ROOT
 
 # CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
 pytestmark = pytest.mark.cost(1.4)
@@ -35,7 +37,12 @@ def test_act_load_margin_on_extracted_layout(load_ff):
 
 
 def test_planted_weak_start_pulse_fails(load_ff):
-    txt = am.weak_start(bp.library().read_text())
-    res = am.run("sch", ("tt",), text=txt, tag="_weak", cacts=(0, load_ff))
-    assert res["tt"][0], "the weak start must still start unloaded (else the fault tests nothing)"
-    assert not res["tt"][load_ff], res
+    # the load comes from the committed layout's extraction, which the patch (control.sch only)
+    # cannot change; the copy simulates its own schematic netlist
+    tree = ft.fault_tree("control_weak_start", BUILD_ROOT / "faults")
+    res = ft.run_py(tree, "import json\nfrom plaquad.benches import control_act_margin as am\n"
+                          f"r = am.run('sch', ('tt',), tag='_weak', cacts=(0, {load_ff!r}))['tt']\n"
+                          "print(json.dumps([[k, v] for k, v in r.items()]))")
+    started = {k: v for k, v in res}
+    assert started[0], "the weak start must still start unloaded (else the fault tests nothing)"
+    assert not started[load_ff], started

@@ -1,18 +1,20 @@
 """Control block layout (blocks/control/mag): the drawing scripts are the source, the replica
 cell is the QCCM12T drawing with I2/I4 tied to VDD, DRC (Magic drc(full) hierarchical and
 flattened + the kit's KLayout deck), LVS (unique, no property errors, pins), R+C PEX, and four
-planted faults (replica WL tie open, replica bit line open, detector nfet mis-sized, metal2
-spacing).  About 1 min on 2 cores; output under build/control and build/faults/control_*."""
+planted faults, each a patch of tests/faults/ applied to a copy of the tree (replica WL tie open,
+replica bit line open, detector nfet drawn too wide, metal2 spacing): the same LVS or DRC run in
+the copy must fail.  About 1 min on 2 cores; output under build/control and build/faults/control_*."""
 from __future__ import annotations
 
 import re
 
 import pytest
 
-from plaquad.planted import control_faults
+import fault_tree as ft
 from plaquad.layout import control_layout as cl
 from plaquad.flow import layout_flow as lf
 from plaquad.flow.netlist import ROOT, cell_netlist, xschem_netlist
+from plaquad.flow.paths import BUILD_ROOT
 
 PINS = ["CLK", "CE", "WE", "PCHB", "WLEN", "SE", "WEN_DRV", "LHOLD", "RBL", "VDD", "VSS"]
 
@@ -133,14 +135,44 @@ def test_size_and_area(drc):
     assert w * h < 0.04e6
 
 
-@pytest.mark.parametrize("fault", control_faults.FAULTS)
-def test_planted_fault_caught(fault):
-    r = control_faults.run_fault(fault)
-    assert r["caught"], r["detail"]
-    if fault == "detector_wide":
-        assert r["lvs"]["property_errors"]
-    elif fault == "m2_spacing":
-        assert "m2.2" in r["drc"]["klayout"]["cell"]["by_rule"]
-        assert any("Metal2 spacing" in w for w in r["drc"]["magic"]["cell"]["why"])
+# ---------------------------------------------------------------- planted faults (tests/faults/)
+# what runs in the patched copy: the LVS or DRC of the block, as for the committed layout
+LVS = """import json
+from plaquad.flow import layout_flow as lf
+r = lf.lvs("control")
+print(json.dumps({k: r[k] for k in ("pass", "final", "property_errors", "reasons")}))
+"""
+# the writer's script of the copy (its writer is the patched one), drawn, then the same LVS
+DRAWN_LVS = """import json
+from pathlib import Path
+from plaquad.layout import control_layout as cl
+from plaquad.flow import layout_flow as lf
+from plaquad.flow.netlist import cell_netlist
+o, insts, labels, info = cl.layout(cell_netlist("control", lvs=True))
+cl.write_tcl(o, insts, labels, info, cl.MAGDIR / "control.tcl")
+r = lf.lvs("control", mag=Path(lf.draw("control")["drawn"]))
+print(json.dumps({k: r[k] for k in ("pass", "final", "property_errors", "reasons")}))
+"""
+DRC = """import json
+from plaquad.flow import layout_flow as lf
+r = lf.drc("control", tile=False)
+m, k = r["magic"]["cell"], r["klayout"]["cell"]
+print(json.dumps({"pass": r["pass"], "magic": m["count"], "magic_why": m["why"], "klayout": k["count"],
+                  "klayout_rules": sorted(k["by_rule"])}))
+"""
+FAULTS = {"control_rep_wl_tie_open": LVS, "control_rbl_open": LVS, "control_detector_wide": DRAWN_LVS,
+          "control_m2_spacing": DRC}
+
+
+@pytest.mark.parametrize("name", list(FAULTS))
+def test_planted_fault_caught(name):
+    r = ft.run_py(ft.fault_tree(name, BUILD_ROOT / "faults"), FAULTS[name])
+    assert not r["pass"], f"{name}: not caught ({r})"
+    if name == "control_detector_wide":
+        assert r["property_errors"], r
+    elif name == "control_m2_spacing":
+        assert r["magic"] > 0 and r["klayout"] > 0, r
+        assert "m2.2" in r["klayout_rules"], r
+        assert any("Metal2 spacing" in w for w in r["magic_why"]), r
     else:
-        assert not r["lvs"]["final"].startswith("Circuits match uniquely")
+        assert not r["final"].startswith("Circuits match uniquely"), r

@@ -132,13 +132,3 @@ def act_wire_ff() -> float:
             tot += float(v[:-1]) if v[-1] in "fF" else float(v) * 1e15
     return tot
 
-
-def weak_start(text: str) -> str:
-    """Planted fault: the start pulse and set pfet as before the 2026-12-16 fix (CLK delay
-    stages DC1..DC4 at L 0.15, XMP_GA_0 at W 0.84)."""
-    for k in range(1, 5):
-        text, n = re.subn(rf"^(XM[NP]_DC{k}\s.*\bL=)0\.5\b", r"\g<1>0.15", text, flags=re.M)
-        assert n == 2, f"DC{k} not found at L 0.5"
-    text, n = re.subn(r"^(XMP_GA_0\s.*\bW=)2\.52\b", r"\g<1>0.84", text, flags=re.M)
-    assert n == 1, "XMP_GA_0 not found at W 2.52"
-    return text

@@ -99,7 +99,8 @@ bitlines are restored) at tt, ss 1.62 V 125 C and ff 1.98 V -40 C, both stored v
 
 ## Planted fault
 
-`replica_half`: 8 of the 14 idle replica cells removed from a copy of the netlist and the
+`replica_half` (a patch of tests/faults/, applied to a copy of the tree; the table of every planted
+fault is tests/faults/README.md): 8 of the 14 idle replica cells removed from the netlist and the
 replica wire capacitance halved in the bench: SE fires early. Here the differential at SE
 drops by ~58 % (e.g. ss 368 -> 154 mV) but stays above 100 mV, because this bench is optimistic;
 on the whole macro the same fault gives 57-67 mV and the bl_swing row FAILS (tests/test_06).
@@ -161,10 +162,14 @@ Floor plan (left to right):
 Run times on this (shared, loaded) machine: draw 1 s, DRC 7 s, LVS 2 s, PEX 2 s; the test file
 (12 tests) 23-30 s, 0.4 GB.
 
-Planted faults (`python -m plaquad.planted.control_faults`, run by the test), all caught:
-`rep_wl_tie_open` (row 2's WL-to-VSS tie erased) LVS fails; `rbl_open` (RBL metal2 cut between rows
-7 and 8) LVS fails; `detector_wide` (the writer fed XMN_DN at 2.00 um instead of 1.68) LVS property
-error; `m2_spacing` (metal2 island 0.07 um from the VSS strap) Magic 2 / KLayout 2 errors (m2.2).
+Planted faults (patches in tests/faults/, each applied to a copy of the tree by
+tests/test_05_control_layout.py, which runs the same LVS or DRC there), all caught:
+`control_rep_wl_tie_open` (row 2's WL-to-VSS tie cut in control.mag) LVS fails; `control_rbl_open`
+(RBL metal2 cut between rows 7 and 8) LVS fails; `control_detector_wide` (the writer draws XMN_DN at
+2.00 um instead of 1.68) LVS property error; `control_m2_spacing` (metal2 island 0.07 um from the VSS
+strap) Magic 2 / KLayout 2 errors (m2.2). The pre-fix start pulse of item 2 below
+(`control_weak_start`, a patch of control.sch) fails the ACT-load margin
+(tests/test_05_control_act_margin.py).
 
 ### Extracted control in its bench (`python -m plaquad.benches.control_pex_bench`)
 

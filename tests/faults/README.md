@@ -21,3 +21,8 @@ no fault switch is left in `plaquad/`.
 
 | fault | design | patched | expected catcher | test |
 |---|---|---|---|---|
+| control_rep_wl_tie_open | block control (layout) | blocks/control/mag/control.mag | LVS of control: no unique match | tests/test_05_control_layout.py::test_planted_fault_caught[control_rep_wl_tie_open] |
+| control_rbl_open | block control (layout) | blocks/control/mag/control.mag | LVS of control: no unique match | tests/test_05_control_layout.py::test_planted_fault_caught[control_rbl_open] |
+| control_detector_wide | block control (layout writer) | plaquad/layout/control_layout.py | LVS of control: property error on XMN_DN W | tests/test_05_control_layout.py::test_planted_fault_caught[control_detector_wide] |
+| control_m2_spacing | block control (layout) | blocks/control/mag/control.mag | Magic drc(full) and KLayout deck: m2.2 | tests/test_05_control_layout.py::test_planted_fault_caught[control_m2_spacing] |
+| control_weak_start | block control (schematic) | blocks/control/xschem/control.sch | control_act_margin: no cycle start at tt with 5x the ACT wire C | tests/test_05_control_act_margin.py::test_planted_weak_start_pulse_fails |
