@@ -4,15 +4,9 @@
            the array's left edge x = -2.0, same y origin): Magic drc(full) and the kit's KLayout
            deck on the pair, and every WL<r> port of the rowdec on the same extracted net as the
            array's WL<r> port (a net check from the hierarchical extraction, not a label match).
-  faults   planted, built only under build/faults/rowdec_<fault>/:
-             wl_open      flattened copy with WL5's metal1 cut between its driver and its pin
-                          -> LVS must fail
-             wl_swap      flattened copy with the WL3 / WL4 pin labels exchanged (a decoder that
-                          selects the wrong row) -> LVS must fail
-             abut_shift   rowdec placed 0.30 um low against the array -> the abutment check
-                          must fail (its WLs miss the array's WL pins)
+  pex_timing  tb_rowdec on the schematic and on the extracted (C only) rowdec, per corner.
 
-    python -m plaquad.layout.rowdec_layout abut|faults
+    python -m plaquad.layout.rowdec_layout abut|pex_timing
 """
 from __future__ import annotations
 
@@ -41,15 +35,15 @@ def _instance_nodes(spice: str, inst: str) -> list[str]:
     return m.group(1).split()[:-1]
 
 
-def abut(dy: float = 0.0, out: Path | None = None, drc: bool = True) -> dict:
-    """Place rowdec and array as the top level will (rowdec dy um off in y for the planted
-    fault), check both DRC decks on the pair and that WL<r> of both are one net."""
+def abut(out: Path | None = None, drc: bool = True) -> dict:
+    """Place rowdec and array as the top level will, check both DRC decks on the pair (unless
+    drc is False) and that WL<r> of both are one net."""
     out = out or lf.out_dir(NAME, "abut")
     top = "rowdec_array"
     xr = ARRAY_LEFT - rowdec_width()
     script = (f"cellname create {top}\nload {top}\n"
               "box 0 0 0 0\ngetcell array child 0 0 parent 0 0\nidentify xarr\n"
-              f"getcell {NAME} child 0 0 parent {xr:.3f}um {dy:.3f}um\nidentify xrd\n"
+              f"getcell {NAME} child 0 0 parent {xr:.3f}um 0um\nidentify xrd\n"
               f"select top cell\nsave {top}\n"
               f"extract all\next2spice lvs\next2spice -o {top}.spice\n")
     lf.run_magic(script, out, "abut")
@@ -59,7 +53,7 @@ def abut(dy: float = 0.0, out: Path | None = None, drc: bool = True) -> dict:
     rd = dict(zip(rd_pins, _instance_nodes(sp, "xrd")))
     ar = dict(zip(ar_pins, _instance_nodes(sp, "xarr")))
     joined = [r for r in range(16) if rd[f"WL{r}"] == ar[f"WL{r}"]]
-    res = {"dy": dy, "wl_joined": joined, "wl_ok": len(joined) == 16}
+    res = {"wl_joined": joined, "wl_ok": len(joined) == 16}
     if drc:
         d = lf.drc(top, mag=out / f"{top}.mag", out=out)
         res["drc"] = {k: v["count"] for k, v in d["magic"].items()} | \
@@ -67,54 +61,6 @@ def abut(dy: float = 0.0, out: Path | None = None, drc: bool = True) -> dict:
         res["drc_pass"] = d["pass"]
     res["pass"] = res["wl_ok"] and res.get("drc_pass", True)
     return res
-
-
-# ------------------------------------------------------------------ planted faults
-def _flat_copy(fault: str, edit: str) -> Path:
-    """A flattened copy of rowdec (cell rowdec, in build/faults/) with `edit` (Magic Tcl, array
-    coordinates in um) applied; the source .mag files are never touched."""
-    d = lf.BUILD / "faults" / f"{NAME}_{fault}"
-    d.mkdir(parents=True, exist_ok=True)
-    script = (f"load {lf.mag_path(NAME).with_suffix('')}\nselect top cell\nflatten {NAME}_f\n"
-              f"load {NAME}_f\n{edit}\nselect top cell\nsave {NAME}_f\n")
-    lf.run_magic(script, d, "fault")
-    # a .mag holds no cell name of its own: the copy becomes cell rowdec by its file name
-    (d / f"{NAME}_f.mag").replace(d / f"{NAME}.mag")
-    return d / f"{NAME}.mag"
-
-
-def _wl_y(r: int) -> float:
-    """Centre height of WL<r>'s metal1 (0.43-0.66 um in the row, odd rows mirrored)."""
-    y0 = 3.485 * r + 0.30 * (r // 2)
-    return y0 + (3.485 - 0.545 if r % 2 else 0.545)
-
-
-def fault_wl_open() -> Path:
-    x = rowdec_width() - 1.30     # on the driver's WL metal1, right of its n-fingers
-    y = _wl_y(5)
-    return _flat_copy("wl_open", f"box {x:.3f}um {y-0.2:.3f}um {x+0.3:.3f}um {y+0.2:.3f}um\nerase m1")
-
-
-def fault_wl_swap() -> Path:
-    x1, x2 = rowdec_width() - 0.2, rowdec_width()
-    y3, y4 = _wl_y(3), _wl_y(4)
-
-    def relabel(y: float, text: str) -> str:
-        return (f"box {x1:.3f}um {y-0.2:.3f}um {x2:.3f}um {y+0.2:.3f}um\nselect clear\n"
-                f"select area label\nsetlabel text {text}\n")
-    edit = relabel(y3, "WLX") + relabel(y4, "WL3") + relabel(y3, "WL4")
-    return _flat_copy("wl_swap", edit)
-
-
-def run_fault(fault: str) -> dict:
-    d = lf.BUILD / "faults" / f"{NAME}_{fault}"
-    if fault == "abut_shift":
-        r = abut(dy=-0.30, out=lf.out_dir("faults", f"{NAME}_{fault}"), drc=False)
-        return {"fault": fault, "caught": not r["wl_ok"], "detail": f"WL joined in rows {r['wl_joined']}"}
-    mag = {"wl_open": fault_wl_open, "wl_swap": fault_wl_swap}[fault]()
-    sch = lf.xschem_netlist(lf.sch_of(NAME), d / "sch", lvs=True)
-    r = lf.lvs(NAME, mag=mag, sch_netlist=sch, out=d / "lvs")
-    return {"fault": fault, "caught": not r["pass"], "detail": r["final"], "lvs": r}
 
 
 # ------------------------------------------------------------------ extracted vs schematic
@@ -174,9 +120,6 @@ def pex_timing(corners=("tt", "ss", "ff"), jobs: int = 2) -> list[dict]:
     return res
 
 
-FAULTS = ("wl_open", "wl_swap", "abut_shift")
-
-
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     what = argv[0] if argv else "abut"
@@ -192,12 +135,8 @@ def main(argv=None) -> int:
         print(f"rowdec | array abutment: WL joined {len(r['wl_joined'])}/16; DRC {r['drc']}")
         print("  ABUT", "PASS" if r["pass"] else "FAIL")
         return 0 if r["pass"] else 1
-    ok = True
-    for f in FAULTS:
-        r = run_fault(f)
-        print(f"{f:11s} {'CAUGHT' if r['caught'] else 'MISSED'}  {r['detail']}")
-        ok &= r["caught"]
-    return 0 if ok else 1
+    print(f"unknown step {what!r}: abut | pex_timing [corner ...]")
+    return 2
 
 
 if __name__ == "__main__":

@@ -73,8 +73,8 @@ WLEN high while the address changes 0101 -> 1010 (address -> WL, the predecode p
 
 ## Planted fault
 
-`wl_pfet_min` (built in build/periphery/net/lib_wl_pfet_min.spice, never in the source): the WL
-driver's output pfet shrunk to W = 0.42, nf = 1. At ss the WL no longer reaches half VDD before
+`wl_pfet_min` (a patch of tests/faults/, applied to a copy of the tree; the table of every planted
+fault is tests/faults/README.md): the WL driver's output pfet shrunk to W = 0.42, nf = 1. At ss the WL no longer reaches half VDD before
 the replica-timed SE: the bl_swing row fails (and there is no valid read); see
 `reports/periphery.md`.
 
@@ -159,7 +159,8 @@ PEX netlists.
 **Tests** `tests/test_05_rowdec_layout.py` (14 tests, 88 s on a loaded machine): the scripts draw
 the committed .mag files; DRC (both decks) 0 and LVS unique match for rowdec, rowdec_drv,
 rowdec_pre; the drivers are one array row high and the block as high as the array; the abutment
-check. Planted faults (built in `build/faults/rowdec_*`, never in the source), each seen failing:
-`wl_open` (WL5 metal1 cut between driver and pin: LVS "Top level cell failed pin matching"),
-`wl_swap` (WL3 / WL4 pin labels exchanged: LVS fails), `abut_shift` (rowdec 0.30 um low against
-the array: no WL joins its array pin).
+check. Planted faults (patches in tests/faults/, each applied to a copy of the tree where the same
+check runs), each seen failing: `rowdec_wl_open` (rowdec.tcl flattens row 5's driver and cuts its WL
+metal1 between driver and pin: LVS "Top level cell failed pin matching"), `rowdec_wl_swap` (WL3 / WL4
+pin labels exchanged in rowdec.mag: LVS fails), `rowdec_abut_shift` (the abutment check places the
+rowdec 0.30 um low against the array: no WL joins its array pin).

@@ -26,3 +26,6 @@ no fault switch is left in `plaquad/`.
 | control_detector_wide | block control (layout writer) | plaquad/layout/control_layout.py | LVS of control: property error on XMN_DN W | tests/test_05_control_layout.py::test_planted_fault_caught[control_detector_wide] |
 | control_m2_spacing | block control (layout) | blocks/control/mag/control.mag | Magic drc(full) and KLayout deck: m2.2 | tests/test_05_control_layout.py::test_planted_fault_caught[control_m2_spacing] |
 | control_weak_start | block control (schematic) | blocks/control/xschem/control.sch | control_act_margin: no cycle start at tt with 5x the ACT wire C | tests/test_05_control_act_margin.py::test_planted_weak_start_pulse_fails |
+| rowdec_wl_open | block rowdec (drawing script) | blocks/rowdec/mag/rowdec.tcl | LVS of rowdec: no unique match | tests/test_05_rowdec_layout.py::test_planted_fault_caught[rowdec_wl_open] |
+| rowdec_wl_swap | block rowdec (layout) | blocks/rowdec/mag/rowdec.mag | LVS of rowdec: pin matching fails | tests/test_05_rowdec_layout.py::test_planted_fault_caught[rowdec_wl_swap] |
+| rowdec_abut_shift | block rowdec (abutment check) | plaquad/layout/rowdec_layout.py | rowdec_layout.abut: fewer than 16 WL nets joined | tests/test_05_rowdec_layout.py::test_planted_fault_caught[rowdec_abut_shift] |
