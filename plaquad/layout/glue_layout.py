@@ -279,51 +279,6 @@ def write(name: str) -> Path:
     return dst
 
 
-# ---- planted faults (copies under build/faults/<name>_<fault>/, never the source) -----------------
-def _drop_first(pat: str):
-    def edit(tcl: str) -> str:
-        new, n = re.subn(pat, "", tcl, count=1, flags=re.M)
-        if n != 1:
-            raise RuntimeError(f"fault edit found no line matching {pat!r}")
-        return new
-    return edit
-
-
-def _add_before_save(extra: str):
-    return lambda tcl: tcl.replace("property FIXED_BBOX", extra + "\nproperty FIXED_BBOX", 1)
-
-
-FAULTS = {
-    # the output pin's label removed: LVS must see a pin missing
-    "pin_label_missing": ("pq_dlat", _drop_first(r"^lab Q .*\n")),
-    # the first via1 of the drawing removed: one terminal floats off its track (an open)
-    "via_open": ("pq_dlat", _drop_first(r"^r via1 .*\n")),
-    # a metal2 island 0.07 um beside the first track: a spacing error for both decks
-    "m2_spacing": ("pq_outlat", None),
-}
-
-
-def draw_fault(fault: str) -> tuple[str, Path]:
-    """Draw a faulty copy of a cell; return (cell name, path of the .mag)."""
-    name, edit = FAULTS[fault]
-    tcl = (ROOT / "blocks" / CELLS[name][0] / "mag" / f"{name}.tcl").read_text()
-    if edit is None:   # m2_spacing: place the island from the first metal2 track's coordinates
-        m = re.search(r"^r m2 (\S+) (\S+) (\S+) (\S+)$", tcl, re.M)
-        x1, y1, x2, y2 = map(float, m.groups())
-        edit = _add_before_save(f"r m2 {x1:.3f} {y2 + 0.07:.3f} {x1 + 0.5:.3f} {y2 + 0.30:.3f}")
-    d = BUILD_ROOT / "faults" / f"{name}_{fault}"
-    d.mkdir(parents=True, exist_ok=True)
-    for f in d.glob("*.mag"):
-        f.unlink()
-    (d / f"{name}.tcl").write_text(edit(tcl))
-    from plaquad.flow.layout_flow import magic
-    r = magic(f"{name}.tcl", d)
-    mag = d / f"{name}.mag"
-    if not mag.exists():
-        raise RuntimeError(f"fault {fault}: no layout drawn\n{r.stdout[-1500:]}{r.stderr[-1500:]}")
-    return name, mag
-
-
 if __name__ == "__main__":
     for n in sys.argv[1:] or list(CELLS):
         print(write(n))

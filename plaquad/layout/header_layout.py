@@ -269,38 +269,6 @@ def make() -> Header:
     return h
 
 
-# ---- planted fault (a copy under build/faults/header_<fault>/, never the source) ---------------
-def _short_finger(tcl: str) -> str:
-    """The first main-pfet finger's diffusion 1 um shorter: MHDR 38.6 instead of 39.6 um."""
-    x1 = len(INVERTERS) * SLOT / 1000
-    lines = tcl.splitlines(keepends=True)
-    for i, ln in enumerate(lines):
-        t = ln.split()
-        if t[:2] == ["r", "pdiff"] and float(t[2]) >= x1:
-            t[3] = f"{float(t[3]) + 1.0:.3f}"
-            lines[i] = " ".join(t) + "\n"
-            return "".join(lines)
-    raise RuntimeError("no main-pfet diffusion in the script")
-
-
-FAULTS = {"mhdr_finger_short": _short_finger}
-
-
-def draw_fault(fault: str) -> Path:
-    """Draw a faulty copy of the header; return the path of its .mag."""
-    from plaquad.flow.layout_flow import magic
-    d = BUILD_ROOT / "faults" / f"{NAME}_{fault}"
-    d.mkdir(parents=True, exist_ok=True)
-    for f in d.glob("*.mag"):
-        f.unlink()
-    (d / f"{NAME}.tcl").write_text(FAULTS[fault]((ROOT / "blocks" / NAME / "mag" / f"{NAME}.tcl").read_text()))
-    r = magic(f"{NAME}.tcl", d)
-    mag = d / f"{NAME}.mag"
-    if not mag.exists():
-        raise RuntimeError(f"fault {fault}: no layout drawn\n{r.stdout[-1500:]}{r.stderr[-1500:]}")
-    return mag
-
-
 def write() -> Path:
     dst = ROOT / "blocks" / NAME / "mag" / f"{NAME}.tcl"
     dst.write_text(make().tcl())

@@ -122,8 +122,8 @@ device stays (mret_study in reports/header.md has all five options at the four s
 Limits: **100 ns** where the macro's benches run (tt 27 C, ss 125 C, ff -40 C and ff 85 C: their
 sleep/wake bench sleeps 200 ns and reads VDDA at its end; measured 32 / 19 / 65 / 20 ns), and
 **1 us** at every point of the grid (new: the hand analysis above; 1 us x 5 nA x 1.98 V = 10 fJ,
-0.3 % of a cycle's recharge). The planted MRET at L 0.25 fails both (589 ns at ff -40 C; 2.1 us at
-ss -40 C 1.98 V). The header's CACE datasheet measures the entry as its own figure (limit 1 us) and
+0.3 % of a cycle's recharge). The planted MRET at L 0.25 (tests/faults/header_mret_l025.patch) fails both (589 ns at
+ff -40 C; 2.1 us at ss -40 C 1.98 V). The header's CACE datasheet measures the entry as its own figure (limit 1 us) and
 reads the sleep level at the end of a 2 us sleep: its earlier window (90-99 ns after SLEEP) read
 the entry, not the level (1.071 V at ss -40 C 1.98 V on its 2.2 pF + 1 Mohm load). Its leakage
 load is now the array's, per temperature: one 1 Mohm (1 uA) at every temperature held VDDA at
@@ -226,4 +226,6 @@ overlap the rail column's mcon). `plaquad.mag` changed only in timestamps.
   KLayout sky130A_mr.drc 0, LVS "Circuits match uniquely", no property errors; PEX 20 devices,
   371 R, 203 C; extracted wiring C: VDDA 11.0 fF, VRET 1.9 fF, SLEEP 1.3 fF. With the header then
   the macro: `make drc BLOCK=plaquad` 0 / 0 (cell and flat), `make lvs BLOCK=plaquad` unique, no
-  property errors. Planted fault: one main-pfet finger 1 um short (38.6 um) fails LVS on W.
+  property errors. Planted fault (tests/faults/header_mhdr_finger_short.patch on header.tcl, drawn in a
+  copy of the tree by tests/test_04_glue_header_faults.py): one main-pfet finger 1 um short (38.6 um)
+  fails LVS on W.

@@ -29,3 +29,7 @@ no fault switch is left in `plaquad/`.
 | rowdec_wl_open | block rowdec (drawing script) | blocks/rowdec/mag/rowdec.tcl | LVS of rowdec: no unique match | tests/test_05_rowdec_layout.py::test_planted_fault_caught[rowdec_wl_open] |
 | rowdec_wl_swap | block rowdec (layout) | blocks/rowdec/mag/rowdec.mag | LVS of rowdec: pin matching fails | tests/test_05_rowdec_layout.py::test_planted_fault_caught[rowdec_wl_swap] |
 | rowdec_abut_shift | block rowdec (abutment check) | plaquad/layout/rowdec_layout.py | rowdec_layout.abut: fewer than 16 WL nets joined | tests/test_05_rowdec_layout.py::test_planted_fault_caught[rowdec_abut_shift] |
+| header_mhdr_finger_short | block header (drawing script) | blocks/header/mag/header.tcl | LVS of header: property error on MHDR W | tests/test_04_glue_header_faults.py::test_planted_fault_caught[header_mhdr_finger_short] |
+| pq_dlat_pin_label_missing | cell pq_dlat, I/O glue (drawing script) | blocks/plaquad/mag/pq_dlat.tcl | LVS of pq_dlat fails | tests/test_04_glue_header_faults.py::test_planted_fault_caught[pq_dlat_pin_label_missing] |
+| pq_dlat_via_open | cell pq_dlat, I/O glue (drawing script) | blocks/plaquad/mag/pq_dlat.tcl | LVS of pq_dlat fails | tests/test_04_glue_header_faults.py::test_planted_fault_caught[pq_dlat_via_open] |
+| pq_outlat_m2_spacing | cell pq_outlat, I/O glue (drawing script) | blocks/plaquad/mag/pq_outlat.tcl | Magic drc(full) and KLayout deck: m2.2 | tests/test_04_glue_header_faults.py::test_planted_fault_caught[pq_outlat_m2_spacing] |
