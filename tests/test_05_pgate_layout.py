@@ -2,15 +2,15 @@
 (plaquad/layout/pgate_layout.py, from the LVS netlist of pgate.sch) and draws the committed pgate.mag;
 Magic drc(full) 0 and the kit's KLayout deck 0; netgen LVS unique, no property errors, the
 header's 40 fingers adding up to the schematic's 320 um; R+C PEX with each capacitance once.
-Planted faults (copies in build/faults/pgate_*): one via1 strip of a VDDP header column removed
-(that column floats: LVS), the HG metal3 jumper removed (header gate open: LVS), a metal2 island
-0.07 um beside a VDD strap (both decks). About 1 min on 2 cores."""
+Planted faults, each a patch of pgate's drawing script (tests/faults/pgate_*.patch) applied to a copy
+of the tree and drawn there: the via1 strips of a VDDP header column removed (that column floats:
+LVS), the HG metal3 jumper removed (header gate open: LVS), a metal2 island 0.07 um from a metal2
+track (both decks). About 1 min on 2 cores."""
 from __future__ import annotations
-
-import re
 
 import pytest
 
+import fault_tree as ft
 from plaquad.flow import layout_flow as lf
 from plaquad.layout import pgate_layout as pl
 from plaquad.flow.netlist import ROOT, xschem_netlist
@@ -58,58 +58,28 @@ def test_pex_capacitance_once():
     assert p["resistors"] > 100 and p["capacitors"] > 100
 
 
-# ---------------------------------------------------------------- planted faults
-def _via_open(t: str) -> str:
-    """Every via1 strip of the second header column (a VDDP drain column, fingers 0 and 1) removed:
-    its metal1 column no longer reaches the VDDP straps."""
-    vias = [m for m in re.finditer(r"^r via1 (\S+) (\S+) (\S+) (\S+)\n", t, re.M)
-            if float(m.group(4)) - float(m.group(2)) > 1.0]          # the header's strips (straps 1.55 um)
-    xs = sorted({m.group(1) for m in vias}, key=float)
-    col = xs[2]                                                      # left tap bar, column 0 (VDD), column 1 (VDDP)
-    gone = [m.group(0) for m in vias if m.group(1) == col]
-    assert len(gone) == 2, gone
-    for g in gone:
-        t = t.replace(g, "", 1)
-    return t
+# ---------------------------------------------------------------- planted faults (tests/faults/)
+# the copy's drawing script (the patched one) drawn, then the check of the committed layout
+LVS = """import json
+from pathlib import Path
+from plaquad.flow import layout_flow as lf
+r = lf.lvs("pgate", mag=Path(lf.draw("pgate")["drawn"]))
+print(json.dumps({k: r[k] for k in ("pass", "final", "property_errors", "reasons")}))
+"""
+DRC = """import json
+from pathlib import Path
+from plaquad.flow import layout_flow as lf
+r = lf.drc("pgate", mag=Path(lf.draw("pgate")["drawn"]))
+m, k = r["magic"]["cell"], r["klayout"]["cell"]
+print(json.dumps({"pass": r["pass"], "magic": m["count"], "klayout": k["count"], "klayout_rules": sorted(k["by_rule"])}))
+"""
+FAULTS = {"pgate_via_open": LVS, "pgate_hg_jumper_open": LVS, "pgate_m2_spacing": DRC}
 
 
-def _jumper_open(t: str) -> str:
-    """The metal3 jumper that carries HG from the logic row to the header gate bar removed."""
-    x = pl.build()[2]["jumpers"]["HG"]
-    new, n = re.subn(rf"^r m3 {(x - 170) / 1000:.3f} .*\n", "", t, flags=re.M)
-    assert n == 1, "HG jumper not found"
-    return new
-
-
-def _m2_spacing(t: str) -> str:
-    m = re.search(r"^r m2 (\S+) (\S+) (\S+) (\S+)$", t, re.M)
-    x1, y1, x2, y2 = map(float, m.groups())
-    return t.replace("property FIXED_BBOX", f"r m2 {x1:.3f} {y2 + 0.07:.3f} {x1 + 0.5:.3f} {y2 + 0.30:.3f}\nproperty FIXED_BBOX", 1)
-
-
-FAULTS = {"via_open": _via_open, "hg_jumper_open": _jumper_open, "m2_spacing": _m2_spacing}
-
-
-def draw_fault(fault: str):
-    d = BUILD_ROOT / "faults" / f"pgate_{fault}"
-    d.mkdir(parents=True, exist_ok=True)
-    for f in d.glob("*.mag"):
-        f.unlink()
-    (d / "pgate.tcl").write_text(FAULTS[fault](TCL.read_text()))
-    lf.magic("pgate.tcl", d)
-    assert (d / "pgate.mag").exists()
-    return d / "pgate.mag"
-
-
-@pytest.mark.parametrize("fault", list(FAULTS))
-def test_planted_fault_caught(fault):
-    mag = draw_fault(fault)
-    out = lf.out_dir("faults", "pgate_" + fault)
-    if fault == "m2_spacing":
-        r = lf.drc("pgate", mag=mag, out=out)
-        assert r["magic"]["cell"]["count"] > 0 and r["klayout"]["cell"]["count"] > 0
-        assert any("m2.2" in k for k in r["klayout"]["cell"]["by_rule"]), r["klayout"]["cell"]["by_rule"]
-    else:
-        sch = xschem_netlist(lf.sch_of("pgate"), out / "sch", lvs=True)
-        r = lf.lvs("pgate", mag=mag, sch_netlist=sch, out=out)
-        assert not r["pass"], f"{fault}: LVS still passes"
+@pytest.mark.parametrize("name", list(FAULTS))
+def test_planted_fault_caught(name):
+    r = ft.run_py(ft.fault_tree(name, BUILD_ROOT / "faults"), FAULTS[name])
+    assert not r["pass"], f"{name}: not caught ({r})"
+    if FAULTS[name] is DRC:
+        assert r["magic"] > 0 and r["klayout"] > 0, r
+        assert any("m2.2" in k for k in r["klayout_rules"]), r

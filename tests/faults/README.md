@@ -33,3 +33,6 @@ no fault switch is left in `plaquad/`.
 | pq_dlat_pin_label_missing | cell pq_dlat, I/O glue (drawing script) | blocks/plaquad/mag/pq_dlat.tcl | LVS of pq_dlat fails | tests/test_04_glue_header_faults.py::test_planted_fault_caught[pq_dlat_pin_label_missing] |
 | pq_dlat_via_open | cell pq_dlat, I/O glue (drawing script) | blocks/plaquad/mag/pq_dlat.tcl | LVS of pq_dlat fails | tests/test_04_glue_header_faults.py::test_planted_fault_caught[pq_dlat_via_open] |
 | pq_outlat_m2_spacing | cell pq_outlat, I/O glue (drawing script) | blocks/plaquad/mag/pq_outlat.tcl | Magic drc(full) and KLayout deck: m2.2 | tests/test_04_glue_header_faults.py::test_planted_fault_caught[pq_outlat_m2_spacing] |
+| pgate_via_open | block pgate (drawing script) | blocks/pgate/mag/pgate.tcl | LVS of pgate fails | tests/test_05_pgate_layout.py::test_planted_fault_caught[pgate_via_open] |
+| pgate_hg_jumper_open | block pgate (drawing script) | blocks/pgate/mag/pgate.tcl | LVS of pgate fails | tests/test_05_pgate_layout.py::test_planted_fault_caught[pgate_hg_jumper_open] |
+| pgate_m2_spacing | block pgate (drawing script) | blocks/pgate/mag/pgate.tcl | Magic drc(full) and KLayout deck: m2.2 | tests/test_05_pgate_layout.py::test_planted_fault_caught[pgate_m2_spacing] |
