@@ -53,7 +53,7 @@ def test_committed_run_passes_and_is_in_the_datasheet():
 def short():
     c = c_committed()
     cases = {"good": c, "fault_quarter_cap": c / 4}
-    lib = bh.bp.library(None, ("qccm12t", "header"))     # once: two threads writing it would race
+    lib = bh.bp.library(blocks=("qccm12t", "header"))     # once: two threads writing it would race
 
     def one(item):
         tag, cap = item

@@ -84,7 +84,7 @@ def sleep_deck(corner: str, lib: Path, load: str, path: Path) -> Path:
 def header_sleep(corners=tuple(SLEEP_CORNERS), jobs: int = 2, lib: Path | None = None, tag: str = "good") -> dict:
     """{(corner, load): {i_vdd, i_vret, vdda[, i_into_vdda]}} in A / V. i_vret > 0: VRET sources;
     i_into_vdda > 0: the header pushes current into the held VDDA node (from VDD)."""
-    lib = lib or bp.library(None, ("header",))
+    lib = lib or bp.library(blocks=("header",))
     keys, decks = [], []
     for c in corners:
         for load in ("open", "held"):
@@ -192,7 +192,7 @@ def entry_measure(raw: Path) -> dict:
 
 def sleep_entry(corners=("ffm40",), lib: Path | None = None, jobs: int = 1, tag: str = "good",
                 tstop: float = 1.2e-6, c_dec: float | None = None) -> dict:
-    lib = lib or bp.library(None, ("qccm12t", "header"))
+    lib = lib or bp.library(blocks=("qccm12t", "header"))
     decks = [entry_deck(c, lib, BUILD / f"tb_sleep_entry_{tag}_{c}" / "tb.sp", tstop, c_dec) for c in corners]
     _run(decks, jobs)
     return {c: entry_measure(d.parent / "tb.raw") for c, d in zip(corners, decks)}
@@ -229,7 +229,7 @@ def array_leak(corners=("ffm40", "ssm40"), lib: Path | None = None, jobs: int = 
     """{corner: {awake, asleep}}: the current the 256-cell array (and the header) draws from VDD and
     VRET together, awake (VDDA = VDD) and asleep (VDDA = VRET), A. The cost of a sleep entry that has
     not finished is at most (awake - asleep) x t_entry (ENTRY_MAX_PVT's hand analysis)."""
-    lib = lib or bp.library(None, ("qccm12t", "header"))
+    lib = lib or bp.library(blocks=("qccm12t", "header"))
     keys = [(c, a) for c in corners for a in (False, True)]
     name = lambda c: "_".join(map(str, c)) if isinstance(c, tuple) else c
     decks = [leak_deck(c, lib, BUILD / f"tb_array_leak_{name(c)}_{'asleep' if a else 'awake'}" / "tb.sp", a)
@@ -276,7 +276,7 @@ def with_header(lib: Path, header_net: Path, out: Path) -> Path:
 # ---- tb_wake through bench_periphery's deck, for any header netlist ----------------------------------
 def wake(corners=("tt", "ss", "ff"), lib: Path | None = None, jobs: int = 1, tag: str = "good") -> list[dict]:
     """bench_periphery's tb_wake (full 16 x 16 array): wake, sleep level and entry, IR drops."""
-    lib = lib or bp.library(None, ("qccm12t", "header"))
+    lib = lib or bp.library(blocks=("qccm12t", "header"))
     decks = [bp.wake_deck(c, lib, BUILD / f"tb_wake_{tag}_{c}" / "tb_wake.sp") for c in corners]
     _run(decks, jobs)
     return [bp.wake_measure(d.parent / "tb_wake.raw", c) for d, c in zip(decks, corners)]
@@ -293,7 +293,7 @@ def mret_study(jobs: int = 2) -> dict:
     (= VDD) into VRET in the active state (gate and body at VDD); t_entry = SLEEP rise to VDDA within
     50 mV of VRET, the header alone with C_ENTRY on VDDA (a device variant of this schematic)."""
     import re
-    base = bp.library(None, ("header",)).read_text()
+    base = bp.library(blocks=("header",)).read_text()
     decks, keys = [], []
     for c, (model, temp, vdd) in SLEEP_CORNERS.items():
         L = [f"* retention pfet options {c}", ngspice.model_lib(model), f".temp {temp}", f"Vb b 0 {vdd}", "Vg g 0 0",
@@ -352,7 +352,7 @@ def macro_sleep(header_net: Path | None = None, tag: str = "good", jobs: int = 1
     this header or, given header_net, with that one in a copy of the netlist: {corner: result dict}."""
     from plaquad.benches import bench_macro as bm
     from plaquad.benches import bench_sleep as bs
-    lib = bs.library(None)
+    lib = bs.library()
     if header_net is not None:
         lib = with_header(lib, header_net, BUILD / "net" / f"plaquad_{tag}.spice")
     todo = [bs.current_job(bc, lib, f"hdr_{tag}") for bc in MACRO_CORNERS.values()]
@@ -388,7 +388,7 @@ ENTRY_CORNERS = {**{c: SLEEP_CORNERS[c] for c in ("tt27", "ff85", "ffm40")}, "ss
 # the entry takes ~20 ns. The datasheet gives the sleep current after t_entry.
 ENTRY_MAX_PVT = 1e-6
 PVT_GRID = [(m, t, v) for m in ("tt", "ss", "ff") for t in (-40, 27, 85, 125) for v in (1.62, 1.8, 1.98)]
-T_PVT_STOP = 3e-6       # the slowest planted fault (MRET at L 0.25, ss -40 C 1.98 V) enters in ~2.1 us
+T_PVT_STOP = 3e-6       # room past ENTRY_MAX_PVT: MRET at L 0.25 (ss -40 C 1.98 V) was seen to enter in ~2.1 us
 
 
 def check_alone(res: dict) -> list[str]:
@@ -408,7 +408,7 @@ def entry_alone(corners=tuple(ENTRY_CORNERS), lib: Path | None = None, tag: str 
     """{corner: SLEEP rise -> VDDA within 50 mV of VRET (s), nan if not within 400 ns}, the header
     alone with C_ENTRY on VDDA. corners: names of ENTRY_CORNERS / SLEEP_CORNERS, or (model, temp,
     vdd) points (entry_pvt)."""
-    lib = lib or bp.library(None, ("header",))
+    lib = lib or bp.library(blocks=("header",))
     decks = []
     for c in corners:
         model, temp, vdd = c if isinstance(c, tuple) else {**SLEEP_CORNERS, **ENTRY_CORNERS}[c]
@@ -441,27 +441,6 @@ def entry_pvt(lib: Path | None = None, tag: str = "good", jobs: int = 2) -> dict
 
 def check_entry_pvt(res: dict) -> list[str]:
     return check_entry(res, ENTRY_MAX_PVT)
-
-
-FAULTS = {
-    # the main pfet and the inverters back at L = 0.15 (the leaky short-channel bin)
-    "header_l015": (r"^(X(?:MHDR|MN_S\d|MP_S\d) .*?) L=0\.25\b", r"\1 L=0.15", 7),
-    # the retention pfet at L = 0.25 (near threshold at |Vgs| = VRET with its body at VDD)
-    "mret_l025": (r"^(XMRET .*?) L=\S+", r"\1 L=0.25", 1),
-}
-
-
-def fault_lib(fault: str) -> Path:
-    """A copy of the header netlist with a planted fault (build/, never the source)."""
-    import re
-    pat, rep, count = FAULTS[fault]
-    txt, n = re.subn(pat, rep, bp.library(None, ("header",)).read_text(), flags=re.M)
-    if n != count:
-        raise RuntimeError(f"fault {fault}: {n} edits, expected {count}")
-    out = BUILD / "net" / f"hdr_fault_{fault}.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(txt)
-    return out
 
 
 # ---- report ---------------------------------------------------------------------------------------
@@ -632,9 +611,9 @@ def run(rev: str = "69047a2", jobs: int = 1, macro: bool = True, entry: bool = T
         report: Path | None = ROOT / "reports" / "header.md") -> dict:
     t0 = time.time()
     old = rev_header(rev)
-    lib_now = bp.library(None, ("qccm12t", "header"))
+    lib_now = bp.library(blocks=("qccm12t", "header"))
     lib_old = with_header(lib_now, old, BUILD / "net" / f"lib_{rev}.spice")
-    hdr_old = with_header(bp.library(None, ("header",)), old, BUILD / "net" / f"hdr_{rev}.spice")
+    hdr_old = with_header(bp.library(blocks=("header",)), old, BUILD / "net" / f"hdr_{rev}.spice")
     out = {"rev": rev}
     out["alone"] = {"now": header_sleep(jobs=max(jobs, 2)), rev: header_sleep(jobs=max(jobs, 2), lib=hdr_old, tag=rev)}
     out["mret"] = mret_study(max(jobs, 2))

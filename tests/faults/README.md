@@ -30,6 +30,8 @@ no fault switch is left in `plaquad/`.
 | rowdec_wl_swap | block rowdec (layout) | blocks/rowdec/mag/rowdec.mag | LVS of rowdec: pin matching fails | tests/test_05_rowdec_layout.py::test_planted_fault_caught[rowdec_wl_swap] |
 | rowdec_abut_shift | block rowdec (abutment check) | plaquad/layout/rowdec_layout.py | rowdec_layout.abut: fewer than 16 WL nets joined | tests/test_05_rowdec_layout.py::test_planted_fault_caught[rowdec_abut_shift] |
 | header_mhdr_finger_short | block header (drawing script) | blocks/header/mag/header.tcl | LVS of header: property error on MHDR W | tests/test_04_glue_header_faults.py::test_planted_fault_caught[header_mhdr_finger_short] |
+| header_l015 | block header (schematic) | blocks/header/xschem/header.sch | bench_header.check_alone at ff 85 C: VDD and VRET currents past ALONE_BUDGET | tests/test_05_header_sleep.py::test_planted_l015_header_fails_budget |
+| header_mret_l025 | block header (schematic) | blocks/header/xschem/header.sch | bench_header.check_entry (ff -40 C) and check_entry_pvt (ss -40 C 1.98 V) | tests/test_05_header_sleep.py::test_planted_long_retention_pfet_fails_entry |
 | pq_dlat_pin_label_missing | cell pq_dlat, I/O glue (drawing script) | blocks/plaquad/mag/pq_dlat.tcl | LVS of pq_dlat fails | tests/test_04_glue_header_faults.py::test_planted_fault_caught[pq_dlat_pin_label_missing] |
 | pq_dlat_via_open | cell pq_dlat, I/O glue (drawing script) | blocks/plaquad/mag/pq_dlat.tcl | LVS of pq_dlat fails | tests/test_04_glue_header_faults.py::test_planted_fault_caught[pq_dlat_via_open] |
 | pq_outlat_m2_spacing | cell pq_outlat, I/O glue (drawing script) | blocks/plaquad/mag/pq_outlat.tcl | Magic drc(full) and KLayout deck: m2.2 | tests/test_04_glue_header_faults.py::test_planted_fault_caught[pq_outlat_m2_spacing] |
