@@ -17,10 +17,8 @@ bench_macro_pex.fixed_netlist gives them; rows <bench>@pex, build/results/sleep_
 reports/sleep_pex.md; wake_write_time's sign-off view). On the extracted macro the decks are
 bench_macro_pex.rewrite_deck'ed: initial conditions on every piece of a net, probes on one piece;
 pgate's internal nets carry layout labels, the array header's (no labels) are found by topology.
-Planted faults are built on a copy of the schematic netlist in build/ only: `header_on` (pgate's
-header MPG gated by VSS: never off) and `no_wlen_gate` (the row decoder takes WLEN straight from
-the control: no wake interlock). `--swing`: the read's bitline swing at SE gated / header only /
-ungated (a study variant with pgate removed), the cost of the gate.
+`--swing`: the read's bitline swing at SE gated / header only (a study variant with the decoder on
+WLEN) / ungated (a study variant with pgate removed), the cost of the gate.
 
 Why the runs start IN sleep: the steady sleep state is set by leakage, and the gated periphery
 supply VDDP takes milliseconds to collapse through nA of leakage (C ~ 5 pF), far beyond a
@@ -68,7 +66,6 @@ T_WAKE_READ = bm.T_FIRST_READ     # first CLK rise after the SLEEP release (benc
 # is ~0.4-0.5 V; below 0.3 V their current stays subthreshold, 2-3 decades under the on-current.
 # Measured with the interlock: 0.07-0.10 V (coupling while VDDP ramps); without it: a full WL.
 WL_GLITCH = 0.3
-ACT_KICK = 200e-6       # fault bench: current pulse into the control's ACT while VDDP comes up
 
 
 class PexWave(Wave):
@@ -88,10 +85,10 @@ NETLIST: Path | None = None     # --netlist: a frozen macro netlist with bench w
 
 
 def _base() -> Path:
-    """The macro netlist with bench wire load: bench_macro.library(None) (the committed top,
+    """The macro netlist with bench wire load: bench_macro.library() (the committed top,
     netlisted from the working tree), or NETLIST when given (a frozen copy, so that a run over
     several corners is not split by an edit of a block in the working tree mid-run)."""
-    return NETLIST if NETLIST else bm.library(None)
+    return NETLIST if NETLIST else bm.library()
 
 
 def _subckt(text: str, name: str) -> str:
@@ -108,36 +105,13 @@ def is_gated(text: str) -> bool:
             and bool(re.search(r"^xdec\s.*\sWLENG\s", top, re.M)))
 
 
-def fault_header_on(text: str) -> str:
-    """pgate's periphery header MPG gated by VSS instead of HG: VDDP never turns off."""
-    sub = _subckt(text, "pgate")
-    bad, n = re.subn(r"^(XMPG VDDP) HG ", r"\1 VSS ", sub, flags=re.M)
-    if n != 1:
-        raise RuntimeError("header_on: XMPG VDDP HG ... not found in pgate")
-    return text.replace(sub, bad)
-
-
-def fault_no_wlen_gate(text: str) -> str:
-    """The row decoder's enable taken from the control's WLEN instead of pgate's WLENG."""
-    top = _subckt(text, "plaquad")
-    bad, n = re.subn(r"^(xdec (?:\S+ ){4})WLENG ", r"\1WLEN ", top, flags=re.M)
-    if n != 1:
-        raise RuntimeError("no_wlen_gate: xdec ... WLENG not found in the top")
-    return text.replace(top, bad)
-
-
-FAULTS = {"header_on": fault_header_on, "no_wlen_gate": fault_no_wlen_gate}
-
-
-def library(fault: str | None = None) -> Path:
-    """The gated macro netlist (with bench wire load) under build/plaquad_sleep/net/, or a copy
-    with a planted fault ('header_on', 'no_wlen_gate')."""
+def library() -> Path:
+    """The gated macro netlist (with bench wire load) under build/plaquad_sleep/net/; a top
+    without the periphery gate is refused."""
     base = _base().read_text()
     if not is_gated(base):
         raise RuntimeError("the macro netlist has no periphery gate (pgate instance, xdec on WLENG)")
-    if fault:
-        base = FAULTS[fault](base)
-    out = BUILD / "net" / f"plaquad_{fault or 'good'}.spice"
+    out = BUILD / "net" / "plaquad_good.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
     if not out.exists() or out.read_text() != base:
         out.write_text(base)
@@ -176,7 +150,7 @@ def sleep_state(corner: str, mem: dict, vdd: float) -> dict:
 
 
 def deck(corner: str, lib: Path, path: Path, ops: list[dict], mem: dict, t_wake: float | None,
-         tstop: float, kick: bool = False, nm=None) -> Path:
+         tstop: float, nm=None) -> Path:
     """SLEEP high from t = 0 (the run starts asleep), low at t_wake (None: stays asleep)."""
     L, vdd, inc = head(corner, "tb_sleep plaquad macro", lib)
     L += [bm.OPTIONS, f".include {inc}", f"Vret VRET 0 dc {V_RET}"]
@@ -189,8 +163,6 @@ def deck(corner: str, lib: Path, path: Path, ops: list[dict], mem: dict, t_wake:
     L += st
     L.append("xdut " + " ".join("0" if p == "VSS" else p for p in bm.pin_order(lib)) + " plaquad")
     L += [f"Cdout{b} DOUT{b} 0 {bm.C_DOUT:.3e}" for b in range(bm.NB)]
-    if kick:     # bench-only: the ACT latch powering up set (what mismatch may do on silicon)
-        L.append(f"Ikick 0 xdut.xctl.act PULSE(0 {ACT_KICK} {t_wake + 0.3e-9:.4e} 50p 50p 1n 1)")
     L += ic_lines([f"v({k})={x:.5g}" for k, x in sleep_state(corner, mem, vdd).items()])
     pins = ["clk", "ce", "we"] + [f"a{i}" for i in range(5)] + [f"din{b}" for b in range(bm.NB)] + ["sleep"]
     sv = ["v(clk)", "v(sleep)", "v(xdut.vdda)", "v(xdut.se)", "v(xdut.pchb)", "v(xdut.wlen)", "i(vdd)", "i(vret)"]
@@ -269,16 +241,13 @@ def retention_ops(t_wake: float, words=None) -> list[dict]:
     return ops
 
 
-def retention_job(corner: str, lib: Path, tag: str, words=None, kick: bool = False, nm=None):
+def retention_job(corner: str, lib: Path, tag: str, words=None, nm=None):
     mem = ckb_memory()
     t_wk = T_HOLD
     ops = retention_ops(t_wk, words)
     per = bm.period(CORNER[corner][0])      # 8 ns at ss (spec/corners.csv t_cyc_ns)
     tstop = bm.clk_times(ops, ops[0]["t"], per)[-1] + per
-    if kick and nm is not None:
-        raise ValueError("the ACT kick is a schematic bench (its node is one piece of several when extracted)")
-    d = deck(corner, lib, BUILD / f"tb_retention_{tag}_{corner}" / "tb_retention.sp", ops, mem, t_wk, tstop,
-             kick=kick, nm=nm)
+    d = deck(corner, lib, BUILD / f"tb_retention_{tag}_{corner}" / "tb_retention.sp", ops, mem, t_wk, tstop, nm=nm)
     reader = PexWave if nm is not None else Wave
 
     def fn():
@@ -318,19 +287,20 @@ def retention_job(corner: str, lib: Path, tag: str, words=None, kick: bool = Fal
 
 
 # ---- the cost of gating in the accesses: the bitline swing at SE ---------------------------------
-def ungated_study(text: str) -> str:
-    """STUDY variant (not a design, build/ only): the committed top with the periphery straight on
-    VDD and the decoder on WLEN, pgate removed - the macro as it was before the gate, so that the
-    swing the gate costs is measured on one bench: (ungated - good) = the whole cost,
-    (ungated - no_wlen_gate) = the header's IR drop, (no_wlen_gate - good) = WLENG's two stages."""
+def ungated_study(text: str, keep_header: bool = False) -> str:
+    """STUDY variants (not designs, build/ only) for the swing the gate costs, measured on one
+    bench: the committed top with the decoder on WLEN instead of pgate's WLENG and, unless
+    keep_header, the periphery straight on VDD with pgate removed (the macro as it was before the
+    gate). (ungated - gated) = the whole cost, (ungated - header only) = the header's IR drop,
+    (header only - gated) = WLENG's two stages."""
     top = _subckt(text, "plaquad")
     L = []
     for ln in top.replace("\n+", " ").splitlines():
         f = ln.split()
-        if f and f[0] == "xpg":
+        if f and f[0] == "xpg" and not keep_header:
             continue
-        if f and f[0][0] in "xX":
-            f = ["VDD" if x == "VDDP" else ("WLEN" if x == "WLENG" else x) for x in f]
+        if f and f[0][0] in "xX" and f[0] != "xpg":
+            f = [("VDD" if x == "VDDP" and not keep_header else ("WLEN" if x == "WLENG" else x)) for x in f]
             ln = " ".join(f)
         L.append(ln)
     return text.replace(top, "\n".join(L))
@@ -341,12 +311,13 @@ SWING_CORNERS = ("tt", "ff")
 
 def swing_cost(corners=SWING_CORNERS, jobs: int = 2) -> list[dict]:
     """tb_pattern of bench_macro (checkerboard corner words: four writes, four reads) on the gated
-    macro, on the no_wlen_gate fault (header in, WLEN gate out) and on the ungated study variant:
-    the bitline differential at SE and the WL -> SA-valid time of each."""
-    variants = {"good": library(), "no_wlen_gate": library("no_wlen_gate")}
-    un = BUILD / "net" / "plaquad_ungated_study.spice"
-    un.write_text(ungated_study(variants["good"].read_text()))
-    variants["ungated_study"] = un
+    macro and on the two study variants of ungated_study (header only: header in, WLEN gate out;
+    ungated): the bitline differential at SE and the WL -> SA-valid time of each."""
+    variants = {"good": library()}
+    for tag, keep in (("header_only_study", True), ("ungated_study", False)):
+        p = BUILD / "net" / f"plaquad_{tag}.spice"
+        p.write_text(ungated_study(variants["good"].read_text(), keep_header=keep))
+        variants[tag] = p
     todo = []
     old = bm.GOOD_LIB
     try:
@@ -380,11 +351,11 @@ def swing_lines(sw: list[dict]) -> list[str]:
     L = ["", "Cost of gating in the read (bench_macro tb_pattern, checkerboard corner words, schematic + bench "
          "wire load; `python -m plaquad.benches.bench_sleep --swing`): smallest bitline differential at SE / worst "
          "WL -> SA valid over the four reads; the ungated macro is a study variant (pgate removed, "
-         "periphery on VDD, decoder on WLEN), the no-WLEN-gate variant keeps the header.", "",
+         "periphery on VDD, decoder on WLEN), the header-only study variant keeps the header (decoder on WLEN).", "",
          "| corner | gated (committed) | header only (no WLEN gate) | ungated (study) | cost: header IR | cost: WLENG stages | cost: total |",
          "|---|---|---|---|---|---|---|"]
     for c in corners:
-        g, n, u = (by.get((v, c)) for v in ("good", "no_wlen_gate", "ungated_study"))
+        g, n, u = (by.get((v, c)) for v in ("good", "header_only_study", "ungated_study"))
         if not (g and n and u):
             continue
         f = lambda r: f"{r['bl_swing'] * 1e3:.1f} mV / {r['read_access'] * 1e9:.3f} ns" + ("" if r["ok"] else " (READ WRONG)")
@@ -502,23 +473,18 @@ def write_reports(inp: dict, folder: Path = ROOT / "reports") -> list[Path]:
 
 
 def run_view(short: bool = False, jobs: int = 2, report: bool = True,
-             ret_corners=RET_CORNERS, sleep_corners=SLEEP_CORNERS, faults: bool = True, measure_only: bool = False,
+             ret_corners=RET_CORNERS, sleep_corners=SLEEP_CORNERS, measure_only: bool = False,
              pex: bool = False) -> dict:
     """short: retention reads the four corner words (+ the written word) instead of all 32.
     measure_only: measure the raw files already in build/ (no simulation).
-    pex: the same benches on the R+C-extracted macro (no planted faults there); rows as
+    pex: the same benches on the R+C-extracted macro; rows as
     <bench>@pex into build/results/sleep_pex.csv, report reports/sleep_pex.md."""
     t0 = time.time()
     lib, nm = pex_setup() if pex else (library(), None)
     tag = "pex" if pex else "good"
-    faults = faults and not pex
     words = [(0, 0), (0, 1), (15, 1), (15, 0), WRITE_WORD] if short else None
     todo = [retention_job(c, lib, tag, words, nm=nm) for c in ret_corners]
     todo += [current_job(c, lib, tag, nm=nm) for c in sleep_corners]
-    if faults:
-        todo.append(current_job("ff85", library("header_on"), "fault_header_on"))
-        todo.append(retention_job("tt", library("no_wlen_gate"), "fault_no_wlen_gate", [(0, 0), WRITE_WORD], kick=True))
-        todo.append(retention_job("tt", lib, "kick", [(0, 0), WRITE_WORD], kick=True))
     if measure_only:        # the raw files in build/; simulation time from each run's stamp
         res = []
         for d, fn in todo:
@@ -529,13 +495,11 @@ def run_view(short: bool = False, jobs: int = 2, report: bool = True,
     else:
         res = bm._run_jobs(todo, jobs)
     tab = pfet_table(jobs)
-    cur = [r for r in res if "total" in r and not r["tag"].startswith(("fault", "kick"))]
-    ret = [r for r in res if "wrong_words" in r and not r["tag"].startswith(("fault", "kick"))]
-    flt = [r for r in res if r["tag"].startswith(("fault", "kick"))]
+    cur = [r for r in res if "total" in r]
+    ret = [r for r in res if "wrong_words" in r]
     rows = rows_of(cur, ret, "@pex" if pex else "")
     ngspice.write_results(BUILD_ROOT / "results" / ("sleep_pex.csv" if pex else "sleep.csv"), rows)
-    out = dict(current=cur, retention=ret, faults=flt, rows=rows, pfet=tab, short=short, wall=time.time() - t0,
-               pex=pex)
+    out = dict(current=cur, retention=ret, rows=rows, pfet=tab, short=short, wall=time.time() - t0, pex=pex)
     if report:
         write_report(out, ROOT / "reports" / "sleep_pex.md" if pex else None)
     return out
@@ -548,8 +512,8 @@ def write_report(out: dict, path: Path | None = None) -> Path:
          "Written by `python -m plaquad.benches.bench_sleep` (plaquad/benches/bench_sleep.py docstring: method).", "",
          "| corner | VDD (nA) | VRET (nA) | input pins (nA) | total (nA) | drift last-mid third (nA) | VDDA (V) | VDDP (V) | cells wrong | sim (s) |",
          "|---|---|---|---|---|---|---|---|---|---|"]
-    for r in out["current"] + [f for f in out["faults"] if "total" in f]:
-        L.append(f"| {r['corner']}{' ' + r['tag'] if r['tag'].startswith('fault') else ''} | {r['i_vdd'] * 1e9:.2f} | {r['i_vret'] * 1e9:.2f} | {r['i_pins'] * 1e9:.3f} | "
+    for r in out["current"]:
+        L.append(f"| {r['corner']} | {r['i_vdd'] * 1e9:.2f} | {r['i_vret'] * 1e9:.2f} | {r['i_pins'] * 1e9:.3f} | "
                  f"{r['total'] * 1e9:.2f} | {r['drift'] * 1e9:.2f} | {r['vdda']:.3f} | {r['vddp']:.3f} | "
                  f"{r['cells_wrong']} | {_n0(r.get('sim_s', 0))} |")
     L += ["", "Accesses after the wake (every read and the write of the retention run; the ungated macro's "
@@ -561,7 +525,7 @@ def write_report(out: dict, path: Path | None = None) -> Path:
                  f"{_ns(r.get('write_time'))} | {_ns(r.get('clk_dout'))} |")
     L += ["", "| corner | words read | wrong | cells lost in sleep | wake read (ns) | wake write (ns) | VDDP 95 % (ns) | SLPX fall (ns) | inrush peak (mA) | WL max asleep/waking (V) | sim (s) |",
           "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for r in out["retention"] + [f for f in out["faults"] if "words" in f]:
+    for r in out["retention"]:
         L.append(f"| {r['corner']} {r['tag']} | {r['words']} | {r['wrong_words']} | {r['cells_lost_in_sleep']} | "
                  f"{_ns(r['wake_read'])} | {_ns(r['wake_write'])} | {_ns(r.get('vddp_95', math.nan))} | "
                  f"{_ns(r.get('slpx_fall', math.nan))} | {r['inrush_peak'] * 1e3:.2f} | {r['wl_glitch']:.3f} | "

@@ -6,7 +6,6 @@ Written by `python -m plaquad.benches.bench_sleep` (plaquad/benches/bench_sleep.
 |---|---|---|---|---|---|---|---|---|---|
 | tt27 | 3.84 | 4.44 | 0.037 | 8.32 | 0.82 | 1.000 | 0.241 | 0 | 172 |
 | ff85 | 19.25 | 753.54 | 6.413 | 779.21 | -13.07 | 0.997 | 0.117 | 0 | 180 |
-| ff85 fault_header_on | 11068.24 | 754.08 | 7.719 | 11830.03 | -11.19 | 0.997 | 1.980 | 0 | 179 |
 
 Accesses after the wake (every read and the write of the retention run; the ungated macro's figures are in reports/macro.md):
 
@@ -23,8 +22,6 @@ Accesses after the wake (every read and the write of the retention run; the unga
 | ss good | 32 | 0 | 0 | 14.23 | 21.567 | 1.738 | 5.047 | 3.69 | 0.089 | 1176 |
 | ff good | 32 | 0 | 0 | 12.986 | 18.782 | 0.976 | 2.262 | 8.19 | 0.106 | 1348 |
 | ff85 good | 32 | 0 | 0 | 13.117 | 18.867 | 1.321 | 2.624 | 8.71 | 0.103 | 1196 |
-| tt fault_no_wlen_gate | 2 | 0 | 0 | 13.423 | 19.054 | 1.296 | 3.26 | 5.17 | 1.825 | 140 |
-| tt kick | 2 | 0 | 0 | 13.431 | 19.064 | 1.292 | 3.262 | 5.38 | 0.091 | 140 |
 
 Header sizing data (pfet_01v8, W = 5 um, kit models; `pfet_table`): Ioff per um at Vgs = 0, |Vds| = VDD / R*W at |Vgs| = VDD, |Vds| = 50 mV
 
@@ -36,7 +33,7 @@ Header sizing data (pfet_01v8, W = 5 um, kit models; `pfet_table`): Ioff per um 
 | 0.5 | 0.0257 pA / 13089 ohm*um | 2.78e-06 pA / 9902 ohm*um | 0 pA / 7291 ohm*um | 0.00229 pA / 8568 ohm*um |
 | 1.0 | 0.0041 pA / 26618 ohm*um | 1.39e-06 pA / 18924 ohm*um | 0 pA / 13522 ohm*um | 0.000287 pA / 16670 ohm*um |
 
-Cost of gating in the read (bench_macro tb_pattern, checkerboard corner words, schematic + bench wire load; `python -m plaquad.benches.bench_sleep --swing`): smallest bitline differential at SE / worst WL -> SA valid over the four reads; the ungated macro is a study variant (pgate removed, periphery on VDD, decoder on WLEN), the no-WLEN-gate variant keeps the header.
+Cost of gating in the read (bench_macro tb_pattern, checkerboard corner words, schematic + bench wire load; `python -m plaquad.benches.bench_sleep --swing`): smallest bitline differential at SE / worst WL -> SA valid over the four reads; the ungated macro is a study variant (pgate removed, periphery on VDD, decoder on WLEN), the header-only study variant keeps the header (decoder on WLEN).
 
 | corner | gated (committed) | header only (no WLEN gate) | ungated (study) | cost: header IR | cost: WLENG stages | cost: total |
 |---|---|---|---|---|---|---|

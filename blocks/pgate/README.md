@@ -131,7 +131,7 @@ the macro routes metal3/metal4 over it.
 | Magic drc(full) / KLayout sky130A_mr.drc | 0 / 0 |
 | netgen LVS | Circuits match uniquely, no property errors (80 extracted devices: 40 header fingers + 40 logic fingers = 37 schematic devices) |
 | PEX | 80 devices, 970 R, 808 C; each capacitance once (177.19 fF, C-only 177.19 fF); VDDP 84 fF, VDD 131 fF of wiring |
-| planted faults | a header drain column's via1 strips removed -> LVS fails; HG jumper removed -> LVS fails; metal2 island 0.07 um from a strap -> both decks fail |
+| planted faults (patches of pgate.tcl, tests/faults/pgate_*.patch, drawn in a copy of the tree) | a header drain column's via1 strips removed -> LVS fails; HG jumper removed -> LVS fails; metal2 island 0.07 um from a metal2 track -> both decks fail |
 
 In the macro (`plaquad/layout/macro_layout.py`): right-aligned under the control, 0.4 um above the
 glue row below it (metal1 0.14, p-tap to n-well 0.13, n-diffusion to n-well 0.34 hold), VDDP
@@ -154,7 +154,7 @@ Sleep current, total from VDD + VRET + every input pin (each by magnitude), VRET
 | ff 1.98 V 85 C, schematic | 234 nA | 613 nA | 6.4 nA | **854 nA** | 1000 nA |
 | tt 1.8 V 27 C, extracted | 3.67 nA | 3.79 nA | 1.04 nA | **8.50 nA** | 20 nA |
 | ff 1.98 V 85 C, extracted | 248 nA | 597 nA | 8.8 nA | **854 nA** | 1000 nA |
-| ff 85 C, planted fault: MPG gated by VSS (header never off), schematic | 11283 nA | 614 nA | 7.7 nA | 11905 nA (FAIL) | 1000 nA |
+| ff 85 C, planted fault (tests/faults/pgate_header_on.patch): MPG gated by VSS (header never off), schematic | 11283 nA | 614 nA | 7.7 nA | 11905 nA (FAIL) | 1000 nA |
 
 What is left at ff 85 C: the array on VRET (613 nA; the array rows' own figure) and blocks/header
 (measured alone, asleep: 215 nA from VDD, its 24 um L = 0.15 main pfet leaking into VDDA and
@@ -219,13 +219,14 @@ tt / ff, every read after the wake right.
 
 **Re-centring the replica** (the control's RWL tap, or WLEN gated inside the control at its WLEN
 driver, which removes the two stages and the detour through pgate) would give the margin back:
-not done here (blocks/control is another helper's block).
+not done here (it is a change of blocks/control).
 
-Wake interlock, planted fault (tt, `kick`: a 200 uA, 1 ns current pulse into the control's ACT
-0.3 ns after the release, what a latch powering up set would do): with WLENG the highest word line
-stays at 0.10 V (coupling) and every word reads back; with the decoder fed by WLEN directly
-(fault `no_wlen_gate`) a word line rises to 1.83 V while the array is still coming up from VRET
-(tests/test_07_duty_cycle.py asserts both, WL_GLITCH = 0.3 V).
+Wake interlock, planted fault (tt, tests/faults/sleep_act_kick.patch: a 200 uA, 1 ns current pulse
+into the control's ACT 0.3 ns after the release, what a latch powering up set would do): with WLENG
+the highest word line stays at 0.10 V (coupling) and every word reads back; with the decoder fed by
+WLEN directly (tests/faults/plaquad_no_wlen_gate.patch, the same kick) a word line rises to 1.83 V
+while the array is still coming up from VRET (tests/test_07_duty_cycle.py applies each patch to a
+copy of the tree and asserts both, WL_GLITCH = 0.3 V).
 
 ## Not done
 

@@ -38,3 +38,6 @@ no fault switch is left in `plaquad/`.
 | pgate_via_open | block pgate (drawing script) | blocks/pgate/mag/pgate.tcl | LVS of pgate fails | tests/test_05_pgate_layout.py::test_planted_fault_caught[pgate_via_open] |
 | pgate_hg_jumper_open | block pgate (drawing script) | blocks/pgate/mag/pgate.tcl | LVS of pgate fails | tests/test_05_pgate_layout.py::test_planted_fault_caught[pgate_hg_jumper_open] |
 | pgate_m2_spacing | block pgate (drawing script) | blocks/pgate/mag/pgate.tcl | Magic drc(full) and KLayout deck: m2.2 | tests/test_05_pgate_layout.py::test_planted_fault_caught[pgate_m2_spacing] |
+| pgate_header_on | block pgate in the macro (schematic) | blocks/pgate/xschem/pgate.sch | bench_sleep tb_sleep_current ff 85 C: total above the macro_sleep_ff85 limit | tests/test_07_duty_cycle.py::test_planted_header_left_on_fails_the_sleep_current_row |
+| sleep_act_kick | macro wake bench (bench disturbance) | plaquad/benches/bench_sleep.py | none: the WLEN interlock holds (WL max below WL_GLITCH, no data lost) | tests/test_07_duty_cycle.py::test_wake_with_act_kicked_raises_no_word_line_and_keeps_data |
+| plaquad_no_wlen_gate | macro top (schematic) + wake bench | blocks/plaquad/xschem/plaquad.sch, plaquad/benches/bench_sleep.py | bench_sleep tb_sleep_wake tt: WL max above WL_GLITCH; is_gated refuses the top | tests/test_07_duty_cycle.py::test_planted_ungated_wlen_raises_a_word_line_on_wake |
