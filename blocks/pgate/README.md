@@ -131,7 +131,7 @@ the macro routes metal3/metal4 over it.
 | Magic drc(full) / KLayout sky130A_mr.drc | 0 / 0 |
 | netgen LVS | Circuits match uniquely, no property errors (80 extracted devices: 40 header fingers + 40 logic fingers = 37 schematic devices) |
 | PEX | 80 devices, 970 R, 808 C; each capacitance once (177.19 fF, C-only 177.19 fF); VDDP 84 fF, VDD 131 fF of wiring |
-| planted faults (patches of pgate.tcl, tests/faults/pgate_*.patch, drawn in a copy of the tree) | a header drain column's via1 strips removed -> LVS fails; HG jumper removed -> LVS fails; metal2 island 0.07 um from a metal2 track -> both decks fail |
+| planted faults (patches of pgate.tcl in tests/faults/: pgate_via_open, pgate_hg_jumper_open, pgate_m2_spacing; drawn in a copy of the tree) | a header drain column's via1 strips removed -> LVS fails; HG jumper removed -> LVS fails; metal2 island 0.07 um from a metal2 track -> both decks fail |
 
 In the macro (`plaquad/layout/macro_layout.py`): right-aligned under the control, 0.4 um above the
 glue row below it (metal1 0.14, p-tap to n-well 0.13, n-diffusion to n-well 0.34 hold), VDDP
