@@ -117,7 +117,9 @@ def test_planted_header_finger_short_fails_lvs():
 # the committed block layouts and the top schematic's instance list; about 5 min on 2 cores.
 from pathlib import Path
 
+import fault_tree as ft
 from plaquad.benches import bench_macro_layout as bml
+from plaquad.flow import paths
 from plaquad.layout import macro_layout as ml
 
 
@@ -194,14 +196,37 @@ def test_macro_pex_rc():
     assert p["resistors"] > 10000 and p["capacitors"] > 10000
 
 
-@pytest.mark.parametrize("fault", list(ml.FAULTS))
-def test_macro_planted_fault_caught(fault):
-    mag = ml.draw_fault(fault)
-    out = lf.out_dir("faults", "plaquad_" + fault)
-    if fault == "m3_spacing":
-        r = lf.drc("plaquad", mag=mag, out=out)
-        assert r["magic"]["cell"]["count"] > 0 and r["klayout"]["cell"]["count"] > 0
-        assert "m3.2" in r["klayout"]["cell"]["by_rule"], r["klayout"]["cell"]["by_rule"]
+# ---- faults of the macro top: tests/faults/<name>.patch applied to a copy of the tree ---------------
+# each copy checks its patched blocks/plaquad/mag/plaquad.mag with the product's own DRC or LVS
+MACRO_TOP_PATCHES = ["macro_dout3_label_missing", "macro_wlen_route_open", "macro_m3_spacing"]
+LVS_IN_COPY = """
+import json
+from plaquad.flow import layout_flow as lf
+r = lf.lvs("plaquad")
+print(json.dumps({k: r[k] for k in ("pass", "final", "property_errors", "reasons", "report")}))
+"""
+DRC_IN_COPY = """
+import json
+from plaquad.flow import layout_flow as lf
+r = lf.drc("plaquad")
+print(json.dumps({"pass": r["pass"], "magic": r["magic"]["cell"]["count"], "klayout": r["klayout"]["cell"]["count"],
+                  "by_rule": r["klayout"]["cell"]["by_rule"]}))
+"""
+
+
+@pytest.mark.parametrize("name", MACRO_TOP_PATCHES)
+def test_macro_top_patch_caught(name):
+    tree = ft.fault_tree(name, paths.BUILD_ROOT / "fault_trees")
+    if name == "macro_m3_spacing":
+        r = ft.run_py(tree, DRC_IN_COPY)
+        assert not r["pass"] and r["magic"] > 0 and r["klayout"] > 0, r
+        assert "m3.2" in r["by_rule"], r["by_rule"]
+        return
+    r = ft.run_py(tree, LVS_IN_COPY)
+    assert not r["pass"], f"{name}: LVS still passes"
+    rep = Path(r["report"]).read_text()
+    if name == "macro_dout3_label_missing":
+        assert "failed pin matching" in r["final"], r["final"]
+        assert re.search(r"\(no pin, node is \S*DOUT3\)", rep), "the LVS report does not show DOUT3 without its pin"
     else:
-        r = lf.lvs("plaquad", mag=mag, out=out)
-        assert not r["pass"], f"{fault}: LVS still passes"
+        assert re.search(r"^Net: \S*WLEN\s+\|\(no matching net\)", rep, re.M), "the LVS report shows no WLEN net split"

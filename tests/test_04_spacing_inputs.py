@@ -3,7 +3,9 @@ not read (issue 17; SIGNOFF.md section 3): the GDS it measures comes from `make 
 Magic that exits 1 without writing, with or without a clean GDS of an earlier run left in place,
 must fail the check; so must an empty or cut GDS, a GDS without a layer the check reads, a missing
 tile GDS and a rule that does not parse. Each FAILs and says why; the recorded GDS of a clean run
-(tests/cases/layout_reports/) PASSes the same way. Fake tools: tests/fake_layout_tools.py. Seconds."""
+(tests/cases/layout_reports/) PASSes the same way. A block that places the cells below its top (the
+macro places them inside its array) is read through the same checks: found at depth, and failed when
+they do not abut. Fake tools: tests/fake_layout_tools.py. Seconds."""
 from __future__ import annotations
 
 import shutil
@@ -160,5 +162,52 @@ def test_tile_whose_placements_do_not_abut(tmp_path):
     tile = tmp_path / "far.gds"
     ly.write(str(tile))
     r = sc.check("qccm12t", cell, tile)
+    assert not r["pass"] and r["errors"] == ["no two placements of qccm12t abut: nothing to check across cells"]
+    assert r["instances"] == 2 and r["neighbour_pairs"] == 0
+
+
+def db_top_name(gds) -> str:
+    """The top cell's name of a GDS."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly.top_cell().name
+
+
+def _wrapped(src_gds, sub: str, dst, shift_um=(10.0, 5.0)):
+    """A block GDS whose top places `sub` (which places the cells) once: the cells at depth 2,
+    as the macro places them inside its array."""
+    ly = db.Layout()
+    ly.read(str(src_gds))
+    top = ly.create_cell("block_top")
+    top.insert(db.DCellInstArray(ly.cell(sub).cell_index(), db.DTrans(db.DVector(*shift_um))))
+    ly.write(str(dst))
+    return dst
+
+
+def test_block_placing_the_cells_at_depth(tmp_path):
+    """The recorded 2x2 tile placed inside a block's top: the four copies are found below the
+    top (as in the macro, whose array places the 256 cells) and the check passes as on the tile."""
+    cell, tile = gds_pair(tmp_path)
+    block = _wrapped(tile, db_top_name(tile), tmp_path / "block.gds")
+    r = sc.check("qccm12t", cell, block, block="block")
+    assert r["pass"] and r["errors"] == [] and r["instances"] == 4, r
+    ref = sc.check("qccm12t", cell, tile)
+    assert [x["distance_um"] for x in r["rows"]] == [x["distance_um"] for x in ref["rows"]]
+
+
+def test_block_whose_cells_at_depth_do_not_abut(tmp_path):
+    """Two copies 100 um apart inside a sub-block: no pair across cells is measured, so the block
+    fails (the whole-macro spacing loop before spacing_check read blocks passed such rows as 'none')."""
+    cell, _ = gds_pair(tmp_path)
+    ly = db.Layout()
+    ly.read(str(GDS))
+    c = ly.cell("qccm12t")
+    far = ly.create_cell("sub_far")
+    for x in (0, int(100 / ly.dbu)):
+        far.insert(db.CellInstArray(c.cell_index(), db.Trans(x, 0)))
+    src = tmp_path / "far.gds"
+    ly.write(str(src))
+    block = _wrapped(src, "sub_far", tmp_path / "block_far.gds")
+    r = sc.check("qccm12t", cell, block, block="block")
     assert not r["pass"] and r["errors"] == ["no two placements of qccm12t abut: nothing to check across cells"]
     assert r["instances"] == 2 and r["neighbour_pairs"] == 0

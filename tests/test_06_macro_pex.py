@@ -1,26 +1,30 @@
 """Release 2c, the extracted macro: the R+C extraction of the whole plaquad layout checked for
 honest capacitances (and repaired if not), one corner-word write + read on it at tt through the
-macro bench at the bench's own 6 ns clock (plaquad/benches/bench_macro_pex.py), and the planted faults in
-the macro layout (plaquad/planted/macro_faults.py) that only whole-macro checks see: BL-BLN short and WL5
-open (LVS), a senseamp input device at half width (LVS property error and the extracted
-senseamp's offset row, 5 seeds here, 40 in reports/macro_pex.md), I1/I4 moved adjacent in every
-cell (spacing check over the 256 placements). About 10 min on 2 cores (PEX ~1 min if not current,
-one extracted ngspice run ~2-3 min, fault builds + LVS ~1 min each, the faulty senseamp's offset
-~4 min). Everything under build/; results of the short run in build/results/macro_pex_short.csv.
+macro bench at the bench's own 6 ns clock (plaquad/benches/bench_macro_pex.py), and the faults in
+blocks and cells of the macro layout that only whole-macro checks see, each a patch of the
+committed .mag (tests/faults/macro_*.patch) applied to a copy of the tree, so that every place the
+macro uses the block carries it: BL-BLN short in colpath and WL5 open in the array (LVS), a
+senseamp input device at half width (LVS property error and the extracted senseamp's offset row,
+5 seeds), I1 moved beside I4 in qccm12t (the spacing check over the macro's 256 cells). About 10
+min on 2 cores (PEX ~1 min if not current, one extracted ngspice run ~2-3 min, LVS of the whole
+macro ~0.5 min each, the faulty senseamp's offset ~0.5 min). Everything under build/; results of
+the short run in build/results/macro_pex_short.csv.
 """
 from __future__ import annotations
 
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
 
+import fault_tree as ft
 from plaquad.benches import bench_macro as bm
 from plaquad.benches import bench_macro_pex as bx
 from plaquad.flow import paths
 from plaquad.flow import layout_flow as lf
-from plaquad.planted import macro_faults as mf
+from plaquad.flow import spacing_check
 from plaquad.benches.bench_periphery import limit, spec_limits
 
 # CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
@@ -74,7 +78,7 @@ def test_cap_checker_and_rebuild_on_planted_magic_netlist(pex_dir):
 
 def test_name_map_finds_every_bench_node(pex_dir):
     lib, _ = bx.fixed_netlist(pex_dir, out=lf.out_dir("plaquad", "pex_test") / "fixed.spice")
-    nm = bx.NameMap(lib, bm.library(None))
+    nm = bx.NameMap(lib, bm.library())
     names = [f"wl{r}" for r in range(16)] + [f"bl{c}" for c in range(16)] + [f"bln{c}" for c in range(16)]
     names += [f"saq{b}" for b in range(8)] + [f"saqb{b}" for b in range(8)] + ["se", "vdda", "pchb", "rbl"]
     names += [f"xctl.{n.lower()}" for n in bm.CONTROL_IDLE] + [f"xol{b}.{q}" for b in range(8) for q in ("q", "qb")]
@@ -125,23 +129,88 @@ def test_extracted_measurement_catches_a_wrong_read(short):
     assert not r["ok"] and any("read" in e for e in r["errors"]), r["errors"]
 
 
-# ---- planted faults in the macro layout ----------------------------------------------------------
-def test_fault_flow_on_the_good_macro_passes():
-    """The control case of the fault flow: the committed macro copied the same way (and no
-    faulty cell beside it) passes LVS and the spacing check over all 256 cells."""
-    mag, _ = mf.build(None)
-    r = lf.lvs("plaquad", mag=mag, out=mag.parent)
+# ---- faults of blocks and cells in the macro layout: tests/faults/<name>.patch on a copy of the tree ---
+MACRO_BLOCK_PATCHES = ["macro_bl_bln_short", "macro_wl5_open", "macro_sa_input_missized"]
+OFFSET_SEEDS = 5            # seeds of the offset row of the extracted faulty senseamp, at tt
+# the spacing check of the whole macro's GDS (Magic writes it, the cells from the search path: in a
+# copy of the tree, the copy's), run in the copy
+SPACING = """
+import json
+from plaquad.flow import layout_flow as lf
+from plaquad.flow import spacing_check as sc
+out = lf.out_dir("plaquad", "gds")
+gds = out / "plaquad.gds"
+lf.run_magic(lf._load(lf.mag_path("plaquad")) + f"gds write {gds}\\n", out, "gds")
+r = sc.check(sc.protected_cell_in(gds), gds, gds, block="plaquad")
+print(json.dumps({k: r[k] for k in ("pass", "instances", "neighbour_pairs", "rows", "errors", "missing_nodes")}))
+"""
+LVS = """
+import json
+from plaquad.flow import layout_flow as lf
+r = lf.lvs("plaquad")
+print(json.dumps({k: r[k] for k in ("pass", "final", "property_errors", "reasons", "report", "layout_netlist")}))
+"""
+OFFSET = f"""
+import json
+from pathlib import Path
+from plaquad.benches import bench_column as bc
+from plaquad.flow import layout_flow as lf
+p = lf.pex("senseamp")
+deck = bc.offset_deck(lf.BUILD / "senseamp" / "offset_tt" / "tb.sp", bc.corner("tt"), {OFFSET_SEEDS}, Path(p["netlist"]))
+print(json.dumps(bc.offset_stats(bc.offsets(bc.run_deck(deck)))))
+"""
+
+
+def _segment(rep: str, cell: str) -> str:
+    """The netgen report's comparison section of one cell (up to the next cell's)."""
+    m = re.search(rf"^Circuit 1: {cell}\s+\|Circuit 2: {cell}\s*$(.*?)(?=^Circuit 1: (?!{cell}\s)\S+\s+\|Circuit 2:|\Z)",
+                  rep, re.M | re.S)
+    return m.group(1) if m else ""
+
+
+def _spacing_here() -> dict:
+    """The spacing check of the committed macro, in this worker's run folder (SPACING's steps)."""
+    out = lf.out_dir("plaquad", "gds")
+    gds = out / "plaquad.gds"
+    lf.run_magic(lf._load(lf.mag_path("plaquad")) + f"gds write {gds}\n", out, "gds")
+    return spacing_check.check(spacing_check.protected_cell_in(gds), gds, gds, block="plaquad")
+
+
+def test_lvs_and_spacing_pass_on_the_committed_macro():
+    """The good case of the macro's fault checks: the committed macro passes LVS and the spacing
+    check over all 256 cells (the same checks the patched copies fail)."""
+    r = lf.lvs("plaquad", out=lf.out_dir("plaquad", "lvs_good"))
     assert r["pass"], r["reasons"]
-    sp = mf.macro_spacing(mf.write_gds(mag, mag.parent / "plaquad.gds"))
-    assert sp["pass"], [x for x in sp["rows"] if not x["pass"]]
+    sp = _spacing_here()
+    assert sp["pass"], [x for x in sp["rows"] if not x["pass"]] + sp["errors"]
     assert sp["instances"] == 256 and sp["neighbour_pairs"] > 256
 
 
-@pytest.mark.parametrize("fault", mf.FAULTS)
-def test_macro_layout_fault_caught(fault):
-    r = mf.run_fault(fault, offset_seeds=5)
-    assert r["caught"], r["detail"]
-    if fault == "sa_input_missized":
-        # sizes, not topology: a unique match with property errors
-        assert r["lvs"]["final"].startswith("Circuits match uniquely") and r["lvs"]["property_errors"]
-        assert r["offset"]["tt"]["row_mV"] > limit("sense_offset_3sigma", "tt"), r["offset"]
+@pytest.mark.parametrize("name", MACRO_BLOCK_PATCHES)
+def test_macro_block_patch_caught(name):
+    tree = ft.fault_tree(name, paths.BUILD_ROOT / "fault_trees")
+    r = ft.run_py(tree, LVS)
+    assert not r["pass"], f"{name}: LVS still passes"
+    rep = Path(r["report"]).read_text()
+    if name == "macro_wl5_open":
+        assert re.search(r"disconnected node: WL5\b|proxyWL5\b", rep), "the LVS report does not show WL5 open"
+    elif name == "macro_bl_bln_short":
+        seg = _segment(rep, "colpath")
+        assert "**Mismatch**" in seg and "BLN0" in seg, "the LVS report shows no colpath mismatch on BLN0"
+    else:
+        # sizes, not topology: a unique match with property errors, on the senseamp
+        assert r["final"].startswith("Circuits match uniquely") and r["property_errors"], r["final"]
+        assert re.search(r"The following cells had property errors:\s*\n\s*senseamp\b", rep)
+        # the halved fingers extracted (L 0.5 nfets of W 1.0; the committed senseamp draws W 2.0 only)
+        assert "w=1 l=0.5" in Path(r["layout_netlist"]).read_text()
+        off = ft.run_py(tree, OFFSET)
+        assert off["n"] == OFFSET_SEEDS
+        assert off["row_mV"] > limit("sense_offset_3sigma", "tt"), off
+
+
+def test_macro_i1_i4_adjacent_fails_spacing():
+    tree = ft.fault_tree("macro_i1_i4_adjacent", paths.BUILD_ROOT / "fault_trees")
+    r = ft.run_py(tree, SPACING)
+    assert r["instances"] == 256 and not r["errors"] and not r["missing_nodes"], r
+    bad = [x for x in r["rows"] if not x["pass"]]
+    assert not r["pass"] and any(x["pair"] == "I1/I4" for x in bad), r["rows"]

@@ -225,7 +225,7 @@ def run(short: bool = True, jobs: int = 2, mag: Path | None = None, out: Path | 
                             for tool in ("magic", "klayout")} | {"pass": drc["pass"], "reasons": drc["reasons"]},
                lvs={k: lvs.get(k) for k in ("final", "property_errors", "devices_layout", "pass", "reasons")},
                times={"drc": t1 - t, "lvs": t2 - t1}, mag=str(mag) if mag else None, supply=sup)
-    if out is None:       # a planted-fault copy (out given) keeps no report input
+    if out is None:       # a run into another folder (out given: a test's) keeps no report input
         ri.save(REPORT_INPUT, "bench_macro_layout", inp, "python -m plaquad.benches.bench_macro_layout")
     write_reports(inp, rep.parent)
     print(f"macro {a['w_um']:.3f} x {a['h_um']:.3f} um = {a['area_mm2']:.5f} mm2; DRC "

@@ -3,7 +3,8 @@
 Extraction cannot show charge sharing, so this check measures geometry: for every storage-node
 pair that the circuit does not protect (QCCM12T: I1/I3, I1/I4, I2/I4), the minimum Euclidean
 distance between the source/drain diffusions of the two nodes, inside one cell and between
-abutting cells of the 2x2 tile mirrored in X and Y. Limit: `storage_node_separation_min` in
+abutting cells of the 2x2 tile mirrored in X and Y, or of a block that places the cell at any
+depth (the array; the macro, whose array places the cells). Limit: `storage_node_separation_min` in
 spec/layout_rules.csv.
 
 How the nodes are found: diffusion minus gate poly (the source/drain islands) is joined
@@ -147,16 +148,34 @@ def boundary(ly: db.Layout, top: db.Cell) -> db.Box:
     return r.bbox()
 
 
+def placements(top: db.Cell, cell: str) -> list[db.DCplxTrans]:
+    """Micron transforms, in top's coordinates, of every placement of `cell` at any depth under
+    top: the 2x2 tile and the array place the cell themselves, the macro places it inside the
+    array. A regular array instance gives each of its elements."""
+    out: list[db.DCplxTrans] = []
+
+    def walk(c: db.Cell, t: db.DCplxTrans) -> None:
+        for inst in c.each_inst():
+            elems = ([db.DCplxTrans(inst.da * i + inst.db * j) * inst.dcplx_trans
+                      for i in range(inst.na) for j in range(inst.nb)]
+                     if inst.is_regular_array() else [inst.dcplx_trans])
+            for e in elems:
+                if inst.cell.name == cell:
+                    out.append(t * e)
+                else:
+                    walk(inst.cell, t * e)
+    walk(top, db.DCplxTrans())
+    return out
+
+
 def tile_transforms(tile_gds: Path | None, cell: str, ly: db.Layout, top: db.Cell) -> list[db.ICplxTrans]:
-    """Placements of `cell` in the 2x2 tile: read from tile_gds (InputError when it is missing or
-    places fewer than two copies); without a tile GDS (None), mirrored about the boundary."""
+    """Placements of `cell` in the 2x2 tile or a block (at any depth): read from tile_gds
+    (InputError when it is missing or places fewer than two copies); without a tile GDS (None),
+    mirrored about the boundary."""
     if tile_gds is not None:
         tl = read_gds(tile_gds)
-        tops = tl.top_cell()
-        ts = []
-        for inst in tops.each_inst():
-            if inst.cell.name == cell:  # micron transform -> integer transform in this layout
-                ts.append(db.VCplxTrans(1.0 / ly.dbu) * inst.dcplx_trans * db.CplxTrans(ly.dbu))
+        # micron transform -> integer transform in this layout
+        ts = [db.VCplxTrans(1.0 / ly.dbu) * t * db.CplxTrans(ly.dbu) for t in placements(tl.top_cell(), cell)]
         if len(ts) < 2:
             raise InputError(f"{Path(tile_gds).name} places {len(ts)} copies of {cell} (2 or more needed)")
         return ts
@@ -270,7 +289,7 @@ def report(res: dict, out: Path | None = None) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="storage-node diffusion spacing check")
-    ap.add_argument("name", help="a bit cell, or a block that places one (e.g. array)")
+    ap.add_argument("name", help="a bit cell, or a block that places one (e.g. array, plaquad)")
     ap.add_argument("--gds", help="cell GDS (default: build/<name>/drc/<name>.gds, written now by make drc)")
     ap.add_argument("--tile", help="2x2 tile GDS (default build/<name>/drc/tile_<name>.gds)")
     ap.add_argument("--rule", type=float, help="override the rule (um)")

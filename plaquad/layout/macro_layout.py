@@ -31,10 +31,8 @@ from pathlib import Path
 import numpy as np
 
 from plaquad.flow import layout_flow as lf
-from plaquad.flow import tool_run
 from plaquad.defs.macro_defs import plaquad as top_circuit
 from plaquad.flow.netlist import ROOT
-from plaquad.flow.paths import BUILD_ROOT
 
 # ---- units: du = 0.005 um (Magic internal units at magscale 1 2) -----------------------------
 RES = 10                      # occupancy bitmap cell = 0.05 um
@@ -964,59 +962,6 @@ def main(argv=None) -> int:
     return 0 if not res["failed"] else 1
 
 
-if __name__ == "__main__":
-    sys.exit(main())
-
-
-# ---------------------------------------------------------------- planted faults (build/faults/ only)
-def _drop_net(net: str):
-    def edit(t: str) -> str:
-        new, n = re.subn(rf"^# net {re.escape(net)}\n(?:r .*\n)+", f"# net {net} REMOVED (fault)\n", t, flags=re.M)
-        if n != 1:
-            raise RuntimeError(f"no routed net {net} in plaquad.tcl")
-        return new
-    return edit
-
-
-def _drop_label(pin: str):
-    def edit(t: str) -> str:
-        new, n = re.subn(rf"^lab {re.escape(pin)} .*\n", "", t, flags=re.M)
-        if n != 1:
-            raise RuntimeError(f"no label {pin} in plaquad.tcl")
-        return new
-    return edit
-
-
-def _m3_island(t: str) -> str:
-    """A metal3 island 0.15 um beside the first metal3 wire of net SE (rule m3.2: 0.30)."""
-    m = re.search(r"^# net SE\n(?:r (?!m3 ).*\n)*r m3 (\S+) (\S+) (\S+) (\S+)$", t, re.M)
-    x1, y1, x2, y2 = map(float, m.groups())
-    isl = f"r m3 {x2 + 0.15:.3f} {y1:.3f} {x2 + 0.55:.3f} {min(y2, y1 + 1.0):.3f}\n"
-    return t.replace("property FIXED_BBOX", isl + "property FIXED_BBOX", 1)
-
-
-FAULTS = {
-    "dout3_label_missing": _drop_label("DOUT3"),   # LVS: a macro pin missing
-    "wlen_route_open": _drop_net("WLEN"),         # LVS: control -> rowdec word-line enable open
-    "m3_spacing": _m3_island,                     # DRC (both decks): metal3 spacing cut
-}
-
-
-def draw_fault(fault: str) -> Path:
-    """Draw a faulty copy of the macro in build/faults/plaquad_<fault>/; return its .mag."""
-    d = BUILD_ROOT / "faults" / f"plaquad_{fault}"
-    d.mkdir(parents=True, exist_ok=True)
-    for f in d.glob("*.mag"):
-        f.unlink()
-    src = (ROOT / "blocks" / "plaquad" / "mag" / "plaquad.tcl").read_text()
-    (d / "plaquad.tcl").write_text(f"set root {{{ROOT}}}\n" + FAULTS[fault](src))
-    r = lf.magic("plaquad.tcl", d, tool_run.GUARD_LAYOUT)
-    mag = d / "plaquad.mag"
-    if not mag.exists():
-        raise RuntimeError(f"fault {fault}: no layout drawn\n{r.stdout[-1500:]}{r.stderr[-1500:]}")
-    return mag
-
-
 def check_transforms(mag: Path, placed: list[Placed]) -> list[str]:
     """Placement the drawing script produced (use/transform in the .mag) vs the one the router
     assumed: a difference would make every route land beside its pin."""
@@ -1028,3 +973,7 @@ def check_transforms(mag: Path, placed: list[Placed]) -> list[str]:
         if got.get(p.inst) != p.transform():
             bad.append(f"{p.inst}: drawn {got.get(p.inst)} expected {p.transform()}")
     return bad
+
+
+if __name__ == "__main__":
+    sys.exit(main())
