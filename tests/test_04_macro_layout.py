@@ -2,9 +2,9 @@
 blocks/plaquad/mag/pq_*).  Each is drawn by a Magic script written from its LVS netlist
 (plaquad/layout/glue_layout.py; the header by plaquad/layout/header_layout.py); checks: the scripts are the
 source of the committed .mag, Magic drc(full) 0 and the kit's KLayout deck 0, netgen LVS unique
-match without property errors, and planted faults (pin label missing, a via open, a metal2
-spacing cut, a header finger left out) that must fail.
-About 1 min on 2 cores; output under build/<cell>/ and build/faults/<cell>_<fault>/."""
+match without property errors. Their planted faults (tests/faults/, applied to a copy of the
+tree) are tested in tests/test_04_glue_header_faults.py.
+About 1 min on 2 cores; output under build/<cell>/."""
 from __future__ import annotations
 
 import re
@@ -87,29 +87,6 @@ def test_header_keeps_footprint_and_pins():
     for n, t in tracks.items():
         fl = ml.flood([q for q in mc.rects[1] if ml._touch(q, want[n][1])] and mc.rects[1], want[n][1])
         assert (min(r[0] for r in fl), min(r[1] for r in fl), max(r[2] for r in fl), max(r[3] for r in fl)) == t, n
-
-
-@pytest.mark.parametrize("fault", list(gl.FAULTS))
-def test_planted_fault_caught(fault):
-    name, mag = gl.draw_fault(fault)
-    out = lf.out_dir("faults", fault)
-    if fault == "m2_spacing":
-        r = lf.drc(name, mag=mag, out=out)
-        assert r["magic"]["cell"]["count"] > 0 and r["klayout"]["cell"]["count"] > 0
-        assert any("m2.2" in k for k in r["klayout"]["cell"]["by_rule"]), r["klayout"]["cell"]["by_rule"]
-    else:
-        sch = lf.xschem_netlist(lf.sch_of(name), out / "sch", lvs=True)
-        r = lf.lvs(name, mag=mag, sch_netlist=sch, out=out)
-        assert not r["pass"], f"{fault}: LVS still passes"
-
-
-def test_planted_header_finger_short_fails_lvs():
-    """One main-pfet finger 1 um short (MHDR 38.6 instead of 39.6 um): LVS must fail on W."""
-    mag = hl.draw_fault("mhdr_finger_short")
-    out = lf.out_dir("faults", "mhdr_finger_short")
-    sch = lf.xschem_netlist(lf.sch_of("header"), out / "sch", lvs=True)
-    r = lf.lvs("header", mag=mag, sch_netlist=sch, out=out)
-    assert not r["pass"] and r["property_errors"], r["reasons"]
 
 
 # ---------------------------------------------------------------- the whole macro (plaquad)
