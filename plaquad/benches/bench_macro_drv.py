@@ -31,8 +31,8 @@ process per (corner, pattern); at -40 C (~4-5 min of CPU a seed) in decks of CHU
 seeds run side by side (mc_jobs / merge_parts: the seed alone sets the draw). One seed draws all
 3072 devices: 256 cell samples per seed.
 The worst corner comes from a nominal search over process x temperature x VDD on the schematic
-view of the same deck (SEARCH); planted fault: one cell without its pull-up P1 (fault_array).
-Run times and the CI short form: reports/macro_drv.md, tests/test_04_macro_drv.py.
+view of the same deck (SEARCH).
+Run times: reports/macro_drv.md; the CI short form: tests/test_04_macro_drv.py.
 
     PYTHONPATH=. build/venv/bin/python -m plaquad.benches.bench_macro_drv [--short] [--search] ...
 """
@@ -99,13 +99,13 @@ def level(bit: int, node: str) -> int:
 
 
 # ---- netlists ---------------------------------------------------------------------------------
-def dut_text(view: str = "pex", array_net: Path | None = None) -> str:
+def dut_text(view: str = "pex") -> str:
     """The array and the header: 'pex' = their R+C extractions, 'sch' = their xschem netlists."""
     if view == "pex":
-        a, h = array_net or lf.pex_netlist("array"), lf.pex_netlist("header")
+        a, h = lf.pex_netlist("array"), lf.pex_netlist("header")
     elif view == "sch":
         from plaquad.flow.netlist import cell_netlist
-        a, h = array_net or cell_netlist("array"), cell_netlist("header")
+        a, h = cell_netlist("array"), cell_netlist("header")
     else:
         raise ValueError(view)
     return a.read_text() + "\n" + h.read_text()
@@ -166,13 +166,13 @@ def header_state(mfile: Path, dut: Path, vdd: float, temp: float, d: Path) -> di
 
 
 def deck(path: Path, section: str, vdd: float, temp: float, pattern: str, seeds: int,
-         bl: str = "float", t_ramp: float = T_RAMP, array_net: Path | None = None, view: str = "pex",
-         n_step: int = None, seed0: int = 1, abstol: float = 1e-15) -> Path:
+         bl: str = "float", t_ramp: float = T_RAMP, view: str = "pex", n_step: int = None,
+         seed0: int = 1, abstol: float = 1e-15) -> Path:
     """One ngspice deck: seeds = 0 nominal (`section`), seeds = N: N mismatch runs (`section`_mm),
     fixed seeds seed0 .. seed0 + N - 1 (`setseed k` before each run's `mc_source`: the seed alone
     sets the draw, so seeds 1..40 split over several decks give the runs one deck would)."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = dut_text(view, array_net)
+    text = dut_text(view)
     pc = pieces(text, view)
     if len(pc) != ROWS * COLS * 4:
         raise RuntimeError(f"extracted array: {len(pc)} storage nets found, want {ROWS * COLS * 4}")
@@ -250,37 +250,6 @@ def deck(path: Path, section: str, vdd: float, temp: float, pattern: str, seeds:
     ctl += [".endc", ".end"]
     path.write_text("\n".join(L + ctl) + "\n")
     return path
-
-
-# ---- planted fault -----------------------------------------------------------------------------
-FAULT_CELL = (5, 7)
-
-
-def fault_array(cell: tuple = FAULT_CELL, view: str = "pex") -> Path:
-    """Copy of the array netlist in build/faults/ with ONE device removed: P1 of cell x_r<r>_c<c>
-    (the pfet from VDDA that pulls I1 up, gate I2), as if its pull-up had not been drawn. Storing
-    1, that cell's I1 has nothing holding it high. 'pex': the line deleted from the extracted
-    array; 'sch': that instance pointed at a copy of the qccm12t subckt without XP1."""
-    r, c = cell
-    out = BUILD_ROOT / "faults" / f"array_no_p1_r{r}c{c}_{view}" / "array.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    if view == "pex":
-        txt = lf.pex_netlist("array").read_text()
-        pat = re.compile(rf"^X\S+ VDDA\S* x_r{r}_c{c}\.I2\S* x_r{r}_c{c}\.I1\S* VDDA\S* sky130_fd_pr__pfet_01v8 .*\n", re.M)
-        if len(pat.findall(txt)) != 1:
-            raise RuntimeError(f"planted fault: {len(pat.findall(txt))} candidate P1 devices for x_r{r}_c{c} (want 1)")
-        out.write_text(pat.sub("", txt, count=1))
-        return out
-    from plaquad.flow.netlist import cell_netlist
-    txt = cell_netlist("array").read_text()
-    m = re.search(r"^\.subckt qccm12t .*?^\.ends", txt, re.M | re.S)
-    sub = m.group(0).replace(".subckt qccm12t ", ".subckt qccm12t_nop1 ", 1)
-    sub, n = re.subn(r"^XP1 I1 I2 VDD VDD .*\n(\+.*\n)*", "", sub + "\n", flags=re.M)
-    txt, k = re.subn(rf"^(x_r{r}_c{c} .*) qccm12t$", r"\1 qccm12t_nop1", txt, flags=re.M)
-    if n != 1 or k != 1:
-        raise RuntimeError(f"planted fault (sch): XP1 removed {n}x, instance re-pointed {k}x")
-    out.write_text(txt + "\n" + sub)
-    return out
 
 
 # ---- detector ---------------------------------------------------------------------------------
@@ -388,10 +357,10 @@ def _run(job: dict, reuse: bool = False, cached_only: bool = False) -> dict:
 
 
 def job(tag: str, section: str, vdd: float, temp: float, pattern: str, seeds: int, bl: str = "float",
-        t_ramp: float = T_RAMP, array_net: Path | None = None, keep=(0, 1), view: str = "pex",
+        t_ramp: float = T_RAMP, keep=(0, 1), view: str = "pex",
         n_step: int | None = None, seed0: int = 1, part: str | None = None, abstol: float = 1e-15) -> dict:
     d = deck(BUILD / tag / pattern / (part or "") / "tb.sp", section, vdd, temp, pattern, seeds, bl, t_ramp,
-             array_net, view, n_step, seed0, abstol)
+             view, n_step, seed0, abstol)
     return dict(tag=tag, section=section, vdd=vdd, temp=temp, pattern=pattern, seeds=seeds, bl=bl,
                 t_ramp=t_ramp, deck=d, keep=set(keep), view=view, seed0=seed0, abstol=abstol)
 
@@ -462,6 +431,10 @@ CHUNK_COLD = 4
 SEEDS_SCH = 40                                          # schematic view at the worst corner (support)
 SEEDS_SHORT = 0                                         # CI: nominal devices
 N_STEP_SHORT = 85                                       # CI: 10 mV of VRET per step at most
+# the one pattern of the nominal single-pattern runs (the CI short form, the extracted tt nominal
+# run the report quotes): the complement checkerboard, in which cell (r, c) holds 1 where r + c is
+# even (cell (5, 7) among them)
+ONE_PATTERN = "ickb"
 
 
 def corner_of(tag: str, wc: tuple) -> tuple:
@@ -481,12 +454,12 @@ def search_table(res: list[dict]) -> list[dict]:
 
 
 def run(short: bool = False, jobs: int = 2, report: bool = True, reuse: bool = True,
-        fault: bool = True, cached_only: bool = False) -> dict:
+        cached_only: bool = False) -> dict:
     """Full form: worst-corner search (schematic view, nominal), extracted array + header with
     SEEDS_PEX mismatch seeds x both patterns at tt/ss/ff and the worst corner, the schematic view
     with SEEDS_SCH seeds at the worst corner, the ramp-rate and bit-line studies at the worst corner
-    (extracted, nominal) and the planted fault (extracted, tt). Short form (CI): the schematic view,
-    tt, nominal, the pattern in which the faulty cell holds 1, good and faulty.
+    (extracted, nominal) and the extracted tt nominal run (ONE_PATTERN). Short form (CI): the
+    schematic view, tt, nominal, ONE_PATTERN: out["run"] is its first loss (drv, cell, ...).
     reuse: a deck whose text, netlist and model file are unchanged since its last run is not run
     again; its result.json (with that digest) is taken. cached_only: nothing is run; decks without
     such a result are left out and listed (out["missing"]; the report and the rows' run counts say so)."""
@@ -494,16 +467,9 @@ def run(short: bool = False, jobs: int = 2, report: bool = True, reuse: bool = T
     BUILD.mkdir(parents=True, exist_ok=True)
     out: dict = dict(short=short)
     if short:
-        pat = "ickb" if stored(*FAULT_CELL, "ckb") == 0 else "ckb"
-        todo = [job("short_good", "tt", 1.8, 27.0, pat, 0, view="sch", n_step=N_STEP_SHORT)]
-        if fault:
-            todo.append(job("short_fault", "tt", 1.8, 27.0, pat, 0, view="sch", n_step=N_STEP_SHORT,
-                            array_net=fault_array(view="sch")))
-        res = run_jobs(todo, jobs, reuse)
-        out["good"] = res[0]["runs"][0]
-        if fault:
-            out["fault"] = res[1]["runs"][0]
-        out["rows"] = [("drv", "tt", out["good"]["drv"], BENCH.replace("@pex", "") + " (short, nominal)", 0)]
+        res = run_jobs([job("short", "tt", 1.8, 27.0, ONE_PATTERN, 0, view="sch", n_step=N_STEP_SHORT)], jobs, reuse)
+        out["run"] = res[0]["runs"][0]
+        out["rows"] = [("drv", "tt", out["run"]["drv"], BENCH.replace("@pex", "") + " (short, nominal)", 0)]
         out["wall_s"] = time.time() - t0
         return out
     # 1. worst corner: nominal schematic view (the ranking is the header's and the array's devices;
@@ -517,8 +483,8 @@ def run(short: bool = False, jobs: int = 2, report: bool = True, reuse: bool = T
     w = table[0]
     wc = (w["process"], w["vdd"], w["temp"])
     out["search"], out["wc"] = table, wc
-    # 2. the sign-off runs (extracted), the schematic support, the studies, the fault
-    todo = signoff_jobs(wc, fault)
+    # 2. the sign-off runs (extracted), the schematic support, the studies
+    todo = signoff_jobs(wc)
     # the long (cold) parts first, then the worst corner, then the rest (each job's result is kept
     # beside its deck as it ends)
     res_o = run_jobs([todo[i] for i in order(todo)], jobs, reuse, cached_only)
@@ -547,7 +513,7 @@ REPORT_INPUT = "macro_drv_report"
 def _job_summary(j: dict) -> dict:
     """A job as the report reads it: tag, pattern, per-seed runs (no deck path), and for seed 1
     the VRET/VDDA curve (from its raw file, thinned) that the plot draws."""
-    out = {k: v for k, v in j.items() if k not in ("deck", "array_net")}
+    out = {k: v for k, v in j.items() if k != "deck"}
     c = ri.optional(f"bench_macro_drv curve of {j.get('tag')}", _curve, j, 1) if j.get("deck") else None
     if c:
         k = np.linspace(0, len(c[0]) - 1, min(500, len(c[0]))).astype(int)
@@ -597,7 +563,7 @@ def order(todo: list[dict]) -> list[int]:
                                                    prio.get(todo[i]["tag"], 4), i))
 
 
-def signoff_jobs(wc: tuple, fault: bool = True) -> list[dict]:
+def signoff_jobs(wc: tuple) -> list[dict]:
     """Every job of the full form once the worst corner `wc` (process, VDD, T) is known."""
     todo = []
     for tag in ("tt", "ss", "ff", "wc"):
@@ -610,10 +576,7 @@ def signoff_jobs(wc: tuple, fault: bool = True) -> list[dict]:
     todo.append(job("study_ramp10", wc[0], wc[1], wc[2], "ckb", 0, t_ramp=10 * T_RAMP))
     for bl in ("gnd", "vdda"):
         todo.append(job(f"study_bl_{bl}", wc[0], wc[1], wc[2], "ckb", 0, bl=bl))
-    pat_f = "ickb" if stored(*FAULT_CELL, "ckb") == 0 else "ckb"
-    todo.append(job("pex_tt_nom", "tt", 1.8, 27.0, pat_f, 0))
-    if fault:
-        todo.append(job("fault_tt", "tt", 1.8, 27.0, pat_f, 0, array_net=fault_array(view="pex")))
+    todo.append(job("pex_tt_nom", "tt", 1.8, 27.0, ONE_PATTERN, 0))
     return todo
 
 
@@ -661,9 +624,6 @@ def plot(out: dict, path: Path = PLOT) -> None:
                    bins=np.arange(0.0, 1.0, 0.01), histtype="step", lw=1.5, label=f"extracted {lab[tag]}")
     ax[1].hist([x for x in out["by"]["sch_wc"].get("per_seed", []) if not math.isnan(x)],
                bins=np.arange(0.0, 1.0, 0.01), histtype="step", ls="--", lw=1.2, label=f"schematic view {lab['wc']}")
-    f = out["by"].get("fault_tt")
-    if f and not math.isnan(f["drv"]):
-        ax[1].axvline(f["drv"], color="r", ls="-.", label="fault: one cell without P1 (tt)")
     ax[0].plot([0, 1], [0, 1], "k:", lw=0.8, label="VDDA = VRET")
     ax[0].set(xlabel="VRET (V), falling", ylabel="VDDA (V)", xlim=(1.0, V_FLOOR), ylim=(0, 1.02),
               title="array supply behind the retention pfet")
@@ -751,16 +711,6 @@ def write_report(out: dict, path: Path = REPORT) -> Path:
           f"| ramp 10x slower ({10 * T_RAMP:g} s) | {_f(rs['drv'], 3)} |",
           f"| bit lines held at 0 V | {_f(bg['drv'], 3)} |",
           f"| bit lines tied to VDDA | {_f(bv['drv'], 3)} |"]
-    f = by.get("fault_tt")
-    if f:
-        fw = f.get("worst", {})
-        L += ["", "## Planted fault: one cell without a device", "",
-              f"Cell x_r{FAULT_CELL[0]}_c{FAULT_CELL[1]} without its pull-up P1 (I1 to VDDA, gate I2), deleted "
-              "from a copy of the extracted array netlist in build/faults/; tt, nominal devices, the pattern in "
-              f"which that cell holds 1: macro DRV **{_f(f['drv'])} V** (first loss: cell {fw.get('cell')}, "
-              f"{fw.get('lost', '-')} cells lost in the run) against {_f(by['pex_tt_nom']['drv'])} V for the good "
-              f"array: {'FAIL (caught)' if f['drv'] > lim else 'no result (MISSED)' if math.isnan(f['drv']) else 'PASS (MISSED)'} "
-              f"against {lim:g} V."]
     # what a designer should know (every figure from this run)
     fsv = {x["vdd"]: x["drv"] for x in out["search"] if (x["process"], x["temp"]) == (wc[0], wc[2])}
     cell_rows = out["cell_drv"] if "cell_drv" in out else _cell_drv()
@@ -846,8 +796,6 @@ def main(argv=None) -> int:
     out = run(short=a.short, jobs=a.jobs, reuse=a.reuse)
     for r in out["rows"]:
         print(*r)
-    if "fault" in out:
-        print("fault", out["fault"]["drv"])
     print(f"wall {out['wall_s']:.0f} s")
     return 0
 

@@ -48,10 +48,6 @@ ss -40 C and sf -40 C ran with abstol 1e-14 (the other points 1e-15): at 1e-15 t
 | bit lines held at 0 V | 0.753 |
 | bit lines tied to VDDA | 0.758 |
 
-## Planted fault: one cell without a device
-
-Cell x_r5_c7 without its pull-up P1 (I1 to VDDA, gate I2), deleted from a copy of the extracted array netlist in build/faults/; tt, nominal devices, the pattern in which that cell holds 1: macro DRV **0.95 V** (first loss: cell [5, 7], 1 cells lost in the run) against 0.53 V for the good array: FAIL (caught) against 0.9 V.
-
 ## What a designer should know
 
 - **The header, not the cell, sets the macro's DRV.** In sleep MRET's gate is at 0 V and its n-well on VDD, so at a low VRET it is a sub-threshold pfet with |Vgs| = VRET and 1-1.5 V of reverse body bias. Once its current falls to the array's leakage, VDDA drops below VRET and then collapses (VRET - VDDA at the first loss: 361 mV at tt 27 C, 335 mV at the worst corner, nominal). The first cell loses its data at VDDA 0.55 V (worst corner, worst seed) while VRET is still 0.79 V. The cell alone (qccm12t/tb_drv@pex, 40 seeds, its supply driven directly) holds to 0.31 V ff / 0.37 V ss / 0.34 V tt.

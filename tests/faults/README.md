@@ -21,3 +21,5 @@ no fault switch is left in `plaquad/`.
 
 | fault | design | patched | expected catcher | test |
 |---|---|---|---|---|
+| array_r5c7_no_p1_sch | cell qccm12t at x_r5_c7 of blocks/array (schematic) | blocks/array/xschem/array.sch; cells/qccm12t/xschem/qccm12t_nop1.sch, qccm12t_nop1.sym (new) | macro DRV short form (schematic array + header, tt): row drv FAIL, first loss in x_r5_c7 | tests/test_04_macro_drv.py::test_missing_pullup_fails_the_row |
+| array_r5c7_no_p1_mag | cell qccm12t at x_r5_c7 of blocks/array (layout) | blocks/array/mag/array.mag; cells/qccm12t/mag/qccm12t_nop1.mag (new) | macro DRV on the extracted array + header (pex_tt_nom, tt): row drv FAIL, first loss in x_r5_c7 | tests/test_04_macro_drv.py::test_missing_pullup_extracted_fails_the_row |
