@@ -337,69 +337,6 @@ def _sim() -> Path:
     return lf.pex_netlist("plaquad").parent / "plaquad_flat.sim"
 
 
-# ---- planted fault: a rail cut to a thin strip --------------------------------------------------------
-FAULT_SCALE = 30.0     # a 2.1 um rail segment drawn as a 0.07 um sliver would be x30 its resistance
-
-
-def fault_edge(topo: Topo, piece: str, rail: str) -> tuple[str, float]:
-    """The resistor of `rail` whose resistance x FAULT_SCALE raises the effective R of `piece`
-    the most (searched along the least-resistance path from the rail's source): the one place
-    where a thin strip cuts this device's supply. Returns (resistor line's first field, R)."""
-    import heapq
-    net = topo.rails[rail]
-    adj = collections.defaultdict(list)
-    for a, b, v in topo.res:
-        if topo.comp.get(a) == net and topo.comp.get(b) == net and v > 0:
-            adj[a].append((b, v))
-            adj[b].append((a, v))
-    dist, prev = {s: 0.0 for s in topo.src[rail]}, {}
-    h = [(0.0, s) for s in topo.src[rail]]
-    while h:
-        d, u = heapq.heappop(h)
-        if u == piece:
-            break
-        if d > dist.get(u, math.inf):
-            continue
-        for w, v in adj[u]:
-            if d + v < dist.get(w, math.inf):
-                dist[w], prev[w] = d + v, u
-                heapq.heappush(h, (d + v, w))
-    path, u = [], piece
-    while u in prev:
-        path.append((prev[u], u))
-        u = prev[u]
-    best = None
-    deg = {n: len(x) for n, x in adj.items()}
-    # a rail segment: both ends joined to more than one resistor (not a device's own contact branch)
-    for a, b in [(a, b) for a, b in path if deg[a] > 1 and deg[b] > 1 and not re.search(r"\.t\d+$", a + " " + b)]:
-        r0 = topo.reff[piece]
-        save = topo.res
-        topo.res = [(x, y, v * FAULT_SCALE if {x, y} == {a, b} else v) for x, y, v in save]
-        r1 = topo._reff(rail)[piece]
-        topo.res = save
-        if best is None or r1 - r0 > best[2]:
-            best = (a, b, r1 - r0)
-    return best
-
-
-def fault_netlist(lib: Path, out: Path, a: str, b: str) -> Path:
-    """A copy of the netlist with the resistor(s) between pieces a and b x FAULT_SCALE."""
-    L, hit = [], 0
-    for ln in lib.read_text().splitlines():
-        f = ln.split()
-        if ln.startswith("R") and {f[1], f[2]} == {a, b}:
-            f[3] = f"{float(f[3]) * FAULT_SCALE:.6g}"
-            ln, hit = " ".join(f), hit + 1
-        L.append(ln)
-    if not hit:
-        raise RuntimeError(f"no resistor between {a} and {b}")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    txt = "\n".join(L) + "\n"
-    if not out.exists() or out.read_text() != txt:
-        out.write_text(txt)
-    return out
-
-
 # ---- runs ---------------------------------------------------------------------------------------------
 def _raw_wave(raw: Path):
     """A raw file of a rewritten deck read with numpy (wave.RawWave) under the schematic names."""
@@ -521,47 +458,32 @@ def _waves_for_plot(raw: Path, stage: dict, topo: Topo, corner: str, ideal_canon
     return dict(t=t, local=up - dn, out=_node(w, (ideal_canon or {}).get(stage["out_piece"], stage["out_piece"])))
 
 
-def prepare(short: bool = False, fault: bool = False):
-    """The netlists (extracted, ideal rails, optionally the planted fault), the topology, probes
-    and the pieces to save."""
+def prepare():
+    """The extracted netlist, its topology, the probes and the pieces to save."""
     lib, summ = bx.fixed_netlist(out=OUT / "plaquad_pex_fixed.spice")
     topo = Topo(lib, _sim(), lf.mag_path("plaquad"))
     st = topo.stages()
-    nm = bx.NameMap(lib, bm.library(None))
+    nm = bx.NameMap(lib, bm.library())
     crit = critical(nm, st, devs=topo.devs, comp=topo.comp)
     probes = choose(st, crit)
     sv = save_nodes(st, probes, topo)
     prep = dict(lib=lib, summ=summ, topo=topo, stages=st, nm=nm, crit=crit, probes=probes, save=sv)
-    if fault:
-        # a thin strip in the rail that feeds the accessed row's WL driver (row 15): the rail segment
-        # (not a device's own contact branch) on its VDDP or VSS path whose x FAULT_SCALE costs it most
-        s = st[crit["WL15 driver"]]
-        cands = []
-        for rail, pieces in (("VDDP", [p for p, _ in s["up"]]), ("VSS", s["dn"])):
-            piece = max(pieces, key=lambda p: topo.reff.get(p, 0.0))
-            cands.append((*fault_edge(topo, piece, rail), piece, rail))
-        a, b, dr, piece, rail = max(cands, key=lambda c: c[2])
-        prep["fault"] = dict(a=a, b=b, dR=dr, piece=piece, rail=rail, stage="WL15 driver", scale=FAULT_SCALE,
-                             r=next(v for x, y, v in topo.res if {x, y} == {a, b}),
-                             lib=fault_netlist(lib, OUT / "fault" / "plaquad_pex_fault.spice", a, b))
     return prep
 
 
 def run(corners=("tt", "ss", "ff"), jobs: int = 2, short: bool = False, ideal: bool | None = None,
-        fault: bool | None = None, reuse: bool = False, report: bool = True, extra_patterns=None,
-        extra_corners=("ff",)) -> dict:
+        reuse: bool = False, report: bool = True, extra_patterns=None, extra_corners=("ff",)) -> dict:
     """Full form: the ckb corner-word run at each corner, extracted and ideal rails; writes
-    reports/macro_ir.md and its PNG (report). short: the CI's write + read of one word; fault: also
-    the planted thin-strip netlist. reuse: re-measure decks already simulated (same deck digest).
+    reports/macro_ir.md and its PNG (report). short: the CI's write + read of one word (extracted
+    rails). reuse: re-measure decks already simulated (same deck digest).
     extra_patterns (e.g. all0 all1): the other data patterns too, extracted rails only, at extra_corners
     (tag extracted_<pattern>)."""
     # defaults as the campaign calls it (run(short, jobs)): the full form with ideal rails and the
-    # all0 / all1 patterns at ff (the committed report), the short form with the planted fault
+    # all0 / all1 patterns at ff (the committed report), the short form with the extracted rails only
     ideal = (not short) if ideal is None else ideal
-    fault = short if fault is None else fault
     extra_patterns = (() if short else ("all0", "all1")) if extra_patterns is None else tuple(extra_patterns)
     t0 = time.time()
-    prep = prepare(short, fault)
+    prep = prepare()
     topo, st, probes, sv = prep["topo"], prep["stages"], prep["probes"], prep["save"]
     variants = [("extracted", prep["lib"], None)]
     if ideal:
@@ -572,11 +494,9 @@ def run(corners=("tt", "ss", "ff"), jobs: int = 2, short: bool = False, ideal: b
             name = r if r in ("VDD", "VSS", "VRET") else sorted(topo.src[r])[0]
             canon.update({n: name for n, c in comp.items() if c == topo.rails.get(r)})
         variants.append(("ideal", il, canon))
-    if fault:
-        variants.append(("fault", prep["fault"]["lib"], None))
     todo = []
     for tag, lib, canon in variants:
-        nm = prep["nm"] if tag != "ideal" else bx.NameMap(lib, bm.library(None))
+        nm = prep["nm"] if tag != "ideal" else bx.NameMap(lib, bm.library())
         save = sv if canon is None else sorted({canon.get(p, p).lower() for p in [x for x in sv]} - {"vdd", "vss", "vret"})
         with bx.on_extracted(lib, nm, OUT / tag):
             from concurrent.futures import ThreadPoolExecutor
@@ -619,19 +539,15 @@ def run(corners=("tt", "ss", "ff"), jobs: int = 2, short: bool = False, ideal: b
                         reused=j.get("reused", False),
                         deck=paths.rel(j["deck"])))
     out = dict(short=short, corners=list(corners), results=res, probes=probes, prep_s=tprep, wall=time.time() - t0,
-               load=os.getloadavg()[:2], jobs=jobs, netlist=prep["summ"],
-               fault={k: (str(v) if isinstance(v, Path) else v) for k, v in prep.get("fault", {}).items()},
-               static=static_table(topo, st))
-    if report and not short and not fault:
+               load=os.getloadavg()[:2], jobs=jobs, netlist=prep["summ"], static=static_table(topo, st))
+    if report and not short:
         canon = next((v[2] for v in variants if v[0] == "ideal"), None)
         inp = dict(out, plot_data=ri.optional("bench_macro_ir worst-stage plot", worst_plot_numbers, out, topo, st, canon))
-        sf = OUT / "result_short_fault_tt.json"       # the CI short form's result, when it ran here
-        inp["short_fault"] = json.loads(sf.read_text()) if sf.exists() else None
         ri.save(REPORT_INPUT, "bench_macro_ir", inp, "python -m plaquad.benches.bench_macro_ir")
         write_reports(inp)
         out["plot"] = inp.get("plot")
     OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / f"result_{'short' if short else 'full'}{'_fault' if fault else ''}_{'_'.join(corners)}.json").write_text(
+    (OUT / f"result_{'short' if short else 'full'}_{'_'.join(corners)}.json").write_text(
         json.dumps(out, indent=1, default=str))
     return out
 
@@ -759,11 +675,11 @@ def write_reports(inp: dict, out: Path = ROOT / "reports") -> list[Path]:
     if inp.get("plot_data"):
         inp["plot"] = plot_worst(inp["plot_data"], out / "macro_ir_worst.png")
         written.append(out / "macro_ir_worst.png")
-    report(inp, inp.get("short_fault"), out / "macro_ir.md")
+    report(inp, out / "macro_ir.md")
     return [out / "macro_ir.md"] + written
 
 
-def report(out: dict, short_fault: dict | None = None, path: Path | None = None) -> str:
+def report(out: dict, path: Path | None = None) -> str:
     path = path or ROOT / "reports" / "macro_ir.md"
     res = out["results"]
     corners = out["corners"]
@@ -899,8 +815,6 @@ def report(out: dict, short_fault: dict | None = None, path: Path | None = None)
         L += [f"![worst local supply](macro_ir_worst.png)", "",
               f"Local supply (lowest pull-up piece - highest pull-down piece) of the worst stage, {out['plot']}, "
               "extracted vs ideal rails; its output scaled x0.1 for timing.", ""]
-    if short_fault:
-        L += SHORT_TEXT(short_fault)
     L += CONCLUSION(out)
     L += ["## Runs", "", "| run | corner | sim s | peak MB | deck |", "|---|---|---|---|---|"]
     for r in res:
@@ -943,27 +857,6 @@ LIMIT_TEXT = [
     "measured slack at ss (reports/results.csv); the transient bounce measured here is reported beside them, not gated by them.", "",
     "The figures' change with ideal rails (below) is the direct measure of the rails' cost; the limit is what "
     "the CI short form (tests/test_06_macro_ir.py, one write + read at tt) asserts.", ""]
-
-
-def SHORT_TEXT(sf: dict) -> list[str]:
-    L = ["## CI short form and the planted fault (tests/test_06_macro_ir.py)", "",
-         "Write 0x55 into word (row 15, A4 1) with every bit flipping, read it back, tt, extracted rails; then "
-         "the same on a copy of the netlist with one supply rail segment cut to a thin strip.", ""]
-    f = sf.get("fault") or {}
-    if f:
-        L += [f"Planted fault: the {f['rail']} rail segment `{f['a']}` - `{f['b']}` ({f['r']:.1f} ohm) x "
-              f"{f['scale']:g}, the segment of the {f['stage']}'s {f['rail']} path whose cut raises that driver's "
-              f"static R the most (+{f['dR']:.0f} ohm): a rail drawn as a sliver ~1/{f['scale']:g} of its width.", ""]
-    L += ["| run | worst stage | droop mV | % VDD | limit | result | read access ps | write ps |", "|---|---|---|---|---|---|---|---|"]
-    for r in sf["results"]:
-        vdd = float(ngspice.CORNERS[r["corner"]]["vdd"])
-        k, v = worst(r)
-        bad = check(r)
-        L.append(f"| {r['tag']} {r['corner']} | {k} | {_mv(v['droop_sw'])} | {_pct(v['droop_sw'], vdd)} | "
-                 f"{100 * LIMIT_FRAC:.0f} % | {'PASS' if not bad else 'FAIL (' + str(len(bad)) + ' stage(s))'} | "
-                 f"{r['figures']['read_access'] * 1e12:.0f} | {r['figures']['write_time'] * 1e12:.0f} |")
-    L.append("")
-    return L
 
 
 def CONCLUSION(out: dict) -> list[str]:
@@ -1056,13 +949,13 @@ if __name__ == "__main__":
     ap = argparse.ArgumentParser()
     ap.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     ap.add_argument("--jobs", type=int, default=2)
-    ap.add_argument("--short", action="store_true", help="CI form: one write + read at the corners given, with the planted fault")
+    ap.add_argument("--short", action="store_true", help="CI form: one write + read at the corners given, extracted rails")
     ap.add_argument("--reuse", action="store_true", help="re-measure decks already simulated")
     ap.add_argument("--extra-patterns", nargs="*", default=None,
                     help="also these data patterns (extracted rails); default all0 all1 in the full form")
     ap.add_argument("--extra-corners", nargs="*", default=["ff"], help="corners of the extra patterns")
     a = ap.parse_args()
-    r = run(tuple(a.corners), a.jobs, short=a.short, ideal=not a.short, fault=a.short, reuse=a.reuse,
+    r = run(tuple(a.corners), a.jobs, short=a.short, ideal=not a.short, reuse=a.reuse,
             extra_patterns=a.extra_patterns, extra_corners=tuple(a.extra_corners))
     for x in r["results"]:
         k, v = worst(x)

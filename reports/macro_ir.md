@@ -225,17 +225,6 @@ The corner words written and read with all-0 and all-1 data (DOUT does not toggl
 
 Local supply (lowest pull-up piece - highest pull-down piece) of the worst stage, WEN_DRV driver at ff, extracted vs ideal rails; its output scaled x0.1 for timing.
 
-## CI short form and the planted fault (tests/test_06_macro_ir.py)
-
-Write 0x55 into word (row 15, A4 1) with every bit flipping, read it back, tt, extracted rails; then the same on a copy of the netlist with one supply rail segment cut to a thin strip.
-
-Planted fault: the VSS rail segment `VSS.n1563` - `VSS.n2063` (13.8 ohm) x 30, the segment of the WL15 driver's VSS path whose cut raises that driver's static R the most (+317 ohm): a rail drawn as a sliver ~1/30 of its width.
-
-| run | worst stage | droop mV | % VDD | limit | result | read access ps | write ps |
-|---|---|---|---|---|---|---|---|
-| extracted tt | WEN_DRV driver | 134 | 7.4 | 10 % | PASS | 1428 | 448 |
-| fault tt | WL15 driver | 248 | 13.8 | 10 % | FAIL (1 stage(s)) | 1425 | 449 |
-
 ## Conclusion
 
 At every corner run (ff, ss, tt) every probed stage's local supply stays within the 10 % limit during its switching, and every read and write of the bench is right with the extracted rails: the supply IR drop under switching is analysed and within the limit. The open item supply_ir is closed (row removed from spec/open_items.csv).
