@@ -6,8 +6,10 @@ must stay within LIMIT_FRAC (10 %) of VDD (the limit's hand analysis is in the r
 Planted fault (tests/faults/wl15_vss_contact_x30.patch, applied to a copy of the tree): the netlist
 the runs simulate has the supply resistor of the row-15 WL driver whose 30x costs that driver most
 (its VSS contact stack) at 30x; the same run in that copy must fail that check at the WL15 driver.
-About 4-5 min on 2 cores (two extracted runs of ~1.5 min one after the other, topology + seeds
-~1 min each if not cached). Everything under build/plaquad/ir_bench/ (the copy's under its own build/).
+About 6.5 CPU-min, one run after the other: the unpatched run ~4 min (the macro's extraction, its
+topology, seeds and a ~2-3 min extracted run), the patched copy ~2.5 min (it takes the extraction
+and the kit's bins from the unpatched run). Everything under build/plaquad/ir_bench/ (the copy's
+under its own build/; the copy is trees/wl15_vss_contact_x30/ in the worker's run folder).
 """
 from __future__ import annotations
 
@@ -23,7 +25,7 @@ from plaquad.flow import ngspice
 from plaquad.flow.paths import BUILD_ROOT
 
 # CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
-pytestmark = [pytest.mark.cost(7.3), pytest.mark.usefixtures("extracted_macro")]
+pytestmark = [pytest.mark.cost(6.4), pytest.mark.usefixtures("extracted_macro")]
 
 
 @pytest.fixture(scope="module")

@@ -23,3 +23,4 @@ no fault switch is left in `plaquad/`.
 |---|---|---|---|---|
 | array_r5c7_no_p1_sch | cell qccm12t at x_r5_c7 of blocks/array (schematic) | blocks/array/xschem/array.sch; cells/qccm12t/xschem/qccm12t_nop1.sch, qccm12t_nop1.sym (new) | macro DRV short form (schematic array + header, tt): row drv FAIL, first loss in x_r5_c7 | tests/test_04_macro_drv.py::test_missing_pullup_fails_the_row |
 | array_r5c7_no_p1_mag | cell qccm12t at x_r5_c7 of blocks/array (layout) | blocks/array/mag/array.mag; cells/qccm12t/mag/qccm12t_nop1.mag (new) | macro DRV on the extracted array + header (pex_tt_nom, tt): row drv FAIL, first loss in x_r5_c7 | tests/test_04_macro_drv.py::test_missing_pullup_extracted_fails_the_row |
+| wl15_vss_contact_x30 | blocks/rowdec row-15 WL driver in the extracted macro (netlist written by the IR bench: earlier-bug style, see the patch) | plaquad/benches/bench_macro_ir.py | IR check on the CI short form (extracted macro, tt): WL15 driver's local supply over 10 % of VDD | tests/test_06_macro_ir.py::test_wl15_supply_contact_x30_fails_the_limit |
