@@ -57,4 +57,6 @@ ss -40 C and sf -40 C ran with abstol 1e-14 (the other points 1e-15): at 1e-15 t
 
 ![VDDA against VRET, macro DRV per seed](macro_drv.png)
 
+The plot is the one this report's run drew: that run also simulated the extracted array with one cell's pull-up P1 left out (the red dash-dot line, 0.95 V), which is now a test (tests/test_04_macro_drv.py, marked full) and no longer part of the bench; the next full run draws the plot without it.
+
 ngspice time of all 55 decks (search, parts and studies): 7.9 h, at most 4 ngspice at a time, one thread each, on the shared 8-core machine. This report's run took 51 of them from the cache (decks, netlists and models unchanged since they ran: result.json beside each deck) and ran 4; its wall time: 19 min.
