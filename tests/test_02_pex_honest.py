@@ -4,14 +4,17 @@ Magic's extresist puts every coupling capacitor on the net again as capacitance 
 while ext2spice keeps the coupling; on nets it renames it loses the substrate cap, and on some
 nets its split goes negative.  Here: a two-wire layout of known geometry (drawn in build/), the
 QCCM12T cell and the row decoder (which had negative caps) through the flow's recipe, and the
-same through Magic's own recipe (recipe="magic", the planted fault), which the check must catch.
-About 15 s; output under build/test_02_pex_honest/."""
+two-wire layout and the row decoder through Magic's own recipe (tests/faults/pex_magic_recipe.patch,
+the flow's extraction as it was before the rewrite, applied to a copy of the tree), which the check
+must catch. About 15 s; output under build/test_02_pex_honest/ and the copy's own build/."""
 from __future__ import annotations
 
 import shutil
+from pathlib import Path
 
 import pytest
 
+import fault_tree as ft
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import pex_caps
 
@@ -62,22 +65,42 @@ quit -noprompt
 """
 
 
-@pytest.fixture(scope="module")
-def two_wire():
-    """{recipe: (R+C text, C-only text)} of the two-wire layout."""
-    if OUT.exists():
-        shutil.rmtree(OUT)
-    d = OUT / "two_wire"
+def two_wire_rc(d: Path) -> tuple[str, str]:
+    """The two-wire layout drawn in d and extracted there by layout_flow.extract_rc:
+    (R+C text, C-only text)."""
     d.mkdir(parents=True)
     lf.run_magic(TWO_WIRE, d, "draw")
-    res = {}
-    for recipe in ("once", "magic"):
-        o = d / recipe
-        o.mkdir()
-        raw, c_only = o / "rc.spice", o / "c.spice"
-        lf.extract_rc(f"load {d / 'twowire'}\nselect top cell\n", "twowire", o, raw, c_only, recipe)
-        res[recipe] = (raw.read_text(), c_only.read_text())
-    return res
+    o = d / "rc"
+    o.mkdir()
+    raw, c_only = o / "rc.spice", o / "c.spice"
+    lf.extract_rc(f"load {d / 'twowire'}\nselect top cell\n", "twowire", o, raw, c_only)
+    return raw.read_text(), c_only.read_text()
+
+
+# in the copy: the same two-wire extraction (this module, imported from the copy's tests/) and the
+# row decoder's pex verdict
+IN_COPY = """
+import json, sys
+sys.path.insert(0, "tests")
+from test_02_pex_honest import two_wire_rc
+from plaquad.flow import layout_flow as lf
+rc = two_wire_rc(lf.BUILD / "two_wire")
+r = lf.pex("rowdec", out=lf.BUILD / "rowdec_magic")
+print(json.dumps({"magic": rc, "rowdec_magic": {k: r[k] for k in ("pass", "negative_caps", "vs_c_only", "problems")}}))
+"""
+
+
+@pytest.fixture(scope="module")
+def two_wire():
+    """{recipe: (R+C text, C-only text)} of the two-wire layout: 'once' by the flow in this
+    checkout, 'magic' in a copy of the tree with pex_magic_recipe applied (Magic's own ext2spice
+    netlist after extresist), where the row decoder is extracted too ('rowdec_magic': the pex
+    verdict)."""
+    if OUT.exists():
+        shutil.rmtree(OUT)
+    res = {"once": two_wire_rc(OUT / "two_wire")}
+    r = ft.run_py(ft.fault_tree("pex_magic_recipe", OUT / "fault_trees"), IN_COPY)
+    return res | {"magic": tuple(r["magic"]), "rowdec_magic": r["rowdec_magic"]}
 
 
 # ground: the untapped substrate under the wires is the region net w_0_n400 (C-only netlist)
@@ -103,7 +126,7 @@ def test_two_wire_once(two_wire):
 
 
 def test_two_wire_magic_recipe_double_counts(two_wire):
-    """Planted fault: Magic's own ext2spice output. A's ground C is substrate + coupling while
+    """pex_magic_recipe: Magic's own ext2spice output. A's ground C is substrate + coupling while
     the coupling is written too; the check must say so."""
     rc, c = two_wire["magic"]
     tc, tr = pex_caps.totals(c, GND), pex_caps.totals(rc, GND)
@@ -120,11 +143,10 @@ def test_block_once(block):
     assert r["vs_c_only"]["total_ratio"] == pytest.approx(1.0, abs=lf.PEX_C_TOL)
 
 
-def test_rowdec_magic_recipe_caught():
-    """Planted fault on a real block: the row decoder through Magic's own recipe had negative caps
-    (predecoder P1..P3) and about twice the C; pex must fail it for both reasons."""
-    (OUT / "rowdec_magic").mkdir(parents=True, exist_ok=True)
-    r = lf.pex("rowdec", out=OUT / "rowdec_magic", recipe="magic")
+def test_rowdec_magic_recipe_caught(two_wire):
+    """pex_magic_recipe on a real block: the row decoder through Magic's own recipe had negative
+    caps (predecoder P1..P3) and about twice the C; pex must fail it for both reasons."""
+    r = two_wire["rowdec_magic"]
     assert not r["pass"]
     assert r["negative_caps"] and min(v for _, _, v in r["negative_caps"]) < -1.0
     assert r["vs_c_only"]["total_ratio"] > 1.5

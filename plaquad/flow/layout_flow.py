@@ -14,8 +14,8 @@ Steps (each writes only into build/<name>/<step>/):
          Each capacitance is written once (plaquad/flow/pex_caps.py works around Magic extresist's
          double-counted coupling); pass = R and C present, no negative C, and every net's C
          equal (PEX_C_TOL) to the C-only extraction of the same run (<name>_c.spice).
-Every step exits non-zero when it fails.  The functions take `mag=` / `sch_netlist=` so that
-planted faults (plaquad/planted/faults_layout.py) run through exactly the same code.
+Every step exits non-zero when it fails.  The functions take `mag=` / `sch_netlist=` so that a
+copy of a layout or a netlist (a sign-off run folder of its own) goes through exactly the same code.
 
 A check that cannot run fails: each step deletes the reports, logs, netlists and summaries of its
 previous run before it starts, a tool's non-zero exit is a FAIL naming the tool and its status
@@ -93,7 +93,7 @@ def search_paths() -> list[Path]:
 
 def magicrc() -> Path:
     """The kit's magicrc with file locking off, copied into the run folder. Magic locks every
-    .mag it opens; a second Magic (another test worker, another fault) opening the same
+    .mag it opens; a second Magic (another test worker, another copy) opening the same
     committed cell then gets it read-only and cannot save the copy it was asked to write."""
     kit = pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
     rc = BUILD / "magic" / "sky130A.magicrc"
@@ -617,28 +617,24 @@ def print_lvs(res: dict) -> None:
     print("  LVS", "PASS" if res["pass"] else "FAIL: " + "; ".join(res["reasons"]))
 
 
-def extract_rc(load: str, top: str, out: Path, raw: Path, c_only: Path, recipe: str = "once") -> dict:
+def extract_rc(load: str, top: str, out: Path, raw: Path, c_only: Path) -> dict:
     """Magic R+C extraction of the loaded cell <top> into raw, and its C-only netlist into c_only
-    (the reference totals).  recipe="once": extresist's .ext/.res.ext pair rewritten (copies in
-    out/rc/, plaquad/flow/pex_caps.py) before ext2spice, each capacitance written once.
-    recipe="magic": the netlist as Magic's own ext2spice writes it after extresist (coupling
-    counted twice, renamed nets' substrate cap lost, negative caps): the planted fault of
-    tests/test_02_pex_honest.py, kept here so that the test runs the flow's exact commands."""
+    (the reference totals).  extresist's .ext/.res.ext pair is rewritten (copies in out/rc/,
+    plaquad/flow/pex_caps.py) before ext2spice, so that each capacitance is written once: Magic's
+    own ext2spice output after extresist counts coupling twice, loses the substrate cap of the
+    nets it renames and writes negative caps (tests/test_02_pex_honest.py runs that netlist in a
+    copy of the tree: the check of pex must fail it)."""
     script = (load + f"extract path {out}\nextract do resistance\nextract all\n"
               "ext2sim labels on\next2sim\nextresist tolerance 10\nextresist all\n"
               "ext2spice lvs\next2spice cthresh 0\n"
               f"ext2spice -p {out} -o {c_only}\n")
-    fix: dict = {"recipe": recipe}
-    if recipe == "magic":
-        script += f"ext2spice extresist on\next2spice -p {out} -o {raw}\n"
     run_magic(script, out, "pex")
-    if recipe == "once":
-        for f in (out / f"{top}.ext", out / f"{top}.res.ext"):
-            if not f.exists():
-                raise StepFailed(f"Magic wrote no {f.name} (extresist) in {out}")
-        fix |= pex_caps.rewrite(out / f"{top}.ext", out / f"{top}.res.ext", out / "rc")
-        run_magic("ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
-                  f"ext2spice -p {out / 'rc'} -o {raw} {top}\n", out, "pex_rc")
+    for f in (out / f"{top}.ext", out / f"{top}.res.ext"):
+        if not f.exists():
+            raise StepFailed(f"Magic wrote no {f.name} (extresist) in {out}")
+    fix = pex_caps.rewrite(out / f"{top}.ext", out / f"{top}.res.ext", out / "rc")
+    run_magic("ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
+              f"ext2spice -p {out / 'rc'} -o {raw} {top}\n", out, "pex_rc")
     for f, what in ((raw, "R+C"), (c_only, "C-only")):
         if not f.exists():
             raise StepFailed(f"ext2spice wrote no {what} netlist {f.name} for {top} in {out}")
@@ -649,14 +645,13 @@ PEX_OUTPUTS = ("pex_summary.json", "pex.tcl", "pex.log", "pex_rc.tcl", "pex_rc.l
                "*.sim", "*_pex.spice", "*_pex_raw.spice", "*_c.spice")
 
 
-def pex(name: str, mag: Path | None = None, out: Path | None = None, flat: bool | None = None,
-        recipe: str = "once") -> dict:
+def pex(name: str, mag: Path | None = None, out: Path | None = None, flat: bool | None = None) -> dict:
     """R+C extraction; the result is a .subckt <name> with the schematic's pin order.
     A hierarchical block (flat=None: the .mag places cells) is flattened first into <name>_flat
     (in memory; labels of the cells keep their instance path, e.g. x_r0_c0.I1), so that every
     net carries the parasitics of the cells it runs through; the .subckt is renamed <name>.
-    Pass also needs the capacitances honest (pex_caps.check_files against the C-only extraction);
-    recipe="magic" is the planted fault (see extract_rc). What an earlier run left in out is
+    Pass also needs the capacitances honest (pex_caps.check_files against the C-only extraction:
+    see extract_rc). What an earlier run left in out is
     deleted first; Magic's non-zero exit or a netlist it did not write is a FAIL in `problems`."""
     mag = Path(mag) if mag else mag_path(name)
     out = out or out_dir(name, "pex")
@@ -665,7 +660,7 @@ def pex(name: str, mag: Path | None = None, out: Path | None = None, flat: bool 
     res = {"name": name, "netlist": "", "flat": None, "pins": [], "resistors": 0, "capacitors": 0, "devices": 0,
            "node_cap_fF": {}, "cap_rewrite": {}, "negative_caps": [], "vs_c_only": {}, "problems": [], "pass": False}
     try:
-        res |= pex_extract(name, mag, out, flat, recipe)
+        res |= pex_extract(name, mag, out, flat)
     except StepFailed as e:
         res["problems"].append(str(e).splitlines()[0])
     res["pass"] = not res["problems"]
@@ -673,7 +668,7 @@ def pex(name: str, mag: Path | None = None, out: Path | None = None, flat: bool 
     return res
 
 
-def pex_extract(name: str, mag: Path, out: Path, flat: bool | None, recipe: str) -> dict:
+def pex_extract(name: str, mag: Path, out: Path, flat: bool | None) -> dict:
     if not mag.exists():
         raise StepFailed(f"no layout {mag}")
     raw = out / f"{name}_pex_raw.spice"
@@ -681,7 +676,7 @@ def pex_extract(name: str, mag: Path, out: Path, flat: bool | None, recipe: str)
     top = f"{name}_flat" if flat else name
     load = _load(mag) + (f"flatten {top}\nload {top}\nselect top cell\n" if flat else "")
     c_only = out / f"{name}_c.spice"
-    fix = extract_rc(load, top, out, raw, c_only, recipe)
+    fix = extract_rc(load, top, out, raw, c_only)
     sch = xschem_netlist(sch_of(name), out / "sch", lvs=True)
     want = subckt_pins(sch, name)
     txt = raw.read_text()

@@ -21,3 +21,4 @@ no fault switch is left in `plaquad/`.
 
 | fault | design | patched | expected catcher | test |
 |---|---|---|---|---|
+| pex_magic_recipe | flow | plaquad/flow/layout_flow.py | PEX capacitance check (total C against the C-only extraction, negative caps) | tests/test_02_pex_honest.py::test_rowdec_magic_recipe_caught |
