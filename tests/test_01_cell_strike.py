@@ -1,12 +1,13 @@
 """Release 1a: recovery matrix of the five cells held against the fixed table, the brief's
-claims on QCCM and DICE, critical charge, and the planted N2-gate fault caught."""
+claims on QCCM and DICE, critical charge, and the brief's N2-gate fault (tests/faults/n2_gate_i3.patch,
+applied to a copy of the tree) caught by the matrix check."""
 import math
 from pathlib import Path
 
 import pytest
 
+import fault_tree as ft
 from plaquad.benches import bench_strike
-from plaquad.planted import faults
 from plaquad.flow import netlist
 from plaquad.benches import strike
 from plaquad.defs.cell_defs import CELLS
@@ -63,11 +64,26 @@ def test_qcrit_6t_below_hardened(nets):
     assert weak > six
 
 
-def test_planted_n2_gate_fault_caught(nets):
-    bad_net = faults.qccm12t_n2_gate_to_i3(nets["qccm12t"])
-    exp = bench_strike.load_expected()
-    rows = strike.matrix(["qccm12t"], ["tt"], ["bulk130"], {"qccm12t": bad_net}, WORK / "fault", parallel=1)
-    assert bench_strike.mismatches(rows, exp), "recovery-matrix check did not catch N2 gate rewired to I3"
+# the recovery-matrix check of the cell, run in a copy of the tree: the schematic netlisted there
+MATRIX_TT = """
+import json
+from plaquad.benches import bench_strike, strike
+from plaquad.flow import netlist
+from plaquad.flow.paths import BUILD_ROOT
+net = netlist.cell_netlist("qccm12t")
+rows = strike.matrix(["qccm12t"], ["tt"], ["bulk130"], {"qccm12t": net}, BUILD_ROOT / "strike", parallel=1)
+print(json.dumps({"gate_of_N2": next(ln.split()[2] for ln in net.read_text().splitlines() if ln.startswith("XN2 ")),
+                  "rows": len(rows), "mismatches": bench_strike.mismatches(rows, bench_strike.load_expected())}))
+"""
+
+
+def test_planted_n2_gate_fault_caught():
+    """n2_gate_i3: N2's gate on I3 instead of I1 in the schematic (a copy of the tree): the
+    recovery matrix at tt must differ from the fixed table."""
+    tree = ft.fault_tree("n2_gate_i3", BUILD_ROOT / "fault_trees")
+    r = ft.run_py(tree, MATRIX_TT)
+    assert r["gate_of_N2"] == "I3" and r["rows"] > 0, r
+    assert r["mismatches"], "recovery-matrix check did not catch N2 gate rewired to I3"
 
 
 def test_extracted_qccm12t_matrix_matches_table():

@@ -1,6 +1,7 @@
 """Release 1b, cell layouts: DRC (Magic drc(full) + KLayout sky130A_mr.drc, cell and 2x2 mirrored
-tile), LVS, PEX drop-in, the charge-sharing spacing check, the area row, and the planted faults.
-Everything is built under build/ (a couple of minutes on 2 cores)."""
+tile), LVS, PEX drop-in, the charge-sharing spacing check, the area row, and the layout faults:
+patches of tests/faults/ applied to a copy of the tree, each checked there by the check that must
+catch it. Everything is built under build/ (a couple of minutes on 2 cores)."""
 from __future__ import annotations
 
 import csv
@@ -10,8 +11,8 @@ from pathlib import Path
 
 import pytest
 
+import fault_tree as ft
 from plaquad.benches import bench_layout
-from plaquad.planted import faults_layout
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import ngspice
 from plaquad.flow import spacing_check
@@ -141,44 +142,86 @@ def test_pex_is_a_dropin(signoff):
     assert v["i2b"] > 1.6 and v["i4b"] > 1.6
 
 
+CELL_LVS = """
+import json
+from plaquad.flow import layout_flow as lf
+r = lf.lvs("qccm12t")
+print(json.dumps({k: r[k] for k in ("pass", "final", "reasons", "property_errors")}))
+"""
+
+
 def test_fault_n2_gate_rewired_fails_lvs():
-    r = faults_layout.run_fault("n2_gate_i3")
-    assert r["caught"], r
-
-
-def test_fault_i1_i4_adjacent_fails_spacing_only():
-    r = faults_layout.run_fault("i1_i4_adjacent")
-    assert r["caught"], r
-    assert r["drc_clean"], "the move is meant to be DRC-legal: only the spacing check sees it"
-    bad = [x for x in r["spacing"]["rows"] if not x["pass"]]
-    assert any(x["pair"] == "I1/I4" and x["scope"] == "in-cell" for x in bad)
+    """n2_gate_i3: N2's gate on I3 in the schematic of a copy of the tree, the layout as committed."""
+    r = ft.run_py(ft.fault_tree("n2_gate_i3", BUILD_ROOT / "fault_trees"), CELL_LVS)
+    assert not r["pass"] and any("Netlists do not match" in x for x in r["reasons"]), r
 
 
 def test_fault_storage_wire_cut_fails_lvs():
-    r = faults_layout.run_fault("i2_wire_cut")
-    assert r["caught"], r
+    """i2_wire_cut: I2's li1 bus cut in the n-p spacing, a patch of the committed qccm12t.mag
+    applied to a copy of the tree."""
+    r = ft.run_py(ft.fault_tree("i2_wire_cut", BUILD_ROOT / "fault_trees"), CELL_LVS)
+    assert not r["pass"] and any("Netlists do not match" in x for x in r["reasons"]), r
 
 
 def test_fault_bl_bln_short_fails_lvs():
-    r = faults_layout.run_fault("bl_bln_short")
-    assert r["caught"], r
+    """bl_bln_short: a metal2 bridge from the BL line to the BLN jumper, a patch of the committed
+    qccm12t.mag applied to a copy of the tree."""
+    r = ft.run_py(ft.fault_tree("bl_bln_short", BUILD_ROOT / "fault_trees"), CELL_LVS)
+    assert not r["pass"] and any("Netlists do not match" in x for x in r["reasons"]), r
 
 
 def test_fault_li_spacing_fails_drc_on_both_decks():
-    r = faults_layout.run_fault("li_spacing")
-    assert r["caught"], r
+    """li_spacing: a li1 island 0.095 um from the I1 bus (a copy of the tree): Magic's and
+    KLayout's DRC of the cell must both count errors."""
+    r = ft.run_py(ft.fault_tree("li_spacing", BUILD_ROOT / "fault_trees"), """
+import json
+from plaquad.flow import layout_flow as lf
+dr = lf.drc("qccm12t", tile=False)
+print(json.dumps({"pass": dr["pass"], "magic": dr["magic"]["cell"]["count"],
+                  "klayout": dr["klayout"]["cell"]["count"], "rules": sorted(dr["klayout"]["cell"]["by_rule"])}))
+""")
+    assert not r["pass"] and r["magic"] > 0 and r["klayout"] > 0, r
+    assert any(x.startswith("li") for x in r["rules"]), r
 
 
-def test_area_row_not_written_for_a_failing_layout():
+@pytest.fixture(scope="module")
+def i1_i4_adjacent():
+    """i1_i4_adjacent: the I1 column of the committed qccm12t.mag moved to the far side of the I4
+    column (a DRC-legal move), in a copy of the tree; the cell bench of the campaign
+    (bench_layout.run: DRC cell and tile, LVS, PEX, spacing, the area row) run there on it and
+    the 6T, and the spec gate on its results."""
+    tree = ft.fault_tree("i1_i4_adjacent", BUILD_ROOT / "fault_trees")
+    return ft.run_py(tree, """
+import csv, json
+from plaquad.benches import bench_layout
+from plaquad.flow import spec_check
+from plaquad.flow.netlist import ROOT
+from plaquad.flow.paths import BUILD_ROOT
+out = BUILD_ROOT / "bench_layout"
+res = bench_layout.run(short=True, jobs=2, cells=["qccm12t", "sram6t"], out=out)
+q = res["qccm12t"]
+rows = list(csv.DictReader(open(out / "results" / "cell_area.csv")))
+spec = [r for r in spec_check.load_spec(ROOT / "spec/spec.csv") if r["id"] == "cell_area_ratio"]
+table, ok = spec_check.check(spec, spec_check.load_results(out / "results"), set())
+print(json.dumps({"spacing_pass": q["spacing"]["pass"], "spacing_rows": q["spacing"]["rows"],
+                  "drc_cell": {t: q["drc"][t]["cell"]["count"] for t in ("magic", "klayout")},
+                  "area_rows": rows, "gate_ok": ok, "gate_status": table[0]["status"]}))
+""")
+
+
+def test_fault_i1_i4_adjacent_fails_spacing_only(i1_i4_adjacent):
+    r = i1_i4_adjacent
+    assert not r["spacing_pass"], r["spacing_rows"]
+    assert r["drc_cell"] == {"magic": 0, "klayout": 0}, \
+        "the move is meant to be DRC-legal: only the spacing check sees it"
+    bad = [x for x in r["spacing_rows"] if not x["pass"]]
+    assert any(x["pair"] == "I1/I4" and x["scope"] == "in-cell" for x in bad), bad
+
+
+def test_area_row_not_written_for_a_failing_layout(i1_i4_adjacent):
     """With the I1/I4 fault in place of the committed QCCM12T the ratio row is left empty,
     and the spec gate reads that as a FAIL."""
-    from plaquad.flow import spec_check
-    out = lf.BUILD / "faults" / "bench_layout"
-    res = bench_layout.run(short=True, jobs=2, cells=["qccm12t", "sram6t"],
-                           mags={"qccm12t": faults_layout.i1_i4_adjacent()}, out=out)
-    assert not res["qccm12t"]["spacing"]["pass"]
-    rows = list(csv.DictReader(open(out / "results" / "cell_area.csv")))
-    assert rows[0]["id"] == "cell_area_ratio" and rows[0]["value"] == ""
-    spec = [r for r in spec_check.load_spec(ROOT / "spec/spec.csv") if r["id"] == "cell_area_ratio"]
-    table, ok = spec_check.check(spec, spec_check.load_results(out / "results"), set())
-    assert not ok and table[0]["status"].startswith("FAIL")
+    r = i1_i4_adjacent
+    assert not r["spacing_pass"]
+    assert r["area_rows"][0]["id"] == "cell_area_ratio" and r["area_rows"][0]["value"] == ""
+    assert not r["gate_ok"] and r["gate_status"].startswith("FAIL")

@@ -26,10 +26,11 @@ PAPER_AREA = {"qccm12t": 8.71, "sram6t": 4.35, "qccm10t": 7.79}   # Yan et al. 2
 BRIEF_LIMIT = 2.5
 
 
-def signoff(name: str, jobs: int = 2, mag: Path | None = None, out: Path | None = None) -> dict:
-    """DRC, LVS, PEX, spacing and size of one cell; `mag`/`out` check a copy (planted faults)."""
+def signoff(name: str, jobs: int = 2, out: Path | None = None) -> dict:
+    """DRC, LVS, PEX, spacing and size of one cell (the committed .mag); `out`: a folder of its
+    own for every output instead of build/<cell>/<step>/."""
     o = (lambda step: out / name / step) if out else (lambda step: lf.out_dir(name, step))
-    mag = Path(mag) if mag else lf.mag_path(name)
+    mag = lf.mag_path(name)
     r = {"name": name, "drc": lf.drc(name, mag=mag, out=o("drc"), jobs=jobs),
          "lvs": lf.lvs(name, mag=mag, out=o("lvs")), "pex": lf.pex(name, mag=mag, out=o("pex"))}
     if name in spacing_check.PROTECTED:
@@ -149,19 +150,17 @@ def write_reports(inp: dict, out: Path) -> list[Path]:
     return [rep]
 
 
-def run(short: bool = True, jobs: int = 2, cells: list[str] | None = None,
-        mags: dict | None = None, out: Path | None = None) -> dict:
-    """The campaign entry. `mags` (cell -> .mag copy) and `out` (a folder for every output,
-    results and report included) exist for planted faults; the defaults check the sources."""
-    mags = mags or {}
-    res = {n: signoff(n, jobs, mags.get(n), out / "cells" if out else None) for n in (cells or CELLS)}
+def run(short: bool = True, jobs: int = 2, cells: list[str] | None = None, out: Path | None = None) -> dict:
+    """The campaign entry. `out`: a folder for every output, results and report included (a test's
+    own run); by default build/ and reports/."""
+    res = {n: signoff(n, jobs, out / "cells" if out else None) for n in (cells or CELLS)}
     ratio = res["qccm12t"]["area"] / res["sram6t"]["area"]
     ok = all(r["clean"] for r in res.values())
     ngspice.write_results((out / "results" if out else BUILD_ROOT / "results") / "cell_area.csv",
                           [("cell_area_ratio", "layout", round(ratio, 4) if ok else math.nan,
                             "qccm12t/magic_area")])
     inp = {n: area_input(r) for n, r in res.items()}
-    if out is None:         # a planted-fault copy (out given) keeps no report input
+    if out is None:         # a run into a folder of its own (out given) keeps no report input
         ri.save(REPORT_INPUT, "bench_layout", inp, "python -m plaquad.benches.bench_layout")
     write_reports(inp, out or ROOT / "reports")
     for n, r in res.items():

@@ -72,18 +72,20 @@ access drains and carry a jumper, hence about twice the 6T's bit-line wiring C p
 Area: QCCM12T / own 6T = **1.90** (paper TABLE 1: 8.71/4.35 = 2.00; brief limit 2.5), see
 `reports/cell_area.md`.
 
-Planted faults caught (build/faults/): N2's gate on I3 in the schematic -> LVS fails; the I1
-column moved next to I4 (DRC-clean move) -> spacing check fails at 0.585 um; I2's li1 bus cut
--> LVS fails; BL bridged to BLN -> LVS fails; a li1 spacing error -> Magic and KLayout DRC
-fail. Benches get the extracted cell with `plaquad.flow.layout_flow.pex_netlist("qccm12t")`.
+Faults that the checks must catch are patches in `tests/faults/` (table: tests/faults/README.md),
+each applied by a test to a copy of the tree, never to these sources: N2's gate on I3 in the
+schematic (`n2_gate_i3`) -> LVS fails; the I1 column moved next to I4, a DRC-clean move
+(`i1_i4_adjacent`) -> the spacing check fails; I2's li1 bus cut (`i2_wire_cut`) -> LVS fails;
+BL bridged to BLN (`bl_bln_short`) -> LVS fails; a li1 spacing error (`li_spacing`) -> Magic and
+KLayout DRC fail. Benches get the extracted cell with `plaquad.flow.layout_flow.pex_netlist("qccm12t")`.
 
 ## Static margins (schematic, 40 fixed-seed mismatch runs; `python -m plaquad.benches.bench_margin`)
 
 Read SNM: adverse DC noise in series with all eight storage-driven gates (WL = BL = BLN = VDD;
 for a 6T this is the butterfly's largest square - checked: 367.5 vs 367.6 mV). Write margin:
 bitline voltage at which a DC bitline sweep flips the cell (WL = VDD). Limits from the noise
-budget in docs/hand_analysis.md ('Cell static margins'). Full table, faults and the
-single-device sensitivity: `reports/cell_margins.md`.
+budget in docs/hand_analysis.md ('Cell static margins'). Full table and the single-device
+sensitivity: `reports/cell_margins.md`.
 
 | row (mean-3sigma, mV) | view | tt | ss | ff | limit |
 |---|---|---|---|---|---|
@@ -92,10 +94,12 @@ single-device sensitivity: `reports/cell_margins.md`.
 | write_margin | extracted (sign-off) | 522.0 | 349.0 | 691.8 | >= 130 |
 | write_margin | schematic | 526.7 | 354.0 | 693.9 | >= 130 |
 
-An access device on I1 or I4 drawn 3x wider fails the read SNM (80 / 77 mV); the same fault on
-I2's or I3's access device does not (237-241 mV: the ring hides it). No single device drawn 3x
-wider fails the write margin (worst: pull-up P1 or P4, 443 mV nominal); a 10x pull-up (a
-decimal slip, 4.2 um) leaves no write. A 3x pull-up is caught by LVS only.
+Single-device sensitivity (nominal, tt; `reports/cell_margins.md`): an access device on I1 or I4
+drawn 3x wider lowers the nominal read SNM from 367 to 167 mV, one on I2 or I3 to 322 mV only (the
+ring hides it). No single device drawn 3x wider fails the write margin (worst: pull-up P1 or P4,
+443 mV nominal). The margin rows' own faults are patches of the schematic (tests/faults/,
+tests/test_01_cell_margins.py): `access_N5_3x` must fail the read SNM at tt, and `pullup_P1_10x`
+(a decimal slip, P1 drawn 4.2 um) the write margin. A 3x pull-up is caught by LVS only.
 
 ## Strike in sleep (1.0 V retention supply; `python -m plaquad.benches.bench_strike_sleep`)
 

@@ -21,4 +21,9 @@ no fault switch is left in `plaquad/`.
 
 | fault | design | patched | expected catcher | test |
 |---|---|---|---|---|
+| n2_gate_i3 | cell | cells/qccm12t/xschem/qccm12t.sch | LVS of qccm12t (netlists do not match); the recovery matrix at tt and the sleep strike row | tests/test_02_cell_layout.py::test_fault_n2_gate_rewired_fails_lvs |
+| i1_i4_adjacent | cell | cells/qccm12t/mag/qccm12t.mag | spacing check, pair I1/I4 in-cell (DRC stays clean; the cell_area_ratio row is left empty) | tests/test_02_cell_layout.py::test_fault_i1_i4_adjacent_fails_spacing_only |
+| i2_wire_cut | cell | cells/qccm12t/mag/qccm12t.mag | LVS of qccm12t | tests/test_02_cell_layout.py::test_fault_storage_wire_cut_fails_lvs |
+| bl_bln_short | cell | cells/qccm12t/mag/qccm12t.mag | LVS of qccm12t | tests/test_02_cell_layout.py::test_fault_bl_bln_short_fails_lvs |
+| li_spacing | cell | cells/qccm12t/mag/qccm12t.mag | Magic drc(full) and KLayout DRC of the cell | tests/test_02_cell_layout.py::test_fault_li_spacing_fails_drc_on_both_decks |
 | pex_magic_recipe | flow | plaquad/flow/layout_flow.py | PEX capacitance check (total C against the C-only extraction, negative caps) | tests/test_02_pex_honest.py::test_rowdec_magic_recipe_caught |
