@@ -51,7 +51,7 @@ def _join(text: str) -> list[str]:
 
 def dut(net: Path, cell: str = CELL, scale: dict | None = None) -> str:
     """The cell's .subckt as netlisted from the drawing; `scale` {device: factor} multiplies a
-    device's W, {device: {"L": factor}} its length (planted faults only)."""
+    device's W, {device: {"L": factor}} its length (the single-device sensitivity study)."""
     out = []
     for ln in _join(net.read_text()):
         t = ln.split()
@@ -186,7 +186,7 @@ def rows(res: dict, view: str = "") -> list[tuple]:
     return r
 
 
-def report(res: dict, faults: dict, bfly: dict | None = None, sens: dict | None = None,
+def report(res: dict, bfly: dict | None = None, sens: dict | None = None,
            res_x: dict | None = None, path: Path = ROOT / "reports" / "cell_margins.md") -> None:
     lines = ["# QCCM12T static margins (40 fixed-seed local-mismatch MC runs per corner)", "",
              "Written by `python -m plaquad.benches.bench_margin`. Definitions: plaquad/benches/bench_margin.py and",
@@ -207,13 +207,6 @@ def report(res: dict, faults: dict, bfly: dict | None = None, sens: dict | None 
         lines += ["", f"Definition check on the 6T peer (tt, nominal): noise-source SNM "
                   f"{ri.fmt(bfly['noise_source'] * 1e3, '{:.1f}')} mV, largest butterfly square "
                   f"{ri.fmt(bfly['butterfly'] * 1e3, '{:.1f}')} mV."]
-    if faults:
-        lines += ["", "## Planted faults (schematic, tt, same seeds)", "",
-                  "| fault | figure | mean-3sigma (mV) | min (mV) |", "|---|---|---|---|"]
-        for name, fr in faults.items():
-            for (kind, c), st in fr.items():
-                f = lambda k: ri.fmt(st[k] * 1e3, "{:.1f}") if k in st else "-"
-                lines.append(f"| {name} | {kind} {c} | {f('m3s')} | {f('min')} |")
     if sens:
         lines += ["", "## Which single mis-sized device each margin sees (tt, nominal, no mismatch)", "",
                   "Each device of the cell in turn drawn 3x wider; smaller of both stored values / directions.", "",
@@ -238,20 +231,11 @@ def plot(res: dict, path: Path = ROOT / "reports" / "cell_margins.png") -> None:
     plt.close(fig)
 
 
-# Planted faults (one mis-sized device each; the test runs the first two). Read SNM: the BL-side
-# access device of I1 drawn 3x wide. Write margin: a 3x wider pull-up does NOT fail it (every
-# single device 3x wider keeps >= 440 mV nominal against the 130 mV limit: see `sensitivity`),
-# so the planted write fault is a decimal slip, P1 drawn 4.2 um instead of 0.42 um (10x).
-FAULTS = {"access_N5_3x": ("rsnm", {"N5": 3.0}), "pullup_P1_10x": ("wmargin", {"P1": 10.0})}
-REPORT_ONLY = {f"access_{d}_3x": ("rsnm", {d: 3.0}) for d in ("N6", "N7", "N8")} | \
-    {"pullup_P1_3x": ("wmargin", {"P1": 3.0})}
-
-
-def measure_one(kind: str, corner: str, nmc: int, scale: dict | None, tag: str, jobs: int = 2,
-                net: Path | None = None) -> dict:
+def measure_one(kind: str, corner: str, nmc: int, tag: str, jobs: int = 2, net: Path | None = None) -> dict:
+    """One figure ('rsnm' or 'wmargin') at one corner, nmc seeds, on the cell as drawn."""
     net = net or cell_netlist(CELL)
     t0 = time.time()
-    return run_corner(kind, corner, nmc, dut(net, CELL, scale), BUILD / tag, jobs) | {"wall_s": time.time() - t0}
+    return run_corner(kind, corner, nmc, dut(net, CELL), BUILD / tag, jobs) | {"wall_s": time.time() - t0}
 
 
 def butterfly_6t(corner: str = "tt", work: Path = BUILD / "butterfly") -> dict:
@@ -332,8 +316,7 @@ def run(short: bool = False, jobs: int = 2) -> None:
     res_x = measure(corners, nmc, tag="pex", jobs=jobs, net=pex_netlist(CELL))
     ngspice.write_results(RESULTS, rows(res) + rows(res_x, "@pex"))
     if not short:
-        faults = {n: {(k, "tt"): measure_one(k, "tt", nmc, s, n, jobs)} for n, (k, s) in (FAULTS | REPORT_ONLY).items()}
-        inp = dict(res=res, faults=faults, bfly=butterfly_6t(), sens=sensitivity(jobs=jobs), res_x=res_x)
+        inp = dict(res=res, bfly=butterfly_6t(), sens=sensitivity(jobs=jobs), res_x=res_x)
         ri.save(REPORT_INPUT, "bench_margin", inp, "python -m plaquad.benches.bench_margin")
         write_reports(inp)
 
@@ -344,8 +327,7 @@ REPORT_INPUT = "margins"
 def write_reports(inp: dict, out: Path = ROOT / "reports") -> list[Path]:
     """reports/cell_margins.md and .png from the saved results (report_input.json)."""
     out.mkdir(parents=True, exist_ok=True)
-    report(inp["res"], inp.get("faults") or {}, inp.get("bfly"), inp.get("sens"), inp.get("res_x"),
-           path=out / "cell_margins.md")
+    report(inp["res"], inp.get("bfly"), inp.get("sens"), inp.get("res_x"), path=out / "cell_margins.md")
     plot(inp.get("res_x") or inp["res"], out / "cell_margins.png")
     return [out / "cell_margins.md", out / "cell_margins.png"]
 

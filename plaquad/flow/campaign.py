@@ -347,7 +347,7 @@ RUN_TIMES: dict[str, dict] = {
     "bench_layout": dict(basis="wall", sources=[]),
     "bench_cell": dict(basis="wall", sources=[("cell_figures.md", "wall", r"Wall time of this run [^:]*: (.*)")]),
     "bench_margin": dict(basis="wall", sources=[("cell_margins.md", "wall", "column:wall (s)")],
-                         note="sum of the per-corner runs; the planted faults and studies not timed"),
+                         note="sum of the per-corner runs; the butterfly and sensitivity studies not timed"),
     "bench_strike_sleep": dict(basis="wall", sources=[("strike_sleep.md", "wall", r"^Wall time \([^)]*\): (.*)")]),
     "bench_column": dict(basis="wall", sources=[("column.md", "wall", r"wall time ([\d.]+ (?:s|min))")]),
     "bench_offset_pex": dict(basis="wall", sources=[("sense_offset_pex.md", "wall", r"Wall time of this run: ([\d.]+ s)")]),

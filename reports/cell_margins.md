@@ -26,17 +26,6 @@ the schematic figures are supporting.
 
 Definition check on the 6T peer (tt, nominal): noise-source SNM 367.5 mV, largest butterfly square 367.6 mV.
 
-## Planted faults (schematic, tt, same seeds)
-
-| fault | figure | mean-3sigma (mV) | min (mV) |
-|---|---|---|---|
-| access_N5_3x | rsnm tt | 79.6 | 87.1 |
-| pullup_P1_10x | wmargin tt | -80.0 | 0.0 |
-| access_N6_3x | rsnm tt | 77.0 | 112.3 |
-| access_N7_3x | rsnm tt | 240.5 | 232.4 |
-| access_N8_3x | rsnm tt | 236.6 | 267.6 |
-| pullup_P1_3x | wmargin tt | 304.3 | 343.1 |
-
 ## Which single mis-sized device each margin sees (tt, nominal, no mismatch)
 
 Each device of the cell in turn drawn 3x wider; smaller of both stored values / directions.

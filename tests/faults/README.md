@@ -26,4 +26,6 @@ no fault switch is left in `plaquad/`.
 | i2_wire_cut | cell | cells/qccm12t/mag/qccm12t.mag | LVS of qccm12t | tests/test_02_cell_layout.py::test_fault_storage_wire_cut_fails_lvs |
 | bl_bln_short | cell | cells/qccm12t/mag/qccm12t.mag | LVS of qccm12t | tests/test_02_cell_layout.py::test_fault_bl_bln_short_fails_lvs |
 | li_spacing | cell | cells/qccm12t/mag/qccm12t.mag | Magic drc(full) and KLayout DRC of the cell | tests/test_02_cell_layout.py::test_fault_li_spacing_fails_drc_on_both_decks |
+| access_N5_3x | cell | cells/qccm12t/xschem/qccm12t.sch | read SNM row at tt (40 seeds, mean-3sigma below the limit) | tests/test_01_cell_margins.py::test_planted_mis_sized_device_fails |
+| pullup_P1_10x | cell | cells/qccm12t/xschem/qccm12t.sch | write margin row at tt (40 seeds, mean-3sigma below the limit) | tests/test_01_cell_margins.py::test_planted_mis_sized_device_fails |
 | pex_magic_recipe | flow | plaquad/flow/layout_flow.py | PEX capacitance check (total C against the C-only extraction, negative caps) | tests/test_02_pex_honest.py::test_rowdec_magic_recipe_caught |
