@@ -4,7 +4,8 @@ write time, read current, read disturb (10 fixed-seed mismatch runs), sleep leak
 
 * every spec row the benches own is measured and within the limit of spec/spec.csv;
 * the figures behave physically (corner ordering) so a broken bench cannot pass by accident;
-* the read-disturb check is shown to fail on a cell with oversized access devices;
+* the read-disturb check is shown to fail on a cell with oversized access devices (the patch
+  tests/faults/access_4um.patch, applied to a copy of the tree);
 * the committed benches/CACE files are what the generator draws, and CACE runs the write and
   leakage parameters on tt with exit 0 and the same numbers as the plain runner.
 """
@@ -14,6 +15,7 @@ from pathlib import Path
 
 import pytest
 
+import fault_tree as ft
 from plaquad.benches import bench_cell
 from plaquad.flow import cace_run
 from plaquad.flow import ngspice, tool_run
@@ -78,15 +80,26 @@ def test_figures_are_physical(res):
         assert 0.05 < dv["drv"] <= 1.0 and len(set(dv["per_run"])) > 1
 
 
+# the read-disturb bench at tt, 3 seeds, on the schematic netlisted in a copy of the tree
+DISTURB_TT = """
+import json
+from plaquad.benches import bench_cell
+from plaquad.flow import ngspice
+from plaquad.flow.netlist import cell_netlist
+dut = cell_netlist("qccm12t")
+r = bench_cell.disturb_run("tt", 3, dut=dut, tag="sch")
+d = bench_cell.disturb_parse(ngspice.run(bench_cell.prepare(r)), 1.8, 3)
+print(json.dumps({"wide": dut.read_text().count(" W=4 "), "runs": d["runs"], "flips": d["flips"]}))
+"""
+
+
 def test_disturb_check_fails_on_oversized_access():
-    """Access devices at W = 4 um against 0.65 um pull-downs: the read-disturb count must go
-    above 0 (the cell's own 0.42 um gives 0, test above)."""
-    dut = bench_cell.wide_access_netlist(4.0)
-    assert dut.read_text().count(" W=4 ") == 4
-    r = bench_cell.disturb_run("tt", 3, dut=dut, tag="fault_access")
-    out = ngspice.run(bench_cell.prepare(r))
-    d = bench_cell.disturb_parse(out, 1.8, 3)
-    assert d["runs"] == 3 and d["flips"] > 0
+    """access_4um: the four access devices at W = 4 um against 0.65 um pull-downs (a copy of the
+    tree): the read-disturb count must go above 0 (the cell's own 0.42 um gives 0, test above)."""
+    tree = ft.fault_tree("access_4um", BUILD_ROOT / "fault_trees")
+    d = ft.run_py(tree, DISTURB_TT)
+    assert d["wide"] == 4, d
+    assert d["runs"] == 3 and d["flips"] > 0, d
 
 
 def test_cace_write_and_leak_tt(res):

@@ -1375,9 +1375,9 @@ def disturb_discussion(res: dict, peer: dict, worst_spec: str) -> list[str]:
         "5 % step): the interlock does not add read stability, because both 0-nodes of a class "
         "are disturbed together through their own access devices.",
         "",
-        "Sizing margin and proof that the check can fail (tt, seeds 1-%d, copies of the cell "
-        "netlist in build/ with the four access devices widened; the cell's are 0.42 um "
-        "against 0.65 um pull-downs):" % NMC_SHORT,
+        "Sizing margin of the access devices (tt, seeds 1-%d, copies of the cell netlist in "
+        "build/ with the four access devices widened; the cell's are 0.42 um against 0.65 um "
+        "pull-downs):" % NMC_SHORT,
         "",
         "| access W (um) | access / pull-down W | runs with a flip | max bump (mV) |",
         "|---|---|---|---|",
@@ -1504,12 +1504,13 @@ ACCESS_STUDY = (1.0, 2.0, 4.0)
 
 def wide_access_netlist(w: float) -> Path:
     """A copy of the schematic netlist (in build/) with the four access devices N5-N8 at W=w um
-    (the cell's own is 0.42): a deliberately read-unstable cell for the disturb check."""
+    (the cell's own is 0.42): the access sizing study, how wide they may be before a read flips
+    the cell."""
     src = cell_netlist("qccm12t").read_text()
     bad, n = re.subn(r"(?m)^(XN[5-8] .* L=0\.15 W=)0\.42\b", rf"\g<1>{w:g}", src)
     if n != 4:
         raise RuntimeError("access devices N5-N8 not found in the cell netlist")
-    p = BUILD / "faults" / f"qccm12t_access{w:g}.spice"
+    p = BUILD / "access_study" / f"qccm12t_access{w:g}.spice"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(bad)
     return p

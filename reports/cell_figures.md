@@ -72,7 +72,7 @@ Worst corner by the margin (lowest WL level at the first flip): **sf** (1.40 x V
 
 Why ff among the spec corners: in a read the 0-nodes I1 and I3 are pulled up through N5/N7 against N1/N3 (gates on the 1-node I4). That is a ratio of two nfets, so the bump is a nearly fixed fraction of the supply (0.152-0.158 x VDD at tt/ss/ff), while the voltage at which the bump starts to act (the threshold of N2/N4, gated by I1, and the gate drive lost by P2/P4, gated by I3) does not scale with the supply. The corner with the highest supply (ff, 1.98 V) therefore has the largest bump and the smallest margin; at ss (1.62 V) the bump is smallest. Outside the spec set the margin is lower still at sf and at ff 125 C: slow or hot nfets (higher Vt at sf, lower mobility at 125 C) lose more of the pull-down's linear-region conductance than of the saturated access current, so the bump fraction rises (sf 0.168 x VDD, ff125 0.186 x VDD). No run flips at any corner with the nominal WL; the first flips need the WL 40-60 % above VDD. The QCCM12T is as read-stable as the 6T with the same beta ratio (same margin within one 5 % step): the interlock does not add read stability, because both 0-nodes of a class are disturbed together through their own access devices.
 
-Sizing margin and proof that the check can fail (tt, seeds 1-10, copies of the cell netlist in build/ with the four access devices widened; the cell's are 0.42 um against 0.65 um pull-downs):
+Sizing margin of the access devices (tt, seeds 1-10, copies of the cell netlist in build/ with the four access devices widened; the cell's are 0.42 um against 0.65 um pull-downs):
 
 | access W (um) | access / pull-down W | runs with a flip | max bump (mV) |
 |---|---|---|---|
