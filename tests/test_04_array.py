@@ -1,17 +1,20 @@
 """Array (blocks/array, 16 x 16 QCCM12T): drawing script, schematic, DRC (Magic hierarchical and
 flattened + the kit's KLayout deck), LVS, flattened R+C PEX, the storage-node spacing check over
-every abutting pair of cells, and two planted layout faults.  About 1.5 min on 2 cores; all
-output under build/array and build/faults/array_*."""
+every abutting pair of cells, and three layout faults, each a patch of tests/faults/ applied to a
+copy of the tree (array_bl_bln_short, array_columns_unmirrored, array_no_row_gap) and checked
+there.  About 1.5 min on 2 cores; all output under build/array and the copies' own build/."""
 from __future__ import annotations
 
 import re
 
 import pytest
 
+import fault_tree as ft
 from plaquad.layout import array_flow
 from plaquad.flow import layout_flow as lf
 from plaquad.flow import spacing_check
 from plaquad.flow.netlist import cell_netlist
+from plaquad.flow.paths import BUILD_ROOT
 
 # CPU minutes of this module in CI (tests/conftest.py starts the heavy modules first)
 pytestmark = pytest.mark.cost(1.6)
@@ -88,14 +91,47 @@ def test_area(so):
     assert a["cells_area_um2"] < a["area_um2"] < 40000     # brief: macro <= 0.04 mm^2
 
 
-@pytest.mark.parametrize("fault", array_flow.FAULTS)
-def test_planted_fault_caught(so, fault):
-    r = array_flow.run_fault(fault)
-    assert r["caught"], r["detail"]
-    if fault == "bl_bln_short":
-        assert not r["lvs"]["pass"] and not r["lvs"]["final"].startswith("Circuits match uniquely")
-    elif fault == "no_row_gap":   # why the array has its row-pair gap: both decks see the abutment
-        assert r["drc"]["magic"]["flat"]["count"] > 0 and r["drc"]["klayout"]["cell"]["count"] > 0
-        assert "licon.2" in r["drc"]["klayout"]["cell"]["by_rule"]
+# each fault's check, run in the copy of the tree the patch was applied to
+IN_COPY = {
+    # LVS of the committed array (the metal2 bridge BL7-BLN7 in the row-pair gap below row 8)
+    "array_bl_bln_short": """
+import json
+from plaquad.flow import layout_flow as lf
+r = lf.lvs("array")
+print(json.dumps({"pass": r["pass"], "final": r["final"], "reasons": r["reasons"]}))
+""",
+    # the spacing check over every neighbour pair on the array GDS (odd columns placed unmirrored)
+    "array_columns_unmirrored": """
+import json
+from plaquad.flow import layout_flow as lf, spacing_check
+d = lf.out_dir("array", "gds")
+gds = d / "array.gds"
+lf.run_magic(lf._load(lf.mag_path("array")) + f"gds write {gds}\\n", d, "gds")
+sp = spacing_check.check("qccm12t", gds, gds, block="array")
+print(json.dumps({"pass": sp["pass"], "rows": sp["rows"]}))
+""",
+    # DRC (Magic hierarchical + flattened, KLayout) of the array drawn by the patched array.tcl (G = 0)
+    "array_no_row_gap": """
+import json
+from pathlib import Path
+from plaquad.flow import layout_flow as lf
+mag = Path(lf.draw("array")["drawn"])
+dr = lf.drc("array", mag=mag, out=lf.out_dir("array", "drc"))
+print(json.dumps({"pass": dr["pass"], "magic": {k: v["count"] for k, v in dr["magic"].items()},
+                  "klayout": dr["klayout"]["cell"]["count"], "rules": sorted(dr["klayout"]["cell"]["by_rule"])}))
+""",
+}
+
+
+@pytest.mark.parametrize("fault", sorted(IN_COPY))
+def test_planted_fault_caught(fault):
+    r = ft.run_py(ft.fault_tree(fault, BUILD_ROOT / "fault_trees"), IN_COPY[fault])
+    assert not r["pass"], r
+    if fault == "array_bl_bln_short":
+        assert not r["final"].startswith("Circuits match uniquely"), r
+        assert "cell array: Netlists do not match." in r["reasons"], r
+    elif fault == "array_no_row_gap":   # why the array has its row-pair gap: both decks see the abutment
+        assert r["magic"]["flat"] > 0 and r["klayout"] > 0, r
+        assert "licon.2" in r["rules"], r
     else:
-        assert any(row["pair"] == "I1/I4" and not row["pass"] for row in r["spacing"]["rows"])
+        assert any(row["pair"] == "I1/I4" and not row["pass"] for row in r["rows"]), r

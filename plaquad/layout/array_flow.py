@@ -1,14 +1,11 @@
-"""Sign-off of the bit-cell array (blocks/array): DRC, LVS, PEX, spacing, area, the bit-line and
-word-line R and C that the column and row-decoder designers need, and the planted layout faults.
+"""Sign-off of the bit-cell array (blocks/array): DRC, LVS, PEX, spacing, area, and the bit-line and
+word-line R and C that the column and row-decoder designers need.
 
     python -m plaquad.layout.array_flow signoff     DRC (Magic hierarchical + flattened, KLayout deck),
                                              LVS, PEX (flattened, R+C), spacing, area -> 
                                              build/array/signoff.json
     python -m plaquad.layout.array_flow rc          BL/WL resistance and total capacitance (ngspice AC on
                                              the PEX netlist, ~3 min) -> build/array/rc.json
-    python -m plaquad.layout.array_flow faults      planted faults (built under build/faults/array_*):
-                                             BL7-BLN7 short (LVS), odd columns unmirrored
-                                             (spacing), no row-pair gap (DRC)
     python -m plaquad.layout.array_flow report      reports/array.md from the two json files
 
 Resistance of a bit line / word line.  Magic's extresist lumps each straight metal line into a
@@ -47,7 +44,6 @@ from plaquad.flow.paths import BUILD_ROOT
 NAME = "array"
 ROWS = COLS = 16
 BUILD = BUILD_ROOT / NAME
-FAULTS_DIR = BUILD_ROOT / "faults"
 PINS = ([f"WL{r}" for r in range(ROWS)] + [f"BL{c}" for c in range(COLS)]
         + [f"BLN{c}" for c in range(COLS)] + ["VDDA", "VSS"])
 
@@ -234,84 +230,6 @@ def rc(jobs: int = 2) -> dict:
     return res
 
 
-# ------------------------------------------------------------------ planted faults
-def _fault_dir(f: str) -> Path:
-    d = FAULTS_DIR / f"array_{f}"
-    d.mkdir(parents=True, exist_ok=True)
-    for p in d.glob("*.mag"):
-        p.unlink()
-    return d
-
-
-def bl_bln_short() -> Path:
-    """Copy of array.mag with a metal2 bridge from BL7 to BLN7 in the row-pair gap between rows
-    7 and 8 (middle of the array)."""
-    d = _fault_dir("bl_bln_short")
-    w, h, g = 4.600, 3.485, 0.30
-    y0 = 8 * h + 3 * g          # bottom of the gap below row 8
-    x0 = 7 * w                  # column 7 is mirrored: BLN at x0+0.41..0.71, BL at x0+3.89..4.19
-    tcl = (lf._load(lf.mag_path(NAME)) +
-           f"box {x0 + 0.41:.3f}um {y0 + 0.05:.3f}um {x0 + 4.19:.3f}um {y0 + 0.25:.3f}um\npaint m2\n"
-           f"save {d / NAME}\n")
-    lf.run_magic(tcl, d, "make_fault")
-    return d / f"{NAME}.mag"
-
-
-def columns_unmirrored() -> Path:
-    """Copy of array.mag with every odd column placed unmirrored (R0 instead of X-mirrored):
-    each cell's I4 side then faces the next cell's I1 side."""
-    d = _fault_dir("columns_unmirrored")
-    txt = lf.mag_path(NAME).read_text()
-
-    def fix(m):
-        a, e, rest = int(m.group(1)), int(m.group(2)), m.group(3)
-        return f"transform 1 0 {e - 920} {rest}" if a == -1 else m.group(0)
-    new, n = re.subn(r"^transform (-?1) 0 (-?\d+) (0 -?1 -?\d+)$", fix, txt, flags=re.M)
-    if n != ROWS * COLS:
-        raise RuntimeError("unexpected transform lines in array.mag")
-    (d / f"{NAME}.mag").write_text(new)
-    return d / f"{NAME}.mag"
-
-
-def no_row_gap() -> Path:
-    """The array drawn by array.tcl with the row-pair gap G = 0 (bottom edges abutting)."""
-    d = _fault_dir("no_row_gap")
-    src = lf.mag_dir(NAME) / f"{NAME}.tcl"
-    (d / "draw_g0.tcl").write_text(f"set G 0\nsource {src}\n")
-    r = lf.magic("draw_g0.tcl", d)
-    (d / "draw.log").write_text(r.stdout + r.stderr)
-    if not (d / f"{NAME}.mag").exists():
-        raise RuntimeError(f"no G=0 array drawn:\n{r.stdout[-2000:]}{r.stderr[-2000:]}")
-    return d / f"{NAME}.mag"
-
-
-def run_fault(fault: str) -> dict:
-    if fault == "bl_bln_short":
-        d = FAULTS_DIR / "array_bl_bln_short"
-        r = lf.lvs(NAME, mag=bl_bln_short(), out=d / "lvs")
-        return {"fault": fault, "check": "lvs", "caught": not r["pass"], "detail": r["final"], "lvs": r}
-    if fault == "columns_unmirrored":
-        mag = columns_unmirrored()
-        d = FAULTS_DIR / "array_columns_unmirrored"
-        gds = d / f"{NAME}.gds"
-        lf.run_magic(lf._load(mag) + f"gds write {gds}\n", d, "gds")
-        sp = spacing_check.check("qccm12t", gds, gds, block=NAME)
-        bad = [r for r in sp["rows"] if not r["pass"]]
-        return {"fault": fault, "check": "spacing", "caught": not sp["pass"], "spacing": sp,
-                "detail": "; ".join(f"{r['pair']} {r['scope']} {r['distance_um']:.3f} um" for r in bad) or "passed"}
-    if fault == "no_row_gap":
-        dr = lf.drc(NAME, mag=no_row_gap(), out=FAULTS_DIR / "array_no_row_gap" / "drc")
-        m = sum(v["count"] for v in dr["magic"].values())
-        k = dr["klayout"]["cell"]["count"]
-        return {"fault": fault, "check": "drc", "caught": m > 0 and k > 0, "drc": dr,
-                "detail": f"magic {dr['magic']['cell']['count']} (flat {dr['magic']['flat']['count']}), "
-                          f"klayout {k}: {', '.join(sorted(dr['klayout']['cell']['by_rule']))}"}
-    raise KeyError(fault)
-
-
-FAULTS = ["bl_bln_short", "columns_unmirrored", "no_row_gap"]
-
-
 # ------------------------------------------------------------------ report
 def report(path: Path = ROOT / "reports" / "array.md") -> str:
     so = json.loads((BUILD / "signoff.json").read_text())
@@ -374,17 +292,6 @@ def report(path: Path = ROOT / "reports" / "array.md") -> str:
           "(the cells' x=0 edges face each other between columns 1|2, and the bottom edges across the "
           "row-pair gap): I1/I4 falls from 3.278 (tile) to 3.188 um and I2/I4 from 2.850 to 2.170 um, "
           "both above the 1.5 um rule.", "", "```", spacing_check.report(s), "```", ""]
-    fj = BUILD / "faults.json"
-    if fj.exists():
-        L += ["## Planted faults (copies built under build/faults/array_*)", "",
-              "| fault | check | result | detail | time s |", "|---|---|---|---|---|"]
-        desc = {"bl_bln_short": "metal2 bridge BL7-BLN7 in the row-pair gap below row 8 (mid-array)",
-                "columns_unmirrored": "odd columns placed R0 instead of X-mirrored (I4 side faces I1 side)",
-                "no_row_gap": "array.tcl with G = 0: row pairs abutting at the cells' bottom edges"}
-        for r in json.loads(fj.read_text()):
-            L.append(f"| {r['fault']}: {desc[r['fault']]} | {r['check']} | {'CAUGHT' if r['caught'] else 'MISSED'} "
-                     f"| {r['detail']} | {r['time_s']} |")
-        L.append("")
     txt = "\n".join(L) + "\n"
     path.write_text(txt)
     return txt
@@ -392,7 +299,7 @@ def report(path: Path = ROOT / "reports" / "array.md") -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("step", choices=["signoff", "rc", "faults", "report"])
+    ap.add_argument("step", choices=["signoff", "rc", "report"])
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
     if a.step == "signoff":
@@ -406,16 +313,6 @@ def main(argv=None) -> int:
     if a.step == "rc":
         print(json.dumps(rc(a.jobs), indent=1))
         return 0
-    if a.step == "faults":
-        missed, rows = 0, []
-        for f in FAULTS:
-            t = time.time()
-            r = run_fault(f)
-            rows.append({k: r[k] for k in ("fault", "check", "caught", "detail")} | {"time_s": round(time.time() - t, 1)})
-            print(f"{f:20s} {r['check']:8s} {'CAUGHT' if r['caught'] else 'MISSED'}  ({r['detail']})")
-            missed += not r["caught"]
-        (BUILD / "faults.json").write_text(json.dumps(rows, indent=1))
-        return 1 if missed else 0
     print(report())
     return 0
 

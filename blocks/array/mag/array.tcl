@@ -51,8 +51,8 @@ set H  3.485          ;# cell pitch (qccm12t_cell_height)
 # n-well) are stacked with a G gap, bridged by the metal2 bit lines only.  G = 0.30 um is set
 # by metal3 spacing (m3.2, jumpers at the edge on both sides) and diffusion spacing (0.27).
 # If the cell's bottom edge is redrawn to abut (shared contact straddling the edge), set G 0.
-# (A caller may preset G: plaquad/layout/array_flow.py builds the G = 0 array in build/ to show why.)
-if {![info exists G]} { set G 0.30 }
+# (tests/faults/array_no_row_gap.patch sets G 0 in a copy: both DRC decks must then fail.)
+set G 0.30
 set AW [expr {$NC*$W}]
 set AH [expr {$NR*$H + ($NR/2-1)*$G}]
 proc rowy0 {rr} { global H G; return [expr {$rr*$H + ($rr/2)*$G}] }

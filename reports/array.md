@@ -58,11 +58,3 @@ I2/I4    across cells (256 placed)         2.170    1.500  PASS
 spacing check PASS
 ```
 
-## Planted faults (copies built under build/faults/array_*)
-
-| fault | check | result | detail | time s |
-|---|---|---|---|---|
-| bl_bln_short: metal2 bridge BL7-BLN7 in the row-pair gap below row 8 (mid-array) | lvs | CAUGHT | Top level cell failed pin matching. | 9.8 |
-| columns_unmirrored: odd columns placed R0 instead of X-mirrored (I4 side faces I1 side) | spacing | CAUGHT | I1/I4 across cells (256 placed) 0.585 um | 1.6 |
-| no_row_gap: array.tcl with G = 0: row pairs abutting at the cells' bottom edges | drc | CAUGHT | magic 1792 (flat 1792), klayout 1568: ct.2, li.3, licon.2, via2.2 | 7.6 |
-

@@ -29,12 +29,13 @@ via1 each; the straps are the supply pins (one port label each, on the left stra
   edge. Mirrored onto itself, that edge fails licon.2, li.3, mcon.2 and via2.2: 1792 Magic / 1568
   KLayout errors. The cell's 2x2 sign-off tile never abutted that edge (nor the cell's x=0 edge). So row
   pairs are stacked 0.30 um apart (metal3 spacing sets the size; diffusion needs 0.27). The bit lines are
-  bridged in metal2 across the gap. Cost: 7 x 0.30 x 77.4 = 163 um² (3.6 %). The planted fault
-  `no_row_gap` redraws the array with G = 0 and shows both decks failing. If the cell is redrawn with
+  bridged in metal2 across the gap. Cost: 7 x 0.30 x 77.4 = 163 um² (3.6 %). The patch
+  `tests/faults/array_no_row_gap.patch` sets G = 0 in a copy of `array.tcl`; the array it draws
+  fails both decks (tests/test_04_array.py). If the cell is redrawn with
   a contact that straddles its bottom edge, set G to 0 in `array.tcl` (re-check DRC and spacing).
 - Both side edges of the array are the cell's x=0 edge, which keeps the left and right straps symmetric.
 
-## Sign-off (`python -m plaquad.layout.array_flow signoff|rc|faults|report`, `make drc|lvs|pex BLOCK=array`)
+## Sign-off (`python -m plaquad.layout.array_flow signoff|rc|report`, `make drc|lvs|pex BLOCK=array`)
 
 Figures from the runs of 2026-12-16 on this machine (2 cores); the full table, with the run commands,
 is in `reports/array.md`.
@@ -47,7 +48,7 @@ is in `reports/array.md`.
 | netgen LVS vs `cell_netlist('array')` | Circuits match uniquely, no property errors, 50 pins matched; qccm12t matched as a subcircuit (12 devices), array 256 instances |
 | PEX | flattened R+C (Magic extresist): 3072 devices, 18965 R, 31492 C, ~12 s |
 | spacing, all 1860 neighbour pairs | PASS: I1/I3 1.800, I1/I4 3.188, I2/I4 2.170 um across cells (rule 1.5) |
-| planted faults | BL7-BLN7 short -> LVS fails; odd columns unmirrored -> spacing fails (I1/I4 0.585 um); G = 0 -> DRC fails |
+| faults (patches in tests/faults/, applied to a copy by tests/test_04_array.py) | `array_bl_bln_short` (BL7-BLN7 metal2 bridge) -> LVS fails; `array_columns_unmirrored` (odd columns unmirrored) -> spacing fails (I1/I4); `array_no_row_gap` (G = 0) -> DRC fails |
 
 Run times: DRC 8-12 s, LVS 11-15 s, PEX 12-16 s, spacing 1 s, R/C figures 132 s;
 `tests/test_04_array.py` (10 tests) 51 s on 2 cores.

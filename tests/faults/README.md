@@ -30,3 +30,6 @@ no fault switch is left in `plaquad/`.
 | pullup_P1_10x | cell | cells/qccm12t/xschem/qccm12t.sch | write margin row at tt (40 seeds, mean-3sigma below the limit) | tests/test_01_cell_margins.py::test_planted_mis_sized_device_fails |
 | access_4um | cell | cells/qccm12t/xschem/qccm12t.sch | read-disturb count at tt (bench_cell, 3 seeds) above 0 | tests/test_01_cell_figures.py::test_disturb_check_fails_on_oversized_access |
 | pex_magic_recipe | flow | plaquad/flow/layout_flow.py | PEX capacitance check (total C against the C-only extraction, negative caps) | tests/test_02_pex_honest.py::test_rowdec_magic_recipe_caught |
+| array_bl_bln_short | block | blocks/array/mag/array.mag | LVS of the array | tests/test_04_array.py::test_planted_fault_caught |
+| array_columns_unmirrored | block | blocks/array/mag/array.mag | spacing check over the array's neighbour pairs (I1/I4 across cells) | tests/test_04_array.py::test_planted_fault_caught |
+| array_no_row_gap | block | blocks/array/mag/array.tcl | Magic drc(full) (flattened) and KLayout DRC of the array drawn with G = 0 | tests/test_04_array.py::test_planted_fault_caught |
