@@ -4,8 +4,9 @@ mis-sized devices, each a patch of the schematic applied to a copy of the tree (
 access_N5_3x (access device N5 3x wider -> read SNM fails) and pullup_P1_10x (pull-up P1 10x
 wider -> write margin fails; no single device 3x wider fails it - see the sensitivity table of
 reports/cell_margins.md - so the write fault is a decimal slip, P1 drawn 4.2 um instead of
-0.42 um). ss and ff run in the campaign's full form (python -m plaquad.benches.bench_margin).
-About 3 minutes on 2 cores."""
+0.42 um); access_N6_3x (the BLN-side access device of I4 3x wider -> read SNM fails) is marked
+`full` (run by hand, not in CI). ss and ff run in the campaign's full form (python -m
+plaquad.benches.bench_margin). About 3 minutes on 2 cores."""
 from __future__ import annotations
 
 import pytest
@@ -55,15 +56,18 @@ import json
 from plaquad.benches import bench_margin as bm
 from plaquad.flow.netlist import cell_netlist
 net = cell_netlist("qccm12t")
-st = bm.measure_one("{kind}", "tt", {nmc}, tag="test_{kind}")
+st = bm.measure_one("{kind}", "tt", {nmc}, tag="test_{kind}", net=net)
 w = {{ln.split()[0]: next(x[2:] for x in ln.split() if x.startswith("W="))
-     for ln in net.read_text().splitlines() if ln.startswith(("XN5 ", "XP1 "))}}
+     for ln in net.read_text().splitlines() if ln.startswith(("XN5 ", "XN6 ", "XP1 "))}}
 print(json.dumps({{"n": st["n"], "bad": st["bad"], "m3s": st.get("m3s"), "W": w}}))
 """
 
 
-@pytest.mark.parametrize("fault,kind,row,device,w", [("access_N5_3x", "rsnm", "read_snm", "XN5", "1.26"),
-                                                     ("pullup_P1_10x", "wmargin", "write_margin", "XP1", "4.2")])
+@pytest.mark.parametrize("fault,kind,row,device,w", [
+    ("access_N5_3x", "rsnm", "read_snm", "XN5", "1.26"),
+    ("pullup_P1_10x", "wmargin", "write_margin", "XP1", "4.2"),
+    # ran in bench_margin's full form only before it became a patch: run by hand, not in CI
+    pytest.param("access_N6_3x", "rsnm", "read_snm", "XN6", "1.26", marks=pytest.mark.full)])
 def test_planted_mis_sized_device_fails(fault, kind, row, device, w):
     tree = ft.fault_tree(fault, BUILD_ROOT / "fault_trees")
     st = ft.run_py(tree, MARGIN_TT.format(kind=kind, nmc=NMC))

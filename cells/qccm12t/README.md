@@ -98,7 +98,8 @@ Single-device sensitivity (nominal, tt; `reports/cell_margins.md`): an access de
 drawn 3x wider lowers the nominal read SNM from 367 to 167 mV, one on I2 or I3 to 322 mV only (the
 ring hides it). No single device drawn 3x wider fails the write margin (worst: pull-up P1 or P4,
 443 mV nominal). The margin rows' own faults are patches of the schematic (tests/faults/,
-tests/test_01_cell_margins.py): `access_N5_3x` must fail the read SNM at tt, and `pullup_P1_10x`
+tests/test_01_cell_margins.py): `access_N5_3x` and `access_N6_3x` (the access devices of I1 and I4,
+3x wide; the second is run by hand, not in CI) must fail the read SNM at tt, and `pullup_P1_10x`
 (a decimal slip, P1 drawn 4.2 um) the write margin. A 3x pull-up is caught by LVS only.
 
 ## Strike in sleep (1.0 V retention supply; `python -m plaquad.benches.bench_strike_sleep`)
