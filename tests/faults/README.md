@@ -70,3 +70,16 @@ no fault switch is left in `plaquad/`.
 | array_r5c7_no_p1_sch | cell qccm12t at x_r5_c7 of blocks/array (schematic) | blocks/array/xschem/array.sch; cells/qccm12t/xschem/qccm12t_nop1.sch, qccm12t_nop1.sym (new) | macro DRV short form (schematic array + header, tt): row drv FAIL, first loss in x_r5_c7 | tests/test_04_macro_drv.py::test_missing_pullup_fails_the_row |
 | array_r5c7_no_p1_mag | cell qccm12t at x_r5_c7 of blocks/array (layout) | blocks/array/mag/array.mag; cells/qccm12t/mag/qccm12t_nop1.mag (new) | macro DRV on the extracted array + header (pex_tt_nom, tt): row drv FAIL, first loss in x_r5_c7 | tests/test_04_macro_drv.py::test_missing_pullup_extracted_fails_the_row |
 | wl15_vss_contact_x30 | blocks/rowdec row-15 WL driver in the extracted macro (netlist written by the IR bench: earlier-bug style, see the patch) | plaquad/benches/bench_macro_ir.py | IR check on the CI short form (extracted macro, tt): WL15 driver's local supply over 10 % of VDD | tests/test_06_macro_ir.py::test_wl15_supply_contact_x30_fails_the_limit |
+| n2_gate_i3 | cell | cells/qccm12t/xschem/qccm12t.sch | LVS of qccm12t (netlists do not match); the recovery matrix at tt and the sleep strike row | tests/test_02_cell_layout.py::test_fault_n2_gate_rewired_fails_lvs |
+| i1_i4_adjacent | cell | cells/qccm12t/mag/qccm12t.mag | spacing check, pair I1/I4 in-cell (DRC stays clean; the cell_area_ratio row is left empty) | tests/test_02_cell_layout.py::test_fault_i1_i4_adjacent_fails_spacing_only |
+| i2_wire_cut | cell | cells/qccm12t/mag/qccm12t.mag | LVS of qccm12t | tests/test_02_cell_layout.py::test_fault_storage_wire_cut_fails_lvs |
+| bl_bln_short | cell | cells/qccm12t/mag/qccm12t.mag | LVS of qccm12t | tests/test_02_cell_layout.py::test_fault_bl_bln_short_fails_lvs |
+| li_spacing | cell | cells/qccm12t/mag/qccm12t.mag | Magic drc(full) and KLayout DRC of the cell | tests/test_02_cell_layout.py::test_fault_li_spacing_fails_drc_on_both_decks |
+| access_N5_3x | cell | cells/qccm12t/xschem/qccm12t.sch | read SNM row at tt (40 seeds, mean-3sigma below the limit) | tests/test_01_cell_margins.py::test_planted_mis_sized_device_fails |
+| pullup_P1_10x | cell | cells/qccm12t/xschem/qccm12t.sch | write margin row at tt (40 seeds, mean-3sigma below the limit) | tests/test_01_cell_margins.py::test_planted_mis_sized_device_fails |
+| access_N6_3x | cell | cells/qccm12t/xschem/qccm12t.sch | read SNM row at tt (40 seeds, mean-3sigma below the limit); test marked full (ran in the full form only before) | tests/test_01_cell_margins.py::test_planted_mis_sized_device_fails |
+| access_4um | cell | cells/qccm12t/xschem/qccm12t.sch | read-disturb count at tt (bench_cell, 3 seeds) above 0 | tests/test_01_cell_figures.py::test_disturb_check_fails_on_oversized_access |
+| pex_magic_recipe | flow | plaquad/flow/layout_flow.py | PEX capacitance check (total C against the C-only extraction, negative caps) | tests/test_02_pex_honest.py::test_rowdec_magic_recipe_caught |
+| array_bl_bln_short | block | blocks/array/mag/array.mag | LVS of the array | tests/test_04_array.py::test_planted_fault_caught |
+| array_columns_unmirrored | block | blocks/array/mag/array.mag | spacing check over the array's neighbour pairs (I1/I4 across cells) | tests/test_04_array.py::test_planted_fault_caught |
+| array_no_row_gap | block | blocks/array/mag/array.tcl | Magic drc(full) (flattened) and KLayout DRC of the array drawn with G = 0 | tests/test_04_array.py::test_planted_fault_caught |
