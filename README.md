@@ -54,10 +54,10 @@ of a bench's run is timed, the share is a lower bound. It comes to roughly 14 ho
 | bench_strike | 3.8 | - | 3.8 | reports/recovery_matrix.md (wall, 2026-12-16); reports/qcrit.md (wall, 2026-12-16) | the extracted cell's matrix and Qcrit (recovery_matrix_pex.md) have no recorded time |
 | bench_layout | - | - | - | no recorded time |  |
 | bench_cell | 6.5 | - | 6.5 | reports/cell_figures.md (wall, 2026-12-16) |  |
-| bench_margin | 5.0 | - | 5.0 | reports/cell_margins.md (wall, 2026-12-16) | sum of the per-corner runs; the studies not timed |
+| bench_margin | 5.0 | - | 5.0 | reports/cell_margins.md (wall, 2026-12-16) | sum of the per-corner runs; the butterfly and sensitivity studies not timed |
 | bench_strike_sleep | 3.9 | - | 3.9 | reports/strike_sleep.md (wall, 2026-12-16) |  |
 | bench_column | 14.0 | - | 14.0 | reports/column.md (wall, 2026-12-16) |  |
-| bench_offset_pex | 4.2 | - | 4.2 | reports/sense_offset_pex.md (wall, 2026-12-16) |  |
+| bench_offset_pex | 5.5 | - | 5.5 | reports/sense_offset_pex.md (wall, 2026-12-17) |  |
 | bench_periphery | 14.2 | - | 14.2 | reports/periphery.md (wall, 2026-12-16) |  |
 | bench_macro | 136.1 | - | 136.1 | reports/macro.md (wall, 2026-12-17) |  |
 | bench_precharge | 12.6 | - | 12.6 | reports/macro_precharge.md (wall, 2026-12-16) |  |
@@ -65,12 +65,12 @@ of a bench's run is timed, the share is a lower bound. It comes to roughly 14 ho
 | bench_macro_layout | 4.8 | - | 4.8 | reports/macro_layout.md (wall, 2026-12-16) | KLayout DRC and netgen LVS; Magic DRC not timed |
 | bench_macro_pex | 0.2 | 366.0 | 91.5 (ngspice / 4) | reports/macro_pex.md (wall, 2026-12-17); reports/macro_pex.md (ngspice, 2026-12-17) | its recorded run re-measured earlier simulations (REUSE): their ngspice time, 4 at a time |
 | bench_macro_ir | 0.2 | 58.8 | 29.4 (ngspice / 2) | reports/macro_ir.md (wall, 2026-12-17); reports/macro_ir.md (ngspice, 2026-12-17) | its recorded run re-measured earlier simulations (--reuse): their ngspice time, 2 at a time |
-| bench_sleep | - | 376.5 | 188.3 (ngspice / 2) | reports/sleep.md (ngspice, 2026-12-17); reports/sleep_pex.md (ngspice, 2026-12-17) | no wall time recorded: the ngspice time of its runs, 2 at a time |
+| bench_sleep | - | 368.9 | 184.4 (ngspice / 2) | reports/sleep.md (ngspice, 2026-12-17); reports/sleep_pex.md (ngspice, 2026-12-17) | no wall time recorded: the ngspice time of its runs, 2 at a time |
 | bench_macro_drv | 19.0 | 474.0 | 118.5 (ngspice / 4) | reports/macro_drv.md (wall, 2026-12-17); reports/macro_drv.md (ngspice, 2026-12-17) | its recorded run took 51 of 55 decks from its cache: the ngspice time of all 55, 4 at a time |
 | bench_timing | - | - | - | no recorded time |  |
 | bench_shmoo | 0.1 | 247.0 | 123.5 (ngspice / 2) | reports/macro_shmoo.md (wall, 2026-12-17); reports/macro_shmoo.md (ngspice, 2026-12-17) | its recorded run re-measured earlier simulations: their ngspice time, 2 at a time |
 
-Sum of the shares: 828 min = 13.8 h; no recorded time: bench_layout, bench_timing.
+Sum of the shares: 825 min = 13.8 h; no recorded time: bench_layout, bench_timing.
 
 <!-- times:end -->
 
