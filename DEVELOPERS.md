@@ -17,11 +17,19 @@
   - `layout/` the layout writers (Magic Tcl from the LVS netlist: column, rowdec, control, glue,
     pgate, header, macro top; the array tiling).
   - `defs/` device lists kept as data (cells, array tiling, block sizes held equal to the drawings).
-  - `planted/` planted faults (schematic, layout, control, macro), built in build/ only.
   - `views/` integrator views (Liberty characterisation and writer, LEF, Verilog, vectors, STA).
 - `spec/spec.csv`: the ONE spec table (checker, benches, datasheets read it). `spec/corners.csv`.
 - `tests/test_NN_<level>_*.py`, numbered bottom-up: 01 cell, 02 cell layout, 03 column,
   04 array, 05 periphery, 06 macro, 07 duty cycling/views; 00 the checker itself.
+- `tests/faults/<name>.patch`: every planted fault or earlier bug, a patch on a design source or on
+  product code that a test applies to a copy of the tree (`tests/fault_tree.py`) before it runs,
+  in the copy, the check that must catch it. The product has no fault switch (no flag, argument,
+  table or environment variable; `tests/test_00_faults.py` greps `plaquad/` for one), and `make`
+  runs no fault. A new fault: edit the source in a checkout, `git diff -- <file>`, restore the
+  file, put the four header lines (tests/faults/README.md) above the diff, add the table row and a
+  test that names the patch. When a patched source changes, the patch may stop applying:
+  tests/test_00_faults.py then fails, and the patch is made again on the new source. Tests marked
+  `full` (a fault whose catcher is a full-form run) run by `make faults`, not by `make test`.
 - Everything generated goes to `build/<name>/<step>/`; results for the gate to `build/results/*.csv`.
   Code names the root as `plaquad.flow.paths.BUILD_ROOT` (never `ROOT / "build"`): the test suite
   points it at one run folder a worker.

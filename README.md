@@ -24,7 +24,8 @@ Makefile makes its own venv (`build/venv`, pinned `requirements.txt`).
     make short    # the same benches in their short (CI) forms, into build/short/ only: under an hour
     make test     # the test suite (what CI runs via .ci/run)
 
-Also: `make open` (the open list), `make spec` (re-run the gate on the committed results),
+Also: `make faults` (the planted faults whose catcher is a full-form run, tests marked `full`:
+tests/faults/README.md), `make open` (the open list), `make spec` (re-run the gate on the committed results),
 `make release` (refuses while the open list holds an item, the gate fails or cannot read its
 inputs), `make times` (the benches' recorded run times, below).
 
@@ -74,8 +75,8 @@ Sum of the shares: 825 min = 13.8 h; no recorded time: bench_layout, bench_timin
 
 <!-- times:end -->
 
-`make short` runs the same 18 benches in their short (CI) forms (fewer seeds and corners, the
-planted faults of the CI) in a copy of the tree, `build/short/tree` (its build folder the copy's own
+`make short` runs the same 18 benches in their short (CI) forms (fewer seeds and corners; no
+planted fault: those are patches the tests apply, tests/faults/) in a copy of the tree, `build/short/tree` (its build folder the copy's own
 `build/`): it never writes reports/, `reports/results.csv`, this README or a datasheet,
 prints the same progress, resumes the same way, and ends with a limit check of the values it
 measured (short-form values are not sign-off figures): it fails on a value of a row's sign-off
@@ -249,11 +250,12 @@ OPEN ITEMS: 11
     plaquad/benches/ benches per level (bench_cell ... bench_macro, bench_macro_pex, bench_read_mc,
                      bench_sleep, bench_shmoo), their reports, wave.py (shared waveform helpers)
     plaquad/layout/  layout writers (Magic Tcl from the LVS netlist) and the array tiling
-    plaquad/defs/    device lists kept as data; plaquad/planted/ planted faults;
+    plaquad/defs/    device lists kept as data
     plaquad/views/   integrator views (Liberty characterisation, LEF, Verilog, vectors, STA)
     tests/           numbered bottom-up: 00 gate, 01 cell, 02 cell layout/PEX, 03 column,
                      04 array/macro layout, 05 periphery, 06 macro (schematic, extracted),
-                     07 duty cycling and views
+                     07 duty cycling and views; tests/faults/ the planted faults, patches a
+                     test applies to a copy of the tree (its README is the table)
     docs/            hand analysis (fixes the recovery table and the limits)
     reports/         measured reports and plots written by the benches; results.csv is the
                      summary the gate reads
