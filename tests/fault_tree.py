@@ -30,6 +30,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from plaquad.flow import tool_run
+
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 HEADER_KEYS = ("Deliberate test bug", "Breaks", "Caught by", "Test")
@@ -95,14 +97,15 @@ def apply(name: str, tree: Path, text: str | None = None) -> list[str]:
         raise PatchError(f"fault patch {name}: names no file")
     # the copy becomes a repository of its own: git apply run inside the checkout's build/ would
     # take the checkout as its repository and skip (quietly) every path outside the copy
-    subprocess.run(["git", "init", "-q", str(tree)], check=True, capture_output=True)
+    r = tool_run.run(["git", "init", "-q", str(tree)])
+    if r.returncode:
+        raise PatchError(f"git init in the copy failed: {r.stderr.strip()}")
     before = {f: _digest(tree / f) for f in changed}
     pf = tree / ".fault.patch"
     pf.write_text(text)
     try:
         for args in (["--check"], []):
-            r = subprocess.run(["git", "apply", *args, "--whitespace=nowarn", str(pf)], cwd=tree,
-                               capture_output=True, text=True)
+            r = tool_run.run(["git", "apply", *args, "--whitespace=nowarn", str(pf)], cwd=tree)
             if r.returncode:
                 raise PatchError(f"fault patch {name} does not apply to the current tree:\n{r.stderr.strip()}")
     finally:
@@ -126,8 +129,9 @@ def env_for(tree: Path) -> dict[str, str]:
 
 
 def run(tree: Path, args: list[str], timeout: float = 1800) -> subprocess.CompletedProcess:
-    """A command in the copy (its own run folder); a time-out raises, it is never a verdict."""
-    return subprocess.run(args, cwd=tree, env=env_for(tree), capture_output=True, text=True, timeout=timeout)
+    """A command in the copy (its own run folder); a time-out raises (tool_run.TimedOut), it is
+    never a verdict."""
+    return tool_run.run(args, cwd=tree, env=env_for(tree), guard=timeout)
 
 
 def run_py(tree: Path, code: str, timeout: float = 1800):

@@ -6,12 +6,12 @@ Whether each fault is caught is tested beside the check that catches it (the tab
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 import fault_tree as ft
+from plaquad.flow import tool_run
 
 ROOT = Path(__file__).resolve().parents[1]
 README = ft.FAULTS / "README.md"
@@ -42,6 +42,11 @@ def table() -> dict[str, list[str]]:
             assert name not in rows, f"tests/faults/README.md lists {name} twice"
             rows[name] = cells
     return rows
+
+
+def test_the_patches_are_there():
+    """The parametrised checks below would be skipped, not failed, over an empty folder."""
+    assert len(ft.names()) >= 10, f"tests/faults/ holds {len(ft.names())} patches"
 
 
 def test_table_lists_exactly_the_patches():
@@ -112,7 +117,7 @@ def test_apply_inside_a_repository_does_not_skip_paths(tmp_path):
     """A copy inside another repository (the checkout's build/ is one): git apply would take the
     outer repository as its own and skip the patch's paths; the copy is made a repository first."""
     outer = tmp_path / "outer"
-    subprocess.run(["git", "init", "-q", str(outer)], check=True)
+    assert tool_run.run(["git", "init", "-q", str(outer)]).returncode == 0
     t = _probe_tree(outer)
     ft.apply("probe", t, GOOD)
     assert (t / "spec/probe.txt").read_text() == "one\nTWO\n"
@@ -144,8 +149,9 @@ def test_switch_pattern_finds_each_kind():
 
 
 def test_no_fault_switch_in_the_product():
-    files = subprocess.run(["git", "ls-files", "plaquad"], cwd=ROOT, capture_output=True, text=True,
-                           check=True).stdout.split()
+    r = tool_run.run(["git", "ls-files", "plaquad"], cwd=ROOT)
+    assert r.returncode == 0, r.stderr
+    files = r.stdout.split()
     assert files, "git ls-files found no product file"
     hits = [f"{f}:{n}" for f in files if f.endswith(".py") for n in switches((ROOT / f).read_text())]
     assert not hits, f"fault switches left in plaquad/: {hits[:40]} ({len(hits)} lines)"
