@@ -59,9 +59,9 @@ SPOT = {
                         ("periphery_control.png", "PNG")],
     "bench_macro": [("macro.md", "| read_access | tt | 0.802 | 2 | 2 | 1.198 | ns | PASS | plaquad/tb_pattern |"),
                     ("macro.md", "| tt | 1.000 | 20.2 | 3.2 | 1.12 | 773 / 375 | 13.44 | 30 | 16.56 | all correct |"),
-                    ("macro.md", "FAIL on read_access (empty)")],
+                    ("macro.md", "| tb_sleep_wake | tt |")],
     "bench_precharge": [("macro_precharge.md", "| tt | 0.663 | 1.166 | 0.663 / 0.000 | 0.005 | 1.902 | 3.38 | 1.166 | PASS | - |"),
-                        ("macro_precharge.md", "| ss pch_open | - | - |")],
+                        ("macro_precharge.md", "| ss | 0.886 | 1.302 | 0.886 / 0.000 |")],
     "bench_read_mc": [("macro_read_mc.md", "| tt | 40 | 0 | 401.3 | 61.6 | 216.4 | 267.4 | 13.4 | 203.0 | 849 / 917 | 3671 |"),
                       ("macro_read_mc.md", "ss: seed 17 (smallest vsat -43 m/s)")],
     "bench_macro_layout": [("macro_layout.md", "= 0.01371 mm2**"), ("macro_layout.md", "| VSS | 1376 | 0.98 | 61.36 | 565.48 |")],
@@ -83,7 +83,7 @@ SPOT = {
 OPTIONAL = {
     "bench_cell": [("res", "leak_mm"), ("res", "_wave")],
     "bench_column": [("write1side",), ("_waves",), ("disturb_wc", "search")],
-    "bench_periphery": [("header_leak",), ("clamp",), ("rowdec_fault",), ("control_wave",)],
+    "bench_periphery": [("header_leak",), ("clamp",), ("control_wave",)],
     "bench_timing": [("wave",)],
     "bench_macro_pex": [("sch_rows",)],
     "bench_margin": [("bfly",), ("sens",), ("faults",), ("res_x",)],
@@ -92,7 +92,7 @@ OPTIONAL = {
     "bench_macro_ir": [("short_fault",), ("plot_data",)],
     "bench_sleep": [("pex",), ("sch", "pfet"), ("sch", "swing")],
     "bench_macro_drv": [("by", "fault_tt"), ("abstol_check",), ("cell_drv",)],
-    "bench_read_mc": [("faults",), ("study",)],
+    "bench_read_mc": [("study",)],
     "bench_shmoo": [("start_rows",)],
 }
 

@@ -19,9 +19,6 @@ plaquad/tb_sleep_wake):
   wake_time    SLEEP 50 % fall -> SA valid of the first read launched after the release,
                provided that read and every later one return the data written before SLEEP
 Also reported: CLK 50 % -> DOUT pin 50 % (bits that change), March C- result, sim times.
-
-Planted faults (built in build/ only, CI asserts they are caught): `wl_pfet_min` and
-`replica_half`, the builders of plaquad.benches.bench_periphery applied to the macro netlist copy.
 """
 from __future__ import annotations
 
@@ -84,8 +81,8 @@ def macro_head(corner: str, title: str, lib: Path, section: str | None = None) -
     return L, vdd, out
 
 
-# ---- netlist copy with bench wire loads and faults ---------------------------------------------
-def _wire_caps(rbl_scale: float = 1.0) -> list[str]:
+# ---- netlist copy with bench wire loads ----------------------------------------------------------
+def _wire_caps() -> list[str]:
     ld = bp.loads()
     wire = 16 * 2 * ld["pitch"]["w"] * bp.C_PER_UM     # a line along the 16-column macro (~2 cell widths a column)
     L = ["* ---- bench wire load (added by plaquad/benches/bench_macro.py to this copy only) ----"]
@@ -93,7 +90,7 @@ def _wire_caps(rbl_scale: float = 1.0) -> list[str]:
         L += [f"Cw_bl{c} BL{c} VSS {ld['c_bl']:.4e}", f"Cw_bln{c} BLN{c} VSS {ld['c_bln']:.4e}"]
     for r in range(NR):
         L.append(f"Cw_wl{r} WL{r} VSS {16 * ld['c_wl_seg']:.4e}")
-    L += [f"Cw_rbl RBL VSS {ld['c_rbl'] * rbl_scale:.4e}", f"Cw_vdda VDDA VSS {ld['c_vdda']:.4e}"]
+    L += [f"Cw_rbl RBL VSS {ld['c_rbl']:.4e}", f"Cw_vdda VDDA VSS {ld['c_vdda']:.4e}"]
     for n in ("PCHB", "SE", "WEN_DRV", "RSELB0", "RSELB1", "WSEL0", "WSEL1", "LHOLD", "LG", "LGB"):
         L.append(f"Cw_{n.lower()} {n} VSS {wire:.4e}")
     for b in range(NB):
@@ -101,77 +98,33 @@ def _wire_caps(rbl_scale: float = 1.0) -> list[str]:
     return L
 
 
-def library(fault: str | None = None) -> Path:
+def library(study: str | None = None) -> Path:
     """build/plaquad/net/plaquad_<tag>.spice: the xschem netlist of the macro, its top subckt
-    with the bench wire load; a fault edits this copy only."""
+    with the bench wire load. study 'detn_<W>': the replica detector nfet XMN_DN at another
+    width (the sizing study of bench_read_mc), written to its own copy."""
     src = (SCHEMATIC_NETLIST or netlist.cell_netlist("plaquad")).read_text()
     subs = dict(netlist.subckts(src))
-    edits = fault.split("+") if fault else []     # 'detn_1.68+replica_half': a study size with a fault
-    for f in edits:
-        if f == "wl_pfet_min":
-            # the row decoder gets a faulty copy of its driver; the control's replica WL driver keeps the good one
-            subs["rowdec"] = bp.fault_wl_pfet_min("rowdec", subs["rowdec_drv"] + "\n" + subs["rowdec"])
-        elif f == "replica_half":
-            subs["control"] = bp.fault_replica_half("control", subs["control"])
-        elif f == "pch_pfet_min":
-            subs["colpath"] = fault_pch_pfet_min(subs["colpath"])
-        elif f == "pch_open":
-            subs["colpath"] = fault_pch_open(subs["colpath"])
-        elif f.startswith("detn_"):
-            # sizing study (not a fault): the replica detector nfet XMN_DN at another width
-            subs["control"], n = re.subn(r"^(XMN_DN .*?\bW=)\S+", rf"\g<1>{float(f[5:]):g}", subs["control"],
-                                         count=1, flags=re.M)
-            if n != 1:
-                raise RuntimeError("detector nfet XMN_DN not found in the control netlist")
-        else:
-            raise ValueError(f)
+    if study is not None:
+        m = re.fullmatch(r"detn_(\d+(?:\.\d+)?)", study)
+        if not m:
+            raise ValueError(f"bench_macro.library: unknown study {study!r} (expected detn_<W um>)")
+        subs["control"], n = re.subn(r"^(XMN_DN .*?\bW=)\S+", rf"\g<1>{float(m.group(1)):g}", subs["control"],
+                                     count=1, flags=re.M)
+        if n != 1:
+            raise RuntimeError("detector nfet XMN_DN not found in the control netlist")
     ctl_nets = set(re.findall(r"\S+", subs["control"]))
     missing = [n for n in CONTROL_IDLE if n not in ctl_nets]
     if missing:
         raise RuntimeError(f"control netlist has no net {missing}: update bench_macro.CONTROL_IDLE")
     top = subs["plaquad"].splitlines()
     k = max(i for i, l in enumerate(top) if re.match(r"\s*\.ends", l, re.I))
-    top[k:k] = _wire_caps(0.5 if "replica_half" in edits else 1.0)
+    top[k:k] = _wire_caps()
     subs["plaquad"] = "\n".join(top)
-    out = BUILD / "net" / f"plaquad_{fault or 'good'}.spice"
+    out = BUILD / "net" / f"plaquad_{study or 'good'}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f"* plaquad macro + bench wire load{' FAULT ' + fault if fault else ''}\n"
+    out.write_text(f"* plaquad macro + bench wire load{' (study ' + study + ')' if study else ''}\n"
                    + "\n".join(subs.values()) + "\n")
     return out
-
-
-PCH_PFETS = ("XMPC0", "XMPCN0", "XMPC1", "XMPCN1")
-
-
-def fault_pch_pfet_min(text: str) -> str:
-    """colpath (all 8 in the macro): the four bitline precharge pfets at the minimum W = 0.42 um
-    (drawn 1.26 um); the equalise pfets keep their size."""
-    lines, hit = [], 0
-    for line in text.splitlines():
-        if line.split(" ", 1)[0] in PCH_PFETS:
-            line, n = re.subn(r"\bW=\S+", "W=0.42", line)
-            hit += n
-        lines.append(line)
-    if hit != len(PCH_PFETS):
-        raise RuntimeError(f"pch_pfet_min: found {hit} of the precharge pfets {PCH_PFETS} in colpath")
-    return "\n".join(lines)
-
-
-def fault_pch_open(text: str) -> str:
-    """colpath (all 8): the four bitline precharge pfets never switch on (gate tied to VDD, as an
-    open PCHB branch would leave them); the equalise pfets still work."""
-    lines, hit = [], 0
-    for line in text.splitlines():
-        if line.split(" ", 1)[0] in PCH_PFETS:
-            f = line.split()
-            if f[2] != "PCHB":
-                raise RuntimeError(f"pch_open: {f[0]} gate is {f[2]}, not PCHB")
-            f[2] = "VDD"
-            line, hit = " ".join(f), hit + 1
-        lines.append(line)
-    if hit != len(PCH_PFETS):
-        raise RuntimeError(f"pch_open: found {hit} of the precharge pfets {PCH_PFETS} in colpath")
-    return "\n".join(lines)
 
 
 def pin_order(lib: Path) -> list[str]:
@@ -326,8 +279,7 @@ def deck(corner: str, lib: Path, path: Path, ops: list[dict], mem0: dict, save_c
 def seed_op(corner: str, lib: Path | None = None) -> dict:
     """DC operating point of the good macro with every input at 0 and no initial condition (the
     cells then sit at their metastable point): node name -> V, cached per corner and netlist.
-    Used only as the starting state of the periphery's internal nodes (also for the faulted
-    copies: their node names are the same, bar the replica cells of `replica_half`)."""
+    Used only as the starting state of the periphery's internal nodes."""
     import hashlib
     lib = lib or GOOD_LIB or BUILD / "net" / "plaquad_good.spice"
     key = hashlib.sha1(lib.read_bytes()).hexdigest()[:12]
@@ -380,8 +332,7 @@ def init_state(corner: str, lib: Path, mem0: dict, dout0: list[int], vdd: float)
     (Session 6, shmoo deck with shared models and KLU: the held-.ic operating point of deck(start=
     'op') took ~10 s at tt 1.62 V; at ff 1.98 V -40 C gmin stepping, 1.5-4.5 min. The 0 V
     body start kicks pfet-driven nodes up to 0.8 V above VDD in the first 0.1 ps: bench_shmoo.)"""
-    # replica cells' internal nodes are left out (they start at 0 = the replica's stored 0),
-    # so the same seed serves the replica fault, which removes some of them
+    # replica cells' internal nodes are left out: they start at 0 = the replica's stored 0
     st = {k: v for k, v in seed_op(corner).items() if not re.match(r"(m\.)?xdut\.xctl\.xr\d+\.", k)}
     for (r, c), v in sorted(mem0.items()):
         for n in ("i1", "i2", "i3", "i4"):
@@ -581,28 +532,37 @@ def pattern_job(corner: str, pat: str, lib: Path, tag: str = "good"):
 
     def fn():
         r = measure(d.parent / "tb_pattern.raw", corner, ops, mem0)
-        r.update(pattern=pat, kind="corner_words", fault=tag)
+        r.update(pattern=pat, kind="corner_words", tag=tag)
         return r
     return d, fn
 
 
-def fault_job(corner: str, fault: str):
-    """A faulted macro. wl_pfet_min: write word (row 0, A4 0) = 0x55 (every bit flips), read it
-    back; replica_half: read word (row 0, A4 0) (the timing fault is in the read)."""
-    lib = library(fault)
-    ops = [dict(op="w", row=0, a4=0, data=0x55), dict(op="r", row=0, a4=0)]
-    if fault == "replica_half":
-        ops = ops[1:]
+WORD_OPS = [dict(op="w", row=0, a4=0, data=0x55), dict(op="r", row=0, a4=0)]
+
+
+def word_job(corner: str, lib: Path, write: bool = True, tag: str = "word"):
+    """tb_pattern on one word: write word (row 0, A4 0) = 0x55 (every bit flips) and read it
+    back; write=False: the read alone (the word then holds the complement of 0x55)."""
+    ops = WORD_OPS if write else WORD_OPS[1:]
     mem0 = initial_memory(ops)
-    d = deck(corner, lib, BUILD / f"tb_pattern_{fault}_{corner}" / "tb_pattern.sp", ops, mem0,
+    d = deck(corner, lib, BUILD / f"tb_pattern_{tag}_{corner}" / "tb_pattern.sp", ops, mem0,
              save_cells=[cell_of(0, 0, b) for b in range(NB)],
              dout0=[0] * NB)
 
     def fn():
         r = measure(d.parent / "tb_pattern.raw", corner, ops, mem0)
-        r.update(pattern="w/r/r", kind="fault", fault=fault)
+        r.update(pattern="w/r" if write else "r", kind="word", tag=tag)
         return r
     return d, fn
+
+
+def run_word(corner: str, write: bool = True, jobs: int = 1) -> dict:
+    """word_job on the schematic macro (library()) at one corner: the measured run and the
+    gate's verdict on its rows, {"run": ..., "status": {(row, corner): (value, status)}}."""
+    global GOOD_LIB
+    GOOD_LIB = library()
+    (r,) = _run_jobs([word_job(corner, GOOD_LIB, write)], jobs)
+    return dict(run=r, status=gate_status(pattern_rows([r])))
 
 
 def march_job(corner: str, lib: Path, rows=tuple(range(NR))):
@@ -612,7 +572,7 @@ def march_job(corner: str, lib: Path, rows=tuple(range(NR))):
 
     def fn():
         r = measure(d.parent / "tb_pattern.raw", corner, ops, mem0, cells_saved=False)
-        r.update(pattern=f"March C- ({2 * len(rows)} words)", kind="march", fault="good")
+        r.update(pattern=f"March C- ({2 * len(rows)} words)", kind="march", tag="good")
         return r
     return d, fn
 
@@ -675,7 +635,7 @@ def measure_sleep(raw: Path, corner: str, ops, mem0, t_sl, t_wk, n_pre) -> dict:
     i_ret = -w("i(vret)")
     i_sleep = float(np.mean(window(t, i_ret, t_wk - min(50e-9, hold / 4), t_wk - 1e-9)))
     pre_res = measure(raw, corner, ops[:n_pre], mem0)     # the same cycles, figures of the pre-sleep part only
-    pre_res.update(pattern="ckb", kind="corner_words (tb_sleep_wake, before SLEEP)", fault="good")
+    pre_res.update(pattern="ckb", kind="corner_words (tb_sleep_wake, before SLEEP)", tag="good")
     return dict(corner=corner, wake=wake, t_first_clk=first.get("t_clk", math.nan) - t_rel,
                 first_access=first.get("access", math.nan), first_swing=first.get("swing", math.nan),
                 vdda_sleep=sleep_lvl, entry=t_entry - t_sl, vdda_95=t95, i_vret=i_sleep, hold=hold,
@@ -801,8 +761,6 @@ def gate_status(rows: list[tuple]) -> dict:
     return out
 
 
-FAULT_CORNERS = {"wl_pfet_min": ("ss",), "replica_half": CORNERS}
-SHORT_FAULT_CORNERS = {"wl_pfet_min": ("ss",), "replica_half": ("tt",)}
 SHORT_HOLD, SHORT_POST = 60e-9, 2
 # March C- in the full form runs on all 32 words (320 cycles: 1.92 us at 6 ns, 2.56 us at ss's 8 ns).
 # With the shared size-class models a 10-cycle run takes ~60-80 s (bench_shmoo, session 5), so a
@@ -824,46 +782,35 @@ def _mem_jobs() -> int:
     return max(1, int((total - 4) // (GB_PER_RUN_SHARED if SHARED_MODELS else GB_PER_RUN)))
 
 
-def run(short: bool = False, jobs: int = 3, report: bool = True, faults: bool = True,
+def run(short: bool = False, jobs: int = 3, report: bool = True,
         march: bool | None = None, corners=CORNERS, netlist: Path | None = None) -> dict:
     """short (CI): tb_sleep_wake at tt/ss/ff, whose first eight cycles are the checkerboard
-    corner-word pattern (write 4, read 4), and the two planted faults at one corner each.
-    full: + the three data patterns as separate tb_pattern runs, March C- over all 32 words,
-    the replica fault at all three corners.
+    corner-word pattern (write 4, read 4).
+    full: + the three data patterns as separate tb_pattern runs, March C- over all 32 words.
     netlist: another macro netlist (e.g. the extracted layout: a `.subckt plaquad` with the
     schematic's pins and hierarchical names) to run instead of the schematic with bench wire
-    load; the planted faults stay on the schematic copy."""
+    load."""
     global GOOD_LIB
     jobs = max(1, min(jobs, _mem_jobs()))
     t0 = time.time()
     lib = Path(netlist) if netlist else library(None)
     GOOD_LIB = lib
-    ftodo = [(f, c) for f, cs in (SHORT_FAULT_CORNERS if short else FAULT_CORNERS).items() for c in cs] if faults else []
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:      # the starting states, one per corner
-        list(ex.map(seed_op, sorted(set(corners) | {c for _, c in ftodo})))
+        list(ex.map(seed_op, sorted(set(corners))))
     todo = [sleep_job(c, lib, SHORT_HOLD, SHORT_POST) if short else sleep_job(c, lib) for c in corners]
     if not short:
         todo += [pattern_job(c, p, lib) for c in corners for p in PATTERNS]
     if march if march is not None else not short:
         todo = [march_job(c, lib, MARCH_ROWS_FULL) for c in corners] + todo      # the longest runs first
-    # the long runs first, the short fault runs fill the cores at the end
-    todo += [fault_job(c, f) for f, c in ftodo]
-    nf = len(ftodo)
     res = _run_jobs(todo, jobs)          # one pool: the short runs fill the cores while long ones run
-    fres = res[len(res) - nf:]
-    res = res[:len(res) - nf]
     sw = [r for r in res if "wake" in r]
     pat = [r for r in res if r.get("kind") == "corner_words"]
     mar = [r for r in res if r.get("kind") == "march"]
-    flt = {}
-    for r in fres:
-        flt.setdefault(r["fault"], []).append(r)
     rows = pattern_rows([r["pre"] for r in sw] + pat + mar) + wake_rows(sw)
     ngspice.write_results(BUILD_ROOT / "results" / "macro.csv", rows)
-    out = dict(patterns=pat, march=mar, sleep=sw, faults=flt, rows=rows, wall=time.time() - t0, short=short,
-               jobs=jobs, status=gate_status(rows),
-               fault_status={f: gate_status(pattern_rows(rs)) for f, rs in flt.items()})
+    out = dict(patterns=pat, march=mar, sleep=sw, rows=rows, wall=time.time() - t0, short=short,
+               jobs=jobs, status=gate_status(rows))
     if report:
         from plaquad.benches import macro_report
         inp = macro_report.report_input(out)        # saved first: `report` rewrites macro.md from it

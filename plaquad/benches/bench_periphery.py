@@ -7,15 +7,10 @@ in the bench. Waveforms are written as .raw and measured in Python (numpy), so e
 from a simulation run here. `run(short, jobs)` writes build/results/periphery.csv for the gate
 (rows bl_swing [bench control/tb_replica] and wake_time [bench header/tb_wake, header only])
 and reports/periphery.md + reports/periphery_control.png.
-
-Planted faults (built in build/, never by editing a source): `wl_pfet_min` (the WL driver's
-output pfet of the row decoder shrunk to W=0.42 nf=1) and `replica_half` (replica bitline load
-halved: 8 of the 12 idle replica cells removed and the bench's replica wire cap halved).
 """
 from __future__ import annotations
 
 import math
-import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,7 +22,6 @@ from plaquad.flow import ngspice
 from plaquad.flow import tool_run
 from plaquad.flow.netlist import subckts as _subckts
 from plaquad.benches.wave import Wave, at, cross, edges, ic_lines, pwl, window  # noqa: F401
-from plaquad.defs import periphery_defs as pd
 from plaquad.flow.spec_check import load_spec
 from plaquad.flow.paths import BUILD_ROOT
 from plaquad.benches import report_input as ri
@@ -114,67 +108,33 @@ def limit(row_id: str, corner: str) -> float:
     return d.get(corner, d.get("all"))
 
 
-# ---- netlists and faults ---------------------------------------------------------------------
-def fault_wl_pfet_min(name: str, text: str) -> str:
-    """Row decoder only: its WL-driver subckt renamed (the replica driver in control keeps the
-    good one) and the output pfet MP_DRV shrunk to the minimum W=0.42, nf=1."""
-    if name != "rowdec":
-        return text
-    t = re.sub(r"\browdec_drv\b", "rowdec_drvf", text)
-    lines, hit = [], 0
-    for line in t.splitlines():
-        if line.startswith("XMP_DRV "):
-            line, n1 = re.subn(r"\bW=\S+", "W=0.42", line)
-            line, n2 = re.subn(r"\bnf=\S+", "nf=1", line)
-            hit += n1 * n2
-        lines.append(line)
-    if hit != 1:
-        raise RuntimeError("wl_pfet_min: driver pfet not found in the rowdec netlist")
-    return "\n".join(lines)
-
-
-def fault_replica_half(name: str, text: str) -> str:
-    """Replica bitline load halved: 8 of the idle (WL=VSS) replica cells removed."""
-    if name != "control":
-        return text
-    lines, removed = [], 0
-    for line in text.splitlines():
-        if re.match(r"xr\d+\s+VSS\s+RBL\b", line) and removed < pd.N_REPLICA // 2:
-            removed += 1
-            continue
-        lines.append(line)
-    if removed != pd.N_REPLICA // 2:
-        raise RuntimeError("replica_half: idle replica cells not found in the control netlist")
-    return "\n".join(lines)
-
-
-FAULTS = {"wl_pfet_min": fault_wl_pfet_min, "replica_half": fault_replica_half}
+# ---- netlists ------------------------------------------------------------------------------------
 BLOCKS_ALL = ("qccm12t", "rowdec", "control", "header", "colpath", "senseamp")
 
 
 _NETS: dict = {}
 
 
-def library(fault: str | None = None, blocks=BLOCKS_ALL) -> Path:
+def library(none: None = None, blocks=BLOCKS_ALL) -> Path:
     """Netlist the blocks headless into build/periphery/net/ and merge their subckts (each
-    defined once; the first definition wins) into one include; a fault edits the copy only."""
+    defined once; the first definition wins) into one include. The first place takes None only:
+    callers written `library(None, blocks)` keep working; give `blocks` by name."""
+    if none is not None:
+        raise TypeError(f"bench_periphery.library: the first argument must be None, got {none!r}")
     nd = BUILD / "net"
     texts = []
     for b in blocks:
         if b not in _NETS:      # netlisted once per process
             _NETS[b] = netlist.xschem_netlist(netlist.sch_path(b), nd / b).read_text()
-        t = _NETS[b]
-        if fault:
-            t = FAULTS[fault](b, t)
-        texts.append(t)
-    seen, out = set(), [f"* periphery library{' FAULT ' + fault if fault else ''}"]
+        texts.append(_NETS[b])
+    seen, out = set(), ["* periphery library"]
     for t in texts:
         for name, body in _subckts(t):
             if name not in seen:
                 seen.add(name)
                 out.append(body)
     sub = "" if tuple(blocks) == BLOCKS_ALL else "_" + "_".join(blocks)
-    path = nd / f"lib_{fault or 'good'}{sub}.spice"
+    path = nd / f"lib{sub}.spice"
     path.write_text("\n".join(out) + "\n")
     return path
 
@@ -315,17 +275,15 @@ def rowdec_measure(raw: Path, corner: str, codes: list[int]) -> dict:
                 wl_rise_near=n_r90 - n_r10, addr_to_wl=t_a - a_cross, addr_to_wl_off=t_a5 - a_cross)
 
 
-def rowdec_jobs(corners=CORNERS, jobs: int = 3, fault: str | None = None, codes=None,
-                short: bool = False):
+def rowdec_jobs(corners=CORNERS, jobs: int = 3, codes=None, short: bool = False):
     """-> (decks, finish): the C_WL pre-decks run here (small); finish() measures the raws."""
     codes = codes if codes is not None else list(range(16))
-    lib = library(fault)
-    tag = fault or "good"
+    lib = library()
     cap_decks = [wlcap_deck(c, lib, BUILD / f"tb_wlcap_{c}" / "tb_wlcap.sp") for c in corners]
     ceq = [ngspice.measurements(o, ["ceq"], d)["ceq"] / float(ngspice.CORNERS[c]["vdd"])
            for c, d, o in zip(corners, cap_decks, ngspice.run_many(cap_decks, jobs, expect=("ceq",)))]
     rows = REAL_ROWS_SHORT if short else REAL_ROWS
-    decks = [rowdec_deck(c, lib, BUILD / f"tb_rowdec_{tag}_{c}" / "tb_rowdec.sp", codes, abs(q), rows)
+    decks = [rowdec_deck(c, lib, BUILD / f"tb_rowdec_{c}" / "tb_rowdec.sp", codes, abs(q), rows)
              for c, q in zip(corners, ceq)]
 
     def finish():
@@ -337,9 +295,8 @@ def rowdec_jobs(corners=CORNERS, jobs: int = 3, fault: str | None = None, codes=
     return decks, finish
 
 
-def run_rowdec(corners=CORNERS, jobs: int = 3, fault: str | None = None, codes=None,
-               short: bool = False) -> list[dict]:
-    decks, finish = rowdec_jobs(corners, jobs, fault, codes, short)
+def run_rowdec(corners=CORNERS, jobs: int = 3, codes=None, short: bool = False) -> list[dict]:
+    decks, finish = rowdec_jobs(corners, jobs, codes, short)
     ngspice.run_many(decks, jobs, expect=("done",))
     return finish()
 
@@ -459,19 +416,17 @@ def replica_measure(raw: Path, corner: str, value: int, cycles=CYCLES) -> dict:
     return res
 
 
-def replica_jobs(corners=CORNERS, values=(0, 1), fault: str | None = None, cycles=CYCLES):
-    lib = library(fault)
-    scale = 0.5 if fault == "replica_half" else 1.0
+def replica_jobs(corners=CORNERS, values=(0, 1), cycles=CYCLES):
+    lib = library()
     jobs_ = [(c, v) for c in corners for v in values]
-    decks = [replica_deck(c, lib, BUILD / f"tb_replica_{fault or 'good'}_{c}_v{v}" / "tb_replica.sp", v, scale,
-                          cycles) for c, v in jobs_]
+    decks = [replica_deck(c, lib, BUILD / f"tb_replica_{c}_v{v}" / "tb_replica.sp", v, cycles=cycles)
+             for c, v in jobs_]
     return decks, lambda: [replica_measure(d.parent / "tb_replica.raw", c, v, cycles)
                            for d, (c, v) in zip(decks, jobs_)]
 
 
-def run_replica(corners=CORNERS, values=(0, 1), jobs: int = 3, fault: str | None = None,
-                cycles=CYCLES) -> list[dict]:
-    decks, finish = replica_jobs(corners, values, fault, cycles)
+def run_replica(corners=CORNERS, values=(0, 1), jobs: int = 3, cycles=CYCLES) -> list[dict]:
+    decks, finish = replica_jobs(corners, values, cycles)
     ngspice.run_many(decks, jobs, expect=("done",))
     return finish()
 
@@ -585,7 +540,7 @@ def wake_measure(raw: Path, corner: str, rows=tuple(range(16))) -> dict:
 
 
 def wake_jobs(corners=CORNERS, jobs: int = 3, short: bool = False):
-    lib = library(None, ("qccm12t", "header"))
+    lib = library(blocks=("qccm12t", "header"))
     rows = ROWS_SHORT if short else tuple(range(16))
     c_rest = [0.0] * len(corners)
     if short:
@@ -611,27 +566,22 @@ def run_wake(corners=CORNERS, jobs: int = 3, short: bool = False) -> list[dict]:
 
 
 def suite(short: bool, jobs: int) -> dict:
-    """Every bench of this module and both planted faults, all decks in one pool (the longest
-    first) so `jobs` cores stay busy. Short form (CI): rowdec with 2 real rows, replica stored 0
-    only, header with 2 real rows + measured C of the rest, faults at the corners that show them."""
+    """Every bench of this module, all decks in one pool (the longest first) so `jobs` cores stay
+    busy. Short form (CI): rowdec with 2 real rows, replica stored 0 only, header with 2 real
+    rows + measured C of the rest."""
     parts = {
         "replica": replica_jobs(CORNERS, (0,) if short else (0, 1)),
         "rowdec": rowdec_jobs(CORNERS, jobs, short=short),
         "wake": wake_jobs(CORNERS, jobs, short=short),
-        "fault_wl": replica_jobs(("ss",), (0,), "wl_pfet_min", CYCLES_SHORT),
-        "fault_half": replica_jobs(("ss",) if short else CORNERS, (0,), "replica_half", CYCLES_SHORT),
     }
-    if not short:
-        parts["fault_wl_rowdec"] = rowdec_jobs(("ss",), jobs, "wl_pfet_min")
-    decks = [d for k in ("wake", "replica", "rowdec", "fault_wl_rowdec", "fault_half", "fault_wl")
-             if k in parts for d in parts[k][0]]
+    decks = [d for k in ("wake", "replica", "rowdec") for d in parts[k][0]]
     ngspice.run_many(decks, jobs, expect=("done",))
     return {k: fin() for k, (_, fin) in parts.items()}
 
 
 def header_leak(corners=("tt27", "ff85"), jobs: int = 2) -> dict:
     """DC current the sleeping header draws from VDD (1.8 V) with VDDA = VRET = 1.0 V."""
-    lib = library(None, ("header",))
+    lib = library(blocks=("header",))
     decks = []
     for c in corners:
         cc = ngspice.CORNERS[c]
@@ -650,7 +600,7 @@ def header_leak(corners=("tt27", "ff85"), jobs: int = 2) -> dict:
 def clamp_study(corners=("tt27", "ff85"), jobs: int = 2) -> dict:
     """The rejected alternative, simulated for the README: VDDA made by a stack of two
     diode-connected pfets (W 1 um) from VDD = 1.8 V, loaded by the 256-cell array (DC)."""
-    lib = library(None, ("qccm12t",))
+    lib = library(blocks=("qccm12t",))
     decks = []
     for c in corners:
         cc = ngspice.CORNERS[c]
@@ -754,8 +704,7 @@ def _mv(x):
     return "-" if x is None or (isinstance(x, float) and math.isnan(x)) else f"{x * 1e3:.0f}"
 
 
-def write_report(path: Path, rd, reps, wk, faults, wall, short, rd_fault=(), hleak=None, clamp=None,
-                 ld: dict | None = None) -> None:
+def write_report(path: Path, rd, reps, wk, wall, short, hleak=None, clamp=None, ld: dict | None = None) -> None:
     ld = ld or loads()
     lim_sw = {c: limit("bl_swing", c) for c in CORNERS}
     lim_wk = {c: limit("wake_time", c) for c in CORNERS}
@@ -769,8 +718,8 @@ def write_report(path: Path, rd, reps, wk, faults, wall, short, rd_fault=(), hle
          "Limits are read from spec/spec.csv.", "",
          "How to run: `PYTHONPATH=. build/venv/bin/python -m plaquad.benches.bench_periphery [--short] [--jobs N]` "
          "(full form: this report; short form: build/periphery/periphery.md); CI: "
-         "`build/venv/bin/python -m pytest -q tests/test_05_periphery.py` (the short form and both planted "
-         "faults in one pool of 2 ngspice processes). Results for the gate: build/results/periphery.csv "
+         "`build/venv/bin/python -m pytest -q tests/test_05_periphery.py` (the short form in one pool of 2 "
+         "ngspice processes). Results for the gate: build/results/periphery.csv "
          "(bl_swing from control/tb_replica, wake_time from header/tb_wake, header-only).", ""]
     L += ["## Row decoder (tb_rowdec)", "",
           f"WL load: rows {', '.join(map(str, rd[0]['real_rows'])) if rd else '-'} carry 16 real QCCM12T cells on an RC ladder ({ld['c_wl_seg'] * 1e15:.2f} fF "
@@ -839,25 +788,6 @@ def write_report(path: Path, rd, reps, wk, faults, wall, short, rd_fault=(), hle
               "pfets (W 1 um) from VDD = 1.8 V with the 256-cell array as the only load (DC):", "",
               "| corner | VDDA from the diode clamp (V) |", "|---|---|"]
         L += [f"| {c} | {_n(v, '{:.3f}')} |" for c, v in clamp.items()]
-    L += ["", "## Planted faults (built in build/periphery/net/lib_<fault>.spice)", ""]
-    for name, reps_f in faults.items():
-        desc = {"wl_pfet_min": "row-decoder WL driver output pfet shrunk to W=0.42 nf=1",
-                "replica_half": "replica bitline load halved (8 idle replica cells removed, replica wire cap halved)"}[name]
-        L.append(f"- `{name}`: {desc}")
-        for r in reps_f:
-            c0 = r["cycles"][0]
-            lim = lim_sw[r["corner"]]
-            st = "FAIL (caught)" if not (c0["swing"] * 1e3 >= lim) else "pass"
-            acc = c0["access_wl"]
-            L.append(f"  - tb_replica {r['corner']}: dV at SE {_mv(c0['swing'])} mV vs {lim:g} mV -> bl_swing {st}; "
-                     f"WL->SA valid {_ps(acc) + ' ps' if not _nan(acc) else 'none (WL never reached 50 % in the read cycle)'}; "
-                     f"SA output matched the stored bit: {c0['read_ok']}")
-        if name == "wl_pfet_min":
-            for r in rd_fault:
-                L.append(f"  - tb_rowdec {r['corner']}: WLEN->WL {_ps(r['en_to_wl'])} ps (good: "
-                         f"{_ps(next((x['en_to_wl'] for x in rd if x['corner'] == r['corner']), math.nan))} ps), "
-                         f"WL 10-90 rise {_ps(r['wl_rise'])} ps; one-hot within the 1.4 ns WLEN pulse: "
-                         f"{'PASS' if r['onehot'] else 'FAIL'} (lowest selected WL {_n(r['wl_hi_min'], '{:.2f}')} V)")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(ri.no_nan("\n".join(L) + "\n"))
 
@@ -867,15 +797,14 @@ def run(short: bool = False, jobs: int = 3) -> dict:
     t0 = time.time()
     r = suite(short, jobs)
     rd, reps, wk = r["rowdec"], r["replica"], r["wake"]
-    faults = {"wl_pfet_min": r["fault_wl"], "replica_half": r["fault_half"]}
     hleak = header_leak(("tt27", "ff85"), jobs)
     clamp = {} if short else clamp_study(("tt27", "ff85"), jobs)
     ngspice.write_results(BUILD_ROOT / "results" / "periphery.csv", swing_rows(reps) + wake_rows(wk))
     out = BUILD if short else ROOT / "reports"      # the short (CI) form does not touch the committed report
-    inp = dict(rowdec=rd, replica=reps, wake=wk, faults=faults, wall=time.time() - t0, short=short,
-               rowdec_fault=r.get("fault_wl_rowdec", []), header_leak=hleak, clamp=clamp, loads=loads(),
+    inp = dict(rowdec=rd, replica=reps, wake=wk, wall=time.time() - t0, short=short,
+               header_leak=hleak, clamp=clamp, loads=loads(),
                control_wave=ri.optional("bench_periphery control wave", control_wave,
-                                        BUILD / "tb_replica_good_tt_v0" / "tb_replica.raw"))
+                                        BUILD / "tb_replica_tt_v0" / "tb_replica.raw"))
     ri.save(REPORT_INPUT, "bench_periphery", inp,
             f"python -m plaquad.benches.bench_periphery{' --short' if short else ''}")
     write_reports(inp, out)
@@ -891,8 +820,8 @@ def write_reports(inp: dict, out: Path) -> list[Path]:
     if inp.get("control_wave"):         # left out of the input when the raw file could not be read
         plot_control(inp["control_wave"], "tt", out / "periphery_control.png")
         written.append(out / "periphery_control.png")
-    write_report(out / "periphery.md", inp["rowdec"], inp["replica"], inp["wake"], inp["faults"], inp["wall"],
-                 inp["short"], inp.get("rowdec_fault", []), inp.get("header_leak"), inp.get("clamp"), inp["loads"])
+    write_report(out / "periphery.md", inp["rowdec"], inp["replica"], inp["wake"], inp["wall"],
+                 inp["short"], inp.get("header_leak"), inp.get("clamp"), inp["loads"])
     return written
 
 

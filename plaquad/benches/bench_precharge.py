@@ -19,10 +19,6 @@ belong to the access, and the next one starts with the next CLK rise. The run is
 0 is not below 10 % VDD at the WL fall (the precharge would not have been exercised), if any
 read returns a wrong word, or if a bitline has not recovered within the next cycle.
 The limit is derived by hand in blocks/colpath/README.md ("Precharge" section).
-
-Planted faults (netlist copies in build/, run at ss): `pch_pfet_min`, the four precharge pfets of
-every colpath at W = 0.42 um (bench_macro.fault_pch_pfet_min), and `pch_open`, the same pfets never
-switched on (gate at VDD; bench_macro.fault_pch_open).
 """
 from __future__ import annotations
 
@@ -44,7 +40,6 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCH = "plaquad/tb_precharge"
 V_WITHIN = 0.050        # "back": both bitlines within 50 mV of VDD
 WORD, NEXT = (0, 0), (1, 0)
-FAULTS = ("pch_pfet_min", "pch_open")     # both run at ss; what each gives is in the report
 
 
 GAP = 2     # accesses every GAP cycles: an idle cycle after each, so the restore is seen to its end
@@ -136,15 +131,10 @@ def measure(raw: Path, corner: str, mem0: dict) -> dict:
                 budget=min(a["budget"] for a in acc))
 
 
-def job(corner: str, fault: str | None = None):
-    lib = bm.library(fault) if fault else (bm.GOOD_LIB or bm.library(None))
-    d, mem0 = deck(corner, lib, bm.BUILD / f"tb_precharge_{fault or 'good'}_{corner}" / "tb_pattern.sp")
-
-    def fn():
-        r = measure(d.parent / "tb_pattern.raw", corner, mem0)
-        r["fault"] = fault
-        return r
-    return d, fn
+def job(corner: str):
+    lib = bm.GOOD_LIB or bm.library()
+    d, mem0 = deck(corner, lib, bm.BUILD / f"tb_precharge_{corner}" / "tb_pattern.sp")
+    return d, lambda: measure(d.parent / "tb_pattern.raw", corner, mem0)
 
 
 def rows(res: list[dict]) -> list[tuple]:
@@ -152,23 +142,18 @@ def rows(res: list[dict]) -> list[tuple]:
              else math.nan, BENCH) for r in res]
 
 
-def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, fault_corners=None, report: bool = True,
+def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, report: bool = True,
         netlist: Path | None = None) -> dict:
-    """short and full: tt, ss, ff good + the planted fault at ss (the slowest precharge)."""
+    """short and full: tt, ss, ff (or `corners`) on the schematic macro, or on `netlist`."""
     from concurrent.futures import ThreadPoolExecutor
     t0 = time.time()
-    bm.GOOD_LIB = Path(netlist) if netlist else bm.library(None)    # e.g. the extracted macro; faults stay on the schematic
-    fcs = fault_corners if fault_corners is not None else ("ss",)
+    bm.GOOD_LIB = Path(netlist) if netlist else bm.library()    # e.g. the extracted macro
     with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
-        list(ex.map(bm.seed_op, sorted(set(corners) | set(fcs))))
-    todo = [job(c) for c in corners] + [job(c, f) for f in FAULTS for c in fcs]
-    res = bm._run_jobs(todo, jobs)
-    good, bad = res[:len(corners)], res[len(corners):]
-    rw = rows(good)
+        list(ex.map(bm.seed_op, sorted(set(corners))))
+    res = bm._run_jobs([job(c) for c in corners], jobs)
+    rw = rows(res)
     ngspice.write_results(BUILD_ROOT / "results" / "macro_precharge.csv", rw)
-    out = dict(results=good, faults=bad, rows=rw, wall=time.time() - t0, short=short, status=bm.gate_status(rw),
-               fault_status={(r["fault"], r["corner"]): bm.gate_status(rows([r]))[("precharge_time", r["corner"])]
-                             for r in bad})
+    out = dict(results=res, rows=rw, wall=time.time() - t0, short=short, status=bm.gate_status(rw))
     if report:
         ri.save(REPORT_INPUT, "bench_precharge", out, "python -m plaquad.benches.bench_precharge")
         write_reports(out)

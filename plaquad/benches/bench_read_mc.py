@@ -295,31 +295,30 @@ def sa_offset() -> dict:
     return out
 
 
-FAULT = "replica_half"   # planted: replica bitline load halved (bench_macro / bench_periphery builder)
-# replica detector nfet sizing study (XMN_DN, drawn 0.84 um): swing and access at the corners that
-# bound them, and the planted replica fault on the larger size
-STUDY = (("detn_0.42", ("ss", "ff")), ("detn_1.68", ("ss", "ff")), ("detn_1.68+replica_half", ("tt",)))
+# replica detector nfet sizing study (XMN_DN, drawn 1.68 um): swing and access at the corners that
+# bound them
+STUDY = (("detn_0.42", ("ss", "ff")), ("detn_1.68", ("ss", "ff")))
 
 
 REUSE = False     # --reuse: keep complete samples already simulated on the same netlist
 
 
 def variants(todo, jobs: int = 2) -> list[dict]:
-    """[(tag, corner)] with tag a bench_macro.library() fault or study variant: 40 seeds each."""
+    """[(tag, corner)] with tag a bench_macro.library() study variant: 40 seeds each."""
     from concurrent.futures import ThreadPoolExecutor
     libs = {tag: bm.library(tag) for tag, _ in todo}
     with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
         return list(ex.map(lambda tc: run_corner(tc[1], libs[tc[0]], tag=tc[0], reuse=REUSE), todo))
 
 
-def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, report: bool = True, fault: bool | None = None,
+def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, report: bool = True,
         study: bool = False, netlist: Path | None = None) -> dict:
     """full: 40 seeds at tt, ss, ff (one process per corner, `jobs` at a time); short (CI): 40
     seeds at tt split over `jobs` processes (fewer seeds never make a row). `jobs` is capped by
     tool_run.jobs(); a sample depends only on its seed, not on the split."""
     from concurrent.futures import ThreadPoolExecutor
     t0 = time.time()
-    lib = Path(netlist) if netlist else bm.library(None)     # netlist: e.g. the extracted macro (bench_macro.run)
+    lib = Path(netlist) if netlist else bm.library()     # netlist: e.g. the extracted macro (bench_macro.run)
     bm.GOOD_LIB = lib
     cs = ("tt",) if short else tuple(corners)
     with ThreadPoolExecutor(max_workers=tool_run.jobs(jobs)) as ex:
@@ -331,15 +330,9 @@ def run(short: bool = False, jobs: int = 2, corners=bm.CORNERS, report: bool = T
             res = list(ex.map(lambda c: run_corner(c, lib, reuse=REUSE), cs))
     rw = rows(res)
     ngspice.write_results(BUILD_ROOT / "results" / "macro_mc.csv", rw)
-    extra = []
-    if fault if fault is not None else not short:
-        extra += [(FAULT, "tt")]
-    if study:
-        extra += [(tag, c) for tag, cs in STUDY for c in cs]
-    var = variants(extra, jobs) if extra else []
+    extra = [(tag, c) for tag, cs in STUDY for c in cs] if study else []
     out = dict(results=res, rows=rw, wall=time.time() - t0, short=short, offset=sa_offset(),
-               faults=[v for v in var if v["tag"] == FAULT], study=[v for v in var if v["tag"] != FAULT])
-    out["fault_status"] = {(v["tag"], k): s for v in out["faults"] for k, s in bm.gate_status(rows([v])).items()}
+               study=variants(extra, jobs) if extra else [])
     # every corner's figures kept in build/ (a later report of a partial run carries them)
     import json
     for r in res:
@@ -368,7 +361,6 @@ if __name__ == "__main__":
     ap.add_argument("--reuse", action="store_true", help="keep complete samples of the same netlist")
     ap.add_argument("--corners", default=",".join(bm.CORNERS),
                     help="e.g. ss: only these corners (the report carries the other corners' committed lines)")
-    ap.add_argument("--no-fault", action="store_true", help="without the planted replica_half run at tt")
     ap.add_argument("--merge", action="store_true", help="stamp the rows and merge them into reports/results.csv "
                     "(as `python -m plaquad.flow.campaign --only bench_read_mc` does for all corners)")
     ap.add_argument("cmd", nargs="?", default="run", choices=["run", "report"])
@@ -384,7 +376,7 @@ if __name__ == "__main__":
     if a.merge:
         os.environ["PLAQUAD_CAMPAIGN"] = cid = f"{os.getpid()}-{int(time.time())}"
         print(f"campaign id {cid}", flush=True)
-    run(a.short, a.jobs, corners=tuple(a.corners.split(",")), study=a.study, fault=False if a.no_fault else None)
+    run(a.short, a.jobs, corners=tuple(a.corners.split(",")), study=a.study)
     if a.merge:
         from plaquad.flow import campaign
         campaign.merge(campaign.stamp(campaign.RESULTS, cid))

@@ -48,7 +48,6 @@ def report_input(out: dict) -> dict:
     inp = dict(out)
     for k in ("patterns", "march", "sleep"):
         inp[k] = [compact(r) for r in out[k]]
-    inp["faults"] = {f: [compact(r) for r in rs] for f, rs in out["faults"].items()}
     src = [r for r in out["patterns"] if r["corner"] == "tt" and r["pattern"] == "ckb"]
     if src:
         inp["wave"] = ri.optional("macro waveform", wave_numbers, paths.resolve(src[0]["deck"]), "tb_pattern.raw", "tt",
@@ -181,24 +180,6 @@ def write(out: dict, md: Path = ROOT / "reports" / "macro.md", png: Path = ROOT 
                  f"{_f(r['vdda_95'], 1e9, 2)} | {_f(r['first_access'], 1e12)} / {_f(r['first_swing'], 1e3)} | "
                  f"{_f(r['wake'], 1e9, 2)} | {lv:g} | {_f(lv - r['wake'] * 1e9 if not math.isnan(r['wake']) else math.nan, nd=2)} | "
                  f"{'all correct' if r['ok'] else 'WRONG: ' + '; '.join(r['errors'][:2])} |")
-    # faults
-    L += ["", "## Planted faults (netlist copies in build/plaquad/net/, never the sources)", ""]
-    desc = {"wl_pfet_min": "row-decoder WL driver output pfet MP_DRV shrunk to W=0.42 nf=1 (all 16 rows; the "
-                           "replica WL driver in control keeps its size) - builder `bench_periphery.fault_wl_pfet_min`",
-            "replica_half": "replica bitline load halved: 8 of the 14 idle replica cells removed and the RBL wire "
-                            "cap halved - builder `bench_periphery.fault_replica_half`"}
-    for f, rs in out["faults"].items():
-        L.append(f"- `{f}`: {desc[f]}")
-        for r in rs:
-            st = {k: v for k, v in out["fault_status"][f].items() if k[1] == r["corner"]}
-            fails = [f"{k[0]} ({'empty' if v[0] is None or (isinstance(v[0], float) and math.isnan(v[0])) else v[0]})"
-                     for k, v in st.items() if not v[1].startswith("PASS")]
-            what = ", ".join(f"{'write' if c['op'] == 'w' else 'read'} r{c['row']}/A4={c['a4']}" for c in r.get("ops", []))
-            L.append(f"  - {r['corner']}: {what}: "
-                     f"{'all reads right' if r['ok'] else 'errors: ' + '; '.join(r['errors'][:3])}; raw figures: "
-                     f"read access {_f(r['read_access'], 1e12)} ps, write {_f(r['write_time'], 1e12)} ps, "
-                     f"swing {_f(r['bl_swing'], 1e3)} mV -> gate: "
-                     + ("FAIL on " + ", ".join(fails) + " (caught)" if fails else "all PASS (NOT caught)"))
     # times
     L += ["", "## Sim times", "",
           f"ngspice-45, {out['jobs']} parallel jobs, `{bm.OPTIONS}`, time step <= {bm.TMAX}, default reltol. "
@@ -209,8 +190,7 @@ def write(out: dict, md: Path = ROOT / "reports" / "macro.md", png: Path = ROOT 
           + ("every row, both A4 columns = all 32 words (bench_macro.MARCH_ROWS_FULL)" if out["march"]
              else "not run in this form") + ".", "",
           "| run | corner | simulated ns | sim wall time (s) |", "|---|---|---|---|"]
-    for r in [x | {"label": "tb_sleep_wake"} for x in out["sleep"]] + runs[len(out["sleep"]):] + \
-             [x | {"label": f"fault {x['fault']}"} for rs in out["faults"].values() for x in rs]:
+    for r in [x | {"label": "tb_sleep_wake"} for x in out["sleep"]] + runs[len(out["sleep"]):]:
         t_last = (r["run"] if "run" in r else r).get("t_last_clk", math.nan)
         L.append(f"| {r['label']} | {r['corner']} | {_f(t_last + bm.period(r['corner']), 1e9)} | {_f(r.get('sim_s'))} |")
     L += ["", f"Whole run (all of the above, {out['jobs']} in parallel): {_f(out['wall'], 1 / 60, 1)} min.", ""]
@@ -317,10 +297,6 @@ def write_mc(out: dict, md: Path = ROOT / "reports" / "macro_read_mc.md",
                 f"{_f(v['access_mean'], 1e12)} / {_f(v['access_max'], 1e12)} |")
     vhead = ["| netlist | corner | seeds | wrong reads | swing mean mV | sigma mV | mean - 3 sigma mV | sense margin mV | "
              "access mean / max ps |", "|---|---|---|---|---|---|---|---|---|"]
-    if out.get("faults"):
-        L += ["## Planted fault", "", "`replica_half` (8 of the 14 idle replica cells removed, RBL wire C halved; "
-              "netlist copy in build/): SE fires early.", ""] + vhead + [vline(v) for v in out["faults"]]
-        L += [""] + [f"- {k[0]} {k[1][0]} {k[1][1]}: {v} -> {s}" for k, (v, s) in out["fault_status"].items()] + [""]
     if out.get("study"):
         good = {r["corner"]: r for r in res}
         L += ["## Replica detector nfet sizing (XMN_DN, drawn 0.84 um; netlist copies in build/)", ""] + vhead
@@ -374,7 +350,7 @@ def write_precharge(out: dict, md: Path = ROOT / "reports" / "macro_precharge.md
          HEAD, SEP]
     def line(r, st):
         a = r["accesses"]
-        return (f"| {r['corner']}{' ' + r['fault'] if r.get('fault') else ''} | {_f(r['write_rec'], 1e9, 3)} | {_f(r['read_rec'], 1e9, 3)} | "
+        return (f"| {r['corner']} | {_f(r['write_rec'], 1e9, 3)} | {_f(r['read_rec'], 1e9, 3)} | "
                 f"{_f(r['write_rec_low'], 1e9, 3)} / {_f(r['read_rec_low'], 1e9, 3)} | "
                 f"{_f(a[0]['bl_low_at_end'] if a else math.nan, 1, 3)} | "
                 f"{_f(max((x['bl_max'] for x in a if not math.isnan(x['bl_max'])), default=math.nan), 1, 3)} | "
@@ -382,11 +358,6 @@ def write_precharge(out: dict, md: Path = ROOT / "reports" / "macro_precharge.md
                 f"{'; '.join(r['errors'])[:200] or '-'} |")
     for r in out["results"]:
         L.append(line(r, status[("precharge_time", r["corner"])][1]))
-    L += ["", "Planted faults (netlist copies in build/): `pch_pfet_min` = the four precharge pfets of every colpath at "
-          "W = 0.42 um; `pch_open` = the same pfets never switched on (gate at VDD).", "",
-          HEAD, SEP]
-    for r in out["faults"]:
-        L.append(line(r, out["fault_status"][(r["fault"], r["corner"])][1]))
     L.append("")
     md.parent.mkdir(parents=True, exist_ok=True)
     md.write_text(ri.no_nan("\n".join(L)))
@@ -420,9 +391,9 @@ def write_speed(proof: dict, currents: dict, corner: str = "tt", extra: list[str
           "| corner | classes | worst relative difference |", "|---|---|---|"]
     for c, d in currents.items():
         L.append(f"| {c} | {len(d)} | {max(d.values()):.1e} |")
-    L += ["", "Planted fault (tests/test_06_macro.py): a multi-finger class given the bin its total width falls in "
+    L += ["", "A multi-finger class given the bin its total width falls in "
           "(binning by W instead of W/nf, as a model chosen outside the kit subckt would be) differs by 2.6-68 % "
-          "(one class did not converge at all) and is caught. On a bin edge (W = 1.0, W/nf = 2.0, L = 0.5) the two bins "
+          "(one class did not converge at all): the comparison above tells it apart. On a bin edge (W = 1.0, W/nf = 2.0, L = 0.5) the two bins "
           "that both cover the size give equal DC currents (within 1e-9): the probe still fixes the kit's choice, since "
           "capacitance parameters are not compared here."]
     if extra:

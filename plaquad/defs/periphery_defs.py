@@ -4,8 +4,8 @@ power-gating header with retention rail). Only sky130 nfet_01v8/pfet_01v8 device
 gate is drawn here from transistors (no standard cells).
 
 The source is the xschem drawing blocks/{rowdec,control,header}/xschem/*.sch (issue 11: this
-module no longer writes schematics). The sizes and device lists below are data (the benches'
-planted faults read N_REPLICA; code that wants a circuit without netlisting reads the lists);
+module no longer writes schematics). The sizes and device lists below are data (code that
+wants a circuit without netlisting reads the lists);
 tests/test_05_block_schematics.py holds every list equal to the drawing, so a change to the
 drawing must be made here too. Sizing rationale: blocks/<name>/README.md.
 """
@@ -123,8 +123,9 @@ DONE_WN, DONE_WP = 1.68, 0.42   # replica-bitline detector inverter (its trip se
 # 1.68 (was 0.84), from the whole-macro 40-seed MC of the read (bench_read_mc, bl_swing_mc =
 # mean - 3 sigma, limit 100 mV; sigma ~45 mV): 0.84 gave tt / ss / ff 129.7 / 120.8 / 98.9 mV (ff
 # FAILS); 1.68 gives ss / ff 169.5 / 148.6 mV, i.e. >= 1 sigma above the limit at the worst corner,
-# for +14..32 ps of WL -> SA valid. 0.42 gave ss / ff 96.1 / 73.4. The planted replica_half fault
-# is still caught on 1.68 by the same MC row (tt mean - 3 sigma 30 mV): it did not set the size.
+# for +14..32 ps of WL -> SA valid. 0.42 gave ss / ff 96.1 / 73.4. A replica column with half its
+# bitline load (8 idle cells removed, RBL wire halved) still fails the same MC row on 1.68 (tt
+# mean - 3 sigma 30 mV): that case did not set the size.
 START_L = 0.5           # L of stages 1..4 of the CLK delay chain: the start pulse (SB low) width
 GA_SET_WP = 2.52        # the ACT latch's set pfet (gate SB), was 0.84
 # Start pulse: with 5 minimum inverters and a 0.84 um set pfet, +8 fF on ACT stopped the latch

@@ -53,15 +53,6 @@ Corner words written with the checkerboard and read back, SLEEP high for 200 ns 
 | ss | 0.999 | 12.8 | 171.6 | 1.41 | 1297 / 329 | 14.25 | 30 | 15.75 | all correct |
 | ff | 1.005 | 40.1 | -141.7 | 0.93 | 504 / 399 | 12.99 | 30 | 17.01 | all correct |
 
-## Planted faults (netlist copies in build/plaquad/net/, never the sources)
-
-- `wl_pfet_min`: row-decoder WL driver output pfet MP_DRV shrunk to W=0.42 nf=1 (all 16 rows; the replica WL driver in control keeps its size) - builder `bench_periphery.fault_wl_pfet_min`
-  - ss: write r0/A4=0, read r0/A4=0: errors: cycle 0: write r0 A4=0 did not flip every cell within the cycle; cycle 1: read r0 A4=0: got [0, 0, 0, 0, 0, 0, 0, 0] expected [1, 0, 1, 0, 1, 0, 1, 0] (t_valid nan); 8 saved cells hold the wrong value at the end; raw figures: read access - ps, write - ps, swing -1 mV -> gate: FAIL on read_access (empty), write_time (empty), bl_swing (empty) (caught)
-- `replica_half`: replica bitline load halved: 8 of the 14 idle replica cells removed and the RBL wire cap halved - builder `bench_periphery.fault_replica_half`
-  - tt: read r0/A4=0: all reads right; raw figures: read access 742 ps, write - ps, swing 186 mV -> gate: all PASS (NOT caught)
-  - ss: read r0/A4=0: all reads right; raw figures: read access 1233 ps, write - ps, swing 142 mV -> gate: all PASS (NOT caught)
-  - ff: read r0/A4=0: all reads right; raw figures: read access 486 ps, write - ps, swing 240 mV -> gate: all PASS (NOT caught)
-
 ## Sim times
 
 ngspice-45, 3 parallel jobs, `.options method=gear klu`, time step <= 200p, default reltol. One ngspice process per run (~3.3 GB each). No operating point is solved per run: every run starts (`tran ... uic`) from a cached operating point of the idle macro at its corner (build/plaquad/seed/, ~2 min once per corner and netlist), with all four storage nodes of every cell, the output latches and the control's state nodes set to their rails. March C- runs on March C- (32 words) (bench_macro.MARCH_ROWS_FULL: every row, both A4 columns = all 32 words).
@@ -83,10 +74,6 @@ ngspice-45, 3 parallel jobs, `.options method=gear klu`, time step <= 200p, defa
 | tb_pattern March C- (32 words) | tt | 1922 | 6201 |
 | tb_pattern March C- (32 words) | ss | 2562 | 5846 |
 | tb_pattern March C- (32 words) | ff | 1922 | 8137 |
-| fault wl_pfet_min | ss | 18 | 59 |
-| fault replica_half | tt | 8 | 34 |
-| fault replica_half | ss | 10 | 25 |
-| fault replica_half | ff | 8 | 29 |
 
 Whole run (all of the above, 3 in parallel): 136.1 min.
 

@@ -22,9 +22,9 @@ Gate and drain bias magnitudes 0..1.8 V (0.45 V steps), body at 0 and 0.4 V reve
 | ss | 28 | 4.0e-13 |
 | ff | 28 | 5.6e-12 |
 
-Planted fault (tests/test_06_macro.py): a multi-finger class given the bin its total width falls in (binning by W instead of W/nf, as a model chosen outside the kit subckt would be) differs by 2.6-68 % (one class did not converge at all) and is caught. On a bin edge (W = 1.0, W/nf = 2.0, L = 0.5) the two bins that both cover the size give equal DC currents (within 1e-9): the probe still fixes the kit's choice, since capacitance parameters are not compared here.
+A multi-finger class given the bin its total width falls in (binning by W instead of W/nf, as a model chosen outside the kit subckt would be) differs by 2.6-68 % (one class did not converge at all): the comparison above tells it apart. On a bin edge (W = 1.0, W/nf = 2.0, L = 0.5) the two bins that both cover the size give equal DC currents (within 1e-9): the probe still fixes the kit's choice, since capacitance parameters are not compared here.
 
-## CI short form of the macro bench (tests/test_06 fixture: tb_sleep_wake at tt/ss/ff + two planted faults, 2 jobs)
+## CI short form of the macro bench (tests/test_06 fixture as it was then: tb_sleep_wake at tt/ss/ff + two fault runs, which now run from tests/faults/ patches in copies of the tree; 2 jobs)
 
 | models | wall | figures |
 |---|---|---|
