@@ -1,6 +1,7 @@
 """Release 2b, the macro: the plaquad schematic hierarchy, the transistor-level pattern test on
 the whole 16x16 schematic (short form: checkerboard corner words at tt/ss/ff, then SLEEP, wake
-and read back), the macro figures through the gate, and the two planted faults; the shared
+and read back), the macro figures through the gate, and the two planted faults (patches in
+tests/faults/ applied to a copy of the tree, tests/fault_tree.py, where the same bench runs); the shared
 size-class models (same currents as the kit at tt/ss/ff, same macro figures); the self-timed
 read Monte Carlo (40 seeds at tt, the CI form of plaquad/tb_read_mc); precharge recovery
 (plaquad/tb_precharge). Limits come from spec/spec.csv. The shared models, the read Monte Carlo
@@ -17,6 +18,7 @@ from pathlib import Path
 
 import pytest
 
+import fault_tree as ft
 from plaquad.benches import bench_macro as bm
 from plaquad.defs import macro_defs
 from plaquad.flow import netlist
@@ -99,35 +101,67 @@ def test_results_csv(short):
         assert got[("wake_time", c)] == "plaquad/tb_sleep_wake"
 
 
-def test_fault_copies_only():
-    good = bm.library(None).read_text()
-    for f in ("wl_pfet_min", "replica_half"):
-        bad = bm.library(f).read_text()
-        assert bad != good
-        assert bm.BUILD in bm.library(f).parents
-    assert "rowdec_drvf" in bm.library("wl_pfet_min").read_text()
-    assert "rowdec_drvf" not in netlist.cell_netlist("plaquad").read_text()
+# ---- planted faults: patches applied to a copy of the tree ----------------------------------------
+# In the copy: bench_macro.run_word (the run each fault had in the short form before the faults left
+# the product: a write of word (row 0, A4 0) = 0x55 and its read back, or the read alone) and the
+# gate's verdict on its rows; the netlist it simulated is read here to show the patch made the same
+# fault. The copy solves its own starting operating point (its netlist differs from the checkout's).
+WORD_RUN = """
+import json
+from plaquad.benches import bench_macro as bm
+o = bm.run_word({corner!r}, write={write!r})
+r = o["run"]
+print(json.dumps(dict(ok=r["ok"], errors=r["errors"][:4], read_access=r["read_access"], write_time=r["write_time"],
+                      bl_swing=r["bl_swing"], lib=str(bm.GOOD_LIB),
+                      status={{f"{{k[0]}}@{{k[1]}}": list(v) for k, v in o["status"].items()}})))
+"""
 
 
-def test_fault_wl_driver_pfet_min_caught(short):
-    st = short["fault_status"]["wl_pfet_min"]
-    failed = [k for k, (v, s) in st.items() if k[1] == "ss" and not s.startswith("PASS")]
-    assert failed, f"WL driver pfet at minimum not caught at ss: {st}"
-    assert any(k[0] in ("read_access", "write_time") for k in failed)
+def _in_copy(name: str, corner: str, write: bool) -> tuple[dict, str]:
+    tree = ft.fault_tree(name, BUILD_ROOT / "fault_trees")
+    r = ft.run_py(tree, WORD_RUN.format(corner=corner, write=write))
+    return r, Path(r["lib"]).read_text()
+
+
+def _subckt_of(text: str, name: str) -> str:
+    return dict(netlist.subckts(text)).get(name, "")
+
+
+def test_fault_wl_driver_pfet_min_caught():
+    """tests/faults/wl_pfet_min.patch (the row decoder's WL-driver output pfet at W 0.42 nf 1 in
+    its own copy of the driver; the control's replica WL driver keeps the drawn one): at ss the
+    write and read of word (row 0, A4 0) must fail the gate on read_access or write_time."""
+    r, lib = _in_copy("wl_pfet_min", "ss", True)
+    # the same fault as before the move, and only in the copy
+    drv = {n: re.search(r"^XMP_DRV .*", b, re.M).group(0) for n, b in netlist.subckts(lib) if n.startswith("rowdec_drv")}
+    assert set(drv) == {"rowdec_drv", "rowdec_drvf"}, set(drv)
+    assert re.search(r"\bW=0.42\b.*\bnf=1\b", drv["rowdec_drvf"]) and not re.search(r"\bW=0.42\b", drv["rowdec_drv"]), drv
+    assert set(re.findall(r"^xd\d+ .* (\S+)$", _subckt_of(lib, "rowdec"), re.M)) == {"rowdec_drvf"}
+    assert "rowdec_drvf" not in bm.library().read_text()
+    failed = [k for k, (v, s) in r["status"].items() if k.endswith("@ss") and not s.startswith("PASS")]
+    assert failed, f"WL driver pfet at minimum not caught at ss: {r['status']} ({r['errors']})"
+    assert any(k.split("@")[0] in ("read_access", "write_time") for k in failed), r["status"]
 
 
 def test_fault_replica_half_caught(short):
-    """Replica load halved: SE fires early. With the 1.68 um detector (control fix d610b16, sized
-    from the MC margins) the swing of the faulty macro stays above the 100 mV row (186 / 142 /
-    240 mV, reports/macro.md): the row has the margin it was sized for and is not tightened to
-    catch the fault; a replica drawn short is LVS's to catch (test_05_control_layout rbl_open).
-    Here: the fault cuts the swing at SE by more than a third at every corner it ran, against the
-    good macro."""
-    st = short["fault_status"]["replica_half"]
-    good = {k: v for k, (v, s) in short["status"].items() if k[0] == "bl_swing"}
-    cut = {k: (v, good[k]) for k, (v, s) in st.items() if k[0] == "bl_swing" and k in good}
-    assert cut, (st, good)
-    assert all(v < 0.67 * g for v, g in cut.values()), cut
+    """tests/faults/replica_half.patch: replica load halved (8 of the 14 idle replica cells
+    removed from the control's drawing, the bench's RBL wire load halved): SE fires early. With
+    the 1.68 um detector (control fix d610b16, sized from the MC margins) the swing of the faulty
+    macro stays above the 100 mV row (186 / 142 / 240 mV at tt / ss / ff, measured before the
+    faults left the product): the row has the margin it was sized for and is not tightened to
+    catch the fault; a replica drawn short is LVS's to catch (test_05_control_layout rbl_open), and
+    the 40-seed read Monte Carlo row fails on it (tests/test_06_macro_read_mc.py, full form).
+    Here: the read of word (row 0, A4 0) at tt, whose swing at SE the fault must cut by more than
+    a third against the drawn macro's."""
+    r, lib = _in_copy("replica_half", "tt", False)
+    idle = lambda t: len(re.findall(r"^xr\d+\s+VSS\s+RBL\b", _subckt_of(t, "control"), re.M | re.I))
+    good_lib = bm.library().read_text()
+    assert idle(good_lib) - idle(lib) == 8, (idle(good_lib), idle(lib))
+    cap = lambda t: float(re.search(r"^Cw_rbl RBL VSS (\S+)", _subckt_of(t, "plaquad"), re.M).group(1))
+    assert cap(lib) == pytest.approx(cap(good_lib) / 2, rel=1e-3), (cap(lib), cap(good_lib))
+    v = r["status"]["bl_swing@tt"][0]
+    g = short["status"][("bl_swing", "tt")][0]
+    assert v is not None and g is not None and v < 0.67 * g, (v, g, r["errors"])
 
 
 def test_new_macro_rows_are_in_the_spec_table():

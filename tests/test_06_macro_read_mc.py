@@ -1,6 +1,7 @@
 """Release 2b, the self-timed read Monte Carlo of the whole schematic macro (plaquad/tb_read_mc),
 CI form: 40 fixed seeds at tt, the rows bl_swing_mc / read_mc_wrong, the row logic on planted
-results and the model-validity screen. (Split from test_06_macro.py so that it runs on another
+results and the model-validity screen; the planted replica_half fault (a patch applied to a copy of
+the tree) fails the same Monte Carlo row (full form only). (Split from test_06_macro.py so that it runs on another
 worker.)"""
 from __future__ import annotations
 
@@ -10,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+import fault_tree as ft
 from plaquad.benches import bench_macro as bm
 from plaquad.benches import bench_read_mc as bmc
 from plaquad.flow import models
@@ -78,3 +80,26 @@ def test_read_mc_validity_screen_flags_the_invalid_sample():
     assert models.vsat_at(c, 4.47465e-08, -2.08305e-08, 125) < 0 < models.vsat_at(c, 3.98926e-08, -1.88564e-08, 125)
     assert abs(models.vsat_at(c, 4.47465e-08, -2.08305e-08, 125) - vs[17]) < 1.0
 
+
+
+# ---- planted fault (full form only): a patch applied to a copy of the tree ------------------------
+@pytest.mark.full
+@pytest.mark.procs(2)
+def test_read_mc_replica_half_fails_the_mc_row():
+    """tests/faults/replica_half.patch (8 of the 14 idle replica cells removed from the control's
+    drawing, the bench's RBL wire load halved: SE fires early): the same 40-seed read Monte Carlo
+    at tt, run in the copy, must FAIL bl_swing_mc. Before the faults left the product this ran only
+    in the full form (bench_read_mc's replica_half run at tt), so this test is marked `full`."""
+    tree = ft.fault_tree("replica_half", BUILD_ROOT / "fault_trees")
+    r = ft.run_py(tree, """
+import json
+from plaquad.benches import bench_macro as bm, bench_read_mc as bmc
+o = bmc.run(short=True, jobs=2, report=False)
+x = o["results"][0]
+st = bm.gate_status(o["rows"])
+print(json.dumps(dict(corner=x["corner"], seeds=x["seeds"], wrong=x["wrong"], swing_mean=x["swing_mean"],
+                      swing_m3s=x["swing_m3s"], status={f"{k[0]}@{k[1]}": list(v) for k, v in st.items()})))
+""")
+    assert r["corner"] == "tt" and r["seeds"] == bmc.SEEDS, r
+    v, s = r["status"]["bl_swing_mc@tt"]
+    assert not s.startswith("PASS"), (v, s, r)
