@@ -277,7 +277,7 @@ def deck(corner: str, lib: Path, path: Path, ops: list[dict], mem0: dict, save_c
 
 
 def seed_op(corner: str, lib: Path | None = None) -> dict:
-    """DC operating point of the good macro with every input at 0 and no initial condition (the
+    """DC operating point of the macro under test with every input at 0 and no initial condition (the
     cells then sit at their metastable point): node name -> V, cached per corner and netlist.
     Used only as the starting state of the periphery's internal nodes."""
     import hashlib

@@ -125,7 +125,8 @@ DONE_WN, DONE_WP = 1.68, 0.42   # replica-bitline detector inverter (its trip se
 # FAILS); 1.68 gives ss / ff 169.5 / 148.6 mV, i.e. >= 1 sigma above the limit at the worst corner,
 # for +14..32 ps of WL -> SA valid. 0.42 gave ss / ff 96.1 / 73.4. A replica column with half its
 # bitline load (8 idle cells removed, RBL wire halved) still fails the same MC row on 1.68 (tt
-# mean - 3 sigma 30 mV): that case did not set the size.
+# mean - 3 sigma 70.2 mV, 0 wrong reads, 2026-12-17, tests/test_06_macro_read_mc.py): that case
+# did not set the size.
 START_L = 0.5           # L of stages 1..4 of the CLK delay chain: the start pulse (SB low) width
 GA_SET_WP = 2.52        # the ACT latch's set pfet (gate SB), was 0.84
 # Start pulse: with 5 minimum inverters and a 0.84 um set pfet, +8 fF on ACT stopped the latch

@@ -141,7 +141,8 @@ R_on ~ 3-4 kOhm, tau ~ 0.2 ns, ~3 tau to the last 50 mV: ~0.9 ns in all. A minim
 
 **Measured** (reports/macro_precharge.md): after the write 0.80 / 1.04 / 0.64 ns, after the read
 1.22 / 1.07 / 1.06 ns; row value 1.22 / 1.07 / 1.06 ns at tt / ss / ff, margin >= 1.8 ns.
-Planted faults at ss: precharge pfets never switched on (`pch_open`) -> bitlines never restored,
+Planted faults at ss (tests/faults/pch_open.patch and pch_pfet_min.patch, applied to a copy of the
+tree by tests/test_06_macro_precharge.py): precharge pfets never switched on (`pch_open`) -> bitlines never restored,
 the next read wrong, row FAIL. Precharge pfets at the minimum W = 0.42 um (`pch_pfet_min`) -> 2.54 ns
 after the write (2.4x slower, as estimated), which is still inside the 3 ns limit and the 3.54 ns
 budget: at a 6 ns cycle the minimum-width pfet would still work, so this fault is NOT caught by

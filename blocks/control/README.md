@@ -99,10 +99,13 @@ bitlines are restored) at tt, ss 1.62 V 125 C and ff 1.98 V -40 C, both stored v
 
 ## Planted fault
 
-`replica_half`: 8 of the 14 idle replica cells removed from a copy of the netlist and the
-replica wire capacitance halved in the bench: SE fires early. Here the differential at SE
-drops by ~58 % (e.g. ss 368 -> 154 mV) but stays above 100 mV, because this bench is optimistic;
-on the whole macro the same fault gives 57-67 mV and the bl_swing row FAILS (tests/test_06).
+`replica_half` (tests/faults/replica_half.patch, applied to a copy of the tree by the tests, never
+to the source): 8 of the 14 idle replica cells removed from the drawing and the bench's replica
+wire capacitance halved: SE fires early. Here (1.68 um detector) the differential at SE drops
+from 564 to 387 mV at ss (-31 %; tests/test_05_periphery.py holds a cut of more than 20 %) but
+stays above 100 mV, because this bench is optimistic; on the whole macro the swing at SE falls by
+more than a third (tests/test_06_macro.py) and the 40-seed read Monte Carlo row bl_swing_mc FAILS
+(tests/test_06_macro_read_mc.py, full form).
 
 ## Layout
 

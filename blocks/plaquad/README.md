@@ -394,10 +394,14 @@ stages, which delay the real word line against the replica's; on the extracted m
 at tt and 714 -> 270 mV at ff, blocks/pgate/README.md) - and the wake is now measured with
 the first CLK 12 ns after the release (13.0-14.2 ns to SA valid on the schematic, reports/sleep.md).
 
-Planted faults on the macro: the WL-driver pfet at minimum (ss) leaves the write of row 0
-incomplete and the read wrong (read_access, write_time, bl_swing FAIL); the replica load halved
-fires SE at 86 / 85 / 71 mV (tt / ss / ff): bl_swing FAILS at every corner (the word is still
-read right: the sense-amp offset is 17 mV). At ff, -40 C, the VRET rail sinks ~32 nA in sleep:
+Planted faults on the macro (tests/faults/wl_pfet_min.patch and replica_half.patch, each applied
+to a copy of the tree by tests/test_06_macro.py, never to the source): the WL-driver pfet at
+minimum (ss) leaves the write of row 0 incomplete and the read wrong (read_access, write_time,
+bl_swing FAIL); the replica load halved fires SE early, 186 mV at SE at tt against 367 mV on the
+drawn macro (reports/macro.md): a cut of more than a third, which the test holds, still above the
+100 mV row (the word is read right); the 40-seed read Monte Carlo row bl_swing_mc FAILS on it
+(mean - 3 sigma 70.2 mV at tt, 0 wrong reads of 40; 2026-12-17,
+tests/test_06_macro_read_mc.py, full form). At ff, -40 C, the VRET rail sinks ~32 nA in sleep:
 the off main header leaks more into VDDA than the cold array draws (noted; the rail must accept
 it, or the retention pfet be made a one-way device in Release 3).
 
@@ -409,10 +413,11 @@ low node and recover (no disturbed cell in any run).
 
 ## Benches
 
-`plaquad/benches/bench_macro.py` (tb_pattern: corner words, data patterns, March C-; tb_sleep_wake;
-planted faults `wl_pfet_min`, `replica_half`), report `reports/macro.md`, CI
-`tests/test_06_macro.py`. The benches add ideal sources, DOUT pin loads and the wire
-capacitance of long nets to a copy of the netlist in build/ only. Sleep, retention and wake with
+`plaquad/benches/bench_macro.py` (tb_pattern: corner words, data patterns, March C-, one word;
+tb_sleep_wake), report `reports/macro.md`, CI `tests/test_06_macro.py` (with the planted faults
+`wl_pfet_min`, `replica_half` as patches from tests/faults/ in copies of the tree). The benches
+add ideal sources, DOUT pin loads and the wire capacitance of long nets to a copy of the netlist
+in build/ only. Sleep, retention and wake with
 the periphery gated: `plaquad/benches/bench_sleep.py` (schematic and extracted; reports/sleep.md,
 sleep_pex.md; CI `tests/test_07_duty_cycle.py`, blocks/pgate/README.md).
 

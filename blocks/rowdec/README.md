@@ -73,10 +73,11 @@ WLEN high while the address changes 0101 -> 1010 (address -> WL, the predecode p
 
 ## Planted fault
 
-`wl_pfet_min` (built in build/periphery/net/lib_wl_pfet_min.spice, never in the source): the WL
-driver's output pfet shrunk to W = 0.42, nf = 1. At ss the WL no longer reaches half VDD before
-the replica-timed SE: the bl_swing row fails (and there is no valid read); see
-`reports/periphery.md`.
+`wl_pfet_min` (tests/faults/wl_pfet_min.patch, applied to a copy of the tree by
+tests/test_05_periphery.py and tests/test_06_macro.py, never to the source): the row decoder's WL
+driver (its own copy, `rowdec_drvf`; the control's replica WL driver keeps the drawn one) has its
+output pfet shrunk to W = 0.42, nf = 1. At ss the WL no longer reaches half VDD before the
+replica-timed SE: the bl_swing row fails (and there is no valid read).
 
 ## Layout
 
