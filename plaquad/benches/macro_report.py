@@ -384,7 +384,7 @@ def write_speed(proof: dict, currents: dict, corner: str = "tt", extra: list[str
         L.append(f"| {tag} | {r['threads']} | {r['wall']:.1f} | {r['mb']:.0f} | {_f(r['read_access'], 1e12, 3)} | "
                  f"{_f(r['write_time'], 1e12, 3)} | {_f(r['bl_swing'], 1e3, 4)} | "
                  f"{_dv(r)} |")
-    L += ["", "Wall times were taken on the shared 8-core machine with other helpers' jobs running (load 14-22): "
+    L += ["", "Wall times were taken on the shared 8-core machine with other jobs running (load 14-22): "
           "compare within a row set, not across reports.", "",
           "## Drain currents, every size class of the macro, kit subckt vs shared model", "",
           "Gate and drain bias magnitudes 0..1.8 V (0.45 V steps), body at 0 and 0.4 V reverse; largest |dI| / max |I| of a class:", "",

@@ -10,7 +10,7 @@ The kit's `.model` cards sit inside the `sky130_fd_pr__nfet_01v8` / `pfet_01v8` 
 | shared | 1 | 53.7 | 85 | 765.054 | 493.408 | 254.1203 | 1.3e-10 V |
 | shared_2thr | 2 | 51.2 | 85 | 765.054 | 493.408 | 254.1203 | 1.3e-10 V |
 
-Wall times were taken on the shared 8-core machine with other helpers' jobs running (load 14-22): compare within a row set, not across reports.
+Wall times were taken on the shared 8-core machine with other jobs running (load 14-22): compare within a row set, not across reports.
 
 ## Drain currents, every size class of the macro, kit subckt vs shared model
 
