@@ -115,12 +115,9 @@ BLOCKS_ALL = ("qccm12t", "rowdec", "control", "header", "colpath", "senseamp")
 _NETS: dict = {}
 
 
-def library(none: None = None, blocks=BLOCKS_ALL) -> Path:
+def library(blocks=BLOCKS_ALL) -> Path:
     """Netlist the blocks headless into build/periphery/net/ and merge their subckts (each
-    defined once; the first definition wins) into one include. The first place takes None only:
-    callers written `library(None, blocks)` keep working; give `blocks` by name."""
-    if none is not None:
-        raise TypeError(f"bench_periphery.library: the first argument must be None, got {none!r}")
+    defined once; the first definition wins) into one include."""
     nd = BUILD / "net"
     texts = []
     for b in blocks:

@@ -95,7 +95,7 @@ def pex_timing(corners=("tt", "ss", "ff"), jobs: int = 2) -> list[dict]:
     from plaquad.flow import netlist
     from plaquad.flow import ngspice
     out = lf.out_dir(NAME, "pex_sim")
-    good = bp.library(None)
+    good = bp.library()
     body = [b for n, b in netlist.subckts(good.read_text()) if n != NAME]
     lib_pex = out / "lib_rowdec_pex.spice"
     lib_pex.write_text("* periphery library, rowdec extracted (C)\n" + "\n".join(body) + "\n"
