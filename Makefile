@@ -57,7 +57,8 @@ test: setup
 	$(PY) -m pytest -q -n $(JOBS) --dist loadscope --no-loadscope-reorder \
 	  --basetemp=build/tests/tmp --durations=20 -m "not full" tests
 
-# the planted faults whose catcher is a full-form run (tests/faults/README.md): hours, by hand
+# the planted faults whose catcher is a full-form run (tests/faults/README.md; today the 40-seed
+# read Monte Carlo of the macro with replica_half, ~7 CPU-min): by hand, not in CI
 faults: setup
 	$(PY) -m pytest -q -n $(JOBS) --dist loadscope --no-loadscope-reorder \
 	  --basetemp=build/tests/tmp --durations=20 -m full tests

@@ -66,8 +66,8 @@ print(json.dumps({{"n": st["n"], "bad": st["bad"], "m3s": st.get("m3s"), "W": w}
 @pytest.mark.parametrize("fault,kind,row,device,w", [
     ("access_N5_3x", "rsnm", "read_snm", "XN5", "1.26"),
     ("pullup_P1_10x", "wmargin", "write_margin", "XP1", "4.2"),
-    # ran in bench_margin's full form only before it became a patch: run by hand, not in CI
-    pytest.param("access_N6_3x", "rsnm", "read_snm", "XN6", "1.26", marks=pytest.mark.full)])
+    # ran in bench_margin's full form only before it became a patch; ~20 CPU-s, so in CI now
+    ("access_N6_3x", "rsnm", "read_snm", "XN6", "1.26")])
 def test_planted_mis_sized_device_fails(fault, kind, row, device, w):
     tree = ft.fault_tree(fault, BUILD_ROOT / "fault_trees")
     st = ft.run_py(tree, MARGIN_TT.format(kind=kind, nmc=NMC))

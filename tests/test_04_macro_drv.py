@@ -115,7 +115,8 @@ print(json.dumps(dict(run=r, devices=len(devs), p1=len(p1))))
 """
 
 
-@pytest.mark.full
+# ran in the full form only before it became a patch; ~45 CPU-s (array and header extracted in
+# the copy), so in CI now
 def test_missing_pullup_extracted_fails_the_row():
     """array_r5c7_no_p1_mag: x_r5_c7 placed as a copy of the cell layout without P1's channel; the
     extracted array has one device less (no pfet VDDA - I1 gated by I2 in that cell) and the

@@ -77,7 +77,7 @@ no fault switch is left in `plaquad/`.
 | li_spacing | cell | cells/qccm12t/mag/qccm12t.mag | Magic drc(full) and KLayout DRC of the cell | tests/test_02_cell_layout.py::test_fault_li_spacing_fails_drc_on_both_decks |
 | access_N5_3x | cell | cells/qccm12t/xschem/qccm12t.sch | read SNM row at tt (40 seeds, mean-3sigma below the limit) | tests/test_01_cell_margins.py::test_planted_mis_sized_device_fails |
 | pullup_P1_10x | cell | cells/qccm12t/xschem/qccm12t.sch | write margin row at tt (40 seeds, mean-3sigma below the limit) | tests/test_01_cell_margins.py::test_planted_mis_sized_device_fails |
-| access_N6_3x | cell | cells/qccm12t/xschem/qccm12t.sch | read SNM row at tt (40 seeds, mean-3sigma below the limit); test marked full (ran in the full form only before) | tests/test_01_cell_margins.py::test_planted_mis_sized_device_fails |
+| access_N6_3x | cell | cells/qccm12t/xschem/qccm12t.sch | read SNM row at tt (40 seeds, mean-3sigma below the limit) | tests/test_01_cell_margins.py::test_planted_mis_sized_device_fails |
 | access_4um | cell | cells/qccm12t/xschem/qccm12t.sch | read-disturb count at tt (bench_cell, 3 seeds) above 0 | tests/test_01_cell_figures.py::test_disturb_check_fails_on_oversized_access |
 | pex_magic_recipe | flow | plaquad/flow/layout_flow.py | PEX capacitance check (total C against the C-only extraction, negative caps) | tests/test_02_pex_honest.py::test_rowdec_magic_recipe_caught |
 | array_bl_bln_short | block | blocks/array/mag/array.mag | LVS of the array | tests/test_04_array.py::test_planted_fault_caught |
