@@ -149,7 +149,7 @@ of every CI run; `make release` refuses while it holds an item.
 
 <!-- gate:begin (written by `make spec` from reports/results.csv; do not edit) -->
 
-Gate: **PASS** - 63 of 63 row/corner entries signed off, 0 open; 11 items on the open list (spec/open_items.csv). Limits beside the specification's own figure (column brief; '-': the specification gives none); every value is the sign-off bench's, supporting benches beside it.
+Gate: **PASS** - 63 of 63 row/corner entries signed off, 0 open; 10 items on the open list (spec/open_items.csv). Limits beside the specification's own figure (column brief; '-': the specification gives none); every value is the sign-off bench's, supporting benches beside it.
 
 | row | corner | sign-off bench | measured | limit | brief | margin | unit | status | supporting (bench = value) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -220,12 +220,11 @@ Gate: **PASS** - 63 of 63 row/corner entries signed off, 0 open; 11 items on the
 Open list:
 
 ```
-OPEN ITEMS: 11
+OPEN ITEMS: 10
   [3] input_hold: macro ADDR/DIN/WE hold on the extracted macro 0.825 / 1.120 / 0.700 ns at tt / ss / ff exceeds an hd dfxtp_1 clock-to-Q at every corner: a bare flop-to-macro path fails hold (slack -0.512 / -0.510 / -0.496 ns, views/README.md); integrators must hold-buffer (the tests' tiny design needs two sky130_fd_sc_hd__dlygate4sd3_1 in series per input: with one, ff hold slack is -0.13 ns) (since 2026-12-16) - the input latches close one NOR + two buffers after CLK; on the schematic macro the ff hold was 0.187 ns (9 ps short), the extracted wiring made it 0.64-0.70 ns at ff; a data-path delay in pq_dlat would trade the negative setup for hold; tests/test_07_views_liberty keeps the bare path measured
   [2c] ss_cycle: the macro needs an 8 ns clock period at ss (6 ns at tt/ff): the extracted write cycle at ss ends 5.4 ns after CLK (WL on 2.2 ns past the flip; ACT reset 0.8 ns through the 0.42 um GAB pfet; latch enable ~1 ns) and the sense amp resolves 1.9 ns after SE (0.42 um tail nfet) (since 2026-12-16) - found on the extracted macro (2026-12-16); benches clock ss at 8 ns with the hand analysis in blocks/control/README.md 'Cycle time at ss'; the control/latch/SA resizing that would restore 6 ns is not done (re-layout of control, glue and senseamp)
   [3] shmoo_pex: minimum clock period over VDD x corner on the EXTRACTED macro (reports/macro_shmoo.md is the schematic gated macro's: tt 2.20 / ss 3.22 / ff 1.57 ns at the corners' own VDD; the extracted macro is far slower: the tt Liberty on the extracted macro gives a 5.325 ns minimum period (reports of 2026-12-16, with write -> read-back in the trial) and CLK->DOUT 2.8-3.3 ns against 1.6-1.7 ns on the schematic) (since 2026-12-16) - an extracted shmoo point costs ~10x a schematic one (the extracted runs take 25-60 min each on this machine); the extracted minimum period at each corner's own VDD is the Liberty's (views_char min_period, --pex). The schematic-vs-extracted gap (WL->SA +68-89 %, reports/macro_pex.md) is itself a design item: the supply rails explain only 9-16 % of it (reports/macro_ir.md: ideal rails move read access -4 to -7 %), so it sits in the signal wiring (see ss_cycle)
   [3] data_slew: Liberty default_max_transition 1.5 ns on ADDR/DIN/WE/CE/SLEEP, but their setup/hold/recovery were searched with 0.03 ns input edges: input slews above that are not characterised (since 2026-12-17) - found while the Liberty files were characterised; either a max_transition on the data pins equal to the characterised edge or setup/hold searched at slower edges (views_char)
-  [4] macro_spacing_inputs: plaquad/planted/macro_faults.macro_spacing repeats the spacing loop of plaquad/flow/spacing_check.py for the macro's planted faults without its input checks: with no abutting copies its across-cell rows pass as 'none', and it checks no boundary or layer (since 2026-12-17) - found while the cell spacing check got its input checks (tests/test_04_spacing_inputs.py); the planted-fault code moves out of the product into patches (issue 18), and the macro spacing then runs through spacing_check itself
   [4] macro_wiring_estimate: the schematic macro's control-line wiring is estimated (bench_macro._wire_caps: 0.15 fF/um x 2 cell widths x 16 columns on PCHB, SE, WEN_DRV and the like; 2 fF SAIN; lumped gate fan-out), and that macro signs off bl_swing_mc, read_mc_wrong and precharge_time (since 2026-12-17) - a stated bench assumption, not a fallback for a missing extraction (those now stop the bench); these rows move to the extracted macro in issue 21
   [4] lenient_parsers: parsers that read a missing measurement as NaN instead of failing the run by name: bench_cell (write/read/leak), bench_header (t50), cace_run (RESULT lines), views_char, array_flow, rowdec_layout, column_layout, control_act_margin, strike, bench_margin; each NaN is FAIL(no result) at the gate, never a pass, but the run does not stop naming the deck and the measurement (since 2026-12-17) - ngspice.run now fails every one of them on a non-zero exit or a count-limit line; the strict expect= list (ngspice.measurements) is used by the macro, column, periphery, header-op and sleep benches so far
   [4] report_plots_unrecorded: the recorded report inputs of bench_macro_ir (worst-stage plot), bench_read_mc (per-seed histograms) and bench_macro_drv (per-seed VDDA curves) hold no per-seed values or waveforms: tests/test_08_report_writers.py runs those plot branches on empty data (since 2026-12-17) - those inputs were transcribed from the committed reports (the full runs take hours); the next full run's report_input.json replaces them
