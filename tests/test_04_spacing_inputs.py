@@ -149,18 +149,23 @@ def test_unparsable_rule(tmp_path, monkeypatch):
     assert "FAIL: spec/layout_rules.csv" in sc.report(r)
 
 
+def _far_apart(dst, name: str):
+    """A GDS whose cell `name` places two copies of the cell 100 um apart (nothing abuts)."""
+    ly = db.Layout()
+    ly.read(str(GDS))
+    c = ly.cell("qccm12t")
+    far = ly.create_cell(name)
+    for x in (0, int(100 / ly.dbu)):
+        far.insert(db.CellInstArray(c.cell_index(), db.Trans(x, 0)))
+    ly.write(str(dst))
+    return dst
+
+
 def test_tile_whose_placements_do_not_abut(tmp_path):
     """Two copies of the cell 100 um apart: no pair across cells is measured, so none passes
     (was: every across-cell row 'none' = PASS)."""
     cell, _ = gds_pair(tmp_path)
-    ly = db.Layout()
-    ly.read(str(GDS))
-    c = ly.cell("qccm12t")
-    far = ly.create_cell("tile_far")
-    for x in (0, int(100 / ly.dbu)):
-        far.insert(db.CellInstArray(c.cell_index(), db.Trans(x, 0)))
-    tile = tmp_path / "far.gds"
-    ly.write(str(tile))
+    tile = _far_apart(tmp_path / "far.gds", "tile_far")
     r = sc.check("qccm12t", cell, tile)
     assert not r["pass"] and r["errors"] == ["no two placements of qccm12t abut: nothing to check across cells"]
     assert r["instances"] == 2 and r["neighbour_pairs"] == 0
@@ -199,14 +204,7 @@ def test_block_whose_cells_at_depth_do_not_abut(tmp_path):
     """Two copies 100 um apart inside a sub-block: no pair across cells is measured, so the block
     fails (the whole-macro spacing loop before spacing_check read blocks passed such rows as 'none')."""
     cell, _ = gds_pair(tmp_path)
-    ly = db.Layout()
-    ly.read(str(GDS))
-    c = ly.cell("qccm12t")
-    far = ly.create_cell("sub_far")
-    for x in (0, int(100 / ly.dbu)):
-        far.insert(db.CellInstArray(c.cell_index(), db.Trans(x, 0)))
-    src = tmp_path / "far.gds"
-    ly.write(str(src))
+    src = _far_apart(tmp_path / "far.gds", "sub_far")
     block = _wrapped(src, "sub_far", tmp_path / "block_far.gds")
     r = sc.check("qccm12t", cell, block, block="block")
     assert not r["pass"] and r["errors"] == ["no two placements of qccm12t abut: nothing to check across cells"]
