@@ -103,18 +103,22 @@ at once declares `procs(N)`), every ngspice run has one thread, and every extern
 a hang guard that fails with "timed out" (never a verdict by the clock). `.ci/run` installs or
 checks every tool the tests use and passes with an empty HOME. Each run prints the 20 largest
 tests by CPU time (user + sys of the tools they ran) and writes all of them to
-build/tests/cpu.csv. Measured: `bash .ci/run` on a clean clone of commit afceee3
-with HOME an empty folder, this 8-core machine, 2026-12-17: 857 passed in 12.3 min wall, 81.4 min
-CPU (user + sys of the whole run, GNU time; the tests' own records add up to 80.4 min). Largest:
-the 40-seed read Monte Carlo of the whole macro (8.7 min), the macro's corner words at three
-corners (6.3), the extracted-macro IR drop (5.5), the extracted-macro clock trial (5.4), the macro
-CACE datasheet (4.6), the column bench (4.5). The tests of a check that cannot run (fake tools,
-garbled and recorded reports, the report writers on recorded inputs: 442 of the 857, in ten
-modules) cost 1.1 CPU-min together in that run. The CPU time of a memory-heavy deck moves with the machine's load:
-the same suite took 74.7 min of CPU on a quieter run of the machine and 89.8 min beside a main job.
+build/tests/cpu.csv. Measured: `bash .ci/run` on a clean clone of commit 365b92e
+with HOME an empty folder, this 8-core machine, 2026-12-17: 1002 passed in 10.7 min wall, 74.6 min
+CPU (user + sys of the whole run, GNU time; the tests' own records add up to 73.7 min). Largest:
+the 40-seed read Monte Carlo of the whole macro (7.4 min), the macro's corner words at three
+corners (5.1), the first form of the clock trial (4.5), the column bench (4.0), the macro CACE
+datasheet (3.9). The 66 planted faults (tests/faults/, each applied to a copy of the tree) and
+their apply checks are part of it; tests/test_00_faults.py, which copies the tree and applies
+every patch, took 6.6 CPU-s. The tests of a check that cannot run (fake tools, garbled and
+recorded reports, the report writers on recorded inputs) cost 1.1 CPU-min together in the run of
+afceee3 (442 of its 857 tests). The CPU time of a memory-heavy deck moves with the machine's load:
+the suite of afceee3 took 74.7 min of CPU on a quieter run of the machine, 81.4 min on a clean
+clone and 89.8 min beside a main job; before the faults became patches (b7da3b8) the clean-clone
+run took 93.3 min of CPU and 13.0 min wall.
 Before the parallel set-up (one test at a time, 2 ngspice threads, the kit's whole model section in
 every deck, two whole-macro CACE runs on the kit's private models) the suite took 99.9 min wall
-and 173 min CPU. On a 2-core machine the wall time is expected near half the CPU time (about 45
+and 173 min CPU. On a 2-core machine the wall time is expected near half the CPU time (about 40
 min); that was not measured.
 
 Package note: every package named in the brief is served by PyPI (cace 2.13, spicelib 1.6, klayout
