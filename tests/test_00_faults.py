@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 README = ft.FAULTS / "README.md"
 # what a fault switch in the product looks like: the words, and the switches of earlier bugs by
 # name ('default' does not match: \b before 'fault')
-SWITCH = re.compile(r"""(?i)\bfault|_fault|planted|\bOLD_[A-Z_]*TRIAL\b|wrong_bins|weak_start|\bIkick\b|recipe\s*=\s*["']magic""")
+SWITCH = re.compile(r"""(?i)\bfault|_fault|planted|OLD_[A-Z_]*TRIAL|wrong_bins|weak_start|\bIkick\b|recipe\s*=\s*["']magic""")
 
 GOOD = """Deliberate test bug: a probe patch of this test; never applied to the product
 Breaks: nothing (a comment line)
@@ -142,7 +142,7 @@ def switches(text: str) -> list[int]:
 
 def test_switch_pattern_finds_each_kind():
     for bad in ("def run(fault=None):", "FAULTS = {}", "from plaquad.planted import x",
-                "OLD_HIGH_TRIAL = 1", "model_file(wrong_bins=True)", "weak_start: bool", "Ikick n1 0 1m",
+                "OLD_HIGH_TRIAL = 1", "def sleep_hold_trials():", "model_file(wrong_bins=True)", "weak_start: bool", "Ikick n1 0 1m",
                 "x = run_fault('a')", 'extract_rc(recipe="magic")'):
         assert switches(bad) == [1], bad
     assert switches("default = 3\n# the default value") == []

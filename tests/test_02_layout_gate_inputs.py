@@ -160,20 +160,6 @@ def with_item(txt: str, category: str) -> str:
     return txt.replace("<items>\n </items>", "<items>\n" + item + " </items>")
 
 
-def test_klayout_exits_1_without_writing(tmp_path, fake):
-    r = run_drc(tmp_path, fake, kl_exit=1, lyrdb=None)
-    why = joined(r["reasons"])
-    assert not r["pass"] and "klayout exited with status 1" in why and "KLayout wrote no report qccm12t.lyrdb" in why
-    assert r["klayout"]["cell"]["count"] is None
-
-
-def test_klayout_exits_1_with_stale_clean_report(tmp_path, fake):
-    r = run_drc(tmp_path, fake, kl_exit=1, lyrdb=None, stale=True)
-    why = joined(r["reasons"])
-    assert not r["pass"] and "klayout exited with status 1" in why and "KLayout wrote no report qccm12t.lyrdb" in why
-    assert not (tmp_path / "drc" / "qccm12t.lyrdb").exists()
-
-
 def test_klayout_exit_1_fails_even_with_a_clean_report(tmp_path, fake):
     r = run_drc(tmp_path, fake, kl_exit=1)
     assert not r["pass"] and all("klayout exited with status 1" in x for x in r["reasons"])
@@ -269,17 +255,27 @@ def test_lvs_recorded_clean_report_passes(tmp_path, fake, name):
     assert set(r["cells"]) == want and lf.compared_cells(CASES / f"{name}_lay.spice", CASES / f"{name}_sch.spice") == want
 
 
-def test_netgen_exits_1_without_writing(tmp_path, fake):
-    r = run_lvs(tmp_path, fake, netgen_exit=1, report=False)
-    why = joined(r["reasons"])
-    assert not r["pass"] and "netgen exited with status 1" in why and "no netgen report lvs_report.txt" in why
+# a tool that exits 1 and writes nothing: the run it fails, what the reasons must say, its report
+EXIT_1 = {
+    "klayout": (lambda tp, fk, stale: run_drc(tp, fk, kl_exit=1, lyrdb=None, stale=stale),
+                ("klayout exited with status 1", "KLayout wrote no report qccm12t.lyrdb"), "drc/qccm12t.lyrdb"),
+    "netgen": (lambda tp, fk, stale: run_lvs(tp, fk, netgen_exit=1, report=False, stale=stale),
+               ("netgen exited with status 1", "no netgen report lvs_report.txt"), "lvs/lvs_report.txt"),
+}
 
 
-def test_netgen_exits_1_with_stale_clean_report(tmp_path, fake):
-    r = run_lvs(tmp_path, fake, netgen_exit=1, report=False, stale=True)
+@pytest.mark.parametrize("stale", [False, True])
+@pytest.mark.parametrize("tool", list(EXIT_1))
+def test_tool_exits_1_without_writing(tmp_path, fake, tool, stale):
+    """KLayout (DRC) or netgen (LVS) exits 1 and writes nothing; with stale=True a clean report of
+    an earlier run is left in place first (it is cleared, never read)."""
+    run, says, report = EXIT_1[tool]
+    r = run(tmp_path, fake, stale)
     why = joined(r["reasons"])
-    assert not r["pass"] and "netgen exited with status 1" in why and "no netgen report lvs_report.txt" in why
-    assert not (tmp_path / "lvs" / "lvs_report.txt").exists()
+    assert not r["pass"] and all(x in why for x in says), why
+    assert not (tmp_path / report).exists()
+    if tool == "klayout":
+        assert r["klayout"]["cell"]["count"] is None
 
 
 def test_netgen_exit_1_fails_even_with_a_clean_report(tmp_path, fake):

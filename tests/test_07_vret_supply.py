@@ -1,5 +1,5 @@
 """The retention rail's supply (the macro datasheet's 'Retention rail VRET' requirement, open item
-vret_sink closed in session 6): a VRET supply that cannot sink needs decoupling of at least the
+vret_sink closed): a VRET supply that cannot sink needs decoupling of at least the
 sleep entry's charge / VRET_RISE_MAX.
 
 - the committed run (reports/vret_supply.md, full 1.2 us entry at ff and ss -40 C) passes and its

@@ -763,7 +763,7 @@ def gate_status(rows: list[tuple]) -> dict:
 
 SHORT_HOLD, SHORT_POST = 60e-9, 2
 # March C- in the full form runs on all 32 words (320 cycles: 1.92 us at 6 ns, 2.56 us at ss's 8 ns).
-# With the shared size-class models a 10-cycle run takes ~60-80 s (bench_shmoo, session 5), so a
+# With the shared size-class models a 10-cycle run takes ~60-80 s (bench_shmoo), so a
 # 32-word March C- is ~40-60 min a corner. The trimmed set (rows 0/1 and 14/15: both ends of the
 # decoder, adjacent-row coupling and both mux columns) is what the Verilog vectors replay and what the
 # extracted macro runs on request (bench_macro_pex --march).

@@ -392,7 +392,7 @@ def short_check(jobs: int = 2) -> dict:
 
 def start_check(points=START_CHECK_POINTS, jobs: int = 2, path: Path = START_CSV) -> list[dict]:
     """The committed bracket of each point (its minimum period and the failing period below it)
-    simulated from both starting states, 'uic' (how the committed shmoo was run until session 6)
+    simulated from both starting states, 'uic' (how the committed shmoo was run at first)
     and 'op' (START): same pass/fail and figures within the run-to-run jitter, or the start moved
     a figure. Written to reports/macro_shmoo_start.csv; write_report() shows it."""
     from concurrent.futures import ThreadPoolExecutor
@@ -429,7 +429,7 @@ def start_note(points: dict) -> str:
         for st in sorted({r.get("start") or "uic" for _, _, r in e["trials"]}):
             by.setdefault(st, []).append(f"{pr} {v:.2f} V")
     txt = {"op": "the deck's initial state held in a DC operating point (bench START = 'op')",
-           "uic": "`tran ... uic` (the bench before session 6)"}
+           "uic": "`tran ... uic` (the bench's first form)"}
     return ("Starting state of the trials: " + "; ".join(f"{txt.get(st, st)}: {', '.join(pts)}" for st, pts in by.items())
             + ". Why the start changed and what it moves: 'Starting state' below.")
 
@@ -491,7 +491,7 @@ def run(short: bool = False, jobs: int = 2, points=None) -> dict:
     if points and CSV.exists():          # a partial run (--point) keeps the committed rows of the other points
         done = {(p, round(v, 2)) for p, v in todo}
         old = [r for r in csv.DictReader(open(CSV, newline="")) if (r["process"], round(float(r["vdd"]), 2)) not in done]
-        for r in old:       # rows from before the start column were all run with `tran ... uic` (session 5)
+        for r in old:       # rows from before the start column were all run with `tran ... uic`
             if not r.get("start"):
                 r["start"] = "uic"
         rows += old

@@ -392,7 +392,7 @@ def cycle_times(cycles, t0):
     return out
 
 
-def sleep_hold_trials(offsets: list[float], per: float, h_max: float, t0: float):
+def sleep_hold_search(offsets: list[float], per: float, h_max: float, t0: float):
     """sleep_hold h: SLEEP rises h after the CLK rise of a write and stays high T_SL_HOLD; the word
     must hold the written data after the wake (checked on the cells just before the next trial,
     T_WAKE_NEXT after the release). Why a write and not a read: in the gated macro SLEEP clamps
@@ -558,7 +558,7 @@ def _round(corner: str, lib: Path, name: str, kind: str, group: str | None, rnd:
     elif kind in ("period", "high", "low"):
         cycles, words, idx, d0 = clock_trials(kind, pts, per)
     elif kind == "sleep_hold":
-        cycles, words, idx, d0, ev = sleep_hold_trials(pts, per, ranges(corner, kind)[0], t0)
+        cycles, words, idx, d0, ev = sleep_hold_search(pts, per, ranges(corner, kind)[0], t0)
     else:
         raise ValueError(kind)
     d, tcs = deck(corner, lib, OUT / corner / f"{name}_r{rnd}" / "char.sp", cycles, mem_with(words), d0, ev,

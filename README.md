@@ -121,7 +121,7 @@ every deck, two whole-macro CACE runs on the kit's private models) the suite too
 and 173 min CPU. On a 2-core machine the wall time is expected near half the CPU time (about 40
 min); that was not measured.
 
-Package note: every package named in the brief is served by PyPI (cace 2.13, spicelib 1.6, klayout
+Package note: every package named in the specification is served by PyPI (cace 2.13, spicelib 1.6, klayout
 0.30, numpy, pandas, pytest); none had to be replaced. The suite adds pytest-xdist 3.9 (its workers).
 
 ## Radiation hardness, as measured (not as claimed)
@@ -135,7 +135,7 @@ Package note: every package named in the brief is served by PyPI (cace 2.13, spi
 - **Node pairs** (reports/recovery_matrix.md): <I2,I3> recovers by circuit. <I1,I3>, <I1,I4> and
   <I2,I4> FLIP in simulation: the paper's claim for them holds only by layout separation, so they are
   drawn >= 1.5 um apart and checked by `plaquad/flow/spacing_check.py` (measured minimum: I1/I3 1.55 um -
-  0.05 um of margin -, I1/I4 2.90 um, I2/I4 1.73 um). <I1,I2> and <I3,I4> flip, as the brief says.
+  0.05 um of margin -, I1/I4 2.90 um, I2/I4 1.73 um). <I1,I2> and <I3,I4> flip, as the specification says.
 - In sleep (1.0 V array supply, reports/strike_sleep.md) every tolerant node still recovers from
   50 fC at tt/ss/ff (row `strike_tolerant_fail_sleep`, extracted cell), but the weak node's Qcrit
   drops to 12.3 / 10.9 / 14.5 fC (extracted; 9.8 / 8.6 / 11.9 fC on the schematic), against
@@ -263,7 +263,7 @@ OPEN ITEMS: 10
     reports/         measured reports and plots written by the benches; results.csv is the
                      summary the gate reads
 
-## State (2026-12-17, end of session 6)
+## State (2026-12-17)
 
 The whole macro is laid out (130.6 x 105.0 um = 0.0137 mm2; Magic drc(full) 0, KLayout 0, netgen
 LVS unique down to its 256 cells), with the 1.8 V periphery gated in sleep by blocks/pgate.

@@ -1,7 +1,9 @@
 # Hand analysis — Release 1 milestone (fixes the recovery table and the spec limits)
 
-Sources: `../shared/refs/000_*` (Yan et al., QCCM10T/12T), `../shared/refs/001_*` (Liu et al., 16T,
-DICE). Simulated figures quoted here come from `reports/recovery_matrix.md`, `reports/qcrit.md`,
+Sources: A. Yan et al., "Novel Quadruple Cross-Coupled Memory Cell Designs With Protection Against
+Single Event Upsets and Double-Node Upsets" (IEEE Access 7, 2019), sections III and IV (QCCM10T/12T);
+X. Liu et al., "A Double Node Upset Tolerant Memory Cell", sections 2-4 (16T, DICE).
+Simulated figures quoted here come from `reports/recovery_matrix.md`, `reports/qcrit.md`,
 `reports/cell_figures.md`, `reports/cell_area.md` (each produced by `make`).
 
 ## 1. Topologies reconstructed from text
@@ -77,7 +79,7 @@ corner up to 1 pC. The paper's "DNU-tolerant" pairs <I1,I3>, <I1,I4>, <I2,I4> do
 circuit: the paper itself says (III.C) they are "not adjacent considering the layout" and omits
 their simulation. Our circuit flips on each. They become the **layout spacing rule** of Release 1b
 (`spec/layout_rules.csv`, checked by `plaquad/flow/spacing_check.py`). <I1,I2> and <I3,I4> flip as the
-paper says. The brief's claim list is therefore confirmed with that qualification, and the fixed
+paper says. The specification's claim list is therefore confirmed with that qualification, and the fixed
 table `spec/recovery_expected.csv` records for every case "recover", "upset" or "any"
 (charge-dependent at 50 fC, e.g. the weak node whose Qcrit of 25–52 fC brackets 50 fC) with its
 basis. The 0.1 ps / 3 ps shape of the paper upsets more cases at 50 fC (its peak current is
@@ -100,7 +102,7 @@ polarity each: with A = 1, B = 0 struck to A = 0, B = 1, A and B both see their 
 (contention) while C and D float; the nfet (0.65 um) wins, so B returns to 0 and A recovers. In the
 other polarity the floating pair holds the struck values and the contention nodes C, D resolve
 toward the struck state: flip. Liu reports both polarities failing because his stimulus is a 1 ns
-forced voltage, not a current. The brief's "DICE must fail adjacent-pair upsets" holds (every
+forced voltage, not a current. The specification's "DICE must fail adjacent-pair upsets" holds (every
 adjacent pair has a failing polarity at every corner).
 
 ## 3. Hand estimates for every spec row (before simulation; measured figures beside)
@@ -123,8 +125,8 @@ pfet ~ 0.2 mA/um, nfet Ioff ~ 10-30 pA/um at 1.0 V Vds (DIBL lower than at 1.8 V
 | cell area ratio | ~1.9-2.0 | 12 devices vs 6, plus the node separation; the paper's 8.71/4.35 = 2.0 |
 | macro area | ~0.01-0.015 mm2 | array 73.6 x 55.8 um = 0.0041 mm2, periphery ~2x |
 
-**Limits.** No estimate shows a brief figure unreachable with these devices, so **no limit is
-revised**: every row of `spec/spec.csv` keeps the brief's figure. The leakage rows are the ones at
+**Limits.** No estimate shows a figure of the specification unreachable with these devices, so **no limit is
+revised**: every row of `spec/spec.csv` keeps the specification's figure. The leakage rows are the ones at
 risk; if they fail, the remedy is in the design (longer-L or stacked off devices, a lower
 retention supply, or a header that also gates the bitline precharge), not in the limit.
 
@@ -167,7 +169,7 @@ the bitline and on through the column-mux and write-driver nfets (~1 um each, li
 process (**20 mV**) and the array tail beyond 3 sigma (0.9 x ~25 mV = **~25 mV**). Sum 125 mV,
 rounded up to 130 mV.
 
-Neither row is a brief row (the brief asks "read disturb: no flip in Monte Carlo"); they are the
+Neither row is a row of the specification (it asks "read disturb: no flip in Monte Carlo"); they are the
 margins behind it. Planted faults (each one device, chosen for what a reviewer would plant,
 not for failing): access device N5 (BL-I1) 3x wider must fail the read SNM; pull-up P1 3x
 wider must fail the write margin.

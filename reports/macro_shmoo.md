@@ -4,7 +4,7 @@ Written by `python -m plaquad.benches.bench_shmoo` (plaquad/benches/bench_shmoo.
 
 Pattern: write the four corner words (checkerboard, every bit flips), read them back (first the word just written), write one word again and read it; 10 cycles, CLK high half the period, inputs 1 ns before each rise. Pass = every read right on DOUT 50 ps before the next rise, every write complete (4 nodes at 90 %) inside its cycle, no stray WL or SE. Bisection to 0.05 ns on a 10 ps grid, then the periods +0.05, +0.1, +0.2, +0.4 ns above the minimum simulated too (pass/fail is not exactly monotonic at the edge); the minimum is the smallest period from which every simulated longer period passed.
 
-Starting state of the trials: the deck's initial state held in a DC operating point (bench START = 'op'): tt 1.62 V; `tran ... uic` (the bench before session 6): tt 1.80 V, tt 1.98 V, ss 1.62 V, ss 1.80 V, ss 1.98 V, ff 1.62 V, ff 1.80 V, ff 1.98 V. Why the start changed and what it moves: 'Starting state' below.
+Starting state of the trials: the deck's initial state held in a DC operating point (bench START = 'op'): tt 1.62 V; `tran ... uic` (the bench's first form): tt 1.80 V, tt 1.98 V, ss 1.62 V, ss 1.80 V, ss 1.98 V, ff 1.62 V, ff 1.80 V, ff 1.98 V. Why the start changed and what it moves: 'Starting state' below.
 
 ![shmoo](macro_shmoo.png)
 

@@ -232,7 +232,7 @@ holding ACTB high so the start pulse could not set ACT.
    rises before the next read's WL (swing at that SE 161 mV). 0.25 is drawn: clean on the extracted
    control at every corner. A real fix needs SE set gated by the cycle (e.g. X1 also gated by ACT or
    WLEN) or a DONE reset in precharge, and then a longer stretch; or a longer minimum cycle at ss.
-   **Measured on the extracted macro (session 6), the sign-off:** the write WL pulse there is
+   **Measured on the extracted macro, the sign-off:** the write WL pulse there is
    2.03 / 2.97 / 1.40 ns at tt / ss / ff (shortest over the corner words x 3 patterns, March C- on
    rows 0, 1, 14, 15 and the sleep/wake pre-cycles; reports/macro_pex.md), so it covers the
    write_time limit (1 / 2 / 1 ns) at every corner: the extracted control's DONE chain is slower
@@ -279,7 +279,7 @@ set drives ACT's wire faster.
 
 Found on the extracted whole macro (reports/macro_pex.md): at the 6 ns cycle every ss access after
 the first failed (the second write's A4 was never latched; later an unselected WL stayed at
-1.63 V). The cycle is not the brief's figure (it gives access and write times), so the benches clock
+1.63 V). The cycle is not a figure of the specification (it gives access and write times), so the benches clock
 each corner at a period the design meets, `t_cyc_ns` in spec/corners.csv, read by
 `bench_macro.period()`; the datasheet's minimum period per corner comes from the Liberty.
 
@@ -347,7 +347,7 @@ All 40 reads were correct at every corner and size (sense margin positive everyw
   and local mismatch only (kit sections `ss_mm` / `ff_mm`, drawn 0.84 um) give mean / sigma
   246 / 38 and 238 / 35 mV, mean - 3 sigma 132.0 / 134.6 mV at ss / ff (0 wrong reads). Most of
   the sigma is local mismatch; the process spread stacked on ff costs ~36 mV and is what takes ff
-  under 100 mV. The gate row uses the stacked form (the brief asks process + mismatch at every
+  under 100 mV. The gate row uses the stacked form (the specification asks process + mismatch at every
   corner); with mismatch only, 0.84 um would pass with ~32 mV.
 - **Recommendation: detector nfet 1.68 um** (the earlier size), ~+50 mV of swing margin
   at ss/ff for < 30 ps of access; the `replica_half` fault is then caught by `bl_swing_mc` (40 seeds)

@@ -31,7 +31,7 @@ Symbol pin order: `SLEEP VDDA VRET VDD VSS`. During sleep the macro must keep ev
   highest potential, so the VDDA/VRET junctions are never forward biased).
 - **SLEEP inverters** S1 (n/p 0.42/0.84 um), S2 (2.0/2.0 um, drives MHDR's gate HG), S3 (0.42/0.84
   um, drives MRET's gate RG), all at **L = 0.25 um**.
-- **Why a second rail and not a clamp**: the brief asks for data held at a 1.0 V sleep supply.
+- **Why a second rail and not a clamp**: the specification asks for data held at a 1.0 V sleep supply.
   A diode-connected stack from VDD settles wherever the array's leakage crosses the clamp's
   subthreshold curve. Simulated (DC, the 256-cell array as the load, `clamp_study` in
   plaquad/benches/bench_periphery.py): two diode-connected pfets (W 1 um) give 1.02 V at tt/27 C but
@@ -39,7 +39,7 @@ Symbol pin order: `SLEEP VDDA VRET VDD VSS`. During sleep the macro must keep ev
   sleep leakage figure -- would depend on the array's leakage. A switch to a chip-level 1.0 V rail
   sets the level independently of leakage and is the same structure as the main header.
 - **Ordering**: entering sleep the main header turns off one inverter delay before the retention
-  pfet turns on (no VDD -> VRET current); on wake both swap within one inverter delay (a brief
+  pfet turns on (no VDD -> VRET current); on wake both swap within one inverter delay (a short
   overlap current through the retention pfet). The retention pfet also pulls VDDA down from VDD to
   VRET on sleep entry, returning VDDA's charge to VRET (below, 'VRET sources and sinks').
 
@@ -76,7 +76,7 @@ the L = 0.15 header's. S2's nfet, which turns MHDR on at wake, goes from 1.0 um 
 inside a wake set mostly by R_on x C_VDDA. Its pfet (2.0 um) turns MHDR off on sleep entry. S1 and S3
 drive 10-20 fF and keep their sizes at L = 0.25.
 
-**Retention pfet: L = 0.18, not 0.25 (the brief asked 0.25 "or longer where hand analysis says
+**Retention pfet: L = 0.18, not 0.25 (the specification asked 0.25 "or longer where hand analysis says
 so"; here it says shorter).** MRET is ON in sleep, so its off-current is not part of the sleep
 current at all; what it must do asleep is hold VDDA at VRET and, on entry, bring VDDA from VDD
 down to VRET. In that state its gate is at 0, its source at VRET = 1.0 V and its body at VDD:
@@ -156,7 +156,7 @@ VRET = 779 nA (the L = 0.15 drawing in the same top: 234 + 613 = 854 nA: 214 nA 
 went into VDDA and fed the array, which VRET now supplies); at tt 27 C 8.3 nA (8.8 nA). The array on
 VRET is nearly all of the macro's sleep current.
 
-**VRET sources and sinks (specified in the macro datasheet since session 6).** The off main header is not what made VRET sink
+**VRET sources and sinks (specified in the macro datasheet).** The off main header is not what made VRET sink
 at ff -40 C: the L = 0.15 header pushed 0.021 nA into VDDA there (the redrawn one 0.002 nA). The
 26-32 nA seen on the macro 150-200 ns into a sleep was the tail of the sleep entry: VDDA's charge
 (~1.9 pC, C_VDDA x (VDD - VRET)) returns to VRET through MRET, peaking at 0.9 mA, and VRET sinks
@@ -186,7 +186,7 @@ at ff 1.98 V -40 C and **0.76 V at fs 1.98 V 125 C**, the worst corner of the se
 nfets, slow pfets: a weak MRET and weak cell pull-ups).
 The VDD dependence is MRET's body effect: fs 125 C 0.71 / 0.74 / 0.76 V at VDD 1.62 / 1.8 / 1.98 V.
 With mismatch the row (worst over seeds and both stored patterns) is in reports/macro_drv.md and
-the gate table. Everything stays under the brief's 0.9 V and the 1.0 V sleep supply, but the margin
+the gate table. Everything stays under the specification's 0.9 V and the 1.0 V sleep supply, but the margin
 at the worst corner is ~0.1 V, not the ~0.5 V the cell alone suggests. Directions that would
 widen it, none simulated here: MRET's n-well on VRET instead of VDD (a separate well: less body
 bias), a wider MRET (its sub-threshold current scales with W against the same array leakage), or

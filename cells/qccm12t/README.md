@@ -69,7 +69,7 @@ Extracted wiring and coupling capacitance per net (fF, device junction/gate caps
 models): WL 2.20, BL 1.90, BLN 2.16, I1 3.09, I2 1.78, I3 1.89, I4 2.46. BL/BLN each touch two
 access drains and carry a jumper, hence about twice the 6T's bit-line wiring C per cell.
 
-Area: QCCM12T / own 6T = **1.90** (paper TABLE 1: 8.71/4.35 = 2.00; brief limit 2.5), see
+Area: QCCM12T / own 6T = **1.90** (paper TABLE 1: 8.71/4.35 = 2.00; specification's limit 2.5), see
 `reports/cell_area.md`.
 
 Faults that the checks must catch are patches in `tests/faults/` (table: tests/faults/README.md),
